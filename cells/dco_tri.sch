@@ -1,0 +1,515 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 -260 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -200 -220 0 0 {name=p3 lab=in}
+C {devices/opin.sym} -200 -180 0 0 {name=p4 lab=out}
+C {devices/ipin.sym} -200 -140 0 0 {name=p5 lab=f0}
+C {devices/ipin.sym} -200 -100 0 0 {name=p6 lab=f1}
+C {devices/ipin.sym} -200 -60 0 0 {name=p7 lab=f2}
+C {devices/ipin.sym} -200 -20 0 0 {name=p8 lab=f3}
+C {devices/ipin.sym} -200 20 0 0 {name=p9 lab=f4}
+C {devices/ipin.sym} -200 60 0 0 {name=p10 lab=f5}
+C {devices/ipin.sym} -200 100 0 0 {name=p11 lab=f6}
+C {devices/ipin.sym} -200 140 0 0 {name=p12 lab=d0}
+C {devices/ipin.sym} -200 180 0 0 {name=p13 lab=d1}
+C {devices/ipin.sym} -200 220 0 0 {name=p14 lab=d2}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M1 L=1.0 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 80 -200 0 0 {name=l1 lab=f0_b}
+C {devices/lab_pin.sym} 120 -170 0 1 {name=l2 lab=f0_p}
+C {devices/lab_pin.sym} 120 -230 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 120 -200 0 1 {name=l4 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=M2 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l5 lab=in}
+C {devices/lab_pin.sym} 120 -70 0 1 {name=l6 lab=out}
+C {devices/lab_pin.sym} 120 -130 0 1 {name=l7 lab=f0_p}
+C {devices/lab_pin.sym} 120 -100 0 1 {name=l8 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M3 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l9 lab=in}
+C {devices/lab_pin.sym} 120 -30 0 1 {name=l10 lab=out}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l11 lab=f0_n}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M4 L=1.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l13 lab=f0}
+C {devices/lab_pin.sym} 120 70 0 1 {name=l14 lab=f0_n}
+C {devices/lab_pin.sym} 120 130 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 120 100 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l17 lab=f0}
+C {devices/lab_pin.sym} 320 -170 0 1 {name=l18 lab=f0_b}
+C {devices/lab_pin.sym} 320 -230 0 1 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} 320 -200 0 1 {name=l20 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=l21 lab=f0}
+C {devices/lab_pin.sym} 320 -130 0 1 {name=l22 lab=f0_b}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=l24 lab=VSS}
+T {f0: x1} 60 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M5 L=1.0 W=0.42 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 480 -200 0 0 {name=l25 lab=f1_b}
+C {devices/lab_pin.sym} 520 -170 0 1 {name=l26 lab=f1_p}
+C {devices/lab_pin.sym} 520 -230 0 1 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 520 -200 0 1 {name=l28 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=M6 L=0.3 W=0.42 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=l29 lab=in}
+C {devices/lab_pin.sym} 520 -70 0 1 {name=l30 lab=out}
+C {devices/lab_pin.sym} 520 -130 0 1 {name=l31 lab=f1_p}
+C {devices/lab_pin.sym} 520 -100 0 1 {name=l32 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M7 L=0.3 W=0.42 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l33 lab=in}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l34 lab=out}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l35 lab=f1_n}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M8 L=1.5 W=0.42 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 480 100 0 0 {name=l37 lab=f1}
+C {devices/lab_pin.sym} 520 70 0 1 {name=l38 lab=f1_n}
+C {devices/lab_pin.sym} 520 130 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 520 100 0 1 {name=l40 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 680 -200 0 0 {name=l41 lab=f1}
+C {devices/lab_pin.sym} 720 -170 0 1 {name=l42 lab=f1_b}
+C {devices/lab_pin.sym} 720 -230 0 1 {name=l43 lab=VDD}
+C {devices/lab_pin.sym} 720 -200 0 1 {name=l44 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 680 -100 0 0 {name=l45 lab=f1}
+C {devices/lab_pin.sym} 720 -130 0 1 {name=l46 lab=f1_b}
+C {devices/lab_pin.sym} 720 -70 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 720 -100 0 1 {name=l48 lab=VSS}
+T {f1: x2} 460 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=M9 L=1.0 W=0.42 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l49 lab=f2_b}
+C {devices/lab_pin.sym} 920 -170 0 1 {name=l50 lab=f2_p}
+C {devices/lab_pin.sym} 920 -230 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 920 -200 0 1 {name=l52 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M10 L=0.3 W=0.42 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l53 lab=in}
+C {devices/lab_pin.sym} 920 -70 0 1 {name=l54 lab=out}
+C {devices/lab_pin.sym} 920 -130 0 1 {name=l55 lab=f2_p}
+C {devices/lab_pin.sym} 920 -100 0 1 {name=l56 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M11 L=0.3 W=0.42 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l57 lab=in}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l58 lab=out}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l59 lab=f2_n}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M12 L=1.5 W=0.42 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l61 lab=f2}
+C {devices/lab_pin.sym} 920 70 0 1 {name=l62 lab=f2_n}
+C {devices/lab_pin.sym} 920 130 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 920 100 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1080 -200 0 0 {name=l65 lab=f2}
+C {devices/lab_pin.sym} 1120 -170 0 1 {name=l66 lab=f2_b}
+C {devices/lab_pin.sym} 1120 -230 0 1 {name=l67 lab=VDD}
+C {devices/lab_pin.sym} 1120 -200 0 1 {name=l68 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1080 -100 0 0 {name=l69 lab=f2}
+C {devices/lab_pin.sym} 1120 -130 0 1 {name=l70 lab=f2_b}
+C {devices/lab_pin.sym} 1120 -70 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 1120 -100 0 1 {name=l72 lab=VSS}
+T {f2: x4} 860 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=M13 L=1.0 W=0.42 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 -200 0 0 {name=l73 lab=f3_b}
+C {devices/lab_pin.sym} 1320 -170 0 1 {name=l74 lab=f3_p}
+C {devices/lab_pin.sym} 1320 -230 0 1 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 1320 -200 0 1 {name=l76 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=M14 L=0.3 W=0.42 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=l77 lab=in}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=l78 lab=out}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=l79 lab=f3_p}
+C {devices/lab_pin.sym} 1320 -100 0 1 {name=l80 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M15 L=0.3 W=0.42 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l81 lab=in}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l82 lab=out}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l83 lab=f3_n}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M16 L=1.5 W=0.42 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 100 0 0 {name=l85 lab=f3}
+C {devices/lab_pin.sym} 1320 70 0 1 {name=l86 lab=f3_n}
+C {devices/lab_pin.sym} 1320 130 0 1 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 1320 100 0 1 {name=l88 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1480 -200 0 0 {name=l89 lab=f3}
+C {devices/lab_pin.sym} 1520 -170 0 1 {name=l90 lab=f3_b}
+C {devices/lab_pin.sym} 1520 -230 0 1 {name=l91 lab=VDD}
+C {devices/lab_pin.sym} 1520 -200 0 1 {name=l92 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=M48 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1480 -100 0 0 {name=l93 lab=f3}
+C {devices/lab_pin.sym} 1520 -130 0 1 {name=l94 lab=f3_b}
+C {devices/lab_pin.sym} 1520 -70 0 1 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 1520 -100 0 1 {name=l96 lab=VSS}
+T {f3: x8} 1260 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=M17 L=1.0 W=0.42 nf=1 mult=16 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1680 -200 0 0 {name=l97 lab=f4_b}
+C {devices/lab_pin.sym} 1720 -170 0 1 {name=l98 lab=f4_p}
+C {devices/lab_pin.sym} 1720 -230 0 1 {name=l99 lab=VDD}
+C {devices/lab_pin.sym} 1720 -200 0 1 {name=l100 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=M18 L=0.3 W=0.42 nf=1 mult=16 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1680 -100 0 0 {name=l101 lab=in}
+C {devices/lab_pin.sym} 1720 -70 0 1 {name=l102 lab=out}
+C {devices/lab_pin.sym} 1720 -130 0 1 {name=l103 lab=f4_p}
+C {devices/lab_pin.sym} 1720 -100 0 1 {name=l104 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M19 L=0.3 W=0.42 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l105 lab=in}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l106 lab=out}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l107 lab=f4_n}
+C {devices/lab_pin.sym} 1720 0 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M20 L=1.5 W=0.42 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1680 100 0 0 {name=l109 lab=f4}
+C {devices/lab_pin.sym} 1720 70 0 1 {name=l110 lab=f4_n}
+C {devices/lab_pin.sym} 1720 130 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 1720 100 0 1 {name=l112 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1880 -200 0 0 {name=l113 lab=f4}
+C {devices/lab_pin.sym} 1920 -170 0 1 {name=l114 lab=f4_b}
+C {devices/lab_pin.sym} 1920 -230 0 1 {name=l115 lab=VDD}
+C {devices/lab_pin.sym} 1920 -200 0 1 {name=l116 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=M50 L=0.15 W=0.42 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1880 -100 0 0 {name=l117 lab=f4}
+C {devices/lab_pin.sym} 1920 -130 0 1 {name=l118 lab=f4_b}
+C {devices/lab_pin.sym} 1920 -70 0 1 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 1920 -100 0 1 {name=l120 lab=VSS}
+T {f4: x16} 1660 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=M21 L=1.0 W=0.42 nf=1 mult=32 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2080 -200 0 0 {name=l121 lab=f5_b}
+C {devices/lab_pin.sym} 2120 -170 0 1 {name=l122 lab=f5_p}
+C {devices/lab_pin.sym} 2120 -230 0 1 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} 2120 -200 0 1 {name=l124 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=M22 L=0.3 W=0.42 nf=1 mult=32 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2080 -100 0 0 {name=l125 lab=in}
+C {devices/lab_pin.sym} 2120 -70 0 1 {name=l126 lab=out}
+C {devices/lab_pin.sym} 2120 -130 0 1 {name=l127 lab=f5_p}
+C {devices/lab_pin.sym} 2120 -100 0 1 {name=l128 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M23 L=0.3 W=0.42 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l129 lab=in}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l130 lab=out}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l131 lab=f5_n}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=l132 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=M24 L=1.5 W=0.42 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2080 100 0 0 {name=l133 lab=f5}
+C {devices/lab_pin.sym} 2120 70 0 1 {name=l134 lab=f5_n}
+C {devices/lab_pin.sym} 2120 130 0 1 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 2120 100 0 1 {name=l136 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -200 0 0 {name=M51 L=0.15 W=0.42 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2280 -200 0 0 {name=l137 lab=f5}
+C {devices/lab_pin.sym} 2320 -170 0 1 {name=l138 lab=f5_b}
+C {devices/lab_pin.sym} 2320 -230 0 1 {name=l139 lab=VDD}
+C {devices/lab_pin.sym} 2320 -200 0 1 {name=l140 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -100 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2280 -100 0 0 {name=l141 lab=f5}
+C {devices/lab_pin.sym} 2320 -130 0 1 {name=l142 lab=f5_b}
+C {devices/lab_pin.sym} 2320 -70 0 1 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 2320 -100 0 1 {name=l144 lab=VSS}
+T {f5: x32} 2060 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=M25 L=1.0 W=0.42 nf=1 mult=64 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2480 -200 0 0 {name=l145 lab=f6_b}
+C {devices/lab_pin.sym} 2520 -170 0 1 {name=l146 lab=f6_p}
+C {devices/lab_pin.sym} 2520 -230 0 1 {name=l147 lab=VDD}
+C {devices/lab_pin.sym} 2520 -200 0 1 {name=l148 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -100 0 0 {name=M26 L=0.3 W=0.42 nf=1 mult=64 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2480 -100 0 0 {name=l149 lab=in}
+C {devices/lab_pin.sym} 2520 -70 0 1 {name=l150 lab=out}
+C {devices/lab_pin.sym} 2520 -130 0 1 {name=l151 lab=f6_p}
+C {devices/lab_pin.sym} 2520 -100 0 1 {name=l152 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=M27 L=0.3 W=0.42 nf=1 mult=64 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2480 0 0 0 {name=l153 lab=in}
+C {devices/lab_pin.sym} 2520 -30 0 1 {name=l154 lab=out}
+C {devices/lab_pin.sym} 2520 30 0 1 {name=l155 lab=f6_n}
+C {devices/lab_pin.sym} 2520 0 0 1 {name=l156 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 100 0 0 {name=M28 L=1.5 W=0.42 nf=1 mult=64 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2480 100 0 0 {name=l157 lab=f6}
+C {devices/lab_pin.sym} 2520 70 0 1 {name=l158 lab=f6_n}
+C {devices/lab_pin.sym} 2520 130 0 1 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 2520 100 0 1 {name=l160 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 0 0 {name=M53 L=0.15 W=0.42 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2680 -200 0 0 {name=l161 lab=f6}
+C {devices/lab_pin.sym} 2720 -170 0 1 {name=l162 lab=f6_b}
+C {devices/lab_pin.sym} 2720 -230 0 1 {name=l163 lab=VDD}
+C {devices/lab_pin.sym} 2720 -200 0 1 {name=l164 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -100 0 0 {name=M54 L=0.15 W=0.42 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2680 -100 0 0 {name=l165 lab=f6}
+C {devices/lab_pin.sym} 2720 -130 0 1 {name=l166 lab=f6_b}
+C {devices/lab_pin.sym} 2720 -70 0 1 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 2720 -100 0 1 {name=l168 lab=VSS}
+T {f6: x64} 2460 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -200 0 0 {name=M29 L=1.0 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2880 -200 0 0 {name=l169 lab=d0_b}
+C {devices/lab_pin.sym} 2920 -170 0 1 {name=l170 lab=d0_p}
+C {devices/lab_pin.sym} 2920 -230 0 1 {name=l171 lab=VDD}
+C {devices/lab_pin.sym} 2920 -200 0 1 {name=l172 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -100 0 0 {name=M30 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2880 -100 0 0 {name=l173 lab=in}
+C {devices/lab_pin.sym} 2920 -70 0 1 {name=l174 lab=out}
+C {devices/lab_pin.sym} 2920 -130 0 1 {name=l175 lab=d0_p}
+C {devices/lab_pin.sym} 2920 -100 0 1 {name=l176 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 0 0 0 {name=M31 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2880 0 0 0 {name=l177 lab=in}
+C {devices/lab_pin.sym} 2920 -30 0 1 {name=l178 lab=out}
+C {devices/lab_pin.sym} 2920 30 0 1 {name=l179 lab=d0_n}
+C {devices/lab_pin.sym} 2920 0 0 1 {name=l180 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 100 0 0 {name=M32 L=1.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2880 100 0 0 {name=l181 lab=d0}
+C {devices/lab_pin.sym} 2920 70 0 1 {name=l182 lab=d0_n}
+C {devices/lab_pin.sym} 2920 130 0 1 {name=l183 lab=VSS}
+C {devices/lab_pin.sym} 2920 100 0 1 {name=l184 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -200 0 0 {name=M55 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3080 -200 0 0 {name=l185 lab=d0}
+C {devices/lab_pin.sym} 3120 -170 0 1 {name=l186 lab=d0_b}
+C {devices/lab_pin.sym} 3120 -230 0 1 {name=l187 lab=VDD}
+C {devices/lab_pin.sym} 3120 -200 0 1 {name=l188 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -100 0 0 {name=M56 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3080 -100 0 0 {name=l189 lab=d0}
+C {devices/lab_pin.sym} 3120 -130 0 1 {name=l190 lab=d0_b}
+C {devices/lab_pin.sym} 3120 -70 0 1 {name=l191 lab=VSS}
+C {devices/lab_pin.sym} 3120 -100 0 1 {name=l192 lab=VSS}
+T {d0: x1} 2860 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -200 0 0 {name=M33 L=1.0 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3280 -200 0 0 {name=l193 lab=d1_b}
+C {devices/lab_pin.sym} 3320 -170 0 1 {name=l194 lab=d1_p}
+C {devices/lab_pin.sym} 3320 -230 0 1 {name=l195 lab=VDD}
+C {devices/lab_pin.sym} 3320 -200 0 1 {name=l196 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -100 0 0 {name=M34 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3280 -100 0 0 {name=l197 lab=in}
+C {devices/lab_pin.sym} 3320 -70 0 1 {name=l198 lab=out}
+C {devices/lab_pin.sym} 3320 -130 0 1 {name=l199 lab=d1_p}
+C {devices/lab_pin.sym} 3320 -100 0 1 {name=l200 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 0 0 0 {name=M35 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3280 0 0 0 {name=l201 lab=in}
+C {devices/lab_pin.sym} 3320 -30 0 1 {name=l202 lab=out}
+C {devices/lab_pin.sym} 3320 30 0 1 {name=l203 lab=d1_n}
+C {devices/lab_pin.sym} 3320 0 0 1 {name=l204 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 100 0 0 {name=M36 L=1.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3280 100 0 0 {name=l205 lab=d1}
+C {devices/lab_pin.sym} 3320 70 0 1 {name=l206 lab=d1_n}
+C {devices/lab_pin.sym} 3320 130 0 1 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 3320 100 0 1 {name=l208 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -200 0 0 {name=M57 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3480 -200 0 0 {name=l209 lab=d1}
+C {devices/lab_pin.sym} 3520 -170 0 1 {name=l210 lab=d1_b}
+C {devices/lab_pin.sym} 3520 -230 0 1 {name=l211 lab=VDD}
+C {devices/lab_pin.sym} 3520 -200 0 1 {name=l212 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -100 0 0 {name=M58 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3480 -100 0 0 {name=l213 lab=d1}
+C {devices/lab_pin.sym} 3520 -130 0 1 {name=l214 lab=d1_b}
+C {devices/lab_pin.sym} 3520 -70 0 1 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 3520 -100 0 1 {name=l216 lab=VSS}
+T {d1: x1} 3260 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -200 0 0 {name=M37 L=1.0 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3680 -200 0 0 {name=l217 lab=d2_b}
+C {devices/lab_pin.sym} 3720 -170 0 1 {name=l218 lab=d2_p}
+C {devices/lab_pin.sym} 3720 -230 0 1 {name=l219 lab=VDD}
+C {devices/lab_pin.sym} 3720 -200 0 1 {name=l220 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -100 0 0 {name=M38 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3680 -100 0 0 {name=l221 lab=in}
+C {devices/lab_pin.sym} 3720 -70 0 1 {name=l222 lab=out}
+C {devices/lab_pin.sym} 3720 -130 0 1 {name=l223 lab=d2_p}
+C {devices/lab_pin.sym} 3720 -100 0 1 {name=l224 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 0 0 0 {name=M39 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3680 0 0 0 {name=l225 lab=in}
+C {devices/lab_pin.sym} 3720 -30 0 1 {name=l226 lab=out}
+C {devices/lab_pin.sym} 3720 30 0 1 {name=l227 lab=d2_n}
+C {devices/lab_pin.sym} 3720 0 0 1 {name=l228 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 100 0 0 {name=M40 L=1.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3680 100 0 0 {name=l229 lab=d2}
+C {devices/lab_pin.sym} 3720 70 0 1 {name=l230 lab=d2_n}
+C {devices/lab_pin.sym} 3720 130 0 1 {name=l231 lab=VSS}
+C {devices/lab_pin.sym} 3720 100 0 1 {name=l232 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -200 0 0 {name=M59 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3880 -200 0 0 {name=l233 lab=d2}
+C {devices/lab_pin.sym} 3920 -170 0 1 {name=l234 lab=d2_b}
+C {devices/lab_pin.sym} 3920 -230 0 1 {name=l235 lab=VDD}
+C {devices/lab_pin.sym} 3920 -200 0 1 {name=l236 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -100 0 0 {name=M60 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3880 -100 0 0 {name=l237 lab=d2}
+C {devices/lab_pin.sym} 3920 -130 0 1 {name=l238 lab=d2_b}
+C {devices/lab_pin.sym} 3920 -70 0 1 {name=l239 lab=VSS}
+C {devices/lab_pin.sym} 3920 -100 0 1 {name=l240 lab=VSS}
+T {d2: x1} 3660 160 0 0 0.2 0.2 {}
+T {unit: 0.42/0.3 input pair, long enable devices at the rails set one LSB} 100 -320 0 0 0.2 0.2 {}
+T {enable inverter scaled with the bit so its edge keeps up with the buffer} 100 -290 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 4200 10 0 0 {name=C1 gnd=VSS value=2f m=1}
+C {devices/lab_pin.sym} 4200 0 0 0 {name=l241 lab=out}
+T {route to the stage output, ~20 um} 4220 20 0 0 0.2 0.2 {}

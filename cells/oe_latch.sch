@@ -1,0 +1,186 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -500 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -460 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -420 0 0 {name=p3 lab=xp}
+C {devices/ipin.sym} -400 -380 0 0 {name=p4 lab=xn}
+C {devices/ipin.sym} -400 -340 0 0 {name=p5 lab=yp}
+C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=yn}
+C {devices/ipin.sym} -400 -260 0 0 {name=p7 lab=ck}
+C {devices/ipin.sym} -400 -220 0 0 {name=p8 lab=ckb}
+C {devices/opin.sym} -400 -180 0 0 {name=p9 lab=q}
+C {devices/opin.sym} -400 -140 0 0 {name=p10 lab=qb}
+C {devices/ipin.sym} -400 -100 0 0 {name=p11 lab=nbias}
+C {devices/ipin.sym} -400 -60 0 0 {name=p12 lab=lo_b}
+C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=Rm1 W=0.69 L=3.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -530 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 0 -470 0 1 {name=l2 lab=am}
+C {devices/lab_pin.sym} -20 -500 0 0 {name=l3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=Rm2 W=0.69 L=5.24 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -430 0 1 {name=l4 lab=am}
+C {devices/lab_pin.sym} 0 -370 0 1 {name=l5 lab=m}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l6 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 160 -500 0 0 {name=Rm3 W=0.69 L=3.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 160 -530 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 160 -470 0 1 {name=l8 lab=bm}
+C {devices/lab_pin.sym} 140 -500 0 0 {name=l9 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 160 -400 0 0 {name=Rm4 W=0.69 L=5.24 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 160 -430 0 1 {name=l10 lab=bm}
+C {devices/lab_pin.sym} 160 -370 0 1 {name=l11 lab=mb}
+C {devices/lab_pin.sym} 140 -400 0 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -450 0 0 {name=MWm L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 340 -420 0 1 {name=l13 lab=bm}
+C {devices/lab_pin.sym} 340 -480 0 1 {name=l14 lab=am}
+C {devices/lab_pin.sym} 300 -450 0 0 {name=l15 lab=lo_b}
+C {devices/lab_pin.sym} 340 -450 0 1 {name=l16 lab=VDD}
+T {R_hi 5k, R_lo 3k a side} -40 -580 0 0 0.2 0.2 {}
+T {ties mids: R_lo} 300 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -500 0 0 {name=Rs1 W=0.69 L=3.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -530 0 1 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 600 -470 0 1 {name=l18 lab=as}
+C {devices/lab_pin.sym} 580 -500 0 0 {name=l19 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 -400 0 0 {name=Rs2 W=0.69 L=5.24 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -430 0 1 {name=l20 lab=as}
+C {devices/lab_pin.sym} 600 -370 0 1 {name=l21 lab=q}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l22 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 760 -500 0 0 {name=Rs3 W=0.69 L=3.12 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 760 -530 0 1 {name=l23 lab=VDD}
+C {devices/lab_pin.sym} 760 -470 0 1 {name=l24 lab=bs}
+C {devices/lab_pin.sym} 740 -500 0 0 {name=l25 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 760 -400 0 0 {name=Rs4 W=0.69 L=5.24 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 760 -430 0 1 {name=l26 lab=bs}
+C {devices/lab_pin.sym} 760 -370 0 1 {name=l27 lab=qb}
+C {devices/lab_pin.sym} 740 -400 0 0 {name=l28 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -450 0 0 {name=MWs L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 940 -420 0 1 {name=l29 lab=bs}
+C {devices/lab_pin.sym} 940 -480 0 1 {name=l30 lab=as}
+C {devices/lab_pin.sym} 900 -450 0 0 {name=l31 lab=lo_b}
+C {devices/lab_pin.sym} 940 -450 0 1 {name=l32 lab=VDD}
+T {R_hi 5k, R_lo 3k a side} 560 -580 0 0 0.2 0.2 {}
+T {ties mids: R_lo} 900 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MM1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l33 lab=mb}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l34 lab=x0}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l35 lab=xn}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MM5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l37 lab=x0}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l38 lab=s0}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l39 lab=yn}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l40 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=MM2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 180 -30 0 1 {name=l41 lab=m}
+C {devices/lab_pin.sym} 180 30 0 1 {name=l42 lab=s0}
+C {devices/lab_pin.sym} 140 0 0 0 {name=l43 lab=xp}
+C {devices/lab_pin.sym} 180 0 0 1 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 100 0 0 {name=MM6 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 180 70 0 1 {name=l45 lab=m}
+C {devices/lab_pin.sym} 180 130 0 1 {name=l46 lab=s0}
+C {devices/lab_pin.sym} 140 100 0 0 {name=l47 lab=yp}
+C {devices/lab_pin.sym} 180 100 0 1 {name=l48 lab=VSS}
+T {NAND stack 2x: one NOR leg} -60 160 0 0 0.2 0.2 {}
+T {q = not (x or y)} -60 185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MM3 L=0.15 W=1.67 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 340 -30 0 1 {name=l49 lab=mb}
+C {devices/lab_pin.sym} 340 30 0 1 {name=l50 lab=s1}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l51 lab=m}
+C {devices/lab_pin.sym} 340 0 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=MM4 L=0.15 W=1.67 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 500 -30 0 1 {name=l53 lab=m}
+C {devices/lab_pin.sym} 500 30 0 1 {name=l54 lab=s1}
+C {devices/lab_pin.sym} 460 0 0 0 {name=l55 lab=mb}
+C {devices/lab_pin.sym} 500 0 0 1 {name=l56 lab=VSS}
+T {latch pair, read/1.2} 300 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MS1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 720 -30 0 1 {name=l57 lab=qb}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l58 lab=s1}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l59 lab=m}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=MS2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 -30 0 1 {name=l61 lab=q}
+C {devices/lab_pin.sym} 880 30 0 1 {name=l62 lab=s1}
+C {devices/lab_pin.sym} 840 0 0 0 {name=l63 lab=mb}
+C {devices/lab_pin.sym} 880 0 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MS3 L=0.15 W=1.67 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1040 -30 0 1 {name=l65 lab=qb}
+C {devices/lab_pin.sym} 1040 30 0 1 {name=l66 lab=s0}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l67 lab=q}
+C {devices/lab_pin.sym} 1040 0 0 1 {name=l68 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 0 0 0 {name=MS4 L=0.15 W=1.67 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1200 -30 0 1 {name=l69 lab=q}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l70 lab=s0}
+C {devices/lab_pin.sym} 1160 0 0 0 {name=l71 lab=qb}
+C {devices/lab_pin.sym} 1200 0 0 1 {name=l72 lab=VSS}
+T {slave read / latch} 680 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MC0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l73 lab=s0}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l74 lab=t}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l75 lab=ckb}
+C {devices/lab_pin.sym} 320 300 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MC1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 720 270 0 1 {name=l77 lab=s1}
+C {devices/lab_pin.sym} 720 330 0 1 {name=l78 lab=t}
+C {devices/lab_pin.sym} 680 300 0 0 {name=l79 lab=ck}
+C {devices/lab_pin.sym} 720 300 0 1 {name=l80 lab=VSS}
+T {CMOS clock: switches} 280 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 480 0 0 {name=MT L=1 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 520 450 0 1 {name=l81 lab=t}
+C {devices/lab_pin.sym} 520 510 0 1 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 480 480 0 0 {name=l83 lab=nbias}
+C {devices/lab_pin.sym} 520 480 0 1 {name=l84 lab=VSS}
+T {8x bias: 160 uA} 560 470 0 0 0.2 0.2 {}
+T {split 55/45 read/latch} 560 495 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 1400 -200 0 0 {name=Cq gnd=VSS value=2f m=1}
+C {devices/lab_pin.sym} 1400 -210 0 0 {name=l85 lab=q}
+C {devices/parax_cap.sym} 1400 -100 0 0 {name=Cqb gnd=VSS value=2f m=1}
+C {devices/lab_pin.sym} 1400 -110 0 0 {name=l86 lab=qb}
+T {route to next stage, ~20 um} 1440 -180 0 0 0.2 0.2 {}

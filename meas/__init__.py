@@ -1,0 +1,1 @@
+"""Measurements that turn simulation output into the project's figures."""

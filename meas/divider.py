@@ -1,0 +1,222 @@
+"""Divider bench figures: load select, miscounts over N = 16..24 and the prescaler's band edges.
+
+Usage: python3 -m meas.divider RUN_DIR
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas.edges import crossings, read_wrdata
+from meas.periods import cycles_per_period
+
+SELECT_N = 23
+SELECT_GHZ = ("0.65", "1.0", "1.45")
+COUNT_RUNS = {(ghz, n) for ghz in ("0.7", "1.0", "1.35") for n in range(16, 25)}
+LOADS = {0: "rhi", 1: "rlo"}
+
+# printed when no load passes load select, so every divider row fails
+NO_LOAD_MISCOUNTS = 1000
+NO_BAND_MIN_GHZ = 99.0
+NO_BAND_MAX_GHZ = 0.0
+
+
+def read_plan(folder):
+    """The runs the deck made, from div_plan.txt."""
+    path = Path(folder, "div_plan.txt")
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from None
+    plan = {"select": [], "supply": [], "count": [], "glide": [], "load": None, "reset": None}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words == ["divider", "runs"]:
+            continue
+        try:
+            if words[0] == "select" and len(words) == 4:
+                plan["select"].append((int(words[1]), words[2], int(words[3])))
+            elif words[0] == "supply" and len(words) == 2:
+                plan["supply"].append(int(words[1]))
+            elif words[0] == "count" and len(words) == 3:
+                plan["count"].append((words[1], int(float(words[2]))))
+            elif words[0] == "glide" and len(words) == 3 and words[1] in ("up", "down"):
+                plan["glide"].append((words[1], int(words[2])))
+            elif words[0] == "load" and len(words) == 2:
+                plan["load"] = int(words[1])
+            elif words[0] == "reset" and len(words) == 2:
+                plan["reset"] = float(words[1])
+            else:
+                raise ValueError
+        except ValueError:
+            raise ValueError(f"{path}:{number}: cannot read {line!r}") from None
+    if plan["reset"] is None or plan["load"] is None:
+        raise ValueError(f"{path}: no reset time or no chosen load")
+    if not plan["count"] or sorted(way for way, _ in plan["glide"]) != ["down", "up"]:
+        raise ValueError(f"{path}: count or glide runs missing")
+    return plan
+
+
+def edges(path, after=0.0):
+    """Rising edges of the tap, pclk and div_clk columns, at half the tap's swing."""
+    t, columns = read_wrdata(path)
+    if len(columns) != 3:
+        raise ValueError(f"{path}: expected tap, pclk and div_clk, got {len(columns)} columns")
+    tap, pclk, div = columns
+    level = 0.5 * (tap.max() + tap.min())
+    if tap.max() - tap.min() < 0.5 * level:
+        raise ValueError(f"{path}: the tap clock does not swing")
+    found = [crossings(t, wave, level) for wave in (tap, pclk, div)]
+    tap_edges = found[0]
+    if tap_edges.size < 2:
+        raise ValueError(f"{path}: fewer than two input cycles")
+    # outputs count only after reset and inside the input record
+    outs = [e[(e > after) & (e <= tap_edges[-1])] for e in found[1:]]
+    return tap_edges, outs[0], outs[1]
+
+
+def output_periods(tap_edges, out_edges):
+    """Input cycles in each whole output period (empty with fewer than two edges)."""
+    if out_edges.size < 2:
+        return np.zeros(0, int)
+    return cycles_per_period(tap_edges, out_edges)
+
+
+def wrong_periods(path, ratio, after):
+    """Output periods of another length than ratio; a run with no whole period counts one."""
+    tap_edges, _, div_edges = edges(path, after)
+    periods = output_periods(tap_edges, div_edges)
+    if periods.size == 0:
+        return 1
+    return int(np.count_nonzero(periods != ratio))
+
+
+def divides_right(path, ratio, after):
+    """Load select's test: at least two whole output periods, every one of ratio cycles."""
+    tap_edges, _, div_edges = edges(path, after)
+    periods = output_periods(tap_edges, div_edges)
+    return periods.size >= 2 and bool(np.all(periods == ratio))
+
+
+def band_edge(path, ratio, after):
+    """Input frequency (GHz) of the last right prescaler period before the first fault.
+
+    The deck starts the glide in the band and moves the input away from it, so
+    the first pclk period that is not 4 or 5 input cycles, or the start of the
+    first output period that is not `ratio` cycles for another reason, ends the
+    continuous range.
+    Returns None when not one period after reset is right.
+    """
+    tap_edges, pclk_edges, div_edges = edges(path, after)
+    if pclk_edges.size < 2:
+        return None
+    start = div_edges[0] if div_edges.size else pclk_edges[-1]
+    pclk_edges = pclk_edges[pclk_edges >= start]
+    if pclk_edges.size < 2:
+        return None
+    moduli = output_periods(tap_edges, pclk_edges)
+    bad = pclk_edges[:-1][(moduli != 4) & (moduli != 5)]
+    fault = bad[0] if bad.size else np.inf
+    # a wrong output period with only 4s and 5s inside is a modulus slip: it
+    # cannot be placed closer than the start of that output period
+    periods = output_periods(tap_edges, div_edges)
+    for k in np.nonzero(periods != ratio)[0]:
+        if not np.any((bad >= div_edges[k]) & (bad < div_edges[k + 1])):
+            fault = min(fault, div_edges[k])
+            break
+    good = np.nonzero(pclk_edges[1:] <= fault)[0]
+    if good.size == 0:
+        return None
+    last = good[-1]
+    inside = tap_edges[(tap_edges >= pclk_edges[last]) & (tap_edges <= pclk_edges[last + 1])]
+    return float((inside.size - 1) / (inside[-1] - inside[0]) / 1e9)
+
+
+def average_power_mw(path):
+    """Prescaler power and half the bias block's supply current (its reference)."""
+    t, columns = read_wrdata(path)
+    if len(columns) != 3:
+        raise ValueError(f"{path}: expected v(VDD), i(Vpre) and i(Vbia), got {len(columns)} columns")
+    vdd, ipre, ibias = columns
+    keep = t >= t[-1] / 2
+    span = t[keep][-1] - t[keep][0]
+    if span <= 0:
+        raise ValueError(f"{path}: too short to average")
+    mean = lambda wave: np.trapezoid(wave[keep], t[keep]) / span
+    return -mean(vdd * ipre) * 1e3, -mean(ibias) / 2 * 1e6
+
+
+def figures(folder):
+    plan = read_plan(folder)
+    after = plan["reset"]
+    out = {}
+
+    passes = {}
+    for load, ghz, ratio in plan["select"]:
+        if load not in LOADS or ghz not in SELECT_GHZ or ratio != SELECT_N:
+            raise ValueError(f"unexpected load-select run {load} {ghz} {ratio}")
+        right = divides_right(Path(folder, f"select_{load}_{ghz}.txt"), ratio, after)
+        passes.setdefault(load, []).append((ghz, right))
+    for load, runs in passes.items():
+        if sorted(ghz for ghz, _ in runs) != sorted(SELECT_GHZ):
+            raise ValueError(f"load {load} was not tested at {', '.join(SELECT_GHZ)} GHz")
+        out[f"{LOADS[load]}_select_passes"] = sum(right for _, right in runs)
+
+    # the rule: R_hi when it passes all three, else R_lo when it does, else none
+    chosen = -1
+    for load in sorted(LOADS):
+        if out.get(f"{LOADS[load]}_select_passes") == len(SELECT_GHZ):
+            chosen = load
+            break
+    if chosen != plan["load"]:
+        raise ValueError(f"the deck ran with load {plan['load']}, the rule picks {chosen}")
+    out["load_selected"] = chosen
+    ran = max(chosen, 0)
+
+    if set(plan["count"]) != COUNT_RUNS or len(plan["count"]) != len(COUNT_RUNS):
+        raise ValueError("the counts do not cover N = 16..24 at 0.7, 1.0 and 1.35 GHz once each")
+    miscounts = sum(wrong_periods(Path(folder, f"count_{ghz}_{n}.txt"), n, after) for ghz, n in plan["count"])
+    ends = {}
+    for way, ratio in plan["glide"]:
+        ends[way] = band_edge(Path(folder, f"glide_{way}.txt"), ratio, after)
+    fin_min = NO_BAND_MIN_GHZ if ends["down"] is None or ends["up"] is None else ends["down"]
+    fin_max = NO_BAND_MAX_GHZ if ends["down"] is None or ends["up"] is None else ends["up"]
+
+    out[f"{LOADS[ran]}_miscounts"] = miscounts
+    out[f"{LOADS[ran]}_fin_min_ghz"] = fin_min
+    out[f"{LOADS[ran]}_fin_max_ghz"] = fin_max
+    if chosen < 0:
+        out["miscounts"] = NO_LOAD_MISCOUNTS
+        out["fin_min_ghz"] = NO_BAND_MIN_GHZ
+        out["fin_max_ghz"] = NO_BAND_MAX_GHZ
+    else:
+        out["miscounts"] = miscounts
+        out["fin_min_ghz"] = fin_min
+        out["fin_max_ghz"] = fin_max
+
+    if ran in plan["supply"]:
+        power, bias = average_power_mw(Path(folder, f"supply_{ran}.txt"))
+        out["prescaler_mw"] = power
+        out["bias_ua"] = bias
+    return out
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m meas.divider RUN_DIR", file=sys.stderr)
+        return 2
+    try:
+        found = figures(argv[1])
+    except ValueError as error:
+        print(f"divider: {error}", file=sys.stderr)
+        return 1
+    if found["load_selected"] < 0:
+        print("note: no load divides by 23 at 0.65, 1.0 and 1.45 GHz; the divider rows print failing figures")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,74 @@
+"""Average supply power over a window of a transient."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from meas.edges import read_wrdata
+
+
+def average_power_mw(t, current, vdd, start, stop, sign=-1):
+    """Mean of sign * vdd * current over [start, stop] in mW, by the trapezoidal rule.
+
+    ngspice gives a voltage source's current as negative while the source
+    delivers power, so the default sign of -1 turns i(vdd) into a positive
+    power. Use sign=+1 for a current measured into the circuit. vdd is a
+    number or a waveform on the same samples as the current.
+    """
+    t, current = np.asarray(t, float), np.asarray(current, float)
+    if t.ndim != 1 or t.shape != current.shape or t.size < 2:
+        raise ValueError("t and current need the same length, two samples or more")
+    vdd = np.broadcast_to(np.asarray(vdd, float), t.shape) if np.ndim(vdd) == 0 else np.asarray(vdd, float)
+    if vdd.shape != t.shape:
+        raise ValueError("vdd is a number or a waveform on the current's samples")
+    if sign not in (-1, 1):
+        raise ValueError(f"sign is -1 or +1, not {sign!r}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current)) and np.all(np.isfinite(vdd))):
+        raise ValueError("waveforms are not all finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time runs backwards")
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise ValueError(f"the window [{start!r}, {stop!r}] is empty")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"the window [{start:g}, {stop:g}] s is outside the run [{t[0]:g}, {t[-1]:g}] s")
+
+    # window ends interpolated, samples between kept
+    power = sign * vdd * current
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, power)], power[inside], [np.interp(stop, t, power)]))
+    energy = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2)
+    return float(energy / (stop - start) * 1e3)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas.power",
+                                     description="Average power drawn from a supply over a window.")
+    parser.add_argument("file", help="wrdata file holding the supply current")
+    parser.add_argument("--column", type=int, default=0, help="vector of the current in the file, from 0")
+    parser.add_argument("--vdd", type=float, required=True, help="supply voltage in V")
+    parser.add_argument("--start", type=float, required=True, help="window start in s")
+    parser.add_argument("--stop", type=float, required=True, help="window end in s")
+    parser.add_argument("--sign", type=int, choices=(-1, 1), default=-1,
+                        help="-1 for a source current (negative while delivering), +1 for a current into the circuit")
+    args = parser.parse_args(argv)
+
+    try:
+        t, columns = read_wrdata(args.file)
+        if not 0 <= args.column < len(columns):
+            raise ValueError(f"{args.file}: no vector {args.column}")
+        power = average_power_mw(t, columns[args.column], args.vdd, args.start, args.stop, args.sign)
+        if not math.isfinite(power):
+            raise ValueError("the power is not finite")
+    except ValueError as error:
+        print(f"meas.power: {error}", file=sys.stderr)
+        return 1
+
+    print(f"power_mw = {power:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

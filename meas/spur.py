@@ -1,0 +1,106 @@
+"""Reference spur of the output clock from its edge times."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from meas.edges import crossings, read_wrdata
+
+
+def spur_lines_dbc(edges, f_ref, start, stop, harmonics=3):
+    """Sideband of each reference harmonic 1..harmonics in dBc, over [start, stop).
+
+    The window is cut down to a whole number of reference periods. The edge
+    times are fitted at once with a straight line (the mean period) and a
+    sinusoid at every harmonic. The phase amplitude A of a line is
+    2 pi TIE / T0, and for small phase modulation its sideband is A / 2.
+    """
+    edges = np.asarray(edges, float).ravel()
+    for name, value in (("f_ref", f_ref), ("start", start), ("stop", stop)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} must be finite, not {value!r}")
+    if f_ref <= 0:
+        raise ValueError(f"f_ref must be positive, not {f_ref!r}")
+    if int(harmonics) != harmonics or harmonics < 1:
+        raise ValueError(f"harmonics must be a whole number from 1, not {harmonics!r}")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("edge times are not all finite")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must rise")
+
+    # whole reference periods
+    cycles = math.floor((stop - start) * f_ref + 1e-9)
+    if cycles < 1:
+        raise ValueError("the window is shorter than one reference period")
+    stop = start + cycles / f_ref
+    t = edges[(edges >= start) & (edges < stop)]
+    unknowns = 2 + 2 * harmonics
+    if t.size < 2 * unknowns:
+        raise ValueError(f"{t.size} edges in the window, too few for the fit")
+
+    # a missing or doubled edge would show up as a large false spur
+    periods = np.diff(t)
+    typical = np.median(periods)
+    if np.any(np.abs(periods / typical - 1) > 0.5):
+        raise ValueError("output periods vary by more than half, an edge is missing or doubled")
+    if t[0] - start > 1.5 * typical or stop - t[-1] > 1.5 * typical:
+        raise ValueError("the edges do not cover the window")
+    if harmonics * f_ref >= 0.5 / typical:
+        raise ValueError("the highest harmonic is above half the output frequency")
+
+    # joint fit of line and sinusoids
+    count = np.arange(t.size, dtype=float)
+    columns = [np.ones_like(t), count]
+    for harmonic in range(1, harmonics + 1):
+        angle = 2 * math.pi * harmonic * f_ref * t
+        columns += [np.cos(angle), np.sin(angle)]
+    design = np.column_stack(columns)
+    coefficients, *_ = np.linalg.lstsq(design, t - t[0], rcond=None)
+    period = coefficients[1]
+    tie_amplitude = np.hypot(coefficients[2::2], coefficients[3::2])
+    phase_amplitude = 2 * math.pi * tie_amplitude / period
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(phase_amplitude / 2)
+
+
+def ref_spur_dbc(edges, f_ref, start, stop, harmonics=3):
+    """Largest reference-harmonic sideband of the clock, in dBc."""
+    return float(np.max(spur_lines_dbc(edges, f_ref, start, stop, harmonics)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas.spur",
+                                     description="Reference spur of an output clock over a settled window.")
+    parser.add_argument("file", help="wrdata file holding the output clock")
+    parser.add_argument("--column", type=int, default=0, help="vector of the clock in the file, from 0")
+    parser.add_argument("--vdd", type=float, required=True, help="supply in V, the threshold is half of it")
+    parser.add_argument("--f-ref", type=float, default=50e6, help="reference frequency in Hz")
+    parser.add_argument("--start", type=float, required=True, help="window start in s")
+    parser.add_argument("--stop", type=float, required=True, help="window end in s")
+    parser.add_argument("--harmonics", type=int, default=3, help="reference harmonics to look at")
+    args = parser.parse_args(argv)
+
+    try:
+        if not (math.isfinite(args.vdd) and args.vdd > 0):
+            raise ValueError(f"vdd must be positive, not {args.vdd!r}")
+        t, columns = read_wrdata(args.file)
+        if not 0 <= args.column < len(columns):
+            raise ValueError(f"{args.file}: no vector {args.column}")
+        edges = crossings(t, columns[args.column], args.vdd / 2, "rise")
+        lines = spur_lines_dbc(edges, args.f_ref, args.start, args.stop, args.harmonics)
+        if not np.all(np.isfinite(lines)):
+            raise ValueError("a spur figure is not finite")
+    except ValueError as error:
+        print(f"meas.spur: {error}", file=sys.stderr)
+        return 1
+
+    print(f"spur_dbc = {np.max(lines):.6g}")
+    for harmonic, line in enumerate(lines, start=1):
+        print(f"spur_h{harmonic}_dbc = {line:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,84 @@
+`timescale 1ns/1ps
+// Fine word into the fclk domain, and a first-order sigma-delta on its
+// fraction. The word crosses whole, through a ring of four registers whose
+// Gray-coded write pointer is synchronised into fclk, so the integer and the
+// fraction reach the DCO on the same fclk edge. Each carry of the modulator
+// turns on the next of the three unit cells for one fclk period, so at most
+// one unit is on and the mean equals the fraction.
+module pll_dither #(
+    parameter logic [14:0] WORD_RESET = 15'h4000
+) (
+    input  logic        ref_clk,
+    input  logic        ref_rst_n,
+    input  logic [14:0] word_next,
+    input  logic        fclk,
+    input  logic        fclk_rst_n,
+    output logic [6:0]  fine,
+    output logic [2:0]  dith
+);
+
+    function automatic logic [1:0] gray_next(input logic [1:0] pointer);
+        case (pointer)
+            2'b00:   return 2'b01;
+            2'b01:   return 2'b11;
+            2'b11:   return 2'b10;
+            default: return 2'b00;
+        endcase
+    endfunction
+
+    // reference side
+    // A slot takes the filter's new word on the edge that updates the integrator.
+    // A slot stays still for three reference cycles after the pointer leaves it,
+    // which covers the synchroniser for any fclk above 50 MHz; a single toggled
+    // register would be overwritten before a slow fclk had read it.
+    logic [14:0] slot [4];
+    logic [1:0]  write_pointer;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            for (int k = 0; k < 4; k++)
+                slot[k] <= WORD_RESET;
+            write_pointer <= 2'b00;
+        end else begin
+            slot[gray_next(write_pointer)] <= word_next;
+            write_pointer <= gray_next(write_pointer);
+        end
+    end
+
+    // pointer into fclk
+    logic [1:0] read_pointer;
+
+    pll_sync #(.WIDTH(2)) pointer_sync (
+        .clk   (fclk),
+        .rst_n (fclk_rst_n),
+        .d     (write_pointer),
+        .q     (read_pointer)
+    );
+
+    // modulator and unit rotation
+    // slot[read_pointer] is read across the clock boundary on purpose: it was
+    // written at least one fclk period before its pointer arrived, and holds.
+    logic [14:0] current;
+    logic [7:0]  accumulator;
+    logic [8:0]  sum;
+    logic [1:0]  turn;
+
+    assign current = slot[read_pointer];
+    assign sum = {1'b0, accumulator} + {1'b0, current[7:0]};
+
+    always_ff @(posedge fclk or negedge fclk_rst_n) begin
+        if (!fclk_rst_n) begin
+            fine        <= WORD_RESET[14:8];
+            accumulator <= '0;
+            turn        <= 2'd0;
+            dith        <= 3'b000;
+        end else begin
+            fine        <= current[14:8];
+            accumulator <= sum[7:0];
+            dith        <= sum[8] ? 3'b001 << turn : 3'b000;
+            if (sum[8])
+                turn <= (turn == 2'd2) ? 2'd0 : turn + 2'd1;
+        end
+    end
+
+endmodule

@@ -1,0 +1,115 @@
+import contextlib
+import io
+import math
+import os
+import tempfile
+import unittest
+
+import numpy as np
+
+from meas import spur
+
+F_REF = 50e6
+F_OUT = 1.2e9
+
+
+def modulated_edges(cycles, tones=(), deviation=0.0, f_out=F_OUT):
+    """Rising edges of a clock with phase tones (TIE amplitude in s, harmonic) and FM at f_ref."""
+    count = np.arange(round(cycles * f_out / F_REF) + 1)
+    t = count / f_out
+    for _ in range(6):
+        tie = sum(amplitude * np.sin(2 * math.pi * harmonic * F_REF * t + 0.3) for amplitude, harmonic in tones)
+        fm = deviation / F_REF * np.sin(2 * math.pi * F_REF * t) / (2 * math.pi * f_out)
+        t = count / f_out + tie - fm
+    return t
+
+
+def expected_dbc(tie_amplitude, f_out=F_OUT):
+    return 20 * math.log10(2 * math.pi * f_out * tie_amplitude / 2)
+
+
+class RefSpur(unittest.TestCase):
+    def test_one_picosecond_at_the_reference(self):
+        edges = modulated_edges(40, tones=[(1e-12, 1)])
+        self.assertAlmostEqual(expected_dbc(1e-12), -48.47, places=2)
+        self.assertAlmostEqual(spur.ref_spur_dbc(edges, F_REF, 0, 40 / F_REF), -48.47, delta=0.2)
+
+    def test_window_is_cut_to_whole_reference_periods(self):
+        edges = modulated_edges(40, tones=[(1e-12, 1)], f_out=F_OUT * 1.0001)
+        dbc = spur.ref_spur_dbc(edges, F_REF, 3.3e-9, 3.3e-9 + 30.6 / F_REF)
+        self.assertAlmostEqual(dbc, expected_dbc(1e-12, F_OUT * 1.0001), delta=0.2)
+
+    def test_clean_clock_is_very_low(self):
+        self.assertLess(spur.ref_spur_dbc(modulated_edges(40), F_REF, 0, 40 / F_REF), -150)
+
+    def test_frequency_modulation(self):
+        edges = modulated_edges(40, deviation=1e6)
+        self.assertAlmostEqual(spur.ref_spur_dbc(edges, F_REF, 0, 40 / F_REF),
+                               20 * math.log10(1e6 / (2 * F_REF)), delta=0.2)
+
+    def test_largest_harmonic_is_reported_either_order(self):
+        for small, large in ((1, 2), (2, 1)):
+            edges = modulated_edges(40, tones=[(1e-12, small), (3e-12, large)])
+            lines = spur.spur_lines_dbc(edges, F_REF, 0, 40 / F_REF)
+            self.assertEqual(len(lines), 3)
+            self.assertAlmostEqual(lines[small - 1], expected_dbc(1e-12), delta=0.2)
+            self.assertAlmostEqual(lines[large - 1], expected_dbc(3e-12), delta=0.2)
+            self.assertLess(lines[2], -150)
+            self.assertAlmostEqual(spur.ref_spur_dbc(edges, F_REF, 0, 40 / F_REF), expected_dbc(3e-12), delta=0.2)
+
+    def test_bad_input_fails(self):
+        edges = modulated_edges(10, tones=[(1e-12, 1)])
+        with self.assertRaises(ValueError):
+            spur.ref_spur_dbc(edges, F_REF, 0, 0.5 / F_REF)
+        with self.assertRaises(ValueError):
+            spur.ref_spur_dbc(edges, F_REF, 20 / F_REF, 30 / F_REF)
+        with self.assertRaises(ValueError):
+            spur.ref_spur_dbc(np.delete(edges, 100), F_REF, 0, 10 / F_REF)
+        with self.assertRaises(ValueError):
+            spur.ref_spur_dbc(np.append(edges, np.nan), F_REF, 0, 10 / F_REF)
+        with self.assertRaises(ValueError):
+            spur.ref_spur_dbc(edges[::-1], F_REF, 0, 10 / F_REF)
+        with self.assertRaises(ValueError):
+            spur.ref_spur_dbc(edges, -F_REF, 0, 10 / F_REF)
+        with self.assertRaises(ValueError):
+            spur.ref_spur_dbc(edges, F_REF, 0, 10 / F_REF, harmonics=20)
+
+
+class CommandLine(unittest.TestCase):
+    def clock_file(self, edges, stop):
+        t = np.arange(0, stop, 10e-12)
+        period = 1 / F_OUT
+        v = np.zeros_like(t)
+        for edge in edges:
+            v += np.clip((t - edge) / 100e-12, 0, 1) - np.clip((t - edge - period / 2) / 100e-12, 0, 1)
+        handle, path = tempfile.mkstemp(suffix=".txt")
+        with os.fdopen(handle, "w") as stream:
+            np.savetxt(stream, np.column_stack([t, 1.8 * v]))
+        self.addCleanup(os.remove, path)
+        return path
+
+    def run_main(self, argv):
+        out, err = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+            status = spur.main(argv)
+        return status, dict(line.split(" = ") for line in out.getvalue().splitlines())
+
+    def test_spur_of_a_waveform(self):
+        path = self.clock_file(modulated_edges(12, tones=[(1e-12, 1)]), 12 / F_REF)
+        status, figures = self.run_main([path, "--vdd", "1.8", "--start", "20e-9", "--stop", "220e-9"])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(float(figures["spur_dbc"]), -48.47, delta=0.2)
+        self.assertEqual(figures["spur_dbc"], figures["spur_h1_dbc"])
+
+    def test_missing_or_short_input_fails(self):
+        status, _ = self.run_main(["/nonexistent/out.txt", "--vdd", "1.8", "--start", "0", "--stop", "1e-6"])
+        self.assertNotEqual(status, 0)
+        path = self.clock_file(modulated_edges(4), 4 / F_REF)
+        status, _ = self.run_main([path, "--vdd", "1.8", "--start", "0", "--stop", "1e-6"])
+        self.assertNotEqual(status, 0)
+        status, _ = self.run_main([path, "--vdd", "1.8", "--start", "0", "--stop", "5e-9"])
+        self.assertNotEqual(status, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
