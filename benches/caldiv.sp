@@ -10,11 +10,11 @@ Vss VSS 0 0
 Vtap src 0 pulse(0 {vdd} 0 80p 80p {per/2-80p} {per})
 Rtap src tap 500
 
-* Stand-in for the tap buffer until its cell exists: two kit inverters,
-* with the prescaler's clock input as an estimated 10 fF on ck.
-Xbuf1 tap VSS VSS VDD VDD ckn sky130_fd_sc_hd__inv_2
-Xbuf2 ckn VSS VSS VDD VDD ck sky130_fd_sc_hd__inv_2
-Cpre ck VSS 10f
+Xtap VDD VSS tap ck ckb tapbuf
+
+* prescaler clock inputs on ck and ckb (estimate)
+Cpre ck VSS 23f
+Cpreb ckb VSS 23f
 
 Xdut VDD VSS ck fclk caldiv
 

@@ -1,9 +1,9 @@
 DCO bench: every coarse band at fine 0 and 127, with its tap and output buffers
 .include ../spice/dco.spice
 .include ../spice/caldiv.spice
+.include ../spice/prescaler.spice
 
 * bit levels, set by the sweep below
-.param sen=0
 .param sbt0=0 sbt1=0 sbt2=0 sbt3=0 sbt4=0 sbt5=0 sbt6=0 sbm0=0 sbm1=0
 .param sf0=0 sf1=0 sf2=0 sf3=0 sf4=0 sf5=0 sf6=0
 
@@ -11,6 +11,7 @@ DCO bench: every coarse band at fine 0 and 127, with its tap and output buffers
 Vdco VDD 0 {vdd}
 Vbuf VDDB 0 {vdd}
 Vout VDDO 0 {vdd}
+Vpre VDDP 0 {vdd}
 Vlog VDDL 0 {vdd}
 Vss VSS 0 0
 Vhalf half 0 {vdd/2}
@@ -53,18 +54,20 @@ xf6 l_f6 VSS VSS VDDL VDDL f6 sky130_fd_sc_hd__buf_2
 xd0 VSS VSS VSS VDDL VDDL d0 sky130_fd_sc_hd__buf_2
 xd1 VSS VSS VSS VDDL VDDL d1 sky130_fd_sc_hd__buf_2
 xd2 VSS VSS VSS VDDL VDDL d2 sky130_fd_sc_hd__buf_2
+xmc VSS VSS VSS VDDL VDDL mc sky130_fd_sc_hd__buf_2
+xls VSS VSS VSS VDDL VDDL load_sel sky130_fd_sc_hd__buf_2
 
 xdco VDD VSS en bt0 bt1 bt2 bt3 bt4 bt5 bt6 bm0 bm1 f0 f1 f2 f3 f4 f5 f6 d0 d1 d2 ring0 ring1 ring2 dco
 
-* tap buffer into the static /8 and the prescaler. Until the prescaler exists,
-* its clock inputs are taken as 20 fF on ck and on ckb: four clocked devices
-* of about 3/0.15 um in its first divide-by-2 cell on each phase.
+* tap buffer into the static /8 and the prescaler (divide by 4, high-value load)
 xtap VDDB VSS ring0 ck ckb tapbuf
 xcal VDDB VSS ck fclk caldiv
-Cpre_ck ck VSS 20f
-Cpre_ckb ckb VSS 20f
-* fclk route to the logic's clock root (estimate)
+xbias VDDP VSS nbias pbias bias_bm
+xpre VDDP VSS ck ckb mc load_sel nbias pclk prescaler
+
+* fclk route to the logic's clock root, pclk into the P/S counters (estimates)
 Cfclk fclk VSS 10f
+Cpclk pclk VSS 5f
 
 * output buffer into the serializer's clock load
 xout VDDO VSS ring1 clk_out outbuf
@@ -177,7 +180,7 @@ alterparam sf4 = 0
 alterparam sf5 = 0
 alterparam sf6 = 1
 reset
-let tguess = 1 / 1.1e9
+let tguess = 1 / 1.0e9
 let tstep = tguess / 50
 let tstop = 0.4n + 11 * tguess
 tran $&tstep $&tstop 0 $&tstep

@@ -2,23 +2,30 @@ Divider bench: tap buffer, 4/5 prescaler and P/S counters, load select, counts a
 .include ../spice/prescaler.spice
 .include ../spice/pscount.spice
 
-* load and divide ratio (N = 4 pv + sv)
+* load and divide ratio (N = 4 pv + sv) for load select and the glides
 .param lsel=0 pv=5 sv=3
 .param bp0={pv - 2*floor(pv/2)} bp1={floor(pv/2) - 2*floor(pv/4)} bp2={floor(pv/4)}
 .param bs0={sv - 2*floor(sv/2)} bs1={floor(sv/2)}
 
 * clock: f0 until t1, then a glide of beta in ln f per input cycle
 .param f0=1e9 t1=0 beta=0 trst=4n
+.param per={1/f0}
 
-Vdd VDD 0 {vdd}
+* stepping = 1 walks N from 16 to 24 in one run, a reset at the start of each step
+.param stepping=0 hi={vdd*stepping} lo={vdd*(1 - stepping)}
+
+* Every run powers up in its first nanosecond, inside the reset, with only the
+* bias on at t = 0: the CML latches, the tap buffer and the counter have no
+* reliable operating point with a half-rail clock.
+Vdd VDD 0 pwl(0 0 1n {vdd})
 Vss VSS 0 0
-Vpre VDDP 0 {vdd}
+Vpre VDDP 0 pwl(0 0 1n {vdd})
 Vbia VDDB 0 {vdd}
 
 * ring tap: 80 ps edges at any frequency, behind the tap node's drive
-Bsrc src 0 V = {vdd}/2 * (1 + tanh(2.2 / (2*pi*80e-12) / flocal(time) * sin(2*pi*phase(time))))
 .func flocal(t) {t < t1 ? f0 : f0 / (1 - beta*f0*(t - t1))}
 .func phase(t) {t < t1 ? f0*t : f0*t1 + (beta == 0 ? f0*(t - t1) : -ln(1 - beta*f0*(t - t1))/beta)}
+Bsrc src 0 V = {vdd}/2 * (1 + tanh(2.2 / (2*pi*80e-12) / flocal(time) * sin(2*pi*phase(time))))
 Rtap src tap 500
 Xtap VDD VSS tap ck ckb tapbuf
 
@@ -27,14 +34,32 @@ Ccal ck VSS 5f
 
 Xbias VDDB VSS nbias pbias bias_bm
 
-* control bits through kit buffers
-Vp0 a_p0 0 {vdd*bp0}
-Vp1 a_p1 0 {vdd*bp1}
-Vp2 a_p2 0 {vdd*bp2}
-Vs0 a_s0 0 {vdd*bs0}
-Vs1 a_s1 0 {vdd*bs1}
+* bias probe: one tail unit (W=1 L=1) at the tails' drain voltage
+Xunit unit nbias VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+Vunit unit 0 0.55
+
+* control bits through kit buffers. The steps start at input cycles
+* 0 58 119 183 250 320 393 469 548 (N = 16..24) and the run ends at 630.
+Vp0 a_p0 w_p0 {vdd*bp0*(1 - stepping)}
+Vp0n w_p0 0 pwl(0 0 {250*per} 0 {250*per+50p} {hi} {548*per} {hi} {548*per+50p} 0)
+Vp1 a_p1 w_p1 {vdd*bp1*(1 - stepping)}
+Vp1n w_p1 0 pwl(0 0 {548*per} 0 {548*per+50p} {hi})
+Vp2 a_p2 w_p2 {vdd*bp2*(1 - stepping)}
+Vp2n w_p2 0 {hi}
+Vs0 a_s0 w_s0 {vdd*bs0*(1 - stepping)}
+Vs0n w_s0 0 pwl(0 0 {58*per} 0 {58*per+50p} {hi} {119*per} {hi} {119*per+50p} 0
++ {183*per} 0 {183*per+50p} {hi} {250*per} {hi} {250*per+50p} 0 {320*per} 0 {320*per+50p} {hi}
++ {393*per} {hi} {393*per+50p} 0 {469*per} 0 {469*per+50p} {hi} {548*per} {hi} {548*per+50p} 0)
+Vs1 a_s1 w_s1 {vdd*bs1*(1 - stepping)}
+Vs1n w_s1 0 pwl(0 0 {119*per} 0 {119*per+50p} {hi} {250*per} {hi} {250*per+50p} 0
++ {393*per} 0 {393*per+50p} {hi} {548*per} {hi} {548*per+50p} 0)
 Vls a_ls 0 {vdd*lsel}
-Vrst a_rst 0 pwl(0 {vdd} {trst} {vdd} {trst + 50p} 0)
+Vrst a_rst w_rst pwl(0 {lo} {trst} {lo} {trst+50p} 0)
+Vrstn w_rst 0 pwl(0 {hi} {3*per} {hi} {3*per+50p} 0
++ {58*per} 0 {58*per+50p} {hi} {61*per} {hi} {61*per+50p} 0 {119*per} 0 {119*per+50p} {hi} {122*per} {hi} {122*per+50p} 0
++ {183*per} 0 {183*per+50p} {hi} {186*per} {hi} {186*per+50p} 0 {250*per} 0 {250*per+50p} {hi} {253*per} {hi} {253*per+50p} 0
++ {320*per} 0 {320*per+50p} {hi} {323*per} {hi} {323*per+50p} 0 {393*per} 0 {393*per+50p} {hi} {396*per} {hi} {396*per+50p} 0
++ {469*per} 0 {469*per+50p} {hi} {472*per} {hi} {472*per+50p} 0 {548*per} 0 {548*per+50p} {hi} {551*per} {hi} {551*per+50p} 0)
 Xbp0 a_p0 VSS VSS VDD VDD p0 sky130_fd_sc_hd__buf_2
 Xbp1 a_p1 VSS VSS VDD VDD p1 sky130_fd_sc_hd__buf_2
 Xbp2 a_p2 VSS VSS VDD VDD p2 sky130_fd_sc_hd__buf_2
@@ -52,17 +77,13 @@ Cdiv div_clk VSS 10f
 .control
 * 20 steps an input cycle: edge times agree with 50 steps to 1 ps at 1.35 GHz
 let steps = 20
-let glide = 0.004
+let glide = 0.006
 echo "divider runs" > div_plan.txt
 echo "reset 4e-9" >> div_plan.txt
 
 * load select, exactly the logic's rule: N = 23 at 0.65, 1.0 and 1.45 GHz for each
 * load; R_hi (load_sel = 0) wins when it passes all three, so R_lo runs only after
 * R_hi has failed.
-alterparam pv = 5
-alterparam sv = 3
-alterparam beta = 0
-alterparam t1 = 0
 set chosen = -1
 foreach load 0 1
   if $chosen < 0
@@ -79,7 +100,7 @@ foreach load 0 1
       wrdata select_{$load}_{$fghz}.txt v(tap) v(pclk) v(div_clk)
       echo "select $load $fghz 23" >> div_plan.txt
       if $fghz = 1.0
-        wrdata supply_{$load}.txt v(VDD) i(Vpre) i(Vbia)
+        wrdata supply_{$load}.txt v(VDD) i(Vpre) i(Vunit)
         echo "supply $load" >> div_plan.txt
       end
 
@@ -115,35 +136,34 @@ else
   alterparam lsel = $chosen
 end
 
-* every N from 16 to 24: reset, a first output edge, one whole output period
+* every N from 16 to 24 in one run a frequency: reset, a first output period
+* (start-up, not judged) and at least one whole output period in each step
+alterparam stepping = 1
 foreach fghz 0.7 1.0 1.35
   let f = $fghz * 1e9
   let period = 1 / f
   let tstep = period / steps
+  let tstop = 630 * period
   alterparam f0 = $&f
-  foreach p 4 5 6
-    foreach s 0 1 2 3
-      let n = 4 * $p + $s
-      if $p = 6 and $s > 0
-        destroy all
-      else
-        alterparam pv = $p
-        alterparam sv = $s
-        let tstop = 4e-9 + (2 * n + 6) * period
-        reset
-        tran $&tstep $&tstop 0 $&tstep
-        wrdata count_{$fghz}_{$&n}.txt v(tap) v(pclk) v(div_clk)
-        echo "count $fghz $&n" >> div_plan.txt
-        destroy all
-      end
-    end
-  end
+  reset
+  tran $&tstep $&tstop 0 $&tstep
+  wrdata count_{$fghz}.txt v(tap) v(pclk) v(div_clk)
+  echo "count $fghz 16 0 58" >> div_plan.txt
+  echo "count $fghz 17 58 119" >> div_plan.txt
+  echo "count $fghz 18 119 183" >> div_plan.txt
+  echo "count $fghz 19 183 250" >> div_plan.txt
+  echo "count $fghz 20 250 320" >> div_plan.txt
+  echo "count $fghz 21 320 393" >> div_plan.txt
+  echo "count $fghz 22 393 469" >> div_plan.txt
+  echo "count $fghz 23 469 548" >> div_plan.txt
+  echo "count $fghz 24 548 630" >> div_plan.txt
+  destroy all
 end
+alterparam stepping = 0
 
 * band edges at N = 23: from 1.0 GHz after reset, glide up to 2.2 GHz and down
-* to 0.45 GHz, 2 % of frequency a prescaler period
-alterparam pv = 5
-alterparam sv = 3
+* to 0.5 GHz, 3 % of frequency a prescaler period; mc is kept to judge each
+* prescaler period against it
 alterparam f0 = 1e9
 let hold = 4e-9 + 30e-9
 alterparam t1 = $&hold
@@ -155,14 +175,14 @@ foreach way 1 -1
     let tstep = 1 / (fend * steps)
   else
     set name = down
-    let fend = 0.45e9
+    let fend = 0.5e9
     let tstep = 1e-9 / steps
   end
   alterparam beta = $&beta
   let tstop = hold + (1 - 1e9 / fend) / (beta * 1e9)
   reset
   tran $&tstep $&tstop 0 $&tstep
-  wrdata glide_{$name}.txt v(tap) v(pclk) v(div_clk)
+  wrdata glide_{$name}.txt v(tap) v(pclk) v(div_clk) v(mc)
   echo "glide $name 23" >> div_plan.txt
   destroy all
 end

@@ -48,4 +48,7 @@ re1 err1 0 1meg
 re2 err2 0 1meg
 re3 err3 0 1meg
 
+* KLU factors this size several times faster than the default solver
+.option klu
+
 .include loop_setup.spice

@@ -97,24 +97,30 @@ def frequency_deck(corner, band, fine, load, span):
              "xa VDD VSS REF_IN CLK_OUT ref_clk div_clk fclk late " + " ".join(f"q{k}" for k in range(16)) + " "
              + " ".join(CONTROL_PINS) + " pll_analog"]
     lines += [f"v{pin} {pin} 0 {{{levels[pin]}*vdd}}" for pin in CONTROL_PINS]
-    lines += [".ic v(xa.ring0)=0 v(xa.ring1)={vdd}", ".control", "save v(clk_out)",
-              f"tran {1 / F_TARGET / STEPS_PER_CYCLE:.4g} {span:.4g} 0 {1 / F_TARGET / STEPS_PER_CYCLE:.4g}",
-              "wrdata freq.txt v(clk_out)", ".endc", ".end"]
+    tmax = 1 / F_TARGET / STEPS_PER_CYCLE
+    lines += [".ic v(xa.ring0)=0 v(xa.ring1)={vdd}", ".option klu", ".control", "save v(clk_out)",
+              f"tran {tmax:.4g} {span:.4g} 0 {tmax:.4g}", "wrdata freq.txt v(clk_out)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def measure_frequency(corner, band, fine, load, span=30e-9):
+    """Mean frequency over the second half of a free-running span."""
     run_spice(frequency_deck(corner, band, fine, load, span), corner.folder, f"freq_b{band}_f{fine}")
     t, (clock,) = edges.read_wrdata(corner.folder / "freq.txt")
     rise = edges.crossings(t, clock, corner.vdd / 2, "rise")
-    rise = rise[rise > span / 3]
+    rise = rise[rise > span / 2]
     if rise.size < 4:
         raise RuntimeError(f"the ring did not run at band {band}, fine {fine}")
     return (rise.size - 1) / (rise[-1] - rise[0])
 
 
 def choose_codes(corner, load):
-    """Band and fine preset that put the DCO on the target, found as band search and fine FLL will."""
+    """Band and fine preset that put the DCO on the target, found as band search and fine FLL will.
+
+    The nominal loop corrects at most Kp x 8 fine LSBs while the TDC is saturated, so
+    the preset must hold the frequency well inside half an LSB: the fine word is
+    interpolated between two whole codes measured after the ring has settled.
+    """
     low, high = 0, 31
     found = {}
     while high - low > 1:
@@ -128,12 +134,24 @@ def choose_codes(corner, load):
         if band not in found:
             found[band] = measure_frequency(corner, band, 64, load)
     band = min((low, high), key=lambda one: abs(found[one] - F_TARGET))
-    f_low, f_high = measure_frequency(corner, band, 40, load), measure_frequency(corner, band, 88, load)
-    kf = (f_high - f_low) / 48
-    if kf <= 0:
-        raise RuntimeError(f"the fine bank does not raise the frequency at band {band}")
-    fine = 64 + (F_TARGET - found[band]) / kf
-    print(f"# band {band}: {found[band] / 1e9:.4f} GHz at fine 64, Kf {kf / 1e6:.3f} MHz, fine preset {fine:.2f}")
+
+    settled = 100e-9
+    code = 64
+    for _ in range(4):
+        f_low = measure_frequency(corner, band, code, load, settled)
+        f_high = measure_frequency(corner, band, code + 1, load, settled)
+        kf = f_high - f_low
+        if kf <= 0:
+            raise RuntimeError(f"the fine bank does not raise the frequency at band {band}, fine {code}")
+        step = (F_TARGET - f_low) / kf
+        if 0 <= step <= 1:
+            break
+        code = int(np.clip(code + np.floor(step), 0, 126))
+    else:
+        raise RuntimeError(f"no fine code brackets the target at band {band}")
+    fine = code + step
+    print(f"# band {band}: {found[band] / 1e9:.4f} GHz at fine 64; fine {code}: {f_low / 1e9:.5f} GHz, "
+          f"Kf {kf / 1e6:.3f} MHz; fine preset {fine:.3f}")
     if not 16 <= fine <= 111:
         raise RuntimeError(f"fine preset {fine:.1f} falls outside the middle of the fine range at band {band}")
     return band, fine, kf

@@ -11,8 +11,9 @@ vsupply VDD 0 {vdd}
 .option reltol=1e-4
 
 * reference: 50 MHz from 50 ohm into a 1 pF pad
-* The source starts high, so the operating point holds the arbiter's first flop clear.
-vref refsrc 0 pulse({vdd} 0 1n 0.5n 0.5n {tref/2-0.5n} {tref})
+* The source starts high, so the operating point holds the arbiter's first flop clear. Its edges
+* are 100 ps: on slower ramps the Schmitt trips between time points and ref_clk wanders by ps.
+vrefclk refsrc 0 pulse({vdd} 0 1n 0.1n 0.1n {tref/2-0.1n} {tref})
 rref refsrc pad 50
 cpad pad 0 1p
 xref VDD 0 pad ref_clk refbuf
@@ -47,15 +48,18 @@ clate late 0 4f
 
 .control
 set num_threads=1
-save v(VDD) v(ref_clk) v(div_clk) v(late) v(xtdc.n1) v(xtdc.n13)
+save v(VDD) v(ref_clk) v(div_clk) v(late) v(xtdc.n1) v(xtdc.n13) v(xtdc.vref)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
-* sweep plan: code sweep in steps of D/4 over +-12.25 D, arbiter points in s
-let perstep = 4
-let codespan = 12.25
+* sweep plan: the code sweep in steps of D/8 over +-8.5 D and D/4 out to +-12.5 D,
+* then the arbiter points in s. No arbiter point comes within 1 ns of zero.
+let finespan = 8.5
+let finestep = 8
+let coarsestep = 4
+let codespan = 12.5
 let arbfirst = -9.5e-9
-let arbstep = 1.9e-9
-let arbcount = 11
+let arbstep = 2.1111e-9
+let arbcount = 10
 let leadfirst = -3.7e-9
 let leadstep = 0.1e-9
 let leadcount = 4
@@ -70,13 +74,14 @@ meas tran edge1 when v(ref_clk)=$&half rise=1
 meas tran edge2 when v(ref_clk)=$&half rise=2
 meas tran edge3 when v(ref_clk)=$&half rise=3
 meas tran divfirst when v(div_clk)=$&half rise=1
-meas tran tap1 when v(xtdc.n1)=$&half fall=1
-meas tran tap13 when v(xtdc.n13)=$&half fall=1
+* D where the taps cross vref, as the flops see it, so the sweep's grid keeps one phase to the thresholds
+meas tran tap1 when v(xtdc.n1)=v(xtdc.vref) rise=1
+meas tran tap13 when v(xtdc.n13)=v(xtdc.vref) rise=1
 let step = (tap13 - tap1)/12
 * the default tfirst places this pulse
 let latency = divfirst - 30.2e-9
-let step_est_ps = step*1e12
-echo "step_line_ps = $&step_est_ps"
+let line_step_ps = step*1e12
+echo "line_step_ps = $&line_step_ps"
 
 * settling after the reference edge: every q rises at edge 2 and falls at edge 3
 let qrise = 0
@@ -105,55 +110,80 @@ if laterise - edge3 > latefall - edge2
 end
 echo "q_settle_ps = $&q_settle_ps"
 echo "late_settle_ps = $&late_settle_ps"
+
 * A new analysis makes a new current plot, so the sweeps take these over as variables.
-set plan = ( $&perstep $&codespan $&arbfirst $&arbstep $&arbcount $&leadfirst $&leadstep $&leadcount )
-set found = ( $&half $&edge2 $&latency $&step $&tref )
+let outer = (codespan - finespan)*coarsestep
+set plan = ( $&finespan $&finestep $&coarsestep $&outer $&arbfirst $&arbstep $&arbcount $&leadfirst $&leadstep $&leadcount )
+set found = ( $&half $&edge1 $&latency $&step $&tref )
 echo "# phase_s q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 late" > tdc_sweep.txt
 
-* three sweeps: fine code sweep, arbiter across +-T/2, leads just past the pulse
-foreach sweep 0 1 2
+* five sweeps: the code sweep's three parts, the arbiter across +-T/2, and leads just past
+* the divider pulse. Pulse n lands on reference edge n at first + (n-1) delta. Edge 1 needs
+* no warm-up: at the operating point the reference is high, the arbiter clear and the flops
+* hold a decision on the idle line.
+foreach sweep 0 1 2 3 4
   destroy all
   let half = $found[1]
-  let edge2 = $found[2]
+  let edge1 = $found[2]
   let latency = $found[3]
   let step = $found[4]
   let tref = $found[5]
   if $sweep = 0
-    let points = 2*$plan[2]*$plan[1] + 1
-    let delta = step/$plan[1]
-    let first = -$plan[2]*step
+    let points = $plan[4]
+    let delta = step/$plan[3]
+    let first = -$plan[1]*step - points*delta
   end
   if $sweep = 1
-    let points = $plan[5]
-    let delta = $plan[4]
-    let first = $plan[3]
+    let points = 2*$plan[1]*$plan[2] + 1
+    let delta = step/$plan[2]
+    let first = -$plan[1]*step
   end
   if $sweep = 2
-    let points = $plan[8]
-    let delta = $plan[7]
-    let first = $plan[6]
+    let points = $plan[4]
+    let delta = step/$plan[3]
+    let first = $plan[1]*step + delta
   end
-
-  * pulse n lands at reference edge n+1, at first + (n-1) delta
-  let start = edge2 + first - latency
+  if $sweep = 3
+    let points = $plan[7]
+    let delta = $plan[6]
+    let first = $plan[5]
+  end
+  if $sweep = 4
+    let points = $plan[10]
+    let delta = $plan[9]
+    let first = $plan[8]
+  end
+  let start = edge1 + first - latency
   let period = tref + delta
-  let stop = edge2 + (points - 1)*tref + 19.8e-9
-  set run = ( $&half $&points )
+  let stop = edge1 + (points - 1)*tref + 19.8e-9
+  set run = ( $&half $&points $&first $&delta )
   alterparam tfirst = $&start
   alterparam tdiv = $&period
   reset
   tran 20p $&stop 0 1n
   let half = $run[1]
   let points = $run[2]
+  let first = $run[3]
+  let delta = $run[4]
+
+  * The sources set the spacing exactly. The edge crossings, read a few ps apart by the time
+  * step, give only the common shift, averaged over the run.
+  let shift = 0
+  let n = 0
+  while n < points
+    let edge = n + 1
+    meas tran refedge when v(ref_clk)=$&half rise=$&edge
+    meas tran divedge when v(div_clk)=$&half rise=$&edge
+    let shift = shift + (divedge - refedge - first - n*delta)/points
+    let n = n + 1
+  end
 
   let n = 0
   while n < points
-    let edge = n + 2
-    let pulse = n + 1
-    meas tran refedge when v(ref_clk)=$&half rise=$&edge
-    meas tran divedge when v(div_clk)=$&half rise=$&pulse
-    let phase = divedge - refedge
-    let readout = refedge + 19.5e-9
+    let edge = n + 1
+    meas tran refread when v(ref_clk)=$&half rise=$&edge
+    let phase = first + n*delta + shift
+    let readout = refread + 19.5e-9
     meas tran level0 find v(q0) at=$&readout
     meas tran level1 find v(q1) at=$&readout
     meas tran level2 find v(q2) at=$&readout

@@ -133,6 +133,7 @@ C {devices/lab_pin.sym} 570 270 0 1 {name=l54 lab=w2}
 C {devices/lab_pin.sym} 570 330 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 570 300 0 1 {name=l56 lab=VSS}
 T {three-high pull-down: W=0.65} 100 370 0 0 0.2 0.2 {}
+T {single: W=0.42} 60 160 0 0 0.2 0.2 {}
 T {div decode: j2=0, j3=1} 700 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -450 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -150,6 +151,7 @@ C {devices/lab_pin.sym} 780 -350 0 0 {name=l61 lab=q3b}
 C {devices/lab_pin.sym} 820 -320 0 1 {name=l62 lab=ddiv}
 C {devices/lab_pin.sym} 820 -380 0 1 {name=l63 lab=u5}
 C {devices/lab_pin.sym} 820 -350 0 1 {name=l64 lab=VDD}
+T {NOR: min devices} 760 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -231,6 +233,7 @@ C {devices/lab_pin.sym} 1330 200 0 0 {name=l101 lab=div}
 C {devices/lab_pin.sym} 1370 170 0 1 {name=l102 lab=w4}
 C {devices/lab_pin.sym} 1370 230 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 1370 200 0 1 {name=l104 lab=VSS}
+T {two-high: W=0.42, 0.5 ns slack} 1160 270 0 0 0.2 0.2 {}
 T {mc driver: prescaler input} 1500 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1650 -150 0 0 {name=M27 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -124,7 +124,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l57 lab=qb}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l58 lab=s1}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l58 lab=s2}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l59 lab=m}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=MS2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -132,7 +132,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 880 -30 0 1 {name=l61 lab=q}
-C {devices/lab_pin.sym} 880 30 0 1 {name=l62 lab=s1}
+C {devices/lab_pin.sym} 880 30 0 1 {name=l62 lab=s2}
 C {devices/lab_pin.sym} 840 0 0 0 {name=l63 lab=mb}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l64 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=MS3 L=0.15 W=1.67 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -140,7 +140,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l65 lab=qb}
-C {devices/lab_pin.sym} 1040 30 0 1 {name=l66 lab=s0}
+C {devices/lab_pin.sym} 1040 30 0 1 {name=l66 lab=s3}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l67 lab=q}
 C {devices/lab_pin.sym} 1040 0 0 1 {name=l68 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 0 0 0 {name=MS4 L=0.15 W=1.67 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -148,39 +148,63 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l69 lab=q}
-C {devices/lab_pin.sym} 1200 30 0 1 {name=l70 lab=s0}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l70 lab=s3}
 C {devices/lab_pin.sym} 1160 0 0 0 {name=l71 lab=qb}
 C {devices/lab_pin.sym} 1200 0 0 1 {name=l72 lab=VSS}
 T {slave read / latch} 680 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MC0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MC0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 270 0 1 {name=l73 lab=s0}
-C {devices/lab_pin.sym} 320 330 0 1 {name=l74 lab=t}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l75 lab=ckb}
-C {devices/lab_pin.sym} 320 300 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MC1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 220 270 0 1 {name=l73 lab=s0}
+C {devices/lab_pin.sym} 220 330 0 1 {name=l74 lab=tm}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l75 lab=ckb}
+C {devices/lab_pin.sym} 220 300 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MC1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 270 0 1 {name=l77 lab=s1}
-C {devices/lab_pin.sym} 720 330 0 1 {name=l78 lab=t}
-C {devices/lab_pin.sym} 680 300 0 0 {name=l79 lab=ck}
-C {devices/lab_pin.sym} 720 300 0 1 {name=l80 lab=VSS}
-T {CMOS clock: switches} 280 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 480 0 0 {name=MT L=1 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 420 270 0 1 {name=l77 lab=s1}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l78 lab=tm}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l79 lab=ck}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=MTM L=1 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 450 0 1 {name=l81 lab=t}
-C {devices/lab_pin.sym} 520 510 0 1 {name=l82 lab=VSS}
-C {devices/lab_pin.sym} 480 480 0 0 {name=l83 lab=nbias}
-C {devices/lab_pin.sym} 520 480 0 1 {name=l84 lab=VSS}
-T {8x bias: 160 uA} 560 470 0 0 0.2 0.2 {}
-T {split 55/45 read/latch} 560 495 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 450 0 1 {name=l81 lab=tm}
+C {devices/lab_pin.sym} 320 510 0 1 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 280 480 0 0 {name=l83 lab=nbias}
+C {devices/lab_pin.sym} 320 480 0 1 {name=l84 lab=VSS}
+T {master: read on ckb, latch on ck} 180 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MC2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l85 lab=s2}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l86 lab=ts}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l87 lab=ck}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l88 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MC3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 270 0 1 {name=l89 lab=s3}
+C {devices/lab_pin.sym} 1020 330 0 1 {name=l90 lab=ts}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l91 lab=ckb}
+C {devices/lab_pin.sym} 1020 300 0 1 {name=l92 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=MTS L=1 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 450 0 1 {name=l93 lab=ts}
+C {devices/lab_pin.sym} 920 510 0 1 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 880 480 0 0 {name=l95 lab=nbias}
+C {devices/lab_pin.sym} 920 480 0 1 {name=l96 lab=VSS}
+T {slave: read on ck, latch on ckb} 780 360 0 0 0.2 0.2 {}
+T {4x bias: ~72 uA a latch} 360 530 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1400 -200 0 0 {name=Cq gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1400 -210 0 0 {name=l85 lab=q}
+C {devices/lab_pin.sym} 1400 -210 0 0 {name=l97 lab=q}
 C {devices/parax_cap.sym} 1400 -100 0 0 {name=Cqb gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1400 -110 0 0 {name=l86 lab=qb}
+C {devices/lab_pin.sym} 1400 -110 0 0 {name=l98 lab=qb}
 T {route to next stage, ~20 um} 1440 -180 0 0 0.2 0.2 {}

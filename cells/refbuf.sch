@@ -56,7 +56,8 @@ C {devices/lab_pin.sym} 280 160 0 0 {name=l21 lab=sb}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 320 190 0 1 {name=l23 lab=sn}
 C {devices/lab_pin.sym} 320 160 0 1 {name=l24 lab=VSS}
-T {feedback pair sets hysteresis} 340 -60 0 0 0.2 0.2 {}
+T {input stacks} -140 60 0 0 0.2 0.2 {}
+T {feedback pair: trips at 1.2 V up, 0.5 V down} 340 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -40 0 0 {name=M7 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 80 60 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l6 lab=out}
 C {devices/lab_pin.sym} 120 90 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 120 60 0 1 {name=l8 lab=VSS}
-T {L=0.15: speed; Wp=2Wn, equal edges} 160 -80 0 0 0.2 0.2 {}
-T {LVT: D near 28 ps at tt} 160 50 0 0 0.2 0.2 {}
+T {L=0.15: speed; Wp = 2 Wn, equal edges} 160 -80 0 0 0.2 0.2 {}
+T {LVT: D near 30 ps at tt} 160 50 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 300 60 0 0 {name=C1 gnd=VSS value=1f m=1}
 C {devices/lab_pin.sym} 300 50 0 0 {name=l9 lab=out}
-T {tap to next stage and two flops, ~10 um} 320 70 0 0 0.2 0.2 {}
+T {tap to next stage and flop, ~10 um} 320 70 0 0 0.2 0.2 {}

@@ -13,6 +13,7 @@ from meas.periods import cycles_per_period
 
 SELECT_N = 23
 SELECT_GHZ = ("0.65", "1.0", "1.45")
+STEP_RESET_CYCLES = 3
 COUNT_RUNS = {(ghz, n) for ghz in ("0.7", "1.0", "1.35") for n in range(16, 25)}
 LOADS = {0: "rhi", 1: "rlo"}
 
@@ -39,8 +40,11 @@ def read_plan(folder):
                 plan["select"].append((int(words[1]), words[2], int(words[3])))
             elif words[0] == "supply" and len(words) == 2:
                 plan["supply"].append(int(words[1]))
-            elif words[0] == "count" and len(words) == 3:
-                plan["count"].append((words[1], int(float(words[2]))))
+            elif words[0] == "count" and len(words) == 5:
+                start, end = int(words[3]), int(words[4])
+                if not 0 <= start < end:
+                    raise ValueError
+                plan["count"].append((words[1], int(words[2]), start, end))
             elif words[0] == "glide" and len(words) == 3 and words[1] in ("up", "down"):
                 plan["glide"].append((words[1], int(words[2])))
             elif words[0] == "load" and len(words) == 2:
@@ -58,12 +62,17 @@ def read_plan(folder):
     return plan
 
 
-def edges(path, after=0.0):
-    """Rising edges of the tap, pclk and div_clk columns, at half the tap's swing."""
+def edges(path, after=0.0, with_mc=False):
+    """Rising edges of the tap, pclk and div_clk columns, at half the tap's swing.
+
+    with_mc: the file has a fourth column, mc, and its level (0 or 1) at each
+    pclk edge is returned too.
+    """
     t, columns = read_wrdata(path)
-    if len(columns) != 3:
-        raise ValueError(f"{path}: expected tap, pclk and div_clk, got {len(columns)} columns")
-    tap, pclk, div = columns
+    wanted = 4 if with_mc else 3
+    if len(columns) != wanted:
+        raise ValueError(f"{path}: expected {wanted} columns (tap, pclk, div_clk{', mc' if with_mc else ''}), got {len(columns)}")
+    tap, pclk, div = columns[:3]
     level = 0.5 * (tap.max() + tap.min())
     if tap.max() - tap.min() < 0.5 * level:
         raise ValueError(f"{path}: the tap clock does not swing")
@@ -73,7 +82,10 @@ def edges(path, after=0.0):
         raise ValueError(f"{path}: fewer than two input cycles")
     # outputs count only after reset and inside the input record
     outs = [e[(e > after) & (e <= tap_edges[-1])] for e in found[1:]]
-    return tap_edges, outs[0], outs[1]
+    if not with_mc:
+        return tap_edges, outs[0], outs[1]
+    mc = (np.interp(outs[0], t, columns[3]) > level).astype(int)
+    return tap_edges, outs[0], outs[1], mc
 
 
 def output_periods(tap_edges, out_edges):
@@ -83,13 +95,34 @@ def output_periods(tap_edges, out_edges):
     return cycles_per_period(tap_edges, out_edges)
 
 
-def wrong_periods(path, ratio, after):
-    """Output periods of another length than ratio; a run with no whole period counts one."""
-    tap_edges, _, div_edges = edges(path, after)
-    periods = output_periods(tap_edges, div_edges)
+def wrong_periods(tap_edges, div_edges, ratio, start, end):
+    """Output periods inside [start, end) of another length than ratio.
+
+    The first output period after a reset is the counter's start-up and is
+    not judged; a step with no whole period after it counts one.
+    """
+    inside = div_edges[(div_edges > start) & (div_edges < end)][1:]
+    periods = output_periods(tap_edges, inside)
     if periods.size == 0:
         return 1
     return int(np.count_nonzero(periods != ratio))
+
+
+def count_run(path, ghz, steps, reset_cycles):
+    """Miscounts of one run that walks through several N, each after its own reset.
+
+    steps holds (N, first input cycle, end input cycle) at ghz; the output is
+    judged from reset_cycles past the start of each step, when its reset has
+    let go.
+    """
+    tap_edges, _, div_edges = edges(path)
+    period = 1e-9 / ghz
+    total = 0
+    for n, start, end in steps:
+        if end * period > tap_edges[-1] + period:
+            raise ValueError(f"{path}: the run ends before input cycle {end}")
+        total += wrong_periods(tap_edges, div_edges, n, (start + reset_cycles) * period, end * period)
+    return total
 
 
 def divides_right(path, ratio, after):
@@ -99,33 +132,27 @@ def divides_right(path, ratio, after):
     return periods.size >= 2 and bool(np.all(periods == ratio))
 
 
-def band_edge(path, ratio, after):
+def band_edge(path, after):
     """Input frequency (GHz) of the last right prescaler period before the first fault.
 
-    The deck starts the glide in the band and moves the input away from it, so
-    the first pclk period that is not 4 or 5 input cycles, or the start of the
-    first output period that is not `ratio` cycles for another reason, ends the
-    continuous range.
-    Returns None when not one period after reset is right.
+    The deck starts the glide in the band and moves the input away from it.
+    The prescaler is judged on pclk alone: a period that starts at a pclk
+    rising edge must last 5 input cycles when mc is 1 there and 4 when it is
+    0 (the counter moves mc only after that edge). The first period that
+    does not ends the continuous range; the counter's own output is judged
+    by the counts. Returns None when not one period after the first output
+    edge is right.
     """
-    tap_edges, pclk_edges, div_edges = edges(path, after)
-    if pclk_edges.size < 2:
+    tap_edges, pclk_edges, div_edges, mc = edges(path, after, with_mc=True)
+    if div_edges.size == 0:
         return None
-    start = div_edges[0] if div_edges.size else pclk_edges[-1]
-    pclk_edges = pclk_edges[pclk_edges >= start]
+    keep = pclk_edges >= div_edges[0]
+    pclk_edges, mc = pclk_edges[keep], mc[keep]
     if pclk_edges.size < 2:
         return None
     moduli = output_periods(tap_edges, pclk_edges)
-    bad = pclk_edges[:-1][(moduli != 4) & (moduli != 5)]
-    fault = bad[0] if bad.size else np.inf
-    # a wrong output period with only 4s and 5s inside is a modulus slip: it
-    # cannot be placed closer than the start of that output period
-    periods = output_periods(tap_edges, div_edges)
-    for k in np.nonzero(periods != ratio)[0]:
-        if not np.any((bad >= div_edges[k]) & (bad < div_edges[k + 1])):
-            fault = min(fault, div_edges[k])
-            break
-    good = np.nonzero(pclk_edges[1:] <= fault)[0]
+    wrong = moduli != 4 + mc[:-1]
+    good = np.arange(moduli.size) if not wrong.any() else np.arange(np.argmax(wrong))
     if good.size == 0:
         return None
     last = good[-1]
@@ -133,18 +160,18 @@ def band_edge(path, ratio, after):
     return float((inside.size - 1) / (inside[-1] - inside[0]) / 1e9)
 
 
-def average_power_mw(path):
-    """Prescaler power and half the bias block's supply current (its reference)."""
+def supply_figures(path):
+    """Prescaler power (mW) and the current of one tail unit on nbias (uA)."""
     t, columns = read_wrdata(path)
     if len(columns) != 3:
-        raise ValueError(f"{path}: expected v(VDD), i(Vpre) and i(Vbia), got {len(columns)} columns")
-    vdd, ipre, ibias = columns
+        raise ValueError(f"{path}: expected v(VDD), i(Vpre) and i(Vunit), got {len(columns)} columns")
+    vdd, ipre, iunit = columns
     keep = t >= t[-1] / 2
     span = t[keep][-1] - t[keep][0]
     if span <= 0:
         raise ValueError(f"{path}: too short to average")
     mean = lambda wave: np.trapezoid(wave[keep], t[keep]) / span
-    return -mean(vdd * ipre) * 1e3, -mean(ibias) / 2 * 1e6
+    return -mean(vdd * ipre) * 1e3, -mean(iunit) * 1e6
 
 
 def figures(folder):
@@ -174,12 +201,16 @@ def figures(folder):
     out["load_selected"] = chosen
     ran = max(chosen, 0)
 
-    if set(plan["count"]) != COUNT_RUNS or len(plan["count"]) != len(COUNT_RUNS):
+    runs = [(ghz, n) for ghz, n, _, _ in plan["count"]]
+    if set(runs) != COUNT_RUNS or len(runs) != len(COUNT_RUNS):
         raise ValueError("the counts do not cover N = 16..24 at 0.7, 1.0 and 1.35 GHz once each")
-    miscounts = sum(wrong_periods(Path(folder, f"count_{ghz}_{n}.txt"), n, after) for ghz, n in plan["count"])
+    miscounts = 0
+    for ghz in sorted({ghz for ghz, _ in runs}):
+        steps = [(n, start, end) for g, n, start, end in plan["count"] if g == ghz]
+        miscounts += count_run(Path(folder, f"count_{ghz}.txt"), float(ghz), steps, STEP_RESET_CYCLES)
     ends = {}
-    for way, ratio in plan["glide"]:
-        ends[way] = band_edge(Path(folder, f"glide_{way}.txt"), ratio, after)
+    for way, _ in plan["glide"]:
+        ends[way] = band_edge(Path(folder, f"glide_{way}.txt"), after)
     fin_min = NO_BAND_MIN_GHZ if ends["down"] is None or ends["up"] is None else ends["down"]
     fin_max = NO_BAND_MAX_GHZ if ends["down"] is None or ends["up"] is None else ends["up"]
 
@@ -196,7 +227,7 @@ def figures(folder):
         out["fin_max_ghz"] = fin_max
 
     if ran in plan["supply"]:
-        power, bias = average_power_mw(Path(folder, f"supply_{ran}.txt"))
+        power, bias = supply_figures(Path(folder, f"supply_{ran}.txt"))
         out["prescaler_mw"] = power
         out["bias_ua"] = bias
     return out

@@ -3,7 +3,7 @@
 
 * Stage A (p0 -> p2) is one inverter cell and carries the whole fine bank, while
 * stages B and C are two cells each. The weak stage takes about half the period,
-* which keeps the fine step within 1.3x over the middle of the code.
+* which keeps the fine step within 1.4x over the middle of the code.
 xa VDD VSS p0 p2 VDD dco_inv
 xfine VDD VSS p0 p2 f0 f1 f2 f3 f4 f5 f6 d0 d1 d2 dco_tri
 
@@ -16,9 +16,9 @@ xc1 VDD VSS p1 p0 VDD dco_inv
 xc2 VDD VSS p1 p0 VDD dco_inv
 
 * coarse bank on every node
-xk0 VSS p0 bt0 bt1 bt2 bt3 bt4 bt5 bt6 bm0 bm1 dco_cap
-xk1 VSS p1 bt0 bt1 bt2 bt3 bt4 bt5 bt6 bm0 bm1 dco_cap
-xk2 VSS p2 bt0 bt1 bt2 bt3 bt4 bt5 bt6 bm0 bm1 dco_cap
+xk0 VDD VSS p0 bt0 bt1 bt2 bt3 bt4 bt5 bt6 bm0 bm1 dco_cap
+xk1 VDD VSS p1 bt0 bt1 bt2 bt3 bt4 bt5 bt6 bm0 bm1 dco_cap
+xk2 VDD VSS p2 bt0 bt1 bt2 bt3 bt4 bt5 bt6 bm0 bm1 dco_cap
 
 * dummy on p2, the size of the first inverter of tapbuf and outbuf
 XMD1 dummy p2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'

@@ -1,13 +1,12 @@
-* lyse-tick TDC: signed 16-step flash, arbiter for the sign beyond the range
+* lyse-tick TDC: 16-step signed flash with an early/late arbiter
 .subckt tdc VDD VSS start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 late
 
 * start buffer
-* Its delay stands for the clock buffer and the flops' aperture, so that zero error reads mid-code.
-xb1 VDD VSS start nb1 tdc_inv
-xb2 VDD VSS nb1 n0 tdc_inv
+* The dummy load on n0 trims the mid-code: zero error reads between taps 7 and 8.
+xb1 VDD VSS start n0 tdc_inv
+xb1load VDD VSS n0 nload tdc_inv
 
-
-* delay line, taps n0 to n15
+* delay line, taps n0 to n15; n0 falls on a rising start
 xl1 VDD VSS n0 n1 tdc_inv
 xl2 VDD VSS n1 n2 tdc_inv
 xl3 VDD VSS n2 n3 tdc_inv
@@ -35,35 +34,45 @@ xr6 VDD VSS r5 r6 tdc_inv
 xr7 VDD VSS r6 r7 tdc_inv
 xr8 VDD VSS r7 r8 tdc_inv
 
-* flop clock, four stages in parallel
-* c1 falls at the sampling instant: the flops' switches open and their tails fire.
-xc1a VDD VSS r8 c1 tdc_inv
-xc1b VDD VSS r8 c1 tdc_inv
-xc1c VDD VSS r8 c1 tdc_inv
-xc1d VDD VSS r8 c1 tdc_inv
+* flop clocks
+* track falls at the sampling instant and freezes tap and vref in every flop. fire falls
+* two stages later and starts the decision, so the taps are held before any flop fires.
+xtrack0 VDD VSS r6 track tdc_inv
+xtrack1 VDD VSS r6 track tdc_inv
+xtrack2 VDD VSS r6 track tdc_inv
+xtrack3 VDD VSS r6 track tdc_inv
+xtrack4 VDD VSS r6 track tdc_inv
+xtrack5 VDD VSS r6 track tdc_inv
+xtrack6 VDD VSS r6 track tdc_inv
+xtrack7 VDD VSS r6 track tdc_inv
+xfire0 VDD VSS r8 fire tdc_inv
+xfire1 VDD VSS r8 fire tdc_inv
 
 * comparison level: an inverter with input and output joined sits at its own switching point
 xvref VDD VSS vref vref tdc_inv
 
-* flops on the taps
-* Each flop compares tap k with vref. The taps alternate in polarity, so the odd flops take them swapped.
-xs0 VDD VSS c1 n0 vref q0 tdc_sa
-xs1 VDD VSS c1 vref n1 q1 tdc_sa
-xs2 VDD VSS c1 n2 vref q2 tdc_sa
-xs3 VDD VSS c1 vref n3 q3 tdc_sa
-xs4 VDD VSS c1 n4 vref q4 tdc_sa
-xs5 VDD VSS c1 vref n5 q5 tdc_sa
-xs6 VDD VSS c1 n6 vref q6 tdc_sa
-xs7 VDD VSS c1 vref n7 q7 tdc_sa
-xs8 VDD VSS c1 n8 vref q8 tdc_sa
-xs9 VDD VSS c1 vref n9 q9 tdc_sa
-xs10 VDD VSS c1 n10 vref q10 tdc_sa
-xs11 VDD VSS c1 vref n11 q11 tdc_sa
-xs12 VDD VSS c1 n12 vref q12 tdc_sa
-xs13 VDD VSS c1 vref n13 q13 tdc_sa
-xs14 VDD VSS c1 n14 vref q14 tdc_sa
-xs15 VDD VSS c1 vref n15 q15 tdc_sa
+* tap flops
+* Every flop compares its tap with vref. Odd taps rise and take q, even taps fall and take qb,
+* so q[k] = 1 once the start edge has passed tap k.
+xs0 VDD VSS track fire n0 vref qn0 q0 tdc_sa
+xs1 VDD VSS track fire n1 vref q1 qn1 tdc_sa
+xs2 VDD VSS track fire n2 vref qn2 q2 tdc_sa
+xs3 VDD VSS track fire n3 vref q3 qn3 tdc_sa
+xs4 VDD VSS track fire n4 vref qn4 q4 tdc_sa
+xs5 VDD VSS track fire n5 vref q5 qn5 tdc_sa
+xs6 VDD VSS track fire n6 vref qn6 q6 tdc_sa
+xs7 VDD VSS track fire n7 vref q7 qn7 tdc_sa
+xs8 VDD VSS track fire n8 vref qn8 q8 tdc_sa
+xs9 VDD VSS track fire n9 vref q9 qn9 tdc_sa
+xs10 VDD VSS track fire n10 vref qn10 q10 tdc_sa
+xs11 VDD VSS track fire n11 vref q11 qn11 tdc_sa
+xs12 VDD VSS track fire n12 vref qn12 q12 tdc_sa
+xs13 VDD VSS track fire n13 vref q13 qn13 tdc_sa
+xs14 VDD VSS track fire n14 vref qn14 q14 tdc_sa
+xs15 VDD VSS track fire n15 vref q15 qn15 tdc_sa
 
-* early/late arbiter
+* early/late arbiter, clocked at the end of the replica
+* Its flip-flops load their clock net by an amount that depends on their state, so they stay off r6,
+* which times the sampling.
 xarb VDD VSS start stop r8 late tdc_arb
 .ends

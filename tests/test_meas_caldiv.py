@@ -91,6 +91,13 @@ class WrongCounts(Folder):
         self.assertEqual(figures["miscounts"], figures["periods"])
         self.assertGreaterEqual(figures["miscounts"], 12)
 
+    def test_divide_by_sixteen_is_every_period_wrong(self):
+        self.plan("2.4")
+        self.run_file("2.4", counts=[16] * 5, cycles=90)
+        figures = caldiv.measure(self.folder)
+        self.assertEqual(figures["miscounts"], figures["periods"])
+        self.assertGreaterEqual(figures["miscounts"], 3)
+
     def test_one_lost_cycle_is_two_wrong_periods(self):
         # a period of 7 shifts no later edge, the next period of 9 restores it
         self.plan("2.4")

@@ -12,7 +12,8 @@ from meas import divider
 VDD = 1.8
 RESET = 4e-9
 COUNT_GHZ = ("0.7", "1.0", "1.35")
-COUNT_N = range(16, 25)
+STEPS = [(16, 0, 58), (17, 58, 119), (18, 119, 183), (19, 183, 250), (20, 250, 320),
+         (21, 320, 393), (22, 393, 469), (23, 469, 548), (24, 548, 630)]
 
 
 def wave(t, rises, falls):
@@ -37,36 +38,48 @@ def input_edges(f0_ghz, stop, beta=0.0, hold=0.0, end_ghz=None):
     return np.array(edges)
 
 
-def divider_edges(tap, n, fault=None):
-    """pclk and div_clk rising edges of a right 4/5 prescaler and P/S counter after reset.
+def divider_edges(tap, n, fault=None, first=None, stop=None):
+    """pclk and div_clk rising edges (as tap indices) of a right 4/5 prescaler and P/S counter,
+    and the modulus that mc asks for in each prescaler period.
 
-    fault(k, ghz) may return another modulus for the k-th prescaler period.
+    The count starts two cycles after reset (or at tap index first) and ends
+    at index stop. fault(k, ghz, modulus) may return another modulus for the
+    k-th prescaler period.
     """
     p, s = divmod(n, 4)
     pattern = [5] * s + [4] * (p - s)
-    index = int(np.searchsorted(tap, RESET)) + 2
-    pclk, div, k = [], [], 0
-    while index < tap.size:
+    index = int(np.searchsorted(tap, RESET)) + 2 if first is None else first
+    stop = tap.size if stop is None else stop
+    pclk, div, asked, k = [], [], [], 0
+    while index < stop:
         if k % len(pattern) == 0:
             div.append(index)
         pclk.append(index)
         modulus = pattern[k % len(pattern)]
+        asked.append(modulus)
         if fault is not None and index + 1 < tap.size:
             modulus = fault(k, 1e-9 / (tap[index + 1] - tap[index]), modulus)
         index += modulus
         k += 1
-    return [i for i in pclk], [i for i in div]
+    return pclk, div, asked
 
 
-def write_run(path, tap, pclk, div, delay=150e-12):
+def write_run(path, tap, pclk, div, asked=None, delay=150e-12):
+    """wrdata columns tap, pclk, div_clk and, given the moduli asked, mc.
+
+    mc takes the value for a prescaler period 300 ps after the pclk edge
+    before it, as the counter does.
+    """
     period = np.min(np.diff(tap))
     t = np.arange(0, tap[-1] + period, period / 20)
     high = lambda edges, width: (tap[edges] + delay, [tap[min(i + width, tap.size - 1)] + delay for i in edges])
-    tap_wave = wave(t, tap, tap + np.append(np.diff(tap), period) / 2)
-    pclk_wave = wave(t, *high(pclk, 2))
-    div_wave = wave(t, *high(div, 4))
+    columns = [wave(t, tap, tap + np.append(np.diff(tap), period) / 2), wave(t, *high(pclk, 2)), wave(t, *high(div, 4))]
+    if asked is not None:
+        changes = np.concatenate([[-1.0], tap[pclk[:-1]] + delay + 300e-12])
+        values = np.array([VDD * (m == 5) for m in asked])
+        columns.append(values[np.searchsorted(changes, t, side="right") - 1])
     with open(path, "w") as stream:
-        for row in zip(t, tap_wave, t, pclk_wave, t, div_wave):
+        for row in zip(*[value for column in columns for value in (t, column)]):
             stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
@@ -82,31 +95,34 @@ class Folder(unittest.TestCase):
     def select(self, load, fault=None):
         for ghz in ("0.65", "1.0", "1.45"):
             tap = input_edges(float(ghz), RESET + 98e-9 / float(ghz))
-            pclk, div = divider_edges(tap, 23, fault(ghz) if fault else None)
+            pclk, div, _ = divider_edges(tap, 23, fault(ghz) if fault else None)
             write_run(self.path(f"select_{load}_{ghz}.txt"), tap, pclk, div)
             self.lines.append(f"select {load} {ghz} 23")
 
     def counts(self, fault=None):
         for ghz in COUNT_GHZ:
-            for n in COUNT_N:
-                tap = input_edges(float(ghz), RESET + (2 * n + 6) / float(ghz) * 1e-9)
-                pclk, div = divider_edges(tap, n, fault(ghz, n) if fault else None)
-                write_run(self.path(f"count_{ghz}_{n}.txt"), tap, pclk, div)
-                self.lines.append(f"count {ghz} {n}")
+            tap = input_edges(float(ghz), 630.5 / float(ghz) * 1e-9)
+            pclk, div = [], []
+            for n, start, end in STEPS:
+                found = divider_edges(tap, n, fault(ghz, n) if fault else None, start + 5, end)[:2]
+                pclk += found[0]
+                div += found[1]
+                self.lines.append(f"count {ghz} {n} {start} {end}")
+            write_run(self.path(f"count_{ghz}.txt"), tap, pclk, div)
 
     def glides(self, up_fault=None, down_fault=None):
         hold = RESET + 30e-9
-        for way, beta, end, fault in (("up", 0.004, 2.2, up_fault), ("down", -0.004, 0.45, down_fault)):
+        for way, beta, end, fault in (("up", 0.006, 2.2, up_fault), ("down", -0.006, 0.5, down_fault)):
             tap = input_edges(1.0, 1e-6, beta, hold, end)
-            pclk, div = divider_edges(tap, 23, fault)
-            write_run(self.path(f"glide_{way}.txt"), tap, pclk, div)
+            pclk, div, asked = divider_edges(tap, 23, fault)
+            write_run(self.path(f"glide_{way}.txt"), tap, pclk, div, asked)
             self.lines.append(f"glide {way} 23")
 
-    def supply(self, load, vdd=1.8, ipre=-0.6e-3, ibias=-40e-6):
+    def supply(self, load, vdd=1.8, ipre=-0.6e-3, iunit=-20e-6):
         t = np.linspace(0, 100e-9, 201)
         with open(self.path(f"supply_{load}.txt"), "w") as stream:
             for value in t:
-                stream.write(f"{value:.6e} {vdd} {value:.6e} {ipre} {value:.6e} {ibias}\n")
+                stream.write(f"{value:.6e} {vdd} {value:.6e} {ipre} {value:.6e} {iunit}\n")
         self.lines.append(f"supply {load}")
 
     def finish(self, load):
@@ -140,16 +156,16 @@ class RightDivider(Folder):
         self.assertEqual(figures["load_selected"], 0)
         self.assertEqual(figures["rhi_select_passes"], 3)
         self.assertEqual(figures["miscounts"], 0)
-        # the glides end near 2.2 and 0.45 GHz, one prescaler period short
-        self.assertAlmostEqual(figures["fin_max_ghz"], 2.2, delta=0.05)
-        self.assertAlmostEqual(figures["fin_min_ghz"], 0.45, delta=0.01)
+        # the glides end near 2.2 and 0.5 GHz, one prescaler period short
+        self.assertAlmostEqual(figures["fin_max_ghz"], 2.2, delta=0.07)
+        self.assertAlmostEqual(figures["fin_min_ghz"], 0.5, delta=0.025)
         self.assertNotIn("rlo_select_passes", figures)
 
     def test_power_and_bias(self):
         self.select(0)
         self.counts()
         self.glides()
-        self.supply(0, vdd=1.8, ipre=-0.6e-3, ibias=-40e-6)
+        self.supply(0, vdd=1.8, ipre=-0.6e-3, iunit=-20e-6)
         self.finish(0)
         figures = divider.figures(self.folder)
         self.assertAlmostEqual(figures["prescaler_mw"], 1.08, places=6)
@@ -176,33 +192,56 @@ class BandEdges(Folder):
         self.glides(up_fault=wrong_above(1.6))
         self.finish(0)
         figures = divider.figures(self.folder)
-        self.assertAlmostEqual(figures["fin_max_ghz"], 1.6, delta=0.03)
-        self.assertAlmostEqual(figures["fin_min_ghz"], 0.45, delta=0.01)
+        self.assertAlmostEqual(figures["fin_max_ghz"], 1.6, delta=0.05)
+        self.assertAlmostEqual(figures["fin_min_ghz"], 0.5, delta=0.025)
 
     def test_lower_edge_at_the_first_wrong_period(self):
-        self.glides(down_fault=wrong_below(0.55))
+        self.glides(down_fault=wrong_below(0.6))
         self.finish(0)
         figures = divider.figures(self.folder)
-        self.assertAlmostEqual(figures["fin_min_ghz"], 0.55, delta=0.012)
-        self.assertAlmostEqual(figures["fin_max_ghz"], 2.2, delta=0.05)
+        self.assertAlmostEqual(figures["fin_min_ghz"], 0.6, delta=0.02)
+        self.assertAlmostEqual(figures["fin_max_ghz"], 2.2, delta=0.07)
 
     def test_first_fault_ends_the_range_in_either_order(self):
-        # a modulus slip (4 for 5, only the output period shows it) and a
-        # prescaler period of 7: whichever comes first ends the range
-        def slip(ghz, right):
+        # a modulus slip (4 for 5, still a legal modulus) and a prescaler period
+        # of 7: whichever comes first ends the range
+        def slip(right):
             return 4 if right == 5 else right
 
         def early_slip(k, ghz, right):
-            return 7 if ghz > 1.8 else (slip(ghz, right) if 1.3 < ghz < 1.33 else right)
+            return 7 if ghz > 1.8 else (slip(right) if 1.3 < ghz < 1.4 else right)
 
         def early_seven(k, ghz, right):
-            return 7 if 1.3 < ghz < 1.33 else (slip(ghz, right) if ghz > 1.8 else right)
+            return 7 if 1.3 < ghz < 1.4 else (slip(right) if ghz > 1.8 else right)
 
         for fault in (early_slip, early_seven):
-            self.lines = [line for line in self.lines if not line.startswith("glide") and not line.startswith("load")]
+            self.lines = [line for line in self.lines if not line.startswith(("glide", "load"))]
             self.glides(up_fault=fault)
             self.finish(0)
-            self.assertAlmostEqual(divider.figures(self.folder)["fin_max_ghz"], 1.3, delta=0.04)
+            self.assertAlmostEqual(divider.figures(self.folder)["fin_max_ghz"], 1.3, delta=0.05)
+
+    def test_modulus_deaf_to_mc_ends_the_range(self):
+        # above 1.5 GHz the prescaler divides by 4 whatever mc says: every
+        # period is legal and the pattern still repeats, but it is wrong
+        self.glides(up_fault=lambda k, ghz, right: 4 if ghz > 1.5 else right)
+        self.finish(0)
+        self.assertAlmostEqual(divider.figures(self.folder)["fin_max_ghz"], 1.5, delta=0.06)
+
+    def test_counter_fault_alone_leaves_the_prescaler_band(self):
+        # the output flop slips one pclk period late above 1.7 GHz while the
+        # prescaler periods stay right: a count fault, not a band edge
+        self.glides()
+        path = self.path("glide_up.txt")
+        data = np.loadtxt(path)
+        t, div = data[:, 4], data[:, 5]
+        rises = np.nonzero((div[:-1] < VDD / 2) & (div[1:] >= VDD / 2))[0]
+        late = rises[t[rises] > t[np.argmax(t > 0.6 * t[-1])]]
+        if late.size:
+            shift = int(np.argmax(t > t[late[0]] + 2e-9)) - late[0]
+            data[late[0]:, 5] = np.roll(div, shift)[late[0]:]
+        np.savetxt(path, data, fmt="%.9e")
+        self.finish(0)
+        self.assertAlmostEqual(divider.figures(self.folder)["fin_max_ghz"], 2.2, delta=0.07)
 
     def test_no_right_period_gives_an_empty_band(self):
         self.glides(up_fault=lambda k, ghz, right: 3)
@@ -215,10 +254,17 @@ class BandEdges(Folder):
 class Counting(Folder):
     def test_one_long_period_is_one_miscount(self):
         self.select(0)
-        self.counts(fault=lambda ghz, n: (lambda k, f, right: right + 1 if (ghz, n, k) == ("1.35", 21, 2) else right))
+        self.counts(fault=lambda ghz, n: (lambda k, f, right: right + 1 if (ghz, n, k) == ("1.35", 21, 7) else right))
         self.glides()
         self.finish(0)
         self.assertEqual(divider.figures(self.folder)["miscounts"], 1)
+
+    def test_first_period_after_reset_is_not_judged(self):
+        self.select(0)
+        self.counts(fault=lambda ghz, n: (lambda k, f, right: right + 4 if (ghz, n, k) == ("1.0", 19, 0) else right))
+        self.glides()
+        self.finish(0)
+        self.assertEqual(divider.figures(self.folder)["miscounts"], 0)
 
     def test_divide_by_twice_n_miscounts(self):
         self.select(0)
@@ -231,7 +277,7 @@ class Counting(Folder):
         self.select(0)
         self.counts()
         self.glides()
-        self.lines.remove("count 1.0 19")
+        self.lines.remove("count 1.0 19 183 250")
         self.finish(0)
         with self.assertRaises(ValueError):
             divider.figures(self.folder)
@@ -307,7 +353,7 @@ class BadInput(Folder):
 
     def test_garbled_run_fails(self):
         self.complete()
-        with open(self.path("count_1.0_20.txt"), "w") as stream:
+        with open(self.path("count_1.0.txt"), "w") as stream:
             stream.write("0 0.1 0\n1e-9 nan 1e-9\n")
         code, _ = self.main()
         self.assertNotEqual(code, 0)
@@ -315,7 +361,7 @@ class BadInput(Folder):
     def test_garbled_plan_fails(self):
         self.complete()
         with open(self.path("div_plan.txt"), "a") as stream:
-            stream.write("count fast\n")
+            stream.write("count 1.0 20 320 250\n")
         code, _ = self.main()
         self.assertNotEqual(code, 0)
 

@@ -1,6 +1,6 @@
 * development loop: the real logic around stand-ins for DCO, dividers and TDC
 
-.param vdd=1.8
+
 .include reference.spice
 vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd})
 
@@ -34,7 +34,7 @@ re3 err3 0 1meg
 rdiv div_clk 0 1meg
 
 .control
-tran 20p 3u 0 20p
+tran 20p {tstop} 0 20p
 wrdata loop.txt v(ref_clk) v(div_clk) v(lock) v(lol) v(c0) v(c1) v(c2) v(c3) v(c4) v(err0) v(err1) v(err2) v(err3)
 .endc
 .end

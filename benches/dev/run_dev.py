@@ -5,13 +5,14 @@ import argparse
 import pathlib
 import subprocess
 import sys
+import time
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from meas import edges, lock, phase  # noqa: E402
+from meas import edges, lock  # noqa: E402
 
 T_REF = 20e-9
 
@@ -28,6 +29,16 @@ def reference(path, first, stop, step_at, step, vdd):
     path.write_text("vref ref_clk 0 pwl(\n" + "".join(f"+ {line}\n" for line in lines) + "+ )\n")
 
 
+def run(folder, deck, includes, stop, vdd):
+    body = deck.split("\n", 1)[1].replace("{tstop}", f"{stop:.4g}")
+    body = body.replace(".control", ".control\nset num_threads=1", 1)
+    top = ["* development loop", *(f'.include "{path}"' for path in includes), f".param vdd={vdd}", body, ".end"]
+    (folder / "run.sp").write_text("\n".join(top) + "\n")
+    with open(folder / "run.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True)
+    return np.loadtxt(folder / "tdc_phase.txt", ndmin=2) * 1e-12
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=pathlib.Path)
@@ -35,6 +46,8 @@ def main():
     parser.add_argument("--first", type=float, default=39.58e-9)
     parser.add_argument("--band", type=int, default=20)
     parser.add_argument("--fine", type=float, default=77.5)
+    parser.add_argument("--include", action="append", default=[], help="model header and cell netlists")
+    parser.add_argument("--stop", type=float, default=3e-6)
     parser.add_argument("-P", action="append", default=[], help="more dev_top parameters, NAME=VALUE")
     args = parser.parse_args()
     folder = args.folder
@@ -45,16 +58,17 @@ def main():
                ROOT / "benches/dev/dev_top.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "dev_top"), "-s", "dev_top", *params, *map(str, sources)],
                    check=True)
-    reference(folder / "reference.spice", args.first, 3e-6, 0.2e-6, 200e-12, 1.8)
     deck = (ROOT / "benches/dev" / args.deck).read_text()
-    (folder / "run.sp").write_text(deck)
-    first = args.first
-    for attempt in range(2):
-        reference(folder / "reference.spice", first, 3e-6, 0.2e-6, 200e-12, 1.8)
-        with open(folder / "run.log", "w") as log:
-            subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True)
-        log = np.loadtxt(folder / "tdc_phase.txt", ndmin=2) * 1e-12
-        first += log[0, 1]
+    includes = [*args.include, *(sorted((ROOT / "spice").glob("*.spice")) if args.include else [])]
+
+    # a short run finds the divider's phase, so that the long run starts in lock
+    reference(folder / "reference.spice", args.first, 100e-9, 1, 0, 1.8)
+    log = run(folder, deck, includes, 100e-9, 1.8)
+    first = args.first + log[0, 1]
+    reference(folder / "reference.spice", first, args.stop, 0.2e-6, 200e-12, 1.8)
+    started = time.monotonic()
+    log = run(folder, deck, includes, args.stop, 1.8)
+    print(f"run minutes {(time.monotonic() - started) / 60:.1f}")
     t, (ref, div, lock_v, lol_v, *bits) = edges.read_wrdata(folder / "loop.txt")
     codes = lock.codes_from_bits(t, bits[:5], edges.crossings(t, ref, 0.9, "fall")[:-1], 1.8)
     for (when, error), code in zip(log, codes):

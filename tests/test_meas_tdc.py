@@ -1,0 +1,151 @@
+import contextlib
+import io
+import os
+import tempfile
+import unittest
+
+import numpy as np
+
+from meas import tdc
+
+STEP = 30e-12
+
+
+def ideal_edges(offset_lsb=0.0, step=STEP):
+    """Thresholds of a TDC whose code at zero error is offset_lsb."""
+    return (7.5 - np.arange(16) + offset_lsb) * step
+
+
+def sweep(edges, late_at=10e-12, per_step=4, step=STEP, extra=()):
+    """Rows of a bench sweep: the code sweep over +-12.25 steps and the arbiter points."""
+    phase = np.arange(-49, 50) * step / per_step
+    phase = np.concatenate([phase, np.array([-9.5e-9, -3.6e-9, -3.5e-9, -1.9e-9, 1.9e-9, 9.5e-9]), np.asarray(extra, float)])
+    bits = (phase[:, None] < edges[None, :]).astype(int)
+    late = (phase > late_at).astype(int)
+    return phase, bits, late
+
+
+def write(rows):
+    handle, path = tempfile.mkstemp(suffix=".txt")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(rows)
+    return path
+
+
+def as_text(phase, bits, late):
+    lines = ["# phase_s q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 late"]
+    for p, row, bit in zip(phase, bits, late):
+        lines.append(f"{p:.6g} " + " ".join(str(b) for b in row) + f" {bit}")
+    return "\n".join(lines) + "\n"
+
+
+class Transfer(unittest.TestCase):
+    def test_ideal_tdc(self):
+        figures = tdc.analyse(*sweep(ideal_edges()))
+        self.assertAlmostEqual(figures["step_ps"], 30.0, delta=0.5)
+        self.assertAlmostEqual(figures["offset_lsb"], 0.0, delta=0.15)
+        self.assertLess(figures["dnl_max_lsb"], 0.3)
+        self.assertEqual(figures["code_errors"], 0)
+        self.assertEqual(figures["arb_errors"], 0)
+
+    def test_offset_has_the_code_sign(self):
+        # thresholds later by 0.6 step: at zero error the code reads +0.6
+        self.assertAlmostEqual(tdc.analyse(*sweep(ideal_edges(0.6)))["offset_lsb"], 0.6, delta=0.15)
+        self.assertAlmostEqual(tdc.analyse(*sweep(ideal_edges(-0.6)))["offset_lsb"], -0.6, delta=0.15)
+
+    def test_step_of_a_slower_line(self):
+        edges = ideal_edges(step=45e-12)
+        figures = tdc.analyse(*sweep(edges, step=45e-12))
+        self.assertAlmostEqual(figures["step_ps"], 45.0, delta=0.8)
+
+    def test_worst_dnl_in_both_orders(self):
+        for wide, narrow in ((3, 11), (11, 3)):
+            edges = ideal_edges()
+            edges[:wide + 1] += 0.5 * STEP
+            edges[:narrow + 1] -= 0.25 * STEP
+            # one code 0.5 step wide, another 0.25 step narrow
+            self.assertAlmostEqual(tdc.analyse(*sweep(edges))["dnl_max_lsb"], 0.5, delta=0.15)
+
+    def test_bubble_is_a_code_error(self):
+        phase, bits, late = sweep(ideal_edges())
+        row = np.argmin(np.abs(phase - 0.0))
+        bits[row, 5], bits[row, 6] = 0, 1
+        self.assertGreaterEqual(tdc.analyse(phase, bits, late)["code_errors"], 1)
+
+    def test_code_that_falls_short_of_saturation(self):
+        phase, bits, late = sweep(ideal_edges())
+        row = np.argmin(np.abs(phase - 10 * STEP))
+        bits[row, 0] = 1
+        self.assertEqual(tdc.analyse(phase, bits, late)["code_errors"], 1)
+
+    def test_flicker_at_a_threshold_is_not_an_error(self):
+        phase, bits, late = sweep(ideal_edges())
+        # bit 7 falls at half a step; one point right after it still reads 1
+        row = np.argmin(np.abs(phase - 0.5 * STEP))
+        bits[row, 7] = 1
+        self.assertEqual(tdc.analyse(phase, bits, late)["code_errors"], 0)
+
+    def test_flicker_away_from_a_threshold_is_an_error(self):
+        phase, bits, late = sweep(ideal_edges())
+        # still a thermometer pattern, but 0.9 step from the threshold
+        row = np.argmin(np.abs(phase - 1.25 * STEP))
+        bits[row, 7] = 1
+        self.assertEqual(tdc.analyse(phase, bits, late)["code_errors"], 1)
+
+    def test_swapped_code_sign_fails(self):
+        phase, bits, late = sweep(ideal_edges())
+        with self.assertRaises(ValueError):
+            tdc.analyse(-phase, bits, late)
+
+
+class Arbiter(unittest.TestCase):
+    def test_swapped_late_is_caught(self):
+        phase, bits, late = sweep(ideal_edges())
+        self.assertGreater(tdc.analyse(phase, bits, 1 - late)["arb_errors"], 30)
+
+    def test_wrong_past_the_divider_pulse(self):
+        phase, bits, late = sweep(ideal_edges())
+        late[np.isclose(phase, -3.5e-9, rtol=0, atol=1e-13)] = 1
+        self.assertEqual(tdc.analyse(phase, bits, late)["arb_errors"], 1)
+
+    def test_decision_outside_the_code_range(self):
+        # the arbiter turns late only 9 steps after zero, while the code reads -8 from 7.5 steps
+        figures = tdc.analyse(*sweep(ideal_edges(), late_at=9 * STEP))
+        self.assertEqual(figures["arb_errors"], 7)
+
+
+class Input(unittest.TestCase):
+    def run_main(self, path):
+        with contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()):
+            code = tdc.main(["tdc", path])
+        return code, out.getvalue()
+
+    def test_prints_every_figure(self):
+        path = write(as_text(*sweep(ideal_edges())))
+        self.addCleanup(os.remove, path)
+        code, out = self.run_main(path)
+        self.assertEqual(code, 0)
+        for name in ("offset_lsb", "code_errors", "dnl_max_lsb", "arb_errors", "step_ps"):
+            self.assertRegex(out, rf"(?m)^{name} = \S+$")
+
+    def test_missing_file_fails(self):
+        self.assertEqual(self.run_main("/nonexistent/tdc_sweep.txt")[0], 1)
+
+    def test_garbled_rows_fail(self):
+        good = as_text(*sweep(ideal_edges())).split("\n")
+        for bad in (good[:40] + ["1e-12 0 1 oops"] + good[40:],
+                    good[:40] + [good[40] + " 1"] + good[41:],
+                    good[:40] + [good[40].replace(" 1 ", " 2 ", 1)] + good[41:],
+                    good[:1]):
+            path = write("\n".join(bad))
+            self.addCleanup(os.remove, path)
+            self.assertEqual(self.run_main(path)[0], 1)
+
+    def test_coarse_sweep_fails(self):
+        path = write(as_text(*sweep(ideal_edges(), per_step=2)))
+        self.addCleanup(os.remove, path)
+        self.assertEqual(self.run_main(path)[0], 1)
+
+
+if __name__ == "__main__":
+    unittest.main()

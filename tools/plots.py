@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Datasheet plots, drawn from the run folders that signoff sim leaves in build/.
+
+    python3 tools/plots.py tuning build/sim-dco2-tt/spec/dco doc/plots/tuning_tt.png
+    python3 tools/plots.py lock build/sim-loop/spec/loop/tt/command.log doc/plots/lock_tt.png
+"""
+
+import argparse
+import pathlib
+import re
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def tuning(folder, output):
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=110)
+    for run in sorted(pathlib.Path(folder).glob("*/bands.txt")):
+        table = np.loadtxt(run, ndmin=2)
+        order = np.argsort(table[:, 0])
+        band, low, high = table[order, 0], table[order, 1] / 1e9, table[order, 2] / 1e9
+        label = run.parent.name.replace("_temp_", " ").replace("tt ", "tt, ") + " C"
+        line, = axes.plot(band, low, "-", lw=1, label=f"{label}, fine 0")
+        axes.plot(band, high, "--", lw=1, color=line.get_color(), label=f"{label}, fine 127")
+        axes.fill_between(band, low, high, color=line.get_color(), alpha=0.12)
+    axes.axhspan(0.8, 1.2, color="grey", alpha=0.1)
+    axes.set_xlabel("band code")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("DCO tuning, schematic, dco bench")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def lock(log, output):
+    rows = re.findall(r"(?m)^cycle\s+\d+\s+t_us\s+(\S+)\s+phase_error_ps\s+(\S+)", pathlib.Path(log).read_text())
+    if not rows:
+        raise SystemExit(f"{log}: no phase error lines")
+    times, errors = np.array(rows, float).T
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=110)
+    axes.plot(times, errors, ".-", lw=0.8, ms=3)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("divider minus reference (ps)")
+    axes.set_title("Closed loop on transistors, tt: 200 ps reference step at 0.2 us")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("plot", choices=["tuning", "lock"])
+    parser.add_argument("source")
+    parser.add_argument("output")
+    args = parser.parse_args()
+    {"tuning": tuning, "lock": lock}[args.plot](args.source, args.output)
+
+
+if __name__ == "__main__":
+    main()
