@@ -25,10 +25,14 @@ against the design as built and entered the same way.
        2.0 MHz, over the 1.6 MHz limit.
      - high
      - Design gain a = 0.09 with Ki = Kp/40 and one reference cycle of latency
-       (1.06 MHz, 1.5 dB). The latency is the logic's own: the TDC code is captured
-       on the falling edge of the reference and used at the next rising edge.
-     - Logic test ``tb_filter`` checks the one-cycle latency. The bandwidth row
-       itself needs the model, which is not built yet (pending).
+       (1.06 MHz, 1.5 dB). No loop run has a latency parameter of its own.
+     - The transistor loop bench and the logic's closed-loop test ``tb_loop`` run
+       the real logic, so their latency is the logic's: the code is captured on the
+       falling reference edge, the filter updates on the next rising edge, and the
+       word reaches the DCO 2 to 3 fclk periods later through the crossing into the
+       dither's clock. That is 1.65 to 2.5 reference cycles, not the one cycle the
+       gain was sized on, so the gain table must be sized again with the model. The
+       bandwidth and peaking rows need the model, which is not built yet (pending).
    * - R2
      - At ss with D = 60 ps the loop rests inside one code, so quantisation error is
        near D/sqrt(12), about 17 ps, not 3.6 ps.
@@ -68,9 +72,14 @@ against the design as built and entered the same way.
      - The transistor loop started off lock needs 6 to 10 us, about an hour a corner.
      - high
      - Manual mode starts at LOCK_WAIT with presets and initial conditions, one
-       200 ps step, 3 us. Bank bits are single devices with mult.
-     - The loop bench starts in lock, prints the phase error each reference cycle
-       and its own run time (loop.run_minutes).
+       200 ps step, 3 us. Bank bits are single devices with mult. Even started in
+       lock, the 3 us run on transistors takes two hours or more a corner, so the
+       loop bench uses the specification's two-run form: a 3 us settling run with
+       a behavioural DCO and dividers fitted at the corner, and ten reference
+       cycles on transistors.
+     - The loop bench starts both runs in lock, prints the phase error each
+       reference cycle of each run, and its run times (loop.settle_minutes,
+       loop.cycles_minutes, loop.run_minutes).
    * - R7
      - The load chosen at -40 C near 1.2 GHz fails at 125 C at ss. Each miscount
        costs 833 ps and loss of lock follows.
@@ -85,8 +94,9 @@ against the design as built and entered the same way.
      - medium
      - STEP_CAL at cold start only. Relock keeps the band. Manual mode skips reset
        and STEP_CAL.
-     - Logic tests ``tb_seq`` (manual start at LOCK_WAIT) and ``tb_lol`` (band
-       frozen after loss of lock). STEP_CAL itself is not built yet.
+     - Logic tests ``tb_manual`` (manual start at LOCK_WAIT with the preset band,
+       load and fine word) and ``tb_lol`` (band frozen after loss of lock, relock
+       keeps the integrator). STEP_CAL itself is not built yet.
    * - R9
      - At ss 125 C and N = 24 a DCO that just reaches 1.2 GHz at fine 127 counts short
        at mid fine and reports error 2 for a reachable target.

@@ -75,6 +75,23 @@ def settling_time(times, errors, band, after):
     return float(times[outside[-1] + 1])
 
 
+def mean_frequency(edges, start, stop):
+    """Mean frequency of a clock from its rising edges inside [start, stop].
+
+    Counts the whole periods between the first and last edge in the window,
+    so the answer does not depend on where the window cuts a period.
+    """
+    edges = _edge_times(edges, "clock")
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise ValueError(f"the window [{start!r}, {stop!r}] is empty")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise ValueError(f"{inside.size} clock edges in the window, three or more are needed")
+    if edges[0] > start or edges[-1] < stop:
+        raise ValueError("the clock edges do not cover the window")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.phase",
                                      description="Phase error of the divider (second vector) against the reference (first vector).")

@@ -9,13 +9,15 @@ import numpy as np
 from meas.edges import crossings, read_wrdata
 
 
-def spur_lines_dbc(edges, f_ref, start, stop, harmonics=3):
+def spur_lines_dbc(edges, f_ref, start, stop, harmonics=3, trend=1):
     """Sideband of each reference harmonic 1..harmonics in dBc, over [start, stop).
 
     The window is cut down to a whole number of reference periods. The edge
-    times are fitted at once with a straight line (the mean period) and a
-    sinusoid at every harmonic. The phase amplitude A of a line is
-    2 pi TIE / T0, and for small phase modulation its sideband is A / 2.
+    times are fitted at once with a polynomial in the edge count (degree
+    `trend`: 1 is the mean period, 2 adds a steady drift of the period, as in a
+    loop still correcting) and a sinusoid at every harmonic. The phase
+    amplitude A of a line is 2 pi TIE / T0, and for small phase modulation its
+    sideband is A / 2.
     """
     edges = np.asarray(edges, float).ravel()
     for name, value in (("f_ref", f_ref), ("start", start), ("stop", stop)):
@@ -25,6 +27,8 @@ def spur_lines_dbc(edges, f_ref, start, stop, harmonics=3):
         raise ValueError(f"f_ref must be positive, not {f_ref!r}")
     if int(harmonics) != harmonics or harmonics < 1:
         raise ValueError(f"harmonics must be a whole number from 1, not {harmonics!r}")
+    if trend not in (1, 2):
+        raise ValueError(f"trend is 1 or 2, not {trend!r}")
     if not np.all(np.isfinite(edges)):
         raise ValueError("edge times are not all finite")
     if np.any(np.diff(edges) <= 0):
@@ -36,7 +40,7 @@ def spur_lines_dbc(edges, f_ref, start, stop, harmonics=3):
         raise ValueError("the window is shorter than one reference period")
     stop = start + cycles / f_ref
     t = edges[(edges >= start) & (edges < stop)]
-    unknowns = 2 + 2 * harmonics
+    unknowns = 1 + trend + 2 * harmonics
     if t.size < 2 * unknowns:
         raise ValueError(f"{t.size} edges in the window, too few for the fit")
 
@@ -52,22 +56,23 @@ def spur_lines_dbc(edges, f_ref, start, stop, harmonics=3):
 
     # joint fit of line and sinusoids
     count = np.arange(t.size, dtype=float)
-    columns = [np.ones_like(t), count]
+    columns = [count ** power for power in range(trend + 1)]
     for harmonic in range(1, harmonics + 1):
         angle = 2 * math.pi * harmonic * f_ref * t
         columns += [np.cos(angle), np.sin(angle)]
     design = np.column_stack(columns)
     coefficients, *_ = np.linalg.lstsq(design, t - t[0], rcond=None)
     period = coefficients[1]
-    tie_amplitude = np.hypot(coefficients[2::2], coefficients[3::2])
+    sines = coefficients[trend + 1:]
+    tie_amplitude = np.hypot(sines[0::2], sines[1::2])
     phase_amplitude = 2 * math.pi * tie_amplitude / period
     with np.errstate(divide="ignore"):
         return 20 * np.log10(phase_amplitude / 2)
 
 
-def ref_spur_dbc(edges, f_ref, start, stop, harmonics=3):
+def ref_spur_dbc(edges, f_ref, start, stop, harmonics=3, trend=1):
     """Largest reference-harmonic sideband of the clock, in dBc."""
-    return float(np.max(spur_lines_dbc(edges, f_ref, start, stop, harmonics)))
+    return float(np.max(spur_lines_dbc(edges, f_ref, start, stop, harmonics, trend)))
 
 
 def main(argv=None):

@@ -146,3 +146,29 @@ class CommandLine(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class MeanFrequency(unittest.TestCase):
+    def test_known_clock(self):
+        edges = np.arange(200) / 1.2e9 + 0.3e-9
+        self.assertAlmostEqual(phase.mean_frequency(edges, 10e-9, 50e-9) / 1.2e9, 1.0, places=9)
+
+    def test_faster_half_reads_faster_either_order(self):
+        slow, fast = 1.0e9, 1.2e9
+        first = np.arange(100) / slow
+        second = first[-1] + np.arange(1, 121) / fast
+        edges = np.concatenate((first, second))
+        self.assertAlmostEqual(phase.mean_frequency(edges, 5e-9, 95e-9) / slow, 1.0, places=9)
+        self.assertAlmostEqual(phase.mean_frequency(edges, 105e-9, 195e-9) / fast, 1.0, places=9)
+        first = np.arange(120) / fast
+        second = first[-1] + np.arange(1, 101) / slow
+        edges = np.concatenate((first, second))
+        self.assertAlmostEqual(phase.mean_frequency(edges, 5e-9, 95e-9) / fast, 1.0, places=9)
+        self.assertAlmostEqual(phase.mean_frequency(edges, 105e-9, 195e-9) / slow, 1.0, places=9)
+
+    def test_bad_input_fails(self):
+        edges = np.arange(100) / 1e9
+        for args in ((edges, 50e-9, 10e-9), (edges, 10e-9, 10.5e-9), (edges, 50e-9, 200e-9), ([], 0, 1e-9),
+                     (edges[::-1], 10e-9, 50e-9), (np.append(edges, np.nan), 10e-9, 50e-9)):
+            with self.assertRaises(ValueError):
+                phase.mean_frequency(*args)

@@ -57,6 +57,24 @@ class RefSpur(unittest.TestCase):
             self.assertLess(lines[2], -150)
             self.assertAlmostEqual(spur.ref_spur_dbc(edges, F_REF, 0, 40 / F_REF), expected_dbc(3e-12), delta=0.2)
 
+    def test_quadratic_trend_removes_a_steady_period_drift(self):
+        # eight reference periods with the period drifting by 1%
+        count = np.arange(round(8 * F_OUT / F_REF) + 1)
+        drift = 1e-2 / F_OUT / count[-1]
+        base = count / F_OUT + 0.5 * drift * count ** 2
+        tone = 1e-12 * np.sin(2 * math.pi * F_REF * base + 0.3)
+        edges = base + tone
+        with_trend = spur.ref_spur_dbc(edges, F_REF, 0, 8 / F_REF, trend=2)
+        self.assertAlmostEqual(with_trend, expected_dbc(1e-12), delta=0.3)
+        self.assertGreater(spur.ref_spur_dbc(edges, F_REF, 0, 8 / F_REF), with_trend + 6)
+        self.assertLess(spur.ref_spur_dbc(base, F_REF, 0, 8 / F_REF, trend=2), -120)
+
+    def test_trend_other_than_one_or_two_fails(self):
+        edges = modulated_edges(40)
+        for trend in (0, 3, 1.5):
+            with self.assertRaises(ValueError):
+                spur.ref_spur_dbc(edges, F_REF, 0, 40 / F_REF, trend=trend)
+
     def test_bad_input_fails(self):
         edges = modulated_edges(10, tones=[(1e-12, 1)])
         with self.assertRaises(ValueError):

@@ -37,16 +37,23 @@ def tuning(folder, output):
 
 
 def lock(log, output):
-    rows = re.findall(r"(?m)^cycle\s+\d+\s+t_us\s+(\S+)\s+phase_error_ps\s+(\S+)", pathlib.Path(log).read_text())
-    if not rows:
-        raise SystemExit(f"{log}: no phase error lines")
-    times, errors = np.array(rows, float).T
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=110)
-    axes.plot(times, errors, ".-", lw=0.8, ms=3)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("divider minus reference (ps)")
-    axes.set_title("Closed loop on transistors, tt: 200 ps reference step at 0.2 us")
-    axes.grid(alpha=0.3)
+    text = pathlib.Path(log).read_text()
+    settle = re.findall(r"(?m)^settle cycle\s+\d+\s+t_us\s+(\S+)\s+phase_error_ps\s+(\S+)", text)
+    cycles = re.findall(r"(?m)^cycle\s+\d+\s+t_us\s+(\S+)\s+phase_error_ps\s+(\S+)", text)
+    if not settle or not cycles:
+        raise SystemExit(f"{log}: no phase error lines of both runs")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=110, gridspec_kw={"width_ratios": [3, 1.2]})
+    times, errors = np.array(settle, float).T
+    left.plot(times, errors, ".-", lw=0.8, ms=3)
+    left.set_title("settling run: 200 ps reference step at 0.2 us", fontsize=9)
+    left.set_ylabel("divider minus reference (ps)")
+    times, errors = np.array(cycles, float).T
+    right.plot((times - times[0]) * 1e3, errors, ".-", lw=0.8, ms=4, color="C1")
+    right.set_title("ten cycles on transistors", fontsize=9)
+    right.set_xlabel("time from first edge (ns)")
+    left.set_xlabel("time (us)")
+    for axes in (left, right):
+        axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
 

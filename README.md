@@ -37,15 +37,31 @@ review in `doc/design_review.rst`.
 
 ## Results
 
+All figures come from schematics (transistors with junction areas and estimated
+wire loads); nothing is drawn yet and the model is not built, so no figure comes
+from an extracted layout or the model. Each row is the worst value at the corner,
+over both temperature ends where the row runs at both and over the mismatch
+samples where it has them.
+
 RESULTS_TABLE
+
+The loop bench runs the specification's two-run form, because the 3 us loop with
+every block on transistors takes two hours or more a corner. The settling run
+has a behavioural DCO and dividers fitted to the transistor DCO at the corner,
+with the reference buffer and TDC on transistors, and takes the 200 ps
+reference step. The second run is ten reference cycles with every analog block
+on transistors, started at the locked codes with the divider 100 ps late: every
+divider period must count 24 DCO cycles and the DCO must speed up. `locked` is 1
+when both hold. The spur and the power come from the ten-cycle run, and the
+power adds the logic plan's 1.5 mW, which the flow has not measured yet.
+`doc/loop_bring_up.md` tells how the loop was closed.
 
 Every row of the specification that is not met yet, and every part not built yet,
 is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Commands
 
-The typical-corner transistor lock run (the closed loop at tt, about LOOP_MINUTES
-minutes):
+The typical-corner lock run, the loop bench at tt (about LOOP_MINUTES minutes):
 
     make lock
 

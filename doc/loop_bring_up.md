@@ -48,6 +48,55 @@ against the reference in 28 ps steps with the divider's pulse width included.
   whole codes measured after 50 ns of settling at the corner, which puts it
   within a few hundredths of an LSB.
 
+The last swap, dividers on transistors with the TDC still a stand-in
+(`loop_swap_div.sp`), was started and stopped before it finished, and was not
+run again. The two runs below cover the same ground.
+
 ## Whole loop on transistors
+
+The analog top has about 930 transistors, 404 of them in the TDC, and the logic
+runs beside it through d_cosim. At 50 steps a DCO cycle with KLU it simulated
+about 20 ns of loop time a CPU minute at tt, so the 3 us run would take two to
+two and a half hours a corner. One such run at tt was started and stopped
+unfinished. CI can't hold three of those, so the loop bench uses the
+specification's two-run form, and each figure it prints names its run.
+
+1. **Settling run.** The DCO and the dividers are behavioural
+   (`benches/osc_model.spice`) and the reference buffer and TDC are transistors.
+   The bench first fits the oscillator on transistors at the corner: a band
+   search at fine 64 on the DCO with its buffers and divider loads, then the two
+   whole fine codes that bracket 1.2 GHz, and a run of the whole deck at the
+   preset (below). The fit gives the straight line f = f_at + Kf (code -
+   code_at) that the behavioural DCO follows, and the fine preset of both runs. The divider output
+   reaches the TDC through a kit buffer. The run is the loop deck's own: manual
+   mode, N = 24, presets, a 200 ps reference step at 0.2 us, 3 us.
+2. **Ten cycles on transistors.** Every analog block is transistors, as in the
+   loop deck. A run with the reference held low gives the divider's phase and the
+   DCO's free-running frequency, then the reference starts 100 ps ahead of the
+   first divider edge after 20 ns. Over ten reference cycles the bench counts the
+   DCO cycles in every divider period, which must be 24, and compares the DCO
+   frequency over cycles 2 to 4 with the free run. A divider that starts late
+   must be answered by a faster DCO. The spur and the power come from cycles 2
+   to 10 of this run.
+
+`loop.locked` is 1 only when the settling run ends in lock (lock flag up and
+held, no loss-of-lock, the last ten codes within +-1) and the transistor run
+counts right and corrects with the right sign.
+
+The first transistor runs started from the fit's preset and found the DCO about
+1 MHz fast at tt, 0.6 of a fine LSB, so the phase walked 200 ps in ten cycles
+and the start was not in lock. The oscillator deck for the fit and the whole
+deck differ in their time steps: the fit's deck runs mostly at the largest step,
+T/50, while the logic's events cut the whole deck's steps shorter. The
+trapezoidal rule makes a ring slow by a step-dependent amount, and the same fit
+deck at fine 54 ran at 1.19895 GHz with steps of T/50 and 1.19991 GHz with steps
+of T/100. The bench now runs the whole deck once with the reference held low at
+the fit's preset, and both runs take the fit shifted by what that run found.
+
+The first behavioural oscillator was a B-source integrating the frequency into a
+phase node, with the divider output a smooth function of that phase. ngspice
+stepped over its edges (432 time points in 200 ns), and the divider edges came
+out up to 300 ps off. XSPICE's `d_osc` sets a breakpoint at each edge, and with
+`d_fdiv` behind it the divider period came out at 24.0000 DCO cycles.
 
 LOOP_RESULT

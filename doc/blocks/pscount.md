@@ -150,7 +150,9 @@ with 80 ps edges through 100 ohm and a kit `buf_2`, p, s and rst through kit
 periods. Each of its runs covers all twelve P, S pairs (P = 4..6, S = 0..3)
 and checks that div_clk rises every P pclk edges and is high for one period,
 that mc is high in exactly S pclk cycles of each period, and after which pclk edge the first
-div_clk rises.
+div_clk rises. That hand deck and its checker were not kept in the repository, so
+those rows can't be rerun from it; the divider bench covers pscount behind the
+prescaler at every corner and both temperature ends.
 
 | run | corner, temperature | what | result |
 |---|---|---|---|

@@ -157,7 +157,7 @@ except the DNL under mismatch: sample 4 reads 0.63 LSB, the other nine 0.13 to 0
 The runs are `signoff sim signoff/pll.toml tdc --corner CORNER --samples 0` for the
 corners and `--corner tt --samples 10` for mismatch; one run takes 6.5 to 7 minutes.
 
-## Open issues
+## Known limits
 
 - DNL under mismatch misses the specification's 0.5 LSB in one sample of ten (0.63).
   There tap 7 reads passed 18 ps too long, so the code below mid-code is 1.6 steps
