@@ -43,7 +43,36 @@ from an extracted layout or the model. Each row is the worst value at the corner
 over both temperature ends where the row runs at both and over the mismatch
 samples where it has them.
 
-RESULTS_TABLE
+Figures from `signoff run signoff/pll.toml` on a clean clone (2026-12-21),
+except where the run column says otherwise. "-" marks a row that runs at
+typical only.
+
+| row | limit | tt | ss | ff | bench, run |
+|---|---|---|---|---|---|
+| dco_reach_low | at most 0.8 GHz | 0.509 | 0.383 | 0.693 | dco |
+| dco_reach_high | at least 1.2 GHz | 1.550 | 1.289 | 1.823 | dco |
+| dco_band_overlap | at least 20 % | 77.0 | 68.4 | 81.0 | dco |
+| div_counts | 0 miscounts | 0 | 0 | 0 | div |
+| div_band_low | at most 0.7 GHz | 0.511 | 0.514 | 0.511 | div |
+| div_band_high | at least 1.35 GHz | 2.066 | 1.661 | 2.130 | div |
+| div_band_low_mismatch | at most 0.7 GHz | 0.520 (10 samples) | - | - | div |
+| caldiv_counts | 0 miscounts | 0 | 0 | 0 | caldiv |
+| tdc_mid_code | -1 to 1 LSB | 0.06 | -0.35 | 0.18 | tdc |
+| tdc_mid_code_mismatch | -1 to 1 LSB | 0.12 (10 samples) | - | - | tdc |
+| tdc_saturation | 0 code errors | 0 | 0 | 0 | tdc |
+| tdc_arbiter_sign | 0 wrong signs | 0 | 0 | 0 | tdc |
+| tdc_dnl_mismatch | at most 0.5 LSB | **0.63** (1 of 10 samples) | - | - | tdc, not met (pending) |
+| lock_transistors_tt | locked | 1 | - | - | loop |
+| lock_transistors_all | locked | 1 | 1 | 1 | loop; ff from `signoff sim signoff/pll.toml loop --corner ff` |
+| ref_spur | at most -35 dBc | -46.3 | -60.0 | -47.6 | loop, ten-cycle run; ff as above |
+| power | at most 20 mW | 10.7 | - | - | loop, ten-cycle run: 9.2 mW analog plus the logic plan's 1.5 mW |
+
+D, the TDC step, is 30.4, 39.1 and 24.2 ps at tt, ss and ff. In the loop bench's
+settling run the lock flag rose 2.40, 1.80 and 2.32 us into the 3 us run at tt,
+ss and ff. The rows of the model (agreement with the transistors, temperature
+ramps, bandwidth, peaking, cold start, jitter), the logic bench, the bring-up
+routine and the logic flow have no figure yet. The parts behind them are not
+built.
 
 The loop bench runs the specification's two-run form, because the 3 us loop with
 every block on transistors takes two hours or more a corner. The settling run
@@ -61,7 +90,8 @@ is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Commands
 
-The typical-corner lock run, the loop bench at tt (about LOOP_MINUTES minutes):
+The typical-corner lock run, the loop bench at tt (about 22 minutes alone on the
+machine, about 42 minutes beside the other benches in CI):
 
     make lock
 

@@ -48,7 +48,29 @@ that made it and whether it comes from the schematic or the model.
 
 ## Performance
 
-DATASHEET_TABLE
+Figures from the schematic, `signoff run signoff/pll.toml` on a clean clone
+(2026-12-21), except the ff loop figures, which come from
+`signoff sim signoff/pll.toml loop --corner ff`. Worst value over tt, ss and ff
+and over both temperature ends where the bench runs at both.
+
+| parameter | value | conditions | source |
+|---|---|---|---|
+| DCO lowest frequency | 0.38 to 0.69 GHz (limit at most 0.8) | slowest band, fine 0 | dco bench |
+| DCO highest frequency | 1.29 to 2.07 GHz (limit at least 1.2) | fastest band, fine 127 | dco bench |
+| adjacent band overlap | at least 68 % (limit 20 %) | bands reaching into 0.8 to 1.2 GHz | dco bench |
+| fine step near 1.2 GHz | 1.53 MHz (ss), 1.76 MHz (tt), 1.93 MHz (ff) | band holding 1.2 GHz | loop bench fit |
+| divider | no miscount, N = 16 to 24 at 0.7, 1.0 and 1.35 GHz | R_hi load, every corner | div bench |
+| prescaler range | 0.51 to 1.66 GHz or wider | R_hi load | div bench |
+| TDC step D | 30.4 ps (tt), 39.1 ps (ss), 24.2 ps (ff) | | tdc bench |
+| TDC mid-code offset | -0.35 to 0.18 LSB | | tdc bench |
+| TDC DNL under mismatch | 0.63 LSB in 1 of 10 samples (limit 0.5, not met) | tt | tdc bench |
+| lock, loop bench | locked at tt, ss and ff | N = 24, manual mode, 200 ps step | loop bench, two-run form |
+| lock flag after the step | 1.80 to 2.40 us into the 3 us run | | loop bench, settling run |
+| reference spur | -46.3 dBc (tt), -60.0 dBc (ss), -47.6 dBc (ff) | 1.2 GHz | loop bench, ten-cycle run |
+| power | 10.7 mW (limit 20) | tt, 1.2 GHz, 200 fF load | loop bench, ten-cycle run; the logic's 1.5 mW is the plan's figure |
+
+Bandwidth, peaking, jitter, cold-start time and the phase error through a
+temperature ramp come from the model, which is not built yet.
 
 ## Plots
 

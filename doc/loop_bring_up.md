@@ -99,4 +99,30 @@ stepped over its edges (432 time points in 200 ns), and the divider edges came
 out up to 300 ps off. XSPICE's `d_osc` sets a breakpoint at each edge, and with
 `d_fdiv` behind it the divider period came out at 24.0000 DCO cycles.
 
-LOOP_RESULT
+### Results
+
+From `signoff sim signoff/pll.toml loop --corner tt` (and ss, ff), schematic.
+The CI run on a clean clone gave the same figures at tt and ss.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band, fine preset | 26, 53.99 | 31, 51.35 | 18, 57.17 |
+| fine step at the preset (MHz) | 1.758 | 1.527 | 1.926 |
+| whole deck against the fit (MHz) | +1.06 | +0.60 | +1.36 |
+| lock flag up in the settling run (us) | 2.40 | 1.80 | 2.32 |
+| settled within 30 ps after the step (us) | 1.04 | 0.52 | 1.08 |
+| ten cycles: phase error, first and last (ps) | +99, +27 | +99, +2 | +100, +43 |
+| ten cycles: DCO against the free run, cycles 2 to 4 (MHz) | +0.52 | +0.32 | +0.38 |
+| ten cycles: periods not of 24 DCO cycles | 0 | 0 | 0 |
+| locked | 1 | 1 | 1 |
+| spur (dBc) | -46.3 | -60.0 | -47.6 |
+| power, analog plus the logic plan's 1.5 mW (mW) | 10.7 | 9.0 | 13.2 |
+| run minutes, alone on the machine | 21.5 | 18.4 | 24.3 |
+
+After the 200 ps step the phase overshoots by about 40 ps at tt and rests near
+codes +1 and +2 for about a microsecond, so the lock flag rises late in the
+3 us run. The gains were sized for one reference cycle of latency, and the
+logic's is about 1.85 cycles (design review R1). The model will size them again.
+In CI, beside the other benches, the bench took 42 minutes at tt and 39 at ss,
+and ff did not finish within the 45 minutes then allowed. The bench's limit is
+now 90 minutes.
