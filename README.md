@@ -43,9 +43,8 @@ from an extracted layout or the model. Each row is the worst value at the corner
 over both temperature ends where the row runs at both and over the mismatch
 samples where it has them.
 
-Figures from `signoff run signoff/pll.toml` on a clean clone (2026-12-21),
-except where the run column says otherwise. "-" marks a row that runs at
-typical only.
+Figures from `signoff run signoff/pll.toml` in `make test` on a clean clone
+(2026-12-21, 49 minutes in all). "-" marks a row that runs at typical only.
 
 | row | limit | tt | ss | ff | bench, run |
 |---|---|---|---|---|---|
@@ -63,8 +62,8 @@ typical only.
 | tdc_arbiter_sign | 0 wrong signs | 0 | 0 | 0 | tdc |
 | tdc_dnl_mismatch | at most 0.5 LSB | **0.63** (1 of 10 samples) | - | - | tdc, not met (pending) |
 | lock_transistors_tt | locked | 1 | - | - | loop |
-| lock_transistors_all | locked | 1 | 1 | 1 | loop; ff from `signoff sim signoff/pll.toml loop --corner ff` |
-| ref_spur | at most -35 dBc | -46.3 | -60.0 | -47.6 | loop, ten-cycle run; ff as above |
+| lock_transistors_all | locked | 1 | 1 | 1 | loop |
+| ref_spur | at most -35 dBc | -46.3 | -60.0 | -47.6 | loop, ten-cycle run |
 | power | at most 20 mW | 10.7 | - | - | loop, ten-cycle run: 9.2 mW analog plus the logic plan's 1.5 mW |
 
 D, the TDC step, is 30.4, 39.1 and 24.2 ps at tt, ss and ff. In the loop bench's
@@ -81,7 +80,7 @@ with the reference buffer and TDC on transistors, and takes the 200 ps
 reference step. The second run is ten reference cycles with every analog block
 on transistors, started at the locked codes with the divider 100 ps late: every
 divider period must count 24 DCO cycles and the DCO must speed up. `locked` is 1
-when both hold. The spur and the power come from the ten-cycle run, and the
+when the settling run ends in lock and both of these hold. The spur and the power come from the ten-cycle run, and the
 power adds the logic plan's 1.5 mW, which the flow has not measured yet.
 `doc/loop_bring_up.md` tells how the loop was closed.
 
@@ -91,7 +90,7 @@ is listed with its reason in `signoff/pending`, which CI prints.
 ## Commands
 
 The typical-corner lock run, the loop bench at tt (about 22 minutes alone on the
-machine, about 42 minutes beside the other benches in CI):
+machine, 22 to 42 minutes beside the other benches in CI):
 
     make lock
 

@@ -49,8 +49,7 @@ that made it and whether it comes from the schematic or the model.
 ## Performance
 
 Figures from the schematic, `signoff run signoff/pll.toml` on a clean clone
-(2026-12-21), except the ff loop figures, which come from
-`signoff sim signoff/pll.toml loop --corner ff`. Worst value over tt, ss and ff
+(2026-12-21). Worst value over tt, ss and ff
 and over both temperature ends where the bench runs at both.
 
 | parameter | value | conditions | source |

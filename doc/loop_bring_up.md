@@ -102,7 +102,7 @@ out up to 300 ps off. XSPICE's `d_osc` sets a breakpoint at each edge, and with
 ### Results
 
 From `signoff sim signoff/pll.toml loop --corner tt` (and ss, ff), schematic.
-The CI run on a clean clone gave the same figures at tt and ss.
+The CI run on a clean clone gave the same figures.
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -124,5 +124,5 @@ codes +1 and +2 for about a microsecond, so the lock flag rises late in the
 3 us run. The gains were sized for one reference cycle of latency, and the
 logic's is about 1.85 cycles (design review R1). The model will size them again.
 In CI, beside the other benches, the bench took 42 minutes at tt and 39 at ss,
-and ff did not finish within the 45 minutes then allowed. The bench's limit is
-now 90 minutes.
+and ff did not finish within the 45 minutes then allowed. With the limit at 90
+minutes the next CI run took 22.6, 21.2 and 25.6 minutes at tt, ss and ff.
