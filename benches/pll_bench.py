@@ -9,9 +9,7 @@ codes with a known phase error. Each printed figure names its run.
 """
 
 import argparse
-import os
 import pathlib
-import re
 import subprocess
 import sys
 import time
@@ -22,6 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import edges, lock, periods, phase, power, spur  # noqa: E402
+from benches.spicerun import Corner, includes, run_spice  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -71,18 +70,6 @@ RING_IC = [".ic v(xa.ring0)=0 v(xa.ring1)={vdd}"]
 CONTROL_NODES = {pin: {"l_en": "en", "l_load": "load_sel", "l_rst": "div_rst"}.get(pin, pin[2:]) for pin in CONTROL_PINS}
 
 
-class Corner:
-    def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
-        if missing:
-            raise SystemExit(f"pll_bench: run under signoff ({', '.join(missing)} not set)")
-        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.name = os.environ.get("SIGNOFF_CORNER", "")
-
-
 def control_levels(band, fine, load):
     """Pin levels (0/1) of the analog top's logic inputs, as the logic drives them."""
     units = 31 - band
@@ -99,26 +86,6 @@ def control_levels(band, fine, load):
     for k in range(2):
         levels[f"l_s{k}"] = (s >> k) & 1
     return levels
-
-
-def includes(corner):
-    spice = sorted((ROOT / "spice").glob("*.spice"))
-    return [f'.include "{corner.header}"', f'.include "{corner.netlist}"', *(f'.include "{path}"' for path in spice)]
-
-
-def run_spice(deck, folder, name):
-    """Run one deck in the run folder; any ngspice error stops the bench."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal|error:)", line) or "aborted" in line
-           or "Timestep too small" in line]
-    if done.returncode or bad:
-        raise RuntimeError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
-    return text
 
 
 # Every deck starts from its sources and the ring's .ic (uic): the operating point of
