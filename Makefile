@@ -37,8 +37,11 @@ rtl-test: rtl
 lock: netlist rtl
 	signoff sim signoff/pll.toml loop --corner tt
 
+# every configuration in signoff/, the locked limits files aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlist rtl
-	signoff run signoff/pll.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: netlist rtl unit rtl-test signoff
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'
