@@ -2,7 +2,7 @@
 //
 // d_cosim takes each port's bits from the top bit down, ports in the order
 // below, so the instance lists:
-//   inputs   [rst_n q15 .. q0 late fclk ref_clk]
+//   inputs   [div_clk rst_n q15 .. q0 late fclk ref_clk]
 //   outputs  [err3 .. err0 c4 .. c0 lol lock dco_en div_rst s1 s0 p2 p1 p0 load_sel
 //             dith2 dith1 dith0 fine6 .. fine0 band_m1 band_m0 band_t6 .. band_t0]
 //
@@ -11,7 +11,7 @@
 //   din[2]        late             dout[15:9]   fine
 //   din[18:3]     q[15:0]          dout[18:16]  dith
 //   din[19]       rst_n            dout[19]     load_sel
-//                                  dout[22:20]  p
+//   din[20]       div_clk          dout[22:20]  p
 //   monitors                       dout[24:23]  s
 //   mon[4:0]      code c, signed   dout[25]     div_rst
 //   mon[8:5]      error            dout[26]     dco_en
@@ -19,8 +19,9 @@
 //                                  dout[28]     lol
 //
 // The shim in ivlng handles no port wider than 32 bits, so the monitors have a
-// port of their own. mon[4:0] is the code the filter took at the last rising
-// edge of ref_clk. sim_args names the compiled file with its .vvp extension.
+// port of their own. mon[4:0] is the code the filter took on the last falling
+// edge of ref_clk, shown from the next rising edge. sim_args names the
+// compiled file with its .vvp extension.
 
 `timescale 1ps/1ps
 
@@ -28,11 +29,11 @@ module pll_cosim #(
     parameter logic [15:0] CTRL_RESET = 16'h0003,
     parameter logic [15:0] NDIV_RESET = 16'd24,
     parameter logic [15:0] BAND_RESET = 16'd16,
-    parameter logic [15:0] GAIN_RESET = 16'h8D0B,
+    parameter logic [15:0] GAIN_RESET = 16'h4E31,
     parameter logic [15:0] FINE_RESET = 16'h4000,
     parameter logic [15:0] LOAD_RESET = 16'h0000
 ) (
-    input  wire [19:0] din,
+    input  wire [20:0] din,
     output wire [8:0]  mon,
     output wire [28:0] dout
 );
@@ -61,6 +62,7 @@ module pll_cosim #(
     ) logic_top (
         .ref_clk   (din[0]),
         .fclk      (din[1]),
+        .div_clk   (din[20]),
         .rst_n     (din[19] & power_on_n),
         .q         (din[18:3]),
         .late      (din[2]),

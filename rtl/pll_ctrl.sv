@@ -1,19 +1,20 @@
 `timescale 1ns/1ps
-// ADPLL logic: registers, TDC decode, PI filter and sequencer on ref_clk, and
-// the frequency counter, fine word and dither on fclk (the DCO divided by 8).
-// The TDC is captured on the falling edge of ref_clk and the filter updates on
-// the next rising edge; the new word reaches the DCO two to three fclk periods
-// later, through the synchroniser.
+// ADPLL logic: registers, TDC decode, PI filter, calibrations and sequencer on
+// ref_clk, and the frequency counters, DCO words and dither on fclk (the DCO
+// divided by 8). The TDC is captured and the filter updated on the falling
+// edge of ref_clk, and the band and fine words reach the DCO together two to
+// three fclk periods later. div_clk only clocks the load-select check.
 module pll_ctrl #(
     parameter logic [15:0] CTRL_RESET = 16'h0000,
     parameter logic [15:0] NDIV_RESET = 16'd20,
     parameter logic [15:0] BAND_RESET = 16'd16,
-    parameter logic [15:0] GAIN_RESET = 16'h8D0B,
+    parameter logic [15:0] GAIN_RESET = 16'h4E31,
     parameter logic [15:0] FINE_RESET = 16'h4000,
     parameter logic [15:0] LOAD_RESET = 16'h0000
 ) (
     input  logic              ref_clk,
     input  logic              fclk,
+    input  logic              div_clk,
     input  logic              rst_n,
     input  logic [15:0]       q,
     input  logic              late,
@@ -36,6 +37,30 @@ module pll_ctrl #(
     output logic [3:0]        error
 );
 
+    // sequencer states that the datapath decodes, as encoded in pll_seq
+    localparam logic [3:0] IDLE        = 4'd0;
+    localparam logic [3:0] RESET       = 4'd1;
+    localparam logic [3:0] BIAS        = 4'd2;
+    localparam logic [3:0] BAND_SEARCH = 4'd3;
+    localparam logic [3:0] LOAD_SELECT = 4'd4;
+    localparam logic [3:0] FINE_FLL    = 4'd5;
+    localparam logic [3:0] ALIGN       = 4'd6;
+    localparam logic [3:0] ACQUIRE     = 4'd7;
+    localparam logic [3:0] GAIN_CAL    = 4'd8;
+    localparam logic [3:0] REACQUIRE   = 4'd9;
+    localparam logic [3:0] STEP_CAL    = 4'd10;
+    localparam logic [3:0] HALT        = 4'd13;
+
+    // The bank connects 31 - band capacitor units: two binary MSBs and seven
+    // equal thermometer units, so the band code rises with frequency.
+    function automatic logic [8:0] bank_code(input logic [4:0] band_code);
+        logic [4:0] units;
+        units = 5'd31 - band_code;
+        bank_code[8:7] = units[4:3];
+        for (int k = 0; k < 7; k++)
+            bank_code[k] = k < int'(units[2:0]);
+    endfunction
+
     // resets
     logic ref_rst_n;
     logic fclk_rst_n;
@@ -46,6 +71,7 @@ module pll_ctrl #(
     // registers
     logic        enable;
     logic        manual;
+    logic        track;
     logic        clear_lol;
     logic [4:0]  ndiv;
     logic [4:0]  band;
@@ -54,10 +80,13 @@ module pll_ctrl #(
     logic [14:0] fine_preset;
     logic        load;
     logic [4:0]  band_now;
+    logic [3:0]  state;
     logic        busy;
-    logic        band_hold;
+    logic        cal_done;
     logic        seq_error_set;
     logic [3:0]  seq_error_code;
+    logic        gain_write;
+    logic [15:0] gain_value;
 
     pll_regs #(
         .CTRL_RESET (CTRL_RESET),
@@ -75,6 +104,7 @@ module pll_ctrl #(
         .reg_rdata      (reg_rdata),
         .enable         (enable),
         .manual         (manual),
+        .track          (track),
         .clear_lol      (clear_lol),
         .ndiv           (ndiv),
         .band           (band),
@@ -83,12 +113,15 @@ module pll_ctrl #(
         .fine_preset    (fine_preset),
         .load           (load),
         .error          (error),
+        .gain_write     (gain_write),
+        .gain_value     (gain_value),
         .lock           (lock),
         .lol            (lol),
         .busy           (busy),
-        .band_hold      (band_hold),
+        .cal_done       (cal_done),
         .band_now       (band_now),
         .load_now       (load_sel),
+        .state          (state),
         .seq_error_set  (seq_error_set),
         .seq_error_code (seq_error_code)
     );
@@ -96,9 +129,8 @@ module pll_ctrl #(
     // TDC capture
     // q and late come from the TDC's own latches, which settle within 8D plus
     // the sense amplifier's delay of the rising edge and hold for the cycle.
-    // They are decoded ahead of the falling-edge capture, without a
-    // synchroniser, and the filter takes its steps on the same edge, so only
-    // the additions are left for the second half cycle.
+    // They are decoded without a synchroniser, and the filter takes the code
+    // on the same falling edge that captures it.
     logic signed [4:0] code_decoded;
     logic              saturated_decoded;
     logic signed [4:0] code;
@@ -128,8 +160,12 @@ module pll_ctrl #(
             code_used <= code;
     end
 
-    // frequency count
+    // frequency count and divider check
     logic [9:0] fcount;
+    logic       check_request;
+    logic [7:0] check_limit;
+    logic       check_done;
+    logic [7:0] check_count;
 
     pll_fcount #(.WIDTH(10)) counter (
         .fclk       (fclk),
@@ -137,6 +173,19 @@ module pll_ctrl #(
         .ref_clk    (ref_clk),
         .ref_rst_n  (ref_rst_n),
         .count      (fcount)
+    );
+
+    pll_divcheck divider_check (
+        .div_clk    (div_clk),
+        .rst_n      (rst_n),
+        .fclk       (fclk),
+        .fclk_rst_n (fclk_rst_n),
+        .ref_clk    (ref_clk),
+        .ref_rst_n  (ref_rst_n),
+        .request    (check_request),
+        .limit      (check_limit),
+        .done       (check_done),
+        .count      (check_count)
     );
 
     // lock detection and sequencer
@@ -147,9 +196,16 @@ module pll_ctrl #(
     logic settled;
     logic count_ok;
     logic lost;
-    logic filter_preset;
-    logic filter_run;
-    logic gear_acquire;
+    logic entry;
+    logic modulus_test;
+    logic relocking;
+    logic tracking;
+    logic cal_finished;
+    logic cal_failed;
+    logic [3:0] cal_error;
+    logic steps_ready;
+    logic loop_finished;
+    logic loop_failed;
 
     pll_lock lock_detect (
         .clk           (ref_clk),
@@ -175,29 +231,170 @@ module pll_ctrl #(
         .rst_n         (ref_rst_n),
         .enable        (enable),
         .manual        (manual),
+        .track         (track),
         .clear_lol     (clear_lol),
         .acquired      (acquired),
         .settled       (settled),
         .count_ok      (count_ok),
         .lost          (lost),
+        .cal_finished  (cal_finished),
+        .cal_failed    (cal_failed),
+        .cal_error     (cal_error),
+        .steps_ready   (steps_ready),
+        .loop_finished (loop_finished),
+        .loop_failed   (loop_failed),
+        .state_code    (state),
+        .entry         (entry),
+        .modulus_test  (modulus_test),
+        .relocking     (relocking),
         .watch_acquire (watch_acquire),
         .watch_lock    (watch_lock),
         .watch_loss    (watch_loss),
-        .filter_preset (filter_preset),
-        .filter_run    (filter_run),
-        .gear_acquire  (gear_acquire),
+        .tracking      (tracking),
         .dco_en        (dco_en),
         .div_rst       (div_rst),
         .lock          (lock),
         .lol           (lol),
-        .band_hold     (band_hold),
         .busy          (busy),
+        .cal_done      (cal_done),
         .error_set     (seq_error_set),
         .error_code    (seq_error_code)
     );
 
+    // calibrations
+    logic [22:0] integ;
+    logic        cal_band_write;
+    logic [4:0]  cal_band_value;
+    logic        cal_load_write;
+    logic        cal_load_value;
+    logic [14:0] cal_word;
+    logic        cal_gain_write;
+    logic [15:0] cal_gain_value;
+    logic [9:0]  counted_down;
+    logic [9:0]  counted_up;
+    logic [11:0] fine_span;
+
+    pll_cal calibration (
+        .clk           (ref_clk),
+        .rst_n         (ref_rst_n),
+        .abort         (state == IDLE || state == HALT),
+        .start_search  (entry && state == BAND_SEARCH),
+        .start_load    (entry && state == LOAD_SELECT),
+        .start_fll     (entry && state == FINE_FLL),
+        .relock        (relocking),
+        .ndiv          (ndiv),
+        .band_now      (band_now),
+        .fcount        (fcount),
+        .check_request (check_request),
+        .check_limit   (check_limit),
+        .check_done    (check_done),
+        .check_count   (check_count),
+        .band_write    (cal_band_write),
+        .band_value    (cal_band_value),
+        .load_write    (cal_load_write),
+        .load_value    (cal_load_value),
+        .word          (cal_word),
+        .done          (cal_finished),
+        .error_set     (cal_failed),
+        .error_code    (cal_error),
+        .gain_write    (cal_gain_write),
+        .gain_value    (cal_gain_value),
+        .steps_valid   (steps_ready),
+        .fine_span     (fine_span),
+        .step_down     (counted_down),
+        .step_up       (counted_up)
+    );
+
+    logic               loop_band_write;
+    logic [4:0]         loop_band_value;
+    logic               loop_jump;
+    logic signed [12:0] loop_jump_amount;
+    logic signed [8:0]  loop_offset;
+    logic               loop_gear;
+    logic               loop_gain_write;
+    logic [15:0]        loop_gain_value;
+
+    pll_loopcal loop_calibration (
+        .clk          (ref_clk),
+        .rst_n        (ref_rst_n),
+        .abort        (state == IDLE || state == HALT),
+        .start_gain   (entry && state == GAIN_CAL),
+        .start_step   (entry && state == STEP_CAL),
+        .tracking     (tracking),
+        .code         (code),
+        .saturated    (saturated),
+        .integ        (integ),
+        .band_now     (band_now),
+        .counted_down (counted_down),
+        .counted_up   (counted_up),
+        .ndiv         (ndiv),
+        .fine_span    (fine_span),
+        .band_write   (loop_band_write),
+        .band_value   (loop_band_value),
+        .jump         (loop_jump),
+        .jump_amount  (loop_jump_amount),
+        .offset       (loop_offset),
+        .gear_acquire (loop_gear),
+        .done         (loop_finished),
+        .error_set    (loop_failed),
+        .gain_write   (loop_gain_write),
+        .gain_value   (loop_gain_value)
+    );
+
+    assign gain_write = cal_gain_write || loop_gain_write;
+    assign gain_value = cal_gain_write ? cal_gain_value : loop_gain_value;
+
+    // band, load and jump, registered together so that a band switch and its
+    // fine jump go out in the same slot
+    logic               filter_jump;
+    logic signed [12:0] filter_jump_amount;
+    logic               from_registers;
+
+    assign from_registers = state == IDLE || manual;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            band_now           <= BAND_RESET[4:0];
+            load_sel           <= LOAD_RESET[0];
+            filter_jump        <= 1'b0;
+            filter_jump_amount <= '0;
+            p                  <= NDIV_RESET[4:2];
+            s                  <= NDIV_RESET[1:0];
+        end else begin
+            if (from_registers)
+                band_now <= band;
+            else if (cal_band_write)
+                band_now <= cal_band_value;
+            else if (loop_band_write)
+                band_now <= loop_band_value;
+
+            if (from_registers)
+                load_sel <= load;
+            else if (cal_load_write)
+                load_sel <= cal_load_value;
+
+            filter_jump        <= loop_jump;
+            filter_jump_amount <= loop_jump_amount;
+
+            // the load test counts at N' = 4P + 3
+            p <= ndiv[4:2];
+            s <= modulus_test ? 2'd3 : ndiv[1:0];
+        end
+    end
+
     // loop filter and dither
+    logic        filter_preset;
+    logic        filter_run;
+    logic        gear_acquire;
+    logic [14:0] preset_word;
     logic [14:0] word_next;
+
+    assign filter_preset = state == IDLE || state == RESET || state == BIAS || state == HALT
+                        || state == BAND_SEARCH || state == LOAD_SELECT || state == FINE_FLL;
+    assign filter_run    = !filter_preset && state != ALIGN && state != GAIN_CAL;
+    assign gear_acquire  = state == ACQUIRE || state == REACQUIRE || loop_gear;
+    assign preset_word   = (state == BAND_SEARCH || state == LOAD_SELECT || state == FINE_FLL) ? cal_word
+                                                                                              : fine_preset;
 
     pll_filter #(
         .WORD_RESET (FINE_RESET[14:0]),
@@ -208,50 +405,32 @@ module pll_ctrl #(
         .preset      (filter_preset),
         .run         (filter_run),
         .acquire     (gear_acquire),
-        .preset_word (fine_preset),
+        .preset_word (preset_word),
+        .offset      (state == GAIN_CAL ? loop_offset : 9'sd0),
+        .jump        (filter_jump),
+        .jump_amount (filter_jump_amount),
         .kp          (kp),
         .ki          (ki),
         .negative    (code_decoded < 0),
         .magnitude   (4'(code_decoded < 0 ? -code_decoded : code_decoded)),
-        .word_next   (word_next)
+        .word_next   (word_next),
+        .integ       (integ)
     );
 
-    pll_dither #(.WORD_RESET(FINE_RESET[14:0])) dither (
+    pll_dither #(
+        .WORD_RESET (FINE_RESET[14:0]),
+        .BANK_RESET (bank_code(BAND_RESET[4:0]))
+    ) dither (
         .ref_clk    (ref_clk),
         .ref_rst_n  (ref_rst_n),
         .word_next  (word_next),
+        .bank_next  (bank_code(band_now)),
         .fclk       (fclk),
         .fclk_rst_n (fclk_rst_n),
         .fine       (fine),
-        .dith       (dith)
+        .dith       (dith),
+        .band_t     (band_t),
+        .band_m     (band_m)
     );
-
-    // coarse bank, divider ratio and load
-    // The bank connects 31 - band capacitor units: two binary MSBs and seven
-    // equal thermometer units, so the band code rises with frequency.
-    function automatic logic [8:0] bank_code(input logic [4:0] band_code);
-        logic [4:0] units;
-        logic [6:0] thermometer;
-        units = 5'd31 - band_code;
-        for (int k = 0; k < 7; k++)
-            thermometer[k] = k < int'(units[2:0]);
-        return {units[4:3], thermometer};
-    endfunction
-
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
-            band_now         <= BAND_RESET[4:0];
-            {band_m, band_t} <= bank_code(BAND_RESET[4:0]);
-            load_sel         <= LOAD_RESET[0];
-            p                <= NDIV_RESET[4:2];
-            s                <= NDIV_RESET[1:0];
-        end else begin
-            band_now         <= band;
-            {band_m, band_t} <= bank_code(band);
-            load_sel         <= load;
-            p                <= ndiv[4:2];
-            s                <= ndiv[1:0];
-        end
-    end
 
 endmodule

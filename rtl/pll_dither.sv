@@ -1,46 +1,50 @@
 `timescale 1ns/1ps
-// Fine word into the fclk domain, and a first-order sigma-delta on its
-// fraction. The word crosses whole, through a ring of four registers whose
-// Gray-coded write pointer is synchronised into fclk, so the integer and the
-// fraction reach the DCO on the same fclk edge. Each carry of the modulator
-// turns on the next of the three unit cells for one fclk period, so at most
-// one unit is on and the mean equals the fraction.
+// DCO words into the fclk domain, and a first-order sigma-delta on the fine
+// fraction. The coarse bank code and the fine word cross together, through a
+// ring of four slots whose Gray-coded write pointer is synchronised into
+// fclk, so a band switch and its fine jump reach the DCO on one fclk edge.
+// Each carry of the modulator turns on the next of the three unit cells for
+// one fclk period, so at most one unit is on and the mean equals the fraction.
 module pll_dither #(
-    parameter logic [14:0] WORD_RESET = 15'h4000
+    parameter logic [14:0] WORD_RESET = 15'h4000,
+    parameter logic [8:0]  BANK_RESET = 9'h07F
 ) (
     input  logic        ref_clk,
     input  logic        ref_rst_n,
     input  logic [14:0] word_next,
+    input  logic [8:0]  bank_next,
     input  logic        fclk,
     input  logic        fclk_rst_n,
     output logic [6:0]  fine,
-    output logic [2:0]  dith
+    output logic [2:0]  dith,
+    output logic [6:0]  band_t,
+    output logic [1:0]  band_m
 );
 
     function automatic logic [1:0] gray_next(input logic [1:0] pointer);
         case (pointer)
-            2'b00:   return 2'b01;
-            2'b01:   return 2'b11;
-            2'b11:   return 2'b10;
-            default: return 2'b00;
+            2'b00:   gray_next = 2'b01;
+            2'b01:   gray_next = 2'b11;
+            2'b11:   gray_next = 2'b10;
+            default: gray_next = 2'b00;
         endcase
     endfunction
 
     // reference side
-    // A slot takes the filter's new word on the edge that updates the integrator.
-    // A slot stays still for three reference cycles after the pointer leaves it,
-    // which covers the synchroniser for any fclk above 50 MHz; a single toggled
-    // register would be overwritten before a slow fclk had read it.
-    logic [14:0] slot [4];
+    // A slot takes the filter's new word on the falling edge that updates the
+    // integrator. It stays still for three reference cycles after the pointer
+    // leaves it, which covers the synchroniser for any fclk above 50 MHz; a
+    // single toggled register would be overwritten before a slow fclk read it.
+    logic [23:0] slot [4];
     logic [1:0]  write_pointer;
 
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    always_ff @(negedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             for (int k = 0; k < 4; k++)
-                slot[k] <= WORD_RESET;
+                slot[k] <= {BANK_RESET, WORD_RESET};
             write_pointer <= 2'b00;
         end else begin
-            slot[gray_next(write_pointer)] <= word_next;
+            slot[gray_next(write_pointer)] <= {bank_next, word_next};
             write_pointer <= gray_next(write_pointer);
         end
     end
@@ -55,10 +59,10 @@ module pll_dither #(
         .q     (read_pointer)
     );
 
-    // modulator and unit rotation
+    // modulator, unit rotation and bank
     // slot[read_pointer] is read across the clock boundary on purpose: it was
     // written at least one fclk period before its pointer arrived, and holds.
-    logic [14:0] current;
+    logic [23:0] current;
     logic [7:0]  accumulator;
     logic [8:0]  sum;
     logic [1:0]  turn;
@@ -68,14 +72,16 @@ module pll_dither #(
 
     always_ff @(posedge fclk or negedge fclk_rst_n) begin
         if (!fclk_rst_n) begin
-            fine        <= WORD_RESET[14:8];
-            accumulator <= '0;
-            turn        <= 2'd0;
-            dith        <= 3'b000;
+            fine             <= WORD_RESET[14:8];
+            {band_m, band_t} <= BANK_RESET;
+            accumulator      <= '0;
+            turn             <= 2'd0;
+            dith             <= 3'b000;
         end else begin
-            fine        <= current[14:8];
-            accumulator <= sum[7:0];
-            dith        <= sum[8] ? 3'b001 << turn : 3'b000;
+            fine             <= current[14:8];
+            {band_m, band_t} <= current[23:15];
+            accumulator      <= sum[7:0];
+            dith             <= sum[8] ? 3'b001 << turn : 3'b000;
             if (sum[8])
                 turn <= (turn == 2'd2) ? 2'd0 : turn + 2'd1;
         end

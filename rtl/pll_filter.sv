@@ -1,34 +1,34 @@
 `timescale 1ns/1ps
-// Proportional-integral loop filter at the reference rate, in fine LSBs:
-// u = I - Kp c, then I = I - Ki c. The integrator carries 16 fractional bits
-// and every increment (Ki in 2^-16 LSB, Kp in 2^-7 LSB, times the gear) is an
-// exact multiple of 2^-16, so codes of +1 and -1 cancel exactly. The gear
-// scales the increments only, and only the output is cut to the DCO word.
+// Proportional-integral loop filter in fine LSBs, updated on the falling edge
+// of ref_clk that captures the TDC: u = I + J - Kp c, then I = I + J - Ki c,
+// where J is a one-off jump that comes with a band switch. The integrator has
+// 16 fractional bits, Ki is in 2^-15 LSB and Kp in 2^-9 LSB, so every step is
+// exact and only the output is rounded, to the nearest 1/256 LSB.
 module pll_filter #(
     parameter logic [14:0] WORD_RESET = 15'h4000,
-    parameter logic [15:0] GAIN_RESET = 16'h8D0B
+    parameter logic [15:0] GAIN_RESET = 16'h4E31
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        preset,
-    input  logic        run,
-    input  logic        acquire,
-    input  logic [14:0] preset_word,
-    input  logic [7:0]  kp,
-    input  logic [7:0]  ki,
-    input  logic        negative,
-    input  logic [3:0]  magnitude,
-    output logic [14:0] word_next
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               preset,
+    input  logic               run,
+    input  logic               acquire,
+    input  logic [14:0]        preset_word,
+    input  logic signed [8:0]  offset,
+    input  logic               jump,
+    input  logic signed [12:0] jump_amount,
+    input  logic [7:0]         kp,
+    input  logic [7:0]         ki,
+    input  logic               negative,
+    input  logic [3:0]         magnitude,
+    output logic [14:0]        word_next,
+    output logic [22:0]        integ
 );
 
     localparam int TOP = (128 << 16) - 1;
 
-    logic [22:0] integ;
-
     // gains and their odd multiples
-    // These are registered so that the code, which arrives late, only selects
-    // among settled values; a GAIN write therefore acts one cycle later. The
-    // gear is a shift after the selection.
+    // Registered, so that the late code only selects among settled values
     logic [7:0]  kp_base;
     logic [7:0]  ki_base;
     logic [10:0] kp_times3, kp_times5, kp_times7;
@@ -56,26 +56,23 @@ module pll_filter #(
         end
     end
 
-    // |c| as a one-hot select, taken on the falling edge with the TDC capture
-    logic       step_negative;
-    logic [8:1] step_select;
+    // jump, added ahead of the code
+    logic signed [26:0] jump_term;
+    logic signed [26:0] jumped;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            step_negative <= 1'b0;
-            step_select   <= '0;
-        end else begin
-            step_negative <= negative;
-            for (int m = 1; m <= 8; m++)
-                step_select[m] <= magnitude == 4'(m);
-        end
-    end
+    assign jump_term = jump ? 27'(jump_amount) <<< 12 : 27'sd0;
+    assign jumped = $signed({4'b0000, integ}) + jump_term;
 
     // steps for this code and gear
+    logic [8:1]  step_select;
     logic [10:0] kp_selected;
     logic [10:0] ki_selected;
-    logic [12:0] p_step;
-    logic [14:0] i_step;
+    logic [11:0] p_step;
+    logic [13:0] i_step;
+
+    always_comb
+        for (int m = 1; m <= 8; m++)
+            step_select[m] = magnitude == 4'(m);
 
     assign kp_selected = ({11{step_select[1]}} & 11'(kp_base))
                        | ({11{step_select[2]}} & (11'(kp_base) << 1))
@@ -95,27 +92,39 @@ module pll_filter #(
                        | ({11{step_select[7]}} & ki_times7)
                        | ({11{step_select[8]}} & (11'(ki_base) << 3));
 
-    assign p_step = acquire ? {kp_selected, 2'b00} : {2'b00, kp_selected};
-    assign i_step = acquire ? {ki_selected, 4'b0000} : {4'b0000, ki_selected};
+    // Kp in 2^-9 LSB, x2 in the acquisition gear; Ki in 2^-16 LSB (twice its
+    // register units), x4 in the acquisition gear
+    assign p_step = acquire ? {kp_selected, 1'b0} : {1'b0, kp_selected};
+    assign i_step = acquire ? {ki_selected, 3'b000} : {2'b00, ki_selected, 1'b0};
 
-    // output word in 1/256 LSB: floor(u / 256) = I[22:8] - 2 Kp c, since the
-    // proportional term has no bits below 2^-8
-    logic signed [16:0] u_word;
-    logic signed [24:0] i_next;
+    // output word, rounded to 1/256 LSB
+    // The proportional term is a multiple of 2^-9, so only the integrator's
+    // bits down to 2^-9 take part in the rounding.
+    logic signed [19:0] u_half;
+    logic signed [19:0] u_word;
+    logic [16:0]        integ_rounded;
+    logic signed [17:0] held_word;
+    logic signed [26:0] i_next;
     logic [14:0]        u_clipped;
+    logic [14:0]        held_clipped;
     logic [22:0]        i_clipped;
 
-    assign u_word = step_negative ? $signed({2'b00, integ[22:8]}) + $signed({3'b000, p_step, 1'b0})
-                                  : $signed({2'b00, integ[22:8]}) - $signed({3'b000, p_step, 1'b0});
-    assign i_next = step_negative ? $signed({2'b00, integ}) + $signed({10'd0, i_step})
-                                  : $signed({2'b00, integ}) - $signed({10'd0, i_step});
+    assign u_half = 20'(jumped >>> 7) + 20'sd1;
+    assign u_word = negative ? (u_half + $signed({8'd0, p_step})) >>> 1
+                             : (u_half - $signed({8'd0, p_step})) >>> 1;
+    assign i_next = negative ? jumped + $signed({13'd0, i_step})
+                             : jumped - $signed({13'd0, i_step});
 
-    assign u_clipped = u_word < 0 ? 15'd0 : (u_word > 17'sd32767 ? 15'h7FFF : 15'(u_word));
-    assign i_clipped = i_next < 0 ? 23'd0 : (i_next > 25'(TOP) ? 23'(TOP) : 23'(i_next));
+    assign integ_rounded = ({1'b0, integ[22:7]} + 17'd1) >> 1;
+    assign held_word = $signed({1'b0, integ_rounded}) + 18'(offset);
 
-    assign word_next = preset ? preset_word : (run ? u_clipped : integ[22:8]);
+    assign u_clipped = u_word < 0 ? 15'd0 : (u_word > 20'sd32767 ? 15'h7FFF : 15'(u_word));
+    assign held_clipped = held_word < 0 ? 15'd0 : (held_word > 18'sd32767 ? 15'h7FFF : 15'(held_word));
+    assign i_clipped = i_next < 0 ? 23'd0 : (i_next > 27'(TOP) ? 23'(TOP) : 23'(i_next));
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    assign word_next = preset ? preset_word : (run ? u_clipped : held_clipped);
+
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             integ <= {WORD_RESET, 8'h00};
         else if (preset)

@@ -3,6 +3,7 @@
 
 logic        ref_clk = 1'b0;
 logic        fclk = 1'b0;
+logic        div_clk = 1'b0;
 logic        rst_n = 1'b1;
 logic [15:0] q = 16'h00FF;
 logic        late = 1'b0;
@@ -32,7 +33,7 @@ pll_ctrl #(
     .FINE_RESET (PRESET_FINE),
     .LOAD_RESET (PRESET_LOAD)
 ) dut (
-    .ref_clk (ref_clk), .fclk (fclk), .rst_n (rst_n), .q (q), .late (late),
+    .ref_clk (ref_clk), .fclk (fclk), .div_clk (div_clk), .rst_n (rst_n), .q (q), .late (late),
     .band_t (band_t), .band_m (band_m), .fine (fine), .dith (dith), .load_sel (load_sel),
     .p (p), .s (s), .div_rst (div_rst), .dco_en (dco_en), .lock (lock), .lol (lol),
     .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_we (reg_we), .reg_rdata (reg_rdata),
@@ -135,15 +136,23 @@ localparam logic [3:0] GAIN = 4'd3;
 localparam logic [3:0] FINE = 4'd4;
 localparam logic [3:0] LOAD = 4'd5;
 localparam logic [3:0] STATUS = 4'd6;
+localparam logic [3:0] SEQ = 4'd7;
 
 // sequencer states, as encoded in pll_seq
 localparam int IDLE = 0;
 localparam int RESET = 1;
 localparam int BIAS = 2;
-localparam int ALIGN = 3;
-localparam int ACQUIRE = 4;
-localparam int LOCK_WAIT = 5;
-localparam int LOCKED = 6;
+localparam int BAND_SEARCH = 3;
+localparam int LOAD_SELECT = 4;
+localparam int FINE_FLL = 5;
+localparam int ALIGN = 6;
+localparam int ACQUIRE = 7;
+localparam int GAIN_CAL = 8;
+localparam int REACQUIRE = 9;
+localparam int STEP_CAL = 10;
+localparam int LOCK_WAIT = 11;
+localparam int LOCKED = 12;
+localparam int HALT = 13;
 
 function automatic int state();
     return int'(dut.sequencer.state);

@@ -7,7 +7,7 @@ module tb_fclk;
     localparam logic [15:0] PRESET_CTRL = 16'h0000;
     localparam logic [15:0] PRESET_NDIV = 16'd24;
     localparam logic [15:0] PRESET_BAND = 16'd16;
-    localparam logic [15:0] PRESET_GAIN = 16'h8D0B;
+    localparam logic [15:0] PRESET_GAIN = 16'h4E31;
     localparam logic [15:0] PRESET_FINE = 16'h4000;
     localparam logic [15:0] PRESET_LOAD = 16'h0000;
 

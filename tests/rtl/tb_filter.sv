@@ -4,72 +4,93 @@ module tb_filter;
 
     `include "bench.svh"
 
-    logic              clk = 1'b0;
-    logic              rst_n = 1'b1;
-    logic              preset = 1'b0;
-    logic              run = 1'b0;
-    logic              acquire = 1'b0;
-    logic [14:0]       preset_word = 15'h4000;
-    logic [7:0]        kp = 8'd11;
-    logic [7:0]        ki = 8'd1;
-    logic              negative = 1'b0;
-    logic [3:0]        magnitude = '0;
-    logic [14:0]       word;
-    logic [14:0]       word_next;
+    logic               clk = 1'b0;
+    logic               rst_n = 1'b1;
+    logic               preset = 1'b0;
+    logic               run = 1'b0;
+    logic               acquire = 1'b0;
+    logic [14:0]        preset_word = 15'h4000;
+    logic signed [8:0]  offset = '0;
+    logic               jump = 1'b0;
+    logic signed [12:0] jump_amount = '0;
+    logic [7:0]         kp = 8'd49;
+    logic [7:0]         ki = 8'd1;
+    logic               negative = 1'b0;
+    logic [3:0]         magnitude = '0;
+    logic [14:0]        word;
+    logic [14:0]        word_next;
+    logic [22:0]        integ;
 
     pll_filter dut (
         .clk (clk), .rst_n (rst_n), .preset (preset), .run (run), .acquire (acquire),
-        .preset_word (preset_word), .kp (kp), .ki (ki), .negative (negative), .magnitude (magnitude),
-        .word_next (word_next)
+        .preset_word (preset_word), .offset (offset), .jump (jump), .jump_amount (jump_amount),
+        .kp (kp), .ki (ki), .negative (negative), .magnitude (magnitude),
+        .word_next (word_next), .integ (integ)
     );
 
-    // the word the DCO side takes on each edge
-    always @(posedge clk or negedge rst_n)
+    // the word the slot takes on each falling edge
+    always @(negedge clk or negedge rst_n)
         if (!rst_n)
             word <= 15'h4000;
         else
             word <= word_next;
 
-    xwatch #(.WIDTH(15), .NAME("filter word")) watch (.clk(clk), .armed(1'b1), .value(word));
+    xwatch #(.WIDTH(38), .NAME("filter word and integrator")) watch (
+        .clk (clk), .armed (1'b1), .value ({word, integ}));
 
     always #10 clk = ~clk;
 
     localparam longint TOP = (longint'(128) << 16) - 1;
 
-    // integer model of u and I, in 2^-16 LSB; the gains act from the edge
-    // after they are written
+    // integer model of u and I, in 2^-16 LSB. The gains are registered on the
+    // rising edge, so an update uses the values set before that edge.
     longint model_integ;
     longint model_word;
-    logic [7:0] kp_applied = 8'd11;
+    logic [7:0] kp_applied = 8'd49;
     logic [7:0] ki_applied = 8'd1;
 
-    function automatic longint clip(input longint value);
+    always @(posedge clk) begin
+        kp_applied <= kp;
+        ki_applied <= ki;
+    end
+
+    function automatic longint clip(input longint value, input longint top);
         if (value < 0)
             return 0;
-        if (value > TOP)
-            return TOP;
+        if (value > top)
+            return top;
         return value;
     endfunction
 
+    function automatic longint floor_div(input longint value, input longint divisor);
+        if (value >= 0)
+            return value / divisor;
+        return -((-value + divisor - 1) / divisor);
+    endfunction
+
+    // apply a code and controls on the next falling edge, then update the model
     task automatic step(input int c);
         longint p_step;
         longint i_step;
+        longint jumped;
         negative = c < 0;
         magnitude = 4'(c < 0 ? -c : c);
-        @(posedge clk);
-        p_step = longint'(kp_applied) * (acquire ? 2048 : 512);
-        i_step = longint'(ki_applied) * (acquire ? 16 : 1);
-        kp_applied = kp;
-        ki_applied = ki;
+        @(negedge clk);
+        p_step = longint'(kp_applied) * (acquire ? 2 : 1);
+        i_step = longint'(ki_applied) * 2 * (acquire ? 4 : 1);
         if (preset) begin
             model_integ = longint'(preset_word) << 8;
             model_word = preset_word;
         end else if (run) begin
-            model_word = clip(model_integ - p_step * c) >> 8;
-            model_integ = clip(model_integ - i_step * c);
+            jumped = model_integ + (jump ? longint'(jump_amount) * 4096 : 0);
+            model_word = clip(floor_div(floor_div(jumped, 128) + 1 - p_step * c, 2), 32767);
+            model_integ = clip(jumped - i_step * c, TOP);
         end else begin
-            model_word = model_integ >> 8;
+            model_word = clip(((model_integ >> 7) + 1) / 2 + longint'(offset), 32767);
         end
+        #1;
+        jump = 1'b0;
+        @(posedge clk);
         #1;
     endtask
 
@@ -88,10 +109,11 @@ module tb_filter;
 
         #1 rst_n = 1'b0;
         #5 rst_n = 1'b1;
-        @(negedge clk);
+        @(posedge clk);
+        #1;
 
         begin_case("filter: reset loads the preset word");
-        check(word == 15'h4000 && dut.integ == 23'h400000, $sformatf("word %h integ %h", word, dut.integ));
+        check(word == 15'h4000 && integ == 23'h400000, $sformatf("word %h integ %h", word, integ));
         end_case();
 
         begin_case("filter: +1 and -1 at the smallest Ki cancel exactly");
@@ -99,51 +121,66 @@ module tb_filter;
         ki = 8'd1;
         load(15'h4000);
         step(0);
-        start = dut.integ;
+        start = integ;
         step(1);
-        check(dut.integ == start - 1, $sformatf("c=+1 moved integ by %0d, want -1", longint'(dut.integ) - start));
+        check(integ == start - 2, $sformatf("c=+1 moved integ by %0d, want -2", longint'(integ) - start));
         step(-1);
-        check(dut.integ == start, $sformatf("c=-1 left integ %0d off", longint'(dut.integ) - start));
+        check(integ == start, $sformatf("c=-1 left integ %0d off", longint'(integ) - start));
         step(-1);
-        check(dut.integ == start + 1, $sformatf("c=-1 moved integ by %0d, want +1", longint'(dut.integ) - start));
+        check(integ == start + 2, $sformatf("c=-1 moved integ by %0d, want +2", longint'(integ) - start));
         step(1);
-        check(dut.integ == start, "c=+1 did not undo c=-1");
+        check(integ == start, "c=+1 did not undo c=-1");
         for (int k = 0; k < 1000; k++)
             step(k % 2 ? 1 : -1);
-        check(dut.integ == start, $sformatf("1000 alternating codes drifted by %0d", longint'(dut.integ) - start));
+        check(integ == start, $sformatf("1000 alternating codes drifted by %0d", longint'(integ) - start));
         acquire = 1'b1;
         step(1);
-        check(dut.integ == start - 16, "acquisition gear step at c=+1 is not 16");
+        check(integ == start - 8, "acquisition gear step at c=+1 is not 4 Ki");
         step(-1);
-        check(dut.integ == start, "acquisition gear steps do not cancel");
+        check(integ == start, "acquisition gear steps do not cancel");
         acquire = 1'b0;
         end_case();
 
         begin_case("filter: a gear change leaves no step in the word");
-        kp = 8'd11;
-        ki = 8'd141;
+        kp = 8'd49;
+        ki = 8'd78;
         load(15'h3F80);
         step(0);
         repeat (5) step(3);
         step(0);
         held_word = word;
-        start = dut.integ;
+        start = integ;
         acquire = 1'b1;
         step(0);
-        check(word == held_word && dut.integ == start, $sformatf("to high gear: word %h -> %h", held_word, word));
+        check(word == held_word && integ == start, $sformatf("to high gear: word %h -> %h", held_word, word));
         acquire = 1'b0;
         step(0);
-        check(word == held_word && dut.integ == start, $sformatf("to nominal: word %h -> %h", held_word, word));
+        check(word == held_word && integ == start, $sformatf("to nominal: word %h -> %h", held_word, word));
         acquire = 1'b1;
         step(-2);
         acquire = 1'b0;
-        start = dut.integ;
+        start = integ;
         step(0);
-        check(dut.integ == start, "integrator rescaled by the gear");
+        check(integ == start, "integrator rescaled by the gear");
         end_case();
 
-        begin_case("filter: u = I - Kp c and I = I - Ki c against the model");
-        model_integ = dut.integ;
+        begin_case("filter: Kp and the gear in the word, rounded to the nearest 1/256 LSB");
+        kp = 8'd49;
+        ki = 8'd0;
+        load(15'h4000);
+        step(0);
+        step(1);
+        check(word == 15'h4000 - 15'd24, $sformatf("c=+1: word %h, want 64 - 49/512 rounded up (%h)", word,
+                                                 15'h4000 - 15'd24));
+        acquire = 1'b1;
+        step(-3);
+        check(word == 15'h4000 + 15'd147, $sformatf("c=-3 at x2: word %h, want 64 + 294/512 (%h)", word,
+                                                  15'h4000 + 15'd147));
+        acquire = 1'b0;
+        end_case();
+
+        begin_case("filter: u = I + J - Kp c and I = I + J - Ki c against the model");
+        model_integ = integ;
         for (int k = 0; k < 20000; k++) begin
             if (k % 2000 == 0) begin
                 kp = 8'($urandom);
@@ -152,10 +189,31 @@ module tb_filter;
             end
             if (k % 5000 == 0)
                 load(15'($urandom));
+            if ($urandom % 50 == 0) begin
+                jump = 1'b1;
+                jump_amount = 13'($urandom % 2048) - 13'sd1024;
+            end
             step(int'($urandom % 17) - 8);
-            check(word == model_word[14:0] && dut.integ == model_integ,
-                  $sformatf("word %h integ %h, model %h %h", word, dut.integ, model_word, model_integ));
+            check(word == model_word[14:0] && integ == model_integ,
+                  $sformatf("word %h integ %h, model %h %h", word, integ, model_word, model_integ));
         end
+        end_case();
+
+        begin_case("filter: a jump moves the word and the integrator in the same update");
+        kp = 8'd49;
+        ki = 8'd78;
+        acquire = 1'b0;
+        load(15'h4000);
+        step(0);
+        jump = 1'b1;
+        jump_amount = -13'sd528;
+        step(0);
+        check(word == 15'h4000 - 15'd8448 && integ == 23'h400000 - 23'd2162688,
+              $sformatf("jump of -33 LSB: word %h integ %h", word, integ));
+        jump = 1'b1;
+        jump_amount = 13'sd528;
+        step(0);
+        check(word == 15'h4000 && integ == 23'h400000, "jump back");
         end_case();
 
         begin_case("filter: clips at both ends of the fine range");
@@ -165,20 +223,27 @@ module tb_filter;
         load(15'h7F00);
         step(0);
         repeat (400) step(-8);
-        check(dut.integ == TOP && word == 15'h7FFF, $sformatf("top: integ %h word %h", dut.integ, word));
+        check(integ == TOP && word == 15'h7FFF, $sformatf("top: integ %h word %h", integ, word));
         load(15'h0100);
         repeat (400) step(8);
-        check(dut.integ == 0 && word == 15'h0000, $sformatf("bottom: integ %h word %h", dut.integ, word));
+        check(integ == 0 && word == 15'h0000, $sformatf("bottom: integ %h word %h", integ, word));
         end_case();
 
-        begin_case("filter: hold keeps the integrator and drops the proportional term");
+        begin_case("filter: hold keeps the integrator, drops Kp and adds the offset");
         acquire = 1'b0;
         load(15'h4000);
         step(-4);
-        start = dut.integ;
+        start = integ;
         run = 1'b0;
         step(7);
-        check(dut.integ == start && word == start[22:8], "hold moved the integrator");
+        check(integ == start && word == 15'((start + 128) >> 8), "hold moved the integrator");
+        offset = -9'sd128;
+        step(7);
+        check(integ == start && word == 15'((start + 128) >> 8) - 15'd128, $sformatf("offset -1/2: word %h", word));
+        offset = 9'sd128;
+        step(-7);
+        check(integ == start && word == 15'((start + 128) >> 8) + 15'd128, $sformatf("offset +1/2: word %h", word));
+        offset = '0;
         end_case();
 
         finish_bench("tb_filter");

@@ -1,17 +1,20 @@
 `timescale 1ns/1fs
-// Closed loop around the logic with a behavioural DCO, divider and TDC
+// Closed loop in manual mode around a one-band DCO, divider and TDC
 module tb_loop;
 
     `include "bench.svh"
 
-    localparam real F0 = 1.2e9;
-    localparam real KF = 1.5e6;
-    localparam real D_NS = 0.028;
     localparam real T_REF = 20.0;
-    localparam int N = 24;
+
+    // DCO at fine 64.0, its fine step, the TDC step and N; set per case
+    real F0 = 1.2e9;
+    real KF = 1.5e6;
+    real D_NS = 0.028;
+    int  N = 24;
 
     logic        ref_clk = 1'b0;
     logic        fclk = 1'b0;
+    logic        div_clk = 1'b0;
     logic        rst_n = 1'b1;
     logic [15:0] q = 16'h00FF;
     logic        late = 1'b0;
@@ -33,16 +36,17 @@ module tb_loop;
     logic signed [4:0] code_used;
     logic [3:0]  error;
 
-    // Kp = 11/128 LSB, Ki = Kp/40 = 141/65536 LSB
+    // a = 0.085 at 1.2 GHz, 1.5 MHz a fine LSB and D = 28 ps: Kp = 0.0952 LSB
+    // (49/512), Ki = Kp/40 (78/32768)
     pll_ctrl #(
         .CTRL_RESET (16'h0003),
         .NDIV_RESET (16'd24),
         .BAND_RESET (16'd16),
-        .GAIN_RESET (16'h8D0B),
+        .GAIN_RESET (16'h4E31),
         .FINE_RESET (16'h4000),
         .LOAD_RESET (16'h0000)
     ) dut (
-        .ref_clk (ref_clk), .fclk (fclk), .rst_n (rst_n), .q (q), .late (late),
+        .ref_clk (ref_clk), .fclk (fclk), .div_clk (div_clk), .rst_n (rst_n), .q (q), .late (late),
         .band_t (band_t), .band_m (band_m), .fine (fine), .dith (dith), .load_sel (load_sel),
         .p (p), .s (s), .div_rst (div_rst), .dco_en (dco_en), .lock (lock), .lol (lol),
         .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_we (reg_we), .reg_rdata (reg_rdata),
@@ -94,12 +98,15 @@ module tb_loop;
                 rise_time = '{$realtime, rise_time[0], rise_time[1], rise_time[2]};
                 fall_time = '{1.0e6, fall_time[0], fall_time[1], fall_time[2]};
                 pulse_left = 4;
+                div_clk = 1'b1;
             end
         end
         if (pulse_left > 0) begin
             pulse_left--;
-            if (pulse_left == 0)
+            if (pulse_left == 0) begin
                 fall_time[0] = $realtime;
+                div_clk = 1'b0;
+            end
         end
         fclk_count++;
         if (fclk_count == 4) begin
@@ -258,21 +265,6 @@ module tb_loop;
               $sformatf("phase error %0.1f ps after settling", worst_after_lock * 1000.0));
         end_case();
 
-        begin_case("loop: automatic start with the DCO 6 MHz low");
-        write_register(4'd0, 16'h0000);
-        write_register(4'd4, 16'h3C00);
-        repeat (3) @(posedge ref_clk);
-        write_register(4'd0, 16'h0001);
-        run_to_lock(3000, locked);
-        $display("  lock %0d cycles after enable (%0.2f us), fine %0d", lock_cycle, lock_cycle * 0.02, fine);
-        check(locked, "LOCK never rose");
-        check(error == 4'd0, $sformatf("error %0d", error));
-        hold_lock(200);
-        check(lol_seen == 0, "lock lost while holding");
-        check(worst_after_lock * worst_after_lock < (2 * D_NS) ** 2,
-              $sformatf("phase error %0.1f ps after lock", worst_after_lock * 1000.0));
-        end_case();
-
         begin_case("loop: divider one channel off gives error 7 and no lock");
         write_register(4'd0, 16'h0000);
         model_ratio = N + 1;
@@ -282,7 +274,64 @@ module tb_loop;
         run_to_lock(1000, locked);
         check(!locked, "LOCK rose on the wrong channel");
         check(error == 4'd7, $sformatf("error %0d, want 7", error));
-        check(dut.sequencer.state == 3'd5, "left LOCK_WAIT");
+        check(dut.sequencer.state == 4'd11, "left LOCK_WAIT");
+        end_case();
+
+        // N = 16 (0.8 GHz, 1.0 MHz a fine LSB), D = 24 ps, and gains 1.4 times
+        // a = 0.085: Kp = 1.4 x 0.0816 = 0.114 LSB (58/512), Ki = Kp/40 (93/32768)
+        begin_case("loop: N = 16, D = 24 ps, 1.4 x the design gain, acquisition gear from 2 MHz off");
+        write_register(4'd0, 16'h0000);
+        model_ratio = 16;
+        N = 16;
+        F0 = 0.8e9;
+        KF = 1.0e6;
+        D_NS = 0.024;
+        write_register(4'd1, 16'd16);
+        write_register(4'd3, 16'h5D3A);
+        write_register(4'd4, 16'h4200);
+        repeat (3) @(posedge ref_clk);
+        force dut.gear_acquire = 1'b1;
+        // restart the divider on a reference edge, as ALIGN does
+        @(posedge ref_clk);
+        div_count = 0;
+        write_register(4'd0, 16'h0003);
+        settled_cycle = -1;
+        begin
+            int near_run;
+            near_run = 0;
+            for (int k = 0; k < 600 && settled_cycle < 0; k++) begin
+                @(posedge ref_clk);
+                #9.5;
+                near_run = (code_used >= -2 && code_used <= 2) ? near_run + 1 : 0;
+                if (near_run == 16)
+                    settled_cycle = k;
+            end
+        end
+        $display("  acquisition gear: 16 codes within +-2 after %0d cycles", settled_cycle);
+        check(settled_cycle > 0 && settled_cycle < 80, "the acquisition gear did not settle in 80 cycles");
+        hold_lock(100);
+        check(worst_after_lock * worst_after_lock < (3 * D_NS) ** 2,
+              $sformatf("acquisition gear: phase error %0.1f ps after settling", worst_after_lock * 1000.0));
+        release dut.gear_acquire;
+        run_to_lock(400, locked);
+        check(locked && error == 4'd0, $sformatf("no lock, error %0d", error));
+        hold_lock(300);
+        $display("  after lock: worst phase error %0.1f ps, rms %0.1f ps", worst_after_lock * 1000.0,
+                 $sqrt(sum_square / samples) * 1000.0);
+        check(lol_seen == 0, "lock lost while holding");
+        check(worst_after_lock * worst_after_lock < (2 * D_NS) ** 2,
+              $sformatf("phase error %0.1f ps after lock", worst_after_lock * 1000.0));
+        end_case();
+
+        // 150 ps is 6.25 D, inside the TDC's range
+        begin_case("loop: N = 16, D = 24 ps, 1.4 x the design gain, 150 ps step in lock");
+        @(posedge ref_clk);
+        #5 ref_step = 0.15;
+        hold_lock(300);
+        check(lol_seen == 0, "the step caused a loss of lock");
+        hold_lock(100);
+        check(worst_after_lock * worst_after_lock < (2 * D_NS) ** 2,
+              $sformatf("phase error %0.1f ps after settling", worst_after_lock * 1000.0));
         end_case();
 
         finish_bench("tb_loop");

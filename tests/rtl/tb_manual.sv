@@ -6,6 +6,7 @@ module tb_manual;
 
     logic        ref_clk = 1'b0;
     logic        fclk = 1'b0;
+    logic        div_clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        ctrl_rst_n = 1'b1;
     logic [15:0] q = 16'h00FF;
@@ -20,11 +21,11 @@ module tb_manual;
     always #(20.0 * 8 / 24 / 2) fclk = ~fclk;
 
     // wrapper as the loop deck uses it, reset high from time 0
-    logic [19:0] din;
+    logic [20:0] din;
     logic [8:0]  mon;
     logic [28:0] dout;
 
-    assign din = {rst_n, q, late, fclk, ref_clk};
+    assign din = {div_clk, rst_n, q, late, fclk, ref_clk};
 
     pll_cosim cosim (.din(din), .mon(mon), .dout(dout));
 
@@ -46,9 +47,9 @@ module tb_manual;
 
     pll_ctrl #(
         .CTRL_RESET (16'h0003), .NDIV_RESET (16'd17), .BAND_RESET (16'd9),
-        .GAIN_RESET (16'h8D0B), .FINE_RESET (16'h3A80), .LOAD_RESET (16'h0001)
+        .GAIN_RESET (16'h4E31), .FINE_RESET (16'h3A80), .LOAD_RESET (16'h0001)
     ) preset_b (
-        .ref_clk (ref_clk), .fclk (fclk), .rst_n (ctrl_rst_n), .q (q), .late (late),
+        .ref_clk (ref_clk), .fclk (fclk), .div_clk (div_clk), .rst_n (ctrl_rst_n), .q (q), .late (late),
         .band_t (b_band_t), .band_m (b_band_m), .fine (b_fine), .dith (b_dith), .load_sel (b_load_sel),
         .p (b_p), .s (b_s), .div_rst (b_div_rst), .dco_en (b_dco_en), .lock (b_lock), .lol (b_lol),
         .reg_addr (4'd0), .reg_wdata (16'd0), .reg_we (1'b0), .reg_rdata (b_rdata),
@@ -75,7 +76,7 @@ module tb_manual;
     logic [3:0]  c_error;
 
     pll_ctrl by_register (
-        .ref_clk (ref_clk), .fclk (fclk), .rst_n (ctrl_rst_n), .q (q), .late (late),
+        .ref_clk (ref_clk), .fclk (fclk), .div_clk (div_clk), .rst_n (ctrl_rst_n), .q (q), .late (late),
         .band_t (c_band_t), .band_m (c_band_m), .fine (c_fine), .dith (c_dith), .load_sel (c_load_sel),
         .p (c_p), .s (c_s), .div_rst (c_div_rst), .dco_en (c_dco_en), .lock (c_lock), .lol (c_lol),
         .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_we (reg_we), .reg_rdata (c_rdata),
@@ -94,6 +95,13 @@ module tb_manual;
         .clk (ref_clk), .armed (1'b1),
         .value ({c_band_t, c_band_m, c_fine, c_dith, c_load_sel, c_p, c_s, c_div_rst, c_dco_en, c_lock, c_lol,
                  c_rdata, c_code, c_error}));
+
+    // manual mode from reset never leaves LOCK_WAIT and LOCKED
+    int other_states = 0;
+
+    always @(posedge ref_clk)
+        if ($realtime > 5.0 && cosim.logic_top.sequencer.state != 4'd11 && cosim.logic_top.sequencer.state != 4'd12)
+            other_states++;
 
     task automatic write_register(input logic [3:0] address, input logic [15:0] value);
         reg_addr = address;
@@ -130,15 +138,15 @@ module tb_manual;
         check_cosim_presets("at 10 ps");
         @(posedge ref_clk);
         #0.1;
-        check(cosim.logic_top.sequencer.state === 3'd5, "first cycle is not LOCK_WAIT");
+        check(cosim.logic_top.sequencer.state === 4'd11, "first cycle is not LOCK_WAIT");
         check_cosim_presets("first reference edge");
         repeat (3) @(posedge ref_clk);
         #0.1;
-        check(cosim.logic_top.sequencer.state === 3'd5, "reset release left LOCK_WAIT");
+        check(cosim.logic_top.sequencer.state === 4'd11, "reset release left LOCK_WAIT");
         check_cosim_presets("after the reset release");
         end_case();
 
-        begin_case("manual: the wrapper locks on mid-code at N = 24");
+        begin_case("manual: the wrapper locks on mid-code at N = 24, at the preset gains, with no calibration");
         cycles = 0;
         while (!dout[27] && cycles < 200) begin
             @(posedge ref_clk);
@@ -147,10 +155,16 @@ module tb_manual;
         end
         $display("  LOCK after %0d reference cycles", cycles);
         check(dout[27] && cycles < 75 && mon == 9'd0, $sformatf("LOCK %b after %0d cycles, mon %h", dout[27], cycles, mon));
+        repeat (100) @(posedge ref_clk);
+        #1;
+        check(other_states == 0 && cosim.logic_top.kp == 8'h31 && cosim.logic_top.ki == 8'h4E
+              && !cosim.logic_top.cal_done && !cosim.logic_top.tracking,
+              $sformatf("%0d cycles outside LOCK_WAIT and LOCKED, gains %h %h", other_states, cosim.logic_top.ki,
+                        cosim.logic_top.kp));
         end_case();
 
         begin_case("manual: another preset set (N 17, band 9, R_lo, fine 58.5)");
-        check(preset_b.sequencer.state === 3'd5, "not LOCK_WAIT");
+        check(preset_b.sequencer.state === 4'd11, "not LOCK_WAIT");
         check({b_band_m, b_band_t} == bank(9) && b_fine == 7'd58 && b_load_sel == 1'b1,
               $sformatf("band %b fine %0d load %b", {b_band_m, b_band_t}, b_fine, b_load_sel));
         check(b_p == 3'd4 && b_s == 2'd1 && b_div_rst == 1'b0 && b_dco_en == 1'b1, "divider or ring controls");
@@ -164,17 +178,17 @@ module tb_manual;
         end_case();
 
         begin_case("manual: start by register writes");
-        check(by_register.sequencer.state === 3'd0 && c_dco_en === 1'b0 && c_div_rst === 1'b1, "not IDLE");
+        check(by_register.sequencer.state === 4'd0 && c_dco_en === 1'b0 && c_div_rst === 1'b1, "not IDLE");
         repeat (2) @(posedge ref_clk);
         #1;
         write_register(4'd2, 16'd3);
         write_register(4'd5, 16'd1);
         write_register(4'd4, 16'h2C40);
         write_register(4'd0, 16'h0003);
-        check(by_register.sequencer.state === 3'd0, "left IDLE before the enable was seen");
+        check(by_register.sequencer.state === 4'd0, "left IDLE before the enable was seen");
         @(posedge ref_clk);
         #1;
-        check(by_register.sequencer.state === 3'd5 && c_div_rst === 1'b0 && c_dco_en === 1'b1,
+        check(by_register.sequencer.state === 4'd11 && c_div_rst === 1'b0 && c_dco_en === 1'b1,
               "not LOCK_WAIT with the divider free and the ring on");
         check(by_register.filter.integ == 23'h2C4000, $sformatf("integrator %h", by_register.filter.integ));
         repeat (4) @(posedge fclk);

@@ -1,5 +1,5 @@
 `timescale 1ns/1fs
-// Register file, NDIV rules and errors 1 and 6
+// Register file, NDIV, BAND and LOAD rules and errors 1 and 6
 module tb_regs;
 
     `include "bench.svh"
@@ -7,7 +7,7 @@ module tb_regs;
     localparam logic [15:0] PRESET_CTRL = 16'h0000;
     localparam logic [15:0] PRESET_NDIV = 16'd20;
     localparam logic [15:0] PRESET_BAND = 16'd16;
-    localparam logic [15:0] PRESET_GAIN = 16'h8D0B;
+    localparam logic [15:0] PRESET_GAIN = 16'h4E31;
     localparam logic [15:0] PRESET_FINE = 16'h4000;
     localparam logic [15:0] PRESET_LOAD = 16'h0000;
 
@@ -39,11 +39,12 @@ module tb_regs;
         expect_register(CTRL, 16'h0000, "CTRL");
         expect_register(NDIV, 16'd20, "NDIV");
         expect_register(BAND, 16'd16, "BAND");
-        expect_register(GAIN, 16'h8D0B, "GAIN");
+        expect_register(GAIN, 16'h4E31, "GAIN");
         expect_register(FINE, 16'h4000, "FINE");
         expect_register(LOAD, 16'h0000, "LOAD");
         expect_register(STATUS, 16'h1000, "STATUS: band 16, all flags low");
-        for (int address = 7; address < 16; address++)
+        expect_register(SEQ, 16'h0000, "SEQ: IDLE");
+        for (int address = 8; address < 16; address++)
             expect_register(4'(address), 16'h0000, "unused address");
         check(p == 3'd5 && s == 2'd0 && dco_en == 1'b0 && div_rst == 1'b1 && lock == 1'b0 && lol == 1'b0,
               "reset outputs");
@@ -69,7 +70,7 @@ module tb_regs;
         write_register(CTRL, 16'h0000);
         write_register(BAND, 16'd16);
         write_register(LOAD, 16'd0);
-        write_register(GAIN, 16'h8D0B);
+        write_register(GAIN, 16'h4E31);
         write_register(FINE, 16'h4000);
         end_case();
 
@@ -117,6 +118,38 @@ module tb_regs;
         write_register(NDIV, 16'd20);
         wait_cycles(1);
         expect_ndiv(20, 0, "N = 20 once disabled");
+        end_case();
+
+        begin_case("regs: BAND and LOAD written while enabled refused with error 6");
+        write_register(BAND, 16'd12);
+        write_register(LOAD, 16'd0);
+        write_register(CTRL, 16'h0003);
+        wait_cycles(2);
+        check(state() == LOCK_WAIT && error == 4'd0, "manual start");
+        write_register(BAND, 16'd20);
+        wait_cycles(2);
+        read_register(BAND, value);
+        check(value == 16'd12 && error == 4'd6 && band_m == 2'b10 && band_t == 7'h07,
+              $sformatf("BAND reads %0d, error %0d, bank %b", value, error, {band_m, band_t}));
+        write_register(CTRL, 16'h0000);
+        write_register(CTRL, 16'h0003);
+        check(error == 4'd0, "a start clears error 6");
+        write_register(LOAD, 16'd1);
+        wait_cycles(2);
+        read_register(LOAD, value);
+        check(value == 16'd0 && load_sel == 1'b0 && error == 4'd6,
+              $sformatf("LOAD reads %0d, load_sel %b, error %0d", value, load_sel, error));
+        write_register(CTRL, 16'h0000);
+        write_register(CTRL, 16'h0003);
+        write_register(GAIN, 16'h2040);
+        wait_cycles(1);
+        read_register(GAIN, value);
+        check(value == 16'h2040 && error == 4'd0, "GAIN written while enabled");
+        read_register(SEQ, value);
+        check(value == 16'(LOCK_WAIT), $sformatf("SEQ reads %0d in LOCK_WAIT", value));
+        write_register(CTRL, 16'h0000);
+        write_register(GAIN, 16'h4E31);
+        write_register(BAND, 16'd16);
         end_case();
 
         begin_case("regs: a start clears the error");

@@ -1,185 +1,193 @@
 `timescale 1ns/1fs
-// Automatic start-up sequence and error 5
+// Cold start around the behavioural plant, its time, and error 5
 module tb_seq;
 
     `include "bench.svh"
 
     localparam logic [15:0] PRESET_CTRL = 16'h0000;
-    localparam logic [15:0] PRESET_NDIV = 16'd20;
+    localparam logic [15:0] PRESET_NDIV = 16'd24;
     localparam logic [15:0] PRESET_BAND = 16'd16;
-    localparam logic [15:0] PRESET_GAIN = 16'h8D0B;
+    localparam logic [15:0] PRESET_GAIN = 16'h4E31;
     localparam logic [15:0] PRESET_FINE = 16'h4000;
     localparam logic [15:0] PRESET_LOAD = 16'h0000;
 
-    `include "ctrl_harness.svh"
+    `include "plant_harness.svh"
 
-    // cycles spent in each state from the enable write, and control levels seen
-    int  cycles_in [7];
-    bit  ring_on_in [7];
-    bit  ring_off_in [7];
-    bit  divider_held_in [7];
-    bit  divider_free_in [7];
-    int  release_edge;
-    int  ring_edge;
+    int ORDER [12] = '{RESET, BIAS, BAND_SEARCH, LOAD_SELECT, FINE_FLL, ALIGN, ACQUIRE, GAIN_CAL,
+                       REACQUIRE, STEP_CAL, LOCK_WAIT, LOCKED};
 
-    task automatic clear_record();
-        for (int k = 0; k < 7; k++) begin
-            cycles_in[k] = 0;
-            ring_on_in[k] = 0;
-            ring_off_in[k] = 0;
-            divider_held_in[k] = 0;
-            divider_free_in[k] = 0;
+    // controls seen in each state
+    bit ring_on [14];
+    bit ring_off [14];
+    bit divider_held [14];
+    bit divider_free [14];
+    bit gear_high [14];
+    bit gear_nominal [14];
+    bit modulus_test [14];
+    bit modulus_set [14];
+
+    task automatic clear_controls();
+        for (int k = 0; k < 14; k++) begin
+            ring_on[k] = 0;
+            ring_off[k] = 0;
+            divider_held[k] = 0;
+            divider_free[k] = 0;
+            gear_high[k] = 0;
+            gear_nominal[k] = 0;
+            modulus_test[k] = 0;
+            modulus_set[k] = 0;
         end
-        release_edge = -1;
-        ring_edge = -1;
     endtask
 
-    // step one cycle with a code, recording the state the edge left
-    task automatic step_record(input int code, input int cycle);
-        bit held;
-        bit ring;
-        held = div_rst;
-        ring = dco_en;
-        feed(code);
-        cycles_in[state()]++;
-        if (dco_en) ring_on_in[state()] = 1; else ring_off_in[state()] = 1;
-        if (div_rst) divider_held_in[state()] = 1; else divider_free_in[state()] = 1;
-        if (held && !div_rst && release_edge < 0)
-            release_edge = cycle;
-        if (!ring && dco_en && ring_edge < 0)
-            ring_edge = cycle;
-    endtask
+    always @(posedge ref_clk) begin
+        #2;
+        if (dco_en) ring_on[state()] = 1; else ring_off[state()] = 1;
+        if (div_rst) divider_held[state()] = 1; else divider_free[state()] = 1;
+        if (dut.gear_acquire) gear_high[state()] = 1; else gear_nominal[state()] = 1;
+        if (s == 2'd3) modulus_test[state()] = 1; else modulus_set[state()] = 1;
+    end
+
+    function automatic int spent(input int from_state, input int to_state);
+        return entered[to_state] - entered[from_state];
+    endfunction
 
     initial begin
-        int cycle;
-        int acquire_entry;
-        longint integ_before;
-        int word_before;
+        int taken;
+        bit in_order;
+        int cold_start_cycles;
 
-        @(posedge ref_clk);
-        #1;
         reset_pulse();
 
         begin_case("seq: IDLE holds the ring off and the divider reset");
-        wait_cycles(5);
+        repeat (5) @(posedge ref_clk);
+        #1;
         check(state() == IDLE && dco_en == 1'b0 && div_rst == 1'b1 && lock == 1'b0, "IDLE outputs");
         end_case();
 
-        begin_case("seq: RESET, BIAS, ALIGN, ACQUIRE, LOCK_WAIT, LOCKED in order and on time");
-        clear_record();
-        write_register(CTRL, 16'h0001);
-        cycle = 1;
-        while (state() != ACQUIRE && cycle < 200) begin
-            step_record(-8, cycle);
-            cycle++;
-        end
-        acquire_entry = cycle - 1;
-        $display("  RESET %0d, BIAS %0d, ALIGN %0d cycles; ring on at edge %0d, divider released at edge %0d",
-                 cycles_in[RESET], cycles_in[BIAS], cycles_in[ALIGN], ring_edge, release_edge);
-        check(cycles_in[RESET] == 4 && ring_off_in[RESET] && !ring_on_in[RESET], "RESET: 4 cycles, ring off");
-        check(cycles_in[BIAS] == 100 && ring_on_in[BIAS] && !ring_off_in[BIAS] && !divider_free_in[BIAS],
-              "BIAS: 100 cycles, ring on, divider held");
-        check(cycles_in[ALIGN] == 2 && divider_held_in[ALIGN] && divider_free_in[ALIGN],
-              "ALIGN: 2 cycles, divider released on the second edge");
-        check(ring_edge == 5 && release_edge == 106, "edges of ring start and divider release");
-        check(state() == ACQUIRE && div_rst == 1'b0 && dco_en == 1'b1, "ACQUIRE outputs");
+        begin_case("seq: cold start at N = 24 through every state in order, within the budget");
+        clear_controls();
+        start_and_wait(16'h0005, 3000, taken);
+        cold_start_cycles = taken;
+        in_order = 1'b1;
+        for (int k = 1; k < 12; k++)
+            in_order &= entered[ORDER[k]] > entered[ORDER[k - 1]] && entered[ORDER[k - 1]] > 0;
+        $display("  RESET %0d, BIAS %0d, BAND_SEARCH %0d, LOAD_SELECT %0d, FINE_FLL %0d, ALIGN %0d, ACQUIRE %0d,",
+                 spent(RESET, BIAS), spent(BIAS, BAND_SEARCH), spent(BAND_SEARCH, LOAD_SELECT),
+                 spent(LOAD_SELECT, FINE_FLL), spent(FINE_FLL, ALIGN), spent(ALIGN, ACQUIRE),
+                 spent(ACQUIRE, GAIN_CAL));
+        $display("  GAIN_CAL %0d, REACQUIRE %0d, STEP_CAL %0d, LOCK_WAIT %0d cycles: LOCK %0.2f us after enable",
+                 spent(GAIN_CAL, REACQUIRE), spent(REACQUIRE, STEP_CAL), spent(STEP_CAL, LOCK_WAIT),
+                 spent(LOCK_WAIT, LOCKED), cold_start_cycles * 0.02);
+        check(lock && error == 4'd0 && in_order, $sformatf("LOCK %b, error %0d, states in order %b", lock, error,
+                                                           in_order));
+        check(spent(RESET, BIAS) == 4 && spent(BIAS, BAND_SEARCH) == 100 && spent(ALIGN, ACQUIRE) == 2
+              && spent(ACQUIRE, GAIN_CAL) >= 200, "RESET 4, BIAS 100, ALIGN 2 and ACQUIRE at least 200 cycles");
+        check(cold_start_cycles * 20 <= 31400, $sformatf("cold start %0.2f us, over the 31.4 us planned",
+                                                         cold_start_cycles * 0.02));
+        check(skew_faults == 0 && bank_changes > 0, $sformatf("%0d band switches, %0d reached the DCO apart from fine",
+                                                               bank_changes, skew_faults));
         end_case();
 
-        begin_case("seq: ACQUIRE runs the x4 / x16 gear");
-        integ_before = dut.filter.integ;
-        feed(1);
-        check(longint'(dut.filter.integ) == integ_before - 16 * 141,
-              $sformatf("integrator step %0d, want %0d", longint'(dut.filter.integ) - integ_before, -16 * 141));
-        check(int'(dut.dither.slot[dut.dither.write_pointer]) == int'((integ_before - 4 * 11 * 512) >> 8),
-              $sformatf("word %h, want the x4 proportional term", dut.dither.slot[dut.dither.write_pointer]));
-        feed(-1);
-        check(longint'(dut.filter.integ) == integ_before, "acquisition steps do not cancel");
+        begin_case("seq: ring, divider, gear and modulus in each state");
+        check(ring_off[RESET] && !ring_on[RESET], "RESET holds the ring off");
+        for (int k = 1; k < 12; k++)
+            check(ring_on[ORDER[k]] && !ring_off[ORDER[k]], $sformatf("ring off in state %0d", ORDER[k]));
+        foreach (ORDER[k])
+            if (ORDER[k] == RESET || ORDER[k] == BIAS || ORDER[k] == BAND_SEARCH || ORDER[k] == FINE_FLL)
+                check(divider_held[ORDER[k]] && !divider_free[ORDER[k]], $sformatf("divider free in %0d", ORDER[k]));
+            else if (ORDER[k] == ALIGN)
+                check(divider_held[ALIGN] && divider_free[ALIGN], "ALIGN releases the divider on its second edge");
+            else
+                check(divider_free[ORDER[k]] && !divider_held[ORDER[k]], $sformatf("divider held in %0d", ORDER[k]));
+        check(modulus_test[LOAD_SELECT] && !modulus_set[LOAD_SELECT] && !modulus_test[LOCKED],
+              "S = 3 in LOAD_SELECT only");
+        check(gear_high[ACQUIRE] && !gear_nominal[ACQUIRE] && gear_high[REACQUIRE] && gear_high[STEP_CAL]
+              && !gear_high[LOCK_WAIT] && !gear_high[GAIN_CAL], "acquisition gear in ACQUIRE, REACQUIRE and STEP_CAL only");
         end_case();
 
-        begin_case("seq: 16 codes within +-2 end ACQUIRE; a saturated one restarts the count");
-        feed(-8);
-        for (int k = 0; k < 15; k++)
-            feed(k % 2 ? 2 : -2);
-        feed(8);
-        check(state() == ACQUIRE, "left ACQUIRE on a saturated code");
-        for (int k = 0; k < 15; k++)
-            feed(0);
-        check(state() == ACQUIRE, "left ACQUIRE after 15 codes");
-        feed(1);
-        check(state() == LOCK_WAIT, "not in LOCK_WAIT after 16 codes");
-        integ_before = dut.filter.integ;
-        feed(2);
-        check(longint'(dut.filter.integ) == integ_before - 2 * 141, "LOCK_WAIT is not at the nominal gear");
-        end_case();
-
-        begin_case("seq: 64 good codes give LOCKED, LOCK and a clear busy bit");
-        for (int k = 0; k < 63; k++)
-            feed(0);
-        check(lock == 1'b0, "LOCK early");
-        feed(0);
+        begin_case("seq: STATUS after the cold start");
         begin
             logic [15:0] value;
             read_register(STATUS, value);
-            check(lock == 1'b1 && state() == LOCKED && value[0] && !value[2] && value[7:4] == 0,
+            check(value[0] && !value[1] && !value[2] && value[3] && value[7:4] == 4'd0
+                  && value[12:8] == dut.band_now && value[13] == load_sel,
                   $sformatf("STATUS %h", value));
         end
         end_case();
 
-        begin_case("seq: disable returns to IDLE");
-        write_register(CTRL, 16'h0000);
-        wait_cycles(1);
-        check(state() == IDLE && lock == 1'b0 && dco_en == 1'b0 && div_rst == 1'b1, "not IDLE");
+        begin_case("seq: disable returns to IDLE from any state");
+        foreach (ORDER[k]) begin
+            write_register(CTRL, 16'h0000);
+            repeat (2) @(posedge ref_clk);
+            write_register(CTRL, 16'h0005);
+            wait_state(ORDER[k], 3000, taken);
+            repeat (3) @(posedge ref_clk);
+            write_register(CTRL, 16'h0000);
+            @(posedge ref_clk);
+            #1;
+            check(state() == IDLE && !lock && !dco_en && div_rst && !dut.cal_done,
+                  $sformatf("from state %0d: state %0d", ORDER[k], state()));
+        end
         end_case();
 
-        begin_case("seq: no lock 5000 cycles after entering ACQUIRE gives error 5");
-        write_register(CTRL, 16'h0001);
-        cycle = 0;
-        while (state() != ACQUIRE) begin
-            feed(0);
-            cycle++;
+        begin_case("seq: cold starts at N = 16 and 20 and at a slow and a fast plant");
+        for (int corner = 0; corner < 3; corner++) begin
+            for (int n = 16; n <= 20; n += 4) begin
+                plant.period_fast = corner == 0 ? 0.640 : (corner == 1 ? 0.76 : 0.52);
+                plant.unit_delay = corner == 0 ? 0.0365 : (corner == 1 ? 0.042 : 0.029);
+                write_register(CTRL, 16'h0000);
+                write_register(NDIV, 16'(n));
+                start_and_wait(16'h0005, 3000, taken);
+                $display("  plant %0d, N = %0d: LOCK %0.2f us after enable, band %0d, STEP_CAL %0d cycles",
+                         corner, n, taken * 0.02, dut.band_now, spent(STEP_CAL, LOCK_WAIT));
+                check(lock && error == 4'd0 && taken * 20 < 40000,
+                      $sformatf("plant %0d, N = %0d: LOCK %b, error %0d, %0.2f us", corner, n, lock, error,
+                                taken * 0.02));
+            end
         end
-        for (int k = 1; k <= 5000; k++) begin
-            feed(k < 4000 ? 8 : 5);
-            if (k < 5000)
-                check(error == 4'd0, $sformatf("error %0d after %0d cycles", error, k));
-            if (error != 4'd0)
-                break;
-        end
-        check(error == 4'd5 && state() == ACQUIRE, $sformatf("error %0d at 5000 cycles", error));
-        feed(8);
-        check(dut.sequencer.attempt == 13'd5000, "timer does not hold");
+        plant.period_fast = 0.640;
+        plant.unit_delay = 0.0365;
         end_case();
 
-        begin_case("seq: ACQUIRE and LOCK_WAIT share the 5000 cycles");
+        begin_case("seq: no lock 5000 cycles after the enable gives error 5, and the loop keeps trying");
         write_register(CTRL, 16'h0000);
-        write_register(CTRL, 16'h0001);
-        while (state() != ACQUIRE)
-            feed(0);
-        for (int k = 1; k <= 5000; k++) begin
-            if (state() == ACQUIRE)
-                feed(0);
-            else
-                feed(k % 50 == 0 ? 3 : 0);
-            if (error != 4'd0 || lock)
-                break;
+        write_register(NDIV, 16'd24);
+        start_and_wait(16'h0005, 1, taken);
+        wait_state(ACQUIRE, 3000, taken);
+        // a TDC stuck at the late end from here on
+        force q = 16'h0000;
+        force late = 1'b1;
+        taken = 0;
+        while (error == 4'd0 && taken < 6000) begin
+            @(posedge ref_clk);
+            #1;
+            taken++;
         end
-        check(error == 4'd5 && state() == LOCK_WAIT, $sformatf("error %0d in state %0d", error, state()));
+        check(error == 4'd5 && cycle >= 4999 && cycle <= 5003, $sformatf("error %0d at cycle %0d after enable",
+                                                                           error, cycle));
+        repeat (10) @(posedge ref_clk);
+        #1;
+        check(state() == ACQUIRE && dut.sequencer.attempt == 13'd5000, "timer does not hold");
+        release q;
+        release late;
         end_case();
 
         begin_case("seq: manual mode gives error 5 5000 cycles after entering LOCK_WAIT");
         write_register(CTRL, 16'h0000);
-        write_register(CTRL, 16'h0003);
-        check(state() == IDLE, "left IDLE early");
-        feed(4);
+        write_register(FINE, 16'h4000);
+        force q = 16'h0000;
+        force late = 1'b1;
+        start_and_wait(16'h0003, 1, taken);
         check(state() == LOCK_WAIT, "manual start is not LOCK_WAIT");
-        for (int k = 1; k <= 5000; k++) begin
-            feed(4);
-            if (k < 5000 && error != 4'd0) begin
-                check(0, $sformatf("error %0d after %0d cycles", error, k));
-                break;
-            end
+        taken = 0;
+        while (error == 4'd0 && taken < 6000) begin
+            @(posedge ref_clk);
+            #1;
+            taken++;
         end
-        check(error == 4'd5, $sformatf("error %0d at 5000 cycles", error));
+        check(error == 4'd5 && cycle >= 4999 && cycle <= 5003, $sformatf("error %0d at cycle %0d", error, cycle));
+        release q;
+        release late;
         end_case();
 
         finish_bench("tb_seq");

@@ -1,26 +1,29 @@
 # Logic
 
-The logic closes the loop around the TDC and the DCO. On every reference edge it
-decodes the TDC into a signed code, runs the proportional-integral filter and
-hands a new fine word to the DCO. A sigma-delta modulator clocked by fclk turns
-the fraction of that word into on/off pulses of three dither units. A sequencer
-starts the ring and the divider, switches the loop gear, declares lock and
-loss of lock, and a small register file sets N, the band, the load and the
-gains. Band search, load select, the fine FLL, step calibration and band
-tracking are not in this version; the band and the load come from the BAND and
-LOAD registers.
+The logic closes the loop around the TDC and the DCO and calibrates the
+analog blocks it drives. On every reference cycle it decodes the TDC into a
+signed code, runs the proportional-integral filter and hands the DCO a new
+fine word, whose fraction a sigma-delta modulator on fclk turns into pulses of
+three dither units. At a cold start it finds the coarse band, picks the
+divider load, sets the fine word and the loop gains, and learns the step to
+each neighbouring band. In lock it watches for loss of lock and moves the band
+when temperature drift pushes the fine word out of the middle of its range.
 
 The sources are in `rtl/`, one module a file. `pll_ctrl` is the synthesised
 top; `pll_cosim` wraps it for ngspice and is kept out of synthesis.
 
 | module | what it does |
 |---|---|
-| `pll_ctrl` | top: resets, TDC capture, coarse bank decode, outputs |
+| `pll_ctrl` | top: resets, TDC capture, band, load and divider controls, muxes between the calibrations |
 | `pll_regs` | register file and error code |
 | `tdc_decode` | q and late to the signed code |
-| `pll_filter` | PI filter, integrator, gear |
-| `pll_dither` | fine word into fclk, sigma-delta and unit rotation |
+| `pll_filter` | PI filter, integrator, gear, jumps and offsets |
+| `pll_dither` | band and fine words into fclk, sigma-delta and unit rotation |
 | `pll_fcount` | fclk counter, Gray-coded into the reference domain |
+| `pll_divcheck` | load-select check: fclk periods in 16 periods of div_clk |
+| `pll_cal` | band search, load select and fine FLL |
+| `pll_loopcal` | GAIN_CAL, STEP_CAL and band tracking |
+| `pll_divide` | sequential divider shared by the steps of one calibration module |
 | `pll_lock` | acquisition, lock window with its fclk count, loss of lock |
 | `pll_seq` | sequencer, LOCK, LOL, errors 5 and 7 |
 | `pll_sync`, `pll_reset_sync` | two-flop synchroniser, reset synchroniser |
@@ -28,184 +31,391 @@ top; `pll_cosim` wraps it for ngspice and is kept out of synthesis.
 
 ## Clocks and resets
 
-`ref_clk` (50 MHz) runs the registers, the filter, the lock detector and the
-sequencer. `fclk` is the DCO divided by 8 (100 to 150 MHz in lock, up to about
-360 MHz in the fastest band) and runs the frequency counter, the fine word
-output and the dither. The two clocks are asynchronous. `rst_n` is asserted
-asynchronously and released on the second edge of each clock by its own
-synchroniser, so the fclk side stays in reset until the ring runs. All outputs
-take their reset values as soon as `rst_n` falls, without a clock.
+`ref_clk` (50 MHz) runs the registers, the filter, the calibrations and the
+sequencer. `fclk` is the DCO divided by 8 by the static `caldiv` (45 to
+260 MHz over the bands and corners, 100 to 150 MHz in lock) and runs the
+frequency counter, the DCO word registers, the dither and the fclk side of the
+load-select check. `div_clk` is the divider output and only clocks a 5-bit
+counter in `pll_divcheck`. The three clocks are asynchronous. `rst_n` is
+asserted asynchronously and released on the second edge of each clock by its
+own synchroniser. Every output takes its reset value as soon as `rst_n` falls,
+without a clock.
 
 | crossing | how |
 |---|---|
-| fine word, ref to fclk | ring of four registers written every reference edge, 2-bit Gray write pointer through a two-flop synchroniser |
+| band and fine words, ref to fclk | ring of four slots written on the falling edge of `ref_clk`, 2-bit Gray write pointer through a two-flop synchroniser |
 | fclk count, fclk to ref | 10-bit Gray register, two-flop synchroniser, decoded in the reference domain |
-| q, late into ref | decoded and captured on the falling edge of `ref_clk`, no synchroniser (see below) |
+| div_clk count, div_clk to fclk | 5-bit Gray register, two-flop synchroniser |
+| load-select request and answer, ref to fclk and back | toggles through two-flop synchronisers, the answer held until the next request |
+| q, late into ref | decoded and captured on the falling edge of `ref_clk`, no synchroniser |
 
-A single toggled register would not do for the fine word. Two flops and a
-metastable first stage take up to four fclk periods, 40 ns at 100 MHz, and the
-word changes every 20 ns. In the ring a slot stays still for three reference
-cycles after the pointer leaves it, which covers any fclk above 50 MHz.
+A slot stays still for three reference cycles after the write pointer leaves
+it, which covers the synchroniser for any fclk above 50 MHz. A single toggled
+register would not do, because a slow fclk needs up to four of its periods to
+take a word that changes every 20 ns.
 
 ## TDC capture and filter timing
 
-The TDC's flops are clocked by the delayed reference and hold their outputs for
-the cycle, so q and late are stable well before the falling edge of
-`ref_clk`. The logic decodes them ahead of the falling edge and captures the
-code there. The filter updates on the next rising edge, and the new fine word
-is written into the crossing ring on that same edge. It reaches the DCO two to
-three fclk periods later, integer part and fraction together.
+The TDC's flops are clocked by the delayed reference and hold their outputs
+for the cycle, so q and late are stable from about 2 ns after the rising edge
+of `ref_clk`. The logic decodes them, computes the filter update and writes
+the new word into a slot, all on the falling edge that captures the code
+(design review of the architecture, V1). The word reaches the DCO two to three
+fclk periods after that edge, so the delay from the reference edge to the DCO
+is 0.5 + (2 to 3) 8/N cycles: 1.2 to 1.5 at N = 24 and 1.5 to 2.0 at N = 16.
 
-| event | time after the reference edge that the TDC measured |
-|---|---|
-| code captured | 10 ns (falling edge) |
-| filter and integrator update | 20 ns (next rising edge) |
-| new fine word and dither at the DCO | 20 ns plus 2 to 3 fclk periods (13 to 20 ns at 150 MHz) |
-
-The code is c = popcount(q) - 8, so c > 0 means that the divider leads. A line
-with no tap passed or with every tap passed is saturated, and so is a line with
-q[0] low and q[15] high, where the divider pulse's falling edge is inside the
-line and the popcount no longer measures the rising edge. A saturated code
-takes its sign from the arbiter: late = 1 gives -8, late = 0 gives +8.
+The code is c = popcount(q) - 8, so c > 0 means that the divider leads. A
+line with no tap passed or with every tap passed is saturated, and so is a
+line with q[0] low and q[15] high, where the divider pulse's falling edge is
+inside the line. A saturated code takes its sign from the arbiter: late = 1
+gives -8 and late = 0 gives +8.
 
 ## Filter
 
 The filter works in fine LSBs at the reference rate:
 
-u[k] = I[k] - Kp c[k], I[k+1] = I[k] - Ki c[k]
+u[k] = I[k] + J[k] - Kp c[k], I[k+1] = I[k] + J[k] - Ki c[k]
 
-The integrator is unsigned with 7 integer and 16 fractional bits and saturates
-at 0 and 128 - 2^-16. Kp is in units of 2^-7 LSB and Ki in units of 2^-16 LSB
-per code step, so every increment is an exact multiple of 2^-16 LSB and no
-rounding is ever needed: codes of +1 and -1 move the integrator by exactly
-equal and opposite amounts (Design review of the architecture, R4). The output word is u cut to 7
-integer and 8 fractional bits and clipped to 0 to 127 + 255/256. The integer
-part is the fine word and the fraction goes to the dither.
+J is a jump that comes only with a band switch. The integrator is unsigned
+with 7 integer and 16 fractional bits and saturates at 0 and 128 - 2^-16.
+Every increment is an exact multiple of 2^-16 LSB, so codes of +1 and -1 move
+the integrator by exactly equal and opposite amounts (design review of the
+architecture, R4). The output word is u rounded to the nearest 1/256 LSB
+(halves round up) and clipped to 0 to 127 + 255/256. Its integer part is the
+fine word and its fraction goes to the dither.
 
-In ACQUIRE the Kp increment is multiplied by 4 and the Ki increment by 16. The
-gear scales increments only, so a gear change leaves the integrator and the
-output word where they are.
+The acquisition gear multiplies the Kp increment by 2 and the Ki increment by
+4. The gear scales increments only, so a gear change moves neither the
+integrator nor the output word. Two other modes hold the integrator. In ALIGN
+the word is the rounded integrator, and in GAIN_CAL it is the rounded
+integrator plus an offset of -1/2 or +1/2 LSB, with no proportional term.
 
-The gains are registered together with their odd multiples, so that the code
-only selects among settled values in the half cycle it has. A GAIN write
-therefore acts on the update one cycle after the write.
+The gains and their odd multiples are registered on the rising edge, so the
+late code only selects among settled values, and a GAIN write acts from the
+next falling edge on.
 
-Example: Kp = 11 (11/128 LSB) and Ki = 141 (141/65536 LSB, Kp/40). A code of +7
-lowers the output word by 77/128 LSB at once and the integrator by 987/65536
-LSB for good. At Kf = 1.5 MHz per LSB and 1.2 GHz, one LSB held for a
-reference cycle moves the divider edge by 25 ps.
+### GAIN encoding
 
-## Dither
+| GAIN bits | gain | unit | range |
+|---|---|---|---|
+| [7:0] | Kp | 2^-9 fine LSB a code step | 0 to 0.498 |
+| [15:8] | Ki | 2^-15 fine LSB a code step | 0 to 0.0078 |
 
-The fine word crosses into fclk whole. There a first-order sigma-delta adds
-the 8-bit fraction into an 8-bit accumulator on every fclk edge, and each
-carry turns on the next of the three dither units for one fclk period (unit
-0, 1, 2, 0 and so on). At most one unit is on, and the mean over 256 fclk
-periods equals the fraction.
+Over the calibrated range (Kp from 0.08 to 0.25 LSB, Ki = Kp/40) the Kp code
+is at least 41 and the Ki code at least 65, so rounding to the nearest code
+stays within 1.2 % and 0.8 %.
 
-## Lock and loss of lock
+The design loop gain is a = Kp Kf T / (f0 D) = 0.085 with Ki = Kp/40, where Kf
+is the fine step in Hz, T the reference period, f0 the output frequency and D
+the TDC step. A bench that sets the gains itself writes
 
-In LOCK_WAIT the lock detector counts consecutive codes with |c| <= 1 that are
-not saturated. On the edge that uses the 64th such code, the fclk count over
-the same 64 reference cycles is compared with 8N: in lock fclk = N f_ref / 8,
-so the window holds exactly 8N fclk periods. Within one count, LOCK rises.
-Otherwise error 7 is set and a new window starts at once. This catches a
-divider that lost a swallow and locked one channel off. Every verdict includes
-the code of the edge it is made on, so LOCK never rises on a saturated code.
-After reset the window waits four cycles for the Gray count pipeline.
+    Kp code = round(512 x 0.085 f0 D / (Kf T))
+    Ki code = round(32768 x Kp / 40), Kp the unrounded value
+    GAIN = Ki code x 256 + Kp code
 
-In LOCKED, loss of lock is declared on the edge whose code is the fourth
-saturated code within the last 8 codes, or the 32nd consecutive code with
-|c| > 4 (a saturated code counts as 8). LOL is then set and stays set until
-CTRL bit 3 is written with 1, LOCK falls, and the band register ignores
-writes until LOCK is high again. Automatic mode relocks through ALIGN, ACQUIRE
-and LOCK_WAIT, manual mode through LOCK_WAIT alone, both with the integrator
-kept and the band unchanged.
+For example, f0 = 1.2 GHz, D = 30.4 ps, Kf = 1.7 MHz and T = 20 ns give
+Kp = 0.0912 LSB, codes 47 and 75, and GAIN = 0x4B2F. The reset value 0x4E31
+(Kp 49/512, Ki 78/32768) is a = 0.085 at 1.2 GHz, Kf = 1.5 MHz and D = 28 ps.
+
+## DCO words and dither
+
+The slot carries the 9-bit coarse bank code with the 15-bit fine word, and the
+fclk side takes both, the fine word's fraction and the dither from one slot
+on one edge. A band switch and its fine jump therefore reach the DCO together
+(design review of the architecture, V8). The bank connects 31 - band
+capacitor units, two binary parts (band_m, 8 and 16 units) and seven
+thermometer units (band_t), so the band code rises with frequency.
+
+The sigma-delta adds the 8-bit fraction into an 8-bit accumulator on every
+fclk edge, and each carry turns on the next of the three dither units for one
+fclk period (unit 0, 1, 2, 0 and so on). At most one unit is on, and the mean
+over 256 fclk periods equals the fraction.
+
+## Frequency counts
+
+Band search and the FLL count fclk periods between two samples of the Gray
+count that are W reference cycles apart. Every count is scaled to a 128-cycle
+window, where one count is 3.125 MHz and the target f0 = 50 MHz N is 16N. A
+window starts 7 cycles after the band or fine word changes: half a cycle to
+the slot, up to 3.3 cycles through the synchroniser at the slowest fclk
+(45 MHz), and 2 cycles of the count's own pipeline. Load select counts
+differently, as described below.
 
 ## Sequencer
 
-| state | dco_en | div_rst | filter | leaves | to |
-|---|---|---|---|---|---|
-| IDLE | 0 | 1 | integrator preset from FINE | enable = 1 | RESET, or LOCK_WAIT if manual |
-| RESET | 0 | 1 | preset from FINE | after 4 cycles | BIAS |
-| BIAS | 1 | 1 | preset from FINE | after 100 cycles (2 us) | ALIGN |
-| ALIGN | 1 | 1, then 0 | holds | after 2 cycles | ACQUIRE |
-| ACQUIRE | 1 | 0 | runs at x4 / x16 | 16 consecutive codes with abs(c) <= 2, none saturated | LOCK_WAIT |
-| LOCK_WAIT | 1 | 0 | runs at nominal gains | 64 consecutive codes with abs(c) <= 1, none saturated, and the right fclk count | LOCKED |
-| LOCKED | 1 | 0 | runs at nominal gains | loss of lock | ALIGN, or LOCK_WAIT if manual |
+The sequencer runs at the reference rate. Its state is the enum `state` in
+`pll_seq`, readable at register SEQ. Outputs to the analog side are registered
+from the next state.
 
-Any state goes to IDLE on the edge after enable is cleared. ALIGN releases the
-divider on the rising edge into its second cycle, and the filter holds through
-ALIGN because the first divider edge comes about N DCO periods after the
-release. Error 5 is set when LOCK has not risen 5000 reference cycles (100 us)
-after entering ACQUIRE (automatic) or LOCK_WAIT (manual); the loop keeps
-trying. Outputs are registered from the next state.
+| code | state | dco_en | div_rst | filter | leaves after | to |
+|---|---|---|---|---|---|---|
+| 0 | IDLE | 0 | 1 | preset from FINE | enable = 1 | RESET, or LOCK_WAIT if manual |
+| 1 | RESET | 0 | 1 | preset from FINE | 4 cycles | BIAS |
+| 2 | BIAS | 1 | 1 | preset from FINE | 100 cycles (2 us) | BAND_SEARCH |
+| 3 | BAND_SEARCH | 1 | 1 | preset by the search | the band found, or error 2 or 3 | LOAD_SELECT, or HALT |
+| 4 | LOAD_SELECT | 1 | 0, S = 3 | preset at mid fine | the load chosen, or error 4 | FINE_FLL, or HALT |
+| 5 | FINE_FLL | 1 | 1 | preset by the FLL | the fine word and gains | ALIGN |
+| 6 | ALIGN | 1 | 1, then 0 | holds | 2 cycles | ACQUIRE |
+| 7 | ACQUIRE | 1 | 0 | runs, acquisition gear | 16 codes within +-2, none saturated, after at least 200 cycles (no minimum in a relock) | GAIN_CAL, or LOCK_WAIT in a relock |
+| 8 | GAIN_CAL | 1 | 0 | holds, offset +-1/2 LSB | Kp and Ki, or error 8 | REACQUIRE, or HALT |
+| 9 | REACQUIRE | 1 | 0 | runs, acquisition gear | 16 codes within +-2, none saturated | STEP_CAL |
+| 10 | STEP_CAL | 1 | 0 | runs, acquisition gear, jumps | both steps learned | LOCK_WAIT |
+| 11 | LOCK_WAIT | 1 | 0 | runs | 64 codes within +-1, none saturated, and the fclk count within one of 8N | LOCKED |
+| 12 | LOCKED | 1 | 0 | runs, jumps and 2 us of acquisition gear after a band move | loss of lock | LOAD_SELECT in a relock, or LOCK_WAIT if manual |
+| 13 | HALT | 0 | 1 | preset from FINE | enable = 0 | IDLE |
 
-Manual mode (CTRL.manual = 1) goes from IDLE straight to LOCK_WAIT at nominal
-gains with the integrator preset from FINE, and releases the divider without
-resetting the ring or the divider first. With CTRL reset to enable and manual,
-the logic is in LOCK_WAIT from reset and drives the preset band, load and fine
-word from the moment `rst_n` falls.
+Any state goes to IDLE on the edge after enable is cleared, and every
+calibration in progress is abandoned. ALIGN releases the divider on the
+rising edge into its second cycle, so the first divider edge comes about one
+reference period later, close to the reference edge. Error 5 is set when
+LOCK has not risen 5000 reference cycles (100 us) after the enable or after a
+loss of lock. The loop keeps trying, and software restarts it.
+
+## Calibrations
+
+### Band search
+
+The search is binary over the 32 bands at mid fine (64.0), five probes from
+band 16, each band taken when its count is below the target. The first three
+probes count 32 cycles and the last two 64, so a search takes 262 cycles
+(5.2 us). The probes bracket the target between two counted bands, and the
+search takes the one whose count is nearer the target. A count's quantum
+(12.5 MHz for a 32-cycle window, 6.25 MHz for a 64-cycle one) can tip that
+choice towards the farther band.
+
+The end bands are judged at their far fine code (design review of the
+architecture, R9). When every probe is below the target, band 31 is counted
+at fine 127 for 64 cycles, and error 2 is set only if that count is still
+below the target. When every probe is above, band 0 is counted at mid fine
+and then at fine 0, and error 3 is set only if the fine-0 count is still
+above. Errors 2, 3, 4 and 8 stop the sequencer in HALT with the ring off.
+
+The search keeps the count of every band it probed at mid fine, and so the
+counts of the found band's neighbours. A 32-cycle count is four times coarser
+than a 64-cycle one, so it is used only when neither neighbour has a
+64-cycle count. The counted step to a neighbour, in fine LSBs, is its count
+against the found band's mid-fine count from the FLL, divided by the FLL's
+fine step. A neighbour with no count takes the other neighbour's step.
+
+### Load select
+
+Each load is tested at three bands, those nearest 0.65, 1.0 and 1.45 GHz. The
+bands come from the first two probes of the search (band 16 and band 8 or 24),
+taking the DCO period as linear in band, which holds for a ring whose coarse
+bank adds capacitance in equal units. The estimate runs on the divider while
+the search finishes its last probes.
+
+At each band the divider runs at N' = 4P + 3, P from NDIV, so the swallow acts
+three times a cycle. `pll_divcheck` waits for a div_clk edge and then counts
+fclk periods over exactly 16 periods of div_clk. Both ends of the window
+have the same synchroniser latency, so a right divider gives 8F = 16 N' within
+one count of F, that is F = 2N' +- 1, at any frequency. A divider that counts
+N' + 1 gives 2N' + 2 and fails. The check gives up after 3N' fclk periods
+without its 16 div_clk edges, and the reference side after 128 cycles.
+
+The load that passes at all three bands wins. When both pass, R_hi
+(load_sel = 0) wins, because it has the lower power. When neither passes at
+all three, error 4 is set. With a right divider, load select takes 179 to
+219 cycles (3.6 to 4.4 us) at N = 16 to 24, and 286 cycles when div_clk never
+comes (tb_loadsel).
+
+### Fine FLL
+
+The FLL counts the found band at fine 32 and at fine 96, 128 cycles each. The
+two counts give the fine step, Kf = (C96 - C32) x 3.125 MHz / 64, and the fine
+word where the line through them meets the target. At a cold start it also
+sets the base gains from Kf and a nominal D of 28 ps:
+Kp = 0.085 f0 D / (Kf T), which is 62.39 N / (C96 - C32) in Kp codes, and
+Ki = Kp/40. It writes them into GAIN. The FLL and its arithmetic take 304
+cycles (6.1 us).
+
+### Loop-gain calibration
+
+GAIN_CAL runs after ACQUIRE has held the loop for at least 200 cycles, so
+that the integrator holds the frequency. The integrator is frozen, Kp is
+dropped, and the fine word is offset by -1/2 LSB through the dither, so the
+divider edge slides later at about 0.3 to 0.6 D a cycle. When the code reaches
+-7 the offset turns to +1/2 LSB, and n+ is the number of cycles from the
+first code of -6 or more to the first code of +6 or more. The offset then
+turns to -1/2 LSB again, and n- is the number of cycles from the first code of
++5 or less to the first code of -7 or less. Both legs cross the same two code
+boundaries, 12 D apart, so the latency and the turn-around drop out.
+
+With n = 2 / (1/n+ + 1/n-), the harmonic mean, which cancels a residual
+frequency error exactly, 12 D = n k Kf T / f0 with k = 1/2 LSB, and
+
+Kp = a k n / 12 = 3.625 n+ n- / (n+ + n-) in Kp codes, Ki = Kp/40
+
+written into GAIN. A leg that does not reach its code within 256 cycles ends
+the calibration with error 8. With D = 24 to 36 ps, n is 21 to 34 cycles and
+GAIN_CAL takes 83 to 118 cycles (tb_gaincal).
+
+### Band steps
+
+STEP_CAL runs at cold start only, after REACQUIRE. It first lets the
+integrator settle for 32 cycles, because the pull-in after GAIN_CAL leaves it
+a few tenths of an LSB off, and takes that value as the found band's word.
+It then switches to band - 1 with the fine word jumped by the counted step,
+waits for 16 codes within +-2 and 32 more cycles at the acquisition gear, and
+takes the integrator's difference as the learned step. The same follows for
+band + 1, and the loop returns to the found band on the learned step. A found
+band at an end of the range learns its one step only. Each switch and its
+jump reach the DCO on one fclk edge.
+
+The learned steps seed two tables, one for moves up and one for moves down,
+each holding the steps of the 8 transitions below the found band and the 8
+above it. The rest of each table is predicted outward, each step its
+neighbour times the ratio of the two learned steps.
+
+The counted step is only as fine as the counts: one count of a 64-cycle
+window is 6.25 MHz, about 4 fine LSBs at 0.8 GHz. A pre-jump that far off
+saturates the TDC until the integrator catches up, and STEP_CAL then takes up
+to 371 cycles (7.4 us) instead of about 160.
+
+### Lock and loss of lock
+
+In LOCK_WAIT the lock detector counts consecutive codes within +-1 that are
+not saturated. On the edge of the 64th, the fclk count over the same 64
+reference cycles must be within one of 8N, which is what a locked divider
+gives. LOCK then rises. Otherwise error 7 is set and a new window starts at
+once, which catches a divider locked one channel off. Every verdict includes
+the code of its own edge, so LOCK never rises on a saturated code.
+
+In LOCKED, loss of lock is declared on the edge of the fourth saturated code
+within the last 8 codes, or of the 32nd consecutive code beyond +-4. LOL is
+then set and stays set until CTRL bit 3 is written with 1, LOCK falls, and the
+band stays where it is.
+
+### Band tracking
+
+Tracking runs only in LOCKED, in automatic mode, with CTRL's track bit set.
+When the integrator's integer part leaves 16 to 111, the middle 3/4 of the
+fine range, the band moves by one and the integrator jumps by the table's
+step: down after a move up, up after a move down. The loop then runs the
+acquisition gear for 100 cycles (2 us), and the integrator's settled
+difference refines the table entry. A move waits for the end of a 100-cycle
+window, and the integrator's change over the window before the move is taken
+off the difference, so a steady drift does not bias the refined step. The
+next step in the same direction is then predicted again from the refined one.
+
+A step in fine LSBs grows with the drift, because the fine step of each band
+scales with its frequency. The logic follows the drift d from the fine word
+unwrapped over the band moves, and uses and stores every step scaled to the
+cold start: a step S in the table is used as S (1 - d), where
+d = -(unwrapped fine word - found word) Kf / f0. This takes a DCO whose fine
+step is in proportion to its frequency.
+
+### Relock and manual mode
+
+After a loss of lock in automatic mode the sequencer re-tests both loads at
+the current band, runs the FLL at the current band without touching GAIN,
+aligns the divider, acquires and waits for lock. It neither moves the band nor
+runs STEP_CAL, and the step tables are kept. If LOCK has not risen 100 us
+after the loss of lock, error 5 is set.
+
+Manual mode (CTRL.manual = 1) takes the band, the load and the integrator
+preset from BAND, LOAD and FINE, keeps GAIN, and goes from IDLE straight to
+LOCK_WAIT at the nominal gear without resetting the ring or the divider. A
+loss of lock returns it to LOCK_WAIT. With CTRL reset to enable and manual,
+the logic is in LOCK_WAIT from reset and drives the preset band, load and
+fine word from the moment `rst_n` falls.
+
+## Cold-start time
+
+The plan in the table is the architecture's (section Budgets). The measured
+cycles are from tb_seq and tb_stepcal around the behavioural plant at
+N = 24 (tests/rtl/plant.sv, a ring with 1.6 MHz a fine LSB at 1.2 GHz and
+D = 28 ps), and the ranges from the plant's three corners at N = 16, 20 and
+24.
+
+| step | planned (us) | cycles | us |
+|---|---|---|---|
+| RESET, BIAS | 2 | 104 | 2.1 |
+| BAND_SEARCH | 5 | 262 | 5.2 |
+| LOAD_SELECT | 4 | 179 to 219 | 3.6 to 4.4 |
+| FINE_FLL | 5.1 | 304 | 6.1 |
+| ALIGN, ACQUIRE | 4 | 202 | 4.0 |
+| GAIN_CAL | 3 | 83 to 118 | 1.7 to 2.4 |
+| REACQUIRE | 1 | about 22 | 0.4 |
+| STEP_CAL | 6 | 152 to 371 | 3.0 to 7.4 |
+| LOCK_WAIT | 1.3 | 64 | 1.3 |
+| total | 31.4 | | 29.6 at N = 24, 28.2 to 32.1 over the plant's corners |
+
+The specification's limit is 40 us. The cases over 31.4 us are those where
+the counted band step missed by 3 LSBs or more and STEP_CAL waited for the
+integrator.
 
 ## Registers
 
 The bus is synchronous to `ref_clk`. A write takes effect on the rising edge
-with `reg_we` high; `reg_rdata` shows the register at `reg_addr` in the same
-cycle. Every reset value is a parameter of `pll_ctrl`; the values below are the
-defaults, which leave the loop disabled.
+with `reg_we` high, and `reg_rdata` shows the register at `reg_addr` in the
+same cycle. Every reset value is a parameter of `pll_ctrl`. The values below
+are the defaults, which leave the loop disabled.
 
-| addr | name | bits | reset | notes |
+| addr | name | bits | reset | access |
 |---|---|---|---|---|
-| 0 | CTRL | [0] enable, [1] manual, [2] track enable, [3] clear LOL | 0x0000 | bit 3 acts on a write of 1 and reads 0; track enable has no function yet |
-| 1 | NDIV | [4:0] N | 20 | 16..24 only, and only while disabled |
-| 2 | BAND | [4:0] band | 16 | ignored while the band is held after a loss of lock |
-| 3 | GAIN | [7:0] Kp, [15:8] Ki | 0x8D0B | Kp in 2^-7 LSB, Ki in 2^-16 LSB per code step |
-| 4 | FINE | [14:0] word in 1/256 LSB | 0x4000 (64.0) | integrator preset |
-| 5 | LOAD | [0] load_sel | 0 | 0 = R_hi, 1 = R_lo |
-| 6 | STATUS | see below | | read only |
+| 0 | CTRL | [0] enable, [1] manual, [2] track, [3] clear LOL | 0x0000 | read and write; bit 3 acts on a write of 1 and reads 0 |
+| 1 | NDIV | [4:0] N | 20 | 16 to 24, written only while disabled |
+| 2 | BAND | [4:0] band for manual mode | 16 | written only while disabled |
+| 3 | GAIN | [7:0] Kp, [15:8] Ki, encoded as above | 0x4E31 | read and write; the calibrations write it in automatic mode |
+| 4 | FINE | [14:0] integrator preset in 1/256 LSB | 0x4000 (64.0) | read and write |
+| 5 | LOAD | [0] load_sel for manual mode (0 = R_hi, 1 = R_lo) | 0 | written only while disabled |
+| 6 | STATUS | below | | read only |
+| 7 | SEQ | [3:0] sequencer state | | read only |
 
 | STATUS bits | meaning |
 |---|---|
 | [0] | lock |
 | [1] | lol |
-| [2] | busy (not IDLE and not LOCKED) |
-| [3] | cal_done, 0 until the calibrations exist |
+| [2] | busy (not IDLE, LOCKED or HALT) |
+| [3] | cal_done, the cold-start calibrations complete |
 | [7:4] | error code |
 | [12:8] | band driven |
 | [13] | load_sel driven |
 
 The error code holds the last error until the next start (a CTRL write that
-sets enable while it is clear) or the next accepted NDIV write.
+sets enable while it is clear) or the next accepted NDIV write. A write of
+NDIV, BAND or LOAD while enabled changes nothing, so a write in the cycle
+where LOCK falls cannot move the band (design review of the architecture, V4).
 
-| code | meaning |
-|---|---|
-| 1 | NDIV write outside 16..24, refused, nothing changed |
-| 2, 3, 4 | reserved for the calibrations |
-| 5 | no lock within 5000 reference cycles of entering ACQUIRE or LOCK_WAIT |
-| 6 | NDIV written while enabled, refused, nothing changed |
-| 7 | lock window with an fclk count more than one away from 8N |
+| code | meaning | sequencer |
+|---|---|---|
+| 1 | NDIV write outside 16 to 24, refused | unchanged |
+| 2 | target above band 31 at fine 127 | HALT |
+| 3 | target below band 0 at fine 0 | HALT |
+| 4 | no load counts right at all three test bands (or at the current band in a relock) | HALT |
+| 5 | no lock 100 us after the enable or after a loss of lock | keeps trying |
+| 6 | NDIV, BAND or LOAD written while enabled, refused | unchanged |
+| 7 | lock window with an fclk count more than one away from 8N | new window |
+| 8 | a GAIN_CAL leg did not reach its code in 256 cycles | HALT |
 
-## Outputs to the analog side
+## Ports
 
-| port | meaning |
-|---|---|
-| band_t[6:0], band_m[1:0] | coarse bank: 31 - band units connected, band_t[k] = 1 for k < units[2:0], band_m = units[4:3] |
-| fine[6:0] | fine word, from fclk registers |
-| dith[2:0] | dither units, one at a time, from fclk registers |
-| load_sel | divider load, from LOAD |
-| p[2:0], s[1:0] | N = 4P + S from NDIV |
-| div_rst | holds the divider counters |
-| dco_en | ring on |
-| lock, lol | flags |
-| code_used, error | monitors: the code of the last filter update, and the error code |
+| port | direction | meaning |
+|---|---|---|
+| ref_clk | in | 50 MHz reference from refbuf |
+| fclk | in | DCO / 8 from caldiv |
+| div_clk | in | divider output, counted by load select |
+| rst_n | in | asynchronous reset, low active |
+| q[15:0], late | in | TDC taps and arbiter |
+| reg_addr[3:0], reg_wdata[15:0], reg_we | in | register bus |
+| band_t[6:0], band_m[1:0] | out | coarse bank, from fclk registers: band_t[k] = 1 for k below units[2:0], band_m = units[4:3], units = 31 - band |
+| fine[6:0] | out | fine word, from fclk registers |
+| dith[2:0] | out | dither units, one at a time, from fclk registers |
+| load_sel | out | divider load |
+| p[2:0], s[1:0] | out | N = 4P + S from NDIV, S = 3 in LOAD_SELECT |
+| div_rst | out | holds the divider counters |
+| dco_en | out | ring on |
+| lock, lol | out | flags |
+| reg_rdata[15:0] | out | register read |
+| code_used[4:0], error[3:0] | out | monitors: the code the filter took on the last falling edge, from the next rising edge, and the error code |
 
 ## Cosim wrapper
 
 `pll_cosim` has one input vector and two output vectors, because the ivlng
-shim in ngspice 45 handles no port wider than 32 bits (a 33-bit port left
-every output at 0). d_cosim lists each port from its top bit down, in port
-order, so the instance line reads
-`[rst_n q15 .. q0 late fclk ref_clk] [err3 .. err0 c4 .. c0 lol lock dco_en div_rst s1 s0 p2 p1 p0 load_sel dith2 .. dith0 fine6 .. fine0 band_m1 band_m0 band_t6 .. band_t0]`.
+shim in ngspice 45 handles no port wider than 32 bits. d_cosim lists each port
+from its top bit down, in port order, so the instance line reads
+`[div_clk rst_n q15 .. q0 late fclk ref_clk] [err3 .. err0 c4 .. c0 lol lock dco_en div_rst s1 s0 p2 p1 p0 load_sel dith2 .. dith0 fine6 .. fine0 band_m1 band_m0 band_t6 .. band_t0]`.
 
 | din | signal | mon, dout | signal |
 |---|---|---|---|
@@ -214,7 +424,7 @@ order, so the instance line reads
 | 2 | late | dout[6:0] | band_t |
 | 18:3 | q[15:0] | dout[8:7] | band_m |
 | 19 | rst_n | dout[15:9] | fine |
-| | | dout[18:16] | dith |
+| 20 | div_clk | dout[18:16] | dith |
 | | | dout[19] | load_sel |
 | | | dout[22:20] | p |
 | | | dout[24:23] | s |
@@ -225,81 +435,116 @@ order, so the instance line reads
 
 The parameters CTRL_RESET, NDIV_RESET, BAND_RESET, GAIN_RESET, FINE_RESET and
 LOAD_RESET pass to the register reset values. Their defaults are the loop
-deck's start: manual and enabled (0x0003), N = 24, band 16, GAIN 0x8D0B, fine
-64.0, R_hi. Another preset is compiled in with, for example,
-`iverilog -P pll_cosim.BAND_RESET=12`. The register bus is tied off.
+deck's start: manual and enabled (0x0003), N = 24, band 16, GAIN 0x4E31, fine
+64.0 and R_hi. Another preset is compiled in with, for example,
+`iverilog -P pll_cosim.BAND_RESET=12`. The register bus is tied off, and in
+manual mode div_clk is not used.
 
 The shim sets the inputs before any Verilog process runs, so a reset held low
 from time 0 makes no edge. The wrapper adds its own 1 ps reset pulse, and the
-preset outputs are valid from 1 ps whatever the deck does with `rst_n`.
-
-The model line must name the compiled file with its extension (without it,
-vvp cannot open the file and d_cosim sees no ports), best as an absolute path.
-Set the delay too, because d_cosim's default output delay is 1 ns:
+preset outputs are valid from 1 ps whatever the deck does with `rst_n`. The
+model line must name the compiled file with its extension, best as an
+absolute path, and set the delay, because d_cosim's default output delay is
+1 ns:
 
 ```
 .model logic d_cosim simulation="ivlng" sim_args=["/path/to/build/rtl/pll_cosim.vvp"] delay=10p
 ```
 
-## Timing
+## Timing and synthesis
 
 The paths that need care are:
 
-- q and late to the falling-edge capture: popcount and decode in the first
-  half cycle, after the TDC's own settling (about 8D plus the sense amplifier).
-- falling-edge capture to the rising edge: gain select, the two additions, the
-  clip and the integrator load, in half a reference period.
+- q and late to the falling-edge registers: popcount, the one-hot select of
+  the gain multiple, the additions, the clip and the slot write, in the
+  8 ns between the TDC's settling and the falling edge.
 - the fclk loop of the accumulator with the slot read, in one fclk period.
+- the fclk side of `pll_divcheck`: Gray decode, compare and count in one
+  fclk period. It only counts in LOAD_SELECT, where fclk is at most 190 MHz,
+  though it is clocked at every band.
 - slot registers to the fclk registers: written at least one fclk period
-  before their pointer arrives, so one fclk period is the bound.
-- the Gray count register into the reference domain: bit skew under one fclk
-  period.
+  before their pointer arrives.
+- the Gray counts into their domains: bit skew under one period of the
+  receiving clock.
 
-A pre-layout check (Yosys mapping to sky130_fd_sc_hd, OpenSTA, ideal clocks,
-no sizing or buffering, q and late arriving 2 ns after the reference edge)
-gave the slack below. At the slow corner the reference path is held up by
-two unbuffered nets of fanout 22 and 23, and the recovery miss is the
-unbuffered reset net; the flow's repair is expected to take these.
+The pre-layout slack of the earlier version, with the filter on the rising
+edge, no longer applies, and this version has not been timed yet.
 
-| Liberty | fclk period | reference paths | fclk paths | reset recovery |
-|---|---|---|---|---|
-| tt_025C_1v80 | 2.78 ns | +3.82 ns | -0.71 ns | +0.31 ns |
-| ss_100C_1v60 | 6.67 ns | -3.12 ns | -0.39 ns | -5.27 ns |
-| ff_n40C_1v95 | 2.78 ns | +5.84 ns | +0.61 ns | +1.85 ns |
-
-The 360 MHz fclk of the fastest band does not fit the slow Liberty; at that
-corner the ring does not reach it either, so the flow should take the fclk
-period per corner from the DCO bench.
-
-## Synthesis
-
-`yosys -p 'read_slang <rtl/*.sv but pll_cosim> --top pll_ctrl; synth -top pll_ctrl'`
-builds with no error and no warning from the reader, no latch and no problem
-from `check`: 2163 generic cells, of which 381 are flip-flops. Mapped to
-sky130_fd_sc_hd at tt with the flow's Kogge-Stone adders it is 1834 cells and
-18,900 um^2, half of it flip-flops.
+`yosys -p 'read_slang <rtl/*.sv but pll_cosim> --top pll_ctrl; synth -top pll_ctrl; check'`
+builds with no problem from `check` and no latch. Mapped with the tt Liberty
+of sky130_fd_sc_hd (dfflibmap and abc, no sizing) it is 14,539 cells and
+0.120 mm^2, of which 1745 are flip-flops. About 670 of the flip-flops are in
+`pll_loopcal`, most of them its step tables and integrator snapshots.
+`tests/rtl/Makefile` reads `rtl/` through Yosys's own reader (`read_verilog
+-sv`), which the stock flow uses by default, and through `read_slang`, and
+fails the target if either read fails.
 
 ## Tests
 
-`make -C tests/rtl` builds every `tests/rtl/tb_*.sv` with all of `rtl/` in
-Icarus and runs it. A bench fails on any FAIL line, an X or Z on a watched
-output at a reference edge after reset, a missing PASS summary or a simulator
-error.
+`make rtl-test` (or `make -C tests/rtl`, with -j to run benches side by
+side) builds every `tests/rtl/tb_*.sv` with all of `rtl/` in Icarus and runs
+it. A bench fails on any FAIL line, an X or Z on a watched output at a
+reference edge after reset, a missing PASS summary or a simulator error. The
+closed-loop benches run the logic around `tests/rtl/plant.sv`: a ring DCO
+whose period is linear in the connected capacitor units, with a fine step in
+proportion to frequency, the static /8, a divider that counts N + 1 outside
+its load's frequency window, and a TDC with arbiter.
 
 | bench | what it checks |
 |---|---|
-| tb_reset | every output known from the first edge after reset, with the product reset values, an automatic-start preset, the wrapper's presets and a stopped fclk; 3000 cycles of random TDC input; reset asserted mid-run |
-| tb_filter | +1 and -1 at Ki = 1 cancel exactly at both gears; a gear change moves neither the word nor the integrator; 20000 random codes, gains and gears against an integer model; clipping at both ends; hold |
-| tb_regs | reset values, read back, NDIV 15, 25, 0 and 272 refused with error 1, 16..24 accepted with P and S, a write while enabled refused with error 6, errors cleared by a start |
+| tb_reset | every output known from the first edge after reset, with the product reset values, an automatic start, the wrapper's presets and a stopped fclk; random TDC input; reset asserted mid-run and in each calibration state, with the outputs back at their reset values at once |
+| tb_filter | +1 and -1 at Ki = 1 cancel exactly at both gears; a gear change moves neither the word nor the integrator; Kp, gear and rounding; 20000 random codes, gains, gears and jumps against an integer model; a jump in the word and the integrator on one update; clipping; hold with offsets |
+| tb_divide | known quotients, saturation, and 20000 random operands against integer division, with the cycle count |
+| tb_regs | reset values, read back, NDIV 15, 25, 0 and 272 refused with error 1, 16 to 24 accepted, NDIV, BAND and LOAD refused with error 6 while enabled, GAIN written while enabled, SEQ, errors cleared by a start |
 | tb_lock | LOCK on the 64th good code; 63 good codes then +8, -8, +-2, +-7 or the falling-edge pattern; counts 8N +- 1 accepted and 8N +- 2 refused with error 7; 20000 random codes against the rule |
 | tb_decode | every q pattern with both arbiter values against the rule |
-| tb_manual | the wrapper in LOCK_WAIT with its presets from the first edge, and locking at N = 24; another preset set; a manual start by register writes |
-| tb_lol | 3 and 4 saturated codes in 8; abs(c) > 4 for 31 and 32 cycles; LOL sticky, cleared by CTRL bit 3; band frozen after a loss of lock and free again in lock; relock in both modes with the integrator kept |
-| tb_seq | state order and durations from enable, ring and divider controls, the x4 / x16 gear, ACQUIRE and LOCK_WAIT exits, error 5 in both modes |
+| tb_manual | the wrapper in LOCK_WAIT with its presets from the first edge, locking at N = 24 at the preset gains without any calibration state; another preset set; a manual start by register writes |
+| tb_lol | 3 and 4 saturated codes in 8; abs(c) > 4 for 31 and 32 cycles; LOL sticky, cleared by CTRL bit 3; BAND, LOAD and NDIV written in the cycle where LOCK falls change nothing and give error 6 |
 | tb_fclk | fine word crossing, dither mean, one unit at a time and rotation, and the fclk count, at 100, 150 and 360 MHz |
-| tb_loop | behavioural DCO (1.2 GHz at fine 64.0, 1.5 MHz per LSB), divider (N = 24) and TDC (D = 28 ps) around the logic at Kp = 11/128, Ki = Kp/40: a 200 ps reference step from the preset lock, the same step in lock, an automatic start 6 MHz low, and a divider one channel off (error 7, no lock) |
+| tb_loop | one-band DCO, divider and TDC in manual mode: a 200 ps reference step from the preset lock and in lock at N = 24; a divider one channel off (error 7); N = 16 with D = 24 ps and 1.4 times the design gain, the acquisition gear from 2 MHz off, lock and a 150 ps step |
+| tb_seq | a cold start through every state in order with the planned durations and controls, within 31.4 us at N = 24; STATUS; disable from every state; cold starts at N = 16 and 20 at three plant corners within 40 us; error 5 100 us after the enable in automatic and manual mode |
+| tb_search | the band nearest the target at N = 16 to 24 and three plant corners, in five probes, with the neighbours' counts kept; targets just inside band 31 at fine 127 and band 0 at fine 0 found, just outside them errors 2 and 3 after the far-fine count; HALT |
+| tb_loadsel | the test bands within a band of 0.65, 1.0 and 1.45 GHz; every check 2N' +- 1 at N' = 4P + 3; R_lo alone, R_hi alone, the tie to R_hi, error 4 when each load fails a band, error 4 with no div_clk |
+| tb_fll | fine word within 4 LSB and base Kp within 10 % of a = 0.085 at D = 28 ps, Ki = Kp/40, at N = 16 to 24 and three plant corners |
+| tb_gaincal | Kp within 6 % of a = 0.085 at D = 24, 28 and 36 ps; a residual error of 0.3 k splits the legs by about 2:1 and leaves Kp within 6 %; a residual beyond k stalls a leg, error 8 |
+| tb_stepcal | steps to both neighbours within 0.5 MHz at three plant corners and N = 16 to 24, each switch with its jump on one fclk edge; the tables filled by the ratio; found bands 31 and 0 |
+| tb_track | a drift of -10 % at twice the specified ramp rate moves the band up twice and +5 % back down twice, in lock, every step used and refined within 0.5 MHz, no saturated code; no move with the track bit clear; a relock after the load in use stops counting, at the same band through LOAD_SELECT and FINE_FLL without GAIN_CAL or STEP_CAL and with GAIN kept; error 5 100 us after a loss of lock that cannot relock |
 
-In the closed loop the phase error comes inside one TDC step 18 cycles after
-the 200 ps step and LOCK rises 121 cycles after reset. Over the next 200
-cycles the phase error stays within 15.8 ps (7.2 ps rms). The automatic start
-6 MHz low locks 228 cycles (4.6 us) after the enable write.
+### Results
+
+From `make rtl-test` (Icarus 13) around the behavioural plant:
+
+| figure | value | bench |
+|---|---|---|
+| cold start to LOCK, N = 24, plant at 1.2 GHz in band 26 | 29.6 us | tb_seq |
+| cold start to LOCK, three plant corners, N = 16 and 20 | 28.2 to 32.1 us | tb_seq |
+| fine word from the FLL against the plant | within 1.3 LSB | tb_fll |
+| base Kp against a = 0.085 at D = 28 ps | within 4.2 % | tb_fll |
+| calibrated Kp against a = 0.085 at the plant's D | within 3.8 % | tb_gaincal |
+| calibrated Kp with a residual of +-0.3 k, N = 16 and 24 | 45 codes, design 46.1 and 45.1 | tb_gaincal |
+| learned step against the plant | within 0.06 MHz | tb_stepcal |
+| saturated codes in STEP_CAL, three plant corners, N = 16 to 24 | 0 to 162 | tb_stepcal |
+| steps used by tracking against the plant, drift -10 % to +5 % | within 0.24 MHz | tb_track |
+| steps refined by tracking against the plant | within 0.41 MHz | tb_track |
+| relock after the load in use stops counting | 9.7 us, band unchanged | tb_track |
+| phase error after lock, N = 24, D = 28 ps (tb_loop's DCO) | 16.3 ps worst, 8.0 ps rms | tb_loop |
+
+The whole bench set takes about 4.5 CPU minutes; tb_track alone takes 1.3.
+
+## Open points
+
+- STEP_CAL's pre-jump is the counted step, which misses by up to 4.6 LSBs in
+  the plant runs. The TDC then stays saturated for up to 162 codes, against
+  the 2 that the design review of the architecture (R5) asks of the model.
+  The learned steps are right regardless, and tracking's switches, which use
+  them, saturated no code in tb_track.
+- The drift scaling of the steps takes the fine step in proportion to the
+  band's frequency. In the DCO block note the fine step near 1.2 GHz is 1.07
+  to 1.18 times the one near 1.0 GHz, where proportion would give 1.2, so the
+  first use of a step in the model can miss by up to about 0.6 S d, against
+  S d with no scaling.
+- The refined step takes the drift over the window before a move to continue
+  over the 2 us after it. A drift that changes speed inside those 4 us
+  leaves the difference in the step.
+- The logic has not been through the OpenROAD flow, and its power is not
+  measured.
