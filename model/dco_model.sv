@@ -1,0 +1,189 @@
+`timescale 1ns/1fs
+// Ring DCO. The frequency comes from the measured band tables at fine 0 and
+// 127, split between the fine bits by their measured weights, plus one fine
+// step a dither unit, all interpolated in temperature. The phase is kept as an
+// absolute edge time in a real, so the 1 fs rounding of each delay never
+// accumulates. A code change takes effect at the next half period, well
+// inside the settling of the real bank switches.
+module dco_model (
+    input  logic       en,
+    input  logic [6:0] band_t,
+    input  logic [1:0] band_m,
+    input  logic [6:0] fine,
+    input  logic [2:0] dith,
+    output logic       clk
+);
+
+    import model_pkg::*;
+
+    // tables at the present temperature
+    real f_fine0 [32];
+    real f_fine127 [32];
+    real weight [7];
+    real dither_lsb;
+    real white_c_s;
+    real flicker_hz3;
+    int  table_version = -1;
+
+    function automatic void refresh();
+        if (!linear_dco) begin
+            for (int band = 0; band < 32; band++) begin
+                f_fine0[band]   = at_temp("dco.f_fine0_hz", band, 32);
+                f_fine127[band] = at_temp("dco.f_fine127_hz", band, 32);
+            end
+            for (int k = 0; k < 7; k++)
+                weight[k] = at_temp("dco.fine_weights", k, 7);
+        end
+        dither_lsb = at_temp("dco.dither_lsb");
+        if (noise_on) begin
+            white_c_s   = at_temp("noise.dco_white_c_s");
+            flicker_hz3 = at_temp("noise.dco_flicker_hz3");
+        end
+        table_version = temp_version;
+    endfunction
+
+    function automatic int units_on(input logic [2:0] bits);
+        return int'(bits[0]) + int'(bits[1]) + int'(bits[2]);
+    endfunction
+
+    // band code from the bank bits: 31 - connected units
+    function automatic int band_code();
+        int units;
+        units = 8 * int'(band_m[0]) + 16 * int'(band_m[1]);
+        for (int k = 0; k < 7; k++)
+            units += int'(band_t[k]);
+        return 31 - units;
+    endfunction
+
+    // frequency for a band, a whole fine code and a number of dither units
+    function automatic real code_frequency(input int band, input int code, input real dither_units);
+        real share;
+        if (linear_dco)
+            return value("linear.f_at_hz")
+                 + value("linear.kf_hz") * (real'(code) + dither_lsb * dither_units - value("linear.code_at"));
+        share = 0.0;
+        for (int k = 0; k < 7; k++)
+            if (code[k])
+                share += weight[k];
+        return f_fine0[band] + (f_fine127[band] - f_fine0[band]) * (share + dither_lsb * dither_units / 127.0);
+    endfunction
+
+    // Mean slope over one LSB either side of a fine word, with its fraction on
+    // the dither: the small-signal gain that the loop works against
+    function automatic real word_frequency(input int band, input real word);
+        int  code;
+        real fraction;
+        code = int'($floor(word));
+        if (code < 0)
+            code = 0;
+        if (code > 127)
+            code = 127;
+        fraction = word - real'(code);
+        return code_frequency(band, code, fraction);
+    endfunction
+
+    function automatic real slope_hz(input real word);
+        if (table_version != temp_version)
+            refresh();
+        return (word_frequency(band_code(), word + 1.0) - word_frequency(band_code(), word - 1.0)) / 2.0;
+    endfunction
+
+    // 1/f frequency noise from first-order sections, three to a decade from
+    // 1 kHz to 10 MHz. Sections of equal variance s^2 at a pole ratio r sum
+    // to s^2 / (f ln r), so s^2 = k ln r gives S_y(f) = k / f.
+    localparam int SECTIONS = 13;
+    localparam int FLICKER_HALVES = 32;
+
+    real flicker_pole [SECTIONS];
+    real flicker_state [SECTIONS];
+    real flicker_y = 0.0;
+    real flicker_updated = 0.0;
+    int  flicker_count = 0;
+    bit  flicker_started = 1'b0;
+
+    function automatic real flicker_sigma();
+        // S_phi = k / f^3 at 1.2 GHz is S_y = k / (1.2e9^2 f)
+        return $sqrt(flicker_hz3 / (1.2e9 * 1.2e9) * $ln(10.0) / 3.0);
+    endfunction
+
+    task automatic flicker_start();
+        real sigma;
+        sigma = flicker_sigma();
+        flicker_y = 0.0;
+        for (int k = 0; k < SECTIONS; k++) begin
+            flicker_pole[k]  = 1.0e3 * 10.0 ** (real'(k) / 3.0);
+            flicker_state[k] = sigma * gauss(STREAM_DCO_FLICKER);
+            flicker_y += flicker_state[k];
+        end
+        flicker_updated = $realtime;
+        flicker_started = 1'b1;
+    endtask
+
+    task automatic flicker_step();
+        real sigma;
+        real step_s;
+        real decay;
+        sigma = flicker_sigma();
+        step_s = ($realtime - flicker_updated) * 1.0e-9;
+        flicker_updated = $realtime;
+        flicker_y = 0.0;
+        for (int k = 0; k < SECTIONS; k++) begin
+            decay = $exp(-6.283185307179586 * flicker_pole[k] * step_s);
+            flicker_state[k] = decay * flicker_state[k]
+                             + $sqrt(1.0 - decay * decay) * sigma * gauss(STREAM_DCO_FLICKER);
+            flicker_y += flicker_state[k];
+        end
+    endtask
+
+    // ring
+    real frequency_hz = 0.0;
+    real next_edge_ns = 0.0;
+    real half_s;
+    real cycles = 0.0;
+    int  band = 0;
+
+    initial clk = 1'b0;
+
+    always begin
+        if (!loaded)
+            wait (loaded);
+        if (en !== 1'b1) begin
+            clk = 1'b0;
+            wait (en === 1'b1);
+            next_edge_ns = $realtime;
+            if (table_version != temp_version)
+                refresh();
+            if (noise_on)
+                flicker_start();
+        end
+        if (table_version != temp_version)
+            refresh();
+        if (noise_on && !flicker_started)
+            flicker_start();
+
+        band = band_code();
+        frequency_hz = code_frequency(band, int'(fine), real'(units_on(dith))) + dco_offset_hz;
+        if (noise_on)
+            frequency_hz = frequency_hz * (1.0 + flicker_y);
+        if (!(frequency_hz > 1.0e8 && frequency_hz < 1.0e10))
+            fail("dco_frequency", $sformatf("%g Hz at band %0d, fine %0d", frequency_hz, band, fine));
+
+        // white FM: the half period's own jitter, variance c times its length
+        half_s = 0.5 / frequency_hz;
+        if (noise_on)
+            half_s = half_s + $sqrt(white_c_s * half_s) * gauss(STREAM_DCO_WHITE);
+        next_edge_ns = next_edge_ns + half_s * 1.0e9;
+        #(next_edge_ns - $realtime);
+        clk = ~clk;
+        cycles = cycles + 0.5;
+
+        if (noise_on) begin
+            flicker_count++;
+            if (flicker_count == FLICKER_HALVES) begin
+                flicker_count = 0;
+                flicker_step();
+            end
+        end
+    end
+
+endmodule
