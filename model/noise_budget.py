@@ -266,8 +266,14 @@ def sensitivity(responses, node, phases):
 
 # ---- DCO: device noise at the cycle's bias points and the phase noise ---------------------------------------
 
-def read_device_noise(path):
-    """{device: (white, flicker)} in A^2/Hz at NOISE_FREQUENCY from a printed noise plot."""
+def read_device_noise(path, unreadable=None):
+    """{device: (white, flicker)} in A^2/Hz at NOISE_FREQUENCY from a printed noise plot.
+
+    The kit's models give NaN for the channel noise of a device held fully on
+    with no drain voltage (the ring's footers at ff, -40 C). ngspice leaves such
+    a generator out of the device's total, so it is left out here too, and its
+    name goes to unreadable. A total or a 1/f generator that is not a number fails.
+    """
     try:
         text = pathlib.Path(path).read_text()
     except OSError as error:
@@ -277,16 +283,24 @@ def read_device_noise(path):
         words = line.split("=")
         if len(words) != 2 or not words[0].strip().startswith("onoise."):
             continue
-        name, value = words[0].strip()[len("onoise."):], float(words[1])
-        if not math.isfinite(value) or value < 0:
-            raise ValueError(f"{path}: {name} = {value}")
-        values[name] = value ** 2
+        try:
+            values[words[0].strip()[len("onoise."):]] = float(words[1])
+        except ValueError:
+            raise ValueError(f"{path}: cannot read {line!r}") from None
     # a device's generators are listed under its own name, which carries its total
-    totals = {name: value for name, value in values.items() if name.rsplit(".", 1)[0] not in values}
-    flicker = {name: values.get(name + ".1overf", 0.0) for name in totals}
+    totals = {name for name in values if name.rsplit(".", 1)[0] not in values}
     if not totals:
         raise ValueError(f"{path}: no device noise found")
-    return {name: (max(total - flicker.get(name, 0.0), 0.0), flicker.get(name, 0.0)) for name, total in totals.items()}
+    found = {}
+    for name in totals:
+        total, flicker = values[name], values.get(name + ".1overf", 0.0)
+        for part, value in (("", total), (".1overf", flicker)):
+            if not math.isfinite(value) or value < 0:
+                raise ValueError(f"{path}: {name}{part} = {value}")
+        found[name] = (max(total ** 2 - flicker ** 2, 0.0), flicker ** 2)
+    if unreadable is not None:
+        unreadable.update(name for name, value in values.items() if not math.isfinite(value))
+    return found
 
 
 def dco_noise(phases, sensitivities, devices):
@@ -419,12 +433,14 @@ def dco_noise_runs(corner, params):
         _, _, minus = ring_edges(corner.folder / f"ring_minus_{temp}.txt", corner.vdd)
         responses = kick_responses(plan, plus, minus)
         sensitivities = {node: sensitivity(responses, node, phases) for node in range(len(RING_NODES))}
-        devices = {node: [read_device_noise(corner.folder / f"ring_noise_{temp}_{index}_{node}.txt")
+        unreadable = set()
+        devices = {node: [read_device_noise(corner.folder / f"ring_noise_{temp}_{index}_{node}.txt", unreadable)
                           for index in range(BIAS_POINTS)] for node in range(len(RING_NODES))}
         c, k = dco_noise(phases, sensitivities, devices)
         window = free[WARMUP_CYCLES - 10:WARMUP_CYCLES]
         frequency = (window.size - 1) / (window[-1] - window[0])
-        found.append({"c": c, "k": k, "band": band, "fine": fine, "f_hz": frequency, "responses": responses})
+        found.append({"c": c, "k": k, "band": band, "fine": fine, "f_hz": frequency, "responses": responses,
+                      "unreadable_generators": sorted(unreadable)})
     return found
 
 
@@ -435,10 +451,10 @@ def dco_phase_noise_dbc(c, k, f):
 
 # ---- reference buffer and TDC line: thermal jitter of their edges -------------------------------------------
 
-# Stages an edge crosses: the TDC's start buffer and eight line stages to mid code, the eight
-# replica stages and the sampling clock's driver on the stop side, and the divider's output flop
-# (two stages). The reference buffer is a Schmitt stage and an inverter.
-TDC_STAGES = 1 + 8 + 8 + 1 + 2
+# Stages an edge crosses: the TDC's three splitter stages and eight line stages to mid code, the
+# eight replica stages and the sampling clock's driver on the stop side, and the divider's output
+# flop (two stages). The reference buffer is a Schmitt stage and an inverter.
+TDC_STAGES = 3 + 8 + 8 + 1 + 2
 REFBUF_STAGES = 2
 EDGE_CASES = ("rise", "fall")
 
@@ -494,7 +510,7 @@ def stage_jitter(white_a2_hz, current_a, delay_s):
     return math.sqrt(white_a2_hz * delay_s / 2) / abs(current_a)
 
 
-def edge_jitter(corner, params):
+def edge_jitter(corner, params, unreadable=None):
     """rms thermal jitter of the reference edge after refbuf and of one TDC sample, the worse temperature end."""
     from benches import blockfit
     temps = field(params, "temps")
@@ -508,8 +524,8 @@ def edge_jitter(corner, params):
         for case in EDGE_CASES:
             prefix = corner.folder / f"edge_noise_{temp}_{case}"
             current = read_currents(f"{prefix}_current.txt")
-            line = sum(white for white, _ in read_device_noise(f"{prefix}_line.txt").values())
-            ref = sum(white for white, _ in read_device_noise(f"{prefix}_ref.txt").values())
+            line = sum(white for white, _ in read_device_noise(f"{prefix}_line.txt", unreadable).values())
+            ref = sum(white for white, _ in read_device_noise(f"{prefix}_ref.txt", unreadable).values())
             line_variance.append(stage_jitter(line, current["vholdline"], step) ** 2)
             ref_variance.append(stage_jitter(ref, current["vholdref"], delay / REFBUF_STAGES) ** 2)
         tdc.append(math.sqrt(TDC_STAGES * np.mean(line_variance)))
@@ -531,12 +547,14 @@ def noise_params(corner, params=None):
         except (OSError, ValueError) as error:
             raise ValueError(f"{path}: no measured parameters ({error})") from None
     rings = dco_noise_runs(corner, params)
-    reference, tdc = edge_jitter(corner, params)
+    unreadable = set()
+    reference, tdc = edge_jitter(corner, params, unreadable)
     for ring in rings:
         if not (ring["c"] > 0 and ring["k"] > 0):
             raise ValueError("the DCO's noise came out empty")
         ring["l_1mhz_dbc"] = float(dco_phase_noise_dbc(ring["c"], ring["k"], 1e6))
-    details = {"caveat": CAVEAT, "temps": field(params, "temps"), "ring_runs": rings}
+    details = {"caveat": CAVEAT, "temps": field(params, "temps"), "ring_runs": rings,
+               "edge_unreadable_generators": sorted(unreadable), "ref_jitter_s": reference, "tdc_jitter_s": tdc}
     (pathlib.Path(corner.folder) / "dco_noise.json").write_text(json.dumps(details, indent=1) + "\n")
     return {"dco_white_c_s": [ring["c"] for ring in rings], "dco_flicker_hz3": [ring["k"] for ring in rings],
             "ref_jitter_s": reference, "tdc_jitter_s": tdc}

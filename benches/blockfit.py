@@ -1,0 +1,655 @@
+"""Block measurements at the corner that set the loop model's parameters."""
+
+import concurrent.futures
+import json
+import math
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from meas import divider as divider_meas  # noqa: E402
+from meas import tdc as tdc_meas  # noqa: E402
+from meas.edges import crossings, read_wrdata  # noqa: E402
+from benches.spicerun import includes, run_spice  # noqa: E402
+
+TEMPS = (-40, 125)
+BANDS = 32
+FINE_TOP = 127
+F_TARGET = 1.2e9
+STEPS_PER_CYCLE = 50
+TMAX = 1 / F_TARGET / STEPS_PER_CYCLE
+
+# code steps of the DCO sweep, in cycles of the ring
+STARTUP_CYCLES = 12
+BAND_CYCLES = 4
+WEIGHT_CYCLES = 8
+WEIGHT_BAND = 16
+
+# Every fine bit is toggled with the others near mid code, so that the shares
+# describe the bank where the loop works: bit k < 6 from 64 to 64 + 2^k, bit 6
+# from 32 to 96. The dither units are switched all three at once at 64.
+WEIGHT_CODES = [(96, 0), (80, 0), (72, 0), (68, 0), (66, 0), (65, 0), (64, 0), (64, 1), (32, 0)]
+DITHER_UNITS = 3
+
+DCO_PINS = ["en", *(f"bt{k}" for k in range(7)), "bm0", "bm1", *(f"f{k}" for k in range(7)), "d0", "d1", "d2"]
+CODE_PINS = [*(f"bt{k}" for k in range(7)), "bm0", "bm1", *(f"f{k}" for k in range(7)), "dith"]
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def band_bits(band):
+    """Bank bits for a band: 31 - band units, thermometer first, then the binary parts."""
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} outside 0..{BANDS - 1}")
+    units = BANDS - 1 - band
+    bits = {f"bt{k}": int(k < units % 8) for k in range(7)}
+    bits["bm0"], bits["bm1"] = (units >> 3) & 1, (units >> 4) & 1
+    return bits
+
+
+def code_bits(band, fine, dither):
+    if not 0 <= fine <= FINE_TOP:
+        raise ValueError(f"fine code {fine} outside 0..{FINE_TOP}")
+    bits = band_bits(band)
+    bits.update({f"f{k}": (fine >> k) & 1 for k in range(7)})
+    bits["dith"] = int(bool(dither))
+    return bits
+
+
+def dco_schedule():
+    """(band, fine, dither, cycles, role) of every step.
+
+    Bands run in a snake over fine 0 and 127, so each step moves one bank. The
+    weight codes follow the mid band's own two steps, because a jump of many
+    band units leaves a slow tail of about 1e-4 that would spoil the small bits.
+    """
+    steps = []
+    for band in range(BANDS):
+        fines = (0, FINE_TOP) if band % 2 == 0 else (FINE_TOP, 0)
+        steps += [(band, fine, 0, BAND_CYCLES, "band") for fine in fines]
+        if band == WEIGHT_BAND:
+            steps += [(band, fine, dither, WEIGHT_CYCLES, "weight") for fine, dither in WEIGHT_CODES]
+    steps[0] = (0, 0, 0, STARTUP_CYCLES, "band")
+    return steps
+
+
+def state_table(steps):
+    """d_state table: one state a ring cycle, the step's code on the outputs.
+
+    mark toggles at every step and done rises in the last state, which holds.
+    """
+    lines = ["* state " + " ".join(CODE_PINS) + " mark done  input  next"]
+    state = 0
+    for index, (band, fine, dither, cycles, _) in enumerate(steps):
+        bits = code_bits(band, fine, dither)
+        outputs = " ".join(f"{bits[pin]}s" for pin in CODE_PINS) + f" {index % 2}s 0s"
+        for _ in range(cycles):
+            lines.append(f"{state} {outputs} 0 -> {state + 1}")
+            state += 1
+    lines.append(f"{state} {outputs[:-5]} {len(steps) % 2}s 1s 0 -> {state}")
+    return "\n".join(lines) + "\n"
+
+
+def dco_circuit(corner, temp, title, buffered=True):
+    """The DCO with its taps, output load, caldiv and the kit buffers of its pins, inputs l_<pin> open.
+
+    The prescaler's clock inputs are the caldiv bench's estimate: on a run at
+    tt, 27 C, band 26, fine 64, the prescaler on transistors moved the ring by
+    1e-4 of its frequency and took 44 % of the run time. Without buffered, the
+    pins are held straight from the l_<pin> nodes, for runs at one code.
+    """
+    lines = [f"* {title} at {temp} C", *includes(corner), f".temp {temp}",
+             "vdd VDD 0 {vdd}", "vss VSS 0 0",
+             "xdco VDD VSS " + " ".join(DCO_PINS) + " ring0 ring1 ring2 dco",
+             "xtap VDD VSS ring0 ck ckb tapbuf",
+             "xout VDD VSS ring1 CLK_OUT outbuf", "cload CLK_OUT VSS 200f",
+             "xcal VDD VSS ck fclk caldiv", "cfclk fclk VSS 10f",
+             "cpre ck VSS 23f", "cpreb ckb VSS 23f", "ven l_en 0 {vdd}"]
+    for pin in DCO_PINS:
+        source = {"en": "l_en", "d0": "l_dith", "d1": "l_dith", "d2": "l_dith"}.get(pin, f"l_{pin}")
+        if buffered:
+            lines.append(f"xb{pin} {source} VSS VSS VDD VDD {pin} sky130_fd_sc_hd__buf_2")
+        else:
+            lines.append(f"v{pin}held {pin} {source} 0")
+    return lines
+
+
+def code_sources(vdd, band, fine, dither=0):
+    bits = code_bits(band, fine, dither)
+    return [f"vl{pin} l_{pin} 0 {bits[pin] * vdd:g}" for pin in CODE_PINS]
+
+
+def dco_deck(corner, temp, table, span, wave):
+    """The DCO circuit with its codes stepped once a ring cycle.
+
+    A d_state machine clocked by ck stands in for the logic, so every step
+    lasts a whole number of ring cycles whatever the band. Its bridges would
+    cut trtol to 1 and double the time points, so xtrtol keeps the default.
+    """
+    lines = dco_circuit(corner, temp, "DCO code sweep")
+    lines += ["vzero zero 0 0",
+              ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)",
+              ".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)",
+              f'.model stepper d_state(clk_delay=20p reset_delay=20p state_file="{table}" reset_state=0)',
+              "aclock [ck zero] [g_ck g_zero] to_logic",
+              "aseq [g_zero] g_ck g_zero [" + " ".join(f"o_{pin}" for pin in CODE_PINS) + " o_mark o_done] stepper",
+              "aout [" + " ".join(f"o_{pin}" for pin in CODE_PINS) + " o_mark o_done] [" +
+              " ".join(f"l_{pin}" for pin in CODE_PINS) + " mark done] from_logic",
+              "rmark mark 0 1meg", "rdone done 0 1meg",
+              ".ic v(ring0)=0 v(ring1)={vdd}", ".option klu bypass=1 xtrtol=7",
+              ".control", "save v(ck) v(mark) v(done)", f"stop when v(done) > {corner.vdd / 2:g}",
+              f"tran {TMAX:.4g} {span:.4g} 0 {TMAX:.4g} uic", f"wrdata {wave} v(ck) v(mark)",
+              "rusage traniter tranpoints", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step_frequencies(t, clock, mark, vdd, steps):
+    """Mean frequency over the second half of every step, from the clock's rising edges.
+
+    A step starts at the clock edge that toggles the marker; it must hold
+    exactly its number of cycles, or the sweep did not run as planned.
+    """
+    level = vdd / 2
+    rise = crossings(t, clock, level, "rise")
+    toggles = np.sort(np.concatenate([crossings(t, mark, level, "rise"), crossings(t, mark, level, "fall")]))
+    if toggles.size != len(steps):
+        raise ValueError(f"the sweep finished {toggles.size} steps of {len(steps)}")
+    ends = np.searchsorted(rise, toggles) - 1
+    found = []
+    for index, (band, fine, dither, cycles, _) in enumerate(steps):
+        last = ends[index]
+        # the first step also holds the start-up, from the first edge on
+        first = ends[index - 1] if index > 0 else 0
+        if last >= rise.size or last - first != (cycles if index > 0 else cycles - 1):
+            raise ValueError(f"step {index} (band {band}, fine {fine}) did not hold {cycles} cycles")
+        half = cycles // 2
+        window = rise[last - half:last + 1]
+        found.append(half / (window[-1] - window[0]))
+    return np.array(found)
+
+
+def fine_weights(steps, frequencies):
+    """Bit shares of the mid band's fine range and one dither unit in mean LSBs of that range.
+
+    Each bit's step is taken near mid code (see WEIGHT_CODES). The shares sum to 1.
+    """
+    at = {}
+    for (band, fine, dither, _, role), frequency in zip(steps, frequencies):
+        if band == WEIGHT_BAND and (role == "weight" or dither == 0):
+            at[(fine, dither)] = frequency
+    missing = [code for code in [(0, 0), (FINE_TOP, 0), *WEIGHT_CODES] if code not in at]
+    if missing:
+        raise ValueError(f"the sweep has no step at band {WEIGHT_BAND}, codes {missing}")
+    steps_hz = [at[(64 + (1 << k), 0)] - at[(64, 0)] for k in range(6)]
+    steps_hz.append(at[(96, 0)] - at[(32, 0)])
+    steps_hz = np.array(steps_hz)
+    if np.any(steps_hz <= 0):
+        raise ValueError(f"a fine bit lowers the frequency at band {WEIGHT_BAND}: {np.round(steps_hz / 1e6, 3)} MHz")
+    span = at[(FINE_TOP, 0)] - at[(0, 0)]
+    if span <= 0:
+        raise ValueError(f"band {WEIGHT_BAND} is not faster at fine {FINE_TOP} than at fine 0")
+    unit = (at[(64, 1)] - at[(64, 0)]) / DITHER_UNITS
+    if unit <= 0:
+        raise ValueError(f"the dither units lower the frequency at band {WEIGHT_BAND}")
+    return steps_hz / steps_hz.sum(), unit / (span / FINE_TOP)
+
+
+def band_tables(steps, frequencies):
+    """f at fine 0 and at fine 127 for every band, from the sweep's band steps."""
+    table = {}
+    for (band, fine, _, _, role), frequency in zip(steps, frequencies):
+        if role == "band":
+            table[(band, fine)] = frequency
+    if len(table) != 2 * BANDS:
+        raise ValueError(f"the sweep has {len(table)} band steps, {2 * BANDS} are needed")
+    low = np.array([table[(band, 0)] for band in range(BANDS)])
+    high = np.array([table[(band, FINE_TOP)] for band in range(BANDS)])
+    if np.any(high <= low):
+        bad = int(np.argmax(high <= low))
+        raise ValueError(f"band {bad} is not faster at fine {FINE_TOP} than at fine 0")
+    return low, high
+
+
+def run_parallel(jobs):
+    """Run (deck, name) pairs in the run folder, two ngspice at a time, in order of the list."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(run_spice, deck, folder, name) for deck, folder, name in jobs]
+        return [future.result() for future in futures]
+
+
+def measure_dco(corner):
+    steps = dco_schedule()
+    # the slowest band at the slowest corner runs at about 0.38 GHz; the run stops when the sweep ends
+    span = sum(step[3] for step in steps) * 3.5e-9
+    jobs = []
+    for temp in TEMPS:
+        table = f"dco_states_{temp}.txt"
+        (corner.folder / table).write_text(state_table(steps))
+        jobs.append((dco_deck(corner, temp, table, span, f"dco_sweep_{temp}.txt"), corner.folder, f"dco_sweep_{temp}"))
+    run_parallel(jobs)
+    found = {"f_fine0_hz": [], "f_fine127_hz": [], "fine_weights": [], "dither_lsb": []}
+    for temp in TEMPS:
+        path = corner.folder / f"dco_sweep_{temp}.txt"
+        t, columns = read_wrdata(path)
+        if len(columns) != 2:
+            raise ValueError(f"{path}: expected v(ck) and v(mark)")
+        frequencies = step_frequencies(t, *columns, corner.vdd, steps)
+        low, high = band_tables(steps, frequencies)
+        weights, dither = fine_weights(steps, frequencies)
+        found["f_fine0_hz"].append(low.tolist())
+        found["f_fine127_hz"].append(high.tolist())
+        found["fine_weights"].append(weights.tolist())
+        found["dither_lsb"].append(float(dither))
+    return found
+
+
+# ---- divider and caldiv windows ---------------------------------------------------------------------------
+
+# N = 23 (P = 5, S = 3), so that mc switches in every divider period
+GLIDE_N = 23
+GLIDE_START = 1e9
+GLIDE_RESET = 4e-9
+GLIDE_HOLD = 30e-9
+# ln f per input cycle, 10 % of frequency a prescaler period
+GLIDE_RATE = 0.02
+GLIDE_ENDS = {"up": 2.9e9, "down": 0.3e9}
+GLIDE_STEPS_PER_CYCLE = 20
+LOADS = {0: "hi", 1: "lo"}
+CALDIV_RATIO = 8
+
+
+def glide_span(way):
+    """Run length and largest time step of a glide from GLIDE_START to its end."""
+    end = GLIDE_ENDS[way]
+    beta = GLIDE_RATE if way == "up" else -GLIDE_RATE
+    span = GLIDE_HOLD + (1 - GLIDE_START / end) / (beta * GLIDE_START)
+    # 20 steps a cycle at the top of the up glide and at 0.6 GHz in the down glide, which spends
+    # its first cycles well inside the band
+    step = 1 / (GLIDE_STEPS_PER_CYCLE * (end if way == "up" else 0.6e9))
+    return span, step, beta
+
+
+def divider_deck(corner, temp):
+    """Tap buffer, prescaler, P/S counters at N = 23, caldiv and bias, from a gliding tap source.
+
+    Every glide starts at 1 GHz after a reset of the counters. The bias has its
+    own supply from t = 0 and the rest ramps up in the first nanosecond, so the
+    operating point holds the bias settled and the dynamic latches off.
+    """
+    p, s = divmod(GLIDE_N, 4)
+    levels = {"p0": p & 1, "p1": (p >> 1) & 1, "p2": (p >> 2) & 1, "s0": s & 1, "s1": (s >> 1) & 1}
+    lines = [f"* divider and caldiv glides at {temp} C", *includes(corner), f".temp {temp}",
+             f".param lsel=0 f0={GLIDE_START:g} t1={GLIDE_HOLD:g} beta=0",
+             "vdd VDD 0 pwl(0 0 1n {vdd})", "vss VSS 0 0", "vbias VDDB 0 {vdd}",
+             "* tap: 80 ps edges at any frequency, behind the ring node's drive",
+             ".func flocal(t) {t < t1 ? f0 : f0 / (1 - beta*f0*(t - t1))}",
+             ".func phase(t) {t < t1 ? f0*t : f0*t1 + (beta == 0 ? f0*(t - t1) : -ln(1 - beta*f0*(t - t1))/beta)}",
+             "bsrc src 0 V = {vdd}/2 * (1 + tanh(2.2 / (2*pi*80e-12) / flocal(time) * sin(2*pi*phase(time))))",
+             "rtap src tap 500",
+             "xtap VDD VSS tap ck ckb tapbuf",
+             "xbias VDDB VSS nbias pbias bias_bm",
+             "xpre VDD VSS ck ckb mc load_sel nbias pclk prescaler",
+             "xcnt VDD VSS pclk p0 p1 p2 s0 s1 rst mc div_clk pscount",
+             "* the TDC's start input and the logic's clock root (estimates)",
+             "cstart div_clk VSS 10f",
+             "xcal VDD VSS ck fclk caldiv", "cfclk fclk VSS 10f"]
+    for pin, level in levels.items():
+        lines += [f"v{pin} l_{pin} 0 {level * corner.vdd:g}", f"xb{pin} l_{pin} VSS VSS VDD VDD {pin} sky130_fd_sc_hd__buf_2"]
+    lines += ["vload l_load 0 {vdd*lsel}", "xbload l_load VSS VSS VDD VDD load_sel sky130_fd_sc_hd__buf_2",
+              f"vrst l_rst 0 pwl(0 {{vdd}} {GLIDE_RESET:g} {{vdd}} {GLIDE_RESET + 50e-12:g} 0)",
+              "xbrst l_rst VSS VSS VDD VDD rst sky130_fd_sc_hd__buf_2",
+              ".option klu", ".control"]
+    for load, name in LOADS.items():
+        for way in GLIDE_ENDS:
+            span, step, beta = glide_span(way)
+            lines += [f"alterparam lsel = {load}", f"alterparam beta = {beta:g}", "reset",
+                      f"tran {step:.4g} {span:.4g} 0 {step:.4g}",
+                      f"wrdata glide_{temp}_{name}_{way}.txt v(tap) v(pclk) v(div_clk) v(mc)",
+                      f"wrdata caldiv_{temp}_{name}_{way}.txt v(tap) v(fclk)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lagged_counts(inputs, outputs):
+    """Input cycles in each output period, counted from the input edges that started the output edges.
+
+    A divider output lags its input, by more than one input period near the top
+    of a glide, and during a glide that lag moves across the input edges, so
+    plain counting between output edges reads one period a cycle long where
+    none is. Each output edge less the lag found on the first output period,
+    at the glide's start, marks its starting input edge, and the count runs
+    from half an input period before those marks. Returns the counts and the
+    bounds.
+    """
+    before = np.searchsorted(inputs, outputs[0]) - 1
+    if before < 1 or outputs.size < 2:
+        raise ValueError("no input edge before the first output edge")
+    starts = outputs - (outputs[0] - inputs[before])
+    bounds = starts - np.interp(starts, inputs[1:], np.diff(inputs)) / 2
+    return np.diff(np.searchsorted(inputs, bounds)), bounds
+
+
+def last_right(inputs, bounds, wrong):
+    """Input frequency at the end of the last right period before the first wrong one, None if there is none."""
+    good = np.arange(wrong.size) if not wrong.any() else np.arange(np.argmax(wrong))
+    if good.size == 0:
+        return None
+    inside = inputs[(inputs >= bounds[good[-1]]) & (inputs < bounds[good[-1] + 1])]
+    return float(1 / (inside[-1] - inside[-2]))
+
+
+def caldiv_edge(path, after):
+    """Furthest input frequency from the glide's start over which every caldiv period holds 8 cycles.
+
+    The first fclk period is the divider's start-up and is not judged. None
+    when no period after it is right.
+    """
+    t, columns = read_wrdata(path)
+    if len(columns) != 2:
+        raise ValueError(f"{path}: expected v(tap) and v(fclk), got {len(columns)} columns")
+    tap, fclk = columns
+    level = 0.5 * (tap.max() + tap.min())
+    if tap.max() - tap.min() < 0.5 * level:
+        raise ValueError(f"{path}: the tap clock does not swing")
+    inputs = crossings(t, tap, level, "rise")
+    outputs = crossings(t, fclk, level, "rise")
+    outputs = outputs[(outputs > after) & (outputs <= inputs[-1])][1:]
+    if outputs.size < 2 or inputs.size < 2:
+        return None
+    counts, bounds = lagged_counts(inputs, outputs)
+    return last_right(inputs, bounds, counts != CALDIV_RATIO)
+
+
+def prescaler_edge(path, after):
+    """Furthest input frequency from the glide's start over which the prescaler divides by 4 + mc.
+
+    As meas.divider.band_edge, a pclk period counts from the first divider edge
+    and must hold 5 input cycles when mc is 1 at its first pclk edge and 4 when
+    it is 0, but counted as in lagged_counts. None when no period is right.
+    """
+    inputs, pclk, divider, mc = divider_meas.edges(path, after, with_mc=True)
+    if divider.size == 0:
+        return None
+    keep = pclk >= divider[0]
+    pclk, mc = pclk[keep], mc[keep]
+    if pclk.size < 2:
+        return None
+    counts, bounds = lagged_counts(inputs, pclk)
+    return last_right(inputs, bounds, counts != 4 + mc[:-1])
+
+
+def window(low, high, what):
+    if low is None or high is None:
+        raise ValueError(f"{what}: no right period after the start in one of the glides")
+    if not low < GLIDE_START < high:
+        raise ValueError(f"{what}: the window {low / 1e9:.3f} to {high / 1e9:.3f} GHz does not hold the glides' start")
+    return low, high
+
+
+def measure_dividers(corner):
+    run_parallel([(divider_deck(corner, temp), corner.folder, f"glides_{temp}") for temp in TEMPS])
+    divider = {name: {"fmin_hz": [], "fmax_hz": []} for name in LOADS.values()}
+    caldiv = {"fmin_hz": [], "fmax_hz": []}
+    for temp in TEMPS:
+        lowest, highest = [], []
+        for name in LOADS.values():
+            found = {}
+            for way in GLIDE_ENDS:
+                found[way] = prescaler_edge(corner.folder / f"glide_{temp}_{name}_{way}.txt", GLIDE_RESET)
+                ends = caldiv_edge(corner.folder / f"caldiv_{temp}_{name}_{way}.txt", GLIDE_RESET)
+                (lowest if way == "down" else highest).append(ends)
+            low, high = window(found["down"], found["up"], f"prescaler, load {name}, {temp} C")
+            divider[name]["fmin_hz"].append(low)
+            divider[name]["fmax_hz"].append(high)
+        if None in lowest or None in highest:
+            raise ValueError(f"caldiv: no right period after the start in a glide at {temp} C")
+        low, high = window(max(lowest), min(highest), f"caldiv, {temp} C")
+        caldiv["fmin_hz"].append(low)
+        caldiv["fmax_hz"].append(high)
+    return divider, caldiv
+
+
+# ---- TDC and reference buffer -----------------------------------------------------------------------------
+
+T_REF = 20e-9
+REF_EDGE = 100e-12
+FIRST_REF = 11e-9
+TDC_BITS = 16
+# The line's step comes from the probe's taps, as the TDC bench takes it; on the TDC's first cut it agreed
+# with the thresholds of a whole code sweep within 0.3 % (tt, both ends). The offset is the mean of
+# the middle eight thresholds, where the loop works, from a sweep over +-4.5 steps in 0.9 steps,
+# which does not keep one phase to the thresholds, so their errors of up to 0.45 steps do not add
+# up. Then one long pulse 7 steps early and pulses from 19 steps down to 11.5.
+OFFSET_SPAN = 4.5
+OFFSET_SPACING = 0.9
+MIDDLE_BITS = range(4, 12)
+PULSE_PHASE_STEPS = -7
+PULSE_STEPS = (19, 16.5, 14, 11.5)
+LONG_PULSE = 3.333e-9
+READ_AFTER = 15e-9
+
+
+def tdc_frame(corner, temp, title):
+    """The TDC as the loop sees it: reference pad and buffer on stop, div_clk from a kit buffer on start."""
+    return [f"* {title} at {temp} C", *includes(corner), f".temp {temp}",
+            "vsupply VDD 0 {vdd}", "vss VSS 0 0",
+            "* reference: 50 ohm into the 1 pF pad; the source starts high, so the arbiter starts clear",
+            f"vrefsrc refsrc 0 pulse({{vdd}} 0 1n {REF_EDGE:g} {REF_EDGE:g} {T_REF / 2 - REF_EDGE:g} {T_REF:g})",
+            "rref refsrc pad 50", "cpad pad VSS 1p",
+            "xref VDD VSS pad ref_clk refbuf", "* logic clock root", "cclk ref_clk VSS 20f",
+            "* divider output stage", "rdiv divsrc diva 100",
+            "xdrv diva VSS VSS VDD VDD div_clk sky130_fd_sc_hd__buf_2",
+            "xtdc VDD VSS div_clk ref_clk " + " ".join(f"q{k}" for k in range(TDC_BITS)) + " late tdc",
+            "* logic inputs: flop D pin and route",
+            *(f"cq{k} q{k} VSS 4f" for k in range(TDC_BITS)), "clate late VSS 4f",
+            "* the flops' hold nodes carry a few fC, far below the default charge tolerance",
+            ".option klu chgtol=1e-16"]
+
+
+def divider_source(vdd, pulses):
+    """PWL of the divider source: (rise time, width) pulses with 60 ps edges."""
+    points = ["0 0"]
+    for start, width in pulses:
+        points += [f"{start:.6e} 0", f"{start + 60e-12:.6e} {vdd:g}", f"{start + width:.6e} {vdd:g}",
+                   f"{start + width + 60e-12:.6e} 0"]
+    rows = [" ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
+    return ["vdivsrc divsrc 0 pwl(", *(f"+ {row}" for row in rows), "+ )"]
+
+
+def tdc_probe_deck(corner, temp):
+    """One divider pulse 1 ns before the second reference edge: line step, driver latency, reference delay."""
+    ref_edge = FIRST_REF + T_REF
+    lines = tdc_frame(corner, temp, "TDC probe") + divider_source(corner.vdd, [(ref_edge - 1e-9, LONG_PULSE)])
+    lines += [".control", "save v(ref_clk) v(div_clk) v(xtdc.n1) v(xtdc.n13)",
+              f"tran 20p {ref_edge + 5e-9:.4g} 0 1n",
+              f"wrdata tdc_probe_{temp}.txt v(ref_clk) v(div_clk) v(xtdc.n1) v(xtdc.n13)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def probe_figures(path, vdd):
+    """(line step, divider driver latency, reference delay) from the probe run.
+
+    The step is the time from tap 1 to tap 13 crossing mid supply, over 12, as
+    the TDC bench takes it. Both delays run from the start of their source's edge.
+    """
+    t, columns = read_wrdata(path)
+    if len(columns) != 4:
+        raise ValueError(f"{path}: expected ref_clk, div_clk, n1 and n13, got {len(columns)} columns")
+    reference, divider, tap1, tap13 = columns
+    level = vdd / 2
+    ref_rise = crossings(t, reference, level, "rise")
+    div_rise = crossings(t, divider, level, "rise")
+    ref_edge = FIRST_REF + T_REF
+    div_start = ref_edge - 1e-9
+    if ref_rise.size != 2 or div_rise.size != 1:
+        raise ValueError(f"{path}: expected two reference edges and one divider edge, got {ref_rise.size} and {div_rise.size}")
+    # odd taps rise on a rising start
+    one = crossings(t, tap1, level, "rise")
+    thirteen = crossings(t, tap13, level, "rise")
+    one, thirteen = one[one > div_start], thirteen[thirteen > div_start]
+    if one.size < 1 or thirteen.size < 1 or thirteen[0] <= one[0]:
+        raise ValueError(f"{path}: the start edge did not run down the line")
+    step = (thirteen[0] - one[0]) / 12
+    return step, div_rise[0] - div_start, ref_rise[1] - ref_edge
+
+
+def sweep_plan(step):
+    """(phase at the ports, width) of every cycle: the code sweep, then the pulse sweep."""
+    count = int(2 * OFFSET_SPAN / OFFSET_SPACING) + 1
+    plan = [((-OFFSET_SPAN + k * OFFSET_SPACING) * step, LONG_PULSE) for k in range(count)]
+    plan.append((PULSE_PHASE_STEPS * step, LONG_PULSE))
+    plan += [(PULSE_PHASE_STEPS * step, width * step) for width in PULSE_STEPS]
+    return plan
+
+
+def tdc_sweep_deck(corner, temp, plan, latency, delay):
+    """One divider pulse a reference cycle, placed by the probe's latency and delay; cycle 0 is left idle."""
+    pulses = [(FIRST_REF + (index + 1) * T_REF + delay + phase - latency, width)
+              for index, (phase, width) in enumerate(plan)]
+    stop = FIRST_REF + (len(plan) + 1) * T_REF + READ_AFTER + 1e-9
+    save = ["v(ref_clk)", "v(div_clk)", *(f"v(q{k})" for k in range(TDC_BITS)), "v(late)"]
+    lines = tdc_frame(corner, temp, "TDC sweep") + divider_source(corner.vdd, pulses)
+    lines += [".control", "save " + " ".join(save), f"tran 20p {stop:.4g} 0 1n",
+              f"wrdata tdc_sweep_{temp}.txt " + " ".join(save), "rusage traniter tranpoints", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_readings(path, vdd, cycles):
+    """(phase, high time, bits, late) of every cycle after the idle one, each read 15 ns after its reference edge."""
+    t, columns = read_wrdata(path)
+    if len(columns) != TDC_BITS + 3:
+        raise ValueError(f"{path}: expected ref_clk, div_clk, {TDC_BITS} bits and late, got {len(columns)} columns")
+    reference, divider, *outputs = columns
+    level = vdd / 2
+    ref_rise = crossings(t, reference, level, "rise")
+    div_rise = crossings(t, divider, level, "rise")
+    div_fall = crossings(t, divider, level, "fall")
+    if ref_rise.size < cycles + 1 or div_rise.size != cycles or div_fall.size != cycles:
+        raise ValueError(f"{path}: {ref_rise.size} reference and {div_rise.size} divider edges for {cycles} cycles")
+    edges = ref_rise[1:cycles + 1]
+    if t[-1] < edges[-1] + READ_AFTER:
+        raise ValueError(f"{path}: the run ends before the last reading")
+    phase = div_rise - edges
+    if np.any(np.abs(phase) > T_REF / 4):
+        raise ValueError(f"{path}: a divider edge is not next to its reference edge")
+    levels = np.array([np.interp(edges + READ_AFTER, t, wave) for wave in outputs]).T
+    bits = (levels > level).astype(int)
+    return phase, div_fall - div_rise, bits[:, :TDC_BITS], bits[:, TDC_BITS]
+
+
+def mid_offset(phase, bits, step):
+    """Mid-code offset in steps: the mean of the middle bits' thresholds, which must fall in order across the sweep."""
+    if step <= 0:
+        raise ValueError("the step must be positive")
+    order = np.argsort(phase, kind="stable")
+    phase, middle = phase[order], bits[order][:, list(MIDDLE_BITS)]
+    if phase.size < len(MIDDLE_BITS) or not (np.all(middle[0] == 1) and np.all(middle[-1] == 0)):
+        raise ValueError("the sweep does not cross every middle threshold")
+    padded = np.zeros((phase.size, TDC_BITS), int)
+    padded[:, :len(MIDDLE_BITS)] = middle
+    edges = tdc_meas.thresholds(phase, padded)[:len(MIDDLE_BITS)]
+    # two thresholds may share one gap of the sweep
+    if np.any(np.diff(edges) > 0):
+        raise ValueError("the middle thresholds are out of order")
+    return float(edges.mean() / step)
+
+
+def least_pulse(width, bits, reference):
+    """Least high time from which every longer pulse reads the reference bits."""
+    order = np.argsort(width)[::-1]
+    width, right = width[order], np.all(bits[order] == reference, axis=1)
+    if not right[0]:
+        raise ValueError("the longest pulse of the sweep already reads wrong")
+    if right.all():
+        raise ValueError(f"every pulse down to {width[-1] * 1e12:.0f} ps reads right; the sweep is too short")
+    return float(width[np.argmin(right) - 1])
+
+
+def measure_tdc(corner):
+    run_parallel([(tdc_probe_deck(corner, temp), corner.folder, f"tdc_probe_{temp}") for temp in TEMPS])
+    probes = [probe_figures(corner.folder / f"tdc_probe_{temp}.txt", corner.vdd) for temp in TEMPS]
+    plans = [sweep_plan(step) for step, _, _ in probes]
+    run_parallel([(tdc_sweep_deck(corner, temp, plan, latency, delay), corner.folder, f"tdc_sweep_{temp}")
+                  for temp, plan, (_, latency, delay) in zip(TEMPS, plans, probes)])
+    found = {"step_s": [], "offset_lsb": [], "pulse_s": []}
+    delays = []
+    for temp, plan, (step, _, delay) in zip(TEMPS, plans, probes):
+        phase, high, bits, late = sweep_readings(corner.folder / f"tdc_sweep_{temp}.txt", corner.vdd, len(plan))
+        count = len(plan) - len(PULSE_STEPS) - 1
+        found["step_s"].append(step)
+        found["offset_lsb"].append(mid_offset(phase[:count], bits[:count], step))
+        found["pulse_s"].append(least_pulse(high[count + 1:], bits[count + 1:], bits[count]))
+        delays.append(delay)
+    return found, delays
+
+
+# ---- all of it ----------------------------------------------------------------------------------------------
+
+def check_params(params):
+    """Every number finite and positive where it must be; raises on the first that is not."""
+    def walk(value, name):
+        if isinstance(value, dict):
+            for key, item in value.items():
+                walk(item, f"{name}.{key}" if name else key)
+        elif isinstance(value, list):
+            for index, item in enumerate(value):
+                walk(item, f"{name}[{index}]")
+        elif isinstance(value, (int, float)) and not isinstance(value, bool):
+            if not math.isfinite(value):
+                raise ValueError(f"{name} is not finite")
+    walk(params, "")
+    if min(params["refbuf_delay_s"]) <= 0:
+        raise ValueError("refbuf_delay_s must be positive")
+    tdc = params["tdc"]
+    if min(tdc["step_s"]) <= 0 or min(tdc["pulse_s"]) <= 0:
+        raise ValueError("the TDC step and least pulse must be positive")
+
+
+def measure(corner):
+    """The model's block parameters at both temperature ends; writes model_params.json in the run folder.
+
+    The CPU minutes of each part are left in measure.minutes.
+    """
+    started = cpu_seconds()
+    dco = measure_dco(corner)
+    dco_minutes = (cpu_seconds() - started) / 60
+    divider, caldiv = measure_dividers(corner)
+    divider_minutes = (cpu_seconds() - started) / 60 - dco_minutes
+    tdc, delays = measure_tdc(corner)
+    params = {"corner": corner.name, "vdd": corner.vdd, "temps": list(TEMPS), "refbuf_delay_s": delays,
+              "dco": dco, "caldiv": caldiv, "divider": divider, "tdc": tdc}
+    check_params(params)
+    (corner.folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    minutes = (cpu_seconds() - started) / 60
+    measure.minutes = {"dco": dco_minutes, "dividers": divider_minutes,
+                       "tdc": minutes - dco_minutes - divider_minutes, "total": minutes}
+    return params
+
+
+def main():
+    from benches.spicerun import Corner
+    corner = Corner()
+    try:
+        params = measure(corner)
+    except (RuntimeError, ValueError) as error:
+        print(f"blockfit: {error}", file=sys.stderr)
+        return 1
+    for temp, delay in zip(TEMPS, params["refbuf_delay_s"]):
+        print(f"refbuf_delay_ps_{temp} = {delay * 1e12:.2f}")
+    for name, minutes in measure.minutes.items():
+        print(f"measure_{name}_minutes = {minutes:.2f}")
+    print(f"# parameters in {corner.folder / 'model_params.json'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,332 @@
+import os
+import tempfile
+import unittest
+
+import numpy as np
+
+from benches import blockfit
+
+VDD = 1.8
+
+
+def square(t, rises, high):
+    """Rail-to-rail wave with 10 ps edges, high for `high` after each rise."""
+    level = np.zeros_like(t)
+    for rise in rises:
+        level = np.maximum(level, np.clip((t - rise) / 10e-12, 0, 1) * np.clip((rise + high + 10e-12 - t) / 10e-12, 0, 1))
+    return VDD * level
+
+
+def write_wrdata(path, t, columns):
+    np.savetxt(path, np.column_stack([part for column in columns for part in (t, column)]))
+
+
+def sweep_signals(steps, frequencies, lag=40e-12, step=2e-12):
+    """Clock edges at each step's frequency and a marker that toggles a bridge delay after each step's first edge."""
+    edges, toggles, t = [0.5e-9], [], 0.5e-9
+    for index, ((*_, cycles, _), frequency) in enumerate(zip(steps, frequencies)):
+        if index > 0:
+            toggles.append(t + lag)
+        for _ in range(cycles - (1 if index == 0 else 0)):
+            t += 1 / frequency
+            edges.append(t)
+    toggles.append(t + lag)
+    time = np.arange(0, t + 1e-9, step)
+    clock = square(time, edges, 0.5 / max(frequencies))
+    mark = np.zeros_like(time)
+    for index, toggle in enumerate(toggles):
+        mark = np.where(time >= toggle, VDD * ((index + 1) % 2), mark)
+    return time, clock, mark
+
+
+class Codes(unittest.TestCase):
+    def test_band_bits(self):
+        self.assertEqual(blockfit.band_bits(31), {**{f"bt{k}": 0 for k in range(7)}, "bm0": 0, "bm1": 0})
+        self.assertEqual(blockfit.band_bits(0), {**{f"bt{k}": 1 for k in range(7)}, "bm0": 1, "bm1": 1})
+        # 31 - 20 = 11 units: one binary eight and three thermometer units
+        bits = blockfit.band_bits(20)
+        self.assertEqual((bits["bm0"], bits["bm1"]), (1, 0))
+        self.assertEqual([bits[f"bt{k}"] for k in range(7)], [1, 1, 1, 0, 0, 0, 0])
+        with self.assertRaises(ValueError):
+            blockfit.band_bits(32)
+
+    def test_schedule_and_table(self):
+        steps = blockfit.dco_schedule()
+        bands = [(band, fine) for band, fine, _, _, role in steps if role == "band"]
+        self.assertEqual(sorted(bands), [(band, fine) for band in range(32) for fine in (0, 127)])
+        table = blockfit.state_table(steps).splitlines()
+        self.assertEqual(len(table), 2 + sum(step[3] for step in steps))
+        self.assertTrue(table[-1].endswith(" 1s 0 -> " + table[-1].split()[0]))
+
+
+class StepFrequencies(unittest.TestCase):
+    steps = [(0, 0, 0, 6, "band"), (0, 127, 0, 4, "band"), (1, 127, 0, 4, "band"), (16, 64, 0, 8, "weight")]
+    frequencies = [0.5e9, 0.62e9, 0.64e9, 0.86e9]
+
+    def test_known_answer(self):
+        t, clock, mark = sweep_signals(self.steps, self.frequencies)
+        found = blockfit.step_frequencies(t, clock, mark, VDD, self.steps)
+        np.testing.assert_allclose(found, self.frequencies, rtol=2e-4)
+
+    def test_step_short_of_cycles_fails(self):
+        t, clock, mark = sweep_signals(self.steps, self.frequencies)
+        longer = [(0, 0, 0, 6, "band"), (0, 127, 0, 5, "band"), *self.steps[2:]]
+        with self.assertRaises(ValueError):
+            blockfit.step_frequencies(t, clock, mark, VDD, longer)
+
+    def test_sweep_cut_short_fails(self):
+        t, clock, mark = sweep_signals(self.steps, self.frequencies)
+        keep = t < t[-1] - 12e-9
+        with self.assertRaises(ValueError):
+            blockfit.step_frequencies(t[keep], clock[keep], mark[keep], VDD, self.steps)
+
+
+def weight_sweep(weights, span, low, unit):
+    steps, frequencies = [], []
+    for fine in (0, 127):
+        steps.append((16, fine, 0, 4, "band"))
+    codes = list(blockfit.WEIGHT_CODES)
+    frequency = {}
+    for fine, dither in [(0, 0), (127, 0), *codes]:
+        share = sum(weight for bit, weight in enumerate(weights) if (fine >> bit) & 1)
+        frequency[(fine, dither)] = low + span * share + dither * blockfit.DITHER_UNITS * unit * span / 127
+    frequencies = [frequency[(0, 0)], frequency[(127, 0)]]
+    for fine, dither in codes:
+        steps.append((16, fine, dither, 8, "weight"))
+        frequencies.append(frequency[(fine, dither)])
+    return steps, frequencies
+
+
+class Weights(unittest.TestCase):
+    def test_known_answer(self):
+        weights = np.array([1.1, 2.0, 3.9, 8.2, 16.0, 31.5, 64.3])
+        weights /= weights.sum()
+        steps, frequencies = weight_sweep(weights, 180e6, 0.77e9, 0.95)
+        found, unit = blockfit.fine_weights(steps, frequencies)
+        np.testing.assert_allclose(found, weights, rtol=1e-9)
+        self.assertAlmostEqual(unit, 0.95, places=9)
+
+    def test_falling_bit_fails(self):
+        weights = np.array([1, 2, 4, 8, 16, 32, 64.0])
+        weights /= weights.sum()
+        steps, frequencies = weight_sweep(weights, 180e6, 0.77e9, 1.0)
+        frequencies[steps.index((16, 65, 0, 8, "weight"))] -= 3e6
+        with self.assertRaises(ValueError):
+            blockfit.fine_weights(steps, frequencies)
+
+    def test_missing_code_fails(self):
+        steps, frequencies = weight_sweep(np.full(7, 1 / 7), 180e6, 0.77e9, 1.0)
+        with self.assertRaises(ValueError):
+            blockfit.fine_weights(steps[:-1], frequencies[:-1])
+
+
+class Bands(unittest.TestCase):
+    def sweep(self):
+        steps = [step for step in blockfit.dco_schedule() if step[4] == "band"]
+        frequencies = [0.5e9 * (1 + 0.03 * band) * (1.2 if fine else 1.0) for band, fine, *_ in steps]
+        return steps, frequencies
+
+    def test_known_answer(self):
+        low, high = blockfit.band_tables(*self.sweep())
+        np.testing.assert_allclose(low, 0.5e9 * (1 + 0.03 * np.arange(32)))
+        np.testing.assert_allclose(high / low, 1.2)
+
+    def test_band_missing_fails(self):
+        steps, frequencies = self.sweep()
+        with self.assertRaises(ValueError):
+            blockfit.band_tables(steps[1:], frequencies[1:])
+
+    def test_fine_that_slows_fails(self):
+        steps, frequencies = self.sweep()
+        frequencies[steps.index((5, 127, 0, 4, "band"))] = 0.4e9
+        with self.assertRaises(ValueError):
+            blockfit.band_tables(steps, frequencies)
+
+
+def glide_edges(f_start, rate, end_f, hold):
+    edges, t, f = [], 0.0, f_start
+    while (f - end_f) * rate < 0 or rate == 0:
+        edges.append(t)
+        if t >= hold:
+            f *= np.exp(rate)
+        t += 1 / f
+        if len(edges) > 5000:
+            break
+    return np.array(edges)
+
+
+class CaldivEdge(unittest.TestCase):
+    def run_glide(self, rate, end_f, fail_at=None, lag=30e-12):
+        tap = glide_edges(1e9, rate, end_f, 10e-9)
+        # the /8 output: every eighth input edge, one extra input cycle once past fail_at
+        outputs, count = [], 0
+        for index, edge in enumerate(tap[:-1]):
+            frequency = 1 / (tap[index + 1] - edge)
+            count += 1
+            passed = fail_at is not None and (frequency - fail_at) * rate > 0
+            if count >= (9 if passed else 8):
+                outputs.append(edge + lag)
+                count = 0
+        t = np.arange(0, tap[-1] + 0.2e-9, 5e-12)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "caldiv.txt")
+            write_wrdata(path, t, [square(t, tap, 0.2e-9), square(t, np.array(outputs), 2e-9)])
+            return blockfit.caldiv_edge(path, 4e-9)
+
+    def test_edge_going_up(self):
+        edge = self.run_glide(0.012, 2.4e9, fail_at=1.8e9)
+        self.assertGreater(edge, 1.6e9)
+        self.assertLess(edge, 1.8e9)
+
+    def test_edge_going_down(self):
+        edge = self.run_glide(-0.012, 0.35e9, fail_at=0.5e9)
+        self.assertGreater(edge, 0.5e9)
+        self.assertLess(edge, 0.57e9)
+
+    def test_no_fault_gives_the_glide_end(self):
+        edge = self.run_glide(0.012, 2.4e9)
+        self.assertGreater(edge, 2.1e9)
+
+    def test_lag_beyond_one_period_is_no_fault(self):
+        # a 650 ps lag is less than a period at 1 GHz and more than one at 2.4 GHz
+        edge = self.run_glide(0.012, 2.4e9, lag=650e-12)
+        self.assertGreater(edge, 2.1e9)
+        edge = self.run_glide(0.012, 2.4e9, fail_at=1.8e9, lag=650e-12)
+        self.assertGreater(edge, 1.6e9)
+        self.assertLess(edge, 1.8e9)
+
+    def test_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "caldiv.txt")
+            with open(path, "w") as stream:
+                stream.write("0 0 0\n1e-9 x 1\n")
+            with self.assertRaises(ValueError):
+                blockfit.caldiv_edge(path, 0)
+
+    def prescaler_glide(self, fail_at=None, lag=650e-12):
+        """Divide by 4 (mc low), one period 5 cycles long once past fail_at; div_clk once at the start."""
+        tap = glide_edges(1e9, 0.012, 2.4e9, 10e-9)
+        pclk, count, failed = [], 0, False
+        for index, edge in enumerate(tap[:-1]):
+            frequency = 1 / (tap[index + 1] - edge)
+            count += 1
+            extra = fail_at is not None and frequency > fail_at and not failed
+            if count >= (5 if extra else 4):
+                pclk.append(edge + lag)
+                failed = failed or extra
+                count = 0
+        t = np.arange(0, tap[-1] + 0.2e-9, 5e-12)
+        columns = [square(t, tap, 0.2e-9), square(t, np.array(pclk), 0.8e-9), square(t, np.array([pclk[2]]), 1e-9),
+                   np.zeros_like(t)]
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "glide.txt")
+            write_wrdata(path, t, columns)
+            return blockfit.prescaler_edge(path, 4e-9)
+
+    def test_prescaler_lag_is_no_fault(self):
+        self.assertGreater(self.prescaler_glide(), 2.2e9)
+
+    def test_prescaler_fault(self):
+        edge = self.prescaler_glide(fail_at=1.8e9)
+        self.assertGreater(edge, 1.65e9)
+        self.assertLess(edge, 1.85e9)
+
+    def test_window(self):
+        self.assertEqual(blockfit.window(0.4e9, 2.1e9, "x"), (0.4e9, 2.1e9))
+        with self.assertRaises(ValueError):
+            blockfit.window(None, 2.1e9, "x")
+        with self.assertRaises(ValueError):
+            blockfit.window(2.1e9, 0.4e9, "x")
+
+
+class Tdc(unittest.TestCase):
+    step = 30e-12
+    offset = 0.3
+
+    def bits_at(self, phase):
+        # T_k = (7.5 - k + offset) D, bit k = 1 while the divider edge comes before T_k
+        thresholds = (7.5 - np.arange(16) + self.offset) * self.step
+        return (np.asarray(phase)[:, None] < thresholds[None, :]).astype(int)
+
+    def offset_sweep(self):
+        return (np.arange(11) * 0.9 - 4.5) * self.step + 0.01e-12
+
+    def test_offset_known_answer(self):
+        phase = self.offset_sweep()
+        self.assertAlmostEqual(blockfit.mid_offset(phase, self.bits_at(phase), self.step), self.offset, delta=0.15)
+
+    def test_offset_either_order_and_sign(self):
+        phase = self.offset_sweep()
+        forward = blockfit.mid_offset(phase, self.bits_at(phase), self.step)
+        backward = blockfit.mid_offset(phase[::-1], self.bits_at(phase)[::-1], self.step)
+        self.assertEqual(forward, backward)
+        self.offset = -0.3
+        self.assertAlmostEqual(blockfit.mid_offset(phase, self.bits_at(phase), self.step), -0.3, delta=0.15)
+
+    def test_swapped_bits_fail(self):
+        phase = self.offset_sweep()
+        with self.assertRaises(ValueError):
+            blockfit.mid_offset(phase, self.bits_at(phase)[:, ::-1], self.step)
+
+    def test_sweep_short_of_the_middle_fails(self):
+        phase = self.offset_sweep() / 2
+        with self.assertRaises(ValueError):
+            blockfit.mid_offset(phase, self.bits_at(phase), self.step)
+
+    def test_least_pulse(self):
+        widths = np.array([19, 16.5, 14, 11.5]) * self.step
+        reference = np.ones(16, int)
+        bits = np.tile(reference, (widths.size, 1))
+        bits[widths < 15.5 * self.step, 0] = 0
+        self.assertAlmostEqual(blockfit.least_pulse(widths, bits, reference), 16.5 * self.step)
+        order = np.arange(widths.size)[::-1]
+        self.assertAlmostEqual(blockfit.least_pulse(widths[order], bits[order], reference), 16.5 * self.step)
+
+    def test_least_pulse_needs_both_sides(self):
+        widths = np.arange(22, 7, -1) * self.step
+        reference = np.ones(16, int)
+        with self.assertRaises(ValueError):
+            blockfit.least_pulse(widths, np.tile(reference, (widths.size, 1)), reference)
+        with self.assertRaises(ValueError):
+            blockfit.least_pulse(widths, np.zeros((widths.size, 16), int), reference)
+
+    def test_probe_known_answer(self):
+        t = np.arange(0, 36e-9, 1e-12)
+        ref_edge = blockfit.FIRST_REF + blockfit.T_REF
+        reference = square(t, [blockfit.FIRST_REF + 250e-12, ref_edge + 260e-12], 9e-9)
+        divider = square(t, [ref_edge - 1e-9 + 90e-12], 3e-9)
+        start = ref_edge - 1e-9 + 120e-12
+        tap1 = np.where(t > start, 1.6, 0.0)
+        tap13 = np.where(t > start + 12 * 31e-12, 1.6, 0.0)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "probe.txt")
+            write_wrdata(path, t, [reference, divider, tap1, tap13])
+            step, latency, delay = blockfit.probe_figures(path, VDD)
+        self.assertAlmostEqual(step * 1e12, 31, delta=0.2)
+        self.assertAlmostEqual(latency * 1e12, 95, delta=2)
+        self.assertAlmostEqual(delay * 1e12, 265, delta=2)
+
+    def test_probe_with_a_missing_edge_fails(self):
+        t = np.arange(0, 36e-9, 1e-12)
+        flat = np.zeros_like(t)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "probe.txt")
+            write_wrdata(path, t, [flat, flat, flat, flat])
+            with self.assertRaises(ValueError):
+                blockfit.probe_figures(path, VDD)
+
+
+class Params(unittest.TestCase):
+    def test_not_finite_fails(self):
+        params = {"refbuf_delay_s": [2e-10, 2.5e-10], "tdc": {"step_s": [3e-11, float("nan")], "pulse_s": [5e-10, 5e-10]}}
+        with self.assertRaises(ValueError):
+            blockfit.check_params(params)
+
+    def test_negative_delay_fails(self):
+        params = {"refbuf_delay_s": [-2e-10, 2.5e-10], "tdc": {"step_s": [3e-11, 3e-11], "pulse_s": [5e-10, 5e-10]}}
+        with self.assertRaises(ValueError):
+            blockfit.check_params(params)
+
+
+if __name__ == "__main__":
+    unittest.main()

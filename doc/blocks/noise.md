@@ -1,0 +1,257 @@
+# Block parameters and noise budget
+
+The loop model runs on parameters that we measure on transistors at the corner,
+at both ends of the temperature range, and on a noise block that we estimate from
+simulated sensitivities and device noise. `benches/blockfit.py` makes the first
+(`measure(corner)`, written to `model_params.json` in the run folder) and
+`model/noise_budget.py` the second (`noise_params(corner)`), and its
+`budget(params, loop)` adds up the jitter by source. Every jitter and phase noise
+figure here is an estimate of that kind, because ngspice has no periodic noise
+analysis and its devices are silent in transient. None is a measured random
+jitter.
+
+## Block parameters
+
+Every deck includes the corner's header and netlist and then sets its own `.temp`
+to -40 or 125 C. The two temperatures run side by side, two ngspice runs at a
+time, one thread each.
+
+| parameter | how it is measured |
+|---|---|
+| `dco.f_fine0_hz`, `f_fine127_hz` | every band at fine 0 and 127 in one run, four ring cycles a code |
+| `dco.fine_weights` | each fine bit's step near mid code at band 16, as a share of the sum |
+| `dco.dither_lsb` | the three dither units at fine 64, one unit over the band's mean LSB (f127 - f0) / 127 |
+| `divider.hi`, `divider.lo` | prescaler window of each load from glides at N = 23 |
+| `caldiv` | window of the /8 from the same glides |
+| `tdc.step_s` | tap 1 to tap 13 crossing mid supply, over 12, as the TDC bench takes it |
+| `tdc.offset_lsb` | mean of the middle eight bit thresholds over the step, from a sweep across mid code |
+| `tdc.pulse_s` | least div_clk high time that reads like a long pulse, 7 steps early |
+| `refbuf_delay_s` | start of the 100 ps source edge to ref_clk at mid supply, with the TDC as load |
+
+**DCO.** The DCO deck holds the ring with its tap buffer, output buffer and 200 fF
+load, the caldiv on ck and a kit buffer on every DCO pin, as in the analog top. The
+prescaler's clock inputs are 23 fF each, the estimate that the caldiv bench uses:
+on a run at tt, 27 C, band 26, fine 64, the prescaler on transistors moved the ring
+by 1e-4 of its frequency and took 44 % of the run time. A d_state machine clocked
+by ck stands in for the logic and changes the code once every few ring cycles, so
+every step is a whole number of cycles whatever the band. The ring starts from its
+`.ic` with `uic` at band 0, and the bands then run in a snake (band 0 at fine 0 and
+127, band 1 at 127 and 0, and so on), so each step moves one bank. A step is four
+cycles, and its frequency is the mean of the last two periods, because the fine bank
+takes about two cycles to settle after a large code change and the caldiv's first
+flop makes odd and even periods differ by up to 0.2 %. On a run at tt, -40 C,
+bands 0 to 5 from four-cycle steps agreed with twelve-cycle steps within 4e-5.
+
+The fine weights come from steps taken right after band 16's own two steps (see
+the failure note on the weight tail): bit k < 6 from code 64 to 64 + 2^k, and bit 6
+from 32 to 96, eight cycles a code, measured over the last four. Each share is the
+bit's step over the sum of the seven steps, so the shares describe the bank where
+the loop works and sum to 1. The model's `sum w_k fine_k` is then a straight line
+through the mid-code slope, and the bend of the bank (the step falls by about 1.4x
+over the middle of the code) is left out.
+
+The sweep runs at 50 time steps a cycle at 1.2 GHz. Comparison runs at tt showed
+what the cheaper choices cost: 30 steps a cycle moved the bands by up to 0.29 % and
+the second bit's share by 10 %, so we kept 50; `.option bypass=1` moved the bands by
+at most 0.035 % and the shares by under 1 %, and took 20 % off the CPU time of a
+20 ns test, so we kept it.
+
+**Divider and caldiv.** The divider deck is the divider bench's circuit (tap source
+with 80 ps edges behind 500 ohm, tap buffer, prescaler, P/S counters at N = 23 and the
+bias) with the real caldiv on ck. The bias has its own supply from t = 0, so the
+operating point holds it settled. For each load the counters are reset at 1 GHz,
+held there 30 ns, and the input then glides up to 2.9 GHz or down to 0.3 GHz at
+2 % of frequency an input cycle (10 % a prescaler period). The prescaler is judged
+as `meas.divider.band_edge` judges it (each pclk period from the first divider edge
+holds 4 + mc input cycles) and the caldiv by 8 input cycles to an fclk period. Both
+outputs lag their input, the ripple /8 by about a whole input period near 2 GHz,
+and during a glide that lag slides across the input edges, so plain counting
+between output edges reads one period a cycle long where none is: at ss, -40 C the
+prescaler read 6 for 5 once at 1.57 GHz and then divided right up to 2.53 GHz. So
+each output edge, less the lag found on the first judged period at 1 GHz, marks the
+input edge that started it, and the periods are counted from half an input period
+before those marks. A window ends at the input frequency of the last cycle of the
+last right period before the first wrong one, the furthest point shown to work.
+When no period is wrong, that is the glide's end less its last whole period, so the
+window is the range shown to work and not the block's edge. The caldiv window is
+the narrower of the two loads' runs.
+
+**TDC and reference buffer.** The TDC deck has the reference from 50 ohm into the
+1 pF pad and the reference buffer on stop, with the logic's 20 fF clock root, and
+div_clk from a kit buffer behind 100 ohm, as in the TDC bench. A first run with one
+divider pulse gives the step, the divider driver's latency and the reference
+buffer's delay. The second run places one divider pulse a reference cycle: 11
+phases from -4.5 to +4.5 steps in 0.9 steps, then one long pulse 7 steps early,
+then pulses of 19, 16.5, 14 and 11.5 steps at that phase. Each phase and high time
+is read at the ports from the waveforms, and the bits 15 ns after the reference
+edge. The offset is the mean of the thresholds of bits 4 to 11, the codes where the
+loop works, which the model's `round(offset - e / D)` places. The 0.9 spacing does
+not keep one phase to the thresholds, so their errors (up to 0.45 steps each) do not
+add up in the mean. A sweep that does not cross every middle threshold, thresholds
+out of order, or a pulse sweep that reads right or wrong at both ends, raises. The
+least pulse is the shortest tested width from which every longer one reads like the
+long pulse, so it lies up to 2.5 steps above the true edge, which is far below the
+shortest div_clk pulse of the loop (four DCO cycles).
+
+A measurement that cannot be made raises and writes nothing, so a missing field
+is absent, never a zero or a guess.
+
+## DCO noise
+
+The DCO runs at the band and fine code that put it nearest 1.2 GHz by the measured
+tables, at each temperature end, with its tap buffer, output buffer, 200 fF and the
+caldiv. Its pins are held by the code's levels, since no code moves.
+
+*Impulse sensitivity.* An unkicked run gives the ring's edges. Its twins then put 36
+triangular charge kicks of 2 fC (10 ps wide) into the ring nodes, twelve a node,
+one every other cycle after 14 cycles of start-up, each node's kicks stepping through
+the cycle in twelfths from ring0's rising edge. One twin kicks with +2 fC and the
+other with -2 fC, and the shift that a kick causes is half the change of the two
+runs' edge-time difference across it. That gives the time shift per charge
+`h_k(phase)` of node k in s/C, which we interpolate around the cycle.
+
+*Device noise.* At 24 bias points through one cycle of the unkicked run, the three
+ring nodes are held at their voltages by sources, and `.noise` at 1 MHz (default
+solver, since KLU breaks `.noise`) gives each device's contribution to the current
+noise into each held node, split into its 1/f generator and the rest. For device d
+at node k this is a white PSD `S_dk` and a flicker PSD `K_dk / f` in A^2/Hz.
+
+*Phase noise.* White current noise adds over the cycle with the square of the
+sensitivity, so the rms timing error over a time t is `sqrt(c t)` with
+
+    c = 1/2 mean_phase( sum_k h_k^2 sum_d S_dk )
+
+Each device's flicker moves slowly against the cycle, so it acts through the cycle
+mean of its sensitivity, and the 1/f^3 phase noise at 1.2 GHz is `S_phi = k / f^3`
+with
+
+    k = (1.2 GHz)^2 sum_dk mean_phase( h_k sqrt(K_dk) )^2
+
+The NMOS and PMOS of a stage are separate devices, so the rising and falling halves
+of the cycle, where h changes sign, do not cancel each other's flicker. The DCO's
+`L(f) = c f0^2 / f^2 + k / (2 f^3)`.
+
+## Edge jitter of the reference buffer and the TDC
+
+A stage's edge moves by the charge that its noise current adds while the node
+charges, over the charging current: `sigma = sqrt(S t_d / 2) / I`, with S the white
+current noise into the output held at mid supply with the input at a rail, I the
+current into it at that point, and t_d the stage delay. We take t_d as the TDC step
+for a line stage (a `tdc_inv` loaded by another) and half the buffer's delay for the
+reference buffer's two stages (its output loaded by a `tdc_inv` and 20 fF), and
+average the rising and falling edge. One TDC sample crosses 22 such stages (the
+three splitter stages and eight line stages to mid code, eight replica stages, the
+sampling clock's driver and the divider's output flop), and the reference edge two. `noise.ref_jitter_s` and
+`noise.tdc_jitter_s` are the worse of the two temperature ends. The reference
+source's own jitter is not part of them.
+
+## Budget
+
+`budget(params, loop)` works at the reference rate. A phase error e (s) reads e / D
+codes, the filter gives `u = Kp c + Ki c / (z - 1)` fine LSBs, which reach the DCO d
+cycles after the edge (d = n + phi), and a word u moves the next divider edge by
+`T Kf u / f0`. The open loop is
+
+    L(z) = T Kf / (f0 D) (Kp + Ki / (z - 1)) (phi z^-(n+1) + (1 - phi) z^-n) / (z - 1)
+
+Noise at the DCO (its own, and the dither) leaves the loop through `1 / (1 + L)`,
+and noise on the reading (the reference edge, the TDC's thermal jitter) reaches the
+output through `L / (1 + L)`. The terms are the output's time error integrated from
+10 kHz to 25 MHz:
+
+| term | source |
+|---|---|
+| `tdc_quantisation` | D / sqrt(12), the worst case: with noise below D the loop rests inside one code |
+| `dco` | white FM c and flicker k, through 1 / (1 + L) |
+| `dither` | first-order sigma-delta at fclk into units of `dither_lsb` LSBs, through 1 / (1 + L) |
+| `reference` | `ref_jitter_s` per reference edge, through L / (1 + L) |
+| `tdc_thermal` | `tdc_jitter_s` per sample, through L / (1 + L) |
+| `total` | root sum of squares |
+
+Without a `temp_c` in the loop, both temperature ends are worked out and the end
+with the larger total is kept. Run alone, `python3 model/noise_budget.py PARAMS`
+prints the terms at both ends for the loop at its design gain (a = 0.085,
+Ki = Kp / 40, d = 1.5 cycles, Kf the mean LSB of the band at 1.2 GHz), and `--plot`
+draws the spectra by source. Without PARAMS it measures the corner that signoff sets.
+
+## Results
+
+All figures are from schematics with estimated wire loads. They come from runs of
+`measure(corner)` and `noise_params(corner)` at tt, ss and ff through a wrapper that
+sets the SIGNOFF_* variables and writes the corner's header as signoff does, because
+the model bench does not call them yet. The divider glides were run again after the
+glide ends moved to 0.3 and 2.9 GHz, and the windows below are from those runs. Each
+cell holds the value at -40 C, then at 125 C.
+
+DCO, dividers and TDC:
+
+| corner | band 0, fine 0 (GHz) | band 31, fine 127 (GHz) | bit 0 share x 127 | dither unit (LSB) | caldiv (GHz) | prescaler R_hi (GHz) | prescaler R_lo (GHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.509 / 0.504 | 1.681 / 1.550 | 1.00 / 1.00 | 0.96 / 0.96 | 0.317 / 0.317 to 2.690 / 2.691 | 0.323 / 0.343 to 2.587 / 2.586 | 0.324 / 0.338 to 2.587 / 2.485 |
+| ss | 0.363 / 0.384 | 1.330 / 1.291 | 0.99 / 0.99 | 0.96 / 0.95 | 0.318 / 0.318 to 2.690 / 2.690 | 0.323 / 0.330 to 2.587 / 2.534 | 0.328 / 0.330 to 2.587 / 2.534 |
+| ff | 0.693 / 0.646 | 2.071 / 1.822 | 0.99 / 0.93 | 0.94 / 0.95 | 0.318 / 0.344 to 2.691 / 2.485 | 0.318 / 0.323 to 2.638 / 2.586 | 0.315 / 0.336 to 2.638 / 2.485 |
+
+No glide found a wrong period, for either load or the caldiv, at any corner. Every
+window above is therefore the range the glides showed to work, bounded by the
+glides' own ends (0.3 and 2.9 GHz less the last whole period), and it holds the DCO's
+whole range in every case.
+
+| corner | D (ps) | offset (LSB) | least pulse (ps) | reference buffer delay (ps) |
+|---|---|---|---|---|
+| tt | 29.6 / 31.3 | +0.56 / +0.15 | 507 / 532 | 280 / 296 |
+| ss | 38.2 / 38.9 | +0.69 / +0.05 | 568 / 659 | 322 / 336 |
+| ff | 24.0 / 26.2 | +0.49 / +0.36 | 404 / 437 | 251 / 266 |
+
+DCO noise (estimates) at the band and fine code nearest 1.2 GHz, and the edge jitter:
+
+| corner | band, fine | f of the run (GHz) | c (1e-18 s) | k (1e6 rad^2 Hz^2) | L(1 MHz) (dBc/Hz) | ref_jitter (ps) | tdc_jitter (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 25, 73 / 26, 76 | 1.209 / 1.207 | 4.96 / 7.71 | 47 / 82 | -105.1 / -102.8 | 0.14 | 0.25 |
+| ss | 31, 50 / 31, 60 | 1.215 / 1.209 | 8.03 / 9.54 | 50 / 81 | -104.4 / -102.7 | 0.17 | 0.27 |
+| ff | 18, 64 / 21, 65 | 1.212 / 1.209 | 3.67 / 6.10 | 45 / 75 | -105.5 / -103.3 | 0.14 | 0.33 |
+
+The DCO meets the architecture's -95 dBc/Hz at 1 MHz at every corner and both ends,
+by 7.7 dB at the worst (ss, 125 C). Flicker sets L(f) below 3 to 4 MHz. The code
+nearest 1.2 GHz by the model's straight-line fine bank ran 0.6 to 1.3 % fast, because
+the bank bows above that line at mid code.
+
+Jitter budget (estimates, rms ps from 10 kHz to 25 MHz) for the loop at its design
+gain, from `python3 model/noise_budget.py PARAMS` on the parameters above:
+
+| corner | temperature | TDC quantisation | DCO | dither | reference | TDC thermal | total |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 8.54 | 2.18 | 1.62 | 0.04 | 0.06 | 8.96 |
+| tt | 125 | 9.05 | 2.84 | 1.47 | 0.04 | 0.06 | 9.60 |
+| ss | -40 | 11.02 | 2.33 | 1.50 | 0.04 | 0.07 | 11.36 |
+| ss | 125 | 11.23 | 2.88 | 1.20 | 0.04 | 0.07 | 11.65 |
+| ff | -40 | 6.93 | 2.09 | 1.74 | 0.04 | 0.08 | 7.44 |
+| ff | 125 | 7.56 | 2.70 | 1.68 | 0.04 | 0.08 | 8.20 |
+
+TDC quantisation dominates everywhere, as the architecture's budget expects (9.7 ps
+at tt and 14.4 at ss there, with more DCO noise and a larger D at ss than measured
+here). The worst total is 11.65 ps at ss, 125 C, against the specification's 18 ps,
+and tt stays under the 12 ps stretch figure. These are the Python budget's terms; the
+jitter row itself is judged on the model's time-domain run.
+
+`doc/plots/phase_noise_tt.png` shows the spectra by source at tt, 125 C (the tt end
+with the larger total), drawn by
+`python3 model/noise_budget.py build/fit/model_params_tt.json --plot doc/plots/phase_noise_tt.png`
+from the tt run above. The dotted TDC quantisation curve treats the quantisation as
+white noise through the loop, for comparison only; the budget takes the worst case
+D / sqrt(12) instead.
+
+## Run time
+
+CPU minutes of the runs above, two ngspice runs at a time on a machine that carried
+other simulations at the same time (a load of 8 to 14 on 8 cores), which makes every
+figure longer than on a quiet machine:
+
+| corner | DCO sweep | glides | TDC | measure total | noise |
+|---|---|---|---|---|---|
+| tt | 4.7 | 2.3 | 3.5 | 10.4 | 2.4 |
+| ss | 7.3 | 2.1 | 4.3 | 13.7 | 2.8 |
+| ff | 4.2 | 2.6 | 3.6 | 10.4 | 5.2 |
+
+The DCO sweep runs 336 ring cycles a temperature end at 50 steps a cycle of 1.2 GHz,
+so the slow bands of ss cost the most. A single TDC cycle costs about 1900 Newton
+iterations, because every edge sets off both lines and sixteen flops.
