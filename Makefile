@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl lock test unit rtl-test signoff clean
+.PHONY: all netlist rtl lock test unit rtl-test signoff crossings clean
 
 all: netlist rtl
 
@@ -45,6 +45,10 @@ signoff: netlist rtl
 
 test: netlist rtl unit rtl-test signoff
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'
+
+# block benches at the corner crossings, outside CI (doc/crossings.md)
+crossings: netlist
+	sh benches/crossings.sh
 
 clean:
 	rm -rf build

@@ -22,8 +22,8 @@ Xdut VDD VSS ck fclk caldiv
 Cfclk fclk VSS 10f
 
 .control
-* 2.4 GHz is the top of the ring's range at the fast corner, so it stands for
-* the fastest band at every corner until the DCO bench gives each its own.
+* The sweep must reach 2.4 GHz, which the fastest band stays below at every
+* corner (dco.f_highest_ghz), so it spans 0.2 GHz to the fastest band.
 set fghz = ( 0.2 0.3 0.5 0.7 1.0 1.35 1.7 2.0 2.4 )
 echo $fghz > caldiv_plan.txt
 

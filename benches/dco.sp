@@ -3,9 +3,9 @@ DCO bench: every coarse band at fine 0 and 127, with its tap and output buffers
 .include ../spice/caldiv.spice
 .include ../spice/prescaler.spice
 
-* bit levels, set by the sweep below
+* bit levels before the first code is altered in
 .param sbt0=0 sbt1=0 sbt2=0 sbt3=0 sbt4=0 sbt5=0 sbt6=0 sbm0=0 sbm1=0
-.param sf0=0 sf1=0 sf2=0 sf3=0 sf4=0 sf5=0 sf6=0
+.param sf0=1 sf1=1 sf2=1 sf3=1 sf4=1 sf5=1 sf6=1
 
 * separate supplies so the DCO's own power can be read
 Vdco VDD 0 {vdd}
@@ -76,121 +76,183 @@ Cser clk_out VSS 200f
 .control
 echo "# band f_fine0_hz f_fine127_hz" > bands.txt
 
-* Each run is 11 cycles after the enable edge, 50 steps a cycle. The period
-* guess comes from the band above (the next one is slower by a few percent),
-* with margin, so every band gets the same cycle count. Vectors are declared
-* here because a vector made after a run is lost with that run's plot.
-let tguess = 1n
+* The ring runs on while the codes step, through the kit buffers: fine 127 in
+* bands 31 down to 0, then fine 0 in the same order. A code is timed over one
+* period, the third after the change, because the period that holds the change
+* is mixed and the next has not quite settled. Where a binary part comes in for
+* thermometer units (bands 23, 15 and 7) the ring overshoots and the third
+* period is still slow, so those codes are timed three periods later. The
+* codes are altered in while the run is paused, and each slot ends at a pause
+* placed from a guess (the band above, 8 % longer). A run keeps its time step
+* at 1/50 of its first period, so a code 45 % slower starts a new run from the
+* stopped ring.
+*
+* The first pause of a run may print a convergence message left over from a
+* rejected time step; the run goes on. Vectors are declared before the first
+* run, so that they outlive each run's plot.
+let vsup = @vlog[dc]
+let level = 0
+let units = 0
+let m1 = 0
+let m0 = 0
+let therm = 0
+let estimate = 0
+let guess = 0
+let base = 0
 let tstep = 0
-let tstop = 0
+let tchange = 0
+let tnext = 0
+let skip = 0
+let last = 0
+let swapped = 0
+let ta = 0
+let tb = 0
 let period = 0
+let band = 0
+let fresh = 1
+let f0 = vector(32)
+let f127 = vector(32)
 let flow = 0
 let fhigh = 0
 let dist = 0
 let bestdist = 1e12
 let bestband = -1
-let units = 0
-let m1 = 0
-let m0 = 0
-let therm = 0
-let on = 0
-let b = 31
-while b >= 0
 
-  * 31 - band units connected: two binary parts, then the thermometer
-  let units = 31 - b
-  let m1 = floor(units / 16)
-  let m0 = floor((units - 16 * m1) / 8)
-  let therm = units - 16 * m1 - 8 * m0
-  alterparam sbm1 = $&m1
-  alterparam sbm0 = $&m0
-  let on = therm gt 0
-  alterparam sbt0 = $&on
-  let on = therm gt 1
-  alterparam sbt1 = $&on
-  let on = therm gt 2
-  alterparam sbt2 = $&on
-  let on = therm gt 3
-  alterparam sbt3 = $&on
-  let on = therm gt 4
-  alterparam sbt4 = $&on
-  let on = therm gt 5
-  alterparam sbt5 = $&on
-  let on = therm gt 6
-  alterparam sbt6 = $&on
+* 0.45 ns is faster than band 31 at any corner, 0.9 ns slower
+let estimate = 0.45n
+let guess = 0.9n
+foreach code 127 0
+  let level = ($code gt 0) * vsup
+  alter vf0 dc = $&level
+  alter vf1 dc = $&level
+  alter vf2 dc = $&level
+  alter vf3 dc = $&level
+  alter vf4 dc = $&level
+  alter vf5 dc = $&level
+  alter vf6 dc = $&level
+  let band = 31
+  let fresh = 1
+  while band >= 0
+    let units = 31 - band
+    let m1 = floor(units / 16)
+    let m0 = floor((units - 16 * m1) / 8)
+    let therm = units - 16 * m1 - 8 * m0
+    let level = m1 * vsup
+    alter vbm1 dc = $&level
+    let level = m0 * vsup
+    alter vbm0 dc = $&level
+    let level = (therm gt 0) * vsup
+    alter vbt0 dc = $&level
+    let level = (therm gt 1) * vsup
+    alter vbt1 dc = $&level
+    let level = (therm gt 2) * vsup
+    alter vbt2 dc = $&level
+    let level = (therm gt 3) * vsup
+    alter vbt3 dc = $&level
+    let level = (therm gt 4) * vsup
+    alter vbt4 dc = $&level
+    let level = (therm gt 5) * vsup
+    alter vbt5 dc = $&level
+    let level = (therm gt 6) * vsup
+    alter vbt6 dc = $&level
 
-  foreach code 0 1
-    alterparam sf0 = $code
-    alterparam sf1 = $code
-    alterparam sf2 = $code
-    alterparam sf3 = $code
-    alterparam sf4 = $code
-    alterparam sf5 = $code
-    alterparam sf6 = $code
-    reset
-    let tstep = tguess / 50
-    let tstop = 0.4n + 11 * tguess
-    tran $&tstep $&tstop 0 $&tstep
-    meas tran tfirst when v(ring1)=v(half) rise=4
-    meas tran tlast when v(ring1)=v(half) rise=10
-    let period = (tlast - tfirst) / 6
-    if $code eq 0
-      let flow = 1 / period
-      let tguess = 1.15 * period
+    let swapped = (therm eq 0) & (units gt 0)
+    if (fresh gt 0) | (estimate gt 1.45 * base)
+      let base = estimate
+      let tstep = base / 50
+      let tchange = 0
+      let skip = 4
+      let last = 5
+      let tnext = 0.4n + 6 * guess
+      delete all
+      save v(ring1) v(half) v(VDD) v(VDDO) i(vdco) i(vout)
+      stop when time > $&tnext
+      tran $&tstep 10u 0 $&tstep
+      let fresh = 0
     else
-      let fhigh = 1 / period
+      let tchange = time[length(time) - 1]
+      let skip = 2 + 3 * swapped
+      let last = skip + 1
+      let tnext = tchange + (last + 0.3) * guess
+      delete all
+      stop when time > $&tnext
+      resume
     end
+    meas tran ta when v(ring1)=v(half) rise=$&skip td=$&tchange
+    meas tran tb when v(ring1)=v(half) rise=$&last td=$&tchange
+    let period = tb - ta
+    if $code gt 0
+      let f127[band] = 1 / period
+    else
+      let f0[band] = 1 / period
+    end
+    let estimate = period
+    let guess = 1.08 * period
+    let band = band - 1
   end
-  echo "$&b $&flow $&fhigh" >> bands.txt
 
+  * fine 0 of band 31 is 1.2 to 1.4 times slower than fine 127
+  let estimate = 1.25 / f127[31]
+  let guess = 1.45 / f127[31]
+end
+
+let band = 31
+while band >= 0
+  let flow = f0[band]
+  let fhigh = f127[band]
+  echo "$&band $&flow $&fhigh" >> bands.txt
   let dist = abs(0.5 * (flow + fhigh) - 1.2e9)
   if dist lt bestdist
     let bestdist = dist
-    let bestband = b
+    let bestband = band
   end
-  let b = b - 1
+  let band = band - 1
 end
 
-* power at mid fine in the band nearest 1.2 GHz
-let units = 31 - bestband
+* power at fine 64 in the band nearest 1.2 GHz, over two settled periods
+let band = bestband
+let units = 31 - band
 let m1 = floor(units / 16)
 let m0 = floor((units - 16 * m1) / 8)
 let therm = units - 16 * m1 - 8 * m0
-alterparam sbm1 = $&m1
-alterparam sbm0 = $&m0
-let on = therm gt 0
-alterparam sbt0 = $&on
-let on = therm gt 1
-alterparam sbt1 = $&on
-let on = therm gt 2
-alterparam sbt2 = $&on
-let on = therm gt 3
-alterparam sbt3 = $&on
-let on = therm gt 4
-alterparam sbt4 = $&on
-let on = therm gt 5
-alterparam sbt5 = $&on
-let on = therm gt 6
-alterparam sbt6 = $&on
-alterparam sf0 = 0
-alterparam sf1 = 0
-alterparam sf2 = 0
-alterparam sf3 = 0
-alterparam sf4 = 0
-alterparam sf5 = 0
-alterparam sf6 = 1
-reset
-let tguess = 1 / 1.0e9
-let tstep = tguess / 50
-let tstop = 0.4n + 11 * tguess
-tran $&tstep $&tstop 0 $&tstep
+let level = m1 * vsup
+alter vbm1 dc = $&level
+let level = m0 * vsup
+alter vbm0 dc = $&level
+let level = (therm gt 0) * vsup
+alter vbt0 dc = $&level
+let level = (therm gt 1) * vsup
+alter vbt1 dc = $&level
+let level = (therm gt 2) * vsup
+alter vbt2 dc = $&level
+let level = (therm gt 3) * vsup
+alter vbt3 dc = $&level
+let level = (therm gt 4) * vsup
+alter vbt4 dc = $&level
+let level = (therm gt 5) * vsup
+alter vbt5 dc = $&level
+let level = (therm gt 6) * vsup
+alter vbt6 dc = $&level
+alter vf0 dc = 0
+alter vf1 dc = 0
+alter vf2 dc = 0
+alter vf3 dc = 0
+alter vf4 dc = 0
+alter vf5 dc = 0
+alter vf6 dc = $&vsup
+let base = 2 / (f0[band] + f127[band])
+let tstep = base / 50
+let tnext = 0.4n + 7 * base
+delete all
+save v(ring1) v(half) v(VDD) v(VDDO) i(vdco) i(vout)
+tran $&tstep $&tnext 0 $&tstep
 meas tran tpfirst when v(ring1)=v(half) rise=4
-meas tran tplast when v(ring1)=v(half) rise=10
+meas tran tplast when v(ring1)=v(half) rise=6
 let pdco = -i(vdco) * v(VDD)
 let pout = -i(vout) * v(VDDO)
 meas tran pdcoavg avg pdco from=tpfirst to=tplast
 meas tran poutavg avg pout from=tpfirst to=tplast
-let fmid = 6 / (tplast - tpfirst)
+let fmid = 2 / (tplast - tpfirst)
 let fmid_ghz = fmid / 1e9
 let dco_mw = pdcoavg * 1e3
 let out_mw = poutavg * 1e3

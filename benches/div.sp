@@ -74,12 +74,22 @@ Xcnt VDD VSS pclk p0 p1 p2 s0 s1 rst mc div_clk pscount
 * TDC start input (estimate)
 Cdiv div_clk VSS 10f
 
+* the kit sets MC_MM_SWITCH to 1 in a mismatch sample
+Vmm mismatch 0 {MC_MM_SWITCH}
+
 .control
 * 20 steps an input cycle: edge times agree with 50 steps to 1 ps at 1.35 GHz
 let steps = 20
 let glide = 0.006
 echo "divider runs" > div_plan.txt
 echo "reset 4e-9" >> div_plan.txt
+
+* A mismatch sample is judged only on the lower band edge, so it runs load
+* select and the downward glide and leaves out the counts and the upward glide.
+let sampled = @vmm[dc]
+if sampled > 0
+  echo "sample" >> div_plan.txt
+end
 
 * load select, exactly the logic's rule: N = 23 at 0.65, 1.0 and 1.45 GHz for each
 * load; R_hi (load_sel = 0) wins when it passes all three, so R_lo runs only after
@@ -140,6 +150,9 @@ end
 * (start-up, not judged) and at least one whole output period in each step
 alterparam stepping = 1
 foreach fghz 0.7 1.0 1.35
+  if sampled > 0
+    break
+  end
   let f = $fghz * 1e9
   let period = 1 / f
   let tstep = period / steps
@@ -168,6 +181,9 @@ alterparam f0 = 1e9
 let hold = 4e-9 + 30e-9
 alterparam t1 = $&hold
 foreach way 1 -1
+  if (sampled > 0) & ($way > 0)
+    continue
+  end
   let beta = $way * glide
   if $way > 0
     set name = up

@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+from meas.caldiv import SWEEP_TOP_GHZ
+
 WINDOW_HZ = (0.8e9, 1.2e9)
 FINE_STEPS = 127
 
@@ -58,6 +60,9 @@ def figures(data, window=WINDOW_HZ):
         "f_lowest_ghz": low.min() / 1e9,
         "f_highest_ghz": high.max() / 1e9,
     }
+
+    # the caldiv bench's sweep must reach the fastest band, so this stays under 1
+    result["f_highest_over_caldiv_top"] = result["f_highest_ghz"] / SWEEP_TOP_GHZ
 
     # a pair counts when either band reaches into the window, so a gap at
     # either edge of the window shows as negative overlap

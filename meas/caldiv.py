@@ -7,11 +7,16 @@ import sys
 
 import numpy as np
 
+from meas.divider import window_periods
 from meas.edges import crossings, read_wrdata
-from meas.periods import wrong_periods
 
 RATIO = 8
 PLAN = "caldiv_plan.txt"
+
+# the row's range: the sweep must start at 0.2 GHz or below and reach
+# SWEEP_TOP_GHZ, which the DCO bench holds above the fastest band
+SWEEP_LOW_GHZ = 0.2
+SWEEP_TOP_GHZ = 2.4
 
 
 def read_plan(folder):
@@ -39,9 +44,9 @@ def read_plan(folder):
 def count(t, ck, fclk, f_ghz):
     """(wrong periods, periods judged, measured input GHz) of one run.
 
-    The first fclk period is start-up and is not judged, because the
-    divider has no reset. An fclk that makes fewer than two periods after
-    that counts every period it should have made as wrong.
+    The first fclk period is start-up and is not judged, because the divider
+    has no reset. Every later period must be 8 input cycles, up to the end of
+    the run, so an fclk that stops part-way counts each period it missed.
     """
     t = np.asarray(t, float)
     ck, fclk = np.asarray(ck, float), np.asarray(fclk, float)
@@ -57,18 +62,18 @@ def count(t, ck, fclk, f_ghz):
     if abs(measured / f_ghz - 1) > 0.03:
         raise ValueError(f"the input runs at {measured:.4g} GHz, the plan says {f_ghz:.4g} GHz")
 
-    # an output edge after the last input edge can't close a period
     outputs = crossings(t, fclk, level, "rise")
-    outputs = outputs[(outputs >= inputs[0]) & (outputs <= inputs[-1])][1:]
-    expected = max(1, int((inputs[-1] - inputs[0]) * measured * 1e9) // RATIO - 1)
-    if outputs.size < 3:
-        return expected, expected, measured
-    return wrong_periods(inputs, outputs, RATIO), outputs.size - 1, measured
+    wrong, judged = window_periods(inputs, outputs, RATIO, inputs[0], inputs[-1], skip=1)
+    return wrong, judged, measured
 
 
 def measure(folder):
-    """Figures of a caldiv bench run folder."""
+    """Figures of a caldiv bench run folder; a plan short of the row's range fails."""
     words = read_plan(folder)
+    planned = [float(word) for word in words]
+    if min(planned) > SWEEP_LOW_GHZ or max(planned) < SWEEP_TOP_GHZ:
+        raise ValueError(f"the plan spans {min(planned):.4g} to {max(planned):.4g} GHz, "
+                         f"not {SWEEP_LOW_GHZ} to {SWEEP_TOP_GHZ} GHz")
     miscounts, judged, seen = 0, 0, []
     for word in words:
         path = os.path.join(folder, f"caldiv_{word}.txt")

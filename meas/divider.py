@@ -30,7 +30,7 @@ def read_plan(folder):
         lines = path.read_text().split("\n")
     except OSError as error:
         raise ValueError(f"{path}: {error}") from None
-    plan = {"select": [], "supply": [], "count": [], "glide": [], "load": None, "reset": None}
+    plan = {"select": [], "supply": [], "count": [], "glide": [], "load": None, "reset": None, "sample": False}
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words or words == ["divider", "runs"]:
@@ -51,13 +51,20 @@ def read_plan(folder):
                 plan["load"] = int(words[1])
             elif words[0] == "reset" and len(words) == 2:
                 plan["reset"] = float(words[1])
+            elif words == ["sample"]:
+                plan["sample"] = True
             else:
                 raise ValueError
         except ValueError:
             raise ValueError(f"{path}:{number}: cannot read {line!r}") from None
     if plan["reset"] is None or plan["load"] is None:
         raise ValueError(f"{path}: no reset time or no chosen load")
-    if not plan["count"] or sorted(way for way, _ in plan["glide"]) != ["down", "up"]:
+    glides = sorted(way for way, _ in plan["glide"])
+    if plan["sample"]:
+        # a mismatch sample has load select and the downward glide only
+        if plan["count"] or glides != ["down"]:
+            raise ValueError(f"{path}: a mismatch sample holds the downward glide alone")
+    elif not plan["count"] or glides != ["down", "up"]:
         raise ValueError(f"{path}: count or glide runs missing")
     return plan
 
@@ -95,17 +102,42 @@ def output_periods(tap_edges, out_edges):
     return cycles_per_period(tap_edges, out_edges)
 
 
-def wrong_periods(tap_edges, div_edges, ratio, start, end):
-    """Output periods inside [start, end) of another length than ratio.
+def window_periods(tap_edges, out_edges, ratio, start, end, skip=1):
+    """(wrong, judged) output periods of a divide-by-ratio output in (start, end).
 
-    The first output period after a reset is the counter's start-up and is
-    not judged; a step with no whole period after it counts one.
+    The first `skip` whole periods in the window are a start-up or the
+    change of N and are not judged; every later one must span ratio input
+    cycles. The output must also keep its pace to the end of the window:
+    each edge due after the last one seen, more than half an input cycle
+    before the end, counts as one more wrong period, so an output that stops
+    part-way fails. A window with no judged period at all counts every
+    period it should have held, one at least.
     """
-    inside = div_edges[(div_edges > start) & (div_edges < end)][1:]
-    periods = output_periods(tap_edges, inside)
-    if periods.size == 0:
-        return 1
-    return int(np.count_nonzero(periods != ratio))
+    tap_edges = np.asarray(tap_edges, float)
+    out_edges = np.asarray(out_edges, float)
+    inside = out_edges[(out_edges > start) & (out_edges < end)]
+    judged = inside[skip:]
+    periods = output_periods(tap_edges, judged)
+    wrong = int(np.count_nonzero(periods != ratio))
+
+    missing = 0
+    if judged.size:
+        # the output's lag behind the input edge before its last edge
+        k = max(int(np.searchsorted(tap_edges, judged[-1], side="right")) - 1, 0)
+        lag = judged[-1] - tap_edges[k]
+        index = k + ratio
+        while index < tap_edges.size:
+            half = 0.5 * (tap_edges[index] - tap_edges[index - 1])
+            if tap_edges[index] + lag >= end - half:
+                break
+            missing += 1
+            index += ratio
+
+    if periods.size + missing == 0:
+        cycles = np.count_nonzero((tap_edges > start) & (tap_edges < end))
+        count = max(1, cycles // ratio - skip)
+        return count, count
+    return wrong + missing, int(periods.size) + missing
 
 
 def count_run(path, ghz, steps, reset_cycles):
@@ -121,15 +153,19 @@ def count_run(path, ghz, steps, reset_cycles):
     for n, start, end in steps:
         if end * period > tap_edges[-1] + period:
             raise ValueError(f"{path}: the run ends before input cycle {end}")
-        total += wrong_periods(tap_edges, div_edges, n, (start + reset_cycles) * period, end * period)
+        total += window_periods(tap_edges, div_edges, n, (start + reset_cycles) * period, end * period)[0]
     return total
 
 
 def divides_right(path, ratio, after):
-    """Load select's test: at least two whole output periods, every one of ratio cycles."""
+    """Load select's test: past the start-up period, two whole output periods or more, all of ratio cycles, none missing.
+
+    The reset before a load-select run can be shorter than one pclk period,
+    so the counter starts from any state and its first period is not judged.
+    """
     tap_edges, _, div_edges = edges(path, after)
-    periods = output_periods(tap_edges, div_edges)
-    return periods.size >= 2 and bool(np.all(periods == ratio))
+    wrong, judged = window_periods(tap_edges, div_edges, ratio, after, tap_edges[-1])
+    return judged >= 2 and wrong == 0
 
 
 def band_edge(path, after):
@@ -201,30 +237,34 @@ def figures(folder):
     out["load_selected"] = chosen
     ran = max(chosen, 0)
 
-    runs = [(ghz, n) for ghz, n, _, _ in plan["count"]]
-    if set(runs) != COUNT_RUNS or len(runs) != len(COUNT_RUNS):
-        raise ValueError("the counts do not cover N = 16..24 at 0.7, 1.0 and 1.35 GHz once each")
-    miscounts = 0
-    for ghz in sorted({ghz for ghz, _ in runs}):
-        steps = [(n, start, end) for g, n, start, end in plan["count"] if g == ghz]
-        miscounts += count_run(Path(folder, f"count_{ghz}.txt"), float(ghz), steps, STEP_RESET_CYCLES)
-    ends = {}
-    for way, _ in plan["glide"]:
-        ends[way] = band_edge(Path(folder, f"glide_{way}.txt"), after)
-    fin_min = NO_BAND_MIN_GHZ if ends["down"] is None or ends["up"] is None else ends["down"]
-    fin_max = NO_BAND_MAX_GHZ if ends["down"] is None or ends["up"] is None else ends["up"]
-
-    out[f"{LOADS[ran]}_miscounts"] = miscounts
-    out[f"{LOADS[ran]}_fin_min_ghz"] = fin_min
-    out[f"{LOADS[ran]}_fin_max_ghz"] = fin_max
-    if chosen < 0:
-        out["miscounts"] = NO_LOAD_MISCOUNTS
-        out["fin_min_ghz"] = NO_BAND_MIN_GHZ
-        out["fin_max_ghz"] = NO_BAND_MAX_GHZ
+    ends = {way: band_edge(Path(folder, f"glide_{way}.txt"), after) for way, _ in plan["glide"]}
+    if plan["sample"]:
+        fin_min = NO_BAND_MIN_GHZ if ends["down"] is None else ends["down"]
+        out[f"{LOADS[ran]}_fin_min_ghz"] = fin_min
+        out["fin_min_ghz"] = NO_BAND_MIN_GHZ if chosen < 0 else fin_min
     else:
-        out["miscounts"] = miscounts
-        out["fin_min_ghz"] = fin_min
-        out["fin_max_ghz"] = fin_max
+        runs = [(ghz, n) for ghz, n, _, _ in plan["count"]]
+        if set(runs) != COUNT_RUNS or len(runs) != len(COUNT_RUNS):
+            raise ValueError("the counts do not cover N = 16..24 at 0.7, 1.0 and 1.35 GHz once each")
+        miscounts = 0
+        for ghz in sorted({ghz for ghz, _ in runs}):
+            steps = [(n, start, end) for g, n, start, end in plan["count"] if g == ghz]
+            miscounts += count_run(Path(folder, f"count_{ghz}.txt"), float(ghz), steps, STEP_RESET_CYCLES)
+        empty = ends["down"] is None or ends["up"] is None
+        fin_min = NO_BAND_MIN_GHZ if empty else ends["down"]
+        fin_max = NO_BAND_MAX_GHZ if empty else ends["up"]
+
+        out[f"{LOADS[ran]}_miscounts"] = miscounts
+        out[f"{LOADS[ran]}_fin_min_ghz"] = fin_min
+        out[f"{LOADS[ran]}_fin_max_ghz"] = fin_max
+        if chosen < 0:
+            out["miscounts"] = NO_LOAD_MISCOUNTS
+            out["fin_min_ghz"] = NO_BAND_MIN_GHZ
+            out["fin_max_ghz"] = NO_BAND_MAX_GHZ
+        else:
+            out["miscounts"] = miscounts
+            out["fin_min_ghz"] = fin_min
+            out["fin_max_ghz"] = fin_max
 
     if ran in plan["supply"]:
         power, bias = supply_figures(Path(folder, f"supply_{ran}.txt"))

@@ -57,6 +57,7 @@ class BandFigures(unittest.TestCase):
         # largest step is the first one at fine 0: 0.8 / 0.7
         self.assertAlmostEqual(result["band_step_max_pct"], 100 * (0.8 / 0.7 - 1))
         self.assertAlmostEqual(result["fine_to_step_min"], 1.5)
+        self.assertAlmostEqual(result["f_highest_over_caldiv_top"], 1.35 / 2.4)
 
     def test_worst_pair_at_either_end(self):
         low_end = self.result(moved(EVEN, 1, 0.82e9, 0.97e9))
@@ -95,6 +96,10 @@ class BandFigures(unittest.TestCase):
         self.assertAlmostEqual(self.result(rows)["overlap_min_pct"], 20.0)
         self.assertAlmostEqual(self.result(moved(rows, 2, 0.60e9, 0.70e9))["overlap_min_pct"], -20.0)
         self.assertAlmostEqual(self.result(moved(rows, 8, 1.24e9, 1.39e9))["overlap_min_pct"], 100 * 0.01 / 0.15)
+
+    def test_band_past_the_caldiv_sweep(self):
+        result = self.result(moved(EVEN, 5, 2.0e9, 2.5e9))
+        self.assertAlmostEqual(result["f_highest_over_caldiv_top"], 2.5 / 2.4)
 
     def test_fine_step_near_1g2_and_1g0(self):
         rows = [(0, 0.95e9, 1.08e9), (1, 1.05e9, 1.30e9), (2, 1.25e9, 1.40e9)]

@@ -110,9 +110,11 @@ class Folder(unittest.TestCase):
                 self.lines.append(f"count {ghz} {n} {start} {end}")
             write_run(self.path(f"count_{ghz}.txt"), tap, pclk, div)
 
-    def glides(self, up_fault=None, down_fault=None):
+    def glides(self, up_fault=None, down_fault=None, ways=("up", "down")):
         hold = RESET + 30e-9
         for way, beta, end, fault in (("up", 0.006, 2.2, up_fault), ("down", -0.006, 0.5, down_fault)):
+            if way not in ways:
+                continue
             tap = input_edges(1.0, 1e-6, beta, hold, end)
             pclk, div, asked = divider_edges(tap, 23, fault)
             write_run(self.path(f"glide_{way}.txt"), tap, pclk, div, asked)
@@ -273,6 +275,25 @@ class Counting(Folder):
         self.finish(0)
         self.assertGreaterEqual(divider.figures(self.folder)["miscounts"], 1)
 
+    def test_div_clk_that_stops_part_way_is_a_miscount(self):
+        # at 1.35 GHz, N = 22, the counter stops after the first judged period
+        def stop(ghz, n):
+            if (ghz, n) != ("1.35", 22):
+                return None
+            return lambda k, f, right: 1000 if k == 2 * 6 - 1 else right
+        self.select(0)
+        self.counts(fault=stop)
+        self.glides()
+        self.finish(0)
+        self.assertGreaterEqual(divider.figures(self.folder)["miscounts"], 1)
+
+    def test_silent_step_is_a_miscount(self):
+        self.select(0)
+        self.counts(fault=lambda ghz, n: (lambda k, f, right: 1000) if (ghz, n) == ("0.7", 18) else None)
+        self.glides()
+        self.finish(0)
+        self.assertGreaterEqual(divider.figures(self.folder)["miscounts"], 1)
+
     def test_missing_n_is_refused(self):
         self.select(0)
         self.counts()
@@ -281,6 +302,81 @@ class Counting(Folder):
         self.finish(0)
         with self.assertRaises(ValueError):
             divider.figures(self.folder)
+
+
+class Window(unittest.TestCase):
+    """window_periods on a 1 GHz input and a divide-by-8 output that lags it by 0.2 ns."""
+
+    def setUp(self):
+        self.inputs = np.arange(200) * 1e-9
+        self.outputs = self.inputs[3:200:8] + 0.2e-9
+
+    def test_right_output(self):
+        # 18 edges from 11.2 to 147.2 ns: the first period is not judged
+        self.assertEqual(divider.window_periods(self.inputs, self.outputs, 8, 10e-9, 150e-9), (0, 16))
+        self.assertEqual(divider.window_periods(self.inputs, self.outputs, 8, 10e-9, 150e-9, skip=0), (0, 17))
+
+    def test_output_that_stops_part_way_counts_the_periods_it_missed(self):
+        stopped = self.outputs[self.outputs < 60e-9]
+        self.assertEqual(divider.window_periods(self.inputs, stopped, 8, 10e-9, 150e-9), (11, 16))
+        # three edges and then nothing: one period seen, every later one missed
+        self.assertEqual(divider.window_periods(self.inputs, self.outputs[:4], 8, 10e-9, 150e-9), (15, 16))
+
+    def test_no_output_counts_what_the_window_holds(self):
+        # 139 input edges inside the window hold 17 periods, one not judged
+        self.assertEqual(divider.window_periods(self.inputs, np.zeros(0), 8, 10e-9, 150e-9), (16, 16))
+
+    def test_an_edge_due_at_the_window_end_is_not_missed(self):
+        # the next edge would come at 155.2 ns, past a window that ends at 155 ns
+        self.assertEqual(divider.window_periods(self.inputs, self.outputs[:19], 8, 10e-9, 155e-9)[0], 0)
+        self.assertEqual(divider.window_periods(self.inputs, self.outputs[:19], 8, 10e-9, 156e-9)[0], 1)
+
+    def test_wrong_ratio(self):
+        self.assertEqual(divider.window_periods(self.inputs, self.outputs, 7, 10e-9, 150e-9)[0], 16)
+        self.assertEqual(divider.window_periods(self.inputs, self.outputs, 16, 10e-9, 150e-9)[0], 16)
+
+    def test_one_slip_is_one_wrong_period(self):
+        slipped = np.concatenate((self.outputs[:10], self.outputs[10:] + 1e-9))
+        self.assertEqual(divider.window_periods(self.inputs, slipped, 8, 10e-9, 150e-9), (1, 16))
+
+    def test_window_too_short_for_a_judged_period(self):
+        self.assertEqual(divider.window_periods(self.inputs, self.outputs, 8, 10e-9, 22e-9), (1, 1))
+
+
+class Sample(Folder):
+    """A mismatch sample: load select and the downward glide only."""
+
+    def sample(self, down_fault=None):
+        self.lines.append("sample")
+        self.select(0)
+        self.glides(down_fault=down_fault, ways=("down",))
+        self.finish(0)
+
+    def test_sample_gives_the_lower_edge(self):
+        self.sample(down_fault=wrong_below(0.6))
+        figures = divider.figures(self.folder)
+        self.assertAlmostEqual(figures["fin_min_ghz"], 0.6, delta=0.02)
+        self.assertNotIn("miscounts", figures)
+        self.assertNotIn("fin_max_ghz", figures)
+
+    def test_sample_with_counts_is_refused(self):
+        self.counts()
+        self.sample()
+        with self.assertRaises(ValueError):
+            divider.figures(self.folder)
+
+    def test_sample_without_its_glide_is_refused(self):
+        self.lines.append("sample")
+        self.select(0)
+        self.finish(0)
+        with self.assertRaises(ValueError):
+            divider.figures(self.folder)
+
+    def test_run_without_counts_is_refused(self):
+        self.select(0)
+        self.glides(ways=("down",))
+        self.finish(0)
+        self.assertNotEqual(self.main()[0], 0)
 
 
 class LoadSelect(Folder):
@@ -323,6 +419,33 @@ class LoadSelect(Folder):
         self.assertIn(f"miscounts = {divider.NO_LOAD_MISCOUNTS}\n", out)
         self.assertIn("fin_max_ghz = 0\n", out)
         self.assertIn("note:", out)
+
+    def test_start_up_period_of_a_select_run_is_not_judged(self):
+        # the short reset leaves the counter anywhere: a first period of 24 at 0.65 GHz
+        self.select(0, fault=lambda ghz: (lambda k, f, right: right + 1 if k == 0 else right) if ghz == "0.65" else None)
+        self.counts()
+        self.glides()
+        self.finish(0)
+        self.assertEqual(divider.figures(self.folder)["rhi_select_passes"], 3)
+
+    def test_wrong_second_period_fails_load_select(self):
+        self.select(0, fault=lambda ghz: (lambda k, f, right: right + 1 if k == 6 else right) if ghz == "0.65" else None)
+        self.select(1)
+        self.counts()
+        self.glides()
+        self.finish(1)
+        self.assertEqual(divider.figures(self.folder)["rhi_select_passes"], 2)
+
+    def test_div_clk_that_stops_fails_load_select(self):
+        # R_hi at 1.45 GHz stops after three div_clk edges, so R_lo is chosen
+        self.select(0, fault=lambda ghz: (lambda k, f, right: 1000 if k == 2 * 6 - 1 else right) if ghz == "1.45" else None)
+        self.select(1)
+        self.counts()
+        self.glides()
+        self.finish(1)
+        figures = divider.figures(self.folder)
+        self.assertEqual(figures["rhi_select_passes"], 2)
+        self.assertEqual(figures["load_selected"], 1)
 
     def test_deck_and_rule_disagree(self):
         self.select(0, fault=lambda ghz: wrong_above(1.4) if ghz == "1.45" else None)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots, drawn from the run folders that signoff sim leaves in build/.
 
-    python3 tools/plots.py tuning build/sim-dco2-tt/spec/dco doc/plots/tuning_tt.png
+    python3 tools/plots.py tuning build/signoff/pll.sim.dco/spec/dco doc/plots/tuning_tt.png
     python3 tools/plots.py lock build/sim-loop/spec/loop/tt/command.log doc/plots/lock_tt.png
 """
 
@@ -16,20 +16,27 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def tuning(folder, output):
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=110)
-    for run in sorted(pathlib.Path(folder).glob("*/bands.txt")):
+def tuning(folders, output):
+    runs = sorted(run for folder in folders for run in pathlib.Path(folder).glob("*/bands.txt"))
+    if not runs:
+        raise SystemExit(f"no bands.txt under {', '.join(folders)}")
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    corners = []
+    for run in runs:
         table = np.loadtxt(run, ndmin=2)
         order = np.argsort(table[:, 0])
         band, low, high = table[order, 0], table[order, 1] / 1e9, table[order, 2] / 1e9
-        label = run.parent.name.replace("_temp_", " ").replace("tt ", "tt, ") + " C"
+        corner, _, temp = run.parent.name.partition("_temp_")
+        corners.append(corner)
+        label = f"{corner}, {float(temp):g} C"
         line, = axes.plot(band, low, "-", lw=1, label=f"{label}, fine 0")
         axes.plot(band, high, "--", lw=1, color=line.get_color(), label=f"{label}, fine 127")
         axes.fill_between(band, low, high, color=line.get_color(), alpha=0.12)
     axes.axhspan(0.8, 1.2, color="grey", alpha=0.1)
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("DCO tuning, schematic, dco bench")
+    names = ", ".join(dict.fromkeys(corners))
+    axes.set_title(f"DCO tuning at {names}, schematic (signoff sim, dco bench)", fontsize=10)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -61,10 +68,15 @@ def lock(log, output):
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("plot", choices=["tuning", "lock"])
-    parser.add_argument("source")
+    parser.add_argument("sources", nargs="+", help="run folders (tuning) or the loop's command.log (lock)")
     parser.add_argument("output")
     args = parser.parse_args()
-    {"tuning": tuning, "lock": lock}[args.plot](args.source, args.output)
+    if args.plot == "tuning":
+        tuning(args.sources, args.output)
+    elif len(args.sources) == 1:
+        lock(args.sources[0], args.output)
+    else:
+        parser.error("lock takes one command.log")
 
 
 if __name__ == "__main__":

@@ -12,9 +12,7 @@ Stage A (p0 to p2) is one `dco_inv` cell with the fine bank beside it. Stages B
 (p2 to p1) and C (p1 to p0) are two `dco_inv` cells in parallel each, so stage A
 takes about half of the period. We made the ring uneven on purpose: the fine
 bank only speeds up stage A, and the smaller A's share of the period, the more
-the frequency bends over as the code rises. With three equal stages the fine step
-fell by 1.75x inside the middle 3/4 of the code, and with this ring it falls by
-1.4x.
+the frequency bends over as the code rises.
 
 `dco_inv` is an inverter with a wide footer NMOS and a small hold PMOS, both on
 `en`. Stages A and C tie `en` to VDD, and stage B gets the DCO's `en`. With en = 0
@@ -23,11 +21,10 @@ Stage B is the gated one because no fine unit drives its output, which would
 fight the hold device. All stages carry the footer so that they stay alike.
 
 There is no header. At 1.8 V the bare ring sits close to its zero-temperature
-point, and the drift at a fixed code over -40 to 125 C is within -12 to +6 %
-at every corner (table below), inside the 20 % that tracking is designed for.
-The ring's frequency moves about 2.2 % for each 1 % of supply (band 26, tt 27 C),
-so any header drop costs top band that we could not spare at ss. In an early hand
-run a 100/0.3 um PMOS header with its gate at VSS took 16 % off band 31.
+point, and the drift at a fixed code over -40 to 125 C stays well inside the
+20 % that tracking is designed for (table below). The ring's frequency moves
+nearly twice as fast as its supply (`doc/crossings.md`), so any header drop
+costs top band that we could not spare at ss.
 
 ## Coarse bank
 
@@ -56,16 +53,14 @@ for f0..f6, and mult 1 for each of the dither units d0..d2. A unit is a
 their position keeps their gates away from the ring swing. Each bit's enable
 inverter is sized at weight / 4. The NMOS enables of f4, f5 and f6 are large
 gates, so those bits drive them from a second local inverter, and the logic's
-buffer only sees small inputs. All bits then switch within about 0.3 ns of each
-other (0.42 ns at ss -40 C).
+buffer only sees small inputs, and all bits switch at nearly the same time.
 
 ## Tap and output buffers
 
 `tapbuf` has one input inverter (3/6 um). ck comes from a second inverter (5/10
 um) and ckb from an always-open pass gate (NMOS 2, PMOS 4 um) that has about the
 same delay, so the two outputs follow the same node. Two inverters in series
-would skew ck and ckb by the second inverter's delay, 35 to 55 ps with the
-dividers on ck.
+would skew ck and ckb by the whole delay of the second inverter.
 
 `outbuf` is a chain of three inverters, 3/6, 10/20 and 24/48 um at L = 0.15, into
 the 200 fF load. Its first stage, the tap buffer's first stage and the dummy on
@@ -86,9 +81,7 @@ p2 are the same size, so the three ring nodes see the same tap load.
 | p2 | out | ring node A, carries the dummy inside the DCO |
 
 The loop deck can start the ring from the stopped state (p0 = 0, p1 = p2 = VDD)
-with en = 1. Its frequency comes within 0.3 % of the settled value in five cycles
-and within 0.1 % in ten (band 26, tt 27 C), so the bench's average over cycles 4
-to 10 reads about 0.2 % high.
+with en = 1.
 
 ## Sizes
 
@@ -99,76 +92,86 @@ to 10 reads about 0.2 % high.
 | `dco_cap` unit | MIM 3.3 x 3.3 (24 fF), switch NMOS 1/0.15 | 31 units span 2.3x, switch RC about 10 ps |
 | | plate PMOS 0.42/0.15 to the node, gate on the bit | holds an off plate at the node's level |
 | `dco_tri` unit | input PMOS and NMOS 0.42/0.3 | smallest gate load on p0 |
-| | enable PMOS 0.42/1.0, NMOS 0.42/1.5 | one unit is about 1.7 MHz near 1.2 GHz |
+| | enable PMOS 0.42/1.0, NMOS 0.42/1.5 | sets the fine step, Kf in the table below |
 | | enable inverters NMOS 0.42, PMOS 0.84 /0.15, mult weight / 4 | edges keep up with the bit's load |
 | dummy on p2 | PMOS 6/0.15, NMOS 3/0.15 | same as the first stage of each buffer |
-| `tapbuf` | 3/6, 5/10, pass gate 2 and 4 | skew within 30 ps over PVT |
-| `outbuf` | 3/6, 10/20, 24/48 | edges under 80 ps into 200 fF |
+| `tapbuf` | 3/6, 5/10, pass gate 2 and 4 | aimed at skew under 30 ps over PVT |
+| `outbuf` | 3/6, 10/20, 24/48 | aimed at edges under 80 ps into 200 fF |
 
 Transistors: `dco_inv` 4 (five cells, 20), `dco_tri` 66, `dco_cap` 18 (three
 banks, 54), dummy 2, so the DCO has 142. `tapbuf` and `outbuf` have 6 each.
 
 ## Measured
 
-All figures are from schematics with estimated wire loads.
+All figures are from schematics with estimated wire loads, from the dco bench
+run as `signoff sim signoff/pll.toml dco --corner C --at temp=-40,125` on this
+netlist. The bench drives every bit through `sky130_fd_sc_hd__buf_2`, loads the
+tap buffer with `caldiv` and the prescaler (divide by 4, high-value load, with
+its bias cell) and `outbuf` with 200 fF.
 
-The dco bench (`signoff sim signoff/pll.toml dco --corner C`) runs every band at
-fine 0 and 127 with the bits driven through `sky130_fd_sc_hd__buf_2`, the tap
-buffer into `caldiv` and the prescaler (divide by 4, high-value load, with its
-bias cell), and `outbuf` into 200 fF. `meas.bands` turns its band table into the
-figures. Power is read at fine 64 in the band nearest 1.2 GHz (band 25 or 26 at
-tt). One corner at one temperature takes 6.6 to 7.7 minutes of CPU. The table is
-from the runs after the plate fix (`build/sim-dco2-tt`, `-ss`, `-ff`).
+One transient steps through the codes while the ring runs on, and each code is
+timed over one period once the ring has settled from the change: the third
+period after it, or the sixth where a binary part comes in for seven thermometer
+units (bands 23, 15 and 7), because the ring overshoots there (see the failure
+note on the binary swap). The time step stays at 1/50 of a period or finer, and
+a new run starts from the stopped ring whenever the codes have slowed by 45 %,
+six or seven runs for the 64 codes. `meas.bands` turns the band table into
+the figures. Power is read over two periods at fine 64 in the band nearest
+1.2 GHz.
 
-| corner, temp | f lowest (GHz) | f highest (GHz) | overlap min (%) | step max (%) | fine / step | Kf near 1.2 GHz (MHz) | Kf near 1.0 GHz (MHz) | DCO (mW) | outbuf (mW) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt -40 C | 0.509 | 1.681 | 78.4 | 4.60 | 3.90 | 1.80 | 1.56 | 5.86 | 1.62 |
-| tt 125 C | 0.504 | 1.550 | 77.0 | 4.57 | 3.75 | 1.62 | 1.44 | 5.89 | 1.71 |
-| ss 1.71 V -40 C | 0.363 | 1.330 | 69.1 | 5.91 | 2.89 | 1.65 | 1.41 | 4.14 | 1.52 |
-| ss 1.71 V 125 C | 0.383 | 1.289 | 68.4 | 5.06 | 3.06 | 1.33 | 1.24 | 4.35 | 1.56 |
-| ff 1.89 V -40 C | 0.693 | 2.072 | 85.8 | 3.34 | 5.72 | 1.97 | 1.67 | 7.96 | 1.83 |
-| ff 1.89 V 125 C | 0.645 | 1.823 | 81.0 | 4.13 | 4.51 | 1.86 | 1.59 | 7.66 | 1.98 |
+Against the earlier bench, which started the ring afresh for every code
+(`benches/dco.sp` at commit 45321d8, run the same way), the band tables agree
+within 0.14 % at tt, -40 C and within 0.22 % at ff, -40 C. A run takes 4.1 to
+5.1 minutes of CPU at tt, -40 C where the earlier bench took 10.8 to 12.0, the
+two measured side by side on the same loaded machine (the earlier bench took
+7.3 minutes on a quiet one).
+
+| corner, temp | f lowest (GHz) | f highest (GHz) | overlap min (%) | step max (%) | fine / step | Kf near 1.2 GHz (MHz) | Kf near 1.0 GHz (MHz) | band nearest 1.2 GHz | f there at fine 64 (GHz) | DCO (mW) | outbuf (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.8 V -40 C | 0.509 | 1.682 | 78.4 | 4.59 | 3.95 | 1.80 | 1.56 | 25 | 1.196 | 5.86 | 1.63 |
+| tt 1.8 V 125 C | 0.504 | 1.552 | 77.1 | 4.57 | 3.76 | 1.63 | 1.45 | 26 | 1.190 | 5.88 | 1.72 |
+| ss 1.71 V -40 C | 0.363 | 1.331 | 69.0 | 5.95 | 2.87 | 1.66 | 1.41 | 31 | 1.241 | 4.15 | 1.53 |
+| ss 1.71 V 125 C | 0.383 | 1.291 | 68.8 | 5.05 | 3.04 | 1.34 | 1.24 | 31 | 1.217 | 4.35 | 1.57 |
+| ff 1.89 V -40 C | 0.693 | 2.074 | 85.6 | 3.38 | 5.63 | 1.98 | 1.68 | 18 | 1.213 | 7.95 | 1.85 |
+| ff 1.89 V 125 C | 0.646 | 1.826 | 81.1 | 4.12 | 4.53 | 1.87 | 1.60 | 21 | 1.208 | 7.64 | 2.00 |
 
 The columns "fine / step" and "step max" cover the adjacent pairs with a band
 reaching into 0.8 to 1.2 GHz, and Kf is the mean fine step of the band whose
-mid-range lies nearest the frequency.
+mid-range lies nearest the frequency. The fastest band stays below the top of
+the caldiv bench's sweep at every corner, which the bench also prints as
+`f_highest_over_caldiv_top` (0.86 at ff, -40 C).
+
+The tuning curves are in `doc/plots/tuning_tt.png`, `tuning_ss.png` and
+`tuning_ff.png`, drawn by `tools/plots.py tuning` from the band tables of the
+same runs.
 
 Drift at a fixed code from -40 to 125 C, from the same band tables:
 
 | corner | band 0 | band 31 | all codes |
 |---|---|---|---|
-| tt | -1.0 to -2.3 % | -5.4 to -7.6 % | -7.6 to -1.0 % |
-| ss | +3.8 to +5.7 % | -2.8 to +0.2 % | -2.8 to +5.7 % |
-| ff | -6.8 to -7.7 % | -10.4 to -11.9 % | -11.9 to -6.8 % |
+| tt | -2.3 to -1.0 % | -7.7 to -5.5 % | -7.7 to -1.0 % |
+| ss | +3.9 to +5.7 % | -3.0 to +0.1 % | -3.0 to +5.7 % |
+| ff | -7.6 to -6.9 % | -12.0 to -10.5 % | -12.0 to -6.9 % |
 
-The fine code, the dither and the buffers were measured in hand runs of the
-netlists before the plate fix, with ideal bit sources (tt 1.8 V 27 C unless
-stated). The fix lowers a band by about 0.5 % (band 26 at fine 51: 1.1994 to
-1.1939 GHz with 23 fF on ck and ckb), so the codes below are that much high. The rows on
-the fine code and the band ends had 20 fF on each of ck and ckb in place of the
-prescaler, and the buffer rows had the prescaler itself.
+### Superseded
 
-| figure | value |
-|---|---|
-| band 26 at fine 0, 64, 127 | 1.0996, 1.2241, 1.3197 GHz |
-| 1.2 GHz | band 26 at fine 50 (fine 52 gives 1.2030 GHz) |
-| fine step in band 26 | 2.14 MHz at codes 0 to 16, 1.76 at 48 to 64, 1.44 at 96 to 111, 1.40 at 111 to 127 |
-| fine step near 1.0 GHz (band 21, codes 56 to 72) | 1.46 MHz |
-| carries 31/32, 63/64, 95/96 in band 26 | 2.60, 2.28, 1.94 MHz, about 0.3 LSB above the local step |
-| dither units d0, d1, d2 against f0 | 1.63 to 1.66 MHz each, d0 equal to f0 within 0.01 MHz |
-| power at 1.2 GHz (band 26, fine 52) | DCO 5.73 mW, outbuf 1.67 mW |
-| band 31 at fine 111, least over corners | 1.292 GHz (ss 125 C) |
-| band 0 at fine 16, most over corners | 0.719 GHz (ff -40 C) |
-| ck/ckb skew near 1.2 GHz over corners | -16 to +22 ps |
-| output edge (20 to 80 %) and duty near 1.2 GHz over corners | 37 to 65 ps, 48.1 to 50.3 % |
+Earlier versions of this note quoted hand runs of the netlists from before the
+plate fix, with ideal bit sources, which were not kept: the fine-step curve and
+the carries in band 26, the dither units against f0, the code for 1.2 GHz, the
+power at band 26, fine 52, band 31 at fine 111 and band 0 at fine 16 over the
+corners, the ck/ckb skew, the output edge and duty, the start-up of the ring,
+the spread of the fine step with three equal stages, the switching times of
+the fine bits, the supply sensitivity at band 26, and a trial PMOS header.
+No committed bench measures these now, so they are superseded and no longer
+quoted. The supply sensitivity is measured again at the corner crossings
+(`doc/crossings.md`).
 
 ## Open points
 
-- Fine range against the largest band step reaches 3.8 at tt and ff but only
-  2.9 at ss -40 C, where 1.2 GHz falls in the top bands and a unit is 6 % of the
-  node. A smaller unit would cost band 0's reach at ff -40 C, and a stronger fine
-  bank would take Kf above 2 MHz at ff. The step still leaves the fine jump of a
-  band change inside the middle 3/4 of the code.
-- Phase noise, mismatch and the extracted ring are not simulated yet. An extracted
-  ring can run well below its schematic, and the top band has 8 % to spare at
-  ss 125 C.
+- Fine range against the largest band step is lowest at ss, -40 C (table
+  above), where 1.2 GHz falls in the top bands and a unit is 6 % of the node.
+  A smaller unit would cost band 0's reach at ff, -40 C, and a stronger fine
+  bank would take Kf above 2 MHz at ff.
+- Phase noise, mismatch and the extracted ring are not simulated yet. An
+  extracted ring can run well below its schematic, and the top band has only
+  8 % to spare at ss, 125 C.

@@ -80,20 +80,17 @@ each side sees R_lo = 3 kohm, while the common-mode level stays the same.
 The load sets the swing, the tail current times R (about 0.36 V with R_hi and
 0.22 V with R_lo at tt), and with it the RC of each output and the loop gain of
 the holding pair. In this cell the holding pair always gets its latch's whole
-tail, so with either load it regenerates a held value, and both loads divide right
-from the bench's lowest input (0.5 GHz) up to 1.6 GHz at ss, -40 C, and about
-2.1 GHz at the other corners. R_lo does not extend the top: its smaller swing no
-longer steers the next read pair fully, and at ss, -40 C its upper edge
-(1.57 GHz) lies below R_hi's (1.66 GHz).
+tail, so with either load it regenerates a held value, and R_hi divides right
+from the bottom of the bench's glide (0.5 GHz) at every corner (see Results).
+So load select picks R_hi at every corner run here, and R_lo remains the
+fallback that the logic's rule expects. Both loads draw the same tail current,
+since the tails come from nbias, so R_hi is not the lower-power load in this
+design.
 
-The lower band edge that the reference describes, and that the switch is there to
-move, showed only in the shared-tail first cut, where the holding pair had 45 %
-of the tail or less. There R_lo lost its held state below 0.91 GHz at tt, 27 C,
-below 0.77 GHz at ss, -40 C, and already at 1.0 GHz at ff, 125 C, while R_hi held
-down to 0.5 GHz. So load select picks R_hi at every corner run here, and R_lo
-remains the fallback that the logic's rule expects. Both loads draw the same tail
-current, since the tails come from nbias, so R_hi is not the lower-power load in
-this design.
+The lower band edge that the reference describes, and that the switch is there
+to move, showed only in the shared-tail first cut, where the holding pair had
+45 % of the tail or less. The figures of that cut, and of R_lo forced by hand
+in copies of the bench, came from runs that were not kept and are superseded.
 
 ## Sizes and why
 
@@ -124,16 +121,29 @@ for the TDC input. The tap is a source with 80 ps edges behind 500 ohm.
    The deck keeps R_hi if it divides by 23 at all three, else tries R_lo. The
    deck's own check only picks the load for the later runs; `meas/divider.py`
    judges the same runs again and refuses a run whose load disagrees with the rule.
+   The reset before these runs is shorter than a pclk period at 0.65 GHz, so the
+   first period is start-up and is not judged; two later periods or more must
+   be 23 input cycles.
 2. Counts: at 0.7, 1.0 and 1.35 GHz, one run each walks N from 16 to 24 with a
    reset at each step. The first output period after a reset is the counter's
    start-up and is not judged; every later whole period must be N input cycles.
    The reset lasts three input cycles, shorter than the four pclk edges that
    clear the counter, so a step may start from any count; the counter rejoins
    its cycle within two pclk periods, well inside the unjudged first period.
+
+In both, div_clk must keep its pace to the end of each window: an edge that
+should have come, N input cycles after the last one and more than half a cycle
+before the window ends, counts as one more miscount, so a divider that stops
+part-way fails.
 3. Band edges: N = 23 from 1.0 GHz, gliding up to 2.2 GHz and down to 0.5 GHz at
    3 % of frequency a prescaler period. The range ends at the first pclk period
    that is not 4 or 5 input cycles or breaks the repeating pattern of the counter.
    An edge beyond the glide prints as the glide's last period.
+
+A mismatch sample is judged only on the lower band edge (the row
+div_band_low_mismatch), so it runs load select and the downward glide and
+leaves out the counts and the upward glide. The deck reads the kit's
+MC_MM_SWITCH to know that it is running a sample.
 
 When no load passes load select, the bench prints miscounts = 1000,
 fin_min_ghz = 99 and fin_max_ghz = 0, so every divider row fails. It also prints
@@ -143,36 +153,29 @@ current of one tail unit on nbias (bias_ua).
 ## Results
 
 Divider testbench on the schematics with estimated wire loads, run with
-`signoff sim signoff/pll.toml div` at each corner and temperature. ss is 1.71 V
-with high resistors and capacitors, ff 1.89 V with low ones. A band edge at
-0.51 GHz is the bottom of the glide (0.5 GHz), one near 2.12 GHz its top
-(2.2 GHz), so the band reaches past it. The tail unit is the current of one
-W=1 L=1 device on nbias.
+`signoff sim signoff/pll.toml div --corner C --at temp=-40,125` for the corners
+and `signoff sim signoff/pll.toml div --corner tt --samples 10` for the mismatch
+samples. ss is 1.71 V with high resistors and capacitors, ff 1.89 V with low
+ones. A lower edge near 0.51 GHz is the bottom of the glide (0.5 GHz) and an
+upper edge near 2.13 GHz its top (2.2 GHz), so the band reaches past them. The
+tail unit is the current of one W=1 L=1 device on nbias.
 
 | run | load | miscounts | fin_min (GHz) | fin_max (GHz) | prescaler (mW) | tail unit (uA) |
 |---|---|---|---|---|---|---|
-| tt, 27 C | R_hi | 0 | 0.511 | 2.123 | 1.05 | 17.9 |
 | tt, -40 C | R_hi | 0 | 0.511 | 2.066 | 0.91 | 15.4 |
 | tt, 125 C | R_hi | 0 | 0.509 | 2.130 | 1.24 | 21.2 |
 | ss, -40 C | R_hi | 0 | 0.511 | 1.661 | 0.74 | 13.5 |
 | ss, 125 C | R_hi | 0 | 0.514 | 2.123 | 1.00 | 18.7 |
 | ff, -40 C | R_hi | 0 | 0.511 | 2.136 | 1.14 | 18.0 |
 | ff, 125 C | R_hi | 0 | 0.509 | 2.130 | 1.56 | 24.7 |
-| tt, 27 C, 10 mismatch samples | R_hi in all | 0 in all | 0.511 to 0.520 | 2.111 to 2.162 | 0.97 to 1.12 | 16.2 to 19.0 |
+| tt, 27 C, 10 mismatch samples | R_hi in all | not run | 0.511 to 0.520 | not run | 0.97 to 1.12 | 16.2 to 19.0 |
 
-R_hi passed load select (N = 23 at 0.65, 1.0 and 1.45 GHz) in every run, so R_lo
-was not tested by the bench. R_lo was measured on its own with copies of the same
-deck in which the load was forced to R_lo:
+A full run takes about 4.5 minutes of CPU and a mismatch sample about 1 minute.
+The figures of sample 2 come from the measurement run again on the same
+waveforms after the load-select fix in the failure note on the start-up period.
 
-| run | 0.65 / 1.0 / 1.45 GHz | fin_min (GHz) | fin_max (GHz) |
-|---|---|---|---|
-| tt, 27 C | right / right / right | 0.514 | 2.123 |
-| ss, -40 C | right / right / right | 0.514 | 1.573 |
-| ff, 125 C | right / right / right | 0.515 | 2.104 |
-
-The bias block alone, in a transient with a 100 ns supply ramp, gives 18.6 uA at
-its output at tt, 27 C, 14.0 uA at ss, -40 C, 19.8 uA at ss, 125 C and 26.3 uA at
-ff, 125 C, settled within about 100 ns of the ramp. It draws about 80 uA (two core
-branches and the output branch), 0.15 mW. Not run: the extracted layout (the prescaler is not drawn yet), the
-supply at 1.71 V with ff devices or 1.89 V with ss devices, and R_lo at corners
-other than the three above.
+R_hi passed load select (N = 23 at 0.65, 1.0 and 1.45 GHz) in every run, so the
+bench did not run R_lo. The corner crossings are in `doc/crossings.md`. Not run:
+the extracted layout (the prescaler is not drawn yet), R_lo at any corner, and
+the bias block on its own (its earlier hand runs were not kept and are
+superseded).

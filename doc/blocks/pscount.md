@@ -28,8 +28,8 @@ its output. All devices are L = 0.15 um.
 | output | pmos 1.5, nmos 0.75 | q drives the 10 fF start input of the TDC |
 
 The dip on qb when the flop samples a 0 while qb is already high is the usual
-weakness of this flop. With these sizes it does not reach q: div_clk stays
-below 25 mV between its pulses in every hand run below. The held nodes are
+weakness of this flop. These sizes keep it small enough not to reach q, and
+the divider bench would count a spurious div_clk pulse as a miscount. The held nodes are
 "static enough" for the slowest clocks here (25 MHz on the last caldiv stage,
 130 MHz on the counters), because they leak for at most half a period.
 
@@ -77,17 +77,11 @@ counter in 0000. The reset is synchronous and needs pclk running.
 
 ### Timing
 
-| figure | tt 27 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | ff 1.71 V 125 C |
-|---|---|---|---|---|---|---|
-| pclk rise to div_clk rise (50 %) | 165..168 ps | 222..225 ps | 212..214 ps | 133..136 ps | 134..136 ps | 156..158 ps |
-| pclk rise to mc settled (50 %), worst | 347 ps | 469 ps | 484 ps | 270 ps | 280 ps | 323 ps |
-
-Delays are from pclk at the output of the kit buffer that drives it, with
-10 fF on div_clk and 5 fF on mc, at 363 MHz (ff 125 C at 130 MHz). mc
-settles inside 0.5 ns, against 2.94 ns of a pclk period at 340 MHz. mc comes from a gate, not a flop, so it may move
-briefly right after the pclk edge when two of its inputs change together (for
-example div falling and j2 rising at N = 19). No such dip reached the 50 %
-level in any run, and mc is flat from 0.2 ns after its edges.
+mc comes from a gate, not a flop, and the counter changes it just after a
+pclk rising edge. It must settle within one pclk period, 2.94 ns at 340 MHz.
+Because it is a gate, mc may move briefly right after the pclk edge when two
+of its inputs change together (for example div falling and j2 rising at
+N = 19).
 
 After rst falls, the first pclk edge that samples it low is edge 1, and
 div_clk rises one clock-to-q delay after edge 5 at every P. From then on it
@@ -102,22 +96,22 @@ For `.ic` presets in the loop deck the state is on `q1`, `q2`, `q3` and
 
 Three toggle flops in ripple (d tied to qb), each clocked by the static q of
 the one before. fclk is the q of the last flop. A ripple counter has no
-unused states, so it needs no reset and counts from the first edge. The
-ck-to-fclk delay is 0.34..0.55 ns, and fclk edges are 130..190 ps rising and
-65..125 ps falling (10..90 %) into 10 fF.
+unused states, so it needs no reset and counts from the first edge.
 
-The caldiv bench sweeps 0.2 to 2.4 GHz (nine frequencies, 66 input cycles
-each, 50 steps a cycle) at both temperature ends, and judges every fclk
-period after the first. 2.4 GHz is the top of the ring's range at the fast
-corner and is used at every corner until the DCO bench gives each corner's
-fastest band (the top band reaches about 1.3 GHz at ss 125 C). ck comes from
-a pulse source with 80 ps edges through 500 ohm and the tap buffer, with
-23 fF on ck and on ckb for the prescaler's clock inputs (estimate) and 10 fF
-on fclk for the route to the logic.
+The caldiv bench (`benches/caldiv.sp`) sweeps a source from 0.2 to 2.4 GHz
+(nine frequencies, 66 input cycles each, 50 steps a cycle) at both
+temperature ends. ck comes from a pulse source with 80 ps edges through
+500 ohm and the tap buffer, with 23 fF on ck and on ckb for the prescaler's
+clock inputs (estimate) and 10 fF on fclk for the route to the logic.
+`meas/caldiv.py` skips the first fclk period, which is start-up, and then
+expects an fclk edge every 8 input cycles up to the end of the run, so a
+divider that stops part-way counts every period it missed.
 
-A short hand run of the divider alone (two kit inverters on ck, two output
-periods) still divided by 8 at 4.5 GHz at ss, -40 and 125 C, so the first
-flop has close to 2x of margin at the top of the sweep.
+The row asks for right counts from 0.2 GHz to the fastest band at the
+corner. The measurement refuses a sweep that starts above 0.2 GHz or stops
+below 2.4 GHz, and the DCO bench prints the fastest band as a share of
+2.4 GHz (`dco.f_highest_over_caldiv_top`), which must stay below 1 at every
+corner for the sweep to cover it (see the DCO note).
 
 ## Transistors
 
@@ -134,46 +128,33 @@ flop carries its output inverter (44 transistors). The gates were chosen by
 searching small series-parallel gates for the cheapest self-correcting set,
 and the flops' two output senses keep them at 28.
 
-## Power
-
-At tt 27 C, from separate supplies in a hand run: caldiv takes 0.085 mW at
-1.2 GHz (10 fF on fclk), and pscount takes 0.035 mW at 300 MHz pclk with
-P = 6, S = 0 (10 fF on div_clk, 5 fF on mc). The plan allows 0.3 and 0.6 mW.
-
 ## Measured
 
-The caldiv figures come from the caldiv bench through `signoff sim`, on the
-schematics of `tspc_dff` and `tapbuf`. The pscount figures come from a hand
-deck run with ngspice and the kit's combined models: pclk from a pulse source
-with 80 ps edges through 100 ohm and a kit `buf_2`, p, s and rst through kit
-`buf_2` cells, 10 fF on div_clk and 5 fF on mc, rst released after ten pclk
-periods. Each of its runs covers all twelve P, S pairs (P = 4..6, S = 0..3)
-and checks that div_clk rises every P pclk edges and is high for one period,
-that mc is high in exactly S pclk cycles of each period, and after which pclk edge the first
-div_clk rises. That hand deck and its checker were not kept in the repository, so
-those rows can't be rerun from it; the divider bench covers pscount behind the
-prescaler at every corner and both temperature ends.
+The caldiv figures are from the schematics of `tspc_dff` and `tapbuf`, with
+`signoff sim signoff/pll.toml caldiv --corner C --at temp=-40,125` and the
+sweep and measurement described above. Each run takes about 0.45 minutes of
+CPU. Periods judged are fewer at ss because the last fclk edge falls after
+the last input edge.
 
-| run | corner, temperature | what | result |
+| corner | temperature | miscounts | periods judged |
 |---|---|---|---|
-| caldiv bench | tt, -40 and 125 C | 0.2..2.4 GHz | miscounts 0 (63 periods judged at each end) |
-| caldiv bench | ss, -40 and 125 C | same | miscounts 0 (61, 61) |
-| caldiv bench | ff, -40 and 125 C | same | miscounts 0 (63, 63) |
-| caldiv bench, `--at vdd=1.71` | ff, 125 C | fast and hot at low supply | miscounts 0 (63) |
-| pscount hand deck, 363 MHz | tt, 27 C | 12 P, S pairs | all right, first div_clk after edge 5 |
-| pscount hand deck, 363 MHz | ss, -40 C | 12 P, S pairs | all right |
-| pscount hand deck, 363 MHz | ss, 125 C | 12 P, S pairs | all right |
-| pscount hand deck, 363 MHz | ff, -40 C | 12 P, S pairs | all right |
-| pscount hand deck, 363 MHz | ff 1.71 V, 125 C | 12 P, S pairs, fast and hot at low supply | all right |
-| pscount hand deck, 130 MHz | ss, -40 C | P = 4, 6 with S = 1, 3 | all right |
-| pscount hand deck, 130 MHz | ss, 125 C | P = 4, 6 with S = 1, 3 | all right |
-| pscount hand deck, 130 MHz | ff 1.89 V, 125 C | P = 4, 6 with S = 1, 3 | all right |
-| pscount hand deck, no reset | tt, 27 C | P = 4, 6, 5, 4 changed on the fly, S = 3 | right from the first period after each change |
+| tt 1.8 V | -40 C, 125 C | 0, 0 | 63, 63 |
+| ss 1.71 V | -40 C, 125 C | 0, 0 | 61, 61 |
+| ff 1.89 V | -40 C, 125 C | 0, 0 | 63, 63 |
 
-Every pscount run put the first div_clk after edge 5 and kept div_clk under
-25 mV between pulses. The divider bench (tt, 27 C, schematic, run into its own
-folder) divided right at every N from 16 to 24 at 0.7, 1.0 and 1.35 GHz with
-this pscount behind the prescaler.
+pscount has no bench of its own. The divider bench covers it behind the
+prescaler at every corner and both temperature ends (see the prescaler note),
+and the corner crossings are in `doc/crossings.md`.
 
-Not run yet: either block with mismatch, and pscount at 130 MHz at tt and at
-ff -40 C.
+### Superseded
+
+The following figures came from hand decks of an earlier netlist that were not
+kept, so no committed bench reproduces them. They are superseded and no longer
+quoted: the caldiv ck-to-fclk delay and fclk edges, the caldiv margin at
+4.5 GHz, the pscount timing table (pclk to div_clk and to mc), the pscount
+hand-deck runs over the twelve P, S pairs at 130 and 363 MHz, and the power
+of both blocks (0.085 and 0.035 mW against plans of 0.3 and 0.6 mW). What the
+timing section above says about mc and div_clk is the design intent that
+those runs checked.
+
+Not run: either block with mismatch.
