@@ -2,9 +2,10 @@
 // Calibrations that count the DCO: band search, load select and the fine
 // FLL. Every frequency is a count of fclk periods over a window of reference
 // cycles, scaled to a 128-cycle window (3.125 MHz a count), so the target is
-// 16N. The arithmetic runs on one sequential divider beside the windows: the
+// 16N. The arithmetic runs on the shared serial unit beside the windows: the
 // load-select bands come from the first two search probes, taking the DCO
-// period as linear in band, and the gains and counted band steps from the FLL.
+// period as linear in band, and the base gains and the counted band step
+// from the FLL.
 module pll_cal (
     input  logic        clk,
     input  logic        rst_n,
@@ -29,20 +30,30 @@ module pll_cal (
     output logic        error_set,
     output logic [3:0]  error_code,
     output logic        gain_write,
-    output logic [15:0] gain_value,
+    output logic [11:0] gain_scaled,
     output logic        steps_valid,
-    output logic [11:0] fine_span,
-    output logic [9:0]  step_down,
-    output logic [9:0]  step_up
+    output logic [11:0] counted_step,
+    output logic        counted_below,
+    output logic        arith_start,
+    output logic        arith_divide,
+    output logic [4:0]  arith_bits,
+    output logic [15:0] arith_a,
+    output logic [31:0] arith_b,
+    input  logic        arith_done,
+    input  logic [15:0] arith_quotient
 );
 
     // windows in reference cycles
     localparam int SETTLE = 7;
-    localparam int SHORT_WINDOW = 32;
-    localparam int LONG_WINDOW = 64;
-    localparam int FLL_WINDOW = 128;
     localparam int LOAD_SETTLE = 2;
     localparam int CHECK_TIMEOUT = 128;
+
+    typedef enum logic [1:0] {
+        WINDOW_NONE  = 2'd0,
+        WINDOW_SHORT = 2'd1,
+        WINDOW_LONG  = 2'd2,
+        WINDOW_FLL   = 2'd3
+    } window_t;
 
     // fine words in 1/256 LSB
     localparam logic [14:0] FINE_MID = 15'h4000;
@@ -84,15 +95,23 @@ module pll_cal (
     assign check_limit = 8'({test_modulus, 1'b0}) + 8'(test_modulus);
 
     // counting window
-    logic [7:0]  wait_count;
+    logic [6:0]  wait_count;
     logic        measuring;
     logic [9:0]  window_start;
-    logic [7:0]  window_length;
+    window_t     window;
     logic        measured;
     logic [9:0]  window_count;
 
-    assign measured = measuring && wait_count == 8'd0;
+    assign measured = measuring && wait_count == 7'd0;
     assign window_count = fcount - window_start;
+
+    function automatic logic [6:0] window_cycles(input window_t length);
+        case (length)
+            WINDOW_SHORT: window_cycles = 7'd31;
+            WINDOW_LONG:  window_cycles = 7'd63;
+            default:      window_cycles = 7'd127;
+        endcase
+    endfunction
 
     // search state
     logic [4:0]  probe_bit;
@@ -101,57 +120,53 @@ module pll_cal (
     logic [11:0] probe_count;
     logic [4:0]  lo_band, hi_band;
     logic [11:0] lo_count, hi_count;
-    logic [4:0]  table_band [6];
-    logic [11:0] table_count [6];
-    logic [5:0]  table_valid;
-    logic [5:0]  table_long;
     logic [4:0]  found;
     logic [11:0] first_count, second_count;
     logic [4:0]  second_band;
-    logic [11:0] down_count, up_count;
-    logic        down_valid, up_valid;
 
     assign probe_count = probe_index < 3'd3 ? {window_count, 2'b00} : {1'b0, window_count, 1'b0};
+
+    // The last two probes count 64 cycles and their bands are adjacent, and
+    // the found band is one of them or the other neighbour of the last one,
+    // so one of the two is always a neighbour with a long count. The last
+    // probe's count is kept as one end of the bracket, and the one before it
+    // apart.
+    logic        last_below;
+    logic [4:0]  third_band;
+    logic [11:0] third_count;
+    logic [4:0]  last_band;
+    logic [11:0] last_count;
+    logic [4:0]  neighbour_band;
+    logic [11:0] neighbour_count;
+
+    assign last_band       = last_below ? lo_band : hi_band;
+    assign last_count      = last_below ? lo_count : hi_count;
+    assign neighbour_band  = found == last_band ? third_band : last_band;
+    assign neighbour_count = found == last_band ? third_count : last_count;
 
     // load select state
     logic [1:0]  test_index;
     logic        test_load;
     logic [1:0]  pass;
-    logic [7:0]  check_timer;
+    logic [6:0]  check_timer;
     logic [4:0]  test_band [3];
 
     // FLL state
     logic [11:0] fll_low, fll_high;
 
-    // divider and its program
-    localparam int MATH_SEARCH_LAST = 4;
-    localparam int MATH_FLL = 5;
-    localparam int MATH_GAINS = 6;
-    localparam int MATH_LAST = 8;
+    // arithmetic program
+    localparam logic [3:0] MATH_SEARCH_LAST = 4'd4;
+    localparam logic [3:0] MATH_FLL = 4'd5;
+    localparam logic [3:0] MATH_GAINS = 4'd6;
+    localparam logic [3:0] MATH_LAST = 4'd7;
 
     logic        math_run;
     logic [3:0]  math_pc;
     logic [3:0]  math_last;
     logic        math_wait;
-    logic        divide_start;
-    logic [31:0] divide_dividend;
-    logic [15:0] divide_divisor;
-    logic [4:0]  divide_bits;
-    logic        divide_busy;
-    logic        divide_done;
     logic [15:0] quotient;
 
-    pll_divide divider (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .start    (divide_start),
-        .dividend (divide_dividend),
-        .divisor  (divide_divisor),
-        .bits     (divide_bits),
-        .busy     (divide_busy),
-        .done     (divide_done),
-        .quotient (quotient)
-    );
+    assign quotient = arith_quotient;
 
     logic [15:0] period_first, period_second;
     logic [15:0] period_low, period_high;
@@ -161,12 +176,12 @@ module pll_cal (
     logic [15:0] period_target;
     logic [15:0] period_distance;
     logic [10:0] fll_offset;
-    logic [11:0] kp_scaled;
     logic [11:0] fll_span;
-    logic [11:0] fll_sum;
+    logic [12:0] fll_sum;
     logic [12:0] fll_error;
-    logic [12:0] down_twice, up_twice;
-    logic [12:0] down_distance, up_distance;
+    logic [12:0] neighbour_twice;
+    logic [12:0] neighbour_distance;
+    logic [14:0] ndiv_times998;
 
     assign band_low      = second_band < 5'd16 ? second_band : 5'd16;
     assign period_low    = second_band < 5'd16 ? period_second : period_first;
@@ -177,62 +192,54 @@ module pll_cal (
     assign period_distance = period_low > period_target ? period_low - period_target
                                                         : period_target - period_low;
     assign fll_span  = $signed(fll_high - fll_low) > 0 ? fll_high - fll_low : 12'd1;
-    assign fll_sum   = fll_low + fll_high;
-    assign fine_span = fll_span;
+    assign fll_sum   = 13'(fll_low) + 13'(fll_high);
     assign fll_error = target >= fll_low ? 13'(target - fll_low) : 13'(fll_low - target);
-    assign down_twice = {down_count, 1'b0};
-    assign up_twice   = {up_count, 1'b0};
-    assign down_distance = 13'(fll_sum) >= down_twice ? 13'(fll_sum) - down_twice : down_twice - 13'(fll_sum);
-    assign up_distance   = 13'(fll_sum) >= up_twice ? 13'(fll_sum) - up_twice : up_twice - 13'(fll_sum);
+    assign neighbour_twice = {neighbour_count, 1'b0};
+    assign neighbour_distance = fll_sum >= neighbour_twice ? fll_sum - neighbour_twice : neighbour_twice - fll_sum;
+    assign ndiv_times998 = {ndiv, 10'd0} - {6'd0, ndiv, 4'd0} - {7'd0, ndiv, 3'd0} - {9'd0, ndiv, 1'b0};
 
-    // operands of each step: divisions are rounded by adding half the divisor
+    // Operands of each step, every quotient rounded to the nearest. A
+    // quotient of k bits takes its dividend shifted up by 16 - k.
     always_comb begin
-        divide_dividend = '0;
-        divide_divisor  = '0;
-        divide_bits     = 5'd16;
+        arith_divide = 1'b1;
+        arith_bits   = 5'd12;
+        arith_a      = 16'(fll_span);
+        arith_b      = '0;
         case (math_pc)
             4'd0: begin
-                divide_dividend = 32'h0040_0000 + 32'(first_count >> 1);
-                divide_divisor  = 16'(first_count);
+                arith_bits = 5'd16;
+                arith_a    = 16'(first_count);
+                arith_b    = 32'h0040_0000;
             end
             4'd1: begin
-                divide_dividend = 32'h0040_0000 + 32'(second_count >> 1);
-                divide_divisor  = 16'(second_count);
+                arith_bits = 5'd16;
+                arith_a    = 16'(second_count);
+                arith_b    = 32'h0040_0000;
             end
             4'd2, 4'd3, 4'd4: begin
-                divide_dividend = (32'(period_distance) << 3) + 32'(period_span >> 1);
-                divide_divisor  = periods_rise ? period_span : 16'd0;
-                divide_bits     = 5'd6;
+                arith_bits = 5'd7;
+                arith_a    = periods_rise ? period_span : 16'd0;
+                arith_b    = 32'(period_distance) << 12;
             end
             4'd5: begin
-                divide_dividend = (32'(fll_error) << 10) + 32'(fll_span >> 1);
-                divide_divisor  = 16'(fll_span);
-                divide_bits     = 5'd11;
+                arith_bits = 5'd11;
+                arith_b    = 32'(fll_error) << 15;
             end
-            4'd6: begin
-                divide_dividend = 32'(ndiv) * 32'd998 + 32'(fll_span >> 1);
-                divide_divisor  = 16'(fll_span);
-                divide_bits     = 5'd12;
-            end
-            4'd7: begin
-                divide_dividend = (32'(down_distance) << 9) + 32'(fll_span >> 1);
-                divide_divisor  = 16'(fll_span);
-                divide_bits     = 5'd10;
-            end
-            default: begin
-                divide_dividend = (32'(up_distance) << 9) + 32'(fll_span >> 1);
-                divide_divisor  = 16'(fll_span);
-                divide_bits     = 5'd10;
-            end
+            4'd6:
+                arith_b = 32'(ndiv_times998) << 4;
+            default:
+                arith_b = 32'(neighbour_distance) << 15;
         endcase
     end
 
     // band offset from the lower of the two first probes
     function automatic logic [4:0] band_estimate(input logic [4:0] base, input logic above,
-                                                 input logic [5:0] offset);
+                                                 input logic [15:0] offset);
         logic signed [7:0] band;
-        band = above ? $signed({3'b000, base}) + $signed({2'b00, offset})
-                     : $signed({3'b000, base}) - $signed({2'b00, offset});
+        logic [5:0]        clamped;
+        clamped = offset > 16'd63 ? 6'd63 : offset[5:0];
+        band = above ? $signed({3'b000, base}) + $signed({2'b00, clamped})
+                     : $signed({3'b000, base}) - $signed({2'b00, clamped});
         if (band < 0)
             band_estimate = 5'd0;
         else if (band > 8'sd31)
@@ -241,65 +248,11 @@ module pll_cal (
             band_estimate = band[4:0];
     endfunction
 
-    // Kp (2^-9 LSB) and Ki = Kp/40 (2^-15 LSB) from Kp in 2^-13 LSB
-    function automatic logic [15:0] gains_from(input logic [11:0] scaled);
-        logic [19:0] kp_full;
-        logic [19:0] ki_full;
-        kp_full = (20'(scaled) + 20'd8) >> 4;
-        ki_full = (20'(scaled) * 20'd205 + 20'd1024) >> 11;
-        gains_from[7:0]  = kp_full > 20'd255 ? 8'd255 : (kp_full == 20'd0 ? 8'd1 : kp_full[7:0]);
-        gains_from[15:8] = ki_full > 20'd255 ? 8'd255 : (ki_full == 20'd0 ? 8'd1 : ki_full[7:0]);
-    endfunction
-
     // fine word from the FLL, clamped to the fine range
     logic signed [12:0] fll_word;
 
     assign fll_word = target >= fll_low ? 13'sd512 + $signed({2'b00, fll_offset})
                                         : 13'sd512 - $signed({2'b00, fll_offset});
-
-    // Counts of the found band's neighbours. A 32-cycle count is four times
-    // coarser than a 64-cycle one, so it is used only when neither neighbour
-    // has a 64-cycle count. A neighbour with no count takes the other's step.
-    logic       down_short, up_short;
-    logic       down_long, up_long;
-    logic [11:0] down_short_count, up_short_count;
-    logic [11:0] down_long_count, up_long_count;
-
-    always_comb begin
-        down_short = 1'b0;
-        up_short   = 1'b0;
-        down_long  = 1'b0;
-        up_long    = 1'b0;
-        down_short_count = '0;
-        up_short_count   = '0;
-        down_long_count  = '0;
-        up_long_count    = '0;
-        for (int k = 0; k < 6; k++) begin
-            if (table_valid[k] && table_band[k] == found - 5'd1 && found != 5'd0) begin
-                if (table_long[k]) begin
-                    down_long       = 1'b1;
-                    down_long_count = table_count[k];
-                end else begin
-                    down_short       = 1'b1;
-                    down_short_count = table_count[k];
-                end
-            end
-            if (table_valid[k] && table_band[k] == found + 5'd1 && found != 5'd31) begin
-                if (table_long[k]) begin
-                    up_long       = 1'b1;
-                    up_long_count = table_count[k];
-                end else begin
-                    up_short       = 1'b1;
-                    up_short_count = table_count[k];
-                end
-            end
-        end
-    end
-
-    assign down_valid = (down_long || up_long) ? down_long : down_short;
-    assign up_valid   = (down_long || up_long) ? up_long : up_short;
-    assign down_count = down_long ? down_long_count : down_short_count;
-    assign up_count   = up_long ? up_long_count : up_short_count;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -307,7 +260,7 @@ module pll_cal (
             wait_count    <= '0;
             measuring     <= 1'b0;
             window_start  <= '0;
-            window_length <= '0;
+            window        <= WINDOW_NONE;
             probe_bit     <= '0;
             result        <= '0;
             probe_index   <= '0;
@@ -315,12 +268,9 @@ module pll_cal (
             hi_band       <= '0;
             lo_count      <= '0;
             hi_count      <= '0;
-            for (int k = 0; k < 6; k++) begin
-                table_band[k]  <= '0;
-                table_count[k] <= '0;
-            end
-            table_valid   <= '0;
-            table_long    <= '0;
+            last_below    <= 1'b0;
+            third_band    <= '0;
+            third_count   <= '0;
             found         <= '0;
             first_count   <= '0;
             second_count  <= '0;
@@ -343,19 +293,18 @@ module pll_cal (
             error_set     <= 1'b0;
             error_code    <= '0;
             gain_write    <= 1'b0;
-            gain_value    <= '0;
+            gain_scaled   <= '0;
             math_run      <= 1'b0;
             math_pc       <= '0;
             math_last     <= '0;
             math_wait     <= 1'b0;
-            divide_start  <= 1'b0;
+            arith_start   <= 1'b0;
             period_first  <= '0;
             period_second <= '0;
             fll_offset    <= '0;
-            kp_scaled     <= '0;
             steps_valid   <= 1'b0;
-            step_down     <= '0;
-            step_up       <= '0;
+            counted_step  <= '0;
+            counted_below <= 1'b0;
         end else begin
             check_request <= 1'b0;
             band_write    <= 1'b0;
@@ -363,47 +312,42 @@ module pll_cal (
             done          <= 1'b0;
             error_set     <= 1'b0;
             gain_write    <= 1'b0;
-            divide_start  <= 1'b0;
+            arith_start   <= 1'b0;
 
             // window timing
-            if (wait_count != 8'd0)
-                wait_count <= wait_count - 8'd1;
-            else if (!measuring && phase != CAL_IDLE && window_length != 8'd0) begin
+            if (wait_count != 7'd0)
+                wait_count <= wait_count - 7'd1;
+            else if (!measuring && phase != CAL_IDLE && window != WINDOW_NONE) begin
                 window_start <= fcount;
                 measuring    <= 1'b1;
-                wait_count   <= window_length - 8'd1;
+                wait_count   <= window_cycles(window);
             end
 
-            // arithmetic
-            if (math_run && !math_wait && !divide_busy) begin
-                divide_start <= 1'b1;
-                math_wait    <= 1'b1;
+            // arithmetic; a done seen while our own start is still out
+            // belongs to an earlier operation
+            if (math_run && !math_wait && !arith_start) begin
+                arith_start <= 1'b1;
+                math_wait   <= 1'b1;
             end
-            if (divide_done && math_wait) begin
+            if (arith_done && math_wait && !arith_start) begin
                 math_wait <= 1'b0;
                 case (math_pc)
-                    4'd0:    period_first <= quotient;
-                    4'd1:    period_second <= quotient;
+                    4'd0: period_first <= quotient;
+                    4'd1: period_second <= quotient;
                     4'd2, 4'd3, 4'd4:
                         test_band[2'(math_pc - 4'd2)] <= periods_rise
-                            ? band_estimate(band_low, period_low > period_target, quotient[5:0])
+                            ? band_estimate(band_low, period_low > period_target, quotient)
                             : (math_pc == 4'd2 ? 5'd0 : (math_pc == 4'd3 ? 5'd16 : 5'd31));
-                    4'd5:    fll_offset <= quotient[10:0];
-                    4'd6:    kp_scaled <= quotient[11:0];
-                    4'd7:    step_down <= quotient[9:0];
-                    default: step_up <= quotient[9:0];
-                endcase
-                if (math_pc == math_last) begin
-                    math_run <= 1'b0;
-                    // the counted step to the neighbour without a count
-                    if (math_pc == 4'(MATH_LAST)) begin
-                        steps_valid <= 1'b1;
-                        if (!down_valid)
-                            step_down <= quotient[9:0];
-                        if (!up_valid)
-                            step_up <= step_down;
+                    4'd5: fll_offset <= quotient > 16'd2047 ? 11'd2047 : quotient[10:0];
+                    4'd6: gain_scaled <= quotient > 16'd4095 ? 12'd4095 : quotient[11:0];
+                    default: begin
+                        counted_step  <= quotient > 16'd4095 ? 12'd4095 : quotient[11:0];
+                        counted_below <= neighbour_band < found;
+                        steps_valid   <= 1'b1;
                     end
-                end
+                endcase
+                if (math_pc == math_last)
+                    math_run <= 1'b0;
                 math_pc <= math_pc + 4'd1;
             end
 
@@ -414,20 +358,19 @@ module pll_cal (
                 math_wait <= 1'b0;
             end else case (phase)
                 CAL_IDLE: begin
-                    window_length <= '0;
-                    measuring     <= 1'b0;
+                    window    <= WINDOW_NONE;
+                    measuring <= 1'b0;
                     if (start_search) begin
                         phase       <= SEARCH;
                         probe_bit   <= 5'b10000;
                         result      <= '0;
                         probe_index <= '0;
-                        table_valid <= '0;
                         steps_valid <= 1'b0;
                         band_write  <= 1'b1;
                         band_value  <= 5'd16;
                         word        <= FINE_MID;
-                        wait_count    <= 8'(SETTLE - 1);
-                        window_length <= 8'(SHORT_WINDOW);
+                        wait_count  <= 7'(SETTLE - 1);
+                        window      <= WINDOW_SHORT;
                     end else if (start_load) begin
                         phase      <= LOAD_BAND;
                         test_index <= '0;
@@ -437,12 +380,12 @@ module pll_cal (
                             band_write <= 1'b1;
                             band_value <= test_band[0];
                         end
-                        wait_count <= 8'(SETTLE - 1);
+                        wait_count <= 7'(SETTLE - 1);
                     end else if (start_fll) begin
-                        phase         <= FLL_LOW;
-                        word          <= FINE_LOW;
-                        wait_count    <= 8'(SETTLE - 1);
-                        window_length <= 8'(FLL_WINDOW);
+                        phase      <= FLL_LOW;
+                        word       <= FINE_LOW;
+                        wait_count <= 7'(SETTLE - 1);
+                        window     <= WINDOW_FLL;
                     end
                 end
 
@@ -452,10 +395,11 @@ module pll_cal (
                     logic [4:0] kept;
                     below = probe_count < target;
                     kept  = below ? result | probe_bit : result;
-                    table_band[probe_index]  <= band_now;
-                    table_count[probe_index] <= probe_count;
-                    table_valid[probe_index] <= 1'b1;
-                    table_long[probe_index]  <= probe_index >= 3'd3;
+                    if (probe_index == 3'd3) begin
+                        third_band  <= band_now;
+                        third_count <= probe_count;
+                    end
+                    last_below <= below;
                     if (probe_index == 3'd0)
                         first_count <= probe_count;
                     if (probe_index == 3'd1) begin
@@ -463,7 +407,7 @@ module pll_cal (
                         second_band  <= band_now;
                         math_run     <= 1'b1;
                         math_pc      <= '0;
-                        math_last    <= 4'(MATH_SEARCH_LAST);
+                        math_last    <= MATH_SEARCH_LAST;
                     end
                     if (below) begin
                         lo_band  <= band_now;
@@ -488,24 +432,20 @@ module pll_cal (
                         end else begin
                             phase <= SEARCH_FINISH;
                         end
-                        wait_count    <= 8'(SETTLE - 1);
-                        window_length <= 8'(LONG_WINDOW);
+                        wait_count <= 7'(SETTLE - 1);
+                        window     <= WINDOW_LONG;
                     end else begin
-                        probe_bit     <= probe_bit >> 1;
-                        band_write    <= 1'b1;
-                        band_value    <= kept | (probe_bit >> 1);
-                        wait_count    <= 8'(SETTLE - 1);
-                        window_length <= probe_index < 3'd2 ? 8'(SHORT_WINDOW) : 8'(LONG_WINDOW);
+                        probe_bit  <= probe_bit >> 1;
+                        band_write <= 1'b1;
+                        band_value <= kept | (probe_bit >> 1);
+                        wait_count <= 7'(SETTLE - 1);
+                        window     <= window_t'(probe_index < 3'd2 ? WINDOW_SHORT : WINDOW_LONG);
                     end
                 end
 
                 // band 0 at mid fine, then at its slowest fine
                 SEARCH_ZERO: if (measured) begin
-                    table_band[5]  <= 5'd0;
-                    table_count[5] <= probe_count;
-                    table_valid[5] <= 1'b1;
-                    table_long[5]  <= 1'b1;
-                    measuring      <= 1'b0;
+                    measuring <= 1'b0;
                     if (probe_count < target) begin
                         lo_band  <= 5'd0;
                         lo_count <= probe_count;
@@ -513,7 +453,7 @@ module pll_cal (
                     end else begin
                         phase      <= SEARCH_BOTTOM;
                         word       <= 15'h0000;
-                        wait_count <= 8'(SETTLE - 1);
+                        wait_count <= 7'(SETTLE - 1);
                     end
                 end
 
@@ -524,13 +464,11 @@ module pll_cal (
                         error_set  <= 1'b1;
                         error_code <= 4'd3;
                     end else begin
-                        found      <= 5'd0;
                         word       <= FINE_MID;
                         phase      <= SEARCH_FINISH;
+                        last_below <= 1'b0;
                         lo_band    <= 5'd0;
                         lo_count   <= target;
-                        hi_band    <= 5'd0;
-                        hi_count   <= target;
                     end
                 end
 
@@ -541,20 +479,19 @@ module pll_cal (
                         error_set  <= 1'b1;
                         error_code <= 4'd2;
                     end else begin
-                        word     <= FINE_MID;
-                        phase    <= SEARCH_FINISH;
-                        lo_band  <= 5'd31;
-                        lo_count <= target;
-                        hi_band  <= 5'd31;
-                        hi_count <= target;
+                        word       <= FINE_MID;
+                        phase      <= SEARCH_FINISH;
+                        last_below <= 1'b1;
+                        hi_band    <= 5'd31;
+                        hi_count   <= target;
                     end
                 end
 
                 // the nearer of the bracketing bands, once the load-select
                 // bands are worked out
                 SEARCH_FINISH: begin
-                    window_length <= '0;
-                    measuring     <= 1'b0;
+                    window    <= WINDOW_NONE;
+                    measuring <= 1'b0;
                     if (!math_run && !band_write) begin
                         found      <= (target - lo_count <= hi_count - target) ? lo_band : hi_band;
                         band_write <= 1'b1;
@@ -565,23 +502,23 @@ module pll_cal (
                 end
 
                 // each load at each test band, the divider at N' = 4P + 3
-                LOAD_BAND: if (wait_count == 8'd0) begin
+                LOAD_BAND: if (wait_count == 7'd0) begin
                     phase      <= LOAD_PREPARE;
                     test_load  <= 1'b0;
                     load_write <= 1'b1;
                     load_value <= 1'b0;
-                    wait_count <= 8'(LOAD_SETTLE);
+                    wait_count <= 7'(LOAD_SETTLE);
                 end
 
-                LOAD_PREPARE: if (wait_count == 8'd0) begin
+                LOAD_PREPARE: if (wait_count == 7'd0) begin
                     phase         <= LOAD_CHECK;
                     check_request <= 1'b1;
                     check_timer   <= '0;
                 end
 
                 LOAD_CHECK: begin
-                    check_timer <= check_timer + 8'd1;
-                    if (check_done || check_timer == 8'(CHECK_TIMEOUT - 1)) begin
+                    check_timer <= check_timer + 7'd1;
+                    if (check_done || check_timer == 7'(CHECK_TIMEOUT - 1)) begin
                         if (!check_done || check_count + 8'd1 < 8'(test_expected)
                             || check_count > 8'(test_expected) + 8'd1)
                             pass[test_load] <= 1'b0;
@@ -590,7 +527,7 @@ module pll_cal (
                             test_load  <= 1'b1;
                             load_write <= 1'b1;
                             load_value <= 1'b1;
-                            wait_count <= 8'(LOAD_SETTLE);
+                            wait_count <= 7'(LOAD_SETTLE);
                         end else if (relock || test_index == 2'd2) begin
                             phase <= LOAD_FINISH;
                         end else begin
@@ -598,7 +535,7 @@ module pll_cal (
                             test_index <= test_index + 2'd1;
                             band_write <= 1'b1;
                             band_value <= test_band[test_index + 2'd1];
-                            wait_count <= 8'(SETTLE - 1);
+                            wait_count <= 7'(SETTLE - 1);
                         end
                     end
                 end
@@ -624,28 +561,26 @@ module pll_cal (
                     fll_low    <= {2'b00, window_count};
                     measuring  <= 1'b0;
                     word       <= FINE_HIGH;
-                    wait_count <= 8'(SETTLE - 1);
+                    wait_count <= 7'(SETTLE - 1);
                     phase      <= FLL_HIGH;
                 end
 
                 FLL_HIGH: if (measured) begin
-                    fll_high      <= {2'b00, window_count};
-                    measuring     <= 1'b0;
-                    window_length <= '0;
-                    phase         <= FLL_FINISH;
-                    math_run      <= 1'b1;
-                    math_pc       <= 4'(MATH_FLL);
-                    math_last     <= relock ? 4'(MATH_FLL) : 4'(MATH_LAST);
+                    fll_high  <= {2'b00, window_count};
+                    measuring <= 1'b0;
+                    window    <= WINDOW_NONE;
+                    phase     <= FLL_FINISH;
+                    math_run  <= 1'b1;
+                    math_pc   <= MATH_FLL;
+                    math_last <= relock ? MATH_FLL : MATH_LAST;
                 end
 
                 FLL_FINISH: begin
-                    if (math_pc > (relock ? 4'(MATH_FLL) : 4'(MATH_GAINS)) && !done) begin
+                    if (math_pc > (relock ? MATH_FLL : MATH_GAINS) && !done) begin
                         word  <= fll_word < 0 ? 15'h0000
                                  : (fll_word > 13'sd2047 ? 15'h7FF0 : {fll_word[10:0], 4'b0000});
-                        if (!relock) begin
+                        if (!relock)
                             gain_write <= 1'b1;
-                            gain_value <= gains_from(kp_scaled);
-                        end
                         done  <= 1'b1;
                         phase <= CAL_IDLE;
                     end

@@ -51,16 +51,6 @@ module pll_ctrl #(
     localparam logic [3:0] STEP_CAL    = 4'd10;
     localparam logic [3:0] HALT        = 4'd13;
 
-    // The bank connects 31 - band capacitor units: two binary MSBs and seven
-    // equal thermometer units, so the band code rises with frequency.
-    function automatic logic [8:0] bank_code(input logic [4:0] band_code);
-        logic [4:0] units;
-        units = 5'd31 - band_code;
-        bank_code[8:7] = units[4:3];
-        for (int k = 0; k < 7; k++)
-            bank_code[k] = k < int'(units[2:0]);
-    endfunction
-
     // resets
     logic ref_rst_n;
     logic fclk_rst_n;
@@ -261,18 +251,49 @@ module pll_ctrl #(
         .error_code    (seq_error_code)
     );
 
+    // shared serial arithmetic
+    logic        cal_arith_start;
+    logic        cal_arith_divide;
+    logic [4:0]  cal_arith_bits;
+    logic [15:0] cal_arith_a;
+    logic [31:0] cal_arith_b;
+    logic        loop_arith_start;
+    logic        loop_arith_divide;
+    logic        loop_arith_chain;
+    logic [4:0]  loop_arith_bits;
+    logic [15:0] loop_arith_a;
+    logic [31:0] loop_arith_b;
+    logic        arith_done;
+    logic [31:0] arith_result;
+
+    pll_muldiv arithmetic (
+        .clk    (ref_clk),
+        .rst_n  (ref_rst_n),
+        .start  (cal_arith_start || loop_arith_start),
+        .divide (cal_arith_start ? cal_arith_divide : loop_arith_divide),
+        .chain  (!cal_arith_start && loop_arith_chain),
+        .round  (1'b1),
+        .bits   (cal_arith_start ? cal_arith_bits : loop_arith_bits),
+        .a      (cal_arith_start ? cal_arith_a : loop_arith_a),
+        .b      (cal_arith_start ? cal_arith_b : loop_arith_b),
+        .done   (arith_done),
+        .result (arith_result)
+    );
+
     // calibrations
+    // only the integrator's integer part leaves the filter here
+    /* verilator lint_off UNUSEDSIGNAL */
     logic [22:0] integ;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic        cal_band_write;
     logic [4:0]  cal_band_value;
     logic        cal_load_write;
     logic        cal_load_value;
     logic [14:0] cal_word;
     logic        cal_gain_write;
-    logic [15:0] cal_gain_value;
-    logic [9:0]  counted_down;
-    logic [9:0]  counted_up;
-    logic [11:0] fine_span;
+    logic [11:0] cal_gain_scaled;
+    logic [11:0] counted_step;
+    logic        counted_below;
 
     pll_cal calibration (
         .clk           (ref_clk),
@@ -298,56 +319,94 @@ module pll_ctrl #(
         .error_set     (cal_failed),
         .error_code    (cal_error),
         .gain_write    (cal_gain_write),
-        .gain_value    (cal_gain_value),
+        .gain_scaled   (cal_gain_scaled),
         .steps_valid   (steps_ready),
-        .fine_span     (fine_span),
-        .step_down     (counted_down),
-        .step_up       (counted_up)
+        .counted_step  (counted_step),
+        .counted_below (counted_below),
+        .arith_start   (cal_arith_start),
+        .arith_divide  (cal_arith_divide),
+        .arith_bits    (cal_arith_bits),
+        .arith_a       (cal_arith_a),
+        .arith_b       (cal_arith_b),
+        .arith_done    (arith_done),
+        .arith_quotient (arith_result[15:0])
     );
 
     logic               loop_band_write;
     logic [4:0]         loop_band_value;
     logic               loop_jump;
-    logic signed [12:0] loop_jump_amount;
-    logic signed [8:0]  loop_offset;
+    logic signed [13:0] loop_amount;
+    logic               loop_hold;
+    logic               loop_freeze;
+    logic               loop_pulse;
+    logic               loop_pulse_short;
+    logic [4:0]         loop_pulse_band;
     logic               loop_gear;
     logic               loop_gain_write;
-    logic [15:0]        loop_gain_value;
+    logic [11:0]        loop_gain_scaled;
 
     pll_loopcal loop_calibration (
-        .clk          (ref_clk),
-        .rst_n        (ref_rst_n),
-        .abort        (state == IDLE || state == HALT),
-        .start_gain   (entry && state == GAIN_CAL),
-        .start_step   (entry && state == STEP_CAL),
-        .tracking     (tracking),
-        .code         (code),
-        .saturated    (saturated),
-        .integ        (integ),
-        .band_now     (band_now),
-        .counted_down (counted_down),
-        .counted_up   (counted_up),
-        .ndiv         (ndiv),
-        .fine_span    (fine_span),
-        .band_write   (loop_band_write),
-        .band_value   (loop_band_value),
-        .jump         (loop_jump),
-        .jump_amount  (loop_jump_amount),
-        .offset       (loop_offset),
-        .gear_acquire (loop_gear),
-        .done         (loop_finished),
-        .error_set    (loop_failed),
-        .gain_write   (loop_gain_write),
-        .gain_value   (loop_gain_value)
+        .clk           (ref_clk),
+        .rst_n         (ref_rst_n),
+        .abort         (state == IDLE || state == HALT),
+        .start_gain    (entry && state == GAIN_CAL),
+        .start_step    (entry && state == STEP_CAL),
+        .tracking      (tracking),
+        .code          (code),
+        .saturated     (saturated),
+        .fine_now      (integ[22:16]),
+        .band_now      (band_now),
+        .kp            (kp),
+        .ndiv          (ndiv),
+        .counted_step  (counted_step),
+        .counted_below (counted_below),
+        .band_write    (loop_band_write),
+        .band_value    (loop_band_value),
+        .jump          (loop_jump),
+        .amount        (loop_amount),
+        .hold          (loop_hold),
+        .freeze        (loop_freeze),
+        .pulse         (loop_pulse),
+        .pulse_short   (loop_pulse_short),
+        .pulse_band    (loop_pulse_band),
+        .gear_acquire  (loop_gear),
+        .done          (loop_finished),
+        .error_set     (loop_failed),
+        .gain_write    (loop_gain_write),
+        .gain_scaled   (loop_gain_scaled),
+        .arith_start   (loop_arith_start),
+        .arith_divide  (loop_arith_divide),
+        .arith_chain   (loop_arith_chain),
+        .arith_bits    (loop_arith_bits),
+        .arith_a       (loop_arith_a),
+        .arith_b       (loop_arith_b),
+        .arith_done    (arith_done),
+        .arith_result  (arith_result)
     );
 
-    assign gain_write = cal_gain_write || loop_gain_write;
-    assign gain_value = cal_gain_write ? cal_gain_value : loop_gain_value;
+    // GAIN from Kp in 2^-13 LSB: Kp in 2^-9 LSB, and Ki = Kp/40 in 2^-15 LSB,
+    // a tenth of the scaled value, taken as 51/512 of it
+    logic [11:0] gain_scaled;
+    logic [8:0]  ki_full;
+    logic [8:0]  kp_full;
 
-    // band, load and jump, registered together so that a band switch and its
-    // fine jump go out in the same slot
+    assign gain_write  = cal_gain_write || loop_gain_write;
+    assign gain_scaled = cal_gain_write ? cal_gain_scaled : loop_gain_scaled;
+    assign ki_full     = 9'(({1'b0, gain_scaled, 5'd0} + {2'b00, gain_scaled, 4'd0} + {5'd0, gain_scaled, 1'b0}
+                             + {6'd0, gain_scaled} + 18'd256) >> 9);
+    assign kp_full     = 9'((13'(gain_scaled) + 13'd8) >> 4);
+    assign gain_value  = {ki_full > 9'd255 ? 8'd255 : (ki_full == 9'd0 ? 8'd1 : ki_full[7:0]),
+                          kp_full > 9'd255 ? 8'd255 : (kp_full == 9'd0 ? 8'd1 : kp_full[7:0])};
+
+    // band, load, jump and the hop's controls, registered together so that a
+    // band switch and its fine jump go out in the same slot
     logic               filter_jump;
-    logic signed [12:0] filter_jump_amount;
+    logic signed [13:0] filter_amount;
+    logic               filter_hold;
+    logic               filter_freeze;
+    logic               bank_pulse;
+    logic               bank_short;
+    logic [4:0]         bank_pulse_band;
     logic               from_registers;
 
     assign from_registers = state == IDLE || manual;
@@ -357,7 +416,12 @@ module pll_ctrl #(
             band_now           <= BAND_RESET[4:0];
             load_sel           <= LOAD_RESET[0];
             filter_jump        <= 1'b0;
-            filter_jump_amount <= '0;
+            filter_amount      <= '0;
+            filter_hold        <= 1'b0;
+            filter_freeze      <= 1'b0;
+            bank_pulse         <= 1'b0;
+            bank_short         <= 1'b0;
+            bank_pulse_band    <= '0;
             p                  <= NDIV_RESET[4:2];
             s                  <= NDIV_RESET[1:0];
         end else begin
@@ -374,7 +438,12 @@ module pll_ctrl #(
                 load_sel <= cal_load_value;
 
             filter_jump        <= loop_jump;
-            filter_jump_amount <= loop_jump_amount;
+            filter_amount      <= loop_amount;
+            filter_hold        <= loop_hold;
+            filter_freeze      <= loop_freeze;
+            bank_pulse         <= loop_pulse;
+            bank_short         <= loop_pulse_short;
+            bank_pulse_band    <= loop_pulse_band;
 
             // the load test counts at N' = 4P + 3
             p <= ndiv[4:2];
@@ -391,7 +460,7 @@ module pll_ctrl #(
 
     assign filter_preset = state == IDLE || state == RESET || state == BIAS || state == HALT
                         || state == BAND_SEARCH || state == LOAD_SELECT || state == FINE_FLL;
-    assign filter_run    = !filter_preset && state != ALIGN && state != GAIN_CAL;
+    assign filter_run    = !filter_preset && state != ALIGN && state != GAIN_CAL && !filter_hold;
     assign gear_acquire  = state == ACQUIRE || state == REACQUIRE || loop_gear;
     assign preset_word   = (state == BAND_SEARCH || state == LOAD_SELECT || state == FINE_FLL) ? cal_word
                                                                                               : fine_preset;
@@ -405,10 +474,10 @@ module pll_ctrl #(
         .preset      (filter_preset),
         .run         (filter_run),
         .acquire     (gear_acquire),
+        .freeze      (filter_freeze),
         .preset_word (preset_word),
-        .offset      (state == GAIN_CAL ? loop_offset : 9'sd0),
+        .amount      (filter_amount),
         .jump        (filter_jump),
-        .jump_amount (filter_jump_amount),
         .kp          (kp),
         .ki          (ki),
         .negative    (code_decoded < 0),
@@ -419,12 +488,13 @@ module pll_ctrl #(
 
     pll_dither #(
         .WORD_RESET (FINE_RESET[14:0]),
-        .BANK_RESET (bank_code(BAND_RESET[4:0]))
+        .BAND_RESET (BAND_RESET[4:0])
     ) dither (
         .ref_clk    (ref_clk),
         .ref_rst_n  (ref_rst_n),
         .word_next  (word_next),
-        .bank_next  (bank_code(band_now)),
+        .band_next  (bank_pulse ? bank_pulse_band : band_now),
+        .short_next (bank_short),
         .fclk       (fclk),
         .fclk_rst_n (fclk_rst_n),
         .fine       (fine),

@@ -1,9 +1,12 @@
 `timescale 1ns/1ps
 // Proportional-integral loop filter in fine LSBs, updated on the falling edge
-// of ref_clk that captures the TDC: u = I + J - Kp c, then I = I + J - Ki c,
-// where J is a one-off jump that comes with a band switch. The integrator has
-// 16 fractional bits, Ki is in 2^-15 LSB and Kp in 2^-9 LSB, so every step is
-// exact and only the output is rounded, to the nearest 1/256 LSB.
+// of ref_clk that captures the TDC: u = I + A - Kp c, then I = I + J - Ki c,
+// where A is an amount added to the word and J the same amount when it jumps
+// the integrator with a band switch. The integrator has 16 fractional bits, Ki
+// is in 2^-15 LSB and Kp in 2^-9 LSB, so every step is exact and only the
+// output is rounded, to the nearest 1/256 LSB. A held filter keeps the
+// integrator and gives its rounded value plus A. A frozen one runs on the mean
+// code before the freeze, so that the word goes on following a drift.
 module pll_filter #(
     parameter logic [14:0] WORD_RESET = 15'h4000,
     parameter logic [15:0] GAIN_RESET = 16'h4E31
@@ -13,10 +16,10 @@ module pll_filter #(
     input  logic               preset,
     input  logic               run,
     input  logic               acquire,
+    input  logic               freeze,
     input  logic [14:0]        preset_word,
-    input  logic signed [8:0]  offset,
+    input  logic signed [13:0] amount,
     input  logic               jump,
-    input  logic signed [12:0] jump_amount,
     input  logic [7:0]         kp,
     input  logic [7:0]         ki,
     input  logic               negative,
@@ -56,12 +59,32 @@ module pll_filter #(
         end
     end
 
-    // jump, added ahead of the code
-    logic signed [26:0] jump_term;
+    // amount in 1/64 LSB, added ahead of the code
+    logic signed [26:0] amount_term;
     logic signed [26:0] jumped;
+    logic signed [26:0] raised;
 
-    assign jump_term = jump ? 27'(jump_amount) <<< 12 : 27'sd0;
-    assign jumped = $signed({4'b0000, integ}) + jump_term;
+    assign amount_term = 27'(amount) <<< 10;
+    assign raised = $signed({4'b0000, integ}) + amount_term;
+    assign jumped = jump ? raised : $signed({4'b0000, integ});
+
+    // The code, or in a freeze the mean code before it, rounded. A single
+    // code of a loop that lags a drift can be one off its mean, which would
+    // put the proportional term and the integrator's slope that far off.
+    logic signed [10:0] code_mean;
+    logic signed [10:0] code_scaled;
+    logic signed [5:0]  mean_rounded;
+    logic               frozen_negative;
+    logic [3:0]         frozen_magnitude;
+    logic               code_negative;
+    logic [3:0]         code_magnitude;
+
+    assign code_scaled      = negative ? -$signed({1'b0, magnitude, 6'd0}) : $signed({1'b0, magnitude, 6'd0});
+    assign mean_rounded     = 6'((code_mean + 11'sd32) >>> 6);
+    assign frozen_negative  = mean_rounded < 0;
+    assign frozen_magnitude = 4'(mean_rounded < 0 ? -mean_rounded : mean_rounded);
+    assign code_negative    = freeze ? frozen_negative : negative;
+    assign code_magnitude   = freeze ? frozen_magnitude : magnitude;
 
     // steps for this code and gear
     logic [8:1]  step_select;
@@ -72,7 +95,7 @@ module pll_filter #(
 
     always_comb
         for (int m = 1; m <= 8; m++)
-            step_select[m] = magnitude == 4'(m);
+            step_select[m] = code_magnitude == 4'(m);
 
     assign kp_selected = ({11{step_select[1]}} & 11'(kp_base))
                        | ({11{step_select[2]}} & (11'(kp_base) << 1))
@@ -109,14 +132,14 @@ module pll_filter #(
     logic [14:0]        held_clipped;
     logic [22:0]        i_clipped;
 
-    assign u_half = 20'(jumped >>> 7) + 20'sd1;
-    assign u_word = negative ? (u_half + $signed({8'd0, p_step})) >>> 1
-                             : (u_half - $signed({8'd0, p_step})) >>> 1;
-    assign i_next = negative ? jumped + $signed({13'd0, i_step})
-                             : jumped - $signed({13'd0, i_step});
+    assign u_half = 20'(raised >>> 7) + 20'sd1;
+    assign u_word = code_negative ? (u_half + $signed({8'd0, p_step})) >>> 1
+                                  : (u_half - $signed({8'd0, p_step})) >>> 1;
+    assign i_next = code_negative ? jumped + $signed({13'd0, i_step})
+                                  : jumped - $signed({13'd0, i_step});
 
     assign integ_rounded = ({1'b0, integ[22:7]} + 17'd1) >> 1;
-    assign held_word = $signed({1'b0, integ_rounded}) + 18'(offset);
+    assign held_word = $signed({1'b0, integ_rounded}) + (18'(amount) <<< 2);
 
     assign u_clipped = u_word < 0 ? 15'd0 : (u_word > 20'sd32767 ? 15'h7FFF : 15'(u_word));
     assign held_clipped = held_word < 0 ? 15'd0 : (held_word > 18'sd32767 ? 15'h7FFF : 15'(held_word));
@@ -125,12 +148,18 @@ module pll_filter #(
     assign word_next = preset ? preset_word : (run ? u_clipped : held_clipped);
 
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            integ <= {WORD_RESET, 8'h00};
-        else if (preset)
-            integ <= {preset_word, 8'h00};
-        else if (run)
-            integ <= i_clipped;
+        if (!rst_n) begin
+            integ     <= {WORD_RESET, 8'h00};
+            code_mean <= '0;
+        end else begin
+            if (preset)
+                integ <= {preset_word, 8'h00};
+            else if (run)
+                integ <= i_clipped;
+            // mean over about 8 codes, with 6 fractional bits
+            if (!freeze)
+                code_mean <= code_mean + ((code_scaled - code_mean) >>> 3);
+        end
     end
 
 endmodule

@@ -1,10 +1,12 @@
 `timescale 1ns/1ps
 // Calibrations that run with the loop closed: the loop gain (GAIN_CAL), the
 // band steps at cold start (STEP_CAL) and band tracking in lock. GAIN_CAL
-// freezes the integrator, offsets the fine word by half an LSB each way and
-// times the slide of the divider edge across 12 TDC codes. STEP_CAL and
-// tracking switch the band together with a jump of the integrator, and learn
-// each step from the settled integrator, as it would be at the cold start.
+// holds the integrator, offsets the fine word by half an LSB each way and
+// times the slide of the divider edge across 12 TDC codes. Every band switch
+// is a hop: with the filter held or frozen, the new band and its fine jump are
+// pulsed for a cycle, then for longer as the phase slip allows, each slip
+// corrects the jump and a one-cycle return puts the phase back, and only then
+// does the band move for good.
 module pll_loopcal (
     input  logic               clk,
     input  logic               rst_n,
@@ -14,57 +16,67 @@ module pll_loopcal (
     input  logic               tracking,
     input  logic signed [4:0]  code,
     input  logic               saturated,
-    input  logic [22:0]        integ,
+    input  logic [6:0]         fine_now,
     input  logic [4:0]         band_now,
-    input  logic [9:0]         counted_down,
-    input  logic [9:0]         counted_up,
+    input  logic [7:0]         kp,
     input  logic [4:0]         ndiv,
-    input  logic [11:0]        fine_span,
+    input  logic [11:0]        counted_step,
+    input  logic               counted_below,
     output logic               band_write,
     output logic [4:0]         band_value,
     output logic               jump,
-    output logic signed [12:0] jump_amount,
-    output logic signed [8:0]  offset,
+    output logic signed [13:0] amount,
+    output logic               hold,
+    output logic               freeze,
+    output logic               pulse,
+    output logic               pulse_short,
+    output logic [4:0]         pulse_band,
     output logic               gear_acquire,
     output logic               done,
     output logic               error_set,
     output logic               gain_write,
-    output logic [15:0]        gain_value
+    output logic [11:0]        gain_scaled,
+    output logic               arith_start,
+    output logic               arith_divide,
+    output logic               arith_chain,
+    output logic [4:0]         arith_bits,
+    output logic [15:0]        arith_a,
+    output logic [31:0]        arith_b,
+    input  logic               arith_done,
+    input  logic [31:0]        arith_result
 );
 
     // cycles
     localparam int LEG_TIMEOUT = 256;
     localparam int ACQUIRE_RUN = 16;
     localparam int STEP_SETTLE = 32;
-    localparam int TRACK_WINDOW = 100;
+    localparam int MOVE_GEAR = 100;
 
-    // fine word offset of half an LSB, in 1/256 LSB
-    localparam logic signed [8:0] HALF_LSB = 9'sd128;
+    // A control set on one edge shows fully in the code seen five edges
+    // later: one edge through pll_ctrl's register, half a cycle to the slot,
+    // up to three fclk periods into the DCO (1.5 cycles at N = 16), a cycle
+    // to the TDC sample and half a cycle to its capture.
+    localparam int LATENCY = 5;
+
+    // fine offsets and jumps in 1/64 LSB
+    localparam logic signed [13:0] HALF_LSB = 14'sd32;
 
     // middle 3/4 of the fine range
     localparam logic [6:0] FINE_FLOOR = 7'd16;
     localparam logic [6:0] FINE_CEILING = 7'd112;
 
-    // steps kept for the 8 transitions below the found band and the 8 above
-    localparam int SPAN = 16;
-    localparam int CENTRE = 8;
-
     typedef enum logic [3:0] {
-        LOOP_IDLE        = 4'd0,
-        GAIN_LEG1        = 4'd1,
-        GAIN_LEG2        = 4'd2,
-        GAIN_LEG3        = 4'd3,
-        GAIN_MATH        = 4'd4,
-        STEP_BEGIN       = 4'd5,
-        STEP_ISSUE       = 4'd6,
-        STEP_ACQUIRE     = 4'd7,
-        STEP_SETTLE_WAIT = 4'd8,
-        FILL             = 4'd9,
-        TRACK_WATCH      = 4'd10,
-        TRACK_MOVE       = 4'd11,
-        TRACK_NEXT       = 4'd12,
-        TRACK_ADJUST     = 4'd13,
-        TRACK_NORMAL     = 4'd14
+        LOOP_IDLE     = 4'd0,
+        GAIN_LEG1     = 4'd1,
+        GAIN_LEG2     = 4'd2,
+        GAIN_LEG3     = 4'd3,
+        STEP_BEGIN    = 4'd4,
+        STEP_HOP      = 4'd5,
+        STEP_ACQUIRE  = 4'd6,
+        STEP_FINISH   = 4'd7,
+        TRACK_WATCH   = 4'd8,
+        TRACK_HOP     = 4'd9,
+        TRACK_SETTLE  = 4'd10
     } phase_t;
 
     phase_t phase;
@@ -76,217 +88,236 @@ module pll_loopcal (
     logic [7:0] n_plus;
     logic [7:0] n_minus;
 
+    // Steps in 1/64 LSB: the lower step is the fine word's rise from the band
+    // to the one below, the upper one its fall to the one above. Tracking
+    // keeps both, each as last used moving up and moving down, because a move
+    // up switches near fine 112 and a move down near fine 16 and the fine step
+    // differs along the code. STEP_CAL learns them for both directions at
+    // once, and the next band's steps are predicted by the ratio of the two
+    // learned at cold start (Q2.10).
+    logic [11:0] lower_up, lower_down;
+    logic [11:0] upper_up, upper_down;
+    logic [11:0] ratio;
+    logic [11:0] step_lower;
+    logic [11:0] step_upper;
+
+    assign step_lower = lower_up;
+    assign step_upper = upper_up;
+
     // STEP_CAL
-    typedef enum logic [1:0] {
-        LEG_DOWN   = 2'd0,
-        LEG_UP     = 2'd1,
-        LEG_RETURN = 2'd2
-    } leg_t;
-
-    leg_t        leg;
     logic [4:0]  found;
-    logic [22:0] integ_found;
-    logic [4:0]  near_run;
+    logic        second_leg;
     logic [5:0]  settle_timer;
-    logic [9:0]  learned_down;
-    logic [9:0]  learned_up;
-    logic        down_learned;
-    logic        up_learned;
-
-    // Step tables in 1/16 LSB. Entry i is the step between bands
-    // found - 8 + i and found - 7 + i, one table for moves up and one for
-    // moves down: a move up switches near fine 112 and a move down near fine
-    // 16, and the step in LSBs differs between the two because the fine step
-    // differs between bands.
-    logic [9:0]      up_steps [SPAN];
-    logic [9:0]      down_steps [SPAN];
-    logic [SPAN-1:0] up_refined;
-    logic [SPAN-1:0] down_refined;
-    logic            filled;
-    logic [3:0]      fill_index;
-
-    function automatic logic [3:0] entry_of(input logic [4:0] lower_band, input logic [4:0] centre_band);
-        logic signed [6:0] offset_from;
-        offset_from = $signed({2'b00, lower_band}) - $signed({2'b00, centre_band}) + 7'sd8;
-        if (offset_from < 0)
-            entry_of = 4'd0;
-        else if (offset_from > 7'sd15)
-            entry_of = 4'd15;
-        else
-            entry_of = offset_from[3:0];
-    endfunction
+    logic [4:0]  near_run;
+    logic        lower_learned;
+    logic        upper_learned;
+    logic        steps_learned;
 
     // tracking
     logic        moving_up;
-    logic [3:0]  move_index;
-    logic [22:0] integ_before;
-    logic [22:0] integ_earlier;
-    logic [22:0] integ_trend;
-    logic        trend_valid;
-    logic [6:0]  watch_timer;
-    logic [6:0]  move_timer;
-    logic [9:0]  step_use;
-    logic        step_adjusted;
+    logic [6:0]  track_timer;
 
-    // Drift since the cold start, as the fine word would have moved with no
-    // band switch (the integrator plus the steps taken, in 1/16 LSB, less its
-    // value at the found band). For a DCO whose fine step scales with its
-    // frequency, a step scales as 1 - d, and d = -drift_word Kf / f0 where
-    // f0 / Kf = 1024 N / (the FLL's count span) LSBs.
-    logic signed [14:0] steps_taken;
-    logic signed [15:0] drift_word;
-    logic signed [15:0] drift_at_switch;
-    logic [15:0]        scale;
-    logic               scale_ready;
-
-    // code tests
     logic code_near;
 
     assign code_near = !saturated && code >= -5'sd2 && code <= 5'sd2;
 
-    // integrator differences in 1/16 LSB, rounded
-    function automatic logic [9:0] step_from(input logic [22:0] high, input logic [22:0] low);
-        logic [23:0] difference;
-        logic [11:0] rounded;
-        difference = {1'b0, high} - {1'b0, low};
-        rounded = 12'((difference + 24'd2048) >> 12);
-        if (difference[23])
-            step_from = 10'd0;
-        else if (rounded > 12'd1023)
-            step_from = 10'd1023;
+    // hop
+    typedef enum logic [2:0] {
+        HOP_OFF     = 3'd0,
+        HOP_SETTLE  = 3'd1,
+        HOP_READY   = 3'd2,
+        HOP_PULSE   = 3'd3,
+        HOP_WAIT    = 3'd4,
+        HOP_RETURN  = 3'd5,
+        HOP_RECOVER = 3'd6
+    } hop_t;
+
+    hop_t               hop;
+    logic [4:0]         hop_to;
+    logic signed [13:0] hop_word;
+    logic [2:0]         hop_shift;
+    logic [2:0]         hop_last;
+    logic [4:0]         hop_timer;
+    logic signed [4:0]  code_ref;
+    logic signed [4:0]  code_after;
+    logic               hop_centred;
+    logic               hop_short;
+    logic [2:0]         hop_stages;
+    logic               hop_final;
+    logic               hop_done;
+    logic [12:0]        slip_gain_short;
+
+    // Phase slip to fine word: a slip of one code a cycle is n/24 LSB, where
+    // GAIN_CAL found Kp = 0.085 n/24 LSB, so 1/256 LSB a code is
+    // 512/(0.085 x 256) Kp codes, about 47/8 of them. A slip over one fclk
+    // period, 8/N cycles, is worth N/8 times more.
+    logic [13:0] kp_times47;
+    logic [10:0] slip_gain;
+
+    assign kp_times47 = {kp, 5'b00000} + {1'b0, kp, 4'b0000} - {6'b000000, kp};
+    assign slip_gain  = 11'((kp_times47 + 14'd4) >> 3);
+
+    // slip times gain, in 1/256 LSB
+    logic signed [5:0]  slip_code;
+    logic [4:0]         slip_magnitude;
+    logic [12:0]        slip_factor;
+    logic [17:0]        slip_product;
+    logic signed [18:0] slip_lsb;
+
+    assign slip_code      = hop == HOP_WAIT ? 6'(code) - 6'(code_ref) : (hop == HOP_READY ? 6'(code) : 6'(code_after));
+    assign slip_magnitude = slip_code[5] ? 5'(-slip_code) : 5'(slip_code);
+    assign slip_factor    = hop == HOP_WAIT && hop_short ? slip_gain_short : 13'(slip_gain);
+    assign slip_product   = slip_magnitude * slip_factor;
+    assign slip_lsb       = slip_code[5] ? -$signed({1'b0, slip_product}) : $signed({1'b0, slip_product});
+
+    // the slip over a pulse of 2^shift cycles, and the phase, in 1/64 LSB
+    logic signed [18:0] correction;
+    logic signed [18:0] phase_return;
+
+    assign correction   = (slip_lsb + (19'sd2 <<< hop_shift)) >>> (hop_shift + 3'd2);
+    assign phase_return = -((slip_lsb + 19'sd2) >>> 2);
+
+    function automatic logic signed [13:0] limit_word(input logic signed [18:0] value);
+        if (value > 19'sd8191)
+            limit_word = 14'sd8191;
+        else if (value < -19'sd8191)
+            limit_word = -14'sd8191;
         else
-            step_from = rounded[9:0];
+            limit_word = value[13:0];
     endfunction
 
-    // The integrator keeps following the drift during the settling window, so
-    // the trend over the window before the switch is taken off the difference
-    function automatic logic [9:0] step_less_trend(input logic [22:0] high, input logic [22:0] low,
-                                                   input logic [22:0] trend_high, input logic [22:0] trend_low);
-        logic signed [25:0] difference;
-        logic signed [25:0] rounded;
-        difference = $signed({3'b000, high}) - $signed({3'b000, low})
-                   + $signed({3'b000, trend_high}) - $signed({3'b000, trend_low});
-        rounded = (difference + 26'sd2048) >>> 12;
-        if (rounded < 0)
-            step_less_trend = 10'd0;
-        else if (rounded > 26'sd1023)
-            step_less_trend = 10'd1023;
-        else
-            step_less_trend = rounded[9:0];
+    logic [12:0] hop_size;
+
+    assign hop_size = hop_word[13] ? 13'(-hop_word) : 13'(hop_word);
+
+    function automatic logic [11:0] limit_magnitude(input logic [12:0] value);
+        limit_magnitude = value > 13'd4095 ? 12'd4095 : (value == 13'd0 ? 12'd1 : value[11:0]);
     endfunction
 
-    // Kp (2^-9 LSB) and Ki = Kp/40 (2^-15 LSB) from Kp in 2^-13 LSB
-    function automatic logic [15:0] gains_from(input logic [11:0] scaled);
-        logic [19:0] kp_full;
-        logic [19:0] ki_full;
-        kp_full = (20'(scaled) + 20'd8) >> 4;
-        ki_full = (20'(scaled) * 20'd205 + 20'd1024) >> 11;
-        gains_from[7:0]  = kp_full > 20'd255 ? 8'd255 : (kp_full == 20'd0 ? 8'd1 : kp_full[7:0]);
-        gains_from[15:8] = ki_full > 20'd255 ? 8'd255 : (ki_full == 20'd0 ? 8'd1 : ki_full[7:0]);
-    endfunction
+    // The next pulse is as long as the slip of this one allows. A pulse can
+    // be one fclk period longer or shorter than planned, when an fclk edge
+    // falls close to the slot's write, so a slip of more than 3 codes is
+    // measured again at the same length, and a saturated one bounds nothing.
+    logic [2:0] shift_next;
 
-    // divider: Kp from the two legs, a step predicted from its neighbour by
-    // the ratio of the two steps learned at cold start, the drift scale, or a
-    // step's change with the drift
-    typedef enum logic [1:0] {
-        DIVIDE_GAIN  = 2'd0,
-        DIVIDE_RATIO = 2'd1,
-        DIVIDE_SCALE = 2'd2,
-        DIVIDE_DRIFT = 2'd3
-    } divide_t;
+    assign shift_next = (saturated || slip_magnitude > 5'd3) ? hop_shift
+                      : (slip_magnitude > 5'd1 ? hop_shift + 3'd1 : hop_shift + 3'd2);
 
-    divide_t     divide_mode;
-    logic        divide_start;
-    logic [31:0] divide_dividend;
-    logic [15:0] divide_divisor;
-    logic [4:0]  divide_bits;
-    logic        divide_busy;
-    logic        divide_done;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [15:0] quotient;
-    /* verilator lint_on UNUSEDSIGNAL */
-    logic [9:0]  predict_from;
-    logic        predict_up;
-    logic [9:0]  ratio_num;
-    logic [9:0]  ratio_den;
-    logic [9:0]  factor_a;
-    logic [11:0] factor_b;
-    logic [21:0] product;
+    // the end of a pulse's measurement: the jump corrected, the next pulse's
+    // length, and the phase returned unless it is within a code of zero
+    task automatic stage_end();
+        hop         <= hop_t'((saturated || code > 5'sd1 || code < -5'sd1) ? HOP_RETURN : HOP_READY);
+        code_after  <= code;
+        hop_word    <= limit_word(19'(hop_word) - correction);
+        hop_stages  <= hop_stages + 3'd1;
+        hop_centred <= 1'b0;
+        if (hop_short) begin
+            hop_short <= saturated;
+            hop_final <= hop_stages == 3'd7;
+        end else begin
+            hop_shift <= shift_next > hop_last ? hop_last : shift_next;
+            hop_final <= (hop_shift == hop_last && shift_next != hop_shift) || hop_stages == 3'd7;
+        end
+    endtask
+
+    // arithmetic
+    typedef enum logic [2:0] {
+        MATH_NONE          = 3'd0,
+        MATH_GAIN_PRODUCT  = 3'd1,
+        MATH_GAIN_QUOTIENT = 3'd2,
+        MATH_RATIO         = 3'd3,
+        MATH_NEAR          = 3'd4,
+        MATH_FAR           = 3'd5,
+        MATH_SHORT         = 3'd6
+    } math_t;
+
+    math_t       math;
+    logic        math_wait;
     logic [8:0]  pair_sum;
-    logic [11:0] drift_magnitude;
+    logic [13:0] n_minus_times58;
 
-    pll_divide divider (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .start    (divide_start),
-        .dividend (divide_dividend),
-        .divisor  (divide_divisor),
-        .bits     (divide_bits),
-        .busy     (divide_busy),
-        .done     (divide_done),
-        .quotient (quotient)
-    );
+    assign pair_sum = {1'b0, n_plus} + {1'b0, n_minus};
+    assign n_minus_times58 = {n_minus, 6'b000000} - {4'b0000, n_minus, 2'b00} - {5'b00000, n_minus, 1'b0};
 
-    assign ratio_num = !(down_learned && up_learned) ? 10'd1 : (predict_up ? learned_up : learned_down);
-    assign ratio_den = !(down_learned && up_learned) ? 10'd1 : (predict_up ? learned_down : learned_up);
-    assign drift_magnitude = drift_at_switch[15] ? (-drift_at_switch > 16'sd4095 ? 12'd4095 : 12'(-drift_at_switch))
-                                                 : (drift_at_switch > 16'sd4095 ? 12'd4095 : 12'(drift_at_switch));
-    assign factor_a  = divide_mode == DIVIDE_GAIN ? {2'b00, n_plus} : predict_from;
-    assign factor_b  = divide_mode == DIVIDE_GAIN ? {4'h0, n_minus}
-                     : (divide_mode == DIVIDE_DRIFT ? drift_magnitude : {2'b00, ratio_num});
-    assign product   = factor_a * factor_b;
-    assign pair_sum  = {1'b0, n_plus} + {1'b0, n_minus};
+    // The predictions: up, the next step is this one times the ratio; down,
+    // divided by it
+    logic [11:0] predict_from;
 
+    assign predict_from = math == MATH_NEAR ? (moving_up ? lower_up : upper_down)
+                                            : (moving_up ? lower_down : upper_up);
+
+    // The operations run over 12 bits, so products come out shifted up by 4
+    // and dividends go in shifted up by 4. The short pulse's gain runs over 5.
     always_comb begin
-        case (divide_mode)
-            DIVIDE_GAIN: begin
-                divide_dividend = (32'(product) << 6) - (32'(product) << 2) - (32'(product) << 1)
-                                + 32'(pair_sum >> 1);
-                divide_divisor  = 16'(pair_sum);
-                divide_bits     = 5'd12;
+        arith_divide = 1'b1;
+        arith_chain  = 1'b0;
+        arith_bits   = 5'd12;
+        arith_a      = '0;
+        arith_b      = '0;
+        case (math)
+            MATH_GAIN_PRODUCT: begin
+                arith_divide = 1'b0;
+                arith_a      = 16'(n_minus_times58);
+                arith_b      = 32'(n_plus);
             end
-            DIVIDE_RATIO: begin
-                divide_dividend = 32'(product) + 32'(ratio_den >> 1);
-                divide_divisor  = 16'(ratio_den);
-                divide_bits     = 5'd10;
+            MATH_GAIN_QUOTIENT: begin
+                arith_chain = 1'b1;
+                arith_a     = 16'(pair_sum);
             end
-            DIVIDE_SCALE: begin
-                divide_dividend = {13'd0, ndiv, 14'd0} + 32'(fine_span >> 1);
-                divide_divisor  = {4'h0, fine_span};
-                divide_bits     = 5'd16;
+            MATH_RATIO: begin
+                arith_a = 16'(step_lower);
+                arith_b = 32'(step_upper) << 14;
+            end
+            MATH_SHORT: begin
+                arith_divide = 1'b0;
+                arith_bits   = 5'd5;
+                arith_a      = 16'(kp_times47);
+                arith_b      = 32'(ndiv);
             end
             default: begin
-                divide_dividend = 32'(product) + 32'(scale >> 1);
-                divide_divisor  = scale;
-                divide_bits     = 5'd10;
+                arith_divide = !moving_up;
+                arith_a      = 16'(ratio);
+                arith_b      = moving_up ? {16'd512, 4'h0, predict_from} : 32'(predict_from) << 14;
             end
         endcase
     end
 
-    logic signed [24:0] integ_moved;
+    // a step predicted from a product (ratio in Q2.10, shifted up by 4) or
+    // a quotient
+    function automatic logic [11:0] limit_step(input logic [31:0] value, input logic product);
+        logic [17:0] scaled;
+        scaled = product ? value[31:14] : {2'd0, value[15:0]};
+        limit_step = scaled > 18'd4095 ? 12'd4095 : (scaled == 18'd0 ? 12'd1 : scaled[11:0]);
+    endfunction
 
-    assign integ_moved = $signed({2'b00, integ}) - $signed({2'b00, integ_found});
-    assign drift_word  = 16'(integ_moved >>> 12) + 16'(steps_taken);
+    // tracking wants a move
+    logic want_up;
+    logic want_down;
 
-    // the step just learned or measured
-    logic [9:0] learned_now;
-    logic [9:0] measured_now;
+    assign want_up   = fine_now >= FINE_CEILING && band_now != 5'd31;
+    assign want_down = fine_now < FINE_FLOOR && band_now != 5'd0;
 
-    assign learned_now  = step_from(leg == LEG_DOWN ? integ : integ_found, leg == LEG_DOWN ? integ_found : integ);
-    assign measured_now = step_less_trend(moving_up ? integ_before : integ, moving_up ? integ : integ_before,
-                                          moving_up ? integ_before : integ_trend,
-                                          moving_up ? integ_trend : integ_before);
-
-    // the move that tracking wants, and its step
-    logic       want_up;
-    logic       want_down;
-    logic [3:0] want_index;
-    logic [9:0] want_step;
-
-    assign want_up    = integ[22:16] >= FINE_CEILING && band_now != 5'd31;
-    assign want_down  = integ[22:16] < FINE_FLOOR && band_now != 5'd0;
-    assign want_index = entry_of(want_up ? band_now : band_now - 5'd1, found);
-    assign want_step  = want_up ? up_steps[want_index] : down_steps[want_index];
+    // Start a hop to a band with a predicted jump. STEP_CAL holds the filter
+    // through a hop, on the integrator of a settled loop. Tracking freezes it
+    // instead, on the mean code, whose proportional term carries the lag
+    // behind a drift.
+    task automatic hop_begin(input logic [4:0] to, input logic down, input logic [12:0] size, input logic [2:0] last,
+                             input logic first_short, input logic drifting);
+        hop         <= HOP_SETTLE;
+        hop_to      <= to;
+        hop_word    <= down ? $signed({1'b0, size}) : -$signed({1'b0, size});
+        hop_shift   <= '0;
+        hop_last    <= last;
+        hop_timer   <= 5'(LATENCY - 1);
+        hop_centred <= 1'b0;
+        hop_short   <= first_short;
+        hop_stages  <= '0;
+        hop_final   <= 1'b0;
+        hold        <= !drifting;
+        freeze      <= drifting;
+        if (first_short)
+            math <= MATH_SHORT;
+    endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -296,98 +327,215 @@ module pll_loopcal (
             leg_count     <= '0;
             n_plus        <= '0;
             n_minus       <= '0;
-            leg           <= LEG_DOWN;
             found         <= '0;
-            integ_found   <= '0;
-            near_run      <= '0;
+            second_leg    <= 1'b0;
             settle_timer  <= '0;
-            learned_down  <= '0;
-            learned_up    <= '0;
-            down_learned  <= 1'b0;
-            up_learned    <= 1'b0;
-            for (int k = 0; k < SPAN; k++) begin
-                up_steps[k]   <= '0;
-                down_steps[k] <= '0;
-            end
-            up_refined    <= '0;
-            down_refined  <= '0;
-            filled        <= 1'b0;
-            fill_index    <= '0;
-            predict_from  <= '0;
-            predict_up    <= 1'b0;
+            near_run      <= '0;
+            lower_learned <= 1'b0;
+            upper_learned <= 1'b0;
+            steps_learned <= 1'b0;
+            lower_up      <= '0;
+            lower_down    <= '0;
+            upper_up      <= '0;
+            upper_down    <= '0;
+            ratio         <= 12'd1024;
             moving_up     <= 1'b0;
-            move_index    <= '0;
-            integ_before  <= '0;
-            integ_earlier <= '0;
-            integ_trend   <= '0;
-            trend_valid   <= 1'b0;
-            watch_timer   <= '0;
-            move_timer    <= '0;
-            step_use      <= '0;
-            step_adjusted <= 1'b0;
-            steps_taken   <= '0;
-            drift_at_switch <= '0;
-            scale         <= '0;
-            scale_ready   <= 1'b0;
-            divide_mode   <= DIVIDE_GAIN;
+            track_timer   <= '0;
+            hop           <= HOP_OFF;
+            hop_to        <= '0;
+            hop_word      <= '0;
+            hop_shift     <= '0;
+            hop_last      <= '0;
+            hop_timer     <= '0;
+            code_ref      <= '0;
+            code_after    <= '0;
+            hop_centred   <= 1'b0;
+            hop_short     <= 1'b0;
+            hop_stages    <= '0;
+            hop_final     <= 1'b0;
+            hop_done      <= 1'b0;
+            slip_gain_short <= '0;
+            math            <= MATH_NONE;
+            math_wait     <= 1'b0;
             band_write    <= 1'b0;
             band_value    <= '0;
             jump          <= 1'b0;
-            jump_amount   <= '0;
-            offset        <= '0;
+            hold          <= 1'b0;
+            freeze        <= 1'b0;
+            amount        <= '0;
+            pulse         <= 1'b0;
+            pulse_short   <= 1'b0;
+            pulse_band    <= '0;
             gear_acquire  <= 1'b0;
             done          <= 1'b0;
             error_set     <= 1'b0;
             gain_write    <= 1'b0;
-            gain_value    <= '0;
-            divide_start  <= 1'b0;
+            gain_scaled   <= '0;
+            arith_start   <= 1'b0;
         end else begin
-            band_write   <= 1'b0;
-            jump         <= 1'b0;
-            done         <= 1'b0;
-            error_set    <= 1'b0;
-            gain_write   <= 1'b0;
-            divide_start <= 1'b0;
+            band_write  <= 1'b0;
+            jump        <= 1'b0;
+            if (jump)
+                amount <= '0;
+            done        <= 1'b0;
+            error_set   <= 1'b0;
+            gain_write  <= 1'b0;
+            arith_start <= 1'b0;
+            hop_done    <= 1'b0;
 
             if (code_near)
                 near_run <= near_run == 5'(ACQUIRE_RUN) ? near_run : near_run + 5'd1;
             else
                 near_run <= '0;
 
+            // arithmetic, one operation at a time; a done seen while our own
+            // start is still out belongs to an earlier operation
+            if (math != MATH_NONE && !math_wait && !arith_start) begin
+                arith_start <= 1'b1;
+                math_wait   <= 1'b1;
+            end
+            if (arith_done && math_wait && !arith_start) begin
+                math_wait <= 1'b0;
+                case (math)
+                    MATH_GAIN_PRODUCT:
+                        math <= MATH_GAIN_QUOTIENT;
+                    MATH_GAIN_QUOTIENT: begin
+                        gain_write  <= 1'b1;
+                        gain_scaled <= arith_result[15:0] > 16'd4095 ? 12'd4095 : arith_result[11:0];
+                        math        <= MATH_NONE;
+                    end
+                    MATH_RATIO: begin
+                        ratio <= arith_result[15:0] > 16'd4095 ? 12'd4095 : arith_result[11:0];
+                        math  <= MATH_NONE;
+                    end
+                    MATH_SHORT: begin
+                        slip_gain_short <= arith_result[29:17];
+                        math            <= MATH_NONE;
+                    end
+                    MATH_NEAR: begin
+                        if (moving_up)
+                            upper_up <= limit_step(arith_result, 1'b1);
+                        else
+                            lower_down <= limit_step(arith_result, 1'b0);
+                        math <= MATH_FAR;
+                    end
+                    default: begin
+                        if (moving_up)
+                            upper_down <= limit_step(arith_result, 1'b1);
+                        else
+                            lower_up <= limit_step(arith_result, 1'b0);
+                        math <= MATH_NONE;
+                    end
+                endcase
+            end
+
+            // the hop, run for STEP_CAL and tracking
+            case (hop)
+                HOP_SETTLE: begin
+                    if (hop_timer != 5'd0)
+                        hop_timer <= hop_timer - 5'd1;
+                    else if (math == MATH_NONE && !math_wait)
+                        hop <= HOP_READY;
+                end
+
+                // The phase is put back to code 0 before the first pulse, and
+                // before any other when it is more than one code away, once a
+                // pulse. A phase still more than two codes away after that
+                // runs faster than the hop can measure, as when a drift turns,
+                // so the band moves on the jump as it stands.
+                HOP_READY: begin
+                    code_ref <= code;
+                    if (!hop_centred && (saturated || code > 5'sd1 || code < -5'sd1
+                                         || (hop_stages == 3'd0 && code != 5'sd0))) begin
+                        hop         <= HOP_RECOVER;
+                        hop_timer   <= 5'(LATENCY);
+                        hop_centred <= 1'b1;
+                        amount      <= limit_word(phase_return);
+                    end else if (hop_final || (hop_stages != 3'd0 && (saturated || code > 5'sd2 || code < -5'sd2))) begin
+                        hop         <= HOP_OFF;
+                        hop_done    <= 1'b1;
+                        hold        <= 1'b0;
+                        freeze      <= 1'b0;
+                        band_write  <= 1'b1;
+                        band_value  <= hop_to;
+                        jump        <= 1'b1;
+                        amount      <= hop_word;
+                    end else begin
+                        hop         <= HOP_PULSE;
+                        pulse       <= 1'b1;
+                        pulse_short <= hop_short;
+                        pulse_band  <= hop_to;
+                        amount      <= hop_word;
+                        hop_timer   <= hop_short ? 5'd0 : 5'((5'd1 << hop_shift) - 5'd1);
+                    end
+                end
+
+                HOP_PULSE: begin
+                    hop_timer <= hop_timer - 5'd1;
+                    if (hop_timer == 5'd0) begin
+                        hop         <= HOP_WAIT;
+                        pulse       <= 1'b0;
+                        pulse_short <= 1'b0;
+                        amount      <= '0;
+                        hop_timer   <= 5'(LATENCY - 1);
+                    end
+                end
+
+                // The slip over the pulse corrects the jump, eight pulses at
+                // most. The short pulse is repeated while it saturates, and
+                // then the one-cycle pulse follows.
+                HOP_WAIT: begin
+                    hop_timer <= hop_timer - 5'd1;
+                    if (hop_timer == 5'd0)
+                        stage_end();
+                end
+
+                // one cycle of fine offset that takes the phase back to zero
+                HOP_RETURN: begin
+                    hop       <= HOP_RECOVER;
+                    hop_timer <= 5'(LATENCY);
+                    amount    <= limit_word(phase_return);
+                end
+
+                HOP_RECOVER: begin
+                    amount    <= '0;
+                    hop_timer <= hop_timer - 5'd1;
+                    if (hop_timer == 5'd0)
+                        hop <= HOP_READY;
+                end
+
+                default: ;
+            endcase
+
             if (abort) begin
                 phase        <= LOOP_IDLE;
-                offset       <= '0;
+                hop          <= HOP_OFF;
+                hold         <= 1'b0;
+                freeze       <= 1'b0;
+                pulse        <= 1'b0;
+                pulse_short  <= 1'b0;
+                amount       <= '0;
                 gear_acquire <= 1'b0;
+                math         <= MATH_NONE;
+                math_wait    <= 1'b0;
             end else case (phase)
                 LOOP_IDLE: begin
-                    offset       <= '0;
                     gear_acquire <= 1'b0;
                     if (start_gain) begin
-                        phase       <= GAIN_LEG1;
-                        divide_mode <= DIVIDE_GAIN;
-                        offset    <= -HALF_LSB;
+                        phase     <= GAIN_LEG1;
+                        amount    <= -HALF_LSB;
                         leg_timer <= '0;
                     end else if (start_step) begin
-                        phase        <= STEP_BEGIN;
-                        settle_timer <= '0;
-                        found        <= band_now;
-                        down_learned <= 1'b0;
-                        up_learned   <= 1'b0;
-                        up_refined   <= '0;
-                        down_refined <= '0;
-                        filled       <= 1'b0;
-                        scale_ready  <= 1'b0;
-                        steps_taken  <= '0;
-                        gear_acquire <= 1'b1;
-                        leg          <= leg_t'(band_now != 5'd0 ? LEG_DOWN : LEG_UP);
-                    end else if (!filled && (down_learned || up_learned)) begin
-                        phase      <= FILL;
-                        fill_index <= 4'(CENTRE + 1);
-                    end else if (tracking && filled) begin
-                        phase         <= TRACK_WATCH;
-                        watch_timer   <= '0;
-                        trend_valid   <= 1'b0;
-                        step_adjusted <= 1'b0;
+                        phase         <= STEP_BEGIN;
+                        settle_timer  <= '0;
+                        found         <= band_now;
+                        second_leg    <= 1'b0;
+                        lower_learned <= 1'b0;
+                        upper_learned <= 1'b0;
+                        steps_learned <= 1'b0;
+                        gear_acquire  <= 1'b1;
+                    end else if (tracking && steps_learned) begin
+                        phase <= TRACK_WATCH;
                     end
                 end
 
@@ -396,11 +544,12 @@ module pll_loopcal (
                     leg_timer <= leg_timer + 9'd1;
                     if (code <= -5'sd7) begin
                         phase     <= GAIN_LEG2;
-                        offset    <= HALF_LSB;
+                        amount    <= HALF_LSB;
                         leg_timer <= '0;
                         armed     <= 1'b0;
                     end else if (leg_timer == 9'(LEG_TIMEOUT - 1)) begin
                         phase     <= LOOP_IDLE;
+                        amount    <= '0;
                         error_set <= 1'b1;
                     end
                 end
@@ -416,11 +565,12 @@ module pll_loopcal (
                     if (armed && code >= 5'sd6) begin
                         n_plus    <= leg_count[7:0] + 8'd1;
                         phase     <= GAIN_LEG3;
-                        offset    <= -HALF_LSB;
+                        amount    <= -HALF_LSB;
                         leg_timer <= '0;
                         armed     <= 1'b0;
                     end else if (leg_timer == 9'(LEG_TIMEOUT - 1)) begin
                         phase     <= LOOP_IDLE;
+                        amount    <= '0;
                         error_set <= 1'b1;
                     end
                 end
@@ -434,241 +584,155 @@ module pll_loopcal (
                         leg_count <= '0;
                     end
                     if (armed && code <= -5'sd7) begin
-                        n_minus      <= leg_count[7:0] + 8'd1;
-                        phase        <= GAIN_MATH;
-                        offset       <= '0;
-                        divide_start <= 1'b1;
+                        n_minus <= leg_count[7:0] + 8'd1;
+                        phase   <= LOOP_IDLE;
+                        amount  <= '0;
+                        math    <= MATH_GAIN_PRODUCT;
+                        done    <= 1'b1;
                     end else if (leg_timer == 9'(LEG_TIMEOUT - 1)) begin
                         phase     <= LOOP_IDLE;
+                        amount    <= '0;
                         error_set <= 1'b1;
                     end
                 end
 
-                // Kp = a k n / 12 with n = 2 n+ n- / (n+ + n-), a = 0.085 and
-                // k = 1/2: 3.625 n+ n- / (n+ + n-) in 2^-9 LSB
-                GAIN_MATH: if (divide_done) begin
-                    gain_write <= 1'b1;
-                    gain_value <= gains_from(quotient[11:0]);
-                    done       <= 1'b1;
-                    phase      <= LOOP_IDLE;
-                end
-
-                // The pull-in after GAIN_CAL leaves the integrator a few tenths
-                // of an LSB off, so it settles before it is taken as the
-                // found band's own word
+                // The pull-in after GAIN_CAL leaves the integrator a few
+                // tenths of an LSB off, so it settles before the first hop,
+                // which goes to the neighbour that the search counted. The
+                // gains from GAIN_CAL, worked out while the loop reacquires,
+                // are in by then.
                 STEP_BEGIN: begin
-                    settle_timer <= settle_timer + 6'd1;
-                    if (settle_timer == 6'(STEP_SETTLE - 1)) begin
-                        phase       <= STEP_ISSUE;
-                        integ_found <= integ;
+                    if (settle_timer != 6'(STEP_SETTLE - 1))
+                        settle_timer <= settle_timer + 6'd1;
+                    else if (math == MATH_NONE && !math_wait) begin
+                        phase <= STEP_HOP;
+                        hop_begin(counted_below ? found - 5'd1 : found + 5'd1, counted_below, 13'(counted_step),
+                                  3'd4, 1'b1, 1'b0);
                     end
                 end
 
-                // band switch with the fine jump
-                STEP_ISSUE: begin
-                    phase      <= STEP_ACQUIRE;
-                    band_write <= 1'b1;
-                    jump       <= 1'b1;
-                    near_run   <= '0;
-                    case (leg)
-                        LEG_DOWN: begin
-                            band_value  <= found - 5'd1;
-                            jump_amount <= $signed({3'b000, counted_down});
+                // The first hop learns one step. The second goes on from
+                // there to the other neighbour, two bands, taking the other
+                // step as equal to the first.
+                STEP_HOP: if (hop_done) begin
+                    phase    <= STEP_ACQUIRE;
+                    near_run <= '0;
+                    if (!second_leg) begin
+                        if (counted_below) begin
+                            lower_up      <= limit_magnitude(hop_size);
+                            lower_down    <= limit_magnitude(hop_size);
+                            lower_learned <= 1'b1;
+                        end else begin
+                            upper_up      <= limit_magnitude(hop_size);
+                            upper_down    <= limit_magnitude(hop_size);
+                            upper_learned <= 1'b1;
                         end
-                        LEG_UP: begin
-                            band_value  <= found + 5'd1;
-                            jump_amount <= -$signed({3'b000, counted_up})
-                                           - (down_learned ? $signed({3'b000, learned_down}) : 13'sd0);
-                        end
-                        default: begin
-                            band_value  <= found;
-                            jump_amount <= up_learned ? $signed({3'b000, learned_up})
-                                                      : -$signed({3'b000, learned_down});
-                        end
-                    endcase
+                    end else if (counted_below) begin
+                        upper_up      <= limit_magnitude(hop_size - 13'(step_lower));
+                        upper_down    <= limit_magnitude(hop_size - 13'(step_lower));
+                        upper_learned <= 1'b1;
+                    end else begin
+                        lower_up      <= limit_magnitude(hop_size - 13'(step_upper));
+                        lower_down    <= limit_magnitude(hop_size - 13'(step_upper));
+                        lower_learned <= 1'b1;
+                    end
                 end
 
                 STEP_ACQUIRE: if (near_run == 5'(ACQUIRE_RUN)) begin
-                    if (leg == LEG_RETURN) begin
-                        phase        <= LOOP_IDLE;
+                    if (!second_leg && (counted_below ? found != 5'd31 : found != 5'd0)) begin
+                        phase      <= STEP_HOP;
+                        second_leg <= 1'b1;
+                        hop_begin(counted_below ? found + 5'd1 : found - 5'd1, !counted_below,
+                                  {counted_below ? step_lower : step_upper, 1'b0}, 3'd4, 1'b0, 1'b0);
+                    end else begin
+                        // Back to the found band on the learned step, and on
+                        // to the lock wait. The ratio is worked out meanwhile.
+                        phase        <= STEP_FINISH;
+                        band_write   <= 1'b1;
+                        band_value   <= found;
+                        jump         <= 1'b1;
+                        amount       <= band_now < found ? -$signed({2'b00, step_lower}) : $signed({2'b00, step_upper});
                         gear_acquire <= 1'b0;
                         done         <= 1'b1;
-                    end else begin
-                        phase        <= STEP_SETTLE_WAIT;
-                        settle_timer <= '0;
+                        if (lower_learned && upper_learned)
+                            math <= MATH_RATIO;
+                        else
+                            ratio <= 12'd1024;
                     end
                 end
 
-                // The integrator settled: the learned step, the seed of both
-                // tables. A band at an end of the range learns one step only,
-                // which then stands for the other too.
-                STEP_SETTLE_WAIT: begin
-                    settle_timer <= settle_timer + 6'd1;
-                    if (settle_timer == 6'(STEP_SETTLE - 1)) begin
-                        phase <= STEP_ISSUE;
-                        if (leg == LEG_DOWN) begin
-                            learned_down             <= learned_now;
-                            down_learned             <= 1'b1;
-                            up_steps[CENTRE - 1]     <= learned_now;
-                            down_steps[CENTRE - 1]   <= learned_now;
-                            up_steps[CENTRE]         <= learned_now;
-                            down_steps[CENTRE]       <= learned_now;
-                            leg <= leg_t'(found != 5'd31 ? LEG_UP : LEG_RETURN);
-                        end else begin
-                            learned_up               <= learned_now;
-                            up_learned               <= 1'b1;
-                            up_steps[CENTRE]         <= learned_now;
-                            down_steps[CENTRE]       <= learned_now;
-                            if (!down_learned) begin
-                                up_steps[CENTRE - 1]   <= learned_now;
-                                down_steps[CENTRE - 1] <= learned_now;
-                            end
-                            leg <= LEG_RETURN;
-                        end
+                // A band at an end of the range learns one step only, which
+                // then stands for the other too
+                STEP_FINISH: if (math == MATH_NONE && !math_wait) begin
+                    if (!lower_learned) begin
+                        lower_up   <= upper_up;
+                        lower_down <= upper_up;
                     end
+                    if (!upper_learned) begin
+                        upper_up   <= lower_up;
+                        upper_down <= lower_up;
+                    end
+                    steps_learned <= 1'b1;
+                    phase         <= LOOP_IDLE;
                 end
 
-                // the rest of both tables from the two learned steps, each
-                // entry its neighbour times their ratio, outward
-                FILL: begin
-                    if (!divide_busy && !divide_start && !divide_done) begin
-                        divide_mode  <= divide_t'(scale_ready ? DIVIDE_RATIO : DIVIDE_SCALE);
-                        predict_up   <= fill_index > 4'(CENTRE);
-                        predict_from <= fill_index > 4'(CENTRE) ? up_steps[fill_index - 4'd1]
-                                                                : up_steps[fill_index + 4'd1];
-                        divide_start <= 1'b1;
-                    end
-                    if (divide_done && !scale_ready) begin
-                        scale       <= quotient;
-                        scale_ready <= 1'b1;
-                    end else if (divide_done) begin
-                        up_steps[fill_index]   <= quotient[9:0];
-                        down_steps[fill_index] <= quotient[9:0];
-                        if (fill_index == 4'(SPAN - 1))
-                            fill_index <= 4'(CENTRE - 2);
-                        else if (fill_index > 4'(CENTRE))
-                            fill_index <= fill_index + 4'd1;
-                        else if (fill_index != 4'd0)
-                            fill_index <= fill_index - 4'd1;
-                        else begin
-                            filled <= 1'b1;
-                            phase  <= LOOP_IDLE;
-                        end
-                    end
-                end
-
-                // band tracking while locked. The integrator is sampled every
-                // window, and a switch waits for the end of a window, so the
-                // trend before it covers exactly one window. The step is scaled
-                // to the drift first.
+                // band tracking while locked
                 TRACK_WATCH: begin
                     gear_acquire <= 1'b0;
-                    watch_timer  <= watch_timer == 7'(TRACK_WINDOW - 1) ? 7'd0 : watch_timer + 7'd1;
-                    if (watch_timer == 7'(TRACK_WINDOW - 1)) begin
-                        integ_earlier <= integ;
-                        trend_valid   <= 1'b1;
-                    end
-                    if (!(want_up || want_down))
-                        step_adjusted <= 1'b0;
                     if (!tracking) begin
                         phase <= LOOP_IDLE;
-                    end else if ((want_up || want_down) && !step_adjusted) begin
-                        phase           <= TRACK_ADJUST;
-                        moving_up       <= want_up;
-                        move_index      <= want_index;
-                        predict_from    <= want_step;
-                        drift_at_switch <= drift_word;
-                        divide_mode     <= DIVIDE_DRIFT;
-                    end else if ((want_up || want_down) && (want_up == moving_up) && trend_valid
-                                 && watch_timer == 7'(TRACK_WINDOW - 1)) begin
-                        phase         <= TRACK_MOVE;
-                        band_write    <= 1'b1;
-                        band_value    <= moving_up ? band_now + 5'd1 : band_now - 5'd1;
-                        jump          <= 1'b1;
-                        jump_amount   <= moving_up ? -$signed({3'b000, step_use}) : $signed({3'b000, step_use});
-                        steps_taken   <= moving_up ? steps_taken + $signed({5'b00000, step_use})
-                                                   : steps_taken - $signed({5'b00000, step_use});
-                        integ_before  <= integ;
-                        integ_trend   <= integ_earlier;
-                        move_timer    <= '0;
-                        gear_acquire  <= 1'b1;
-                        step_adjusted <= 1'b0;
+                    end else if (want_up) begin
+                        phase     <= TRACK_HOP;
+                        moving_up <= 1'b1;
+                        hop_begin(band_now + 5'd1, 1'b0, 13'(upper_up), 3'd3, 1'b0, 1'b1);
+                    end else if (want_down) begin
+                        phase     <= TRACK_HOP;
+                        moving_up <= 1'b0;
+                        hop_begin(band_now - 5'd1, 1'b1, 13'(lower_down), 3'd3, 1'b0, 1'b1);
                     end
                 end
 
-                // the table's step at the drift now: S (1 - d)
-                TRACK_ADJUST: begin
-                    if (!divide_busy && !divide_start && !divide_done)
-                        divide_start <= 1'b1;
+                // The step just used, as refined by the hop, is the new
+                // band's step back; the one beyond is predicted from it
+                TRACK_HOP: begin
                     if (!tracking) begin
-                        phase <= LOOP_IDLE;
-                    end else if (divide_done) begin
-                        step_use      <= drift_at_switch[15] ? predict_from - quotient[9:0] : predict_from + quotient[9:0];
-                        step_adjusted <= 1'b1;
-                        phase         <= TRACK_WATCH;
+                        phase       <= LOOP_IDLE;
+                        hop         <= HOP_OFF;
+                        hold        <= 1'b0;
+                        freeze      <= 1'b0;
+                        pulse       <= 1'b0;
+                        pulse_short <= 1'b0;
+                        amount      <= '0;
+                        math        <= MATH_NONE;
+                        math_wait   <= 1'b0;
+                    end else if (hop_done) begin
+                        phase        <= TRACK_SETTLE;
+                        gear_acquire <= 1'b1;
+                        track_timer  <= '0;
+                        math         <= MATH_NEAR;
+                        if (moving_up) begin
+                            lower_up   <= limit_magnitude(hop_size);
+                            lower_down <= upper_down;
+                            upper_up   <= limit_magnitude(hop_size);
+                        end else begin
+                            upper_down <= limit_magnitude(hop_size);
+                            upper_up   <= lower_up;
+                            lower_down <= limit_magnitude(hop_size);
+                        end
                     end
                 end
 
-                // acquisition gear while the loop settles on the new band,
-                // then the step from the integrator's settled difference
-                TRACK_MOVE: begin
-                    move_timer <= move_timer + 7'd1;
+                // acquisition gear while the loop settles on the new band
+                TRACK_SETTLE: begin
+                    track_timer <= track_timer + 7'd1;
                     if (!tracking) begin
                         phase        <= LOOP_IDLE;
                         gear_acquire <= 1'b0;
-                    end else if (move_timer == 7'(TRACK_WINDOW - 1)) begin
-                        predict_from  <= measured_now;
-                        gear_acquire  <= 1'b0;
-                        phase         <= TRACK_NORMAL;
-                        watch_timer   <= '0;
-                        integ_earlier <= integ;
-                        trend_valid   <= 1'b0;
-                    end
-                end
-
-                // the step measured, back to the drift of the cold start, and
-                // the steps taken corrected from the one used to the one measured
-                TRACK_NORMAL: begin
-                    watch_timer <= watch_timer + 7'd1;
-                    if (!divide_busy && !divide_start && !divide_done)
-                        divide_start <= 1'b1;
-                    if (!tracking) begin
-                        phase <= LOOP_IDLE;
-                    end else if (divide_done) begin
-                        if (moving_up) begin
-                            up_steps[move_index]   <= drift_at_switch[15] ? predict_from + quotient[9:0]
-                                                                          : predict_from - quotient[9:0];
-                            up_refined[move_index] <= 1'b1;
-                            steps_taken <= steps_taken + $signed({5'b00000, predict_from}) - $signed({5'b00000, step_use});
-                        end else begin
-                            down_steps[move_index]   <= drift_at_switch[15] ? predict_from + quotient[9:0]
-                                                                            : predict_from - quotient[9:0];
-                            down_refined[move_index] <= 1'b1;
-                            steps_taken <= steps_taken - $signed({5'b00000, predict_from}) + $signed({5'b00000, step_use});
-                        end
-                        phase <= TRACK_NEXT;
-                    end
-                end
-
-                // the next step the same way, from the one just refined,
-                // unless it was refined itself
-                TRACK_NEXT: begin
-                    watch_timer <= watch_timer + 7'd1;
-                    if (moving_up ? (move_index == 4'(SPAN - 1) || up_refined[move_index + 4'd1])
-                                  : (move_index == 4'd0 || down_refined[move_index - 4'd1])) begin
-                        phase <= TRACK_WATCH;
-                    end else if (!divide_busy && !divide_start && !divide_done) begin
-                        divide_mode  <= DIVIDE_RATIO;
-                        predict_up   <= moving_up;
-                        predict_from <= moving_up ? up_steps[move_index] : down_steps[move_index];
-                        divide_start <= 1'b1;
-                    end
-                    if (divide_done) begin
-                        if (moving_up)
-                            up_steps[move_index + 4'd1] <= quotient[9:0];
-                        else
-                            down_steps[move_index - 4'd1] <= quotient[9:0];
-                        phase <= TRACK_WATCH;
+                        math         <= MATH_NONE;
+                        math_wait    <= 1'b0;
+                    end else if (track_timer == 7'(MOVE_GEAR - 1) && math == MATH_NONE && !math_wait) begin
+                        phase        <= TRACK_WATCH;
+                        gear_acquire <= 1'b0;
                     end
                 end
 

@@ -140,6 +140,7 @@ end
 // A band switch with its fine jump must reach the DCO on one fclk edge: in
 // STEP_CAL and LOCKED every bank change at the outputs comes with a fine
 // change of at least 8 LSB on the same edge, and fine holds on the next edge
+// unless the bank moves again with it
 int         skew_faults = 0;
 int         bank_changes = 0;
 logic [8:0] shown_bank = 9'bx;
@@ -148,15 +149,17 @@ bit         after_change = 1'b0;
 
 always @(posedge fclk) begin
     int jump;
+    bit bank_moved;
     #0.01;
     jump = int'(fine) - int'(shown_fine);
-    if (after_change && (jump > 2 || jump < -2)) begin
+    bank_moved = {band_m, band_t} !== shown_bank && shown_bank !== 9'bx;
+    if (after_change && !bank_moved && (jump > 2 || jump < -2)) begin
         skew_faults++;
         if (skew_faults <= 5)
             $display("FAIL fine moved %0d LSB one fclk edge after a band switch at %0t", jump, $time);
     end
     after_change = 1'b0;
-    if ({band_m, band_t} !== shown_bank && shown_bank !== 9'bx && (state() == STEP_CAL || state() == LOCKED)) begin
+    if (bank_moved && (state() == STEP_CAL || state() == LOCKED)) begin
         bank_changes++;
         after_change = 1'b1;
         if (jump < 8 && jump > -8) begin

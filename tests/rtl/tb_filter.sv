@@ -9,10 +9,10 @@ module tb_filter;
     logic               preset = 1'b0;
     logic               run = 1'b0;
     logic               acquire = 1'b0;
+    logic               freeze = 1'b0;
     logic [14:0]        preset_word = 15'h4000;
-    logic signed [8:0]  offset = '0;
+    logic signed [13:0] amount = '0;
     logic               jump = 1'b0;
-    logic signed [12:0] jump_amount = '0;
     logic [7:0]         kp = 8'd49;
     logic [7:0]         ki = 8'd1;
     logic               negative = 1'b0;
@@ -22,8 +22,8 @@ module tb_filter;
     logic [22:0]        integ;
 
     pll_filter dut (
-        .clk (clk), .rst_n (rst_n), .preset (preset), .run (run), .acquire (acquire),
-        .preset_word (preset_word), .offset (offset), .jump (jump), .jump_amount (jump_amount),
+        .clk (clk), .rst_n (rst_n), .preset (preset), .run (run), .acquire (acquire), .freeze (freeze),
+        .preset_word (preset_word), .amount (amount), .jump (jump),
         .kp (kp), .ki (ki), .negative (negative), .magnitude (magnitude),
         .word_next (word_next), .integ (integ)
     );
@@ -68,13 +68,25 @@ module tb_filter;
         return -((-value + divisor - 1) / divisor);
     endfunction
 
-    // apply a code and controls on the next falling edge, then update the model
+    // Apply a code and controls on the next falling edge, then update the
+    // model. A frozen filter uses the mean code before the freeze, a running
+    // mean over about 8 codes in 1/64 code, rounded.
+    longint code_mean = 0;
+
+    function automatic int mean_code();
+        return int'(floor_div(code_mean + 32, 64));
+    endfunction
+
     task automatic step(input int c);
         longint p_step;
         longint i_step;
         longint jumped;
         negative = c < 0;
         magnitude = 4'(c < 0 ? -c : c);
+        if (freeze)
+            c = mean_code();
+        else
+            code_mean = code_mean + floor_div(64 * c - code_mean, 8);
         @(negedge clk);
         p_step = longint'(kp_applied) * (acquire ? 2 : 1);
         i_step = longint'(ki_applied) * 2 * (acquire ? 4 : 1);
@@ -82,11 +94,12 @@ module tb_filter;
             model_integ = longint'(preset_word) << 8;
             model_word = preset_word;
         end else if (run) begin
-            jumped = model_integ + (jump ? longint'(jump_amount) * 4096 : 0);
-            model_word = clip(floor_div(floor_div(jumped, 128) + 1 - p_step * c, 2), 32767);
+            jumped = model_integ + (jump ? longint'(amount) * 1024 : 0);
+            model_word = clip(floor_div(floor_div(model_integ + longint'(amount) * 1024, 128) + 1 - p_step * c, 2),
+                              32767);
             model_integ = clip(jumped - i_step * c, TOP);
         end else begin
-            model_word = clip(((model_integ >> 7) + 1) / 2 + longint'(offset), 32767);
+            model_word = clip(((model_integ >> 7) + 1) / 2 + 4 * longint'(amount), 32767);
         end
         #1;
         jump = 1'b0;
@@ -179,7 +192,7 @@ module tb_filter;
         acquire = 1'b0;
         end_case();
 
-        begin_case("filter: u = I + J - Kp c and I = I + J - Ki c against the model");
+        begin_case("filter: u = I + A - Kp c and I = I + J - Ki c against the model");
         model_integ = integ;
         for (int k = 0; k < 20000; k++) begin
             if (k % 2000 == 0) begin
@@ -190,8 +203,8 @@ module tb_filter;
             if (k % 5000 == 0)
                 load(15'($urandom));
             if ($urandom % 50 == 0) begin
-                jump = 1'b1;
-                jump_amount = 13'($urandom % 2048) - 13'sd1024;
+                jump = $urandom % 2 == 0;
+                amount = 14'($urandom % 8192) - 14'sd4096;
             end
             step(int'($urandom % 17) - 8);
             check(word == model_word[14:0] && integ == model_integ,
@@ -206,14 +219,17 @@ module tb_filter;
         load(15'h4000);
         step(0);
         jump = 1'b1;
-        jump_amount = -13'sd528;
+        amount = -14'sd2112;
         step(0);
         check(word == 15'h4000 - 15'd8448 && integ == 23'h400000 - 23'd2162688,
               $sformatf("jump of -33 LSB: word %h integ %h", word, integ));
         jump = 1'b1;
-        jump_amount = 13'sd528;
+        amount = 14'sd2112;
         step(0);
         check(word == 15'h4000 && integ == 23'h400000, "jump back");
+        amount = '0;
+        step(0);
+        check(word == 15'h4000 && integ == 23'h400000, "no amount, no change");
         end_case();
 
         begin_case("filter: clips at both ends of the fine range");
@@ -237,13 +253,39 @@ module tb_filter;
         run = 1'b0;
         step(7);
         check(integ == start && word == 15'((start + 128) >> 8), "hold moved the integrator");
-        offset = -9'sd128;
+        amount = -14'sd32;
         step(7);
         check(integ == start && word == 15'((start + 128) >> 8) - 15'd128, $sformatf("offset -1/2: word %h", word));
-        offset = 9'sd128;
+        amount = 14'sd32;
         step(-7);
         check(integ == start && word == 15'((start + 128) >> 8) + 15'd128, $sformatf("offset +1/2: word %h", word));
-        offset = '0;
+        amount = '0;
+        end_case();
+
+        begin_case("filter: frozen, it runs on the mean code before and adds the offset to the word");
+        kp = 8'd49;
+        ki = 8'd78;
+        acquire = 1'b0;
+        run = 1'b1;
+        load(15'h4000);
+        repeat (20)
+            step(-3 - int'($urandom % 2));
+        freeze = 1'b1;
+        check(mean_code() == -3 || mean_code() == -4, $sformatf("mean code %0d", mean_code()));
+        for (int k = 0; k < 2000; k++) begin
+            if (k % 100 == 0)
+                amount = 14'($urandom % 8192) - 14'sd4096;
+            step(int'($urandom % 17) - 8);
+            check(word == model_word[14:0] && integ == model_integ,
+                  $sformatf("word %h integ %h, model %h %h", word, integ, model_word, model_integ));
+            if (k == 1000) begin
+                freeze = 1'b0;
+                step(5);
+                freeze = 1'b1;
+            end
+        end
+        freeze = 1'b0;
+        amount = '0;
         end_case();
 
         finish_bench("tb_filter");

@@ -28,8 +28,12 @@ module tb_gaincal;
         return 0.085 * 50.0e6 * n * plant.step_ns * 1.0e-9 / (kf_hz(dut.band_now) * T_REF) * 512.0;
     endfunction
 
-    // from the enable write through GAIN_CAL, with a frequency offset (in fine
-    // LSBs) switched on as GAIN_CAL starts
+    // From the enable write through GAIN_CAL, with a frequency offset (in fine
+    // LSBs) switched on as GAIN_CAL starts. The state that follows GAIN_CAL
+    // is kept, and GAIN is read once its arithmetic, which runs on into
+    // REACQUIRE, is done.
+    int next_state;
+
     task automatic calibrate(input int n, input real offset_lsb, output int taken);
         write_register(CTRL, 16'h0000);
         write_register(NDIV, 16'(n));
@@ -43,7 +47,11 @@ module tb_gaincal;
             #1;
             taken++;
         end
+        next_state = state();
         plant.drift = 0.0;
+        for (int k = 0; k < 100 && (dut.loop_calibration.math != 0 || dut.loop_calibration.math_wait); k++)
+            @(posedge ref_clk);
+        #1;
     endtask
 
     real steps [3] = '{0.024, 0.028, 0.036};
@@ -70,7 +78,7 @@ module tb_gaincal;
                 $display("  D = %0.0f ps, N = %0d: n+ %0d, n- %0d, Kp %0d (design %0.1f), Ki %0d, %0d cycles",
                          steps[d] * 1000.0, n_list[m], dut.loop_calibration.n_plus, dut.loop_calibration.n_minus,
                          gain[7:0], want, gain[15:8], taken);
-                check(state() == REACQUIRE && error == 4'd0, $sformatf("state %0d error %0d", state(), error));
+                check(next_state == REACQUIRE && error == 4'd0, $sformatf("state %0d error %0d", state(), error));
                 check((real'(gain[7:0]) - want) ** 2 <= (0.06 * want) ** 2, $sformatf("Kp %0d, design %0.1f",
                                                                                    gain[7:0], want));
                 check((real'(gain[15:8]) - 1.6 * real'(gain[7:0])) ** 2 <= 1.6 ** 2,
@@ -92,7 +100,7 @@ module tb_gaincal;
                 want = kp_design(n_list[m]);
                 $display("  N = %0d, e = %+0.2f LSB: n+ %0d, n- %0d, Kp %0d (design %0.1f)", n_list[m], sign * 0.15,
                          dut.loop_calibration.n_plus, dut.loop_calibration.n_minus, gain[7:0], want);
-                check(state() == REACQUIRE && (real'(gain[7:0]) - want) ** 2 <= (0.06 * want) ** 2,
+                check(next_state == REACQUIRE && (real'(gain[7:0]) - want) ** 2 <= (0.06 * want) ** 2,
                       $sformatf("Kp %0d, design %0.1f", gain[7:0], want));
                 check(sign * (int'(dut.loop_calibration.n_minus) - int'(dut.loop_calibration.n_plus))
                       > int'(dut.loop_calibration.n_plus) / 3, "the legs did not split");
@@ -104,7 +112,7 @@ module tb_gaincal;
         for (int sign = -1; sign <= 1; sign += 2) begin
             calibrate(24, sign * 0.6, taken);
             $display("  e = %+0.1f LSB: error %0d after %0d cycles", sign * 0.6, error, taken);
-            check(state() == HALT && error == 4'd8 && taken <= 3 * 256 + 2, $sformatf("state %0d error %0d", state(),
+            check(next_state == HALT && error == 4'd8 && taken <= 3 * 256 + 2, $sformatf("state %0d error %0d", state(),
                                                                                    error));
         end
         end_case();

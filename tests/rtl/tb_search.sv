@@ -55,6 +55,7 @@ module tb_search;
     initial begin
         int taken;
         int found;
+        int neighbour;
         int best;
         real target;
         real miss;
@@ -63,7 +64,7 @@ module tb_search;
         reset_pulse();
         show_states = 1'b0;
 
-        begin_case("search: the band nearest the target, in 5 probes, with its neighbours' counts");
+        begin_case("search: the band nearest the target, in 5 probes, with a neighbour's long count");
         for (int corner = 0; corner < 3; corner++) begin
             plant.period_fast = corner_fast[corner];
             plant.unit_delay = corner_unit[corner];
@@ -85,15 +86,13 @@ module tb_search;
                       $sformatf("plant %0d, N = %0d: band %0d (%0.4f GHz), nearest %0d (%0.4f GHz)", corner, n,
                                 found, mid_ghz(found), best, mid_ghz(best)));
                 check(taken <= 5 * 7 + 3 * 32 + 2 * 64 + 8, $sformatf("N = %0d: search took %0d cycles", n, taken));
-                if (found > 0 && dut.calibration.down_valid)
-                    check((real'(dut.calibration.down_count) - mid_count(found - 1)) ** 2 <= 4.0 ** 2,
-                          $sformatf("N = %0d: band %0d kept as %0d, true %0.1f", n, found - 1,
-                                    dut.calibration.down_count, mid_count(found - 1)));
-                if (found < 31 && dut.calibration.up_valid)
-                    check((real'(dut.calibration.up_count) - mid_count(found + 1)) ** 2 <= 4.0 ** 2,
-                          $sformatf("N = %0d: band %0d kept as %0d, true %0.1f", n, found + 1,
-                                    dut.calibration.up_count, mid_count(found + 1)));
-                check(dut.calibration.down_valid || dut.calibration.up_valid, "no neighbour count kept");
+                // the neighbour kept comes from a 64-cycle probe, 6.25 MHz a count
+                neighbour = dut.calibration.neighbour_band;
+                check(neighbour == found - 1 || neighbour == found + 1,
+                      $sformatf("N = %0d: band %0d kept for band %0d", n, neighbour, found));
+                check((real'(dut.calibration.neighbour_count) - mid_count(neighbour)) ** 2 <= 2.0 ** 2,
+                      $sformatf("N = %0d: band %0d kept as %0d, true %0.1f", n, neighbour,
+                                dut.calibration.neighbour_count, mid_count(neighbour)));
             end
         end
         end_case();

@@ -1,5 +1,5 @@
 `timescale 1ns/1fs
-// STEP_CAL: the learned steps and the band switches that learn them
+// STEP_CAL: the learned steps, and the TDC through each band switch
 module tb_stepcal;
 
     `include "bench.svh"
@@ -30,101 +30,144 @@ module tb_stepcal;
         return word_at(band, target) - word_at(band + 1, target);
     endfunction
 
-    // saturated codes while in STEP_CAL
-    int saturated_codes = 0;
+    // Saturated codes from STEP_CAL to LOCK, counted apart for each band
+    // switch: a switch runs from the start of its hop, or from the plain
+    // switch back to the found band that ends STEP_CAL, to the start of the
+    // next one
+    localparam int STEP_ACQUIRE = 6;
+    localparam int STEP_FINISH = 7;
+
+    int switches = 0;
+    int switches_counted = 0;
+    int saturated_worst = 0;
+    int saturated_now = 0;
+    int hop_before = 0;
+    int phase_before = 0;
 
     always @(posedge ref_clk) begin
         #1;
-        if (state() == STEP_CAL && dut.saturated)
-            saturated_codes++;
+        if (state() == STEP_CAL || (state() == LOCK_WAIT && switches > 0)) begin
+            if ((int'(dut.loop_calibration.hop) == 1 && hop_before == 0)
+                || (int'(dut.loop_calibration.phase) == STEP_FINISH && phase_before == STEP_ACQUIRE)) begin
+                switches++;
+                saturated_now = 0;
+            end
+            if (dut.saturated && switches > 0) begin
+                saturated_now++;
+                saturated_worst = saturated_now > saturated_worst ? saturated_now : saturated_worst;
+            end
+        end
+        hop_before = int'(dut.loop_calibration.hop);
+        phase_before = int'(dut.loop_calibration.phase);
     end
 
-    // a learned step in 1/16 LSB against the truth, in Hz; both tables hold it
+    // a learned step in 1/64 LSB against the truth, in Hz
+    real worst_step_hz = 0.0;
+
     task automatic check_step(input int band, input real target, input string what);
         real learned;
         real error_hz;
-        int  entry;
-        learned = real'(band < dut.loop_calibration.found ? dut.loop_calibration.learned_down
-                                                           : dut.loop_calibration.learned_up) / 16.0;
-        entry = band - int'(dut.loop_calibration.found) + 8;
+        learned = real'(band < dut.loop_calibration.found ? dut.loop_calibration.step_lower
+                                                           : dut.loop_calibration.step_upper) / 64.0;
         error_hz = (learned - true_step(band, target)) * kf_hz(band);
-        $display("    %s step %0d to %0d: %0.2f LSB, true %0.2f LSB, %+0.2f MHz", what, band, band + 1, learned,
+        worst_step_hz = error_hz * error_hz > worst_step_hz * worst_step_hz ? error_hz : worst_step_hz;
+        $display("    %s step %0d to %0d: %0.2f LSB, true %0.2f LSB, %+0.3f MHz", what, band, band + 1, learned,
                  true_step(band, target), error_hz / 1.0e6);
         check(error_hz * error_hz <= 0.5e6 ** 2, $sformatf("%s step %0d to %0d off by %0.2f MHz", what, band,
                                                            band + 1, error_hz / 1.0e6));
-        check(real'(dut.loop_calibration.up_steps[entry]) / 16.0 == learned
-              && real'(dut.loop_calibration.down_steps[entry]) / 16.0 == learned, "step not in both tables");
+    endtask
+
+    // A cold start up to the end of STEP_CAL. The counted step can be set to
+    // the true step plus an error in fine LSBs as STEP_CAL starts.
+    task automatic step_cal(input int n, input bit forced, input real counted_error, output int found,
+                            output int taken);
+        real counted;
+        real truth;
+        int  lock_taken;
+        write_register(CTRL, 16'h0000);
+        write_register(NDIV, 16'(n));
+        start_and_wait(16'h0001, 1, taken);
+        wait_state(STEP_CAL, 3000, taken);
+        found = dut.band_now;
+        counted = real'(dut.calibration.counted_step) / 64.0;
+        truth = dut.calibration.counted_below ? true_step(found - 1, 50.0e6 * n) : true_step(found, 50.0e6 * n);
+        if (forced)
+            dut.calibration.counted_step = 12'(int'(64.0 * (truth + counted_error) + 0.5));
+        switches = 0;
+        saturated_worst = 0;
+        skew_faults = 0;
+        bank_changes = 0;
+        band_moves = 0;
+        taken = 0;
+        while (state() == STEP_CAL && taken < 2000) begin
+            @(posedge ref_clk);
+            #1;
+            taken++;
+        end
+        wait_state(LOCKED, 200, lock_taken);
+        switches_counted = switches;
+        switches = 0;
+        $display("  N = %0d, band %0d: STEP_CAL %0d cycles, counted %0.2f LSB %s, used %0.2f, true %0.2f, %0d switches, at most %0d saturated codes in one",
+                 n, found, taken, counted, dut.calibration.counted_below ? "down" : "up",
+                 real'(dut.calibration.counted_step) / 64.0, truth, switches_counted, saturated_worst);
+        check(state() == LOCKED && dut.band_now == found, $sformatf("state %0d, band %0d", state(), dut.band_now));
+        check(saturated_worst <= 2, $sformatf("%0d saturated codes in one switch", saturated_worst));
+        check(skew_faults == 0 && bank_changes > 0, $sformatf("%0d band changes, %0d apart from their jump",
+                                                               bank_changes, skew_faults));
     endtask
 
     real corner_fast [3] = '{0.640, 0.76, 0.52};
     real corner_unit [3] = '{0.0365, 0.042, 0.029};
+    real corner_step [2] = '{0.024, 0.039};
+    real corner_kf [2] = '{1.33e6, 1.97e6};
 
     initial begin
         int taken;
         int found;
-        real target;
 
         reset_pulse();
         show_states = 1'b0;
         plant.load_min[1] = 0.3e9;
         plant.load_max[0] = 2.5e9;
 
-        begin_case("stepcal: steps to both neighbours within 0.5 MHz, each switch with its jump on one fclk edge");
+        begin_case("stepcal: steps to both neighbours within 0.5 MHz at three plant corners, at most 2 saturated codes a switch");
         for (int corner = 0; corner < 3; corner++) begin
             plant.period_fast = corner_fast[corner];
             plant.unit_delay = corner_unit[corner];
             for (int n = 16; n <= 24; n += 4) begin
-                write_register(CTRL, 16'h0000);
-                write_register(NDIV, 16'(n));
-                start_and_wait(16'h0001, 1, taken);
-                wait_state(STEP_CAL, 3000, taken);
-                found = dut.band_now;
-                target = 50.0e6 * n;
-                saturated_codes = 0;
-                skew_faults = 0;
-                bank_changes = 0;
-                taken = 0;
-                while (state() == STEP_CAL && taken < 2000) begin
-                    @(posedge ref_clk);
-                    #1;
-                    taken++;
-                end
-                $display("  plant %0d, N = %0d, band %0d: STEP_CAL %0d cycles, %0d saturated codes, counted %0.2f and %0.2f LSB",
-                         corner, n, found, taken, saturated_codes, real'(dut.counted_down) / 16.0,
-                         real'(dut.counted_up) / 16.0);
-                check(state() == LOCK_WAIT && dut.band_now == found, $sformatf("state %0d, band %0d", state(),
-                                                                                dut.band_now));
-                check_step(found - 1, target, "down");
-                check_step(found, target, "up");
-                check(skew_faults == 0 && bank_changes == 3, $sformatf("%0d band switches, %0d apart from their jump",
-                                                                        bank_changes, skew_faults));
+                $display("  plant %0d:", corner);
+                step_cal(n, 1'b0, 0.0, found, taken);
+                check(switches_counted == 3 && band_moves == 3, $sformatf("%0d switches, %0d band moves",
+                                                                           switches_counted, band_moves));
+                check_step(found - 1, 50.0e6 * n, "down");
+                check_step(found, 50.0e6 * n, "up");
             end
         end
         plant.period_fast = 0.640;
         plant.unit_delay = 0.0365;
         end_case();
 
-        begin_case("stepcal: the tables filled outward by the ratio of the two learned steps");
-        begin
-            real ratio;
-            real want;
-            ratio = real'(dut.loop_calibration.learned_up) / real'(dut.loop_calibration.learned_down);
-            repeat (400) @(posedge ref_clk);
-            check(dut.loop_calibration.filled, "tables not filled");
-            for (int k = 9; k < 16; k++) begin
-                want = real'(dut.loop_calibration.up_steps[k - 1]) * ratio;
-                check((real'(dut.loop_calibration.up_steps[k]) - want) ** 2 <= 1.0,
-                      $sformatf("entry %0d: %0d, want %0.1f", k, dut.loop_calibration.up_steps[k], want));
+        begin_case("stepcal: D of 24 and 39 ps, Kf of 1.33 and 1.97 MHz, N = 16 and 24, the counted step 5 and 6 LSB off");
+        foreach (corner_step[d]) begin
+            foreach (corner_kf[k]) begin
+                plant.step_ns = corner_step[d];
+                plant.kf_at_1g2 = corner_kf[k];
+                for (int n = 16; n <= 24; n += 8) begin
+                    for (int miss = -6; miss <= 6; miss++) begin
+                        if (miss * miss != 25 && miss * miss != 36)
+                            continue;
+                        $display("  D = %0.0f ps, Kf %0.2f MHz at 1.2 GHz, counted step %+0d LSB off:",
+                                 corner_step[d] * 1000.0, corner_kf[k] / 1.0e6, miss);
+                        step_cal(n, 1'b1, real'(miss), found, taken);
+                        check_step(found - 1, 50.0e6 * n, "down");
+                        check_step(found, 50.0e6 * n, "up");
+                    end
+                end
             end
-            for (int k = 6; k >= 0; k--) begin
-                want = real'(dut.loop_calibration.up_steps[k + 1]) / ratio;
-                check((real'(dut.loop_calibration.up_steps[k]) - want) ** 2 <= 1.0,
-                      $sformatf("entry %0d: %0d, want %0.1f", k, dut.loop_calibration.up_steps[k], want));
-            end
-            for (int k = 0; k < 16; k++)
-                check(dut.loop_calibration.up_steps[k] == dut.loop_calibration.down_steps[k],
-                      $sformatf("the two tables differ at entry %0d", k));
         end
+        $display("  worst learned step %+0.3f MHz", worst_step_hz / 1.0e6);
+        plant.step_ns = 0.028;
+        plant.kf_at_1g2 = 1.6e6;
         end_case();
 
         begin_case("stepcal: found band 31 learns the step down only");
@@ -134,7 +177,8 @@ module tb_stepcal;
         start_and_wait(16'h0001, 3000, taken);
         check(lock && dut.band_now == 5'd31 && dut.cal_done, $sformatf("LOCK %b, band %0d", lock, dut.band_now));
         check_step(30, 1.2e9, "down");
-        check(dut.loop_calibration.down_learned && !dut.loop_calibration.up_learned, "a step up learned");
+        check(dut.loop_calibration.step_upper == dut.loop_calibration.step_lower
+              && dut.loop_calibration.ratio == 12'd1024, "the step up is not the step down");
         end_case();
 
         begin_case("stepcal: found band 0 learns the step up only");
@@ -145,7 +189,8 @@ module tb_stepcal;
         start_and_wait(16'h0001, 3000, taken);
         check(lock && dut.band_now == 5'd0 && dut.cal_done, $sformatf("LOCK %b, band %0d", lock, dut.band_now));
         check_step(0, 0.8e9, "up");
-        check(dut.loop_calibration.up_learned && !dut.loop_calibration.down_learned, "a step down learned");
+        check(dut.loop_calibration.step_upper == dut.loop_calibration.step_lower
+              && dut.loop_calibration.ratio == 12'd1024, "the step down is not the step up");
         plant.unit_delay = 0.0365;
         end_case();
 

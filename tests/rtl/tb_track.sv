@@ -29,59 +29,89 @@ module tb_track;
         return 64.0 + (f - mid_hz(band)) / kf_hz(band);
     endfunction
 
-    function automatic real true_step(input int band);
-        real f;
-        f = TARGET / (1.0 + plant.drift);
-        return word_at(band, f) - word_at(band + 1, f);
-    endfunction
 
-    // saturated codes and band switches while locked
+    // saturated codes and losses of lock while locked, and the worst count of
+    // saturated codes from the start of one move to the start of the next
     int saturated_locked = 0;
+    int saturated_move = 0;
+    int saturated_worst = 0;
     int lol_events = 0;
     bit lol_before = 1'b0;
 
     always @(posedge ref_clk) begin
         #1;
-        if (state() == LOCKED && dut.saturated)
+        if (state() == LOCKED && dut.saturated) begin
             saturated_locked++;
+            saturated_move++;
+            saturated_worst = saturated_move > saturated_worst ? saturated_move : saturated_worst;
+        end
         if (lol && !lol_before)
             lol_events++;
         lol_before = lol;
     end
 
-    // the step of the last move in LSB, its lower band, and its error in Hz
-    // against the truth at the present drift
-    function automatic real move_step();
-        int entry;
-        entry = dut.loop_calibration.move_index;
-        return real'(dut.loop_calibration.moving_up ? dut.loop_calibration.up_steps[entry]
-                                                    : dut.loop_calibration.down_steps[entry]) / 16.0;
-    endfunction
+    // Each move is logged as its hop starts (the step used) and as it ends
+    // (the step refined), both against the truth at the drift of the moment
+    localparam int TRACK_WATCH = 8;
+    localparam int TRACK_HOP = 9;
+    localparam int TRACK_SETTLE = 10;
 
-    function automatic int move_band();
-        return int'(dut.loop_calibration.found) - 8 + int'(dut.loop_calibration.move_index);
-    endfunction
+    int  moves_logged = 0;
+    int  refined_faults = 0;
+    real used_worst = 0.0;
+    real refined_worst = 0.0;
+    int  move_lower;
+    real move_used;
+    int  spoil = 0;
+    int  last_phase = 0;
 
-    // a table entry holds the step at the drift of the cold start
-    function automatic real step_error();
+    function automatic real step_now(input int lower);
         real f;
-        f = TARGET;
-        return (move_step() - (word_at(move_band(), f) - word_at(move_band() + 1, f))) * kf_hz(move_band());
+        f = TARGET / (1.0 + plant.drift);
+        return word_at(lower, f) - word_at(lower + 1, f);
     endfunction
+
+    always @(posedge ref_clk) begin
+        int phase_now;
+        real error_hz;
+        real refined;
+        #2;
+        phase_now = int'(dut.loop_calibration.phase);
+        if (phase_now == TRACK_HOP && last_phase == TRACK_WATCH) begin
+            // a step spoilt by 5 LSB, before the hop's first pulse uses it
+            if (spoil != 0)
+                dut.loop_calibration.hop_word = dut.loop_calibration.hop_word
+                    + 14'(dut.loop_calibration.hop_word < 0 ? -320 * spoil : 320 * spoil);
+            saturated_move = 0;
+            move_lower = dut.loop_calibration.moving_up ? int'(dut.band_now) : int'(dut.band_now) - 1;
+            move_used = real'(dut.loop_calibration.hop_word) / 64.0;
+            move_used = move_used < 0.0 ? -move_used : move_used;
+            error_hz = (move_used - step_now(move_lower)) * kf_hz(move_lower);
+            used_worst = error_hz * error_hz > used_worst * used_worst ? error_hz : used_worst;
+            $display("    %0.1f us: band %0d to %0d at drift %0.2f %%, step %0.2f LSB, %+0.2f MHz from the truth",
+                     $realtime / 1000.0, dut.band_now, dut.loop_calibration.moving_up ? dut.band_now + 1
+                     : dut.band_now - 1, plant.drift * 100.0, move_used, error_hz / 1.0e6);
+        end
+        if (phase_now == TRACK_SETTLE && last_phase == TRACK_HOP) begin
+            refined = real'(dut.loop_calibration.moving_up ? dut.loop_calibration.lower_up
+                                                            : dut.loop_calibration.upper_down) / 64.0;
+            error_hz = (refined - step_now(move_lower)) * kf_hz(move_lower);
+            refined_worst = error_hz * error_hz > refined_worst * refined_worst ? error_hz : refined_worst;
+            moves_logged++;
+            if (error_hz * error_hz > 0.5e6 ** 2)
+                refined_faults++;
+            $display("    %0.1f us: step %0d to %0d refined to %0.2f LSB, %+0.2f MHz from the truth", $realtime / 1000.0,
+                     move_lower, move_lower + 1, refined, error_hz / 1.0e6);
+        end
+        last_phase = phase_now;
+    end
 
     // ramp the drift at a rate (a fraction a us) to a value and hold it for a
-    // number of cycles, checking the step of each move and each step entry
-    // right after tracking refines it
-    int  refined_checks = 0;
-    int  refined_faults = 0;
-    real first_use_worst = 0.0;
-
+    // number of cycles
     task automatic ramp(input real to, input real per_us, input int hold);
         real step_per_cycle;
-        int  phase_before;
         int  held;
         step_per_cycle = per_us * 0.02 * (to > plant.drift ? 1.0 : -1.0);
-        phase_before = dut.loop_calibration.phase;
         held = 0;
         while (held < hold) begin
             @(posedge ref_clk);
@@ -89,27 +119,21 @@ module tb_track;
                 plant.drift = plant.drift + step_per_cycle;
             else
                 held++;
-            #1;
-            if (phase_before == 14 && dut.loop_calibration.phase == 12) begin
-                real error_hz;
-                error_hz = step_error();
-                refined_checks++;
-                $display("    %0.1f us: step %0d to %0d refined to %0.2f LSB, %+0.2f MHz from the truth",
-                         $realtime / 1000.0, move_band(), move_band() + 1, move_step(), error_hz / 1.0e6);
-                if (error_hz * error_hz > 0.5e6 ** 2)
-                    refined_faults++;
-            end
-            if (phase_before == 10 && dut.loop_calibration.phase == 11) begin
-                real error_hz;
-                error_hz = (real'(dut.loop_calibration.step_use) / 16.0 - true_step(move_band())) * kf_hz(move_band());
-                $display("    %0.1f us: band %0d to %0d at drift %0.2f %%, step %0.2f LSB, %+0.2f MHz from the truth",
-                         $realtime / 1000.0, dut.band_now, dut.loop_calibration.moving_up ? dut.band_now + 1
-                         : dut.band_now - 1, plant.drift * 100.0, real'(dut.loop_calibration.step_use) / 16.0,
-                         error_hz / 1.0e6);
-                first_use_worst = (error_hz * error_hz > first_use_worst * first_use_worst) ? error_hz : first_use_worst;
-            end
-            phase_before = dut.loop_calibration.phase;
         end
+        #3;
+    endtask
+
+    task automatic clear_moves();
+        clear_log();
+        saturated_locked = 0;
+        saturated_worst = 0;
+        lol_events = 0;
+        skew_faults = 0;
+        bank_changes = 0;
+        moves_logged = 0;
+        refined_faults = 0;
+        used_worst = 0.0;
+        refined_worst = 0.0;
     endtask
 
     initial begin
@@ -129,39 +153,49 @@ module tb_track;
         check(lock && dut.tracking, $sformatf("LOCK %b, tracking %b", lock, dut.tracking));
         end_case();
 
-        begin_case("track: a drift of -10 % at twice the specified ramp moves the band up twice, steps within 0.5 MHz");
-        clear_log();
-        saturated_locked = 0;
-        lol_events = 0;
-        skew_faults = 0;
-        bank_changes = 0;
+        begin_case("track: a drift of -10 % at twice the specified ramp moves the band up twice, refined steps within 0.5 MHz");
+        clear_moves();
         ramp(-0.10, 4.0e-4, 300);
-        $display("  band %0d to %0d, %0d saturated codes, %0d losses of lock", found, dut.band_now, saturated_locked,
-                 lol_events);
+        $display("  band %0d to %0d, %0d saturated codes, at most %0d in one move, %0d losses of lock", found,
+                 dut.band_now, saturated_locked, saturated_worst, lol_events);
         check(int'(dut.band_now) == found + 2 && band_moves == 2, $sformatf("band %0d after %0d moves", dut.band_now,
                                                                              band_moves));
         check(lock && lol_events == 0 && band_moves_unlocked == 0, "lock lost, or a band move with LOCK low");
-        check(saturated_locked <= 2 * band_moves, $sformatf("%0d saturated codes in lock", saturated_locked));
-        check(skew_faults == 0 && bank_changes == 2, $sformatf("%0d switches apart from their jump", skew_faults));
-        check(refined_checks == 2 && refined_faults == 0, $sformatf("%0d of %0d refined steps off by over 0.5 MHz",
-                                                                    refined_faults, refined_checks));
-        check(first_use_worst * first_use_worst <= 0.5e6 ** 2, $sformatf("a step used %0.2f MHz off",
-                                                                          first_use_worst / 1.0e6));
+        check(saturated_worst <= 2, $sformatf("%0d saturated codes in one move", saturated_worst));
+        check(skew_faults == 0 && bank_changes >= 2, $sformatf("%0d bank changes apart from their jump", skew_faults));
+        check(moves_logged == 2 && refined_faults == 0, $sformatf("%0d of %0d refined steps off by over 0.5 MHz",
+                                                                  refined_faults, moves_logged));
         end_case();
 
         begin_case("track: the drift back to +5 % moves the band down to the found band");
-        clear_log();
-        refined_checks = 0;
-        saturated_locked = 0;
-        first_use_worst = 0.0;
+        clear_moves();
         ramp(0.05, 4.0e-4, 300);
-        $display("  band %0d, %0d saturated codes", dut.band_now, saturated_locked);
+        $display("  band %0d, %0d saturated codes, at most %0d in one move", dut.band_now, saturated_locked,
+                 saturated_worst);
         check(int'(dut.band_now) == found && band_moves == 2 && lock && lol_events == 0,
               $sformatf("band %0d after %0d moves, LOCK %b", dut.band_now, band_moves, lock));
-        check(saturated_locked <= 2 * band_moves && refined_faults == 0, $sformatf("%0d saturated codes, %0d bad steps",
-                                                                                  saturated_locked, refined_faults));
-        check(first_use_worst * first_use_worst <= 0.5e6 ** 2, $sformatf("a step used %0.2f MHz off",
-                                                                          first_use_worst / 1.0e6));
+        check(saturated_worst <= 2 && refined_faults == 0 && moves_logged == 2,
+              $sformatf("%0d saturated codes in one move, %0d bad steps", saturated_worst, refined_faults));
+        end_case();
+
+        // Every step about to be used is set 5 LSB off, either way, as a first
+        // use in a direction can be on a DCO whose fine step changes along
+        // the code
+        begin_case("track: steps 5 LSB off, up and down: at most 2 saturated codes a move, refined within 0.5 MHz");
+        clear_moves();
+        for (int sign = -1; sign <= 1; sign += 2) begin
+            spoil = sign;
+            ramp(-0.10, 4.0e-4, 300);
+            spoil = -sign;
+            ramp(0.05, 4.0e-4, 300);
+        end
+        spoil = 0;
+        $display("  %0d moves, %0d saturated codes, at most %0d in one move, worst step used %+0.2f MHz, refined %+0.2f MHz",
+                 moves_logged, saturated_locked, saturated_worst, used_worst / 1.0e6, refined_worst / 1.0e6);
+        check(moves_logged == 8 && band_moves == 8 && lock && lol_events == 0 && int'(dut.band_now) == found,
+              $sformatf("%0d moves, band %0d, LOCK %b", moves_logged, dut.band_now, lock));
+        check(saturated_worst <= 2 && refined_faults == 0, $sformatf("%0d saturated codes in one move, %0d bad steps",
+                                                                    saturated_worst, refined_faults));
         ramp(0.0, 4.0e-4, 300);
         end_case();
 
@@ -172,8 +206,20 @@ module tb_track;
         check(!dut.tracking, "tracking with the track bit clear");
         ramp(-0.07, 4.0e-4, 1);
         check(band_moves == 0, $sformatf("%0d band moves", band_moves));
+        end_case();
+
+        // The track bit set again with the fine word already past 112, as the
+        // drift turns at twice the specified rate: the hop cannot follow the
+        // turn, so it moves the band on the jump it has
+        begin_case("track: a move as the drift turns, at most 2 saturated codes and no loss of lock");
+        clear_moves();
         write_register(CTRL, 16'h0005);
         ramp(0.0, 4.0e-4, 300);
+        $display("  %0d moves, %0d saturated codes, at most %0d in one move, step refined %+0.2f MHz", moves_logged,
+                 saturated_locked, saturated_worst, refined_worst / 1.0e6);
+        check(moves_logged == 1 && lock && lol_events == 0 && saturated_worst <= 2,
+              $sformatf("%0d moves, LOCK %b, %0d losses of lock, %0d saturated codes in one move", moves_logged, lock,
+                        lol_events, saturated_worst));
         found = dut.band_now;
         end_case();
 

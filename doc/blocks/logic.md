@@ -14,16 +14,16 @@ top; `pll_cosim` wraps it for ngspice and is kept out of synthesis.
 
 | module | what it does |
 |---|---|
-| `pll_ctrl` | top: resets, TDC capture, band, load and divider controls, muxes between the calibrations |
+| `pll_ctrl` | top: resets, TDC capture, band, load and divider controls, GAIN from the calibrations, muxes between them |
 | `pll_regs` | register file and error code |
 | `tdc_decode` | q and late to the signed code |
-| `pll_filter` | PI filter, integrator, gear, jumps and offsets |
-| `pll_dither` | band and fine words into fclk, sigma-delta and unit rotation |
+| `pll_filter` | PI filter, integrator, gear, jumps, hold and freeze |
+| `pll_dither` | band and fine words into fclk, one-fclk pulses, sigma-delta and unit rotation |
 | `pll_fcount` | fclk counter, Gray-coded into the reference domain |
 | `pll_divcheck` | load-select check: fclk periods in 16 periods of div_clk |
 | `pll_cal` | band search, load select and fine FLL |
-| `pll_loopcal` | GAIN_CAL, STEP_CAL and band tracking |
-| `pll_divide` | sequential divider shared by the steps of one calibration module |
+| `pll_loopcal` | GAIN_CAL, the hops that switch the band, STEP_CAL and band tracking |
+| `pll_muldiv` | serial multiplier and divider shared by both calibration modules |
 | `pll_lock` | acquisition, lock window with its fclk count, loss of lock |
 | `pll_seq` | sequencer, LOCK, LOL, errors 5 and 7 |
 | `pll_sync`, `pll_reset_sync` | two-flop synchroniser, reset synchroniser |
@@ -43,7 +43,7 @@ without a clock.
 
 | crossing | how |
 |---|---|
-| band and fine words, ref to fclk | ring of four slots written on the falling edge of `ref_clk`, 2-bit Gray write pointer through a two-flop synchroniser |
+| band, fine word and short flag, ref to fclk | ring of four slots written on the falling edge of `ref_clk`, 2-bit Gray write pointer through a two-flop synchroniser |
 | fclk count, fclk to ref | 10-bit Gray register, two-flop synchroniser, decoded in the reference domain |
 | div_clk count, div_clk to fclk | 5-bit Gray register, two-flop synchroniser |
 | load-select request and answer, ref to fclk and back | toggles through two-flop synchronisers, the answer held until the next request |
@@ -74,9 +74,11 @@ gives -8 and late = 0 gives +8.
 
 The filter works in fine LSBs at the reference rate:
 
-u[k] = I[k] + J[k] - Kp c[k], I[k+1] = I[k] + J[k] - Ki c[k]
+u[k] = I[k] + A[k] - Kp c[k], I[k+1] = I[k] + J[k] - Ki c[k]
 
-J is a jump that comes only with a band switch. The integrator is unsigned
+A is an amount in 1/64 LSB that the calibrations add to the word, and J is
+the same amount when it also jumps the integrator, which happens only with a
+band switch. Outside the calibrations A is zero. The integrator is unsigned
 with 7 integer and 16 fractional bits and saturates at 0 and 128 - 2^-16.
 Every increment is an exact multiple of 2^-16 LSB, so codes of +1 and -1 move
 the integrator by exactly equal and opposite amounts (design review of the
@@ -86,9 +88,18 @@ fine word and its fraction goes to the dither.
 
 The acquisition gear multiplies the Kp increment by 2 and the Ki increment by
 4. The gear scales increments only, so a gear change moves neither the
-integrator nor the output word. Two other modes hold the integrator. In ALIGN
-the word is the rounded integrator, and in GAIN_CAL it is the rounded
-integrator plus an offset of -1/2 or +1/2 LSB, with no proportional term.
+integrator nor the output word.
+
+Two modes take the filter off the live code. A held filter (ALIGN, GAIN_CAL
+and the hops of STEP_CAL) keeps the integrator and gives its rounded value
+plus A, with no proportional term. A frozen filter (the hops of tracking)
+keeps running, but on the mean code before the freeze in place of the live
+one, so the proportional term stays where the loop had it and the integrator
+goes on ramping with a drift. The mean is a running one over about 8 codes
+with 6 fractional bits, rounded to a whole code at the freeze. A single code
+would not do, because a loop that lags a drift sits between two codes, and a
+code one off shifts both the word and its slope (failure note on tracking
+hops and a drifting DCO).
 
 The gains and their odd multiples are registered on the rising edge, so the
 late code only selects among settled values, and a GAIN write acts from the
@@ -117,14 +128,26 @@ For example, f0 = 1.2 GHz, D = 30.4 ps, Kf = 1.7 MHz and T = 20 ns give
 Kp = 0.0912 LSB, codes 47 and 75, and GAIN = 0x4B2F. The reset value 0x4E31
 (Kp 49/512, Ki 78/32768) is a = 0.085 at 1.2 GHz, Kf = 1.5 MHz and D = 28 ps.
 
+The calibrations hand `pll_ctrl` Kp in 2^-13 LSB. It writes the Kp code
+rounded from that, and the Ki code as 51/512 of it, rounded, which is Kp/40
+within 0.4 %.
+
 ## DCO words and dither
 
-The slot carries the 9-bit coarse bank code with the 15-bit fine word, and the
-fclk side takes both, the fine word's fraction and the dither from one slot
-on one edge. A band switch and its fine jump therefore reach the DCO together
-(design review of the architecture, V8). The bank connects 31 - band
-capacitor units, two binary parts (band_m, 8 and 16 units) and seven
-thermometer units (band_t), so the band code rises with frequency.
+The slot carries the 5-bit band with the 15-bit fine word, and the fclk side
+decodes the band into the bank code and takes it, the fine word's fraction
+and the dither from one slot on one edge. A band switch and its fine jump
+therefore reach the DCO together (design review of the architecture, V8).
+The bank connects 31 - band capacitor units, two binary parts (band_m, 8 and
+16 units) and seven thermometer units (band_t), so the band code rises with
+frequency.
+
+A slot can be marked short. The fclk side then gives it out for one fclk
+period only, and gives the slot before it again until the next slot
+arrives. The hops use this for a first pulse shorter than a reference cycle
+and exact in length, because a pulse written into one slot and taken back in
+the next lasts one reference cycle only to within one fclk period (failure
+note on hop pulse lengths).
 
 The sigma-delta adds the 8-bit fraction into an 8-bit accumulator on every
 fclk edge, and each carry turns on the next of the three dither units for one
@@ -157,11 +180,11 @@ from the next state.
 | 5 | FINE_FLL | 1 | 1 | preset by the FLL | the fine word and gains | ALIGN |
 | 6 | ALIGN | 1 | 1, then 0 | holds | 2 cycles | ACQUIRE |
 | 7 | ACQUIRE | 1 | 0 | runs, acquisition gear | 16 codes within +-2, none saturated, after at least 200 cycles (no minimum in a relock) | GAIN_CAL, or LOCK_WAIT in a relock |
-| 8 | GAIN_CAL | 1 | 0 | holds, offset +-1/2 LSB | Kp and Ki, or error 8 | REACQUIRE, or HALT |
-| 9 | REACQUIRE | 1 | 0 | runs, acquisition gear | 16 codes within +-2, none saturated | STEP_CAL |
-| 10 | STEP_CAL | 1 | 0 | runs, acquisition gear, jumps | both steps learned | LOCK_WAIT |
+| 8 | GAIN_CAL | 1 | 0 | holds, A = +-1/2 LSB | both legs timed, or error 8 | REACQUIRE, or HALT |
+| 9 | REACQUIRE | 1 | 0 | runs, acquisition gear | 16 codes within +-2, none saturated, and the counted step ready | STEP_CAL |
+| 10 | STEP_CAL | 1 | 0 | runs, acquisition gear, held in the hops | both steps learned, on the switch back | LOCK_WAIT |
 | 11 | LOCK_WAIT | 1 | 0 | runs | 64 codes within +-1, none saturated, and the fclk count within one of 8N | LOCKED |
-| 12 | LOCKED | 1 | 0 | runs, jumps and 2 us of acquisition gear after a band move | loss of lock | LOAD_SELECT in a relock, or LOCK_WAIT if manual |
+| 12 | LOCKED | 1 | 0 | runs, frozen in the hops, 2 us of acquisition gear after a band move | loss of lock | LOAD_SELECT in a relock, or LOCK_WAIT if manual |
 | 13 | HALT | 0 | 1 | preset from FINE | enable = 0 | IDLE |
 
 Any state goes to IDLE on the edge after enable is cleared, and every
@@ -190,20 +213,22 @@ below the target. When every probe is above, band 0 is counted at mid fine
 and then at fine 0, and error 3 is set only if the fine-0 count is still
 above. Errors 2, 3, 4 and 8 stop the sequencer in HALT with the ring off.
 
-The search keeps the count of every band it probed at mid fine, and so the
-counts of the found band's neighbours. A 32-cycle count is four times coarser
-than a 64-cycle one, so it is used only when neither neighbour has a
-64-cycle count. The counted step to a neighbour, in fine LSBs, is its count
-against the found band's mid-fine count from the FLL, divided by the FLL's
-fine step. A neighbour with no count takes the other neighbour's step.
+The last two probes count 64 cycles and their bands are adjacent. The found
+band is one of them, or the other neighbour of the last one, so one of the
+two is always a neighbour of the found band with a 64-cycle count. The search
+keeps the count of the probe before last apart, and the last probe's count as
+one end of the bracket. The counted step to that neighbour, in 1/64 LSB, is
+its count against the found band's mid-fine count from the FLL, divided by
+the FLL's fine step. Only this one step is counted. The other comes from the
+first hop of STEP_CAL.
 
 ### Load select
 
 Each load is tested at three bands, those nearest 0.65, 1.0 and 1.45 GHz. The
 bands come from the first two probes of the search (band 16 and band 8 or 24),
 taking the DCO period as linear in band, which holds for a ring whose coarse
-bank adds capacitance in equal units. The estimate runs on the divider while
-the search finishes its last probes.
+bank adds capacitance in equal units. The estimate runs on the shared serial
+unit while the search finishes its last probes.
 
 At each band the divider runs at N' = 4P + 3, P from NDIV, so the swallow acts
 three times a cycle. `pll_divcheck` waits for a div_clk edge and then counts
@@ -225,9 +250,10 @@ The FLL counts the found band at fine 32 and at fine 96, 128 cycles each. The
 two counts give the fine step, Kf = (C96 - C32) x 3.125 MHz / 64, and the fine
 word where the line through them meets the target. At a cold start it also
 sets the base gains from Kf and a nominal D of 28 ps:
-Kp = 0.085 f0 D / (Kf T), which is 62.39 N / (C96 - C32) in Kp codes, and
-Ki = Kp/40. It writes them into GAIN. The FLL and its arithmetic take 304
-cycles (6.1 us).
+Kp = 0.085 f0 D / (Kf T), which is 998 N / (C96 - C32) in 2^-13 LSB, and
+Ki = Kp/40. The arithmetic runs on the shared serial unit, each quotient
+over as many cycles as it has bits. The FLL and its arithmetic take 304
+cycles (6.1 us), and the counted step is worked out just after.
 
 ### Loop-gain calibration
 
@@ -244,33 +270,77 @@ boundaries, 12 D apart, so the latency and the turn-around drop out.
 With n = 2 / (1/n+ + 1/n-), the harmonic mean, which cancels a residual
 frequency error exactly, 12 D = n k Kf T / f0 with k = 1/2 LSB, and
 
-Kp = a k n / 12 = 3.625 n+ n- / (n+ + n-) in Kp codes, Ki = Kp/40
+Kp = a k n / 12 = 58 n+ n- / (n+ + n-) in 2^-13 LSB, Ki = Kp/40
 
-written into GAIN. A leg that does not reach its code within 256 cycles ends
-the calibration with error 8. With D = 24 to 36 ps, n is 21 to 34 cycles and
-GAIN_CAL takes 83 to 118 cycles (tb_gaincal).
+A leg that does not reach its code within 256 cycles ends the calibration
+with error 8. With D = 24 to 36 ps, n is 21 to 33 cycles and the legs take 77
+to 108 cycles (tb_gaincal). The product and the quotient run on the shared
+serial unit while REACQUIRE starts on the base gains, and GAIN is written
+about 30 cycles into it. STEP_CAL waits for that write, because its hops use
+Kp.
+
+### Hops
+
+Every band switch in STEP_CAL and in tracking is a hop. Before the band moves
+for good, the logic pulses the new band with its predicted fine jump P and
+reads the phase slip of the pulse from the TDC. GAIN_CAL measured how much
+fine word a slip is worth: a slip of one code a reference cycle is n/24 LSB,
+which is Kp/0.085, so the slip over a pulse corrects P at once, whatever Kf
+and D are (design review of the architecture, R5).
+
+A hop runs as follows.
+
+1. The filter is held (STEP_CAL) or frozen (tracking), and the code is read
+   5 cycles later. That is the latency from a change of word to the first
+   code that shows it fully: a cycle through `pll_ctrl`'s register, half a
+   cycle to the slot, up to 3 fclk periods into the DCO (1.5 cycles at
+   N = 16), a cycle to the TDC sample and half a cycle to its capture.
+2. The phase is put back to code 0 if it is off, by A = -c x n/24 LSB for
+   one cycle at the old band (a return).
+3. A pulse gives the new band and the word plus P. The code 5 cycles after
+   the pulse ends, less the code before it, is the slip s over the pulse
+   length L, and P moves by -s n/(24 L). A return then takes the phase back
+   to zero unless it is within a code of it.
+4. The next pulse is 4 times longer if the slip was within 1 code, twice as
+   long within 3, and as long again otherwise, up to the last length. A
+   saturated code bounds nothing, so that pulse is repeated.
+5. When a pulse of the last length has read within 3 codes, the band moves,
+   the integrator jumps by P, and the filter runs again.
+
+STEP_CAL's first hop starts with a pulse of one fclk period (a short slot),
+8/N of a cycle, whose slip is worth N/8 times more. A counted step 6 LSB off
+slips 8.2 codes in a whole cycle at D = 24 ps and Kf = 1.97 MHz at 1.2 GHz,
+past the TDC's +-7, but only 2.7 codes at N = 24 and 4.1 at N = 16 in one
+fclk period. The pulse lengths then go 1, 4 and 16 cycles in STEP_CAL, and 1, 4
+and 8 in tracking, where the hop must be short because the frozen word only
+follows a steady drift. A slip over a whole cycle can be read one fclk period
+long or short when an fclk edge falls close to the slot's write, which is
+why a slip over 3 codes is measured again at the same length.
+
+A hop that finds the phase still more than two codes off after a return has
+met a drift that turned while it was frozen. It moves the band on P as it
+stands and lets the loop take over, rather than measure a phase that runs
+away. A hop lasts 35 to 80 cycles in tracking (tb_track) and about 60 to 100
+in STEP_CAL.
 
 ### Band steps
 
-STEP_CAL runs at cold start only, after REACQUIRE. It first lets the
-integrator settle for 32 cycles, because the pull-in after GAIN_CAL leaves it
-a few tenths of an LSB off, and takes that value as the found band's word.
-It then switches to band - 1 with the fine word jumped by the counted step,
-waits for 16 codes within +-2 and 32 more cycles at the acquisition gear, and
-takes the integrator's difference as the learned step. The same follows for
-band + 1, and the loop returns to the found band on the learned step. A found
-band at an end of the range learns its one step only. Each switch and its
-jump reach the DCO on one fclk edge.
+STEP_CAL runs at cold start only, after REACQUIRE. It lets the integrator
+settle for 32 cycles, because the pull-in after GAIN_CAL leaves it a few
+tenths of an LSB off, and then hops to the neighbour that the search counted,
+with the counted step as P. P after the hop is that step. A second hop goes
+on from there to the other neighbour, two bands, taking the other step as
+equal to the first, and gives the sum of both steps. The loop returns to the
+found band on the learned step as a plain switch, and STEP_CAL ends there. A
+found band at an end of the range learns its one step, which stands for the
+other too. The ratio of the two steps (Q2.10) is worked out meanwhile on the
+shared unit.
 
-The learned steps seed two tables, one for moves up and one for moves down,
-each holding the steps of the 8 transitions below the found band and the 8
-above it. The rest of each table is predicted outward, each step its
-neighbour times the ratio of the two learned steps.
-
-The counted step is only as fine as the counts: one count of a 64-cycle
-window is 6.25 MHz, about 4 fine LSBs at 0.8 GHz. A pre-jump that far off
-saturates the TDC until the integrator catches up, and STEP_CAL then takes up
-to 371 cycles (7.4 us) instead of about 160.
+Around the behavioural plant, STEP_CAL takes 178 to 242 cycles (3.6 to
+4.8 us). No switch saturated a code in tb_stepcal, with the counted step as
+it came (off by up to 4.9 LSB) and set 5 and 6 LSB off at D = 24 and 39 ps,
+Kf = 1.33 and 1.97 MHz at 1.2 GHz and N = 16 and 24, and every learned step
+came out within 0.25 MHz of the plant's.
 
 ### Lock and loss of lock
 
@@ -290,27 +360,32 @@ band stays where it is.
 
 Tracking runs only in LOCKED, in automatic mode, with CTRL's track bit set.
 When the integrator's integer part leaves 16 to 111, the middle 3/4 of the
-fine range, the band moves by one and the integrator jumps by the table's
-step: down after a move up, up after a move down. The loop then runs the
-acquisition gear for 100 cycles (2 us), and the integrator's settled
-difference refines the table entry. A move waits for the end of a 100-cycle
-window, and the integrator's change over the window before the move is taken
-off the difference, so a steady drift does not bias the refined step. The
-next step in the same direction is then predicted again from the refined one.
+fine range, the band moves by one in a hop with the filter frozen: up on the
+step stored for moves up, down on the one for moves down. The loop then runs
+the acquisition gear for 100 cycles (2 us).
 
-A step in fine LSBs grows with the drift, because the fine step of each band
-scales with its frequency. The logic follows the drift d from the fine word
-unwrapped over the band moves, and uses and stores every step scaled to the
-cold start: a step S in the table is used as S (1 - d), where
-d = -(unwrapped fine word - found word) Kf / f0. This takes a DCO whose fine
-step is in proportion to its frequency.
+The logic keeps four steps: to the band below and to the band above, each as
+last used moving up and moving down. A move up switches near fine 112 and a
+move down near fine 16, and the fine step differs along the code, so each
+direction keeps its own. After a move up, P from the hop is the new
+band's step down as used moving up. Its step down as used moving down is the
+one kept for the band left behind. Both steps up to the next band are
+predicted from them by the ratio learned at cold start. A move down mirrors
+this.
+
+Drift changes every step in LSBs, because the fine step changes with
+temperature. The hop measures the step at the drift of the moment, so a
+stored step only has to be close enough for the first pulse to read, and
+the logic keeps no correction for drift. Around the plant, whose fine step
+is in proportion to its frequency, a step first used after 5.6 % of drift was
+2.0 MHz off, and the hop took it to within 0.3 MHz before the band moved.
 
 ### Relock and manual mode
 
 After a loss of lock in automatic mode the sequencer re-tests both loads at
 the current band, runs the FLL at the current band without touching GAIN,
 aligns the divider, acquires and waits for lock. It neither moves the band nor
-runs STEP_CAL, and the step tables are kept. If LOCK has not risen 100 us
+runs STEP_CAL, and the learned steps are kept. If LOCK has not risen 100 us
 after the loss of lock, error 5 is set.
 
 Manual mode (CTRL.manual = 1) takes the band, the load and the integrator
@@ -323,10 +398,10 @@ fine word from the moment `rst_n` falls.
 ## Cold-start time
 
 The plan in the table is the architecture's (section Budgets). The measured
-cycles are from tb_seq and tb_stepcal around the behavioural plant at
-N = 24 (tests/rtl/plant.sv, a ring with 1.6 MHz a fine LSB at 1.2 GHz and
-D = 28 ps), and the ranges from the plant's three corners at N = 16, 20 and
-24.
+cycles are from tb_seq at N = 24 around the behavioural plant
+(tests/rtl/plant.sv, a ring with 1.6 MHz a fine LSB at 1.2 GHz and
+D = 28 ps), and the ranges from tb_seq, tb_gaincal, tb_loadsel and
+tb_stepcal.
 
 | step | planned (us) | cycles | us |
 |---|---|---|---|
@@ -335,15 +410,13 @@ D = 28 ps), and the ranges from the plant's three corners at N = 16, 20 and
 | LOAD_SELECT | 4 | 179 to 219 | 3.6 to 4.4 |
 | FINE_FLL | 5.1 | 304 | 6.1 |
 | ALIGN, ACQUIRE | 4 | 202 | 4.0 |
-| GAIN_CAL | 3 | 83 to 118 | 1.7 to 2.4 |
+| GAIN_CAL | 3 | 77 to 108 | 1.5 to 2.2 |
 | REACQUIRE | 1 | about 22 | 0.4 |
-| STEP_CAL | 6 | 152 to 371 | 3.0 to 7.4 |
+| STEP_CAL | 6 | 178 to 242 | 3.6 to 4.8 |
 | LOCK_WAIT | 1.3 | 64 | 1.3 |
-| total | 31.4 | | 29.6 at N = 24, 28.2 to 32.1 over the plant's corners |
+| total | 31.4 | | 29.0 at N = 24, 28.3 to 29.6 over the plant's corners at N = 16 and 20 |
 
-The specification's limit is 40 us. The cases over 31.4 us are those where
-the counted band step missed by 3 LSBs or more and STEP_CAL waited for the
-integrator.
+The specification's limit is 40 us.
 
 ## Registers
 
@@ -455,10 +528,12 @@ absolute path, and set the delay, because d_cosim's default output delay is
 
 The paths that need care are:
 
-- q and late to the falling-edge registers: popcount, the one-hot select of
-  the gain multiple, the additions, the clip and the slot write, in the
-  8 ns between the TDC's settling and the falling edge.
-- the fclk loop of the accumulator with the slot read, in one fclk period.
+- q and late to the falling-edge registers: popcount, the freeze mux, the
+  one-hot select of the gain multiple, the additions, the clip and the slot
+  write, in the 8 ns between the TDC's settling and the falling edge. The
+  amount A is added to the integrator from registers, off this path.
+- the fclk loop of the accumulator with the slot read, and the slot read
+  through the band decode into the bank registers, in one fclk period.
 - the fclk side of `pll_divcheck`: Gray decode, compare and count in one
   fclk period. It only counts in LOAD_SELECT, where fclk is at most 190 MHz,
   though it is clocked at every band.
@@ -467,17 +542,30 @@ The paths that need care are:
 - the Gray counts into their domains: bit skew under one period of the
   receiving clock.
 
-The pre-layout slack of the earlier version, with the filter on the rising
-edge, no longer applies, and this version has not been timed yet.
+This version has not been through static timing.
 
-`yosys -p 'read_slang <rtl/*.sv but pll_cosim> --top pll_ctrl; synth -top pll_ctrl; check'`
-builds with no problem from `check` and no latch. Mapped with the tt Liberty
-of sky130_fd_sc_hd (dfflibmap and abc, no sizing) it is 14,539 cells and
-0.120 mm^2, of which 1745 are flip-flops. About 670 of the flip-flops are in
-`pll_loopcal`, most of them its step tables and integrator snapshots.
 `tests/rtl/Makefile` reads `rtl/` through Yosys's own reader (`read_verilog
 -sv`), which the stock flow uses by default, and through `read_slang`, and
-fails the target if either read fails.
+fails the target if either read fails. For size we map `pll_ctrl` alone with
+the tt Liberty of sky130_fd_sc_hd, with no sizing and no cells left out:
+
+```
+LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+yosys -p "read_slang <rtl/*.sv but pll_cosim> --top pll_ctrl; synth -top pll_ctrl;
+          dfflibmap -liberty $LIB; abc -liberty $LIB; opt_clean; stat -liberty $LIB"
+```
+
+| | cells | flip-flops | area (mm^2) |
+|---|---|---|---|
+| this version | 8,426 | 1,089 | 0.072 |
+| the version before the hops | 14,628 | 1,744 | 0.119 |
+
+The two calibration modules share one serial multiplier and divider, which
+replaces a divider in each and the multipliers of GAIN_CAL and of the step
+tables. Tracking keeps four steps and a ratio in place of two tables of
+sixteen, and the slots carry the band rather than the bank code. Mapped with
+the hierarchy kept, `pll_loopcal` is 0.023 mm^2 (it was 0.058), `pll_cal`
+0.017 (0.026) and `pll_filter` 0.009 (0.008).
 
 ## Tests
 
@@ -493,8 +581,8 @@ its load's frequency window, and a TDC with arbiter.
 | bench | what it checks |
 |---|---|
 | tb_reset | every output known from the first edge after reset, with the product reset values, an automatic start, the wrapper's presets and a stopped fclk; random TDC input; reset asserted mid-run and in each calibration state, with the outputs back at their reset values at once |
-| tb_filter | +1 and -1 at Ki = 1 cancel exactly at both gears; a gear change moves neither the word nor the integrator; Kp, gear and rounding; 20000 random codes, gains, gears and jumps against an integer model; a jump in the word and the integrator on one update; clipping; hold with offsets |
-| tb_divide | known quotients, saturation, and 20000 random operands against integer division, with the cycle count |
+| tb_filter | +1 and -1 at Ki = 1 cancel exactly at both gears; a gear change moves neither the word nor the integrator; Kp, gear and rounding; 20000 random codes, gains, gears, amounts and jumps against an integer model; a jump in the word and the integrator on one update; clipping; hold with an amount; 2000 frozen updates on the mean code against the model |
+| tb_muldiv | known products and quotients, rounding, saturation, fewer bits, a product into a chained quotient, and 20000 random operands and widths against integer arithmetic, with the cycle count |
 | tb_regs | reset values, read back, NDIV 15, 25, 0 and 272 refused with error 1, 16 to 24 accepted, NDIV, BAND and LOAD refused with error 6 while enabled, GAIN written while enabled, SEQ, errors cleared by a start |
 | tb_lock | LOCK on the 64th good code; 63 good codes then +8, -8, +-2, +-7 or the falling-edge pattern; counts 8N +- 1 accepted and 8N +- 2 refused with error 7; 20000 random codes against the rule |
 | tb_decode | every q pattern with both arbiter values against the rule |
@@ -503,12 +591,12 @@ its load's frequency window, and a TDC with arbiter.
 | tb_fclk | fine word crossing, dither mean, one unit at a time and rotation, and the fclk count, at 100, 150 and 360 MHz |
 | tb_loop | one-band DCO, divider and TDC in manual mode: a 200 ps reference step from the preset lock and in lock at N = 24; a divider one channel off (error 7); N = 16 with D = 24 ps and 1.4 times the design gain, the acquisition gear from 2 MHz off, lock and a 150 ps step |
 | tb_seq | a cold start through every state in order with the planned durations and controls, within 31.4 us at N = 24; STATUS; disable from every state; cold starts at N = 16 and 20 at three plant corners within 40 us; error 5 100 us after the enable in automatic and manual mode |
-| tb_search | the band nearest the target at N = 16 to 24 and three plant corners, in five probes, with the neighbours' counts kept; targets just inside band 31 at fine 127 and band 0 at fine 0 found, just outside them errors 2 and 3 after the far-fine count; HALT |
+| tb_search | the band nearest the target at N = 16 to 24 and three plant corners, in five probes, with an adjacent neighbour's 64-cycle count kept; targets just inside band 31 at fine 127 and band 0 at fine 0 found, just outside them errors 2 and 3 after the far-fine count; HALT |
 | tb_loadsel | the test bands within a band of 0.65, 1.0 and 1.45 GHz; every check 2N' +- 1 at N' = 4P + 3; R_lo alone, R_hi alone, the tie to R_hi, error 4 when each load fails a band, error 4 with no div_clk |
 | tb_fll | fine word within 4 LSB and base Kp within 10 % of a = 0.085 at D = 28 ps, Ki = Kp/40, at N = 16 to 24 and three plant corners |
 | tb_gaincal | Kp within 6 % of a = 0.085 at D = 24, 28 and 36 ps; a residual error of 0.3 k splits the legs by about 2:1 and leaves Kp within 6 %; a residual beyond k stalls a leg, error 8 |
-| tb_stepcal | steps to both neighbours within 0.5 MHz at three plant corners and N = 16 to 24, each switch with its jump on one fclk edge; the tables filled by the ratio; found bands 31 and 0 |
-| tb_track | a drift of -10 % at twice the specified ramp rate moves the band up twice and +5 % back down twice, in lock, every step used and refined within 0.5 MHz, no saturated code; no move with the track bit clear; a relock after the load in use stops counting, at the same band through LOAD_SELECT and FINE_FLL without GAIN_CAL or STEP_CAL and with GAIN kept; error 5 100 us after a loss of lock that cannot relock |
+| tb_stepcal | steps to both neighbours within 0.5 MHz at three plant corners and N = 16 to 24, and with the counted step set 5 and 6 LSB off at D = 24 and 39 ps, Kf = 1.33 and 1.97 MHz at 1.2 GHz and N = 16 and 24; at most 2 saturated codes a switch; each band change with its fine change on one fclk edge; found bands 31 and 0 |
+| tb_track | a drift of -10 % at twice the specified ramp rate moves the band up twice and +5 % back down twice, in lock, every refined step within 0.5 MHz, at most 2 saturated codes a move; eight more moves with the step set 5 LSB off either way; no move with the track bit clear; a move as the drift turns, without loss of lock; a relock after the load in use stops counting, at the same band through LOAD_SELECT and FINE_FLL without GAIN_CAL or STEP_CAL and with GAIN kept; error 5 100 us after a loss of lock that cannot relock |
 
 ### Results
 
@@ -516,35 +604,35 @@ From `make rtl-test` (Icarus 13) around the behavioural plant:
 
 | figure | value | bench |
 |---|---|---|
-| cold start to LOCK, N = 24, plant at 1.2 GHz in band 26 | 29.6 us | tb_seq |
-| cold start to LOCK, three plant corners, N = 16 and 20 | 28.2 to 32.1 us | tb_seq |
+| cold start to LOCK, N = 24, plant at 1.2 GHz in band 26 | 29.0 us | tb_seq |
+| cold start to LOCK, three plant corners, N = 16 and 20 | 28.3 to 29.6 us | tb_seq |
 | fine word from the FLL against the plant | within 1.3 LSB | tb_fll |
 | base Kp against a = 0.085 at D = 28 ps | within 4.2 % | tb_fll |
-| calibrated Kp against a = 0.085 at the plant's D | within 3.8 % | tb_gaincal |
-| calibrated Kp with a residual of +-0.3 k, N = 16 and 24 | 45 codes, design 46.1 and 45.1 | tb_gaincal |
-| learned step against the plant | within 0.06 MHz | tb_stepcal |
-| saturated codes in STEP_CAL, three plant corners, N = 16 to 24 | 0 to 162 | tb_stepcal |
-| steps used by tracking against the plant, drift -10 % to +5 % | within 0.24 MHz | tb_track |
-| steps refined by tracking against the plant | within 0.41 MHz | tb_track |
+| calibrated Kp against a = 0.085 at the plant's D | within 2.4 % | tb_gaincal |
+| saturated codes a switch in STEP_CAL, 41 cold starts, counted step as it came and 5 and 6 LSB off | 0 | tb_stepcal |
+| learned step against the plant | within 0.25 MHz | tb_stepcal |
+| saturated codes a move in tracking, 12 moves, 8 of them on a step 5 LSB off | 0 | tb_track |
+| steps refined by tracking against the plant, those 12 moves | within 0.26 MHz | tb_track |
+| a move as a drift of twice the specified rate turns | 1 saturated code, step 2.3 MHz off, no loss of lock | tb_track |
 | relock after the load in use stops counting | 9.7 us, band unchanged | tb_track |
 | phase error after lock, N = 24, D = 28 ps (tb_loop's DCO) | 16.3 ps worst, 8.0 ps rms | tb_loop |
 
-The whole bench set takes about 4.5 CPU minutes; tb_track alone takes 1.3.
+The whole bench set takes about 7 CPU minutes, of which tb_stepcal and
+tb_track take 1.5 and 2.5.
 
 ## Open points
 
-- STEP_CAL's pre-jump is the counted step, which misses by up to 4.6 LSBs in
-  the plant runs. The TDC then stays saturated for up to 162 codes, against
-  the 2 that the design review of the architecture (R5) asks of the model.
-  The learned steps are right regardless, and tracking's switches, which use
-  them, saturated no code in tb_track.
-- The drift scaling of the steps takes the fine step in proportion to the
-  band's frequency. In the DCO block note the fine step near 1.2 GHz is 1.07
-  to 1.18 times the one near 1.0 GHz, where proportion would give 1.2, so the
-  first use of a step in the model can miss by up to about 0.6 S d, against
-  S d with no scaling.
-- The refined step takes the drift over the window before a move to continue
-  over the 2 us after it. A drift that changes speed inside those 4 us
-  leaves the difference in the step.
-- The logic has not been through the OpenROAD flow, and its power is not
-  measured.
+- A hop moves the phase on purpose, by the slip of its pulses. With a step
+  within 2 LSB of the truth, as tracking's steps are on the plant, that is
+  about 2 codes (60 ps at D = 28 ps). A first use in a direction on a DCO
+  whose fine step bends along the code can be 5 LSB off, and then the first
+  pulse slips up to 7 codes before the hop corrects it. The model's ramp
+  must show what this does to the phase error through a ramp.
+- The frozen word follows a drift at its rate before the hop. A drift that
+  turns during a hop at twice the specified rate left one move's step
+  2.3 MHz off in tb_track. The next move in that direction measures the
+  step again.
+- The plant's fine step is in proportion to its frequency and linear in the
+  code. The hops have not been run against a DCO whose fine step bends along
+  the code, nor with TDC noise, and the logic has not been through the
+  OpenROAD flow, so its timing and power are not measured.
