@@ -281,7 +281,7 @@ module pll_ctrl #(
     );
 
     // calibrations
-    // only the integrator's integer part leaves the filter here
+    // the integrator leaves the filter in 1/64 LSB here
     /* verilator lint_off UNUSEDSIGNAL */
     logic [22:0] integ;
     /* verilator lint_on UNUSEDSIGNAL */
@@ -354,7 +354,7 @@ module pll_ctrl #(
         .tracking      (tracking),
         .code          (code),
         .saturated     (saturated),
-        .fine_now      (integ[22:16]),
+        .integ_now     (integ[22:10]),
         .band_now      (band_now),
         .kp            (kp),
         .ndiv          (ndiv),

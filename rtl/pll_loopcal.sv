@@ -6,7 +6,8 @@
 // is a hop: with the filter held or frozen, the new band and its fine jump are
 // pulsed for a cycle, then for longer as the phase slip allows, each slip
 // corrects the jump and a one-cycle return puts the phase back, and only then
-// does the band move for good.
+// does the band move for good. A band whose jumped word would leave the fine
+// range is never entered.
 module pll_loopcal (
     input  logic               clk,
     input  logic               rst_n,
@@ -16,7 +17,7 @@ module pll_loopcal (
     input  logic               tracking,
     input  logic signed [4:0]  code,
     input  logic               saturated,
-    input  logic [6:0]         fine_now,
+    input  logic [12:0]        integ_now,
     input  logic [4:0]         band_now,
     input  logic [7:0]         kp,
     input  logic [4:0]         ndiv,
@@ -65,6 +66,20 @@ module pll_loopcal (
     localparam logic [6:0] FINE_FLOOR = 7'd16;
     localparam logic [6:0] FINE_CEILING = 7'd112;
 
+    // the integrator's top in 1/64 LSB
+    localparam logic signed [14:0] WORD_TOP = 15'sd8191;
+
+    logic [6:0] fine_now;
+
+    assign fine_now = integ_now[12:6];
+
+    // the integrator plus a jump, in 1/64 LSB, against the fine range
+    function automatic logic fits(input logic [12:0] base, input logic down, input logic [12:0] size);
+        logic signed [14:0] word;
+        word = down ? $signed({2'b00, base}) + $signed({2'b00, size}) : $signed({2'b00, base}) - $signed({2'b00, size});
+        fits = word >= 15'sd0 && word <= WORD_TOP;
+    endfunction
+
     typedef enum logic [3:0] {
         LOOP_IDLE     = 4'd0,
         GAIN_LEG1     = 4'd1,
@@ -76,7 +91,8 @@ module pll_loopcal (
         STEP_FINISH   = 4'd7,
         TRACK_WATCH   = 4'd8,
         TRACK_HOP     = 4'd9,
-        TRACK_SETTLE  = 4'd10
+        TRACK_SETTLE  = 4'd10,
+        STEP_NEXT     = 4'd11
     } phase_t;
 
     phase_t phase;
@@ -104,18 +120,22 @@ module pll_loopcal (
     assign step_lower = lower_up;
     assign step_upper = upper_up;
 
-    // STEP_CAL
+    // STEP_CAL visits the counted neighbour, then the other one, then
+    // returns to the found band
     logic [4:0]  found;
-    logic        second_leg;
+    logic [1:0]  leg;
+    logic        from_found;
     logic [5:0]  settle_timer;
     logic [4:0]  near_run;
     logic        lower_learned;
     logic        upper_learned;
     logic        steps_learned;
 
-    // tracking
+    // tracking; a move whose refined word left the fine range blocks the
+    // next until the word is back in the middle of the range
     logic        moving_up;
     logic [6:0]  track_timer;
+    logic        blocked;
 
     logic code_near;
 
@@ -145,6 +165,8 @@ module pll_loopcal (
     logic [2:0]         hop_stages;
     logic               hop_final;
     logic               hop_done;
+    logic               hop_moved;
+    logic               hop_fits;
     logic [12:0]        slip_gain_short;
 
     // Phase slip to fine word: a slip of one code a cycle is n/24 LSB, where
@@ -189,6 +211,11 @@ module pll_loopcal (
     logic [12:0] hop_size;
 
     assign hop_size = hop_word[13] ? 13'(-hop_word) : 13'(hop_word);
+
+    logic signed [14:0] hop_target;
+
+    assign hop_target = $signed({2'b00, integ_now}) + $signed({hop_word[13], hop_word});
+    assign hop_fits   = hop_target >= 15'sd0 && hop_target <= WORD_TOP;
 
     function automatic logic [11:0] limit_magnitude(input logic [12:0] value);
         limit_magnitude = value > 13'd4095 ? 12'd4095 : (value == 13'd0 ? 12'd1 : value[11:0]);
@@ -290,12 +317,29 @@ module pll_loopcal (
         limit_step = scaled > 18'd4095 ? 12'd4095 : (scaled == 18'd0 ? 12'd1 : scaled[11:0]);
     endfunction
 
+    // STEP_CAL's neighbours: the counted one, and the other one, from the
+    // found band on the counted step or from the counted one on twice the
+    // step learned there
+    logic        counted_exists;
+    logic        counted_fits;
+    logic [4:0]  other_band;
+    logic        other_exists;
+    logic [12:0] other_size;
+    logic        other_fits;
+
+    assign counted_exists = counted_below ? found != 5'd0 : found != 5'd31;
+    assign counted_fits   = fits(integ_now, counted_below, 13'(counted_step));
+    assign other_band     = counted_below ? found + 5'd1 : found - 5'd1;
+    assign other_exists   = counted_below ? found != 5'd31 : found != 5'd0;
+    assign other_size     = band_now == found ? 13'(counted_step) : {counted_below ? step_lower : step_upper, 1'b0};
+    assign other_fits     = fits(integ_now, !counted_below, other_size);
+
     // tracking wants a move
     logic want_up;
     logic want_down;
 
-    assign want_up   = fine_now >= FINE_CEILING && band_now != 5'd31;
-    assign want_down = fine_now < FINE_FLOOR && band_now != 5'd0;
+    assign want_up   = fine_now >= FINE_CEILING && band_now != 5'd31 && !blocked && fits(integ_now, 1'b0, 13'(upper_up));
+    assign want_down = fine_now < FINE_FLOOR && band_now != 5'd0 && !blocked && fits(integ_now, 1'b1, 13'(lower_down));
 
     // Start a hop to a band with a predicted jump. STEP_CAL holds the filter
     // through a hop, on the integrator of a settled loop. Tracking freezes it
@@ -328,7 +372,8 @@ module pll_loopcal (
             n_plus        <= '0;
             n_minus       <= '0;
             found         <= '0;
-            second_leg    <= 1'b0;
+            leg           <= '0;
+            from_found    <= 1'b0;
             settle_timer  <= '0;
             near_run      <= '0;
             lower_learned <= 1'b0;
@@ -341,6 +386,7 @@ module pll_loopcal (
             ratio         <= 12'd1024;
             moving_up     <= 1'b0;
             track_timer   <= '0;
+            blocked       <= 1'b0;
             hop           <= HOP_OFF;
             hop_to        <= '0;
             hop_word      <= '0;
@@ -354,6 +400,7 @@ module pll_loopcal (
             hop_stages    <= '0;
             hop_final     <= 1'b0;
             hop_done      <= 1'b0;
+            hop_moved     <= 1'b0;
             slip_gain_short <= '0;
             math            <= MATH_NONE;
             math_wait     <= 1'b0;
@@ -442,7 +489,9 @@ module pll_loopcal (
                 // before any other when it is more than one code away, once a
                 // pulse. A phase still more than two codes away after that
                 // runs faster than the hop can measure, as when a drift turns,
-                // so the band moves on the jump as it stands.
+                // so the band moves on the jump as it stands. A jump corrected
+                // out of the fine range ends the hop with the band unmoved,
+                // before a pulse at the clipped word could spoil the reading.
                 HOP_READY: begin
                     code_ref <= code;
                     if (!hop_centred && (saturated || code > 5'sd1 || code < -5'sd1
@@ -451,9 +500,16 @@ module pll_loopcal (
                         hop_timer   <= 5'(LATENCY);
                         hop_centred <= 1'b1;
                         amount      <= limit_word(phase_return);
+                    end else if (!hop_fits) begin
+                        hop         <= HOP_OFF;
+                        hop_done    <= 1'b1;
+                        hop_moved   <= 1'b0;
+                        hold        <= 1'b0;
+                        freeze      <= 1'b0;
                     end else if (hop_final || (hop_stages != 3'd0 && (saturated || code > 5'sd2 || code < -5'sd2))) begin
                         hop         <= HOP_OFF;
                         hop_done    <= 1'b1;
+                        hop_moved   <= 1'b1;
                         hold        <= 1'b0;
                         freeze      <= 1'b0;
                         band_write  <= 1'b1;
@@ -529,7 +585,8 @@ module pll_loopcal (
                         phase         <= STEP_BEGIN;
                         settle_timer  <= '0;
                         found         <= band_now;
-                        second_leg    <= 1'b0;
+                        leg           <= '0;
+                        blocked       <= 1'b0;
                         lower_learned <= 1'b0;
                         upper_learned <= 1'b0;
                         steps_learned <= 1'b0;
@@ -597,63 +654,47 @@ module pll_loopcal (
                 end
 
                 // The pull-in after GAIN_CAL leaves the integrator a few
-                // tenths of an LSB off, so it settles before the first hop,
-                // which goes to the neighbour that the search counted. The
-                // gains from GAIN_CAL, worked out while the loop reacquires,
-                // are in by then.
+                // tenths of an LSB off, so it settles before the first hop.
+                // The gains from GAIN_CAL, worked out while the loop
+                // reacquires, are in by then.
                 STEP_BEGIN: begin
                     if (settle_timer != 6'(STEP_SETTLE - 1))
                         settle_timer <= settle_timer + 6'd1;
-                    else if (math == MATH_NONE && !math_wait) begin
-                        phase <= STEP_HOP;
-                        hop_begin(counted_below ? found - 5'd1 : found + 5'd1, counted_below, 13'(counted_step),
-                                  3'd4, 1'b1, 1'b0);
-                    end
+                    else if (math == MATH_NONE && !math_wait)
+                        phase <= STEP_NEXT;
                 end
 
-                // The first hop learns one step. The second goes on from
-                // there to the other neighbour, two bands, taking the other
-                // step as equal to the first.
-                STEP_HOP: if (hop_done) begin
-                    phase    <= STEP_ACQUIRE;
-                    near_run <= '0;
-                    if (!second_leg) begin
-                        if (counted_below) begin
-                            lower_up      <= limit_magnitude(hop_size);
-                            lower_down    <= limit_magnitude(hop_size);
-                            lower_learned <= 1'b1;
-                        end else begin
-                            upper_up      <= limit_magnitude(hop_size);
-                            upper_down    <= limit_magnitude(hop_size);
-                            upper_learned <= 1'b1;
+                // Each neighbour is visited only if it exists and its jumped
+                // word is inside the fine range. The other neighbour's step is
+                // taken as equal to the counted neighbour's, as learned there
+                // or else as counted.
+                STEP_NEXT: begin
+                    leg        <= leg + 2'd1;
+                    from_found <= band_now == found;
+                    if (leg == 2'd0) begin
+                        if (counted_exists && counted_fits) begin
+                            phase <= STEP_HOP;
+                            hop_begin(counted_below ? found - 5'd1 : found + 5'd1, counted_below, 13'(counted_step),
+                                      3'd4, 1'b1, 1'b0);
                         end
-                    end else if (counted_below) begin
-                        upper_up      <= limit_magnitude(hop_size - 13'(step_lower));
-                        upper_down    <= limit_magnitude(hop_size - 13'(step_lower));
-                        upper_learned <= 1'b1;
-                    end else begin
-                        lower_up      <= limit_magnitude(hop_size - 13'(step_upper));
-                        lower_down    <= limit_magnitude(hop_size - 13'(step_upper));
-                        lower_learned <= 1'b1;
-                    end
-                end
-
-                STEP_ACQUIRE: if (near_run == 5'(ACQUIRE_RUN)) begin
-                    if (!second_leg && (counted_below ? found != 5'd31 : found != 5'd0)) begin
-                        phase      <= STEP_HOP;
-                        second_leg <= 1'b1;
-                        hop_begin(counted_below ? found + 5'd1 : found - 5'd1, !counted_below,
-                                  {counted_below ? step_lower : step_upper, 1'b0}, 3'd4, 1'b0, 1'b0);
+                    end else if (leg == 2'd1) begin
+                        if (other_exists && other_fits) begin
+                            phase <= STEP_HOP;
+                            hop_begin(other_band, !counted_below, other_size, 3'd4, band_now == found, 1'b0);
+                        end
                     end else begin
                         // Back to the found band on the learned step, and on
                         // to the lock wait. The ratio is worked out meanwhile.
                         phase        <= STEP_FINISH;
-                        band_write   <= 1'b1;
-                        band_value   <= found;
-                        jump         <= 1'b1;
-                        amount       <= band_now < found ? -$signed({2'b00, step_lower}) : $signed({2'b00, step_upper});
                         gear_acquire <= 1'b0;
                         done         <= 1'b1;
+                        if (band_now != found) begin
+                            band_write <= 1'b1;
+                            band_value <= found;
+                            jump       <= 1'b1;
+                            amount     <= band_now < found ? -$signed({2'b00, step_lower})
+                                                           : $signed({2'b00, step_upper});
+                        end
                         if (lower_learned && upper_learned)
                             math <= MATH_RATIO;
                         else
@@ -661,14 +702,38 @@ module pll_loopcal (
                     end
                 end
 
-                // A band at an end of the range learns one step only, which
-                // then stands for the other too
+                // A hop that moved the band learns its step, from the found
+                // band directly or from the other neighbour less the step
+                // learned there. One that left the fine range learns nothing.
+                STEP_HOP: if (hop_done) begin
+                    phase    <= STEP_ACQUIRE;
+                    near_run <= '0;
+                    if (hop_moved && hop_to < found) begin
+                        lower_up      <= limit_magnitude(from_found ? hop_size : hop_size - 13'(step_upper));
+                        lower_down    <= limit_magnitude(from_found ? hop_size : hop_size - 13'(step_upper));
+                        lower_learned <= 1'b1;
+                    end else if (hop_moved) begin
+                        upper_up      <= limit_magnitude(from_found ? hop_size : hop_size - 13'(step_lower));
+                        upper_down    <= limit_magnitude(from_found ? hop_size : hop_size - 13'(step_lower));
+                        upper_learned <= 1'b1;
+                    end
+                end
+
+                STEP_ACQUIRE: if (near_run == 5'(ACQUIRE_RUN))
+                    phase <= STEP_NEXT;
+
+                // An unlearned step is taken as equal to the learned one, or
+                // to the counted one when neither neighbour was visited
                 STEP_FINISH: if (math == MATH_NONE && !math_wait) begin
-                    if (!lower_learned) begin
+                    if (!lower_learned && !upper_learned) begin
+                        lower_up   <= limit_magnitude(13'(counted_step));
+                        lower_down <= limit_magnitude(13'(counted_step));
+                        upper_up   <= limit_magnitude(13'(counted_step));
+                        upper_down <= limit_magnitude(13'(counted_step));
+                    end else if (!lower_learned) begin
                         lower_up   <= upper_up;
                         lower_down <= upper_up;
-                    end
-                    if (!upper_learned) begin
+                    end else if (!upper_learned) begin
                         upper_up   <= lower_up;
                         upper_down <= lower_up;
                     end
@@ -679,6 +744,8 @@ module pll_loopcal (
                 // band tracking while locked
                 TRACK_WATCH: begin
                     gear_acquire <= 1'b0;
+                    if (fine_now >= FINE_FLOOR && fine_now < FINE_CEILING)
+                        blocked <= 1'b0;
                     if (!tracking) begin
                         phase <= LOOP_IDLE;
                     end else if (want_up) begin
@@ -693,7 +760,8 @@ module pll_loopcal (
                 end
 
                 // The step just used, as refined by the hop, is the new
-                // band's step back; the one beyond is predicted from it
+                // band's step back; the one beyond is predicted from it. A
+                // hop that left the fine range keeps the band and the steps.
                 TRACK_HOP: begin
                     if (!tracking) begin
                         phase       <= LOOP_IDLE;
@@ -705,6 +773,11 @@ module pll_loopcal (
                         amount      <= '0;
                         math        <= MATH_NONE;
                         math_wait   <= 1'b0;
+                    end else if (hop_done && !hop_moved) begin
+                        phase        <= TRACK_SETTLE;
+                        gear_acquire <= 1'b1;
+                        track_timer  <= '0;
+                        blocked      <= 1'b1;
                     end else if (hop_done) begin
                         phase        <= TRACK_SETTLE;
                         gear_acquire <= 1'b1;

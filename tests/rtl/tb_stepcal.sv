@@ -34,7 +34,6 @@ module tb_stepcal;
     // switch: a switch runs from the start of its hop, or from the plain
     // switch back to the found band that ends STEP_CAL, to the start of the
     // next one
-    localparam int STEP_ACQUIRE = 6;
     localparam int STEP_FINISH = 7;
 
     int switches = 0;
@@ -48,7 +47,8 @@ module tb_stepcal;
         #1;
         if (state() == STEP_CAL || (state() == LOCK_WAIT && switches > 0)) begin
             if ((int'(dut.loop_calibration.hop) == 1 && hop_before == 0)
-                || (int'(dut.loop_calibration.phase) == STEP_FINISH && phase_before == STEP_ACQUIRE)) begin
+                || (int'(dut.loop_calibration.phase) == STEP_FINISH && phase_before != STEP_FINISH
+                    && dut.loop_calibration.band_write)) begin
                 switches++;
                 saturated_now = 0;
             end
@@ -79,6 +79,8 @@ module tb_stepcal;
 
     // A cold start up to the end of STEP_CAL. The counted step can be set to
     // the true step plus an error in fine LSBs as STEP_CAL starts.
+    int start_cycles = 0;
+
     task automatic step_cal(input int n, input bit forced, input real counted_error, output int found,
                             output int taken);
         real counted;
@@ -105,15 +107,38 @@ module tb_stepcal;
             taken++;
         end
         wait_state(LOCKED, 200, lock_taken);
+        start_cycles = cycle;
         switches_counted = switches;
         switches = 0;
-        $display("  N = %0d, band %0d: STEP_CAL %0d cycles, counted %0.2f LSB %s, used %0.2f, true %0.2f, %0d switches, at most %0d saturated codes in one",
-                 n, found, taken, counted, dut.calibration.counted_below ? "down" : "up",
-                 real'(dut.calibration.counted_step) / 64.0, truth, switches_counted, saturated_worst);
-        check(state() == LOCKED && dut.band_now == found, $sformatf("state %0d, band %0d", state(), dut.band_now));
+        $display("  N = %0d, band %0d at fine %0d: STEP_CAL %0d cycles, counted %0.2f LSB %s, used %0.2f, true %0.2f, %0d switches, at most %0d saturated codes in one, lock %0.2f us",
+                 n, found, fine, taken, counted, dut.calibration.counted_below ? "down" : "up",
+                 real'(dut.calibration.counted_step) / 64.0, truth, switches_counted, saturated_worst,
+                 start_cycles * 0.02);
+        check(state() == LOCKED && dut.band_now == found && error == 4'd0,
+              $sformatf("state %0d, band %0d, error %0d", state(), dut.band_now, error));
         check(saturated_worst <= 2, $sformatf("%0d saturated codes in one switch", saturated_worst));
-        check(skew_faults == 0 && bank_changes > 0, $sformatf("%0d band changes, %0d apart from their jump",
-                                                               bank_changes, skew_faults));
+        check(skew_faults == 0 && (bank_changes > 0) == (switches_counted > 0),
+              $sformatf("%0d band changes in %0d switches, %0d apart from their jump", bank_changes, switches_counted,
+                        skew_faults));
+    endtask
+
+    // the plant's end band set to put the target at a fine word: band 31 by
+    // its own speed, band 0 by the unit delay
+    task automatic place_target(input int band, input real target, input real word);
+        real band_hz;
+        band_hz = target / (1.0 + plant.kf_at_1g2 / 1.2e9 * (word - 64.0));
+        if (band == 31)
+            plant.period_fast = 1.0e9 / band_hz;
+        else
+            plant.unit_delay = (1.0e9 / band_hz - plant.period_fast) / 31.0;
+    endtask
+
+    // neither neighbour visited: every step is the counted one
+    task automatic check_unvisited();
+        check(!dut.loop_calibration.lower_learned && !dut.loop_calibration.upper_learned
+              && dut.loop_calibration.step_lower == dut.calibration.counted_step
+              && dut.loop_calibration.step_upper == dut.calibration.counted_step
+              && dut.loop_calibration.ratio == 12'd1024, "a step learned, or not the counted one");
     endtask
 
     real corner_fast [3] = '{0.640, 0.76, 0.52};
@@ -121,9 +146,15 @@ module tb_stepcal;
     real corner_step [2] = '{0.024, 0.039};
     real corner_kf [2] = '{1.33e6, 1.97e6};
 
+    real top_words [2] = '{111.0, 120.0};
+    real bottom_words [2] = '{16.0, 7.0};
+
     initial begin
         int taken;
         int found;
+        int skipped;
+        bit lower_learned;
+        bit upper_learned;
 
         reset_pulse();
         show_states = 1'b0;
@@ -192,6 +223,76 @@ module tb_stepcal;
         check(dut.loop_calibration.step_upper == dut.loop_calibration.step_lower
               && dut.loop_calibration.ratio == 12'd1024, "the step down is not the step up");
         plant.unit_delay = 0.0365;
+        end_case();
+
+        // The neighbour's jumped word lies outside the fine range, so STEP_CAL
+        // enters no band, as in the model's top-edge set at 125 C. At band 0
+        // the counted step is coarse (a count is 13 LSB there), and a jumped
+        // word it puts inside the range is found outside by the hop.
+        begin_case("stepcal: target at fine 111 and 120 of band 31, N = 24: no neighbour visited, lock without error");
+        foreach (top_words[k]) begin
+            place_target(31, 1.2e9, top_words[k]);
+            step_cal(24, 1'b0, 0.0, found, taken);
+            check(found == 31 && switches_counted == 0 && band_moves == 0 && start_cycles < 2000,
+                  $sformatf("band %0d, %0d switches, %0d band moves", found, switches_counted, band_moves));
+            check_unvisited();
+        end
+        end_case();
+
+        begin_case("stepcal: target at fine 16 and 7 of band 0, N = 16: no neighbour entered, lock without error");
+        plant.period_fast = 0.640;
+        plant.kf_at_1g2 = 0.7e6;
+        foreach (bottom_words[k]) begin
+            place_target(0, 0.8e9, bottom_words[k]);
+            step_cal(16, 1'b0, 0.0, found, taken);
+            check(found == 0 && switches_counted <= 1 && band_moves == 0 && start_cycles < 2000,
+                  $sformatf("band %0d, %0d switches, %0d band moves", found, switches_counted, band_moves));
+            check_unvisited();
+        end
+        end_case();
+
+        // A counted step 6 LSB short puts the jumped word inside the range,
+        // the hop's first pulse finds it outside, and the band stays
+        begin_case("stepcal: the counted step 6 LSB short at band 31 and band 0: the hop ends with the band kept");
+        place_target(0, 0.8e9, 21.0);
+        step_cal(16, 1'b1, -6.0, found, taken);
+        check(found == 0 && switches_counted == 1 && band_moves == 0 && start_cycles < 2000,
+              $sformatf("band %0d, %0d switches, %0d band moves", found, switches_counted, band_moves));
+        check_unvisited();
+        plant.unit_delay = 0.0365;
+        plant.kf_at_1g2 = 1.6e6;
+        place_target(31, 1.2e9, 100.0);
+        step_cal(24, 1'b1, -6.0, found, taken);
+        check(found == 31 && switches_counted == 1 && band_moves == 0 && start_cycles < 2000,
+              $sformatf("band %0d, %0d switches, %0d band moves", found, switches_counted, band_moves));
+        check_unvisited();
+        plant.period_fast = 0.640;
+        end_case();
+
+        // Bands 55 LSB apart: the found band's word is often far enough from
+        // mid fine that one neighbour is out of reach. The one in reach is
+        // learned, from the found band or from the counted one.
+        begin_case("stepcal: bands 55 LSB apart, N = 16 to 24: the neighbour in reach learned within 0.5 MHz");
+        plant.kf_at_1g2 = 0.9e6;
+        skipped = 0;
+        for (int n = 16; n <= 24; n += 2) begin
+            step_cal(n, 1'b0, 0.0, found, taken);
+            lower_learned = dut.loop_calibration.lower_learned;
+            upper_learned = dut.loop_calibration.upper_learned;
+            check(lower_learned || upper_learned, "no step learned");
+            if (lower_learned)
+                check_step(found - 1, 50.0e6 * n, "down");
+            if (upper_learned)
+                check_step(found, 50.0e6 * n, "up");
+            if (!lower_learned || !upper_learned) begin
+                skipped++;
+                check(dut.loop_calibration.step_lower == dut.loop_calibration.step_upper
+                      && dut.loop_calibration.ratio == 12'd1024, "the unlearned step is not the learned one");
+            end
+        end
+        $display("  %0d of 5 starts with a neighbour out of reach", skipped);
+        check(skipped > 0, "no start with a neighbour out of reach");
+        plant.kf_at_1g2 = 1.6e6;
         end_case();
 
         finish_bench("tb_stepcal");

@@ -29,6 +29,10 @@ module tb_track;
         return 64.0 + (f - mid_hz(band)) / kf_hz(band);
     endfunction
 
+    // the drift that puts a band's word at a fine code
+    function automatic real drift_at(input int band, input real word);
+        return TARGET / (mid_hz(band) + (word - 64.0) * kf_hz(band)) - 1.0;
+    endfunction
 
     // saturated codes and losses of lock while locked, and the worst count of
     // saturated codes from the start of one move to the start of the next
@@ -64,6 +68,8 @@ module tb_track;
     real move_used;
     int  spoil = 0;
     int  last_phase = 0;
+    int  hops_kept = 0;
+    bit  push_out = 1'b0;
 
     function automatic real step_now(input int lower);
         real f;
@@ -92,7 +98,15 @@ module tb_track;
                      $realtime / 1000.0, dut.band_now, dut.loop_calibration.moving_up ? dut.band_now + 1
                      : dut.band_now - 1, plant.drift * 100.0, move_used, error_hz / 1.0e6);
         end
-        if (phase_now == TRACK_SETTLE && last_phase == TRACK_HOP) begin
+        // a jump corrected out of the fine range after the first pulse, once
+        if (push_out && int'(dut.loop_calibration.hop) == 2 && dut.loop_calibration.hop_stages == 3'd1) begin
+            dut.loop_calibration.hop_word = dut.loop_calibration.moving_up ? -14'sd8191 : 14'sd8191;
+            push_out = 1'b0;
+        end
+        if (phase_now == TRACK_SETTLE && last_phase == TRACK_HOP && !dut.loop_calibration.hop_moved) begin
+            hops_kept++;
+            $display("    %0.1f us: hop ended outside the fine range, band %0d kept", $realtime / 1000.0, dut.band_now);
+        end else if (phase_now == TRACK_SETTLE && last_phase == TRACK_HOP) begin
             refined = real'(dut.loop_calibration.moving_up ? dut.loop_calibration.lower_up
                                                             : dut.loop_calibration.upper_down) / 64.0;
             error_hz = (refined - step_now(move_lower)) * kf_hz(move_lower);
@@ -131,6 +145,7 @@ module tb_track;
         skew_faults = 0;
         bank_changes = 0;
         moves_logged = 0;
+        hops_kept = 0;
         refined_faults = 0;
         used_worst = 0.0;
         refined_worst = 0.0;
@@ -197,6 +212,28 @@ module tb_track;
         check(saturated_worst <= 2 && refined_faults == 0, $sformatf("%0d saturated codes in one move, %0d bad steps",
                                                                     saturated_worst, refined_faults));
         ramp(0.0, 4.0e-4, 300);
+        end_case();
+
+        // The hop's first pulse is made to read a jump out of the fine range
+        begin_case("track: a jump corrected out of the fine range keeps the band, and the next move waits for mid fine");
+        clear_moves();
+        push_out = 1'b1;
+        ramp(drift_at(found, 114.0), 4.0e-4, 400);
+        $display("  drift %0.2f %%, fine %0d, band %0d, %0d hops kept, blocked %b", plant.drift * 100.0, fine,
+                 dut.band_now, hops_kept, dut.loop_calibration.blocked);
+        check(!push_out && hops_kept == 1 && band_moves == 0 && dut.loop_calibration.blocked && fine >= 7'd112,
+              $sformatf("%0d hops kept, %0d band moves, fine %0d", hops_kept, band_moves, fine));
+        check(lock && lol_events == 0 && saturated_worst <= 2, $sformatf("LOCK %b, %0d losses of lock, %0d saturated codes",
+                                                                         lock, lol_events, saturated_worst));
+        ramp(0.0, 4.0e-4, 50);
+        check(!dut.loop_calibration.blocked, "still blocked at mid fine");
+        ramp(drift_at(found, 114.0), 4.0e-4, 400);
+        check(int'(dut.band_now) == found + 1 && moves_logged == 1 && hops_kept == 1 && refined_faults == 0,
+              $sformatf("band %0d after %0d moves", dut.band_now, moves_logged));
+        ramp(0.05, 4.0e-4, 300);
+        ramp(0.0, 4.0e-4, 300);
+        check(int'(dut.band_now) == found && lock && lol_events == 0 && band_moves_unlocked == 0,
+              $sformatf("band %0d, LOCK %b", dut.band_now, lock));
         end_case();
 
         begin_case("track: no band move with the track bit clear");

@@ -182,7 +182,7 @@ from the next state.
 | 7 | ACQUIRE | 1 | 0 | runs, acquisition gear | 16 codes within +-2, none saturated, after at least 200 cycles (no minimum in a relock) | GAIN_CAL, or LOCK_WAIT in a relock |
 | 8 | GAIN_CAL | 1 | 0 | holds, A = +-1/2 LSB | both legs timed, or error 8 | REACQUIRE, or HALT |
 | 9 | REACQUIRE | 1 | 0 | runs, acquisition gear | 16 codes within +-2, none saturated, and the counted step ready | STEP_CAL |
-| 10 | STEP_CAL | 1 | 0 | runs, acquisition gear, held in the hops | both steps learned, on the switch back | LOCK_WAIT |
+| 10 | STEP_CAL | 1 | 0 | runs, acquisition gear, held in the hops | every neighbour in reach visited, on the switch back | LOCK_WAIT |
 | 11 | LOCK_WAIT | 1 | 0 | runs | 64 codes within +-1, none saturated, and the fclk count within one of 8N | LOCKED |
 | 12 | LOCKED | 1 | 0 | runs, frozen in the hops, 2 us of acquisition gear after a band move | loss of lock | LOAD_SELECT in a relock, or LOCK_WAIT if manual |
 | 13 | HALT | 0 | 1 | preset from FINE | enable = 0 | IDLE |
@@ -317,6 +317,11 @@ follows a steady drift. A slip over a whole cycle can be read one fclk period
 long or short when an fclk edge falls close to the slot's write, which is
 why a slip over 3 codes is measured again at the same length.
 
+A band is only entered on a word inside the fine range. When a pulse's slip
+corrects P so far that the word plus P falls below 0 or above 127 + 63/64,
+the hop ends there with the band unmoved and the filter released, because
+the next pulse would run at a clipped word and its slip would mean nothing.
+
 A hop that finds the phase still more than two codes off after a return has
 met a drift that turned while it was frozen. It moves the band on P as it
 stands and lets the loop take over, rather than measure a phase that runs
@@ -331,16 +336,36 @@ tenths of an LSB off, and then hops to the neighbour that the search counted,
 with the counted step as P. P after the hop is that step. A second hop goes
 on from there to the other neighbour, two bands, taking the other step as
 equal to the first, and gives the sum of both steps. The loop returns to the
-found band on the learned step as a plain switch, and STEP_CAL ends there. A
-found band at an end of the range learns its one step, which stands for the
-other too. The ratio of the two steps (Q2.10) is worked out meanwhile on the
-shared unit.
+found band on the learned step as a plain switch, and STEP_CAL ends there.
+The ratio of the two steps (Q2.10) is worked out meanwhile on the shared
+unit.
 
-Around the behavioural plant, STEP_CAL takes 178 to 242 cycles (3.6 to
-4.8 us). No switch saturated a code in tb_stepcal, with the counted step as
-it came (off by up to 4.9 LSB) and set 5 and 6 LSB off at D = 24 and 39 ps,
+A neighbour is visited only if it exists and its jumped word, the integrator
+plus or minus the predicted step, lies inside the fine range. The found band
+can sit near an end of the range, as band 31 does when it reaches the target
+only near fine 127. The band below then needs a word above 127, and a loop
+moved there would sit at the clip for good. When the counted neighbour is out
+of reach, the other one is visited straight from the found band, on the
+counted step and with a short first pulse. A neighbour whose hop ends out of
+range is not learned either. An unlearned step is taken as equal to the
+learned one with a ratio of 1, or as the counted step when neither neighbour
+was visited. Tracking, which moves at fine 16 and 112, starts from these and
+measures each step again in its own hop.
+
+For example, in the model's top-edge set at ss and 125 C (band 31 reaches
+1.22 GHz at fine 127), 1.2 GHz sits at fine 111 of band 31, where band 30
+would need a word near 170. STEP_CAL skips band 30, there is no band 32, and
+the loop goes on to LOCK_WAIT 37 cycles after STEP_CAL began. In the logic
+bench around the model (case band_search_top_edge) the start locked in
+28.8 us at band 31, fine 111 (failure note on STEP_CAL at the top band).
+
+Around the behavioural plant, STEP_CAL takes 181 to 247 cycles (3.6 to
+4.9 us) with both neighbours visited, 130 to 139 with one, 79 to 86 when its
+only hop ends out of range, and 37 with none. No switch saturated a code in
+tb_stepcal, with the counted step as it came (off by up to 4.9 LSB at the
+three plant corners) and set 5 and 6 LSB off at D = 24 and 39 ps,
 Kf = 1.33 and 1.97 MHz at 1.2 GHz and N = 16 and 24, and every learned step
-came out within 0.25 MHz of the plant's.
+came out within 0.17 MHz of the plant's.
 
 ### Lock and loss of lock
 
@@ -363,6 +388,15 @@ When the integrator's integer part leaves 16 to 111, the middle 3/4 of the
 fine range, the band moves by one in a hop with the filter frozen: up on the
 step stored for moves up, down on the one for moves down. The loop then runs
 the acquisition gear for 100 cycles (2 us).
+
+Tracking never enters a band whose jumped word would leave the fine range.
+The move is not started when the word plus the stored step is outside the
+range, and a hop whose slip takes it outside ends with the band kept (see
+Hops). The band then stays until the word is back between 16 and 111, so the
+hop is not repeated on every cycle, and a drift beyond the DCO's reach ends in
+loss of lock as before. With steps stored below 64 LSB, a move from below 16
+or from 112 and above always starts inside the range, so only a step far
+larger than stored, that is a gap between bands, stops a move.
 
 The logic keeps four steps: to the band below and to the band above, each as
 last used moving up and moving down. A move up switches near fine 112 and a
@@ -412,7 +446,7 @@ tb_stepcal.
 | ALIGN, ACQUIRE | 4 | 202 | 4.0 |
 | GAIN_CAL | 3 | 77 to 108 | 1.5 to 2.2 |
 | REACQUIRE | 1 | about 22 | 0.4 |
-| STEP_CAL | 6 | 178 to 242 | 3.6 to 4.8 |
+| STEP_CAL | 6 | 37 to 247 | 0.7 to 4.9 |
 | LOCK_WAIT | 1.3 | 64 | 1.3 |
 | total | 31.4 | | 29.0 at N = 24, 28.3 to 29.6 over the plant's corners at N = 16 and 20 |
 
@@ -557,14 +591,14 @@ yosys -p "read_slang <rtl/*.sv but pll_cosim> --top pll_ctrl; synth -top pll_ctr
 
 | | cells | flip-flops | area (mm^2) |
 |---|---|---|---|
-| this version | 8,426 | 1,089 | 0.072 |
+| this version | 8,692 | 1,094 | 0.073 |
 | the version before the hops | 14,628 | 1,744 | 0.119 |
 
 The two calibration modules share one serial multiplier and divider, which
 replaces a divider in each and the multipliers of GAIN_CAL and of the step
 tables. Tracking keeps four steps and a ratio in place of two tables of
 sixteen, and the slots carry the band rather than the bank code. Mapped with
-the hierarchy kept, `pll_loopcal` is 0.023 mm^2 (it was 0.058), `pll_cal`
+the hierarchy kept, `pll_loopcal` is 0.024 mm^2 (it was 0.058), `pll_cal`
 0.017 (0.026) and `pll_filter` 0.009 (0.008).
 
 ## Tests
@@ -595,8 +629,8 @@ its load's frequency window, and a TDC with arbiter.
 | tb_loadsel | the test bands within a band of 0.65, 1.0 and 1.45 GHz; every check 2N' +- 1 at N' = 4P + 3; R_lo alone, R_hi alone, the tie to R_hi, error 4 when each load fails a band, error 4 with no div_clk |
 | tb_fll | fine word within 4 LSB and base Kp within 10 % of a = 0.085 at D = 28 ps, Ki = Kp/40, at N = 16 to 24 and three plant corners |
 | tb_gaincal | Kp within 6 % of a = 0.085 at D = 24, 28 and 36 ps; a residual error of 0.3 k splits the legs by about 2:1 and leaves Kp within 6 %; a residual beyond k stalls a leg, error 8 |
-| tb_stepcal | steps to both neighbours within 0.5 MHz at three plant corners and N = 16 to 24, and with the counted step set 5 and 6 LSB off at D = 24 and 39 ps, Kf = 1.33 and 1.97 MHz at 1.2 GHz and N = 16 and 24; at most 2 saturated codes a switch; each band change with its fine change on one fclk edge; found bands 31 and 0 |
-| tb_track | a drift of -10 % at twice the specified ramp rate moves the band up twice and +5 % back down twice, in lock, every refined step within 0.5 MHz, at most 2 saturated codes a move; eight more moves with the step set 5 LSB off either way; no move with the track bit clear; a move as the drift turns, without loss of lock; a relock after the load in use stops counting, at the same band through LOAD_SELECT and FINE_FLL without GAIN_CAL or STEP_CAL and with GAIN kept; error 5 100 us after a loss of lock that cannot relock |
+| tb_stepcal | steps to both neighbours within 0.5 MHz at three plant corners and N = 16 to 24, and with the counted step set 5 and 6 LSB off at D = 24 and 39 ps, Kf = 1.33 and 1.97 MHz at 1.2 GHz and N = 16 and 24; at most 2 saturated codes a switch; each band change with its fine change on one fclk edge; found bands 31 and 0; the target at fine 111 and 120 of band 31 (N = 24) and at fine 16 and 7 of band 0 (N = 16), locking with no band entered and the counted step kept; the counted step 6 LSB short at both end bands, the hop ending with the band kept; bands 55 LSB apart at N = 16 to 24, the neighbour in reach learned within 0.5 MHz |
+| tb_track | a drift of -10 % at twice the specified ramp rate moves the band up twice and +5 % back down twice, in lock, every refined step within 0.5 MHz, at most 2 saturated codes a move; eight more moves with the step set 5 LSB off either way; a hop whose jump is made to read outside the fine range, with the band kept and no further hop until the word is back at mid fine, then a normal move; no move with the track bit clear; a move as the drift turns, without loss of lock; a relock after the load in use stops counting, at the same band through LOAD_SELECT and FINE_FLL without GAIN_CAL or STEP_CAL and with GAIN kept; error 5 100 us after a loss of lock that cannot relock |
 
 ### Results
 
@@ -609,16 +643,17 @@ From `make rtl-test` (Icarus 13) around the behavioural plant:
 | fine word from the FLL against the plant | within 1.3 LSB | tb_fll |
 | base Kp against a = 0.085 at D = 28 ps | within 4.2 % | tb_fll |
 | calibrated Kp against a = 0.085 at the plant's D | within 2.4 % | tb_gaincal |
-| saturated codes a switch in STEP_CAL, 41 cold starts, counted step as it came and 5 and 6 LSB off | 0 | tb_stepcal |
-| learned step against the plant | within 0.25 MHz | tb_stepcal |
-| saturated codes a move in tracking, 12 moves, 8 of them on a step 5 LSB off | 0 | tb_track |
-| steps refined by tracking against the plant, those 12 moves | within 0.26 MHz | tb_track |
-| a move as a drift of twice the specified rate turns | 1 saturated code, step 2.3 MHz off, no loss of lock | tb_track |
+| saturated codes a switch in STEP_CAL, 52 cold starts, the counted step as it came or 5 and 6 LSB off | 0 | tb_stepcal |
+| learned step against the plant | within 0.17 MHz | tb_stepcal |
+| cold start to LOCK with the target at fine 111 and 120 of band 31, N = 24, or at fine 16 and 7 of band 0, N = 16 | 27.8 to 30.3 us, no band entered | tb_stepcal |
+| saturated codes a move in tracking, 14 moves, 8 of them on a step 5 LSB off, and a hop that kept the band | 0 | tb_track |
+| steps refined by tracking against the plant, those 14 moves | within 0.37 MHz | tb_track |
+| a move as a drift of twice the specified rate turns | 0 saturated codes, step 2.3 MHz off, no loss of lock | tb_track |
 | relock after the load in use stops counting | 9.7 us, band unchanged | tb_track |
 | phase error after lock, N = 24, D = 28 ps (tb_loop's DCO) | 16.3 ps worst, 8.0 ps rms | tb_loop |
 
-The whole bench set takes about 7 CPU minutes, of which tb_stepcal and
-tb_track take 1.5 and 2.5.
+The whole bench set took 4 to 7 CPU minutes in our runs, of which
+tb_stepcal and tb_track take about 1.3 and 3.
 
 ## Open points
 
