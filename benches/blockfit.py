@@ -25,16 +25,20 @@ F_TARGET = 1.2e9
 STEPS_PER_CYCLE = 50
 TMAX = 1 / F_TARGET / STEPS_PER_CYCLE
 
-# code steps of the DCO sweep, in cycles of the ring
+# code steps of the DCO sweep, in cycles of the ring; each is read over its last two
+# periods, an even count because the caldiv's first flop makes odd and even periods differ
 STARTUP_CYCLES = 12
 BAND_CYCLES = 4
-WEIGHT_CYCLES = 8
-WEIGHT_BAND = 16
+CURVE_CYCLES = 6
+CURVE_BAND = 16
+READ_PERIODS = 2
 
-# Every fine bit is toggled with the others near mid code, so that the shares
-# describe the bank where the loop works: bit k < 6 from 64 to 64 + 2^k, bit 6
-# from 32 to 96. The dither units are switched all three at once at 64.
-WEIGHT_CODES = [(96, 0), (80, 0), (72, 0), (68, 0), (66, 0), (65, 0), (64, 0), (64, 1), (32, 0)]
+# The fine curve is read at whole codes on both sides of every carry into the
+# upper three bits, because the bank's frequency is not a sum of bit steps:
+# those carries are where a sum of single-bit steps goes wrong by several LSB.
+# The dither units are switched all three at once at 64.
+CURVE_CODES = (0, 15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112, 127)
+DITHER_CODE = 64
 DITHER_UNITS = 3
 
 DCO_PINS = ["en", *(f"bt{k}" for k in range(7)), "bm0", "bm1", *(f"f{k}" for k in range(7)), "d0", "d1", "d2"]
@@ -69,15 +73,23 @@ def dco_schedule():
     """(band, fine, dither, cycles, role) of every step.
 
     Bands run in a snake over fine 0 and 127, so each step moves one bank. The
-    weight codes follow the mid band's own two steps, because a jump of many
-    band units leaves a slow tail of about 1e-4 that would spoil the small bits.
+    curve codes rise between the curve band's own two band steps, because a
+    jump of many band units leaves a slow tail of about 1e-4 that would spoil
+    the small steps, and a falling or rising run keeps every step small.
     """
+    curve = []
+    for fine in CURVE_CODES:
+        curve.append((CURVE_BAND, fine, 0, CURVE_CYCLES, "curve"))
+        if fine == DITHER_CODE:
+            curve.append((CURVE_BAND, fine, 1, CURVE_CYCLES, "dither"))
     steps = []
     for band in range(BANDS):
         fines = (0, FINE_TOP) if band % 2 == 0 else (FINE_TOP, 0)
-        steps += [(band, fine, 0, BAND_CYCLES, "band") for fine in fines]
-        if band == WEIGHT_BAND:
-            steps += [(band, fine, dither, WEIGHT_CYCLES, "weight") for fine, dither in WEIGHT_CODES]
+        if band == CURVE_BAND:
+            curve = curve if fines[0] == 0 else curve[::-1]
+            steps += [(band, fines[0], 0, BAND_CYCLES, "band"), *curve, (band, fines[1], 0, BAND_CYCLES, "band")]
+        else:
+            steps += [(band, fine, 0, BAND_CYCLES, "band") for fine in fines]
     steps[0] = (0, 0, 0, STARTUP_CYCLES, "band")
     return steps
 
@@ -153,7 +165,7 @@ def dco_deck(corner, temp, table, span, wave):
 
 
 def step_frequencies(t, clock, mark, vdd, steps):
-    """Mean frequency over the second half of every step, from the clock's rising edges.
+    """Mean frequency over the last READ_PERIODS periods of every step, from the clock's rising edges.
 
     A step starts at the clock edge that toggles the marker; it must hold
     exactly its number of cycles, or the sweep did not run as planned.
@@ -171,36 +183,32 @@ def step_frequencies(t, clock, mark, vdd, steps):
         first = ends[index - 1] if index > 0 else 0
         if last >= rise.size or last - first != (cycles if index > 0 else cycles - 1):
             raise ValueError(f"step {index} (band {band}, fine {fine}) did not hold {cycles} cycles")
-        half = cycles // 2
-        window = rise[last - half:last + 1]
-        found.append(half / (window[-1] - window[0]))
+        window = rise[last - READ_PERIODS:last + 1]
+        found.append(READ_PERIODS / (window[-1] - window[0]))
     return np.array(found)
 
 
-def fine_weights(steps, frequencies):
-    """Bit shares of the mid band's fine range and one dither unit in mean LSBs of that range.
-
-    Each bit's step is taken near mid code (see WEIGHT_CODES). The shares sum to 1.
-    """
+def fine_curve(steps, frequencies):
+    """The curve band's share of f(127) - f(0) at each curve code, and one dither unit in mean LSBs of that range."""
     at = {}
     for (band, fine, dither, _, role), frequency in zip(steps, frequencies):
-        if band == WEIGHT_BAND and (role == "weight" or dither == 0):
+        if band == CURVE_BAND and role in ("curve", "dither"):
             at[(fine, dither)] = frequency
-    missing = [code for code in [(0, 0), (FINE_TOP, 0), *WEIGHT_CODES] if code not in at]
+    missing = [code for code in [*((fine, 0) for fine in CURVE_CODES), (DITHER_CODE, 1)] if code not in at]
     if missing:
-        raise ValueError(f"the sweep has no step at band {WEIGHT_BAND}, codes {missing}")
-    steps_hz = [at[(64 + (1 << k), 0)] - at[(64, 0)] for k in range(6)]
-    steps_hz.append(at[(96, 0)] - at[(32, 0)])
-    steps_hz = np.array(steps_hz)
-    if np.any(steps_hz <= 0):
-        raise ValueError(f"a fine bit lowers the frequency at band {WEIGHT_BAND}: {np.round(steps_hz / 1e6, 3)} MHz")
-    span = at[(FINE_TOP, 0)] - at[(0, 0)]
-    if span <= 0:
-        raise ValueError(f"band {WEIGHT_BAND} is not faster at fine {FINE_TOP} than at fine 0")
-    unit = (at[(64, 1)] - at[(64, 0)]) / DITHER_UNITS
+        raise ValueError(f"the sweep has no step at band {CURVE_BAND}, codes {missing}")
+    curve = np.array([at[(fine, 0)] for fine in CURVE_CODES])
+    if not (np.all(np.isfinite(curve)) and math.isfinite(at[(DITHER_CODE, 1)])):
+        raise ValueError(f"band {CURVE_BAND} has a frequency that is not finite")
+    rise = np.diff(curve)
+    if np.any(rise <= 0):
+        code = CURVE_CODES[int(np.argmin(rise))]
+        raise ValueError(f"band {CURVE_BAND} does not rise after fine {code}: {np.round(rise / 1e6, 3)} MHz")
+    span = curve[-1] - curve[0]
+    unit = (at[(DITHER_CODE, 1)] - at[(DITHER_CODE, 0)]) / DITHER_UNITS
     if unit <= 0:
-        raise ValueError(f"the dither units lower the frequency at band {WEIGHT_BAND}")
-    return steps_hz / steps_hz.sum(), unit / (span / FINE_TOP)
+        raise ValueError(f"the dither units lower the frequency at band {CURVE_BAND}")
+    return (curve - curve[0]) / span, unit / (span / FINE_TOP)
 
 
 def band_tables(steps, frequencies):
@@ -236,7 +244,7 @@ def measure_dco(corner):
         (corner.folder / table).write_text(state_table(steps))
         jobs.append((dco_deck(corner, temp, table, span, f"dco_sweep_{temp}.txt"), corner.folder, f"dco_sweep_{temp}"))
     run_parallel(jobs)
-    found = {"f_fine0_hz": [], "f_fine127_hz": [], "fine_weights": [], "dither_lsb": []}
+    found = {"f_fine0_hz": [], "f_fine127_hz": [], "fine_codes": list(CURVE_CODES), "fine_curve": [], "dither_lsb": []}
     for temp in TEMPS:
         path = corner.folder / f"dco_sweep_{temp}.txt"
         t, columns = read_wrdata(path)
@@ -244,10 +252,10 @@ def measure_dco(corner):
             raise ValueError(f"{path}: expected v(ck) and v(mark)")
         frequencies = step_frequencies(t, *columns, corner.vdd, steps)
         low, high = band_tables(steps, frequencies)
-        weights, dither = fine_weights(steps, frequencies)
+        curve, dither = fine_curve(steps, frequencies)
         found["f_fine0_hz"].append(low.tolist())
         found["f_fine127_hz"].append(high.tolist())
-        found["fine_weights"].append(weights.tolist())
+        found["fine_curve"].append(curve.tolist())
         found["dither_lsb"].append(float(dither))
     return found
 

@@ -221,6 +221,9 @@ CASE_LIST = [
     ("band_search_top_edge", "fastest band reaches 1.22 GHz only at fine 127, N = 24, 125 C: the target is just "
      "inside, so the start locks with no error 2",
      lambda bench, case: reaches(bench, case, "top_edge", 24, 125)),
+    ("band_search_bottom_edge", "slowest band starts at 0.78 GHz at fine 0, N = 16, 125 C: 0.8 GHz needs fine "
+     "near 12 of band 0, just inside, so the start locks with no error",
+     lambda bench, case: reaches(bench, case, "bottom_edge", 16, 125)),
     ("band_search_below", "slowest band starts at 0.85 GHz, N = 16, 125 C: error 3 and no lock",
      lambda bench, case: refused_start(bench, case, "bottom_high", 16, 125, 3)),
     ("load_select_fails", "neither load counts right at 1.2 GHz, N = 24: error 4 and no lock",

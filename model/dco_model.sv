@@ -1,7 +1,7 @@
 `timescale 1ns/1fs
 // Ring DCO. The frequency comes from the measured band tables at fine 0 and
-// 127, split between the fine bits by their measured weights, plus one fine
-// step a dither unit, all interpolated in temperature. The phase is kept as an
+// 127, spread over the fine code by the measured fine curve, plus one mean
+// fine step a dither unit, all interpolated in temperature. The phase is kept as an
 // absolute edge time in a real, so the 1 fs rounding of each delay never
 // accumulates. A code change takes effect at the next half period, well
 // inside the settling of the real bank switches.
@@ -19,20 +19,41 @@ module dco_model (
     // tables at the present temperature
     real f_fine0 [32];
     real f_fine127 [32];
-    real weight [7];
+    real fine_share [128];
     real dither_lsb;
     real white_c_s;
     real flicker_hz3;
     int  table_version = -1;
 
+    // The same tables at both temperature ends, filled once. A ramp moves the
+    // temperature at every reference edge, and looking each value up by name
+    // there made the ramps three times slower than the other runs.
+    real f_fine0_end [2][32];
+    real f_fine127_end [2][32];
+    real fine_share_end [2][128];
+    bit  ends_filled = 1'b0;
+
+    function automatic void fill_ends();
+        for (int side = 0; side < 2; side++) begin
+            for (int band = 0; band < 32; band++) begin
+                f_fine0_end[side][band]   = value("dco.f_fine0_hz", 32 * side + band);
+                f_fine127_end[side][band] = value("dco.f_fine127_hz", 32 * side + band);
+            end
+            fill_shares(side);
+        end
+        ends_filled = 1'b1;
+    endfunction
+
     function automatic void refresh();
         if (!linear_dco) begin
+            if (!ends_filled)
+                fill_ends();
             for (int band = 0; band < 32; band++) begin
-                f_fine0[band]   = at_temp("dco.f_fine0_hz", band, 32);
-                f_fine127[band] = at_temp("dco.f_fine127_hz", band, 32);
+                f_fine0[band]   = interpolate(f_fine0_end[0][band], f_fine0_end[1][band]);
+                f_fine127[band] = interpolate(f_fine127_end[0][band], f_fine127_end[1][band]);
             end
-            for (int k = 0; k < 7; k++)
-                weight[k] = at_temp("dco.fine_weights", k, 7);
+            for (int code = 0; code < 128; code++)
+                fine_share[code] = interpolate(fine_share_end[0][code], fine_share_end[1][code]);
         end
         dither_lsb = at_temp("dco.dither_lsb");
         if (noise_on) begin
@@ -40,6 +61,28 @@ module dco_model (
             flicker_hz3 = at_temp("noise.dco_flicker_hz3");
         end
         table_version = temp_version;
+    endfunction
+
+    // share of f(127) - f(0) at every code at one temperature end, linear
+    // between the measured codes
+    function automatic void fill_shares(input int side);
+        int  points;
+        int  segment;
+        real code_lo;
+        real code_hi;
+        real share_lo;
+        real share_hi;
+        points = int'(model_pkg::count["dco.fine_codes"]);
+        segment = 0;
+        for (int code = 0; code < 128; code++) begin
+            while (real'(code) > value("dco.fine_codes", segment + 1))
+                segment++;
+            code_lo  = value("dco.fine_codes", segment);
+            code_hi  = value("dco.fine_codes", segment + 1);
+            share_lo = value("dco.fine_curve", points * side + segment);
+            share_hi = value("dco.fine_curve", points * side + segment + 1);
+            fine_share_end[side][code] = share_lo + (share_hi - share_lo) * (real'(code) - code_lo) / (code_hi - code_lo);
+        end
     endfunction
 
     function automatic int units_on(input logic [2:0] bits);
@@ -57,15 +100,10 @@ module dco_model (
 
     // frequency for a band, a whole fine code and a number of dither units
     function automatic real code_frequency(input int band, input int code, input real dither_units);
-        real share;
         if (linear_dco)
             return value("linear.f_at_hz")
                  + value("linear.kf_hz") * (real'(code) + dither_lsb * dither_units - value("linear.code_at"));
-        share = 0.0;
-        for (int k = 0; k < 7; k++)
-            if (code[k])
-                share += weight[k];
-        return f_fine0[band] + (f_fine127[band] - f_fine0[band]) * (share + dither_lsb * dither_units / 127.0);
+        return f_fine0[band] + (f_fine127[band] - f_fine0[band]) * (fine_share[code] + dither_lsb * dither_units / 127.0);
     endfunction
 
     // Mean slope over one LSB either side of a fine word, with its fraction on

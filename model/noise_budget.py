@@ -13,6 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from model import params as model_params  # noqa: E402
+
 F_REF = 50e6
 T_REF = 1 / F_REF
 F_OUT = 1.2e9
@@ -342,15 +344,14 @@ def choose_code(params, end, target=F_OUT):
     """
     low = np.array(pair_of(field(params, "dco", "f_fine0_hz"), "dco.f_fine0_hz")[end], float)
     high = np.array(pair_of(field(params, "dco", "f_fine127_hz"), "dco.f_fine127_hz")[end], float)
-    weights = np.array(pair_of(field(params, "dco", "fine_weights"), "dco.fine_weights")[end], float)
+    curve = pair_of(field(params, "dco", "fine_curve"), "dco.fine_curve")[end]
+    shares = np.array(model_params.fine_shares(field(params, "dco", "fine_codes"), curve))
     inside = [band for band in range(low.size) if low[band] <= target <= high[band]]
     if not inside:
         raise ValueError(f"no band reaches {target / 1e9:.3f} GHz at temperature end {end}")
     band = min(inside, key=lambda one: abs((target - low[one]) / (high[one] - low[one]) - 0.5))
     share = (target - low[band]) / (high[band] - low[band])
-    codes = np.arange(128)
-    shares = ((codes[:, None] >> np.arange(7)) & 1) @ weights
-    return band, int(codes[np.argmin(np.abs(shares - share))])
+    return band, int(np.argmin(np.abs(shares - share)))
 
 
 def pair_of(value, name):

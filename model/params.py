@@ -8,7 +8,8 @@ FIELDS = {
     "refbuf_delay_s": (2, 1),
     "dco.f_fine0_hz": (2, 32),
     "dco.f_fine127_hz": (2, 32),
-    "dco.fine_weights": (2, 7),
+    "dco.fine_codes": (None, 16),
+    "dco.fine_curve": (2, 16),
     "dco.dither_lsb": (2, 1),
     "caldiv.fmin_hz": (2, 1),
     "caldiv.fmax_hz": (2, 1),
@@ -28,7 +29,7 @@ NOISE_FIELDS = {
     "noise.tdc_jitter_s": (None, 1),
 }
 
-# values that must be positive; offsets and weights may be anything finite
+# values that must be positive; offsets may be anything finite
 POSITIVE = {"dco.f_fine0_hz", "dco.f_fine127_hz", "caldiv.fmin_hz", "caldiv.fmax_hz", "divider.hi.fmin_hz",
             "divider.hi.fmax_hz", "divider.lo.fmin_hz", "divider.lo.fmax_hz", "tdc.step_s", "dco.dither_lsb"}
 NON_NEGATIVE = {"refbuf_delay_s", "tdc.pulse_s", *NOISE_FIELDS}
@@ -74,10 +75,13 @@ def check(params, noise=True):
     low, high = values["temps"]
     if not high > low:
         raise ValueError(f"temperature ends {low} and {high} are not in order")
+    codes = values["dco.fine_codes"]
+    width = len(codes)
     for end in range(2):
-        weights = values["dco.fine_weights"][7 * end:7 * end + 7]
-        if abs(sum(weights) - 1) > 1e-3:
-            raise ValueError(f"fine weights at end {end} sum to {sum(weights):.4f}, not 1")
+        try:
+            fine_shares(codes, values["dco.fine_curve"][width * end:width * end + width])
+        except ValueError as error:
+            raise ValueError(f"fine curve at end {end}: {error}") from None
         fine0 = values["dco.f_fine0_hz"][32 * end:32 * end + 32]
         fine127 = values["dco.f_fine127_hz"][32 * end:32 * end + 32]
         if any(b <= a for a, b in zip(fine0, fine127)):
@@ -95,15 +99,47 @@ def write(values, path):
     return path
 
 
+def fine_shares(codes, curve):
+    """Share of f(127) - f(0) at every whole fine code, linear between the measured codes.
+
+    The codes must rise from 0 to 127 and the curve from 0 to 1 with every
+    step positive, or the bank would not be monotonic.
+    """
+    codes = [float(code) for code in codes]
+    curve = [float(share) for share in curve]
+    if len(codes) != len(curve) or len(codes) < 2:
+        raise ValueError(f"{len(codes)} fine codes against {len(curve)} shares")
+    if any(not math.isfinite(value) for value in codes + curve):
+        raise ValueError("a fine code or share is not finite")
+    if any(code != round(code) for code in codes) or codes[0] != 0 or codes[-1] != 127:
+        raise ValueError(f"the fine codes must be whole and run from 0 to 127, not {codes[0]:g} to {codes[-1]:g}")
+    if any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError("the fine codes do not rise")
+    if abs(curve[0]) > 1e-6 or abs(curve[-1] - 1) > 1e-6:
+        raise ValueError(f"the shares run from {curve[0]:.6g} to {curve[-1]:.6g}, not from 0 to 1")
+    rise = [b - a for a, b in zip(curve, curve[1:])]
+    if min(rise) <= 0:
+        low = codes[rise.index(min(rise))]
+        raise ValueError(f"the curve does not rise after code {low:.0f}")
+    shares = []
+    segment = 0
+    for code in range(128):
+        while code > codes[segment + 1]:
+            segment += 1
+        start, stop = codes[segment], codes[segment + 1]
+        shares.append(curve[segment] + (curve[segment + 1] - curve[segment]) * (code - start) / (stop - start))
+    return shares
+
+
 def band_frequency(params, band, fine, temp):
     """Frequency of a band at a whole fine code, linear in temperature, as the model computes it."""
     low, high = params["temps"]
     share = (temp - low) / (high - low)
 
-    def at(name, index):
-        table = lookup(params, name)
+    def at(table, index):
         return table[0][index] + (table[1][index] - table[0][index]) * share
 
-    weight = sum(at("dco.fine_weights", k) for k in range(7) if (fine >> k) & 1)
-    f0, f127 = at("dco.f_fine0_hz", band), at("dco.f_fine127_hz", band)
-    return f0 + (f127 - f0) * weight
+    curve = lookup(params, "dco.fine_curve")
+    shares = fine_shares(lookup(params, "dco.fine_codes"), [at(curve, k) for k in range(len(curve[0]))])
+    f0, f127 = at(lookup(params, "dco.f_fine0_hz"), band), at(lookup(params, "dco.f_fine127_hz"), band)
+    return f0 + (f127 - f0) * shares[fine]

@@ -7,9 +7,12 @@
 
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
 import json
 import math
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -52,10 +55,12 @@ SETTLE = 200
 JITTER_CYCLES = 32768
 RAMP_US = 1000.0
 
+VERILATOR_OPTIONS = ["--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "-j", "2"]
+
 MODEL_SOURCES = ["model_pkg.sv", "refbuf_model.sv", "dco_model.sv", "caldiv_model.sv", "divider_model.sv",
                  "tdc_model.sv", "model_checks.sv", "pll_model_tb.sv"]
 
-WORKERS = 2
+WORKERS = 3
 
 
 def sources():
@@ -64,23 +69,41 @@ def sources():
 
 
 def build(folder):
-    """Verilate the model and the logic into folder/model_build, once a run folder."""
+    """Verilate the model and the logic, or reuse the build of the same sources; returns the binary.
+
+    Builds live in build/model_builds under a digest of the command and every
+    source file, and a lock lets one process build while the others wait for
+    it. The corners of a bench and the logic bench then share one build,
+    which costs two CPU minutes. The run folder gets a note of the binary used.
+    """
     folder = pathlib.Path(folder).resolve()
-    target = folder / "model_build"
-    binary = target / "pll_model"
+    folder.mkdir(parents=True, exist_ok=True)
     files = sources()
-    if binary.exists() and binary.stat().st_mtime > max(path.stat().st_mtime for path in files):
-        return binary
-    target.mkdir(parents=True, exist_ok=True)
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "-j", "2",
-               "--top-module", "pll_model_tb", "-Mdir", str(target / "obj_dir"), "-o", str(binary),
-               *map(str, files)]
-    log = target / "build.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, cwd=target)
-    if done.returncode or not binary.exists():
-        tail = log.read_text(errors="replace").splitlines()[-15:]
-        raise ModelRunError("the model did not build:\n" + "\n".join(tail))
+    digest = hashlib.sha256(" ".join(VERILATOR_OPTIONS).encode())
+    for path in files:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    shared = ROOT / "build" / "model_builds"
+    shared.mkdir(parents=True, exist_ok=True)
+    target = shared / digest.hexdigest()[:16]
+    binary = target / "pll_model"
+    done = target / "done"
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not done.exists():
+            shutil.rmtree(target, ignore_errors=True)
+            target.mkdir(parents=True)
+            command = ["verilator", *VERILATOR_OPTIONS, "--top-module", "pll_model_tb", "-Mdir", str(target / "obj_dir"),
+                       "-o", str(binary), *map(str, files)]
+            log = target / "build.log"
+            with open(log, "w") as stream:
+                finished = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, cwd=target)
+            if finished.returncode or not binary.exists():
+                tail = log.read_text(errors="replace").splitlines()[-15:]
+                (folder / "model_build.log").write_text("\n".join(tail) + "\n")
+                raise ModelRunError("the model did not build:\n" + "\n".join(tail))
+            shutil.rmtree(target / "obj_dir")
+            done.write_text("\n".join(str(path) for path in files) + "\n")
+    (folder / "model_build.txt").write_text(f"{binary}\n")
     return binary
 
 

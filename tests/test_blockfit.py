@@ -21,14 +21,19 @@ def write_wrdata(path, t, columns):
     np.savetxt(path, np.column_stack([part for column in columns for part in (t, column)]))
 
 
-def sweep_signals(steps, frequencies, lag=40e-12, step=2e-12):
-    """Clock edges at each step's frequency and a marker that toggles a bridge delay after each step's first edge."""
+def sweep_signals(steps, frequencies, lag=40e-12, step=2e-12, settling=None):
+    """Clock edges at each step's frequency and a marker that toggles a bridge delay after each step's first edge.
+
+    settling maps a step's index to (periods, frequency) that the step starts with.
+    """
     edges, toggles, t = [0.5e-9], [], 0.5e-9
+    settling = settling or {}
     for index, ((*_, cycles, _), frequency) in enumerate(zip(steps, frequencies)):
         if index > 0:
             toggles.append(t + lag)
-        for _ in range(cycles - (1 if index == 0 else 0)):
-            t += 1 / frequency
+        early, early_frequency = settling.get(index, (0, frequency))
+        for period in range(cycles - (1 if index == 0 else 0)):
+            t += 1 / (early_frequency if period < early else frequency)
             edges.append(t)
     toggles.append(t + lag)
     time = np.arange(0, t + 1e-9, step)
@@ -60,13 +65,22 @@ class Codes(unittest.TestCase):
 
 
 class StepFrequencies(unittest.TestCase):
-    steps = [(0, 0, 0, 6, "band"), (0, 127, 0, 4, "band"), (1, 127, 0, 4, "band"), (16, 64, 0, 8, "weight")]
+    steps = [(0, 0, 0, 6, "band"), (0, 127, 0, 4, "band"), (1, 127, 0, 4, "band"), (16, 64, 0, 8, "curve")]
     frequencies = [0.5e9, 0.62e9, 0.64e9, 0.86e9]
 
     def test_known_answer(self):
         t, clock, mark = sweep_signals(self.steps, self.frequencies)
         found = blockfit.step_frequencies(t, clock, mark, VDD, self.steps)
         np.testing.assert_allclose(found, self.frequencies, rtol=2e-4)
+
+    def test_reads_the_last_two_periods(self):
+        # the eight-cycle step runs 1 % slow for its first six periods, as after a large code change
+        t, clock, mark = sweep_signals(self.steps, self.frequencies, settling={3: (6, 0.99 * 0.86e9)})
+        found = blockfit.step_frequencies(t, clock, mark, VDD, self.steps)
+        self.assertAlmostEqual(found[3] / 0.86e9, 1, delta=2e-4)
+        t, clock, mark = sweep_signals(self.steps, self.frequencies, settling={3: (7, 0.99 * 0.86e9)})
+        found = blockfit.step_frequencies(t, clock, mark, VDD, self.steps)
+        self.assertAlmostEqual(found[3] / 0.86e9, 0.995, delta=2e-4)
 
     def test_step_short_of_cycles_fails(self):
         t, clock, mark = sweep_signals(self.steps, self.frequencies)
@@ -81,43 +95,74 @@ class StepFrequencies(unittest.TestCase):
             blockfit.step_frequencies(t[keep], clock[keep], mark[keep], VDD, self.steps)
 
 
-def weight_sweep(weights, span, low, unit):
-    steps, frequencies = [], []
-    for fine in (0, 127):
-        steps.append((16, fine, 0, 4, "band"))
-    codes = list(blockfit.WEIGHT_CODES)
-    frequency = {}
-    for fine, dither in [(0, 0), (127, 0), *codes]:
-        share = sum(weight for bit, weight in enumerate(weights) if (fine >> bit) & 1)
-        frequency[(fine, dither)] = low + span * share + dither * blockfit.DITHER_UNITS * unit * span / 127
-    frequencies = [frequency[(0, 0)], frequency[(127, 0)]]
-    for fine, dither in codes:
-        steps.append((16, fine, dither, 8, "weight"))
-        frequencies.append(frequency[(fine, dither)])
+def bank(fine, span=180e6, low=0.77e9):
+    """A bank that compresses: f = low + span (1 - exp(-x)) / (1 - exp(-1)) for x = fine / 127."""
+    return low + span * (1 - np.exp(-fine / 127)) / (1 - np.exp(-1))
+
+
+def curve_sweep(frequency, unit):
+    """The curve band's steps and frequencies, from f(fine) and one dither unit in mean LSBs."""
+    steps = [step for step in blockfit.dco_schedule() if step[0] == blockfit.CURVE_BAND]
+    span = frequency(127) - frequency(0)
+    frequencies = [frequency(fine) + dither * blockfit.DITHER_UNITS * unit * span / 127
+                   for _, fine, dither, _, _ in steps]
     return steps, frequencies
 
 
-class Weights(unittest.TestCase):
+class Curve(unittest.TestCase):
+    def test_schedule_rises_through_the_curve(self):
+        steps = [step for step in blockfit.dco_schedule() if step[0] == blockfit.CURVE_BAND]
+        fines = [fine for _, fine, *_ in steps]
+        self.assertEqual(fines[0], 0)
+        self.assertEqual(fines[-1], 127)
+        self.assertTrue(all(b >= a for a, b in zip(fines, fines[1:])))
+        self.assertEqual([fine for _, fine, _, _, role in steps if role == "curve"], list(blockfit.CURVE_CODES))
+        self.assertEqual([(fine, dither) for _, fine, dither, _, role in steps if role == "dither"], [(64, 1)])
+
     def test_known_answer(self):
-        weights = np.array([1.1, 2.0, 3.9, 8.2, 16.0, 31.5, 64.3])
-        weights /= weights.sum()
-        steps, frequencies = weight_sweep(weights, 180e6, 0.77e9, 0.95)
-        found, unit = blockfit.fine_weights(steps, frequencies)
-        np.testing.assert_allclose(found, weights, rtol=1e-9)
+        steps, frequencies = curve_sweep(bank, 0.95)
+        curve, unit = blockfit.fine_curve(steps, frequencies)
+        codes = np.array(blockfit.CURVE_CODES)
+        expected = (bank(codes) - bank(0)) / (bank(127) - bank(0))
+        np.testing.assert_allclose(curve, expected, rtol=1e-9, atol=1e-12)
+        self.assertEqual(curve[0], 0.0)
+        self.assertAlmostEqual(curve[-1], 1.0, places=12)
         self.assertAlmostEqual(unit, 0.95, places=9)
 
-    def test_falling_bit_fails(self):
-        weights = np.array([1, 2, 4, 8, 16, 32, 64.0])
-        weights /= weights.sum()
-        steps, frequencies = weight_sweep(weights, 180e6, 0.77e9, 1.0)
-        frequencies[steps.index((16, 65, 0, 8, "weight"))] -= 3e6
+    def test_step_at_a_carry(self):
+        # a bank whose carry 63/64 steps 1.4 LSB instead of 1: the curve keeps it
+        lsb = 180e6 / 127
+        steps, frequencies = curve_sweep(lambda fine: 0.77e9 + lsb * (fine + 0.4 * (fine >= 64)), 1.0)
+        curve, _ = blockfit.fine_curve(steps, frequencies)
+        codes = list(blockfit.CURVE_CODES)
+        span = 127.4
+        self.assertAlmostEqual((curve[codes.index(64)] - curve[codes.index(63)]) * span, 1.4, places=9)
+        self.assertAlmostEqual((curve[codes.index(48)] - curve[codes.index(47)]) * span, 1.0, places=9)
+
+    def test_falling_step_fails(self):
+        steps, frequencies = curve_sweep(bank, 1.0)
+        frequencies[steps.index((16, 32, 0, blockfit.CURVE_CYCLES, "curve"))] = frequencies[steps.index((16, 31, 0, blockfit.CURVE_CYCLES, "curve"))] - 1e5
         with self.assertRaises(ValueError):
-            blockfit.fine_weights(steps, frequencies)
+            blockfit.fine_curve(steps, frequencies)
+
+    def test_frequency_not_finite_fails(self):
+        for code, dither in ((48, 0), (64, 1)):
+            steps, frequencies = curve_sweep(bank, 1.0)
+            frequencies[steps.index((16, code, dither, blockfit.CURVE_CYCLES, "dither" if dither else "curve"))] = float("nan")
+            with self.subTest(code=code, dither=dither):
+                with self.assertRaises(ValueError):
+                    blockfit.fine_curve(steps, frequencies)
+
+    def test_falling_dither_fails(self):
+        steps, frequencies = curve_sweep(bank, -0.5)
+        with self.assertRaises(ValueError):
+            blockfit.fine_curve(steps, frequencies)
 
     def test_missing_code_fails(self):
-        steps, frequencies = weight_sweep(np.full(7, 1 / 7), 180e6, 0.77e9, 1.0)
+        steps, frequencies = curve_sweep(bank, 1.0)
+        index = steps.index((16, 96, 0, blockfit.CURVE_CYCLES, "curve"))
         with self.assertRaises(ValueError):
-            blockfit.fine_weights(steps[:-1], frequencies[:-1])
+            blockfit.fine_curve(steps[:index] + steps[index + 1:], frequencies[:index] + frequencies[index + 1:])
 
 
 class Bands(unittest.TestCase):

@@ -43,7 +43,11 @@ class Check(unittest.TestCase):
             lambda d: d["noise"].__setitem__("ref_jitter_s", [1e-12, 1e-12]),
             lambda d: d["caldiv"].__setitem__("fmin_hz", [float("nan"), 0.2e9]),
             lambda d: d["divider"]["hi"].__setitem__("fmax_hz", [0.4e9, 0.4e9]),
-            lambda d: d["dco"]["fine_weights"][1].__setitem__(0, 0.5),
+            lambda d: d["dco"]["fine_curve"][1].__setitem__(5, d["dco"]["fine_curve"][1][4] - 1e-3),
+            lambda d: d["dco"]["fine_curve"][0].__setitem__(-1, 0.98),
+            lambda d: d["dco"]["fine_curve"][0].__setitem__(7, float("inf")),
+            lambda d: d["dco"]["fine_codes"].__setitem__(-1, 126),
+            lambda d: d["dco"].pop("fine_codes"),
             lambda d: d.__setitem__("temps", [125, -40]),
         ):
             data = copy.deepcopy(self.good)
@@ -67,6 +71,53 @@ class Check(unittest.TestCase):
         self.assertAlmostEqual(middle, (low + high) / 2, delta=1)
         self.assertAlmostEqual(params.band_frequency(self.good, 24, 0, -40), self.good["dco"]["f_fine0_hz"][0][24],
                                delta=1)
+
+
+class FineCurve(unittest.TestCase):
+    codes = [0, 15, 16, 127]
+    curve = [0.0, 0.15, 0.17, 1.0]
+
+    def test_known_steps(self):
+        shares = params.fine_shares(self.codes, self.curve)
+        self.assertEqual(len(shares), 128)
+        steps = [b - a for a, b in zip(shares, shares[1:])]
+        # 0.01 a code up to 15, the measured 0.02 at the carry, then 0.83 over 111 codes
+        for code in range(15):
+            self.assertAlmostEqual(steps[code], 0.01, places=12)
+        self.assertAlmostEqual(steps[15], 0.02, places=12)
+        for code in range(16, 127):
+            self.assertAlmostEqual(steps[code], 0.83 / 111, places=12)
+        self.assertEqual((shares[0], shares[127]), (0.0, 1.0))
+
+    def test_band_frequency_on_the_curve(self):
+        data = json.loads((CASES / "model_tt.json").read_text())
+        data["dco"]["fine_codes"] = self.codes
+        data["dco"]["fine_curve"] = [self.curve, [0.0, 0.1, 0.2, 1.0]]
+        f0 = data["dco"]["f_fine0_hz"][0][20]
+        f127 = data["dco"]["f_fine127_hz"][0][20]
+        self.assertAlmostEqual(params.band_frequency(data, 20, 16, -40), f0 + 0.17 * (f127 - f0), delta=1e-3)
+        self.assertAlmostEqual(params.band_frequency(data, 20, 15, -40) + 0.02 * (f127 - f0),
+                               params.band_frequency(data, 20, 16, -40), delta=1e-3)
+        # halfway in temperature the share at 16 is 0.185
+        middle = [(a + b) / 2 for a, b in zip(data["dco"]["f_fine0_hz"][0], data["dco"]["f_fine0_hz"][1])]
+        top = [(a + b) / 2 for a, b in zip(data["dco"]["f_fine127_hz"][0], data["dco"]["f_fine127_hz"][1])]
+        self.assertAlmostEqual(params.band_frequency(data, 20, 16, 42.5), middle[20] + 0.185 * (top[20] - middle[20]),
+                               delta=1e-3)
+
+    def test_bad_curves_fail(self):
+        for codes, curve in (
+            ([0, 15, 16, 127], [0.0, 0.15, 0.15, 1.0]),
+            ([0, 15, 16, 127], [0.0, 0.16, 0.15, 1.0]),
+            ([0, 15, 16, 127], [0.0, 0.15, float("nan"), 1.0]),
+            ([0, 15, 16, 127], [0.0, 0.15, 0.17, 0.9]),
+            ([0, 16, 15, 127], [0.0, 0.15, 0.17, 1.0]),
+            ([0, 15.5, 16, 127], [0.0, 0.15, 0.17, 1.0]),
+            ([1, 15, 16, 127], [0.0, 0.15, 0.17, 1.0]),
+            ([0, 15, 127], [0.0, 0.15, 0.17, 1.0]),
+        ):
+            with self.subTest(codes=codes, curve=curve):
+                with self.assertRaises(ValueError):
+                    params.fine_shares(codes, curve)
 
 
 if __name__ == "__main__":

@@ -243,14 +243,31 @@ class Codes(unittest.TestCase):
     def test_choose_code(self):
         low = [0.5e9 + 0.03e9 * band for band in range(32)]
         high = [f * 1.2 for f in low]
-        weights = [2 ** bit / 127 for bit in range(7)]
-        found = {"dco": {"f_fine0_hz": [low, low], "f_fine127_hz": [high, high], "fine_weights": [weights, weights]}}
+        codes = [0, 63, 64, 127]
+        curve = [0.0, 63 / 127, 64 / 127, 1.0]
+        found = {"dco": {"f_fine0_hz": [low, low], "f_fine127_hz": [high, high], "fine_codes": codes,
+                         "fine_curve": [curve, curve]}}
         band, fine = nb.choose_code(found, 0)
         self.assertTrue(low[band] <= 1.2e9 <= high[band])
         share = (1.2e9 - low[band]) / (high[band] - low[band])
         self.assertLessEqual(abs(fine / 127 - share), 0.5 / 127 + 1e-12)
         with self.assertRaises(ValueError):
             nb.choose_code(found, 0, target=3e9)
+
+    def test_choose_code_on_a_bent_curve(self):
+        # half the range in the first 32 codes: the share 0.6 sits at code 32 + 0.1 / 0.5 * 95 = 51
+        # bands that do not overlap, so only one holds the target
+        low = [0.1e9 * 1.3 ** band for band in range(32)]
+        high = [f * 1.2 for f in low]
+        curve = [0.0, 0.5, 1.0]
+        found = {"dco": {"f_fine0_hz": [low, low], "f_fine127_hz": [high, high], "fine_codes": [0, 32, 127],
+                         "fine_curve": [curve, curve]}}
+        band = 13
+        target = low[band] + 0.6 * (high[band] - low[band])
+        self.assertEqual(nb.choose_code(found, 0, target=target), (band, 51))
+        found["dco"]["fine_curve"] = [[0.0, 1.2, 1.0]] * 2
+        with self.assertRaises(ValueError):
+            nb.choose_code(found, 0, target=target)
 
 
 if __name__ == "__main__":

@@ -30,13 +30,21 @@ both ends of the range, and the model interpolates linearly in between,
 `p(T) = p_lo + (p_hi - p_lo) (T - T_lo) / (T_hi - T_lo)`. The testbench moves
 T at every reference edge during a ramp.
 
-**DCO.** The bank bits give `band = 31 - units`. With `w_k` the share of fine
-bit k and `u` the number of dither units on,
+**DCO.** The bank bits give `band = 31 - units`. With `s(fine)` the fine
+curve and `u` the number of dither units on,
 
-    f = f0[band] + (f127[band] - f0[band]) (sum_k w_k fine_k + d u / 127)
+    f = f0[band] + (f127[band] - f0[band]) (s(fine) + d u / 127)
 
 where `f0` and `f127` are the band tables at fine 0 and 127 and `d` is one
-dither unit in fine LSBs. The ring keeps the absolute time of its next edge in
+dither unit in mean fine LSBs. The curve is the share of f(127) - f(0) that the
+DCO bench reads at codes 0, 15, 16, 31, 32 and so on up to 112 and 127, and the
+model draws straight lines between those codes. Each run of 16 codes that share
+their upper three bits is then a line, and the step across each carry between
+the runs (15/16, 31/32 and so on) is the measured one. We read the curve rather
+than one weight a bit because the bank's frequency is a nonlinear function of
+the total drive of the bits that are on, so a sum of single-bit steps puts a
+false step of several LSB at the major carries (see the failure note on the fine
+superposition). The ring keeps the absolute time of its next edge in
 a real and adds half a period at each edge, so the 1 fs rounding of each delay
 never accumulates (at 1.2 GHz the error stays below 1 fs). A code change acts
 at the next half period (under 0.42 ns at 1.2 GHz). White FM adds
@@ -82,14 +90,18 @@ late change 1.5 ns after the stop edge.
 
 A parameter set is a JSON file in the schema that `benches/blockfit.py`
 writes. `model/params.py` refuses a set with a field absent, of the wrong
-shape, not finite, or of the wrong sign, naming the field.
+shape, not finite, or of the wrong sign, naming the field. It also refuses a
+fine curve whose codes do not rise from 0 to 127, whose shares do not run from
+0 to 1, or that does not rise at every code, because such a DCO would not be
+monotonic.
 
 | field | meaning | measured on |
 |---|---|---|
 | `temps` | the two temperature ends (C) | |
 | `refbuf_delay_s` | pad to TDC stop | reference buffer with the TDC as load |
 | `dco.f_fine0_hz`, `dco.f_fine127_hz` | 32 bands at fine 0 and 127 | DCO bench |
-| `dco.fine_weights` | share of each fine bit in f(127) - f(0), at a mid band | DCO bench |
+| `dco.fine_codes` | the 16 codes where the fine curve is read | |
+| `dco.fine_curve` | share of f(127) - f(0) at each of those codes, at band 16; rises from 0 to 1 | DCO bench |
 | `dco.dither_lsb` | one dither unit in fine LSBs | DCO bench |
 | `caldiv.fmin_hz`, `fmax_hz` | range where the /8 counts right | caldiv bench |
 | `divider.hi`, `divider.lo` | input window of the prescaler with R_hi and R_lo | divider bench |
@@ -102,17 +114,64 @@ The model corners in `tests/cases/` come from `tests/cases/model_cases.py`,
 which types in the figures that the block notes record for the schematic
 runs: each end of the DCO table (band 0 at fine 0, band 31 at fine 127) with
 the band period linear in the band code between them, as equal capacitor
-units give; the fine range from the measured fine step near 1.2 GHz; D at the
-corner's own temperature and scaled by the ring's drift at the other end; the
-divider windows of the divider bench. The reference buffer delay is an
-estimate and the noise terms are the architecture's design targets (white FM
-for -95 dBc/Hz at 1 MHz, a 1/f^3 corner at 300 kHz, 0.5 ps on a reference edge
-and 1 ps on a TDC sample), not measurements. Each file says so in its first
-field. Five more sets are made from them for the logic bench: `top_low` (fastest
-band 1.15 GHz at fine 127), `top_edge` (fastest band 1.22 GHz at fine 127),
-`bottom_high` (slowest band 0.85 GHz at fine 0), `no_load` (both loads stop
-at 1.1 GHz) and `low_probe` (both loads start at 0.635 GHz, above band
+units give; the fine range from the measured fine step near 1.2 GHz; the fine
+curve of the model bench's DCO sweep at tt (band 16, each temperature end) at
+every corner; D at the corner's own temperature and scaled by the ring's drift
+at the other end; the divider windows of the divider bench. The reference
+buffer delay is an estimate and the noise terms are the architecture's design
+targets (white FM for -95 dBc/Hz at 1 MHz, a 1/f^3 corner at 300 kHz, 0.5 ps on
+a reference edge and 1 ps on a TDC sample), not measurements. Each file says so
+in its first field. Six more sets are made from them for the logic bench:
+`top_low` (fastest band 1.15 GHz at fine 127), `top_edge` (fastest band
+1.22 GHz at fine 127), `bottom_edge` (slowest band 0.78 GHz at fine 0 at
+125 C), `bottom_high` (slowest band 0.85 GHz at fine 0), `no_load` (both loads
+stop at 1.1 GHz) and `low_probe` (both loads start at 0.635 GHz, above band
 search's first probe at ss and 125 C).
+
+## Fine curve against the transistors
+
+The curve is read at band 16 only, so we checked the model's f(code) at two
+other bands and temperatures against transistor runs. Those runs step the code
+through the DCO sweep's own deck (a kit buffer on every pin), 16 cycles a
+code. The model's values are those of `band_frequency` in `model/params.py`
+on the parameters of the model bench's run at tt below. The SystemVerilog
+model computes the same f(code): in that run's three cold starts, the Kf it
+logged at lock agreed with `band_frequency` to the six digits printed.
+
+Steps between neighbouring codes at tt, 27 C, band 14 (MHz). The transistors'
+mean LSB of this band is 1.187 MHz.
+
+| codes | sweep deck | sweep deck, 32 cycles a code | analog top | pins on ideal sources | model |
+|---|---|---|---|---|---|
+| 60 to 61 | 1.159 | 1.154 | 1.133 | 1.164 | 1.210 |
+| 61 to 62 | 1.160 | 1.168 | 1.154 | 1.150 | 1.210 |
+| 62 to 63 | 1.151 | 1.148 | 1.161 | 1.157 | 1.210 |
+| 63 to 64 | 1.302 | 1.301 | 1.315 | 1.551 | 1.325 |
+| 64 to 65 | 1.150 | 1.151 | 1.119 | 1.142 | 1.148 |
+| 65 to 66 | 1.139 | 1.147 | 1.149 | 1.130 | 1.148 |
+| 66 to 67 | 1.145 | 1.125 | 1.156 | 1.135 | 1.148 |
+
+At the carry from 63 to 64 the model is within 0.03 MHz of the sweep deck and
+of the analog top (`spice/pll_analog.spice`, whose pins have kit buffers of
+their own). With the pins held by ideal sources the bank steps 1.55 MHz there,
+0.2 LSB more, because the bit-6 pin then stands still while the ring pulls on
+it. The model follows the buffered pins, as on the chip. Elsewhere the model
+steps about 0.05 MHz more than the transistors, because the band tables are
+straight lines in temperature and make band 14 1.5 % wider at 27 C. Over codes
+0 to 127 (21 codes) the model's share of f(127) - f(0) is within 0.36 % of the
+transistors'.
+
+At tt, 125 C, band 26 (mean LSB 1.630 MHz), the share is within 0.86 % over 24
+codes from 0 to 127. The steps at the carries 79/80 and 111/112 are 1.70 and
+1.58 MHz in the model against 1.53 and 1.33 MHz on transistors, 0.11 and 0.15
+LSB more. Part of that is band 16's own carries, which are larger than band
+26's, and part is the sweep's numerical noise (below). Codes 76 to 83
+otherwise agree within 0.06 MHz.
+
+The curve also carries the numerical noise of the sweep. Two sweeps at tt that
+differ only in the length of the curve steps (eight cycles, then six) gave
+carry steps that differ by up to 0.06 LSB and bands above band 16 that differ
+by up to 2.5e-4.
 
 ## Assertions
 
@@ -150,12 +209,19 @@ temperature. Marks in the log divide it into the parts below.
 `figures(params, folder, seed)` runs the cold start at N = 16, 20 and 24 at
 the corner's temperature (tt 27 C, ss 125 C, ff -40 C), each followed by its
 jitter record and its phase modulation, and the four ramps at N = 16 and 24
-from each end, two runs at a time. It returns the worst of each figure and a
+from each end, three runs at a time. It returns the worst of each figure and a
 `details` entry per run. `step_pair(fit, folder)` returns the phase errors of
 the two step runs. From the command line:
 
     python3 model/run.py figures tests/cases/model_tt.json build/model/tt
     python3 model/run.py step FIT.json build/model/step
+
+`build(folder)` keeps one build for each set of sources in `build/model_builds`,
+named by a digest of the Verilator options and every source file, and a lock
+lets one process build while the others wait. The three corners of the model
+bench, the logic bench and the loop bench's step pair then share one build,
+which costs about two CPU minutes. The run folder gets `model_build.txt` with
+the path of the binary it used.
 
 ## Measurements
 
@@ -188,6 +254,7 @@ what it saw.
 | temperature_ramp | ff, N = 24, -40 to 125 C in 1 ms: no LOL, phase error within 150 ps, the band moves by tracking, at most 2 saturated codes in a row |
 | band_search_fails | `top_low` at N = 24: error 2, no lock |
 | band_search_top_edge | `top_edge` at N = 24, 125 C: 1.2 GHz needs fine near 112 of the fastest band, and the start locks with no error 2 |
+| band_search_bottom_edge | `bottom_edge` at N = 16, 125 C: 0.8 GHz needs fine near 12 of band 0, and the start locks with no error |
 | band_search_below | `bottom_high` at N = 16, 125 C: error 3, no lock |
 | load_select_fails | `no_load` at N = 24: error 4, no lock |
 | gain_cal_stalls | tt, N = 20, a residual frequency error of 1.5 k from GAIN_CAL's first cycle: error 8, no lock |
@@ -196,37 +263,71 @@ what it saw.
 
 ## Results
 
-Model runs on the parameter sets of `tests/cases/` (not yet on the model
-bench's own measurements), `python3 model/run.py figures`, seed 1, with the
-logic of this revision. Each corner takes about 4 CPU minutes, 1.5 of
-them the build.
+Model figures on block parameters measured on the schematics at each corner:
+`signoff sim signoff/pll.toml model --corner C` (`benches/pll_bench.py model`),
+seed 1, on this revision of the model and the logic. The corner's
+temperature for the cold starts is 27, 125 and -40 C at tt, ss and ff. The
+jitter rests on the noise estimates of the noise note, not on a measured random
+jitter.
 
 | figure | tt | ss | ff | limit (the specification's) or target |
 |---|---|---|---|---|
-| lock_time_us | 31.9 | 32.3 | 29.5 | at most 40 |
-| bw_mhz | 1.07 | 1.06 | 1.11 | 0.6 to 1.6 |
-| peaking_db | 1.88 | 1.77 | 1.81 | at most 2.5 |
-| jitter_ps | 10.2 | 13.2 | 8.2 | at most 18 (12 stretch at tt) |
-| ramp_phase_ps | 51.6 | 56.9 | 67.6 | at most 150 |
-| ramp_lol_events | 0 | 0 | 0 | 0 |
-| gaincal_ratio | 0.936 | 0.978 | 1.059 | target 0.85 to 1.15 |
-| STEP_CAL saturated codes in a row, worst N | 69 | 53 | 38 | target at most 2 |
+| ramp_phase_ps | 47.9 | 50.2 | **10000** | at most 150 |
+| ramp_lol_events | 0 | 0 | **1** | 0 |
+| bw_mhz | 1.092 | 1.054 | 1.202 | 0.6 to 1.6 |
+| peaking_db | 1.80 | 1.80 | 1.75 | at most 2.5 |
+| lock_time_us | 29.9 | 30.4 | 30.3 | at most 40 |
+| jitter_ps | 8.82 | 12.08 | 6.50 | at most 18 (12 stretch, judged at tt) |
+| gaincal_ratio | 1.058 | 0.985 | 1.114 | target 0.85 to 1.15 |
+| STEP_CAL saturated codes in a row, worst N | 0 | 0 | 0 | target at most 2 |
 
-Only the ff ramps move the band (once each); at tt and ss the fine range
-holds the drift. The last row misses its target: the neighbour steps that
-STEP_CAL pre-jumps by come from band-search counts, and they were 2 LSB
-short at tt (N = 20, band 22) and 5 LSB short at ss (N = 24, band 31), so the
-divider edge slips out of the TDC before the loop catches it. The logic
-bench's `band_search_top_edge` case also fails: at the fastest band STEP_CAL
-moves to the band below, where the pre-jumped fine word would pass 127, and
-never finishes (error 5 after 100 us).
+Each N on its own (bandwidth in MHz, peaking in dB, lock time in us, jitter in
+ps):
 
-The cold start at tt is plotted in `doc/plots/cold_start_tt.png` (N = 24).
+| corner | N = 16 | N = 20 | N = 24 |
+|---|---|---|---|
+| tt | 1.092, 1.80, 28.9, 8.34 | 1.065, 1.62, 29.6, 8.30 | 1.034, 1.73, 29.9, 8.82 |
+| ss | 1.023, 1.80, 29.6, 11.23 | 1.054, 1.62, 30.4, 11.29 | 1.047, 1.70, 29.2, 12.08 |
+| ff | 1.202, 1.66, 30.3, 6.18 | 1.045, 1.75, 28.4, 6.50 | 1.031, 1.69, 29.3, 6.36 |
+
+Largest phase error of each ramp (ps) and the band moves in it:
+
+| corner | N = 16 from -40 C | N = 16 from 125 C | N = 24 from -40 C | N = 24 from 125 C |
+|---|---|---|---|---|
+| tt | 40.4, none | 40.0, none | 47.9, none | 38.8, none |
+| ss | 50.2, none | 47.2, none | 44.0, none | 43.9, none |
+| ff | 115.8, 9 | 41.9, none | 124.5, 9 | no edge, 11 |
+
+At tt and ss the fine range holds the drift. At ff the ramps move the band, and
+the ramp at N = 24 from 125 C loses lock at -15.6 C. Tracking moves from band 21
+at fine 16 to band 20 on a stored step of 19 LSB, where the model's DCO needs
+15.6, so the step is 3.4 LSB (7.7 MHz) too large. The hop's first pulse, one reference cycle
+long, slips past the TDC's range while the loop is frozen for the hop, and the
+fourth saturated code sets LOL. The relock at band 21 takes 10.8 us and ends
+with no error code. The stored steps are predicted
+from the steps that STEP_CAL learns near mid code, but at ff the bank's step
+is about 1.2 mean LSB below fine 16 and 0.8 above 112, as the transistors give
+it. The ramps from -40 C show the same at the moves up near fine 112, where the
+first pulse is 4 to 5 LSB off and reads 4 or 5 codes, which gives their 116 and
+125 ps. With seeds 2, 3 and 4 the ramp at N = 24 from 125 C held lock but
+reached 131, 153 and 172 ps. The cause is in the logic (see the failure note on
+the ff ramp).
+
+The tt run took 19.5 CPU minutes (16.2 for the block measurements and the
+noise, 1.9 for the model's build) and 10.2 minutes of wall time; ss took 13.1 and 6.9, and ff
+14.7 and 9.1, both on the build of the tt run. Other simulations shared the
+machine (a load of 4 to 7 on 8 cores).
+
+The cold start at tt is plotted in `doc/plots/cold_start_tt.png` (N = 24,
+from the tt run above). The figures of earlier runs on the parameter sets of
+`tests/cases/`, with an older logic, are superseded by this table.
 
 ## What the model leaves out
 
-- The fine bank's compression (the step falls about 1.4x across the code) is
-  not in the model, whose fine bits have fixed weights at every code and band.
+- The fine curve is read at band 16 and serves every band, and inside each run
+  of 16 codes it is a straight line, so the smaller carries (7/8, 3/4 and so
+  on) step like their neighbours.
+- The band tables are straight lines in temperature between -40 and 125 C.
 - Per-tap thresholds of the TDC (its DNL) and the arbiter's exact flip point;
   every step is D.
 - Supply noise, the reference spur and the power.

@@ -19,7 +19,7 @@ time, one thread each.
 | parameter | how it is measured |
 |---|---|
 | `dco.f_fine0_hz`, `f_fine127_hz` | every band at fine 0 and 127 in one run, four ring cycles a code |
-| `dco.fine_weights` | each fine bit's step near mid code at band 16, as a share of the sum |
+| `dco.fine_codes`, `fine_curve` | band 16 at fine 0, 15, 16, 31, 32 and so on up to 112 and 127, as shares of f(127) - f(0) |
 | `dco.dither_lsb` | the three dither units at fine 64, one unit over the band's mean LSB (f127 - f0) / 127 |
 | `divider.hi`, `divider.lo` | prescaler window of each load from glides at N = 23 |
 | `caldiv` | window of the /8 from the same glides |
@@ -42,19 +42,35 @@ takes about two cycles to settle after a large code change and the caldiv's firs
 flop makes odd and even periods differ by up to 0.2 %. On a run at tt, -40 C,
 bands 0 to 5 from four-cycle steps agreed with twelve-cycle steps within 4e-5.
 
-The fine weights come from steps taken right after band 16's own two steps (see
-the failure note on the weight tail): bit k < 6 from code 64 to 64 + 2^k, and bit 6
-from 32 to 96, eight cycles a code, measured over the last four. Each share is the
-bit's step over the sum of the seven steps, so the shares describe the bank where
-the loop works and sum to 1. The model's `sum w_k fine_k` is then a straight line
-through the mid-code slope, and the bend of the bank (the step falls by about 1.4x
-over the middle of the code) is left out.
+The fine curve comes from steps taken between band 16's own two band steps (see
+the failure note on the weight tail). The code rises from 0 through 15, 16, 31, 32
+and so on to 112 and 127, with the three dither units switched on at 64, six
+cycles a code, measured over the last two. Rising through the codes keeps every
+step of the bank small, and on a run at tt, 27 C, band 14, codes 60 to 67 read the
+same within 0.01 MHz from eight-cycle and 32-cycle steps. Six cycles leave the
+same four cycles to settle as eight did, and two sweeps at tt with eight and six
+cycles a code gave carry steps within 0.06 LSB of each other, which is the
+sweep's numerical noise. Each share is
+f(code) - f(0) over f(127) - f(0), so the curve runs from 0 to 1 and holds both the
+bend of the bank (the step falls by 1.4 to 1.5x from end to end at tt) and the steps
+across the carries into the upper three bits. We read f(code) itself because the
+bank's frequency is not a sum of single-bit steps (see the failure note on the fine
+superposition). The 17 curve steps take 102 of the sweep's 366 ring cycles.
+
+The kit buffers on the DCO pins matter to the fine bank. At tt, 27 C, band 14,
+the step from 63 to 64 reads 1.30 MHz through the buffers and 1.32 MHz in the
+analog top, but 1.55 MHz with the pins held by ideal sources, while the steps
+between the neighbouring codes read 1.12 to 1.16 MHz in all three. Bit 6 puts the
+enable gates of 64 units on one pin, so we take it that its pin moves with the
+ring behind a real driver and its units give a little less drive. The sweep
+therefore keeps the buffers.
 
 The sweep runs at 50 time steps a cycle at 1.2 GHz. Comparison runs at tt showed
 what the cheaper choices cost: 30 steps a cycle moved the bands by up to 0.29 % and
 the second bit's share by 10 %, so we kept 50; `.option bypass=1` moved the bands by
 at most 0.035 % and the shares by under 1 %, and took 20 % off the CPU time of a
-20 ns test, so we kept it.
+20 ns test, so we kept it. At band 14, codes 60 to 67, it moved every code by about
+0.17 MHz and no step by more than 0.01 MHz.
 
 **Divider and caldiv.** The divider deck is the divider bench's circuit (tap source
 with 80 ps edges behind 500 ohm, tap buffer, prescaler, P/S counters at N = 23 and the
@@ -176,20 +192,20 @@ draws the spectra by source. Without PARAMS it measures the corner that signoff 
 
 ## Results
 
-All figures are from schematics with estimated wire loads. They come from runs of
-`measure(corner)` and `noise_params(corner)` at tt, ss and ff through a wrapper that
-sets the SIGNOFF_* variables and writes the corner's header as signoff does, because
-the model bench does not call them yet. The divider glides were run again after the
-glide ends moved to 0.3 and 2.9 GHz, and the windows below are from those runs. Each
-cell holds the value at -40 C, then at 125 C.
+All figures are from schematics with estimated wire loads. They come from the
+model bench's runs at tt, ss and ff (`signoff sim signoff/pll.toml model --corner C`),
+the same runs as the results of the model note, which call `measure(corner)` and
+`noise_params(corner)` before the model. Each cell holds the value at -40 C, then
+at 125 C.
 
-DCO, dividers and TDC:
+DCO, dividers and TDC. The carry column is the step from fine 63 to 64 of band
+16 in mean LSBs of the band.
 
-| corner | band 0, fine 0 (GHz) | band 31, fine 127 (GHz) | bit 0 share x 127 | dither unit (LSB) | caldiv (GHz) | prescaler R_hi (GHz) | prescaler R_lo (GHz) |
+| corner | band 0, fine 0 (GHz) | band 31, fine 127 (GHz) | carry 63/64 (LSB) | dither unit (LSB) | caldiv (GHz) | prescaler R_hi (GHz) | prescaler R_lo (GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.509 / 0.504 | 1.681 / 1.550 | 1.00 / 1.00 | 0.96 / 0.96 | 0.317 / 0.317 to 2.690 / 2.691 | 0.323 / 0.343 to 2.587 / 2.586 | 0.324 / 0.338 to 2.587 / 2.485 |
-| ss | 0.363 / 0.384 | 1.330 / 1.291 | 0.99 / 0.99 | 0.96 / 0.95 | 0.318 / 0.318 to 2.690 / 2.690 | 0.323 / 0.330 to 2.587 / 2.534 | 0.328 / 0.330 to 2.587 / 2.534 |
-| ff | 0.693 / 0.646 | 2.071 / 1.822 | 0.99 / 0.93 | 0.94 / 0.95 | 0.318 / 0.344 to 2.691 / 2.485 | 0.318 / 0.323 to 2.638 / 2.586 | 0.315 / 0.336 to 2.638 / 2.485 |
+| tt | 0.509 / 0.504 | 1.680 / 1.550 | 1.10 / 1.10 | 0.96 / 0.96 | 0.317 / 0.317 to 2.690 / 2.691 | 0.323 / 0.343 to 2.587 / 2.586 | 0.324 / 0.338 to 2.587 / 2.485 |
+| ss | 0.363 / 0.384 | 1.330 / 1.291 | 1.11 / 1.10 | 0.96 / 0.95 | 0.318 / 0.318 to 2.690 / 2.690 | 0.323 / 0.330 to 2.587 / 2.534 | 0.328 / 0.330 to 2.587 / 2.534 |
+| ff | 0.693 / 0.646 | 2.071 / 1.822 | 1.16 / 0.91 | 0.94 / 0.95 | 0.318 / 0.344 to 2.691 / 2.485 | 0.318 / 0.323 to 2.638 / 2.586 | 0.315 / 0.336 to 2.638 / 2.485 |
 
 No glide found a wrong period, for either load or the caldiv, at any corner. Every
 window above is therefore the range the glides showed to work, bounded by the
@@ -198,60 +214,63 @@ whole range in every case.
 
 | corner | D (ps) | offset (LSB) | least pulse (ps) | reference buffer delay (ps) |
 |---|---|---|---|---|
-| tt | 29.6 / 31.3 | +0.56 / +0.15 | 507 / 532 | 280 / 296 |
-| ss | 38.2 / 38.9 | +0.69 / +0.05 | 568 / 659 | 322 / 336 |
-| ff | 24.0 / 26.2 | +0.49 / +0.36 | 404 / 437 | 251 / 266 |
+| tt | 29.6 / 31.4 | +0.39 / +0.03 | 499 / 528 | 281 / 296 |
+| ss | 38.2 / 38.9 | +0.48 / -0.08 | 653 / 653 | 322 / 336 |
+| ff | 24.0 / 26.2 | +0.37 / +0.14 | 398 / 430 | 251 / 266 |
 
 DCO noise (estimates) at the band and fine code nearest 1.2 GHz, and the edge jitter:
 
 | corner | band, fine | f of the run (GHz) | c (1e-18 s) | k (1e6 rad^2 Hz^2) | L(1 MHz) (dBc/Hz) | ref_jitter (ps) | tdc_jitter (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 25, 73 / 26, 76 | 1.209 / 1.207 | 4.96 / 7.71 | 47 / 82 | -105.1 / -102.8 | 0.14 | 0.25 |
-| ss | 31, 50 / 31, 60 | 1.215 / 1.209 | 8.03 / 9.54 | 50 / 81 | -104.4 / -102.7 | 0.17 | 0.27 |
-| ff | 18, 64 / 21, 65 | 1.212 / 1.209 | 3.67 / 6.10 | 45 / 75 | -105.5 / -103.3 | 0.14 | 0.33 |
+| tt | 25, 67 / 26, 71 | 1.199 / 1.200 | 4.95 / 7.97 | 55 / 85 | -104.6 / -102.7 | 0.14 | 0.25 |
+| ss | 31, 42 / 31, 54 | 1.200 / 1.201 | 7.77 / 9.67 | 53 / 83 | -104.2 / -102.6 | 0.17 | 0.27 |
+| ff | 18, 58 / 21, 60 | 1.200 / 1.200 | 3.41 / 6.15 | 42 / 76 | -105.8 / -103.3 | 0.14 | 0.33 |
 
 The DCO meets the architecture's -95 dBc/Hz at 1 MHz at every corner and both ends,
-by 7.7 dB at the worst (ss, 125 C). Flicker sets L(f) below 3 to 4 MHz. The code
-nearest 1.2 GHz by the model's straight-line fine bank ran 0.6 to 1.3 % fast, because
-the bank bows above that line at mid code.
+by 7.6 dB at the worst (ss, 125 C). Flicker sets L(f) below 3 to 4 MHz. With the
+fine curve, the code chosen for 1.2 GHz ran within 0.1 % of it at every corner.
 
 Jitter budget (estimates, rms ps from 10 kHz to 25 MHz) for the loop at its design
 gain, from `python3 model/noise_budget.py PARAMS` on the parameters above:
 
 | corner | temperature | TDC quantisation | DCO | dither | reference | TDC thermal | total |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 8.54 | 2.18 | 1.62 | 0.04 | 0.06 | 8.96 |
-| tt | 125 | 9.05 | 2.84 | 1.47 | 0.04 | 0.06 | 9.60 |
-| ss | -40 | 11.02 | 2.33 | 1.50 | 0.04 | 0.07 | 11.36 |
-| ss | 125 | 11.23 | 2.88 | 1.20 | 0.04 | 0.07 | 11.65 |
-| ff | -40 | 6.93 | 2.09 | 1.74 | 0.04 | 0.08 | 7.44 |
-| ff | 125 | 7.56 | 2.70 | 1.68 | 0.04 | 0.08 | 8.20 |
+| tt | -40 | 8.54 | 2.32 | 1.62 | 0.04 | 0.06 | 9.00 |
+| tt | 125 | 9.05 | 2.89 | 1.47 | 0.04 | 0.06 | 9.62 |
+| ss | -40 | 11.02 | 2.38 | 1.50 | 0.04 | 0.07 | 11.37 |
+| ss | 125 | 11.23 | 2.91 | 1.19 | 0.04 | 0.07 | 11.66 |
+| ff | -40 | 6.93 | 2.03 | 1.73 | 0.04 | 0.08 | 7.43 |
+| ff | 125 | 7.56 | 2.72 | 1.67 | 0.04 | 0.08 | 8.20 |
 
 TDC quantisation dominates everywhere, as the architecture's budget expects (9.7 ps
 at tt and 14.4 at ss there, with more DCO noise and a larger D at ss than measured
-here). The worst total is 11.65 ps at ss, 125 C, against the specification's 18 ps,
+here). The worst total is 11.66 ps at ss, 125 C, against the specification's 18 ps,
 and tt stays under the 12 ps stretch figure. These are the Python budget's terms; the
-jitter row itself is judged on the model's time-domain run.
+jitter row itself is judged on the model's time-domain run, which gave 8.82, 12.08
+and 6.50 ps at tt, ss and ff (worst N, at the corner's own temperature).
 
 `doc/plots/phase_noise_tt.png` shows the spectra by source at tt, 125 C (the tt end
 with the larger total), drawn by
-`python3 model/noise_budget.py build/fit/model_params_tt.json --plot doc/plots/phase_noise_tt.png`
-from the tt run above. The dotted TDC quantisation curve treats the quantisation as
+`python3 model/noise_budget.py model_params.json --plot doc/plots/phase_noise_tt.png`
+on the parameters that the tt run above wrote to its run folder. The dotted TDC quantisation curve treats the quantisation as
 white noise through the loop, for comparison only; the budget takes the worst case
 D / sqrt(12) instead.
 
 ## Run time
 
-CPU minutes of the runs above, two ngspice runs at a time on a machine that carried
-other simulations at the same time (a load of 8 to 14 on 8 cores), which makes every
-figure longer than on a quiet machine:
+CPU minutes of the model bench runs above, as the bench prints them (every
+process, the Python included), and their wall time. The block measurements run
+two ngspice at a time and the model three runs at a time. Other simulations
+shared the machine (a load of 4 to 7 on 8 cores), which makes every figure
+longer than on a quiet machine.
 
-| corner | DCO sweep | glides | TDC | measure total | noise |
-|---|---|---|---|---|---|
-| tt | 4.7 | 2.3 | 3.5 | 10.4 | 2.4 |
-| ss | 7.3 | 2.1 | 4.3 | 13.7 | 2.8 |
-| ff | 4.2 | 2.6 | 3.6 | 10.4 | 5.2 |
+| corner | block measurements and noise | model | all | wall |
+|---|---|---|---|---|
+| tt | 16.2 | 3.3 | 19.5 | 10.2 |
+| ss | 12.1 | 1.0 | 13.1 | 6.9 |
+| ff | 13.2 | 1.5 | 14.7 | 9.1 |
 
-The DCO sweep runs 336 ring cycles a temperature end at 50 steps a cycle of 1.2 GHz,
-so the slow bands of ss cost the most. A single TDC cycle costs about 1900 Newton
-iterations, because every edge sets off both lines and sixteen flops.
+The tt run built the model (1.9 CPU minutes), and ss and ff reused that build.
+The DCO sweep runs 366 ring cycles a temperature end at 50 steps a cycle of
+1.2 GHz and takes about 3 minutes of wall time. A single TDC cycle costs about
+1900 Newton iterations, because every edge sets off both lines and sixteen flops.
