@@ -2,13 +2,17 @@
 .include ../spice/tdc.spice
 
 .param vdd=1.8
-.param tref=20n
-.param tfirst=30.2n tdiv=1u tpulse=3.333n
+.param tref=20n tpulse=3.333n
 
 vsupply VDD 0 {vdd}
+* the TDC on a supply of its own, for its power
+vtdc VDDTDC 0 {vdd}
 
-* Edges inside the line need reltol=1e-4, or D reads 15 % long.
-.option reltol=1e-4
+* The flops' hold nodes carry a few fC, far below the default charge tolerance of 10 fC, so
+* the time step ignored them and the held levels jittered by 20 mV from point to point.
+* bypass skips devices whose terminals have not moved; against a run without it, every
+* threshold moved by less than 0.2 ps and the run took a fifth less CPU.
+.option reltol=1e-3 chgtol=1e-16 bypass=1
 
 * reference: 50 MHz from 50 ohm into a 1 pF pad
 * The source starts high, so the operating point holds the arbiter's first flop clear. Its edges
@@ -21,11 +25,14 @@ xref VDD 0 pad ref_clk refbuf
 cclk ref_clk 0 20f
 
 * divider output, with a kit buffer standing in for the counter's output stage
-vdiv divsrc 0 pulse(0 {vdd} {tfirst} 60p 60p {tpulse-60p} {tdiv})
+* One pulse 1 ns ahead of the second reference edge for the first run. The sweeps replace the
+* source's corner list with alter, which keeps every digit and needs no reset: alterparam and
+* reset rebuild the netlist, 12 s of CPU a time.
+vdiv divsrc 0 pwl(0 0 30.2n 0 30.26n {vdd} 33.533n {vdd} 33.593n 0)
 rdiv divsrc diva 100
 xdrv diva 0 0 VDD VDD div_clk sky130_fd_sc_hd__buf_2
 
-xtdc VDD 0 div_clk ref_clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 late tdc
+xtdc VDDTDC 0 div_clk ref_clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 late tdc
 
 * logic inputs behind their bridges: flop D pin and route
 cq0 q0 0 4f
@@ -48,22 +55,36 @@ clate late 0 4f
 
 .control
 set num_threads=1
-save v(VDD) v(ref_clk) v(div_clk) v(late) v(xtdc.n1) v(xtdc.n13) v(xtdc.vref)
+save v(VDD) v(ref_clk) v(div_clk) v(late) v(xtdc.n1) v(xtdc.n13) i(vtdc)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
-* sweep plan: the code sweep in steps of D/8 over +-8.5 D and D/4 out to +-12.5 D,
-* then the arbiter points in s. No arbiter point comes within 1 ns of zero.
-let finespan = 8.5
-let finestep = 8
-let coarsestep = 4
-let codespan = 12.5
+* sweep plan, in steps: points half a step apart across the code, four more on each side out
+* to 12.5 steps for the saturation check, then two halvings of each threshold's bracket, so
+* every threshold ends within 1/8 step
+let inner = 8.5
+let perstep = 2
+let outer = vector(4)
+let outer[0] = 9.5
+let outer[1] = 11
+let outer[2] = 12
+let outer[3] = 12.5
+* arbiter points (s): ten across +-T/2, then six leads from inside the divider pulse to past its end
 let arbfirst = -9.5e-9
-let arbstep = 2.1111e-9
-let arbcount = 10
+let arbstep = 19e-9/9
 let leadfirst = -3.7e-9
 let leadstep = 0.1e-9
-let leadcount = 4
 let tref = 20e-9
+let tpulse = 3.333e-9
+let ramp = 60e-12
+
+* These vectors live in the constant plot, so every later analysis sees them.
+let found = vector(5)*0
+let below = vector(16)*0
+let above = vector(16)*0
+let ones = vector(16)*0
+let evenpoints = 2*inner*perstep + 1
+let planned = vector(evenpoints + 8 + 16)*0
+let row = vector(17)*0
 
 * first run: one divider pulse 1 ns ahead of the second reference edge
 * It gives D, the driver latency and the settling times. Edge 1 finds the line idle, edge 2 the pulse, edge 3 the line idle again.
@@ -74,14 +95,19 @@ meas tran edge1 when v(ref_clk)=$&half rise=1
 meas tran edge2 when v(ref_clk)=$&half rise=2
 meas tran edge3 when v(ref_clk)=$&half rise=3
 meas tran divfirst when v(div_clk)=$&half rise=1
-* D where the taps cross vref, as the flops see it, so the sweep's grid keeps one phase to the thresholds
-meas tran tap1 when v(xtdc.n1)=v(xtdc.vref) rise=1
-meas tran tap13 when v(xtdc.n13)=v(xtdc.vref) rise=1
+* D between taps 1 and 13 of the line at half supply
+meas tran tap1 when v(xtdc.n1)=$&half rise=1
+meas tran tap13 when v(xtdc.n13)=$&half rise=1
 let step = (tap13 - tap1)/12
-* the default tfirst places this pulse
+* the source edge starts at 30.2 ns
 let latency = divfirst - 30.2e-9
 let line_step_ps = step*1e12
 echo "line_step_ps = $&line_step_ps"
+let found[0] = half
+let found[1] = edge1
+let found[2] = latency
+let found[3] = step
+let found[4] = supply
 
 * settling after the reference edge: every q rises at edge 2 and falls at edge 3
 let qrise = 0
@@ -111,62 +137,85 @@ end
 echo "q_settle_ps = $&q_settle_ps"
 echo "late_settle_ps = $&late_settle_ps"
 
-* A new analysis makes a new current plot, so the sweeps take these over as variables.
-let outer = (codespan - finespan)*coarsestep
-set plan = ( $&finespan $&finestep $&coarsestep $&outer $&arbfirst $&arbstep $&arbcount $&leadfirst $&leadstep $&leadcount )
-set found = ( $&half $&edge1 $&latency $&step $&tref )
+* power over one reference period that holds one divider pulse
+let from = edge2 - 2e-9
+let till = edge3 - 2e-9
+meas tran tdc_current avg i(vtdc) from=$&from to=$&till
+let tdc_power_uw = -tdc_current*supply*1e6
+echo "tdc_power_uw = $&tdc_power_uw"
+
 echo "# phase_s q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 late" > tdc_sweep.txt
 
-* five sweeps: the code sweep's three parts, the arbiter across +-T/2, and leads just past
-* the divider pulse. Pulse n lands on reference edge n at first + (n-1) delta. Edge 1 needs
-* no warm-up: at the operating point the reference is high, the arbiter clear and the flops
-* hold a decision on the idle line.
-foreach sweep 0 1 2 3 4
+* Pass 0 places the even points, the saturation points and the arbiter points, and passes 1
+* and 2 halve each threshold's bracket with one placed edge a threshold. Slot n puts its
+* divider edge at phase planned[n] to reference edge n + 1. The arbiter points rise, so no
+* pulse overlaps the one before it. Edge 1 needs no warm-up: at the operating point the
+* reference is high, the arbiter clear and the flops hold a decision on the idle line.
+foreach pass 0 1 2
   destroy all
-  let half = $found[1]
-  let edge1 = $found[2]
-  let latency = $found[3]
-  let step = $found[4]
-  let tref = $found[5]
-  if $sweep = 0
-    let points = $plan[4]
-    let delta = step/$plan[3]
-    let first = -$plan[1]*step - points*delta
+  let half = found[0]
+  let edge1 = found[1]
+  let latency = found[2]
+  let step = found[3]
+  let high = found[4]
+  if $pass = 0
+    let n = 0
+    while n < evenpoints
+      let planned[n] = (n/perstep - inner)*step
+      let n = n + 1
+    end
+    let m = 0
+    while m < 4
+      let planned[n] = -outer[m]*step
+      let n = n + 1
+      let planned[n] = outer[m]*step
+      let n = n + 1
+      let m = m + 1
+    end
+    let m = 0
+    while m < 16
+      if m < 10
+        let planned[n] = arbfirst + m*arbstep
+      else
+        let planned[n] = leadfirst + (m - 10)*leadstep
+      end
+      let n = n + 1
+      let m = m + 1
+    end
+    let points = n
+  else
+    let n = 0
+    while n < 16
+      let planned[n] = (below[n] + above[n])/2
+      let n = n + 1
+    end
+    let points = 16
   end
-  if $sweep = 1
-    let points = 2*$plan[1]*$plan[2] + 1
-    let delta = step/$plan[2]
-    let first = -$plan[1]*step
-  end
-  if $sweep = 2
-    let points = $plan[4]
-    let delta = step/$plan[3]
-    let first = $plan[1]*step + delta
-  end
-  if $sweep = 3
-    let points = $plan[7]
-    let delta = $plan[6]
-    let first = $plan[5]
-  end
-  if $sweep = 4
-    let points = $plan[10]
-    let delta = $plan[9]
-    let first = $plan[8]
-  end
-  let start = edge1 + first - latency
-  let period = tref + delta
-  let stop = edge1 + (points - 1)*tref + 19.8e-9
-  set run = ( $&half $&points $&first $&delta )
-  alterparam tfirst = $&start
-  alterparam tdiv = $&period
-  reset
-  tran 20p $&stop 0 1n
-  let half = $run[1]
-  let points = $run[2]
-  let first = $run[3]
-  let delta = $run[4]
 
-  * The sources set the spacing exactly. The edge crossings, read a few ps apart by the time
+  * the divider source's corners: rise, top, fall for every slot
+  let wave = vector(2 + 8*points)*0
+  let n = 0
+  while n < points
+    let edge = edge1 + n*tref + planned[n] - latency
+    let corner = 2 + 8*n
+    let wave[corner] = edge
+    let corner = corner + 2
+    let wave[corner] = edge + ramp
+    let corner = corner + 1
+    let wave[corner] = high
+    let corner = corner + 1
+    let wave[corner] = edge + tpulse
+    let corner = corner + 1
+    let wave[corner] = high
+    let corner = corner + 1
+    let wave[corner] = edge + tpulse + ramp
+    let n = n + 1
+  end
+  alter @vdiv[pwl] = wave
+  let stop = edge1 + (points - 1)*tref + 19.8e-9
+  tran 20p $&stop 0 1n
+
+  * The source sets the phases exactly. The edge crossings, read a few ps apart by the time
   * step, give only the common shift, averaged over the run.
   let shift = 0
   let n = 0
@@ -174,7 +223,7 @@ foreach sweep 0 1 2 3 4
     let edge = n + 1
     meas tran refedge when v(ref_clk)=$&half rise=$&edge
     meas tran divedge when v(div_clk)=$&half rise=$&edge
-    let shift = shift + (divedge - refedge - first - n*delta)/points
+    let shift = shift + (divedge - refedge - planned[n])/points
     let n = n + 1
   end
 
@@ -182,46 +231,48 @@ foreach sweep 0 1 2 3 4
   while n < points
     let edge = n + 1
     meas tran refread when v(ref_clk)=$&half rise=$&edge
-    let phase = first + n*delta + shift
+    let phase = planned[n] + shift
     let readout = refread + 19.5e-9
-    meas tran level0 find v(q0) at=$&readout
-    meas tran level1 find v(q1) at=$&readout
-    meas tran level2 find v(q2) at=$&readout
-    meas tran level3 find v(q3) at=$&readout
-    meas tran level4 find v(q4) at=$&readout
-    meas tran level5 find v(q5) at=$&readout
-    meas tran level6 find v(q6) at=$&readout
-    meas tran level7 find v(q7) at=$&readout
-    meas tran level8 find v(q8) at=$&readout
-    meas tran level9 find v(q9) at=$&readout
-    meas tran level10 find v(q10) at=$&readout
-    meas tran level11 find v(q11) at=$&readout
-    meas tran level12 find v(q12) at=$&readout
-    meas tran level13 find v(q13) at=$&readout
-    meas tran level14 find v(q14) at=$&readout
-    meas tran level15 find v(q15) at=$&readout
-    meas tran levellate find v(late) at=$&readout
-    let bit0 = level0 gt half
-    let bit1 = level1 gt half
-    let bit2 = level2 gt half
-    let bit3 = level3 gt half
-    let bit4 = level4 gt half
-    let bit5 = level5 gt half
-    let bit6 = level6 gt half
-    let bit7 = level7 gt half
-    let bit8 = level8 gt half
-    let bit9 = level9 gt half
-    let bit10 = level10 gt half
-    let bit11 = level11 gt half
-    let bit12 = level12 gt half
-    let bit13 = level13 gt half
-    let bit14 = level14 gt half
-    let bit15 = level15 gt half
-    let bitlate = levellate gt half
-    echo "$&phase $&bit0 $&bit1 $&bit2 $&bit3 $&bit4 $&bit5 $&bit6 $&bit7 $&bit8 $&bit9 $&bit10 $&bit11 $&bit12 $&bit13 $&bit14 $&bit15 $&bitlate" >> tdc_sweep.txt
+    let k = 0
+    while k < 16
+      meas tran level find v(q$&k) at=$&readout
+      let row[k] = level gt half
+      let k = k + 1
+    end
+    meas tran level find v(late) at=$&readout
+    let row[16] = level gt half
+    echo $&phase $&row >> tdc_sweep.txt
+
+    if $pass = 0
+      if n < evenpoints
+        let k = 0
+        while k < 16
+          let ones[k] = ones[k] + row[k]
+          let k = k + 1
+        end
+      end
+    else
+      if row[n] = 1
+        let below[n] = planned[n]
+      else
+        let above[n] = planned[n]
+      end
+    end
     let n = n + 1
+  end
+
+  * Bit k reads 1 for errors below its threshold, so its count of ones in the even points
+  * brackets the threshold between two neighbouring points.
+  if $pass = 0
+    let start = -inner*step
+    let spacing = step/perstep
+    let k = 0
+    while k < 16
+      let below[k] = start + (ones[k] - 1)*spacing
+      let above[k] = start + ones[k]*spacing
+      let k = k + 1
+    end
   end
 end
 .endc
-
 .end

@@ -9,7 +9,7 @@ C {devices/iopin.sym} -300 -160 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 -120 0 0 {name=p3 lab=track}
 C {devices/ipin.sym} -300 -80 0 0 {name=p4 lab=fire}
 C {devices/ipin.sym} -300 -40 0 0 {name=p5 lab=tap}
-C {devices/ipin.sym} -300 0 0 0 {name=p6 lab=ref}
+C {devices/ipin.sym} -300 0 0 0 {name=p6 lab=tapb}
 C {devices/opin.sym} -300 40 0 0 {name=p7 lab=q}
 C {devices/opin.sym} -300 80 0 0 {name=p8 lab=qb}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 500 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -20,16 +20,16 @@ C {devices/lab_pin.sym} -120 500 0 0 {name=l1 lab=track}
 C {devices/lab_pin.sym} -80 470 0 1 {name=l2 lab=tap}
 C {devices/lab_pin.sym} -80 530 0 1 {name=l3 lab=hp}
 C {devices/lab_pin.sym} -80 500 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 500 0 0 {name=M2 L=0.15 W=0.46 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 500 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 680 500 0 0 {name=l5 lab=track}
-C {devices/lab_pin.sym} 720 470 0 1 {name=l6 lab=ref}
+C {devices/lab_pin.sym} 720 470 0 1 {name=l6 lab=tapb}
 C {devices/lab_pin.sym} 720 530 0 1 {name=l7 lab=hn}
 C {devices/lab_pin.sym} 720 500 0 1 {name=l8 lab=VSS}
-T {LVT switches freeze tap and ref as track falls} -140 560 0 0 0.2 0.2 {}
-T {ref side wider: its kick matches the tap side} 660 560 0 0 0.2 0.2 {}
+T {LVT switches freeze tap and tapb as track falls} -140 560 0 0 0.2 0.2 {}
+T {equal switches: both sides hold a moving tap} 660 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

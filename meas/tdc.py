@@ -17,7 +17,8 @@ BITS = 16
 REF_PERIOD = 20e-9
 # rows within this distance of zero form the code sweep; the rest serve the arbiter
 CODE_WINDOW = 1e-9
-MIN_POINTS_PER_STEP = 4
+# every threshold must lie between two points at most this far apart
+RESOLUTION_STEPS = 0.125
 # a bit may flicker this close to its own threshold (decision noise) without counting as a code error
 FLICKER_STEPS = 0.25
 
@@ -40,19 +41,28 @@ def read_sweep(path):
     return data[:, 0], data[:, 1:BITS + 1].astype(int), data[:, BITS + 1].astype(int)
 
 
-def thresholds(phase, bits):
-    """Each bit's threshold: the split of the sweep into ones before and zeros after that fits
-    the bit best, placed midway between the two points around it.
+def splits(bits):
+    """Each bit's split of the sweep into ones before and zeros after that fits the bit best.
 
-    A lone wrong point does not move the threshold, and a bit that never falls gets the
-    sweep's end, which shows as a wide code in the DNL.
+    A lone wrong point does not move the split. The split is an index into the sweep: 0 for a
+    bit that never reads 1, the sweep's length for one that never falls.
     """
-    found = np.empty(BITS)
+    found = np.empty(BITS, dtype=int)
     for k in range(BITS):
         bit = bits[:, k]
         # misfits of a split before point i: zeros before it plus ones from it on
         misfits = np.concatenate([[0], np.cumsum(bit == 0)]) + np.concatenate([np.cumsum(bit[::-1] == 1)[::-1], [0]])
-        split = int(np.argmin(misfits))
+        found[k] = int(np.argmin(misfits))
+    return found
+
+
+def thresholds(phase, bits):
+    """Each bit's threshold, midway between the two points around its split.
+
+    A bit that never falls gets the sweep's end, which shows as a wide code in the DNL.
+    """
+    found = np.empty(BITS)
+    for k, split in enumerate(splits(bits)):
         if split == 0:
             found[k] = phase[0]
         elif split == phase.size:
@@ -62,6 +72,15 @@ def thresholds(phase, bits):
     return found
 
 
+def widest_bracket(phase, bits):
+    """The widest gap between the two points around a split, over the splits inside the sweep."""
+    widest = 0.0
+    for split in splits(bits):
+        if 0 < split < phase.size:
+            widest = max(widest, phase[split] - phase[split - 1])
+    return widest
+
+
 def is_thermometer(row):
     """1...10...0 from q0 up."""
     return not np.any(np.diff(row) > 0)
@@ -69,6 +88,8 @@ def is_thermometer(row):
 
 def analyse(phase, bits, late):
     """The bench's figures as a dict."""
+    order = np.argsort(phase, kind="stable")
+    phase, bits, late = phase[order], bits[order], late[order]
     window = np.abs(phase) <= CODE_WINDOW
     if np.count_nonzero(window) < 2 * BITS:
         raise ValueError(f"only {np.count_nonzero(window)} points within {CODE_WINDOW:g} s of zero")
@@ -83,9 +104,9 @@ def analyse(phase, bits, late):
     inside = np.abs(sweep_phase) <= 12.5 * step
     if sweep_phase[inside].min() > -12 * step or sweep_phase[inside].max() < 12 * step:
         raise ValueError("the code sweep does not reach 12 steps on both sides")
-    # the bench spaces its points by the line's own stage delay, a few per cent off this step
-    if np.median(np.diff(sweep_phase[inside])) > 1.1 * step / MIN_POINTS_PER_STEP:
-        raise ValueError(f"the code sweep has fewer than {MIN_POINTS_PER_STEP} points a step")
+    # the bench places its points by the line's own stage delay, a few per cent off this step
+    if widest_bracket(sweep_phase, sweep_bits) > 1.1 * RESOLUTION_STEPS * step:
+        raise ValueError(f"a threshold lies between points more than {RESOLUTION_STEPS:g} step apart")
     code_phase, code_bits = sweep_phase[inside], sweep_bits[inside]
     codes = code_bits.sum(axis=1) - BITS // 2
     expected = (code_phase[:, None] < edges[None, :]).astype(int)

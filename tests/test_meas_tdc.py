@@ -16,13 +16,34 @@ def ideal_edges(offset_lsb=0.0, step=STEP):
     return (7.5 - np.arange(16) + offset_lsb) * step
 
 
-def sweep(edges, late_at=10e-12, per_step=4, step=STEP, extra=()):
+def sweep(edges, late_at=10e-12, per_step=8, step=STEP, extra=()):
     """Rows of a bench sweep: the code sweep over +-12.25 steps and the arbiter points."""
-    phase = np.arange(-49, 50) * step / per_step
+    count = int(12.25 * per_step)
+    phase = np.arange(-count, count + 1) * step / per_step
     phase = np.concatenate([phase, np.array([-9.5e-9, -3.6e-9, -3.5e-9, -1.9e-9, 1.9e-9, 9.5e-9]), np.asarray(extra, float)])
     bits = (phase[:, None] < edges[None, :]).astype(int)
     late = (phase > late_at).astype(int)
     return phase, bits, late
+
+
+def searched(edges, halvings=3, short=None, step=STEP):
+    """The bench's plan: an even sweep at half a step over +-12.5 steps, then halvings of each
+    threshold's bracket. Threshold `short` gets one halving less."""
+    phase = np.arange(-25, 26) * step / 2
+    bits = (phase[:, None] < edges[None, :]).astype(int)
+    ones = bits.sum(axis=0)
+    below, above = phase[0] + (ones - 1) * step / 2, phase[0] + ones * step / 2
+    rows = [phase]
+    for sweep in range(halvings):
+        probe = (below + above) / 2
+        keep = np.array([k != short or sweep < halvings - 1 for k in range(16)])
+        passed = probe < edges
+        below = np.where(passed & keep, probe, below)
+        above = np.where(~passed & keep, probe, above)
+        rows.append(probe[keep])
+    phase = np.concatenate(rows + [np.array([-9.5e-9, -3.6e-9, -3.5e-9, 3.5e-9, 9.5e-9])])
+    bits = (phase[:, None] < edges[None, :]).astype(int)
+    return phase, bits, (phase > 10e-12).astype(int)
 
 
 def write(rows):
@@ -92,6 +113,20 @@ class Transfer(unittest.TestCase):
         bits[row, 7] = 1
         self.assertEqual(tdc.analyse(phase, bits, late)["code_errors"], 1)
 
+    def test_searched_thresholds(self):
+        # code 0 is 1.3 steps wide, code 5 0.8 steps: read to 1/32 step from 99 points
+        edges = ideal_edges()
+        edges[:8] += 0.3 * STEP
+        edges[:3] -= 0.2 * STEP
+        figures = tdc.analyse(*searched(edges))
+        self.assertAlmostEqual(figures["dnl_max_lsb"], 0.3, delta=0.07)
+        self.assertEqual(figures["code_errors"], 0)
+
+    def test_threshold_left_coarse_fails(self):
+        # one threshold only bracketed to a quarter step
+        with self.assertRaises(ValueError):
+            tdc.analyse(*searched(ideal_edges(), halvings=2, short=9))
+
     def test_swapped_code_sign_fails(self):
         phase, bits, late = sweep(ideal_edges())
         with self.assertRaises(ValueError):
@@ -111,7 +146,8 @@ class Arbiter(unittest.TestCase):
     def test_decision_outside_the_code_range(self):
         # the arbiter turns late only 9 steps after zero, while the code reads -8 from 7.5 steps
         figures = tdc.analyse(*sweep(ideal_edges(), late_at=9 * STEP))
-        self.assertEqual(figures["arb_errors"], 7)
+        # eight points a step from 7.5 to 9 steps, both ends included
+        self.assertEqual(figures["arb_errors"], 13)
 
 
 class Input(unittest.TestCase):
