@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl lock test unit rtl-test signoff crossings clean
+.PHONY: all netlist rtl lock pair test unit rtl-test signoff crossings clean
 
 all: netlist rtl
 
@@ -36,6 +36,18 @@ rtl-test: rtl
 # typical transistor lock run
 lock: netlist rtl
 	signoff sim signoff/pll.toml loop --corner tt
+
+# the transistor pair at N = 23 and 16, outside CI, on the tt corner of make lock
+LOOP_TT := build/signoff/pll.sim.loop/spec/loop/tt
+pair: lock
+	@mkdir -p build/pair
+	cp $(LOOP_TT)/header.spice $(LOOP_TT)/cells.spice build/signoff/pll.sim.loop/spice/.spiceinit build/pair/
+	@status=0; for n in 23 16; do mkdir -p build/pair/n$$n; \
+	  SIGNOFF_HEADER=$(CURDIR)/build/pair/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/pair/cells.spice \
+	  SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt SIGNOFF_TEMP=27 SIGNOFF_DIR=$(CURDIR)/build/pair/n$$n \
+	  SPICE_USERINIT_DIR=$(CURDIR)/build/pair \
+	  $(PYTHON) benches/pll_bench.py pair --ndiv $$n > build/pair/n$$n.log 2>&1 || status=1; \
+	  grep ' = ' build/pair/n$$n.log; done; exit $$status
 
 # every configuration in signoff/, the locked limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: the logic closed around the model at the model corners in tests/cases, and the Icarus reset test.
-
-Each case says what must happen and checks it. Prints a line a case, then
-`cases = N` and `failures = M`. A model that does not build stops the bench.
-"""
+"""Logic bench: the logic closed around the model at the model corners in tests/cases, and the Icarus reset test."""
 
 import json
 import os

@@ -1,9 +1,21 @@
 * lyse-tick closed loop: the analog top on transistors around the real logic
-* The run folder supplies loop_setup.spice: the reference waveform, the presets, the
-* initial conditions and the analysis (benches/pll_bench.py writes it per corner).
+* The run folder supplies loop_setup.spice: the reference waveform, the initial state with
+* the supply currents (i_vdd, i_vddo) and the analysis (benches/pll_bench.py writes it).
 
-vdd VDD 0 {vdd}
+* package: bond wire and pin on each supply, into the analog top's own decoupling
+vdd vdd_pin 0 {vdd}
+rpkg vdd_pin vdd_wire 0.2
+lpkg vdd_wire VDD 1n
+vddo vddo_pin 0 {vdd}
+rpkg_ring vddo_pin vddo_wire 0.2
+lpkg_ring vddo_wire VDDO 1n
 vss VSS 0 0
+
+* The run starts from an operating point with every node held where the analog top was running,
+* which draws no current. These sources draw the running current until t = 0, so the bond wires
+* start out carrying it and the package does not ring.
+iwire VDD VSS pwl(0 {i_vdd} 1p 0)
+iwire_ring VDDO VSS pwl(0 {i_vddo} 1p 0)
 
 * reference generator: 50 ohm source into the 1 pF pad
 rsrc ref_src REF_IN 50
@@ -12,7 +24,7 @@ cpad REF_IN VSS 1p
 * serializer clock load
 cload CLK_OUT VSS 200f
 
-xa VDD VSS REF_IN CLK_OUT ref_clk div_clk fclk late
+xa VDD VDDO VSS REF_IN CLK_OUT ref_clk div_clk fclk late
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + l_en l_bt0 l_bt1 l_bt2 l_bt3 l_bt4 l_bt5 l_bt6 l_bm0 l_bm1
 + l_f0 l_f1 l_f2 l_f3 l_f4 l_f5 l_f6 l_d0 l_d1 l_d2
@@ -20,11 +32,11 @@ xa VDD VSS REF_IN CLK_OUT ref_clk div_clk fclk late
 
 * analog side into the logic: 20 ps bridges, threshold at mid supply
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
-ain [rst_n q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 late fclk ref_clk]
-+ [g_rstn g_q15 g_q14 g_q13 g_q12 g_q11 g_q10 g_q9 g_q8 g_q7 g_q6 g_q5 g_q4 g_q3 g_q2 g_q1 g_q0 g_late g_fclk g_ref] to_logic
+ain [div_clk rst_n q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 late fclk ref_clk]
++ [g_div g_rstn g_q15 g_q14 g_q13 g_q12 g_q11 g_q10 g_q9 g_q8 g_q7 g_q6 g_q5 g_q4 g_q3 g_q2 g_q1 g_q0 g_late g_fclk g_ref] to_logic
 
 * the logic, co-simulated; each vector is listed from its top bit down
-alogic [g_rstn g_q15 g_q14 g_q13 g_q12 g_q11 g_q10 g_q9 g_q8 g_q7 g_q6 g_q5 g_q4 g_q3 g_q2 g_q1 g_q0 g_late g_fclk g_ref]
+alogic [g_div g_rstn g_q15 g_q14 g_q13 g_q12 g_q11 g_q10 g_q9 g_q8 g_q7 g_q6 g_q5 g_q4 g_q3 g_q2 g_q1 g_q0 g_late g_fclk g_ref]
 + [m_err3 m_err2 m_err1 m_err0 m_c4 m_c3 m_c2 m_c1 m_c0 o_lol o_lock o_en o_rst o_s1 o_s0 o_p2 o_p1 o_p0 o_load
 +  o_d2 o_d1 o_d0 o_f6 o_f5 o_f4 o_f3 o_f2 o_f1 o_f0 o_bm1 o_bm0 o_bt6 o_bt5 o_bt4 o_bt3 o_bt2 o_bt1 o_bt0] logic
 
@@ -50,5 +62,10 @@ re3 err3 0 1meg
 
 * KLU factors this size several times faster than the default solver
 .option klu
+
+* A relative tolerance of 2e-3 takes a fifth off every whole-deck run (27 ns at tt: 2.05 CPU
+* minutes at 1e-3, 1.64 at 2e-3). It slows the ring by 0.5 MHz, a third of a fine LSB, which
+* the free run measures with this deck and the pair's preset takes out.
+.option reltol=2e-3
 
 .include loop_setup.spice

@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
-"""Closed-loop bench of the PLL at the corner that signoff sets, in the specification's two-run form.
-
-A 3 us loop on transistors takes over two hours a corner, so two runs serve in its
-place: a settling run with a behavioural oscillator and dividers fitted to the
-transistor DCO at the corner, the reference buffer and TDC on transistors, and ten
-reference cycles with every analog block on transistors, started at the locked
-codes with a known phase error. Each printed figure names its run.
-"""
+"""Closed-loop bench of the PLL at the corner that signoff sets, in the specification's two-run form."""
 
 import argparse
+import concurrent.futures
+import json
+import multiprocessing
 import pathlib
+import re
+import resource
 import subprocess
 import sys
 import time
@@ -19,42 +17,71 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import edges, lock, periods, phase, power, spur  # noqa: E402
+from meas import correction, edges, loadselect, lock, periods, phase, power, spur  # noqa: E402
+from benches import blockfit  # noqa: E402
 from benches.spicerun import Corner, includes, run_spice  # noqa: E402
+from model import noise_budget, run as model_run  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
+# N of every run; the pair subcommand sets another (set_ndiv)
 NDIV = 24
 F_TARGET = NDIV * F_REF
-STEP_AT = 0.2e-6
-STEP = 200e-12
 STEPS_PER_CYCLE = 50
 TMAX = 1 / F_TARGET / STEPS_PER_CYCLE
+
+# ngspice runs at once, the bench's own included
+WORKERS = 3
 REF_EDGE = 100e-12
+FINE_MID = 64
 
 # settling run: the behavioural oscillator's edges are breakpoints, so the step
 # only has to follow the reference buffer and the TDC
 SETTLE_STOP = 3e-6
 SETTLE_TMAX = 1e-9
 SETTLE_FIRST_AFTER = 40e-9
+SETTLE_STEP_AT = 0.2e-6
+SETTLE_STEP = 200e-12
 
-# transistor run: ten reference cycles from the first divider edge after 20 ns,
-# with the divider 100 ps late at the first reference edge. The logic's first two
-# corrections reach the DCO 1.85 and 2.85 reference cycles after that edge, so
-# the DCO is compared over cycles 2 to 4 with the same deck left without a reference.
+# transistor pair: ten reference cycles each, (a) with the divider 100 ps late
 CYCLES = 10
-CYCLES_FIRST_AFTER = 20e-9
-PHASE_ERROR0 = 100e-12
-CORRECTION_CYCLES = (2, 4)
+PHASE_STEP = 100e-12
+CORRECTION_EDGES = (2, 10)
+
+# base gains of the design, a = Kp Kf / (f0 f_ref D)
+GAIN_A = 0.085
+KI_RATIO = 40
+
+# load select counts at N = 4P + 3
+SELECT_P, SELECT_S = 5, 3
+
+# band sweep: each band is held this long
+SWEEP_HOLD = 6e-9
+
+# fit run: the lower code until FIT_SWITCH, measured from FIT_SETTLE after the start, and the
+# upper code from CODE_SETTLE after its switch; later runs start from a snapshot of the upper code
+# taken SNAPSHOT_LEAD before a divider edge
+FIT_SWITCH = 65e-9
+FIT_SPAN = 106e-9
+FIT_SETTLE = 40e-9
+CODE_SETTLE = 5e-9
+SNAPSHOT_LEAD = 16e-9
+FIT_TRIES = 6
+
+# The logic's reset synchronisers let go on the second edge of their clock after rst_n rises at
+# 1 ns. SNAPSHOT_LEAD leaves the fclk domain and its dither running before the first reference
+# edge, and this reference pulse makes the first reference edge the one the filter takes first.
+RELEASE_PULSE = (3e-9, 8e-9)
+
+# the free run measures the DCO over this long from its divider edge
+FREE_WINDOW = 10e-9
 
 # a fine LSB near 1.2 GHz at tt, for the first guess of the fine code
 KF_GUESS = 1.7e6
 
-# div_clk is high for one prescaler period, 4 DCO cycles at N = 24 (S = 0)
+# div_clk is high for one prescaler period, 4 DCO cycles (5 in a swallow)
 PULSE_CYCLES = 4
 
-# base gains: Kp = 11/128 and Ki = 141/65536 (Kp/40) fine LSBs a code step
-GAIN = (141 << 8) | 11
 CTRL_ENABLE_MANUAL = 0x0003
 
 # the logic plan's own figure, until the flow reports the synthesised logic's power
@@ -63,14 +90,46 @@ LOGIC_POWER_MW = 1.5
 CONTROL_PINS = ["l_en", *(f"l_bt{k}" for k in range(7)), "l_bm0", "l_bm1", *(f"l_f{k}" for k in range(7)),
                 *(f"l_d{k}" for k in range(3)), "l_load", "l_p0", "l_p1", "l_p2", "l_s0", "l_s1", "l_rst"]
 
-
-RING_IC = [".ic v(xa.ring0)=0 v(xa.ring1)={vdd}"]
-
 # buffered nodes inside the analog top that each logic pin drives
 CONTROL_NODES = {pin: {"l_en": "en", "l_load": "load_sel", "l_rst": "div_rst"}.get(pin, pin[2:]) for pin in CONTROL_PINS}
 
 
-def control_levels(band, fine, load):
+class Logic:
+    """What the bench needs to know of the logic in rtl/: its d_cosim inputs, latency, code monitor and GAIN format."""
+
+    # the monitor shows the code of reference edge k from edge k + 1 to edge k + 2
+    code_sample = 1.5
+
+    def __init__(self):
+        text = (ROOT / "rtl" / "pll_cosim.sv").read_text()
+        found = re.search(r"input\s+wire\s+\[(\d+):0\]\s+din", text)
+        if not found:
+            raise RuntimeError("rtl/pll_cosim.sv: no din port found")
+        self.inputs = int(found.group(1)) + 1
+
+        # The filter updates on the falling reference edge that captures the code, and the
+        # dither's synchroniser adds 2 to 3 fclk periods of 8/N reference cycles.
+        self.delay = 0.5 + 2.5 * 8 / NDIV
+
+    @staticmethod
+    def gain_word(kf, step):
+        """GAIN register value (Kp in 2^-9 LSB, Ki in 2^-15 LSB) and the Kp, Ki in fine LSBs that it holds."""
+        kp = GAIN_A * F_TARGET * F_REF * step / kf
+        kp_field = int(round(kp * 512))
+        ki_field = int(round(kp / KI_RATIO * 32768))
+        if not (1 <= kp_field <= 255 and 1 <= ki_field <= 255):
+            raise RuntimeError(f"Kp {kp:.4f} LSB does not fit the GAIN register")
+        return (ki_field << 8) | kp_field, kp_field / 512, ki_field / 32768
+
+    def check(self, deck):
+        """The deck's d_cosim instance must take exactly the logic's input vector."""
+        found = re.search(r"(?m)^alogic\s+\[([^\]]*)\]", deck)
+        if not found or len(found.group(1).split()) != self.inputs:
+            raise RuntimeError(f"the deck's logic instance does not take the {self.inputs} inputs of rtl/pll_cosim.sv")
+        return deck
+
+
+def control_levels(band, fine, load, p, s):
     """Pin levels (0/1) of the analog top's logic inputs, as the logic drives them."""
     units = 31 - band
     levels = {"l_en": 1, "l_load": load, "l_rst": 0}
@@ -80,109 +139,209 @@ def control_levels(band, fine, load):
     levels["l_bm0"], levels["l_bm1"] = (units >> 3) & 1, (units >> 4) & 1
     for k in range(3):
         levels[f"l_d{k}"] = 0
-    p, s = divmod(NDIV, 4)
-    for k in range(3):
         levels[f"l_p{k}"] = (p >> k) & 1
     for k in range(2):
         levels[f"l_s{k}"] = (s >> k) & 1
     return levels
 
 
-# Every deck starts from its sources and the ring's .ic (uic): the operating point of
-# the dynamic latches and the bias does not converge at ff, -40 C, and from zero
-# the bias's start-up runs as it does on the chip.
+def measured(function, *args):
+    """The result of one call and the CPU minutes that its child processes take."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = function(*args)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return result, (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
 
-def oscillator_deck(corner, band, segments, load, span):
-    """The DCO with its tap, output buffer and divider loads, codes held by sources.
 
-    segments is a list of (start time, fine code); the fine bits step between
-    them, so that one start-up serves several codes.
+def timed(function, *args):
+    """CPU minutes that the child processes of one call take."""
+    return measured(function, *args)[1]
+
+
+def mean_value(t, wave, start=None, stop=None):
+    """Time average of a sampled waveform over [start, stop], trapezoidal between samples."""
+    start = t[0] if start is None else start
+    stop = t[-1] if stop is None else stop
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, wave)], wave[inside], [np.interp(stop, t, wave)]))
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def read_raw(path):
+    """Vector names and values (points by vectors) of a binary ngspice raw file of real data."""
+    blob = pathlib.Path(path).read_bytes()
+    split = blob.find(b"Binary:\n")
+    if split < 0:
+        raise RuntimeError(f"{path}: not a binary raw file")
+    head = blob[:split].decode(errors="replace")
+    counts = [re.search(rf"No\. {word}:\s*(\d+)", head) for word in ("Variables", "Points")]
+    if not all(counts) or "complex" in head:
+        raise RuntimeError(f"{path}: no real data")
+    variables, points = (int(found.group(1)) for found in counts)
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+", head.split("Variables:")[-1])
+    data = np.frombuffer(blob, "<f8", count=variables * points, offset=split + 8)
+    if len(names) != variables or data.size != variables * points:
+        raise RuntimeError(f"{path}: header and data disagree")
+    return [name.lower() for name in names], data.reshape(points, variables)
+
+
+def state_lines(state, prefix="", top=()):
+    """.ic lines for a snapshot of node voltages, the nodes placed under `prefix` unless named in `top`."""
+    pairs = [f"v({name if name in top else prefix + name})={value:.6f}" for name, value in state.items()]
+    return [".ic " + " ".join(pairs[k:k + 12]) for k in range(0, len(pairs), 12)]
+
+
+# ---- blocks on their own ----------------------------------------------------------------------------------
+
+def oscillator_deck(corner, segments, span, start, ratio, tmax, raw):
+    """The DCO with its tap, output buffer and dividers, codes held by sources.
+
+    segments holds (start time, band, fine code, load); the code bits step
+    between them, so that one start-up serves several codes. The ring has a
+    supply of its own, as on the chip. start is a snapshot of every node of an
+    earlier run, which the operating point holds, or empty for a uic start with
+    the ring kicked.
     """
-    levels = control_levels(band, segments[0][1], load)
-    lines = [f"* DCO at band {band}, fine codes {[code for _, code in segments]}", *includes(corner),
-             f".param vdd={corner.vdd}", "vdd VDD 0 {vdd}", "vss VSS 0 0", "cload CLK_OUT VSS 200f",
+    p, s = ratio
+    levels = [control_levels(band, fine, load, p, s) for _, band, fine, load in segments]
+    lines = [f"* DCO and dividers, {len(segments)} codes", *includes(corner),
+             f".param vdd={corner.vdd}", "vdd VDD 0 {vdd}", "vddo VDDO 0 {vdd}", "vss VSS 0 0", "cload CLK_OUT VSS 200f",
              "xbias VDD VSS nbias pbias bias_bm",
-             "xdco VDD VSS en bt0 bt1 bt2 bt3 bt4 bt5 bt6 bm0 bm1 f0 f1 f2 f3 f4 f5 f6 d0 d1 d2 ring0 ring1 ring2 dco",
+             "xdco VDDO VSS en bt0 bt1 bt2 bt3 bt4 bt5 bt6 bm0 bm1 f0 f1 f2 f3 f4 f5 f6 d0 d1 d2 ring0 ring1 ring2 dco",
              "xtap VDD VSS ring0 ck ckb tapbuf", "xout VDD VSS ring1 CLK_OUT outbuf", "xcal VDD VSS ck fclk caldiv",
              "xpre VDD VSS ck ckb mc load_sel nbias pclk prescaler",
              "xcnt VDD VSS pclk p0 p1 p2 s0 s1 div_rst mc div_clk pscount",
              "* the TDC's start input", "cstart div_clk VSS 10f"]
     for pin in CONTROL_PINS:
         node = CONTROL_NODES[pin]
-        if pin.startswith("l_f") and len(segments) > 1:
-            bit = int(pin[3:])
-            level = [((code >> bit) & 1) * corner.vdd for _, code in segments]
-            points = [f"0 {level[0]:g}"]
-            for index, (start, _) in enumerate(segments[1:], start=1):
-                points += [f"{start:.6e} {level[index - 1]:g}", f"{start + 20e-12:.6e} {level[index]:g}"]
-            lines.append(f"v{node} {node} 0 pwl({' '.join(points)})")
-        else:
-            lines.append(f"v{node} {node} 0 {{{levels[pin]}*vdd}}")
-    lines += [".ic v(ring0)=0 v(ring1)={vdd}", ".option klu", ".control", "save v(clk_out)",
-              f"tran {TMAX:.4g} {span:.4g} 0 {TMAX:.4g} uic", "wrdata freq.txt v(clk_out)", ".endc", ".end"]
+        level = [one[pin] * corner.vdd for one in levels]
+        if len(set(level)) == 1:
+            lines.append(f"v{node} {node} 0 {level[0]:g}")
+            continue
+        points = [f"0 {level[0]:g}"]
+        for index, (begin, *_) in enumerate(segments[1:], start=1):
+            points += [f"{begin:.6e} {level[index - 1]:g}", f"{begin + 20e-12:.6e} {level[index]:g}"]
+        lines.append(f"v{node} {node} 0 pwl({' '.join(points)})")
+    if start:
+        lines += state_lines(start)
+        analysis = f"tran {tmax:.4g} {span:.4g} 0 {tmax:.4g}"
+    else:
+        lines += [".ic v(ring0)=0 v(ring1)={vdd}"]
+        analysis = f"tran {tmax:.4g} {span:.4g} 0 {tmax:.4g} uic"
+    lines += [".option klu", ".control", "set filetype=binary", analysis, f"write {raw}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def oscillator_frequencies(corner, band, segments, load, span, name):
-    """Mean frequency over the second half of each code's segment."""
-    run_spice(oscillator_deck(corner, band, segments, load, span), corner.folder, name)
-    t, (clock,) = edges.read_wrdata(corner.folder / "freq.txt")
-    rise = edges.crossings(t, clock, corner.vdd / 2, "rise")
-    ends = [start for start, _ in segments[1:]] + [span]
+def run_oscillator(corner, segments, span, start, name, ratio=None, tmax=None):
+    """Rising edges of the output clock and of div_clk, the supply currents over the last reference period,
+    and the run's vectors."""
+    ratio = ratio or (NDIV // 4, NDIV % 4)
+    tmax = tmax or TMAX
+    run_spice(oscillator_deck(corner, segments, span, start, ratio, tmax, f"{name}.raw"), corner.folder, name)
+    path = corner.folder / f"{name}.raw"
+    names, data = read_raw(path)
+    path.unlink()
+    t = data[:, 0]
+    half = corner.vdd / 2
+    column = {name: data[:, index] for index, name in enumerate(names)}
+    return {"clock": edges.crossings(t, column["v(clk_out)"], half, "rise"),
+            "divider": edges.crossings(t, column["v(div_clk)"], half, "rise"),
+            "currents": [-mean_value(t, column[f"i({source})"], t[-1] - T_REF) for source in ("vdd", "vddo")],
+            "names": names, "data": data}
+
+
+def snapshot(run, time_point):
+    """Every node voltage of an oscillator run at one time, sources and device-internal nodes left out."""
+    driven = {CONTROL_NODES[pin] for pin in CONTROL_PINS} | {"vdd", "vddo", "vss"}
+    row = int(np.argmin(np.abs(run["data"][:, 0] - time_point)))
+    state = {}
+    for index, name in enumerate(run["names"]):
+        node = name[2:-1]
+        if name.startswith("v(") and "#" not in node and node not in driven:
+            state[node] = float(run["data"][row, index])
+    return state, float(run["data"][row, 0])
+
+
+def segment_frequencies(rise, segments, span, skip=0.0):
+    """Mean frequency of each segment from `skip` after its start, and after its first period where there
+    are enough edges.
+
+    The ring takes about one period to a new band, which the slowest bands of a
+    short segment cannot spare.
+    """
+    ends = [begin for begin, *_ in segments[1:]] + [span]
     found = []
-    for (start, code), end in zip(segments, ends):
-        window = rise[(rise > (start + end) / 2) & (rise < end)]
-        if window.size < 4:
-            raise RuntimeError(f"the ring did not run at band {band}, fine {code}")
+    for (begin, band, fine, _), end in zip(segments, ends):
+        window = rise[(rise > begin + skip) & (rise < end)]
+        if window.size >= 4:
+            window = window[1:]
+        if window.size < 2:
+            raise RuntimeError(f"the ring did not run at band {band}, fine {fine}")
         found.append((window.size - 1) / (window[-1] - window[0]))
     return found
 
 
-def fit_oscillator(corner, load):
-    """Band and a fine-code fit around the target, on transistors at the corner.
+def band_sweep(corner):
+    """Frequency of every band at mid fine, as band search counts them, in one run from a uic start.
 
-    The band is searched as band search will, at mid fine. Then the two whole
-    codes that bracket the target are measured in one run, because the binary
-    fine bank's step varies from code to code and the preset must sit within a
-    small part of a step. Their line f = f_at + Kf (code - code_at) sets the
-    behavioural oscillator of the settling run and the fine preset of both runs.
+    The run also brings the bias and dividers up, and the fit run starts from
+    its last instant.
     """
-    low, high = 0, 31
-    found = {}
+    segments = [(band * SWEEP_HOLD, band, FINE_MID, 0) for band in range(32)]
+    span = 32 * SWEEP_HOLD
+    run = run_oscillator(corner, segments, span, {}, "bands")
+    found = segment_frequencies(run["clock"], segments, span)
+    if np.any(np.diff(found) <= 0):
+        raise RuntimeError("the band frequencies do not rise with the band code")
+    print("# bands at fine 64 (GHz): " + " ".join(f"{value / 1e9:.3f}" for value in found))
+    return found, snapshot(run, span)[0]
 
-    def at_mid(band):
-        if band not in found:
-            found[band] = oscillator_frequencies(corner, band, [(0, 64)], load, 24e-9, f"band{band}")[0]
-        return found[band]
 
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at_mid(middle) < F_TARGET:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda one: abs(at_mid(one) - F_TARGET))
+def probe_load(corner, state, frequency, band, load, name):
+    """One probe of load select: the divider at N = 4P + 3 with one load at one band.
 
-    # first guess from the nominal step, then the bracketing pair
-    code = int(np.clip(np.floor(64 + (F_TARGET - at_mid(band)) / KF_GUESS), 0, 126))
-    for _ in range(4):
-        f_low, f_high = oscillator_frequencies(corner, band, [(0, code), (60e-9, code + 1)], load, 100e-9,
-                                               f"fine{code}")
-        kf = f_high - f_low
-        if kf <= 0:
-            raise RuntimeError(f"the fine bank does not raise the frequency at band {band}, fine {code}")
-        step = (F_TARGET - f_low) / kf
-        if 0 <= step <= 1:
+    The run holds the band from the settled fit run's snapshot, and the load
+    counts right when every divider period from 2 ns after its start holds N
+    DCO cycles and at least two whole periods are there. Returns (miscounts,
+    whole periods seen, counts right).
+    """
+    ratio = 4 * SELECT_P + SELECT_S
+    span = 3 * ratio / frequency + 2e-9
+    tmax = 1 / frequency / STEPS_PER_CYCLE
+    run = run_oscillator(corner, [(0.0, band, FINE_MID, load)], span, state, name, (SELECT_P, SELECT_S), tmax)
+    window = (2e-9, run["clock"][-1])
+    miscounts, seen = periods.window_miscounts(run["clock"], run["divider"], ratio, *window)
+    return miscounts, seen, periods.counts_right(run["clock"], run["divider"], ratio, *window)
+
+
+def select_load(corner, state, sweep, pool):
+    """The divider load that load select picks at this corner, and the CPU minutes of its probes.
+
+    R_hi is tried at the three probe bands first, side by side, and R_lo only
+    when R_hi fails one, since R_hi wins a tie.
+    """
+    ratio = 4 * SELECT_P + SELECT_S
+    bands = loadselect.probe_bands(sweep)
+    passes = {0: None, 1: None}
+    minutes = 0.0
+    for load in sorted(loadselect.LOADS):
+        if load == 1 and all(passes[0]):
+            print("# load select: R_lo not tried, R_hi counts right at every probe band")
             break
-        code = int(np.clip(code + np.floor(step), 0, 126))
-    else:
-        raise RuntimeError(f"no pair of fine codes brackets the target at band {band}")
-    preset = code + step
-    print(f"# fit: band {band} ({at_mid(band) / 1e9:.4f} GHz at fine 64); fine {code}: {f_low / 1e9:.5f} GHz, "
-          f"Kf {kf / 1e6:.3f} MHz; fine preset {preset:.3f}")
-    if not 16 <= preset <= 111:
-        raise RuntimeError(f"fine preset {preset:.1f} falls outside the middle of the fine range at band {band}")
-    return Fit(band, preset, f_low, code, kf)
+        jobs = [pool.submit(measured, probe_load, corner, state, sweep[band], band, load, f"select{load}_{index}")
+                for index, band in enumerate(bands)]
+        passes[load] = []
+        for band, job in zip(bands, jobs):
+            (miscounts, seen, right), spent = job.result()
+            minutes += spent
+            passes[load].append(right)
+            print(f"# load select: band {band} ({sweep[band] / 1e9:.3f} GHz), {loadselect.LOADS[load]}: "
+                  f"{seen} periods of {ratio}, {miscounts} wrong or missing")
+    load = loadselect.pick_load(passes)
+    if load is None:
+        raise RuntimeError("no divider load counts right at all three probe bands (error 4)")
+    return load, minutes
 
 
 class Fit:
@@ -196,25 +355,94 @@ class Fit:
         return Fit(self.band, self.code_at + (F_TARGET - f_at) / self.kf, f_at, self.code_at, self.kf)
 
 
-def reference_delay(corner):
-    """Reference pad to the TDC's stop input: the reference buffer loaded by the TDC."""
-    lines = ["* reference buffer delay", *includes(corner), f".param vdd={corner.vdd}",
-             "vdd VDD 0 {vdd}", "vss VSS 0 0", "vzero zero 0 0",
+def fit_oscillator(corner, start, band, f_mid, load):
+    """A fine-code fit around the target at one band, on transistors at the corner.
+
+    The two whole codes that bracket the target are measured in one run,
+    because the binary fine bank's step varies from code to code and the preset
+    must sit within a small part of a step. The ring is given 40 ns to settle
+    from the band it starts at. The line through the two sets the behavioural
+    oscillator of the settling run and the fine preset of every run. The run is
+    repeated from its own end until the pair brackets the target and the bias
+    has settled. Returns the fit, the supply currents of the rest and of the
+    ring, a snapshot of every node SNAPSHOT_LEAD before a divider edge, from
+    which later runs start settled, and the time from the snapshot to that edge.
+    """
+    code = int(np.clip(np.floor(FINE_MID + (F_TARGET - f_mid) / KF_GUESS), 0, 126))
+    for _ in range(FIT_TRIES):
+        segments = [(0.0, band, code, load), (FIT_SWITCH, band, code + 1, load)]
+        run = run_oscillator(corner, segments, FIT_SPAN, start, f"fine{code}")
+        f_low = segment_frequencies(run["clock"], segments[:1], FIT_SWITCH, FIT_SETTLE)[0]
+        f_high = segment_frequencies(run["clock"], segments[1:], FIT_SPAN, CODE_SETTLE)[0]
+        kf = f_high - f_low
+        if kf <= 0:
+            raise RuntimeError(f"the fine bank does not raise the frequency at band {band}, fine {code}")
+        step = (F_TARGET - f_low) / kf
+
+        # the snapshot's divider edge, and the bias over the 20 ns before it
+        late = run["divider"][run["divider"] > FIT_SWITCH + CODE_SETTLE + SNAPSHOT_LEAD]
+        if late.size == 0:
+            raise RuntimeError("no divider edge in the fit run's last segment")
+        state, taken = snapshot(run, late[0] - SNAPSHOT_LEAD)
+        before, _ = snapshot(run, taken - 20e-9)
+        drift = state["nbias"] - before["nbias"]
+        if 0 <= step <= 1 and abs(drift) <= 2e-3:
+            break
+        print(f"# fit: fine {code} gives {step:+.2f} steps to the target; nbias moved {drift * 1e3:+.1f} mV in 20 ns")
+        if not 0 <= step <= 1:
+            code = int(np.clip(code + np.floor(step), 0, 126))
+        start = snapshot(run, FIT_SPAN)[0]
+    else:
+        raise RuntimeError(f"no pair of fine codes brackets the target at band {band} with the bias settled")
+    preset = code + step
+    print(f"# fit: band {band}, fine {code}: {f_low / 1e9:.5f} GHz, Kf {kf / 1e6:.3f} MHz; fine preset {preset:.3f}")
+    if not 16 <= preset <= 111:
+        raise RuntimeError(f"fine preset {preset:.1f} falls outside the middle of the fine range at band {band}")
+    return Fit(band, preset, f_low, code, kf), run["currents"], state, late[0] - taken
+
+
+def tdc_line(corner):
+    """Reference pad to the TDC's stop input, and D, the step of the TDC's line.
+
+    The reference buffer drives the TDC as in the loop. One divider edge runs
+    down the line, and D is the mean stage delay between taps 1 and 13 where
+    each crosses its complement, as the flops compare them.
+    """
+    taps = ["v(xtdc.n1)", "v(xtdc.nb1)", "v(xtdc.n13)", "v(xtdc.nb13)"]
+    lines = ["* reference buffer delay and TDC step", *includes(corner), f".param vdd={corner.vdd}",
+             "vdd VDD 0 {vdd}", "vss VSS 0 0",
+             "* edges inside the line need a tight reltol", ".option reltol=1e-4",
              f"vref ref_src 0 pwl(0 0 3n 0 {3e-9 + REF_EDGE:.4g} {{vdd}})", "rsrc ref_src REF_IN 50",
              "cpad REF_IN VSS 1p", "xrefbuf VDD VSS REF_IN ref_clk refbuf",
-             "xtdc VDD VSS zero ref_clk " + " ".join(f"q{k}" for k in range(16)) + " late tdc",
-             ".control", "save v(ref_clk)", "tran 5p 7n 0 5p uic", "wrdata refdelay.txt v(ref_clk)", ".endc", ".end"]
-    run_spice("\n".join(lines) + "\n", corner.folder, "refdelay")
-    t, (reference,) = edges.read_wrdata(corner.folder / "refdelay.txt")
+             "vdiv div_src 0 pwl(0 0 6n 0 6.06n {vdd})", "rdiv div_src div_a 100",
+             "xbdiv div_a VSS VSS VDD VDD div_clk sky130_fd_sc_hd__buf_2",
+             "xtdc VDD VSS div_clk ref_clk " + " ".join(f"q{k}" for k in range(16)) + " late tdc",
+             ".control", "save v(ref_clk) " + " ".join(taps), "tran 5p 9n 0 5p uic",
+             "wrdata tdcline.txt v(ref_clk) " + " ".join(taps), ".endc", ".end"]
+    run_spice("\n".join(lines) + "\n", corner.folder, "tdcline")
+    t, (reference, tap1, tap1b, tap13, tap13b) = edges.read_wrdata(corner.folder / "tdcline.txt")
     rise = edges.crossings(t, reference, corner.vdd / 2, "rise")
     rise = rise[rise > 3e-9]
     if rise.size != 1:
         raise RuntimeError(f"the reference buffer gave {rise.size} edges for one")
-    return rise[0] - 3e-9
+    first = edges.crossings(t, tap1 - tap1b, 0.0, "rise")
+    last = edges.crossings(t, tap13 - tap13b, 0.0, "rise")
+    first, last = first[first > 6e-9], last[last > 6e-9]
+    if first.size != 1 or last.size != 1:
+        raise RuntimeError("the divider edge did not run down the TDC line once")
+    step = (last[0] - first[0]) / 12
+    if not 5e-12 < step < 100e-12:
+        raise RuntimeError(f"TDC step {step * 1e12:.1f} ps is not a line of inverters")
+    return rise[0] - 3e-9, step
 
 
-def reference_source(vdd, edge_times):
+# ---- runs with the logic ----------------------------------------------------------------------------------
+
+def reference_source(vdd, edge_times, release=False):
     points = ["0 0"]
+    if release and len(edge_times):
+        rise, fall = RELEASE_PULSE
+        points += [f"{rise:.6e} 0", f"{rise + REF_EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + REF_EDGE:.6e} 0"]
     for start in edge_times:
         points += [f"{start:.6e} 0", f"{start + REF_EDGE:.6e} {vdd}", f"{start + T_REF / 2:.6e} {vdd}",
                    f"{start + T_REF / 2 + REF_EDGE:.6e} 0"]
@@ -223,33 +451,39 @@ def reference_source(vdd, edge_times):
     return ["vref ref_src 0 pwl(", *(f"+ {row}" for row in rows), "+ )"]
 
 
-def setup_file(corner, name, edge_times, stop, tmax, save, extra=()):
-    """The run-specific part of a loop deck: logic model, reference, initial state, analysis."""
+def setup_file(corner, name, edge_times, stop, tmax, save, extra=(), uic=True, data="loop.txt", binary="loop_logic"):
+    """The run-specific part of a loop deck: logic model, reference, initial state, analysis.
+
+    The runs from a snapshot (uic False) get the reference pulse that releases the logic's reset.
+    """
     lines = [
-        '.model logic d_cosim simulation="ivlng" sim_args=["./loop_logic"] delay=300p',
-        *reference_source(corner.vdd, edge_times),
+        f'.model logic d_cosim simulation="ivlng" sim_args=["./{binary}"] delay=300p',
+        *reference_source(corner.vdd, edge_times, release=not uic),
         "vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd})",
         *extra,
         ".control",
         "save " + " ".join(save),
-        f"tran {tmax:.4g} {stop:.4g} 0 {tmax:.4g} uic",
-        "wrdata loop.txt " + " ".join(save),
+        f"tran {tmax:.4g} {stop:.4g} 0 {tmax:.4g}" + (" uic" if uic else ""),
+        f"wrdata {data} " + " ".join(save),
         ".endc",
     ]
     (corner.folder / name).write_text("\n".join(lines) + "\n")
 
 
-def deck(corner, bench, extra=()):
-    body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
+def deck(corner, bench, logic, extra=(), setup=None):
+    """A loop deck at the corner; setup names another setup file than the deck's own, for runs side by side."""
+    body = logic.check((ROOT / "benches" / bench).read_text().split("\n", 1)[1])
+    if setup:
+        body = re.sub(r"(?m)^\.include \S+_setup\.spice$", f".include {setup}", body)
     return "\n".join([f"* lyse-tick {bench}", *includes(corner), *extra, f".param vdd={corner.vdd}", body,
                       ".end"]) + "\n"
 
 
-def compile_logic(corner, fit, load):
+def compile_logic(corner, fit, load, gain, binary="loop_logic"):
     fine_word = int(round(fit.preset * 256)) & 0x7FFF
-    parameters = {"CTRL_RESET": CTRL_ENABLE_MANUAL, "NDIV_RESET": NDIV, "BAND_RESET": fit.band, "GAIN_RESET": GAIN,
+    parameters = {"CTRL_RESET": CTRL_ENABLE_MANUAL, "NDIV_RESET": NDIV, "BAND_RESET": fit.band, "GAIN_RESET": gain,
                   "FINE_RESET": fine_word, "LOAD_RESET": load}
-    command = ["iverilog", "-g2012", "-o", str(corner.folder / "loop_logic"), "-s", "pll_cosim",
+    command = ["iverilog", "-g2012", "-o", str(corner.folder / binary), "-s", "pll_cosim",
                *(f"-Ppll_cosim.{name}={value}" for name, value in parameters.items()),
                *map(str, sorted((ROOT / "rtl").glob("*.sv")))]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -273,172 +507,330 @@ def first_divider_edge(t, divider, vdd, after):
     return later[0], period
 
 
-def whole_deck_offset(corner, fit, load):
-    """How far the whole transistor deck, reference held low, runs from the fit at its preset.
+def whole_deck_state(state, currents, held=(0.0, 0.0)):
+    """Initial state of the whole deck: every node of the analog top from the fit run's snapshot, and the
+    supply currents that the operating point lacks (the running current less what the held nodes draw)."""
+    supply, ring = (running - drawn for running, drawn in zip(currents, held))
+    return [*state_lines(state, "xa.", ("clk_out", "div_clk", "fclk")), f".param i_vdd={supply:.6g} i_vddo={ring:.6g}"]
 
+
+def held_currents(corner, logic, state):
+    """Supply currents of the whole deck's operating point with every node held at the snapshot."""
+    setup_file(corner, "loop_setup.spice", [], 2e-12, 1e-12, ["i(vdd)", "i(vddo)"], whole_deck_state(state, (0, 0)),
+               uic=False)
+    run_spice(deck(corner, "loop.sp", logic), corner.folder, "held")
+    _, (supply, ring) = edges.read_wrdata(corner.folder / "loop.txt")
+    return -supply[0], -ring[0]
+
+
+def free_run(corner, fit, logic, state, lead):
+    """The whole transistor deck with the reference held low, at the fit's preset.
+
+    It gives the divider's phase, and how far the whole deck runs from the fit.
     The fit comes from the oscillator deck, whose time steps are mostly the
-    largest allowed. In the whole deck the logic's events cut the steps shorter,
-    and at 50 steps a cycle the trapezoidal rule's frequency error changes by
-    about 0.1 %, more than half a fine LSB. Both runs take the fit shifted by the
-    difference, so that they start on the frequency that the whole deck makes.
+    largest allowed, while the logic's events cut the whole deck's steps
+    shorter, and the ring sits behind its bond wire here. The DCO frequency is
+    compared with the fit at the code the logic drove, dither included.
+    Returns (divider edge, offset in Hz, supply currents, minutes).
     """
-    compile_logic(corner, fit, load)
-    window = (CYCLES_FIRST_AFTER, CYCLES_FIRST_AFTER + 2 * T_REF)
-    setup_file(corner, "loop_setup.spice", [], window[1] + 1e-9, TMAX, ["v(clk_out)"], RING_IC)
-    run_spice(deck(corner, "loop.sp"), corner.folder, "whole_free")
-    t, (clock,) = edges.read_wrdata(corner.folder / "loop.txt")
-    made = phase.mean_frequency(edges.crossings(t, clock, corner.vdd / 2, "rise"), *window)
-    return made - F_TARGET
+    span = lead + FREE_WINDOW + 1e-9
+    save = ["v(div_clk)", "v(clk_out)", "i(vdd)", "i(vddo)", *(f"v(l_d{k})" for k in range(3))]
+    setup_file(corner, "loop_setup.spice", [], span, TMAX, save, state, uic=False)
+    minutes = timed(run_spice, deck(corner, "loop.sp", logic), corner.folder, "free")
+    t, (divider, clock, supply, ring, *dither) = edges.read_wrdata(corner.folder / "loop.txt")
+    # The logic's outputs reach the analog top 0.3 ns into the run, and until then the ring is
+    # held by en low, so the divider edge comes up to a ring period later than in the snapshot.
+    rise = edges.crossings(t, divider, corner.vdd / 2, "rise")
+    if rise.size == 0 or not lead - 0.1e-9 < rise[0] < lead + 1.5e-9:
+        raise RuntimeError(f"the whole deck's divider edge is not {lead * 1e9:.2f} ns in, as the snapshot has it")
+    edge = rise[0]
+
+    clock_rise = edges.crossings(t, clock, corner.vdd / 2, "rise")
+    window = (edge, clock_rise[-1])
+    made = phase.mean_frequency(clock_rise, *window)
+    units = sum(mean_value(t, wave, *window) for wave in dither) / corner.vdd
+    code = int(np.floor(fit.preset)) + units
+    offset = made - (fit.f_at + fit.kf * (code - fit.code_at))
+    currents = [-mean_value(t, wave, *window) for wave in (supply, ring)]
+    print(f"# free run: divider edge {edge * 1e9:.4f} ns; DCO {made / 1e9:.6f} GHz at code {code:.3f}, "
+          f"{offset / 1e6:+.3f} MHz from the fit; {minutes:.1f} CPU minutes")
+    return edge, offset, currents, minutes
 
 
 # ---- settling run: behavioural oscillator and dividers ----------------------------------------------------
 
-def settling_run(corner, fit, delay):
+def settling_deck(corner, fit, delay, logic):
+    """The settling run's deck, with its reference edges placed by a short run that finds the divider's phase."""
     osc = (f"xosc VSS f0 f1 f2 f3 f4 f5 f6 d0 d1 d2 div_o fclk osc_model vdd={corner.vdd} f_at={fit.f_at:.9g} "
            f"code_at={fit.code_at} kf={fit.kf:.6g} ndiv={NDIV} width={PULSE_CYCLES}")
     model = [f'.include "{ROOT / "benches" / "osc_model.spice"}"']
     save = ["v(ref_clk)", "v(div_clk)", "v(lock)", "v(lol)", *(f"v(c{k})" for k in range(5)),
             *(f"v(err{k})" for k in range(4))]
-    tmax = SETTLE_TMAX
 
     # divider phase with the reference held low
-    setup_file(corner, "settle_setup.spice", [], 80e-9, tmax, ["v(div_clk)"], [osc])
-    run_spice(deck(corner, "settle.sp", model), corner.folder, "settle_align")
-    t, (divider,) = edges.read_wrdata(corner.folder / "loop.txt")
+    state = [osc, ".ic v(VDD)={vdd}"]
+    setup_file(corner, "settle_setup.spice", [], 80e-9, SETTLE_TMAX, ["v(div_clk)"], state, data="settle_align.txt",
+               binary="settle_logic")
+    minutes = timed(run_spice, deck(corner, "settle.sp", logic, model), corner.folder, "settle_align")
+    t, (divider,) = edges.read_wrdata(corner.folder / "settle_align.txt")
     edge, period = first_divider_edge(t, divider, corner.vdd, SETTLE_FIRST_AFTER)
     print(f"# settling run: divider period {period * 1e9:.4f} ns in the alignment run")
 
     first = edge - delay
-    edge_times = stepped_edges(first, SETTLE_STOP)
-    setup_file(corner, "settle_setup.spice", edge_times, SETTLE_STOP, tmax, save, [osc])
-    started = time.monotonic()
-    run_spice(deck(corner, "settle.sp", model), corner.folder, "settle")
-    minutes = (time.monotonic() - started) / 60
+    count = int((SETTLE_STOP - first) / T_REF) + 1
+    starts = first + np.arange(count) * T_REF
+    edge_times = np.where(starts >= SETTLE_STEP_AT, starts + SETTLE_STEP, starts)
+    setup_file(corner, "settle_setup.spice", edge_times, SETTLE_STOP, SETTLE_TMAX, save, state, data="settle.txt",
+               binary="settle_logic")
+    return deck(corner, "settle.sp", logic, model), minutes
 
-    t, (reference, divider, lock_v, lol_v, *bits) = edges.read_wrdata(corner.folder / "loop.txt")
+
+def settling_run(corner, fit, delay, logic):
+    """The alignment run and the settling run, one after the other in a worker; returns their CPU minutes."""
+    text, align = settling_deck(corner, fit, delay, logic)
+    return align + timed(run_spice, text, corner.folder, "settle")
+
+
+def settling_figures(corner, logic):
+    t, (reference, divider, lock_v, lol_v, *bits) = edges.read_wrdata(corner.folder / "settle.txt")
     half = corner.vdd / 2
-    times, errors = phase.phase_errors(edges.crossings(t, reference, half, "rise"),
-                                       edges.crossings(t, divider, half, "rise"), T_REF)
-    ref_fall = edges.crossings(t, reference, half, "fall")
-    codes = lock.codes_from_bits(t, bits[:5], ref_fall[ref_fall < t[-1] - 1e-9], corner.vdd)
+    ref_rise = edges.crossings(t, reference, half, "rise")
+    times, errors = phase.phase_errors(ref_rise, edges.crossings(t, divider, half, "rise"), T_REF)
+    samples = ref_rise[:-1] + logic.code_sample * T_REF
+    codes = lock.codes_from_bits(t, bits[:5], samples[samples < t[-1] - 1e-9], corner.vdd)
     error_code = lock.codes_from_bits(t, bits[5:], [t[-1] - 1e-9], corner.vdd, width=4)[0] & 0xF
     for index, (when, error) in enumerate(zip(times, errors)):
         print(f"settle cycle {index:4d}  t_us {when * 1e6:.4f}  phase_error_ps {error * 1e12:+8.1f}")
     locked, why = lock.locked(t, lock_v, lol_v, codes, corner.vdd)
-    settle = phase.settling_time(times, errors, 30e-12, STEP_AT + T_REF)
+    settle = phase.settling_time(times, errors, 30e-12, SETTLE_STEP_AT + T_REF)
     print(f"# settling run: {why}; error code {error_code}")
-    return {"settle_locked": locked, "settle_error_code": error_code,
-            "settle_phase_error_final_ps": errors[-1] * 1e12,
-            "settle_us": (settle - STEP_AT) * 1e6 if settle is not None else -1.0,
-            "settle_minutes": minutes}
+    return {"locked": locked, "error_code": error_code, "final_ps": errors[-1] * 1e12,
+            "settle_us": (settle - SETTLE_STEP_AT) * 1e6 if settle is not None else -1.0}
 
 
-def stepped_edges(first, stop):
-    count = int((stop - first) / T_REF) + 1
-    starts = first + np.arange(count) * T_REF
-    return np.where(starts >= STEP_AT, starts + STEP, starts)
+# ---- the pair on transistors ------------------------------------------------------------------------------
+
+PAIR_SAVE = ["v(ref_clk)", "v(div_clk)", "v(clk_out)", "i(vdd)", "i(vddo)", *(f"v(c{k})" for k in range(5))]
 
 
-# ---- ten reference cycles on transistors ------------------------------------------------------------------
-
-def transistor_run(corner, fit, delay):
-    save = ["v(ref_clk)", "v(div_clk)", "v(clk_out)", "i(vdd)", *(f"v(c{k})" for k in range(5))]
-    ring = RING_IC
-    half = corner.vdd / 2
-
-    # the same deck with the reference held low: the divider's phase, and the DCO
-    # as it runs without any correction
-    span = CYCLES_FIRST_AFTER + (1 + CORRECTION_CYCLES[1]) * T_REF + 2e-9
-    setup_file(corner, "loop_setup.spice", [], span, TMAX, ["v(div_clk)", "v(clk_out)"], ring)
-    run_spice(deck(corner, "loop.sp"), corner.folder, "cycles_align")
-    t, (divider, clock) = edges.read_wrdata(corner.folder / "loop.txt")
-    edge, period = first_divider_edge(t, divider, corner.vdd, CYCLES_FIRST_AFTER)
-    free_rise = edges.crossings(t, clock, half, "rise")
-    print(f"# transistor run: divider period {period * 1e9:.4f} ns in the alignment run")
-
-    # the divider starts late by PHASE_ERROR0
-    first = edge - delay - PHASE_ERROR0
+def transistor_deck(corner, name, first, state, logic):
+    """Ten reference cycles of the whole deck with the first reference edge at `first`."""
     stop = first + CYCLES * T_REF + 2e-9
-    setup_file(corner, "loop_setup.spice", first + np.arange(CYCLES + 1) * T_REF, stop, TMAX, save, ring)
-    started = time.monotonic()
-    run_spice(deck(corner, "loop.sp"), corner.folder, "cycles")
-    minutes = (time.monotonic() - started) / 60
+    setup_file(corner, f"{name}_setup.spice", first + np.arange(CYCLES + 1) * T_REF, stop, TMAX, PAIR_SAVE, state,
+               uic=False, data=f"{name}.txt")
+    return deck(corner, "loop.sp", logic, setup=f"{name}_setup.spice")
 
-    t, (reference, divider, clock, current, *bits) = edges.read_wrdata(corner.folder / "loop.txt")
+
+def transistor_figures(corner, name, logic):
+    t, (reference, divider, clock, supply, ring, *bits) = edges.read_wrdata(corner.folder / f"{name}.txt")
+    half = corner.vdd / 2
     ref_rise = edges.crossings(t, reference, half, "rise")
+    ref_rise = ref_rise[ref_rise > RELEASE_PULSE[1]]
     div_rise = edges.crossings(t, divider, half, "rise")
     clock_rise = edges.crossings(t, clock, half, "rise")
+    if ref_rise.size != CYCLES + 1:
+        raise RuntimeError(f"run {name}: {ref_rise.size} reference edges for {CYCLES + 1}")
     times, errors = phase.phase_errors(ref_rise, div_rise, T_REF)
-    ref_fall = edges.crossings(t, reference, half, "fall")
-    codes = lock.codes_from_bits(t, bits, ref_fall[ref_fall < t[-1] - 1e-9], corner.vdd)
-    for index, (when, error) in enumerate(zip(times, errors)):
-        code = f"{codes[index]:+d}" if index < len(codes) else "."
-        print(f"cycle {index:4d}  t_us {when * 1e6:.4f}  phase_error_ps {error * 1e12:+8.1f}  code {code}")
+    if times.size != CYCLES + 1:
+        raise RuntimeError(f"run {name}: {times.size} of {CYCLES + 1} reference edges met a divider edge")
+    samples = ref_rise + logic.code_sample * T_REF
+    codes = lock.codes_from_bits(t, bits, samples[samples < t[-1] - 1e-9], corner.vdd)
 
-    # every divider period from the one the first reference edge meets counts N
-    # cycles of the output; the counter's first pulse after the start can come early
-    t0 = ref_rise[0]
-    inside = div_rise[(div_rise > t0 - T_REF / 4) & (div_rise < clock_rise[-1])]
-    count_errors = periods.wrong_periods(clock_rise, inside, NDIV)
+    # every divider period from the first reference edge on holds N output cycles
+    window = (max(ref_rise[0] - T_REF / 4, clock_rise[0]), clock_rise[-1])
+    miscounts, seen = periods.window_miscounts(clock_rise, div_rise, NDIV, *window)
 
-    # the logic's correction: the divider starts late, so the DCO must run faster
-    # than it does with no reference
-    window = (t0 + CORRECTION_CYCLES[0] * T_REF, t0 + CORRECTION_CYCLES[1] * T_REF)
-    free = phase.mean_frequency(free_rise, *window)
-    corrected = phase.mean_frequency(clock_rise, *window)
-    change = corrected - free
-    right_sign = int(change != 0 and np.sign(change) == np.sign(errors[0]))
-    print(f"# transistor run: phase error {errors[0] * 1e12:+.1f} ps at the first edge; over cycles "
-          f"{CORRECTION_CYCLES[0]} to {CORRECTION_CYCLES[1]} the DCO ran at {corrected / 1e9:.6f} GHz, "
-          f"{free / 1e9:.6f} GHz with no reference")
-
-    settled = (t0 + 2 * T_REF, t0 + CYCLES * T_REF)
-    return {"count_errors": count_errors, "correction_right_sign": right_sign,
-            "correction_mhz": change / 1e6,
-            "spur_dbc": spur.ref_spur_dbc(clock_rise, F_REF, *settled, trend=2),
-            "power_analog_mw": power.average_power_mw(t, current, corner.vdd, *settled),
-            "cycles_minutes": minutes}
+    settled = (ref_rise[0] + 2 * T_REF, ref_rise[0] + CYCLES * T_REF)
+    return {"times": times, "errors": errors, "codes": codes, "miscounts": miscounts, "periods": seen,
+            "clock": clock_rise, "t": t, "supply": supply, "ring": ring, "settled": settled}
 
 
-def run_loop(corner):
+def print_pair(late, twin):
+    for index in range(CYCLES + 1):
+        codes = [f"{run['codes'][index]:+d}" if index < len(run["codes"]) else "." for run in (late, twin)]
+        print(f"cycle {index:4d}  t_us {late['times'][index] * 1e6:.4f}  "
+              f"phase_error_ps {late['errors'][index] * 1e12:+8.1f}  code {codes[0]}  "
+              f"twin_ps {twin['errors'][index] * 1e12:+8.1f}  twin_code {codes[1]}  "
+              f"response_ps {(late['errors'][index] - twin['errors'][index]) * 1e12:+8.1f}")
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def run_loop(corner, settle=True):
+    """The loop bench; with settle False only the transistor pair and what it needs (the pair at other N)."""
+    logic = Logic()
+    minutes = {}
     started = time.monotonic()
-    load = 1
-    fit = fit_oscillator(corner, load)
-    offset = whole_deck_offset(corner, fit, load)
-    fit = fit.shifted(offset)
-    print(f"# the whole deck ran {offset / 1e6:+.3f} MHz from the fit; fine preset {fit.preset:.3f}")
-    compile_logic(corner, fit, load)
-    delay = reference_delay(corner)
-    print(f"# reference buffer delay {delay * 1e12:.1f} ps")
-    settled = settling_run(corner, fit, delay)
-    cycles = transistor_run(corner, fit, delay)
 
-    locked = int(settled["settle_locked"] == 1 and cycles["count_errors"] == 0 and cycles["correction_right_sign"])
-    print(f"locked = {locked}")
-    for name in ("settle_locked", "settle_error_code"):
-        print(f"{name} = {settled[name]}")
-    print(f"settle_phase_error_final_ps = {settled['settle_phase_error_final_ps']:.2f}")
-    print(f"settle_us = {settled['settle_us']:.3f}")
-    print(f"count_errors = {cycles['count_errors']}")
-    print(f"correction_right_sign = {cycles['correction_right_sign']}")
-    print(f"correction_mhz = {cycles['correction_mhz']:.4f}")
-    print(f"spur_dbc = {cycles['spur_dbc']:.2f}")
-    print(f"power_analog_mw = {cycles['power_analog_mw']:.3f}")
-    print(f"power_mw = {cycles['power_analog_mw'] + LOGIC_POWER_MW:.3f}")
-    print(f"settle_minutes = {settled['settle_minutes']:.1f}")
-    print(f"cycles_minutes = {cycles['cycles_minutes']:.1f}")
-    print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
+    # Every ngspice run but the band sweep, the fit and the whole deck's short runs goes to
+    # the pool, which with the bench's own runs keeps at most WORKERS running at once.
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS, mp_context=context) as pool:
+        line = pool.submit(measured, tdc_line, corner)
+        (sweep, state), minutes["sweep"] = measured(band_sweep, corner)
+        band = loadselect.nearest_band(sweep, F_TARGET)
+        (fit, currents, state, lead), minutes["fit"] = measured(fit_oscillator, corner, state, band, sweep[band], 0)
+        (delay, step), minutes["tdc"] = line.result()
+        gain, kp, ki = logic.gain_word(fit.kf, step)
+        print(f"# reference buffer delay {delay * 1e12:.1f} ps; TDC step {step * 1e12:.2f} ps; "
+              f"GAIN 0x{gain:04X} (Kp {kp:.4f}, Ki {ki:.6f} LSB)")
+
+        # The settling run needs only the fit and the TDC, and its behavioural divider has no load,
+        # so it starts here and runs beside everything that follows.
+        if settle:
+            compile_logic(corner, fit, 0, gain, "settle_logic")
+            settling = pool.submit(measured, settling_run, corner, fit, delay, logic)
+
+        load, minutes["select"] = select_load(corner, state, sweep, pool)
+        print(f"# load select picks {loadselect.LOADS[load]}")
+        if load != 0:
+            (fit, currents, state, lead), refit = measured(fit_oscillator, corner, state, band, sweep[band], load)
+            minutes["fit"] += refit
+            gain, kp, ki = logic.gain_word(fit.kf, step)
+
+        compile_logic(corner, fit, load, gain)
+        held, minutes["held"] = measured(held_currents, corner, logic, state)
+        edge, offset, currents, minutes["free"] = free_run(corner, fit, logic, whole_deck_state(state, currents, held),
+                                                           lead)
+
+        # the divider edge moves with the preset from the start of the run
+        shifted = fit.shifted(offset)
+        edge *= 1 - (shifted.preset - fit.preset) * fit.kf / F_TARGET
+        fit = shifted
+        print(f"# fine preset {fit.preset:.3f} for the whole deck")
+        compile_logic(corner, fit, load, gain)
+
+        start = whole_deck_state(state, currents, held)
+        pair = {name: pool.submit(measured, run_spice, transistor_deck(corner, name, edge - delay - late, start, logic),
+                                  corner.folder, name)
+                for name, late in (("cycles_b", 0.0), ("cycles_a", PHASE_STEP))}
+        for name, job in pair.items():
+            minutes[name] = job.result()[1]
+        if settle:
+            minutes["settle"] = settling.result()[1]
+    wall = (time.monotonic() - started) / 60
+
+    twin = transistor_figures(corner, "cycles_b", logic)
+    late = transistor_figures(corner, "cycles_a", logic)
+    print_pair(late, twin)
+
+    # the correction over the edges where it acts, against what the gains predict
+    first, last = CORRECTION_EDGES
+    measured_change = correction.frequency_change(late["errors"], twin["errors"], T_REF, F_TARGET, first, last)
+    expected = correction.expected_change(kp, ki, fit.kf, late["codes"], twin["codes"], first, last, logic.delay)
+    right_sign, within = correction.judge(measured_change, expected)
+    # the filter takes its first code once the reset has left the reference domain
+    steps = [a - b for a, b in zip(late["codes"], twin["codes"]) if a != b]
+    code_step = steps[0] if steps else 0
+    first_code = -kp * code_step * fit.kf
+
+    spur_dbc = spur.ref_spur_dbc(twin["clock"], F_REF, *twin["settled"], trend=2)
+    analog_mw, (vdd_mw, vddo_mw) = power.supply_power_mw(twin["t"], [twin["supply"], twin["ring"]], corner.vdd,
+                                                         *twin["settled"])
+    figures = []
+    if settle:
+        settled = settling_figures(corner, logic)
+        locked = lock.loop_locked(settled["locked"], late["miscounts"], twin["miscounts"], right_sign and within)
+        figures += [("locked", locked), ("settle_locked", settled["locked"]), ("settle_error_code", settled["error_code"]),
+                    ("settle_phase_error_final_ps", f"{settled['final_ps']:.2f}"),
+                    ("settle_us", f"{settled['settle_us']:.3f}")]
+    figures += [
+        ("ndiv", NDIV),
+        ("load_selected", load),
+        ("count_errors_a", late["miscounts"]),
+        ("count_errors_b", twin["miscounts"]),
+        ("phase_error_first_a_ps", f"{late['errors'][0] * 1e12:.1f}"),
+        ("phase_error_first_b_ps", f"{twin['errors'][0] * 1e12:.1f}"),
+        ("code_step", code_step),
+        ("correction_right_sign", int(right_sign)),
+        ("correction_mhz", f"{measured_change / 1e6:.4f}"),
+        ("correction_expected_mhz", f"{expected / 1e6:.4f}"),
+        *([("correction_ratio", f"{measured_change / expected:.3f}")] if expected else []),
+        ("correction_within", int(within)),
+        ("kp_c_kf_mhz", f"{first_code / 1e6:.4f}"),
+        *([("correction_over_kp_c_kf", f"{measured_change / first_code:.3f}")] if first_code else []),
+        ("kf_mhz", f"{fit.kf / 1e6:.4f}"),
+        ("tdc_step_ps", f"{step * 1e12:.2f}"),
+        ("gain_reset", gain),
+        ("spur_dbc", f"{spur_dbc:.2f}"),
+        ("power_vdd_mw", f"{vdd_mw:.3f}"),
+        ("power_vddo_mw", f"{vddo_mw:.3f}"),
+        ("power_analog_mw", f"{analog_mw:.3f}"),
+        ("power_mw", f"{analog_mw + LOGIC_POWER_MW:.3f}"),
+        *((f"{name}_minutes", f"{value:.1f}") for name, value in minutes.items()),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value}")
+
+    # the model's answer to the same pair
+    if settle:
+        response = correction.step_response(late["errors"], twin["errors"])
+        read = [(run["errors"][:len(run["codes"])], run["codes"]) for run in (late, twin)]
+        offset_lsb = correction.tdc_offset(np.concatenate([errors for errors, _ in read]),
+                                           [code for _, codes in read for code in codes], step)
+        pair = {"f_at_hz": fit.f_at, "code_at": fit.code_at, "kf_hz": fit.kf, "band": fit.band,
+                "fine_preset": fit.preset, "ndiv": NDIV, "gain_reset": gain, "tdc_step_s": step,
+                "tdc_offset_lsb": offset_lsb, "refbuf_delay_s": delay, "step_s": PHASE_STEP, "cycles": CYCLES}
+        model_a, model_b = model_run.step_pair(pair, corner.folder / "model_step")
+        model_response = correction.step_response(model_a, model_b)
+        for index, value in enumerate(model_response):
+            print(f"model cycle {index:4d}  response_ps {value * 1e12:+8.1f}  transistors_ps {response[index] * 1e12:+8.1f}")
+        print(f"tdc_offset_lsb = {offset_lsb:.2f}")
+        print(f"agree_pct = {correction.agreement_pct(response, model_response, PHASE_STEP):.1f}")
+    print(f"wall_minutes = {wall:.1f}")
+    print(f"run_minutes = {cpu_minutes():.1f}")
+
+
+def run_model(corner):
+    """Block parameters at the corner, their noise, the model's figures and the jitter budget by source."""
+    started = cpu_minutes()
+    params = blockfit.measure(corner)
+    params["noise"] = noise_budget.noise_params(corner, params)
+    (corner.folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    measured = cpu_minutes()
+    found = model_run.figures(params, corner.folder / "model")
+    for name in ("ramp_phase_ps", "ramp_lol_events", "bw_mhz", "peaking_db", "lock_time_us", "jitter_ps",
+                 "gaincal_ratio"):
+        print(f"{name} = {found[name]:.4g}")
+
+    # the budget at the temperature end with the larger total
+    terms = max((noise_budget.budget(params, noise_budget.design_loop(params, end)) for end in (0, 1)),
+                key=lambda one: one["total"])
+    print(f"# jitter budget at {terms['temp_c']} C: {noise_budget.CAVEAT}")
+    for name in (*noise_budget.TERMS, "total"):
+        print(f"jitter_budget_{name}_ps = {terms[name]:.3f}")
+    print(f"measure_minutes = {measured - started:.1f}")
+    print(f"run_minutes = {cpu_minutes() - started:.1f}")
+
+
+def set_ndiv(ndiv):
+    global NDIV, F_TARGET, TMAX
+    NDIV, F_TARGET = ndiv, ndiv * F_REF
+    TMAX = 1 / F_TARGET / STEPS_PER_CYCLE
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "pair", "model"],
+                        help="loop: the settling run, the transistor pair and the model pair at N = 24; "
+                             "pair: the transistor pair alone at --ndiv; model: block fits and the model's figures")
+    parser.add_argument("--ndiv", type=int, default=24, help="N of the pair subcommand, 16 to 24")
     args = parser.parse_args()
+    if not 16 <= args.ndiv <= 24 or (args.bench != "pair" and args.ndiv != 24):
+        print(f"pll_bench: N = {args.ndiv} is not 16 to 24, or not 24 outside the pair subcommand", file=sys.stderr)
+        return 1
+    set_ndiv(args.ndiv)
     corner = Corner()
     try:
-        if args.bench == "loop":
-            run_loop(corner)
-    except (RuntimeError, ValueError) as error:
+        if args.bench == "model":
+            run_model(corner)
+        else:
+            run_loop(corner, settle=args.bench == "loop")
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"pll_bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,11 @@
 * The run folder supplies settle_setup.spice: the oscillator's fit, the reference
 * waveform, the logic model and the analysis (benches/pll_bench.py writes it per corner).
 
-vdd VDD 0 {vdd}
+* package: bond wire and pin, into the 200 pF that the analog top puts on VDD
+vdd vdd_pin 0 {vdd}
+rpkg vdd_pin vdd_wire 0.2
+lpkg vdd_wire VDD 1n
+xdecap VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=110 m=110
 vss VSS 0 0
 
 * reference generator: 50 ohm source into the 1 pF pad
@@ -16,11 +20,11 @@ xtdc VDD VSS div_clk ref_clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q
 
 * analog side into the logic: 20 ps bridges, threshold at mid supply
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
-ain [rst_n q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 late fclk ref_clk]
-+ [g_rstn g_q15 g_q14 g_q13 g_q12 g_q11 g_q10 g_q9 g_q8 g_q7 g_q6 g_q5 g_q4 g_q3 g_q2 g_q1 g_q0 g_late g_fclk g_ref] to_logic
+ain [div_clk rst_n q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 late fclk ref_clk]
++ [g_div g_rstn g_q15 g_q14 g_q13 g_q12 g_q11 g_q10 g_q9 g_q8 g_q7 g_q6 g_q5 g_q4 g_q3 g_q2 g_q1 g_q0 g_late g_fclk g_ref] to_logic
 
 * the logic, co-simulated; each vector is listed from its top bit down
-alogic [g_rstn g_q15 g_q14 g_q13 g_q12 g_q11 g_q10 g_q9 g_q8 g_q7 g_q6 g_q5 g_q4 g_q3 g_q2 g_q1 g_q0 g_late g_fclk g_ref]
+alogic [g_div g_rstn g_q15 g_q14 g_q13 g_q12 g_q11 g_q10 g_q9 g_q8 g_q7 g_q6 g_q5 g_q4 g_q3 g_q2 g_q1 g_q0 g_late g_fclk g_ref]
 + [m_err3 m_err2 m_err1 m_err0 m_c4 m_c3 m_c2 m_c1 m_c0 o_lol o_lock o_en o_rst o_s1 o_s0 o_p2 o_p1 o_p0 o_load
 +  o_d2 o_d1 o_d0 o_f6 o_f5 o_f4 o_f3 o_f2 o_f1 o_f0 o_bm1 o_bm0 o_bt6 o_bt5 o_bt4 o_bt3 o_bt2 o_bt1 o_bt0] logic
 

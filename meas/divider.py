@@ -1,7 +1,4 @@
-"""Divider bench figures: load select, miscounts over N = 16..24 and the prescaler's band edges.
-
-Usage: python3 -m meas.divider RUN_DIR
-"""
+"""Divider bench figures: load select, miscounts and the prescaler's band edges."""
 
 import sys
 from pathlib import Path

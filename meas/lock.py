@@ -104,6 +104,18 @@ def locked(t, lock_v, lol_v, codes, vdd, last=10):
     return 1, f"lock flag up at {rises[-1] * 1e6:.6g} us, last {last} codes {tail}"
 
 
+def loop_locked(settled, miscounts_a, miscounts_b, correction_passes):
+    """1 when the settling run ends in lock, both transistor runs count right and the correction passes."""
+    if isinstance(settled, (bool, float)) or settled not in (0, 1):
+        raise ValueError(f"the settling run's lock figure is 0 or 1, not {settled!r}")
+    for name, value in (("run a", miscounts_a), ("run b", miscounts_b)):
+        if isinstance(value, (bool, float)) or int(value) != value or value < 0:
+            raise ValueError(f"{name}'s miscounts must be a whole number from 0, not {value!r}")
+    if not isinstance(correction_passes, (bool, np.bool_)):
+        raise ValueError("the correction's verdict must be True or False")
+    return int(settled == 1 and miscounts_a == 0 and miscounts_b == 0 and bool(correction_passes))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.lock",
                                      description="Lock figure of a loop run. The file holds the vectors "

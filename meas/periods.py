@@ -21,3 +21,38 @@ def wrong_periods(in_edges, out_edges, ratio):
     if ratio < 1 or int(ratio) != ratio:
         raise ValueError(f"ratio must be a whole number, not {ratio!r}")
     return int(np.count_nonzero(cycles_per_period(in_edges, out_edges) != ratio))
+
+
+def window_miscounts(in_edges, out_edges, ratio, start, stop):
+    """Output periods inside [start, stop] that are wrong or missing.
+
+    A divider that runs right puts an output edge every `ratio` input edges, so
+    a window of n input edges holds at least n // ratio - 1 whole output
+    periods. Each period short of that counts as a miscount beside every
+    period of the wrong length, so an output that stops part-way fails.
+    Returns (miscounts, whole periods seen).
+    """
+    if ratio < 1 or int(ratio) != ratio:
+        raise ValueError(f"ratio must be a whole number, not {ratio!r}")
+    in_edges, out_edges = np.asarray(in_edges, float).ravel(), np.asarray(out_edges, float).ravel()
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise ValueError(f"the window [{start!r}, {stop!r}] is empty")
+    if not (np.all(np.isfinite(in_edges)) and np.all(np.isfinite(out_edges))):
+        raise ValueError("edge times must be finite")
+    if np.any(np.diff(in_edges) <= 0) or np.any(np.diff(out_edges) <= 0):
+        raise ValueError("edges must rise in time")
+    if in_edges.size == 0 or in_edges[0] > start or in_edges[-1] < stop:
+        raise ValueError("input edges must span the window")
+
+    inputs = np.count_nonzero((in_edges >= start) & (in_edges <= stop))
+    expected = max(inputs // int(ratio) - 1, 0)
+    outs = out_edges[(out_edges >= start) & (out_edges <= stop)]
+    seen = cycles_per_period(in_edges, outs) if outs.size >= 2 else np.zeros(0, int)
+    wrong = int(np.count_nonzero(seen != ratio))
+    return wrong + max(expected - seen.size, 0), int(seen.size)
+
+
+def counts_right(in_edges, out_edges, ratio, start, stop, least=2):
+    """True when the window holds at least `least` whole periods and none is wrong or missing."""
+    miscounts, seen = window_miscounts(in_edges, out_edges, ratio, start, stop)
+    return miscounts == 0 and seen >= least

@@ -43,6 +43,23 @@ def average_power_mw(t, current, vdd, start, stop, sign=-1):
     return float(energy / (stop - start) * 1e3)
 
 
+def supply_power_mw(t, currents, vdd, start, stop):
+    """Power drawn from each supply source and in all, in mW, over [start, stop].
+
+    currents holds the ngspice currents of the supply sources, which are
+    negative while a source delivers. A supply that takes power back, or
+    delivers none, fails: it means a wrong sign or a wrong vector.
+    Returns (total, [power of each supply]).
+    """
+    if len(currents) == 0:
+        raise ValueError("no supply currents")
+    each = [average_power_mw(t, current, vdd, start, stop) for current in currents]
+    for index, value in enumerate(each):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"supply {index} gives {value:.4g} mW; it must draw a positive power")
+    return float(sum(each)), each
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.power",
                                      description="Average power drawn from a supply over a window.")
@@ -60,8 +77,8 @@ def main(argv=None):
         if not 0 <= args.column < len(columns):
             raise ValueError(f"{args.file}: no vector {args.column}")
         power = average_power_mw(t, columns[args.column], args.vdd, args.start, args.stop, args.sign)
-        if not math.isfinite(power):
-            raise ValueError("the power is not finite")
+        if not (math.isfinite(power) and power > 0):
+            raise ValueError(f"the power is {power:.4g} mW; a supply must draw a positive power")
     except ValueError as error:
         print(f"meas.power: {error}", file=sys.stderr)
         return 1

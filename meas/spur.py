@@ -71,8 +71,11 @@ def spur_lines_dbc(edges, f_ref, start, stop, harmonics=3, trend=1):
 
 
 def ref_spur_dbc(edges, f_ref, start, stop, harmonics=3, trend=1):
-    """Largest reference-harmonic sideband of the clock, in dBc."""
-    return float(np.max(spur_lines_dbc(edges, f_ref, start, stop, harmonics, trend)))
+    """Largest reference-harmonic sideband of the clock, in dBc; a line that is not finite fails."""
+    lines = spur_lines_dbc(edges, f_ref, start, stop, harmonics, trend)
+    if not np.all(np.isfinite(lines)):
+        raise ValueError("a spur line is not finite")
+    return float(np.max(lines))
 
 
 def main(argv=None):

@@ -1,13 +1,4 @@
-"""TDC transfer from the bench's sweep: mid-code offset, step, DNL, code and arbiter errors.
-
-A sweep row is the phase error at the TDC ports (divider edge minus reference
-edge, in s), the 16 flop outputs q0..q15 and the arbiter's late bit. Bit k
-falls from 1 to 0 as the divider edge moves later than its threshold T_k, so
-T_0 is the latest threshold and the code popcount - 8 falls as the error grows.
-A code error is a bubble, thresholds out of order, a bit that disagrees with its
-threshold further than a quarter step from it, or a code short of +-8 beyond
-eight steps from mid-code.
-"""
+"""TDC transfer from the bench's sweep: mid-code offset, step, DNL, code and arbiter errors."""
 
 import sys
 
@@ -24,7 +15,12 @@ FLICKER_STEPS = 0.25
 
 
 def read_sweep(path):
-    """(phase, bits, late) of a sweep file, sorted by phase."""
+    """(phase, bits, late) of a sweep file, sorted by phase.
+
+    A row is the phase error at the TDC ports (divider edge minus reference
+    edge, in s), q0..q15 and late. Bit k falls from 1 to 0 as the divider edge
+    moves later than its threshold T_k, so T_0 is the latest threshold.
+    """
     try:
         data = np.loadtxt(path, comments="#", ndmin=2)
     except (OSError, ValueError) as error:
@@ -87,7 +83,12 @@ def is_thermometer(row):
 
 
 def analyse(phase, bits, late):
-    """The bench's figures as a dict."""
+    """The bench's figures as a dict.
+
+    A code error is a bubble, thresholds out of order, a bit that disagrees
+    with its threshold further than a quarter step from it, or a code short of
+    +-8 beyond eight steps from mid-code.
+    """
     order = np.argsort(phase, kind="stable")
     phase, bits, late = phase[order], bits[order], late[order]
     window = np.abs(phase) <= CODE_WINDOW

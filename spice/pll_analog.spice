@@ -1,6 +1,6 @@
 * lyse-tick analog top: every block below the logic, with the logic's outputs entering through kit buffers
 
-.subckt pll_analog VDD VSS REF_IN CLK_OUT ref_clk div_clk fclk late
+.subckt pll_analog VDD VDDO VSS REF_IN CLK_OUT ref_clk div_clk fclk late
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + l_en l_bt0 l_bt1 l_bt2 l_bt3 l_bt4 l_bt5 l_bt6 l_bm0 l_bm1
 + l_f0 l_f1 l_f2 l_f3 l_f4 l_f5 l_f6 l_d0 l_d1 l_d2
@@ -35,12 +35,18 @@ xbs0 l_s0 VSS VSS VDD VDD s0 sky130_fd_sc_hd__buf_2
 xbs1 l_s1 VSS VSS VDD VDD s1 sky130_fd_sc_hd__buf_2
 xbrs l_rst VSS VSS VDD VDD div_rst sky130_fd_sc_hd__buf_2
 
+* on-chip decoupling: 30 x 30 um MIM units of 1.82 pF, 55 on VDDO (100 pF) and 110 on VDD (200 pF),
+* about 0.15 mm2 under the supply straps
+* The kit's MIM model ignores mult in ngspice, so m carries the count too.
+xdecap_ring VDDO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=55 m=55
+xdecap VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=110 m=110
+
 * reference path
 xrefbuf VDD VSS REF_IN ref_clk refbuf
 xbias VDD VSS nbias pbias bias_bm
 
 * oscillator and its taps
-xdco VDD VSS en bt0 bt1 bt2 bt3 bt4 bt5 bt6 bm0 bm1 f0 f1 f2 f3 f4 f5 f6 d0 d1 d2 ring0 ring1 ring2 dco
+xdco VDDO VSS en bt0 bt1 bt2 bt3 bt4 bt5 bt6 bm0 bm1 f0 f1 f2 f3 f4 f5 f6 d0 d1 d2 ring0 ring1 ring2 dco
 xtap VDD VSS ring0 ck ckb tapbuf
 xout VDD VSS ring1 CLK_OUT outbuf
 

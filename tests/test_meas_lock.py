@@ -103,6 +103,21 @@ class Locked(unittest.TestCase):
             self.check(lock_v=np.full_like(self.t, np.nan))
 
 
+class LoopLocked(unittest.TestCase):
+    def test_every_part_must_hold(self):
+        self.assertEqual(lock.loop_locked(1, 0, 0, True), 1)
+        self.assertEqual(lock.loop_locked(0, 0, 0, True), 0)
+        self.assertEqual(lock.loop_locked(1, 1, 0, True), 0)
+        self.assertEqual(lock.loop_locked(1, 0, 3, True), 0)
+        self.assertEqual(lock.loop_locked(1, 0, 0, False), 0)
+
+    def test_bad_input_fails(self):
+        for args in ((2, 0, 0, True), (1.0, 0, 0, True), (True, 0, 0, True), (1, -1, 0, True), (1, 0, 0.5, True),
+                     (1, 0, 0, 1)):
+            with self.assertRaises(ValueError):
+                lock.loop_locked(*args)
+
+
 class CommandLine(unittest.TestCase):
     def loop_file(self, codes, lock_time=0.2e-6, lol_times=()):
         t = np.arange(0, (len(codes) + 0.9) * PERIOD, 50e-12)

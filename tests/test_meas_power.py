@@ -58,6 +58,35 @@ class AveragePower(unittest.TestCase):
             power.average_power_mw(self.t, current, np.ones(5), 0, 1e-6)
 
 
+class SupplyPower(unittest.TestCase):
+    def setUp(self):
+        self.t = np.linspace(0, 1e-6, 101)
+
+    def test_two_supplies_add(self):
+        ring = np.full_like(self.t, -3e-3)
+        rest = np.full_like(self.t, -2e-3)
+        total, each = power.supply_power_mw(self.t, [ring, rest], 1.8, 0, 1e-6)
+        self.assertAlmostEqual(total, 9.0, places=9)
+        self.assertAlmostEqual(each[0], 5.4, places=9)
+        self.assertAlmostEqual(each[1], 3.6, places=9)
+        total, each = power.supply_power_mw(self.t, [rest, ring], 1.8, 0, 1e-6)
+        self.assertAlmostEqual(total, 9.0, places=9)
+        self.assertAlmostEqual(each[0], 3.6, places=9)
+
+    def test_wrong_sign_or_no_power_fails(self):
+        ring = np.full_like(self.t, -3e-3)
+        with self.assertRaises(ValueError):
+            power.supply_power_mw(self.t, [ring, -ring], 1.8, 0, 1e-6)
+        with self.assertRaises(ValueError):
+            power.supply_power_mw(self.t, [-ring], 1.8, 0, 1e-6)
+        with self.assertRaises(ValueError):
+            power.supply_power_mw(self.t, [ring, np.zeros_like(self.t)], 1.8, 0, 1e-6)
+        with self.assertRaises(ValueError):
+            power.supply_power_mw(self.t, [], 1.8, 0, 1e-6)
+        with self.assertRaises(ValueError):
+            power.supply_power_mw(self.t, [np.append(ring[:-1], np.inf)], 1.8, 0, 1e-6)
+
+
 class CommandLine(unittest.TestCase):
     def write(self, text):
         handle, path = tempfile.mkstemp(suffix=".txt")
@@ -77,8 +106,10 @@ class CommandLine(unittest.TestCase):
         status, out = self.run_main([path, "--vdd", "1.8", "--start", "0", "--stop", "2e-6"])
         self.assertEqual(status, 0)
         self.assertEqual(out, "power_mw = 27\n")
+        # read with the wrong sign the supply seems to take power back, which fails
         status, out = self.run_main([path, "--vdd", "1.8", "--start", "0", "--stop", "1e-6", "--sign", "1"])
-        self.assertEqual(out, "power_mw = -18\n")
+        self.assertNotEqual(status, 0)
+        self.assertEqual(out, "")
 
     def test_missing_or_garbled_file_fails(self):
         args = ["--vdd", "1.8", "--start", "0", "--stop", "1e-6"]

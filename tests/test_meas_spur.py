@@ -4,6 +4,7 @@ import math
 import os
 import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -91,6 +92,15 @@ class RefSpur(unittest.TestCase):
             spur.ref_spur_dbc(edges, -F_REF, 0, 10 / F_REF)
         with self.assertRaises(ValueError):
             spur.ref_spur_dbc(edges, F_REF, 0, 10 / F_REF, harmonics=20)
+
+
+class NotFinite(unittest.TestCase):
+    def test_a_line_that_is_not_finite_fails(self):
+        edges = modulated_edges(10, tones=[(1e-12, 1)])
+        for bad in (-math.inf, math.nan, math.inf):
+            with mock.patch.object(spur, "spur_lines_dbc", return_value=np.array([-60.0, bad, -70.0])):
+                with self.assertRaises(ValueError):
+                    spur.ref_spur_dbc(edges, F_REF, 0, 10 / F_REF)
 
 
 class CommandLine(unittest.TestCase):

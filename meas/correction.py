@@ -1,0 +1,124 @@
+"""The loop's answer to a divider step, from a run with the step (a) and its twin in lock (b)."""
+
+import math
+
+import numpy as np
+
+# the correction must come within this share of the one the gains predict
+TOLERANCE = 0.3
+
+
+def _errors(errors, name):
+    errors = np.asarray(errors, float).ravel()
+    if errors.size < 2:
+        raise ValueError(f"{name} needs two phase errors or more")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError(f"{name} phase errors are not all finite")
+    return errors
+
+
+def _codes(codes, name):
+    if any(isinstance(code, (bool, np.bool_)) or not float(code).is_integer() for code in codes):
+        raise ValueError(f"{name} codes must be whole numbers")
+    return np.asarray(codes, float).ravel()
+
+
+def step_response(errors_a, errors_b):
+    """Phase error of (a) minus that of (b), cycle by cycle, over the cycles both runs have."""
+    a, b = _errors(errors_a, "run a"), _errors(errors_b, "run b")
+    count = min(a.size, b.size)
+    return a[:count] - b[:count]
+
+
+def frequency_change(errors_a, errors_b, period, f0, first, last):
+    """Mean DCO frequency of (a) minus (b) between reference edges first and last, in Hz.
+
+    Each divider period holds N DCO cycles, so a DCO faster by df moves the
+    divider edge earlier by period df / f0 each reference cycle.
+    """
+    for name, value in (("period", period), ("f0", f0)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be positive, not {value!r}")
+    response = step_response(errors_a, errors_b)
+    if not (int(first) == first and int(last) == last and 0 <= first < last < response.size):
+        raise ValueError(f"edges {first!r} to {last!r} are not inside the {response.size} cycles")
+    return float(-f0 * (response[last] - response[first]) / ((last - first) * period))
+
+
+def expected_change(kp, ki, kf, codes_a, codes_b, first, last, delay):
+    """Frequency change that the filter's gains predict between reference edges first and last, in Hz.
+
+    codes_a and codes_b are the TDC codes of each reference edge from the
+    first. The filter makes u = I - Kp c and then I = I - Ki c, in fine LSBs of
+    Kf each, and the word of edge j acts from edge j + delay to edge
+    j + 1 + delay, delay in reference cycles.
+    """
+    for name, value in (("kp", kp), ("ki", ki), ("kf", kf)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be positive, not {value!r}")
+    if not (math.isfinite(delay) and delay >= 0):
+        raise ValueError(f"delay must be zero or more, not {delay!r}")
+    a, b = _codes(codes_a, "run a"), _codes(codes_b, "run b")
+    count = min(a.size, b.size)
+    if not (int(first) == first and int(last) == last and 0 <= first < last):
+        raise ValueError(f"edges {first!r} to {last!r} are not a window")
+    if last - delay > count:
+        raise ValueError(f"{count} codes cannot cover the window to edge {last}")
+
+    # word differences, then their overlap with the window
+    step = a[:count] - b[:count]
+    integral = np.concatenate(([0.0], np.cumsum(step)[:-1]))
+    word = -(kp * step + ki * integral)
+    acts_from = np.arange(count) + delay
+    overlap = np.clip(np.minimum(acts_from + 1, last) - np.maximum(acts_from, first), 0, None)
+    return float(kf * np.sum(overlap * word) / (last - first))
+
+
+def judge(measured, expected, late=True, tolerance=TOLERANCE):
+    """(right sign, within tolerance) of a measured correction against the expected one.
+
+    A divider that starts late must be answered by a faster DCO, so the right
+    sign is positive for late=True. A correction the gains predict as zero or
+    of the wrong sign passes nothing.
+    """
+    for name, value in (("measured", measured), ("expected", expected)):
+        if not math.isfinite(value):
+            raise ValueError(f"the {name} correction is not finite")
+    if not 0 < tolerance < 1:
+        raise ValueError(f"tolerance must lie between 0 and 1, not {tolerance!r}")
+    wanted = 1 if late else -1
+    right_sign = np.sign(measured) == wanted
+    within = bool(np.sign(expected) == wanted and abs(measured / expected - 1) <= tolerance)
+    return bool(right_sign), within
+
+
+def agreement_pct(response, model_response, step):
+    """RMS difference of two step responses over the cycles both have, as a percentage of the step."""
+    first, second = _errors(response, "transistor"), _errors(model_response, "model")
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError(f"step must be finite and non-zero, not {step!r}")
+    count = min(first.size, second.size)
+    return float(100 * math.sqrt(np.mean((first[:count] - second[:count]) ** 2)) / abs(step))
+
+
+def tdc_offset(errors, codes, step):
+    """The TDC's mid-code offset in steps, from phase errors (s) and the codes that the logic read for them.
+
+    A code is round(offset - error / step) inside the TDC's range, so each pair
+    bounds the offset to within half a step of code + error / step. The middle
+    of the range that every pair allows is taken, or the median where the
+    pairs disagree (thermal noise, a step that is not uniform). Saturated codes
+    (+-8) say nothing and are left out.
+    """
+    errors = _errors(errors, "the")
+    codes = _codes(codes, "the")
+    if codes.size != errors.size:
+        raise ValueError("one code is needed for each phase error")
+    if not (math.isfinite(step) and step > 0):
+        raise ValueError(f"step must be positive, not {step!r}")
+    inside = np.abs(codes) < 8
+    if not np.any(inside):
+        raise ValueError("every code is saturated")
+    centres = codes[inside] + errors[inside] / step
+    low, high = centres.max() - 0.5, centres.min() + 0.5
+    return float((low + high) / 2 if low <= high else np.median(centres))

@@ -1,0 +1,158 @@
+import math
+import unittest
+
+import numpy as np
+
+from meas import correction
+
+F0 = 1.2e9
+T_REF = 20e-9
+
+
+def sampled_loop(e0, kp, ki, kf, delay, cycles, step=30e-12):
+    """Phase errors and TDC codes of a sampled PI loop whose word of edge j acts from j + delay."""
+    errors, codes, words, integral = [e0], [], [], 0.0
+    for k in range(cycles):
+        code = -int(round(errors[k] / step))
+        codes.append(code)
+        words.append(integral - kp * code)
+        integral -= ki * code
+        offset = sum(kf * word * max(0.0, min(j + delay + 1, k + 1) - max(j + delay, k)) for j, word in enumerate(words))
+        errors.append(errors[k] - T_REF * offset / F0)
+    return np.array(errors[:cycles]), codes
+
+
+class FrequencyChange(unittest.TestCase):
+    def test_known_answer(self):
+        late = [100e-12, 100e-12, 90e-12, 80e-12]
+        self.assertAlmostEqual(correction.frequency_change(late, [0, 0, 0, 0], T_REF, F0, 1, 3), 0.6e6, delta=1)
+        # the twin's own drift cancels
+        drift = np.array([0, 5e-12, 10e-12, 15e-12])
+        self.assertAlmostEqual(correction.frequency_change(late + drift, drift, T_REF, F0, 1, 3), 0.6e6, delta=1)
+        # swapped runs give the opposite sign
+        self.assertAlmostEqual(correction.frequency_change([0, 0, 0, 0], late, T_REF, F0, 1, 3), -0.6e6, delta=1)
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(ValueError):
+            correction.frequency_change([1e-12, 2e-12], [0, 0], T_REF, F0, 0, 2)
+        with self.assertRaises(ValueError):
+            correction.frequency_change([1e-12, math.nan, 0], [0, 0, 0], T_REF, F0, 0, 2)
+        with self.assertRaises(ValueError):
+            correction.frequency_change([1e-12, 2e-12, 0], [0, 0, 0], -T_REF, F0, 0, 2)
+        with self.assertRaises(ValueError):
+            correction.frequency_change([1e-12, 2e-12, 0], [0, 0, 0], T_REF, F0, 2, 2)
+        with self.assertRaises(ValueError):
+            correction.frequency_change([1e-12], [0], T_REF, F0, 0, 1)
+
+
+class ExpectedChange(unittest.TestCase):
+    def test_known_answer(self):
+        # code -3 from the first edge: words 3 Kp + 3 Ki j, acting half in the window at each end
+        found = correction.expected_change(0.1, 0.0025, 2e6, [-3] * 4, [0] * 4, 2, 5, 1.5)
+        self.assertAlmostEqual(found, 2e6 * (3 * 0.1 + 4.5 * 0.0025), delta=1e-3)
+        # the twin's codes are taken off, and a code of the other sign turns the answer over
+        self.assertAlmostEqual(correction.expected_change(0.1, 0.0025, 2e6, [-2] * 4, [1] * 4, 2, 5, 1.5), found,
+                               delta=1e-3)
+        self.assertAlmostEqual(correction.expected_change(0.1, 0.0025, 2e6, [0] * 4, [-3] * 4, 2, 5, 1.5), -found,
+                               delta=1e-3)
+
+    def test_matches_a_sampled_loop(self):
+        for delay in (1.2, 1.85):
+            late, codes_a = sampled_loop(100e-12, 0.09, 0.09 / 40, 1.7e6, delay, 11)
+            twin, codes_b = sampled_loop(0.0, 0.09, 0.09 / 40, 1.7e6, delay, 11)
+            self.assertGreater(len(set(codes_a)), 1)
+            measured = correction.frequency_change(late, twin, T_REF, F0, 2, 10)
+            expected = correction.expected_change(0.09, 0.09 / 40, 1.7e6, codes_a, codes_b, 2, 10, delay)
+            self.assertAlmostEqual(measured / expected, 1.0, places=9)
+            self.assertEqual(correction.judge(measured, expected), (True, True))
+            # twice the gain the register holds is caught
+            doubled = correction.expected_change(0.18, 0.18 / 40, 1.7e6, codes_a, codes_b, 2, 10, delay)
+            self.assertEqual(correction.judge(measured, doubled), (True, False))
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(ValueError):
+            correction.expected_change(0.1, 0.0025, 2e6, [-3] * 3, [0] * 3, 2, 5, 1.5)
+        with self.assertRaises(ValueError):
+            correction.expected_change(0.1, 0.0025, 2e6, [-3.5] * 4, [0] * 4, 2, 5, 1.5)
+        with self.assertRaises(ValueError):
+            correction.expected_change(-0.1, 0.0025, 2e6, [-3] * 4, [0] * 4, 2, 5, 1.5)
+        with self.assertRaises(ValueError):
+            correction.expected_change(0.1, 0.0025, 2e6, [-3] * 4, [0] * 4, 5, 2, 1.5)
+        with self.assertRaises(ValueError):
+            correction.expected_change(0.1, 0.0025, 2e6, [True] * 4, [0] * 4, 2, 5, 1.5)
+
+
+class Judge(unittest.TestCase):
+    def test_within_and_outside_either_side(self):
+        self.assertEqual(correction.judge(0.6e6, 0.5e6), (True, True))
+        self.assertEqual(correction.judge(0.5e6, 0.6e6), (True, True))
+        self.assertEqual(correction.judge(1.0e6, 0.5e6), (True, False))
+        self.assertEqual(correction.judge(0.5e6, 1.0e6), (True, False))
+
+    def test_wrong_sign(self):
+        self.assertEqual(correction.judge(-0.5e6, 0.5e6), (False, False))
+        self.assertEqual(correction.judge(-0.5e6, -0.5e6), (False, False))
+        self.assertEqual(correction.judge(-0.5e6, -0.5e6, late=False), (True, True))
+        self.assertEqual(correction.judge(0.5e6, 0.0), (True, False))
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(ValueError):
+            correction.judge(math.nan, 0.5e6)
+        with self.assertRaises(ValueError):
+            correction.judge(0.5e6, math.inf)
+        with self.assertRaises(ValueError):
+            correction.judge(0.5e6, 0.5e6, tolerance=1.5)
+
+
+class Agreement(unittest.TestCase):
+    def test_known_answer(self):
+        found = correction.agreement_pct([100e-12, 90e-12, 80e-12], [100e-12, 80e-12, 80e-12], 100e-12)
+        self.assertAlmostEqual(found, 100 * math.sqrt(100 / 3) / 100, places=6)
+        self.assertAlmostEqual(correction.agreement_pct([100e-12, 80e-12, 80e-12], [100e-12, 90e-12, 80e-12],
+                                                        100e-12), found, places=6)
+        self.assertAlmostEqual(correction.agreement_pct([1e-12, 2e-12], [1e-12, 2e-12, 50e-12], 100e-12), 0.0)
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(ValueError):
+            correction.agreement_pct([1e-12, math.nan], [1e-12, 2e-12], 100e-12)
+        with self.assertRaises(ValueError):
+            correction.agreement_pct([1e-12, 2e-12], [1e-12, 2e-12], 0.0)
+        with self.assertRaises(ValueError):
+            correction.agreement_pct([], [1e-12, 2e-12], 100e-12)
+
+
+class TdcOffset(unittest.TestCase):
+    def test_known_offset_either_sign(self):
+        errors = np.linspace(-70e-12, 100e-12, 23)
+        for offset in (0.3, -0.3):
+            codes = [int(np.round(offset - error / 30e-12)) for error in errors]
+            self.assertAlmostEqual(correction.tdc_offset(errors, codes, 30e-12), offset, delta=0.1)
+            # the errors read with the wrong sign land far off
+            self.assertGreater(abs(correction.tdc_offset(-errors, codes, 30e-12) - offset), 0.5)
+
+    def test_disagreeing_pairs_take_the_median(self):
+        errors = np.array([0.0, 10e-12, 20e-12, 30e-12, 40e-12])
+        codes = [0, 0, -1, -1, 0]
+        found = correction.tdc_offset(errors, codes, 30e-12)
+        self.assertAlmostEqual(found, float(np.median(np.array(codes) + errors / 30e-12)))
+
+    def test_saturated_codes_are_left_out(self):
+        errors = np.array([0.0, 10e-12, 400e-12])
+        self.assertAlmostEqual(correction.tdc_offset(errors, [0, 0, -8], 30e-12),
+                               correction.tdc_offset(errors[:2], [0, 0], 30e-12))
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(ValueError):
+            correction.tdc_offset([400e-12, 500e-12], [-8, -8], 30e-12)
+        with self.assertRaises(ValueError):
+            correction.tdc_offset([0.0, 1e-12], [0], 30e-12)
+        with self.assertRaises(ValueError):
+            correction.tdc_offset([0.0, math.nan], [0, 0], 30e-12)
+        with self.assertRaises(ValueError):
+            correction.tdc_offset([0.0, 1e-12], [0, 0], 0.0)
+        with self.assertRaises(ValueError):
+            correction.tdc_offset([0.0, 1e-12], [0, 0.5], 30e-12)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,128 +1,238 @@
 # Closing the loop
 
-The loop was first closed with the real logic around stand-ins, then the blocks
-went to transistors one at a time. This note keeps what each step did to lock.
-All runs are at tt, N = 24, in manual mode from presets, with a 200 ps reference
-phase step at 0.2 us, 3 us long.
+The loop bench (`benches/pll_bench.py loop`) shows lock on transistors in the
+specification's two-run form. A 3 us loop with every analog block on
+transistors would take several hours a corner, so a settling run with a
+behavioural oscillator and dividers shows that the loop settles and locks, and
+a pair of ten-cycle runs with every analog block on transistors shows that the
+real blocks count right and correct with the right sign and size. Every
+decision the bench makes lives in `meas/` with its tests.
 
-The development decks are in `benches/dev/`: `loop_standin.sp` (every block a
-stand-in), `loop_swap_dco.sp` (ring and buffers on transistors) and
-`loop_swap_div.sp` (dividers too). `run_dev.py` compiles the logic with the
-stand-ins (`standin_*.v`, `dev_top.sv`) for d_cosim, finds the divider's phase in
-a short run so that the long run starts in lock, and prints the phase error that
-the TDC stand-in logs each reference cycle. The stand-ins have no transistor
-behind them and give no figure of the specification.
+## The bench as built
 
-## Stand-ins only
+Every run is at the corner that signoff sets, at the corner's own temperature,
+N = 24 and the 1.2 GHz target.
 
-The stand-in DCO is a clock at f(band) + Kf (fine + dither) with Kf = 1.5 MHz,
-the dividers count its edges, and the stand-in TDC quantises the divider edge
-against the reference in 28 ps steps with the divider's pulse width included.
+| step | deck | gives |
+|---|---|---|
+| band sweep | DCO with tap buffer, output buffer (200 fF), /8 and divider; 32 bands at fine 64, 6 ns each, from a `uic` start | every band's frequency, and the state the fit starts from |
+| TDC line | reference buffer driving the TDC, one divider edge | the reference buffer's delay, and D between taps 1 and 13 |
+| fit | the sweep's deck at the band nearest 1.2 GHz; the two whole fine codes around the target, 65 and 41 ns | Kf, the fine preset, and a snapshot of every node 16 ns before a divider edge |
+| load select | the sweep's deck from the snapshot at N = 23 (P = 5, S = 3), at the bands nearest 0.65, 1.0 and 1.45 GHz | the load the rule picks |
+| held and free runs | whole transistor deck with the logic, reference held low | the supply current the snapshot lacks, the divider's phase, and how far the whole deck runs from the fit |
+| settling run | behavioural DCO and dividers (`osc_model.spice`), reference buffer and TDC on transistors; 200 ps reference step at 0.2 us, 3 us | the lock flag |
+| pair | whole transistor deck, ten reference cycles: (b) in lock, (a) with the divider 100 ps late | counts, the correction, the spur and the power |
+| model pair | `model/run.py` step pair with the same fit, gains and TDC | agree_pct |
 
-- The first run lost divider pulses that the logic's bench never loses. d_cosim
-  hands an output to ngspice only when one of its inputs changes, so a pulse
-  made inside the Verilog between two reference edges never reached the deck.
-  The stand-ins now log their phase error from inside the Verilog, and every
-  output that the transistor decks use is a function of an input.
-- d_cosim delays its outputs by 1 ns unless told otherwise. The decks set
-  300 ps, about a flop's clock-to-output.
-- With those fixed the loop settled from the step in about 0.3 us with a 50 to
-  55 ps overshoot that decays slowly, and LOCK rose at 2.66 us. In a second run
-  with the first edge placed 1 ps differently LOCK did not rise by 3 us: the
-  overshoot sits on the boundary between codes -1 and -2, and one code of -2
-  restarts the 64-cycle count. The overshoot is the type-II loop's own (about
-  1.2 D at a = 0.09, Ki = Kp/40) plus half an LSB from the TDC's rounding.
+The bench keeps at most three ngspice runs going. The TDC line runs beside the
+band sweep, and the three load-select probes run side by side. The settling
+run needs only the fit and D (its behavioural divider has no load), so it
+starts as soon as they are known and runs beside load select, the free run and
+the pair. The bench prints the CPU minutes of each step, `wall_minutes` and
+`run_minutes`, the whole bench's CPU time.
 
-## DCO on transistors
+### Load select
 
-- The phase recovered from the step at about 20 ps a microsecond. The ring alone
-  at fixed codes drifted by about 2 MHz/us because the plates of its open coarse
-  units were floating. A PMOS from each plate to its node fixed it (see the
-  failure note on floating plates); the ring then held its frequency within
-  10 kHz from 50 ns on.
-- With the drift gone the loop still ran away when its preset was 1 LSB (1.8 MHz)
-  off. While the TDC is saturated the proportional path corrects only Kp x 8 =
-  0.69 LSB (1.2 MHz), and the integrator adds 0.017 LSB a cycle, so a preset
-  further off than about 0.5 LSB walks the phase out of the TDC's range before
-  the integrator catches up. The loop bench now sets the fine preset from two
-  whole codes measured after 50 ns of settling at the corner, which puts it
-  within a few hundredths of an LSB.
+The bench applies the logic's load-select rule. At each probe band the
+divider must count right at N = 4P + 3, so that the swallow is in use: every
+divider period from 2 ns into the run holds exactly 23 DCO cycles, and the run
+must hold at least two whole periods (a divider that stops part-way is a
+miscount, since the window is judged by the periods it should hold). The load
+that counts right at all three bands wins, R_hi on a tie, so R_lo is only tried
+when R_hi fails a band. When neither load passes, the bench fails (error 4).
+The bench prints `load_selected`, 0 for R_hi and 1 for R_lo, and every later
+run uses that load.
 
-The last swap, dividers on transistors with the TDC still a stand-in
-(`loop_swap_div.sp`), was started and stopped before it finished, and was not
-run again. The two runs below cover the same ground.
+### Gains
 
-## Whole loop on transistors
+The GAIN register is written from the design's base gains at the corner's
+own Kf and D: Kp = a f0 D / (Kf T) with a = 0.085, and Ki = Kp / 40. The
+register holds Kp in 2^-9 LSB and Ki in 2^-15 LSB. At tt, Kf = 1.714 MHz and
+D = 28.23 ps give Kp = 0.0840 LSB (43/512) and Ki = 0.00211 LSB (69/32768), so
+GAIN = 0x452B.
 
-The analog top has about 930 transistors, 404 of them in the TDC, and the logic
-runs beside it through d_cosim. At 50 steps a DCO cycle with KLU it simulated
-about 20 ns of loop time a CPU minute at tt, so the 3 us run would take two to
-two and a half hours a corner. One such run at tt was started and stopped
-unfinished. CI can't hold three of those, so the loop bench uses the
-specification's two-run form, and each figure it prints names its run.
+### Supplies
 
-1. **Settling run.** The DCO and the dividers are behavioural
-   (`benches/osc_model.spice`) and the reference buffer and TDC are transistors.
-   The bench first fits the oscillator on transistors at the corner: a band
-   search at fine 64 on the DCO with its buffers and divider loads, then the two
-   whole fine codes that bracket 1.2 GHz, and a run of the whole deck at the
-   preset (below). The fit gives the straight line f = f_at + Kf (code -
-   code_at) that the behavioural DCO follows, and the fine preset of both runs. The divider output
-   reaches the TDC through a kit buffer. The run is the loop deck's own: manual
-   mode, N = 24, presets, a 200 ps reference step at 0.2 us, 3 us.
-2. **Ten cycles on transistors.** Every analog block is transistors, as in the
-   loop deck. A run with the reference held low gives the divider's phase and the
-   DCO's free-running frequency, then the reference starts 100 ps ahead of the
-   first divider edge after 20 ns. Over ten reference cycles the bench counts the
-   DCO cycles in every divider period, which must be 24, and compares the DCO
-   frequency over cycles 2 to 4 with the free run. A divider that starts late
-   must be answered by a faster DCO. The spur and the power come from cycles 2
-   to 10 of this run.
+The ring has a supply pin of its own, VDDO. The analog top (`spice/pll_analog.spice`)
+puts 100 pF of the kit's MIM capacitor on VDDO and 200 pF on VDD, 165 units of
+30 x 30 um. In the whole deck each supply reaches the chip through a bond wire
+and pin of 1 nH and 0.2 ohm, and the settling run has the same on VDD with its
+200 pF. The logic sits on a supply of its own; its d_cosim model draws nothing,
+and the 1.5 mW in `power_mw` is the logic plan's estimate.
 
-`loop.locked` is 1 only when the settling run ends in lock (lock flag up and
-held, no loss-of-lock, the last ten codes within +-1) and the transistor run
-counts right and corrects with the right sign.
+Note that the kit's MIM model ignores `mult` in ngspice, so the decoupling
+carries its count in `m` as well.
 
-The first transistor runs started from the fit's preset and found the DCO about
-1 MHz fast at tt, 0.6 of a fine LSB, so the phase walked 200 ps in ten cycles
-and the start was not in lock. The oscillator deck for the fit and the whole
-deck differ in their time steps: the fit's deck runs mostly at the largest step,
-T/50, while the logic's events cut the whole deck's steps shorter. The
-trapezoidal rule makes a ring slow by a step-dependent amount, and the same fit
-deck at fine 54 ran at 1.19895 GHz with steps of T/50 and 1.19991 GHz with steps
-of T/100. The bench now runs the whole deck once with the reference held low at
-the fit's preset, and both runs take the fit shifted by what that run found.
+### Starting settled
 
-The first behavioural oscillator was a B-source integrating the frequency into a
-phase node, with the divider output a smooth function of that phase. ngspice
-stepped over its edges (432 time points in 200 ns), and the divider edges came
-out up to 300 ps off. XSPICE's `d_osc` sets a breakpoint at each edge, and with
-`d_fdiv` behind it the divider period came out at 24.0000 DCO cycles.
+Only the band sweep starts with `uic`. Every later run starts from a snapshot
+of every node of an earlier run, held by `.ic` while ngspice finds the
+operating point, so the devices' own internal nodes are solved for that state
+and nothing has to settle. The fit is repeated from its own end, up to six
+times, until its two codes bracket the target and nbias has moved less than
+2 mV in the 20 ns before the snapshot. The whole deck takes the fit run's
+snapshot. Its operating point draws less supply current than the running
+circuit, so a current source on each on-chip supply draws the difference until
+t = 0, and the bond wires start out carrying the running current.
 
-### Results
+The logic's reset synchronisers release on the second edge of their own clock.
+The runs from a snapshot start 16 ns before the first reference edge, which
+leaves the fclk domain and its dither running by then, and a reference pulse at
+3 ns makes the first reference edge of the pair the first one the filter
+takes. The logic's outputs reach the analog top 0.3 ns into every run, and the
+ring is held by en until then, so the whole deck's divider edge comes up to a
+ring period later than the snapshot's. The free run finds it.
 
-From `signoff sim signoff/pll.toml loop --corner tt` (and ss, ff), schematic.
-The CI run on a clean clone gave the same figures.
+### Simulator settings
+
+The whole deck runs at a relative tolerance of 2e-3 rather than ngspice's
+1e-3. On 27 ns of the whole deck at tt this took the CPU time from 2.05 to
+1.64 minutes and slowed the ring by 0.5 MHz (a third of a fine LSB), which the
+free run measures with the same deck and takes out of the pair's preset. The
+ring's steps are set by its own edges (a median of 11.5 ps against the
+16.7 ps limit), so neither a longer step limit (T/30) nor a looser truncation
+tolerance made the run faster. The TDC line is measured at 1e-4, and the
+settling run and the oscillator decks keep 1e-3.
+
+The settling run spends its time on the transistors, not on the oscillator
+model: in 0.6 us at tt it took 10 300 time points, about 220 of them a
+reference cycle in bursts at the divider's edges and the reference's, where the
+TDC line and its flops switch, and 70 in between. Dividers made as oscillators
+of their own at f/N and f/8, in place of counters behind a 1.2 GHz oscillator,
+took the same 5.8 CPU minutes for 1.2 us and were dropped (see the failure
+note on them).
+
+### Decisions
+
+| figure | rule | code |
+|---|---|---|
+| `load_selected` | as above | `meas/loadselect.py`, `meas/periods.py` |
+| `settle_locked` | lock flag up and held to the end, loss of lock never high, the last ten codes within +-1 | `meas/lock.py` |
+| `count_errors_a`, `count_errors_b` | divider periods of another length than N DCO cycles, and periods missing, from the first reference edge to the end of the run | `meas/periods.py` |
+| `correction_right_sign`, `correction_within` | the DCO frequency of (a) minus (b) between reference edges 2 and 10, from the difference of their phase errors, must be positive and within +-30 % of the change that Kp, Ki and Kf predict from the codes that (a) and (b) read, with the word of edge k acting from k + 1.33 to k + 2.33 | `meas/correction.py` |
+| `locked` | `settle_locked`, no count error in (a) or (b), and the correction passes | `meas/lock.py` |
+| `spur_dbc` | largest sideband at the first three reference harmonics of the output's edges in (b), cycles 2 to 10, with a drift term | `meas/spur.py` |
+| `power_mw` | mean power of VDD and VDDO in (b) over cycles 2 to 10, each positive, plus the logic's 1.5 mW | `meas/power.py` |
+| `agree_pct` | rms difference of the (a) minus (b) phase error between transistors and model, cycles 0 to 9, as a share of 100 ps | `meas/correction.py` |
+
+The code of each edge changes across the ten cycles as the error shrinks, so
+the correction is judged against the change the gains predict from the codes
+(a) and (b) read rather than from the first code alone. The bench also prints
+Kp c Kf, with c the first code that (a) reads beyond (b)'s, as
+`kp_c_kf_mhz`, and the correction over it as `correction_over_kp_c_kf`.
+
+The model pair needs the TDC's mid-code offset. The bench takes it from the
+pair itself: each code is round(offset - error / D), so each pair of code and
+phase error bounds the offset, and `tdc_offset_lsb` is the middle of what all
+of them allow.
+
+## Results
+
+Figures from `signoff sim signoff/pll.toml loop --corner tt` (then ss and ff),
+one corner at a time, schematic. At ff every figure comes from the bench as it
+stands. At tt and ss the settling run still had the divider oscillators of the
+failure note on them, so its figures there (marked *) are from that model and
+wait for the next run. The transistor figures (load select, the fit, the pair,
+the spur, the power and the model pair) do not use the model. At ff the run
+with the divider oscillators gave the same transistor figures to the last
+digit, and its settling run did not lock.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| band, fine preset | 26, 53.99 | 31, 51.35 | 18, 57.17 |
-| fine step at the preset (MHz) | 1.758 | 1.527 | 1.926 |
-| whole deck against the fit (MHz) | +1.06 | +0.60 | +1.36 |
-| lock flag up in the settling run (us) | 2.40 | 1.80 | 2.32 |
-| settled within 30 ps after the step (us) | 1.04 | 0.52 | 1.08 |
-| ten cycles: phase error, first and last (ps) | +99, +27 | +99, +2 | +100, +43 |
-| ten cycles: DCO against the free run, cycles 2 to 4 (MHz) | +0.52 | +0.32 | +0.38 |
-| ten cycles: periods not of 24 DCO cycles | 0 | 0 | 0 |
-| locked | 1 | 1 | 1 |
-| spur (dBc) | -46.3 | -60.0 | -47.6 |
-| power, analog plus the logic plan's 1.5 mW (mW) | 10.7 | 9.0 | 13.2 |
-| run minutes, alone on the machine | 21.5 | 18.4 | 24.3 |
+| band, fine preset of the whole deck | 26, 54.85 | 31, 51.88 | 18, 58.11 |
+| Kf at the preset (MHz) | 1.714 | 1.367 | 1.917 |
+| D (ps), reference buffer delay (ps) | 28.23, 252.9 | 36.52, 296.0 | 22.38, 222.6 |
+| GAIN | 0x452B | 0x7046 | 0x311E |
+| whole deck against the fit (MHz) | -0.445 | -0.234 | -0.442 |
+| `load_selected` | 0 (R_hi) | 0 (R_hi) | 0 (R_hi) |
+| settling run: lock flag up (us) | 2.80 * | 2.86 * | 2.68 |
+| settling run: within 30 ps after the step (us) | 1.34 * | 2.76 * | 1.60 |
+| `count_errors_a`, `count_errors_b` | 0, 0 | 0, 0 | 0, 0 |
+| first phase error of (a), (b) (ps) | +105.2, +4.6 | +102.4, +2.0 | +80.6, -19.8 |
+| first code of (a) beyond (b) | -3 | -2 | -4 |
+| correction (MHz) | +0.464 | +0.408 | +0.394 |
+| predicted from the codes (MHz), ratio | +0.449, 1.035 | +0.388, 1.050 | +0.420, 0.938 |
+| Kp c Kf (MHz), ratio | +0.432, 1.075 | +0.374, 1.091 | +0.449, 0.876 |
+| `locked` | 1 * | 1 * | 1 |
+| `spur_dbc` | -54.0 | -60.9 | -49.7 |
+| `power_mw`: VDD + VDDO + logic plan | 3.41 + 5.76 + 1.5 = 10.67 | 3.20 + 4.28 + 1.5 = 8.98 | 3.69 + 7.88 + 1.5 = 13.07 |
+| `agree_pct` | 7.8 | 6.2 | 3.7 |
 
-After the 200 ps step the phase overshoots by about 40 ps at tt and rests near
-codes +1 and +2 for about a microsecond, so the lock flag rises late in the
-3 us run. The gains were sized for one reference cycle of latency, and the
-logic's is about 1.85 cycles (design review R1). The model will size them again.
-In CI, beside the other benches, the bench took 42 minutes at tt and 39 at ss,
-and ff did not finish within the 45 minutes then allowed. With the limit at 90
-minutes the next CI run took 22.6, 21.2 and 25.6 minutes at tt, ss and ff.
+At ff the (b) run's first divider edge came 19.8 ps early, about one TDC step,
+where tt and ss came within 5 ps; the cause was not traced. The correction and
+the agreement use (a) minus (b), so the offset does not enter them.
+
+CPU minutes of each step, from the same runs, beside other simulations on the
+machine (so the wall minutes are high):
+
+| step | tt | ss | ff |
+|---|---|---|---|
+| band sweep | 1.3 | 1.6 | 1.4 |
+| fit | 0.7 | 4.9 | 0.8 |
+| TDC line | 0.3 | 0.4 | 0.3 |
+| load select | 1.4 | 1.8 | 1.9 |
+| held and free runs | 1.3 | 1.6 | 2.3 |
+| settling run | 11.8 * | 12.4 * | 15.7 |
+| pair (a), (b) | 9.9, 10.0 | 9.0, 8.5 | 12.6, 12.7 |
+| `run_minutes` | 36.8 | 40.3 | 47.6 |
+| `wall_minutes` | 14.3 | 19.1 | 18.4 |
+
+At ss the fit ran five times, because the bias was still ringing after the
+sweep (nbias moved 13.9 and then 3.0 mV in the 20 ns before the snapshot). The
+bench takes 37 to 48 CPU minutes a corner, most of it in the pair (17 to 25)
+and the settling run (12 to 16). Neither a longer step limit nor a looser truncation tolerance shortened the
+whole deck (its steps are set by the ring's edges), and the settling run's
+time goes to the transistors of the TDC and reference buffer.
+
+## The pair at N = 23 and 16
+
+The same pair runs at N = 23, where the prescaler swallows (P = 5, S = 3), and
+at N = 16 (P = 4, S = 0) through `pll_bench.py pair --ndiv N`, outside CI. The
+subcommand runs the band sweep, the fit at N x 50 MHz, load select, the TDC
+line, the free run and the pair, and prints the pair's figures; it has no
+settling run and no model pair, which the specification ties to N = 24. It
+takes the corner files of the last tt loop run (`make pair`).
+
+At N = 23 and tt (`build/pair/n23.log`, schematic): band 25, fine preset 53.23,
+Kf 1.716 MHz, GAIN 0x4229, load R_hi. Every period of (a) and (b) held 23
+DCO cycles. (a) started 104.4 ps late and (b) 3.3 ps. The correction was
++0.429 MHz against +0.418 MHz predicted from the codes (1.026), and against
+Kp c Kf with c = -4, the first code of (a) beyond (b), 0.780. The spur was
+-55.7 dBc and the power 10.57 mW (3.32 VDD, 5.75 VDDO, 1.5 the logic plan's).
+The run took 32.0 CPU minutes and 18.9 wall minutes beside other simulations.
+
+N = 16 has not been run yet.
+
+## Earlier steps
+
+The loop was first closed with the real logic around stand-ins, then the
+blocks went to transistors one at a time (the development decks in
+`benches/dev/`, which have no transistor behind their stand-ins and give no
+figure of the specification). What each step taught is kept here.
+
+- d_cosim hands an output to ngspice only when one of its inputs changes, so a
+  pulse made inside the Verilog between two reference edges never reached the
+  deck. Every output the decks use is now a function of an input.
+- d_cosim delays its outputs by 1 ns unless told otherwise. The decks set
+  300 ps, about a flop's clock-to-output.
+- With the ring on transistors the phase recovered at about 20 ps a
+  microsecond, because the plates of the open coarse units were floating (see
+  the failure note on floating plates).
+- A fine preset 1 LSB off walked the phase out of the TDC's range before the
+  integrator caught up, so the fine preset comes from the two whole codes
+  around the target, measured at the corner.
+- The fit deck runs mostly at the largest time step, while the logic's events
+  cut the whole deck's steps shorter, and the trapezoidal rule makes the ring
+  slower at the longer step (the same ring at fine 54 ran at 1.19895 GHz with
+  steps of T/50 and 1.19991 GHz with steps of T/100). The free run measures the
+  difference, and the pair takes the fit shifted by it.
+- The first behavioural oscillator integrated its frequency into a phase node,
+  and ngspice stepped over its edges. XSPICE's `d_osc` sets a breakpoint at
+  each edge, which places the divider's edges exactly.
+- Until the pair, the ten transistor cycles were one run judged against a run
+  with the reference held low, on an ideal supply, with the load fixed at R_lo
+  and a correction of any size passing. The pair, the package and load select
+  replaced that. That bench took 21.5, 18.4 and 24.3 CPU minutes at tt, ss and
+  ff alone on the machine; with the pair and the package on the settling run
+  the bench took 45 to 52 CPU minutes a corner, before the steps ran side by
+  side and the whole deck went to a relative tolerance of 2e-3.
