@@ -4,10 +4,10 @@
 // holds the integrator, offsets the fine word by half an LSB each way and
 // times the slide of the divider edge across 12 TDC codes. Every band switch
 // is a hop: with the filter held or frozen, the new band and its fine jump are
-// pulsed for a cycle, then for longer as the phase slip allows, each slip
-// corrects the jump and a one-cycle return puts the phase back, and only then
-// does the band move for good. A band whose jumped word would leave the fine
-// range is never entered.
+// pulsed for one fclk period or one cycle, then for longer as the phase slip
+// allows, each slip corrects the jump and a one-cycle return puts the phase
+// back, and only then does the band move for good. A band whose jumped word
+// would leave the fine range is never entered.
 module pll_loopcal (
     input  logic               clk,
     input  logic               rst_n,
@@ -159,6 +159,7 @@ module pll_loopcal (
     logic [2:0]         hop_last;
     logic [4:0]         hop_timer;
     logic signed [4:0]  code_ref;
+    logic [1:0]         ref_wait;
     logic signed [4:0]  code_after;
     logic               hop_centred;
     logic               hop_short;
@@ -334,12 +335,19 @@ module pll_loopcal (
     assign other_size     = band_now == found ? 13'(counted_step) : {counted_below ? step_lower : step_upper, 1'b0};
     assign other_fits     = fits(integ_now, !counted_below, other_size);
 
+    // Tracking moves the band when the integrator passes 15.5 or 112.5, half
+    // a code beyond the middle range. At a whole code the loop can sit in the
+    // gap between a fine code with the dither full on and the next code, so a
+    // word frozen there would slide the phase through the hop.
+    localparam logic [12:0] MOVE_DOWN_AT = {FINE_FLOOR, 6'd0} - 13'd32;
+    localparam logic [12:0] MOVE_UP_AT = {FINE_CEILING, 6'd32};
+
     // tracking wants a move
     logic want_up;
     logic want_down;
 
-    assign want_up   = fine_now >= FINE_CEILING && band_now != 5'd31 && !blocked && fits(integ_now, 1'b0, 13'(upper_up));
-    assign want_down = fine_now < FINE_FLOOR && band_now != 5'd0 && !blocked && fits(integ_now, 1'b1, 13'(lower_down));
+    assign want_up   = integ_now >= MOVE_UP_AT && band_now != 5'd31 && !blocked && fits(integ_now, 1'b0, 13'(upper_up));
+    assign want_down = integ_now < MOVE_DOWN_AT && band_now != 5'd0 && !blocked && fits(integ_now, 1'b1, 13'(lower_down));
 
     // Start a hop to a band with a predicted jump. STEP_CAL holds the filter
     // through a hop, on the integrator of a settled loop. Tracking freezes it
@@ -394,6 +402,7 @@ module pll_loopcal (
             hop_last      <= '0;
             hop_timer     <= '0;
             code_ref      <= '0;
+            ref_wait      <= '0;
             code_after    <= '0;
             hop_centred   <= 1'b0;
             hop_short     <= 1'b0;
@@ -476,6 +485,18 @@ module pll_loopcal (
                 endcase
             end
 
+            // A short pulse's slip is read from the last code before the
+            // pulse can reach the DCO, three edges after it is set, because
+            // its gain of N/8 would multiply any slide of a frozen word over
+            // the cycles before. A whole pulse reads from the code as it is
+            // set.
+            if (hop == HOP_PULSE || hop == HOP_WAIT) begin
+                if (ref_wait != 2'd0)
+                    ref_wait <= ref_wait - 2'd1;
+                if (ref_wait == 2'd1)
+                    code_ref <= code;
+            end
+
             // the hop, run for STEP_CAL and tracking
             case (hop)
                 HOP_SETTLE: begin
@@ -518,6 +539,7 @@ module pll_loopcal (
                         amount      <= hop_word;
                     end else begin
                         hop         <= HOP_PULSE;
+                        ref_wait    <= hop_short ? 2'd3 : 2'd0;
                         pulse       <= 1'b1;
                         pulse_short <= hop_short;
                         pulse_band  <= hop_to;
@@ -533,7 +555,7 @@ module pll_loopcal (
                         pulse       <= 1'b0;
                         pulse_short <= 1'b0;
                         amount      <= '0;
-                        hop_timer   <= 5'(LATENCY - 1);
+                        hop_timer   <= hop_short ? 5'(LATENCY - 2) : 5'(LATENCY - 1);
                     end
                 end
 
@@ -751,11 +773,11 @@ module pll_loopcal (
                     end else if (want_up) begin
                         phase     <= TRACK_HOP;
                         moving_up <= 1'b1;
-                        hop_begin(band_now + 5'd1, 1'b0, 13'(upper_up), 3'd3, 1'b0, 1'b1);
+                        hop_begin(band_now + 5'd1, 1'b0, 13'(upper_up), 3'd3, 1'b1, 1'b1);
                     end else if (want_down) begin
                         phase     <= TRACK_HOP;
                         moving_up <= 1'b0;
-                        hop_begin(band_now - 5'd1, 1'b1, 13'(lower_down), 3'd3, 1'b0, 1'b1);
+                        hop_begin(band_now - 5'd1, 1'b1, 13'(lower_down), 3'd3, 1'b1, 1'b1);
                     end
                 end
 

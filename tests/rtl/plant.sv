@@ -17,12 +17,18 @@ module plant (
     output logic        late
 );
 
-    // DCO: f = (1 / (period_fast + unit_delay units) + kf (fine + dither - 64)) (1 + drift)
+    // DCO: f = (1 / (period_fast + unit_delay units) + kf (x(fine) - x(64) + dither)) (1 + drift),
+    // where x is the fine position in mean LSBs
     real period_fast = 0.640;          // ns, band 31 at mid fine
     real unit_delay = 0.0365;          // ns a capacitor unit
-    real kf_at_1g2 = 1.6e6;            // Hz a fine LSB at 1.2 GHz, scaling with f
-    real dither_unit = 1.0;            // fine LSBs a dither unit
+    real kf_at_1g2 = 1.6e6;            // Hz a mean fine LSB at 1.2 GHz, scaling with f
+    real dither_unit = 1.0;            // mean fine LSBs a dither unit
     real drift = 0.0;                  // relative frequency offset, for ramps
+
+    // The fine step in mean LSBs is fine_low below fine 16 and fine_high from
+    // 112 up, linear between. The DCO's bank has about 1.2 and 0.8.
+    real fine_low = 1.0;
+    real fine_high = 1.0;
 
     // divider windows (Hz) per load, outside which it divides by N + 1
     real load_min [2] = '{0.45e9, 0.60e9};
@@ -51,12 +57,55 @@ module plant (
         return 1.0 / (period_fast + unit_delay * real'(units)) * 1.0e9;
     endfunction
 
+    // fine position of a code, in mean LSBs, 0 at code 0 and 127 at code 127
+    function automatic real fine_raw(input real code);
+        if (code <= 16.0)
+            return fine_low * code;
+        if (code <= 112.0)
+            return 16.0 * fine_low + fine_low * (code - 16.0) + (fine_high - fine_low) * (code - 16.0) ** 2 / 192.0;
+        return 16.0 * fine_low + 48.0 * (fine_low + fine_high) + fine_high * (code - 112.0);
+    endfunction
+
+    function automatic real fine_position(input real code);
+        return 127.0 * fine_raw(code) / fine_raw(127.0);
+    endfunction
+
+    // the code at a fine position, by bisection
+    function automatic real fine_code(input real position);
+        real low;
+        real high;
+        real middle;
+        low = -64.0;
+        high = 192.0;
+        for (int k = 0; k < 48; k++) begin
+            middle = 0.5 * (low + high);
+            if (fine_position(middle) < position)
+                low = middle;
+            else
+                high = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    // the fine offset from mid code, worked out again only when the code or
+    // the bend changes
+    logic [6:0] offset_code = 7'd64;
+    real        offset_low = 1.0;
+    real        offset_high = 1.0;
+    real        fine_offset = 0.0;
+
     function automatic real dco_frequency();
         real band_hz;
         int  units_on;
+        if (fine !== offset_code || fine_low != offset_low || fine_high != offset_high) begin
+            offset_code = fine;
+            offset_low = fine_low;
+            offset_high = fine_high;
+            fine_offset = fine_position(real'(fine)) - fine_position(64.0);
+        end
         band_hz = band_frequency(units_of(band_t, band_m));
         units_on = int'(dith[0]) + int'(dith[1]) + int'(dith[2]);
-        return (band_hz + kf_at_1g2 * band_hz / 1.2e9 * (real'(fine) - 64.0 + dither_unit * real'(units_on)))
+        return (band_hz + kf_at_1g2 * band_hz / 1.2e9 * (fine_offset + dither_unit * real'(units_on)))
                * (1.0 + drift);
     endfunction
 

@@ -13,7 +13,8 @@ module tb_track;
 
     `include "plant_harness.svh"
 
-    localparam real TARGET = 1.0e9;
+    // the frequency the loop locks to, 50 MHz N
+    real target = 1.0e9;
 
     function automatic real mid_hz(input int band);
         return 1.0e9 / (plant.period_fast + plant.unit_delay * real'(31 - band));
@@ -23,15 +24,15 @@ module tb_track;
         return plant.kf_at_1g2 * mid_hz(band) / 1.2e9;
     endfunction
 
-    // the fine word that puts a band on a frequency before the drift, and the
-    // step from band b to b + 1 there
+    // the fine word that puts a band on a frequency before the drift, on the
+    // plant's fine bank, whose step varies along the code
     function automatic real word_at(input int band, input real f);
-        return 64.0 + (f - mid_hz(band)) / kf_hz(band);
+        return plant.fine_code(plant.fine_position(64.0) + (f - mid_hz(band)) / kf_hz(band));
     endfunction
 
     // the drift that puts a band's word at a fine code
     function automatic real drift_at(input int band, input real word);
-        return TARGET / (mid_hz(band) + (word - 64.0) * kf_hz(band)) - 1.0;
+        return target / (mid_hz(band) + (plant.fine_position(word) - plant.fine_position(64.0)) * kf_hz(band)) - 1.0;
     endfunction
 
     // saturated codes and losses of lock while locked, and the worst count of
@@ -73,7 +74,7 @@ module tb_track;
 
     function automatic real step_now(input int lower);
         real f;
-        f = TARGET / (1.0 + plant.drift);
+        f = target / (1.0 + plant.drift);
         return word_at(lower, f) - word_at(lower + 1, f);
     endfunction
 
@@ -316,6 +317,40 @@ module tb_track;
               $sformatf("error %0d after %0d cycles", error, taken));
         release q;
         release late;
+        end_case();
+
+        // The fine step at ff (2.2 MHz a mean LSB at 1.2 GHz, D = 24 ps) on
+        // the bent bank. The first move in each direction uses a step learned
+        // near mid fine, while the bank's step at the switch is 1.2 or 0.8
+        // times the mean. The ramp is half as fast as above, because at ff's
+        // gains a ramp of 4e-4 a us lost lock away from any move.
+        begin_case("track: ff's fine step and D at N = 24, moves at fine 16 and 112, at most 2 saturated codes a move");
+        write_register(CTRL, 16'h0008);
+        write_register(NDIV, 16'd24);
+        plant.drift = 0.0;
+        plant.load_min = '{0.45e9, 0.60e9};
+        plant.load_max = '{1.40e9, 1.60e9};
+        plant.kf_at_1g2 = 2.2e6;
+        plant.step_ns = 0.024;
+        plant.fine_low = 1.2;
+        plant.fine_high = 0.8;
+        target = 1.2e9;
+        start_and_wait(16'h0005, 3000, taken);
+        found = dut.band_now;
+        check(lock && error == 4'd0, $sformatf("LOCK %b, error %0d at band %0d", lock, error, found));
+        clear_moves();
+        ramp(0.10, 2.0e-4, 300);
+        moves_before = moves_logged;
+        ramp(-0.06, 2.0e-4, 300);
+        ramp(0.0, 2.0e-4, 300);
+        $display("  %0d moves down then %0d, %0d saturated codes, at most %0d in one move, worst step used %+0.2f MHz, refined %+0.2f MHz",
+                 moves_before, moves_logged - moves_before, saturated_locked, saturated_worst, used_worst / 1.0e6,
+                 refined_worst / 1.0e6);
+        check(moves_before >= 1 && moves_logged >= moves_before + 1 && int'(dut.band_now) == found,
+              $sformatf("%0d moves down, %0d in all, band %0d", moves_before, moves_logged, dut.band_now));
+        check(lock && lol_events == 0 && band_moves_unlocked == 0 && saturated_worst <= 2,
+              $sformatf("LOCK %b, %0d losses of lock, %0d saturated codes in one move", lock, lol_events, saturated_worst));
+        check(skew_faults == 0, $sformatf("%0d bank changes apart from their jump", skew_faults));
         end_case();
 
         finish_bench("tb_track");

@@ -299,21 +299,30 @@ A hop runs as follows.
    one cycle at the old band (a return).
 3. A pulse gives the new band and the word plus P. The code 5 cycles after
    the pulse ends, less the code before it, is the slip s over the pulse
-   length L, and P moves by -s n/(24 L). A return then takes the phase back
-   to zero unless it is within a code of it.
+   length L, and P moves by -s n/(24 L). A short pulse (below) is read
+   differently. A return then takes the phase back to zero unless it is
+   within a code of it.
 4. The next pulse is 4 times longer if the slip was within 1 code, twice as
    long within 3, and as long again otherwise, up to the last length. A
    saturated code bounds nothing, so that pulse is repeated.
 5. When a pulse of the last length has read within 3 codes, the band moves,
    the integrator jumps by P, and the filter runs again.
 
-STEP_CAL's first hop starts with a pulse of one fclk period (a short slot),
-8/N of a cycle, whose slip is worth N/8 times more. A counted step 6 LSB off
-slips 8.2 codes in a whole cycle at D = 24 ps and Kf = 1.97 MHz at 1.2 GHz,
-past the TDC's +-7, but only 2.7 codes at N = 24 and 4.1 at N = 16 in one
-fclk period. The pulse lengths then go 1, 4 and 16 cycles in STEP_CAL, and 1, 4
-and 8 in tracking, where the hop must be short because the frozen word only
-follows a steady drift. A slip over a whole cycle can be read one fclk period
+STEP_CAL's first hop and every hop of tracking start with a pulse of one
+fclk period (a short slot), 8/N of a cycle, whose slip is worth N/8 times
+more. A counted step 6 LSB off slips 8.2 codes in a whole cycle at D = 24 ps
+and Kf = 1.97 MHz at 1.2 GHz, past the TDC's +-7, but only 2.7 codes at
+N = 24 and 4.1 at N = 16 in one fclk period. The pulse lengths then go 1, 4
+and 16 cycles in STEP_CAL, and 1, 4 and 8 in tracking, where the hop must be
+short because the frozen word only follows a steady drift.
+
+A short pulse's slip is read from the code 3 cycles after the pulse is set
+to the code 4 cycles after it ends. The first is the last code that the
+pulse cannot reach, because the slot is written on the falling edge after
+the set and the fclk side takes it two fclk periods (16/N cycles) later at
+the earliest. A frozen word that is slightly off in frequency slides the
+phase through the hop, and the short pulse's gain of N/8 multiplies that
+slide too, so its reading takes in about 2 cycles of slide rather than 6. A slip over a whole cycle can be read one fclk period
 long or short when an fclk edge falls close to the slot's write, which is
 why a slip over 3 codes is measured again at the same length.
 
@@ -325,8 +334,9 @@ the next pulse would run at a clipped word and its slip would mean nothing.
 A hop that finds the phase still more than two codes off after a return has
 met a drift that turned while it was frozen. It moves the band on P as it
 stands and lets the loop take over, rather than measure a phase that runs
-away. A hop lasts 35 to 80 cycles in tracking (tb_track) and about 60 to 100
-in STEP_CAL.
+away. A hop lasts about 60 to 100 cycles in STEP_CAL. Tracking's hops took
+35 to 80 cycles in tb_track before they had a short first pulse, which adds
+about 6 to 12 cycles. They have not been timed since.
 
 ### Band steps
 
@@ -349,8 +359,8 @@ of reach, the other one is visited straight from the found band, on the
 counted step and with a short first pulse. A neighbour whose hop ends out of
 range is not learned either. An unlearned step is taken as equal to the
 learned one with a ratio of 1, or as the counted step when neither neighbour
-was visited. Tracking, which moves at fine 16 and 112, starts from these and
-measures each step again in its own hop.
+was visited. Tracking, which moves near fine 15.5 and 112.5, starts from
+these and measures each step again in its own hop.
 
 For example, in the model's top-edge set at ss and 125 C (band 31 reaches
 1.22 GHz at fine 127), 1.2 GHz sits at fine 111 of band 31, where band 30
@@ -384,10 +394,20 @@ band stays where it is.
 ### Band tracking
 
 Tracking runs only in LOCKED, in automatic mode, with CTRL's track bit set.
-When the integrator's integer part leaves 16 to 111, the middle 3/4 of the
-fine range, the band moves by one in a hop with the filter frozen: up on the
-step stored for moves up, down on the one for moves down. The loop then runs
-the acquisition gear for 100 cycles (2 us).
+When the integrator falls below 15.5 or rises to 112.5, half a code outside
+16 to 111, the middle 3/4 of the fine range, the band moves by one in a hop
+with the filter frozen: up on the step stored for moves up, down on the one
+for moves down. The loop then runs the acquisition gear for 100 cycles
+(2 us).
+
+The thresholds sit half a code out because the DCO's fine step is not one
+dither unit everywhere. Near fine 16 the step is about 1.2 units, so a word
+of 15 with the dither fully on is still short of fine 16, and a loop that
+needs a frequency in that gap sits with its integrator at 16.0, with the
+proportional term flipping the word across it. A word frozen there is off by
+up to half the gap (0.5 MHz at ff) and slides the phase by up to 9 ps a cycle
+for the whole hop. At 15.5 or 112.5 the dither alone makes the frequency and
+the frozen word holds it.
 
 Tracking never enters a band whose jumped word would leave the fine range.
 The move is not started when the word plus the stored step is outside the
@@ -399,8 +419,8 @@ or from 112 and above always starts inside the range, so only a step far
 larger than stored, that is a gap between bands, stops a move.
 
 The logic keeps four steps: to the band below and to the band above, each as
-last used moving up and moving down. A move up switches near fine 112 and a
-move down near fine 16, and the fine step differs along the code, so each
+last used moving up and moving down. A move up switches near fine 112.5 and a
+move down near fine 15.5, and the fine step differs along the code, so each
 direction keeps its own. After a move up, P from the hop is the new
 band's step down as used moving up. Its step down as used moving down is the
 one kept for the band left behind. Both steps up to the next band are
@@ -413,6 +433,17 @@ stored step only has to be close enough for the first pulse to read, and
 the logic keeps no correction for drift. Around the plant, whose fine step
 is in proportion to its frequency, a step first used after 5.6 % of drift was
 2.0 MHz off, and the hop took it to within 0.3 MHz before the band moved.
+
+The steps that STEP_CAL learns near mid fine are used first at the ends of
+the fine range, where the DCO's step is 1.2 or 0.8 times the mean. At ff the
+first move down from band 21 at fine 16 in the model's ramp from 125 C found
+a stored step of 19 LSB against 15.6 needed, 7.7 MHz off, which slips about
+130 ps in a whole cycle. This is why tracking's hops start with a short
+pulse, which slips about 45 ps on the same error at N = 24 (failure note on
+the ff ramp and a tracking hop). We kept the stored steps as they are rather
+than correct them for the position of the switch, because the bend of the
+bank differs with corner and temperature and the short pulse measures it
+anyway.
 
 ### Relock and manual mode
 
@@ -448,7 +479,7 @@ tb_stepcal.
 | REACQUIRE | 1 | about 22 | 0.4 |
 | STEP_CAL | 6 | 37 to 247 | 0.7 to 4.9 |
 | LOCK_WAIT | 1.3 | 64 | 1.3 |
-| total | 31.4 | | 29.0 at N = 24, 28.3 to 29.6 over the plant's corners at N = 16 and 20 |
+| total | 31.4 | | 29.1 at N = 24, 28.2 to 29.6 over the plant's corners at N = 16 and 20 |
 
 The specification's limit is 40 us.
 
@@ -591,7 +622,7 @@ yosys -p "read_slang <rtl/*.sv but pll_cosim> --top pll_ctrl; synth -top pll_ctr
 
 | | cells | flip-flops | area (mm^2) |
 |---|---|---|---|
-| this version | 8,692 | 1,094 | 0.073 |
+| this version | 8,700 | 1,096 | 0.073 |
 | the version before the hops | 14,628 | 1,744 | 0.119 |
 
 The two calibration modules share one serial multiplier and divider, which
@@ -610,7 +641,11 @@ reference edge after reset, a missing PASS summary or a simulator error. The
 closed-loop benches run the logic around `tests/rtl/plant.sv`: a ring DCO
 whose period is linear in the connected capacitor units, with a fine step in
 proportion to frequency, the static /8, a divider that counts N + 1 outside
-its load's frequency window, and a TDC with arbiter.
+its load's frequency window, and a TDC with arbiter. The plant's fine step
+can bend along the code as the DCO's does: `fine_low` mean LSBs below fine
+16, `fine_high` from 112, linear between. It is straight (1.0 and 1.0)
+unless a bench sets it, because the other benches work out their expected
+words for a straight bank. tb_track's last case sets 1.2 and 0.8.
 
 | bench | what it checks |
 |---|---|
@@ -630,7 +665,7 @@ its load's frequency window, and a TDC with arbiter.
 | tb_fll | fine word within 4 LSB and base Kp within 10 % of a = 0.085 at D = 28 ps, Ki = Kp/40, at N = 16 to 24 and three plant corners |
 | tb_gaincal | Kp within 6 % of a = 0.085 at D = 24, 28 and 36 ps; a residual error of 0.3 k splits the legs by about 2:1 and leaves Kp within 6 %; a residual beyond k stalls a leg, error 8 |
 | tb_stepcal | steps to both neighbours within 0.5 MHz at three plant corners and N = 16 to 24, and with the counted step set 5 and 6 LSB off at D = 24 and 39 ps, Kf = 1.33 and 1.97 MHz at 1.2 GHz and N = 16 and 24; at most 2 saturated codes a switch; each band change with its fine change on one fclk edge; found bands 31 and 0; the target at fine 111 and 120 of band 31 (N = 24) and at fine 16 and 7 of band 0 (N = 16), locking with no band entered and the counted step kept; the counted step 6 LSB short at both end bands, the hop ending with the band kept; bands 55 LSB apart at N = 16 to 24, the neighbour in reach learned within 0.5 MHz |
-| tb_track | a drift of -10 % at twice the specified ramp rate moves the band up twice and +5 % back down twice, in lock, every refined step within 0.5 MHz, at most 2 saturated codes a move; eight more moves with the step set 5 LSB off either way; a hop whose jump is made to read outside the fine range, with the band kept and no further hop until the word is back at mid fine, then a normal move; no move with the track bit clear; a move as the drift turns, without loss of lock; a relock after the load in use stops counting, at the same band through LOAD_SELECT and FINE_FLL without GAIN_CAL or STEP_CAL and with GAIN kept; error 5 100 us after a loss of lock that cannot relock |
+| tb_track | a drift of -10 % at twice the specified ramp rate moves the band up twice and +5 % back down twice, in lock, every refined step within 0.5 MHz, at most 2 saturated codes a move; eight more moves with the step set 5 LSB off either way; a hop whose jump is made to read outside the fine range, with the band kept and no further hop until the word is back at mid fine, then a normal move; no move with the track bit clear; a move as the drift turns, without loss of lock; a relock after the load in use stops counting, at the same band through LOAD_SELECT and FINE_FLL without GAIN_CAL or STEP_CAL and with GAIN kept; error 5 100 us after a loss of lock that cannot relock; at ff's fine step (2.2 MHz a mean LSB at 1.2 GHz) and D = 24 ps, N = 24, on a fine bank bent 1.2 and 0.8, a cold start, a move down at fine 15.5 and a move up at 112.5, each the first in its direction, at most 2 saturated codes a move and no loss of lock |
 
 ### Results
 
@@ -638,36 +673,39 @@ From `make rtl-test` (Icarus 13) around the behavioural plant:
 
 | figure | value | bench |
 |---|---|---|
-| cold start to LOCK, N = 24, plant at 1.2 GHz in band 26 | 29.0 us | tb_seq |
-| cold start to LOCK, three plant corners, N = 16 and 20 | 28.3 to 29.6 us | tb_seq |
+| cold start to LOCK, N = 24, plant at 1.2 GHz in band 26 | 29.1 us | tb_seq |
+| cold start to LOCK, three plant corners, N = 16 and 20 | 28.2 to 29.6 us | tb_seq |
 | fine word from the FLL against the plant | within 1.3 LSB | tb_fll |
 | base Kp against a = 0.085 at D = 28 ps | within 4.2 % | tb_fll |
 | calibrated Kp against a = 0.085 at the plant's D | within 2.4 % | tb_gaincal |
 | saturated codes a switch in STEP_CAL, 52 cold starts, the counted step as it came or 5 and 6 LSB off | 0 | tb_stepcal |
 | learned step against the plant | within 0.17 MHz | tb_stepcal |
-| cold start to LOCK with the target at fine 111 and 120 of band 31, N = 24, or at fine 16 and 7 of band 0, N = 16 | 27.8 to 30.3 us, no band entered | tb_stepcal |
+| cold start to LOCK with the target at fine 111 and 120 of band 31, N = 24, or at fine 16 and 7 of band 0, N = 16 | 27.8 to 30.2 us, no band entered | tb_stepcal |
 | saturated codes a move in tracking, 14 moves, 8 of them on a step 5 LSB off, and a hop that kept the band | 0 | tb_track |
-| steps refined by tracking against the plant, those 14 moves | within 0.37 MHz | tb_track |
-| a move as a drift of twice the specified rate turns | 0 saturated codes, step 2.3 MHz off, no loss of lock | tb_track |
+| steps refined by tracking against the plant, those 14 moves | within 0.26 MHz | tb_track |
+| a move as a drift of twice the specified rate turns | 0 saturated codes, step 0.46 MHz off, no loss of lock | tb_track |
+| first moves on the bent bank at ff's fine step and D, the stored steps 12.0 and 10.2 MHz off | 0 saturated codes, no loss of lock | tb_track |
 | relock after the load in use stops counting | 9.7 us, band unchanged | tb_track |
 | phase error after lock, N = 24, D = 28 ps (tb_loop's DCO) | 16.3 ps worst, 8.0 ps rms | tb_loop |
 
-The whole bench set took 4 to 7 CPU minutes in our runs, of which
-tb_stepcal and tb_track take about 1.3 and 3.
+The whole bench set took 10 CPU minutes (7.4 minutes on two cores) in our
+last run, of which tb_stepcal and tb_track take about 1.3 and 6.
 
 ## Open points
 
 - A hop moves the phase on purpose, by the slip of its pulses. With a step
   within 2 LSB of the truth, as tracking's steps are on the plant, that is
-  about 2 codes (60 ps at D = 28 ps). A first use in a direction on a DCO
-  whose fine step bends along the code can be 5 LSB off, and then the first
-  pulse slips up to 7 codes before the hop corrects it. The model's ramp
-  must show what this does to the phase error through a ramp.
+  about 2 codes (60 ps at D = 28 ps). The first use of a step in a direction
+  on a DCO whose fine step bends along the code can be 4 to 5 LSB off, which
+  the short first pulse reads as about 2 codes at N = 24. The model bench at
+  ff (`signoff sim signoff/pll.toml model --corner ff`, block parameters
+  from the schematics) gave ramp_phase_ps 76.91 and no LOL event with this
+  logic. The same ramps with seeds 2, 3 and 4, on the ff block parameters
+  of the run before the fix, reached at most 93 ps with no saturated code.
 - The frozen word follows a drift at its rate before the hop. A drift that
   turns during a hop at twice the specified rate left one move's step
-  2.3 MHz off in tb_track. The next move in that direction measures the
+  0.46 MHz off in tb_track. The next move in that direction measures the
   step again.
-- The plant's fine step is in proportion to its frequency and linear in the
-  code. The hops have not been run against a DCO whose fine step bends along
-  the code, nor with TDC noise, and the logic has not been through the
-  OpenROAD flow, so its timing and power are not measured.
+- The plant's fine bank bends only in tb_track's last case. The hops have
+  not been run with TDC noise around the plant, and the logic has not been
+  through the OpenROAD flow, so its timing and power are not measured.

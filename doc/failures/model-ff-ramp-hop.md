@@ -26,6 +26,21 @@ it is 7.7 MHz off. The moves up
 near fine 112 in the ramps from -40 C show the same, with first pulses 4 to 5
 LSB off that read 4 or 5 codes.
 
-**Fix.** Open. The cause is in the logic (the stored step of a tracking move,
-the length of the hop's first pulse, or the loss-of-lock count during a hop),
-and the model is left as measured.
+**Fix.** In the logic, with nothing in the model changed. Tracking's hops now
+start with a pulse of one fclk period, as STEP_CAL's first hop does, so the
+same 7.7 MHz slips about 45 ps at N = 24 and the TDC stays in range. Two
+further changes came out of the first tries (failure notes on a frozen word
+in the fine gap and on short tracking pulses): a short pulse's slip is read
+from the code three cycles after the pulse is set rather than the code
+before it, and tracking moves at 15.5 and 112.5 rather than at 16.0 and
+112.0. With the three changes, `ramp_run` on the run folder's ff parameters
+(a scratch build of the same logic) reached 73, 57, 42 and 77 ps with seed 1
+in the ramps at N = 24 from 125 C and -40 C and at N = 16 from 125 C and
+-40 C, and at most 93 ps with seeds 2, 3 and 4, with no LOL event and no
+saturated code. `signoff sim signoff/pll.toml model --corner ff` on the
+fixed logic then printed ramp_phase_ps 76.91 and ramp_lol_events 0, with
+lock_time_us 30.82 (before the fix 30.28). The logic's own plant can now
+bend its fine bank, and
+tb_track has a case at ff's fine step and D on a bank bent 1.2 and 0.8 that
+moves at both ends of the fine range: with the logic before the fix it lost
+lock with 3 saturated codes in one move, and with the fix no code saturates.
