@@ -31,7 +31,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 rtl-test: rtl
-	$(MAKE) -C tests/rtl
+	$(MAKE) -C tests/rtl -j4
 
 # typical transistor lock run
 lock: netlist rtl
@@ -55,8 +55,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlist rtl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlist rtl unit rtl-test signoff
-	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'
+# the logic's testbenches run beside the sign-off, to keep CI's wall time down
+test: netlist rtl unit
+	@mkdir -p build; status=0; \
+	$(MAKE) rtl-test > build/rtl-test.log 2>&1 & rtl=$$!; \
+	$(MAKE) signoff || status=1; \
+	wait $$rtl || status=1; \
+	cat build/rtl-test.log; \
+	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'; \
+	exit $$status
 
 # block benches at the corner crossings, outside CI (doc/crossings.md)
 crossings: netlist

@@ -8,16 +8,16 @@ reports a lock flag and a loss-of-lock flag.
 
 The loop is a three-stage ring DCO with MIM coarse bands and a tristate fine bank,
 a divider that stands on a super-dynamic 4/5 prescaler with switched res_high_po
-loads, a 16-stage flash TDC with an early/late arbiter, and a proportional-integral
+loads, a 16-step flash TDC on two complementary inverter lines with an early/late arbiter, and a proportional-integral
 filter in SystemVerilog with a sigma-delta dither on the fine word.
 
 ## Block diagram
 
 ```
  REF_IN --[refbuf]--+-- ref_clk ------------------------------------> logic (ref domain, 50 MHz)
- (50 ohm, 1 pF pad) +--[tdc: 8-stage replica]-- stop                     |
+ (50 ohm, 1 pF pad) +--[tdc: 10-stage replica]-- track, fire           |
                                                   |                      |
- div_clk --+--> [tdc: 16 inverter stages -> 16 StrongARM flops] -- q ---->|
+ div_clk --+--> [tdc: splitter, two 16-stage lines -> 16 flops] -- q --->|
            +--> [tdc: early/late arbiter] --------------------- late --->|
            |                                                             | band fine dith
  [pscount: P 4..6, S 0..3] <-- pclk -- [prescaler 4/5] <-- ck,ckb --+    | load_sel p s div_rst

@@ -8,17 +8,20 @@ the divider stands on a super-dynamic 4/5 prescaler with switched res_high_po
 loads, the phase detector is a 16-step flash TDC with an early/late arbiter, and
 the loop filter is proportional-integral logic with a sigma-delta dither.
 
-This is the first cut. Every analog block is a schematic (transistors with
-junction areas and estimated wire loads), nothing is drawn yet, and the
-calibrations that pick the band and the load at start-up are not built. The
-loop runs in manual mode from register presets. Each figure below names the run
-that made it and whether it comes from the schematic or the model.
+Every analog block is a schematic (transistors with junction areas and
+estimated wire loads), and nothing is drawn yet. From reset the logic searches
+the band, selects the prescaler's load, sets the fine word and the loop gain,
+learns the steps to the neighbouring bands and locks. The signed-off figures,
+each with the run that made it and whether it comes from the schematic or the
+model, are in the README's results table. This page gives the figures that are
+not rows of the specification.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 1.8 V +-5 % |
+| VDD, VSS | supply | 1.8 V +-5 %, every block but the ring |
+| VDDO | supply | 1.8 V +-5 %, the DCO ring alone, with 100 pF of on-chip MIM decoupling (200 pF on VDD) |
 | REF_IN | in | 50 MHz reference, driven from a 50 ohm source into a 1 pF pad |
 | CLK_OUT | out | output clock, 200 fF load |
 | LOCK, LOL | out | lock flag, sticky loss-of-lock flag |
@@ -27,15 +30,30 @@ that made it and whether it comes from the schematic or the model.
 
 ## Registers
 
-| register | contents |
-|---|---|
-| CTRL | enable, manual mode, band tracking enable, clear LOL |
-| NDIV | N, 16 to 24; a write of another value, or any write while enabled, is refused with an error and changes nothing |
-| BAND | coarse band 0 to 31 (manual mode) |
-| GAIN | Kp in 2^-7 and Ki in 2^-16 fine LSBs a code step |
-| FINE | integrator preset, 7 integer and 8 fractional bits |
-| LOAD | prescaler load, 1 = R_hi |
-| STATUS | lock, loss of lock, error code |
+| addr | register | contents | reset |
+|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] manual mode, [2] band tracking, [3] clear LOL | 0x0000 |
+| 1 | NDIV | [4:0] N, 16 to 24 | 20 |
+| 2 | BAND | [4:0] coarse band for manual mode | 16 |
+| 3 | GAIN | [7:0] Kp in 2^-9 and [15:8] Ki in 2^-15 fine LSB a code step | 0x4E31 |
+| 4 | FINE | [14:0] integrator preset, 7 integer and 8 fractional bits | 0x4000 |
+| 5 | LOAD | [0] prescaler load for manual mode, 0 = R_hi, 1 = R_lo | 0 |
+| 6 | STATUS | [0] lock, [1] loss of lock, [2] busy, [3] calibrations done, [7:4] error code, [12:8] band, [13] load | |
+| 7 | SEQ | [3:0] sequencer state | |
+
+NDIV, BAND and LOAD are written only while the PLL is disabled. The calibrations
+write GAIN in automatic mode. A refused write changes nothing and sets an error.
+
+| error | meaning | then |
+|---|---|---|
+| 1 | NDIV outside 16 to 24 | write refused |
+| 2 | target above the fastest band at fine 127 | halt |
+| 3 | target below the slowest band at fine 0 | halt |
+| 4 | no load counts right at all three test bands | halt |
+| 5 | no lock 100 us after the enable or a loss of lock | keeps trying |
+| 6 | NDIV, BAND or LOAD written while enabled | write refused |
+| 7 | lock window with an fclk count more than one from 8N | new window |
+| 8 | a GAIN_CAL leg did not reach its code in 256 cycles | halt |
 
 ## Operating conditions
 
