@@ -197,9 +197,11 @@ Design review
      - medium
      - Lean block benches (one deck stepping codes, the bias started settled), the
        DCO fitted at the corner's own temperature in the loop bench, two transistor
-       runs a corner. Longer sweeps are make targets.
-     - The README's table of CPU minutes for each bench and the last clean-clone CI
-       time.
+       runs a corner, longer sweeps as make targets. Not enough: with the model
+       bench, the logic bench and the second TDC line the clean-clone CI took 64
+       minutes, over the 45-minute ceiling.
+     - The README's table of minutes for each bench and the last clean-clone CI
+       time. Open (``ci_time`` in the pending list).
    * - V8
      - With the fine word crossing into fclk and the band word not, a band switch
        lands 0.7 to 1.5 reference cycles before its fine pre-jump, and 7 to 19

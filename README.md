@@ -37,73 +37,150 @@ review in `doc/design_review.rst`.
 
 ## Results
 
-All figures come from schematics (transistors with junction areas and estimated
-wire loads); nothing is drawn yet and the model is not built, so no figure comes
-from an extracted layout or the model. Each row is the worst value at the corner,
-over both temperature ends where the row runs at both and over the mismatch
-samples where it has them.
+Every analog block is a schematic (transistors with junction areas and estimated
+wire loads), and nothing is drawn yet, so no figure comes from an extracted
+layout. The model's rows come from the model, whose parameters the model bench
+measures on the schematic at the same corner and at both temperature ends. Each
+figure is the worst value at the corner, over both temperature ends where the
+row runs at both and over the mismatch samples where it has them.
 
 Figures from `signoff run signoff/pll.toml` in `make test` on a clean clone
-(2026-12-21, 49 minutes in all). "-" marks a row that runs at typical only.
+(2026-12-21, 64 minutes in all). "-" marks a row that runs at typical only.
 
-| row | limit | tt | ss | ff | bench, run |
+| row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| dco_reach_low | at most 0.8 GHz | 0.509 | 0.383 | 0.693 | dco |
-| dco_reach_high | at least 1.2 GHz | 1.550 | 1.289 | 1.823 | dco |
-| dco_band_overlap | at least 20 % | 77.0 | 68.4 | 81.0 | dco |
-| div_counts | 0 miscounts | 0 | 0 | 0 | div |
-| div_band_low | at most 0.7 GHz | 0.511 | 0.514 | 0.511 | div |
-| div_band_high | at least 1.35 GHz | 2.066 | 1.661 | 2.130 | div |
-| div_band_low_mismatch | at most 0.7 GHz | 0.520 (10 samples) | - | - | div |
-| caldiv_counts | 0 miscounts | 0 | 0 | 0 | caldiv |
-| tdc_mid_code | -1 to 1 LSB | 0.06 | -0.35 | 0.18 | tdc |
-| tdc_mid_code_mismatch | -1 to 1 LSB | 0.12 (10 samples) | - | - | tdc |
-| tdc_saturation | 0 code errors | 0 | 0 | 0 | tdc |
-| tdc_arbiter_sign | 0 wrong signs | 0 | 0 | 0 | tdc |
-| tdc_dnl_mismatch | at most 0.5 LSB | **0.63** (1 of 10 samples) | - | - | tdc, not met (pending) |
-| lock_transistors_tt | locked | 1 | - | - | loop |
-| lock_transistors_all | locked | 1 | 1 | 1 | loop |
-| ref_spur | at most -35 dBc | -46.3 | -60.0 | -47.6 | loop, ten-cycle run |
-| power | at most 20 mW | 10.7 | - | - | loop, ten-cycle run: 9.2 mW analog plus the logic plan's 1.5 mW |
+| dco_reach_low | at most 0.8 GHz | 0.509 | 0.383 | 0.693 | dco, schematic |
+| dco_reach_high | at least 1.2 GHz | 1.552 | 1.291 | 1.826 | dco, schematic |
+| dco_band_overlap | at least 20 % | 77.1 | 68.8 | 81.1 | dco, schematic |
+| div_counts | 0 miscounts | 0 | 0 | 0 | div, schematic |
+| div_band_low | at most 0.7 GHz | 0.511 | 0.514 | 0.511 | div, schematic |
+| div_band_high | at least 1.35 GHz | 2.066 | 1.661 | 2.130 | div, schematic |
+| div_band_low_mismatch | at most 0.7 GHz | 0.520 (10 samples) | - | - | div, schematic |
+| caldiv_counts | 0 miscounts | 0 | 0 | 0 | caldiv, schematic |
+| caldiv_sweep_top | at most 1 (fastest band over the caldiv sweep's top) | 0.70 | 0.55 | 0.86 | dco, schematic |
+| tdc_mid_code | -1 to 1 LSB | 0.22 | -0.09 | 0.42 | tdc, schematic |
+| tdc_mid_code_mismatch | -1 to 1 LSB | 0.29 (10 samples) | - | - | tdc, schematic |
+| tdc_saturation | 0 code errors | 0 | 0 | 0 | tdc, schematic |
+| tdc_arbiter_sign | 0 wrong signs | 0 | 0 | 0 | tdc, schematic |
+| tdc_dnl_mismatch | at most 0.5 LSB | 0.27 (10 samples) | - | - | tdc, schematic |
+| lock_transistors_tt | locked | 1 | - | - | loop, schematic, two-run form |
+| lock_transistors_all | locked | 1 | 1 | 1 | loop, schematic, two-run form |
+| ref_spur | at most -35 dBc | -54.0 | -60.9 | -49.7 | loop, schematic, run (b) |
+| power | at most 20 mW | 10.7 | - | - | loop, schematic, run (b): 9.2 mW analog plus the plan's 1.5 mW for the logic |
+| model_agrees | at most 20 % | 7.8 | 6.2 | 3.7 | loop, schematic against the model |
+| ramp_phase_error | at most 150 ps | 43.1 | 48.2 | 76.9 | model |
+| ramp_no_lol | 0 events | 0 | 0 | 0 | model |
+| bandwidth | 0.6 to 1.6 MHz | 1.089 | 1.056 | 1.197 | model |
+| peaking | at most 2.5 dB | 1.84 | 1.81 | 1.75 | model |
+| cold_start | at most 40 us | 29.5 | 30.4 | 30.8 | model |
+| jitter | at most 18 ps | 8.84 | 11.75 | 6.50 | model, estimate |
+| jitter_stretch (stretch, gates nothing) | at most 12 ps | 8.84 | - | - | model, estimate |
+| logic_bench | 0 failures | 0 | - | - | logic, RTL around the model |
+| logic_cases | at least 6 | 13 | - | - | logic, RTL around the model |
 
-D, the TDC step, is 30.4, 39.1 and 24.2 ps at tt, ss and ff. In the loop bench's
-settling run the lock flag rose 2.40, 1.80 and 2.32 us into the 3 us run at tt,
-ss and ff. The rows of the model (agreement with the transistors, temperature
-ramps, bandwidth, peaking, cold start, jitter), the logic bench, the bring-up
-routine and the logic flow have no figure yet. The parts behind them are not
-built.
+The model figures of the bandwidth and peaking rows are the worst of N = 16, 20
+and 24 after GAIN_CAL, from the model's own response to reference phase
+modulation. The cold start runs from reset at N = 16, 20 and 24, band search and
+load select included. The ramps go from -40 to 125 C and back, 1 ms each, at
+N = 16 and 24, with band switches. GAIN_CAL reached 1.056, 0.985 and 1.114 times the true
+gain at tt, ss and ff. D, the TDC step, is 30.4, 39.2 and 24.2 ps (tdc bench).
 
-The loop bench runs the specification's two-run form, because the 3 us loop with
-every block on transistors takes two hours or more a corner. The settling run
-has a behavioural DCO and dividers fitted to the transistor DCO at the corner,
-with the reference buffer and TDC on transistors, and takes the 200 ps
-reference step. The second run is ten reference cycles with every analog block
-on transistors, started at the locked codes with the divider 100 ps late: every
-divider period must count 24 DCO cycles and the DCO must speed up. `locked` is 1
-when the settling run ends in lock and both of these hold. The spur and the power come from the ten-cycle run, and the
-power adds the logic plan's 1.5 mW, which the flow has not measured yet.
+The jitter is an estimate, not a measured random jitter: ngspice's devices are
+silent in transient. The model's time-domain run takes seeded noise sequences
+sized from the DCO's impulse sensitivity (charge kicks in one transient) and
+device noise (`.noise` at the cycle's bias points), with the TDC's quantisation
+and the dither exact. The noise budget integrates the same sources through the
+loop's transfer from 10 kHz to 25 MHz. Its terms at 125 C, where the jitter is
+worst, are:
+
+| source (ps rms) | tt | ss | ff |
+|---|---|---|---|
+| TDC quantisation | 9.05 | 11.23 | 7.56 |
+| DCO device noise | 2.89 | 2.91 | 2.72 |
+| dither | 1.48 | 1.19 | 1.67 |
+| reference path | 0.04 | 0.04 | 0.04 |
+| TDC thermal | 0.06 | 0.07 | 0.08 |
+| total | 9.62 | 11.66 | 8.21 |
+
+The loop bench runs the specification's two-run form on the schematic, because
+the loop with every block on transistors takes hours a corner. The ring has its
+own supply VDDO with 100 pF of MIM decoupling (200 pF on VDD), and both supplies
+come through a package model of 1 nH and 0.2 ohm. The bench fits the DCO at the
+corner's own temperature, picks the prescaler load by the load-select rule at
+that corner (R_hi at every corner), and starts every run with the bias settled.
+The settling run has a behavioural DCO and dividers fitted at the corner, with
+the reference buffer and TDC on transistors, and takes a 200 ps reference step.
+Then two ten-cycle runs at N = 24 have every analog block on transistors: (b) in
+lock, and (a) its twin with the divider 100 ps late. Every divider period of
+both must count 24, and the difference (a) minus (b) must correct with the right
+sign and within +-30 % of Kp c Kf. `locked` is 1 when all of this holds.
+`agree_pct` compares that difference with the same pair in the model. The spur
+and the power come from (b). The power adds the plan's 1.5 mW estimate for the
+logic, which the flow has not measured yet (pending as `logic_power`).
 `doc/loop_bring_up.md` tells how the loop was closed.
 
-Every row of the specification that is not met yet, and every part not built yet,
-is listed with its reason in `signoff/pending`, which CI prints.
+The prescaler's latches are still static: each hold pair shares the read pair's
+tail, so the load switch does not move the band edge yet, and load select picks
+R_hi at every corner (the design review's V2, pending as
+`prescaler_super_dynamic`). The super-dynamic latch comes with the drawn
+prescaler.
+
+Every row of the specification that is not met yet, every part not built yet,
+and every aim not met yet is listed with its reason in `signoff/pending`, which CI
+prints.
+
+## CPU time
+
+Minutes of each bench in the clean-clone run above, over its corners and
+samples. CI aims at 30 minutes on 8 cores and must stay under 45.
+
+| bench | runs | minutes |
+|---|---|---|
+| dco | 6 | 38 |
+| div | 16 (10 mismatch samples) | 51 |
+| caldiv | 6 | 6 |
+| tdc | 13 (10 mismatch samples) | 161 |
+| loop | 3 | 158 (50, 52 and 57 a corner) |
+| model | 3 | 68 (22, 23 and 23 a corner) |
+| logic | 1 | 3 |
+
+The deck benches' figures are the wall minutes of their runs, which ran one
+thread each on a loaded machine; the loop, model and logic benches print their
+own CPU minutes. The logic's Icarus tests take another 10 CPU minutes beside
+the sign-off. In all the run took 64 minutes, over both the aim and the 45-minute
+ceiling (pending as `ci_time`). Most of it is the TDC bench's mismatch samples,
+whose sweep needs about 90 reference periods to bracket every threshold to an
+eighth of a step, and the loop bench's two ten-cycle transistor runs and
+settling run at each corner, which start only after the block benches.
 
 ## Commands
 
-The typical-corner lock run, the loop bench at tt (about 22 minutes alone on the
-machine, 22 to 42 minutes beside the other benches in CI):
+The loop bench at tt (about 37 CPU minutes, 15 to 19 minutes alone on the machine):
 
     make lock
 
-The tests that CI runs (netlists, logic, measurement tests, logic tests, and the
-whole sign-off):
+The transistor pair of the loop bench at N = 23 and 16, outside CI (results in
+`doc/loop_bring_up.md`):
+
+    make pair
+
+Each block's shortest bench at the crossings of the corners, outside CI (results
+in `doc/crossings.md`):
+
+    make crossings
+
+The tests that CI runs (netlists, measurement tests, the logic's Icarus tests and
+Yosys reads, and the whole sign-off on every configuration in `signoff/`):
 
     make test
 
 `make test` needs the project's sign-off command `signoff`, which runs every bench
 at its corners and judges the figures against the specification's limits
-(`signoff/pll.limits.toml`, included by `signoff/pll.toml`). Only a run whose last
-line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list.
+(`signoff/pll.limits.toml`, included by `signoff/pll.toml`, and
+`signoff/prescaler.limits.toml`, included by `signoff/prescaler.toml`). Only a run
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
-Tools: ngspice 45 with d_cosim and Icarus (ivlng), xschem, Icarus Verilog, Yosys,
-Python 3 with NumPy, and the SKY130 PDK under `$PDK_ROOT` (sky130A).
+Tools: ngspice 45 with d_cosim and Icarus (ivlng), xschem, Icarus Verilog,
+Verilator, Yosys, Python 3 with NumPy, and the SKY130 PDK under `$PDK_ROOT`
+(sky130A).

@@ -66,35 +66,26 @@ write GAIN in automatic mode. A refused write changes nothing and sets an error.
 
 ## Performance
 
-Figures from the schematic, `signoff run signoff/pll.toml` on a clean clone
-(2026-12-21). Worst value over tt, ss and ff
-and over both temperature ends where the bench runs at both.
+The rows of the specification, with their limits and every corner, are in the
+README's results table. The figures below are the ones that no row holds, from
+the same clean-clone run (2026-12-21).
 
-| parameter | value | conditions | source |
-|---|---|---|---|
-| DCO lowest frequency | 0.38 to 0.69 GHz (limit at most 0.8) | slowest band, fine 0 | dco bench |
-| DCO highest frequency | 1.29 to 2.07 GHz (limit at least 1.2) | fastest band, fine 127 | dco bench |
-| adjacent band overlap | at least 68 % (limit 20 %) | bands reaching into 0.8 to 1.2 GHz | dco bench |
-| fine step near 1.2 GHz | 1.53 MHz (ss), 1.76 MHz (tt), 1.93 MHz (ff) | band holding 1.2 GHz | loop bench fit |
-| divider | no miscount, N = 16 to 24 at 0.7, 1.0 and 1.35 GHz | R_hi load, every corner | div bench |
-| prescaler range | 0.51 to 1.66 GHz or wider | R_hi load | div bench |
-| TDC step D | 30.4 ps (tt), 39.1 ps (ss), 24.2 ps (ff) | | tdc bench |
-| TDC mid-code offset | -0.35 to 0.18 LSB | | tdc bench |
-| TDC DNL under mismatch | 0.63 LSB in 1 of 10 samples (limit 0.5, not met) | tt | tdc bench |
-| lock, loop bench | locked at tt, ss and ff | N = 24, manual mode, 200 ps step | loop bench, two-run form |
-| lock flag after the step | 1.80 to 2.40 us into the 3 us run | | loop bench, settling run |
-| reference spur | -46.3 dBc (tt), -60.0 dBc (ss), -47.6 dBc (ff) | 1.2 GHz | loop bench, ten-cycle run |
-| power | 10.7 mW (limit 20) | tt, 1.2 GHz, 200 fF load | loop bench, ten-cycle run; the logic's 1.5 mW is the plan's figure |
-
-Bandwidth, peaking, jitter, cold-start time and the phase error through a
-temperature ramp come from the model, which is not built yet.
+| parameter | tt | ss | ff | source |
+|---|---|---|---|---|
+| TDC step D (ps) | 30.4 | 39.2 | 24.2 | tdc bench, schematic |
+| fine step at the band holding 1.2 GHz (MHz) | 1.71 | 1.37 | 1.92 | loop bench fit, schematic |
+| prescaler load picked by load select | R_hi | R_hi | R_hi | loop bench, schematic |
+| correction of run (a) minus (b) over Kp c Kf | 1.08 | 1.09 | 0.88 | loop bench, schematic |
+| analog power in lock at 1.2 GHz (mW) | 9.2 | 7.5 | 11.6 | loop bench, schematic, run (b) |
+| gain reached by GAIN_CAL over the true gain | 1.056 | 0.985 | 1.114 | model bench, model |
 
 ## Plots
 
 ![DCO tuning at tt](plots/tuning_tt.png)
 
 DCO frequency of every band at both ends of the fine code, at tt, -40 and
-125 C (schematic, dco bench).
+125 C (schematic, dco bench). The same plots at ss and ff are
+`plots/tuning_ss.png` and `plots/tuning_ff.png`.
 
 ![Loop at tt](plots/lock_tt.png)
 
@@ -103,5 +94,14 @@ Phase error of the divider against the reference in the loop bench at tt
 dividers: the 200 ps reference step at 0.2 us. Right, ten reference cycles on
 transistors, started with the divider 100 ps late.
 
-Plots of phase noise by source and of the prescaler's layout come with the noise
-budget and the layout, which are not built yet.
+![Cold start at tt](plots/cold_start_tt.png)
+
+Cold start from reset in the model at tt, N = 24: band search, load select, fine
+FLL, acquisition, GAIN_CAL, step calibration and lock (model bench).
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
+
+Phase noise by source at tt, an estimate from simulated sensitivities and device
+noise through the loop's transfer (model bench, noise budget).
+
+The plot of the prescaler's layout comes with the drawn prescaler.

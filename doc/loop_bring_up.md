@@ -128,14 +128,8 @@ of them allow.
 
 ## Results
 
-Figures from `signoff sim signoff/pll.toml loop --corner tt` (then ss and ff),
-one corner at a time, schematic. At ff every figure comes from the bench as it
-stands. At tt and ss the settling run still had the divider oscillators of the
-failure note on them, so its figures there (marked *) are from that model and
-wait for the next run. The transistor figures (load select, the fit, the pair,
-the spur, the power and the model pair) do not use the model. At ff the run
-with the divider oscillators gave the same transistor figures to the last
-digit, and its settling run did not lock.
+Figures from the loop bench in `signoff run signoff/pll.toml` on a clean clone
+(2026-12-21), schematic, with every bench of the sign-off running beside it.
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -145,15 +139,15 @@ digit, and its settling run did not lock.
 | GAIN | 0x452B | 0x7046 | 0x311E |
 | whole deck against the fit (MHz) | -0.445 | -0.234 | -0.442 |
 | `load_selected` | 0 (R_hi) | 0 (R_hi) | 0 (R_hi) |
-| settling run: lock flag up (us) | 2.80 * | 2.86 * | 2.68 |
-| settling run: within 30 ps after the step (us) | 1.34 * | 2.76 * | 1.60 |
+| settling run: lock flag up (us) | 1.76 | 1.72 | 2.68 |
+| settling run: within 30 ps after the step (us) | 1.34 | 0.36 | 1.60 |
 | `count_errors_a`, `count_errors_b` | 0, 0 | 0, 0 | 0, 0 |
 | first phase error of (a), (b) (ps) | +105.2, +4.6 | +102.4, +2.0 | +80.6, -19.8 |
 | first code of (a) beyond (b) | -3 | -2 | -4 |
 | correction (MHz) | +0.464 | +0.408 | +0.394 |
 | predicted from the codes (MHz), ratio | +0.449, 1.035 | +0.388, 1.050 | +0.420, 0.938 |
 | Kp c Kf (MHz), ratio | +0.432, 1.075 | +0.374, 1.091 | +0.449, 0.876 |
-| `locked` | 1 * | 1 * | 1 |
+| `locked` | 1 | 1 | 1 |
 | `spur_dbc` | -54.0 | -60.9 | -49.7 |
 | `power_mw`: VDD + VDDO + logic plan | 3.41 + 5.76 + 1.5 = 10.67 | 3.20 + 4.28 + 1.5 = 8.98 | 3.69 + 7.88 + 1.5 = 13.07 |
 | `agree_pct` | 7.8 | 6.2 | 3.7 |
@@ -162,24 +156,24 @@ At ff the (b) run's first divider edge came 19.8 ps early, about one TDC step,
 where tt and ss came within 5 ps; the cause was not traced. The correction and
 the agreement use (a) minus (b), so the offset does not enter them.
 
-CPU minutes of each step, from the same runs, beside other simulations on the
-machine (so the wall minutes are high):
+CPU minutes of each step, from the same runs, with the whole sign-off on the
+machine:
 
 | step | tt | ss | ff |
 |---|---|---|---|
-| band sweep | 1.3 | 1.6 | 1.4 |
-| fit | 0.7 | 4.9 | 0.8 |
-| TDC line | 0.3 | 0.4 | 0.3 |
-| load select | 1.4 | 1.8 | 1.9 |
-| held and free runs | 1.3 | 1.6 | 2.3 |
-| settling run | 11.8 * | 12.4 * | 15.7 |
-| pair (a), (b) | 9.9, 10.0 | 9.0, 8.5 | 12.6, 12.7 |
-| `run_minutes` | 36.8 | 40.3 | 47.6 |
-| `wall_minutes` | 14.3 | 19.1 | 18.4 |
+| band sweep | 2.3 | 1.8 | 2.6 |
+| fit | 1.3 | 6.2 | 1.4 |
+| TDC line | 0.5 | 0.4 | 0.5 |
+| load select | 2.4 | 2.5 | 2.7 |
+| held and free runs | 2.1 | 2.1 | 2.8 |
+| settling run | 17.1 | 16.9 | 18.2 |
+| pair (a), (b) | 12.2, 12.2 | 10.7, 10.7 | 14.3, 14.1 |
+| `run_minutes` | 50.1 | 51.5 | 56.5 |
+| `wall_minutes` | 34.4 | 39.4 | 37.1 |
 
 At ss the fit ran five times, because the bias was still ringing after the
-sweep (nbias moved 13.9 and then 3.0 mV in the 20 ns before the snapshot). The
-bench takes 37 to 48 CPU minutes a corner, most of it in the pair (17 to 25)
+sweep (nbias moved 13.9 and then 3.0 mV in the 20 ns before the snapshot). Alone on the machine the
+bench took 37 to 48 CPU minutes a corner, most of it in the pair (17 to 25)
 and the settling run (12 to 16). Neither a longer step limit nor a looser truncation tolerance shortened the
 whole deck (its steps are set by the ring's edges), and the settling run's
 time goes to the transistors of the TDC and reference buffer.
