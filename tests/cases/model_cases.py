@@ -136,6 +136,16 @@ def write(name, data):
     return path
 
 
+def slowest_at(f_start):
+    """The ff set with every band scaled so the slowest starts at f_start at fine 0 at 125 C."""
+    data = corner_set("ff")
+    for table in ("f_fine0_hz", "f_fine127_hz"):
+        data["dco"][table] = [[f * f_start / 0.645e9 for f in row] for row in data["dco"][table]]
+    data["source"] = f"the ff set with every band scaled so the slowest starts at {f_start / 1e9:.2f} GHz " \
+        f"at fine 0 at 125 C; " + data["source"]
+    return data
+
+
 def main():
     for corner in ("tt", "ss", "ff"):
         write(corner, corner_set(corner))
@@ -156,21 +166,11 @@ def main():
     write("top_edge", data)
 
     # the slowest band starts at 0.85 GHz at fine 0: N = 16 is below it (error 3)
-    data = corner_set("ff")
-    for table in ("f_fine0_hz", "f_fine127_hz"):
-        data["dco"][table] = [[f * 0.85e9 / 0.645e9 for f in row] for row in data["dco"][table]]
-    data["source"] = "the ff set with every band scaled so the slowest starts at 0.85 GHz at fine 0 at 125 C; " \
-        + data["source"]
-    write("bottom_high", data)
+    write("bottom_high", slowest_at(0.85e9))
 
     # the slowest band starts at 0.78 GHz at fine 0 at 125 C, so 0.8 GHz needs
     # fine near 15: the mirror of top_edge
-    data = corner_set("ff")
-    for table in ("f_fine0_hz", "f_fine127_hz"):
-        data["dco"][table] = [[f * 0.78e9 / 0.645e9 for f in row] for row in data["dco"][table]]
-    data["source"] = "the ff set with every band scaled so the slowest starts at 0.78 GHz at fine 0 at 125 C; " \
-        + data["source"]
-    write("bottom_edge", data)
+    write("bottom_edge", slowest_at(0.78e9))
 
     # neither load divides right at 1.2 GHz, the target of N = 24: load select fails (error 4)
     data = corner_set("tt")
