@@ -158,16 +158,6 @@ def timed(function, *args):
     return measured(function, *args)[1]
 
 
-def mean_value(t, wave, start=None, stop=None):
-    """Time average of a sampled waveform over [start, stop], trapezoidal between samples."""
-    start = t[0] if start is None else start
-    stop = t[-1] if stop is None else stop
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, wave)], wave[inside], [np.interp(stop, t, wave)]))
-    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (stop - start))
-
-
 def read_raw(path):
     """Vector names and values (points by vectors) of a binary ngspice raw file of real data."""
     blob = pathlib.Path(path).read_bytes()
@@ -247,7 +237,8 @@ def run_oscillator(corner, segments, span, start, name, ratio=None, tmax=None):
     column = {name: data[:, index] for index, name in enumerate(names)}
     return {"clock": edges.crossings(t, column["v(clk_out)"], half, "rise"),
             "divider": edges.crossings(t, column["v(div_clk)"], half, "rise"),
-            "currents": [-mean_value(t, column[f"i({source})"], t[-1] - T_REF) for source in ("vdd", "vddo")],
+            "currents": [-power.window_mean(t, column[f"i({source})"], t[-1] - T_REF, t[-1])
+                         for source in ("vdd", "vddo")],
             "names": names, "data": data}
 
 
@@ -548,10 +539,10 @@ def free_run(corner, fit, logic, state, lead):
     clock_rise = edges.crossings(t, clock, corner.vdd / 2, "rise")
     window = (edge, clock_rise[-1])
     made = phase.mean_frequency(clock_rise, *window)
-    units = sum(mean_value(t, wave, *window) for wave in dither) / corner.vdd
+    units = sum(power.window_mean(t, wave, *window) for wave in dither) / corner.vdd
     code = int(np.floor(fit.preset)) + units
     offset = made - (fit.f_at + fit.kf * (code - fit.code_at))
-    currents = [-mean_value(t, wave, *window) for wave in (supply, ring)]
+    currents = [-power.window_mean(t, wave, *window) for wave in (supply, ring)]
     print(f"# free run: divider edge {edge * 1e9:.4f} ns; DCO {made / 1e9:.6f} GHz at code {code:.3f}, "
           f"{offset / 1e6:+.3f} MHz from the fit; {minutes:.1f} CPU minutes")
     return edge, offset, currents, minutes

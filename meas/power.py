@@ -9,6 +9,14 @@ import numpy as np
 from meas.edges import read_wrdata
 
 
+def window_mean(t, wave, start, stop):
+    """Time average of a sampled waveform over [start, stop], trapezoidal, the window ends interpolated."""
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, wave)], wave[inside], [np.interp(stop, t, wave)]))
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
 def average_power_mw(t, current, vdd, start, stop, sign=-1):
     """Mean of sign * vdd * current over [start, stop] in mW, by the trapezoidal rule.
 
@@ -34,13 +42,7 @@ def average_power_mw(t, current, vdd, start, stop, sign=-1):
     if start < t[0] or stop > t[-1]:
         raise ValueError(f"the window [{start:g}, {stop:g}] s is outside the run [{t[0]:g}, {t[-1]:g}] s")
 
-    # window ends interpolated, samples between kept
-    power = sign * vdd * current
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, power)], power[inside], [np.interp(stop, t, power)]))
-    energy = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2)
-    return float(energy / (stop - start) * 1e3)
+    return window_mean(t, sign * vdd * current, start, stop) * 1e3
 
 
 def supply_power_mw(t, currents, vdd, start, stop):

@@ -9,6 +9,14 @@ import numpy as np
 from meas import power
 
 
+class WindowMean(unittest.TestCase):
+    def test_ramp_between_samples(self):
+        t = np.array([0.0, 1.0, 2.0, 4.0])
+        # the mean of t over [0.5, 3] is 1.75
+        self.assertAlmostEqual(power.window_mean(t, t, 0.5, 3.0), 1.75, places=12)
+        self.assertAlmostEqual(power.window_mean(t, 2 * t, 0.5, 3.0), 3.5, places=12)
+
+
 class AveragePower(unittest.TestCase):
     def setUp(self):
         self.t = np.linspace(0, 1e-6, 101)
