@@ -11,8 +11,13 @@ vtdc VDDTDC 0 {vdd}
 * The flops' hold nodes carry a few fC, far below the default charge tolerance of 10 fC, so
 * the time step ignored them and the held levels jittered by 20 mV from point to point.
 * bypass skips devices whose terminals have not moved; against a run without it, every
-* threshold moved by less than 0.2 ps and the run took a fifth less CPU.
+* threshold moved by less than 0.2 ps and the run took a fifth less CPU. ngspice's default
+* solver (Sparse) stays: KLU took a fifth less CPU at tt but moved two of the 16 thresholds
+* by a bracket (4.3 and 3.5 ps) and D by 0.26 ps.
 .option reltol=1e-3 chgtol=1e-16 bypass=1
+
+* the kit's mismatch switch, 1 in a mismatch sample
+.csparam mismatch = {MC_MM_SWITCH}
 
 * reference: 50 MHz from 50 ohm into a 1 pF pad
 * The source starts high, so the operating point holds the arbiter's first flop clear. Its edges
@@ -144,13 +149,22 @@ meas tran tdc_current avg i(vtdc) from=$&from to=$&till
 let tdc_power_uw = -tdc_current*supply*1e6
 echo "tdc_power_uw = $&tdc_power_uw"
 
-echo "# phase_s q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 late" > tdc_sweep.txt
+* A mismatch sample runs the threshold search alone: the mismatch rows read only the offset
+* and the DNL, and saturation and the arbiter are judged at the corners.
+if mismatch = 0
+  echo "# sweep: full" > tdc_sweep.txt
+else
+  echo "# sweep: thresholds" > tdc_sweep.txt
+end
+echo "# phase_s q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 late" >> tdc_sweep.txt
 
 * Pass 0 places the even points, the saturation points and the arbiter points, and passes 1
 * and 2 halve each threshold's bracket with one placed edge a threshold. Slot n puts its
 * divider edge at phase planned[n] to reference edge n + 1. The arbiter points rise, so no
 * pulse overlaps the one before it. Edge 1 needs no warm-up: at the operating point the
 * reference is high, the arbiter clear and the flops hold a decision on the idle line.
+* Every slot keeps the full 20 ns period: with 5 ns from the flops' reset to the next sample
+* the thresholds moved by 0.17 ps on average, with 3.3 ns by 0.5 ps.
 foreach pass 0 1 2
   destroy all
   let half = found[0]
@@ -164,23 +178,25 @@ foreach pass 0 1 2
       let planned[n] = (n/perstep - inner)*step
       let n = n + 1
     end
-    let m = 0
-    while m < 4
-      let planned[n] = -outer[m]*step
-      let n = n + 1
-      let planned[n] = outer[m]*step
-      let n = n + 1
-      let m = m + 1
-    end
-    let m = 0
-    while m < 16
-      if m < 10
-        let planned[n] = arbfirst + m*arbstep
-      else
-        let planned[n] = leadfirst + (m - 10)*leadstep
+    if mismatch = 0
+      let m = 0
+      while m < 4
+        let planned[n] = -outer[m]*step
+        let n = n + 1
+        let planned[n] = outer[m]*step
+        let n = n + 1
+        let m = m + 1
       end
-      let n = n + 1
-      let m = m + 1
+      let m = 0
+      while m < 16
+        if m < 10
+          let planned[n] = arbfirst + m*arbstep
+        else
+          let planned[n] = leadfirst + (m - 10)*leadstep
+        end
+        let n = n + 1
+        let m = m + 1
+      end
     end
     let points = n
   else

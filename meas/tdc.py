@@ -12,19 +12,27 @@ CODE_WINDOW = 1e-9
 RESOLUTION_STEPS = 0.125
 # a bit may flicker this close to its own threshold (decision noise) without counting as a code error
 FLICKER_STEPS = 0.25
+# a full sweep adds the saturation and arbiter points to the threshold search
+PLANS = ("full", "thresholds")
 
 
 def read_sweep(path):
-    """(phase, bits, late) of a sweep file, sorted by phase.
+    """(phase, bits, late, plan) of a sweep file, sorted by phase.
 
-    A row is the phase error at the TDC ports (divider edge minus reference
-    edge, in s), q0..q15 and late. Bit k falls from 1 to 0 as the divider edge
-    moves later than its threshold T_k, so T_0 is the latest threshold.
+    The file opens with "# sweep: full" or "# sweep: thresholds", the plan of the
+    bench's run. A row is the phase error at the TDC ports (divider edge minus
+    reference edge, in s), q0..q15 and late. Bit k falls from 1 to 0 as the divider
+    edge moves later than its threshold T_k, so T_0 is the latest threshold.
     """
     try:
+        with open(path) as stream:
+            first = stream.readline()
         data = np.loadtxt(path, comments="#", ndmin=2)
     except (OSError, ValueError) as error:
         raise ValueError(f"{path}: not a sweep table ({error})") from None
+    plan = first.removeprefix("# sweep:").strip() if first.startswith("# sweep:") else None
+    if plan not in PLANS:
+        raise ValueError(f"{path}: the first line must name the plan, one of " + ", ".join(f"'# sweep: {name}'" for name in PLANS))
     if data.shape[0] < 2 or data.shape[1] != BITS + 2:
         raise ValueError(f"{path}: expected rows of phase, {BITS} bits and late, got {data.shape[1]} columns")
     if not np.all(np.isfinite(data)):
@@ -34,7 +42,7 @@ def read_sweep(path):
         raise ValueError(f"{path}: bits must be 0 or 1")
     order = np.argsort(data[:, 0], kind="stable")
     data = data[order]
-    return data[:, 0], data[:, 1:BITS + 1].astype(int), data[:, BITS + 1].astype(int)
+    return data[:, 0], data[:, 1:BITS + 1].astype(int), data[:, BITS + 1].astype(int), plan
 
 
 def splits(bits):
@@ -82,32 +90,49 @@ def is_thermometer(row):
     return not np.any(np.diff(row) > 0)
 
 
-def analyse(phase, bits, late):
+def analyse(phase, bits, late, plan="full"):
     """The bench's figures as a dict.
 
     A code error is a bubble, thresholds out of order, a bit that disagrees
     with its threshold further than a quarter step from it, or a code short of
-    +-8 beyond eight steps from mid-code.
+    +-8 beyond eight steps from mid-code. A sweep of the thresholds alone gives
+    the offset, the step and the DNL, and every bit must fall inside it.
     """
+    if plan not in PLANS:
+        raise ValueError(f"unknown sweep plan {plan!r}")
     order = np.argsort(phase, kind="stable")
     phase, bits, late = phase[order], bits[order], late[order]
     window = np.abs(phase) <= CODE_WINDOW
     if np.count_nonzero(window) < 2 * BITS:
         raise ValueError(f"only {np.count_nonzero(window)} points within {CODE_WINDOW:g} s of zero")
     sweep_phase, sweep_bits = phase[window], bits[window]
+    if plan == "thresholds":
+        split = splits(sweep_bits)
+        short = np.flatnonzero((split == 0) | (split == sweep_phase.size))
+        if short.size:
+            raise ValueError(f"bits {short.tolist()} do not fall inside the sweep")
     edges = thresholds(sweep_phase, sweep_bits)
     step = (edges[0] - edges[-1]) / (BITS - 1)
     if step <= 0:
         raise ValueError("the code rises with the phase error: no step can be measured")
+    # the bench places its points by the line's own stage delay, a few per cent off this step
+    if widest_bracket(sweep_phase, sweep_bits) > 1.1 * RESOLUTION_STEPS * step:
+        raise ValueError(f"a threshold lies between points more than {RESOLUTION_STEPS:g} step apart")
     middle = edges.mean()
+    widths = edges[:-1] - edges[1:]
+    figures = {
+        "offset_lsb": middle / step,
+        "dnl_max_lsb": float(np.max(np.abs(widths / step - 1))),
+        "step_ps": step * 1e12,
+    }
+
+    if plan == "thresholds":
+        return figures
 
     # code sweep: -12..+12 steps about zero
     inside = np.abs(sweep_phase) <= 12.5 * step
     if sweep_phase[inside].min() > -12 * step or sweep_phase[inside].max() < 12 * step:
         raise ValueError("the code sweep does not reach 12 steps on both sides")
-    # the bench places its points by the line's own stage delay, a few per cent off this step
-    if widest_bracket(sweep_phase, sweep_bits) > 1.1 * RESOLUTION_STEPS * step:
-        raise ValueError(f"a threshold lies between points more than {RESOLUTION_STEPS:g} step apart")
     code_phase, code_bits = sweep_phase[inside], sweep_bits[inside]
     codes = code_bits.sum(axis=1) - BITS // 2
     expected = (code_phase[:, None] < edges[None, :]).astype(int)
@@ -127,13 +152,12 @@ def analyse(phase, bits, late):
     saturated = ~outside & window & (np.abs(codes_all) == BITS // 2)
     arb_wrong = (outside & (late != truth)) | (saturated & (late != (codes_all < 0)))
 
-    widths = edges[:-1] - edges[1:]
     return {
-        "offset_lsb": middle / step,
+        "offset_lsb": figures["offset_lsb"],
         "code_errors": int(np.count_nonzero(wrong)) + disorder,
-        "dnl_max_lsb": float(np.max(np.abs(widths / step - 1))),
+        "dnl_max_lsb": figures["dnl_max_lsb"],
         "arb_errors": int(np.count_nonzero(arb_wrong)),
-        "step_ps": step * 1e12,
+        "step_ps": figures["step_ps"],
     }
 
 

@@ -26,10 +26,11 @@ def sweep(edges, late_at=10e-12, per_step=8, step=STEP, extra=()):
     return phase, bits, late
 
 
-def searched(edges, halvings=3, short=None, step=STEP):
-    """The bench's plan: an even sweep at half a step over +-12.5 steps, then halvings of each
-    threshold's bracket. Threshold `short` gets one halving less."""
-    phase = np.arange(-25, 26) * step / 2
+def searched(edges, halvings=3, short=None, step=STEP, reach=12.5, arbiter=True):
+    """The bench's plan: an even sweep at half a step over +-reach steps, then halvings of each
+    threshold's bracket, and the arbiter points. Threshold `short` gets one halving less."""
+    count = int(round(2 * reach))
+    phase = np.arange(-count, count + 1) * step / 2
     bits = (phase[:, None] < edges[None, :]).astype(int)
     ones = bits.sum(axis=0)
     below, above = phase[0] + (ones - 1) * step / 2, phase[0] + ones * step / 2
@@ -41,7 +42,9 @@ def searched(edges, halvings=3, short=None, step=STEP):
         below = np.where(passed & keep, probe, below)
         above = np.where(~passed & keep, probe, above)
         rows.append(probe[keep])
-    phase = np.concatenate(rows + [np.array([-9.5e-9, -3.6e-9, -3.5e-9, 3.5e-9, 9.5e-9])])
+    if arbiter:
+        rows.append(np.array([-9.5e-9, -3.6e-9, -3.5e-9, 3.5e-9, 9.5e-9]))
+    phase = np.concatenate(rows)
     bits = (phase[:, None] < edges[None, :]).astype(int)
     return phase, bits, (phase > 10e-12).astype(int)
 
@@ -53,8 +56,8 @@ def write(rows):
     return path
 
 
-def as_text(phase, bits, late):
-    lines = ["# phase_s q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 late"]
+def as_text(phase, bits, late, plan="full"):
+    lines = [f"# sweep: {plan}", "# phase_s q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 late"]
     for p, row, bit in zip(phase, bits, late):
         lines.append(f"{p:.6g} " + " ".join(str(b) for b in row) + f" {bit}")
     return "\n".join(lines) + "\n"
@@ -127,6 +130,27 @@ class Transfer(unittest.TestCase):
         with self.assertRaises(ValueError):
             tdc.analyse(*searched(ideal_edges(), halvings=2, short=9))
 
+    def test_threshold_search_alone(self):
+        # the mismatch samples' plan: +-8.5 steps at half a step and two halvings, no saturation
+        # or arbiter points; code 0 is 1.25 steps wide and code 5 0.75 steps
+        edges = ideal_edges(0.3)
+        edges[:8] += 0.25 * STEP
+        edges[:3] -= 0.25 * STEP
+        figures = tdc.analyse(*searched(edges, halvings=2, reach=8.5, arbiter=False), plan="thresholds")
+        self.assertEqual(sorted(figures), ["dnl_max_lsb", "offset_lsb", "step_ps"])
+        self.assertAlmostEqual(figures["dnl_max_lsb"], 0.25, delta=0.07)
+        self.assertAlmostEqual(figures["offset_lsb"], 0.3 + (8 - 3) * 0.25 / 16, delta=0.07)
+        self.assertAlmostEqual(figures["step_ps"], 30.0, delta=1.0)
+
+    def test_threshold_search_misses_a_bit(self):
+        # an offset of 1.6 steps puts bit 0 past the sweep and past the halvings beyond its end
+        with self.assertRaises(ValueError):
+            tdc.analyse(*searched(ideal_edges(1.6), halvings=2, reach=8.5, arbiter=False), plan="thresholds")
+
+    def test_threshold_search_is_not_a_full_sweep(self):
+        with self.assertRaises(ValueError):
+            tdc.analyse(*searched(ideal_edges(), halvings=2, reach=8.5, arbiter=False), plan="full")
+
     def test_swapped_code_sign_fails(self):
         phase, bits, late = sweep(ideal_edges())
         with self.assertRaises(ValueError):
@@ -163,6 +187,23 @@ class Input(unittest.TestCase):
         self.assertEqual(code, 0)
         for name in ("offset_lsb", "code_errors", "dnl_max_lsb", "arb_errors", "step_ps"):
             self.assertRegex(out, rf"(?m)^{name} = \S+$")
+
+    def test_prints_threshold_figures_alone(self):
+        path = write(as_text(*searched(ideal_edges(), halvings=2, reach=8.5, arbiter=False), plan="thresholds"))
+        self.addCleanup(os.remove, path)
+        code, out = self.run_main(path)
+        self.assertEqual(code, 0)
+        for name in ("offset_lsb", "dnl_max_lsb", "step_ps"):
+            self.assertRegex(out, rf"(?m)^{name} = \S+$")
+        self.assertNotIn("code_errors", out)
+        self.assertNotIn("arb_errors", out)
+
+    def test_plan_line_is_required(self):
+        text = as_text(*sweep(ideal_edges())).split("\n")
+        for bad in (text[1:], ["# sweep: quick"] + text[1:], text[1:2] + text[0:1] + text[2:]):
+            path = write("\n".join(bad))
+            self.addCleanup(os.remove, path)
+            self.assertEqual(self.run_main(path)[0], 1)
 
     def test_missing_file_fails(self):
         self.assertEqual(self.run_main("/nonexistent/tdc_sweep.txt")[0], 1)

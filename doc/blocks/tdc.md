@@ -155,6 +155,13 @@ passes follow. In each, every reference edge sees one divider edge at a chosen p
 - The second and third passes have 16 edges each, one at the middle of each threshold's
   bracket, so every bracket ends 1/8 step wide.
 
+A mismatch sample runs the threshold search alone: its first pass stops after the 35
+even points. The mismatch rows read only the offset and the DNL, and the saturation and
+arbiter rows are judged at the corners, so the saturation and arbiter points are left
+out there. The deck reads the kit's mismatch switch (`MC_MM_SWITCH`) to tell the two
+apart and writes the plan at the top of the sweep file (`# sweep: full` or
+`# sweep: thresholds`).
+
 Between passes the divider source's corner list is replaced with `alter`, which keeps
 every digit of the edge times and needs no reset. q and late are read 0.5 ns before the
 next reference edge, and the phase of each edge is its planned value plus the common
@@ -167,7 +174,8 @@ a quarter step of its own threshold does not count), and arbiter errors (late ag
 the sign of the error beyond eight steps, or against the saturated code inside them). It
 refuses a sweep in which any threshold lies between points more than 1/8 step apart.
 With brackets of 1/8 step each threshold is read to within 1/16 step, so a code width,
-and with it the DNL, is read to within 1/8 step.
+and with it the DNL, is read to within 1/8 step. From a threshold sweep it gives the
+offset, D and the DNL only, and it refuses one in which a bit does not fall.
 
 The bench runs with `reltol=1e-3 chgtol=1e-16 bypass=1`. With ngspice's default charge
 tolerance of 10 fC the time step ignored the flops' hold nodes (about 1 fC), and the held
@@ -177,11 +185,46 @@ and read the nominal DNL at tt as 0.24 LSB for 0.14, so it is not used. bypass s
 devices whose terminals have not moved; against a run without it, every threshold moved
 by less than 0.2 ps.
 
-A run takes about 7 CPU minutes at tt (6.9 for the nominal run, 6.6 for sample 1),
-nearly all of it in about 360 time points for each reference period, at the four edges
-of the period. The tt run with its ten samples took 84 CPU minutes, and the
-bench at three corners with ten samples about 100, more than CI's share for it. The record of the row's third
-attempt gives the bench it replaced and the time of each.
+A run at a corner takes 6 to 9 CPU minutes (372 s for the nominal run at tt on a
+lightly loaded machine, 516 s on a loaded one), nearly all of it in about 350 time
+points for each reference period. Each edge that runs down the line costs about 90 of
+them, at steps of about 6.5 ps, so the divider's rise (with the reference's rise and
+the decisions), the divider's fall 3.33 ns later and the reference's fall with the
+flops' reset take nearly all the points. The step on the idle line is already 0.4 to
+1 ns, and idle time costs about 25 points a period. A mismatch sample, with 67 periods
+after the pre-run in place of 91, takes three quarters of a corner's time: 389 s
+against 516 s for the nominal run at tt, the two run side by side on a loaded machine.
+At the lightly loaded rate the bench at three corners with ten samples comes to about
+66 CPU minutes, against about 81 with the full sweep in every sample.
+
+The corners' sweeps are unchanged: the nominal runs at tt and ff read every row of the
+README's clean-clone run bit for bit. On samples 1 and 6 the threshold sweep read the
+same bits in every period of the halving passes. Only the common shift of the first
+pass moved, because it is now averaged over the 35 even points alone (by 0.07 ps on
+sample 1), and the figures moved by at most 0.003 (offset and DNL in LSB, D in ps).
+The table under Measured gives both.
+
+The following were tried to shorten a run and not used. Each ran the 32 edges of the
+two halving passes of the nominal run at tt, against the same edges with the bench as
+it is. A threshold's move is read from the probed flop's held difference at the instant
+fire falls (110 to 180 mV/ps) and from the period's own edge crossings, so it is not
+limited to the 1/8-step brackets.
+
+| change | time points | threshold moves |
+|---|---|---|
+| largest step 5 ns for 1 ns | 2.3 % fewer | 0.29 ps rms, the bench's own scatter |
+| KLU in place of Sparse | 0.4 % more, 17 % less CPU | 0.29 ps rms |
+| 10 ns reference period | 3 % fewer | 0.17 ps on average |
+| 6.67 ns period, the divider's fall on the reference's fall | 18 % fewer | 0.51 ps on average, 0.64 ps rms |
+| `trtol=14` | 26 % fewer | 1.2 ps rms, up to 2.9 ps |
+| `chgtol=1e-15` | 37 % fewer | 1.1 ps rms, up to 2.8 ps |
+| `method=gear` | 56 % more | 0.5 ps rms |
+
+A shorter period leaves the flops less time between their reset and the next sample,
+and the thresholds move with it (see tdc-bench-short-slots). KLU was then run as the
+whole bench at tt and on sample 1. It took 9 % less CPU, and at tt it read offset
+0.209 LSB for 0.220, DNL 0.129 LSB for 0.136 and D 30.16 ps for 30.42, but two of the
+16 thresholds moved by a bracket (4.3 and 3.5 ps), so the bench keeps Sparse.
 
 ## Measured
 
@@ -196,7 +239,18 @@ bench above, no mismatch unless stated.
 | tt, mismatch, 10 samples | 0.11 to 0.29 | 0 | 0.13 to 0.27 | 0 | 30.2 to 30.8 |
 
 The limits are the specification's: offset within plus or minus 1 LSB, no code errors,
-DNL under mismatch at most 0.5 LSB, and no arbiter errors.
+DNL under mismatch at most 0.5 LSB, and no arbiter errors. These runs had the full
+sweep in every sample, so the mismatch row's code and arbiter errors come from them.
+With the threshold sweep the samples give the offset, the DNL and D alone. The corners'
+figures above are unchanged bit for bit (tt and ff were rerun), and samples 1 and 6
+read, by run:
+
+| run | offset (LSB) | DNL (LSB) | D (ps) |
+|---|---|---|---|
+| tt, sample 1, full sweep | 0.1792 | 0.2639 | 30.702 |
+| tt, sample 1, threshold sweep | 0.1796 | 0.2627 | 30.700 |
+| tt, sample 6, full sweep | 0.2393 | 0.1250 | 30.202 |
+| tt, sample 6, threshold sweep | 0.2393 | 0.1250 | 30.202 |
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
