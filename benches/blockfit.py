@@ -25,13 +25,24 @@ F_TARGET = 1.2e9
 STEPS_PER_CYCLE = 50
 TMAX = 1 / F_TARGET / STEPS_PER_CYCLE
 
-# code steps of the DCO sweep, in cycles of the ring; each is read over its last two
-# periods, an even count because the caldiv's first flop makes odd and even periods differ
-STARTUP_CYCLES = 12
-BAND_CYCLES = 4
+# Code steps of the DCO sweep, in cycles of the ring. Every step is read over its periods
+# after the first SETTLE_CYCLES: the cycle of the code change, and the next, which is up to
+# 3 % off after a fine step down. From the third on, a band step is within 3e-4, which its
+# one period resolves. The time grid leaves up to 4e-4 on single periods, so the curve
+# steps read four and the dither pair eight, where two left the dither unit 3 % off.
+SETTLE_CYCLES = 2
+STARTUP_CYCLES = 4
+BAND_CYCLES = 3
 CURVE_CYCLES = 6
+DITHER_CYCLES = 10
 CURVE_BAND = 16
-READ_PERIODS = 2
+
+# The logic drives every code pin through a kit buf_2, whose output holds 0.74 kOhm low and
+# 2.4 kOhm high (tt, 27 C). The sweep puts a resistor of that order in its place, because
+# the ring couples into the pins: held straight, the fine curve moved by up to 1 %.
+PIN_RESISTANCE = 1.5e3
+# the caldiv's clock input takes 6.5 fC a rising edge at 1.8 V, at both temperature ends
+CALDIV_INPUT = 3.6e-15
 
 # The fine curve is read at whole codes on both sides of every carry into the
 # upper three bits, because the bank's frequency is not a sum of bit steps:
@@ -79,9 +90,10 @@ def dco_schedule():
     """
     curve = []
     for fine in CURVE_CODES:
-        curve.append((CURVE_BAND, fine, 0, CURVE_CYCLES, "curve"))
         if fine == DITHER_CODE:
-            curve.append((CURVE_BAND, fine, 1, CURVE_CYCLES, "dither"))
+            curve += [(CURVE_BAND, fine, 0, DITHER_CYCLES, "curve"), (CURVE_BAND, fine, 1, DITHER_CYCLES, "dither")]
+        else:
+            curve.append((CURVE_BAND, fine, 0, CURVE_CYCLES, "curve"))
     steps = []
     for band in range(BANDS):
         fines = (0, FINE_TOP) if band % 2 == 0 else (FINE_TOP, 0)
@@ -111,25 +123,29 @@ def state_table(steps):
     return "\n".join(lines) + "\n"
 
 
-def dco_circuit(corner, temp, title, buffered=True):
-    """The DCO with its taps, output load, caldiv and the kit buffers of its pins, inputs l_<pin> open.
+def dco_circuit(corner, temp, title, pins="held", caldiv=True):
+    """The DCO with its taps, output load and caldiv, inputs l_<pin> open.
 
     The prescaler's clock inputs are the caldiv bench's estimate: on a run at
     tt, 27 C, band 26, fine 64, the prescaler on transistors moved the ring by
-    1e-4 of its frequency and took 44 % of the run time. Without buffered, the
-    pins are held straight from the l_<pin> nodes, for runs at one code.
+    1e-4 of its frequency and took 44 % of the run time. With pins "held" each
+    pin is joined to its l_<pin> node, for runs at one code, and with "driven"
+    it is fed through PIN_RESISTANCE. Without caldiv, its clock input's
+    capacitance stands in for it.
     """
+    if pins not in ("held", "driven"):
+        raise ValueError(f"pins must be held or driven, not {pins!r}")
     lines = [f"* {title} at {temp} C", *includes(corner), f".temp {temp}",
              "vdd VDD 0 {vdd}", "vss VSS 0 0",
              "xdco VDD VSS " + " ".join(DCO_PINS) + " ring0 ring1 ring2 dco",
              "xtap VDD VSS ring0 ck ckb tapbuf",
-             "xout VDD VSS ring1 CLK_OUT outbuf", "cload CLK_OUT VSS 200f",
-             "xcal VDD VSS ck fclk caldiv", "cfclk fclk VSS 10f",
-             "cpre ck VSS 23f", "cpreb ckb VSS 23f", "ven l_en 0 {vdd}"]
+             "xout VDD VSS ring1 CLK_OUT outbuf", "cload CLK_OUT VSS 200f"]
+    lines += ["xcal VDD VSS ck fclk caldiv", "cfclk fclk VSS 10f"] if caldiv else [f"ccal ck VSS {CALDIV_INPUT:g}"]
+    lines += ["cpre ck VSS 23f", "cpreb ckb VSS 23f", "ven l_en 0 {vdd}"]
     for pin in DCO_PINS:
         source = {"en": "l_en", "d0": "l_dith", "d1": "l_dith", "d2": "l_dith"}.get(pin, f"l_{pin}")
-        if buffered:
-            lines.append(f"xb{pin} {source} VSS VSS VDD VDD {pin} sky130_fd_sc_hd__buf_2")
+        if pins == "driven":
+            lines.append(f"r{pin}drive {pin} {source} {PIN_RESISTANCE:g}")
         else:
             lines.append(f"v{pin}held {pin} {source} 0")
     return lines
@@ -146,8 +162,11 @@ def dco_deck(corner, temp, table, span, wave):
     A d_state machine clocked by ck stands in for the logic, so every step
     lasts a whole number of ring cycles whatever the band. Its bridges would
     cut trtol to 1 and double the time points, so xtrtol keeps the default.
+    The pins are driven through PIN_RESISTANCE, because the kit buffers took
+    half of the run. The caldiv's input capacitance stands in for the caldiv,
+    which took a quarter and moved no frequency by more than 2e-4 (1e-5 on average).
     """
-    lines = dco_circuit(corner, temp, "DCO code sweep")
+    lines = dco_circuit(corner, temp, "DCO code sweep", pins="driven", caldiv=False)
     lines += ["vzero zero 0 0",
               ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)",
               ".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)",
@@ -165,7 +184,7 @@ def dco_deck(corner, temp, table, span, wave):
 
 
 def step_frequencies(t, clock, mark, vdd, steps):
-    """Mean frequency over the last READ_PERIODS periods of every step, from the clock's rising edges.
+    """Mean frequency of every step over its periods after SETTLE_CYCLES, from the clock's rising edges.
 
     A step starts at the clock edge that toggles the marker; it must hold
     exactly its number of cycles, or the sweep did not run as planned.
@@ -178,13 +197,16 @@ def step_frequencies(t, clock, mark, vdd, steps):
     ends = np.searchsorted(rise, toggles) - 1
     found = []
     for index, (band, fine, dither, cycles, _) in enumerate(steps):
+        periods = cycles - SETTLE_CYCLES
+        if periods < 1:
+            raise ValueError(f"step {index} (band {band}, fine {fine}) has no period after its {cycles} cycles settle")
         last = ends[index]
         # the first step also holds the start-up, from the first edge on
         first = ends[index - 1] if index > 0 else 0
         if last >= rise.size or last - first != (cycles if index > 0 else cycles - 1):
             raise ValueError(f"step {index} (band {band}, fine {fine}) did not hold {cycles} cycles")
-        window = rise[last - READ_PERIODS:last + 1]
-        found.append(READ_PERIODS / (window[-1] - window[0]))
+        window = rise[last - periods:last + 1]
+        found.append(periods / (window[-1] - window[0]))
     return np.array(found)
 
 
@@ -444,9 +466,15 @@ PULSE_PHASE_STEPS = -7
 PULSE_STEPS = (19, 16.5, 14, 11.5)
 LONG_PULSE = 3.333e-9
 READ_AFTER = 15e-9
+# The sweep runs with bypass: against the probe's options it read the same bits at tt and
+# ff, both ends, its offset within 0.005 LSB, in 75 % of the time. The probe keeps them,
+# because bypass moved the reference delay by 0.6 ps, which shifts every pulse of the sweep.
+# A charge tolerance of 3e-16 moved the line's step by 0.18 ps and flipped a bit at ff, 125 C.
+PROBE_OPTIONS = "chgtol=1e-16"
+SWEEP_OPTIONS = "chgtol=1e-16 bypass=1"
 
 
-def tdc_frame(corner, temp, title):
+def tdc_frame(corner, temp, title, options):
     """The TDC as the loop sees it: reference pad and buffer on stop, div_clk from a kit buffer on start."""
     return [f"* {title} at {temp} C", *includes(corner), f".temp {temp}",
             "vsupply VDD 0 {vdd}", "vss VSS 0 0",
@@ -460,7 +488,7 @@ def tdc_frame(corner, temp, title):
             "* logic inputs: flop D pin and route",
             *(f"cq{k} q{k} VSS 4f" for k in range(TDC_BITS)), "clate late VSS 4f",
             "* the flops' hold nodes carry a few fC, far below the default charge tolerance",
-            ".option klu chgtol=1e-16"]
+            f".option klu {options}"]
 
 
 def divider_source(vdd, pulses):
@@ -476,7 +504,7 @@ def divider_source(vdd, pulses):
 def tdc_probe_deck(corner, temp):
     """One divider pulse 1 ns before the second reference edge: line step, driver latency, reference delay."""
     ref_edge = FIRST_REF + T_REF
-    lines = tdc_frame(corner, temp, "TDC probe") + divider_source(corner.vdd, [(ref_edge - 1e-9, LONG_PULSE)])
+    lines = tdc_frame(corner, temp, "TDC probe", PROBE_OPTIONS) + divider_source(corner.vdd, [(ref_edge - 1e-9, LONG_PULSE)])
     lines += [".control", "save v(ref_clk) v(div_clk) v(xtdc.n1) v(xtdc.n13)",
               f"tran 20p {ref_edge + 5e-9:.4g} 0 1n",
               f"wrdata tdc_probe_{temp}.txt v(ref_clk) v(div_clk) v(xtdc.n1) v(xtdc.n13)", ".endc", ".end"]
@@ -525,7 +553,7 @@ def tdc_sweep_deck(corner, temp, plan, latency, delay):
               for index, (phase, width) in enumerate(plan)]
     stop = FIRST_REF + (len(plan) + 1) * T_REF + READ_AFTER + 1e-9
     save = ["v(ref_clk)", "v(div_clk)", *(f"v(q{k})" for k in range(TDC_BITS)), "v(late)"]
-    lines = tdc_frame(corner, temp, "TDC sweep") + divider_source(corner.vdd, pulses)
+    lines = tdc_frame(corner, temp, "TDC sweep", SWEEP_OPTIONS) + divider_source(corner.vdd, pulses)
     lines += [".control", "save " + " ".join(save), f"tran 20p {stop:.4g} 0 1n",
               f"wrdata tdc_sweep_{temp}.txt " + " ".join(save), "rusage traniter tranpoints", ".endc", ".end"]
     return "\n".join(lines) + "\n"

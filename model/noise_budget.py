@@ -362,7 +362,7 @@ def pair_of(value, name):
 
 def ring_deck(corner, temp, band, fine, span, wave, kicks=()):
     from benches import blockfit
-    lines = blockfit.dco_circuit(corner, temp, "DCO impulse sensitivity", buffered=False)
+    lines = blockfit.dco_circuit(corner, temp, "DCO impulse sensitivity")
     lines += blockfit.code_sources(corner.vdd, band, fine, 0)
     lines += list(kicks)
     step = blockfit.TMAX
@@ -375,10 +375,13 @@ def ring_deck(corner, temp, band, fine, span, wave, kicks=()):
 def noise_deck(corner, temp, band, fine, points, prefix):
     """Ring nodes held at each bias point; the current noise into each held node, device by device.
 
-    KLU stays off, because it breaks .noise.
+    KLU stays off, because it breaks .noise. The caldiv sits behind the tap
+    buffer and adds nothing to the held nodes' noise (c and k agreed to 1e-4 at
+    tt), but its flops took half the run in operating points, so its input
+    capacitance stands in.
     """
     from benches import blockfit
-    lines = blockfit.dco_circuit(corner, temp, "DCO device noise", buffered=False)
+    lines = blockfit.dco_circuit(corner, temp, "DCO device noise", caldiv=False)
     lines += blockfit.code_sources(corner.vdd, band, fine, 0)
     for node, name in enumerate(RING_NODES):
         lines += [f"vhold{node} {name} 0 dc {points[0][node]:.6f}", f"hsense{node} sense{node} 0 vhold{node} 1"]

@@ -64,6 +64,29 @@ class Codes(unittest.TestCase):
         self.assertTrue(table[-1].endswith(" 1s 0 -> " + table[-1].split()[0]))
 
 
+class Circuit(unittest.TestCase):
+    class Corner:
+        header, netlist, vdd = "header.spice", "cells.spice", 1.8
+
+    def test_driven_pins_and_caldiv_load(self):
+        lines = blockfit.dco_circuit(self.Corner, -40, "x", pins="driven", caldiv=False)
+        drives = [line.split() for line in lines if line.startswith("r") and line.split()[0].endswith("drive")]
+        self.assertEqual(sorted(words[1] for words in drives), sorted(blockfit.DCO_PINS))
+        self.assertTrue(all(float(words[3]) == blockfit.PIN_RESISTANCE for words in drives))
+        self.assertFalse(any(line.startswith("xcal") for line in lines))
+        self.assertIn(f"ccal ck VSS {blockfit.CALDIV_INPUT:g}", lines)
+
+    def test_held_pins_keep_the_caldiv(self):
+        lines = blockfit.dco_circuit(self.Corner, 125, "x")
+        self.assertEqual(sum(line.split()[0].endswith("held") for line in lines), len(blockfit.DCO_PINS))
+        self.assertIn("xcal VDD VSS ck fclk caldiv", lines)
+        self.assertIn("vd2held d2 l_dith 0", lines)
+
+    def test_unknown_pin_drive_fails(self):
+        with self.assertRaises(ValueError):
+            blockfit.dco_circuit(self.Corner, 27, "x", pins="buffered")
+
+
 class StepFrequencies(unittest.TestCase):
     steps = [(0, 0, 0, 6, "band"), (0, 127, 0, 4, "band"), (1, 127, 0, 4, "band"), (16, 64, 0, 8, "curve")]
     frequencies = [0.5e9, 0.62e9, 0.64e9, 0.86e9]
@@ -73,14 +96,31 @@ class StepFrequencies(unittest.TestCase):
         found = blockfit.step_frequencies(t, clock, mark, VDD, self.steps)
         np.testing.assert_allclose(found, self.frequencies, rtol=2e-4)
 
-    def test_reads_the_last_two_periods(self):
-        # the eight-cycle step runs 1 % slow for its first six periods, as after a large code change
-        t, clock, mark = sweep_signals(self.steps, self.frequencies, settling={3: (6, 0.99 * 0.86e9)})
+    def test_reads_the_periods_after_two(self):
+        # the eight-cycle step reads six periods: two slow ones leave it, a third slow one
+        # at 1 % takes a sixth of a percent off
+        t, clock, mark = sweep_signals(self.steps, self.frequencies, settling={3: (2, 0.99 * 0.86e9)})
         found = blockfit.step_frequencies(t, clock, mark, VDD, self.steps)
         self.assertAlmostEqual(found[3] / 0.86e9, 1, delta=2e-4)
-        t, clock, mark = sweep_signals(self.steps, self.frequencies, settling={3: (7, 0.99 * 0.86e9)})
+        t, clock, mark = sweep_signals(self.steps, self.frequencies, settling={3: (3, 0.99 * 0.86e9)})
         found = blockfit.step_frequencies(t, clock, mark, VDD, self.steps)
-        self.assertAlmostEqual(found[3] / 0.86e9, 0.995, delta=2e-4)
+        self.assertAlmostEqual(found[3] / 0.86e9, 1 / (1 + 0.01 / 0.99 / 6), delta=2e-4)
+
+    def test_band_step_reads_its_third_period(self):
+        steps = [(0, 0, 0, 4, "band"), (0, 127, 0, 3, "band"), (1, 127, 0, 3, "band")]
+        frequencies = [0.5e9, 0.62e9, 0.64e9]
+        t, clock, mark = sweep_signals(steps, frequencies, settling={1: (2, 0.97 * 0.62e9)})
+        found = blockfit.step_frequencies(t, clock, mark, VDD, steps)
+        self.assertAlmostEqual(found[1] / 0.62e9, 1, delta=2e-4)
+        t, clock, mark = sweep_signals(steps, frequencies, settling={1: (3, 0.97 * 0.62e9)})
+        found = blockfit.step_frequencies(t, clock, mark, VDD, steps)
+        self.assertAlmostEqual(found[1] / 0.62e9, 0.97, delta=2e-4)
+
+    def test_step_too_short_to_read_fails(self):
+        steps = [(0, 0, 0, 6, "band"), (16, 64, 0, 2, "curve")]
+        t, clock, mark = sweep_signals(steps, [0.5e9, 0.86e9])
+        with self.assertRaises(ValueError):
+            blockfit.step_frequencies(t, clock, mark, VDD, steps)
 
     def test_step_short_of_cycles_fails(self):
         t, clock, mark = sweep_signals(self.steps, self.frequencies)
@@ -148,7 +188,8 @@ class Curve(unittest.TestCase):
     def test_frequency_not_finite_fails(self):
         for code, dither in ((48, 0), (64, 1)):
             steps, frequencies = curve_sweep(bank, 1.0)
-            frequencies[steps.index((16, code, dither, blockfit.CURVE_CYCLES, "dither" if dither else "curve"))] = float("nan")
+            index = next(k for k, step in enumerate(steps) if step[1:3] == (code, dither) and step[4] != "band")
+            frequencies[index] = float("nan")
             with self.subTest(code=code, dither=dither):
                 with self.assertRaises(ValueError):
                     blockfit.fine_curve(steps, frequencies)
@@ -183,7 +224,7 @@ class Bands(unittest.TestCase):
 
     def test_fine_that_slows_fails(self):
         steps, frequencies = self.sweep()
-        frequencies[steps.index((5, 127, 0, 4, "band"))] = 0.4e9
+        frequencies[steps.index((5, 127, 0, blockfit.BAND_CYCLES, "band"))] = 0.4e9
         with self.assertRaises(ValueError):
             blockfit.band_tables(steps, frequencies)
 
