@@ -73,6 +73,10 @@ Cpclk pclk VSS 5f
 xout VDDO VSS ring1 clk_out outbuf
 Cser clk_out VSS 200f
 
+* KLU reads the band table of Sparse to 0.05 % (0.01 % at tt, -40 C) with about
+* a sixth less CPU
+.option klu
+
 .control
 echo "# band f_fine0_hz f_fine127_hz" > bands.txt
 
@@ -82,10 +86,13 @@ echo "# band f_fine0_hz f_fine127_hz" > bands.txt
 * is mixed and the next has not quite settled. Where a binary part comes in for
 * thermometer units (bands 23, 15 and 7) the ring overshoots and the third
 * period is still slow, so those codes are timed three periods later. The
-* codes are altered in while the run is paused, and each slot ends at a pause
-* placed from a guess (the band above, 8 % longer). A run keeps its time step
-* at 1/50 of its first period, so a code 45 % slower starts a new run from the
-* stopped ring.
+* codes are altered in while the run is paused. Each slot pauses just past the
+* last rise it times, placed from the rise before the change and a guess (the
+* band above, 8 % longer), so the next change lands early in a period and no
+* period is simulated that is not needed. A run keeps its time step at 1/50 of
+* its first period, so a code 45 % slower starts a new run from the stopped
+* ring. A new run pauses after about four periods, counts its rises and goes
+* on to just past the fifth, which ends the period it times.
 *
 * The first pause of a run may print a convergence message left over from a
 * rejected time step; the run goes on. Vectors are declared before the first
@@ -107,6 +114,10 @@ let last = 0
 let swapped = 0
 let ta = 0
 let tb = 0
+let tprior = 0
+let tsecond = 0
+let tthird = 0
+let count = 0
 let period = 0
 let band = 0
 let fresh = 1
@@ -163,17 +174,28 @@ foreach code 127 0
       let tchange = 0
       let skip = 4
       let last = 5
-      let tnext = 0.4n + 6 * guess
+      let tnext = 0.4n + 4 * guess
       delete all
       save v(ring1) v(half) v(VDD) v(VDDO) i(vdco) i(vout)
       stop when time > $&tnext
       tran $&tstep 10u 0 $&tstep
       let fresh = 0
+      meas tran tsecond when v(ring1)=v(half) rise=2
+      meas tran tthird when v(ring1)=v(half) rise=3
+      meas tran tprior when v(ring1)=v(half) rise=last
+      let count = 3 + floor((tprior - tthird) / (tthird - tsecond) + 0.5)
+      if count lt last
+        let tnext = tprior + (last - count + 0.05) * guess
+        delete all
+        stop when time > $&tnext
+        resume
+      end
     else
       let tchange = time[length(time) - 1]
       let skip = 2 + 3 * swapped
       let last = skip + 1
-      let tnext = tchange + (last + 0.3) * guess
+      meas tran tprior when v(ring1)=v(half) rise=last
+      let tnext = tprior + (last + 0.05) * guess
       delete all
       stop when time > $&tnext
       resume

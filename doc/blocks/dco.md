@@ -113,27 +113,60 @@ One transient steps through the codes while the ring runs on, and each code is
 timed over one period once the ring has settled from the change: the third
 period after it, or the sixth where a binary part comes in for seven thermometer
 units (bands 23, 15 and 7), because the ring overshoots there (see the failure
-note on the binary swap). The time step stays at 1/50 of a period or finer, and
+note on the binary swap). Each code pauses just past the last rise it times, so
+the next code comes in early in a period and the bench simulates three periods
+a code (six at a swap). The time step stays at 1/50 of a period or finer, and
 a new run starts from the stopped ring whenever the codes have slowed by 45 %,
-six or seven runs for the 64 codes. `meas.bands` turns the band table into
-the figures. Power is read over two periods at fine 64 in the band nearest
-1.2 GHz.
+six or seven runs for the 64 codes. A new run pauses after about four periods,
+counts the rises so far and stops just past the fifth. `meas.bands` turns the
+band table into the figures. Power is read over two periods at fine 64 in the
+band nearest 1.2 GHz, in a run of its own.
 
-Against the earlier bench, which started the ring afresh for every code
-(`benches/dco.sp` at commit 45321d8, run the same way), the band tables agree
-within 0.14 % at tt, -40 C and within 0.22 % at ff, -40 C. A run takes 4.1 to
-5.1 minutes of CPU at tt, -40 C where the earlier bench took 10.8 to 12.0, the
-two measured side by side on the same loaded machine (the earlier bench took
-7.3 minutes on a quiet one).
+The bench runs with KLU in place of the default Sparse solver. On the same
+schedule the two agree to 0.01 % at tt, -40 C and to 0.05 % at ff, -40 C, and
+KLU takes about a sixth less CPU. Against the bench before this schedule (the
+clean-clone run of commit 2716a20), every code is timed over the same period
+after its change, and the band tables agree within 0.05 % at all six corners
+and temperatures. CPU per run, one process each, the two benches run back to
+back while the machine carried four to five other simulations:
+
+| corner, temp | before (min) | now (min) |
+|---|---|---|
+| tt -40 C | 4.9 | 3.2 |
+| tt 125 C | 2.8 | 2.5 |
+| ss -40 C | 4.3 | 3.1 |
+| ss 125 C | 3.7 | 2.5 |
+| ff -40 C | 3.9 | 2.5 |
+| ff 125 C | 3.2 | 2.1 |
+
+The six runs took 22.9 CPU minutes before and 15.9 now. The load of the
+machine moves these figures by about 15 % (the bench before took 4.3 minutes
+at tt, -40 C on an idle machine). The runs at tt and ss, -40 C, stay above 2.5
+minutes, because each of 64 codes needs its three periods at 1/50 period and
+eight runs start from the stopped ring, the power reading's included. A coarser
+step moves the band table (1/45 period reads 0.01 % low, 1/35 period 0.1 %
+low), and timing a code one period earlier reads it up to 0.1 % low, or 0.6 %
+off after a new run.
+
+A reading is a single period, and a single period carries about 0.02 % from the
+time grid. At a step of 1/50 period, a steady code's period alternates by
+0.05 % from cycle to cycle, and any change in the run (the solver, the pause
+times) shifts the grid's phase against the ring. Step max and fine / step divide
+by a band step of 3 to 6 %, so they move by up to 0.6 % between runs that differ
+only in numerics (4.59 and 4.57 % step max at tt, -40 C, before and now). The
+outbuf power averages sharp current pulses over two periods, and it moves by up
+to 1 % in the same way. Time steps 0.999 to 1.001 times as long gave 1.828 to
+1.849 mW at ff, -40 C. The figures below come from the runs of the bench as it
+stands.
 
 | corner, temp | f lowest (GHz) | f highest (GHz) | overlap min (%) | step max (%) | fine / step | Kf near 1.2 GHz (MHz) | Kf near 1.0 GHz (MHz) | band nearest 1.2 GHz | f there at fine 64 (GHz) | DCO (mW) | outbuf (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V -40 C | 0.509 | 1.682 | 78.4 | 4.59 | 3.95 | 1.80 | 1.56 | 25 | 1.196 | 5.86 | 1.63 |
+| tt 1.8 V -40 C | 0.509 | 1.682 | 78.5 | 4.57 | 3.94 | 1.81 | 1.56 | 25 | 1.196 | 5.86 | 1.63 |
 | tt 1.8 V 125 C | 0.504 | 1.552 | 77.1 | 4.57 | 3.76 | 1.63 | 1.45 | 26 | 1.190 | 5.88 | 1.72 |
-| ss 1.71 V -40 C | 0.363 | 1.331 | 69.0 | 5.95 | 2.87 | 1.66 | 1.41 | 31 | 1.241 | 4.15 | 1.53 |
-| ss 1.71 V 125 C | 0.383 | 1.291 | 68.8 | 5.05 | 3.04 | 1.34 | 1.24 | 31 | 1.217 | 4.35 | 1.57 |
-| ff 1.89 V -40 C | 0.693 | 2.074 | 85.6 | 3.38 | 5.63 | 1.98 | 1.68 | 18 | 1.213 | 7.95 | 1.85 |
-| ff 1.89 V 125 C | 0.646 | 1.826 | 81.1 | 4.12 | 4.53 | 1.87 | 1.60 | 21 | 1.208 | 7.64 | 2.00 |
+| ss 1.71 V -40 C | 0.363 | 1.331 | 69.2 | 5.92 | 2.88 | 1.66 | 1.41 | 31 | 1.241 | 4.15 | 1.53 |
+| ss 1.71 V 125 C | 0.383 | 1.291 | 68.6 | 5.05 | 3.04 | 1.34 | 1.24 | 31 | 1.217 | 4.35 | 1.57 |
+| ff 1.89 V -40 C | 0.693 | 2.074 | 85.6 | 3.38 | 5.66 | 1.97 | 1.68 | 18 | 1.213 | 7.96 | 1.83 |
+| ff 1.89 V 125 C | 0.646 | 1.826 | 81.1 | 4.12 | 4.52 | 1.87 | 1.60 | 21 | 1.208 | 7.64 | 2.00 |
 
 The columns "fine / step" and "step max" cover the adjacent pairs with a band
 reaching into 0.8 to 1.2 GHz, and Kf is the mean fine step of the band whose
@@ -143,9 +176,10 @@ the caldiv bench's sweep at every corner, which the bench also prints as
 
 The tuning curves are in `doc/plots/tuning_tt.png`, `tuning_ss.png` and
 `tuning_ff.png`, drawn by `tools/plots.py tuning` from the band tables of the
-same runs.
+clean-clone run, which differ from the tables above by 0.05 % at most.
 
-Drift at a fixed code from -40 to 125 C, from the same band tables:
+Drift at a fixed code from -40 to 125 C, from the band tables of the runs
+above (the clean-clone tables give the same to the digit):
 
 | corner | band 0 | band 31 | all codes |
 |---|---|---|---|
