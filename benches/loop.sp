@@ -63,6 +63,25 @@ re3 err3 0 1meg
 * KLU factors this size several times faster than the default solver
 .option klu
 
+* Every run of this deck starts from a snapshot held by .ic, and Newton alone never finds that
+* operating point at any corner. ngspice spent 100 iterations on it before it went to gmin
+* stepping, so noopiter goes there at once. The held run at tt wrote the same currents to the
+* last digit, in 12 CPU seconds instead of 20.
+.option noopiter
+
+* The XSPICE bridges make ngspice cut trtol from 7 to 1, which holds the ring's steps near 11 ps.
+* xtrtol=2 lets them grow to the T/50 limit, and bypass skips devices whose terminals have not
+* moved. Together they took the pair at tt from 11.0 to 7.5 CPU minutes a run on a loaded machine.
+* Its figures at tt moved no more than a step limit 0.1 % shorter moves them alone, because one TDC
+* code read differently in ten cycles shifts them by that much.
+*   figure               before   these options   limit 0.1 % shorter
+*   correction ratio     1.035    0.951           0.950
+*   agree_pct            7.8      8.9             9.4
+*   spur (dBc)           -54.0    -56.5           -52.9
+*   power (mW)           10.672   10.674          10.673
+* The free run uses the same options, so the pair's preset takes out their effect on the ring.
+.option bypass=1 xtrtol=2
+
 * A relative tolerance of 2e-3 takes a fifth off every whole-deck run (27 ns at tt: 2.05 CPU
 * minutes at 1e-3, 1.64 at 2e-3). It slows the ring by 0.5 MHz, a third of a fine LSB, which
 * the free run measures with this deck and the pair's preset takes out.

@@ -67,6 +67,7 @@ FIT_SETTLE = 40e-9
 CODE_SETTLE = 5e-9
 SNAPSHOT_LEAD = 16e-9
 FIT_TRIES = 6
+BIAS_PERIODS = 4
 
 # The logic's reset synchronisers let go on the second edge of their clock after rst_n rises at
 # 1 ns. SNAPSHOT_LEAD leaves the fclk domain and its dither running before the first reference
@@ -292,7 +293,7 @@ def band_sweep(corner):
 def probe_load(corner, state, frequency, band, load, name):
     """One probe of load select: the divider at N = 4P + 3 with one load at one band.
 
-    The run holds the band from the settled fit run's snapshot, and the load
+    The run holds the band from the band sweep's last instant, and the load
     counts right when every divider period from 2 ns after its start holds N
     DCO cycles and at least two whole periods are there. Returns (miscounts,
     whole periods seen, counts right).
@@ -306,22 +307,31 @@ def probe_load(corner, state, frequency, band, load, name):
     return miscounts, seen, periods.counts_right(run["clock"], run["divider"], ratio, *window)
 
 
-def select_load(corner, state, sweep, pool):
+def probe_jobs(corner, state, sweep, load, pool, indices=(0, 1, 2)):
+    """Load-select probes of one load at some of the three probe bands, submitted to the pool."""
+    bands = loadselect.probe_bands(sweep)
+    return [pool.submit(measured, probe_load, corner, state, sweep[bands[index]], bands[index], load,
+                        f"select{load}_{index}") for index in indices]
+
+
+def select_load(corner, state, sweep, pool, first):
     """The divider load that load select picks at this corner, and the CPU minutes of its probes.
 
-    R_hi is tried at the three probe bands first, side by side, and R_lo only
-    when R_hi fails one, since R_hi wins a tie.
+    R_hi is tried at the three probe bands first (first holds those jobs,
+    already submitted), and R_lo only when R_hi fails one, since R_hi wins a
+    tie.
     """
     ratio = 4 * SELECT_P + SELECT_S
     bands = loadselect.probe_bands(sweep)
+    if len(first) != len(bands):
+        raise RuntimeError(f"{len(first)} R_hi probes for {len(bands)} probe bands")
     passes = {0: None, 1: None}
     minutes = 0.0
     for load in sorted(loadselect.LOADS):
         if load == 1 and all(passes[0]):
             print("# load select: R_lo not tried, R_hi counts right at every probe band")
             break
-        jobs = [pool.submit(measured, probe_load, corner, state, sweep[band], band, load, f"select{load}_{index}")
-                for index, band in enumerate(bands)]
+        jobs = first if load == 0 else probe_jobs(corner, state, sweep, load, pool)
         passes[load] = []
         for band, job in zip(bands, jobs):
             (miscounts, seen, right), spent = job.result()
@@ -370,13 +380,15 @@ def fit_oscillator(corner, start, band, f_mid, load):
             raise RuntimeError(f"the fine bank does not raise the frequency at band {band}, fine {code}")
         step = (F_TARGET - f_low) / kf
 
-        # the snapshot's divider edge, and the bias over the 20 ns before it
+        # The snapshot's divider edge, and the bias over the 20 ns before it. nbias carries a ripple of
+        # about 45 mV at the ring's rate at ss, so it is compared in means over whole ring periods.
         late = run["divider"][run["divider"] > FIT_SWITCH + CODE_SETTLE + SNAPSHOT_LEAD]
         if late.size == 0:
             raise RuntimeError("no divider edge in the fit run's last segment")
         state, taken = snapshot(run, late[0] - SNAPSHOT_LEAD)
-        before, _ = snapshot(run, taken - 20e-9)
-        drift = state["nbias"] - before["nbias"]
+        nbias = run["data"][:, run["names"].index("v(nbias)")]
+        drift = (periods.mean_over_periods(run["data"][:, 0], nbias, run["clock"], taken, BIAS_PERIODS)
+                 - periods.mean_over_periods(run["data"][:, 0], nbias, run["clock"], taken - 20e-9, BIAS_PERIODS))
         if 0 <= step <= 1 and abs(drift) <= 2e-3:
             break
         print(f"# fit: fine {code} gives {step:+.2f} steps to the target; nbias moved {drift * 1e3:+.1f} mV in 20 ns")
@@ -657,14 +669,32 @@ def run_loop(corner, settle=True):
     minutes = {}
     started = time.monotonic()
 
-    # Every ngspice run but the band sweep, the fit and the whole deck's short runs goes to
-    # the pool, which with the bench's own runs keeps at most WORKERS running at once.
+    def whole_deck(fit, load, gain, state, currents, lead):
+        """Held and free runs at one load. Returns the divider edge, the fit moved to the whole deck and the
+        start of the pair."""
+        compile_logic(corner, fit, load, gain)
+        held, spent = measured(held_currents, corner, logic, state)
+        minutes["held"] = minutes.get("held", 0.0) + spent
+        edge, offset, currents, spent = free_run(corner, fit, logic, whole_deck_state(state, currents, held), lead)
+        minutes["free"] = minutes.get("free", 0.0) + spent
+
+        # the divider edge moves with the preset from the start of the run
+        shifted = fit.shifted(offset)
+        edge *= 1 - (shifted.preset - fit.preset) * fit.kf / F_TARGET
+        return edge, shifted, whole_deck_state(state, currents, held)
+
+    # The bench runs its own chain of ngspice runs (sweep, fit, held, free and pair run (b)) and
+    # keeps WORKERS - 1 more in the pool, so at most WORKERS run at once.
     context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS, mp_context=context) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS - 1, mp_context=context) as pool:
         line = pool.submit(measured, tdc_line, corner)
         (sweep, state), minutes["sweep"] = measured(band_sweep, corner)
+
+        # Two load-select probes run beside the fit, from the sweep's last instant, and the third
+        # beside the held and free runs. The chain goes on with R_hi, which wins a tie.
+        probes = probe_jobs(corner, state, sweep, 0, pool, (0, 1))
         band = loadselect.nearest_band(sweep, F_TARGET)
-        (fit, currents, state, lead), minutes["fit"] = measured(fit_oscillator, corner, state, band, sweep[band], 0)
+        (fit, currents, fit_state, lead), minutes["fit"] = measured(fit_oscillator, corner, state, band, sweep[band], 0)
         (delay, step), minutes["tdc"] = line.result()
         gain, kp, ki = logic.gain_word(fit.kf, step)
         print(f"# reference buffer delay {delay * 1e12:.1f} ps; TDC step {step * 1e12:.2f} ps; "
@@ -675,32 +705,27 @@ def run_loop(corner, settle=True):
         if settle:
             compile_logic(corner, fit, 0, gain, "settle_logic")
             settling = pool.submit(measured, settling_run, corner, fit, delay, logic)
+        probes += probe_jobs(corner, state, sweep, 0, pool, (2,))
 
-        load, minutes["select"] = select_load(corner, state, sweep, pool)
+        edge, shifted, start = whole_deck(fit, 0, gain, fit_state, currents, lead)
+        load, minutes["select"] = select_load(corner, state, sweep, pool, probes)
         print(f"# load select picks {loadselect.LOADS[load]}")
         if load != 0:
-            (fit, currents, state, lead), refit = measured(fit_oscillator, corner, state, band, sweep[band], load)
+            (fit, currents, fit_state, lead), refit = measured(fit_oscillator, corner, fit_state, band, sweep[band],
+                                                               load)
             minutes["fit"] += refit
             gain, kp, ki = logic.gain_word(fit.kf, step)
-
-        compile_logic(corner, fit, load, gain)
-        held, minutes["held"] = measured(held_currents, corner, logic, state)
-        edge, offset, currents, minutes["free"] = free_run(corner, fit, logic, whole_deck_state(state, currents, held),
-                                                           lead)
-
-        # the divider edge moves with the preset from the start of the run
-        shifted = fit.shifted(offset)
-        edge *= 1 - (shifted.preset - fit.preset) * fit.kf / F_TARGET
+            edge, shifted, start = whole_deck(fit, load, gain, fit_state, currents, lead)
         fit = shifted
         print(f"# fine preset {fit.preset:.3f} for the whole deck")
         compile_logic(corner, fit, load, gain)
 
-        start = whole_deck_state(state, currents, held)
-        pair = {name: pool.submit(measured, run_spice, transistor_deck(corner, name, edge - delay - late, start, logic),
-                                  corner.folder, name)
-                for name, late in (("cycles_b", 0.0), ("cycles_a", PHASE_STEP))}
-        for name, job in pair.items():
-            minutes[name] = job.result()[1]
+        # run (a) in the pool beside the settling run, (b) here
+        decks = {name: transistor_deck(corner, name, edge - delay - late, start, logic)
+                 for name, late in (("cycles_b", 0.0), ("cycles_a", PHASE_STEP))}
+        late_job = pool.submit(measured, run_spice, decks["cycles_a"], corner.folder, "cycles_a")
+        minutes["cycles_b"] = measured(run_spice, decks["cycles_b"], corner.folder, "cycles_b")[1]
+        minutes["cycles_a"] = late_job.result()[1]
         if settle:
             minutes["settle"] = settling.result()[1]
     wall = (time.monotonic() - started) / 60

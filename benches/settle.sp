@@ -48,4 +48,14 @@ re3 err3 0 1meg
 
 .option klu
 
+* bypass skips devices whose terminals have not moved, and took the run at tt from 15.7 to 12.0 CPU
+* minutes on a loaded machine. At tt, ss and ff the lock flag rose on the same reference cycle as
+* without it and the settling time came out the same to 1 ns. The mean phase error over each
+* half microsecond after the step moved by at most 1.5 ps, as a 0.1 % change of reltol moves it.
+* The error of the last cycle moved by up to 8 ps (6.0 to 14.1 ps at tt), since any change of the
+* time steps shifts the dither's pattern, which makes the error in lock wander by about 10 ps.
+* The TDC's own bench runs with bypass too. trtol stays at the 1 that the XSPICE devices set,
+* because xtrtol=7 moved the phase error before the step by 5 to 8 ps at every corner.
+.option bypass=1
+
 .include settle_setup.spice

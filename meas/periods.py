@@ -1,6 +1,8 @@
-"""Division checks: output periods measured in input cycles."""
+"""Division checks: output periods measured in input cycles, and means over whole periods."""
 
 import numpy as np
+
+from meas.power import window_mean
 
 
 def cycles_per_period(in_edges, out_edges):
@@ -56,3 +58,27 @@ def counts_right(in_edges, out_edges, ratio, start, stop, least=2):
     """True when the window holds at least `least` whole periods and none is wrong or missing."""
     miscounts, seen = window_miscounts(in_edges, out_edges, ratio, start, stop)
     return miscounts == 0 and seen >= least
+
+
+def mean_over_periods(t, wave, edges, stop, count):
+    """Time average of a sampled waveform over the last `count` whole periods of `edges` that end by `stop`.
+
+    A ripple at the rate of the edges averages out, so a slow drift of the
+    waveform shows under it.
+    """
+    t, wave, edges = (np.asarray(values, float).ravel() for values in (t, wave, edges))
+    if t.size < 2 or wave.shape != t.shape:
+        raise ValueError("t and wave need the same length, two samples or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(wave)) and np.all(np.isfinite(edges))):
+        raise ValueError("times, values and edges must be finite")
+    if np.any(np.diff(t) < 0) or np.any(np.diff(edges) <= 0):
+        raise ValueError("time and edges must rise")
+    if count < 1 or int(count) != count:
+        raise ValueError(f"count must be a whole number from 1, not {count!r}")
+    ends = edges[edges <= stop]
+    if ends.size < count + 1:
+        raise ValueError(f"{max(ends.size - 1, 0)} whole periods end by {stop:g} s, {count} are needed")
+    start, end = ends[-int(count) - 1], ends[-1]
+    if start < t[0] or end > t[-1]:
+        raise ValueError("the periods lie outside the waveform")
+    return window_mean(t, wave, start, end)

@@ -75,5 +75,44 @@ class Window(unittest.TestCase):
             periods.window_miscounts(self.inputs, self.outputs, 7.5, 10e-9, 150e-9)
 
 
+class MeanOverPeriods(unittest.TestCase):
+    def setUp(self):
+        # a 1 GHz ripple of 45 mV peak to peak on a bias that rises 1 mV every 10 ns
+        self.t = np.linspace(0, 100e-9, 100001)
+        self.edges = np.arange(101) * 1e-9 + 0.25e-9
+        self.slope = 1e-3 / 10e-9
+        self.wave = 1.0 + 22.5e-3 * np.sin(2 * np.pi * 1e9 * self.t) + self.slope * self.t
+
+    def test_ripple_averages_out(self):
+        # four periods ending at the last edge by 50 ns, 45.25 to 49.25 ns, centred on 47.25 ns
+        found = periods.mean_over_periods(self.t, self.wave, self.edges, 50e-9, 4)
+        self.assertAlmostEqual(found, 1.0 + self.slope * 47.25e-9, delta=1e-6)
+        # two periods move the centre to 48.25 ns
+        found = periods.mean_over_periods(self.t, self.wave, self.edges, 50e-9, 2)
+        self.assertAlmostEqual(found, 1.0 + self.slope * 48.25e-9, delta=1e-6)
+
+    def test_drift_has_its_sign(self):
+        later = periods.mean_over_periods(self.t, self.wave, self.edges, 70e-9, 4)
+        earlier = periods.mean_over_periods(self.t, self.wave, self.edges, 50e-9, 4)
+        self.assertAlmostEqual(later - earlier, 2e-3, delta=1e-6)
+        falling = 2.0 - self.wave
+        self.assertAlmostEqual(periods.mean_over_periods(self.t, falling, self.edges, 70e-9, 4)
+                               - periods.mean_over_periods(self.t, falling, self.edges, 50e-9, 4), -2e-3, delta=1e-6)
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(ValueError):
+            periods.mean_over_periods(self.t, self.wave, self.edges, 2e-9, 4)
+        with self.assertRaises(ValueError):
+            periods.mean_over_periods(self.t, self.wave, self.edges, 50e-9, 0)
+        with self.assertRaises(ValueError):
+            periods.mean_over_periods(self.t, self.wave, self.edges[::-1], 50e-9, 4)
+        with self.assertRaises(ValueError):
+            periods.mean_over_periods(self.t, np.append(self.wave[:-1], np.nan), self.edges, 50e-9, 4)
+        with self.assertRaises(ValueError):
+            periods.mean_over_periods(self.t, self.wave[:-1], self.edges, 50e-9, 4)
+        with self.assertRaises(ValueError):
+            periods.mean_over_periods(self.t[:500], self.wave[:500], self.edges, 50e-9, 4)
+
+
 if __name__ == "__main__":
     unittest.main()
