@@ -197,11 +197,16 @@ Design review
      - medium
      - Lean block benches (one deck stepping codes, the bias started settled), the
        DCO fitted at the corner's own temperature in the loop bench, two transistor
-       runs a corner, longer sweeps as make targets. Not enough: with the model
-       bench, the logic bench and the second TDC line the clean-clone CI took 64
-       minutes, over the 45-minute ceiling.
+       runs a corner, longer sweeps as make targets. With the model bench, the
+       logic bench and the second TDC line the clean-clone CI took 64 minutes.
+       Then: TDC mismatch samples that run the threshold search alone, a DCO
+       sweep on KLU that stops past its last read rise, the model's DCO sweep
+       with resistive code pins and shorter holds, and the loop bench's
+       load-select probes beside its fit with bypass, xtrtol and noopiter in
+       the whole deck. The clean-clone CI took 44.7 minutes, under the ceiling
+       and over the 30-minute aim.
      - The README's table of minutes for each bench and the last clean-clone CI
-       time. Open (``ci_time`` in the pending list).
+       time. The aim stays open (``ci_time`` in the pending list).
    * - V8
      - With the fine word crossing into fclk and the band word not, a band switch
        lands 0.7 to 1.5 reference cycles before its fine pre-jump, and 7 to 19

@@ -45,13 +45,13 @@ figure is the worst value at the corner, over both temperature ends where the
 row runs at both and over the mismatch samples where it has them.
 
 Figures from `signoff run signoff/pll.toml` in `make test` on a clean clone
-(2026-12-21, 64 minutes in all). "-" marks a row that runs at typical only.
+(2026-12-21, 44.7 minutes in all). "-" marks a row that runs at typical only.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
 | dco_reach_low | at most 0.8 GHz | 0.509 | 0.383 | 0.693 | dco, schematic |
 | dco_reach_high | at least 1.2 GHz | 1.552 | 1.291 | 1.826 | dco, schematic |
-| dco_band_overlap | at least 20 % | 77.1 | 68.8 | 81.1 | dco, schematic |
+| dco_band_overlap | at least 20 % | 77.1 | 68.6 | 81.1 | dco, schematic |
 | div_counts | 0 miscounts | 0 | 0 | 0 | div, schematic |
 | div_band_low | at most 0.7 GHz | 0.511 | 0.514 | 0.511 | div, schematic |
 | div_band_high | at least 1.35 GHz | 2.066 | 1.661 | 2.130 | div, schematic |
@@ -65,16 +65,16 @@ Figures from `signoff run signoff/pll.toml` in `make test` on a clean clone
 | tdc_dnl_mismatch | at most 0.5 LSB | 0.27 (10 samples) | - | - | tdc, schematic |
 | lock_transistors_tt | locked | 1 | - | - | loop, schematic, two-run form |
 | lock_transistors_all | locked | 1 | 1 | 1 | loop, schematic, two-run form |
-| ref_spur | at most -35 dBc | -54.0 | -60.9 | -49.7 | loop, schematic, run (b) |
+| ref_spur | at most -35 dBc | -56.5 | -63.1 | -55.3 | loop, schematic, run (b) |
 | power | at most 20 mW | 10.7 | - | - | loop, schematic, run (b): 9.2 mW analog plus the plan's 1.5 mW for the logic |
-| model_agrees | at most 20 % | 7.8 | 6.2 | 3.7 | loop, schematic against the model |
-| ramp_phase_error | at most 150 ps | 43.1 | 48.2 | 76.9 | model |
+| model_agrees | at most 20 % | 8.9 | 9.1 | 3.1 | loop, schematic against the model |
+| ramp_phase_error | at most 150 ps | 49.9 | 49.1 | 88.2 | model |
 | ramp_no_lol | 0 events | 0 | 0 | 0 | model |
-| bandwidth | 0.6 to 1.6 MHz | 1.089 | 1.056 | 1.197 | model |
-| peaking | at most 2.5 dB | 1.84 | 1.81 | 1.75 | model |
-| cold_start | at most 40 us | 29.5 | 30.4 | 30.8 | model |
-| jitter | at most 18 ps | 8.84 | 11.75 | 6.50 | model, estimate |
-| jitter_stretch (stretch, gates nothing) | at most 12 ps | 8.84 | - | - | model, estimate |
+| bandwidth | 0.6 to 1.6 MHz | 1.066 | 1.129 | 1.136 | model |
+| peaking | at most 2.5 dB | 1.92 | 1.71 | 1.84 | model |
+| cold_start | at most 40 us | 29.8 | 30.2 | 30.2 | model |
+| jitter | at most 18 ps | 8.78 | 12.02 | 6.33 | model, estimate |
+| jitter_stretch (stretch, gates nothing) | at most 12 ps | 8.78 | - | - | model, estimate |
 | logic_bench | 0 failures | 0 | - | - | logic, RTL around the model |
 | logic_cases | at least 6 | 13 | - | - | logic, RTL around the model |
 
@@ -82,7 +82,7 @@ The model figures of the bandwidth and peaking rows are the worst of N = 16, 20
 and 24 after GAIN_CAL, from the model's own response to reference phase
 modulation. The cold start runs from reset at N = 16, 20 and 24, band search and
 load select included. The ramps go from -40 to 125 C and back, 1 ms each, at
-N = 16 and 24, with band switches. GAIN_CAL reached 1.056, 0.985 and 1.114 times the true
+N = 16 and 24, with band switches. GAIN_CAL reached 1.050, 0.962 and 1.060 times the true
 gain at tt, ss and ff. D, the TDC step, is 30.4, 39.2 and 24.2 ps (tdc bench).
 
 The jitter is an estimate, not a measured random jitter: ngspice's devices are
@@ -97,7 +97,7 @@ worst, are:
 |---|---|---|---|
 | TDC quantisation | 9.05 | 11.23 | 7.56 |
 | DCO device noise | 2.89 | 2.91 | 2.72 |
-| dither | 1.48 | 1.19 | 1.67 |
+| dither | 1.47 | 1.19 | 1.67 |
 | reference path | 0.04 | 0.04 | 0.04 |
 | TDC thermal | 0.06 | 0.07 | 0.08 |
 | total | 9.62 | 11.66 | 8.21 |
@@ -136,26 +136,28 @@ samples. CI aims at 30 minutes on 8 cores and must stay under 45.
 
 | bench | runs | minutes |
 |---|---|---|
-| dco | 6 | 38 |
-| div | 16 (10 mismatch samples) | 51 |
-| caldiv | 6 | 6 |
-| tdc | 13 (10 mismatch samples) | 161 |
-| loop | 3 | 158 (50, 52 and 57 a corner) |
-| model | 3 | 68 (22, 23 and 23 a corner) |
-| logic | 1 | 3 |
+| dco | 6 | 34 |
+| div | 16 (10 mismatch samples) | 74 |
+| caldiv | 6 | 5 |
+| tdc | 13 (10 mismatch samples) | 107 |
+| loop | 3 | 90 (30, 28 and 32 a corner) |
+| model | 3 | 33 (11, 11 and 12 a corner) |
+| logic | 1 | 2 |
 
 The deck benches' figures are the wall minutes of their runs, which ran one
 thread each on a loaded machine; the loop, model and logic benches print their
 own CPU minutes. The logic's Icarus tests take another 10 CPU minutes beside
-the sign-off. In all the run took 64 minutes, over both the aim and the 45-minute
-ceiling (pending as `ci_time`). Most of it is the TDC bench's mismatch samples,
-whose sweep needs about 90 reference periods to bracket every threshold to an
-eighth of a step, and the loop bench's two ten-cycle transistor runs and
-settling run at each corner, which start only after the block benches.
+the sign-off. In all the run took 44.7 minutes (293 CPU minutes), under the
+45-minute ceiling and over the 30-minute aim (pending as `ci_time`). Two more
+simulations of other work shared the machine for its first 28 minutes. The
+loop benches start only after the block benches, about 22 minutes in, and take
+20 minutes of wall time each. The TDC bench's mismatch samples run its
+threshold search alone (67 reference periods), and its corner runs keep the
+whole sweep. The divider bench is the largest block bench left to thin.
 
 ## Commands
 
-The loop bench at tt (about 37 CPU minutes, 15 to 19 minutes alone on the machine):
+The loop bench at tt (about 30 CPU minutes, 14 minutes alone on the machine):
 
     make lock
 

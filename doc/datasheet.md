@@ -68,16 +68,16 @@ write GAIN in automatic mode. A refused write changes nothing and sets an error.
 
 The rows of the specification, with their limits and every corner, are in the
 README's results table. The figures below are the ones that no row holds, from
-the same clean-clone run (2026-12-21).
+the same clean-clone run (2026-12-21, commit 42f9ad1).
 
 | parameter | tt | ss | ff | source |
 |---|---|---|---|---|
 | TDC step D (ps) | 30.4 | 39.2 | 24.2 | tdc bench, schematic |
 | fine step at the band holding 1.2 GHz (MHz) | 1.71 | 1.37 | 1.92 | loop bench fit, schematic |
 | prescaler load picked by load select | R_hi | R_hi | R_hi | loop bench, schematic |
-| correction of run (a) minus (b) over Kp c Kf | 1.08 | 1.09 | 0.88 | loop bench, schematic |
+| correction of run (a) minus (b) over Kp c Kf | 0.94 | 1.06 | 0.91 | loop bench, schematic |
 | analog power in lock at 1.2 GHz (mW) | 9.2 | 7.5 | 11.6 | loop bench, schematic, run (b) |
-| gain reached by GAIN_CAL over the true gain | 1.056 | 0.985 | 1.114 | model bench, model |
+| gain reached by GAIN_CAL over the true gain | 1.050 | 0.962 | 1.060 | model bench, model |
 
 ## Plots
 
@@ -92,7 +92,8 @@ DCO frequency of every band at both ends of the fine code, at tt, -40 and
 Phase error of the divider against the reference in the loop bench at tt
 (schematic). Left, the settling run with the behavioural oscillator and
 dividers: the 200 ps reference step at 0.2 us. Right, ten reference cycles on
-transistors, started with the divider 100 ps late.
+transistors, started with the divider 100 ps late. The plot is from the
+clean-clone run of commit 2716a20, before the whole deck's solver options.
 
 ![Cold start at tt](plots/cold_start_tt.png)
 

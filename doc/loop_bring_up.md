@@ -18,18 +18,21 @@ N = 24 and the 1.2 GHz target.
 | band sweep | DCO with tap buffer, output buffer (200 fF), /8 and divider; 32 bands at fine 64, 6 ns each, from a `uic` start | every band's frequency, and the state the fit starts from |
 | TDC line | reference buffer driving the TDC, one divider edge | the reference buffer's delay, and D between taps 1 and 13 |
 | fit | the sweep's deck at the band nearest 1.2 GHz; the two whole fine codes around the target, 65 and 41 ns | Kf, the fine preset, and a snapshot of every node 16 ns before a divider edge |
-| load select | the sweep's deck from the snapshot at N = 23 (P = 5, S = 3), at the bands nearest 0.65, 1.0 and 1.45 GHz | the load the rule picks |
+| load select | the sweep's deck from its last instant at N = 23 (P = 5, S = 3), at the bands nearest 0.65, 1.0 and 1.45 GHz | the load the rule picks |
 | held and free runs | whole transistor deck with the logic, reference held low | the supply current the snapshot lacks, the divider's phase, and how far the whole deck runs from the fit |
 | settling run | behavioural DCO and dividers (`osc_model.spice`), reference buffer and TDC on transistors; 200 ps reference step at 0.2 us, 3 us | the lock flag |
 | pair | whole transistor deck, ten reference cycles: (b) in lock, (a) with the divider 100 ps late | counts, the correction, the spur and the power |
 | model pair | `model/run.py` step pair with the same fit, gains and TDC | agree_pct |
 
-The bench keeps at most three ngspice runs going. The TDC line runs beside the
-band sweep, and the three load-select probes run side by side. The settling
-run needs only the fit and D (its behavioural divider has no load), so it
-starts as soon as they are known and runs beside load select, the free run and
-the pair. The bench prints the CPU minutes of each step, `wall_minutes` and
-`run_minutes`, the whole bench's CPU time.
+The bench keeps at most three ngspice runs going: its own chain (band sweep,
+fit, held and free runs, pair run (b)) and two more beside it. The TDC line
+runs beside the band sweep. Two of the three load-select probes start from the
+sweep's last instant and run beside the fit, and the third beside the held and
+free runs, which assume R_hi, the load that wins a tie, and are run again if
+load select picks R_lo. The settling run needs only the fit and D (its
+behavioural divider has no load), so it starts as soon as they are known and
+runs beside everything that follows. The bench prints the CPU minutes of each
+step, `wall_minutes` and `run_minutes`, the whole bench's CPU time.
 
 ### Load select
 
@@ -70,7 +73,9 @@ of every node of an earlier run, held by `.ic` while ngspice finds the
 operating point, so the devices' own internal nodes are solved for that state
 and nothing has to settle. The fit is repeated from its own end, up to six
 times, until its two codes bracket the target and nbias has moved less than
-2 mV in the 20 ns before the snapshot. The whole deck takes the fit run's
+2 mV in the 20 ns before the snapshot. nbias carries a ripple of about 45 mV at
+the ring's rate at ss, so the drift is compared in means over four whole ring
+periods (`meas/periods.py`), which stopped the fit at its second run at ss. The whole deck takes the fit run's
 snapshot. Its operating point draws less supply current than the running
 circuit, so a current source on each on-chip supply draws the difference until
 t = 0, and the bond wires start out carrying the running current.
@@ -89,10 +94,19 @@ The whole deck runs at a relative tolerance of 2e-3 rather than ngspice's
 1e-3. On 27 ns of the whole deck at tt this took the CPU time from 2.05 to
 1.64 minutes and slowed the ring by 0.5 MHz (a third of a fine LSB), which the
 free run measures with the same deck and takes out of the pair's preset. The
-ring's steps are set by its own edges (a median of 11.5 ps against the
-16.7 ps limit), so neither a longer step limit (T/30) nor a looser truncation
-tolerance made the run faster. The TDC line is measured at 1e-4, and the
-settling run and the oscillator decks keep 1e-3.
+XSPICE bridges make ngspice cut the truncation tolerance to 1, which held the
+ring's steps near 11.5 ps against the 16.7 ps limit. `xtrtol=2` lets them grow
+to the limit, `bypass=1` skips devices whose terminals have not moved, and
+`noopiter` sends the operating point at once to gmin stepping, where it always
+ended. Together they took the pair at tt from 11.0 to 7.5 CPU minutes a run.
+The pair's figures moved by no more than a step limit 0.1 % shorter moves them
+alone (correction ratio 1.035 to 0.951, agree_pct 7.8 to 8.9, spur -54.0 to
+-56.5 dBc, power unchanged), because one TDC code read differently in ten
+cycles shifts them that much. The TDC line is measured at 1e-4, and the
+oscillator decks keep 1e-3. The settling run keeps 1e-3 with `bypass=1`: the
+lock flag rose on the same reference cycle at every corner, and a looser
+truncation tolerance there moved the phase error before the step by 5 to 8 ps
+(see the failure note on it).
 
 The settling run spends its time on the transistors, not on the oscillator
 model: in 0.6 us at tt it took 10 300 time points, about 220 of them a
@@ -129,7 +143,10 @@ of them allow.
 ## Results
 
 Figures from the loop bench in `signoff run signoff/pll.toml` on a clean clone
-(2026-12-21), schematic, with every bench of the sign-off running beside it.
+of commit 2716a20 (2026-12-21), schematic, with every bench of the sign-off
+running beside it. That run came before the solver options and the scheduling
+described above; the README gives the rows of the later clean-clone run, where
+the bench took 28 to 32 CPU minutes and 20 wall minutes a corner.
 
 | | tt | ss | ff |
 |---|---|---|---|
