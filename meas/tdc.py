@@ -152,12 +152,9 @@ def analyse(phase, bits, late, plan="full"):
     saturated = ~outside & window & (np.abs(codes_all) == BITS // 2)
     arb_wrong = (outside & (late != truth)) | (saturated & (late != (codes_all < 0)))
 
-    return {
-        "offset_lsb": figures["offset_lsb"],
+    return figures | {
         "code_errors": int(np.count_nonzero(wrong)) + disorder,
-        "dnl_max_lsb": figures["dnl_max_lsb"],
         "arb_errors": int(np.count_nonzero(arb_wrong)),
-        "step_ps": figures["step_ps"],
     }
 
 
