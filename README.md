@@ -150,8 +150,9 @@ own CPU minutes. The logic's Icarus tests take another 10 CPU minutes beside
 the sign-off. In all the run took 44.7 minutes (293 CPU minutes), under the
 45-minute ceiling and over the 30-minute aim (pending as `ci_time`). Two more
 simulations of other work shared the machine for its first 28 minutes. The
-loop benches start only after the block benches, about 22 minutes in, and take
-20 minutes of wall time each. The TDC bench's mismatch samples run its
+TDC bench took the most time (107 minutes over its 13 runs), then the loop
+bench (90 CPU minutes). The loop benches start only after the block benches,
+about 22 minutes in, and take 20 minutes of wall time each. The TDC bench's mismatch samples run its
 threshold search alone (67 reference periods), and its corner runs keep the
 whole sweep. The divider bench is the largest block bench left to thin.
 
