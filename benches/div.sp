@@ -1,4 +1,4 @@
-Divider bench: tap buffer, 4/5 prescaler and P/S counters, load select, counts and band edges
+Divider bench: tap buffer, 4/5 prescaler and P/S counters, load select, both loads' band edges and counts
 .include ../spice/prescaler.spice
 .include ../spice/pscount.spice
 
@@ -78,14 +78,16 @@ Cdiv div_clk VSS 10f
 Vmm mismatch 0 {MC_MM_SWITCH}
 
 .control
-* 20 steps an input cycle: edge times agree with 50 steps to 1 ps at 1.35 GHz
+* 20 steps an input cycle: edge times agree with 50 steps to 1 ps at 1.35 GHz.
+* The glides keep 50 ps steps below 1 GHz, because the R_lo latches hold a
+* decaying value there: 100 ps steps moved its lower edge from 0.62 to 0.93 GHz.
 let steps = 20
-let glide = 0.006
+let glide = 0.01
 echo "divider runs" > div_plan.txt
 echo "reset 4e-9" >> div_plan.txt
 
-* A mismatch sample is judged only on the lower band edge, so it runs load
-* select and the downward glide and leaves out the counts and the upward glide.
+* A mismatch sample is judged only on the lower band edge of the selected load,
+* so it runs load select and that load's downward glide alone, down to 0.35 GHz.
 let sampled = @vmm[dc]
 if sampled > 0
   echo "sample" >> div_plan.txt
@@ -139,15 +141,70 @@ foreach load 0 1
 end
 echo "load $chosen" >> div_plan.txt
 
-* every later run uses the chosen load, R_hi when none passes
+* the glides of a sample and the counts use the chosen load, R_hi when none passes
 if $chosen < 0
-  alterparam lsel = 0
+  set ran = 0
 else
-  alterparam lsel = $chosen
+  set ran = $chosen
 end
+
+* band edges of each load at N = 23: from 1.0 GHz, held past the first div_clk
+* edge, down to 0.2 GHz and up to 2.5 GHz, 5 % of frequency a prescaler period.
+* Both start at 1.0 GHz because R_lo at ff, 125 C failed to start up at 1.4 GHz
+* inside its band. mc is kept to judge each prescaler period against it; the
+* supply of the upward glide gives each load's power over the hold.
+alterparam f0 = 1e9
+let hold = 34e-9
+alterparam t1 = $&hold
+foreach load 0 1
+  if (sampled > 0) & ($load ne $ran)
+    continue
+  end
+  alterparam lsel = $load
+  foreach way -1 1
+    if (sampled > 0) & ($way > 0)
+      continue
+    end
+    let beta = $way * glide
+    if $way > 0
+      set name = up
+      set fendghz = 2.5
+      let tstep = 1 / (2.5e9 * steps)
+    else
+      set name = down
+      set fendghz = 0.2
+      let tstep = 1e-9 / steps
+    end
+
+    * a sample's glide stops at half the row's 0.7 GHz: the lowest 0.15 GHz
+    * would cost more than half of it
+    if (sampled > 0) & ($way < 0)
+      set fendghz = 0.35
+    end
+    let fend = $fendghz * 1e9
+    alterparam beta = $&beta
+    let tstop = hold + (1e-9 - 1 / fend) / beta
+
+    * A largest step equal to the print step aborted every upward glide on its
+    * last point (timestep too small), so it is kept 1 % shorter.
+    let tmax = 0.99 * tstep
+    reset
+    tran $&tstep $&tstop 0 $&tmax
+    wrdata glide_{$load}_{$name}.txt v(tap) v(pclk) v(div_clk) v(mc)
+    echo "glide $load $name 23 1.0 $fendghz" >> div_plan.txt
+    if $way > 0
+      wrdata hold_{$load}.txt v(VDD) i(Vpre)
+      echo "hold $load 1e-8 3e-8" >> div_plan.txt
+    end
+    destroy all
+  end
+end
+alterparam beta = 0
+alterparam t1 = 0
 
 * every N from 16 to 24 in one run a frequency: reset, a first output period
 * (start-up, not judged) and at least one whole output period in each step
+alterparam lsel = $ran
 alterparam stepping = 1
 foreach fghz 0.7 1.0 1.35
   if sampled > 0
@@ -170,36 +227,6 @@ foreach fghz 0.7 1.0 1.35
   echo "count $fghz 22 393 469" >> div_plan.txt
   echo "count $fghz 23 469 548" >> div_plan.txt
   echo "count $fghz 24 548 630" >> div_plan.txt
-  destroy all
-end
-alterparam stepping = 0
-
-* band edges at N = 23: from 1.0 GHz after reset, glide up to 2.2 GHz and down
-* to 0.5 GHz, 3 % of frequency a prescaler period; mc is kept to judge each
-* prescaler period against it
-alterparam f0 = 1e9
-let hold = 4e-9 + 30e-9
-alterparam t1 = $&hold
-foreach way 1 -1
-  if (sampled > 0) & ($way > 0)
-    continue
-  end
-  let beta = $way * glide
-  if $way > 0
-    set name = up
-    let fend = 2.2e9
-    let tstep = 1 / (fend * steps)
-  else
-    set name = down
-    let fend = 0.5e9
-    let tstep = 1e-9 / steps
-  end
-  alterparam beta = $&beta
-  let tstop = hold + (1 - 1e9 / fend) / (beta * 1e9)
-  reset
-  tran $&tstep $&tstop 0 $&tstep
-  wrdata glide_{$name}.txt v(tap) v(pclk) v(div_clk) v(mc)
-  echo "glide $name 23" >> div_plan.txt
   destroy all
 end
 .endc

@@ -1,4 +1,4 @@
-"""Divider bench figures: load select, miscounts and the prescaler's band edges."""
+"""Divider bench figures: load select, miscounts and the band edges of both prescaler loads."""
 
 import sys
 from pathlib import Path
@@ -27,7 +27,7 @@ def read_plan(folder):
         lines = path.read_text().split("\n")
     except OSError as error:
         raise ValueError(f"{path}: {error}") from None
-    plan = {"select": [], "supply": [], "count": [], "glide": [], "load": None, "reset": None, "sample": False}
+    plan = {"select": [], "supply": [], "count": [], "glide": [], "hold": [], "load": None, "reset": None, "sample": False}
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words or words == ["divider", "runs"]:
@@ -42,8 +42,16 @@ def read_plan(folder):
                 if not 0 <= start < end:
                     raise ValueError
                 plan["count"].append((words[1], int(words[2]), start, end))
-            elif words[0] == "glide" and len(words) == 3 and words[1] in ("up", "down"):
-                plan["glide"].append((words[1], int(words[2])))
+            elif words[0] == "glide" and len(words) == 6 and words[2] in ("up", "down"):
+                start, end = float(words[4]), float(words[5])
+                if not (start > 0 and end > 0 and (end > start) == (words[2] == "up")):
+                    raise ValueError
+                plan["glide"].append((int(words[1]), words[2], int(words[3]), start, end))
+            elif words[0] == "hold" and len(words) == 4:
+                begin, end = float(words[2]), float(words[3])
+                if not 0 <= begin < end:
+                    raise ValueError
+                plan["hold"].append((int(words[1]), begin, end))
             elif words[0] == "load" and len(words) == 2:
                 plan["load"] = int(words[1])
             elif words[0] == "reset" and len(words) == 2:
@@ -56,13 +64,15 @@ def read_plan(folder):
             raise ValueError(f"{path}:{number}: cannot read {line!r}") from None
     if plan["reset"] is None or plan["load"] is None:
         raise ValueError(f"{path}: no reset time or no chosen load")
-    glides = sorted(way for way, _ in plan["glide"])
+    glides = sorted((load, way) for load, way, *_ in plan["glide"])
+    if any(load not in LOADS for load, _ in glides):
+        raise ValueError(f"{path}: a glide of an unknown load")
     if plan["sample"]:
-        # a mismatch sample has load select and the downward glide only
-        if plan["count"] or glides != ["down"]:
-            raise ValueError(f"{path}: a mismatch sample holds the downward glide alone")
-    elif not plan["count"] or glides != ["down", "up"]:
-        raise ValueError(f"{path}: count or glide runs missing")
+        # a mismatch sample has load select and the selected load's downward glide only
+        if plan["count"] or glides != [(max(plan["load"], 0), "down")]:
+            raise ValueError(f"{path}: a mismatch sample holds the selected load's downward glide alone")
+    elif not plan["count"] or glides != [(load, way) for load in sorted(LOADS) for way in ("down", "up")]:
+        raise ValueError(f"{path}: count runs, or a glide each way for each load, missing")
     return plan
 
 
@@ -165,18 +175,27 @@ def divides_right(path, ratio, after):
     return judged >= 2 and wrong == 0
 
 
-def band_edge(path, after):
-    """Input frequency (GHz) of the last right prescaler period before the first fault.
+def band_edge(path, after, start_ghz, end_ghz):
+    """(edge in GHz, past) of a glide from start_ghz toward end_ghz at N = 23.
 
     The deck starts the glide in the band and moves the input away from it.
     The prescaler is judged on pclk alone: a period that starts at a pclk
     rising edge must last 5 input cycles when mc is 1 there and 4 when it is
-    0 (the counter moves mc only after that edge). The first period that
-    does not ends the continuous range; the counter's own output is judged
-    by the counts. Returns None when not one period after the first output
-    edge is right.
+    0 (the counter moves mc only after that edge). The edge is the input
+    frequency of the last right period before the first fault, and past is
+    True when no period faults and pclk runs to the glide's end (within two
+    prescaler periods), so that the band reaches past the end and the edge
+    printed is the glide's last period. The counter's own output
+    is judged by the counts. Returns None when not one period after the first
+    output edge is right, and refuses a glide whose input does not start at
+    start_ghz or stops short of end_ghz.
     """
     tap_edges, pclk_edges, div_edges, mc = edges(path, after, with_mc=True)
+    rates = 1e-9 / np.diff(tap_edges)
+    if abs(rates[0] / start_ghz - 1) > 0.03:
+        raise ValueError(f"{path}: the input starts at {rates[0]:.3f} GHz, not {start_ghz} GHz")
+    if abs(rates[-1] / end_ghz - 1) > 0.03:
+        raise ValueError(f"{path}: the glide stops at {rates[-1]:.3f} GHz, short of {end_ghz} GHz")
     if div_edges.size == 0:
         return None
     keep = pclk_edges >= div_edges[0]
@@ -190,21 +209,50 @@ def band_edge(path, after):
         return None
     last = good[-1]
     inside = tap_edges[(tap_edges >= pclk_edges[last]) & (tap_edges <= pclk_edges[last + 1])]
-    return float((inside.size - 1) / (inside[-1] - inside[0]) / 1e9)
+
+    # a pclk that stops before the glide's end is a fault there, not a band past it
+    past = not wrong.any() and np.count_nonzero(tap_edges > pclk_edges[-1]) <= 2 * 5 + 2
+    return float((inside.size - 1) / (inside[-1] - inside[0]) / 1e9), bool(past)
 
 
-def supply_figures(path):
-    """Prescaler power (mW) and the current of one tail unit on nbias (uA)."""
+def supply_figures(path, window=None):
+    """Prescaler power (mW) and, from a select run, the current of one tail unit on nbias (uA).
+
+    A select run's file holds v(VDD), i(Vpre) and i(Vunit) and is averaged over
+    its second half; a glide's hold file holds v(VDD) and i(Vpre) and is
+    averaged over window (begin, end), where the input stays at 1.0 GHz.
+    """
     t, columns = read_wrdata(path)
-    if len(columns) != 3:
-        raise ValueError(f"{path}: expected v(VDD), i(Vpre) and i(Vunit), got {len(columns)} columns")
-    vdd, ipre, iunit = columns
-    keep = t >= t[-1] / 2
-    span = t[keep][-1] - t[keep][0]
+    wanted = 3 if window is None else 2
+    if len(columns) != wanted:
+        raise ValueError(f"{path}: expected {wanted} columns (v(VDD), i(Vpre){', i(Vunit)' if wanted == 3 else ''}), got {len(columns)}")
+    begin, end = (t[-1] / 2, t[-1]) if window is None else window
+    if end > t[-1]:
+        raise ValueError(f"{path}: ends before {end:g} s")
+    keep = (t >= begin) & (t <= end)
+    span = t[keep][-1] - t[keep][0] if keep.any() else 0
     if span <= 0:
         raise ValueError(f"{path}: too short to average")
     mean = lambda wave: np.trapezoid(wave[keep], t[keep]) / span
-    return -mean(vdd * ipre) * 1e3, -mean(iunit) * 1e6
+    power = -mean(columns[0] * columns[1]) * 1e3
+    if not np.isfinite(power) or power <= 0:
+        raise ValueError(f"{path}: the prescaler power is {power:.3g} mW, not a positive number")
+    if window is not None:
+        return power, None
+    return power, -mean(columns[2]) * 1e6
+
+
+def glide_edges(folder, plan, after):
+    """Per load, {"down": (edge, past), "up": (edge, past)} from the glides; a glide with no right period fails."""
+    found = {}
+    for load, way, ratio, start, end in plan["glide"]:
+        if ratio != SELECT_N:
+            raise ValueError(f"a glide at N = {ratio}, not {SELECT_N}")
+        edge = band_edge(Path(folder, f"glide_{load}_{way}.txt"), after, start, end)
+        if edge is None:
+            raise ValueError(f"the {way}ward glide of {LOADS[load]} has no right prescaler period: its band edge is not found")
+        found.setdefault(load, {})[way] = edge
+    return found
 
 
 def figures(folder):
@@ -234,11 +282,16 @@ def figures(folder):
     out["load_selected"] = chosen
     ran = max(chosen, 0)
 
-    ends = {way: band_edge(Path(folder, f"glide_{way}.txt"), after) for way, _ in plan["glide"]}
+    ends = glide_edges(folder, plan, after)
+    for load, found in sorted(ends.items()):
+        name = LOADS[load]
+        for way, figure in (("down", "fmin"), ("up", "fmax")):
+            if way in found:
+                out[f"{name}_{figure}_ghz"], past = found[way]
+                out[f"{name}_{figure}_past_glide"] = int(past)
+
     if plan["sample"]:
-        fin_min = NO_BAND_MIN_GHZ if ends["down"] is None else ends["down"]
-        out[f"{LOADS[ran]}_fin_min_ghz"] = fin_min
-        out["fin_min_ghz"] = NO_BAND_MIN_GHZ if chosen < 0 else fin_min
+        out["fin_min_ghz"] = NO_BAND_MIN_GHZ if chosen < 0 else out[f"{LOADS[ran]}_fmin_ghz"]
     else:
         runs = [(ghz, n) for ghz, n, _, _ in plan["count"]]
         if set(runs) != COUNT_RUNS or len(runs) != len(COUNT_RUNS):
@@ -247,26 +300,26 @@ def figures(folder):
         for ghz in sorted({ghz for ghz, _ in runs}):
             steps = [(n, start, end) for g, n, start, end in plan["count"] if g == ghz]
             miscounts += count_run(Path(folder, f"count_{ghz}.txt"), float(ghz), steps, STEP_RESET_CYCLES)
-        empty = ends["down"] is None or ends["up"] is None
-        fin_min = NO_BAND_MIN_GHZ if empty else ends["down"]
-        fin_max = NO_BAND_MAX_GHZ if empty else ends["up"]
-
         out[f"{LOADS[ran]}_miscounts"] = miscounts
-        out[f"{LOADS[ran]}_fin_min_ghz"] = fin_min
-        out[f"{LOADS[ran]}_fin_max_ghz"] = fin_max
+        out["band_move_pct"] = 100 * (out["rlo_fmin_ghz"] / out["rhi_fmin_ghz"] - 1)
         if chosen < 0:
             out["miscounts"] = NO_LOAD_MISCOUNTS
             out["fin_min_ghz"] = NO_BAND_MIN_GHZ
             out["fin_max_ghz"] = NO_BAND_MAX_GHZ
         else:
             out["miscounts"] = miscounts
-            out["fin_min_ghz"] = fin_min
-            out["fin_max_ghz"] = fin_max
+            out["fin_min_ghz"] = out[f"{LOADS[chosen]}_fmin_ghz"]
+            out["fin_max_ghz"] = out[f"{LOADS[chosen]}_fmax_ghz"]
 
+    for load, begin, end in plan["hold"]:
+        out[f"{LOADS[load]}_prescaler_mw"] = supply_figures(Path(folder, f"hold_{load}.txt"), (begin, end))[0]
     if ran in plan["supply"]:
         power, bias = supply_figures(Path(folder, f"supply_{ran}.txt"))
         out["prescaler_mw"] = power
         out["bias_ua"] = bias
+    bad = [name for name, value in out.items() if not np.isfinite(value)]
+    if bad:
+        raise ValueError(f"figures that are not finite: {', '.join(bad)}")
     return out
 
 
@@ -281,6 +334,10 @@ def main(argv):
         return 1
     if found["load_selected"] < 0:
         print("note: no load divides by 23 at 0.65, 1.0 and 1.45 GHz; the divider rows print failing figures")
+    for load, name in LOADS.items():
+        for figure, what in (("fmin", "lower"), ("fmax", "upper")):
+            if found.get(f"{name}_{figure}_past_glide"):
+                print(f"note: {what} band edge of {name} lies past its glide; {name}_{figure}_ghz is the glide's last period, a bound")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -110,15 +110,21 @@ class Folder(unittest.TestCase):
                 self.lines.append(f"count {ghz} {n} {start} {end}")
             write_run(self.path(f"count_{ghz}.txt"), tap, pclk, div)
 
-    def glides(self, up_fault=None, down_fault=None, ways=("up", "down")):
+    def glides(self, up_fault=None, down_fault=None, ways=("up", "down"), load=0, stop=None):
+        """Glides of one load from 1.0 GHz to 2.5 and 0.2 GHz; stop (GHz) cuts a glide short."""
         hold = RESET + 30e-9
-        for way, beta, end, fault in (("up", 0.006, 2.2, up_fault), ("down", -0.006, 0.5, down_fault)):
+        for way, beta, end, fault in (("up", 0.01, 2.5, up_fault), ("down", -0.01, 0.2, down_fault)):
             if way not in ways:
                 continue
-            tap = input_edges(1.0, 1e-6, beta, hold, end)
+            tap = input_edges(1.0, 2e-6, beta, hold, end if stop is None else stop)
             pclk, div, asked = divider_edges(tap, 23, fault)
-            write_run(self.path(f"glide_{way}.txt"), tap, pclk, div, asked)
-            self.lines.append(f"glide {way} 23")
+            write_run(self.path(f"glide_{load}_{way}.txt"), tap, pclk, div, asked)
+            self.lines.append(f"glide {load} {way} 23 1.0 {end}")
+
+    def both_glides(self, rhi=(None, None), rlo=(None, None)):
+        """Both loads' glides; each pair is (up_fault, down_fault)."""
+        self.glides(*rhi, load=0)
+        self.glides(*rlo, load=1)
 
     def supply(self, load, vdd=1.8, ipre=-0.6e-3, iunit=-20e-6):
         t = np.linspace(0, 100e-9, 201)
@@ -126,6 +132,15 @@ class Folder(unittest.TestCase):
             for value in t:
                 stream.write(f"{value:.6e} {vdd} {value:.6e} {ipre} {value:.6e} {iunit}\n")
         self.lines.append(f"supply {load}")
+
+    def hold(self, load, ipre=-0.6e-3, later=-0.9e-3):
+        """A glide's supply: ipre over the hold window (10 to 30 ns), later after it."""
+        t = np.linspace(0, 60e-9, 601)
+        with open(self.path(f"hold_{load}.txt"), "w") as stream:
+            for value in t:
+                current = ipre if value <= 30.05e-9 else later
+                stream.write(f"{value:.6e} 1.8 {value:.6e} {current}\n")
+        self.lines.append(f"hold {load} 1e-8 3e-8")
 
     def finish(self, load):
         self.lines.append(f"load {load}")
@@ -151,37 +166,46 @@ class RightDivider(Folder):
     def test_right_divider_picks_r_hi_and_counts_clean(self):
         self.select(0)
         self.counts()
-        self.glides()
+        self.both_glides()
         self.supply(0)
         self.finish(0)
         figures = divider.figures(self.folder)
         self.assertEqual(figures["load_selected"], 0)
         self.assertEqual(figures["rhi_select_passes"], 3)
         self.assertEqual(figures["miscounts"], 0)
-        # the glides end near 2.2 and 0.5 GHz, one prescaler period short
-        self.assertAlmostEqual(figures["fin_max_ghz"], 2.2, delta=0.07)
-        self.assertAlmostEqual(figures["fin_min_ghz"], 0.5, delta=0.025)
+        # the glides end near 2.5 and 0.2 GHz, one prescaler period short
+        self.assertAlmostEqual(figures["fin_max_ghz"], 2.5, delta=0.15)
+        self.assertAlmostEqual(figures["fin_min_ghz"], 0.2, delta=0.015)
+        self.assertEqual(figures["rhi_fmin_past_glide"], 1)
+        self.assertEqual(figures["rlo_fmax_past_glide"], 1)
         self.assertNotIn("rlo_select_passes", figures)
 
     def test_power_and_bias(self):
         self.select(0)
         self.counts()
-        self.glides()
+        self.both_glides()
         self.supply(0, vdd=1.8, ipre=-0.6e-3, iunit=-20e-6)
+        self.hold(0, ipre=-0.5e-3)
+        self.hold(1, ipre=-0.8e-3)
         self.finish(0)
         figures = divider.figures(self.folder)
         self.assertAlmostEqual(figures["prescaler_mw"], 1.08, places=6)
         self.assertAlmostEqual(figures["bias_ua"], 20.0, places=6)
+        # the hold window alone, not the glide after it
+        self.assertAlmostEqual(figures["rhi_prescaler_mw"], 0.9, places=6)
+        self.assertAlmostEqual(figures["rlo_prescaler_mw"], 1.44, places=6)
 
     def test_prints_figures(self):
         self.select(0)
         self.counts()
-        self.glides()
+        self.both_glides(rlo=(wrong_above(2.0), wrong_below(0.6)))
         self.finish(0)
         code, out = self.main()
         self.assertEqual(code, 0)
         self.assertIn("miscounts = 0\n", out)
-        self.assertIn("fin_min_ghz = ", out)
+        self.assertIn("band_move_pct = ", out)
+        self.assertIn("note: lower band edge of rhi lies past its glide", out)
+        self.assertNotIn("edge of rlo", out)
 
 
 class BandEdges(Folder):
@@ -191,18 +215,20 @@ class BandEdges(Folder):
         self.counts()
 
     def test_upper_edge_at_the_first_wrong_period(self):
-        self.glides(up_fault=wrong_above(1.6))
+        self.both_glides(rhi=(wrong_above(1.6), None))
         self.finish(0)
         figures = divider.figures(self.folder)
-        self.assertAlmostEqual(figures["fin_max_ghz"], 1.6, delta=0.05)
-        self.assertAlmostEqual(figures["fin_min_ghz"], 0.5, delta=0.025)
+        self.assertAlmostEqual(figures["fin_max_ghz"], 1.6, delta=0.06)
+        self.assertEqual(figures["rhi_fmax_past_glide"], 0)
+        self.assertAlmostEqual(figures["fin_min_ghz"], 0.2, delta=0.015)
 
     def test_lower_edge_at_the_first_wrong_period(self):
-        self.glides(down_fault=wrong_below(0.6))
+        self.both_glides(rhi=(None, wrong_below(0.6)))
         self.finish(0)
         figures = divider.figures(self.folder)
-        self.assertAlmostEqual(figures["fin_min_ghz"], 0.6, delta=0.02)
-        self.assertAlmostEqual(figures["fin_max_ghz"], 2.2, delta=0.07)
+        self.assertAlmostEqual(figures["fin_min_ghz"], 0.6, delta=0.03)
+        self.assertEqual(figures["rhi_fmin_past_glide"], 0)
+        self.assertAlmostEqual(figures["fin_max_ghz"], 2.5, delta=0.15)
 
     def test_first_fault_ends_the_range_in_either_order(self):
         # a modulus slip (4 for 5, still a legal modulus) and a prescaler period
@@ -218,22 +244,24 @@ class BandEdges(Folder):
 
         for fault in (early_slip, early_seven):
             self.lines = [line for line in self.lines if not line.startswith(("glide", "load"))]
-            self.glides(up_fault=fault)
+            self.both_glides(rhi=(fault, None))
             self.finish(0)
-            self.assertAlmostEqual(divider.figures(self.folder)["fin_max_ghz"], 1.3, delta=0.05)
+            # one period below the first fault, which lies between 1.3 and 1.4 GHz
+            edge = divider.figures(self.folder)["fin_max_ghz"]
+            self.assertTrue(1.2 < edge < 1.4, edge)
 
     def test_modulus_deaf_to_mc_ends_the_range(self):
         # above 1.5 GHz the prescaler divides by 4 whatever mc says: every
         # period is legal and the pattern still repeats, but it is wrong
-        self.glides(up_fault=lambda k, ghz, right: 4 if ghz > 1.5 else right)
+        self.both_glides(rhi=(lambda k, ghz, right: 4 if ghz > 1.5 else right, None))
         self.finish(0)
-        self.assertAlmostEqual(divider.figures(self.folder)["fin_max_ghz"], 1.5, delta=0.06)
+        self.assertAlmostEqual(divider.figures(self.folder)["fin_max_ghz"], 1.5, delta=0.07)
 
     def test_counter_fault_alone_leaves_the_prescaler_band(self):
         # the output flop slips one pclk period late above 1.7 GHz while the
         # prescaler periods stay right: a count fault, not a band edge
-        self.glides()
-        path = self.path("glide_up.txt")
+        self.both_glides()
+        path = self.path("glide_0_up.txt")
         data = np.loadtxt(path)
         t, div = data[:, 4], data[:, 5]
         rises = np.nonzero((div[:-1] < VDD / 2) & (div[1:] >= VDD / 2))[0]
@@ -243,35 +271,97 @@ class BandEdges(Folder):
             data[late[0]:, 5] = np.roll(div, shift)[late[0]:]
         np.savetxt(path, data, fmt="%.9e")
         self.finish(0)
-        self.assertAlmostEqual(divider.figures(self.folder)["fin_max_ghz"], 2.2, delta=0.07)
+        self.assertAlmostEqual(divider.figures(self.folder)["fin_max_ghz"], 2.5, delta=0.15)
 
-    def test_no_right_period_gives_an_empty_band(self):
-        self.glides(up_fault=lambda k, ghz, right: 3)
+    def test_pclk_that_stops_is_an_edge_not_a_band_past_the_glide(self):
+        self.both_glides(rhi=(lambda k, ghz, right: 1000 if ghz > 1.8 else right, None))
         self.finish(0)
         figures = divider.figures(self.folder)
-        self.assertEqual(figures["fin_min_ghz"], divider.NO_BAND_MIN_GHZ)
-        self.assertEqual(figures["fin_max_ghz"], divider.NO_BAND_MAX_GHZ)
+        self.assertAlmostEqual(figures["fin_max_ghz"], 1.8, delta=0.09)
+        self.assertEqual(figures["rhi_fmax_past_glide"], 0)
+
+    def test_no_right_period_fails(self):
+        # a band edge not found is no figure at all
+        self.both_glides(rlo=(lambda k, ghz, right: 3, None))
+        self.finish(0)
+        with self.assertRaises(ValueError):
+            divider.figures(self.folder)
+        self.assertNotEqual(self.main()[0], 0)
+
+    def test_glide_that_stops_part_way_fails(self):
+        self.glides(load=0)
+        self.glides(load=1, ways=("up",))
+        self.glides(load=1, ways=("down",), stop=0.45)
+        self.finish(0)
+        with self.assertRaisesRegex(ValueError, "stops at"):
+            divider.figures(self.folder)
+        self.assertNotEqual(self.main()[0], 0)
+
+    def test_glide_from_the_wrong_start_fails(self):
+        self.both_glides()
+        self.lines = [line.replace("glide 1 up 23 1.0 2.5", "glide 1 up 23 1.4 2.5") for line in self.lines]
+        self.finish(0)
+        with self.assertRaisesRegex(ValueError, "starts at"):
+            divider.figures(self.folder)
+
+
+class BandMove(Folder):
+    """band_move_pct = 100 (rlo_fmin / rhi_fmin - 1), with R_lo's lower edge above and below R_hi's."""
+
+    def setUp(self):
+        super().setUp()
+        self.select(0)
+        self.counts()
+
+    def test_r_lo_edge_above(self):
+        self.both_glides(rhi=(None, wrong_below(0.4)), rlo=(None, wrong_below(0.7)))
+        self.finish(0)
+        figures = divider.figures(self.folder)
+        self.assertAlmostEqual(figures["rhi_fmin_ghz"], 0.4, delta=0.02)
+        self.assertAlmostEqual(figures["rlo_fmin_ghz"], 0.7, delta=0.035)
+        self.assertAlmostEqual(figures["band_move_pct"], 75, delta=8)
+        # the selected load's rows read R_hi, not R_lo
+        self.assertEqual(figures["fin_min_ghz"], figures["rhi_fmin_ghz"])
+
+    def test_r_lo_edge_below(self):
+        self.both_glides(rhi=(None, wrong_below(0.7)), rlo=(None, wrong_below(0.4)))
+        self.finish(0)
+        figures = divider.figures(self.folder)
+        self.assertAlmostEqual(figures["band_move_pct"], -43, delta=5)
+        self.assertAlmostEqual(figures["fin_min_ghz"], 0.7, delta=0.035)
+
+    def test_selected_r_lo_reads_its_own_edges(self):
+        self.lines = [line for line in self.lines if not line.startswith("select")]
+        self.select(0, fault=lambda ghz: wrong_above(1.4) if ghz == "1.45" else None)
+        self.select(1)
+        self.both_glides(rhi=(wrong_above(1.4), None), rlo=(wrong_above(2.1), wrong_below(0.6)))
+        self.finish(1)
+        figures = divider.figures(self.folder)
+        self.assertEqual(figures["load_selected"], 1)
+        self.assertAlmostEqual(figures["fin_min_ghz"], 0.6, delta=0.03)
+        self.assertAlmostEqual(figures["fin_max_ghz"], 2.1, delta=0.1)
+        self.assertAlmostEqual(figures["rhi_fmax_ghz"], 1.4, delta=0.07)
 
 
 class Counting(Folder):
     def test_one_long_period_is_one_miscount(self):
         self.select(0)
         self.counts(fault=lambda ghz, n: (lambda k, f, right: right + 1 if (ghz, n, k) == ("1.35", 21, 7) else right))
-        self.glides()
+        self.both_glides()
         self.finish(0)
         self.assertEqual(divider.figures(self.folder)["miscounts"], 1)
 
     def test_first_period_after_reset_is_not_judged(self):
         self.select(0)
         self.counts(fault=lambda ghz, n: (lambda k, f, right: right + 4 if (ghz, n, k) == ("1.0", 19, 0) else right))
-        self.glides()
+        self.both_glides()
         self.finish(0)
         self.assertEqual(divider.figures(self.folder)["miscounts"], 0)
 
     def test_divide_by_twice_n_miscounts(self):
         self.select(0)
         self.counts(fault=lambda ghz, n: (lambda k, f, right: 2 * right if (ghz, n) == ("0.7", 16) else right))
-        self.glides()
+        self.both_glides()
         self.finish(0)
         self.assertGreaterEqual(divider.figures(self.folder)["miscounts"], 1)
 
@@ -283,21 +373,21 @@ class Counting(Folder):
             return lambda k, f, right: 1000 if k == 2 * 6 - 1 else right
         self.select(0)
         self.counts(fault=stop)
-        self.glides()
+        self.both_glides()
         self.finish(0)
         self.assertGreaterEqual(divider.figures(self.folder)["miscounts"], 1)
 
     def test_silent_step_is_a_miscount(self):
         self.select(0)
         self.counts(fault=lambda ghz, n: (lambda k, f, right: 1000) if (ghz, n) == ("0.7", 18) else None)
-        self.glides()
+        self.both_glides()
         self.finish(0)
         self.assertGreaterEqual(divider.figures(self.folder)["miscounts"], 1)
 
     def test_missing_n_is_refused(self):
         self.select(0)
         self.counts()
-        self.glides()
+        self.both_glides()
         self.lines.remove("count 1.0 19 183 250")
         self.finish(0)
         with self.assertRaises(ValueError):
@@ -344,20 +434,26 @@ class Window(unittest.TestCase):
 
 
 class Sample(Folder):
-    """A mismatch sample: load select and the downward glide only."""
+    """A mismatch sample: load select and the selected load's downward glide only."""
 
-    def sample(self, down_fault=None):
+    def sample(self, down_fault=None, load=0):
         self.lines.append("sample")
         self.select(0)
-        self.glides(down_fault=down_fault, ways=("down",))
+        self.glides(down_fault=down_fault, ways=("down",), load=load)
         self.finish(0)
 
     def test_sample_gives_the_lower_edge(self):
         self.sample(down_fault=wrong_below(0.6))
         figures = divider.figures(self.folder)
-        self.assertAlmostEqual(figures["fin_min_ghz"], 0.6, delta=0.02)
+        self.assertAlmostEqual(figures["fin_min_ghz"], 0.6, delta=0.03)
         self.assertNotIn("miscounts", figures)
         self.assertNotIn("fin_max_ghz", figures)
+        self.assertNotIn("band_move_pct", figures)
+
+    def test_sample_of_the_other_load_is_refused(self):
+        self.sample(load=1)
+        with self.assertRaises(ValueError):
+            divider.figures(self.folder)
 
     def test_sample_with_counts_is_refused(self):
         self.counts()
@@ -374,7 +470,14 @@ class Sample(Folder):
 
     def test_run_without_counts_is_refused(self):
         self.select(0)
-        self.glides(ways=("down",))
+        self.both_glides()
+        self.finish(0)
+        self.assertNotEqual(self.main()[0], 0)
+
+    def test_run_without_r_lo_glides_is_refused(self):
+        self.select(0)
+        self.counts()
+        self.glides(load=0)
         self.finish(0)
         self.assertNotEqual(self.main()[0], 0)
 
@@ -384,19 +487,19 @@ class LoadSelect(Folder):
         self.select(0, fault=lambda ghz: wrong_above(1.4) if ghz == "1.45" else None)
         self.select(1)
         self.counts()
-        self.glides()
+        self.both_glides()
         self.finish(1)
         figures = divider.figures(self.folder)
         self.assertEqual(figures["load_selected"], 1)
         self.assertEqual(figures["rhi_select_passes"], 2)
         self.assertEqual(figures["rlo_select_passes"], 3)
-        self.assertIn("rlo_fin_max_ghz", figures)
+        self.assertIn("rlo_miscounts", figures)
 
     def test_r_hi_wins_a_tie_in_either_order(self):
         self.select(1)
         self.select(0)
         self.counts()
-        self.glides()
+        self.both_glides()
         self.finish(0)
         self.assertEqual(divider.figures(self.folder)["load_selected"], 0)
 
@@ -404,7 +507,7 @@ class LoadSelect(Folder):
         self.select(0)
         self.select(1, fault=lambda ghz: wrong_below(0.7) if ghz == "0.65" else None)
         self.counts()
-        self.glides()
+        self.both_glides()
         self.finish(0)
         self.assertEqual(divider.figures(self.folder)["load_selected"], 0)
 
@@ -412,19 +515,19 @@ class LoadSelect(Folder):
         self.select(0, fault=lambda ghz: wrong_above(1.4) if ghz == "1.45" else None)
         self.select(1, fault=lambda ghz: wrong_below(0.7) if ghz == "0.65" else None)
         self.counts()
-        self.glides()
+        self.both_glides()
         self.finish(-1)
         code, out = self.main()
         self.assertEqual(code, 0)
         self.assertIn(f"miscounts = {divider.NO_LOAD_MISCOUNTS}\n", out)
         self.assertIn("fin_max_ghz = 0\n", out)
-        self.assertIn("note:", out)
+        self.assertIn("note: no load", out)
 
     def test_start_up_period_of_a_select_run_is_not_judged(self):
         # the short reset leaves the counter anywhere: a first period of 24 at 0.65 GHz
         self.select(0, fault=lambda ghz: (lambda k, f, right: right + 1 if k == 0 else right) if ghz == "0.65" else None)
         self.counts()
-        self.glides()
+        self.both_glides()
         self.finish(0)
         self.assertEqual(divider.figures(self.folder)["rhi_select_passes"], 3)
 
@@ -432,7 +535,7 @@ class LoadSelect(Folder):
         self.select(0, fault=lambda ghz: (lambda k, f, right: right + 1 if k == 6 else right) if ghz == "0.65" else None)
         self.select(1)
         self.counts()
-        self.glides()
+        self.both_glides()
         self.finish(1)
         self.assertEqual(divider.figures(self.folder)["rhi_select_passes"], 2)
 
@@ -441,7 +544,7 @@ class LoadSelect(Folder):
         self.select(0, fault=lambda ghz: (lambda k, f, right: 1000 if k == 2 * 6 - 1 else right) if ghz == "1.45" else None)
         self.select(1)
         self.counts()
-        self.glides()
+        self.both_glides()
         self.finish(1)
         figures = divider.figures(self.folder)
         self.assertEqual(figures["rhi_select_passes"], 2)
@@ -451,7 +554,7 @@ class LoadSelect(Folder):
         self.select(0, fault=lambda ghz: wrong_above(1.4) if ghz == "1.45" else None)
         self.select(1)
         self.counts()
-        self.glides()
+        self.both_glides()
         self.finish(0)
         with self.assertRaises(ValueError):
             divider.figures(self.folder)
@@ -461,7 +564,7 @@ class BadInput(Folder):
     def complete(self):
         self.select(0)
         self.counts()
-        self.glides()
+        self.both_glides()
         self.finish(0)
 
     def test_no_plan_fails(self):
@@ -470,7 +573,7 @@ class BadInput(Folder):
 
     def test_missing_run_fails(self):
         self.complete()
-        os.remove(self.path("glide_down.txt"))
+        os.remove(self.path("glide_1_down.txt"))
         code, _ = self.main()
         self.assertNotEqual(code, 0)
 
@@ -487,6 +590,30 @@ class BadInput(Folder):
             stream.write("count 1.0 20 320 250\n")
         code, _ = self.main()
         self.assertNotEqual(code, 0)
+
+    def test_glide_going_the_wrong_way_is_refused(self):
+        self.complete()
+        with open(self.path("div_plan.txt"), "a") as stream:
+            stream.write("glide 1 up 23 1.0 0.2\n")
+        code, _ = self.main()
+        self.assertNotEqual(code, 0)
+
+    def test_missing_hold_fails(self):
+        self.select(0)
+        self.counts()
+        self.both_glides()
+        self.lines.append("hold 1 1e-8 3e-8")
+        self.finish(0)
+        self.assertNotEqual(self.main()[0], 0)
+
+    def test_power_of_the_wrong_sign_fails(self):
+        self.select(0)
+        self.counts()
+        self.both_glides()
+        self.hold(1, ipre=0.5e-3)
+        self.finish(0)
+        with self.assertRaisesRegex(ValueError, "not a positive number"):
+            divider.figures(self.folder)
 
     def test_flat_tap_fails(self):
         self.complete()

@@ -5,8 +5,11 @@ pclk to the P/S counters. It is built from three super-dynamic read/latch
 flip-flops clocked at the input rate, in the manner of the reference divider
 ("Design of a variable integer-N frequency divider for RF PLLs using super-dynamic
 circuits", section III): each latch has a read pair and a narrower cross-coupled
-latch pair, read to latch width 1.2:1, with res_high_po loads whose value can be
-switched to move the cell's band. A beta multiplier (`bias_bm`) sets every tail.
+hold pair, read to hold width 1.2:1, with res_high_po loads whose value can be
+switched to move the cell's band. Each hold pair has a tail of its own, smaller
+than the read pair's, so that with R_lo a held value decays and the cell has a
+lower band edge, while with R_hi it holds. A beta multiplier (`bias_bm`) sets
+every tail.
 
 ## Operation
 
@@ -20,9 +23,11 @@ The three flip-flops A, B and C all load on the rising edge of ck:
 
 With mc = 0, C stays 0 and A, B run as a two-stage twisted ring: ABC goes
 000, 100, 110, 010 and back, four input cycles. With mc = 1, C copies B one
-cycle late and adds the state 001: 000, 100, 110, 011, 001, five cycles. Every
-one of the eight states reaches the running cycle within two input cycles, so
-the prescaler needs no reset.
+cycle late and adds the state 001: 000, 100, 110, 011, 001, five cycles. In
+logic, every one of the eight states reaches the running cycle within two input
+cycles, so the prescaler needs no reset. With R_lo, whose held values decay, the
+start also needs an input that is not too fast: at ff, 125 C R_lo did not start
+at 1.4 GHz, inside its band (see the failure note on R_lo's start).
 
 pclk is not B, made CMOS by `cml2cmos`. It rises just after the clock edge that
 leaves 01x, which is the edge where C samples mc for the extra state. The counter
@@ -49,19 +54,21 @@ failure note on the mc kick).
 ## The super-dynamic flip-flop
 
 Each flip-flop is a master latch (transparent while ck is low) and a slave latch
-(transparent while ck is high). Each latch is a read pair (W = 2 um, L = 0.15 um)
-and a latch pair (W = 1.67 um) on one tail of 4 units (about 72 uA at tt). The
-clock comes rail to rail from the tap buffer, so the two steering switches give
-the whole tail to the read pair while the latch is transparent and to the latch
-pair while it holds. The narrow latch pair keeps its load on the read pair small,
-as in the reference cell, and its loop gain with the selected load (gm times R)
-decides how long a held value lasts.
+(transparent while ck is high). Each latch is a read pair (W = 4 um, L = 0.15 um)
+and a narrower cross-coupled hold pair (W = 3.33 um), read to hold width 1.2:1 as
+in the reference cell, and each pair has a tail of its own: 4 units (about 72 uA
+at tt) under the read pair and 2.5 units (about 45 uA) under the hold pair. The
+clock comes rail to rail from the tap buffer and switches the read tail on while
+the latch is transparent and the hold tail on while it holds, so the hold pair
+never sees more than its own small tail.
 
-Every latch has a tail of its own. A first cut shared one tail between the two
-latches of a flip-flop (master read with slave latch, master latch with slave
-read), which saved three transistors a flip-flop but let another latch's inputs
-starve the holding pair during a clock edge; it failed under mismatch (see the
-failure note on the shared tail).
+With load_sel = 1 (R_lo), an NMOS switch adds 6 more units to each read tail, so
+a latch reads with 10 units on 3 kohm. The hold tails do not change with the load.
+
+Every latch has tails of its own. A first cut shared one tail between the two
+latches of a flip-flop (master read with slave hold, master hold with slave
+read), which let another latch's inputs starve the holding pair during a clock
+edge; it failed under mismatch (see the failure note on the shared tail).
 
 In the operation and odd/even stages the master's read pair is a merged gate:
 two parallel devices (x, y) pull the true output low (NOR) and a series pair of
@@ -73,34 +80,60 @@ Each output has R1 = 3.0 kohm next to the drain and R2 = 2.0 kohm to VDD
 (res_high_po, W = 0.69 um). A PMOS switch (W = 3 um), driven by the inverse of
 load_sel, ties the two R1/R2 midpoints of a latch together. Open, each side sees
 R_hi = 5 kohm; closed, the midpoints are a virtual ground for the difference and
-each side sees R_lo = 3 kohm, while the common-mode level stays the same.
+each side sees R_lo = 3 kohm.
 
 ## How the load moves the band
 
-The load sets the swing, the tail current times R (about 0.36 V with R_hi and
-0.22 V with R_lo at tt), and with it the RC of each output and the loop gain of
-the holding pair. In this cell the holding pair always gets its latch's whole
-tail, so with either load it regenerates a held value, and R_hi divides right
-from the bottom of the bench's glide (0.5 GHz) at every corner (see Results).
-So load select picks R_hi at every corner run here, and R_lo remains the
-fallback that the logic's rule expects. Both loads draw the same tail current,
-since the tails come from nbias, so R_hi is not the lower-power load in this
-design.
+When a latch goes from read to hold, the read tail stops and the outputs relax,
+within a few RC, to the difference that the hold pair can keep on the load. With
+R_hi the hold pair's gain is 1.9 and it keeps 0.23 V of the 0.36 V read swing, so
+the latch is static and R_hi divides right down to the bottom of the bench's
+glide at every corner. With R_lo the read swing is larger (0.60 V, from 10 read
+units) but the same hold pair on 3 kohm keeps only 0.12 V, and the held value
+falls to that within about 0.5 ns of the hold phase (one `sd_latch` driven from a
+100 MHz clock, tt, 27 C). While the input is fast the next latch reads the held
+value before it has fallen far. Below some input frequency it reads only the
+small remainder and the prescaler misses a state: that is R_lo's lower band edge,
+the dynamic behaviour of the reference's cell, and it lies between 0.49 and
+0.86 GHz over the corners (see Results). The extra read current of R_lo keeps
+its read gain near 2.9, which is what lets R_lo divide at all (the first cut
+without it divided nowhere with R_lo), and with the smaller RC it also gives R_lo
+a higher top where both tops lie inside the glide.
 
-The lower band edge that the reference describes, and that the switch is there
-to move, showed only in the shared-tail first cut, where the holding pair had
-45 % of the tail or less. The figures of that cut, and of R_lo forced by hand
-in copies of the bench, came from runs that were not kept and are superseded.
+The small-signal gains at the balance point of one latch, from operating points
+of the `sd_latch` netlist at the six corner and temperature ends, are:
+
+| load | read gain | hold gain gm R |
+|---|---|---|
+| R_hi (5 kohm, 4 read units) | 2.66 to 2.92 | 1.81 to 1.89 |
+| R_lo (3 kohm, 10 read units) | 2.80 to 3.02 | 1.09 to 1.14 |
+
+Both hold gains are above one, so neither latch loses its value entirely; what
+the load sets is how much of the read swing survives the hold phase.
+
+So the switch moves the lower edge from below 0.21 GHz (R_hi, static) to 0.49 to
+0.86 GHz (R_lo), and load select picks R_hi at every corner, since R_hi passes
+all three of its tests everywhere. R_hi is also the lower-power load: the
+prescaler draws 0.87 mW at tt, -40 C with R_hi against 1.47 mW with R_lo.
+
+Note that R_lo's read swing is large, so at full swing its low output sits near
+1.1 V and the read device that is on leaves saturation. This limits R_lo's swing
+rather than its function, and R_lo divides right inside its band at every
+corner, but it is one reason not to give R_lo more read current.
 
 ## Sizes and why
 
 | device | size | reason |
 |---|---|---|
-| read pair | 2 / 0.15 um | steers the whole tail with the R_lo swing |
-| latch pair | 1.67 / 0.15 um | read to latch 1.2:1 |
-| NAND pair of the merged gate | 4 / 0.15 um each | the series pair conducts like one read device |
-| clock switches | 2 / 0.15 um | small drop at the full tail current |
-| tail | 1 / 1, mult 4 | 4 units of nbias a latch, same L as the bias diode |
+| read pair | 4 / 0.15 um | gm/Id about 15 at 36 uA a side: read gain 2.7 on R_hi |
+| hold pair | 3.33 / 0.15 um | read to hold 1.2:1; a longer hold pair couples its source step into the outputs (failure note) |
+| NAND pair of the merged gate | 8 / 0.15 um each | the series pair conducts like one read device |
+| NOR legs of the merged gate | 4 / 0.15 um each | as the read pair |
+| read clock switch | 4 / 0.15 um | small drop at 10 units (R_lo) |
+| hold clock switch | 1 / 0.15 um | carries 2.5 units; a small gate on the clock |
+| read tail | 1 / 1, mult 4 | 4 units of nbias, same L as the bias diode |
+| hold tail | 1.25 / 1, mult 2 | 2.5 units: keeps 0.23 V on R_hi (static) and 0.12 V on R_lo, so R_lo reads a decaying value |
+| R_lo read tail | 1 / 1, mult 6, behind an NMOS switch 4 / 0.15 um | read gain 2.9 on 3 kohm |
 | load switch | PMOS 3 / 0.15 um | on-resistance well under R2 |
 | mc to CML | pair 1 / 0.15, 4.3 kohm, 4 units | 0.35 V swing, like the flip-flop outputs |
 | pclk converter | pair 2 / 0.15, PMOS mirror 6 / 0.15, 4 units | output swings 0.5 to 1.8 V; the inverter after it trips near 1.2 V |
@@ -108,8 +141,8 @@ in copies of the bench, came from runs that were not kept and are superseded.
 | bias output | PMOS 4.7 / 1 into an NMOS 1 / 1 diode | 0.6 of the core current, the unit that the tails copy |
 | start-up | PMOS 0.42 / 8 pull-up, NMOS 1 / 1 and 0.42 / 1 | pulls pbias low until nbias rises |
 
-Device count: 66 transistors and 26 resistors in the prescaler (A 18, B 16,
-C 18, converter 14) and 9 transistors and one resistor in the bias, 75 in all.
+Device count: 84 transistors and 26 resistors in the prescaler (A 24, B 22,
+C 24, converter 14) and 9 transistors and one resistor in the bias, 93 in all.
 
 ## Divider testbench
 
@@ -135,47 +168,98 @@ In both, div_clk must keep its pace to the end of each window: an edge that
 should have come, N input cycles after the last one and more than half a cycle
 before the window ends, counts as one more miscount, so a divider that stops
 part-way fails.
-3. Band edges: N = 23 from 1.0 GHz, gliding up to 2.2 GHz and down to 0.5 GHz at
-   3 % of frequency a prescaler period. The range ends at the first pclk period
-   that is not 4 or 5 input cycles or breaks the repeating pattern of the counter.
-   An edge beyond the glide prints as the glide's last period.
+3. Band edges of both loads: N = 23 from 1.0 GHz, held there past the first
+   div_clk edge (34 ns), then gliding down to 0.2 GHz and, in a second run, up to
+   2.5 GHz, at 5 % of frequency a prescaler period. Each load has its own pair of
+   glides, whichever load select picked, and both start at 1.0 GHz, where every
+   corner starts right (R_lo failed to start at 1.4 GHz at ff, 125 C). The range
+   ends at the first pclk period that is not 4 or 5 input cycles or does not
+   follow mc. The downward glides keep 50 ps steps, because coarser steps moved
+   R_lo's lower edge (see the failure note on the glide step).
 
-A mismatch sample is judged only on the lower band edge (the row
-div_band_low_mismatch), so it runs load select and the downward glide and
-leaves out the counts and the upward glide. The deck reads the kit's
-MC_MM_SWITCH to know that it is running a sample.
+The rows read the selected load: miscounts, fin_min_ghz and fin_max_ghz keep
+their meaning. For each load the bench prints rhi_fmin_ghz, rhi_fmax_ghz,
+rlo_fmin_ghz and rlo_fmax_ghz, and band_move_pct = 100 (rlo_fmin / rhi_fmin - 1),
+the row prescaler_band_move. An edge that lies past a glide's end prints as the
+glide's last right period, with rhi_fmin_past_glide (and so on) set to 1 and a
+note line, so the figure is a bound: R_hi's lower edge, printed near 0.21 GHz, is
+at or below that, and band_move_pct computed from it is smaller than the true
+move. The measurement fails (exits non-zero) when a glide has no right period,
+when a glide does not start at 1.0 GHz or stops short of its end, or when a
+figure is not finite.
+
+A mismatch sample is judged only on the lower band edge of the selected load
+(the row div_band_low_mismatch), so it runs load select and that load's
+downward glide, which stops at 0.35 GHz, half the row's limit, and leaves out
+the counts and every other glide. The deck reads the kit's MC_MM_SWITCH to know
+that it is running a sample.
 
 When no load passes load select, the bench prints miscounts = 1000,
 fin_min_ghz = 99 and fin_max_ghz = 0, so every divider row fails. It also prints
-the per-load figures (rhi_..., rlo_...), the prescaler's supply power and the
-current of one tail unit on nbias (bias_ua).
+the prescaler's supply power with the selected load over the second half of the
+1.0 GHz load-select run (prescaler_mw), each load's power over the hold of its
+upward glide (rhi_prescaler_mw, rlo_prescaler_mw), and the current of one tail
+unit on nbias (bias_ua).
 
 ## Results
 
 Divider testbench on the schematics with estimated wire loads, run with
-`signoff sim signoff/pll.toml div --corner C --at temp=-40,125` for the corners
-and `signoff sim signoff/pll.toml div --corner tt --samples 10` for the mismatch
-samples. ss is 1.71 V with high resistors and capacitors, ff 1.89 V with low
-ones. A lower edge near 0.51 GHz is the bottom of the glide (0.5 GHz) and an
-upper edge near 2.13 GHz its top (2.2 GHz), so the band reaches past them. The
-tail unit is the current of one W=1 L=1 device on nbias.
+`signoff sim signoff/pll.toml div --corner C -j 2 --samples 0` for the corners
+(both temperature ends) and `signoff sim signoff/pll.toml div --corner tt
+--samples 10` for the mismatch samples. ss is 1.71 V with high resistors and
+capacitors, ff 1.89 V with low ones. A figure marked with a leading "at most" or
+"at least" lies past its glide (the glide's last right period, a bound): R_hi
+divides down to the glide's bottom everywhere, and several tops reach past
+2.5 GHz. A mismatch sample's glide stops at 0.35 GHz.
 
-| run | load | miscounts | fin_min (GHz) | fin_max (GHz) | prescaler (mW) | tail unit (uA) |
+| run | R_hi lower (GHz) | R_hi upper (GHz) | R_lo lower (GHz) | R_lo upper (GHz) | band_move_pct |
+|---|---|---|---|---|---|
+| tt, -40 C | at most 0.208 | 2.192 | 0.684 | at least 2.316 | 229 |
+| tt, 125 C | at most 0.209 | at least 2.399 | 0.647 | at least 2.339 | 209 |
+| ss, -40 C | at most 0.208 | 1.750 | 0.517 | 1.935 | 148 |
+| ss, 125 C | at most 0.208 | 2.096 | 0.494 | at least 2.316 | 137 |
+| ff, -40 C | at most 0.208 | at least 2.411 | 0.861 | at least 2.316 | 314 |
+| ff, 125 C | at most 0.211 | at least 2.399 | 0.839 | at least 2.375 | 297 |
+
+Load select picked R_hi in every run (all three tests passed), so the divider
+rows read R_hi:
+
+| run | miscounts | fin_min (GHz) | fin_max (GHz) | prescaler, R_hi (mW) | prescaler, R_lo (mW) | tail unit (uA) |
 |---|---|---|---|---|---|---|
-| tt, -40 C | R_hi | 0 | 0.511 | 2.066 | 0.91 | 15.4 |
-| tt, 125 C | R_hi | 0 | 0.509 | 2.130 | 1.24 | 21.2 |
-| ss, -40 C | R_hi | 0 | 0.511 | 1.661 | 0.74 | 13.5 |
-| ss, 125 C | R_hi | 0 | 0.514 | 2.123 | 1.00 | 18.7 |
-| ff, -40 C | R_hi | 0 | 0.511 | 2.136 | 1.14 | 18.0 |
-| ff, 125 C | R_hi | 0 | 0.509 | 2.130 | 1.56 | 24.7 |
-| tt, 27 C, 10 mismatch samples | R_hi in all | not run | 0.511 to 0.520 | not run | 0.97 to 1.12 | 16.2 to 19.0 |
+| tt, -40 C | 0 | at most 0.208 | 2.192 | 0.87 | 1.47 | 15.4 |
+| tt, 125 C | 0 | at most 0.209 | at least 2.399 | 1.18 | 1.91 | 21.2 |
+| ss, -40 C | 0 | at most 0.208 | 1.750 | 0.71 | 1.19 | 13.5 |
+| ss, 125 C | 0 | at most 0.208 | 2.096 | 0.96 | 1.52 | 18.7 |
+| ff, -40 C | 0 | at most 0.208 | at least 2.411 | 1.09 | 1.83 | 18.0 |
+| ff, 125 C | 0 | at most 0.211 | at least 2.399 | 1.48 | 2.41 | 24.7 |
+| tt, 27 C, 10 mismatch samples (R_hi in all) | not run | at most 0.362 to 0.375 | not run | 0.93 to 1.06 | not run | 16.2 to 19.0 |
 
-A full run takes about 4.5 minutes of CPU and a mismatch sample about 1 minute.
-The figures of sample 2 come from the measurement run again on the same
-waveforms after the load-select fix in the failure note on the start-up period.
+The R_hi power is the supply of the 1.0 GHz load-select run and the R_lo power
+that of the hold of R_lo's upward glide, both at 1.0 GHz. The first cut (static
+latches, one tail of 4 units a latch) drew 0.91 and 1.24 mW at tt, -40 and 125 C,
+and 0.97 to 1.12 mW over its mismatch samples at 27 C; with R_hi this cut draws
+0.87 and 1.18 mW, and 0.93 to 1.06 mW over the samples.
 
-R_hi passed load select (N = 23 at 0.65, 1.0 and 1.45 GHz) in every run, so the
-bench did not run R_lo. The corner crossings are in `doc/crossings.md`. Not run:
-the extracted layout (the prescaler is not drawn yet), R_lo at any corner, and
-the bias block on its own (its earlier hand runs were not kept and are
-superseded).
+R_lo's top is above R_hi's wherever both lie inside the glide (ss, -40 C: 1.935
+against 1.750 GHz) and wherever only R_hi's does (tt, -40 C and ss, 125 C). At
+tt, 125 C and at ff both tops lie past 2.5 GHz, so the bench does not order them
+there.
+
+A corner run (one temperature end) took 7.0 minutes of CPU and a mismatch sample
+about 1.2, on a machine loaded with other runs; the first cut's deck took 5.1
+minutes on the same machine at the same time. Most of it is the counts (about
+55 %) and the four glides (about 35 %).
+
+The divider bench was also run once at the four corner crossings of
+`benches/crossings.toml` (`signoff sim benches/crossings.toml div --corner C
+--at temp=T --samples 0`). R_hi was selected at each, with 0 miscounts:
+
+| crossing | fin_min (GHz) | fin_max (GHz) | R_lo lower (GHz) | R_lo upper (GHz) | band_move_pct |
+|---|---|---|---|---|---|
+| ss_cold (-40 C) | at most 0.208 | 1.750 | 0.517 | 1.935 | 148 |
+| ff_hot_low (1.71 V, 125 C) | at most 0.209 | at least 2.398 | 0.815 | at least 2.339 | 290 |
+| ss_low_rc (125 C) | at most 0.208 | at least 2.411 | 0.543 | at least 2.316 | 161 |
+| ff_high_rc (-40 C) | at most 0.208 | 2.192 | 0.782 | at least 2.317 | 276 |
+
+Not run: the extracted layout (the prescaler is not drawn yet), R_lo in load
+select (R_hi passed at every corner), and the bias block on its own.
