@@ -6,13 +6,16 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+# cells that a bench of signoff/prescaler.toml instantiates beside the prescaler
+BENCH_CELLS := tapbuf bias_bm tspc_dff cnt_gate
+SUBCKTS := $(addprefix build/netlist/subckt/,$(addsuffix .spice,$(BENCH_CELLS)))
 RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all netlist rtl lock pair test unit rtl-test signoff crossings clean
 
 all: netlist rtl
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(SUBCKTS)
 
 # xschem needs ~/.xschem, and parallel runs need the memory undo buffer
 build/netlist/%.spice: cells/%.sch
@@ -20,6 +23,12 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(notdir $@) $(abspath $<) > $@.log 2>&1
 	@grep -q '^\*\*\.subckt $*' $@ || { cat $@.log; echo "no netlist for $*"; rm -f $@; exit 1; }
+
+# the same netlists as subcircuits, for a deck's .include
+build/netlist/subckt/%.spice: build/netlist/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< > $@
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends$$' $@ || { echo "no subcircuit in $<"; rm -f $@; exit 1; }
 
 rtl: build/rtl/pll_cosim.vvp
 

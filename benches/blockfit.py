@@ -302,9 +302,10 @@ def glide_span(way):
     end = GLIDE_ENDS[way]
     beta = GLIDE_RATE if way == "up" else -GLIDE_RATE
     span = GLIDE_HOLD + (1 - GLIDE_START / end) / (beta * GLIDE_START)
-    # 20 steps a cycle at the top of the up glide and at 0.6 GHz in the down glide, which spends
-    # its first cycles well inside the band
-    step = 1 / (GLIDE_STEPS_PER_CYCLE * (end if way == "up" else 0.6e9))
+    # 20 steps a cycle at the top of the up glide and 50 ps steps in the down glide: R_lo's latches
+    # hold a decaying value near its lower edge, which longer steps move up (0.62 to 0.93 GHz at
+    # 100 ps in the divider bench)
+    step = 1 / (GLIDE_STEPS_PER_CYCLE * (end if way == "up" else GLIDE_START))
     return span, step, beta
 
 

@@ -77,6 +77,8 @@ Cdiv div_clk VSS 10f
 * the kit sets MC_MM_SWITCH to 1 in a mismatch sample
 Vmm mismatch 0 {MC_MM_SWITCH}
 
+.option klu
+
 .control
 * 20 steps an input cycle: edge times agree with 50 steps to 1 ps at 1.35 GHz.
 * The glides keep 50 ps steps below 1 GHz, because the R_lo latches hold a

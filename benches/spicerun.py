@@ -21,8 +21,18 @@ class Corner:
         self.temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None
 
 
+def subcircuits(path):
+    return set(re.findall(r"(?mi)^\s*\.subckt\s+(\S+)", pathlib.Path(path).read_text(errors="replace")))
+
+
 def includes(corner):
-    spice = sorted((ROOT / "spice").glob("*.spice"))
+    """The corner, its cells and the hand SPICE levels above them.
+
+    A level that signoff supplies as a cell of its own (the drawn prescaler,
+    extracted) is left out, so that its schematic does not stand in twice.
+    """
+    cells = subcircuits(corner.netlist)
+    spice = [path for path in sorted((ROOT / "spice").glob("*.spice")) if not subcircuits(path) <= cells]
     return [f'.include "{corner.header}"', f'.include "{corner.netlist}"', *(f'.include "{path}"' for path in spice)]
 
 

@@ -150,10 +150,14 @@ Design review
        cell is a static CML latch. Both loads divide down to the bottom of the
        bench's glide at every corner and sample, and load select always picks R_hi.
      - high
-     - Not fixed in this design round. The hold pair gets a tail of its own, smaller
-       than the read pair's, with the drawn prescaler, which comes next.
-     - Not covered yet (``prescaler_super_dynamic`` in the pending list). The
-       divider bench prints both loads' edges and picks the load by the rule.
+     - Each latch's hold pair has a tail of its own, 2.5 units against the read
+       pair's 4, so a held value decays with the load's gain. R_lo (a switch adds 6
+       read units) loses its held value below 0.49 to 0.86 GHz, R_hi keeps the low
+       end, and the rule still picks R_hi.
+     - Divider bench, row ``prescaler_band_move`` (R_lo's lower edge at least 20 %
+       above R_hi's at every corner and both temperature ends), with each load's
+       edges printed, on the extracted prescaler. Prescaler bench, row
+       ``prescaler_counts`` with the load the rule picks.
    * - V3
      - The TDC's charge per reference edge (about 0.5 pC) into 50 pF of decoupling
        droops a shared supply by about 12 mV for 1 ns, which alone is -35 dBc at the
