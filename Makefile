@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl lock pair test unit rtl-test signoff crossings clean
+.PHONY: all netlist rtl layout layout-plot lock pair test unit rtl-test signoff crossings clean
 
 all: netlist rtl
 
@@ -20,6 +20,28 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(notdir $@) $(abspath $<) > $@.log 2>&1
 	@grep -q '^\*\*\.subckt $*' $@ || { cat $@.log; echo "no netlist for $*"; rm -f $@; exit 1; }
+
+# the prescaler's cells again, without the wire-load estimates, for LVS
+LVS_NETLISTS := $(addprefix build/netlist/lvs/,$(addsuffix .spice,sd_latch oe_latch cml2cmos))
+
+build/netlist/lvs/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' \
+	  -o $(abspath $(@D)) -N $(notdir $@) $(abspath $<) > $@.log 2>&1
+	@grep -q '^\*\*\.subckt $*' $@ || { cat $@.log; echo "no netlist for $*"; rm -f $@; exit 1; }
+
+layout: build/layout/prescaler.gds $(LVS_NETLISTS)
+
+# the script deletes the old GDS first, and a run that stops early writes none
+build/layout/prescaler.gds: $(wildcard layout/*.tcl) $(LVS_NETLISTS)
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/prescaler.tcl > build/layout/prescaler.log 2>&1 || { cat build/layout/prescaler.log; rm -f $@; exit 1; }
+	@test -s $@ || { cat build/layout/prescaler.log; echo "no layout written"; exit 1; }
+	@grep '^prescaler:' build/layout/prescaler.log
+
+layout-plot: build/layout/prescaler.gds
+	$(PYTHON) layout/plot.py $< doc/plots/prescaler_layout.png
 
 rtl: build/rtl/pll_cosim.vvp
 
@@ -34,7 +56,7 @@ rtl-test: rtl
 	$(MAKE) -C tests/rtl -j4
 
 # typical transistor lock run
-lock: netlist rtl
+lock: netlist rtl layout
 	signoff sim signoff/pll.toml loop --corner tt
 
 # the transistor pair at N = 23 and 16, outside CI, on the tt corner of make lock
@@ -52,7 +74,7 @@ pair: lock
 # every configuration in signoff/, the locked limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the logic's testbenches run beside the sign-off, to keep CI's wall time down

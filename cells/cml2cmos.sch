@@ -141,12 +141,12 @@ C {devices/lab_pin.sym} 1320 30 0 1 {name=l60 lab=VSS}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l61 lab=load_sel}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l62 lab=VSS}
 T {static select, inverted} 1280 -160 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1500 -200 0 0 {name=Cpclk gnd=VSS value=5f m=1}
+C {devices/parax_cap.sym} 1500 -200 0 0 {name=Cpclk gnd=VSS value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 1500 -210 0 0 {name=l63 lab=pclk}
-C {devices/parax_cap.sym} 1500 -100 0 0 {name=Cmcp gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1500 -100 0 0 {name=Cmcp gnd=VSS value=2f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 1500 -110 0 0 {name=l64 lab=mcp}
-C {devices/parax_cap.sym} 1500 0 0 0 {name=Cmcn gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1500 0 0 0 {name=Cmcn gnd=VSS value=2f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 1500 -10 0 0 {name=l65 lab=mcn}
-C {devices/parax_cap.sym} 1500 100 0 0 {name=Clsb gnd=VSS value=5f m=1}
+C {devices/parax_cap.sym} 1500 100 0 0 {name=Clsb gnd=VSS value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 1500 90 0 0 {name=l66 lab=load_sel_b}
 T {pclk to counter ~50 um; mc pair to odd/even ~20 um; select to three cells ~50 um} 1540 -180 0 0 0.2 0.2 {}

@@ -263,8 +263,8 @@ T {on R_lo it keeps only a small difference,} 1080 565 0 0 0.2 0.2 {}
 T {so a held value decays toward it} 1080 590 0 0 0.2 0.2 {}
 T {R_lo adds 6 read units: read gain 2.9 on 3k} 1280 360 0 0 0.2 0.2 {}
 T {hold switch 1 um: carries 45 uA} 1080 385 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1500 -200 0 0 {name=Cq gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1500 -200 0 0 {name=Cq gnd=VSS value=2f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 1500 -210 0 0 {name=l121 lab=q}
-C {devices/parax_cap.sym} 1500 -100 0 0 {name=Cqb gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1500 -100 0 0 {name=Cqb gnd=VSS value=2f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 1500 -110 0 0 {name=l122 lab=qb}
 T {route to next stage, ~20 um} 1540 -180 0 0 0.2 0.2 {}

@@ -12,11 +12,15 @@ proc latch {name merged} {
     set w1 [expr {$merged ? $wn : $wr}]
     set wcr $size(read_sw_w)
     set wch [expr {$size(hold_sw_w) / 2.0}]
+    set wcl [expr {$size(lo_sw_w) / 2.0}]
     set units $size(tail_units)
     set hunits $size(hold_tail_units)
+    set lunits $size(lo_tail_units)
     set l $size(l)
-    if {$hunits % 2} {
-        error "latch: the latch pair's tail is split over both sides, so give it an even number of units"
+    foreach k {hold_tail_units lo_tail_units} {
+        if {$size($k) < 2 || $size($k) % 2} {
+            error "latch: $k is split over both sides, so give it an even number of units"
+        }
     }
 
     # rows: gate centre lines of tail, switches, series device and pairs
@@ -55,12 +59,31 @@ proc latch {name merged} {
     set CHL [mos_flat nfet $wch $l $xM4 $yS left]
     set CHR [mos_flat nfet $wch $l $xM3 $yS right]
 
-    # tail units on one gate line; a latch pair's own tail takes the outer units
-    set n [expr {$units + $hunits}]
-    set tails {}
+    # Tail units on one gate line: the read tail in the middle, R_lo's units
+    # either side of it and the latch pair's own tail outermost
+    # (1.2 um between diffusions keeps the gate contacts 0.21 apart)
+    set n [expr {$units + $hunits + $lunits}]
+    set kinds {}
+    set widths {}
     for {set i 0} {$i < $n} {incr i} {
-        set x [expr {($i - ($n - 1) / 2.0) * 2.2}]
-        lappend tails [mos_flat nfet $size(tail_w) $size(tail_l) $x $yT {left right}]
+        set j [expr {min($i, $n - 1 - $i)}]
+        if {$j < $hunits / 2} {
+            lappend kinds hold
+            lappend widths $size(hold_tail_w)
+        } elseif {$j < ($hunits + $lunits) / 2} {
+            lappend kinds lo
+            lappend widths $size(tail_w)
+        } else {
+            lappend kinds read
+            lappend widths $size(tail_w)
+        }
+    }
+    set span [expr {[tcl::mathop::+ {*}$widths] + 1.2 * ($n - 1)}]
+    set x [expr {-$span / 2.0}]
+    set tails {}
+    foreach w $widths {
+        lappend tails [mos_flat nfet $w $size(tail_l) [expr {$x + $w / 2.0}] $yT {left right}]
+        set x [expr {$x + $w + 1.2}]
     }
 
     # nbias along the tail gates
@@ -70,62 +93,84 @@ proc latch {name merged} {
         rect m1 $x1 $y1 $x2 $y2
     }
 
-    # tail drains up to tm, sources down to the ring
+    # Sources down to the ring. The read and R_lo units rise on m1 to their
+    # bars at ytm, the latch pair's units to an m2 line over the bars.
     set hold_x {}
-    set hold_sw {}
-    for {set i 0} {$i < $n} {incr i} {
-        set t [lindex $tails $i]
+    set read_x {}
+    set lo_x(-1) {}
+    set lo_x(1) {}
+    foreach t $tails kind $kinds {
         lassign [dict get $t up] x1 y1 x2 y2
         lassign [dict get $t down] - b1 - b2
         rect m1 $x1 0.3 $x2 $b2
-        set hold [expr {$hunits > 0 && ($i < $hunits / 2 || $i >= $n - $hunits / 2)}]
-        if {$hold} {
-            # latch pair's tail: to an m2 line over the tm bar
-            set xc [expr {($x1 + $x2) / 2.0}]
-            via1 $xc [expr {($y1 + $y2) / 2.0}] h
-            lappend hold_x $xc
+        set xc [expr {($x1 + $x2) / 2.0}]
+        switch -- $kind {
+            hold {
+                via1 $xc [expr {($y1 + $y2) / 2.0}] h
+                wire m2 0.2 $xc [expr {($y1 + $y2) / 2.0}] $xc $ytm
+                lappend hold_x $xc
+            }
+            lo {
+                rect m1 $x1 $y1 $x2 [expr {$ytm + 0.115}]
+                lappend lo_x([expr {$xc < 0 ? -1 : 1}]) $x1 $x2
+            }
+            read {
+                rect m1 $x1 $y1 $x2 [expr {$ytm + 0.115}]
+                lappend read_x $x1 $x2
+            }
+        }
+    }
+
+    # read tail (rm): the bar over the read units and the read switch
+    lassign [dict get $CR down] x1 y1 x2 y2
+    rect m1 $x1 [expr {$ytm - 0.115}] $x2 $y2
+    lappend read_x $x1 $x2
+    set tm_x2 [tcl::mathfunc::max {*}$read_x]
+    rect m1 [tcl::mathfunc::min {*}$read_x] [expr {$ytm - 0.115}] $tm_x2 [expr {$ytm + 0.115}]
+
+    # R_lo's switch in two halves beside the read switch, gate contacts inward:
+    # the inner ends of their lower strips stand on the read tail's bar, and
+    # the upper strips step out and down to R_lo's bar (xm) on their side
+    set xcl [expr {$tm_x2 - 0.4 + $wcl / 2.0}]
+    set p [dict create]
+    foreach s {-1 1} side {right left} key {lo_l lo_r} {
+        set CL [mos_flat nfet $wcl $l [expr {$s * $xcl}] $yS $side]
+        lassign [dict get $CL down] x1 y1 x2 y2
+        if {$s > 0} {
+            rect m1 $x1 [expr {$ytm - 0.115}] $tm_x2 $y2
         } else {
-            rect m1 $x1 $y1 $x2 [expr {$ytm + 0.115}]
+            rect m1 [expr {-$tm_x2}] [expr {$ytm - 0.115}] $x2 $y2
         }
+        lassign [dict get $CL up] x1 y1 x2 y2
+        set xo [expr {$s > 0 ? $x2 : $x1}]
+        set xa [expr {$xo + $s * 0.15}]
+        set xb [expr {$xo + $s * 0.45}]
+        rect m1 $xo $y1 $xb $y2
+        rect m1 $xa [expr {$ytm - 0.115}] $xb $y2
+        set xs [concat $lo_x($s) $xa $xb]
+        rect m1 [tcl::mathfunc::min {*}$xs] [expr {$ytm - 0.115}] [tcl::mathfunc::max {*}$xs] [expr {$ytm + 0.115}]
+        lassign [rect_mid [dict get $CL $side]] x y
+        via1 $x $y v
+        via2 $x $y v
+        dict set p $key [list $x $y]
     }
-    set tm_parts [list $CR]
-    if {$hunits == 0} {
-        lappend tm_parts $CHL $CHR
+
+    # R_lo's two bars joined on m2 below the latch pair's line
+    set xin [expr {min(abs([tcl::mathfunc::max {*}$lo_x(-1)]), [tcl::mathfunc::min {*}$lo_x(1)]) + $size(tail_w) / 2.0}]
+    set yu [expr {$yT + 0.645}]
+    foreach s {-1 1} {
+        via1 [expr {$s * $xin}] $yu h
     }
-    set xs {}
-    foreach t $tails { lappend xs [lindex [dict get $t up] 0] [lindex [dict get $t up] 2] }
-    foreach d $tm_parts {
-        lassign [dict get $d down] x1 y1 x2 y2
-        rect m1 $x1 [expr {$ytm - 0.115}] $x2 $y2
-        lappend xs $x1 $x2
+    wire m2 0.2 [expr {-$xin}] $yu $xin $yu
+
+    # the latch pair's tail (hm): its units and switch halves on m2
+    foreach d [list $CHL $CHR] {
+        lassign [rect_mid [dict get $d down]] xc yc
+        via1 $xc $yc h
+        wire m2 0.2 $xc $yc $xc $ytm
+        lappend hold_x $xc
     }
-    if {$hunits == 0} {
-        set tm_x1 [tcl::mathfunc::min {*}$xs]
-        set tm_x2 [tcl::mathfunc::max {*}$xs]
-    } else {
-        # the read tail's bar spans only the read units and the read switch
-        set rx {}
-        foreach t [lrange $tails [expr {$hunits / 2}] [expr {$n - $hunits / 2 - 1}]] {
-            lappend rx [lindex [dict get $t up] 0] [lindex [dict get $t up] 2]
-        }
-        lassign [dict get $CR down] x1 - x2
-        lappend rx $x1 $x2
-        set tm_x1 [tcl::mathfunc::min {*}$rx]
-        set tm_x2 [tcl::mathfunc::max {*}$rx]
-        # the latch pair's switch halves and tail units on m2
-        foreach xc $hold_x {
-            wire m2 0.2 $xc [expr {$yT + 0.645}] $xc $ytm
-        }
-        foreach d [list $CHL $CHR] {
-            lassign [rect_mid [dict get $d down]] xc yc
-            via1 $xc $yc h
-            wire m2 0.2 $xc $yc $xc $ytm
-            lappend hold_sw $xc
-        }
-        set xs [concat $hold_x $hold_sw]
-        wire m2 0.2 [tcl::mathfunc::min {*}$xs] $ytm [tcl::mathfunc::max {*}$xs] $ytm
-    }
-    rect m1 $tm_x1 [expr {$ytm - 0.115}] $tm_x2 [expr {$ytm + 0.115}]
+    wire m2 0.2 [tcl::mathfunc::min {*}$hold_x] $ytm [tcl::mathfunc::max {*}$hold_x] $ytm
 
     # s0: read devices down to the read switch
     lassign [dict get $CR up] cx1 cy1 cx2 cy2
@@ -201,7 +246,6 @@ proc latch {name merged} {
         dict set gates yn [list [dict get $M5 right] {}]
         dict set gates yp [list [dict get $M6 left] {}]
     }
-    set p [dict create]
     dict for {k g} $gates {
         lassign $g r xv
         lassign [rect_mid $r] x y

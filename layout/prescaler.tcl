@@ -2,28 +2,31 @@
 
 # sizes from cells/sd_latch.sch, cells/oe_latch.sch and cells/cml2cmos.sch (um)
 array set size {
-    l             0.15
-    read_w        2.0
-    hold_w        1.67
-    nand_w        4.0
-    read_sw_w     2.0
-    hold_sw_w     2.0
-    tail_w        1.0
-    tail_l        1.0
-    tail_units    4
-    hold_tail_units 0
-    res_w         0.69
-    r_out_l       5.24
-    r_vdd_l       3.12
-    load_sw_w     3.0
-    cv_pair_w     2.0
-    cv_mirror_w   6.0
-    cv_inv_p_w    4.0
-    cv_inv_n_w    1.0
-    mc_pair_w     1.0
-    mc_inv_p_w    0.84
-    mc_inv_n_w    0.42
-    mc_res_l      8.0
+    l               0.15
+    read_w          4.0
+    hold_w          3.33
+    nand_w          8.0
+    read_sw_w       4.0
+    hold_sw_w       1.0
+    lo_sw_w         4.0
+    tail_w          1.0
+    tail_l          1.0
+    tail_units      4
+    hold_tail_w     1.25
+    hold_tail_units 2
+    lo_tail_units   6
+    res_w           0.69
+    r_out_l         5.24
+    r_vdd_l         3.12
+    load_sw_w       3.0
+    cv_pair_w       2.0
+    cv_mirror_w     6.0
+    cv_inv_p_w      4.0
+    cv_inv_n_w      1.0
+    mc_pair_w       1.0
+    mc_inv_p_w      0.84
+    mc_inv_n_w      0.42
+    mc_res_l        8.0
 }
 
 set here [file dirname [file normalize [info script]]]
@@ -111,6 +114,12 @@ if {[catch {
         incr i
     }
 
+    # load_sel is static: the masters' R_lo switches take it from a track
+    # above the channel and the slaves' from one below, joined at the left
+    set ty(lsm) [expr {$ty(cp) + $pitch}]
+    set ty(lss) [expr {$ty(ACm) - $pitch}]
+    set x_ls [expr {$x_left - 0.9}]
+
     # nets: track and the pins on it (instance key); outputs get their via
     # stack here, on the drain bar
     set nets {
@@ -130,6 +139,8 @@ if {[catch {
         Aintb  ACmb   {Am mb As db}
         Cint   ACm    {Cm m Cs d}
         Cintb  ACmb   {Cm mb Cs db}
+        load_sel lsm  {Am lo_l Am lo_r Bm lo_l Bm lo_r Cm lo_l Cm lo_r}
+        load_sel lss  {As lo_l As lo_r Bs lo_l Bs lo_r Cs lo_l Cs lo_r Vs load_sel}
     }
     set risers {}
     foreach {net track pinlist} $nets {
@@ -154,8 +165,12 @@ if {[catch {
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
         if {$net in {ck ckb}} { set x1 [expr {$x_left - 0.5}] }
+        if {$net eq "load_sel"} { set x1 $x_ls }
         wire m4 0.3 [expr {$x1 - 0.165}] $yt [expr {$x2 + 0.165}] $yt
     }
+
+    foreach t {lsm lss} { via3 $x_ls $ty($t) }
+    wire m3 0.3 $x_ls $ty(lss) $x_ls $ty(lsm)
 
     # Two risers of different nets must keep 0.72 um apart unless their spans
     # in y leave more than 0.64 um between them.

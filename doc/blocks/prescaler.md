@@ -264,12 +264,6 @@ The divider bench was also run once at the four corner crossings of
 Not run: the extracted layout (the prescaler is not drawn yet), R_lo in load
 select (R_hi passed at every corner), and the bias block on its own.
 
-R_hi passed load select (N = 23 at 0.65, 1.0 and 1.45 GHz) in every run, so the
-bench did not run R_lo. The corner crossings are in `doc/crossings.md`. Not run:
-the extracted layout (see Layout), R_lo at any corner, and
-the bias block on its own (its earlier hand runs were not kept and are
-superseded).
-
 ## Layout
 
 ![prescaler layout](../plots/prescaler_layout.png)
@@ -278,33 +272,40 @@ The prescaler is drawn in Magic by `layout/prescaler.tcl` with the kit's own
 device generators (the sky130A PCell procedures) and hand-placed wires.
 `layout/cml_latch.tcl` draws one latch as a cell, `layout/cml_conv.tcl` the two
 halves of the converter, and `layout/cml_lib.tcl` holds the vias, rings and
-device placement they share. The script writes `build/layout/prescaler.gds`,
-which is built, not committed:
+device placement they share. `make layout` writes `build/layout/prescaler.gds`
+and the LVS netlists, which are built, not committed, and `make layout-plot`
+redraws the plot above from the GDS with the kit's layer colours
+(`layout/plot.py`). The GDS comes from
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/prescaler.tcl
-
-`layout/plot.py` makes the plot above from that file with the kit's layer
-colours.
 
 ### Floorplan
 
 Each flip-flop is a column: its master above a routing channel and its slave
 below it, turned round. A, B and C stand from left to right, and the converter
 is the fourth column, with the pclk half above the channel and the mc half
-below. Every latch has the same stack from the channel outwards: the tail units
-(W = 1, L = 1) on one gate line, the clock switches, the read and latch pairs,
-a substrate ring, then the loads. The transistors lie with their gates along x,
-so each drain strip faces the loads and each source strip the tail, and the
-stack is wired with straight m1 jumpers.
+below. Every latch has the same stack from the channel outwards: the tail
+units (L = 1 um) on one gate line, the switches, the read and latch pairs, a
+substrate ring, then the loads. The transistors lie with their gates along x,
+so each drain strip faces the loads and each source strip the tail, and most
+of the stack is wired with straight m1 jumpers.
+
+The tail row holds twelve units. The read tail's four sit in the middle, R_lo's
+six in threes either side of them, and the latch pair's two (W = 1.25 um)
+outermost. This row sets the width of a latch, about 27 um, where the pairs of a
+plain latch take about 18 um.
 
 The read pair sits in the middle of the latch with its gate contacts facing
 each other, and its inputs come down side by side on m3 between them. The
 latch pair stands outside it with its gate contacts outward, and the
 cross-coupling runs on m2, m over the pairs to M3's gate and mb under them to
-M4's. The read switch is centred under the read pair, and the latch pair's
-switch is drawn as two halves (W = 1 each) under the latch devices, so the
-latch is a mirror image about its centre line except for the cross-coupling.
-In the merged master of `oe_latch`, M6 stands beside M2 and M5 under M1.
+M4's. In the merged master of `oe_latch`, M6 stands beside M2 and M5 under M1.
+
+The switch row has the read switch (4 um) centred under the read pair, the R_lo
+switch in two halves of 2 um either side of it with their gate contacts inward,
+and the latch pair's switch in two halves of 0.5 um under the latch devices.
+The latch is a mirror image about its centre line except for the
+cross-coupling and the read switch's gate contact.
 
 The four load bars stand above the output bars in two pairs, R1 inside and R2
 outside, with their tops level. The heads at the top form the midpoints, and
@@ -316,6 +317,22 @@ the channel carries VSS in m1, each pair of load bars has a substrate ring of
 its own, and every PMOS sits in an n-well ring. All of them are the kit's guard
 ring drawings.
 
+### Tails
+
+Each latch has three tail nets, drawn so that none crosses another on the
+same layer:
+
+| net | drawn as |
+|---|---|
+| rm (read tail) | m1 bar over the read units, under the read switch and the inner ends of the R_lo halves |
+| xm (R_lo tail) | an m1 bar over the three R_lo units on each side, the two joined on m2 at the drain contacts of the innermost units |
+| hm (latch pair's tail) | m2 line over the bars, from the outer units to the two switch halves |
+
+Each R_lo half stands with its lower strip on the rm bar and steps its upper
+strip out past its end and down to the xm bar on its side. Note that the m2
+strap of xm is what makes the two halves one switch: without it each half
+feeds only its own three units, which LVS reports as a split net.
+
 ### Wiring
 
 The channel has twelve m4 tracks at 1.0 um pitch, and each pin reaches its
@@ -326,8 +343,13 @@ differential swing. ck and ckb run 1.5 um either side of the channel's middle.
 The masters' clock risers come down from one side and the slaves' up from the
 other, so each clock gets the same length of riser, and every flip-flop takes
 its clock on the same risers (the masters read on ckb and the slaves on ck).
-VSS runs in m1 between the two rows and nbias along each row's tail gates, and
-the VDD rails and load_sel_b run along the top and bottom edges.
+
+load_sel is static, so it runs outside the channel: the masters' R_lo gates
+rise to a track 1 um above the top track and the slaves' to one 1 um below the
+bottom track, two risers a latch. The two tracks are joined on m3 past the left
+edge, and the lower one also takes the converter's load_sel input. VSS runs in
+m1 between the two rows and nbias along each row's tail gates, and the VDD
+rails and load_sel_b run along the top and bottom edges.
 
 | port | layer | place |
 |---|---|---|
@@ -338,18 +360,15 @@ the VDD rails and load_sel_b run along the top and bottom edges.
 | mc, load_sel | m3 | bottom edge of the converter column |
 | pclk | m4 | right edge |
 
-### Sizes and the split tail
+### Sizes
 
 The widths are read from the schematics into one table at the top of
-`layout/prescaler.tcl`. `hold_tail_units` gives the latch pair a tail of its
-own. With N units (N even), the outer N/2 units on each side of the tail row
-feed the latch pair's switch halves on m2, while the read tail keeps the
-middle units and the read switch. The clock vias keep their places whatever
-the switch widths, so the top level's wiring does not move. With 2 units and
-a 1 um latch-pair switch as trial numbers, the whole prescaler passed both DRC
-decks of `signoff run --only drc`, and Magic's extraction of the latch showed
-the two tails, each with its switch. LVS of that variant was not run, because
-no schematic of it exists yet.
+`layout/prescaler.tcl`. `hold_tail_units` and `lo_tail_units` set how many
+units the latch pair's tail and R_lo's tail take, and each must be even, since
+both are split over the two sides of the row. The units stand 1.2 um apart
+between diffusions, which keeps their gate contacts 0.21 um apart when the
+widths differ. The clock vias of the latch pair's switch keep their places
+whatever its width, so the top level's wiring does not move with it.
 
 ### Checks
 
@@ -358,15 +377,17 @@ no schematic of it exists yet.
 `build/extracted/prescaler.spice` with capacitance only. LVS compares against
 `spice/prescaler.spice` and the three cells netlisted without their estimated
 wire loads (build/netlist/lvs/), because the extraction supplies the real ones.
+The estimates are marked `lvs_ignore=open` in the schematics, so they stay in
+the simulation netlists of `make netlist`.
 
 | check | result |
 |---|---|
 | DRC, kit KLayout deck and Magic full rules | no violation |
-| LVS | 92 devices (66 transistors, 26 resistors) and 8 ports match |
-| area | 72.2 x 37.0 um (2672 square um) |
-| wiring capacitance | 292.5 fF in all |
+| LVS | 110 devices (84 transistors, 26 resistors) and 8 ports match |
+| area | 109.9 x 37.0 um (4068 square um) |
+| wiring capacitance | 459.7 fF in all, 70.2 fF of it between VDD and VSS |
 
-The three checks take about 16 s of wall time (18 s of CPU) together. The
+The three checks take about 11 s of wall time (18 s of CPU) together. The
 wiring capacitance of the signal nets below was read from
 `build/extracted/prescaler.spice` as the sum of the capacitors on each net,
 to ground and to other nets. The last column is the part between the two
@@ -374,16 +395,19 @@ halves of the pair. The schematics estimate 2 fF on each latch output.
 
 | pair | fF | between the halves, fF |
 |---|---|---|
-| A out (ap, an) | 8.1, 10.0 | 0.9 |
-| B out (bp, bn) | 15.0, 16.5 | 1.6 |
-| C out (cp, cn) | 11.3, 10.5 | 0.7 |
-| A master out | 7.5, 8.8 | 0.9 |
-| B master out | 7.0, 7.5 | 1.0 |
-| C master out | 7.7, 8.8 | 0.9 |
-| mcp, mcn | 4.5, 6.4 | 0.2 |
-| ck, ckb | 15.5, 14.6 | 0.9 |
+| A out (ap, an) | 11.6, 15.0 | 1.2 |
+| B out (bp, bn) | 21.9, 23.0 | 1.9 |
+| C out (cp, cn) | 20.0, 15.8 | 1.0 |
+| A master out | 11.6, 13.3 | 1.4 |
+| B master out | 9.6, 10.3 | 1.3 |
+| C master out | 11.9, 13.1 | 1.4 |
+| mcp, mcn | 4.7, 7.8 | 0.2 |
+| ck, ckb | 22.0, 19.9 | 1.1 |
 
-pclk has 2.6 fF and load_sel_b 23.2 fF. B's outputs are the heaviest because
-they reach A, C and the converter across the whole width. The extracted
-netlist has not been simulated here. The bench `pre` and the divider bench on
-the layout are not run yet.
+pclk has 2.6 fF, load_sel 35.7 fF and load_sel_b 30.3 fF. B's outputs are the
+heaviest because they reach A, C and the converter across the whole width.
+The drawing of the first cut's latches (one tail of 4 units a latch) was
+72.2 um wide, and its B outputs carried 15.0 and 16.5 fF. The wider tail row
+adds between two fifths and three quarters to each output's wire, and the estimate of 2 fF a side is now
+well short of it. The extracted netlist has not been simulated here. The bench
+`pre` and the divider bench on the layout are not run yet.
