@@ -14,6 +14,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from meas import divider as divider_meas  # noqa: E402
+from meas import periods  # noqa: E402
 from meas import tdc as tdc_meas  # noqa: E402
 from meas.edges import crossings, read_wrdata  # noqa: E402
 from benches.spicerun import includes, run_spice  # noqa: E402
@@ -197,16 +198,16 @@ def step_frequencies(t, clock, mark, vdd, steps):
     ends = np.searchsorted(rise, toggles) - 1
     found = []
     for index, (band, fine, dither, cycles, _) in enumerate(steps):
-        periods = cycles - SETTLE_CYCLES
-        if periods < 1:
+        whole = cycles - SETTLE_CYCLES
+        if whole < 1:
             raise ValueError(f"step {index} (band {band}, fine {fine}) has no period after its {cycles} cycles settle")
         last = ends[index]
         # the first step also holds the start-up, from the first edge on
         first = ends[index - 1] if index > 0 else 0
         if last >= rise.size or last - first != (cycles if index > 0 else cycles - 1):
             raise ValueError(f"step {index} (band {band}, fine {fine}) did not hold {cycles} cycles")
-        window = rise[last - periods:last + 1]
-        found.append(periods / (window[-1] - window[0]))
+        window = rise[last - whole:last + 1]
+        found.append(whole / (window[-1] - window[0]))
     return np.array(found)
 
 
@@ -350,25 +351,6 @@ def divider_deck(corner, temp):
     return "\n".join(lines) + "\n"
 
 
-def lagged_counts(inputs, outputs):
-    """Input cycles in each output period, counted from the input edges that started the output edges.
-
-    A divider output lags its input, by more than one input period near the top
-    of a glide, and during a glide that lag moves across the input edges, so
-    plain counting between output edges reads one period a cycle long where
-    none is. Each output edge less the lag found on the first output period,
-    at the glide's start, marks its starting input edge, and the count runs
-    from half an input period before those marks. Returns the counts and the
-    bounds.
-    """
-    before = np.searchsorted(inputs, outputs[0]) - 1
-    if before < 1 or outputs.size < 2:
-        raise ValueError("no input edge before the first output edge")
-    starts = outputs - (outputs[0] - inputs[before])
-    bounds = starts - np.interp(starts, inputs[1:], np.diff(inputs)) / 2
-    return np.diff(np.searchsorted(inputs, bounds)), bounds
-
-
 def last_right(inputs, bounds, wrong):
     """Input frequency at the end of the last right period before the first wrong one, None if there is none."""
     good = np.arange(wrong.size) if not wrong.any() else np.arange(np.argmax(wrong))
@@ -396,7 +378,7 @@ def caldiv_edge(path, after):
     outputs = outputs[(outputs > after) & (outputs <= inputs[-1])][1:]
     if outputs.size < 2 or inputs.size < 2:
         return None
-    counts, bounds = lagged_counts(inputs, outputs)
+    counts, bounds = periods.lagged_cycles(inputs, outputs)
     return last_right(inputs, bounds, counts != CALDIV_RATIO)
 
 
@@ -405,7 +387,7 @@ def prescaler_edge(path, after):
 
     As meas.divider.band_edge, a pclk period counts from the first divider edge
     and must hold 5 input cycles when mc is 1 at its first pclk edge and 4 when
-    it is 0, but counted as in lagged_counts. None when no period is right.
+    it is 0, counted from each period's starting input edge. None when no period is right.
     """
     inputs, pclk, divider, mc = divider_meas.edges(path, after, with_mc=True)
     if divider.size == 0:
@@ -414,7 +396,7 @@ def prescaler_edge(path, after):
     pclk, mc = pclk[keep], mc[keep]
     if pclk.size < 2:
         return None
-    counts, bounds = lagged_counts(inputs, pclk)
+    counts, bounds = periods.lagged_cycles(inputs, pclk)
     return last_right(inputs, bounds, counts != 4 + mc[:-1])
 
 

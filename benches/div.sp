@@ -77,14 +77,12 @@ Cdiv div_clk VSS 10f
 * the kit sets MC_MM_SWITCH to 1 in a mismatch sample
 Vmm mismatch 0 {MC_MM_SWITCH}
 
-.option klu
-
 .control
 * 20 steps an input cycle: edge times agree with 50 steps to 1 ps at 1.35 GHz.
 * The glides keep 50 ps steps below 1 GHz, because the R_lo latches hold a
 * decaying value there: 100 ps steps moved its lower edge from 0.62 to 0.93 GHz.
 let steps = 20
-let glide = 0.01
+let glide = 0.02
 echo "divider runs" > div_plan.txt
 echo "reset 4e-9" >> div_plan.txt
 
@@ -151,7 +149,8 @@ else
 end
 
 * band edges of each load at N = 23: from 1.0 GHz, held past the first div_clk
-* edge, down to 0.2 GHz and up to 2.5 GHz, 5 % of frequency a prescaler period.
+* edge, down to 0.2 GHz and up to 2.5 GHz, 10 % of frequency a prescaler period,
+* as the model bench glides.
 * Both start at 1.0 GHz because R_lo at ff, 125 C failed to start up at 1.4 GHz
 * inside its band. mc is kept to judge each prescaler period against it; the
 * supply of the upward glide gives each load's power over the hold.

@@ -104,13 +104,13 @@ else
 end
 alterparam lsel = $ran
 
-* every pclk period of ten output periods at N = 23: 30 of 5 input cycles
-* and 20 of 4, each judged against mc at its starting edge
+* every pclk period of eight output periods at N = 23: 24 of 5 input cycles
+* and 16 of 4, each judged against mc at its starting edge
 foreach fghz 0.7 1.0 1.35
   let f = $fghz * 1e9
   let period = 1 / f
   let tstep = period / steps
-  let tstop = 4e-9 + 260 * period
+  let tstop = 4e-9 + 200 * period
   alterparam f0 = $&f
   reset
   tran $&tstep $&tstop 0 $&tstep

@@ -18,6 +18,29 @@ def cycles_per_period(in_edges, out_edges):
     return np.diff(index)
 
 
+def lagged_cycles(in_edges, out_edges):
+    """Input cycles in each output period, counted from the input edges that started the output edges.
+
+    A divider's output lags its input by its delay, which can lie within a few
+    picoseconds of a whole input period and drift across it (after reset, or
+    along a glide), so that plain counting between output edges reads one
+    period a cycle long where none is. Each output edge less the lag of the
+    first one marks its starting input edge, and the count runs from half an
+    input period before those marks. Returns the counts and the bounds.
+    """
+    in_edges, out_edges = np.sort(np.asarray(in_edges, float)), np.asarray(out_edges, float)
+    if out_edges.size < 2:
+        raise ValueError("need two output edges or more")
+    if np.any(np.diff(out_edges) <= 0):
+        raise ValueError("output edges must rise in time")
+    before = int(np.searchsorted(in_edges, out_edges[0])) - 1
+    if before < 1 or in_edges[-1] < out_edges[-1]:
+        raise ValueError("input edges must span the output edges, with two before the first")
+    starts = out_edges - (out_edges[0] - in_edges[before])
+    bounds = starts - np.interp(starts, in_edges[1:], np.diff(in_edges)) / 2
+    return np.diff(np.searchsorted(in_edges, bounds)), bounds
+
+
 def wrong_periods(in_edges, out_edges, ratio):
     """How many output periods do not span exactly `ratio` input cycles."""
     if ratio < 1 or int(ratio) != ratio:

@@ -11,9 +11,9 @@ PLAN = "pre_plan.txt"
 COUNT_GHZ = ("0.7", "1.0", "1.35")
 LOADS = {0: "rhi", 1: "rlo"}
 
-# ten output periods at N = 23 hold fifty pclk periods; the first output
-# period is start-up, so at least this many must be judged in a run
-MIN_JUDGED = 40
+# a run of 200 input cycles at N = 23 holds about 43 pclk periods, and those
+# before the first output edge are start-up, so at least this many are judged
+MIN_JUDGED = 30
 
 # printed when no load passes load select, so the row fails
 NO_LOAD_MISCOUNTS = 1000

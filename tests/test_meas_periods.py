@@ -31,6 +31,34 @@ class Periods(unittest.TestCase):
             periods.wrong_periods(np.arange(10), [0.5, 4.5], 2.5)
 
 
+class Lagged(unittest.TestCase):
+    # 1.35 GHz input, a divide-by-16 output whose delay drifts from 28 ps short of
+    # one input period to 3 ps past it, as the extracted divider did after reset
+    def setUp(self):
+        self.period = 1e-9 / 1.35
+        self.inputs = np.arange(120) * self.period
+        self.lags = self.period + np.array([-28, -5.5, 1.0, 3.0, 3.0]) * 1e-12
+
+    def test_delay_across_an_input_edge_reads_right(self):
+        outputs = self.inputs[4:84:16] + self.lags
+        # plain counting reads one period a cycle long
+        self.assertEqual(periods.cycles_per_period(self.inputs, outputs).tolist(), [16, 17, 16, 16])
+        self.assertEqual(periods.lagged_cycles(self.inputs, outputs)[0].tolist(), [16, 16, 16, 16])
+
+    def test_a_real_slip_still_counts_in_either_direction(self):
+        for shift, counts in ((1, [16, 17, 16, 16]), (-1, [16, 15, 16, 16])):
+            with self.subTest(shift=shift):
+                index = np.array([4, 20, 36 + shift, 52 + shift, 68 + shift])
+                outputs = self.inputs[index] + self.lags
+                self.assertEqual(periods.lagged_cycles(self.inputs, outputs)[0].tolist(), counts)
+
+    def test_output_before_the_inputs_fails(self):
+        with self.assertRaises(ValueError):
+            periods.lagged_cycles(self.inputs[5:], [self.inputs[5] + 1e-12, self.inputs[20]])
+        with self.assertRaises(ValueError):
+            periods.lagged_cycles(self.inputs, [self.inputs[20], self.inputs[10]])
+
+
 class Window(unittest.TestCase):
     def setUp(self):
         # 1 GHz input, a divide-by-8 output from input edge 3 on

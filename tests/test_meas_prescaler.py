@@ -30,7 +30,7 @@ class Folder(unittest.TestCase):
     def counts(self, fault=None, stop=None, asked_fault=None, ghz_list=COUNT_GHZ):
         """Count runs at N = 23; fault(k, ghz, modulus) bends a period, stop ends pclk at a tap index."""
         for ghz in ghz_list:
-            tap = input_edges(float(ghz), RESET + 260e-9 / float(ghz))
+            tap = input_edges(float(ghz), RESET + 200e-9 / float(ghz))
             pclk, div, asked = divider_edges(tap, 23, fault, stop=stop)
             if asked_fault is not None:
                 asked = [asked_fault(k, m) for k, m in enumerate(asked)]
@@ -57,8 +57,8 @@ class Counts(Folder):
         found = prescaler.figures(self.folder)
         self.assertEqual(found["load_selected"], 0)
         self.assertEqual(found["miscounts"], 0)
-        # 50 pclk periods a run less the start-up output period
-        self.assertGreaterEqual(found["periods"], 3 * 45)
+        # about 43 pclk periods a run less those before the first output edge
+        self.assertGreaterEqual(found["periods"], 3 * 35)
 
     def test_one_long_period_is_one_miscount(self):
         self.select(0)
@@ -81,8 +81,8 @@ class Counts(Folder):
         self.counts(fault=lambda k, ghz, m: 4)
         self.finish(0)
         found = prescaler.figures(self.folder)
-        # three swallows in each of about ten output periods a run
-        self.assertGreaterEqual(found["miscounts_0p7"], 25)
+        # three swallows in each of about eight output periods a run
+        self.assertGreaterEqual(found["miscounts_0p7"], 20)
 
     def test_mc_read_inverted_miscounts(self):
         self.select(0)
@@ -95,9 +95,9 @@ class Counts(Folder):
         self.counts(stop=150)
         self.finish(0)
         found = prescaler.figures(self.folder)
-        # the last 114 of 264 input cycles have no pclk: 22 periods of 5
-        self.assertGreaterEqual(found["miscounts_1p0"], 20)
-        self.assertLessEqual(found["miscounts_1p0"], 24)
+        # the last 54 of 204 input cycles have no pclk: 10 periods of 5
+        self.assertGreaterEqual(found["miscounts_1p0"], 9)
+        self.assertLessEqual(found["miscounts_1p0"], 12)
 
     def test_no_load_prints_a_failing_figure(self):
         bad = lambda ghz: (lambda k, g, m: 6) if ghz == "1.45" else None

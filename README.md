@@ -37,10 +37,12 @@ review in `doc/design_review.rst`.
 
 ## Results
 
-Every analog block is a schematic (transistors with junction areas and estimated
-wire loads), and nothing is drawn yet, so no figure comes from an extracted
-layout. The model's rows come from the model, whose parameters the model bench
-measures on the schematic at the same corner and at both temperature ends. Each
+The prescaler is drawn (`layout/prescaler.tcl`) and extracted with its wiring
+capacitance, and every bench that holds it (div, dco, loop, model and the
+prescaler's own pre) simulates that extracted netlist. Every other analog block
+is a schematic (transistors with junction areas and estimated wire loads). The
+model's rows come from the model, whose parameters the model bench measures on
+those netlists at the same corner and at both temperature ends. Each
 figure is the worst value at the corner, over both temperature ends where the
 row runs at both and over the mismatch samples where it has them.
 
@@ -119,11 +121,13 @@ and the power come from (b). The power adds the plan's 1.5 mW estimate for the
 logic, which the flow has not measured yet (pending as `logic_power`).
 `doc/loop_bring_up.md` tells how the loop was closed.
 
-The prescaler's latches are still static: each hold pair shares the read pair's
-tail, so the load switch does not move the band edge yet, and load select picks
-R_hi at every corner (the design review's V2, pending as
-`prescaler_super_dynamic`). The super-dynamic latch comes with the drawn
-prescaler.
+Each prescaler latch is super-dynamic: its hold pair has a tail of its own,
+smaller than the read pair's, so a held value decays with the load's gain. With
+R_lo the cell loses its held value at low input frequencies, which gives it a
+lower band edge, and the switch to R_hi moves that edge down past the bench's
+0.2 GHz glide. The project's row `prescaler_band_move` holds this: R_lo's lower
+edge must lie at least 20 % above R_hi's at every corner and both temperature
+ends. Load select picks R_hi wherever R_hi passes its three tests.
 
 Every row of the specification that is not met yet, every part not built yet,
 and every aim not met yet is listed with its reason in `signoff/pending`, which CI
@@ -184,6 +188,7 @@ at its corners and judges the figures against the specification's limits
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-Tools: ngspice 45 with d_cosim and Icarus (ivlng), xschem, Icarus Verilog,
-Verilator, Yosys, Python 3 with NumPy, and the SKY130 PDK under `$PDK_ROOT`
-(sky130A).
+Tools: ngspice 45 with d_cosim and Icarus (ivlng), xschem, Magic (the
+prescaler's layout script), Icarus Verilog, Verilator, Yosys, Python 3 with
+NumPy, and the SKY130 PDK under `$PDK_ROOT` (sky130A). `make layout-plot` redraws
+the layout's PNG with the klayout module of `$PYTHON_EXE`, outside CI.

@@ -105,4 +105,9 @@ FLL, acquisition, GAIN_CAL, step calibration and lock (model bench).
 Phase noise by source at tt, an estimate from simulated sensitivities and device
 noise through the loop's transfer (model bench, noise budget).
 
-The plot of the prescaler's layout comes with the drawn prescaler.
+![Prescaler layout](plots/prescaler_layout.png)
+
+The prescaler's layout (`layout/prescaler.tcl`, 109.9 x 37.0 um): the three
+flip-flops A, B and C from left to right with their load resistors above and
+below, and the mc and pclk converter at the right. DRC-clean in the kit's KLayout
+deck and Magic's rules and LVS-matched (`signoff run signoff/prescaler.toml`).
