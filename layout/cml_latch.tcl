@@ -13,6 +13,7 @@ proc latch {name merged} {
     set wcr $size(read_sw_w)
     set wch [expr {$size(hold_sw_w) / 2.0}]
     set wcl [expr {$size(lo_sw_w) / 2.0}]
+    set wcx $size(hold_hi_sw_w)
     set units $size(tail_units)
     set hunits $size(hold_tail_units)
     set lunits $size(lo_tail_units)
@@ -26,6 +27,7 @@ proc latch {name merged} {
     # rows: gate centre lines of tail, switches, series device and pairs
     set yT 1.475
     set ytm 2.615
+    set yH 2.95
     set yS 3.3
     set ys1 3.8
     set yM5 4.3
@@ -37,6 +39,7 @@ proc latch {name merged} {
 
     cellname create $name
     pushstack $name
+    set p [dict create]
 
     # read devices
     set M1 [mos_flat nfet $w1 $l [expr {$g + $w1 / 2.0}] $yP left]
@@ -61,7 +64,11 @@ proc latch {name merged} {
 
     # Tail units on one gate line: the read tail in the middle, R_lo's units
     # either side of it and the latch pair's own tail outermost
-    # (1.2 um between diffusions keeps the gate contacts 0.21 apart)
+    # (1.2 um between diffusions keeps the gate contacts 0.21 apart).
+    # The outermost unit on the left sits behind R_hi's hold switch, which
+    # stands right over it. Where the latch pair reaches out as far (the
+    # merged master), that unit moves out until the switch clears the clock
+    # via of the latch pair's switch by 0.2 um.
     set n [expr {$units + $hunits + $lunits}]
     set kinds {}
     set widths {}
@@ -78,11 +85,16 @@ proc latch {name merged} {
             lappend widths $size(tail_w)
         }
     }
+    lset kinds 0 switched
     set span [expr {[tcl::mathop::+ {*}$widths] + 1.2 * ($n - 1)}]
     set x [expr {-$span / 2.0}]
+    set reach [expr {$x + $size(hold_tail_w) / 2.0 + $wcx / 2.0 - ($xM4 - 0.775 - 0.13 - 0.2)}]
+    set out [expr {max(0.0, ceil($reach * 100.0) / 100.0)}]
     set tails {}
     foreach w $widths {
-        lappend tails [mos_flat nfet $w $size(tail_l) [expr {$x + $w / 2.0}] $yT {left right}]
+        set xc [expr {$x + $w / 2.0}]
+        if {![llength $tails]} { set xc [expr {$xc - $out}] }
+        lappend tails [mos_flat nfet $w $size(tail_l) $xc $yT {left right}]
         set x [expr {$x + $w + 1.2}]
     }
 
@@ -105,6 +117,22 @@ proc latch {name merged} {
         rect m1 $x1 0.3 $x2 $b2
         set xc [expr {($x1 + $x2) / 2.0}]
         switch -- $kind {
+            switched {
+                # R_hi's hold switch: its lower strip (hmx) down onto the
+                # unit, the upper one up to the latch pair's line, lo_b out
+                # on m3
+                set X [mos_flat nfet $wcx $l $xc $yH left]
+                lassign [dict get $X down] sx1 - sx2 sy2
+                rect m1 $sx1 $y1 $sx2 $sy2
+                lassign [rect_mid [dict get $X up]] - yu
+                via1 $xc $yu h
+                wire m2 0.2 $xc $yu $xc $ytm
+                lappend hold_x $xc
+                lassign [rect_mid [dict get $X left]] xg yg
+                via1 $xg $yg v
+                via2 $xg $yg v
+                dict set p lo_h [list $xg $yg]
+            }
             hold {
                 via1 $xc [expr {($y1 + $y2) / 2.0}] h
                 wire m2 0.2 $xc [expr {($y1 + $y2) / 2.0}] $xc $ytm
@@ -132,7 +160,6 @@ proc latch {name merged} {
     # the inner ends of their lower strips stand on the read tail's bar, and
     # the upper strips step out and down to R_lo's bar (xm) on their side
     set xcl [expr {$tm_x2 - 0.4 + $wcl / 2.0}]
-    set p [dict create]
     foreach s {-1 1} side {right left} key {lo_l lo_r} {
         set CL [mos_flat nfet $wcl $l [expr {$s * $xcl}] $yS $side]
         lassign [dict get $CL down] x1 y1 x2 y2

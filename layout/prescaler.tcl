@@ -8,6 +8,7 @@ array set size {
     nand_w          8.0
     read_sw_w       4.0
     hold_sw_w       1.0
+    hold_hi_sw_w    1.0
     lo_sw_w         4.0
     tail_w          1.0
     tail_l          1.0
@@ -172,6 +173,17 @@ if {[catch {
     foreach t {lsm lss} { via3 $x_ls $ty($t) }
     wire m3 0.3 $x_ls $ty(lss) $x_ls $ty(lsm)
 
+    # R_hi's hold switches take load_sel_b straight from its rail on their
+    # own side
+    lassign [pin Am vdd] - yv
+    set ylob [expr {$yv + 0.75}]
+    foreach i {Am Bm Cm As Bs Cs} {
+        lassign [pin $i lo_h] x y
+        set ye [expr {$y > 0 ? $ylob : -$ylob}]
+        wire m3 0.3 $x $y $x $ye
+        lappend risers [list load_sel_b $x [expr {min($y, $ye)}] [expr {max($y, $ye)}]]
+    }
+
     # Two risers of different nets must keep 0.72 um apart unless their spans
     # in y leave more than 0.64 um between them.
     foreach a $risers {
@@ -202,8 +214,6 @@ if {[catch {
     wire m2 0.3 [expr {$xl + 0.2}] -1.475 [expr {$xl + 0.2}] 1.475
 
     # VDD rails along the outer edges, joined at the right; load_sel_b beside them
-    lassign [pin Am vdd] - yv
-    set ylob [expr {$yv + 0.75}]
     foreach s {1 -1} {
         rect m1 $xl [expr {$s * $yv - 0.2}] $xr [expr {$s * $yv + 0.2}]
         wire m3 0.3 $xl [expr {$s * $ylob}] $xr [expr {$s * $ylob}]

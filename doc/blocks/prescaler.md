@@ -295,6 +295,16 @@ six in threes either side of them, and the latch pair's two (W = 1.25 um)
 outermost. This row sets the width of a latch, about 27 um, where the pairs of a
 plain latch take about 18 um.
 
+The left one of the latch pair's two units is the one that R_lo takes away
+(MTmX, MTsX). Its switch on lo_b (MXmH, MXsH, 1 um) stands right over it, with
+its lower strip on the unit's drain and its upper strip on the latch pair's
+tail line, so the detour costs no room in a plain latch. In the merged master
+the latch pair reaches as far out as the tail row, and the unit stands
+1.08 um further out than its neighbours' pitch would put it, so that the
+switch clears the clock via of the latch pair's switch. That widens each
+merged master by about 0.2 um. The slaves are turned round, so their switched
+unit is on the right.
+
 The read pair sits in the middle of the latch with its gate contacts facing
 each other, and its inputs come down side by side on m3 between them. The
 latch pair stands outside it with its gate contacts outward, and the
@@ -326,7 +336,8 @@ same layer:
 |---|---|
 | rm (read tail) | m1 bar over the read units, under the read switch and the inner ends of the R_lo halves |
 | xm (R_lo tail) | an m1 bar over the three R_lo units on each side, the two joined on m2 at the drain contacts of the innermost units |
-| hm (latch pair's tail) | m2 line over the bars, from the outer units to the two switch halves |
+| hm (latch pair's tail) | m2 line over the bars, from the right outer unit and R_hi's hold switch to the two switch halves |
+| hmx (R_hi's extra hold unit) | m1 jumper from the left outer unit up to R_hi's hold switch |
 
 Each R_lo half stands with its lower strip on the rm bar and steps its upper
 strip out past its end and down to the xm bar on its side. Note that the m2
@@ -349,7 +360,9 @@ rise to a track 1 um above the top track and the slaves' to one 1 um below the
 bottom track, two risers a latch. The two tracks are joined on m3 past the left
 edge, and the lower one also takes the converter's load_sel input. VSS runs in
 m1 between the two rows and nbias along each row's tail gates, and the VDD
-rails and load_sel_b run along the top and bottom edges.
+rails and load_sel_b run along the top and bottom edges. Each latch takes
+load_sel_b on two m3 risers from the rail on its own side, one to its PMOS
+load switch and one to R_hi's hold switch.
 
 | port | layer | place |
 |---|---|---|
@@ -383,11 +396,14 @@ the simulation netlists of `make netlist`.
 | check | result |
 |---|---|
 | DRC, kit KLayout deck and Magic full rules | no violation |
-| LVS | 110 devices (84 transistors, 26 resistors) and 8 ports match |
-| area | 109.9 x 37.0 um (4068 square um) |
-| wiring capacitance | 459.7 fF in all, 70.2 fF of it between VDD and VSS |
+| LVS | 122 devices (96 transistors, 26 resistors) and 8 ports match |
+| area | 110.3 x 37.0 um (4082 square um) |
+| wiring capacitance | 472.8 fF in all, 70.3 fF of it between VDD and VSS |
 
-The three checks take about 11 s of wall time (18 s of CPU) together. The
+The device count is netgen's, with parallel devices counted as one. Each
+latch has two more than before R_hi's hold switch went in, because its two
+hold units now have drains of their own. The three checks take about 8 s of
+wall time (15 s of CPU) together. The
 wiring capacitance of the signal nets below was read from
 `build/extracted/prescaler.spice` as the sum of the capacitors on each net,
 to ground and to other nets. The last column is the part between the two
@@ -396,15 +412,16 @@ halves of the pair. The schematics estimate 2 fF on each latch output.
 | pair | fF | between the halves, fF |
 |---|---|---|
 | A out (ap, an) | 11.6, 15.0 | 1.2 |
-| B out (bp, bn) | 21.9, 23.0 | 1.9 |
-| C out (cp, cn) | 20.0, 15.8 | 1.0 |
+| B out (bp, bn) | 21.9, 23.2 | 1.9 |
+| C out (cp, cn) | 20.1, 15.8 | 1.0 |
 | A master out | 11.6, 13.3 | 1.4 |
 | B master out | 9.6, 10.3 | 1.3 |
 | C master out | 11.9, 13.1 | 1.4 |
 | mcp, mcn | 4.7, 7.8 | 0.2 |
-| ck, ckb | 22.0, 19.9 | 1.1 |
+| ck, ckb | 22.2, 20.0 | 1.1 |
 
-pclk has 2.6 fF, load_sel 35.7 fF and load_sel_b 30.3 fF. B's outputs are the
+pclk has 2.6 fF, load_sel 36.2 fF and load_sel_b 41.6 fF, and each hmx node
+0.7 fF. B's outputs are the
 heaviest because they reach A, C and the converter across the whole width.
 The drawing of the first cut's latches (one tail of 4 units a latch) was
 72.2 um wide, and its B outputs carried 15.0 and 16.5 fF. The wider tail row
