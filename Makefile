@@ -80,8 +80,9 @@ pair: lock
 	  $(PYTHON) benches/pll_bench.py pair --ndiv $$n > build/pair/n$$n.log 2>&1 || status=1; \
 	  grep ' = ' build/pair/n$$n.log; done; exit $$status
 
-# every configuration in signoff/, the locked limits files aside
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# every configuration in signoff/, the locked limits files aside. The prescaler
+# goes first: its fault check copies the build, which is small before the loop runs.
+CONFIGS := signoff/prescaler.toml $(filter-out signoff/prescaler.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: netlist rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -287,7 +287,8 @@ def measure_dco(corner):
 
 # N = 23 (P = 5, S = 3), so that mc switches in every divider period
 GLIDE_N = 23
-GLIDE_START = 1e9
+# each load's glides start inside its band: R_lo's lower edge lies near or above 1 GHz at tt and ff
+GLIDE_START = {0: 1.0e9, 1: 1.7e9}
 GLIDE_RESET = 4e-9
 GLIDE_HOLD = 30e-9
 # ln f per input cycle, 10 % of frequency a prescaler period
@@ -298,15 +299,15 @@ LOADS = {0: "hi", 1: "lo"}
 CALDIV_RATIO = 8
 
 
-def glide_span(way):
-    """Run length and largest time step of a glide from GLIDE_START to its end."""
+def glide_span(way, start):
+    """Run length and largest time step of a glide from start to its end."""
     end = GLIDE_ENDS[way]
     beta = GLIDE_RATE if way == "up" else -GLIDE_RATE
-    span = GLIDE_HOLD + (1 - GLIDE_START / end) / (beta * GLIDE_START)
+    span = GLIDE_HOLD + (1 - start / end) / (beta * start)
     # 20 steps a cycle at the top of the up glide and 50 ps steps in the down glide: R_lo's latches
     # hold a decaying value near its lower edge, which longer steps move up (0.62 to 0.93 GHz at
     # 100 ps in the divider bench)
-    step = 1 / (GLIDE_STEPS_PER_CYCLE * (end if way == "up" else GLIDE_START))
+    step = 1 / (GLIDE_STEPS_PER_CYCLE * (end if way == "up" else start))
     return span, step, beta
 
 
@@ -320,7 +321,7 @@ def divider_deck(corner, temp):
     p, s = divmod(GLIDE_N, 4)
     levels = {"p0": p & 1, "p1": (p >> 1) & 1, "p2": (p >> 2) & 1, "s0": s & 1, "s1": (s >> 1) & 1}
     lines = [f"* divider and caldiv glides at {temp} C", *includes(corner), f".temp {temp}",
-             f".param lsel=0 f0={GLIDE_START:g} t1={GLIDE_HOLD:g} beta=0",
+             f".param lsel=0 f0={GLIDE_START[0]:g} t1={GLIDE_HOLD:g} beta=0",
              "vdd VDD 0 pwl(0 0 1n {vdd})", "vss VSS 0 0", "vbias VDDB 0 {vdd}",
              "* tap: 80 ps edges at any frequency, behind the ring node's drive",
              ".func flocal(t) {t < t1 ? f0 : f0 / (1 - beta*f0*(t - t1))}",
@@ -342,8 +343,8 @@ def divider_deck(corner, temp):
               ".option klu", ".control"]
     for load, name in LOADS.items():
         for way in GLIDE_ENDS:
-            span, step, beta = glide_span(way)
-            lines += [f"alterparam lsel = {load}", f"alterparam beta = {beta:g}", "reset",
+            span, step, beta = glide_span(way, GLIDE_START[load])
+            lines += [f"alterparam lsel = {load}", f"alterparam f0 = {GLIDE_START[load]:g}", f"alterparam beta = {beta:g}", "reset",
                       f"tran {step:.4g} {span:.4g} 0 {step:.4g}",
                       f"wrdata glide_{temp}_{name}_{way}.txt v(tap) v(pclk) v(div_clk) v(mc)",
                       f"wrdata caldiv_{temp}_{name}_{way}.txt v(tap) v(fclk)", "destroy all"]
@@ -400,10 +401,10 @@ def prescaler_edge(path, after):
     return last_right(inputs, bounds, counts != 4 + mc[:-1])
 
 
-def window(low, high, what):
+def window(low, high, what, starts):
     if low is None or high is None:
         raise ValueError(f"{what}: no right period after the start in one of the glides")
-    if not low < GLIDE_START < high:
+    if not all(low < start < high for start in starts):
         raise ValueError(f"{what}: the window {low / 1e9:.3f} to {high / 1e9:.3f} GHz does not hold the glides' start")
     return low, high
 
@@ -414,18 +415,18 @@ def measure_dividers(corner):
     caldiv = {"fmin_hz": [], "fmax_hz": []}
     for temp in TEMPS:
         lowest, highest = [], []
-        for name in LOADS.values():
+        for load, name in LOADS.items():
             found = {}
             for way in GLIDE_ENDS:
                 found[way] = prescaler_edge(corner.folder / f"glide_{temp}_{name}_{way}.txt", GLIDE_RESET)
                 ends = caldiv_edge(corner.folder / f"caldiv_{temp}_{name}_{way}.txt", GLIDE_RESET)
                 (lowest if way == "down" else highest).append(ends)
-            low, high = window(found["down"], found["up"], f"prescaler, load {name}, {temp} C")
+            low, high = window(found["down"], found["up"], f"prescaler, load {name}, {temp} C", [GLIDE_START[load]])
             divider[name]["fmin_hz"].append(low)
             divider[name]["fmax_hz"].append(high)
         if None in lowest or None in highest:
             raise ValueError(f"caldiv: no right period after the start in a glide at {temp} C")
-        low, high = window(max(lowest), min(highest), f"caldiv, {temp} C")
+        low, high = window(max(lowest), min(highest), f"caldiv, {temp} C", GLIDE_START.values())
         caldiv["fmin_hz"].append(low)
         caldiv["fmax_hz"].append(high)
     return divider, caldiv

@@ -79,8 +79,9 @@ Vmm mismatch 0 {MC_MM_SWITCH}
 
 .control
 * 20 steps an input cycle: edge times agree with 50 steps to 1 ps at 1.35 GHz.
-* The glides keep 50 ps steps below 1 GHz, because the R_lo latches hold a
-* decaying value there: 100 ps steps moved its lower edge from 0.62 to 0.93 GHz.
+* The downward glides keep the steps of their start all the way down, because
+* the R_lo latches hold a decaying value near their lower edge: 100 ps steps moved
+* it from 0.62 to 0.93 GHz.
 let steps = 20
 let glide = 0.02
 echo "divider runs" > div_plan.txt
@@ -148,13 +149,12 @@ else
   set ran = $chosen
 end
 
-* band edges of each load at N = 23: from 1.0 GHz, held past the first div_clk
-* edge, down to 0.2 GHz and up to 2.5 GHz, 10 % of frequency a prescaler period,
-* as the model bench glides.
-* Both start at 1.0 GHz because R_lo at ff, 125 C failed to start up at 1.4 GHz
-* inside its band. mc is kept to judge each prescaler period against it; the
-* supply of the upward glide gives each load's power over the hold.
-alterparam f0 = 1e9
+* band edges of each load at N = 23: from inside its band, held past the first
+* div_clk edge, down to 0.2 GHz and up to 2.5 GHz, 10 % of frequency a prescaler
+* period, as the model bench glides. R_hi starts at 1.0 GHz and R_lo at 1.7 GHz:
+* R_lo's lower edge lies near or above 1.0 GHz at tt and ff. mc is kept to judge
+* each prescaler period against it; the supply of the upward glide gives each
+* load's power over the hold, at its start frequency.
 let hold = 34e-9
 alterparam t1 = $&hold
 foreach load 0 1
@@ -162,6 +162,13 @@ foreach load 0 1
     continue
   end
   alterparam lsel = $load
+  if $load = 0
+    set startghz = 1.0
+  else
+    set startghz = 1.7
+  end
+  let fstart = $startghz * 1e9
+  alterparam f0 = $&fstart
   foreach way -1 1
     if (sampled > 0) & ($way > 0)
       continue
@@ -174,7 +181,7 @@ foreach load 0 1
     else
       set name = down
       set fendghz = 0.2
-      let tstep = 1e-9 / steps
+      let tstep = 1 / (fstart * steps)
     end
 
     * a sample's glide stops at half the row's 0.7 GHz: the lowest 0.15 GHz
@@ -184,7 +191,7 @@ foreach load 0 1
     end
     let fend = $fendghz * 1e9
     alterparam beta = $&beta
-    let tstop = hold + (1e-9 - 1 / fend) / beta
+    let tstop = hold + (1 / fstart - 1 / fend) / beta
 
     * A largest step equal to the print step aborted every upward glide on its
     * last point (timestep too small), so it is kept 1 % shorter.
@@ -192,7 +199,7 @@ foreach load 0 1
     reset
     tran $&tstep $&tstop 0 $&tmax
     wrdata glide_{$load}_{$name}.txt v(tap) v(pclk) v(div_clk) v(mc)
-    echo "glide $load $name 23 1.0 $fendghz" >> div_plan.txt
+    echo "glide $load $name 23 $startghz $fendghz" >> div_plan.txt
     if $way > 0
       wrdata hold_{$load}.txt v(VDD) i(Vpre)
       echo "hold $load 1e-8 3e-8" >> div_plan.txt

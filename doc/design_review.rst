@@ -151,9 +151,10 @@ Design review
        bench's glide at every corner and sample, and load select always picks R_hi.
      - high
      - Each latch's hold pair has a tail of its own, 2.5 units against the read
-       pair's 4, so a held value decays with the load's gain. R_lo (a switch adds 6
-       read units) loses its held value below 0.49 to 0.86 GHz, R_hi keeps the low
-       end, and the rule still picks R_hi.
+       pair's 4, so a held value decays with the load's gain. With R_lo a switch
+       adds 6 read units and takes 1.25 hold units away, so the hold gain falls
+       under one and R_lo has a lower band edge. R_hi keeps the low end, and the
+       rule still picks R_hi.
      - Divider bench, row ``prescaler_band_move`` (R_lo's lower edge at least 20 %
        above R_hi's at every corner and both temperature ends), with each load's
        edges printed, on the extracted prescaler. Prescaler bench, row

@@ -120,8 +120,8 @@ def window_periods(tap_edges, out_edges, ratio, start, end, skip=1):
     change of N and are not judged; every later one must span ratio input
     cycles. The output must also keep its pace to the end of the window:
     each edge due after the last one seen, more than half an input cycle
-    before the end, counts as one more wrong period, so an output that stops
-    part-way fails. A window with no judged period at all counts every
+    before the end and before the record's last input edge, counts as one
+    more wrong period, so an output that stops part-way fails. A window with no judged period at all counts every
     period it should have held, one at least.
     """
     tap_edges = np.asarray(tap_edges, float)
@@ -139,7 +139,8 @@ def window_periods(tap_edges, out_edges, ratio, start, end, skip=1):
         index = k + ratio
         while index < tap_edges.size:
             half = 0.5 * (tap_edges[index] - tap_edges[index - 1])
-            if tap_edges[index] + lag >= end - half:
+            # edges() keeps no output past the record's last input edge
+            if tap_edges[index] + lag >= min(end - half, tap_edges[-1]):
                 break
             missing += 1
             index += ratio

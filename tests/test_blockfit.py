@@ -1,4 +1,5 @@
 import os
+import shutil
 import tempfile
 import unittest
 
@@ -66,7 +67,15 @@ class Codes(unittest.TestCase):
 
 class Circuit(unittest.TestCase):
     class Corner:
-        header, netlist, vdd = "header.spice", "cells.spice", 1.8
+        header, vdd = "header.spice", 1.8
+
+    def setUp(self):
+        # the cells as signoff writes them, with no prescaler of their own
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        self.Corner.netlist = os.path.join(folder, "cells.spice")
+        with open(self.Corner.netlist, "w") as stream:
+            stream.write(".subckt tapbuf VDD VSS in ck ckb\n.ends\n")
 
     def test_driven_pins_and_caldiv_load(self):
         lines = blockfit.dco_circuit(self.Corner, -40, "x", pins="driven", caldiv=False)
@@ -318,11 +327,16 @@ class CaldivEdge(unittest.TestCase):
         self.assertLess(edge, 1.85e9)
 
     def test_window(self):
-        self.assertEqual(blockfit.window(0.4e9, 2.1e9, "x"), (0.4e9, 2.1e9))
+        self.assertEqual(blockfit.window(0.4e9, 2.1e9, "x", [1e9]), (0.4e9, 2.1e9))
         with self.assertRaises(ValueError):
-            blockfit.window(None, 2.1e9, "x")
+            blockfit.window(None, 2.1e9, "x", [1e9])
         with self.assertRaises(ValueError):
-            blockfit.window(2.1e9, 0.4e9, "x")
+            blockfit.window(2.1e9, 0.4e9, "x", [1e9])
+        # R_lo's window must hold its own start, 1.7 GHz
+        with self.assertRaises(ValueError):
+            blockfit.window(1.1e9, 1.6e9, "x", [1.7e9])
+        with self.assertRaises(ValueError):
+            blockfit.window(0.4e9, 2.1e9, "x", [1e9, 2.2e9])
 
 
 class Tdc(unittest.TestCase):

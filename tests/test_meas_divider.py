@@ -421,6 +421,14 @@ class Window(unittest.TestCase):
         self.assertEqual(divider.window_periods(self.inputs, self.outputs[:19], 8, 10e-9, 155e-9)[0], 0)
         self.assertEqual(divider.window_periods(self.inputs, self.outputs[:19], 8, 10e-9, 156e-9)[0], 1)
 
+    def test_an_edge_due_after_the_last_input_edge_is_not_missed(self):
+        # a lag of 0.46 cycles puts the next edge at 199.46 ns, after the last
+        # input edge (199 ns) that the record holds and inside the window
+        late = self.inputs[7:192:8] + 0.46e-9
+        self.assertEqual(divider.window_periods(self.inputs, late, 8, 10e-9, 200e-9), (0, 21))
+        # one edge fewer and the edge due at 191.46 ns is missed
+        self.assertEqual(divider.window_periods(self.inputs, late[:-1], 8, 10e-9, 200e-9), (1, 21))
+
     def test_wrong_ratio(self):
         self.assertEqual(divider.window_periods(self.inputs, self.outputs, 7, 10e-9, 150e-9)[0], 16)
         self.assertEqual(divider.window_periods(self.inputs, self.outputs, 16, 10e-9, 150e-9)[0], 16)

@@ -123,9 +123,10 @@ logic, which the flow has not measured yet (pending as `logic_power`).
 
 Each prescaler latch is super-dynamic: its hold pair has a tail of its own,
 smaller than the read pair's, so a held value decays with the load's gain. With
-R_lo the cell loses its held value at low input frequencies, which gives it a
-lower band edge, and the switch to R_hi moves that edge down past the bench's
-0.2 GHz glide. The project's row `prescaler_band_move` holds this: R_lo's lower
+R_lo the hold pair keeps half of its tail and a hold gain under one, so the cell
+loses its held value at low input frequencies, which gives it a lower band edge.
+The switch to R_hi (the whole hold tail on the higher load) moves that edge down
+past the bench's 0.2 GHz glide. The project's row `prescaler_band_move` holds this: R_lo's lower
 edge must lie at least 20 % above R_hi's at every corner and both temperature
 ends. Load select picks R_hi wherever R_hi passes its three tests.
 
