@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 220 450 0 1 {name=l73 lab=rm}
 C {devices/lab_pin.sym} 220 510 0 1 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l75 lab=nbias}
 C {devices/lab_pin.sym} 220 480 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 480 0 0 {name=MTmH L=1 W=1.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 480 0 0 {name=MTmH L=1 W=1.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 620 480 0 1 {name=l88 lab=VSS}
 T {master: read on ckb, hold on ck} 180 360 0 0 0.2 0.2 {}
 T {read tail 4 units, 72 uA at tt} 180 540 0 0 0.2 0.2 {}
 T {hold tail 2.5 units on R_hi: static (gm R 1.9);} 380 540 0 0 0.2 0.2 {}
-T {on R_lo 1.25 units, gm R under 1,} 380 565 0 0 0.2 0.2 {}
+T {on R_lo 1.75 units, gm R under 1,} 380 565 0 0 0.2 0.2 {}
 T {so a held value decays} 380 590 0 0 0.2 0.2 {}
 T {R_lo adds 6 read units: read gain 2.9 on 3k} 580 360 0 0 0.2 0.2 {}
 T {hold switch 1 um: carries 45 uA} 380 385 0 0 0.2 0.2 {}
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 920 450 0 1 {name=l97 lab=rs}
 C {devices/lab_pin.sym} 920 510 0 1 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 880 480 0 0 {name=l99 lab=nbias}
 C {devices/lab_pin.sym} 920 480 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 480 0 0 {name=MTsH L=1 W=1.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1100 480 0 0 {name=MTsH L=1 W=1.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 1320 480 0 1 {name=l112 lab=VSS}
 T {slave: read on ck, hold on ckb} 880 360 0 0 0.2 0.2 {}
 T {read tail 4 units, 72 uA at tt} 880 540 0 0 0.2 0.2 {}
 T {hold tail 2.5 units on R_hi: static (gm R 1.9);} 1080 540 0 0 0.2 0.2 {}
-T {on R_lo 1.25 units, gm R under 1,} 1080 565 0 0 0.2 0.2 {}
+T {on R_lo 1.75 units, gm R under 1,} 1080 565 0 0 0.2 0.2 {}
 T {so a held value decays} 1080 590 0 0 0.2 0.2 {}
 T {R_lo adds 6 read units: read gain 2.9 on 3k} 1280 360 0 0 0.2 0.2 {}
 T {hold switch 1 um: carries 45 uA} 1080 385 0 0 0.2 0.2 {}
@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 420 630 0 1 {name=lxma1 lab=hm}
 C {devices/lab_pin.sym} 420 690 0 1 {name=lxma2 lab=hmx}
 C {devices/lab_pin.sym} 380 660 0 0 {name=lxma3 lab=lo_b}
 C {devices/lab_pin.sym} 420 660 0 1 {name=lxma4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 760 0 0 {name=MTmX L=1 W=1.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 760 0 0 {name=MTmX L=1 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -265,8 +265,8 @@ C {devices/lab_pin.sym} 420 730 0 1 {name=lxmb1 lab=hmx}
 C {devices/lab_pin.sym} 420 790 0 1 {name=lxmb2 lab=VSS}
 C {devices/lab_pin.sym} 380 760 0 0 {name=lxmb3 lab=nbias}
 C {devices/lab_pin.sym} 420 760 0 1 {name=lxmb4 lab=VSS}
-T {R_hi only: a second 1.25 unit behind a switch on lo_b,} 380 820 0 0 0.2 0.2 {}
-T {so R_lo holds on 1.25 units (hold gain under 1) and decays} 380 845 0 0 0.2 0.2 {}
+T {R_hi only: 0.75 unit behind a switch on lo_b,} 380 820 0 0 0.2 0.2 {}
+T {so R_lo holds on 1.75 units (hold gain under 1) and decays} 380 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 660 0 0 {name=MXsH L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 1120 630 0 1 {name=lxsa1 lab=hs}
 C {devices/lab_pin.sym} 1120 690 0 1 {name=lxsa2 lab=hsx}
 C {devices/lab_pin.sym} 1080 660 0 0 {name=lxsa3 lab=lo_b}
 C {devices/lab_pin.sym} 1120 660 0 1 {name=lxsa4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 760 0 0 {name=MTsX L=1 W=1.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1100 760 0 0 {name=MTsX L=1 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -283,5 +283,5 @@ C {devices/lab_pin.sym} 1120 730 0 1 {name=lxsb1 lab=hsx}
 C {devices/lab_pin.sym} 1120 790 0 1 {name=lxsb2 lab=VSS}
 C {devices/lab_pin.sym} 1080 760 0 0 {name=lxsb3 lab=nbias}
 C {devices/lab_pin.sym} 1120 760 0 1 {name=lxsb4 lab=VSS}
-T {R_hi only: a second 1.25 unit behind a switch on lo_b,} 1080 820 0 0 0.2 0.2 {}
-T {so R_lo holds on 1.25 units (hold gain under 1) and decays} 1080 845 0 0 0.2 0.2 {}
+T {R_hi only: 0.75 unit behind a switch on lo_b,} 1080 820 0 0 0.2 0.2 {}
+T {so R_lo holds on 1.75 units (hold gain under 1) and decays} 1080 845 0 0 0.2 0.2 {}
