@@ -65,10 +65,10 @@ proc latch {name merged} {
     # Tail units on one gate line: the read tail in the middle, R_lo's units
     # either side of it and the latch pair's own tail outermost
     # (1.2 um between diffusions keeps the gate contacts 0.21 apart).
-    # The outermost unit on the left sits behind R_hi's hold switch, which
-    # stands right over it. Where the latch pair reaches out as far (the
-    # merged master), that unit moves out until the switch clears the clock
-    # via of the latch pair's switch by 0.2 um.
+    # The outermost unit on the left is the narrow one behind R_hi's hold
+    # switch, which stands right over it. Where the latch pair reaches out as
+    # far (the merged master), that unit moves out until the switch clears
+    # the clock via of the latch pair's switch by 0.2 um.
     set n [expr {$units + $hunits + $lunits}]
     set kinds {}
     set widths {}
@@ -86,9 +86,15 @@ proc latch {name merged} {
         }
     }
     lset kinds 0 switched
+    lset widths 0 $size(hold_hi_tail_w)
+    # the row is centred on the read and R_lo units, so the narrow left unit
+    # does not pull them off the read switch
     set span [expr {[tcl::mathop::+ {*}$widths] + 1.2 * ($n - 1)}]
-    set x [expr {-$span / 2.0}]
-    set reach [expr {$x + $size(hold_tail_w) / 2.0 + $wcx / 2.0 - ($xM4 - 0.775 - 0.13 - 0.2)}]
+    set k [expr {$hunits / 2}]
+    set left [tcl::mathop::+ {*}[lrange $widths 0 [expr {$k - 1}]]]
+    set right [tcl::mathop::+ {*}[lrange $widths end-[expr {$k - 1}] end]]
+    set x [expr {($right - $left - $span) / 2.0}]
+    set reach [expr {$x + $size(hold_hi_tail_w) / 2.0 + $wcx / 2.0 - ($xM4 - 0.775 - 0.13 - 0.2)}]
     set out [expr {max(0.0, ceil($reach * 100.0) / 100.0)}]
     set tails {}
     foreach w $widths {
@@ -122,13 +128,16 @@ proc latch {name merged} {
                 # unit, the upper one up to the latch pair's line, lo_b out
                 # on m3
                 set X [mos_flat nfet $wcx $l $xc $yH left]
+                # the jumper takes the narrower of the two strips, to keep
+                # clear of the unit's gate contacts
                 lassign [dict get $X down] sx1 - sx2 sy2
-                rect m1 $sx1 $y1 $sx2 $sy2
+                rect m1 [expr {max($sx1, $x1)}] $y1 [expr {min($sx2, $x2)}] $sy2
                 lassign [rect_mid [dict get $X up]] - yu
                 via1 $xc $yu h
                 wire m2 0.2 $xc $yu $xc $ytm
                 lappend hold_x $xc
-                lassign [rect_mid [dict get $X left]] xg yg
+                set hi_left [dict get $X left]
+                lassign [rect_mid $hi_left] xg yg
                 via1 $xg $yg v
                 via2 $xg $yg v
                 dict set p lo_h [list $xg $yg]
@@ -291,7 +300,7 @@ proc latch {name merged} {
 
     # substrate ring round the transistors, m1 on its bottom side (VSS)
     set xl [expr {[lindex [dict get $M4 left] 0] - 0.44}]
-    foreach r [list [dict get $CHL left] [dict get [lindex $tails 0] left]] {
+    foreach r [list [dict get $CHL left] [dict get [lindex $tails 0] left] $hi_left] {
         set xl [expr {min($xl, [lindex $r 0] - 0.05)}]
     }
     set xr [expr {[lindex [dict get $M3 right] 2] + 0.44}]

@@ -13,7 +13,8 @@ array set size {
     tail_w          1.0
     tail_l          1.0
     tail_units      4
-    hold_tail_w     1.25
+    hold_tail_w     1.75
+    hold_hi_tail_w  0.75
     hold_tail_units 2
     lo_tail_units   6
     res_w           0.69

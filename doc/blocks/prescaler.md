@@ -291,19 +291,30 @@ so each drain strip faces the loads and each source strip the tail, and most
 of the stack is wired with straight m1 jumpers.
 
 The tail row holds twelve units. The read tail's four sit in the middle, R_lo's
-six in threes either side of them, and the latch pair's two (W = 1.25 um)
-outermost. This row sets the width of a latch, about 27 um, where the pairs of a
-plain latch take about 18 um.
+six in threes either side of them, and the latch pair's two outermost, the
+plain one (MTmH, MTsH, W = 1.75 um) on the right and the switched one (MTmX,
+MTsX, W = 0.75 um) on the left. The row is centred on the read and R_lo units,
+so the unequal outer units leave the read switch and R_lo's switch halves on
+the centre line, and the row reaches 0.5 um further right than left. It sets
+the width of a latch, about 27.6 um, where the pairs of a plain latch take
+about 18 um.
 
 The left one of the latch pair's two units is the one that R_lo takes away
 (MTmX, MTsX). Its switch on lo_b (MXmH, MXsH, 1 um) stands right over it, with
 its lower strip on the unit's drain and its upper strip on the latch pair's
-tail line, so the detour costs no room in a plain latch. In the merged master
-the latch pair reaches as far out as the tail row, and the unit stands
-1.08 um further out than its neighbours' pitch would put it, so that the
-switch clears the clock via of the latch pair's switch. That widens each
-merged master by about 0.2 um. The slaves are turned round, so their switched
-unit is on the right.
+tail line. The switch is wider than the unit, so the m1 jumper between them
+takes the unit's width to keep clear of the unit's gate contacts, and the
+switch's gate contact sets the left side of the substrate ring (0.125 um
+further out than the unit's would). In the merged master the latch pair
+reaches as far out as the tail row, and the unit stands 1.33 um further out
+than its neighbours' pitch would put it, so that the switch clears the clock
+via of the latch pair's switch. That widens each merged master by about
+0.06 um. The slaves are turned round, so their switched unit is on the right.
+A master and its slave share their origin, and a column takes the width of
+both together. Because the plain latch reaches further right than left, the B
+column (two plain latches) is 1.0 um wider than either of its latches.
+Lining the two up at one edge instead made B's master output riser clash with
+a ckb riser.
 
 The read pair sits in the middle of the latch with its gate contacts facing
 each other, and its inputs come down side by side on m3 between them. The
@@ -336,8 +347,8 @@ same layer:
 |---|---|
 | rm (read tail) | m1 bar over the read units, under the read switch and the inner ends of the R_lo halves |
 | xm (R_lo tail) | an m1 bar over the three R_lo units on each side, the two joined on m2 at the drain contacts of the innermost units |
-| hm (latch pair's tail) | m2 line over the bars, from the right outer unit and R_hi's hold switch to the two switch halves |
-| hmx (R_hi's extra hold unit) | m1 jumper from the left outer unit up to R_hi's hold switch |
+| hm (latch pair's tail) | m2 line over the bars, from the right outer unit (1.75 um) and R_hi's hold switch to the two switch halves |
+| hmx (R_hi's extra hold unit) | m1 jumper from the left outer unit (0.75 um) up to R_hi's hold switch |
 
 Each R_lo half stands with its lower strip on the rm bar and steps its upper
 strip out past its end and down to the xm bar on its side. Note that the m2
@@ -376,12 +387,14 @@ load switch and one to R_hi's hold switch.
 ### Sizes
 
 The widths are read from the schematics into one table at the top of
-`layout/prescaler.tcl`. `hold_tail_units` and `lo_tail_units` set how many
-units the latch pair's tail and R_lo's tail take, and each must be even, since
-both are split over the two sides of the row. The units stand 1.2 um apart
-between diffusions, which keeps their gate contacts 0.21 um apart when the
-widths differ. The clock vias of the latch pair's switch keep their places
-whatever its width, so the top level's wiring does not move with it.
+`layout/prescaler.tcl`. `hold_tail_w` is the width of the latch pair's plain
+hold unit and `hold_hi_tail_w` that of the switched one. `hold_tail_units` and
+`lo_tail_units` set how many units the latch pair's tail and R_lo's tail take,
+and each must be even, since both are split over the two sides of the row. The
+units stand 1.2 um apart between diffusions, which keeps their gate contacts
+0.21 um apart when the widths differ. The clock vias of the latch pair's switch
+keep their places whatever its width, so the top level's wiring does not move
+with it.
 
 ### Checks
 
@@ -397,13 +410,13 @@ the simulation netlists of `make netlist`.
 |---|---|
 | DRC, kit KLayout deck and Magic full rules | no violation |
 | LVS | 122 devices (96 transistors, 26 resistors) and 8 ports match |
-| area | 110.3 x 37.0 um (4082 square um) |
-| wiring capacitance | 472.8 fF in all, 70.3 fF of it between VDD and VSS |
+| area | 111.75 x 37.02 um (4138 square um) |
+| wiring capacitance | 474.9 fF in all, 70.6 fF of it between VDD and VSS |
 
 The device count is netgen's, with parallel devices counted as one. Each
 latch has two more than before R_hi's hold switch went in, because its two
-hold units now have drains of their own. The three checks take about 8 s of
-wall time (15 s of CPU) together. The
+hold units now have drains of their own. The three checks take about 7 s of
+wall time (12 s of CPU) together. The
 wiring capacitance of the signal nets below was read from
 `build/extracted/prescaler.spice` as the sum of the capacitors on each net,
 to ground and to other nets. The last column is the part between the two
@@ -411,17 +424,17 @@ halves of the pair. The schematics estimate 2 fF on each latch output.
 
 | pair | fF | between the halves, fF |
 |---|---|---|
-| A out (ap, an) | 11.6, 15.0 | 1.2 |
-| B out (bp, bn) | 21.9, 23.2 | 1.9 |
-| C out (cp, cn) | 20.1, 15.8 | 1.0 |
+| A out (ap, an) | 11.8, 15.1 | 1.2 |
+| B out (bp, bn) | 22.1, 23.3 | 1.9 |
+| C out (cp, cn) | 20.3, 16.0 | 1.0 |
 | A master out | 11.6, 13.3 | 1.4 |
 | B master out | 9.6, 10.3 | 1.3 |
-| C master out | 11.9, 13.1 | 1.4 |
-| mcp, mcn | 4.7, 7.8 | 0.2 |
-| ck, ckb | 22.2, 20.0 | 1.1 |
+| C master out | 11.9, 13.2 | 1.4 |
+| mcp, mcn | 4.8, 7.9 | 0.2 |
+| ck, ckb | 22.4, 20.1 | 1.1 |
 
-pclk has 2.6 fF, load_sel 36.2 fF and load_sel_b 41.6 fF, and each hmx node
-0.7 fF. B's outputs are the
+pclk has 2.6 fF, load_sel 36.4 fF and load_sel_b 41.9 fF, and each hmx node
+0.5 fF. B's outputs are the
 heaviest because they reach A, C and the converter across the whole width.
 The drawing of the first cut's latches (one tail of 4 units a latch) was
 72.2 um wide, and its B outputs carried 15.0 and 16.5 fF. The wider tail row
