@@ -26,8 +26,7 @@ With mc = 0, C stays 0 and A, B run as a two-stage twisted ring: ABC goes
 cycle late and adds the state 001: 000, 100, 110, 011, 001, five cycles. In
 logic, every one of the eight states reaches the running cycle within two input
 cycles, so the prescaler needs no reset. With R_lo, whose held values decay, the
-start also needs an input that is not too fast: at ff, 125 C R_lo did not start
-at 1.4 GHz, inside its band (see the failure note on R_lo's start).
+prescaler divides only inside R_lo's band, which starts near 1 GHz (see Results).
 
 pclk is not B, made CMOS by `cml2cmos`. It rises just after the clock edge that
 leaves 01x, which is the edge where C samples mc for the extra state. The counter
@@ -63,7 +62,8 @@ the latch is transparent and the hold tail on while it holds, so the hold pair
 never sees more than its own small tail.
 
 With load_sel = 1 (R_lo), an NMOS switch adds 6 more units to each read tail, so
-a latch reads with 10 units on 3 kohm. The hold tails do not change with the load.
+a latch reads with 10 units on 3 kohm, and another switch, on with R_hi only,
+takes 0.75 of the 2.5 hold units away, so the hold pair keeps 1.75 units.
 
 Every latch has tails of its own. A first cut shared one tail between the two
 latches of a flip-flop (master read with slave hold, master hold with slave
@@ -85,41 +85,35 @@ each side sees R_lo = 3 kohm.
 ## How the load moves the band
 
 When a latch goes from read to hold, the read tail stops and the outputs relax,
-within a few RC, to the difference that the hold pair can keep on the load. With
-R_hi the hold pair's gain is 1.9 and it keeps 0.23 V of the 0.36 V read swing, so
-the latch is static and R_hi divides right down to the bottom of the bench's
-glide at every corner. With R_lo the read swing is larger (0.60 V, from 10 read
-units) but the same hold pair on 3 kohm keeps only 0.12 V, and the held value
-falls to that within about 0.5 ns of the hold phase (one `sd_latch` driven from a
-100 MHz clock, tt, 27 C). While the input is fast the next latch reads the held
-value before it has fallen far. Below some input frequency it reads only the
-small remainder and the prescaler misses a state: that is R_lo's lower band edge,
-the dynamic behaviour of the reference's cell, and it lies between 0.49 and
-0.86 GHz over the corners (see Results). The extra read current of R_lo keeps
-its read gain near 2.9, which is what lets R_lo divide at all (the first cut
-without it divided nowhere with R_lo), and with the smaller RC it also gives R_lo
-a higher top where both tops lie inside the glide.
+within a few RC, toward what the hold pair can keep on the load. The hold pair's
+gain at the balance point (gm of a hold device times the nominal load, from
+`python3 benches/dev/hold_gain.py` on the `sd_latch` netlist) sets the outcome:
 
-The small-signal gains at the balance point of one latch, from operating points
-of the `sd_latch` netlist at the six corner and temperature ends, are:
-
-| load | read gain | hold gain gm R |
+| load | hold tail | hold gain gm R, six corner and temperature ends |
 |---|---|---|
-| R_hi (5 kohm, 4 read units) | 2.66 to 2.92 | 1.81 to 1.89 |
-| R_lo (3 kohm, 10 read units) | 2.80 to 3.02 | 1.09 to 1.14 |
+| R_hi (5 kohm) | 2.5 units | 1.70 to 1.99 |
+| R_lo (3 kohm) | 1.75 units | 0.80 to 0.92 |
 
-Both hold gains are above one, so neither latch loses its value entirely; what
-the load sets is how much of the read swing survives the hold phase.
+With R_hi the gain is well above one, so the hold pair regenerates the read
+value and keeps it for as long as the clock holds: the latch is static and R_hi
+divides right down to the bottom of the bench's glide at every corner. With R_lo
+the gain is under one, so the held difference decays toward zero with a time
+constant of a few hundred picoseconds on the extracted wiring. While the input
+is fast the next latch reads the held value before it has fallen far. Below
+some input frequency it reads too small a remainder and the prescaler misses a
+state: that is R_lo's lower band edge, the dynamic behaviour of the reference's
+cell. The extra read current of R_lo keeps its read gain near 2.9 on the smaller
+load, which is what lets R_lo divide at all.
 
-So the switch moves the lower edge from below 0.21 GHz (R_hi, static) to 0.49 to
-0.86 GHz (R_lo), and load select picks R_hi at every corner, since R_hi passes
-all three of its tests everywhere. R_hi is also the lower-power load: the
-prescaler draws 0.87 mW at tt, -40 C with R_hi against 1.47 mW with R_lo.
+So the switch moves the lower edge from below the glide's 0.21 GHz (R_hi) to
+R_lo's edge near 0.8 to 1.4 GHz (see Results), and load select picks R_hi at
+every corner, since R_hi passes all three of its tests everywhere. R_hi is also
+the lower-power load.
 
 Note that R_lo's read swing is large, so at full swing its low output sits near
 1.1 V and the read device that is on leaves saturation. This limits R_lo's swing
-rather than its function, and R_lo divides right inside its band at every
-corner, but it is one reason not to give R_lo more read current.
+rather than its function, but it is one reason not to give R_lo more read
+current.
 
 ## Sizes and why
 
@@ -131,8 +125,9 @@ corner, but it is one reason not to give R_lo more read current.
 | NOR legs of the merged gate | 4 / 0.15 um each | as the read pair |
 | read clock switch | 4 / 0.15 um | small drop at 10 units (R_lo) |
 | hold clock switch | 1 / 0.15 um | carries 2.5 units; a small gate on the clock |
+| R_hi hold switch | 1 / 0.15 um, gate lo_b | adds the 0.75 unit for R_hi only |
 | read tail | 1 / 1, mult 4 | 4 units of nbias, same L as the bias diode |
-| hold tail | 1.25 / 1, mult 2 | 2.5 units: keeps 0.23 V on R_hi (static) and 0.12 V on R_lo, so R_lo reads a decaying value |
+| hold tail | 1.75 / 1, and 0.75 / 1 behind the R_hi hold switch | 2.5 units on R_hi, hold gain 1.7 to 2.0 (static); 1.75 on R_lo, hold gain 0.8 to 0.9, so R_lo reads a decaying value |
 | R_lo read tail | 1 / 1, mult 6, behind an NMOS switch 4 / 0.15 um | read gain 2.9 on 3 kohm |
 | load switch | PMOS 3 / 0.15 um | on-resistance well under R2 |
 | mc to CML | pair 1 / 0.15, 4.3 kohm, 4 units | 0.35 V swing, like the flip-flop outputs |
@@ -141,8 +136,9 @@ corner, but it is one reason not to give R_lo more read current.
 | bias output | PMOS 4.7 / 1 into an NMOS 1 / 1 diode | 0.6 of the core current, the unit that the tails copy |
 | start-up | PMOS 0.42 / 8 pull-up, NMOS 1 / 1 and 0.42 / 1 | pulls pbias low until nbias rises |
 
-Device count: 84 transistors and 26 resistors in the prescaler (A 24, B 22,
-C 24, converter 14) and 9 transistors and one resistor in the bias, 93 in all.
+Device count: 96 transistors and 26 resistors in the prescaler (A 28, B 26,
+C 28, converter 14) and 9 transistors and one resistor in the bias, 105
+transistors in all.
 
 ## Divider testbench
 
@@ -168,14 +164,22 @@ In both, div_clk must keep its pace to the end of each window: an edge that
 should have come, N input cycles after the last one and more than half a cycle
 before the window ends, counts as one more miscount, so a divider that stops
 part-way fails.
-3. Band edges of both loads: N = 23 from 1.0 GHz, held there past the first
-   div_clk edge (34 ns), then gliding down to 0.2 GHz and, in a second run, up to
-   2.5 GHz, at 5 % of frequency a prescaler period. Each load has its own pair of
-   glides, whichever load select picked, and both start at 1.0 GHz, where every
-   corner starts right (R_lo failed to start at 1.4 GHz at ff, 125 C). The range
-   ends at the first pclk period that is not 4 or 5 input cycles or does not
-   follow mc. The downward glides keep 50 ps steps, because coarser steps moved
-   R_lo's lower edge (see the failure note on the glide step).
+3. Band edges of both loads: N = 23 from inside the load's band (R_hi at
+   1.0 GHz, R_lo at 1.7 GHz, because R_lo's lower edge lies near or above
+   1.0 GHz at tt and ff), held there past the first div_clk edge (34 ns), then
+   gliding down to 0.2 GHz and, in a second run, up to 2.5 GHz, at 10 % of
+   frequency a prescaler period, as the model bench glides. Each load has its
+   own pair of glides, whichever load select picked. The range ends at the first
+   pclk period that is not 4 or 5 input cycles or does not follow mc. The
+   downward glides keep the steps of their start all the way down (50 ps for
+   R_hi, 29 ps for R_lo), because coarser steps moved R_lo's lower edge (see the
+   failure note on the glide step).
+
+Every period is counted from the input edge that started it, found from the lag
+of the first output edge. The divider's delay can sit within a few picoseconds
+of a whole input period and drift across it, which plain counting between
+output edges reads as a period one cycle long (see the failure note on the lag
+count).
 
 The rows read the selected load: miscounts, fin_min_ghz and fin_max_ghz keep
 their meaning. For each load the bench prints rhi_fmin_ghz, rhi_fmax_ghz,
@@ -185,8 +189,8 @@ glide's last right period, with rhi_fmin_past_glide (and so on) set to 1 and a
 note line, so the figure is a bound: R_hi's lower edge, printed near 0.21 GHz, is
 at or below that, and band_move_pct computed from it is smaller than the true
 move. The measurement fails (exits non-zero) when a glide has no right period,
-when a glide does not start at 1.0 GHz or stops short of its end, or when a
-figure is not finite.
+when a glide does not start where its plan line says or stops short of its end,
+or when a figure is not finite.
 
 A mismatch sample is judged only on the lower band edge of the selected load
 (the row div_band_low_mismatch), so it runs load select and that load's
@@ -200,6 +204,21 @@ the prescaler's supply power with the selected load over the second half of the
 1.0 GHz load-select run (prescaler_mw), each load's power over the hold of its
 upward glide (rhi_prescaler_mw, rlo_prescaler_mw), and the current of one tail
 unit on nbias (bias_ua).
+
+## Prescaler testbench
+
+`benches/pre.sp` is the bench of `signoff/prescaler.toml` (row prescaler_counts):
+the extracted prescaler alone, driven by the tap buffer's schematic and loaded
+by the P/S counter's schematic, with the bias, control bits through kit buffers
+and the same tap source as the divider bench. It runs load select by the same
+rule (N = 23 at 0.65, 1.0 and 1.45 GHz, R_hi first), then, with the load picked,
+200 input cycles at N = 23 at each of 0.7, 1.0 and 1.35 GHz. From the first
+div_clk edge on, every pclk period must last 5 input cycles where mc is 1 at its
+starting edge and 4 where it is 0, so both moduli are judged in each run (24
+periods of 5 and 16 of 4 in eight divider periods). A pclk that stops part-way
+counts the periods it missed. `meas/prescaler.py` prints miscounts, the three
+runs' own counts and the number of periods judged, and fails a run with fewer
+than 30 judged periods.
 
 ## Results
 
