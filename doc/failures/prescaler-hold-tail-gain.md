@@ -21,3 +21,7 @@ hold pair keeps 0.23 V on R_hi (the latch is static) and 0.12 V on R_lo, where a
 held value falls from the read swing toward that within about 0.5 ns. load_sel
 also adds 6 read-tail units in R_lo, which brings the R_lo read gain to 2.9,
 because with 4 units on 3 kohm R_lo still divided nowhere.
+
+**Later:** on the extracted layout R_lo with the whole 2.5 units became static at
+ss, 125 C, so R_lo now holds on 1.75 units (see the failure note on R_lo's hold
+gain). R_hi keeps the 2.5 units.

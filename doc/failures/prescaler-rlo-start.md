@@ -20,3 +20,8 @@ temperature ends started right, and the measurement refuses a glide that does
 not start at the frequency in the deck's plan. Load select probes at 0.65, 1.0
 and 1.45 GHz from a reset too, so this start-up limit of R_lo would show there
 if load select ever had to pick R_lo.
+
+**Later:** R_lo now holds on 1.75 of the hold units, and on the extracted layout its
+lower edge lies at 0.56 to 0.97 GHz, near or above 1.0 GHz. Its glides start at
+1.7 GHz, where it started right at every corner and both temperature ends (see
+the failure note on R_lo's hold gain). R_hi's still start at 1.0 GHz.
