@@ -379,7 +379,7 @@ def caldiv_edge(path, after):
     outputs = outputs[(outputs > after) & (outputs <= inputs[-1])][1:]
     if outputs.size < 2 or inputs.size < 2:
         return None
-    counts, bounds = periods.lagged_cycles(inputs, outputs)
+    counts, bounds = periods.phase_cycles(inputs, outputs)
     return last_right(inputs, bounds, counts != CALDIV_RATIO)
 
 
@@ -388,7 +388,7 @@ def prescaler_edge(path, after):
 
     As meas.divider.band_edge, a pclk period counts from the first divider edge
     and must hold 5 input cycles when mc is 1 at its first pclk edge and 4 when
-    it is 0, counted from each period's starting input edge. None when no period is right.
+    it is 0, counted from the input's phase at its edges. None when no period is right.
     """
     inputs, pclk, divider, mc = divider_meas.edges(path, after, with_mc=True)
     if divider.size == 0:
@@ -397,7 +397,7 @@ def prescaler_edge(path, after):
     pclk, mc = pclk[keep], mc[keep]
     if pclk.size < 2:
         return None
-    counts, bounds = periods.lagged_cycles(inputs, pclk)
+    counts, bounds = periods.phase_cycles(inputs, pclk)
     return last_right(inputs, bounds, counts != 4 + mc[:-1])
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from meas.edges import crossings, read_wrdata
-from meas.periods import lagged_cycles
+from meas.periods import phase_cycles
 
 SELECT_N = 23
 SELECT_GHZ = ("0.65", "1.0", "1.45")
@@ -105,12 +105,12 @@ def edges(path, after=0.0, with_mc=False):
 def output_periods(tap_edges, out_edges):
     """Input cycles in each whole output period (empty with fewer than two edges).
 
-    Counted from each period's starting input edge, because the output's delay
-    can sit near a whole input period and drift across it.
+    Counted from the input's phase at the output edges, because the output's
+    delay can sit near a whole input period and drift across it.
     """
     if out_edges.size < 2:
         return np.zeros(0, int)
-    return lagged_cycles(tap_edges, out_edges)[0]
+    return phase_cycles(tap_edges, out_edges)[0]
 
 
 def window_periods(tap_edges, out_edges, ratio, start, end, skip=1):

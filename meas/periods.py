@@ -18,27 +18,28 @@ def cycles_per_period(in_edges, out_edges):
     return np.diff(index)
 
 
-def lagged_cycles(in_edges, out_edges):
-    """Input cycles in each output period, counted from the input edges that started the output edges.
+def phase_cycles(in_edges, out_edges):
+    """Input cycles in each output period, from the input's phase at the output edges.
 
     A divider's output lags its input by its delay, which can lie within a few
     picoseconds of a whole input period and drift across it (after reset, or
     along a glide), so that plain counting between output edges reads one
-    period a cycle long where none is. Each output edge less the lag of the
-    first one marks its starting input edge, and the count runs from half an
-    input period before those marks. Returns the counts and the bounds.
+    period a cycle long where none is. Here each output edge gets the input's
+    phase at that time (its edge index, interpolated between input edges), and
+    a period's count is the rounded difference. A fixed delay drops out, and
+    on a glide the delay moves the count by the change of frequency over one
+    delay, a small fraction of a cycle. Returns the counts and the output edges
+    that bound them.
     """
     in_edges, out_edges = np.sort(np.asarray(in_edges, float)), np.asarray(out_edges, float)
     if out_edges.size < 2:
         raise ValueError("need two output edges or more")
     if np.any(np.diff(out_edges) <= 0):
         raise ValueError("output edges must rise in time")
-    before = int(np.searchsorted(in_edges, out_edges[0])) - 1
-    if before < 1 or in_edges[-1] < out_edges[-1]:
-        raise ValueError("input edges must span the output edges, with two before the first")
-    starts = out_edges - (out_edges[0] - in_edges[before])
-    bounds = starts - np.interp(starts, in_edges[1:], np.diff(in_edges)) / 2
-    return np.diff(np.searchsorted(in_edges, bounds)), bounds
+    if in_edges.size < 2 or in_edges[0] > out_edges[0] or in_edges[-1] < out_edges[-1]:
+        raise ValueError("input edges must span the output edges")
+    phase = np.interp(out_edges, in_edges, np.arange(in_edges.size))
+    return np.rint(np.diff(phase)).astype(int), out_edges
 
 
 def wrong_periods(in_edges, out_edges, ratio):

@@ -31,7 +31,7 @@ class Periods(unittest.TestCase):
             periods.wrong_periods(np.arange(10), [0.5, 4.5], 2.5)
 
 
-class Lagged(unittest.TestCase):
+class PhaseCycles(unittest.TestCase):
     # 1.35 GHz input, a divide-by-16 output whose delay drifts from 28 ps short of
     # one input period to 3 ps past it, as the extracted divider did after reset
     def setUp(self):
@@ -43,20 +43,36 @@ class Lagged(unittest.TestCase):
         outputs = self.inputs[4:84:16] + self.lags
         # plain counting reads one period a cycle long
         self.assertEqual(periods.cycles_per_period(self.inputs, outputs).tolist(), [16, 17, 16, 16])
-        self.assertEqual(periods.lagged_cycles(self.inputs, outputs)[0].tolist(), [16, 16, 16, 16])
+        self.assertEqual(periods.phase_cycles(self.inputs, outputs)[0].tolist(), [16, 16, 16, 16])
 
     def test_a_real_slip_still_counts_in_either_direction(self):
         for shift, counts in ((1, [16, 17, 16, 16]), (-1, [16, 15, 16, 16])):
             with self.subTest(shift=shift):
                 index = np.array([4, 20, 36 + shift, 52 + shift, 68 + shift])
                 outputs = self.inputs[index] + self.lags
-                self.assertEqual(periods.lagged_cycles(self.inputs, outputs)[0].tolist(), counts)
+                self.assertEqual(periods.phase_cycles(self.inputs, outputs)[0].tolist(), counts)
+
+    def test_delay_over_one_period_along_a_downward_glide(self):
+        # 1.7 GHz gliding down 2 % a cycle to 0.3 GHz, divide by 5 with a fixed
+        # 650 ps delay, more than one input period at the start
+        edges, t, f = [], 0.0, 1.7e9
+        while f > 0.3e9:
+            edges.append(t)
+            t += 1 / f
+            f *= np.exp(-0.02)
+        inputs = np.array(edges)
+        outputs = inputs[3:inputs.size - 2:5] + 650e-12
+        counts = periods.phase_cycles(inputs, outputs)[0]
+        self.assertTrue(np.all(counts == 5), counts)
+        # a swallowed cycle half-way down is still one period of 6
+        slipped = np.concatenate((outputs[:8], outputs[8:] + np.interp(outputs[8:], inputs[1:], np.diff(inputs))))
+        self.assertEqual(np.flatnonzero(periods.phase_cycles(inputs, slipped)[0] != 5).tolist(), [7])
 
     def test_output_before_the_inputs_fails(self):
         with self.assertRaises(ValueError):
-            periods.lagged_cycles(self.inputs[5:], [self.inputs[5] + 1e-12, self.inputs[20]])
+            periods.phase_cycles(self.inputs[5:], [self.inputs[5] - 1e-12, self.inputs[20]])
         with self.assertRaises(ValueError):
-            periods.lagged_cycles(self.inputs, [self.inputs[20], self.inputs[10]])
+            periods.phase_cycles(self.inputs, [self.inputs[20], self.inputs[10]])
 
 
 class Window(unittest.TestCase):

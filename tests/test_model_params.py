@@ -42,7 +42,7 @@ class Check(unittest.TestCase):
             lambda d: d["tdc"].__setitem__("step_s", [0.0, 30e-12]),
             lambda d: d["noise"].__setitem__("ref_jitter_s", [1e-12, 1e-12]),
             lambda d: d["caldiv"].__setitem__("fmin_hz", [float("nan"), 0.2e9]),
-            lambda d: d["divider"]["hi"].__setitem__("fmax_hz", [0.4e9, 0.4e9]),
+            lambda d: d["divider"]["hi"].__setitem__("fmax_hz", [0.2e9, 0.2e9]),
             lambda d: d["dco"]["fine_curve"][1].__setitem__(5, d["dco"]["fine_curve"][1][4] - 1e-3),
             lambda d: d["dco"]["fine_curve"][0].__setitem__(-1, 0.98),
             lambda d: d["dco"]["fine_curve"][0].__setitem__(7, float("inf")),
