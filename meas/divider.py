@@ -260,23 +260,26 @@ def glide_edges(folder, plan, after):
     return found
 
 
-def figures(folder):
-    plan = read_plan(folder)
-    after = plan["reset"]
-    out = {}
+def load_select(folder, plan, after):
+    """({NAME_select_passes: n}, the load the rule picks, -1 for none) from a bench's load-select runs.
 
+    The rule: R_hi when it divides right at all three probes, else R_lo when it
+    does, else none. A deck whose own choice disagrees is refused.
+    """
     passes = {}
     for load, ghz, ratio in plan["select"]:
         if load not in LOADS or ghz not in SELECT_GHZ or ratio != SELECT_N:
             raise ValueError(f"unexpected load-select run {load} {ghz} {ratio}")
         right = divides_right(Path(folder, f"select_{load}_{ghz}.txt"), ratio, after)
         passes.setdefault(load, []).append((ghz, right))
+    if 0 not in passes:
+        raise ValueError("R_hi was not tested")
+    out = {}
     for load, runs in passes.items():
         if sorted(ghz for ghz, _ in runs) != sorted(SELECT_GHZ):
             raise ValueError(f"load {load} was not tested at {', '.join(SELECT_GHZ)} GHz")
         out[f"{LOADS[load]}_select_passes"] = sum(right for _, right in runs)
 
-    # the rule: R_hi when it passes all three, else R_lo when it does, else none
     chosen = -1
     for load in sorted(LOADS):
         if out.get(f"{LOADS[load]}_select_passes") == len(SELECT_GHZ):
@@ -284,6 +287,13 @@ def figures(folder):
             break
     if chosen != plan["load"]:
         raise ValueError(f"the deck ran with load {plan['load']}, the rule picks {chosen}")
+    return out, chosen
+
+
+def figures(folder):
+    plan = read_plan(folder)
+    after = plan["reset"]
+    out, chosen = load_select(folder, plan, after)
     out["load_selected"] = chosen
     ran = max(chosen, 0)
 

@@ -5,11 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from meas.divider import SELECT_GHZ, SELECT_N, divides_right, edges, output_periods
+from meas.divider import edges, load_select, output_periods
 
 PLAN = "pre_plan.txt"
 COUNT_GHZ = ("0.7", "1.0", "1.35")
-LOADS = {0: "rhi", 1: "rlo"}
 
 # a run of 200 input cycles at N = 23 holds about 43 pclk periods, and those
 # before the first output edge are start-up, so at least this many are judged
@@ -77,29 +76,7 @@ def pclk_miscounts(path, after):
 def figures(folder):
     plan = read_plan(folder)
     after = plan["reset"]
-    out = {}
-
-    passes = {}
-    for load, ghz, ratio in plan["select"]:
-        if load not in LOADS or ghz not in SELECT_GHZ or ratio != SELECT_N:
-            raise ValueError(f"unexpected load-select run {load} {ghz} {ratio}")
-        right = divides_right(Path(folder, f"select_{load}_{ghz}.txt"), ratio, after)
-        passes.setdefault(load, []).append((ghz, right))
-    for load, runs in passes.items():
-        if sorted(ghz for ghz, _ in runs) != sorted(SELECT_GHZ):
-            raise ValueError(f"load {load} was not tested at {', '.join(SELECT_GHZ)} GHz")
-        out[f"{LOADS[load]}_select_passes"] = sum(right for _, right in runs)
-    if 0 not in passes:
-        raise ValueError("R_hi was not tested")
-
-    # the rule: R_hi when it passes all three, else R_lo when it does, else none
-    chosen = -1
-    for load in sorted(LOADS):
-        if out.get(f"{LOADS[load]}_select_passes") == len(SELECT_GHZ):
-            chosen = load
-            break
-    if chosen != plan["load"]:
-        raise ValueError(f"the deck ran with load {plan['load']}, the rule picks {chosen}")
+    out, chosen = load_select(folder, plan, after)
     out["load_selected"] = chosen
 
     wrong_total, judged_total = 0, 0

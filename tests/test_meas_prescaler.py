@@ -1,31 +1,20 @@
 import contextlib
 import io
-import os
-import shutil
-import tempfile
 import unittest
 
 from meas import prescaler
+from tests import test_meas_divider
 from tests.test_meas_divider import RESET, divider_edges, input_edges, write_run
 
 COUNT_GHZ = ("0.7", "1.0", "1.35")
 
 
-class Folder(unittest.TestCase):
+class Folder(test_meas_divider.Folder):
+    """The divider tests' folder with the prescaler bench's plan and runs."""
+
     def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        self.addCleanup(shutil.rmtree, self.folder)
+        super().setUp()
         self.lines = ["prescaler runs", f"reset {RESET}"]
-
-    def path(self, name):
-        return os.path.join(self.folder, name)
-
-    def select(self, load, fault=None):
-        for ghz in ("0.65", "1.0", "1.45"):
-            tap = input_edges(float(ghz), RESET + 98e-9 / float(ghz))
-            pclk, div, _ = divider_edges(tap, 23, fault(ghz) if fault else None)
-            write_run(self.path(f"select_{load}_{ghz}.txt"), tap, pclk, div)
-            self.lines.append(f"select {load} {ghz} 23")
 
     def counts(self, fault=None, stop=None, asked_fault=None, ghz_list=COUNT_GHZ):
         """Count runs at N = 23; fault(k, ghz, modulus) bends a period, stop ends pclk at a tap index."""
@@ -113,6 +102,13 @@ class Counts(Folder):
         self.counts()
         self.finish(1)
         self.assertEqual(prescaler.figures(self.folder)["load_selected"], 1)
+
+    def test_r_hi_untested_is_refused(self):
+        self.select(1)
+        self.counts()
+        self.finish(1)
+        with self.assertRaises(ValueError):
+            prescaler.figures(self.folder)
 
     def test_deck_load_against_the_rule_is_refused(self):
         self.select(0)

@@ -172,6 +172,12 @@ The transistor pair of the loop bench at N = 23 and 16, outside CI (results in
 
     make pair
 
+The prescaler's layout, written to `build/layout/prescaler.gds` by Magic from
+`layout/prescaler.tcl` (`make test` runs it too; `doc/blocks/prescaler.md`,
+section Layout):
+
+    make layout
+
 Each block's shortest bench at the crossings of the corners, outside CI (results
 in `doc/crossings.md`):
 

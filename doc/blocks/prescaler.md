@@ -222,66 +222,54 @@ than 30 judged periods.
 
 ## Results
 
-Divider testbench on the schematics with estimated wire loads, run with
-`signoff sim signoff/pll.toml div --corner C -j 2 --samples 0` for the corners
-(both temperature ends) and `signoff sim signoff/pll.toml div --corner tt
---samples 10` for the mismatch samples. ss is 1.71 V with high resistors and
-capacitors, ff 1.89 V with low ones. A figure marked with a leading "at most" or
-"at least" lies past its glide (the glide's last right period, a bound): R_hi
-divides down to the glide's bottom everywhere, and several tops reach past
-2.5 GHz. A mismatch sample's glide stops at 0.35 GHz.
+Divider testbench on the extracted prescaler (capacitance only) with the tap
+buffer, counters and bias on their schematics, run with `signoff sim
+signoff/pll.toml div --corner C -j 2 --samples 0` at both temperature ends.
+ss is 1.71 V with high resistors and capacitors, ff 1.89 V with low ones. A
+figure written "at most" or "at least" lies past its glide and is the glide's
+last right period, a bound: R_hi divides down to the glide's bottom everywhere,
+and most tops reach past the last period that the bench judges, about 2.1 to
+2.3 GHz, because it stops judging a dozen input cycles before the glide's
+2.5 GHz end.
 
 | run | R_hi lower (GHz) | R_hi upper (GHz) | R_lo lower (GHz) | R_lo upper (GHz) | band_move_pct |
 |---|---|---|---|---|---|
-| tt, -40 C | at most 0.208 | 2.192 | 0.684 | at least 2.316 | 229 |
-| tt, 125 C | at most 0.209 | at least 2.399 | 0.647 | at least 2.339 | 209 |
-| ss, -40 C | at most 0.208 | 1.750 | 0.517 | 1.935 | 148 |
-| ss, 125 C | at most 0.208 | 2.096 | 0.494 | at least 2.316 | 137 |
-| ff, -40 C | at most 0.208 | at least 2.411 | 0.861 | at least 2.316 | 314 |
-| ff, 125 C | at most 0.211 | at least 2.399 | 0.839 | at least 2.375 | 297 |
+| tt, -40 C | at most 0.214 | at least 2.270 | 0.731 | at least 2.303 | 241 |
+| tt, 125 C | at most 0.216 | at least 2.270 | 0.738 | at least 2.280 | 241 |
+| ss, -40 C | at most 0.214 | at least 2.075 | 0.552 | 2.126 | 158 |
+| ss, 125 C | at most 0.216 | 2.054 | 0.564 | at least 2.303 | 160 |
+| ff, -40 C | at most 0.230 | at least 2.316 | 0.967 | at least 2.257 | 321 |
+| ff, 125 C | at most 0.214 | at least 2.316 | 0.967 | at least 2.258 | 351 |
 
+The switch moves the lower band edge by 158 % or more at every corner and
+both ends, against the 20 % of the row `prescaler_band_move`. R_lo's top lies
+above R_hi's at ss, 125 C (at least 2.303 against 2.054 GHz). Everywhere else at
+least one of the two tops lies past the glide, so the bench does not order them.
 Load select picked R_hi in every run (all three tests passed), so the divider
 rows read R_hi:
 
 | run | miscounts | fin_min (GHz) | fin_max (GHz) | prescaler, R_hi (mW) | prescaler, R_lo (mW) | tail unit (uA) |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 0 | at most 0.208 | 2.192 | 0.87 | 1.47 | 15.4 |
-| tt, 125 C | 0 | at most 0.209 | at least 2.399 | 1.18 | 1.91 | 21.2 |
-| ss, -40 C | 0 | at most 0.208 | 1.750 | 0.71 | 1.19 | 13.5 |
-| ss, 125 C | 0 | at most 0.208 | 2.096 | 0.96 | 1.52 | 18.7 |
-| ff, -40 C | 0 | at most 0.208 | at least 2.411 | 1.09 | 1.83 | 18.0 |
-| ff, 125 C | 0 | at most 0.211 | at least 2.399 | 1.48 | 2.41 | 24.7 |
-| tt, 27 C, 10 mismatch samples (R_hi in all) | not run | at most 0.362 to 0.375 | not run | 0.93 to 1.06 | not run | 16.2 to 19.0 |
+| tt, -40 C | 0 | at most 0.214 | at least 2.270 | 0.95 | 1.60 | 15.4 |
+| tt, 125 C | 0 | at most 0.216 | at least 2.270 | 1.24 | 1.94 | 21.2 |
+| ss, -40 C | 0 | at most 0.214 | at least 2.075 | 0.75 | 1.17 | 13.5 |
+| ss, 125 C | 0 | at most 0.216 | 2.054 | 0.99 | 1.47 | 18.7 |
+| ff, -40 C | 0 | at most 0.230 | at least 2.316 | 1.18 | 2.06 | 18.0 |
+| ff, 125 C | 0 | at most 0.214 | at least 2.316 | 1.55 | 2.51 | 24.7 |
 
 The R_hi power is the supply of the 1.0 GHz load-select run and the R_lo power
-that of the hold of R_lo's upward glide, both at 1.0 GHz. The first cut (static
-latches, one tail of 4 units a latch) drew 0.91 and 1.24 mW at tt, -40 and 125 C,
-and 0.97 to 1.12 mW over its mismatch samples at 27 C; with R_hi this cut draws
-0.87 and 1.18 mW, and 0.93 to 1.06 mW over the samples.
+that of the hold before R_lo's upward glide, at 1.7 GHz. The first cut (static
+latches, one tail of 4 units a latch, schematic) drew 0.91 and 1.24 mW at tt,
+-40 and 125 C; the drawn prescaler with R_hi draws 0.95 and 1.24 mW. The mismatch
+samples are in the README's results.
 
-R_lo's top is above R_hi's wherever both lie inside the glide (ss, -40 C: 1.935
-against 1.750 GHz) and wherever only R_hi's does (tt, -40 C and ss, 125 C). At
-tt, 125 C and at ff both tops lie past 2.5 GHz, so the bench does not order them
-there.
+Prescaler testbench on the same extracted netlist, `signoff sim
+signoff/prescaler.toml pre --corner C`: R_hi was picked at every corner and
+both ends, and every pclk period was right (0 miscounts in 120 to 125 judged
+periods a run, /4 and /5 at 0.7, 1.0 and 1.35 GHz).
 
-A corner run (one temperature end) took 7.0 minutes of CPU and a mismatch sample
-about 1.2, on a machine loaded with other runs; the first cut's deck took 5.1
-minutes on the same machine at the same time. Most of it is the counts (about
-55 %) and the four glides (about 35 %).
-
-The divider bench was also run once at the four corner crossings of
-`benches/crossings.toml` (`signoff sim benches/crossings.toml div --corner C
---at temp=T --samples 0`). R_hi was selected at each, with 0 miscounts:
-
-| crossing | fin_min (GHz) | fin_max (GHz) | R_lo lower (GHz) | R_lo upper (GHz) | band_move_pct |
-|---|---|---|---|---|---|
-| ss_cold (-40 C) | at most 0.208 | 1.750 | 0.517 | 1.935 | 148 |
-| ff_hot_low (1.71 V, 125 C) | at most 0.209 | at least 2.398 | 0.815 | at least 2.339 | 290 |
-| ss_low_rc (125 C) | at most 0.208 | at least 2.411 | 0.543 | at least 2.316 | 161 |
-| ff_high_rc (-40 C) | at most 0.208 | 2.192 | 0.782 | at least 2.317 | 276 |
-
-Not run: the extracted layout (the prescaler is not drawn yet), R_lo in load
-select (R_hi passed at every corner), and the bias block on its own.
+Not run: R_lo in load select (R_hi passed at every corner) and the bias block
+on its own. The corner crossings are in `doc/crossings.md`.
 
 ## Layout
 
