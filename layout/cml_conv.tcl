@@ -31,6 +31,23 @@ proc nmos_ring {x1 x2 ytop} {
     mcon_row [expr {$x1 + 0.3}] 0.215 [expr {$x2 - 0.3}] 0.385
 }
 
+# a converter's tail row and its NMOS pair, sources joined on an m1 bar at ybar;
+# returns the tails, the row's right end and the left and right devices
+proc tail_pair {w yT ybar yQ g} {
+    global size
+    lassign [tail_row $size(tail_units) $yT [expr {$ybar + 0.115}]] tails tx1 tx2
+    set left [mos_flat nfet $w $size(l) [expr {-$g - $w / 2.0}] $yQ right]
+    set right [mos_flat nfet $w $size(l) [expr {$g + $w / 2.0}] $yQ left]
+    set xs [list $tx1 $tx2]
+    foreach d [list $right $left] {
+        lassign [dict get $d down] x1 y1 x2 y2
+        rect m1 $x1 [expr {$ybar - 0.115}] $x2 $y2
+        lappend xs $x1 $x2
+    }
+    rect m1 [tcl::mathfunc::min {*}$xs] [expr {$ybar - 0.115}] [tcl::mathfunc::max {*}$xs] [expr {$ybar + 0.115}]
+    return [list $tails $tx2 $left $right]
+}
+
 # B to the CMOS pclk: pair, PMOS mirror and inverter
 proc conv_pclk {name} {
     global size pins
@@ -50,16 +67,7 @@ proc conv_pclk {name} {
     pushstack $name
 
     # tail, pair (inn left, inp right) and the cs bar between them
-    lassign [tail_row $size(tail_units) $yT [expr {$ycs + 0.115}]] tails tx1 tx2
-    set N2 [mos_flat nfet $wp $l [expr {-$g - $wp / 2.0}] $yQ right]
-    set N1 [mos_flat nfet $wp $l [expr {$g + $wp / 2.0}] $yQ left]
-    set xs [list $tx1 $tx2]
-    foreach d [list $N1 $N2] {
-        lassign [dict get $d down] x1 y1 x2 y2
-        rect m1 $x1 [expr {$ycs - 0.115}] $x2 $y2
-        lappend xs $x1 $x2
-    }
-    rect m1 [tcl::mathfunc::min {*}$xs] [expr {$ycs - 0.115}] [tcl::mathfunc::max {*}$xs] [expr {$ycs + 0.115}]
+    lassign [tail_pair $wp $yT $ycs $yQ $g] tails - N2 N1
 
     # PMOS mirror over the pair, gates facing each other; dm and o1 straight down
     set P1 [mos_flat pfet $wm $l [expr {-$g - $wm / 2.0}] $yR right]
@@ -143,16 +151,7 @@ proc conv_mc {name} {
     pushstack $name
 
     # tail and the mc pair: N7 (mcb, drain mcp) left, N6 (mc, drain mcn) right
-    lassign [tail_row $size(tail_units) $yT [expr {$ymt + 0.115}]] tails tx1 tx2
-    set N7 [mos_flat nfet $wp $l [expr {-$g - $wp / 2.0}] $yQ right]
-    set N6 [mos_flat nfet $wp $l [expr {$g + $wp / 2.0}] $yQ left]
-    set xs [list $tx1 $tx2]
-    foreach d [list $N6 $N7] {
-        lassign [dict get $d down] x1 y1 x2 y2
-        rect m1 $x1 [expr {$ymt - 0.115}] $x2 $y2
-        lappend xs $x1 $x2
-    }
-    rect m1 [tcl::mathfunc::min {*}$xs] [expr {$ymt - 0.115}] [tcl::mathfunc::max {*}$xs] [expr {$ymt + 0.115}]
+    lassign [tail_pair $wp $yT $ymt $yQ $g] tails tx2 N7 N6
     set ring_t [expr {$yQ + 0.8}]
 
     # loads to VDD straight above the drains
