@@ -25,34 +25,37 @@ their process corner's supply and temperature and swap the passives.
 
 ## Results
 
-Every figure is from the schematics with estimated wire loads, one run for each
-line, made with `signoff sim benches/crossings.toml BENCH --corner CROSSING
---at temp=T --samples 0`. The rows are judged against the specification's
+Every figure is from one run for each line, made with `signoff sim
+benches/crossings.toml BENCH --corner CROSSING --at temp=T --samples 0`. The
+divider rows are on the extracted prescaler. The DCO, caldiv and TDC rows are on
+the schematics with estimated wire loads, run before the prescaler was drawn
+(the DCO bench's prescaler load was its schematic then). The rows are judged against the specification's
 limits by signoff. Every row was met at every crossing.
 
 | crossing | bench | figures | rows | CPU (min) |
 |---|---|---|---|---|
 | ss_cold | dco | f lowest 0.363 GHz, f highest 1.331 GHz, overlap 69.0 %, fine / step 2.87 | met | 4.5 |
-| ss_cold | div | R_hi selected, 0 miscounts, band at most 0.208 to 1.750 GHz; R_lo 0.517 to 1.935 GHz, band move 148 % | met | not recorded |
+| ss_cold | div | R_hi selected, 0 miscounts, band at most 0.214 to at least 2.075 GHz; R_lo 0.552 to 2.126 GHz, band move 158 % | met | 8.0 |
 | ss_cold | caldiv | 0 miscounts in 61 periods, 0.2 to 2.4 GHz | met | 0.35 |
 | ss_cold | tdc | mid code 0.66 LSB, 0 code errors, 0 wrong signs, step 38.0 ps, DNL 0.13 LSB | met | 11.8 |
 | ff_hot_low | dco | f lowest 0.541 GHz, f highest 1.549 GHz, overlap 80.7 %, fine / step 4.39 | met | 2.8 |
-| ff_hot_low | div | R_hi selected, 0 miscounts, band at most 0.209 to at least 2.398 GHz; R_lo 0.815 to at least 2.339 GHz, band move 290 % | met | not recorded |
+| ff_hot_low | div | R_hi selected, 0 miscounts, band at most 0.216 to at least 2.270 GHz; R_lo 1.193 to at least 2.213 GHz, band move 451 % | met | 7.8 |
 | ff_hot_low | caldiv | 0 miscounts in 63 periods, 0.2 to 2.4 GHz | met | 0.28 |
 | ff_hot_low | tdc | mid code 0.28 LSB, 0 code errors, 0 wrong signs, step 29.3 ps, DNL 0.07 LSB | met | 8.2 |
 | ss_low_rc | dco | f lowest 0.473 GHz, f highest 1.293 GHz, overlap 75.4 %, fine / step 3.70 | met | 4.3 |
-| ss_low_rc | div | R_hi selected, 0 miscounts, band at most 0.208 to at least 2.411 GHz; R_lo 0.543 to at least 2.316 GHz, band move 161 % | met | not recorded |
+| ss_low_rc | div | R_hi selected, 0 miscounts, band at most 0.216 to at least 2.270 GHz; R_lo 0.884 to at least 2.303 GHz, band move 308 % | met | 7.6 |
 | ss_low_rc | caldiv | 0 miscounts in 61 periods, 0.2 to 2.4 GHz | met | 0.31 |
 | ss_low_rc | tdc | mid code 0.05 LSB, 0 code errors, 0 wrong signs, step 39.0 ps, DNL 0.07 LSB | met | 10.1 |
 | ff_high_rc | dco | f lowest 0.559 GHz, f highest 2.073 GHz, overlap 78.6 %, fine / step 3.79 | met | 4.2 |
-| ff_high_rc | div | R_hi selected, 0 miscounts, band at most 0.208 to 2.192 GHz; R_lo 0.782 to at least 2.317 GHz, band move 276 % | met | not recorded |
+| ff_high_rc | div | R_hi selected, 0 miscounts, band at most 0.230 to 1.934 GHz; R_lo 0.808 to at least 2.303 GHz, band move 251 % | met | 9.2 |
 | ff_high_rc | caldiv | 0 miscounts in 63 periods, 0.2 to 2.4 GHz | met | 0.36 |
 | ff_high_rc | tdc | mid code 0.52 LSB, 0 code errors, 0 wrong signs, step 24.1 ps, DNL 0.12 LSB | met | 9.6 |
 
-The divider rows are from the super-dynamic latches' schematic, before the
-prescaler was drawn, and their CPU minutes were not recorded. An edge written
-"at most" or "at least" lies past the bench's glide (0.2 to 2.5 GHz), so the
-band reaches past it. The fastest band stays below the caldiv
+The divider rows are from the extracted prescaler, rerun with
+`signoff sim benches/crossings.toml div --corner C --at temp=T --samples 0 -j 1`
+after it was drawn (their CPU minutes are the wall minutes of single-thread runs
+on a loaded machine). An edge written "at most" or "at least" lies past what
+the bench's glide judges, so the band reaches past it. The fastest band stays below the caldiv
 sweep's top at every crossing (`dco.f_highest_over_caldiv_top` at most 0.86, at
 ff_high_rc). The mismatch rows were not run at the crossings.
 
