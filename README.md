@@ -46,18 +46,23 @@ those netlists at the same corner and at both temperature ends. Each
 figure is the worst value at the corner, over both temperature ends where the
 row runs at both and over the mismatch samples where it has them.
 
-Figures from `signoff run signoff/pll.toml` in `make test` on a clean clone
-(2026-12-21, 44.7 minutes in all). "-" marks a row that runs at typical only.
+Figures from `signoff run signoff/prescaler.toml` and `signoff run
+signoff/pll.toml` in `make test` on a clean clone of commit 9e6b018 (2026-12-21,
+43.1 minutes in all). "-" marks a row that runs at typical only. A divider edge written "at
+most" or "at least" lies past what the bench's glide judges (see
+`doc/blocks/prescaler.md`).
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| dco_reach_low | at most 0.8 GHz | 0.509 | 0.383 | 0.693 | dco, schematic |
-| dco_reach_high | at least 1.2 GHz | 1.552 | 1.291 | 1.826 | dco, schematic |
-| dco_band_overlap | at least 20 % | 77.1 | 68.6 | 81.1 | dco, schematic |
-| div_counts | 0 miscounts | 0 | 0 | 0 | div, schematic |
-| div_band_low | at most 0.7 GHz | 0.511 | 0.514 | 0.511 | div, schematic |
-| div_band_high | at least 1.35 GHz | 2.066 | 1.661 | 2.130 | div, schematic |
-| div_band_low_mismatch | at most 0.7 GHz | 0.520 (10 samples) | - | - | div, schematic |
+| dco_reach_low | at most 0.8 GHz | 0.509 | 0.383 | 0.693 | dco, schematic, extracted prescaler as load |
+| dco_reach_high | at least 1.2 GHz | 1.552 | 1.292 | 1.826 | dco, schematic, extracted prescaler as load |
+| dco_band_overlap | at least 20 % | 77.1 | 68.7 | 81.1 | dco, schematic, extracted prescaler as load |
+| div_counts | 0 miscounts | 0 | 0 | 0 | div, extracted prescaler |
+| div_band_low | at most 0.7 GHz | at most 0.216 | at most 0.216 | at most 0.230 | div, extracted prescaler |
+| div_band_high | at least 1.35 GHz | at least 2.270 | 2.054 | at least 2.316 | div, extracted prescaler |
+| div_band_low_mismatch | at most 0.7 GHz | at most 0.402 (10 samples) | - | - | div, extracted prescaler |
+| prescaler_band_move (project's row) | at least 20 % | 241 | 158 | 321 | div, extracted prescaler |
+| prescaler_counts (signoff/prescaler.toml) | 0 miscounts | 0 | 0 | 0 | pre, extracted prescaler |
 | caldiv_counts | 0 miscounts | 0 | 0 | 0 | caldiv, schematic |
 | caldiv_sweep_top | at most 1 (fastest band over the caldiv sweep's top) | 0.70 | 0.55 | 0.86 | dco, schematic |
 | tdc_mid_code | -1 to 1 LSB | 0.22 | -0.09 | 0.42 | tdc, schematic |
@@ -65,26 +70,31 @@ Figures from `signoff run signoff/pll.toml` in `make test` on a clean clone
 | tdc_saturation | 0 code errors | 0 | 0 | 0 | tdc, schematic |
 | tdc_arbiter_sign | 0 wrong signs | 0 | 0 | 0 | tdc, schematic |
 | tdc_dnl_mismatch | at most 0.5 LSB | 0.27 (10 samples) | - | - | tdc, schematic |
-| lock_transistors_tt | locked | 1 | - | - | loop, schematic, two-run form |
-| lock_transistors_all | locked | 1 | 1 | 1 | loop, schematic, two-run form |
-| ref_spur | at most -35 dBc | -56.5 | -63.1 | -55.3 | loop, schematic, run (b) |
-| power | at most 20 mW | 10.7 | - | - | loop, schematic, run (b): 9.2 mW analog plus the plan's 1.5 mW for the logic |
-| model_agrees | at most 20 % | 8.9 | 9.1 | 3.1 | loop, schematic against the model |
-| ramp_phase_error | at most 150 ps | 49.9 | 49.1 | 88.2 | model |
+| lock_transistors_tt | locked | 1 | - | - | loop, schematic and extracted prescaler, two-run form |
+| lock_transistors_all | locked | 1 | 1 | 1 | loop, schematic and extracted prescaler, two-run form |
+| ref_spur | at most -35 dBc | -43.4 | -62.5 | -48.1 | loop, schematic and extracted prescaler, run (b) |
+| power | at most 20 mW | 10.9 | - | - | loop, run (b): 9.4 mW analog plus the plan's 1.5 mW for the logic |
+| model_agrees | at most 20 % | 5.8 | 6.2 | 7.8 | loop against the model |
+| ramp_phase_error | at most 150 ps | 46.0 | 49.1 | 92.8 | model |
 | ramp_no_lol | 0 events | 0 | 0 | 0 | model |
-| bandwidth | 0.6 to 1.6 MHz | 1.066 | 1.129 | 1.136 | model |
-| peaking | at most 2.5 dB | 1.92 | 1.71 | 1.84 | model |
-| cold_start | at most 40 us | 29.8 | 30.2 | 30.2 | model |
-| jitter | at most 18 ps | 8.78 | 12.02 | 6.33 | model, estimate |
-| jitter_stretch (stretch, gates nothing) | at most 12 ps | 8.78 | - | - | model, estimate |
+| bandwidth | 0.6 to 1.6 MHz | 1.085 | 1.129 | 1.135 | model |
+| peaking | at most 2.5 dB | 1.92 | 1.71 | 1.81 | model |
+| cold_start | at most 40 us | 30.0 | 30.2 | 29.3 | model |
+| jitter | at most 18 ps | 8.95 | 12.02 | 6.47 | model, estimate |
+| jitter_stretch (stretch, gates nothing) | at most 12 ps | 8.95 | - | - | model, estimate |
 | logic_bench | 0 failures | 0 | - | - | logic, RTL around the model |
 | logic_cases | at least 6 | 13 | - | - | logic, RTL around the model |
+
+The prescaler's layout passes DRC (the kit's KLayout deck and Magic's rules),
+LVS and extraction in the same run of `signoff/prescaler.toml`, which signs off
+(SIGNOFF PASS). The loop and model benches take their divider from the
+extracted prescaler through their load-select probes and glides.
 
 The model figures of the bandwidth and peaking rows are the worst of N = 16, 20
 and 24 after GAIN_CAL, from the model's own response to reference phase
 modulation. The cold start runs from reset at N = 16, 20 and 24, band search and
 load select included. The ramps go from -40 to 125 C and back, 1 ms each, at
-N = 16 and 24, with band switches. GAIN_CAL reached 1.050, 0.962 and 1.060 times the true
+N = 16 and 24, with band switches. GAIN_CAL reached 1.050, 0.962 and 1.093 times the true
 gain at tt, ss and ff. D, the TDC step, is 30.4, 39.2 and 24.2 ps (tdc bench).
 
 The jitter is an estimate, not a measured random jitter: ngspice's devices are
@@ -104,8 +114,9 @@ worst, are:
 | TDC thermal | 0.06 | 0.07 | 0.08 |
 | total | 9.62 | 11.66 | 8.21 |
 
-The loop bench runs the specification's two-run form on the schematic, because
-the loop with every block on transistors takes hours a corner. The ring has its
+The loop bench runs the specification's two-run form on the schematics and the
+extracted prescaler, because the loop with every block on transistors takes
+hours a corner. The ring has its
 own supply VDDO with 100 pF of MIM decoupling (200 pF on VDD), and both supplies
 come through a package model of 1 nH and 0.2 ohm. The bench fits the DCO at the
 corner's own temperature, picks the prescaler load by the load-select rule at
@@ -123,12 +134,12 @@ logic, which the flow has not measured yet (pending as `logic_power`).
 
 Each prescaler latch is super-dynamic: its hold pair has a tail of its own,
 smaller than the read pair's, so a held value decays with the load's gain. With
-R_lo the hold pair keeps half of its tail and a hold gain under one, so the cell
+R_lo the hold pair keeps 1.75 of its 2.5 tail units and a hold gain under one, so the cell
 loses its held value at low input frequencies, which gives it a lower band edge.
 The switch to R_hi (the whole hold tail on the higher load) moves that edge down
-past the bench's 0.2 GHz glide. The project's row `prescaler_band_move` holds this: R_lo's lower
-edge must lie at least 20 % above R_hi's at every corner and both temperature
-ends. Load select picks R_hi wherever R_hi passes its three tests.
+past the bench's 0.2 GHz glide. The project's row `prescaler_band_move` holds
+this: R_lo's lower edge must lie at least 20 % above R_hi's at every corner and
+both temperature ends. Load select picks R_hi wherever R_hi passes its three tests.
 
 Every row of the specification that is not met yet, every part not built yet,
 and every aim not met yet is listed with its reason in `signoff/pending`, which CI
@@ -141,25 +152,26 @@ samples. CI aims at 30 minutes on 8 cores and must stay under 45.
 
 | bench | runs | minutes |
 |---|---|---|
-| dco | 6 | 34 |
-| div | 16 (10 mismatch samples) | 74 |
-| caldiv | 6 | 5 |
-| tdc | 13 (10 mismatch samples) | 107 |
-| loop | 3 | 90 (30, 28 and 32 a corner) |
-| model | 3 | 33 (11, 11 and 12 a corner) |
+| pre (signoff/prescaler.toml) | 6 | 17 |
+| dco | 6 | 24 |
+| div | 16 (10 mismatch samples) | 62 |
+| caldiv | 6 | 3 |
+| tdc | 13 (10 mismatch samples) | 79 |
+| loop | 3 | 92 (30, 29 and 33 a corner) |
+| model | 3 | 32 (10, 11 and 11 a corner) |
 | logic | 1 | 2 |
 
 The deck benches' figures are the wall minutes of their runs, which ran one
 thread each on a loaded machine; the loop, model and logic benches print their
 own CPU minutes. The logic's Icarus tests take another 10 CPU minutes beside
-the sign-off. In all the run took 44.7 minutes (293 CPU minutes), under the
-45-minute ceiling and over the 30-minute aim (pending as `ci_time`). Two more
-simulations of other work shared the machine for its first 28 minutes. The
-TDC bench took the most time (107 minutes over its 13 runs), then the loop
-bench (90 CPU minutes). The loop benches start only after the block benches,
-about 22 minutes in, and take 20 minutes of wall time each. The TDC bench's mismatch samples run its
-threshold search alone (67 reference periods), and its corner runs keep the
-whole sweep. The divider bench is the largest block bench left to thin.
+the sign-off. In all the run took 43.1 minutes (about 320 CPU minutes summed
+from the table), under the 45-minute ceiling and over the 30-minute aim
+(pending as `ci_time`). `signoff/prescaler.toml` runs first, in 4 minutes,
+because its fault check copies the build, which is small before the loop runs.
+The loop benches start about 17 minutes into the run of `signoff/pll.toml`,
+after the block benches, and take 18 to 20 minutes of wall time each. The
+TDC bench took the most time (79 minutes over its 13 runs), then the loop bench
+(92 CPU minutes).
 
 ## Commands
 

@@ -8,12 +8,12 @@ the divider stands on a super-dynamic 4/5 prescaler with switched res_high_po
 loads, the phase detector is a 16-step flash TDC with an early/late arbiter, and
 the loop filter is proportional-integral logic with a sigma-delta dither.
 
-Every analog block is a schematic (transistors with junction areas and
-estimated wire loads), and nothing is drawn yet. From reset the logic searches
+The prescaler is drawn and extracted; every other analog block is a schematic
+(transistors with junction areas and estimated wire loads). From reset the logic searches
 the band, selects the prescaler's load, sets the fine word and the loop gain,
 learns the steps to the neighbouring bands and locks. The signed-off figures,
-each with the run that made it and whether it comes from the schematic or the
-model, are in the README's results table. This page gives the figures that are
+each with the run that made it and whether it comes from the schematic, the
+extracted prescaler or the model, are in the README's results table. This page gives the figures that are
 not rows of the specification.
 
 ## Pins
@@ -68,32 +68,35 @@ write GAIN in automatic mode. A refused write changes nothing and sets an error.
 
 The rows of the specification, with their limits and every corner, are in the
 README's results table. The figures below are the ones that no row holds, from
-the same clean-clone run (2026-12-21, commit 42f9ad1).
+the same clean-clone run (2026-12-21, commit 9e6b018). The prescaler is the
+extracted layout in every bench that holds it; the other blocks are schematics.
 
 | parameter | tt | ss | ff | source |
 |---|---|---|---|---|
 | TDC step D (ps) | 30.4 | 39.2 | 24.2 | tdc bench, schematic |
-| fine step at the band holding 1.2 GHz (MHz) | 1.71 | 1.37 | 1.92 | loop bench fit, schematic |
-| prescaler load picked by load select | R_hi | R_hi | R_hi | loop bench, schematic |
-| correction of run (a) minus (b) over Kp c Kf | 0.94 | 1.06 | 0.91 | loop bench, schematic |
-| analog power in lock at 1.2 GHz (mW) | 9.2 | 7.5 | 11.6 | loop bench, schematic, run (b) |
-| gain reached by GAIN_CAL over the true gain | 1.050 | 0.962 | 1.060 | model bench, model |
+| fine step at the band holding 1.2 GHz (MHz) | 1.72 | 1.36 | 1.92 | loop bench fit |
+| prescaler load picked by load select | R_hi | R_hi | R_hi | loop, div and pre benches, extracted prescaler |
+| correction of run (a) minus (b) over Kp c Kf | 1.21 | 1.07 | 0.95 | loop bench |
+| analog power in lock at 1.2 GHz (mW) | 9.4 | 7.7 | 11.9 | loop bench, run (b) |
+| prescaler power with R_hi at 1.0 GHz (mW), -40 / 125 C | 0.95 / 1.24 | 0.75 / 0.99 | 1.18 / 1.55 | div bench, extracted prescaler |
+| gain reached by GAIN_CAL over the true gain | 1.050 | 0.962 | 1.093 | model bench, model |
 
 ## Plots
 
 ![DCO tuning at tt](plots/tuning_tt.png)
 
 DCO frequency of every band at both ends of the fine code, at tt, -40 and
-125 C (schematic, dco bench). The same plots at ss and ff are
+125 C (dco bench, schematic with the extracted prescaler as load, clean-clone run
+of commit 9e6b018). The same plots at ss and ff are
 `plots/tuning_ss.png` and `plots/tuning_ff.png`.
 
 ![Loop at tt](plots/lock_tt.png)
 
 Phase error of the divider against the reference in the loop bench at tt
-(schematic). Left, the settling run with the behavioural oscillator and
+(schematics and the extracted prescaler). Left, the settling run with the behavioural oscillator and
 dividers: the 200 ps reference step at 0.2 us. Right, ten reference cycles on
 transistors, started with the divider 100 ps late. The plot is from the
-clean-clone run of commit 2716a20, before the whole deck's solver options.
+clean-clone run of commit 9e6b018.
 
 ![Cold start at tt](plots/cold_start_tt.png)
 

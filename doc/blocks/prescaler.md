@@ -260,8 +260,16 @@ rows read R_hi:
 The R_hi power is the supply of the 1.0 GHz load-select run and the R_lo power
 that of the hold before R_lo's upward glide, at 1.7 GHz. The first cut (static
 latches, one tail of 4 units a latch, schematic) drew 0.91 and 1.24 mW at tt,
--40 and 125 C; the drawn prescaler with R_hi draws 0.95 and 1.24 mW. The mismatch
-samples are in the README's results.
+-40 and 125 C; the drawn prescaler with R_hi draws 0.95 and 1.24 mW. Over the ten
+mismatch samples at tt, 27 C (`--samples 10`, clean-clone run of commit 9e6b018)
+load select picked R_hi in every sample, R_hi's lower edge lies at most 0.371 to
+0.402 GHz (the samples' glide stops at 0.35 GHz), and the prescaler draws 1.01
+to 1.13 mW, 1.05 mW on average; the first cut drew 0.97 to 1.12 mW over its
+samples.
+
+A corner run of the divider bench takes 6.5 to 9 minutes of CPU on the extracted
+prescaler and a mismatch sample about 1.5; the 16 runs took 62 minutes in the
+clean-clone run.
 
 Prescaler testbench on the same extracted netlist, `signoff sim
 signoff/prescaler.toml pre --corner C`: R_hi was picked at every corner and
