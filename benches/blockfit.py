@@ -379,26 +379,19 @@ def caldiv_edge(path, after):
     outputs = outputs[(outputs > after) & (outputs <= inputs[-1])][1:]
     if outputs.size < 2 or inputs.size < 2:
         return None
-    counts, bounds = periods.phase_cycles(inputs, outputs)
-    return last_right(inputs, bounds, counts != CALDIV_RATIO)
+    return last_right(inputs, outputs, periods.phase_cycles(inputs, outputs) != CALDIV_RATIO)
 
 
 def prescaler_edge(path, after):
     """Furthest input frequency from the glide's start over which the prescaler divides by 4 + mc.
 
-    As meas.divider.band_edge, a pclk period counts from the first divider edge
-    and must hold 5 input cycles when mc is 1 at its first pclk edge and 4 when
-    it is 0, counted from the input's phase at its edges. None when no period is right.
+    The pclk periods are judged as in meas.divider.band_edge (pclk_periods). None
+    when no period is right.
     """
-    inputs, pclk, divider, mc = divider_meas.edges(path, after, with_mc=True)
-    if divider.size == 0:
+    inputs, first, pclk, wrong = divider_meas.pclk_periods(path, after)
+    if first is None or pclk.size < 2:
         return None
-    keep = pclk >= divider[0]
-    pclk, mc = pclk[keep], mc[keep]
-    if pclk.size < 2:
-        return None
-    counts, bounds = periods.phase_cycles(inputs, pclk)
-    return last_right(inputs, bounds, counts != 4 + mc[:-1])
+    return last_right(inputs, pclk, wrong)
 
 
 def window(low, high, what, starts):

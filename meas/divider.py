@@ -110,7 +110,7 @@ def output_periods(tap_edges, out_edges):
     """
     if out_edges.size < 2:
         return np.zeros(0, int)
-    return phase_cycles(tap_edges, out_edges)[0]
+    return phase_cycles(tap_edges, out_edges)
 
 
 def window_periods(tap_edges, out_edges, ratio, start, end, skip=1):
@@ -121,8 +121,9 @@ def window_periods(tap_edges, out_edges, ratio, start, end, skip=1):
     cycles. The output must also keep its pace to the end of the window:
     each edge due after the last one seen, more than half an input cycle
     before the end and before the record's last input edge, counts as one
-    more wrong period, so an output that stops part-way fails. A window with no judged period at all counts every
-    period it should have held, one at least.
+    more wrong period, so an output that stops part-way fails. A window with
+    no judged period at all counts every period it should have held, one at
+    least.
     """
     tap_edges = np.asarray(tap_edges, float)
     out_edges = np.asarray(out_edges, float)
@@ -180,6 +181,22 @@ def divides_right(path, ratio, after):
     return judged >= 2 and wrong == 0
 
 
+def pclk_periods(path, after):
+    """(tap edges, first div_clk edge, pclk edges from it on, which of those pclk periods are wrong).
+
+    A pclk period is right when it lasts 5 input cycles where mc is 1 at its
+    starting edge and 4 where mc is 0; the counter drives mc from its first
+    output edge on. The first div_clk edge is None, and the rest with it, when
+    div_clk never rises.
+    """
+    tap_edges, pclk_edges, div_edges, mc = edges(path, after, with_mc=True)
+    if div_edges.size == 0:
+        return tap_edges, None, None, None
+    keep = pclk_edges >= div_edges[0]
+    pclk_edges, mc = pclk_edges[keep], mc[keep]
+    return tap_edges, div_edges[0], pclk_edges, output_periods(tap_edges, pclk_edges) != 4 + mc[:-1]
+
+
 def band_edge(path, after, start_ghz, end_ghz):
     """(edge in GHz, past) of a glide from start_ghz toward end_ghz at N = 23.
 
@@ -195,21 +212,15 @@ def band_edge(path, after, start_ghz, end_ghz):
     output edge is right, and refuses a glide whose input does not start at
     start_ghz or stops short of end_ghz.
     """
-    tap_edges, pclk_edges, div_edges, mc = edges(path, after, with_mc=True)
+    tap_edges, first, pclk_edges, wrong = pclk_periods(path, after)
     rates = 1e-9 / np.diff(tap_edges)
     if abs(rates[0] / start_ghz - 1) > 0.03:
         raise ValueError(f"{path}: the input starts at {rates[0]:.3f} GHz, not {start_ghz} GHz")
     if abs(rates[-1] / end_ghz - 1) > 0.03:
         raise ValueError(f"{path}: the glide stops at {rates[-1]:.3f} GHz, short of {end_ghz} GHz")
-    if div_edges.size == 0:
+    if first is None or pclk_edges.size < 2:
         return None
-    keep = pclk_edges >= div_edges[0]
-    pclk_edges, mc = pclk_edges[keep], mc[keep]
-    if pclk_edges.size < 2:
-        return None
-    moduli = output_periods(tap_edges, pclk_edges)
-    wrong = moduli != 4 + mc[:-1]
-    good = np.arange(moduli.size) if not wrong.any() else np.arange(np.argmax(wrong))
+    good = np.arange(wrong.size) if not wrong.any() else np.arange(np.argmax(wrong))
     if good.size == 0:
         return None
     last = good[-1]

@@ -28,8 +28,7 @@ def phase_cycles(in_edges, out_edges):
     phase at that time (its edge index, interpolated between input edges), and
     a period's count is the rounded difference. A fixed delay drops out, and
     on a glide the delay moves the count by the change of frequency over one
-    delay, a small fraction of a cycle. Returns the counts and the output edges
-    that bound them.
+    delay, a small fraction of a cycle.
     """
     in_edges, out_edges = np.sort(np.asarray(in_edges, float)), np.asarray(out_edges, float)
     if out_edges.size < 2:
@@ -39,7 +38,7 @@ def phase_cycles(in_edges, out_edges):
     if in_edges.size < 2 or in_edges[0] > out_edges[0] or in_edges[-1] < out_edges[-1]:
         raise ValueError("input edges must span the output edges")
     phase = np.interp(out_edges, in_edges, np.arange(in_edges.size))
-    return np.rint(np.diff(phase)).astype(int), out_edges
+    return np.rint(np.diff(phase)).astype(int)
 
 
 def wrong_periods(in_edges, out_edges, ratio):

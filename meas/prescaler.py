@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas.divider import edges, load_select, output_periods
+from meas.divider import load_select, pclk_periods
 
 PLAN = "pre_plan.txt"
 COUNT_GHZ = ("0.7", "1.0", "1.35")
@@ -59,18 +59,14 @@ def pclk_miscounts(path, after):
     stops before the end of the run counts every 5-cycle period it missed,
     one at least.
     """
-    tap_edges, pclk_edges, div_edges, mc = edges(path, after, with_mc=True)
-    if div_edges.size == 0:
+    tap_edges, first, pclk_edges, wrong = pclk_periods(path, after)
+    if first is None:
         cycles = np.count_nonzero(tap_edges > after)
         return max(1, cycles // 5), max(1, cycles // 5)
-    keep = pclk_edges >= div_edges[0]
-    pclk_edges, mc = pclk_edges[keep], mc[keep]
-    moduli = output_periods(tap_edges, pclk_edges)
-    wrong = int(np.count_nonzero(moduli != 4 + mc[:-1]))
-    last = pclk_edges[-1] if pclk_edges.size else div_edges[0]
+    last = pclk_edges[-1] if pclk_edges.size else first
     left = int(np.count_nonzero(tap_edges > last))
     missing = left // 5 if left > 5 else 0
-    return wrong + missing, int(moduli.size) + missing
+    return int(np.count_nonzero(wrong)) + missing, int(wrong.size) + missing
 
 
 def figures(folder):

@@ -43,14 +43,14 @@ class PhaseCycles(unittest.TestCase):
         outputs = self.inputs[4:84:16] + self.lags
         # plain counting reads one period a cycle long
         self.assertEqual(periods.cycles_per_period(self.inputs, outputs).tolist(), [16, 17, 16, 16])
-        self.assertEqual(periods.phase_cycles(self.inputs, outputs)[0].tolist(), [16, 16, 16, 16])
+        self.assertEqual(periods.phase_cycles(self.inputs, outputs).tolist(), [16, 16, 16, 16])
 
     def test_a_real_slip_still_counts_in_either_direction(self):
         for shift, counts in ((1, [16, 17, 16, 16]), (-1, [16, 15, 16, 16])):
             with self.subTest(shift=shift):
                 index = np.array([4, 20, 36 + shift, 52 + shift, 68 + shift])
                 outputs = self.inputs[index] + self.lags
-                self.assertEqual(periods.phase_cycles(self.inputs, outputs)[0].tolist(), counts)
+                self.assertEqual(periods.phase_cycles(self.inputs, outputs).tolist(), counts)
 
     def test_delay_over_one_period_along_a_downward_glide(self):
         # 1.7 GHz gliding down 2 % a cycle to 0.3 GHz, divide by 5 with a fixed
@@ -62,11 +62,11 @@ class PhaseCycles(unittest.TestCase):
             f *= np.exp(-0.02)
         inputs = np.array(edges)
         outputs = inputs[3:inputs.size - 2:5] + 650e-12
-        counts = periods.phase_cycles(inputs, outputs)[0]
+        counts = periods.phase_cycles(inputs, outputs)
         self.assertTrue(np.all(counts == 5), counts)
         # a swallowed cycle half-way down is still one period of 6
         slipped = np.concatenate((outputs[:8], outputs[8:] + np.interp(outputs[8:], inputs[1:], np.diff(inputs))))
-        self.assertEqual(np.flatnonzero(periods.phase_cycles(inputs, slipped)[0] != 5).tolist(), [7])
+        self.assertEqual(np.flatnonzero(periods.phase_cycles(inputs, slipped) != 5).tolist(), [7])
 
     def test_output_before_the_inputs_fails(self):
         with self.assertRaises(ValueError):
