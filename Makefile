@@ -11,7 +11,7 @@ BENCH_CELLS := tapbuf bias_bm tspc_dff cnt_gate
 SUBCKTS := $(addprefix build/netlist/subckt/,$(addsuffix .spice,$(BENCH_CELLS)))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl layout layout-plot lock pair test unit rtl-test signoff crossings clean
+.PHONY: all netlist rtl layout layout-plot lock pair test unit rtl-test signoff crossings clean model-build tdc-mismatch
 
 all: netlist rtl
 
@@ -61,8 +61,38 @@ build/rtl/pll_cosim.vvp: $(RTL)
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
+# The loop model around the logic, in Verilator. The model, logic and loop
+# benches call this target (model/run.py), and make test builds it before the
+# sign-off, so the corners that start together find it up to date.
+MODEL_SV := $(addprefix model/,model_pkg.sv refbuf_model.sv dco_model.sv caldiv_model.sv divider_model.sv \
+  tdc_model.sv model_checks.sv pll_model_tb.sv)
+MODEL_FLAGS := --binary --timing -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY -CFLAGS -O2 -j 2
+
+model-build: build/model/pll_model
+
+build/model/pll_model: $(MODEL_SV) $(filter-out rtl/pll_cosim.sv,$(RTL))
+	@mkdir -p $(@D)
+	rm -rf $(@D)/obj_dir $@
+	verilator $(MODEL_FLAGS) --top-module pll_model_tb -Mdir $(@D)/obj_dir -o $(abspath $@) $^ \
+	  > $(@D)/build.log 2>&1 || { tail -15 $(@D)/build.log; rm -f $@; exit 1; }
+	rm -rf $(@D)/obj_dir
+
 rtl-test: rtl
 	$(MAKE) -C tests/rtl -j4
+
+# The TDC's thresholds over the ten fixed-seed mismatch samples at tt and the
+# model's jitter on each, outside CI. The sample worst for the jitter is recorded
+# in benches/tdc_mismatch.json with the commit, and the model bench runs it at
+# tt. It takes the header and cells of a model bench run at tt, which every run
+# leaves in its folder, passed or not.
+MODEL_TT := build/signoff/pll.sim.model/spec/model/tt
+tdc-mismatch: netlist rtl layout model-build
+	@test -f $(MODEL_TT)/header.spice || { echo "no $(MODEL_TT): run signoff sim signoff/pll.toml model --corner tt"; exit 1; }
+	@mkdir -p build/tdc_mismatch
+	cp $(MODEL_TT)/header.spice $(MODEL_TT)/cells.spice build/signoff/pll.sim.model/spice/.spiceinit build/tdc_mismatch/
+	SIGNOFF_HEADER=$(CURDIR)/build/tdc_mismatch/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/tdc_mismatch/cells.spice \
+	  SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt SIGNOFF_TEMP=27 SIGNOFF_DIR=$(CURDIR)/build/tdc_mismatch \
+	  SPICE_USERINIT_DIR=$(CURDIR)/build/tdc_mismatch $(PYTHON) benches/tdc_mismatch.py
 
 # typical transistor lock run
 lock: netlist rtl layout
@@ -84,11 +114,11 @@ pair: lock
 # goes first: its fault check copies the build, which is small before the loop runs.
 CONFIGS := signoff/prescaler.toml $(filter-out signoff/prescaler.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist rtl layout
+signoff: netlist rtl layout model-build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the logic's testbenches run beside the sign-off, to keep CI's wall time down
-test: netlist rtl unit
+test: netlist rtl unit model-build
 	@mkdir -p build; status=0; \
 	$(MAKE) rtl-test > build/rtl-test.log 2>&1 & rtl=$$!; \
 	$(MAKE) signoff || status=1; \

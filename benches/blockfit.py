@@ -3,7 +3,9 @@
 import concurrent.futures
 import json
 import math
+import os
 import pathlib
+import re
 import resource
 import sys
 
@@ -36,7 +38,12 @@ STARTUP_CYCLES = 4
 BAND_CYCLES = 3
 CURVE_CYCLES = 6
 DITHER_CYCLES = 10
-CURVE_BAND = 16
+# the curve sweep's first band holds this long after the start, as long as a walk of a few bands
+CURVE_START_CYCLES = 16
+
+# the fine curve is read at the bands that band search picks for these outputs, at both
+# temperature ends, so at the ends of every ramp
+CURVE_TARGETS = (0.8e9, 1.0e9, 1.2e9)
 
 # The logic drives every code pin through a kit buf_2, whose output holds 0.74 kOhm low and
 # 2.4 kOhm high (tt, 27 C). The sweep puts a resistor of that order in its place, because
@@ -81,30 +88,55 @@ def code_bits(band, fine, dither):
     return bits
 
 
-def dco_schedule():
+def dco_schedule(curve_bands=(), bands=range(BANDS)):
     """(band, fine, dither, cycles, role) of every step.
 
-    Bands run in a snake over fine 0 and 127, so each step moves one bank. The
-    curve codes rise between the curve band's own two band steps, because a
-    jump of many band units leaves a slow tail of about 1e-4 that would spoil
-    the small steps, and a falling or rising run keeps every step small.
+    The bands run in a snake over fine 0 and 127, so each step moves one bank.
+    A curve band's codes rise (or fall) between its own two band steps,
+    because a jump of many band units leaves a slow tail of about 1e-4 that
+    would spoil the small steps, and a falling or rising run keeps every step
+    small.
     """
-    curve = []
-    for fine in CURVE_CODES:
-        if fine == DITHER_CODE:
-            curve += [(CURVE_BAND, fine, 0, DITHER_CYCLES, "curve"), (CURVE_BAND, fine, 1, DITHER_CYCLES, "dither")]
-        else:
-            curve.append((CURVE_BAND, fine, 0, CURVE_CYCLES, "curve"))
+    bands = list(bands)
     steps = []
-    for band in range(BANDS):
-        fines = (0, FINE_TOP) if band % 2 == 0 else (FINE_TOP, 0)
-        if band == CURVE_BAND:
+    for index, band in enumerate(bands):
+        fines = (0, FINE_TOP) if index % 2 == 0 else (FINE_TOP, 0)
+        if band in curve_bands:
+            curve = curve_steps(band)
             curve = curve if fines[0] == 0 else curve[::-1]
             steps += [(band, fines[0], 0, BAND_CYCLES, "band"), *curve, (band, fines[1], 0, BAND_CYCLES, "band")]
         else:
             steps += [(band, fine, 0, BAND_CYCLES, "band") for fine in fines]
-    steps[0] = (0, 0, 0, STARTUP_CYCLES, "band")
+    first = bands[0]
+    steps[0] = (first, 0, 0, CURVE_START_CYCLES if first in curve_bands else STARTUP_CYCLES, "band")
     return steps
+
+
+def curve_steps(band):
+    """The curve codes of one band, rising, with the dither units switched at DITHER_CODE."""
+    curve = []
+    for fine in CURVE_CODES:
+        if fine == DITHER_CODE:
+            curve += [(band, fine, 0, DITHER_CYCLES, "curve"), (band, fine, 1, DITHER_CYCLES, "dither")]
+        else:
+            curve.append((band, fine, 0, CURVE_CYCLES, "curve"))
+    return curve
+
+
+def curve_bands(low, high, targets=CURVE_TARGETS):
+    """Bands of the fine curve: for each target and temperature end, the band whose range holds it nearest
+    its middle, as band search leaves it.
+
+    low and high hold the band tables at fine 0 and 127, one row an end.
+    """
+    found = set()
+    for end in range(len(low)):
+        for target in targets:
+            inside = [band for band in range(BANDS) if low[end][band] <= target <= high[end][band]]
+            if not inside:
+                raise ValueError(f"no band reaches {target / 1e9:.3f} GHz at temperature end {end}")
+            found.add(min(inside, key=lambda band: abs(target - (low[end][band] + high[end][band]) / 2)))
+    return sorted(found)
 
 
 def state_table(steps):
@@ -211,26 +243,26 @@ def step_frequencies(t, clock, mark, vdd, steps):
     return np.array(found)
 
 
-def fine_curve(steps, frequencies):
-    """The curve band's share of f(127) - f(0) at each curve code, and one dither unit in mean LSBs of that range."""
+def fine_curve(steps, frequencies, band):
+    """A curve band's share of f(127) - f(0) at each curve code, and one dither unit in mean LSBs of that range."""
     at = {}
-    for (band, fine, dither, _, role), frequency in zip(steps, frequencies):
-        if band == CURVE_BAND and role in ("curve", "dither"):
+    for (step_band, fine, dither, _, role), frequency in zip(steps, frequencies):
+        if step_band == band and role in ("curve", "dither"):
             at[(fine, dither)] = frequency
     missing = [code for code in [*((fine, 0) for fine in CURVE_CODES), (DITHER_CODE, 1)] if code not in at]
     if missing:
-        raise ValueError(f"the sweep has no step at band {CURVE_BAND}, codes {missing}")
+        raise ValueError(f"the sweep has no step at band {band}, codes {missing}")
     curve = np.array([at[(fine, 0)] for fine in CURVE_CODES])
     if not (np.all(np.isfinite(curve)) and math.isfinite(at[(DITHER_CODE, 1)])):
-        raise ValueError(f"band {CURVE_BAND} has a frequency that is not finite")
+        raise ValueError(f"band {band} has a frequency that is not finite")
     rise = np.diff(curve)
     if np.any(rise <= 0):
         code = CURVE_CODES[int(np.argmin(rise))]
-        raise ValueError(f"band {CURVE_BAND} does not rise after fine {code}: {np.round(rise / 1e6, 3)} MHz")
+        raise ValueError(f"band {band} does not rise after fine {code}: {np.round(rise / 1e6, 3)} MHz")
     span = curve[-1] - curve[0]
     unit = (at[(DITHER_CODE, 1)] - at[(DITHER_CODE, 0)]) / DITHER_UNITS
     if unit <= 0:
-        raise ValueError(f"the dither units lower the frequency at band {CURVE_BAND}")
+        raise ValueError(f"the dither units lower the frequency at band {band}")
     return (curve - curve[0]) / span, unit / (span / FINE_TOP)
 
 
@@ -257,29 +289,43 @@ def run_parallel(jobs):
         return [future.result() for future in futures]
 
 
-def measure_dco(corner):
-    steps = dco_schedule()
+def sweep_decks(corner, name, steps):
+    """One code sweep deck at each temperature end, run side by side; the frequency of every step at each end."""
     # the slowest band at the slowest corner runs at about 0.38 GHz; the run stops when the sweep ends
     span = sum(step[3] for step in steps) * 3.5e-9
     jobs = []
     for temp in TEMPS:
-        table = f"dco_states_{temp}.txt"
+        table = f"{name}_states_{temp}.txt"
         (corner.folder / table).write_text(state_table(steps))
-        jobs.append((dco_deck(corner, temp, table, span, f"dco_sweep_{temp}.txt"), corner.folder, f"dco_sweep_{temp}"))
+        jobs.append((dco_deck(corner, temp, table, span, f"{name}_{temp}.txt"), corner.folder, f"{name}_{temp}"))
     run_parallel(jobs)
-    found = {"f_fine0_hz": [], "f_fine127_hz": [], "fine_codes": list(CURVE_CODES), "fine_curve": [], "dither_lsb": []}
+    found = []
     for temp in TEMPS:
-        path = corner.folder / f"dco_sweep_{temp}.txt"
+        path = corner.folder / f"{name}_{temp}.txt"
         t, columns = read_wrdata(path)
         if len(columns) != 2:
             raise ValueError(f"{path}: expected v(ck) and v(mark)")
-        frequencies = step_frequencies(t, *columns, corner.vdd, steps)
-        low, high = band_tables(steps, frequencies)
-        curve, dither = fine_curve(steps, frequencies)
-        found["f_fine0_hz"].append(low.tolist())
-        found["f_fine127_hz"].append(high.tolist())
-        found["fine_curve"].append(curve.tolist())
-        found["dither_lsb"].append(float(dither))
+        found.append(step_frequencies(t, *columns, corner.vdd, steps))
+    return found
+
+
+def measure_dco(corner):
+    """Band tables from a sweep of every band, then the fine curve and dither unit at the curve bands.
+
+    The second sweep walks the snake from the lowest curve band to the highest,
+    so every curve band is reached one bank step at a time.
+    """
+    steps = dco_schedule()
+    tables = [band_tables(steps, frequencies) for frequencies in sweep_decks(corner, "dco_sweep", steps)]
+    chosen = curve_bands([low for low, _ in tables], [high for _, high in tables])
+    steps = dco_schedule(chosen, range(chosen[0], chosen[-1] + 1))
+    curves = sweep_decks(corner, "dco_curves", steps)
+    found = {"f_fine0_hz": [low.tolist() for low, _ in tables], "f_fine127_hz": [high.tolist() for _, high in tables],
+             "curve_bands": chosen, "fine_codes": list(CURVE_CODES), "fine_curve": [], "dither_lsb": []}
+    for frequencies in curves:
+        read = [fine_curve(steps, frequencies, band) for band in chosen]
+        found["fine_curve"].append([curve.tolist() for curve, _ in read])
+        found["dither_lsb"].append([float(dither) for _, dither in read])
     return found
 
 
@@ -295,6 +341,7 @@ GLIDE_HOLD = 30e-9
 GLIDE_RATE = 0.02
 GLIDE_ENDS = {"up": 2.9e9, "down": 0.3e9}
 GLIDE_STEPS_PER_CYCLE = 20
+GLIDE_MAX_STEP = 25e-12
 LOADS = {0: "hi", 1: "lo"}
 CALDIV_RATIO = 8
 
@@ -304,10 +351,10 @@ def glide_span(way, start):
     end = GLIDE_ENDS[way]
     beta = GLIDE_RATE if way == "up" else -GLIDE_RATE
     span = GLIDE_HOLD + (1 - start / end) / (beta * start)
-    # 20 steps a cycle at the top of the up glide and 50 ps steps in the down glide: R_lo's latches
-    # hold a decaying value near its lower edge, which longer steps move up (0.62 to 0.93 GHz at
-    # 100 ps in the divider bench)
-    step = 1 / (GLIDE_STEPS_PER_CYCLE * (end if way == "up" else start))
+    # 20 steps a cycle at the top of the up glide. A dynamic latch's verdict moves with the time
+    # step, so no glide takes a step over GLIDE_MAX_STEP: R_lo's hold near its lower edge read
+    # 0.62 to 0.93 GHz at 100 ps in the divider bench.
+    step = min(1 / (GLIDE_STEPS_PER_CYCLE * (end if way == "up" else start)), GLIDE_MAX_STEP)
     return span, step, beta
 
 
@@ -432,17 +479,21 @@ REF_EDGE = 100e-12
 FIRST_REF = 11e-9
 TDC_BITS = 16
 # The line's step comes from the probe's taps, as the TDC bench takes it; on the TDC's first cut it agreed
-# with the thresholds of a whole code sweep within 0.3 % (tt, both ends). The offset is the mean of
-# the middle eight thresholds, where the loop works, from a sweep over +-4.5 steps in 0.9 steps,
-# which does not keep one phase to the thresholds, so their errors of up to 0.45 steps do not add
-# up. Then one long pulse 7 steps early and pulses from 19 steps down to 11.5.
-OFFSET_SPAN = 4.5
-OFFSET_SPACING = 0.9
+# with the thresholds of a whole code sweep within 0.3 % (tt, both ends). The thresholds come from a
+# search: a first sweep every half step from -9 to +9 steps brackets each bit, and each round then
+# halves the brackets that are still wider than its aim, all sixteen to a quarter step and the middle
+# eight (codes -4 to +4, where the loop works) to an eighth. The first sweep also holds one long pulse
+# 7 steps early and pulses from 19 steps down to 11.5.
+COARSE_SPAN = 9.0
+COARSE_SPACING = 0.5
+ROUNDS = ((range(16), 0.25), (range(4, 12), 0.125))
 MIDDLE_BITS = range(4, 12)
 PULSE_PHASE_STEPS = -7
 PULSE_STEPS = (19, 16.5, 14, 11.5)
 LONG_PULSE = 3.333e-9
 READ_AFTER = 15e-9
+# points of a round closer than this (in steps) serve as one
+MERGE_STEPS = 0.02
 # The sweep runs with bypass: against the probe's options it read the same bits at tt and
 # ff, both ends, its offset within 0.005 LSB, in 75 % of the time. The probe keeps them,
 # because bypass moved the reference delay by 0.6 ps, which shifts every pulse of the sweep.
@@ -451,9 +502,15 @@ PROBE_OPTIONS = "chgtol=1e-16"
 SWEEP_OPTIONS = "chgtol=1e-16 bypass=1"
 
 
-def tdc_frame(corner, temp, title, options):
-    """The TDC as the loop sees it: reference pad and buffer on stop, div_clk from a kit buffer on start."""
-    return [f"* {title} at {temp} C", *includes(corner), f".temp {temp}",
+def tdc_frame(corner, temp, title, options, header=None):
+    """The TDC as the loop sees it: reference pad and buffer on stop, div_clk from a kit buffer on start.
+
+    header, when given, takes the place of the corner's own (a mismatch sample).
+    """
+    lines = includes(corner)
+    if header is not None:
+        lines = [f'.include "{header}"', *lines[1:]]
+    return [f"* {title} at {temp} C", *lines, f".temp {temp}",
             "vsupply VDD 0 {vdd}", "vss VSS 0 0",
             "* reference: 50 ohm into the 1 pF pad; the source starts high, so the arbiter starts clear",
             f"vrefsrc refsrc 0 pulse({{vdd}} 0 1n {REF_EDGE:g} {REF_EDGE:g} {T_REF / 2 - REF_EDGE:g} {T_REF:g})",
@@ -478,13 +535,14 @@ def divider_source(vdd, pulses):
     return ["vdivsrc divsrc 0 pwl(", *(f"+ {row}" for row in rows), "+ )"]
 
 
-def tdc_probe_deck(corner, temp):
+def tdc_probe_deck(corner, temp, name, header=None):
     """One divider pulse 1 ns before the second reference edge: line step, driver latency, reference delay."""
     ref_edge = FIRST_REF + T_REF
-    lines = tdc_frame(corner, temp, "TDC probe", PROBE_OPTIONS) + divider_source(corner.vdd, [(ref_edge - 1e-9, LONG_PULSE)])
+    lines = tdc_frame(corner, temp, "TDC probe", PROBE_OPTIONS, header)
+    lines += divider_source(corner.vdd, [(ref_edge - 1e-9, LONG_PULSE)])
     lines += [".control", "save v(ref_clk) v(div_clk) v(xtdc.n1) v(xtdc.n13)",
               f"tran 20p {ref_edge + 5e-9:.4g} 0 1n",
-              f"wrdata tdc_probe_{temp}.txt v(ref_clk) v(div_clk) v(xtdc.n1) v(xtdc.n13)", ".endc", ".end"]
+              f"wrdata {name}.txt v(ref_clk) v(div_clk) v(xtdc.n1) v(xtdc.n13)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -515,24 +573,48 @@ def probe_figures(path, vdd):
     return step, div_rise[0] - div_start, ref_rise[1] - ref_edge
 
 
-def sweep_plan(step):
-    """(phase at the ports, width) of every cycle: the code sweep, then the pulse sweep."""
-    count = int(2 * OFFSET_SPAN / OFFSET_SPACING) + 1
-    plan = [((-OFFSET_SPAN + k * OFFSET_SPACING) * step, LONG_PULSE) for k in range(count)]
-    plan.append((PULSE_PHASE_STEPS * step, LONG_PULSE))
-    plan += [(PULSE_PHASE_STEPS * step, width * step) for width in PULSE_STEPS]
+def sweep_plan(step, pulses=True):
+    """(phase at the ports, width) of every cycle of the first sweep: the half-step points, then the pulse sweep."""
+    count = int(round(2 * COARSE_SPAN / COARSE_SPACING)) + 1
+    plan = [((-COARSE_SPAN + k * COARSE_SPACING) * step, LONG_PULSE) for k in range(count)]
+    if pulses:
+        plan.append((PULSE_PHASE_STEPS * step, LONG_PULSE))
+        plan += [(PULSE_PHASE_STEPS * step, width * step) for width in PULSE_STEPS]
     return plan
 
 
-def tdc_sweep_deck(corner, temp, plan, latency, delay):
+def next_round(phase, bits, wanted, aim, step):
+    """Phases that halve every bracket of the wanted bits still wider than aim steps, merged where they meet.
+
+    A bit whose split lies at an end of the points has no bracket, and fails.
+    """
+    order = np.argsort(phase, kind="stable")
+    phase, bits = np.asarray(phase)[order], np.asarray(bits)[order]
+    found = []
+    for k, split in zip(range(TDC_BITS), tdc_meas.splits(bits)):
+        if k not in wanted:
+            continue
+        if split == 0 or split == phase.size:
+            raise ValueError(f"bit {k} does not fall inside the sweep")
+        low, high = phase[split - 1], phase[split]
+        if high - low > aim * step * (1 + 1e-6):
+            found.append(0.5 * (low + high))
+    merged = []
+    for point in sorted(found):
+        if not merged or point - merged[-1] > MERGE_STEPS * step:
+            merged.append(point)
+    return merged
+
+
+def tdc_sweep_deck(corner, temp, plan, latency, delay, name, header=None):
     """One divider pulse a reference cycle, placed by the probe's latency and delay; cycle 0 is left idle."""
     pulses = [(FIRST_REF + (index + 1) * T_REF + delay + phase - latency, width)
               for index, (phase, width) in enumerate(plan)]
     stop = FIRST_REF + (len(plan) + 1) * T_REF + READ_AFTER + 1e-9
     save = ["v(ref_clk)", "v(div_clk)", *(f"v(q{k})" for k in range(TDC_BITS)), "v(late)"]
-    lines = tdc_frame(corner, temp, "TDC sweep", SWEEP_OPTIONS) + divider_source(corner.vdd, pulses)
+    lines = tdc_frame(corner, temp, "TDC sweep", SWEEP_OPTIONS, header) + divider_source(corner.vdd, pulses)
     lines += [".control", "save " + " ".join(save), f"tran 20p {stop:.4g} 0 1n",
-              f"wrdata tdc_sweep_{temp}.txt " + " ".join(save), "rusage traniter tranpoints", ".endc", ".end"]
+              f"wrdata {name}.txt " + " ".join(save), "rusage traniter tranpoints", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -559,21 +641,27 @@ def sweep_readings(path, vdd, cycles):
     return phase, div_fall - div_rise, bits[:, :TDC_BITS], bits[:, TDC_BITS]
 
 
-def mid_offset(phase, bits, step):
-    """Mid-code offset in steps: the mean of the middle bits' thresholds, which must fall in order across the sweep."""
+def mid_offset(thresholds, step):
+    """Mid-code offset in steps: the mean of the middle bits' thresholds, which must fall from bit to bit."""
     if step <= 0:
         raise ValueError("the step must be positive")
-    order = np.argsort(phase, kind="stable")
-    phase, middle = phase[order], bits[order][:, list(MIDDLE_BITS)]
-    if phase.size < len(MIDDLE_BITS) or not (np.all(middle[0] == 1) and np.all(middle[-1] == 0)):
-        raise ValueError("the sweep does not cross every middle threshold")
-    padded = np.zeros((phase.size, TDC_BITS), int)
-    padded[:, :len(MIDDLE_BITS)] = middle
-    edges = tdc_meas.thresholds(phase, padded)[:len(MIDDLE_BITS)]
-    # two thresholds may share one gap of the sweep
-    if np.any(np.diff(edges) > 0):
+    middle = np.asarray(thresholds, float)[list(MIDDLE_BITS)]
+    if not np.all(np.isfinite(middle)) or np.any(np.diff(middle) >= 0):
         raise ValueError("the middle thresholds are out of order")
-    return float(edges.mean() / step)
+    return float(middle.mean() / step)
+
+
+def search_thresholds(phase, bits):
+    """Each bit's threshold, midway in its bracket, from every point of the search; they must fall bit by bit."""
+    order = np.argsort(phase, kind="stable")
+    phase, bits = np.asarray(phase)[order], np.asarray(bits)[order]
+    splits = tdc_meas.splits(bits)
+    if np.any(splits == 0) or np.any(splits == phase.size):
+        raise ValueError("a bit does not fall inside the sweep")
+    found = tdc_meas.thresholds(phase, bits)
+    if np.any(np.diff(found) >= 0):
+        raise ValueError("the thresholds are out of order")
+    return found
 
 
 def least_pulse(width, bits, reference):
@@ -587,22 +675,104 @@ def least_pulse(width, bits, reference):
     return float(width[np.argmin(right) - 1])
 
 
-def measure_tdc(corner):
-    run_parallel([(tdc_probe_deck(corner, temp), corner.folder, f"tdc_probe_{temp}") for temp in TEMPS])
-    probes = [probe_figures(corner.folder / f"tdc_probe_{temp}.txt", corner.vdd) for temp in TEMPS]
-    plans = [sweep_plan(step) for step, _, _ in probes]
-    run_parallel([(tdc_sweep_deck(corner, temp, plan, latency, delay), corner.folder, f"tdc_sweep_{temp}")
-                  for temp, plan, (_, latency, delay) in zip(TEMPS, plans, probes)])
-    found = {"step_s": [], "offset_lsb": [], "pulse_s": []}
-    delays = []
-    for temp, plan, (step, _, delay) in zip(TEMPS, plans, probes):
-        phase, high, bits, late = sweep_readings(corner.folder / f"tdc_sweep_{temp}.txt", corner.vdd, len(plan))
-        count = len(plan) - len(PULSE_STEPS) - 1
-        found["step_s"].append(step)
-        found["offset_lsb"].append(mid_offset(phase[:count], bits[:count], step))
-        found["pulse_s"].append(least_pulse(high[count + 1:], bits[count + 1:], bits[count]))
-        delays.append(delay)
-    return found, delays
+def threshold_search(corner, temp, name, header=None, pulses=True):
+    """Probe, first sweep and halving rounds at one temperature, one ngspice run after another.
+
+    Returns the step, the reference buffer's delay, the sixteen thresholds,
+    the mid-code offset, the least pulse (with pulses) and the points read.
+    """
+    run_spice(tdc_probe_deck(corner, temp, f"{name}_probe", header), corner.folder, f"{name}_probe")
+    step, latency, delay = probe_figures(corner.folder / f"{name}_probe.txt", corner.vdd)
+    plan = sweep_plan(step, pulses)
+    run_spice(tdc_sweep_deck(corner, temp, plan, latency, delay, f"{name}_sweep", header), corner.folder, f"{name}_sweep")
+    phase, high, bits, _ = sweep_readings(corner.folder / f"{name}_sweep.txt", corner.vdd, len(plan))
+    count = len(sweep_plan(step, False))
+    found = {"step_s": step, "delay_s": delay}
+    if pulses:
+        found["pulse_s"] = least_pulse(high[count + 1:], bits[count + 1:], bits[count])
+    phase, bits = phase[:count], bits[:count]
+    for index, (wanted, aim) in enumerate(ROUNDS, start=1):
+        points = next_round(phase, bits, wanted, aim, step)
+        if not points:
+            continue
+        plan = [(point, LONG_PULSE) for point in points]
+        label = f"{name}_round{index}"
+        run_spice(tdc_sweep_deck(corner, temp, plan, latency, delay, label, header), corner.folder, label)
+        more_phase, _, more_bits, _ = sweep_readings(corner.folder / f"{label}.txt", corner.vdd, len(plan))
+        phase, bits = np.concatenate([phase, more_phase]), np.concatenate([bits, more_bits])
+    thresholds = search_thresholds(phase, bits)
+    found.update(thresholds_s=thresholds.tolist(), offset_lsb=mid_offset(thresholds, step), points=int(phase.size))
+    return found
+
+
+def kit_section(path, name):
+    """The cards of a section of the kit's model library, with whole paths, the sections it calls written out."""
+    path = pathlib.Path(path)
+    found = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if not found:
+        raise ValueError(f"{path}: no section {name}")
+    lines = []
+    for line in found.group(1).splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            lines += kit_section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            lines.append(f'.include "{path.parent / words[1]}"')
+        elif line.startswith("."):
+            lines.append(line)
+    return lines
+
+
+def mismatch_header(corner, seed):
+    """A header for mismatch sample `seed` at the corner, drawn as the sign-off draws one: the kit's
+    mismatch section of the corner's process and `.option seed`, with the corner's temperature, supply and
+    options. Written to the run folder; returns its path."""
+    if corner.name not in ("tt", "ss", "ff"):
+        raise ValueError(f"no mismatch section for corner {corner.name!r}")
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    lines = [f"* {corner.name}, mismatch sample {seed}", *kit_section(kit, f"{corner.name}_mm")]
+    options = [line for line in corner.header.read_text().splitlines() if line.startswith((".option", ".temp", ".param vdd"))]
+    if not any(re.search(r"\bseed=\d+", line) for line in options):
+        raise ValueError(f"{corner.header}: no .option seed to replace")
+    lines += [re.sub(r"\bseed=\d+", f"seed={seed}", line) for line in options]
+    path = corner.folder / f"header_mm{seed}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+MISMATCH_RECORD = ROOT / "benches" / "tdc_mismatch.json"
+MISMATCH_TEMP = 27
+
+
+def recorded_sample(path=MISMATCH_RECORD):
+    """The mismatch sample that the TDC sweep over the fixed seeds recorded as worst for the jitter."""
+    try:
+        record = json.loads(pathlib.Path(path).read_text())
+        seed = record["worst"]["seed"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: no recorded worst mismatch sample ({error})") from None
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise ValueError(f"{path}: the recorded sample {seed!r} is not a seed")
+    return seed, record
+
+
+def measure_tdc(corner, mismatch_seed=None):
+    """The TDC at both temperature ends, and with mismatch_seed one mismatch sample at MISMATCH_TEMP.
+
+    The searches run two at a time, each its own chain of ngspice runs.
+    """
+    searches = [(temp, f"tdc_{temp}", None, True) for temp in TEMPS]
+    if mismatch_seed is not None:
+        searches.append((MISMATCH_TEMP, f"tdc_mm{mismatch_seed}", mismatch_header(corner, mismatch_seed), False))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(threshold_search, corner, *search) for search in searches]
+        results = [job.result() for job in jobs]
+    found = {name: [result[name] for result in results[:2]] for name in ("step_s", "offset_lsb", "pulse_s", "thresholds_s")}
+    delays = [result["delay_s"] for result in results[:2]]
+    mismatch = None
+    if mismatch_seed is not None:
+        mismatch = dict(results[2], seed=mismatch_seed, temp=MISMATCH_TEMP)
+    return found, delays, mismatch
 
 
 # ---- all of it ----------------------------------------------------------------------------------------------
@@ -627,19 +797,27 @@ def check_params(params):
         raise ValueError("the TDC step and least pulse must be positive")
 
 
-def measure(corner):
+def measure(corner, mismatch=None):
     """The model's block parameters at both temperature ends; writes model_params.json in the run folder.
 
-    The CPU minutes of each part are left in measure.minutes.
+    At tt the TDC is also measured on the mismatch sample recorded as worst for
+    the jitter (or the seed given), at MISMATCH_TEMP, in "tdc_mismatch". The CPU
+    minutes of each part are left in measure.minutes.
     """
+    if mismatch is None and corner.name == "tt":
+        mismatch, _ = recorded_sample()
+    if mismatch is False:
+        mismatch = None
     started = cpu_seconds()
     dco = measure_dco(corner)
     dco_minutes = (cpu_seconds() - started) / 60
     divider, caldiv = measure_dividers(corner)
     divider_minutes = (cpu_seconds() - started) / 60 - dco_minutes
-    tdc, delays = measure_tdc(corner)
+    tdc, delays, sample = measure_tdc(corner, mismatch)
     params = {"corner": corner.name, "vdd": corner.vdd, "temps": list(TEMPS), "refbuf_delay_s": delays,
               "dco": dco, "caldiv": caldiv, "divider": divider, "tdc": tdc}
+    if sample is not None:
+        params["tdc_mismatch"] = sample
     check_params(params)
     (corner.folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     minutes = (cpu_seconds() - started) / 60

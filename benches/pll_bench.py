@@ -18,9 +18,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import correction, edges, loadselect, lock, periods, phase, power, spur  # noqa: E402
-from benches import blockfit  # noqa: E402
+from benches import blockfit, noise  # noqa: E402
 from benches.spicerun import Corner, includes, run_spice  # noqa: E402
-from model import noise_budget, run as model_run  # noqa: E402
+from model import noise_budget, params as model_params, run as model_run  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -802,25 +802,89 @@ def run_loop(corner, settle=True):
 
 
 def run_model(corner):
-    """Block parameters at the corner, their noise, the model's figures and the jitter budget by source."""
+    """Block parameters at the corner, their noise, the model's figures with their scatter, and the jitter budget."""
     started = cpu_minutes()
     params = blockfit.measure(corner)
-    params["noise"] = noise_budget.noise_params(corner, params)
+    params["noise"] = noise.noise_params(corner, params)
     (corner.folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     measured = cpu_minutes()
-    found = model_run.figures(params, corner.folder / "model")
+
+    # the jitter at tt runs on the TDC of the mismatch sample recorded as worst for it
+    jitter_params = None
+    sample = params.get("tdc_mismatch")
+    if sample is not None:
+        jitter_params = model_params.with_tdc(params, sample, model_run.corner_temp(params))
+        _, record = blockfit.recorded_sample()
+        width = sample["thresholds_s"][7] - sample["thresholds_s"][8]
+        print(f"# TDC mismatch sample {sample['seed']} at {sample['temp']} C: D {sample['step_s'] * 1e12:.2f} ps, "
+              f"code 0 {width / sample['step_s']:.3f} D wide (recorded {record['worst'].get('centre_lsb', float('nan')):.3f} D "
+              f"on commit {record.get('commit', '?')[:10]})")
+    print(f"# curve bands {params['dco']['curve_bands']}")
+    found = model_run.figures(params, corner.folder / "model", jitter_params)
+    print_model(found)
     for name in ("ramp_phase_ps", "ramp_lol_events", "bw_mhz", "peaking_db", "lock_time_us", "jitter_ps",
                  "gaincal_ratio"):
-        print(f"{name} = {found[name]:.4g}")
+        if name in found:
+            print(f"{name} = {found[name]:.4g}")
 
-    # the budget at the temperature end with the larger total
-    terms = max((noise_budget.budget(params, noise_budget.design_loop(params, end)) for end in (0, 1)),
+    # the budget of the jitter runs' parameters, at the temperature end with the larger total
+    budget_params = jitter_params or params
+    terms = max((noise_budget.budget(budget_params, noise_budget.design_loop(budget_params, end)) for end in (0, 1)),
                 key=lambda one: one["total"])
     print(f"# jitter budget at {terms['temp_c']} C: {noise_budget.CAVEAT}")
     for name in (*noise_budget.TERMS, "total"):
         print(f"jitter_budget_{name}_ps = {terms[name]:.3f}")
+    for name, minutes in blockfit.measure.minutes.items():
+        print(f"measure_{name}_minutes = {minutes:.1f}")
     print(f"measure_minutes = {measured - started:.1f}")
+    print(f"model_minutes = {cpu_minutes() - measured:.1f}")
     print(f"run_minutes = {cpu_minutes() - started:.1f}")
+    if found["failures"]:
+        for message in found["failures"]:
+            print(f"pll_bench: {message}", file=sys.stderr)
+        raise RuntimeError("the response measurement failed; bandwidth and peaking are not given")
+
+
+def print_model(found):
+    """The scatter of every figure over its runs: ramps, jitter, responses and starts."""
+    ramps = found["ramps"]
+    spread = model_run.scatter(ramps, "ramp_phase_ps")
+    worst = spread["worst"]
+    print(f"# ramps: {len(ramps)} runs, phase error least {spread['least']:.1f} ps, median {spread['median']:.1f} ps, "
+          f"worst {worst['ramp_phase_ps']:.1f} ps (seed {worst['seed']}, N = {worst['ndiv']}, from {worst['start_c']:g} C)")
+    for ndiv in sorted({entry["ndiv"] for entry in ramps}):
+        for start in sorted({entry["start_c"] for entry in ramps}):
+            group = sorted((entry for entry in ramps if entry["ndiv"] == ndiv and entry["start_c"] == start),
+                           key=lambda entry: entry["seed"])
+            print(f"# ramp N = {ndiv} from {start:g} C, seeds {group[0]['seed']}..{group[-1]['seed']} (ps): "
+                  + " ".join(f"{entry['ramp_phase_ps']:.1f}" for entry in group)
+                  + f"; LOL events {sum(entry['ramp_lol_events'] for entry in group)}, saturated codes "
+                  f"{sum(entry['saturated_codes'] for entry in group)}, band moves "
+                  f"{min(entry['band_moves'] for entry in group)}..{max(entry['band_moves'] for entry in group)}")
+    jitters = found["jitters"]
+    spread = model_run.scatter(jitters, "jitter_ps")
+    worst = spread["worst"]
+    print(f"# jitter: {len(jitters)} runs, least {spread['least']:.2f} ps, median {spread['median']:.2f} ps, "
+          f"worst {worst['jitter_ps']:.2f} ps (seed {worst['seed']}, N = {worst['ndiv']})")
+    saturated = 0
+    for (ndiv, condition), entries in sorted(found["responses"].items()):
+        for entry in sorted(entries, key=lambda entry: entry["seed"]):
+            saturated += entry["saturated_codes"]
+            print(f"# response N = {ndiv}, {condition}, seed {entry['seed']}: {entry['saturated_codes']} saturated codes, "
+                  f"{entry['lock_low_cycles']} cycles with LOCK low, largest code {entry['largest_code']}, "
+                  f"gain {entry['gain_ratio']:.3f} of the design at {entry['temp_c']:g} C")
+        if (ndiv, condition) in found["bandwidths"]:
+            figures = found["bandwidths"][(ndiv, condition)]
+            print(f"# response N = {ndiv}, {condition}: {figures['bw_mhz']:.3f} MHz, {figures['peaking_db']:.2f} dB "
+                  f"(mean of {len(entries)} realisations)")
+    print(f"response_saturated_codes = {saturated}")
+    starts = found["starts"]
+    spread = model_run.scatter(starts, "lock_time_us")
+    worst = spread["worst"]
+    print(f"# cold starts: {len(starts)} runs, lock time least {spread['least']:.1f} us, median {spread['median']:.1f} us, "
+          f"worst {worst['lock_time_us']:.1f} us (N = {worst['ndiv']}, {worst['temp_c']:g} C, seed {worst['seed']}); "
+          f"GAIN_CAL gain {min(entry['gaincal_ratio'] for entry in starts):.3f} to "
+          f"{max(entry['gaincal_ratio'] for entry in starts):.3f} of the design")
 
 
 def set_ndiv(ndiv):

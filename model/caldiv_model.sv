@@ -23,6 +23,20 @@ module caldiv_model (
     int  miscounts = 0;
     logic level = 1'b0;
 
+    real range_end [2][2];
+    bit  ends_filled = 1'b0;
+
+    function automatic real range_edge(input bit top);
+        if (!ends_filled) begin
+            for (int side = 0; side < 2; side++) begin
+                range_end[0][side] = value("caldiv.fmin_hz", side);
+                range_end[1][side] = value("caldiv.fmax_hz", side);
+            end
+            ends_filled = 1'b1;
+        end
+        return interpolate(range_end[top][0], range_end[top][1]);
+    endfunction
+
     initial fclk = 1'b0;
 
     always @(posedge ck) begin
@@ -32,9 +46,9 @@ module caldiv_model (
             length = 4;
             if (period_ns < RESTART_NS) begin
                 f_in = 1.0e9 / period_ns;
-                if (f_in < at_temp("caldiv.fmin_hz"))
+                if (f_in < range_edge(1'b0))
                     length = 3;
-                else if (f_in > at_temp("caldiv.fmax_hz"))
+                else if (f_in > range_edge(1'b1))
                     length = 5;
                 if (length != 4)
                     miscounts++;

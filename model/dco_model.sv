@@ -1,10 +1,11 @@
 `timescale 1ns/1fs
 // Ring DCO. The frequency comes from the measured band tables at fine 0 and
-// 127, spread over the fine code by the measured fine curve, plus one mean
-// fine step a dither unit, all interpolated in temperature. The phase is kept as an
-// absolute edge time in a real, so the 1 fs rounding of each delay never
-// accumulates. A code change takes effect at the next half period, well
-// inside the settling of the real bank switches.
+// 127, spread over the fine code by the fine curve of the nearest measured
+// curve bands, plus one dither unit of the band for each unit on, all
+// interpolated in temperature. The phase is kept as an absolute edge time in
+// a real, so the 1 fs rounding of each delay never accumulates. A code change
+// takes effect at the next half period, well inside the settling of the real
+// bank switches.
 module dco_model (
     input  logic       en,
     input  logic [6:0] band_t,
@@ -16,55 +17,108 @@ module dco_model (
 
     import model_pkg::*;
 
-    // tables at the present temperature
+    // band tables at the present temperature
     real f_fine0 [32];
     real f_fine127 [32];
-    real fine_share [128];
-    real dither_lsb;
     real white_c_s;
     real flicker_hz3;
     int  table_version = -1;
 
-    // The same tables at both temperature ends, filled once. A ramp moves the
+    // The tables at both temperature ends, filled once. A ramp moves the
     // temperature at every reference edge, and looking each value up by name
     // there made the ramps three times slower than the other runs.
     real f_fine0_end [2][32];
     real f_fine127_end [2][32];
-    real fine_share_end [2][128];
+    real fine_share_end [2][32][128];
+    real dither_end [2][32];
+    real white_end [2];
+    real flicker_end [2];
     bit  ends_filled = 1'b0;
 
-    function automatic void fill_ends();
-        for (int side = 0; side < 2; side++) begin
-            for (int band = 0; band < 32; band++) begin
-                f_fine0_end[side][band]   = value("dco.f_fine0_hz", 32 * side + band);
-                f_fine127_end[side][band] = value("dco.f_fine127_hz", 32 * side + band);
+    // Curve bands and the weights that make every band's curve from them: a
+    // band between two curve bands is linear between them, one outside them
+    // takes the nearest.
+    int  curve_bands;
+    int  lower_curve [32];
+    real upper_weight [32];
+
+    function automatic void band_weights();
+        int  upper;
+        real low;
+        real high;
+        curve_bands = int'(model_pkg::count["dco.curve_bands"]);
+        for (int band = 0; band < 32; band++) begin
+            upper = 0;
+            while (upper < curve_bands - 1 && value("dco.curve_bands", upper) < real'(band))
+                upper++;
+            high = value("dco.curve_bands", upper);
+            if (upper == 0 || high <= real'(band)) begin
+                lower_curve[band] = upper;
+                upper_weight[band] = 0.0;
+            end else begin
+                low = value("dco.curve_bands", upper - 1);
+                lower_curve[band] = upper - 1;
+                upper_weight[band] = (real'(band) - low) / (high - low);
             end
-            fill_shares(side);
+        end
+    endfunction
+
+    function automatic void fill_ends();
+        band_weights();
+        for (int side = 0; side < 2; side++) begin
+            for (int band = 0; band < 32; band++)
+                dither_end[side][band] = band_mix("dco.dither_lsb", side, band, 1, 0);
+            if (!linear_dco) begin
+                for (int band = 0; band < 32; band++) begin
+                    f_fine0_end[side][band]   = value("dco.f_fine0_hz", 32 * side + band);
+                    f_fine127_end[side][band] = value("dco.f_fine127_hz", 32 * side + band);
+                end
+                fill_shares(side);
+            end
+            if (noise_on) begin
+                white_end[side] = value("noise.dco_white_c_s", side);
+                flicker_end[side] = value("noise.dco_flicker_hz3", side);
+            end
         end
         ends_filled = 1'b1;
     endfunction
 
+    // one entry of a table with a row for each curve band, mixed for a band
+    function automatic real band_mix(input string name, input int side, input int band, input int width,
+                                     input int column);
+        int  lower;
+        int  upper;
+        real weight;
+        lower = lower_curve[band];
+        weight = upper_weight[band];
+        upper = weight > 0.0 ? lower + 1 : lower;
+        return (1.0 - weight) * value(name, (side * curve_bands + lower) * width + column)
+             + weight * value(name, (side * curve_bands + upper) * width + column);
+    endfunction
+
+    // The tables are filled in one process of their own, once the parameters
+    // are in: a call from each place that refreshes them put one inlined copy
+    // of every fill loop there and made the build eight times larger.
+    initial begin
+        wait (loaded);
+        fill_ends();
+    end
+
     function automatic void refresh();
-        if (!linear_dco) begin
-            if (!ends_filled)
-                fill_ends();
+        if (!linear_dco)
             for (int band = 0; band < 32; band++) begin
                 f_fine0[band]   = interpolate(f_fine0_end[0][band], f_fine0_end[1][band]);
                 f_fine127[band] = interpolate(f_fine127_end[0][band], f_fine127_end[1][band]);
             end
-            for (int code = 0; code < 128; code++)
-                fine_share[code] = interpolate(fine_share_end[0][code], fine_share_end[1][code]);
-        end
-        dither_lsb = at_temp("dco.dither_lsb");
         if (noise_on) begin
-            white_c_s   = at_temp("noise.dco_white_c_s");
-            flicker_hz3 = at_temp("noise.dco_flicker_hz3");
+            white_c_s   = interpolate(white_end[0], white_end[1]);
+            flicker_hz3 = interpolate(flicker_end[0], flicker_end[1]);
         end
         table_version = temp_version;
     endfunction
 
-    // share of f(127) - f(0) at every code at one temperature end, linear
-    // between the measured codes
+    // share of f(127) - f(0) at every code of every band at one temperature
+    // end, linear between the measured codes
     function automatic void fill_shares(input int side);
         int  points;
         int  segment;
@@ -73,16 +127,28 @@ module dco_model (
         real share_lo;
         real share_hi;
         points = int'(model_pkg::count["dco.fine_codes"]);
-        segment = 0;
-        for (int code = 0; code < 128; code++) begin
-            while (real'(code) > value("dco.fine_codes", segment + 1))
-                segment++;
-            code_lo  = value("dco.fine_codes", segment);
-            code_hi  = value("dco.fine_codes", segment + 1);
-            share_lo = value("dco.fine_curve", points * side + segment);
-            share_hi = value("dco.fine_curve", points * side + segment + 1);
-            fine_share_end[side][code] = share_lo + (share_hi - share_lo) * (real'(code) - code_lo) / (code_hi - code_lo);
+        for (int band = 0; band < 32; band++) begin
+            segment = 0;
+            for (int code = 0; code < 128; code++) begin
+                while (real'(code) > value("dco.fine_codes", segment + 1))
+                    segment++;
+                code_lo  = value("dco.fine_codes", segment);
+                code_hi  = value("dco.fine_codes", segment + 1);
+                share_lo = band_mix("dco.fine_curve", side, band, points, segment);
+                share_hi = band_mix("dco.fine_curve", side, band, points, segment + 1);
+                fine_share_end[side][band][code] = share_lo
+                    + (share_hi - share_lo) * (real'(code) - code_lo) / (code_hi - code_lo);
+            end
         end
+    endfunction
+
+    function automatic real fine_share(input int band, input int code);
+        return interpolate(fine_share_end[0][band][code], fine_share_end[1][band][code]);
+    endfunction
+
+    // one dither unit of a band in mean LSBs of that band
+    function automatic real dither_unit(input int band);
+        return interpolate(dither_end[0][band], dither_end[1][band]);
     endfunction
 
     function automatic int units_on(input logic [2:0] bits);
@@ -102,8 +168,9 @@ module dco_model (
     function automatic real code_frequency(input int band, input int code, input real dither_units);
         if (linear_dco)
             return value("linear.f_at_hz")
-                 + value("linear.kf_hz") * (real'(code) + dither_lsb * dither_units - value("linear.code_at"));
-        return f_fine0[band] + (f_fine127[band] - f_fine0[band]) * (fine_share[code] + dither_lsb * dither_units / 127.0);
+                 + value("linear.kf_hz") * (real'(code) + dither_unit(band) * dither_units - value("linear.code_at"));
+        return f_fine0[band] + (f_fine127[band] - f_fine0[band])
+             * (fine_share(band, code) + dither_unit(band) * dither_units / 127.0);
     endfunction
 
     // Mean slope over one LSB either side of a fine word, with its fraction on
@@ -183,8 +250,8 @@ module dco_model (
     initial clk = 1'b0;
 
     always begin
-        if (!loaded)
-            wait (loaded);
+        if (!ends_filled)
+            wait (ends_filled);
         if (en !== 1'b1) begin
             clk = 1'b0;
             wait (en === 1'b1);

@@ -36,6 +36,23 @@ module divider_model (
         return load_sel ? "lo" : "hi";
     endfunction
 
+    // windows of both loads at both temperature ends, read once
+    real window_end [2][2][2];
+    bit  ends_filled = 1'b0;
+
+    function automatic real window_edge(input bit lo, input bit top);
+        if (!ends_filled) begin
+            for (int side = 0; side < 2; side++) begin
+                window_end[0][0][side] = value("divider.hi.fmin_hz", side);
+                window_end[0][1][side] = value("divider.hi.fmax_hz", side);
+                window_end[1][0][side] = value("divider.lo.fmin_hz", side);
+                window_end[1][1][side] = value("divider.lo.fmax_hz", side);
+            end
+            ends_filled = 1'b1;
+        end
+        return interpolate(window_end[lo][top][0], window_end[lo][top][1]);
+    endfunction
+
     always @(posedge ck) begin
         period_ns = $realtime - previous_ns;
         previous_ns = $realtime;
@@ -58,8 +75,8 @@ module divider_model (
                 // window of the selected load at the present temperature
                 if (period_ns < RESTART_NS) begin
                     f_in = 1.0e9 / period_ns;
-                    f_low = at_temp({"divider.", load_name(), ".fmin_hz"});
-                    f_high = at_temp({"divider.", load_name(), ".fmax_hz"});
+                    f_low = window_edge(load_sel, 1'b0);
+                    f_high = window_edge(load_sel, 1'b1);
                     if (f_in < f_low || f_in > f_high) begin
                         length = length + (f_in < f_low ? -1 : 1);
                         miscounts++;

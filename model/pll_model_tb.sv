@@ -277,6 +277,8 @@ module pll_model_tb;
     int    fine_reg = 'h4000;
     real   first_ns = 0.0;
     int    step_cycles = 10;
+    int    ramp_first = 0;
+    bit    has_ramp = 1'b0;
 
     task automatic read_tones();
         int  file;
@@ -381,6 +383,44 @@ module pll_model_tb;
         end
     endtask
 
+    // comma-separated temperatures, one leg of ramp_us between each
+    task automatic temperature_ramp();
+        real   leg [$];
+        string rest;
+        rest = ramp_text;
+        while (rest.len() > 0) begin
+            int comma;
+            comma = -1;
+            for (int k = 0; k < rest.len(); k++)
+                if (rest[k] == ",") begin
+                    comma = k;
+                    break;
+                end
+            if (comma < 0) begin
+                leg.push_back(rest.atoreal());
+                rest = "";
+            end else begin
+                leg.push_back(rest.substr(0, comma - 1).atoreal());
+                rest = rest.substr(comma + 1, rest.len() - 1);
+            end
+        end
+        if (leg.size() < 2)
+            $fatal(1, "a ramp needs two temperatures or more, got %s", ramp_text);
+        mark("ramp");
+        for (int k = 0; k + 1 < leg.size(); k++) begin
+            ramp_from = leg[k];
+            ramp_to = leg[k + 1];
+            ramp_start_ns = $realtime;
+            ramp_length_ns = ramp_us * 1.0e3;
+            ramping = 1'b1;
+            #(ramp_length_ns);
+            ramping = 1'b0;
+            set_temperature(ramp_to);
+            $fdisplay(log_file_handle, "mark leg %0d %0.4f to %0.2f", cycle, $realtime, ramp_to);
+        end
+        mark("ramp_end");
+    endtask
+
     // watchdog on simulated time
     initial begin
         #1;
@@ -424,6 +464,7 @@ module pll_model_tb;
         void'($value$plusargs("fine=%d", fine_reg));
         void'($value$plusargs("first_ns=%f", first_ns));
         void'($value$plusargs("step_cycles=%d", step_cycles));
+        void'($value$plusargs("ramp_first=%d", ramp_first));
 
         log_file_handle = $fopen(log_path, "w");
         if (log_file_handle == 0)
@@ -459,6 +500,10 @@ module pll_model_tb;
         else
             $fatal(1, "unknown mode %s", mode);
 
+        has_ramp = $value$plusargs("ramp=%s", ramp_text);
+        if (locked && has_ramp && ramp_first)
+            temperature_ramp();
+
         if (locked && settle > 0) begin
             mark("settle");
             wait_cycles(settle);
@@ -483,50 +528,14 @@ module pll_model_tb;
             pm_start = ref_index;
             @(posedge ref_clk);
             mark("pm");
+            log_gains("pm");
             wait_cycles(pm_cycles);
             mark("pm_end");
             pm_start = -1;
         end
 
-        if (locked && $value$plusargs("ramp=%s", ramp_text)) begin
-            real leg [$];
-            int  got;
-            real number;
-            string rest;
-            rest = ramp_text;
-            // comma-separated temperatures, one leg of ramp_us between each
-            while (rest.len() > 0) begin
-                int comma;
-                comma = -1;
-                for (int k = 0; k < rest.len(); k++)
-                    if (rest[k] == ",") begin
-                        comma = k;
-                        break;
-                    end
-                if (comma < 0) begin
-                    leg.push_back(rest.atoreal());
-                    rest = "";
-                end else begin
-                    leg.push_back(rest.substr(0, comma - 1).atoreal());
-                    rest = rest.substr(comma + 1, rest.len() - 1);
-                end
-            end
-            if (leg.size() < 2)
-                $fatal(1, "a ramp needs two temperatures or more, got %s", ramp_text);
-            mark("ramp");
-            for (int k = 0; k + 1 < leg.size(); k++) begin
-                ramp_from = leg[k];
-                ramp_to = leg[k + 1];
-                ramp_start_ns = $realtime;
-                ramp_length_ns = ramp_us * 1.0e3;
-                ramping = 1'b1;
-                #(ramp_length_ns);
-                ramping = 1'b0;
-                set_temperature(ramp_to);
-                $fdisplay(log_file_handle, "mark leg %0d %0.4f to %0.2f", cycle, $realtime, ramp_to);
-            end
-            mark("ramp_end");
-        end
+        if (locked && has_ramp && !ramp_first)
+            temperature_ramp();
 
         if (locked && kick_ns != 0.0) begin
             mark("kick");

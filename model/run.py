@@ -8,11 +8,10 @@
 import argparse
 import concurrent.futures
 import fcntl
-import hashlib
 import json
 import math
+import os
 import pathlib
-import shutil
 import subprocess
 import sys
 
@@ -23,7 +22,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from meas import phase  # noqa: E402
-from model import measure, params as model_params  # noqa: E402
+from model import measure, params as model_params, response  # noqa: E402
 from model.measure import ModelRunError  # noqa: E402
 
 T_REF = 20e-9
@@ -31,23 +30,22 @@ F_REF = 1 / T_REF
 NDIVS = (16, 20, 24)
 RAMP_NDIVS = (16, 24)
 
+# seeds of the model's noise: ten for the ramps, three for the jitter, and
+# four realisations of the phase modulation, each with its own tone phases
+RAMP_SEEDS = tuple(range(1, 11))
+JITTER_SEEDS = (1, 2, 3)
+RESPONSE_SEEDS = (1, 2, 3, 4)
+
 # temperature of each signoff corner, for the runs that are not ramps
 CORNER_TEMPS = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
 
 # design loop gain a = Kp Kf T / (f0 D)
 DESIGN_GAIN = 0.085
 
-# limits that pick the worst bandwidth of the three N
+# limits that pick the worst bandwidth
 BW_LIMITS = (0.6e6, 1.6e6)
 
 JITTER_BAND = (10e3, 25e6)
-
-# phase modulation: prime bins of a 2048-cycle record (24.4 kHz a bin),
-# 0.12 to 4 MHz, Schroeder phases, each tone 0.6 of a TDC step
-PM_RECORD = 2048
-PM_RECORDS = 16
-PM_BINS = (5, 7, 11, 13, 17, 19, 23, 29, 31, 37, 41, 47, 53, 59, 67, 73, 83, 97, 113, 131, 163)
-PM_STEPS = 0.6
 
 # cycle counts of the parts of a run
 LOCK_LIMIT = 5000
@@ -55,73 +53,39 @@ SETTLE = 200
 JITTER_CYCLES = 32768
 RAMP_US = 1000.0
 
-VERILATOR_OPTIONS = ["--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "-j", "2"]
+BINARY = ROOT / "build" / "model" / "pll_model"
 
-MODEL_SOURCES = ["model_pkg.sv", "refbuf_model.sv", "dco_model.sv", "caldiv_model.sv", "divider_model.sv",
-                 "tdc_model.sv", "model_checks.sv", "pll_model_tb.sv"]
-
-WORKERS = 3
-
-
-def sources():
-    rtl = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "pll_cosim.sv")
-    return [ROOT / "model" / name for name in MODEL_SOURCES] + rtl
+# model runs at once, one thread each
+WORKERS = 2
 
 
 def build(folder):
-    """Verilate the model and the logic, or reuse the build of the same sources; returns the binary.
+    """The model's binary, made by `make build/model/pll_model` when a source is newer than it.
 
-    Builds live in build/model_builds under a digest of the command and every
-    source file, and a lock lets one process build while the others wait for
-    it. The corners of a bench and the logic bench then share one build,
-    which costs two CPU minutes. The run folder gets a note of the binary used.
+    make test builds it before the sign-off, so the corners of a bench that
+    start together find it up to date; a lock keeps two callers from building
+    at once all the same. A failed build raises. The run folder gets a note of
+    the binary used.
     """
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    files = sources()
-    digest = hashlib.sha256(" ".join(VERILATOR_OPTIONS).encode())
-    for path in files:
-        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
-    shared = ROOT / "build" / "model_builds"
-    shared.mkdir(parents=True, exist_ok=True)
-    target = shared / digest.hexdigest()[:16]
-    binary = target / "pll_model"
-    done = target / "done"
-    with open(shared / "lock", "w") as lock:
+    BINARY.parent.mkdir(parents=True, exist_ok=True)
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    with open(BINARY.parent / "build.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if not done.exists():
-            shutil.rmtree(target, ignore_errors=True)
-            target.mkdir(parents=True)
-            command = ["verilator", *VERILATOR_OPTIONS, "--top-module", "pll_model_tb", "-Mdir", str(target / "obj_dir"),
-                       "-o", str(binary), *map(str, files)]
-            log = target / "build.log"
-            with open(log, "w") as stream:
-                finished = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, cwd=target)
-            if finished.returncode or not binary.exists():
-                tail = log.read_text(errors="replace").splitlines()[-15:]
-                (folder / "model_build.log").write_text("\n".join(tail) + "\n")
-                raise ModelRunError("the model did not build:\n" + "\n".join(tail))
-            shutil.rmtree(target / "obj_dir")
-            done.write_text("\n".join(str(path) for path in files) + "\n")
-    (folder / "model_build.txt").write_text(f"{binary}\n")
-    return binary
+        done = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", str(BINARY.relative_to(ROOT))],
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+    if done.returncode or not BINARY.exists():
+        tail = done.stdout.strip().splitlines()[-15:]
+        (folder / "model_build.log").write_text("\n".join(tail) + "\n")
+        raise ModelRunError("the model did not build:\n" + "\n".join(tail))
+    (folder / "model_build.txt").write_text(f"{BINARY}\n")
+    return BINARY
 
 
-def write_params(params, folder, noise=True):
+def write_params(params, folder, noise=True, name="params.txt"):
     values = model_params.check(params, noise=noise)
-    return model_params.write(values, pathlib.Path(folder) / "params.txt")
-
-
-def write_tones(folder, step_s):
-    """Tone file for the phase modulation: bin, amplitude (ns) and Schroeder phase."""
-    count = len(PM_BINS)
-    lines = []
-    for index, bin_ in enumerate(PM_BINS):
-        schroeder = -math.pi * index * (index + 1) / count
-        lines.append(f"{bin_} {PM_STEPS * step_s * 1e9:.6g} {schroeder:.9f}")
-    path = pathlib.Path(folder) / "tones.txt"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return model_params.write(values, pathlib.Path(folder) / name)
 
 
 def run_model(binary, folder, name, arguments, max_us):
@@ -155,28 +119,55 @@ def tdc_step(params, temp):
     return steps[0] + (steps[1] - steps[0]) * (temp - low) / (high - low)
 
 
+def temp_name(temp):
+    return f"{temp:+.0f}".replace("+", "p").replace("-", "m")
+
+
 # ---- the runs of figures() -------------------------------------------------------------------------------------
 
-def lock_run(binary, folder, params_file, tones_file, ndiv, temp, seed):
-    """Cold start, then the jitter record and the phase modulation, at one N."""
-    arguments = [("params", params_file), ("mode", "auto"), ("ndiv", ndiv), ("temp", temp), ("seed", seed),
-                 ("noise", 1), ("lock_limit", LOCK_LIMIT), ("settle", SETTLE), ("jitter", JITTER_CYCLES),
-                 ("pm", PM_RECORD * PM_RECORDS), ("pm_record", PM_RECORD), ("tones", tones_file)]
-    span_us = (LOCK_LIMIT + SETTLE + JITTER_CYCLES + PM_RECORD * PM_RECORDS + 100) * T_REF * 1e6
-    return run_model(binary, folder, f"lock_n{ndiv}", arguments, span_us)
+def start_arguments(params_file, ndiv, temp, seed):
+    return [("params", params_file), ("mode", "auto"), ("ndiv", ndiv), ("temp", temp), ("seed", seed), ("noise", 1),
+            ("lock_limit", LOCK_LIMIT), ("settle", SETTLE)]
+
+
+def pm_arguments(tones_file):
+    cycles = response.RECORD * response.RECORDS
+    return [("pm", cycles), ("pm_record", response.RECORD), ("tones", tones_file)], cycles
+
+
+def response_run(binary, folder, params_file, tones_file, ndiv, seed, temps):
+    """Cold start at temps[0], a ramp to temps[1] when there is one, then the phase modulation."""
+    arguments = start_arguments(params_file, ndiv, temps[0], seed)
+    modulated, cycles = pm_arguments(tones_file)
+    arguments += modulated
+    span_us = (LOCK_LIMIT + SETTLE + cycles + 100) * T_REF * 1e6
+    name = f"response_n{ndiv}_{temp_name(temps[0])}"
+    if len(temps) > 1:
+        arguments += [("ramp", ",".join(f"{temp:g}" for temp in temps)), ("ramp_us", RAMP_US), ("ramp_first", 1)]
+        span_us += RAMP_US
+        name += f"_to_{temp_name(temps[-1])}"
+    return run_model(binary, folder, f"{name}_s{seed}", arguments, span_us)
+
+
+def jitter_run(binary, folder, params_file, ndiv, temp, seed):
+    arguments = start_arguments(params_file, ndiv, temp, seed) + [("jitter", JITTER_CYCLES)]
+    span_us = (LOCK_LIMIT + SETTLE + JITTER_CYCLES + 100) * T_REF * 1e6
+    return run_model(binary, folder, f"jitter_n{ndiv}_s{seed}", arguments, span_us)
 
 
 def ramp_run(binary, folder, params_file, ndiv, legs, seed):
-    arguments = [("params", params_file), ("mode", "auto"), ("ndiv", ndiv), ("temp", legs[0]), ("seed", seed),
-                 ("noise", 1), ("lock_limit", LOCK_LIMIT), ("settle", SETTLE),
-                 ("ramp", ",".join(f"{temp:g}" for temp in legs)), ("ramp_us", RAMP_US)]
+    arguments = start_arguments(params_file, ndiv, legs[0], seed)
+    arguments += [("ramp", ",".join(f"{temp:g}" for temp in legs)), ("ramp_us", RAMP_US)]
     span_us = (LOCK_LIMIT + SETTLE + 100) * T_REF * 1e6 + RAMP_US * (len(legs) - 1)
-    name = f"ramp_n{ndiv}_from{legs[0]:+.0f}".replace("+", "p").replace("-", "m")
-    return run_model(binary, folder, name, arguments, span_us)
+    return run_model(binary, folder, f"ramp_n{ndiv}_from{temp_name(legs[0])}_s{seed}", arguments, span_us)
 
 
 def cycle_times(log):
     return log.cycles["stop_ns"] * 1e-9
+
+
+def gain_ratio(gain):
+    return gain["kp"] * gain["kf_hz"] * T_REF / (gain["f0_hz"] * gain["tdc_step_s"]) / DESIGN_GAIN
 
 
 def cold_start_figures(log):
@@ -189,10 +180,9 @@ def cold_start_figures(log):
     gain = log.gains.get("lock")
     if gain is None:
         raise ModelRunError(f"{log.path}: no gain line at lock")
-    true_gain = gain["kp"] * gain["kf_hz"] * T_REF / (gain["f0_hz"] * gain["tdc_step_s"])
     step_cal = log.cycles["state"] == "STEP_CAL"
     saturated = np.abs(log.cycles["code"]) >= 8
-    return {"lock_time_us": lock_s * 1e6, "gaincal_ratio": true_gain / DESIGN_GAIN, "kp_lsb": gain["kp"],
+    return {"lock_time_us": lock_s * 1e6, "gaincal_ratio": gain_ratio(gain), "kp_lsb": gain["kp"],
             "kf_mhz": gain["kf_hz"] * 1e-6, "step_cal_cycles": int(step_cal.sum()),
             "step_cal_saturated_run": measure.longest_run(saturated[step_cal])}
 
@@ -212,17 +202,6 @@ def divider_phase(log, rows, modulation):
     return stop + error - grid
 
 
-def read_tones(path):
-    table = np.loadtxt(path, ndmin=2)
-    return table[:, 0], table[:, 1] * 1e-9, table[:, 2]
-
-
-def modulation(tones_file, cycles):
-    bins, amplitudes, phases = read_tones(tones_file)
-    index = np.arange(cycles)[:, None]
-    return np.sum(amplitudes * np.cos(2 * np.pi * bins * index / PM_RECORD + phases), axis=1)
-
-
 def jitter_figure(log):
     rows = log.window("jitter", "jitter_end")
     if rows.size != JITTER_CYCLES:
@@ -231,18 +210,27 @@ def jitter_figure(log):
     return measure.integrated_jitter(output, T_REF, *JITTER_BAND)
 
 
-def response_figures(log, tones_file):
+def response_entry(log, tones_file):
+    """The complex response of one realisation, with the window's saturated codes and cycles out of lock.
+
+    The measurement fails on any saturated code or LOCK low in its window,
+    which it reports in "failed"; the response is then left out.
+    """
     rows = log.window("pm", "pm_end")
-    if rows.size != PM_RECORD * PM_RECORDS:
-        raise ModelRunError(f"{log.path}: {rows.size} modulated cycles, not {PM_RECORD * PM_RECORDS}")
-    applied = modulation(tones_file, rows.size)
+    cycles = response.RECORD * response.RECORDS
+    if rows.size != cycles:
+        raise ModelRunError(f"{log.path}: {rows.size} modulated cycles, not {cycles}")
+    saturated, unlocked, largest = response.window_check(log, rows)
+    entry = {"saturated_codes": saturated, "lock_low_cycles": unlocked, "largest_code": largest,
+             "gain_ratio": gain_ratio(log.gains["pm"]) if "pm" in log.gains else float("nan"),
+             "temp_c": float(log.cycles["temp"][rows][-1])}
+    if saturated or unlocked:
+        entry["failed"] = f"{saturated} saturated codes and {unlocked} cycles with LOCK low in the response window"
+        return entry
+    applied = response.modulation(tones_file, rows.size)
     output = divider_phase(log, rows, applied)
-    response = measure.tone_response(applied, output, PM_RECORD, PM_BINS)
-    frequencies = np.array(PM_BINS) * F_REF / PM_RECORD
-    gains_db = 20 * np.log10(np.abs(response))
-    bw, peaking = measure.bandwidth(frequencies, gains_db)
-    return {"bw_mhz": bw * 1e-6, "peaking_db": peaking, "response_db": gains_db.tolist(),
-            "response_mhz": (frequencies * 1e-6).tolist()}
+    entry["response"] = measure.tone_response(applied, output, response.RECORD, response.BINS)
+    return entry
 
 
 def ramp_figures(log):
@@ -259,57 +247,109 @@ def ramp_figures(log):
             "saturated_run": measure.longest_run(saturated)}
 
 
-def figures(params, folder, seed=1):
-    """Every model figure at one parameter set; any failed run raises ModelRunError."""
+def scatter(entries, figure):
+    """Least, median and worst (largest) of one figure over runs, each run a dict with its own labels."""
+    if not entries:
+        raise ValueError("no runs to compare")
+    ordered = sorted(entries, key=lambda entry: entry[figure])
+    return {"least": ordered[0][figure], "median": float(np.median([entry[figure] for entry in ordered])),
+            "worst": ordered[-1]}
+
+
+def response_conditions(params):
+    """(name, temperatures) of each place where the response is measured: after the cold start at the
+    corner's temperature, and after a ramp from each temperature end to the other."""
+    temp = corner_temp(params)
+    low, high = params["temps"]
+    return [("cold_start", (temp,)), (f"ramp_to_{high:g}", (low, high)), (f"ramp_to_{low:g}", (high, low))]
+
+
+def figures(params, folder, jitter_params=None):
+    """Every model figure at one parameter set; any failed run raises ModelRunError.
+
+    jitter_params, when given, serve the jitter runs in place of params (the
+    TDC of a mismatch sample at tt). A response measurement that fails leaves
+    its condition without a response and names it in "failures".
+    """
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     temp = corner_temp(params)
     params_file = write_params(params, folder)
-    tones_file = write_tones(folder, tdc_step(params, temp))
+    jitter_file = write_params(jitter_params, folder, name="jitter_params.txt") if jitter_params else params_file
     binary = build(folder)
     low, high = params["temps"]
+    conditions = response_conditions(params)
+
+    # one tone set a realisation, sized in TDC steps at the temperature where it runs
+    tones = {}
+    for seed in RESPONSE_SEEDS:
+        amplitudes, phases = response.tone_set(seed)
+        for _, temps in conditions:
+            path = folder / f"tones_{temp_name(temps[-1])}_s{seed}.txt"
+            if path not in tones.values():
+                response.write_tones(path, amplitudes, phases, tdc_step(params, temps[-1]))
+            tones[(temps[-1], seed)] = path
 
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for ndiv in NDIVS:
-            jobs[("lock", ndiv)] = pool.submit(lock_run, binary, folder, params_file, tones_file, ndiv, temp, seed)
         for ndiv in RAMP_NDIVS:
             for legs in ((low, high, low), (high, low, high)):
-                jobs[("ramp", ndiv, legs[0])] = pool.submit(ramp_run, binary, folder, params_file, ndiv, legs, seed)
+                for seed in RAMP_SEEDS:
+                    jobs[("ramp", ndiv, legs[0], seed)] = pool.submit(ramp_run, binary, folder, params_file, ndiv, legs,
+                                                                      seed)
+        for ndiv in NDIVS:
+            for name, temps in conditions:
+                for seed in RESPONSE_SEEDS:
+                    jobs[("response", ndiv, name, seed)] = pool.submit(
+                        response_run, binary, folder, params_file, tones[(temps[-1], seed)], ndiv, seed, temps)
+            for seed in JITTER_SEEDS:
+                jobs[("jitter", ndiv, seed)] = pool.submit(jitter_run, binary, folder, jitter_file, ndiv, temp, seed)
         results = {key: job.result() for key, job in jobs.items()}
 
-    details = {}
-    for ndiv in NDIVS:
-        log = results[("lock", ndiv)]
+    starts, ramps, jitters, responses, failures = [], [], [], {}, []
+    for key, log in results.items():
         try:
-            entry = cold_start_figures(log)
-            entry["jitter_ps"] = jitter_figure(log) * 1e12
-            entry.update(response_figures(log, tones_file))
+            start = cold_start_figures(log)
+            start.update(kind=key[0], ndiv=key[1], seed=key[-1], temp_c=float(log.run[log.run.index("temp") + 1]))
+            starts.append(start)
+            if key[0] == "ramp":
+                entry = ramp_figures(log)
+                entry.update(ndiv=key[1], start_c=key[2], seed=key[3])
+                ramps.append(entry)
+            elif key[0] == "jitter":
+                jitters.append({"jitter_ps": jitter_figure(log) * 1e12, "ndiv": key[1], "seed": key[2]})
+            else:
+                entry = response_entry(log, tones[(dict(conditions)[key[2]][-1], key[3])])
+                entry.update(ndiv=key[1], condition=key[2], seed=key[3])
+                responses.setdefault((key[1], key[2]), []).append(entry)
         except ValueError as error:
             raise ModelRunError(f"{log.path}: {error}") from None
-        details[f"n{ndiv}"] = entry
-    for ndiv in RAMP_NDIVS:
-        for start in (low, high):
-            log = results[("ramp", ndiv, start)]
-            try:
-                entry = ramp_figures(log)
-                entry["lock_time_us"] = cold_start_figures(log)["lock_time_us"]
-            except ValueError as error:
-                raise ModelRunError(f"{log.path}: {error}") from None
-            details[f"ramp_n{ndiv}_from{start:g}"] = entry
 
-    per_n = [details[f"n{ndiv}"] for ndiv in NDIVS]
-    ramps = [entry for key, entry in details.items() if key.startswith("ramp")]
-    return {
+    bandwidths = {}
+    for (ndiv, name), entries in sorted(responses.items()):
+        bad = [entry for entry in entries if "failed" in entry]
+        for entry in bad:
+            failures.append(f"response at N = {ndiv}, {name}, seed {entry['seed']}: {entry['failed']}")
+        if bad:
+            continue
+        bandwidth, peaking, gains_db = response.figures([entry["response"] for entry in entries])
+        bandwidths[(ndiv, name)] = {"bw_mhz": bandwidth * 1e-6, "peaking_db": peaking, "response_db": gains_db.tolist(),
+                                    "gain_ratio": float(np.mean([entry["gain_ratio"] for entry in entries]))}
+
+    found = {
         "ramp_phase_ps": max(entry["ramp_phase_ps"] for entry in ramps),
         "ramp_lol_events": sum(entry["ramp_lol_events"] for entry in ramps),
-        "bw_mhz": measure.worst_bandwidth([entry["bw_mhz"] * 1e6 for entry in per_n], *BW_LIMITS) * 1e-6,
-        "peaking_db": max(entry["peaking_db"] for entry in per_n),
-        "lock_time_us": max(entry["lock_time_us"] for entry in per_n),
-        "jitter_ps": max(entry["jitter_ps"] for entry in per_n),
-        "gaincal_ratio": measure.worst_ratio([entry["gaincal_ratio"] for entry in per_n]),
-        "details": details,
+        "lock_time_us": max(entry["lock_time_us"] for entry in starts),
+        "jitter_ps": max(entry["jitter_ps"] for entry in jitters),
+        "gaincal_ratio": measure.worst_ratio([entry["gaincal_ratio"] for entry in starts]),
+        "ramps": ramps, "jitters": jitters, "starts": starts, "responses": responses, "bandwidths": bandwidths,
+        "failures": failures,
     }
+    if not failures:
+        found["bw_mhz"] = measure.worst_bandwidth([entry["bw_mhz"] * 1e6 for entry in bandwidths.values()],
+                                                  *BW_LIMITS) * 1e-6
+        found["peaking_db"] = max(entry["peaking_db"] for entry in bandwidths.values())
+    return found
 
 
 # ---- step pair ---------------------------------------------------------------------------------------------------
@@ -325,10 +365,11 @@ def step_params(fit):
         "temps": [-40, 125],
         "refbuf_delay_s": both(fit["refbuf_delay_s"]),
         "linear": {"f_at_hz": fit["f_at_hz"], "code_at": fit["code_at"], "kf_hz": fit["kf_hz"]},
-        "dco": {"dither_lsb": both(1.0)},
+        "dco": {"curve_bands": [model_params.FIRST_CURVE_BAND], "dither_lsb": both([1.0])},
         "caldiv": {"fmin_hz": both(1e6), "fmax_hz": both(1e11)},
         "divider": {load: {"fmin_hz": both(1e6), "fmax_hz": both(1e11)} for load in ("hi", "lo")},
-        "tdc": {"step_s": both(fit["tdc_step_s"]), "offset_lsb": both(fit["tdc_offset_lsb"]), "pulse_s": both(0.0)},
+        "tdc": {"step_s": both(fit["tdc_step_s"]), "offset_lsb": both(fit["tdc_offset_lsb"]), "pulse_s": both(0.0),
+                "thresholds_s": both(model_params.ideal_thresholds(fit["tdc_step_s"], fit["tdc_offset_lsb"]))},
     }
 
 
@@ -387,6 +428,7 @@ STEP_FIELDS = {
     "linear.f_at_hz": (None, 1),
     "linear.code_at": (None, 1),
     "linear.kf_hz": (None, 1),
+    "dco.curve_bands": (None, 1),
     "dco.dither_lsb": (2, 1),
     "caldiv.fmin_hz": (2, 1),
     "caldiv.fmax_hz": (2, 1),
@@ -397,6 +439,7 @@ STEP_FIELDS = {
     "tdc.step_s": (2, 1),
     "tdc.offset_lsb": (2, 1),
     "tdc.pulse_s": (2, 1),
+    "tdc.thresholds_s": (2, model_params.TDC_BITS),
 }
 
 
@@ -415,18 +458,17 @@ def main():
     parser.add_argument("what", choices=["figures", "step"])
     parser.add_argument("source", help="model parameters (figures) or fit (step), JSON")
     parser.add_argument("folder")
-    parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args()
     data = json.loads(pathlib.Path(args.source).read_text())
     try:
         if args.what == "figures":
-            found = figures(data, args.folder, args.seed)
-            for name, value in found.items():
-                if name != "details":
-                    print(f"{name} = {value:.4g}")
-            for key, entry in found["details"].items():
-                print(f"# {key}: " + ", ".join(f"{name} {value:.4g}" for name, value in entry.items()
-                                                if isinstance(value, (int, float))))
+            found = figures(data, args.folder)
+            for name in ("ramp_phase_ps", "ramp_lol_events", "bw_mhz", "peaking_db", "lock_time_us", "jitter_ps",
+                         "gaincal_ratio"):
+                if name in found:
+                    print(f"{name} = {found[name]:.4g}")
+            for message in found["failures"]:
+                print(f"# failed: {message}")
         else:
             errors_a, errors_b = step_pair(data, args.folder)
             for cycle, (a, b) in enumerate(zip(errors_a, errors_b)):

@@ -1,10 +1,11 @@
 `timescale 1ns/1fs
-// Flash TDC and early/late arbiter. The line is sampled 8 D after the stop
-// edge, so tap k reads the level that div_clk had (k + 1/2 - offset) D before
-// that instant. A divider edge that passed the whole line, or the falling
-// edge of its pulse inside the line, shows as the circuit shows it. The
-// arbiter reads early when a divider edge came between the previous falling
-// stop edge and 5 D after this rising one; beyond +-8 D only its sign counts.
+// Flash TDC and early/late arbiter. Bit k reads high when div_clk was high at
+// the stop edge plus the bit's measured threshold, which is (7.5 - k + offset)
+// D on a line whose every step is D. A divider edge that passed the whole
+// line, or the falling edge of its pulse inside the line, shows as the
+// circuit shows it. The arbiter reads early when a divider edge came between
+// the previous falling stop edge and 5 D after this rising one; beyond +-8 D
+// only its sign counts.
 module tdc_model (
     input  logic        stop,
     input  logic        start,
@@ -56,9 +57,29 @@ module tdc_model (
         return 1'b0;
     endfunction
 
+    // the block's parameters at both temperature ends, read once
+    real step_end [2];
+    real pulse_end [2];
+    real threshold_end [2][16];
+    real jitter_sigma_ns;
+    bit  ends_filled = 1'b0;
+
+    function automatic void fill_ends();
+        for (int side = 0; side < 2; side++) begin
+            step_end[side] = value("tdc.step_s", side) * 1.0e9;
+            pulse_end[side] = value("tdc.pulse_s", side) * 1.0e9;
+            for (int k = 0; k < 16; k++)
+                threshold_end[side][k] = value("tdc.thresholds_s", 16 * side + k) * 1.0e9;
+        end
+        jitter_sigma_ns = noise_on ? value("noise.tdc_jitter_s") * 1.0e9 : 0.0;
+        ends_filled = 1'b1;
+    endfunction
+
     real         step_ns;
-    real         offset;
     real         pulse_ns;
+    real         threshold_ns [16];
+    real         latest_ns;
+    int          table_version = -1;
     real         jitter_ns;
     real         stop_ns;
     real         window_open_ns;
@@ -68,22 +89,32 @@ module tdc_model (
     always @(posedge stop) begin
         stop_ns = $realtime;
         window_open_ns = stop_fall_ns;
-        step_ns = at_temp("tdc.step_s") * 1.0e9;
-        offset = at_temp("tdc.offset_lsb");
-        pulse_ns = at_temp("tdc.pulse_s") * 1.0e9;
-        jitter_ns = noise_on ? value("noise.tdc_jitter_s") * 1.0e9 * gauss(STREAM_TDC) : 0.0;
-        #(8.0 * step_ns);
+        if (!ends_filled)
+            fill_ends();
+        if (table_version != temp_version) begin
+            step_ns = interpolate(step_end[0], step_end[1]);
+            pulse_ns = interpolate(pulse_end[0], pulse_end[1]);
+            latest_ns = 8.0 * step_ns;
+            for (int k = 0; k < 16; k++) begin
+                threshold_ns[k] = interpolate(threshold_end[0][k], threshold_end[1][k]);
+                if (threshold_ns[k] > latest_ns)
+                    latest_ns = threshold_ns[k];
+            end
+            table_version = temp_version;
+        end
+        jitter_ns = noise_on ? jitter_sigma_ns * gauss(STREAM_TDC) : 0.0;
+        #(latest_ns);
 
         // jitter of the line and the divider moves the divider's edges
         for (int k = 0; k < 16; k++)
-            taps[k] = level_at(stop_ns + 8.0 * step_ns - (real'(k) + 0.5 - offset) * step_ns - jitter_ns, pulse_ns);
+            taps[k] = level_at(stop_ns + threshold_ns[k] - jitter_ns, pulse_ns);
         early = 1'b0;
         for (int k = 0; k < HISTORY; k++)
             if (rise_ns[k] + jitter_ns > window_open_ns
                     && rise_ns[k] + jitter_ns <= stop_ns + ARBITER_FLIP_STEPS * step_ns)
                 early = 1'b1;
 
-        #(SETTLE_NS - 8.0 * step_ns);
+        #(SETTLE_NS - latest_ns);
         q = hold ? 16'h00FF : taps;
         late = hold ? 1'b0 : !early;
     end

@@ -1,4 +1,5 @@
 import os
+import pathlib
 import shutil
 import tempfile
 import unittest
@@ -149,9 +150,12 @@ def bank(fine, span=180e6, low=0.77e9):
     return low + span * (1 - np.exp(-fine / 127)) / (1 - np.exp(-1))
 
 
+CURVE_BAND = 16
+
+
 def curve_sweep(frequency, unit):
     """The curve band's steps and frequencies, from f(fine) and one dither unit in mean LSBs."""
-    steps = [step for step in blockfit.dco_schedule() if step[0] == blockfit.CURVE_BAND]
+    steps = [step for step in blockfit.dco_schedule([CURVE_BAND]) if step[0] == CURVE_BAND]
     span = frequency(127) - frequency(0)
     frequencies = [frequency(fine) + dither * blockfit.DITHER_UNITS * unit * span / 127
                    for _, fine, dither, _, _ in steps]
@@ -160,7 +164,7 @@ def curve_sweep(frequency, unit):
 
 class Curve(unittest.TestCase):
     def test_schedule_rises_through_the_curve(self):
-        steps = [step for step in blockfit.dco_schedule() if step[0] == blockfit.CURVE_BAND]
+        steps = [step for step in blockfit.dco_schedule([CURVE_BAND]) if step[0] == CURVE_BAND]
         fines = [fine for _, fine, *_ in steps]
         self.assertEqual(fines[0], 0)
         self.assertEqual(fines[-1], 127)
@@ -170,7 +174,7 @@ class Curve(unittest.TestCase):
 
     def test_known_answer(self):
         steps, frequencies = curve_sweep(bank, 0.95)
-        curve, unit = blockfit.fine_curve(steps, frequencies)
+        curve, unit = blockfit.fine_curve(steps, frequencies, CURVE_BAND)
         codes = np.array(blockfit.CURVE_CODES)
         expected = (bank(codes) - bank(0)) / (bank(127) - bank(0))
         np.testing.assert_allclose(curve, expected, rtol=1e-9, atol=1e-12)
@@ -182,7 +186,7 @@ class Curve(unittest.TestCase):
         # a bank whose carry 63/64 steps 1.4 LSB instead of 1: the curve keeps it
         lsb = 180e6 / 127
         steps, frequencies = curve_sweep(lambda fine: 0.77e9 + lsb * (fine + 0.4 * (fine >= 64)), 1.0)
-        curve, _ = blockfit.fine_curve(steps, frequencies)
+        curve, _ = blockfit.fine_curve(steps, frequencies, CURVE_BAND)
         codes = list(blockfit.CURVE_CODES)
         span = 127.4
         self.assertAlmostEqual((curve[codes.index(64)] - curve[codes.index(63)]) * span, 1.4, places=9)
@@ -190,9 +194,9 @@ class Curve(unittest.TestCase):
 
     def test_falling_step_fails(self):
         steps, frequencies = curve_sweep(bank, 1.0)
-        frequencies[steps.index((16, 32, 0, blockfit.CURVE_CYCLES, "curve"))] = frequencies[steps.index((16, 31, 0, blockfit.CURVE_CYCLES, "curve"))] - 1e5
+        frequencies[steps.index((CURVE_BAND, 32, 0, blockfit.CURVE_CYCLES, "curve"))] = frequencies[steps.index((16, 31, 0, blockfit.CURVE_CYCLES, "curve"))] - 1e5
         with self.assertRaises(ValueError):
-            blockfit.fine_curve(steps, frequencies)
+            blockfit.fine_curve(steps, frequencies, CURVE_BAND)
 
     def test_frequency_not_finite_fails(self):
         for code, dither in ((48, 0), (64, 1)):
@@ -201,18 +205,45 @@ class Curve(unittest.TestCase):
             frequencies[index] = float("nan")
             with self.subTest(code=code, dither=dither):
                 with self.assertRaises(ValueError):
-                    blockfit.fine_curve(steps, frequencies)
+                    blockfit.fine_curve(steps, frequencies, CURVE_BAND)
 
     def test_falling_dither_fails(self):
         steps, frequencies = curve_sweep(bank, -0.5)
         with self.assertRaises(ValueError):
-            blockfit.fine_curve(steps, frequencies)
+            blockfit.fine_curve(steps, frequencies, CURVE_BAND)
+
+    def test_curve_bands_walk_one_bank_at_a_time(self):
+        steps = blockfit.dco_schedule([14, 21], range(14, 22))
+        bands = [band for band, *_ in steps]
+        self.assertEqual(sorted(set(bands)), list(range(14, 22)))
+        self.assertTrue(all(abs(b - a) <= 1 for a, b in zip(bands, bands[1:])))
+        for band, direction in ((14, 1), (21, -1)):
+            fines = [fine for step_band, fine, _, _, role in steps if step_band == band and role == "curve"]
+            self.assertEqual(fines, list(blockfit.CURVE_CODES)[::direction])
+            self.assertEqual([step[1:3] for step in steps if step[0] == band and step[4] == "dither"], [(64, 1)])
+        # the first band is a curve band, so it holds longer after the start
+        self.assertEqual(steps[0], (14, 0, 0, blockfit.CURVE_START_CYCLES, "band"))
+        self.assertEqual(blockfit.dco_schedule()[0], (0, 0, 0, blockfit.STARTUP_CYCLES, "band"))
+
+    def test_curve_bands_hold_each_target_at_each_end(self):
+        low = np.array([[0.5e9 * 1.05 ** band for band in range(32)], [0.48e9 * 1.05 ** band for band in range(32)]])
+        high = 1.25 * low
+        bands = blockfit.curve_bands(low, high, (0.8e9, 1.2e9))
+        for end in range(2):
+            for target in (0.8e9, 1.2e9):
+                middle = [abs(target - (low[end][band] + high[end][band]) / 2) for band in range(32)]
+                self.assertIn(int(np.argmin(middle)), bands)
+        self.assertEqual(bands, sorted(set(bands)))
+        with self.assertRaises(ValueError):
+            blockfit.curve_bands(low, high, (3e9,))
 
     def test_missing_code_fails(self):
         steps, frequencies = curve_sweep(bank, 1.0)
-        index = steps.index((16, 96, 0, blockfit.CURVE_CYCLES, "curve"))
+        index = steps.index((CURVE_BAND, 96, 0, blockfit.CURVE_CYCLES, "curve"))
         with self.assertRaises(ValueError):
-            blockfit.fine_curve(steps[:index] + steps[index + 1:], frequencies[:index] + frequencies[index + 1:])
+            blockfit.fine_curve(steps[:index] + steps[index + 1:], frequencies[:index] + frequencies[index + 1:], CURVE_BAND)
+        with self.assertRaises(ValueError):
+            blockfit.fine_curve(steps, frequencies, CURVE_BAND + 1)
 
 
 class Bands(unittest.TestCase):
@@ -326,6 +357,11 @@ class CaldivEdge(unittest.TestCase):
         self.assertGreater(edge, 1.65e9)
         self.assertLess(edge, 1.85e9)
 
+    def test_glides_keep_the_step_under_30_ps(self):
+        for load, start in blockfit.GLIDE_START.items():
+            for way in blockfit.GLIDE_ENDS:
+                self.assertLess(blockfit.glide_span(way, start)[1], 30e-12)
+
     def test_window(self):
         self.assertEqual(blockfit.window(0.4e9, 2.1e9, "x", [1e9]), (0.4e9, 2.1e9))
         with self.assertRaises(ValueError):
@@ -348,30 +384,74 @@ class Tdc(unittest.TestCase):
         thresholds = (7.5 - np.arange(16) + self.offset) * self.step
         return (np.asarray(phase)[:, None] < thresholds[None, :]).astype(int)
 
-    def offset_sweep(self):
-        return (np.arange(11) * 0.9 - 4.5) * self.step + 0.01e-12
+    def search(self, bits_at=None):
+        """The first sweep and the rounds, on a line whose bits are read by bits_at."""
+        bits_at = bits_at or self.bits_at
+        phase = np.array([point for point, _ in blockfit.sweep_plan(self.step, False)]) + 0.01e-12
+        bits = bits_at(phase)
+        for wanted, aim in blockfit.ROUNDS:
+            points = np.array(blockfit.next_round(phase, bits, wanted, aim, self.step))
+            if points.size:
+                phase, bits = np.concatenate([phase, points]), np.concatenate([bits, bits_at(points)])
+        return phase, bits
 
-    def test_offset_known_answer(self):
-        phase = self.offset_sweep()
-        self.assertAlmostEqual(blockfit.mid_offset(phase, self.bits_at(phase), self.step), self.offset, delta=0.15)
+    def test_thresholds_known_answer(self):
+        phase, bits = self.search()
+        found = blockfit.search_thresholds(phase, bits)
+        truth = (7.5 - np.arange(16) + self.offset) * self.step
+        errors = np.abs(found - truth) / self.step
+        self.assertTrue(np.all(errors[list(blockfit.MIDDLE_BITS)] <= 0.0625 + 1e-9))
+        self.assertTrue(np.all(errors <= 0.125 + 1e-9))
+        self.assertAlmostEqual(blockfit.mid_offset(found, self.step), self.offset, delta=0.0625)
+        # 37 points, all sixteen halved once and the middle eight once more
+        self.assertEqual(phase.size, 37 + 16 + 8)
 
-    def test_offset_either_order_and_sign(self):
-        phase = self.offset_sweep()
-        forward = blockfit.mid_offset(phase, self.bits_at(phase), self.step)
-        backward = blockfit.mid_offset(phase[::-1], self.bits_at(phase)[::-1], self.step)
-        self.assertEqual(forward, backward)
+    def test_thresholds_of_a_wide_code(self):
+        # code 0 1.3 D wide: bits 0..7 late by 0.15 D, bits 8..15 early by 0.15 D
+        shift = np.where(np.arange(16) <= 7, 0.15, -0.15)
+        thresholds = (7.5 - np.arange(16) + shift) * self.step
+        phase, bits = self.search(lambda phase: (np.asarray(phase)[:, None] < thresholds[None, :]).astype(int))
+        found = blockfit.search_thresholds(phase, bits)
+        self.assertAlmostEqual((found[7] - found[8]) / self.step, 1.3, delta=0.125)
+        self.assertAlmostEqual(blockfit.mid_offset(found, self.step), 0.0, delta=0.0625)
+
+    def test_either_order_and_sign(self):
+        phase, bits = self.search()
+        forward = blockfit.search_thresholds(phase, bits)
+        backward = blockfit.search_thresholds(phase[::-1], bits[::-1])
+        np.testing.assert_array_equal(forward, backward)
         self.offset = -0.3
-        self.assertAlmostEqual(blockfit.mid_offset(phase, self.bits_at(phase), self.step), -0.3, delta=0.15)
+        phase, bits = self.search()
+        self.assertAlmostEqual(blockfit.mid_offset(blockfit.search_thresholds(phase, bits), self.step), -0.3, delta=0.0625)
 
     def test_swapped_bits_fail(self):
-        phase = self.offset_sweep()
+        phase, bits = self.search()
         with self.assertRaises(ValueError):
-            blockfit.mid_offset(phase, self.bits_at(phase)[:, ::-1], self.step)
+            blockfit.search_thresholds(phase, bits[:, ::-1])
+        with self.assertRaises(ValueError):
+            blockfit.mid_offset(((np.arange(16) - 7.5) * self.step).tolist(), self.step)
 
-    def test_sweep_short_of_the_middle_fails(self):
-        phase = self.offset_sweep() / 2
+    def test_sweep_short_of_a_bit_fails(self):
+        phase = np.array([point for point, _ in blockfit.sweep_plan(self.step, False)]) / 2
         with self.assertRaises(ValueError):
-            blockfit.mid_offset(phase, self.bits_at(phase), self.step)
+            blockfit.next_round(phase, self.bits_at(phase), range(16), 0.25, self.step)
+        with self.assertRaises(ValueError):
+            blockfit.search_thresholds(phase, self.bits_at(phase))
+
+    def test_round_merges_and_skips(self):
+        phase = np.array([-0.5, 0.0, 0.5, 1.0]) * self.step
+        bits = np.zeros((4, 16), int)
+        bits[:, :8] = 1
+        # bits 7 and 8 fall between 0 and 0.5 D (two thresholds in one bracket): one point serves both
+        bits[:2, 8] = 1
+        bits[:2, 9:] = 0
+        bits[2:, 7] = 0
+        with self.assertRaises(ValueError):
+            blockfit.next_round(phase, bits, range(16), 0.25, self.step)
+        points = blockfit.next_round(phase, bits, [7, 8], 0.25, self.step)
+        self.assertEqual(len(points), 1)
+        self.assertAlmostEqual(points[0], 0.25 * self.step)
+        self.assertEqual(blockfit.next_round(phase, bits, [7, 8], 0.5, self.step), [])
 
     def test_least_pulse(self):
         widths = np.array([19, 16.5, 14, 11.5]) * self.step
@@ -426,6 +506,70 @@ class Params(unittest.TestCase):
         params = {"refbuf_delay_s": [-2e-10, 2.5e-10], "tdc": {"step_s": [3e-11, 3e-11], "pulse_s": [5e-10, 5e-10]}}
         with self.assertRaises(ValueError):
             blockfit.check_params(params)
+
+
+class Mismatch(unittest.TestCase):
+    def kit(self, folder):
+        """A model library with a typical section, its mismatch twin that calls a shared one, and the corner's header."""
+        combined = pathlib.Path(folder) / "sky130A" / "libs.tech" / "combined"
+        (combined / "continuous").mkdir(parents=True)
+        (combined / "sky130.lib.spice").write_text(
+            ".lib tt\n.param MC_MM_SWITCH=0\n.include continuous/models.spice\n.endl\n"
+            ".lib tt_mm\n.param MC_MM_SWITCH=1\n* a comment\n.lib \"sky130.lib.spice\" shared\n.endl\n"
+            ".lib shared\n.include 'continuous/models.spice'\n.endl\n")
+        header = pathlib.Path(folder) / "header.spice"
+        header.write_text("* tt\n.param MC_MM_SWITCH=0\n.include /x/models.spice\n.option seed=1 method=trap\n"
+                          ".temp 27\n.param vdd=1.8\n")
+        return combined, header
+
+    def corner(self, folder, header, name="tt"):
+        corner = type("Corner", (), {})()
+        corner.name, corner.header, corner.folder = name, header, pathlib.Path(folder)
+        return corner
+
+    def test_header_of_a_sample(self):
+        with tempfile.TemporaryDirectory() as folder:
+            combined, header = self.kit(folder)
+            os.environ["PDK_ROOT"], saved = folder, os.environ.get("PDK_ROOT")
+            try:
+                text = blockfit.mismatch_header(self.corner(folder, header), 7).read_text().splitlines()
+            finally:
+                if saved is not None:
+                    os.environ["PDK_ROOT"] = saved
+            self.assertIn(".param MC_MM_SWITCH=1", text)
+            self.assertNotIn(".param MC_MM_SWITCH=0", text)
+            self.assertIn(f'.include "{combined / "continuous" / "models.spice"}"', text)
+            self.assertIn(".option seed=7 method=trap", text)
+            self.assertIn(".temp 27", text)
+            self.assertFalse(any("seed=1 " in line for line in text))
+
+    def test_no_section_or_seed_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            combined, header = self.kit(folder)
+            with self.assertRaises(ValueError):
+                blockfit.kit_section(combined / "sky130.lib.spice", "nokit_mm")
+            os.environ["PDK_ROOT"], saved = folder, os.environ.get("PDK_ROOT")
+            try:
+                with self.assertRaises(ValueError):
+                    blockfit.mismatch_header(self.corner(folder, header, "nokit"), 3)
+                header.write_text(".param MC_MM_SWITCH=0\n.temp 27\n")
+                with self.assertRaises(ValueError):
+                    blockfit.mismatch_header(self.corner(folder, header), 3)
+            finally:
+                if saved is not None:
+                    os.environ["PDK_ROOT"] = saved
+
+    def test_recorded_sample(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "record.json"
+            path.write_text('{"worst": {"seed": 4, "jitter_ps": 9.5}}')
+            self.assertEqual(blockfit.recorded_sample(path)[0], 4)
+            for text in ('{"worst": {"seed": 0}}', '{"worst": {"seed": "4"}}', '{"best": {}}', "not json"):
+                path.write_text(text)
+                with self.assertRaises(ValueError):
+                    blockfit.recorded_sample(path)
+            with self.assertRaises(ValueError):
+                blockfit.recorded_sample(pathlib.Path(folder) / "missing.json")
 
 
 if __name__ == "__main__":

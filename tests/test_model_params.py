@@ -7,6 +7,8 @@ import sys
 import tempfile
 import unittest
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model import params  # noqa: E402
@@ -43,9 +45,14 @@ class Check(unittest.TestCase):
             lambda d: d["noise"].__setitem__("ref_jitter_s", [1e-12, 1e-12]),
             lambda d: d["caldiv"].__setitem__("fmin_hz", [float("nan"), 0.2e9]),
             lambda d: d["divider"]["hi"].__setitem__("fmax_hz", [0.2e9, 0.2e9]),
-            lambda d: d["dco"]["fine_curve"][1].__setitem__(5, d["dco"]["fine_curve"][1][4] - 1e-3),
-            lambda d: d["dco"]["fine_curve"][0].__setitem__(-1, 0.98),
-            lambda d: d["dco"]["fine_curve"][0].__setitem__(7, float("inf")),
+            lambda d: d["dco"]["fine_curve"][1][0].__setitem__(5, d["dco"]["fine_curve"][1][0][4] - 1e-3),
+            lambda d: d["dco"]["fine_curve"][0][0].__setitem__(-1, 0.98),
+            lambda d: d["dco"]["fine_curve"][0][0].__setitem__(7, float("inf")),
+            lambda d: d["dco"].__setitem__("curve_bands", [16, 20]),
+            lambda d: d["dco"].__setitem__("curve_bands", [32]),
+            lambda d: d["dco"]["dither_lsb"].__setitem__(0, [1.0, 1.0]),
+            lambda d: d["tdc"]["thresholds_s"][1].__setitem__(3, d["tdc"]["thresholds_s"][1][2] + 1e-12),
+            lambda d: d["tdc"]["thresholds_s"][0].pop(),
             lambda d: d["dco"]["fine_codes"].__setitem__(-1, 126),
             lambda d: d["dco"].pop("fine_codes"),
             lambda d: d.__setitem__("temps", [125, -40]),
@@ -92,7 +99,7 @@ class FineCurve(unittest.TestCase):
     def test_band_frequency_on_the_curve(self):
         data = json.loads((CASES / "model_tt.json").read_text())
         data["dco"]["fine_codes"] = self.codes
-        data["dco"]["fine_curve"] = [self.curve, [0.0, 0.1, 0.2, 1.0]]
+        data["dco"]["fine_curve"] = [[self.curve], [[0.0, 0.1, 0.2, 1.0]]]
         f0 = data["dco"]["f_fine0_hz"][0][20]
         f127 = data["dco"]["f_fine127_hz"][0][20]
         self.assertAlmostEqual(params.band_frequency(data, 20, 16, -40), f0 + 0.17 * (f127 - f0), delta=1e-3)
@@ -118,6 +125,65 @@ class FineCurve(unittest.TestCase):
             with self.subTest(codes=codes, curve=curve):
                 with self.assertRaises(ValueError):
                     params.fine_shares(codes, curve)
+
+
+def two_bands(data):
+    """The set with a second curve band at 28 whose curve is straight and whose dither unit is 0.5."""
+    data = copy.deepcopy(data)
+    straight = [code / 127 for code in data["dco"]["fine_codes"]]
+    data["dco"]["curve_bands"] = [16, 28]
+    data["dco"]["fine_curve"] = [[ends[0], straight] for ends in data["dco"]["fine_curve"]]
+    data["dco"]["dither_lsb"] = [[ends[0], 0.5] for ends in data["dco"]["dither_lsb"]]
+    return data
+
+
+class Schema(unittest.TestCase):
+    def setUp(self):
+        self.good = json.loads((CASES / "model_tt.json").read_text())
+
+    def test_sets_before_the_curve_bands_and_thresholds_still_read(self):
+        old = copy.deepcopy(self.good)
+        del old["dco"]["curve_bands"], old["tdc"]["thresholds_s"]
+        old["dco"]["fine_curve"] = [ends[0] for ends in old["dco"]["fine_curve"]]
+        old["dco"]["dither_lsb"] = [ends[0] for ends in old["dco"]["dither_lsb"]]
+        new, read = params.check(self.good), params.check(old)
+        self.assertEqual(read["dco.curve_bands"], [16.0])
+        for name in new:
+            np.testing.assert_allclose(read[name], new[name], rtol=1e-5, err_msg=name)
+
+    def test_ideal_thresholds(self):
+        # bit k falls at (7.5 - k + offset) D: code 0 sits between bits 8 and 7, offset D late
+        found = params.ideal_thresholds(30e-12, 0.2)
+        self.assertAlmostEqual(found[7], 0.7 * 30e-12)
+        self.assertAlmostEqual(found[8], -0.3 * 30e-12)
+        self.assertAlmostEqual(found[0] - found[15], 15 * 30e-12)
+
+    def test_curves_between_bands(self):
+        data = two_bands(self.good)
+        values = params.check(data)
+        self.assertEqual(len(values["dco.fine_curve"]), 2 * 2 * 16)
+        middle = params.band_curve(data, 22, 0)
+        expected = [(a + b) / 2 for a, b in zip(data["dco"]["fine_curve"][0][0], data["dco"]["fine_curve"][0][1])]
+        np.testing.assert_allclose(middle, expected)
+        np.testing.assert_allclose(params.band_curve(data, 3, 1), data["dco"]["fine_curve"][1][0])
+        np.testing.assert_allclose(params.band_curve(data, 31, 1), data["dco"]["fine_curve"][1][1])
+        self.assertAlmostEqual(params.band_dither(data, 19, 0), 0.75 * 1.0 + 0.25 * 0.5)
+        self.assertAlmostEqual(params.band_dither(data, 29, 1), 0.5)
+        # on the straight curve band 28 at code 64 sits at 64/127 of its range
+        f0, f127 = data["dco"]["f_fine0_hz"][0][28], data["dco"]["f_fine127_hz"][0][28]
+        self.assertAlmostEqual(params.band_frequency(data, 28, 64, -40), f0 + 64 / 127 * (f127 - f0), delta=1e-3)
+
+    def test_one_sample_for_one_temperature(self):
+        sample = {"step_s": 31e-12, "offset_lsb": 0.1, "thresholds_s": params.ideal_thresholds(31e-12, 0.1), "seed": 4}
+        data = params.with_tdc(self.good, sample, 27)
+        values = params.check(data)
+        self.assertEqual(values["tdc.step_s"], [31e-12, 31e-12])
+        self.assertEqual(values["tdc.thresholds_s"][:16], values["tdc.thresholds_s"][16:])
+        low, high = self.good["tdc"]["pulse_s"]
+        self.assertAlmostEqual(values["tdc.pulse_s"][0], low + (high - low) * 67 / 165)
+        self.assertEqual(self.good["tdc"]["step_s"], json.loads((CASES / "model_tt.json").read_text())["tdc"]["step_s"])
+        with self.assertRaises(ValueError):
+            params.with_tdc(self.good, {"step_s": 31e-12}, 27)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from model import measure, run  # noqa: E402
+from model import measure, response, run  # noqa: E402
 from model.measure import ModelRunError  # noqa: E402
 
 FIT = {"f_at_hz": 1.1985e9, "code_at": 66, "kf_hz": 1.72e6, "band": 24, "fine_preset": 66.872, "ndiv": 24,
@@ -94,18 +94,41 @@ class StepPairInputs(unittest.TestCase):
         self.assertEqual(params["tdc"]["step_s"], [30.4e-12, 30.4e-12])
 
 
-class Tones(unittest.TestCase):
-    def test_file_and_modulation_agree(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = run.write_tones(folder, 30e-12)
-            bins, amplitudes, phases = run.read_tones(path)
-            applied = run.modulation(path, run.PM_RECORD)
-        self.assertEqual(tuple(bins.astype(int)), run.PM_BINS)
-        np.testing.assert_allclose(amplitudes, run.PM_STEPS * 30e-12, rtol=1e-5)
-        spectrum = np.abs(np.fft.rfft(applied)) * 2 / run.PM_RECORD
-        np.testing.assert_allclose(spectrum[list(run.PM_BINS)], run.PM_STEPS * 30e-12, rtol=1e-4)
-        # Schroeder phases keep the peak within about three times the rms
-        self.assertLess(np.max(np.abs(applied)) / np.std(applied), 3.2)
+class Scatter(unittest.TestCase):
+    def test_least_median_worst_in_either_order(self):
+        entries = [{"ramp_phase_ps": value, "seed": seed} for seed, value in enumerate((40.0, 125.0, 52.0), start=1)]
+        for order in (entries, entries[::-1]):
+            found = run.scatter(order, "ramp_phase_ps")
+            self.assertEqual((found["least"], found["median"]), (40.0, 52.0))
+            self.assertEqual(found["worst"]["seed"], 2)
+        with self.assertRaises(ValueError):
+            run.scatter([], "ramp_phase_ps")
+
+
+class ResponseEntry(Folder):
+    def lines(self, codes, locks):
+        lines = ["run auto ndiv 24 seed 1 noise 1 temp 27.00", "mark pm 0 0.0",
+                 "gain pm 0.0895 0.0022 1.77e6 1.2e9 3.03e-11 27.000"]
+        lines += [f"c {k} {20.0 * k:.6f} {20.0 * k + 0.3:.6f} 1.0 {code} {lock} 0 0 24 0 66 1 LOCKED 27.000"
+                  for k, (code, lock) in enumerate(zip(codes, locks))]
+        return lines + [f"mark pm_end {len(codes)} 1.0", "end"]
+
+    def test_saturated_code_or_lock_low_fails(self):
+        cycles = response.RECORD * response.RECORDS
+        for index, (code, lock) in enumerate(((8, 1), (-8, 1), (0, 0))):
+            codes, locks = [0] * cycles, [1] * cycles
+            codes[100 + index], locks[100 + index] = code, lock
+            entry = run.response_entry(self.write("\n".join(self.lines(codes, locks)) + "\n"), None)
+            with self.subTest(code=code, lock=lock):
+                self.assertIn("failed", entry)
+                self.assertNotIn("response", entry)
+                self.assertEqual((entry["saturated_codes"], entry["lock_low_cycles"]), (int(lock == 1), int(lock == 0)))
+        # the gain line at the modulation's start against the design gain
+        self.assertAlmostEqual(entry["gain_ratio"], 0.0895 * 1.77e6 * 20e-9 / (1.2e9 * 3.03e-11) / run.DESIGN_GAIN, places=9)
+
+    def test_short_window_fails(self):
+        with self.assertRaises(ModelRunError):
+            run.response_entry(self.write("\n".join(self.lines([0] * 100, [1] * 100)) + "\n"), None)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ import unittest
 
 import numpy as np
 
+from benches import noise
 from model import noise_budget as nb
 
 LOOP = {"ndiv": 24, "kp": 11 / 128, "ki": 141 / 65536, "kf_hz": 1.7e6, "tdc_step_s": 30e-12, "delay_cycles": 1.5}
@@ -19,6 +20,7 @@ def type_one(a):
 
 def params(c=1e-17, k=1e3, unit=1.0, reference=0.5e-12, thermal=0.3e-12):
     return {"temps": [-40, 125], "dco": {"dither_lsb": [unit, unit]},
+            "tdc": {"step_s": [30e-12, 30e-12], "offset_lsb": [0.2, -0.1]},
             "noise": {"dco_white_c_s": [c, 2 * c], "dco_flicker_hz3": [k, k], "ref_jitter_s": reference,
                       "tdc_jitter_s": thermal}}
 
@@ -102,6 +104,21 @@ class Budget(unittest.TestCase):
         rss = math.sqrt(sum(terms[name] ** 2 for name in nb.TERMS))
         self.assertAlmostEqual(terms["total"], rss, places=9)
 
+    def test_quantisation_from_the_centre_bin(self):
+        # code 0 lies between the thresholds of bits 8 and 7; a 40 ps wide one at the hot end alone
+        wide = params()
+        wide["tdc"]["thresholds_s"] = [[(7.5 - k) * 30e-12 for k in range(16)],
+                                       [(7.5 - k) * 30e-12 + (5e-12 if k <= 7 else -5e-12) for k in range(16)]]
+        self.assertAlmostEqual(nb.budget(wide, dict(LOOP, temp_c=-40))["tdc_quantisation"], 30 / math.sqrt(12), places=9)
+        self.assertAlmostEqual(nb.budget(wide, dict(LOOP, temp_c=125))["tdc_quantisation"], 40 / math.sqrt(12), places=9)
+        swapped = params()
+        swapped["tdc"]["thresholds_s"] = [[(k - 7.5) * 30e-12 for k in range(16)]] * 2
+        with self.assertRaises(ValueError):
+            nb.budget(swapped, LOOP)
+        del swapped["tdc"]
+        with self.assertRaises(ValueError):
+            nb.budget(swapped, LOOP)
+
     def test_worse_end_is_kept_in_either_order(self):
         forward = params()
         backward = params()
@@ -138,30 +155,30 @@ class Sensitivity(unittest.TestCase):
 
     def test_known_kick_response(self):
         base = 1e-9 + np.arange(120) * 0.833e-9
-        plan = nb.kick_plan(base)
+        plan = noise.kick_plan(base)
         truth = [0.5e-12 * math.sin(2 * math.pi * phase) * (1 + node) for node, _, phase, _ in plan]
         plus, minus = self.edges([(cycle, value) for (_, _, _, cycle), value in zip(plan, truth)], grid=0.2e-12)
-        responses = nb.kick_responses(plan, plus, minus)
-        np.testing.assert_allclose([value * nb.KICK_CHARGE for _, _, value in responses], truth, atol=1e-18)
-        h = nb.sensitivity(responses, 1, np.array([0.25, 0.75]))
-        np.testing.assert_allclose(h * nb.KICK_CHARGE, [1e-12, -1e-12], rtol=0.05)
+        responses = noise.kick_responses(plan, plus, minus)
+        np.testing.assert_allclose([value * noise.KICK_CHARGE for _, _, value in responses], truth, atol=1e-18)
+        h = noise.sensitivity(responses, 1, np.array([0.25, 0.75]))
+        np.testing.assert_allclose(h * noise.KICK_CHARGE, [1e-12, -1e-12], rtol=0.05)
 
     def test_too_few_edges_fails(self):
         with self.assertRaises(ValueError):
-            nb.kick_plan(1e-9 + np.arange(40) * 0.833e-9)
+            noise.kick_plan(1e-9 + np.arange(40) * 0.833e-9)
 
     def test_runaway_kick_fails(self):
         base = 1e-9 + np.arange(120) * 0.833e-9
-        plan = nb.kick_plan(base)
+        plan = noise.kick_plan(base)
         plus, minus = self.edges([(plan[3][3], 0.4e-9)])
         with self.assertRaises(ValueError):
-            nb.kick_responses(plan, plus, minus)
+            noise.kick_responses(plan, plus, minus)
 
     def test_runs_cut_short_fail(self):
         base = 1e-9 + np.arange(120) * 0.833e-9
-        plan = nb.kick_plan(base)
+        plan = noise.kick_plan(base)
         with self.assertRaises(ValueError):
-            nb.kick_responses(plan, base[:60], base[:60])
+            noise.kick_responses(plan, base[:60], base[:60])
 
 
 class DcoNoise(unittest.TestCase):
@@ -200,7 +217,7 @@ class DeviceNoise(unittest.TestCase):
             path = os.path.join(folder, "noise.txt")
             with open(path, "w") as stream:
                 stream.write(text)
-            found = nb.read_device_noise(path)
+            found = noise.read_device_noise(path)
         white, flicker = found["m.xa.xm1.msky130_fd_pr__pfet_01v8"]
         self.assertAlmostEqual(flicker, 4e-24)
         self.assertAlmostEqual(white, 5e-24)
@@ -214,7 +231,7 @@ class DeviceNoise(unittest.TestCase):
             with open(path, "w") as stream:
                 stream.write(text)
             unreadable = set()
-            found = nb.read_device_noise(path, unreadable)
+            found = noise.read_device_noise(path, unreadable)
         self.assertEqual(unreadable, {"m.xa.xm3.msky130_fd_pr__nfet_01v8.id"})
         self.assertAlmostEqual(found["m.xa.xm3.msky130_fd_pr__nfet_01v8"][1], 7.3e-18 ** 2)
 
@@ -224,13 +241,13 @@ class DeviceNoise(unittest.TestCase):
             with open(path, "w") as stream:
                 stream.write("onoise.m.xa.xm1.msky130_fd_pr__pfet_01v8 = nan\n")
             with self.assertRaises(ValueError):
-                nb.read_device_noise(path)
+                noise.read_device_noise(path)
             with open(path, "w") as stream:
                 stream.write("nothing here\n")
             with self.assertRaises(ValueError):
-                nb.read_device_noise(path)
+                noise.read_device_noise(path)
             with self.assertRaises(ValueError):
-                nb.read_device_noise(os.path.join(folder, "missing.txt"))
+                noise.read_device_noise(os.path.join(folder, "missing.txt"))
 
     def test_stage_jitter(self):
         # sqrt(S t / 2) / I
@@ -248,6 +265,9 @@ class Codes(unittest.TestCase):
         found = {"dco": {"f_fine0_hz": [low, low], "f_fine127_hz": [high, high], "fine_codes": codes,
                          "fine_curve": [curve, curve]}}
         band, fine = nb.choose_code(found, 0)
+        # the same curve given at two curve bands
+        found["dco"].update(curve_bands=[3, 30], fine_curve=[[curve, curve]] * 2, dither_lsb=[[1.0, 1.0]] * 2)
+        self.assertEqual(nb.choose_code(found, 0), (band, fine))
         self.assertTrue(low[band] <= 1.2e9 <= high[band])
         share = (1.2e9 - low[band]) / (high[band] - low[band])
         self.assertLessEqual(abs(fine / 127 - share), 0.5 / 127 + 1e-12)
@@ -265,7 +285,12 @@ class Codes(unittest.TestCase):
         band = 13
         target = low[band] + 0.6 * (high[band] - low[band])
         self.assertEqual(nb.choose_code(found, 0, target=target), (band, 51))
-        found["dco"]["fine_curve"] = [[0.0, 1.2, 1.0]] * 2
+        # band 13 lies halfway between curve bands 11 and 15, so its curve is their mean, 0.375 at
+        # code 32 and 0.625 at 64: the share 0.6 sits at 32 + 0.225 / 0.25 * 32 = 60.8
+        found["dco"].update(curve_bands=[11, 15], fine_codes=[0, 32, 64, 127],
+                            fine_curve=[[[0.0, 0.25, 0.5, 1.0], [0.0, 0.5, 0.75, 1.0]]] * 2)
+        self.assertEqual(nb.choose_code(found, 0, target=target), (band, 61))
+        found["dco"].update(curve_bands=[16], fine_codes=[0, 32, 127], fine_curve=[[[0.0, 1.2, 1.0]]] * 2)
         with self.assertRaises(ValueError):
             nb.choose_code(found, 0, target=target)
 
