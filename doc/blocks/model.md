@@ -20,6 +20,7 @@ the logic bench and the step pair of the loop bench.
 | `model/pll_model_tb.sv` | testbench top: reference, register bus, runs, per-cycle log |
 | `model/params.py` | checks a parameter set and writes the flat file the model reads |
 | `model/measure.py` | figures from the run logs |
+| `model/response.py` | tone sets sized from the loop's error transfer, and the bandwidth and peaking of averaged responses |
 | `model/run.py` | `build`, `figures`, `step_pair` and the command line |
 | `model/plot_cold_start.py` | the cold-start plot |
 
@@ -30,34 +31,42 @@ both ends of the range, and the model interpolates linearly in between,
 `p(T) = p_lo + (p_hi - p_lo) (T - T_lo) / (T_hi - T_lo)`. The testbench moves
 T at every reference edge during a ramp.
 
-**DCO.** The bank bits give `band = 31 - units`. With `s(fine)` the fine
-curve and `u` the number of dither units on,
+**DCO.** The bank bits give `band = 31 - units`. With `s_b(fine)` the fine
+curve of band b and `u` the number of dither units on,
 
-    f = f0[band] + (f127[band] - f0[band]) (s(fine) + d u / 127)
+    f = f0[b] + (f127[b] - f0[b]) (s_b(fine) + d_b u / 127)
 
-where `f0` and `f127` are the band tables at fine 0 and 127 and `d` is one
-dither unit in mean fine LSBs. The curve is the share of f(127) - f(0) that the
-DCO bench reads at codes 0, 15, 16, 31, 32 and so on up to 112 and 127, and the
-model draws straight lines between those codes. Each run of 16 codes that share
-their upper three bits is then a line, and the step across each carry between
-the runs (15/16, 31/32 and so on) is the measured one. We read the curve rather
-than one weight a bit because the bank's frequency is a nonlinear function of
-the total drive of the bits that are on, so a sum of single-bit steps puts a
-false step of several LSB at the major carries (see the failure note on the fine
-superposition). The ring keeps the absolute time of its next edge in
-a real and adds half a period at each edge, so the 1 fs rounding of each delay
-never accumulates (at 1.2 GHz the error stays below 1 fs). A code change acts
-at the next half period (under 0.42 ns at 1.2 GHz). White FM adds
-`sqrt(c h) n` to each half period h (n a unit Gaussian), which gives an rms
-period jitter of `sqrt(c t)` over a time t. The 1/f^3 phase noise
-`S_phi = k / f^3` at 1.2 GHz is a fractional frequency noise `S_y = k / (1.2 GHz^2 f)`,
-made from 13 first-order sections with poles three to a decade from 1 kHz to
-10 MHz, each of variance `k ln(10^(1/3)) / 1.2 GHz^2` and updated every 16
-cycles. Below 1 kHz the flicker is flat, which the loop suppresses anyway.
-A free-running DCO with the tt noise terms of `tests/cases/model_tt.json`
-(1.42 GHz, 100,000 edges of the divided output) gave a phase noise within
-2 dB of `2 c f0^2 / f^2 + k (f0 / 1.2 GHz)^2 / f^3` (as S_phi) from 10 kHz to
-10 MHz.
+where `f0` and `f127` are the band tables at fine 0 and 127 and `d_b` is one
+dither unit of band b in mean fine LSBs of that band. The curve is the share of
+f(127) - f(0) that the DCO bench reads at codes 0, 15, 16, 31, 32 and so on up
+to 112 and 127, and the model draws straight lines between those codes. Each
+run of 16 codes that share their upper three bits is then a line, and the step
+across each carry between the runs (15/16, 31/32 and so on) is the measured one.
+We read the curve rather than one weight a bit because the bank's frequency is a
+nonlinear function of the total drive of the bits that are on, so a sum of
+single-bit steps puts a false step of several LSB at the major carries (see the
+failure note on the fine superposition).
+
+The curve and the dither unit are measured at the curve bands, the bands that
+band search picks for 0.8, 1.0 and 1.2 GHz at each temperature end, so at both
+ends of every ramp. A band between two curve bands takes the straight line
+between their curves (and dither units), and a band outside them the nearest.
+At tt these were bands 14, 21, 25 and 26, for example: a ramp at N = 24 that
+moves from band 26 to 25 runs on measured curves all the way.
+
+The ring keeps the absolute time of its next edge in a real and adds half a
+period at each edge, so the 1 fs rounding of each delay never accumulates (at
+1.2 GHz the error stays below 1 fs). A code change acts at the next half period
+(under 0.42 ns at 1.2 GHz). White FM adds `sqrt(c h) n` to each half period h
+(n a unit Gaussian), which gives an rms period jitter of `sqrt(c t)` over a
+time t. The 1/f^3 phase noise `S_phi = k / f^3` at 1.2 GHz is a fractional
+frequency noise `S_y = k / (1.2 GHz^2 f)`, made from 13 first-order sections
+with poles three to a decade from 1 kHz to 10 MHz, each of variance
+`k ln(10^(1/3)) / 1.2 GHz^2` and updated every 16 cycles. Below 1 kHz the
+flicker is flat, which the loop suppresses anyway. A free-running DCO with the
+tt noise terms of `tests/cases/model_tt.json` (1.42 GHz, 100,000 edges of the
+divided output) gave a phase noise within 2 dB of
+`2 c f0^2 / f^2 + k (f0 / 1.2 GHz)^2 / f^3` (as S_phi) from 10 kHz to 10 MHz.
 
 **Reference buffer.** The pad edge reaches the TDC's stop input and the
 logic's clock after the measured delay, plus the reference's white jitter on
@@ -75,16 +84,19 @@ div_rst is high the counters hold, and the first divider edge comes N cycles
 after the release. The output has no delay of its own, which only moves the
 locked phase.
 
-**TDC.** The line is sampled 8D after the stop edge, so tap k reads the level
-that div_clk had `(k + 1/2 - offset) D` before that instant. With
-`e = t_div - t_stop` this gives `c = clamp(round(offset - e/D), -8, 8)` for an
-edge inside the line, and a divider pulse that has passed the whole line reads
-as no edge at all, as in the circuit. A pulse shorter than `pulse_s` is not
-resolved. The arbiter reads early when a divider edge came between the
-previous falling stop edge and 5D after this rising one (the TDC bench puts
-the flip at about 150 ps, 5D at tt). The thermal jitter of the line and the
-divider shifts every divider edge of one sample by one Gaussian draw. q and
-late change 1.5 ns after the stop edge.
+**TDC.** Bit k of the line reads high when div_clk was high at the stop edge
+plus the bit's threshold `T_k`, the phase error at the TDC's ports at which the
+TDC bench's bit falls. On a line whose every step is D this is
+`T_k = (7.5 - k + offset) D`, which gives `c = clamp(round(offset - e/D), -8, 8)`
+for `e = t_div - t_stop`. The model takes the sixteen measured thresholds
+instead, so code 0 is as wide as the circuit makes it (`T_7 - T_8`, 1.00 to 1.3
+D with mismatch) and every other code too. A divider pulse that has passed the
+whole line reads as no edge at all, as in the circuit. A pulse shorter than
+`pulse_s` is not resolved. The arbiter reads early when a divider edge came
+between the previous falling stop edge and 5D after this rising one (the TDC
+bench puts the flip at about 150 ps, 5D at tt). The thermal jitter of the line
+and the divider shifts every divider edge of one sample by one Gaussian draw. q
+and late change 1.5 ns after the stop edge.
 
 ## Parameters
 
@@ -100,15 +112,22 @@ monotonic.
 | `temps` | the two temperature ends (C) | |
 | `refbuf_delay_s` | pad to TDC stop | reference buffer with the TDC as load |
 | `dco.f_fine0_hz`, `dco.f_fine127_hz` | 32 bands at fine 0 and 127 | DCO bench |
+| `dco.curve_bands` | the bands where the fine curve and the dither unit are read | |
 | `dco.fine_codes` | the 16 codes where the fine curve is read | |
-| `dco.fine_curve` | share of f(127) - f(0) at each of those codes, at band 16; rises from 0 to 1 | DCO bench |
-| `dco.dither_lsb` | one dither unit in fine LSBs | DCO bench |
+| `dco.fine_curve` | share of f(127) - f(0) at each of those codes, a curve for each curve band at each end; rises from 0 to 1 | DCO bench |
+| `dco.dither_lsb` | one dither unit in fine LSBs, for each curve band at each end | DCO bench |
 | `caldiv.fmin_hz`, `fmax_hz` | range where the /8 counts right | caldiv bench |
 | `divider.hi`, `divider.lo` | input window of the prescaler with R_hi and R_lo | divider bench |
 | `tdc.step_s`, `offset_lsb`, `pulse_s` | D, mid-code offset, least pulse the line resolves | TDC bench |
+| `tdc.thresholds_s` | the phase error at which each of the 16 bits falls, bit 0 the latest | TDC bench |
+| `tdc_mismatch` | at tt, the thresholds, D and offset of the mismatch sample recorded as worst for the jitter, at 27 C | TDC bench on that sample |
 | `noise.dco_white_c_s` | white FM constant c | noise budget |
 | `noise.dco_flicker_hz3` | k of `S_phi = k / f^3` at 1.2 GHz | noise budget |
 | `noise.ref_jitter_s`, `tdc_jitter_s` | rms jitter of a reference edge and of a TDC sample | noise budget |
+
+A set written before the curve bands and the thresholds (one curve and one
+dither unit an end, read at band 16, and no thresholds) still reads: it is taken
+as one curve band, 16, and as a line whose every step is D.
 
 The model corners in `tests/cases/` come from `tests/cases/model_cases.py`,
 which types in the figures that the block notes record for the schematic
@@ -116,8 +135,8 @@ runs: each end of the DCO table (band 0 at fine 0, band 31 at fine 127) with
 the band period linear in the band code between them, as equal capacitor
 units give; the fine range from the measured fine step near 1.2 GHz; the fine
 curve of the model bench's DCO sweep at tt (band 16, each temperature end) at
-every corner; D at the corner's own temperature and scaled by the ring's drift
-at the other end; the divider windows of the divider bench. The reference
+every corner, as the one curve band; D at the corner's own temperature and
+scaled by the ring's drift at the other end, with every step D; the divider windows of the divider bench. The reference
 buffer delay is an estimate and the noise terms are the architecture's design
 targets (white FM for -95 dBc/Hz at 1 MHz, a 1/f^3 corner at 300 kHz, 0.5 ps on
 a reference edge and 1 ps on a TDC sample), not measurements. Each file says so
@@ -200,46 +219,80 @@ temperature. Marks in the log divide it into the parts below.
 |---|---|
 | cold start (`mode=auto`) | reset released with the reference running, then CTRL = 0, NDIV = N, CTRL = enable and track, through the register bus; waits for LOCK at most 5000 cycles |
 | jitter | 32768 cycles in lock with every noise source on |
-| phase modulation | the reference pad moved by 21 tones at prime bins of a 2048-cycle record (0.12 to 4 MHz), each 0.6 D, Schroeder phases, for 16 records |
+| phase modulation | the reference pad moved by 21 tones at prime bins of a 2048-cycle record (0.12 to 4 MHz), sized from the loop's error transfer (below), for 5 records |
 | ramp | -40 to 125 C and back (or the other way), 1 ms a leg, after a cold start at the first temperature |
+| ramp, then phase modulation (`ramp_first=1`) | a cold start at one end, one 1 ms leg to the other end, 200 cycles to settle there, then the phase modulation |
 | step (`mode=step`) | the linear DCO of the loop bench's fit, manual mode with presets, the TDC held at code 0 and then the reference held low; a second run places the reference against the divider edges found by the first |
 | kick | a reference phase jump in lock, then a wait for the relock |
 | GAIN_CAL offset | a DCO frequency offset from GAIN_CAL's first cycle |
 
-`figures(params, folder, seed)` runs the cold start at N = 16, 20 and 24 at
-the corner's temperature (tt 27 C, ss 125 C, ff -40 C), each followed by its
-jitter record and its phase modulation, and the four ramps at N = 16 and 24
-from each end, three runs at a time. It returns the worst of each figure and a
-`details` entry per run. `step_pair(fit, folder)` returns the phase errors of
-the two step runs. From the command line:
+`figures(params, folder, jitter_params)` runs, two at a time (one thread each):
+
+| runs | N | seeds | what they give |
+|---|---|---|---|
+| ramps from -40 C and from 125 C | 16, 24 | 1 to 10 | `ramp_phase_ps`, `ramp_lol_events` |
+| cold start at the corner's temperature (tt 27 C, ss 125 C, ff -40 C), then the phase modulation | 16, 20, 24 | 1 to 4 | the response after the cold start |
+| a ramp from each end to the other, then the phase modulation | 16, 20, 24 | 1 to 4 | the response at both ends of a ramp |
+| cold start at the corner's temperature, then the jitter record | 16, 20, 24 | 1 to 3 | `jitter_ps` |
+
+That is 85 runs a corner, and every one starts cold, so `lock_time_us` and
+`gaincal_ratio` are the worst over all of them, at the corner's temperature and
+at both ends. `jitter_params`, when given, serves the jitter runs (at tt, the
+TDC of the recorded mismatch sample). It returns the worst of each figure and
+the entries of every run, which the model bench prints as the scatter: least,
+median and worst with its seed, N and start. `step_pair(fit, folder)` returns
+the phase errors of the two step runs. From the command line:
 
     python3 model/run.py figures tests/cases/model_tt.json build/model/tt
     python3 model/run.py step FIT.json build/model/step
 
-`build(folder)` keeps one build for each set of sources in `build/model_builds`,
-named by a digest of the Verilator options and every source file, and a lock
-lets one process build while the others wait. The three corners of the model
-bench, the logic bench and the loop bench's step pair then share one build,
-which costs about two CPU minutes. The run folder gets `model_build.txt` with
-the path of the binary it used.
+`build(folder)` runs `make build/model/pll_model`, which Verilates the model
+and the logic (`-O2`) when a source is newer than the binary, and returns the
+binary's path. `make test` builds it before the sign-off, so the corners that
+start together find it up to date, and a file lock keeps two callers from
+building at once all the same. A failed build raises and fails the bench. The
+run folder gets `model_build.txt` with the path of the binary it used.
 
 ## Measurements
 
 | figure | how |
 |---|---|
 | `lock_time_us` | reset release to the first cycle with LOCK high, worst N |
-| `bw_mhz`, `peaking_db` | response = DFT of the divider phase (against the unmodulated reference grid) over DFT of the applied modulation, at the tone bins, summed over records 2 to 16; the -3 dB point interpolated in log frequency where the response first falls through -3 dB, peaking the largest gain; the bandwidth of the three N nearest its limits (by ratio), the largest peaking |
-| `jitter_ps` | divider edge against the reference grid, detrended, Hann-windowed, one-sided spectrum summed from 10 kHz to 25 MHz, worst N |
-| `ramp_phase_ps` | largest divider-minus-reference error over the ramps; a cycle without a divider edge within half a period counts as 10 ns |
+| `bw_mhz`, `peaking_db` | response = DFT of the divider phase (against the unmodulated reference grid) over DFT of the applied modulation, at the tone bins, summed over records 2 to 5 of each run and averaged (complex) over the four realisations of a place; the -3 dB point interpolated in log frequency where the response first falls through -3 dB, peaking the largest gain; of the nine places (three N, after the cold start and at both ends of a ramp) the bandwidth nearest its limits (by ratio), and the largest peaking |
+| `jitter_ps` | divider edge against the reference grid, detrended, Hann-windowed, one-sided spectrum summed from 10 kHz to 25 MHz, worst of N and seeds |
+| `ramp_phase_ps` | largest divider-minus-reference error over the 40 ramps; a cycle without a divider edge within half a period counts as 10 ns |
 | `ramp_lol_events` | cycles where LOCK fell or LOL rose, summed over the ramps |
 | `gaincal_ratio` | `Kp Kf T / (f0 D)` over 0.085, with Kp as the filter holds it at lock and Kf, f0 and D the model's own at the locked word and temperature; the one farthest from 1 |
 
 Kf is the mean slope over one LSB either side of the locked fine word, with
 the fraction on the dither. Each measurement has tests in
-`tests/test_model_*.py`. As a check of the method, a manual-mode run at tt,
-N = 24, with the reset gains and no noise gave 1.03 MHz and 1.80 dB, and the
-sampled-loop H(z) with the same gain (a = 0.081) and a latency of 1.83 cycles
-gives 1.02 MHz and 1.80 dB.
+`tests/test_model_*.py`.
+
+**Tones.** The TDC reads the modulation through the error transfer
+`1 / (1 + L)`, which passes the tones above the bandwidth whole and peaks a
+little above 1 there. 21 tones of 0.6 D each were 1.94 D rms and reached 5.8 D
+peak at the TDC, which saturated it at ff. Each realisation now has its own
+phases, drawn from its seed and then lowered in crest by clipping rounds on the
+error at the design gain, and all its tones one amplitude, chosen so that the
+error stays within 3.5 D at every loop gain from 0.5 to 1.7 times the design's
+and every latency from 1.1 to 2 cycles. That leaves half a step to the
+quantiser inside +-4 D, and the tones come out at 0.38 to 0.42 D. The response
+measurement fails on any saturated code or any cycle with LOCK low in its
+window, and the bench prints the saturated codes, the cycles out of lock and the
+largest code of every response run.
+
+The records of one run repeat almost exactly, because the loop's noise is a
+small part of D, so the quantiser's distortion lands on the same bins in every
+record and more records of one tone set do not average it out. With one fixed
+set of Schroeder phases at tt, N = 16, four seeds gave a peaking of 1.97 to
+2.12 dB, and 48 records in place of 16 did not narrow it. Four realisations with
+their own phases, averaged, agreed within 1 % in bandwidth and 0.03 dB in
+peaking between two groups of four (tt, N = 16). The bandwidth also depends on
+the tones' size, because the quantiser is not linear: at tt, N = 20, after a
+cold start, tone sets sized for 2, 3.5 and 5 D gave 1.29, 1.18 and 1.13 MHz,
+and at N = 24 after a ramp from 125 to -40 C 2.13, 1.77 and 1.62 MHz, against
+0.94, 0.97 and 0.99 MHz at N = 24 after a cold start. The bench uses 3.5 D, the
+largest size that keeps inside +-4 D.
 
 ## Logic bench
 

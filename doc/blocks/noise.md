@@ -4,8 +4,10 @@ The loop model runs on parameters that we measure on transistors at the corner,
 at both ends of the temperature range, and on a noise block that we estimate from
 simulated sensitivities and device noise. `benches/blockfit.py` makes the first
 (`measure(corner)`, written to `model_params.json` in the run folder) and
-`model/noise_budget.py` the second (`noise_params(corner)`), and its
-`budget(params, loop)` adds up the jitter by source. Every jitter and phase noise
+`benches/noise.py` the second (`noise_params(corner)`, the charge kicks, the
+`.noise` runs and the edge noise). `model/noise_budget.py` holds the equations:
+the DCO's c and k from the sensitivities and the device noise, a stage's edge
+jitter, and `budget(params, loop)`, which adds up the jitter by source. Every jitter and phase noise
 figure here is an estimate of that kind, because ngspice has no periodic noise
 analysis and its devices are silent in transient. None is a measured random
 jitter.
@@ -19,12 +21,14 @@ time, one thread each.
 | parameter | how it is measured |
 |---|---|
 | `dco.f_fine0_hz`, `f_fine127_hz` | every band at fine 0 and 127 in one run, four ring cycles a code |
-| `dco.fine_codes`, `fine_curve` | band 16 at fine 0, 15, 16, 31, 32 and so on up to 112 and 127, as shares of f(127) - f(0) |
-| `dco.dither_lsb` | the three dither units at fine 64, one unit over the band's mean LSB (f127 - f0) / 127 |
+| `dco.curve_bands` | the bands that band search picks for 0.8, 1.0 and 1.2 GHz at each temperature end, by the band tables |
+| `dco.fine_codes`, `fine_curve` | each curve band at fine 0, 15, 16, 31, 32 and so on up to 112 and 127, as shares of f(127) - f(0) |
+| `dco.dither_lsb` | the three dither units at fine 64 of each curve band, one unit over the band's mean LSB (f127 - f0) / 127 |
 | `divider.hi`, `divider.lo` | prescaler window of each load from glides at N = 23 |
 | `caldiv` | window of the /8 from the same glides |
 | `tdc.step_s` | tap 1 to tap 13 crossing mid supply, over 12, as the TDC bench takes it |
-| `tdc.offset_lsb` | mean of the middle eight bit thresholds over the step, from a sweep across mid code |
+| `tdc.thresholds_s` | the phase error at which each bit falls, from a search of every threshold |
+| `tdc.offset_lsb` | mean of the middle eight bit thresholds over the step |
 | `tdc.pulse_s` | least div_clk high time that reads like a long pulse, 7 steps early |
 | `refbuf_delay_s` | start of the 100 ps source edge to ref_clk at mid supply, with the TDC as load |
 
@@ -42,8 +46,12 @@ takes about two cycles to settle after a large code change and the caldiv's firs
 flop makes odd and even periods differ by up to 0.2 %. On a run at tt, -40 C,
 bands 0 to 5 from four-cycle steps agreed with twelve-cycle steps within 4e-5.
 
-The fine curve comes from steps taken between band 16's own two band steps (see
-the failure note on the weight tail). The code rises from 0 through 15, 16, 31, 32
+The band tables come from a first sweep of every band at fine 0 and 127. The
+curve bands are chosen from those tables, and a second sweep walks the same snake
+from the lowest curve band to the highest, one bank step at a time, and reads
+each curve band's curve between its own two band steps (see the failure note on
+the weight tail). The first band of that sweep holds 16 cycles after the start.
+At each curve band the code rises (or falls, on every other band) through 0, 15, 16, 31, 32
 and so on to 112 and 127, with the three dither units switched on at 64, six
 cycles a code, measured over the last two. Rising through the codes keeps every
 step of the bank small, and on a run at tt, 27 C, band 14, codes 60 to 67 read the
@@ -55,7 +63,8 @@ f(code) - f(0) over f(127) - f(0), so the curve runs from 0 to 1 and holds both 
 bend of the bank (the step falls by 1.4 to 1.5x from end to end at tt) and the steps
 across the carries into the upper three bits. We read f(code) itself because the
 bank's frequency is not a sum of single-bit steps (see the failure note on the fine
-superposition). The 17 curve steps take 102 of the sweep's 366 ring cycles.
+superposition). Each curve band takes 17 steps and 110 ring cycles, against 193
+cycles for the whole first sweep.
 
 The kit buffers on the DCO pins matter to the fine bank. At tt, 27 C, band 14,
 the step from 63 to 64 reads 1.30 MHz through the buffers and 1.32 MHz in the
@@ -96,18 +105,35 @@ the narrower of the two loads' runs.
 1 pF pad and the reference buffer on stop, with the logic's 20 fF clock root, and
 div_clk from a kit buffer behind 100 ohm, as in the TDC bench. A first run with one
 divider pulse gives the step, the divider driver's latency and the reference
-buffer's delay. The second run places one divider pulse a reference cycle: 11
-phases from -4.5 to +4.5 steps in 0.9 steps, then one long pulse 7 steps early,
+buffer's delay. The second run places one divider pulse a reference cycle: 37
+phases every half step from -9 to +9 steps, then one long pulse 7 steps early,
 then pulses of 19, 16.5, 14 and 11.5 steps at that phase. Each phase and high time
 is read at the ports from the waveforms, and the bits 15 ns after the reference
-edge. The offset is the mean of the thresholds of bits 4 to 11, the codes where the
-loop works, which the model's `round(offset - e / D)` places. The 0.9 spacing does
-not keep one phase to the thresholds, so their errors (up to 0.45 steps each) do not
-add up in the mean. A sweep that does not cross every middle threshold, thresholds
-out of order, or a pulse sweep that reads right or wrong at both ends, raises. The
-least pulse is the shortest tested width from which every longer one reads like the
-long pulse, so it lies up to 2.5 steps above the true edge, which is far below the
-shortest div_clk pulse of the loop (four DCO cycles).
+edge. Every bit falls once in the sweep, between two phases half a step apart.
+Two more runs then halve those brackets: the first puts a point in the middle of
+every bracket wider than a quarter step, the second in every bracket of bits 4 to
+11 (codes -4 to +4, where the loop works) wider than an eighth. A point that
+serves two brackets is run once. Each threshold is then the middle of its last
+bracket, within an eighth of a step for bits 4 to 11 and a quarter for the rest,
+and the offset is the mean of the thresholds of bits 4 to 11. A search in which a
+bit does not fall inside the sweep, thresholds out of order, or a pulse sweep
+that reads right or wrong at both ends, raises. The least pulse is the shortest
+tested width from which every longer one reads like the long pulse, so it lies up
+to 2.5 steps above the true edge, which is far below the shortest div_clk pulse of
+the loop (four DCO cycles). The search takes 61 reference cycles besides the
+pulses, in four ngspice runs one after the other, and the two temperature ends run
+side by side.
+
+At tt the search runs once more at 27 C on a mismatch sample: the mismatch sample
+that `make tdc-mismatch` recorded in `benches/tdc_mismatch.json` as worst for the
+jitter. Its deck is drawn as the sign-off draws mismatch sample K: the kit's
+`tt_mm` section (written out from the kit's library) with `.option seed=K`, and
+the corner's temperature, supply and options. The device order of this deck is
+not the TDC bench's, so sample K here is not the TDC bench's sample K. The
+target runs the search on the ten samples 1 to 10 and, on the tt parameters it
+measures first, the model's jitter at 27 C on each (N = 16, 20 and 24, seeds 1 to
+3), and records every sample's thresholds, D, offset, code-0 width, largest DNL
+and jitter, the worst, and the commit it ran on.
 
 A measurement that cannot be made raises and writes nothing, so a missing field
 is absent, never a zero or a guess.
@@ -177,7 +203,7 @@ output through `L / (1 + L)`. The terms are the output's time error integrated f
 
 | term | source |
 |---|---|
-| `tdc_quantisation` | D / sqrt(12), the worst case: with noise below D the loop rests inside one code |
+| `tdc_quantisation` | the width of code 0 (`T_7 - T_8`) over sqrt(12), the worst case: with noise below D the loop rests inside that code |
 | `dco` | white FM c and flicker k, through 1 / (1 + L) |
 | `dither` | first-order sigma-delta at fclk into units of `dither_lsb` LSBs, through 1 / (1 + L) |
 | `reference` | `ref_jitter_s` per reference edge, through L / (1 + L) |
@@ -188,7 +214,8 @@ Without a `temp_c` in the loop, both temperature ends are worked out and the end
 with the larger total is kept. Run alone, `python3 model/noise_budget.py PARAMS`
 prints the terms at both ends for the loop at its design gain (a = 0.085,
 Ki = Kp / 40, d = 1.5 cycles, Kf the mean LSB of the band at 1.2 GHz), and `--plot`
-draws the spectra by source. Without PARAMS it measures the corner that signoff sets.
+draws the spectra by source. `python3 benches/noise.py`, under signoff's
+environment, measures the corner that signoff sets and prints the same.
 
 ## Results
 
