@@ -135,13 +135,29 @@ def field(params, *path):
     return value
 
 
+def dither_unit(params, loop, end):
+    """One dither unit in LSBs at a temperature end: the one curve band's, or that of the band for N f_ref."""
+    normal = model_params.normalise(params)
+    table = field(normal, "dco", "dither_lsb")
+    if not (isinstance(table, list) and len(table) == 2):
+        raise ValueError("dco.dither_lsb must hold a value at each temperature end")
+    units = table[end]
+    if not isinstance(units, list) or not units or not all(
+            isinstance(unit, (int, float)) and math.isfinite(unit) for unit in units):
+        raise ValueError("dco.dither_lsb must hold a finite unit for each curve band")
+    if len(units) == 1:
+        return units[0]
+    band, _ = choose_code(params, end, loop["ndiv"] * F_REF)
+    return model_params.band_dither(params, band, end)
+
+
 def spectra(params, loop, end):
     """Output spectra by source at one temperature end (0 or 1), after the loop."""
     f = band_grid()
     noise = field(params, "noise")
     c = pair(field(noise, "dco_white_c_s"), "noise.dco_white_c_s")[end]
     k = pair(field(noise, "dco_flicker_hz3"), "noise.dco_flicker_hz3")[end]
-    unit = pair(field(params, "dco", "dither_lsb"), "dco.dither_lsb")[end]
+    unit = dither_unit(params, loop, end)
     reference = field(noise, "ref_jitter_s")
     thermal = field(noise, "tdc_jitter_s")
     for name, value in (("noise.ref_jitter_s", reference), ("noise.tdc_jitter_s", thermal)):

@@ -119,6 +119,20 @@ class Budget(unittest.TestCase):
         with self.assertRaises(ValueError):
             nb.budget(swapped, LOOP)
 
+    def test_dither_unit_of_the_band_at_n_f_ref(self):
+        low = [0.5e9 + 0.03e9 * band for band in range(32)]
+        found = params()
+        found["dco"] = {"f_fine0_hz": [low, low], "f_fine127_hz": [[f * 1.2 for f in low]] * 2,
+                        "fine_codes": [0, 127], "curve_bands": [10, 30], "fine_curve": [[[0.0, 1.0], [0.0, 1.0]]] * 2,
+                        "dither_lsb": [[1.0, 0.5], [1.0, 0.5]]}
+        band, _ = nb.choose_code(found, 0, 24 * nb.F_REF)
+        expected = 1.0 + (0.5 - 1.0) * (band - 10) / 20
+        self.assertAlmostEqual(nb.dither_unit(found, LOOP, 0), expected, places=12)
+        self.assertEqual(nb.dither_unit(params(unit=0.7), LOOP, 1), 0.7)
+        found["dco"]["dither_lsb"] = [[1.0, float("nan")]] * 2
+        with self.assertRaises(ValueError):
+            nb.dither_unit(found, LOOP, 0)
+
     def test_worse_end_is_kept_in_either_order(self):
         forward = params()
         backward = params()
