@@ -51,8 +51,8 @@ The curve and the dither unit are measured at the curve bands, the bands that
 band search picks for 0.8, 1.0 and 1.2 GHz at each temperature end, so at both
 ends of every ramp. A band between two curve bands takes the straight line
 between their curves (and dither units), and a band outside them the nearest.
-At tt these were bands 14, 21, 25 and 26, for example: a ramp at N = 24 that
-moves from band 26 to 25 runs on measured curves all the way.
+At tt these were bands 14, 15, 21, 22, 25 and 26, for example: a ramp at N = 24
+that moves between bands 26 and 25 runs on measured curves all the way.
 
 The ring keeps the absolute time of its next edge in a real and adds half a
 period at each edge, so the 1 fs rounding of each delay never accumulates (at
@@ -89,8 +89,9 @@ plus the bit's threshold `T_k`, the phase error at the TDC's ports at which the
 TDC bench's bit falls. On a line whose every step is D this is
 `T_k = (7.5 - k + offset) D`, which gives `c = clamp(round(offset - e/D), -8, 8)`
 for `e = t_div - t_stop`. The model takes the sixteen measured thresholds
-instead, so code 0 is as wide as the circuit makes it (`T_7 - T_8`, 1.00 to 1.3
-D with mismatch) and every other code too. A divider pulse that has passed the
+instead, so code 0 is as wide as the circuit makes it (`T_7 - T_8`, 0.90 to 1.06
+D on the nominal tt circuit at the two ends, 0.77 to 1.05 D over ten mismatch
+samples at 27 C) and every other code too. A divider pulse that has passed the
 whole line reads as no edge at all, as in the circuit. A pulse shorter than
 `pulse_s` is not resolved. The arbiter reads early when a divider edge came
 between the previous falling stop edge and 5D after this rising one (the TDC
@@ -276,23 +277,23 @@ phases, drawn from its seed and then lowered in crest by clipping rounds on the
 error at the design gain, and all its tones one amplitude, chosen so that the
 error stays within 3.5 D at every loop gain from 0.5 to 1.7 times the design's
 and every latency from 1.1 to 2 cycles. That leaves half a step to the
-quantiser inside +-4 D, and the tones come out at 0.38 to 0.42 D. The response
+quantiser inside +-4 D, and the tones come out at 0.38 to 0.42 D. In the runs
+of the results below the code reached 4 at most. The response
 measurement fails on any saturated code or any cycle with LOCK low in its
 window, and the bench prints the saturated codes, the cycles out of lock and the
 largest code of every response run.
 
 The records of one run repeat almost exactly, because the loop's noise is a
 small part of D, so the quantiser's distortion lands on the same bins in every
-record and more records of one tone set do not average it out. With one fixed
-set of Schroeder phases at tt, N = 16, four seeds gave a peaking of 1.97 to
-2.12 dB, and 48 records in place of 16 did not narrow it. Four realisations with
-their own phases, averaged, agreed within 1 % in bandwidth and 0.03 dB in
-peaking between two groups of four (tt, N = 16). The bandwidth also depends on
-the tones' size, because the quantiser is not linear: at tt, N = 20, after a
-cold start, tone sets sized for 2, 3.5 and 5 D gave 1.29, 1.18 and 1.13 MHz,
-and at N = 24 after a ramp from 125 to -40 C 2.13, 1.77 and 1.62 MHz, against
-0.94, 0.97 and 0.99 MHz at N = 24 after a cold start. The bench uses 3.5 D, the
-largest size that keeps inside +-4 D.
+record and more records of one tone set do not average it out (see the failure
+note on the single tone set). The response is therefore the mean of four
+realisations, each with its own phases. The bandwidth also depends on the tones'
+size, because the quantiser is not linear. On the block parameters of a tt run
+of the model bench at revision 81be202 (one curve band, every TDC step D), four
+realisations sized for 2, 3.5 and 5 D gave 1.29, 1.18 and 1.13 MHz at N = 20
+after a cold start, 2.13, 1.77 and 1.62 MHz at N = 24 after a ramp from 125 to
+-40 C, and 0.94, 0.97 and 0.99 MHz at N = 24 after a cold start. The bench uses
+3.5 D, the largest size that keeps inside +-4 D.
 
 ## Logic bench
 
@@ -316,73 +317,109 @@ what it saw.
 
 ## Results
 
-Model figures on block parameters measured on the schematics at each corner:
-`signoff sim signoff/pll.toml model --corner C` (`benches/pll_bench.py model`),
-seed 1, on this revision of the model and the logic. The corner's
-temperature for the cold starts is 27, 125 and -40 C at tt, ss and ff. The
-jitter rests on the noise estimates of the noise note, not on a measured random
-jitter.
+Model figures on block parameters measured on the schematics (the prescaler
+extracted) at each corner: `signoff sim signoff/pll.toml model --corner C`
+(`benches/pll_bench.py model`) on revision 460c82c of the model and the logic.
+The corner's temperature for the cold starts is 27, 125 and -40 C at tt, ss and
+ff. The jitter rests on the noise estimates of the noise note, not on a measured
+random jitter, and at tt on the TDC of mismatch sample 9 (code 0 1.05 D wide),
+the sample that `make tdc-mismatch` recorded as worst for it.
 
 | figure | tt | ss | ff | limit (the specification's) or target |
 |---|---|---|---|---|
-| ramp_phase_ps | 47.9 | 50.2 | **10000** | at most 150 |
-| ramp_lol_events | 0 | 0 | **1** | 0 |
-| bw_mhz | 1.092 | 1.054 | 1.202 | 0.6 to 1.6 |
-| peaking_db | 1.80 | 1.80 | 1.75 | at most 2.5 |
-| lock_time_us | 29.9 | 30.4 | 30.3 | at most 40 |
-| jitter_ps | 8.82 | 12.08 | 6.50 | at most 18 (12 stretch, judged at tt) |
-| gaincal_ratio | 1.058 | 0.985 | 1.114 | target 0.85 to 1.15 |
-| STEP_CAL saturated codes in a row, worst N | 0 | 0 | 0 | target at most 2 |
+| ramp_phase_ps (40 ramps) | 56.7 | 53.1 | **156.6** | at most 150 |
+| ramp_lol_events | 0 | 0 | 0 | 0 |
+| bw_mhz (nine places) | 1.555 | 1.357 | **3.334** | 0.6 to 1.6 |
+| peaking_db | 2.14 | 1.95 | 2.25 | at most 2.5 |
+| lock_time_us (85 starts) | 30.8 | 30.8 | 30.1 | at most 40 |
+| jitter_ps (9 runs) | 9.69 | 12.39 | 7.79 | at most 18 (12 stretch, judged at tt) |
+| gaincal_ratio | 0.908 | 1.058 | 0.904 | target 0.85 to 1.15 |
+| saturated codes in the response runs | 0 | 0 | 0 | 0 |
 
-Each N on its own (bandwidth in MHz, peaking in dB, lock time in us, jitter in
-ps):
-
-| corner | N = 16 | N = 20 | N = 24 |
-|---|---|---|---|
-| tt | 1.092, 1.80, 28.9, 8.34 | 1.065, 1.62, 29.6, 8.30 | 1.034, 1.73, 29.9, 8.82 |
-| ss | 1.023, 1.80, 29.6, 11.23 | 1.054, 1.62, 30.4, 11.29 | 1.047, 1.70, 29.2, 12.08 |
-| ff | 1.202, 1.66, 30.3, 6.18 | 1.045, 1.75, 28.4, 6.50 | 1.031, 1.69, 29.3, 6.36 |
-
-Largest phase error of each ramp (ps) and the band moves in it:
+Largest phase error of each ramp (ps), seeds 1 to 10, and the band moves in
+each:
 
 | corner | N = 16 from -40 C | N = 16 from 125 C | N = 24 from -40 C | N = 24 from 125 C |
 |---|---|---|---|---|
-| tt | 40.4, none | 40.0, none | 47.9, none | 38.8, none |
-| ss | 50.2, none | 47.2, none | 44.0, none | 43.9, none |
-| ff | 115.8, 9 | 41.9, none | 124.5, 9 | no edge, 11 |
+| tt | 40.3 to 44.7, none | 42.1 to 45.6, none | 46.8 to 56.7, none | 38.8 to 41.3, none |
+| ss | 46.3 to 53.0, none | 47.5 to 53.1, none | 42.8 to 45.2, none | 45.1 to 51.3, none |
+| ff | 68.3 to 80.4, 7 | 42.1 to 55.9, none | 71.9 to 96.4, 9 | 57.5 to 156.6, 9 to 13 |
 
-At tt and ss the fine range holds the drift. At ff the ramps move the band, and
-the ramp at N = 24 from 125 C loses lock at -15.6 C. Tracking moves from band 21
-at fine 16 to band 20 on a stored step of 19 LSB, where the model's DCO needs
-15.6, so the step is 3.4 LSB (7.7 MHz) too large. The hop's first pulse, one reference cycle
-long, slips past the TDC's range while the loop is frozen for the hop, and the
-fourth saturated code sets LOL. The relock at band 21 takes 10.8 us and ends
-with no error code. The stored steps are predicted
-from the steps that STEP_CAL learns near mid code, but at ff the bank's step
-is about 1.2 mean LSB below fine 16 and 0.8 above 112, as the transistors give
-it. The ramps from -40 C show the same at the moves up near fine 112, where the
-first pulse is 4 to 5 LSB off and reads 4 or 5 codes, which gives their 116 and
-125 ps. With seeds 2, 3 and 4 the ramp at N = 24 from 125 C held lock but
-reached 131, 153 and 172 ps. The cause is in the logic (see the failure note on
-the ff ramp).
+Over the 40 ramps the bench prints the least, median and worst: 38.8, 43.3 and
+56.7 ps at tt (worst seed 8, N = 24 from -40 C), 42.8, 49.2 and 53.1 ps at ss
+(seed 7, N = 16 from 125 C), and 42.1, 73.9 and 156.6 ps at ff (seed 8, N = 24
+from 125 C). No ramp had a LOL event or a saturated code. At ff, N = 24 from
+125 C the seeds read 134.8, 129.3, 57.5, 72.7, 68.2, 102.0, 145.6, 156.6, 91.0
+and 85.4 ps: the tracking hop of the failure note on the ff ramp, whose pulse can
+still start from code -2. The row misses at ff on seed 8 and holds on the other
+nine.
 
-The tt run took 19.5 CPU minutes (16.2 for the block measurements and the
-noise, 1.9 for the model's build) and 10.2 minutes of wall time; ss took 13.1 and 6.9, and ff
-14.7 and 9.1, both on the build of the tt run. Other simulations shared the
-machine (a load of 4 to 7 on 8 cores).
+Bandwidth (MHz) and peaking (dB) at each place, each the mean of four
+realisations, with the loop gain at the modulation's start over the design's:
 
-The cold start at tt is plotted in `doc/plots/cold_start_tt.png` (N = 24,
-from the tt run above). The figures of earlier runs on the parameter sets of
-`tests/cases/`, with an older logic, are superseded by this table.
+| corner, place | N = 16 | N = 20 | N = 24 |
+|---|---|---|---|
+| tt, cold start | 0.919, 1.82 (0.96) | 1.203, 1.43 (1.02) | 1.049, 1.74 (1.07) |
+| tt, after a ramp to -40 C | 1.555, 1.42 (1.24) | 1.229, 1.68 (1.25) | 1.266, 1.41 (1.39) |
+| tt, after a ramp to 125 C | 0.910, 2.14 (0.84) | 0.907, 1.89 (0.80) | 0.891, 1.98 (0.77) |
+| ss, cold start | 0.990, 1.68 (1.00) | 1.109, 1.51 (1.01) | 0.984, 1.72 (1.00) |
+| ss, after a ramp to -40 C | 1.068, 1.87 (1.03) | 1.222, 1.52 (1.23) | 1.357, 1.40 (1.36) |
+| ss, after a ramp to 125 C | 0.971, 1.95 (0.97) | 0.937, 1.80 (0.86) | 0.871, 1.80 (0.84) |
+| ff, cold start | 0.864, 1.99 (0.95) | 0.853, 1.90 (0.92) | 1.261, 1.58 (1.00) |
+| ff, after a ramp to -40 C | 1.768, 1.41 (1.41) | **3.334**, 1.77 (1.49) | 1.196, 1.70 (1.40) |
+| ff, after a ramp to 125 C | 0.760, 1.87 (0.65) | 0.740, 2.25 (0.62) | 0.842, 2.03 (0.71) |
+
+GAIN_CAL sets the gain at the temperature of the cold start, and nothing holds
+it through the drift yet (see the failure note on the gain through the drift),
+so the gain at the far end of a ramp is 0.62 to 1.49 times the design's. Every
+cold start is within 0.85 to 1.15. At ff the bandwidth leaves the specification's
+band after the ramps to -40 C, at N = 16 (1.768 MHz) and N = 20 (3.334 MHz).
+There the gain is 1.4 to 1.5 times the design's and the mean response of N = 20
+stays within +-1.8 dB up to 2 MHz. Its four realisations differ by up to 1.9 dB
+at single tones, so this figure is less certain than the others, but it lies far
+outside the band either way. The peaking stays under 2.5 dB at every
+place. The code reached 4 in 12 of the 108 response runs and 3 in the rest.
+
+Jitter (ps) over N = 16, 20 and 24 and seeds 1 to 3, against the noise budget
+(estimates):
+
+| corner | least | median | worst | budget: quantisation, DCO, dither, total |
+|---|---|---|---|---|
+| tt (mismatch sample 9) | 8.25 | 9.03 | 9.69 (seed 2, N = 16) | 9.11, 2.86, 1.50, 9.66 (125 C) |
+| ss | 10.75 | 11.14 | 12.39 (seed 1, N = 24) | 11.34, 2.92, 1.23, 11.78 (125 C) |
+| ff | 5.97 | 6.17 | 7.79 (seed 1, N = 24) | 6.70, 2.72, 1.73, 7.43 (125 C) |
+
+The budget's quantisation term is the width of code 0 over sqrt(12); at tt it
+is the mismatch sample's 1.05 D at 27 C. Over the ten samples of the record the
+model's jitter follows the width of code 0: 6.74 ps at 0.77 D (sample 1), 9.5
+to 9.7 ps at 1.05 D (samples 6, 9 and 10).
+
+The fine curve was read at bands 14, 15, 21, 22, 25 and 26 at tt, 22, 23, 27
+and 31 at ss, and 2, 5, 12, 15, 18 and 21 at ff. The dither unit came out 0.94
+to 0.98 LSB at every curve band.
+
+CPU minutes as the bench prints them (every process, Python included), with
+the machine shared by other simulations (a load of 1 to 6 on 8 cores):
+
+| corner | DCO | divider and caldiv | TDC | noise | model runs | all |
+|---|---|---|---|---|---|---|
+| tt | 2.6 | 1.9 | 5.0 (three searches) | 0.9 | 3.4 | 13.8 |
+| ss | 1.9 | 2.1 | 3.4 | 0.9 | 3.2 | 11.6 |
+| ff | 2.2 | 1.6 | 3.3 | 1.6 | 3.1 | 11.8 |
+
+The model is built by `make build/model/pll_model` before the bench (about
+4 CPU minutes at `-O2`), outside these figures. The cold start at tt is plotted
+in `doc/plots/cold_start_tt.png`, from an earlier run of this bench (N = 24).
 
 ## What the model leaves out
 
-- The fine curve is read at band 16 and serves every band, and inside each run
-  of 16 codes it is a straight line, so the smaller carries (7/8, 3/4 and so
-  on) step like their neighbours.
+- The fine curve is read at the curve bands, and a band between them is a
+  straight line between their curves. Inside each run of 16 codes the curve is
+  a straight line, so the smaller carries (7/8, 3/4 and so on) step like their
+  neighbours.
 - The band tables are straight lines in temperature between -40 and 125 C.
-- Per-tap thresholds of the TDC (its DNL) and the arbiter's exact flip point;
-  every step is D.
+- The arbiter's exact flip point, and the TDC's thresholds between the two
+  temperature ends other than on a straight line.
 - Supply noise, the reference spur and the power.
 - The settling of a band switch inside the bank, and any delay from a logic
   output to the DCO beyond the next half period.

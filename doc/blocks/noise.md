@@ -219,85 +219,98 @@ environment, measures the corner that signoff sets and prints the same.
 
 ## Results
 
-All figures are from schematics with estimated wire loads. They come from the
-model bench's runs at tt, ss and ff (`signoff sim signoff/pll.toml model --corner C`),
-the same runs as the results of the model note, which call `measure(corner)` and
+All figures are from schematics with estimated wire loads and the extracted
+prescaler. They come from the model bench's runs at tt, ss and ff
+(`signoff sim signoff/pll.toml model --corner C`, revision 460c82c), the same
+runs as the results of the model note, which call `measure(corner)` and
 `noise_params(corner)` before the model. Each cell holds the value at -40 C, then
 at 125 C.
 
-DCO, dividers and TDC. The carry column is the step from fine 63 to 64 of band
-16 in mean LSBs of the band.
+DCO, dividers and caldiv. The dither unit is the range over the curve bands.
 
-| corner | band 0, fine 0 (GHz) | band 31, fine 127 (GHz) | carry 63/64 (LSB) | dither unit (LSB) | caldiv (GHz) | prescaler R_hi (GHz) | prescaler R_lo (GHz) |
+| corner | band 0, fine 0 (GHz) | band 31, fine 127 (GHz) | curve bands | dither unit (LSB) | caldiv (GHz) | prescaler R_hi (GHz) | prescaler R_lo (GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.509 / 0.504 | 1.680 / 1.550 | 1.10 / 1.10 | 0.96 / 0.96 | 0.317 / 0.317 to 2.690 / 2.691 | 0.323 / 0.343 to 2.587 / 2.586 | 0.324 / 0.338 to 2.587 / 2.485 |
-| ss | 0.363 / 0.384 | 1.330 / 1.291 | 1.11 / 1.10 | 0.96 / 0.95 | 0.318 / 0.318 to 2.690 / 2.690 | 0.323 / 0.330 to 2.587 / 2.534 | 0.328 / 0.330 to 2.587 / 2.534 |
-| ff | 0.693 / 0.646 | 2.071 / 1.822 | 1.16 / 0.91 | 0.94 / 0.95 | 0.318 / 0.344 to 2.691 / 2.485 | 0.318 / 0.323 to 2.638 / 2.586 | 0.315 / 0.336 to 2.638 / 2.485 |
+| tt | 0.509 / 0.504 | 1.679 / 1.550 | 14, 15, 21, 22, 25, 26 | 0.95 to 0.97 / 0.96 to 0.98 | 0.361 / 0.361 to 2.666 / 2.666 | 0.336 / 0.310 to 2.534 / 2.534 | 0.684 / 0.756 to 2.721 / 2.721 |
+| ss | 0.363 / 0.384 | 1.330 / 1.291 | 22, 23, 27, 31 | 0.94 to 0.96 / 0.97 to 0.98 | 0.361 / 0.361 to 2.271 / 2.666 | 0.336 / 0.310 to 2.117 / 2.075 | 0.560 / 0.528 to 2.271 / 2.720 |
+| ff | 0.693 / 0.646 | 2.071 / 1.824 | 2, 5, 12, 15, 18, 21 | 0.95 to 0.96 / 0.95 to 0.98 | 0.361 / 0.361 to 2.666 / 2.586 | 0.330 / 0.330 to 2.587 / 2.800 | 0.906 / 1.001 to 2.721 / 2.721 |
 
-No glide found a wrong period, for either load or the caldiv, at any corner. Every
-window above is therefore the range the glides showed to work, bounded by the
-glides' own ends (0.3 and 2.9 GHz less the last whole period), and it holds the DCO's
-whole range in every case.
+A window that ends at a glide's end (0.3 or 2.9 GHz less its last whole period)
+is the range the glide showed to work, not the block's edge. Every window holds
+the DCO's whole range with R_hi, the load that load select picks.
 
-| corner | D (ps) | offset (LSB) | least pulse (ps) | reference buffer delay (ps) |
-|---|---|---|---|---|
-| tt | 29.6 / 31.4 | +0.39 / +0.03 | 499 / 528 | 281 / 296 |
-| ss | 38.2 / 38.9 | +0.48 / -0.08 | 653 / 653 | 322 / 336 |
-| ff | 24.0 / 26.2 | +0.37 / +0.14 | 398 / 430 | 251 / 266 |
+No glide takes a time step over 25 ps. R_hi's downward glide took 50 ps before,
+and on a run at tt, -40 C the deck then cost 44.3 CPU seconds against 49.7 at
+25 ps, with the same windows within 1 MHz. Halving the step again (12.5 ps, 40
+steps a cycle at the top) cost 88.2 seconds and moved no window by more than
+1 MHz either.
+
+TDC (every threshold from the search; the largest DNL is the largest departure
+of a code's width from D over codes -7 to +7):
+
+| corner | D (ps) | offset (LSB) | code 0 (D) | largest DNL (LSB) | least pulse (ps) | reference buffer delay (ps) |
+|---|---|---|---|---|---|---|
+| tt | 29.6 / 31.4 | +0.44 / +0.07 | 1.06 / 0.90 | 0.23 / 0.28 | 499 / 528 | 281 / 296 |
+| ss | 38.2 / 38.9 | +0.48 / -0.11 | 1.02 / 1.01 | 0.11 / 0.05 | 653 / 653 | 322 / 336 |
+| ff | 24.0 / 26.2 | +0.43 / +0.23 | 0.93 / 0.89 | 0.11 / 0.12 | 398 / 430 | 251 / 266 |
+| tt, sample 9, 27 C | 30.05 | +0.32 | 1.05 | 0.29 | - | - |
+
+Over the ten mismatch samples of `benches/tdc_mismatch.json` at tt, 27 C, D read
+29.97 to 30.31 ps, code 0 0.77 to 1.05 D and the largest DNL 0.11 to 0.29 LSB.
 
 DCO noise (estimates) at the band and fine code nearest 1.2 GHz, and the edge jitter:
 
 | corner | band, fine | f of the run (GHz) | c (1e-18 s) | k (1e6 rad^2 Hz^2) | L(1 MHz) (dBc/Hz) | ref_jitter (ps) | tdc_jitter (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 25, 67 / 26, 71 | 1.199 / 1.200 | 4.95 / 7.97 | 55 / 85 | -104.6 / -102.7 | 0.14 | 0.25 |
-| ss | 31, 42 / 31, 54 | 1.200 / 1.201 | 7.77 / 9.67 | 53 / 83 | -104.2 / -102.6 | 0.17 | 0.27 |
+| tt | 25, 67 / 26, 70 | 1.199 / 1.198 | 4.95 / 7.73 | 55 / 83 | -104.6 / -102.8 | 0.14 | 0.25 |
+| ss | 31, 41 / 31, 51 | 1.198 / 1.197 | 7.22 / 9.64 | 57 / 84 | -104.1 / -102.5 | 0.17 | 0.27 |
 | ff | 18, 58 / 21, 60 | 1.200 / 1.200 | 3.41 / 6.15 | 42 / 76 | -105.8 / -103.3 | 0.14 | 0.33 |
 
 The DCO meets the architecture's -95 dBc/Hz at 1 MHz at every corner and both ends,
-by 7.6 dB at the worst (ss, 125 C). Flicker sets L(f) below 3 to 4 MHz. With the
-fine curve, the code chosen for 1.2 GHz ran within 0.1 % of it at every corner.
+by 7.5 dB at the worst (ss, 125 C). Flicker sets L(f) below 3 to 4 MHz.
 
 Jitter budget (estimates, rms ps from 10 kHz to 25 MHz) for the loop at its design
-gain, from `python3 model/noise_budget.py PARAMS` on the parameters above:
+gain, from `python3 model/noise_budget.py PARAMS` on the nominal parameters above:
 
 | corner | temperature | TDC quantisation | DCO | dither | reference | TDC thermal | total |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 8.54 | 2.32 | 1.62 | 0.04 | 0.06 | 9.00 |
-| tt | 125 | 9.05 | 2.89 | 1.47 | 0.04 | 0.06 | 9.62 |
-| ss | -40 | 11.02 | 2.38 | 1.50 | 0.04 | 0.07 | 11.37 |
-| ss | 125 | 11.23 | 2.91 | 1.19 | 0.04 | 0.07 | 11.66 |
-| ff | -40 | 6.93 | 2.03 | 1.73 | 0.04 | 0.08 | 7.43 |
-| ff | 125 | 7.56 | 2.72 | 1.67 | 0.04 | 0.08 | 8.20 |
+| tt | -40 | 9.09 | 2.32 | 1.63 | 0.04 | 0.06 | 9.53 |
+| tt | 125 | 8.12 | 2.86 | 1.50 | 0.04 | 0.06 | 8.74 |
+| ss | -40 | 11.22 | 2.43 | 1.47 | 0.04 | 0.07 | 11.58 |
+| ss | 125 | 11.34 | 2.92 | 1.23 | 0.04 | 0.07 | 11.78 |
+| ff | -40 | 6.44 | 2.03 | 1.77 | 0.04 | 0.08 | 6.98 |
+| ff | 125 | 6.70 | 2.72 | 1.73 | 0.04 | 0.08 | 7.43 |
 
-TDC quantisation dominates everywhere, as the architecture's budget expects (9.7 ps
-at tt and 14.4 at ss there, with more DCO noise and a larger D at ss than measured
-here). The worst total is 11.66 ps at ss, 125 C, against the specification's 18 ps,
-and tt stays under the 12 ps stretch figure. These are the Python budget's terms; the
-jitter row itself is judged on the model's time-domain run, which gave 8.82, 12.08
-and 6.50 ps at tt, ss and ff (worst N, at the corner's own temperature).
+TDC quantisation dominates everywhere, and it is now set by the width of code 0
+rather than D. At tt the bench takes the budget on mismatch sample 9 instead
+(code 0 1.05 D): 9.11, 2.86, 1.50, 0.04, 0.06, total 9.66 ps. The worst total is
+11.78 ps at ss, 125 C, against the specification's 18 ps. These are the Python
+budget's terms; the jitter row itself is judged on the model's time-domain runs,
+whose worst over N and three seeds was 9.69, 12.39 and 7.79 ps at tt (sample 9),
+ss and ff.
 
-`doc/plots/phase_noise_tt.png` shows the spectra by source at tt, 125 C (the tt end
-with the larger total), drawn by
+`doc/plots/phase_noise_tt.png` shows the spectra by source at tt, 125 C, drawn by
 `python3 model/noise_budget.py model_params.json --plot doc/plots/phase_noise_tt.png`
-on the parameters that the tt run above wrote to its run folder. The dotted TDC quantisation curve treats the quantisation as
-white noise through the loop, for comparison only; the budget takes the worst case
-D / sqrt(12) instead.
+on the parameters of an earlier tt run of this bench (every TDC step D). The
+dotted TDC quantisation curve treats the quantisation as white noise through the
+loop, for comparison only; the budget takes the worst case instead.
 
 ## Run time
 
 CPU minutes of the model bench runs above, as the bench prints them (every
-process, the Python included), and their wall time. The block measurements run
-two ngspice at a time and the model three runs at a time. Other simulations
-shared the machine (a load of 4 to 7 on 8 cores), which makes every figure
-longer than on a quiet machine.
+process, the Python included), and their wall time. The block measurements and
+the model runs go two at a time, one thread each. Other simulations shared the
+machine (a load of 1 to 6 on 8 cores).
 
-| corner | block measurements and noise | model | all | wall |
-|---|---|---|---|---|
-| tt | 16.2 | 3.3 | 19.5 | 10.2 |
-| ss | 12.1 | 1.0 | 13.1 | 6.9 |
-| ff | 13.2 | 1.5 | 14.7 | 9.1 |
+| corner | DCO | divider and caldiv | TDC | noise | model | all | wall |
+|---|---|---|---|---|---|---|---|
+| tt | 2.6 | 1.9 | 5.0 | 0.9 | 3.4 | 13.8 | 8.0 |
+| ss | 1.9 | 2.1 | 3.4 | 0.9 | 3.2 | 11.6 | 6.3 |
+| ff | 2.2 | 1.6 | 3.3 | 1.6 | 3.1 | 11.8 | 6.5 |
 
-The tt run built the model (1.9 CPU minutes), and ss and ff reused that build.
-The DCO sweep runs 366 ring cycles a temperature end at 50 steps a cycle of
-1.2 GHz and takes about 3 minutes of wall time. A single TDC cycle costs about
-1900 Newton iterations, because every edge sets off both lines and sixteen flops.
+The model's build is a make target that runs before the sign-off, outside these
+figures. The DCO's first sweep runs 193 ring cycles a temperature end and the
+curve sweep 110 a curve band plus its walk (753 cycles at tt, six curve bands),
+at 50 steps a cycle of 1.2 GHz. A single TDC cycle costs about 1900 Newton
+iterations, because every edge sets off both lines and sixteen flops, so a
+threshold search of 66 cycles and four ngspice runs takes about 100 CPU seconds;
+tt runs three of them (both ends and the mismatch sample), ss and ff two.
