@@ -63,11 +63,10 @@ set num_threads=1
 save v(VDD) v(ref_clk) v(div_clk) v(late) v(xtdc.n1) v(xtdc.n13) i(vtdc)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
-* sweep plan, in steps: points half a step apart across the code, four more on each side out
-* to 12.5 steps for the saturation check, then two halvings of each threshold's bracket, so
-* every threshold ends within 1/8 step
+* sweep plan, in steps: every threshold in a bracket of 1/8 step on a grid from -8.5 steps,
+* four points on each side out to 12.5 steps for the saturation check
 let inner = 8.5
-let perstep = 2
+let cells = 8*2*inner
 let outer = vector(4)
 let outer[0] = 9.5
 let outer[1] = 11
@@ -81,15 +80,25 @@ let leadstep = 0.1e-9
 let tref = 20e-9
 let tpulse = 3.333e-9
 let ramp = 60e-12
+* The search starts from the two middle thresholds, placed as if the code read +0.2 at zero
+* error (-0.1 to +0.4 at the corners and on the ten samples). A wrong guess costs periods,
+* not accuracy.
+let guess = 0.2
+let passes = 24
 
-* These vectors live in the constant plot, so every later analysis sees them.
+* These vectors live in the constant plot, so every later analysis sees them. After a run
+* they are changed by element only: a whole assignment would make a copy in the run's plot.
 let found = vector(5)*0
-let below = vector(16)*0
-let above = vector(16)*0
-let ones = vector(16)*0
-let evenpoints = 2*inner*perstep + 1
-let planned = vector(evenpoints + 8 + 16)*0
+let lower = vector(16)*0 - 1
+let upper = vector(16)*0 + cells + 1
+let jump = vector(16)*0 + 1
+let probed = vector(cells + 1)*0
+let planned = vector(64)*0
+let target = vector(64)*0
 let row = vector(17)*0
+let state = vector(4)*0
+let phases = vector(cells + 25)*0
+let readings = vector(17*(cells + 25))*0
 
 * first run: one divider pulse 1 ns ahead of the second reference edge
 * It gives D, the driver latency and the settling times. Edge 1 finds the line idle, edge 2 the pulse, edge 3 the line idle again.
@@ -158,137 +167,250 @@ else
 end
 echo "# phase_s q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 late" >> tdc_sweep.txt
 
-* Pass 0 places the even points, the saturation points and the arbiter points, and passes 1
-* and 2 halve each threshold's bracket with one placed edge a threshold. Slot n puts its
-* divider edge at phase planned[n] to reference edge n + 1. The arbiter points rise, so no
-* pulse overlaps the one before it. Edge 1 needs no warm-up: at the operating point the
-* reference is high, the arbiter clear and the flops hold a decision on the idle line.
+* Bit k reads 1 below threshold k and 0 above it, so a threshold is found once two
+* neighbouring cells of the grid read 1 and 0. The grid is the one on which an even sweep at
+* half a step and two halvings of each bracket end. Every bit of every period narrows its own
+* threshold's bracket.
+* Pass 1 tries the guessed pair of cells of the two middle thresholds. Each later pass tries,
+* for every open threshold next to a found one, the pair that the found one predicts at the
+* mean spacing of those found: two steps away first, because odd and even taps differ, else
+* one step away. A pair that misses moves by 1, 2, 4 ... cells the way it missed, inside the
+* bracket that every bit so far has left.
+* If no open threshold has a found neighbour, each starts from the guess.
+* Slot n puts its divider edge at phase planned[n] to reference edge n + 1. The first pass
+* also carries the saturation points and the arbiter points; these rise, so no pulse overlaps
+* the one before it. Edge 1 needs no warm-up: at the operating point the reference is high,
+* the arbiter clear and the flops hold a decision on the idle line.
 * Every slot keeps the full 20 ns period: with 5 ns from the flops' reset to the next sample
 * the thresholds moved by 0.17 ps on average, with 3.3 ns by 0.5 ps.
-foreach pass 0 1 2
+let state[1] = 1
+while state[1] > 0
   destroy all
   let half = found[0]
   let edge1 = found[1]
   let latency = found[2]
   let step = found[3]
   let high = found[4]
-  if $pass = 0
-    let n = 0
-    while n < evenpoints
-      let planned[n] = (n/perstep - inner)*step
-      let n = n + 1
-    end
-    if mismatch = 0
-      let m = 0
-      while m < 4
-        let planned[n] = -outer[m]*step
-        let n = n + 1
-        let planned[n] = outer[m]*step
-        let n = n + 1
-        let m = m + 1
+  let grid = step/8
+  let origin = -inner*step
+
+  * found thresholds and their mean spacing in cells
+  let solved = vector(16)*0
+  let lowest = -1
+  let highest = -1
+  let k = 0
+  while k < 16
+    if upper[k] - lower[k] = 1
+      let solved[k] = 1
+      if lowest < 0
+        let lowest = k
       end
-      let m = 0
-      while m < 16
-        if m < 10
-          let planned[n] = arbfirst + m*arbstep
-        else
-          let planned[n] = leadfirst + (m - 10)*leadstep
+      let highest = k
+    end
+    let k = k + 1
+  end
+  * Two neighbours alone give one code's width, which is up to 1/4 off, so the mean spacing
+  * waits for found thresholds four steps apart.
+  let pitch = 8
+  if highest - lowest ge 4
+    let pitch = (lower[lowest] - lower[highest])/(highest - lowest)
+  end
+
+  let n = 0
+  let pending = 0
+  foreach gated 1 0
+    if (n = 0) & (($gated = 1) | (pending > 0))
+      let pending = 0
+      let k = 0
+      while k < 16
+        let lo = lower[k]
+        let hi = upper[k]
+        if hi - lo > 1
+          let pending = pending + 1
+          * guide: a found threshold two steps away, else one step away
+          let guide = -1
+          foreach distance 2 -2 1 -1
+            let other = k + $distance
+            if (guide < 0) & (other ge 0) & (other < 16)
+              if solved[other] = 1
+                let guide = other
+              end
+            end
+          end
+          let aim = -1
+          if guide ge 0
+            let aim = floor(lower[guide] + (guide - k)*pitch + 0.5)
+          else
+            if ($gated = 0) | (k = 7) | (k = 8)
+              let aim = floor(((7.5 - k + guess)*step - origin)/grid)
+            end
+          end
+          if aim > -1
+            let picks = 0
+            foreach offset 0 1
+              let cell = aim + $offset
+              if (cell > lo) & (cell < hi) & (cell ge 0) & (cell le cells)
+                if probed[cell] = 0
+                  let probed[cell] = 1
+                  let planned[n] = origin + cell*grid
+                  let target[n] = cell
+                  let n = n + 1
+                  let picks = picks + 1
+                end
+              end
+            end
+            * the pair missed: step from the side it missed on, or halve the bracket
+            if picks = 0
+              if (aim ge hi - 1) & (hi le cells)
+                let cell = hi - jump[k]
+              else
+                if lo ge 0
+                  let cell = lo + jump[k]
+                else
+                  let cell = hi - jump[k]
+                end
+              end
+              let jump[k] = 2*jump[k]
+              if (lo ge 0) & (hi le cells) & ((cell le lo) | (cell ge hi))
+                let cell = floor((lo + hi)/2)
+              end
+              let cell = cell*(cell gt 0)
+              if cell > cells
+                let cell = cells
+              end
+              if probed[cell] = 0
+                let probed[cell] = 1
+                let planned[n] = origin + cell*grid
+                let target[n] = cell
+                let n = n + 1
+              end
+            end
+          end
         end
-        let n = n + 1
-        let m = m + 1
+        let k = k + 1
       end
     end
-    let points = n
-  else
+  end
+
+  if (state[0] = 0) & (mismatch = 0)
+    let m = 0
+    while m < 4
+      let planned[n] = -outer[m]*step
+      let target[n] = -1
+      let n = n + 1
+      let planned[n] = outer[m]*step
+      let target[n] = -1
+      let n = n + 1
+      let m = m + 1
+    end
+    let m = 0
+    while m < 16
+      if m < 10
+        let planned[n] = arbfirst + m*arbstep
+      else
+        let planned[n] = leadfirst + (m - 10)*leadstep
+      end
+      let target[n] = -1
+      let n = n + 1
+      let m = m + 1
+    end
+  end
+  let points = n
+  let state[0] = state[0] + 1
+  let state[1] = points*(state[0] lt passes)
+  let state[2] = state[2] + points
+
+  if points > 0
+    * the divider source's corners: rise, top, fall for every slot
+    let wave = vector(2 + 8*points)*0
     let n = 0
-    while n < 16
-      let planned[n] = (below[n] + above[n])/2
+    while n < points
+      let edge = edge1 + n*tref + planned[n] - latency
+      let corner = 2 + 8*n
+      let wave[corner] = edge
+      let corner = corner + 2
+      let wave[corner] = edge + ramp
+      let corner = corner + 1
+      let wave[corner] = high
+      let corner = corner + 1
+      let wave[corner] = edge + tpulse
+      let corner = corner + 1
+      let wave[corner] = high
+      let corner = corner + 1
+      let wave[corner] = edge + tpulse + ramp
       let n = n + 1
     end
-    let points = 16
-  end
+    alter @vdiv[pwl] = wave
+    let stop = edge1 + (points - 1)*tref + 19.8e-9
+    tran 20p $&stop 0 1n
 
-  * the divider source's corners: rise, top, fall for every slot
-  let wave = vector(2 + 8*points)*0
-  let n = 0
-  while n < points
-    let edge = edge1 + n*tref + planned[n] - latency
-    let corner = 2 + 8*n
-    let wave[corner] = edge
-    let corner = corner + 2
-    let wave[corner] = edge + ramp
-    let corner = corner + 1
-    let wave[corner] = high
-    let corner = corner + 1
-    let wave[corner] = edge + tpulse
-    let corner = corner + 1
-    let wave[corner] = high
-    let corner = corner + 1
-    let wave[corner] = edge + tpulse + ramp
-    let n = n + 1
-  end
-  alter @vdiv[pwl] = wave
-  let stop = edge1 + (points - 1)*tref + 19.8e-9
-  tran 20p $&stop 0 1n
-
-  * The source sets the phases exactly. The edge crossings, read a few ps apart by the time
-  * step, give only the common shift, averaged over the run.
-  let shift = 0
-  let n = 0
-  while n < points
-    let edge = n + 1
-    meas tran refedge when v(ref_clk)=$&half rise=$&edge
-    meas tran divedge when v(div_clk)=$&half rise=$&edge
-    let shift = shift + (divedge - refedge - planned[n])/points
-    let n = n + 1
-  end
-
-  let n = 0
-  while n < points
-    let edge = n + 1
-    meas tran refread when v(ref_clk)=$&half rise=$&edge
-    let phase = planned[n] + shift
-    let readout = refread + 19.5e-9
-    let k = 0
-    while k < 16
-      meas tran level find v(q$&k) at=$&readout
-      let row[k] = level gt half
-      let k = k + 1
+    * The source sets the phases exactly. The edge crossings, read a few ps apart by the time
+    * step, give only the common shift, averaged over every period of every pass.
+    let n = 0
+    while n < points
+      let edge = n + 1
+      meas tran refedge when v(ref_clk)=$&half rise=$&edge
+      meas tran divedge when v(div_clk)=$&half rise=$&edge
+      let state[3] = state[3] + divedge - refedge - planned[n]
+      let n = n + 1
     end
-    meas tran level find v(late) at=$&readout
-    let row[16] = level gt half
-    echo $&phase $&row >> tdc_sweep.txt
 
-    if $pass = 0
-      if n < evenpoints
+    let n = 0
+    while n < points
+      let edge = n + 1
+      meas tran refread when v(ref_clk)=$&half rise=$&edge
+      let readout = refread + 19.5e-9
+      let slot = state[2] - points + n
+      let phases[slot] = planned[n]
+      let k = 0
+      while k < 17
+        if k < 16
+          meas tran level find v(q$&k) at=$&readout
+        else
+          meas tran level find v(late) at=$&readout
+        end
+        let row[k] = level gt half
+        let readings[17*slot + k] = row[k]
+        let k = k + 1
+      end
+
+      let cell = target[n]
+      if cell ge 0
         let k = 0
         while k < 16
-          let ones[k] = ones[k] + row[k]
+          if row[k] = 1
+            if cell > lower[k]
+              let lower[k] = cell
+            end
+          else
+            if cell < upper[k]
+              let upper[k] = cell
+            end
+          end
           let k = k + 1
         end
       end
-    else
-      if row[n] = 1
-        let below[n] = planned[n]
-      else
-        let above[n] = planned[n]
-      end
-    end
-    let n = n + 1
-  end
-
-  * Bit k reads 1 for errors below its threshold, so its count of ones in the even points
-  * brackets the threshold between two neighbouring points.
-  if $pass = 0
-    let start = -inner*step
-    let spacing = step/perstep
-    let k = 0
-    while k < 16
-      let below[k] = start + (ones[k] - 1)*spacing
-      let above[k] = start + ones[k]*spacing
-      let k = k + 1
+      let n = n + 1
     end
   end
 end
+
+* the rows, each phase with the common shift
+let shift = state[3]/state[2]
+let slot = 0
+while slot < state[2]
+  let phase = phases[slot] + shift
+  let k = 0
+  while k < 17
+    let row[k] = readings[17*slot + k]
+    let k = k + 1
+  end
+  echo $&phase $&row >> tdc_sweep.txt
+  let slot = slot + 1
+end
+let search_passes = state[0]
+let search_periods = state[2]
+echo "search_passes = $&search_passes"
+echo "search_periods = $&search_periods"
 .endc
 .end

@@ -49,6 +49,21 @@ def searched(edges, halvings=3, short=None, step=STEP, reach=12.5, arbiter=True)
     return phase, bits, (phase > 10e-12).astype(int)
 
 
+def paired(edges, step=STEP, miss=None, arbiter=False):
+    """The bench's search as it ends: for each threshold the two points of the grid of 1/8 step
+    from -8.5 steps around it. Threshold `miss` gets both points one cell too low."""
+    cell = step / 8
+    below = np.floor((edges + 8.5 * step) / cell)
+    if miss is not None:
+        below[miss] += 1
+    phase = np.concatenate([-8.5 * step + below * cell, -8.5 * step + (below + 1) * cell])
+    if arbiter:
+        outer = np.array([9.5, 11, 12, 12.5]) * step
+        phase = np.concatenate([phase, -outer, outer, [-9.5e-9, -3.6e-9, -3.5e-9, 3.5e-9, 9.5e-9]])
+    bits = (phase[:, None] < edges[None, :]).astype(int)
+    return phase, bits, (phase > 10e-12).astype(int)
+
+
 def write(rows):
     handle, path = tempfile.mkstemp(suffix=".txt")
     with os.fdopen(handle, "w") as stream:
@@ -141,6 +156,25 @@ class Transfer(unittest.TestCase):
         self.assertAlmostEqual(figures["dnl_max_lsb"], 0.25, delta=0.07)
         self.assertAlmostEqual(figures["offset_lsb"], 0.3 + (8 - 3) * 0.25 / 16, delta=0.07)
         self.assertAlmostEqual(figures["step_ps"], 30.0, delta=1.0)
+
+    def test_bracket_pairs_read_as_the_halved_sweep(self):
+        # two points a threshold on the halving grid give the figures of the sweep and its halvings
+        edges = ideal_edges(0.3)
+        edges[:8] += 0.25 * STEP
+        edges[:3] -= 0.25 * STEP
+        halved = tdc.analyse(*searched(edges, halvings=2, reach=8.5, arbiter=False), plan="thresholds")
+        pairs = tdc.analyse(*paired(edges), plan="thresholds")
+        for name in halved:
+            self.assertAlmostEqual(halved[name], pairs[name], places=9)
+        self.assertAlmostEqual(pairs["dnl_max_lsb"], 0.25, delta=0.07)
+        full = tdc.analyse(*paired(edges, arbiter=True))
+        self.assertEqual(full["code_errors"], 0)
+        self.assertEqual(full["arb_errors"], 0)
+
+    def test_pair_on_one_side_fails(self):
+        # both points of threshold 6 read 1: its bracket is a whole step wide
+        with self.assertRaises(ValueError):
+            tdc.analyse(*paired(ideal_edges(0.3), miss=6), plan="thresholds")
 
     def test_threshold_search_misses_a_bit(self):
         # an offset of 1.6 steps puts bit 0 past the sweep and past the halvings beyond its end
