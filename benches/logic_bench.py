@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Logic bench: the logic closed around the model at the model corners in tests/cases, and the Icarus reset test."""
 
+import argparse
+import concurrent.futures
 import json
+import math
 import os
 import pathlib
 import subprocess
@@ -25,6 +28,14 @@ RAMP_LIMIT_PS = 150.0
 SATURATED_RUN = 2
 START_LIMIT = 5000
 RELOCK_LIMIT = 5000
+
+# the ramps: every seed, N and direction, each a round trip of two 1 ms legs
+RAMP_SEEDS = tuple(range(1, 11))
+RAMP_NDIVS = (16, 24)
+RAMP_WORKERS = 2
+
+# cycles of lock held after a start on R_lo
+HOLD_CYCLES = 2500
 
 
 class Bench:
@@ -100,23 +111,98 @@ def cold_start(bench, case, name, ndiv, temp):
                      f"load {int(log.cycles['load'][-1])}, STEP_CAL saturated at most {saturated_run} in a row"
 
 
-def ramp(bench, case):
-    log = bench.start(case, "ff", 24, -40, [("settle", 200), ("ramp", "-40,125"), ("ramp_us", 1000)],
-                      span_us=(START_LIMIT + 400) * T_REF * 1e6 + 1000)
+def scatter(values):
+    """Least, median and worst of {label: value}, with the labels of the least and the worst."""
+    if not values:
+        raise ValueError("no values to scatter")
+    for label, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{label}: {value!r} is not a finite number")
+    ordered = sorted(values.items(), key=lambda item: (item[1], str(item[0])))
+    return {"least": ordered[0][1], "least_at": ordered[0][0], "median": float(np.median(list(values.values()))),
+            "worst": ordered[-1][1], "worst_at": ordered[-1][0]}
+
+
+def ramp_legs(data):
+    """Round trips from the cold end and from the hot end."""
+    low, high = data["temps"]
+    return {"cold": (low, high, low), "hot": (high, low, high)}
+
+
+def ramp_one(bench, name, seed, ndiv, start, legs):
+    _, params_file = bench.params(name)
+    folder = bench.folder / name / f"ramp_s{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    log = run.ramp_run(bench.binary, folder, params_file, ndiv, legs, seed)
     if "no_lock" in log.marks:
-        return [f"no lock before the ramp, error {error_at_end(log)}"]
-    found = run.ramp_figures(log)
+        raise ModelRunError(f"seed {seed}, N = {ndiv}, from {start}: no lock before the ramp, error {error_at_end(log)}")
+    return run.ramp_figures(log)
+
+
+def ramp_set(bench, name):
+    """Every ramp of a parameter set; returns its figures by (seed, N, start)."""
+    data, _ = bench.params(name)
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=RAMP_WORKERS) as pool:
+        for seed in RAMP_SEEDS:
+            for ndiv in RAMP_NDIVS:
+                for start, legs in ramp_legs(data).items():
+                    jobs[(seed, ndiv, start)] = pool.submit(ramp_one, bench, name, seed, ndiv, start, legs)
+        return {key: job.result() for key, job in jobs.items()}
+
+
+def ramp_label(key):
+    seed, ndiv, start = key
+    return f"seed {seed}, N = {ndiv}, from {start}"
+
+
+def ramp_summary(found):
+    """Problems and the printed scatter of a set of ramps."""
+    phase = scatter({ramp_label(key): entry["ramp_phase_ps"] for key, entry in found.items()})
+    runs = scatter({ramp_label(key): entry["saturated_run"] for key, entry in found.items()})
+    lol = {ramp_label(key): entry["ramp_lol_events"] for key, entry in found.items() if entry["ramp_lol_events"]}
+    problems = [f"{label}: {count} LOL events" for label, count in lol.items()]
+    problems += [f"{ramp_label(key)}: phase error {entry['ramp_phase_ps']:.1f} ps, limit {RAMP_LIMIT_PS:g}"
+                 for key, entry in found.items() if entry["ramp_phase_ps"] > RAMP_LIMIT_PS]
+    problems += [f"{ramp_label(key)}: {entry['saturated_run']} saturated codes in a row, at most {SATURATED_RUN}"
+                 for key, entry in found.items() if entry["saturated_run"] > SATURATED_RUN]
+    if not any(entry["band_moves"] for entry in found.values()):
+        problems.append("the band never moved in any ramp")
+    saturated = sum(entry["saturated_codes"] for entry in found.values())
+    detail = (f"{len(found)} ramps, phase error least {phase['least']:.1f} ps ({phase['least_at']}), "
+              f"median {phase['median']:.1f}, worst {phase['worst']:.1f} ({phase['worst_at']}); "
+              f"{sum(lol.values())} LOL events; {saturated} saturated codes, longest run {runs['worst']} "
+              f"({runs['worst_at']})")
+    return problems, detail
+
+
+def ramp(bench, case):
+    return ramp_summary(ramp_set(bench, "ff"))
+
+
+def load_on_r_lo(bench, case):
+    log = bench.start(case, "rlo", 16, 125, [("tail", HOLD_CYCLES)])
+    if "no_lock" in log.marks:
+        return [f"no lock, error {error_at_end(log)}"]
     problems = []
-    if found["ramp_lol_events"]:
-        problems.append(f"{found['ramp_lol_events']} LOL events")
-    if found["ramp_phase_ps"] > RAMP_LIMIT_PS:
-        problems.append(f"phase error {found['ramp_phase_ps']:.1f} ps, limit {RAMP_LIMIT_PS:g}")
-    if found["band_moves"] < 1:
-        problems.append("the band never moved through 165 C")
-    if found["saturated_run"] > SATURATED_RUN:
-        problems.append(f"{found['saturated_run']} saturated codes in a row, at most {SATURATED_RUN}")
-    return problems, f"phase error {found['ramp_phase_ps']:.1f} ps, {found['band_moves']} band moves, " \
-                     f"{found['saturated_codes']} saturated codes"
+    took = lock_us(log)
+    if took > COLD_START_LIMIT_US:
+        problems.append(f"lock after {took:.1f} us, limit {COLD_START_LIMIT_US:g}")
+    after_select = log.cycles["state"] == "FINE_FLL"
+    if not np.any(after_select) or np.any(log.cycles["load"][after_select] != 1):
+        problems.append("load select did not pick R_lo")
+    held = log.window("tail", "end")
+    if held.size < HOLD_CYCLES:
+        problems.append(f"{held.size} cycles held, not {HOLD_CYCLES}")
+    if np.any(log.cycles["lock"][held] != 1) or np.any(log.cycles["lol"][held] != 0):
+        problems.append("LOCK fell or LOL rose while held")
+    if np.any(log.cycles["load"][held] != 1):
+        problems.append("the load left R_lo")
+    if error_at_end(log):
+        problems.append(f"error {error_at_end(log)}")
+    largest = np.nanmax(np.abs(log.cycles["error_ps"][held]))
+    return problems, f"lock {took:.2f} us on R_lo at band {int(log.cycles['band'][-1])}, held {held.size} cycles, " \
+                     f"largest phase error {largest:.1f} ps"
 
 
 def refused_start(bench, case, name, ndiv, temp, code, extra=()):
@@ -210,8 +296,10 @@ CASE_LIST = [
     ("first_probe_outside", "ss with the divider's lower edge at 0.635 GHz, N = 24, 125 C: band search's first probe "
      "(0.62 GHz) is counted on the static /8, the start locks, and the divider never leaves its window in the "
      "closed loop", lambda bench, case: cold_start(bench, case, "low_probe", 24, 125)),
-    ("temperature_ramp", "ff, N = 24, -40 to 125 C in 1 ms in lock: no LOL event, phase error within 150 ps, "
-     "the band moves by tracking and saturates the TDC at most 2 cycles in a row", ramp),
+    ("temperature_ramp", "ff, seeds 1 to 10, N = 16 and 24, round trips of 1 ms legs from -40 C and from 125 C in "
+     "lock: no LOL event, phase error within 150 ps and at most 2 saturated codes in a row in every ramp", ramp),
+    ("load_select_r_lo", "ss with R_hi's top edge at 1.1 GHz, under the top test band, N = 16, 125 C: load select "
+     "refuses R_hi and picks R_lo, and the loop locks on R_lo and holds 50 us", load_on_r_lo),
     ("band_search_fails", "fastest band tops out at 1.15 GHz, N = 24: error 2 and no lock",
      lambda bench, case: refused_start(bench, case, "top_low", 24, 125, 2)),
     ("band_search_top_edge", "fastest band reaches 1.22 GHz only at fine 127, N = 24, 125 C: the target is just "
@@ -232,7 +320,28 @@ CASE_LIST = [
 ]
 
 
+def ramps_only(bench, names):
+    """The ramp case on other parameter sets, outside the bench."""
+    failures = 0
+    for name in names:
+        try:
+            problems, detail = ramp_summary(ramp_set(bench, name))
+        except (ModelRunError, ValueError, KeyError) as error:
+            problems, detail = [f"{type(error).__name__}: {error}"], ""
+        failures += bool(problems)
+        print(f"ramps {name}: {'pass' if not problems else 'FAIL'}")
+        if detail:
+            print(f"#   {detail}")
+        for problem in problems:
+            print(f"#   {problem}")
+    return 1 if failures else 0
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ramps", help="run only the ramps, on these parameter sets (comma-separated, "
+                                        "tests/cases/model_NAME.json)")
+    args = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "model" / "logic")
     started = time.process_time()
     try:
@@ -240,6 +349,11 @@ def main():
     except (ModelRunError, OSError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
+    if args.ramps:
+        status = ramps_only(bench, args.ramps.split(","))
+        children = os.times().children_user + os.times().children_system
+        print(f"cpu_minutes = {(time.process_time() - started + children) / 60:.2f}")
+        return status
 
     failures = 0
     for name, what, check in CASE_LIST:

@@ -182,6 +182,7 @@ module pll_ctrl #(
     logic watch_acquire;
     logic watch_lock;
     logic watch_loss;
+    logic band_still;
     logic acquired;
     logic settled;
     logic count_ok;
@@ -227,6 +228,7 @@ module pll_ctrl #(
         .settled       (settled),
         .count_ok      (count_ok),
         .lost          (lost),
+        .band_still    (band_still),
         .cal_finished  (cal_finished),
         .cal_failed    (cal_failed),
         .cal_error     (cal_error),
@@ -451,6 +453,29 @@ module pll_ctrl #(
         end
     end
 
+    // The band on its way to the DCO. In lock fclk is 100 MHz or more, so a
+    // slot reaches the bank within two reference cycles; the band counts as
+    // still once it has not changed for three and no change is coming.
+    logic [4:0] band_sent;
+    logic [4:0] band_before;
+    logic [1:0] band_age;
+
+    assign band_sent  = bank_pulse ? bank_pulse_band : band_now;
+    assign band_still = band_age == 2'd3 && band_sent == band_before && !bank_pulse && !loop_pulse && !loop_band_write;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            band_before <= BAND_RESET[4:0];
+            band_age    <= '0;
+        end else begin
+            band_before <= band_sent;
+            if (band_sent != band_before)
+                band_age <= '0;
+            else if (band_age != 2'd3)
+                band_age <= band_age + 2'd1;
+        end
+    end
+
     // loop filter and dither
     logic        filter_preset;
     logic        filter_run;
@@ -493,7 +518,7 @@ module pll_ctrl #(
         .ref_clk    (ref_clk),
         .ref_rst_n  (ref_rst_n),
         .word_next  (word_next),
-        .band_next  (bank_pulse ? bank_pulse_band : band_now),
+        .band_next  (band_sent),
         .short_next (bank_short),
         .fclk       (fclk),
         .fclk_rst_n (fclk_rst_n),

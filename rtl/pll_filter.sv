@@ -68,23 +68,12 @@ module pll_filter #(
     assign raised = $signed({4'b0000, integ}) + amount_term;
     assign jumped = jump ? raised : $signed({4'b0000, integ});
 
-    // The code, or in a freeze the mean code before it, rounded. A single
-    // code of a loop that lags a drift can be one off its mean, which would
-    // put the proportional term and the integrator's slope that far off.
-    logic signed [10:0] code_mean;
-    logic signed [10:0] code_scaled;
-    logic signed [5:0]  mean_rounded;
-    logic               frozen_negative;
-    logic [3:0]         frozen_magnitude;
-    logic               code_negative;
-    logic [3:0]         code_magnitude;
+    // The live code. A frozen filter does not use it.
+    logic       code_negative;
+    logic [3:0] code_magnitude;
 
-    assign code_scaled      = negative ? -$signed({1'b0, magnitude, 6'd0}) : $signed({1'b0, magnitude, 6'd0});
-    assign mean_rounded     = 6'((code_mean + 11'sd32) >>> 6);
-    assign frozen_negative  = mean_rounded < 0;
-    assign frozen_magnitude = 4'(mean_rounded < 0 ? -mean_rounded : mean_rounded);
-    assign code_negative    = freeze ? frozen_negative : negative;
-    assign code_magnitude   = freeze ? frozen_magnitude : magnitude;
+    assign code_negative  = negative;
+    assign code_magnitude = freeze ? 4'd0 : magnitude;
 
     // steps for this code and gear
     logic [8:1]  step_select;
@@ -132,11 +121,24 @@ module pll_filter #(
     logic [14:0]        held_clipped;
     logic [22:0]        i_clipped;
 
+    // freeze
+    logic signed [20:0] word_mean;
+    logic signed [20:0] slope_mean;
+    logic signed [15:0] slope_frozen;
+    logic signed [21:0] offset_frozen;
+    logic signed [21:0] offset_now;
+    logic signed [21:0] word_frozen;
+    logic signed [17:0] frozen_rounded;
+    logic [14:0]        frozen_clipped;
+    logic               frozen_before;
+    logic signed [14:0] step_taken;
+
     assign u_half = 20'(raised >>> 7) + 20'sd1;
     assign u_word = code_negative ? (u_half + $signed({8'd0, p_step})) >>> 1
                                   : (u_half - $signed({8'd0, p_step})) >>> 1;
-    assign i_next = code_negative ? jumped + $signed({13'd0, i_step})
-                                  : jumped - $signed({13'd0, i_step});
+    assign i_next = freeze ? jumped + 27'(slope_frozen)
+                           : (code_negative ? jumped + $signed({13'd0, i_step})
+                                            : jumped - $signed({13'd0, i_step}));
 
     assign integ_rounded = ({1'b0, integ[22:7]} + 17'd1) >> 1;
     assign held_word = $signed({1'b0, integ_rounded}) + (18'(amount) <<< 2);
@@ -145,20 +147,48 @@ module pll_filter #(
     assign held_clipped = held_word < 0 ? 15'd0 : (held_word > 18'sd32767 ? 15'h7FFF : 15'(held_word));
     assign i_clipped = i_next < 0 ? 23'd0 : (i_next > 27'(TOP) ? 23'(TOP) : 23'(i_next));
 
-    assign word_next = preset ? preset_word : (run ? u_clipped : held_clipped);
+    // Freeze. Inside one TDC code the loop wanders, so the word and the
+    // integrator's slope on any one update can be well off the frequency and
+    // the drift that the loop follows on average (a frozen word off by 0.1 MHz
+    // slides the phase 2 ps a cycle). The filter keeps running means of its
+    // word, over about 16 updates, and of the integrator's step, over about
+    // 32, and a frozen filter ramps its integrator by the mean step and gives
+    // the mean word, advanced by the mean's lag of 16 steps, that far above
+    // the integrator. Means in 2^-12 LSB (word) and 2^-21 LSB (step).
+    assign step_taken     = code_negative ? $signed({1'b0, i_step}) : -$signed({1'b0, i_step});
+    assign slope_frozen   = 16'((slope_mean + 21'sd16) >>> 5);
+    assign offset_now     = frozen_before ? offset_frozen
+                                          : 22'(word_mean) + 22'(slope_frozen) - $signed({3'b000, integ[22:4]});
+    assign word_frozen    = $signed({3'b000, integ[22:4]}) + offset_now + (22'(amount) <<< 6);
+    assign frozen_rounded = 18'((word_frozen + 22'sd8) >>> 4);
+    assign frozen_clipped = frozen_rounded < 0 ? 15'd0
+                          : (frozen_rounded > 18'sd32767 ? 15'h7FFF : 15'(frozen_rounded));
+
+    assign word_next = preset ? preset_word : (run ? (freeze ? frozen_clipped : u_clipped) : held_clipped);
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integ     <= {WORD_RESET, 8'h00};
-            code_mean <= '0;
+            integ         <= {WORD_RESET, 8'h00};
+            word_mean     <= $signed({2'b00, WORD_RESET, 4'd0});
+            slope_mean    <= '0;
+            offset_frozen <= '0;
+            frozen_before <= 1'b0;
         end else begin
             if (preset)
                 integ <= {preset_word, 8'h00};
             else if (run)
                 integ <= i_clipped;
-            // mean over about 8 codes, with 6 fractional bits
-            if (!freeze)
-                code_mean <= code_mean + ((code_scaled - code_mean) >>> 3);
+
+            frozen_before <= freeze && run;
+            if (freeze && run && !frozen_before)
+                offset_frozen <= offset_now;
+            if (preset) begin
+                word_mean  <= $signed({2'b00, preset_word, 4'd0});
+                slope_mean <= '0;
+            end else if (run && !freeze) begin
+                word_mean  <= word_mean + (($signed({2'b00, u_clipped, 4'd0}) - word_mean + 21'sd8) >>> 4);
+                slope_mean <= slope_mean + (((21'(step_taken) <<< 5) - slope_mean + 21'sd16) >>> 5);
+            end
         end
     end
 

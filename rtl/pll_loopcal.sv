@@ -138,8 +138,10 @@ module pll_loopcal (
     logic        blocked;
 
     logic code_near;
+    logic code_far;
 
     assign code_near = !saturated && code >= -5'sd2 && code <= 5'sd2;
+    assign code_far  = saturated || code > 5'sd3 || code < -5'sd3;
 
     // hop
     typedef enum logic [2:0] {
@@ -149,7 +151,8 @@ module pll_loopcal (
         HOP_PULSE   = 3'd3,
         HOP_WAIT    = 3'd4,
         HOP_RETURN  = 3'd5,
-        HOP_RECOVER = 3'd6
+        HOP_RECOVER = 3'd6,
+        HOP_MEASURE = 3'd7
     } hop_t;
 
     hop_t               hop;
@@ -161,14 +164,19 @@ module pll_loopcal (
     logic signed [4:0]  code_ref;
     logic [1:0]         ref_wait;
     logic signed [4:0]  code_after;
-    logic               hop_centred;
+    logic [1:0]         hop_returns;
     logic               hop_short;
-    logic [2:0]         hop_stages;
+    logic               hop_burst;
+    logic [3:0]         hop_stages;
+    logic [3:0]         hop_stage_limit;
     logic               hop_final;
     logic               hop_done;
     logic               hop_moved;
+    logic               hop_given;
     logic               hop_fits;
     logic [12:0]        slip_gain_short;
+    logic signed [5:0]  slip_read;
+    logic               read_saturated;
 
     // Phase slip to fine word: a slip of one code a cycle is n/24 LSB, where
     // GAIN_CAL found Kp = 0.085 n/24 LSB, so 1/256 LSB a code is
@@ -180,30 +188,94 @@ module pll_loopcal (
     assign kp_times47 = {kp, 5'b00000} + {1'b0, kp, 4'b0000} - {6'b000000, kp};
     assign slip_gain  = 11'((kp_times47 + 14'd4) >> 3);
 
+    // Tracking's hop gain, the slip gain's local correction in Q1.6. The slip
+    // gain holds where GAIN_CAL ran, while a hop runs where the fine step is
+    // up to 1.2 or 0.8 of its mean and at another temperature, so the slip of
+    // a pulse corrects its jump up to 1.8 times too far. Each stage compares
+    // its slip rate with the one before, which the last correction should
+    // have taken to zero, and scales the gain by r_before / (r_before - r_now),
+    // held to 0.5 to 2 a stage and the gain to 0.5 to 1.75. A slip under two
+    // codes is too coarse to judge by. Each direction keeps its gain from
+    // one hop to the next.
+    localparam logic [6:0] GAIN_ONE = 7'd64;
+    localparam logic [6:0] GAIN_LOW = 7'd32;
+    localparam logic [6:0] GAIN_HIGH = 7'd112;
+
+    logic [6:0]         hop_gain;
+    logic [6:0]         gain_up;
+    logic [6:0]         gain_down;
+    logic signed [12:0] rate_before;
+    logic               rate_judged;
+
+    // slip rate in 1/64 code a cycle: a short pulse lasts 8/N cycles
+    logic signed [5:0]  slip_now;
+    logic signed [12:0] rate_now;
+    logic signed [13:0] rate_change;
+    logic [12:0]        rate_base;
+    logic [12:0]        rate_step;
+    logic [7:0]         gain_ratio;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [14:0]        gain_scaled_next;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [6:0]         gain_next;
+
+    assign slip_now    = 6'(code) - 6'(code_ref);
+    assign rate_now    = hop_short ? 13'(slip_now * $signed(hop_burst ? {2'b00, ndiv, 2'b00} : {1'b0, ndiv, 3'b000}))
+                                   : 13'(slip_now) <<< (3'd6 - hop_shift);
+    assign rate_change = 14'(rate_before) - 14'(rate_now);
+    assign rate_base   = rate_before[12] ? 13'(-rate_before) : 13'(rate_before);
+    assign rate_step   = rate_change[13] ? 13'(-rate_change) : 13'(rate_change);
+
+    // r_before / (r_before - r_now) in Q1.6, 2.0 when the change has the
+    // wrong sign or is under half of r_before
+    function automatic logic [7:0] ratio_q6(input logic [12:0] base, input logic [12:0] change);
+        logic [19:0] rest;
+        logic [6:0]  quotient;
+        rest = {1'b0, base, 6'd0};
+        quotient = '0;
+        for (int k = 6; k >= 0; k--)
+            if (rest >= (20'(change) << k)) begin
+                rest = rest - (20'(change) << k);
+                quotient[k] = 1'b1;
+            end
+        ratio_q6 = {1'b0, quotient};
+    endfunction
+
+    assign gain_ratio = (rate_change == 14'sd0 || rate_change[13] != rate_before[12] || {1'b0, rate_base} >= {rate_step, 1'b0})
+                      ? 8'd128 : (ratio_q6(rate_base, rate_step) < 8'd32 ? 8'd32 : ratio_q6(rate_base, rate_step));
+    assign gain_scaled_next = 15'(hop_gain) * 15'(gain_ratio);
+    assign gain_next = gain_scaled_next[14:6] > 9'(GAIN_HIGH) ? GAIN_HIGH
+                     : (gain_scaled_next[14:6] < 9'(GAIN_LOW) ? GAIN_LOW : gain_scaled_next[12:6]);
+
     // slip times gain, in 1/256 LSB
     logic signed [5:0]  slip_code;
     logic [4:0]         slip_magnitude;
     logic [12:0]        slip_factor;
-    logic [17:0]        slip_product;
-    logic signed [18:0] slip_lsb;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [19:0]        slip_scaled;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [18:0]        slip_product;
+    logic signed [19:0] slip_lsb;
 
-    assign slip_code      = hop == HOP_WAIT ? 6'(code) - 6'(code_ref) : (hop == HOP_READY ? 6'(code) : 6'(code_after));
+    assign slip_code      = hop == HOP_MEASURE ? slip_read : (hop == HOP_READY ? 6'(code) : 6'(code_after));
     assign slip_magnitude = slip_code[5] ? 5'(-slip_code) : 5'(slip_code);
-    assign slip_factor    = hop == HOP_WAIT && hop_short ? slip_gain_short : 13'(slip_gain);
-    assign slip_product   = slip_magnitude * slip_factor;
+    assign slip_factor    = hop != HOP_MEASURE || !hop_short ? 13'(slip_gain)
+                          : (hop_burst ? slip_gain_short >> 1 : slip_gain_short);
+    assign slip_scaled    = slip_factor * hop_gain;
+    assign slip_product   = slip_magnitude * slip_scaled[19:6];
     assign slip_lsb       = slip_code[5] ? -$signed({1'b0, slip_product}) : $signed({1'b0, slip_product});
 
     // the slip over a pulse of 2^shift cycles, and the phase, in 1/64 LSB
-    logic signed [18:0] correction;
-    logic signed [18:0] phase_return;
+    logic signed [19:0] correction;
+    logic signed [19:0] phase_return;
 
-    assign correction   = (slip_lsb + (19'sd2 <<< hop_shift)) >>> (hop_shift + 3'd2);
-    assign phase_return = -((slip_lsb + 19'sd2) >>> 2);
+    assign correction   = (slip_lsb + (20'sd2 <<< hop_shift)) >>> (hop_shift + 3'd2);
+    assign phase_return = -((slip_lsb + 20'sd2) >>> 2);
 
-    function automatic logic signed [13:0] limit_word(input logic signed [18:0] value);
-        if (value > 19'sd8191)
+    function automatic logic signed [13:0] limit_word(input logic signed [19:0] value);
+        if (value > 20'sd8191)
             limit_word = 14'sd8191;
-        else if (value < -19'sd8191)
+        else if (value < -20'sd8191)
             limit_word = -14'sd8191;
         else
             limit_word = value[13:0];
@@ -228,24 +300,40 @@ module pll_loopcal (
     // measured again at the same length, and a saturated one bounds nothing.
     logic [2:0] shift_next;
 
-    assign shift_next = (saturated || slip_magnitude > 5'd3) ? hop_shift
-                      : (slip_magnitude > 5'd1 ? hop_shift + 3'd1 : hop_shift + 3'd2);
+    assign shift_next = (read_saturated || slip_magnitude > (freeze ? 5'd1 : 5'd3)) ? hop_shift
+                      : (slip_magnitude > 5'd1 || freeze ? hop_shift + 3'd1 : hop_shift + 3'd2);
 
     // the end of a pulse's measurement: the jump corrected, the next pulse's
     // length, and the phase returned unless it is within a code of zero
     task automatic stage_end();
         hop         <= hop_t'((saturated || code > 5'sd1 || code < -5'sd1) ? HOP_RETURN : HOP_READY);
         code_after  <= code;
-        hop_word    <= limit_word(19'(hop_word) - correction);
-        hop_stages  <= hop_stages + 3'd1;
-        hop_centred <= 1'b0;
+        hop_word    <= limit_word(20'(hop_word) - correction);
+        hop_stages  <= hop_stages + 4'd1;
+        hop_returns <= '0;
         if (hop_short) begin
-            hop_short <= saturated;
-            hop_final <= hop_stages == 3'd7;
+            hop_short <= read_saturated || (freeze && (slip_magnitude > 5'd1 || !hop_burst));
+            hop_burst <= freeze && !read_saturated && (hop_burst ? slip_magnitude > 5'd1 : slip_magnitude <= 5'd1);
+            hop_final <= hop_stages == hop_stage_limit;
         end else begin
             hop_shift <= shift_next > hop_last ? hop_last : shift_next;
-            hop_final <= (hop_shift == hop_last && shift_next != hop_shift) || hop_stages == 3'd7;
+            hop_final <= (hop_shift == hop_last && shift_next != hop_shift) || hop_stages == hop_stage_limit;
         end
+    endtask
+
+    // A tracking hop whose phase runs away, or cannot be brought back within
+    // a code, has a frozen word that no longer follows the drift (a drift
+    // that turned, or a loop still slewing). Moving the band on a jump not yet
+    // read on a long pulse would add a step of a few MHz, so the hop gives up
+    // with the band kept, and the loop tracks live and tries again.
+    task automatic hop_abandon();
+        hop       <= HOP_OFF;
+        hop_done  <= 1'b1;
+        hop_moved <= 1'b0;
+        hop_given <= 1'b1;
+        hold      <= 1'b0;
+        freeze    <= 1'b0;
+        amount    <= '0;
     endtask
 
     // arithmetic
@@ -354,17 +442,21 @@ module pll_loopcal (
     // instead, on the mean code, whose proportional term carries the lag
     // behind a drift.
     task automatic hop_begin(input logic [4:0] to, input logic down, input logic [12:0] size, input logic [2:0] last,
-                             input logic first_short, input logic drifting);
+                             input logic first_short, input logic drifting, input logic [6:0] gain);
         hop         <= HOP_SETTLE;
         hop_to      <= to;
         hop_word    <= down ? $signed({1'b0, size}) : -$signed({1'b0, size});
         hop_shift   <= '0;
         hop_last    <= last;
         hop_timer   <= 5'(LATENCY - 1);
-        hop_centred <= 1'b0;
+        hop_returns <= '0;
         hop_short   <= first_short;
+        hop_burst   <= 1'b0;
         hop_stages  <= '0;
+        hop_stage_limit <= drifting ? 4'd11 : 4'd7;
         hop_final   <= 1'b0;
+        hop_gain    <= gain;
+        rate_judged <= 1'b0;
         hold        <= !drifting;
         freeze      <= drifting;
         if (first_short)
@@ -404,13 +496,23 @@ module pll_loopcal (
             code_ref      <= '0;
             ref_wait      <= '0;
             code_after    <= '0;
-            hop_centred   <= 1'b0;
+            hop_returns   <= '0;
             hop_short     <= 1'b0;
+            hop_burst     <= 1'b0;
             hop_stages    <= '0;
+            hop_stage_limit <= 4'd7;
             hop_final     <= 1'b0;
             hop_done      <= 1'b0;
             hop_moved     <= 1'b0;
+            hop_given     <= 1'b0;
             slip_gain_short <= '0;
+            slip_read       <= '0;
+            read_saturated  <= 1'b0;
+            hop_gain        <= GAIN_ONE;
+            gain_up         <= GAIN_ONE;
+            gain_down       <= GAIN_ONE;
+            rate_before     <= '0;
+            rate_judged     <= 1'b0;
             math            <= MATH_NONE;
             math_wait     <= 1'b0;
             band_write    <= 1'b0;
@@ -515,19 +617,26 @@ module pll_loopcal (
                 // before a pulse at the clipped word could spoil the reading.
                 HOP_READY: begin
                     code_ref <= code;
-                    if (!hop_centred && (saturated || code > 5'sd1 || code < -5'sd1
-                                         || (hop_stages == 3'd0 && code != 5'sd0))) begin
+                    if (freeze && code_far && hop_shift != hop_last) begin
+                        hop_abandon();
+                    end else if (hop_returns != (freeze ? 2'd2 : 2'd1) && (saturated || code > 5'sd1 || code < -5'sd1
+                                         || ((hop_stages == 4'd0 || freeze) && code != 5'sd0))) begin
                         hop         <= HOP_RECOVER;
                         hop_timer   <= 5'(LATENCY);
-                        hop_centred <= 1'b1;
+                        hop_returns <= hop_returns + 2'd1;
                         amount      <= limit_word(phase_return);
+                    end else if (freeze && !hop_final && hop_shift != hop_last && hop_stages != 4'd0
+                                 && (saturated || code > 5'sd1 || code < -5'sd1)) begin
+                        hop_abandon();
                     end else if (!hop_fits) begin
                         hop         <= HOP_OFF;
                         hop_done    <= 1'b1;
                         hop_moved   <= 1'b0;
+                        hop_given   <= 1'b0;
                         hold        <= 1'b0;
                         freeze      <= 1'b0;
-                    end else if (hop_final || (hop_stages != 3'd0 && (saturated || code > 5'sd2 || code < -5'sd2))) begin
+                    end else if (hop_final || (hop_stages != 4'd0 && (saturated || code > (freeze ? 5'sd1 : 5'sd2)
+                                                                   || code < (freeze ? -5'sd1 : -5'sd2)))) begin
                         hop         <= HOP_OFF;
                         hop_done    <= 1'b1;
                         hop_moved   <= 1'b1;
@@ -544,12 +653,19 @@ module pll_loopcal (
                         pulse_short <= hop_short;
                         pulse_band  <= hop_to;
                         amount      <= hop_word;
-                        hop_timer   <= hop_short ? 5'd0 : 5'((5'd1 << hop_shift) - 5'd1);
+                        hop_timer   <= hop_short ? (hop_burst ? 5'd2 : 5'd0) : 5'((5'd1 << hop_shift) - 5'd1);
                     end
                 end
 
+                // A burst gives its two short slots a cycle apart, because
+                // the slot after a short one must hold the word to return to
                 HOP_PULSE: begin
                     hop_timer <= hop_timer - 5'd1;
+                    if (hop_short && hop_timer != 5'd0) begin
+                        pulse       <= hop_timer == 5'd1;
+                        pulse_short <= hop_timer == 5'd1;
+                        amount      <= hop_timer == 5'd1 ? hop_word : '0;
+                    end
                     if (hop_timer == 5'd0) begin
                         hop         <= HOP_WAIT;
                         pulse       <= 1'b0;
@@ -564,9 +680,19 @@ module pll_loopcal (
                 // then the one-cycle pulse follows.
                 HOP_WAIT: begin
                     hop_timer <= hop_timer - 5'd1;
-                    if (hop_timer == 5'd0)
-                        stage_end();
+                    if (hop_timer == 5'd0) begin
+                        hop            <= HOP_MEASURE;
+                        slip_read      <= slip_now;
+                        read_saturated <= saturated;
+                        rate_before    <= rate_now;
+                        rate_judged    <= !saturated && (slip_now > 6'sd1 || slip_now < -6'sd1);
+                        if (freeze && rate_judged && !saturated)
+                            hop_gain <= gain_next;
+                    end
                 end
+
+                HOP_MEASURE:
+                    stage_end();
 
                 // one cycle of fine offset that takes the phase back to zero
                 HOP_RETURN: begin
@@ -612,6 +738,8 @@ module pll_loopcal (
                         lower_learned <= 1'b0;
                         upper_learned <= 1'b0;
                         steps_learned <= 1'b0;
+                        gain_up       <= GAIN_ONE;
+                        gain_down     <= GAIN_ONE;
                         gear_acquire  <= 1'b1;
                     end else if (tracking && steps_learned) begin
                         phase <= TRACK_WATCH;
@@ -697,12 +825,12 @@ module pll_loopcal (
                         if (counted_exists && counted_fits) begin
                             phase <= STEP_HOP;
                             hop_begin(counted_below ? found - 5'd1 : found + 5'd1, counted_below, 13'(counted_step),
-                                      3'd4, 1'b1, 1'b0);
+                                      3'd4, 1'b1, 1'b0, GAIN_ONE);
                         end
                     end else if (leg == 2'd1) begin
                         if (other_exists && other_fits) begin
                             phase <= STEP_HOP;
-                            hop_begin(other_band, !counted_below, other_size, 3'd4, band_now == found, 1'b0);
+                            hop_begin(other_band, !counted_below, other_size, 3'd4, band_now == found, 1'b0, GAIN_ONE);
                         end
                     end else begin
                         // Back to the found band on the learned step, and on
@@ -773,11 +901,11 @@ module pll_loopcal (
                     end else if (want_up) begin
                         phase     <= TRACK_HOP;
                         moving_up <= 1'b1;
-                        hop_begin(band_now + 5'd1, 1'b0, 13'(upper_up), 3'd3, 1'b1, 1'b1);
+                        hop_begin(band_now + 5'd1, 1'b0, 13'(upper_up), 3'd3, 1'b1, 1'b1, gain_up);
                     end else if (want_down) begin
                         phase     <= TRACK_HOP;
                         moving_up <= 1'b0;
-                        hop_begin(band_now - 5'd1, 1'b1, 13'(lower_down), 3'd3, 1'b1, 1'b1);
+                        hop_begin(band_now - 5'd1, 1'b1, 13'(lower_down), 3'd3, 1'b1, 1'b1, gain_down);
                     end
                 end
 
@@ -792,6 +920,8 @@ module pll_loopcal (
                         freeze      <= 1'b0;
                         pulse       <= 1'b0;
                         pulse_short <= 1'b0;
+                        band_write  <= 1'b0;
+                        jump        <= 1'b0;
                         amount      <= '0;
                         math        <= MATH_NONE;
                         math_wait   <= 1'b0;
@@ -799,12 +929,16 @@ module pll_loopcal (
                         phase        <= TRACK_SETTLE;
                         gear_acquire <= 1'b1;
                         track_timer  <= '0;
-                        blocked      <= 1'b1;
+                        blocked      <= !hop_given;
                     end else if (hop_done) begin
                         phase        <= TRACK_SETTLE;
                         gear_acquire <= 1'b1;
                         track_timer  <= '0;
                         math         <= MATH_NEAR;
+                        if (moving_up)
+                            gain_up <= hop_gain;
+                        else
+                            gain_down <= hop_gain;
                         if (moving_up) begin
                             lower_up   <= limit_magnitude(hop_size);
                             lower_down <= upper_down;

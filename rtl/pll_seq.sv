@@ -19,6 +19,7 @@ module pll_seq #(
     input  logic       settled,
     input  logic       count_ok,
     input  logic       lost,
+    input  logic       band_still,
     input  logic       cal_finished,
     input  logic       cal_failed,
     input  logic [3:0] cal_error,
@@ -74,6 +75,11 @@ module pll_seq #(
     logic [7:0]  dwell;
     logic [12:0] attempt;
 
+    // A loss of lock in the middle of a tracking pulse ends the pulse at
+    // once, and LOCK stays high until the band it moved is back at the DCO,
+    // because the band may move after lock only while LOCK is high.
+    logic        losing;
+
     // next state
     always_comb begin
         state_next = state;
@@ -94,7 +100,7 @@ module pll_seq #(
             REACQUIRE:   if (acquired && steps_ready) state_next = STEP_CAL;
             STEP_CAL:    if (loop_finished) state_next = LOCK_WAIT;
             LOCK_WAIT:   if (settled && count_ok) state_next = LOCKED;
-            LOCKED:      if (lost) state_next = state_t'(manual ? LOCK_WAIT : LOAD_SELECT);
+            LOCKED:      if ((lost || losing) && band_still) state_next = state_t'(manual ? LOCK_WAIT : LOAD_SELECT);
             HALT:        state_next = HALT;
             default:     state_next = IDLE;
         endcase
@@ -111,7 +117,7 @@ module pll_seq #(
     assign watch_acquire = state == ACQUIRE || state == REACQUIRE;
     assign watch_lock    = state == LOCK_WAIT;
     assign watch_loss    = state == LOCKED;
-    assign tracking      = state == LOCKED && !manual && track && cal_done;
+    assign tracking      = state == LOCKED && !manual && track && cal_done && !lost && !losing;
 
     // errors 2, 3, 4 and 8 from the calibrations, 5 and 7 here
     logic attempting;
@@ -145,6 +151,7 @@ module pll_seq #(
             dwell     <= '0;
             attempt   <= '0;
             relocking <= 1'b0;
+            losing    <= 1'b0;
             cal_done  <= 1'b0;
             dco_en    <= START_STATE != IDLE && START_STATE != RESET;
             div_rst   <= START_STATE != LOCK_WAIT;
@@ -162,6 +169,8 @@ module pll_seq #(
                 attempt <= '0;
             else if (attempt != 13'(LOCK_TIMEOUT))
                 attempt <= attempt + 13'd1;
+
+            losing <= state == LOCKED && state_next == LOCKED && (lost || losing);
 
             if (state_next == IDLE || state_next == LOCKED)
                 relocking <= 1'b0;

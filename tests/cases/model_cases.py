@@ -189,6 +189,16 @@ def main():
     data["source"] = "the ss set with both loads' lower edge at 0.635 GHz; " + data["source"]
     write("low_probe", data)
 
+    # R_hi's top edge under the test band nearest 1.45 GHz, which at ss and
+    # 125 C is band 31 near 1.2 GHz at mid fine: load select must refuse R_hi
+    # and take R_lo. The ss set is the base because only there does R_lo's
+    # window (from 0.55 GHz) hold the lowest test band, near 0.65 GHz; at tt
+    # and ff R_lo starts at 0.73 and 0.97 GHz and no load would pass.
+    data = corner_set("ss")
+    data["divider"]["hi"]["fmax_hz"] = [1.1e9, 1.1e9]
+    data["source"] = "the ss set with R_hi's top edge at 1.1 GHz; " + data["source"]
+    write("rlo", data)
+
 
 if __name__ == "__main__":
     main()

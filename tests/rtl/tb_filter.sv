@@ -68,39 +68,48 @@ module tb_filter;
         return -((-value + divisor - 1) / divisor);
     endfunction
 
+    // running means of the word (2^-12 LSB) and of the integrator's step
+    // (2^-21 LSB), and the offset a freeze keeps over the integrator
+    longint word_mean = longint'(16'h4000) * 16;
+    longint slope_mean = 0;
+    longint offset_frozen = 0;
+    bit     frozen_before = 1'b0;
+
     // Apply a code and controls on the next falling edge, then update the
-    // model. A frozen filter uses the mean code before the freeze, a running
-    // mean over about 8 codes in 1/64 code, rounded.
-    longint code_mean = 0;
-
-    function automatic int mean_code();
-        return int'(floor_div(code_mean + 32, 64));
-    endfunction
-
+    // model. A frozen filter ignores the code.
     task automatic step(input int c);
         longint p_step;
         longint i_step;
         longint jumped;
+        longint slope_frozen;
+        longint offset_now;
         negative = c < 0;
         magnitude = 4'(c < 0 ? -c : c);
-        if (freeze)
-            c = mean_code();
-        else
-            code_mean = code_mean + floor_div(64 * c - code_mean, 8);
         @(negedge clk);
         p_step = longint'(kp_applied) * (acquire ? 2 : 1);
         i_step = longint'(ki_applied) * 2 * (acquire ? 4 : 1);
+        jumped = model_integ + (jump ? longint'(amount) * 1024 : 0);
         if (preset) begin
             model_integ = longint'(preset_word) << 8;
             model_word = preset_word;
+            word_mean = longint'(preset_word) * 16;
+            slope_mean = 0;
+        end else if (run && freeze) begin
+            slope_frozen = floor_div(slope_mean + 16, 32);
+            offset_now = frozen_before ? offset_frozen : word_mean + slope_frozen - (model_integ >> 4);
+            offset_frozen = offset_now;
+            model_word = clip(floor_div((model_integ >> 4) + offset_now + longint'(amount) * 64 + 8, 16), 32767);
+            model_integ = clip(jumped + slope_frozen, TOP);
         end else if (run) begin
-            jumped = model_integ + (jump ? longint'(amount) * 1024 : 0);
             model_word = clip(floor_div(floor_div(model_integ + longint'(amount) * 1024, 128) + 1 - p_step * c, 2),
                               32767);
             model_integ = clip(jumped - i_step * c, TOP);
+            word_mean = word_mean + floor_div(16 * model_word - word_mean + 8, 16);
+            slope_mean = slope_mean + floor_div(32 * (-i_step * c) - slope_mean + 16, 32);
         end else begin
             model_word = clip(((model_integ >> 7) + 1) / 2 + 4 * longint'(amount), 32767);
         end
+        frozen_before = freeze && run;
         #1;
         jump = 1'b0;
         @(posedge clk);
@@ -262,7 +271,52 @@ module tb_filter;
         amount = '0;
         end_case();
 
-        begin_case("filter: frozen, it runs on the mean code before and adds the offset to the word");
+        // Codes alternating -1 and +1 leave no mean step, so a frozen
+        // integrator stands nearly still and the word is the integrator's,
+        // half way between the two live words 32/256 LSB either side
+        begin_case("filter: frozen after alternating codes, the word stands at the mean of the wander");
+        kp = 8'd64;
+        ki = 8'd78;
+        acquire = 1'b0;
+        run = 1'b1;
+        load(15'h4000);
+        for (int k = 0; k < 100; k++)
+            step(k % 2 ? 1 : -1);
+        start = integ;
+        freeze = 1'b1;
+        repeat (50)
+            step(int'($urandom % 17) - 8);
+        check(longint'(integ) - start <= 200 && longint'(integ) - start >= -200
+              && int'(word) - int'((start + 128) >> 8) <= 3 && int'(word) - int'((start + 128) >> 8) >= -3,
+              $sformatf("integ %h word %h, integrator %h before", integ, word, start));
+        freeze = 1'b0;
+        end_case();
+
+        // A steady code of -2 ramps the live word by 4 Ki a update; the frozen
+        // word carries on along the same line, within a 1/256 LSB a step of
+        // rounding and the mean's lag
+        begin_case("filter: frozen after a steady code, the word and integrator carry on the ramp");
+        kp = 8'd49;
+        ki = 8'd78;
+        load(15'h3000);
+        repeat (300)
+            step(-2);
+        held_word = word;
+        start = integ;
+        freeze = 1'b1;
+        for (int k = 1; k <= 40; k++) begin
+            step(5);
+            check(integ == start + k * 4 * 78,
+                  $sformatf("update %0d: integ moved %0d, want %0d", k, longint'(integ) - start, k * 4 * 78));
+            check(int'(word) - int'(held_word) - (k * 4 * 78 + 128) / 256 <= 2
+                  && int'(word) - int'(held_word) - (k * 4 * 78 + 128) / 256 >= -2,
+                  $sformatf("update %0d: word %h, %0d off the live ramp", k, word,
+                            int'(word) - int'(held_word) - (k * 4 * 78 + 128) / 256));
+        end
+        freeze = 1'b0;
+        end_case();
+
+        begin_case("filter: frozen updates with offsets against the model");
         kp = 8'd49;
         ki = 8'd78;
         acquire = 1'b0;
@@ -271,16 +325,17 @@ module tb_filter;
         repeat (20)
             step(-3 - int'($urandom % 2));
         freeze = 1'b1;
-        check(mean_code() == -3 || mean_code() == -4, $sformatf("mean code %0d", mean_code()));
         for (int k = 0; k < 2000; k++) begin
             if (k % 100 == 0)
                 amount = 14'($urandom % 8192) - 14'sd4096;
             step(int'($urandom % 17) - 8);
             check(word == model_word[14:0] && integ == model_integ,
                   $sformatf("word %h integ %h, model %h %h", word, integ, model_word, model_integ));
-            if (k == 1000) begin
+            if (k % 400 == 200) begin
                 freeze = 1'b0;
-                step(5);
+                amount = '0;
+                repeat (1 + $urandom % 40)
+                    step(int'($urandom % 9) - 4);
                 freeze = 1'b1;
             end
         end
