@@ -93,13 +93,22 @@ integrator nor the output word.
 Two modes take the filter off the live code. A held filter (ALIGN, GAIN_CAL
 and the hops of STEP_CAL) keeps the integrator and gives its rounded value
 plus A, with no proportional term. A frozen filter (the hops of tracking)
-keeps running, but on the mean code before the freeze in place of the live
-one, so the proportional term stays where the loop had it and the integrator
-goes on ramping with a drift. The mean is a running one over about 8 codes
-with 6 fractional bits, rounded to a whole code at the freeze. A single code
-would not do, because a loop that lags a drift sits between two codes, and a
-code one off shifts both the word and its slope (failure note on tracking
-hops and a drifting DCO).
+gives the word the loop had on average and ramps its integrator at the
+loop's average slope. While it runs live, the filter keeps a running mean of
+its output word over about 16 updates (in 2^-12 LSB) and of its integrator
+step over about 32 (in 2^-21 LSB). Frozen, the integrator moves by the mean
+step on every update, and the word is the integrator plus the offset that
+the mean word had over it at the freeze, advanced by 16 mean steps for the
+mean's lag, plus A.
+
+The means are there because the loop wanders inside one TDC code. On any one
+update the word is up to the proportional term of a code off the frequency
+the loop holds on average, and the integrator's step is a whole code's
+worth while the drift needs a fraction of it. An earlier freeze on the mean
+code rounded to a whole code set the frozen slope about 7 times the drift
+at ss and slid the phase 5 ps a cycle (failure note on a frozen word and
+the loop's wander). A frozen filter that follows a drift which turns during
+the hop is still off, and the hop gives up then (see Tracking hops).
 
 The gains and their odd multiples are registered on the rising edge, so the
 late code only selects among settled values, and a GAIN write acts from the
@@ -299,22 +308,23 @@ A hop runs as follows.
    one cycle at the old band (a return).
 3. A pulse gives the new band and the word plus P. The code 5 cycles after
    the pulse ends, less the code before it, is the slip s over the pulse
-   length L, and P moves by -s n/(24 L). A short pulse (below) is read
+   length L, and P moves by -s n/(24 L). The reading takes one more cycle
+   (stage MEASURE) before P moves. A short pulse (below) is read
    differently. A return then takes the phase back to zero unless it is
    within a code of it.
-4. The next pulse is 4 times longer if the slip was within 1 code, twice as
-   long within 3, and as long again otherwise, up to the last length. A
-   saturated code bounds nothing, so that pulse is repeated.
-5. When a pulse of the last length has read within 3 codes, the band moves,
-   the integrator jumps by P, and the filter runs again.
+4. In STEP_CAL the next pulse is 4 times longer if the slip was within
+   1 code, twice as long within 3, and as long again otherwise, up to the
+   last length. A saturated code bounds nothing, so that pulse is repeated.
+5. When a pulse of the last length has read within 3 codes (within 1 code in
+   tracking), the band moves, the integrator jumps by P, and the filter runs
+   again.
 
 STEP_CAL's first hop and every hop of tracking start with a pulse of one
 fclk period (a short slot), 8/N of a cycle, whose slip is worth N/8 times
 more. A counted step 6 LSB off slips 8.2 codes in a whole cycle at D = 24 ps
 and Kf = 1.97 MHz at 1.2 GHz, past the TDC's +-7, but only 2.7 codes at
 N = 24 and 4.1 at N = 16 in one fclk period. The pulse lengths then go 1, 4
-and 16 cycles in STEP_CAL, and 1, 4 and 8 in tracking, where the hop must be
-short because the frozen word only follows a steady drift.
+and 16 cycles in STEP_CAL.
 
 A short pulse's slip is read from the code 3 cycles after the pulse is set
 to the code 4 cycles after it ends. The first is the last code that the
@@ -322,21 +332,71 @@ pulse cannot reach, because the slot is written on the falling edge after
 the set and the fclk side takes it two fclk periods (16/N cycles) later at
 the earliest. A frozen word that is slightly off in frequency slides the
 phase through the hop, and the short pulse's gain of N/8 multiplies that
-slide too, so its reading takes in about 2 cycles of slide rather than 6. A slip over a whole cycle can be read one fclk period
-long or short when an fclk edge falls close to the slot's write, which is
-why a slip over 3 codes is measured again at the same length.
+slide too, so its reading takes in about 2 cycles of slide rather than 6. A
+slip over a whole cycle can be read one fclk period long or short when an
+fclk edge falls close to the slot's write, which is why STEP_CAL measures a
+slip over 3 codes again at the same length.
 
 A band is only entered on a word inside the fine range. When a pulse's slip
 corrects P so far that the word plus P falls below 0 or above 127 + 63/64,
 the hop ends there with the band unmoved and the filter released, because
 the next pulse would run at a clipped word and its slip would mean nothing.
+In STEP_CAL a hop that finds the phase still more than two codes off after
+a return moves the band on P as it stands. A hop lasts about 60 to 100
+cycles in STEP_CAL.
 
-A hop that finds the phase still more than two codes off after a return has
-met a drift that turned while it was frozen. It moves the band on P as it
-stands and lets the loop take over, rather than measure a phase that runs
-away. A hop lasts about 60 to 100 cycles in STEP_CAL. Tracking's hops took
-35 to 80 cycles in tb_track before they had a short first pulse, which adds
-about 6 to 12 cycles. They have not been timed since.
+### Tracking hops
+
+A tracking hop has to keep the output phase well inside the ramp's 150 ps
+while it measures a step that can be 20 % off its stored value, on a slip
+gain that is not the one GAIN_CAL measured. GAIN_CAL runs at the cold
+start's temperature near mid fine, while tracking switches near fine 15.5
+or 112.5, where the DCO's fine step is about 1.2 or 0.8 of its mean, and at
+any temperature. In the model at ff, a hop at fine 15.5 after cooling from
+125 C corrected its jump and its returns about 1.7 times too far. A slip of
+one code is also a large step in frequency when the pulse is short: one TDC
+code read over one fclk period at N = 24 is 3 codes a cycle. Tracking's
+hops therefore differ from STEP_CAL's in five ways.
+
+- Every whole pulse starts at code 0. Up to two returns a stage bring the
+  phase there, and a pulse starts from code +-1 only after both.
+- The short pulse is repeated while it slips more than one code. It is then
+  followed by a burst of two short slots a reference cycle apart, which
+  slips over 16/N of a cycle, and the burst is repeated while it slips more
+  than one code. The slots are a cycle apart because the dither gives a
+  short slot for one fclk period and then the slot before it, which must be
+  the word to return to. Only then comes the first whole pulse, so at N = 24
+  the length grows by 1.5 at most at that step instead of 3.
+- Whole pulses go 1, 2, 4 and 8 cycles, and grow only after a slip within
+  one code. A slip of two codes or more is measured again at the same
+  length.
+- A hop gain corrects the slip gain, in Q1.6 from 0.5 to 1.75. At the end
+  of each stage the slip rate r (codes a cycle) is compared with the rate of
+  the stage before, which the last correction should have taken to zero,
+  and the gain is scaled by r_before / (r_before - r), held to 0.5 to 2 a
+  stage. A stage whose predecessor slipped less than two codes is too
+  coarse to judge by and leaves the gain alone. Returns and corrections use
+  the hop gain. Each direction keeps its gain from one hop to the next,
+  because the fine step differs between the two ends of the range, and both
+  start at 1 with STEP_CAL.
+- A hop gives up, with the band and the steps kept, when the phase at the
+  start of a stage is 4 codes or more off or saturated, or cannot be brought
+  within a code, before a pulse of the last length has been read. Moving the
+  band on a jump measured only on short pulses would step the frequency by
+  a few MHz. The loop then tracks live for the 100 cycles of the settling
+  gear and starts a new hop. This happens when a drift turns during a hop
+  or a loss of lock has just been recovered, because the frozen word then
+  no longer follows the drift.
+
+Without the hop gain, the ramp at ff, N = 24, seed 1, from 125 C lost lock
+on its first move down. Without the burst, ss ramps from -40 C at N = 24
+reached 149 ps, because a short pulse read one code for a true 1.8 at
+D = 39 ps and the whole pulse after it slipped three (failure notes on
+tracking hops at the worst-case ramp).
+
+The four hops of three traced ramps (ff at N = 24, seed 5 from 125 C and
+seed 9 from -40 C, ss at N = 24, seed 10 from -40 C) took 103 to 129
+cycles, 2.1 to 2.6 us, from the freeze to the band move.
 
 ### Band steps
 
@@ -390,6 +450,22 @@ In LOCKED, loss of lock is declared on the edge of the fourth saturated code
 within the last 8 codes, or of the 32nd consecutive code beyond +-4. LOL is
 then set and stays set until CTRL bit 3 is written with 1, LOCK falls, and the
 band stays where it is.
+
+The band may move after lock only while LOCK is high, so a loss of lock in
+the middle of a tracking hop's pulse must not leave the pulsed band at the
+DCO, nor take it back after LOCK has fallen. On the edge of the loss,
+tracking stops, which ends the pulse at once and cancels a band move about
+to be written. LOCK then stays high until the band sent to the slots has
+stood still for three reference cycles, with no pulse out and none coming.
+In lock fclk is 100 MHz or more, so a slot reaches the bank within two
+cycles of its write. After that LOCK falls and the sequencer goes to its
+relock as before. When no pulse is out, LOCK falls on the edge of the loss
+as it always did. In tb_hop_lol, LOCK fell 6 cycles after LOL with a pulse
+out, with the bank back on the band before the hop and unchanged through
+the relock. The model's assertion that the band moves after lock only with
+LOCK high stops a ramp with a reference jump during a pulse on the logic
+before this change, and passes it on this one (failure note on a loss of
+lock in the middle of a tracking pulse).
 
 ### Band tracking
 
@@ -650,13 +726,14 @@ words for a straight bank. tb_track's last case sets 1.2 and 0.8.
 | bench | what it checks |
 |---|---|
 | tb_reset | every output known from the first edge after reset, with the product reset values, an automatic start, the wrapper's presets and a stopped fclk; random TDC input; reset asserted mid-run and in each calibration state, with the outputs back at their reset values at once |
-| tb_filter | +1 and -1 at Ki = 1 cancel exactly at both gears; a gear change moves neither the word nor the integrator; Kp, gear and rounding; 20000 random codes, gains, gears, amounts and jumps against an integer model; a jump in the word and the integrator on one update; clipping; hold with an amount; 2000 frozen updates on the mean code against the model |
+| tb_filter | +1 and -1 at Ki = 1 cancel exactly at both gears; a gear change moves neither the word nor the integrator; Kp, gear and rounding; 20000 random codes, gains, gears, amounts and jumps against an integer model; a jump in the word and the integrator on one update; clipping; hold with an amount; frozen after alternating codes, the word at the integrator within 3/256 LSB; frozen after a steady code, integrator and word on the live ramp; 2000 frozen updates with offsets and refreezes against the model |
 | tb_muldiv | known products and quotients, rounding, saturation, fewer bits, a product into a chained quotient, and 20000 random operands and widths against integer arithmetic, with the cycle count |
 | tb_regs | reset values, read back, NDIV 15, 25, 0 and 272 refused with error 1, 16 to 24 accepted, NDIV, BAND and LOAD refused with error 6 while enabled, GAIN written while enabled, SEQ, errors cleared by a start |
 | tb_lock | LOCK on the 64th good code; 63 good codes then +8, -8, +-2, +-7 or the falling-edge pattern; counts 8N +- 1 accepted and 8N +- 2 refused with error 7; 20000 random codes against the rule |
 | tb_decode | every q pattern with both arbiter values against the rule |
 | tb_manual | the wrapper in LOCK_WAIT with its presets from the first edge, locking at N = 24 at the preset gains without any calibration state; another preset set; a manual start by register writes |
 | tb_lol | 3 and 4 saturated codes in 8; abs(c) > 4 for 31 and 32 cycles; LOL sticky, cleared by CTRL bit 3; BAND, LOAD and NDIV written in the cycle where LOCK falls change nothing and give error 6 |
+| tb_hop_lol | a tracking pulse of 8 cycles with the TDC saturated from its first cycle, LOL rising inside it; LOL forced on the edge of a one-cycle pulse; in both, LOCK falls within 8 cycles with the bank back on the band before the hop, the bank never changes with LOCK low, and the loop relocks on that band; with no pulse out, LOCK falls on the edge of the loss |
 | tb_fclk | fine word crossing, dither mean, one unit at a time and rotation, and the fclk count, at 100, 150 and 360 MHz |
 | tb_loop | one-band DCO, divider and TDC in manual mode: a 200 ps reference step from the preset lock and in lock at N = 24; a divider one channel off (error 7); N = 16 with D = 24 ps and 1.4 times the design gain, the acquisition gear from 2 MHz off, lock and a 150 ps step |
 | tb_seq | a cold start through every state in order with the planned durations and controls, within 31.4 us at N = 24; STATUS; disable from every state; cold starts at N = 16 and 20 at three plant corners within 40 us; error 5 100 us after the enable in automatic and manual mode |
@@ -683,29 +760,52 @@ From `make rtl-test` (Icarus 13) around the behavioural plant:
 | cold start to LOCK with the target at fine 111 and 120 of band 31, N = 24, or at fine 16 and 7 of band 0, N = 16 | 27.8 to 30.2 us, no band entered | tb_stepcal |
 | saturated codes a move in tracking, 14 moves, 8 of them on a step 5 LSB off, and a hop that kept the band | 0 | tb_track |
 | steps refined by tracking against the plant, those 14 moves | within 0.26 MHz | tb_track |
-| a move as a drift of twice the specified rate turns | 0 saturated codes, step 0.46 MHz off, no loss of lock | tb_track |
-| first moves on the bent bank at ff's fine step and D, the stored steps 12.0 and 10.2 MHz off | 0 saturated codes, no loss of lock | tb_track |
+| a move as a drift of twice the specified rate turns | 0 saturated codes, step 0.36 MHz off, no loss of lock | tb_track |
+| first moves on the bent bank at ff's fine step and D, the stored steps 12.0 and 10.2 MHz off | 0 saturated codes, no loss of lock, refined to 0.10 and 0.59 MHz | tb_track |
 | relock after the load in use stops counting | 9.7 us, band unchanged | tb_track |
 | phase error after lock, N = 24, D = 28 ps (tb_loop's DCO) | 16.3 ps worst, 8.0 ps rms | tb_loop |
 
-The whole bench set took 10 CPU minutes (7.4 minutes on two cores) in our
-last run, of which tb_stepcal and tb_track take about 1.3 and 6.
+The whole bench set, with the two Yosys reads, took 4.7 CPU minutes on one
+core (`make -C tests/rtl -j1`, `time` user 4 min 42 s) in our last run.
+
+### Ramps around the model
+
+The logic bench's ramp case on the project's model sets (`tests/cases`,
+block figures from the schematics and the extracted prescaler, noise from
+the architecture's targets), seeds 1 to 10, N = 16 and 24, round trips of
+two 1 ms legs from -40 C and from 125 C, 40 ramps a set. The figure is the
+largest phase error of each ramp. Both columns ran `run.ramp_run` on the
+same seeds and legs as `benches/logic_bench.py --ramps`. The logic before is
+commit 81be202 and after is commit 59db0e8.
+
+| set | phase error before: least, median, worst | after: least, median, worst | LOL events, saturated codes |
+|---|---|---|---|
+| ff | 49.1, 84.7, 153.6 ps (seed 5, N = 24, from 125 C) | 49.1, 81.8, 92.9 ps (seed 9, N = 24, from -40 C) | 0, 0 both |
+| ss | 50.6, 56.6, 147.5 ps (seed 5, N = 24, from -40 C) | 49.9, 56.5, 127.2 ps (seed 10, N = 24, from -40 C) | 0, 0 both |
+| tt | 39.9, 55.2, 73.5 ps (seed 9, N = 16, from -40 C) | 39.0, 54.6, 76.2 ps (seed 9, N = 16, from -40 C) | 0, 0 both |
+
+The ss worst comes from the move from band 30 to the top band near 116 C on
+a stored step about 17 % short, which the short pulse reads as about two
+codes of 39 ps. At ss, N = 24, the ten ramps from -40 C read 72 to 127 ps;
+the other thirty ss ramps stay under 65 ps.
 
 ## Open points
 
-- A hop moves the phase on purpose, by the slip of its pulses. With a step
-  within 2 LSB of the truth, as tracking's steps are on the plant, that is
-  about 2 codes (60 ps at D = 28 ps). The first use of a step in a direction
-  on a DCO whose fine step bends along the code can be 4 to 5 LSB off, which
-  the short first pulse reads as about 2 codes at N = 24. The model bench at
-  ff (`signoff sim signoff/pll.toml model --corner ff`, block parameters
-  from the schematics) gave ramp_phase_ps 76.91 and no LOL event with this
-  logic. The same ramps with seeds 2, 3 and 4, on the ff block parameters
-  of the run before the fix, reached at most 93 ps with no saturated code.
-- The frozen word follows a drift at its rate before the hop. A drift that
-  turns during a hop at twice the specified rate left one move's step
-  0.46 MHz off in tb_track. The next move in that direction measures the
-  step again.
+- A hop moves the phase on purpose, by the slip of its pulses and by the
+  reading error of one TDC code. At ss, where D is 39 ps, a short pulse at
+  N = 24 reads a stored step 17 % off as about two codes, and the worst ramp
+  reaches 127 ps against the limit of 150. Steps stored at the cold start's
+  temperature are not corrected for the fine step's drift before their
+  first use.
+- The hop gain is judged only from slips of two codes or more, and is kept
+  per direction. A gain learned at one end of a ramp is used at the other
+  until a hop there judges it again.
+- A hop that gives up keeps the band and tries again after 100 cycles. In a
+  drift that outruns the fine range before a hop can finish, the loop still
+  loses lock, as before.
 - The plant's fine bank bends only in tb_track's last case. The hops have
   not been run with TDC noise around the plant, and the logic has not been
-  through the OpenROAD flow, so its timing and power are not measured.
+  through the OpenROAD flow, so its timing and power are not measured. The
+  hop gain adds a 7-bit divider and two small multipliers to `pll_loopcal`,
+  and the freeze two running means to `pll_filter`; the synthesis figures
+  above are from the version before them.

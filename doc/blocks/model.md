@@ -121,12 +121,13 @@ at the other end; the divider windows of the divider bench. The reference
 buffer delay is an estimate and the noise terms are the architecture's design
 targets (white FM for -95 dBc/Hz at 1 MHz, a 1/f^3 corner at 300 kHz, 0.5 ps on
 a reference edge and 1 ps on a TDC sample), not measurements. Each file says so
-in its first field. Six more sets are made from them for the logic bench:
+in its first field. Seven more sets are made from them for the logic bench:
 `top_low` (fastest band 1.15 GHz at fine 127), `top_edge` (fastest band
 1.22 GHz at fine 127), `bottom_edge` (slowest band 0.78 GHz at fine 0 at
 125 C), `bottom_high` (slowest band 0.85 GHz at fine 0), `no_load` (both loads
-stop at 1.1 GHz) and `low_probe` (both loads start at 0.635 GHz, above band
-search's first probe at ss and 125 C).
+stop at 1.1 GHz), `low_probe` (both loads start at 0.635 GHz, above band
+search's first probe at ss and 125 C) and `rlo` (R_hi stops at 1.1 GHz, under
+the test band nearest 1.45 GHz, at ss).
 
 ## Fine curve against the transistors
 
@@ -245,13 +246,14 @@ gives 1.02 MHz and 1.80 dB.
 
 `python3 benches/logic_bench.py` builds the model once and runs the cases
 below, then prints `cases = N` and `failures = M`. A case that fails prints
-what it saw.
+what it saw. `--ramps tt,ss` runs only the ramp case, on the named sets.
 
 | case | what must happen |
 |---|---|
 | cold_start_tt, _ss, _ff | tt N = 20 at 27 C, ss N = 24 at 125 C, ff N = 16 at -40 C: LOCK within 40 us of reset, no error, GAIN_CAL within 15 % of the design gain, STEP_CAL saturates the TDC at most 2 cycles in a row |
 | first_probe_outside | `low_probe` at N = 24, 125 C: band search's first probe is below the divider's window, and the start still locks with the divider inside its window in the closed loop |
-| temperature_ramp | ff, N = 24, -40 to 125 C in 1 ms: no LOL, phase error within 150 ps, the band moves by tracking, at most 2 saturated codes in a row |
+| temperature_ramp | ff, seeds 1 to 10, N = 16 and 24, round trips of two 1 ms legs from -40 C and from 125 C (40 ramps): no LOL, phase error within 150 ps and at most 2 saturated codes in a row in every ramp, the band moved by tracking in one at least; prints least, median and worst with its seed |
+| load_select_r_lo | `rlo` at N = 16, 125 C: load select refuses R_hi and picks R_lo, LOCK within 40 us, held 2500 cycles on R_lo with no LOL and the divider inside its window |
 | band_search_fails | `top_low` at N = 24: error 2, no lock |
 | band_search_top_edge | `top_edge` at N = 24, 125 C: 1.2 GHz needs fine near 112 of the fastest band, and the start locks with no error 2 |
 | band_search_bottom_edge | `bottom_edge` at N = 16, 125 C: 0.8 GHz needs fine near 12 of band 0, and the start locks with no error |
