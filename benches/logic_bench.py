@@ -326,7 +326,7 @@ def ramps_only(bench, names):
     for name in names:
         try:
             problems, detail = ramp_summary(ramp_set(bench, name))
-        except (ModelRunError, ValueError, KeyError) as error:
+        except (ModelRunError, ValueError, KeyError, OSError) as error:
             problems, detail = [f"{type(error).__name__}: {error}"], ""
         failures += bool(problems)
         print(f"ramps {name}: {'pass' if not problems else 'FAIL'}")

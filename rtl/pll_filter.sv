@@ -5,8 +5,9 @@
 // the integrator with a band switch. The integrator has 16 fractional bits, Ki
 // is in 2^-15 LSB and Kp in 2^-9 LSB, so every step is exact and only the
 // output is rounded, to the nearest 1/256 LSB. A held filter keeps the
-// integrator and gives its rounded value plus A. A frozen one runs on the mean
-// code before the freeze, so that the word goes on following a drift.
+// integrator and gives its rounded value plus A. A frozen one gives the mean
+// of its recent words and ramps at the mean of its recent steps, so that the
+// word goes on following a drift.
 module pll_filter #(
     parameter logic [14:0] WORD_RESET = 15'h4000,
     parameter logic [15:0] GAIN_RESET = 16'h4E31

@@ -298,6 +298,7 @@ module pll_loopcal (
     // be one fclk period longer or shorter than planned, when an fclk edge
     // falls close to the slot's write, so a slip of more than 3 codes is
     // measured again at the same length, and a saturated one bounds nothing.
+    // Tracking doubles only after a slip within a code.
     logic [2:0] shift_next;
 
     assign shift_next = (read_saturated || slip_magnitude > (freeze ? 5'd1 : 5'd3)) ? hop_shift
