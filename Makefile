@@ -11,7 +11,7 @@ BENCH_CELLS := tapbuf bias_bm tspc_dff cnt_gate
 SUBCKTS := $(addprefix build/netlist/subckt/,$(addsuffix .spice,$(BENCH_CELLS)))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl layout layout-plot lock pair test unit rtl-test signoff crossings clean
+.PHONY: all netlist rtl layout layout-plot lock pair test unit rtl-test signoff crossings divider-sweep divider-halfstep clean
 
 all: netlist rtl
 
@@ -100,6 +100,41 @@ test: netlist rtl unit
 # block benches at the corner crossings, outside CI (doc/crossings.md)
 crossings: netlist
 	sh benches/crossings.sh
+
+# the commit a recorded run was made on, marked when the benches or circuits differ from it
+RUN_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches meas spice cells layout || echo ', with changes')
+
+# The divider bench's N sweep, outside CI: both loads' band edges (tops up to
+# 4 GHz) and counts at every N from 16 to 24, each corner and temperature end
+# (doc/divider_sweep.md). It writes the worst N (benches/div_worst_n.sp) that the
+# divider and prescaler benches run beside N = 23. About 110 CPU minutes.
+SWEEP_JOBS ?= 1
+SWEEP_POINTS := tt:-40 tt:125 ss:-40 ss:125 ff:-40 ff:125
+divider-sweep: netlist layout
+	@mkdir -p build/divider-sweep; status=0; folders=""; \
+	for point in $(SWEEP_POINTS); do corner=$${point%%:*}; temp=$${point#*:}; \
+	  signoff sim benches/divsweep.toml divsweep --corner $$corner --at temp=$$temp --at divmode=1 \
+	    --at nsweep=16,17,18,19,20,21,22,23,24 --samples 0 -j $(SWEEP_JOBS) --out build/divider-sweep/$$corner$$temp \
+	    > build/divider-sweep/$$corner$$temp.log 2>&1 || status=1; \
+	  folders="$$folders $$corner:$$temp:build/divider-sweep/$$corner$$temp/spec/divsweep"; done; \
+	$(PYTHON) -m meas.divsweep --commit "$(RUN_COMMIT)" --out doc/divider_sweep.md --worst benches/div_worst_n.sp $$folders || status=1; \
+	exit $$status
+
+# The divider and prescaler benches at one temperature end of each corner, at
+# their own time step and with every step halved, outside CI
+# (doc/divider_halfstep.md). About 40 CPU minutes.
+HALF_POINTS := tt:-40 ss:-40 ff:125
+divider-halfstep: netlist layout
+	@mkdir -p build/divider-halfstep; status=0; runs=""; \
+	for point in $(HALF_POINTS); do corner=$${point%%:*}; temp=$${point#*:}; \
+	  for bench in div:signoff/pll.toml pre:signoff/prescaler.toml; do name=$${bench%%:*}; config=$${bench#*:}; \
+	    for scale in 1 0.5; do out=build/divider-halfstep/$$name-$$corner$$temp-$$scale; \
+	      signoff sim $$config $$name --corner $$corner --at temp=$$temp --at stepscale=$$scale --samples 0 -j 1 \
+	        --out $$out > $$out.log 2>&1 || status=1; done; \
+	    runs="$$runs $$name:$$corner,$$temp:build/divider-halfstep/$$name-$$corner$$temp-1:build/divider-halfstep/$$name-$$corner$$temp-0.5"; \
+	  done; done; \
+	$(PYTHON) -m meas.halfstep --commit "$(RUN_COMMIT)" --out doc/divider_halfstep.md $$runs || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -8,84 +8,163 @@ import numpy as np
 from meas.edges import crossings, read_wrdata
 from meas.periods import phase_cycles
 
-SELECT_N = 23
+NOMINAL_N = 23
 SELECT_GHZ = ("0.65", "1.0", "1.45")
-STEP_RESET_CYCLES = 3
-COUNT_RUNS = {(ghz, n) for ghz in ("0.7", "1.0", "1.35") for n in range(16, 25)}
+COUNT_GHZ = ("0.7", "1.0", "1.35")
+COUNT_N = tuple(range(16, 25))
 LOADS = {0: "rhi", 1: "rlo"}
+
+# the anchor is the first div_clk edge this many input cycles after the reset
+ANCHOR_CYCLES = 12
+
+# a judged period's input rate may differ this much from its plan
+RATE_TOLERANCE = 0.02
 
 # printed when no load passes load select, so every divider row fails
 NO_LOAD_MISCOUNTS = 1000
 NO_BAND_MIN_GHZ = 99.0
 NO_BAND_MAX_GHZ = 0.0
 
+# printed when R_lo shows no lower edge above its glide's bottom: the move is not shown
+NO_MOVE_PCT = -100.0
 
-def read_plan(folder):
-    """The runs the deck made, from div_plan.txt."""
-    path = Path(folder, "div_plan.txt")
+
+def read_plan(folder, name="div_plan.txt", title="divider runs"):
+    """The runs a divider or prescaler deck made, from its plan file."""
+    path = Path(folder, name)
     try:
         lines = path.read_text().split("\n")
     except OSError as error:
         raise ValueError(f"{path}: {error}") from None
-    plan = {"select": [], "supply": [], "count": [], "glide": [], "hold": [], "load": None, "reset": None, "sample": False}
-    for number, line in enumerate(lines, 1):
+    if not lines or lines[0].strip() != title:
+        raise ValueError(f"{path}: not a plan of the {title}")
+    plan = {"reset": None, "nominal": None, "worst": None, "sweep": None, "sample": False, "load": None,
+            "walks": {}, "supply": [], "glide": [], "hold": []}
+    for number, line in enumerate(lines[1:], 2):
         words = line.split()
-        if not words or words == ["divider", "runs"]:
+        if not words:
             continue
         try:
-            if words[0] == "select" and len(words) == 4:
-                plan["select"].append((int(words[1]), words[2], int(words[3])))
-            elif words[0] == "supply" and len(words) == 2:
-                plan["supply"].append(int(words[1]))
-            elif words[0] == "count" and len(words) == 5:
-                start, end = int(words[3]), int(words[4])
-                if not 0 <= start < end:
+            if words[0] == "reset" and len(words) == 2:
+                plan["reset"] = float(words[1])
+            elif words[:1] == ["nominal"] and len(words) == 4 and words[2] == "worst":
+                plan["nominal"], plan["worst"] = int(words[1]), int(float(words[3]))
+            elif words[0] == "sweep" and len(words) == 2:
+                plan["sweep"] = int(float(words[1]))
+            elif words == ["sample"]:
+                plan["sample"] = True
+            elif words[0] == "load" and len(words) == 2:
+                plan["load"] = int(words[1])
+            elif words[0] == "walk" and len(words) == 4 and words[1] in ("select", "count", "band"):
+                key = (words[1], int(float(words[2])))
+                if key in plan["walks"]:
                     raise ValueError
-                plan["count"].append((words[1], int(words[2]), start, end))
+                anchor = None if words[3] == "none" else float(words[3])
+                plan["walks"][key] = {"anchor": anchor, "expect": []}
+            elif words[0] == "expect" and len(words) == 5:
+                key = (words[1], int(float(words[2])))
+                n, ghz = int(float(words[3])), float(words[4])
+                if key not in plan["walks"] or plan["walks"][key]["anchor"] is None or not 4 <= n <= 40 or not ghz > 0:
+                    raise ValueError
+                plan["walks"][key]["expect"].append((n, ghz))
+            elif words[0] == "supply" and len(words) == 2:
+                plan["supply"].append(int(float(words[1])))
             elif words[0] == "glide" and len(words) == 6 and words[2] in ("up", "down"):
                 start, end = float(words[4]), float(words[5])
                 if not (start > 0 and end > 0 and (end > start) == (words[2] == "up")):
                     raise ValueError
-                plan["glide"].append((int(words[1]), words[2], int(words[3]), start, end))
+                plan["glide"].append((int(float(words[1])), words[2], int(float(words[3])), start, end))
             elif words[0] == "hold" and len(words) == 4:
                 begin, end = float(words[2]), float(words[3])
                 if not 0 <= begin < end:
                     raise ValueError
-                plan["hold"].append((int(words[1]), begin, end))
-            elif words[0] == "load" and len(words) == 2:
-                plan["load"] = int(words[1])
-            elif words[0] == "reset" and len(words) == 2:
-                plan["reset"] = float(words[1])
-            elif words == ["sample"]:
-                plan["sample"] = True
+                plan["hold"].append((int(float(words[1])), begin, end))
             else:
                 raise ValueError
         except ValueError:
             raise ValueError(f"{path}:{number}: cannot read {line!r}") from None
-    if plan["reset"] is None or plan["load"] is None:
-        raise ValueError(f"{path}: no reset time or no chosen load")
-    glides = sorted((load, way) for load, way, *_ in plan["glide"])
-    if any(load not in LOADS for load, _ in glides):
-        raise ValueError(f"{path}: a glide of an unknown load")
-    if plan["sample"]:
-        # a mismatch sample has load select and the selected load's downward glide only
-        if plan["count"] or glides != [(max(plan["load"], 0), "down")]:
-            raise ValueError(f"{path}: a mismatch sample holds the selected load's downward glide alone")
-    elif not plan["count"] or glides != [(load, way) for load in sorted(LOADS) for way in ("down", "up")]:
-        raise ValueError(f"{path}: count runs, or a glide each way for each load, missing")
+    if plan["reset"] is None:
+        raise ValueError(f"{path}: no reset time")
+    if (plan["sweep"] is None) == (plan["nominal"] is None):
+        raise ValueError(f"{path}: neither a bench run (nominal and worst N) nor a sweep run, or both")
+    if any(load not in LOADS for load, *_ in plan["glide"]) or any(load not in LOADS for _, load in plan["walks"]):
+        raise ValueError(f"{path}: a run of an unknown load")
     return plan
+
+
+def bench_ns(plan):
+    """The N that the bench's glides and load select run at: nominal first, then the worst if it differs."""
+    return tuple(dict.fromkeys((plan["nominal"], plan["worst"])))
+
+
+def check_plan(plan):
+    """Refuse a plan that leaves out a run its kind needs; returns the load the counts ran with."""
+    walks, glides = plan["walks"], sorted((load, way, n) for load, way, n, *_ in plan["glide"])
+    if plan["sweep"] is not None:
+        n = plan["sweep"]
+        wanted = sorted((load, way, n) for load in LOADS for way in ("down", "up"))
+        if sorted(walks) != [("count", 0), ("count", 1)] or glides != wanted or plan["sample"]:
+            raise ValueError("a sweep run holds both loads' count walks and glides each way at its N, nothing else")
+        for key in walks:
+            expect_walk(plan, key, [(n, float(ghz)) for ghz in COUNT_GHZ for _ in range(2)])
+        return None
+
+    if plan["nominal"] != NOMINAL_N or not COUNT_N[0] <= plan["worst"] <= COUNT_N[-1]:
+        raise ValueError(f"the bench runs at N = {NOMINAL_N} and a worst N from 16 to 24, not {plan['nominal']} and {plan['worst']}")
+    if plan["load"] is None:
+        raise ValueError("no chosen load")
+    ran = max(plan["load"], 0)
+    counts = [key for key in walks if key[0] == "count"]
+    if plan["sample"]:
+        if counts:
+            raise ValueError("a mismatch sample holds no count walk")
+    elif counts != [("count", ran)]:
+        raise ValueError(f"the count walk is missing or not of the load that ran ({LOADS[ran]})")
+    else:
+        expect_walk(plan, ("count", ran), count_walk())
+    for key in walks:
+        if key[0] == "select":
+            expect_walk(plan, key, select_walk(bench_ns(plan)))
+    loads = [ran] if plan["sample"] else sorted(LOADS)
+    wanted = sorted((load, "down", n) for load in loads for n in bench_ns(plan))
+    if glides != wanted:
+        raise ValueError(f"the glides are not one downward glide of {', '.join(LOADS[load] for load in loads)} at each N of {bench_ns(plan)}")
+    return ran
+
+
+def count_walk():
+    """The count walk's periods: N up from 16 at 0.7 GHz, down at 1.0 and up again at 1.35."""
+    order = [COUNT_N, COUNT_N[::-1], COUNT_N]
+    return [(n, float(ghz)) for ghz, ns in zip(COUNT_GHZ, order) for n in ns]
+
+
+def select_walk(ns):
+    """Load select's periods: two at each probe, up in frequency at the first N and down at the second."""
+    periods = []
+    for index, n in enumerate(ns):
+        probes = SELECT_GHZ if index % 2 == 0 else SELECT_GHZ[::-1]
+        periods += [(n, float(ghz)) for ghz in probes for _ in range(2)]
+    return periods
+
+
+def expect_walk(plan, key, periods):
+    """Refuse a walk whose plan is not its kind's; a walk with no anchor takes its kind's periods, every one wrong."""
+    found = plan["walks"][key]
+    if found["anchor"] is None and not found["expect"]:
+        found["expect"] = list(periods)
+    elif found["expect"] != periods:
+        raise ValueError(f"the {key[0]} walk of {LOADS[key[1]]} does not hold the periods its kind needs")
 
 
 def edges(path, after=0.0, with_mc=False):
     """Rising edges of the tap, pclk and div_clk columns, at half the tap's swing.
 
-    with_mc: the file has a fourth column, mc, and its level (0 or 1) at each
-    pclk edge is returned too.
+    with_mc: the file must have a fourth column, mc, and its level (0 or 1)
+    at each pclk edge is returned too. Without it a fourth column is ignored.
     """
     t, columns = read_wrdata(path)
-    wanted = 4 if with_mc else 3
-    if len(columns) != wanted:
-        raise ValueError(f"{path}: expected {wanted} columns (tap, pclk, div_clk{', mc' if with_mc else ''}), got {len(columns)}")
+    if len(columns) not in ((4,) if with_mc else (3, 4)):
+        raise ValueError(f"{path}: expected the columns tap, pclk, div_clk{', mc' if with_mc else ' and perhaps mc'}, got {len(columns)}")
     tap, pclk, div = columns[:3]
     level = 0.5 * (tap.max() + tap.min())
     if tap.max() - tap.min() < 0.5 * level:
@@ -116,14 +195,13 @@ def output_periods(tap_edges, out_edges):
 def window_periods(tap_edges, out_edges, ratio, start, end, skip=1):
     """(wrong, judged) output periods of a divide-by-ratio output in (start, end).
 
-    The first `skip` whole periods in the window are a start-up or the
-    change of N and are not judged; every later one must span ratio input
-    cycles. The output must also keep its pace to the end of the window:
-    each edge due after the last one seen, more than half an input cycle
-    before the end and before the record's last input edge, counts as one
-    more wrong period, so an output that stops part-way fails. A window with
-    no judged period at all counts every period it should have held, one at
-    least.
+    The first `skip` whole periods in the window are a start-up and are not
+    judged; every later one must span ratio input cycles. The output must also
+    keep its pace to the end of the window: each edge due after the last one
+    seen, more than half an input cycle before the end and before the record's
+    last input edge, counts as one more wrong period, so an output that stops
+    part-way fails. A window with no judged period at all counts every period
+    it should have held, one at least.
     """
     tap_edges = np.asarray(tap_edges, float)
     out_edges = np.asarray(out_edges, float)
@@ -153,32 +231,86 @@ def window_periods(tap_edges, out_edges, ratio, start, end, skip=1):
     return wrong + missing, int(periods.size) + missing
 
 
-def count_run(path, ghz, steps, reset_cycles):
-    """Miscounts of one run that walks through several N, each after its own reset.
+def walk_periods(path, reset, anchor, expect):
+    """Whether each planned period of a walk was right, and how many periods came that the plan does not hold.
 
-    steps holds (N, first input cycle, end input cycle) at ghz; the output is
-    judged from reset_cycles past the start of each step, when its reset has
-    let go.
+    The anchor is the first div_clk edge ANCHOR_CYCLES input cycles after the
+    reset, found again here; it must be the one the deck built its plan on.
+    From it, the k-th whole div_clk period must span the k-th planned N. A
+    period that is missing (the output stopped) is wrong, and so is each one
+    past the plan. Every period up to the first wrong one must run at its
+    planned input rate (the median of its input cycles), or the deck's
+    stimulus is not its plan and the walk is refused. After a wrong period the
+    deck's changes of N no longer fall where the plan puts them, so later
+    periods can be wrong for that alone.
     """
     tap_edges, _, div_edges = edges(path)
-    period = 1e-9 / ghz
-    total = 0
-    for n, start, end in steps:
-        if end * period > tap_edges[-1] + period:
-            raise ValueError(f"{path}: the run ends before input cycle {end}")
-        total += window_periods(tap_edges, div_edges, n, (start + reset_cycles) * period, end * period)[0]
-    return total
+    rate = 1.0 / np.diff(tap_edges)
+    start_rate = np.median(rate[tap_edges[:-1] > reset][:ANCHOR_CYCLES])
+    if abs(start_rate / (expect[0][1] * 1e9) - 1) > RATE_TOLERANCE:
+        raise ValueError(f"{path}: the input starts at {start_rate / 1e9:.3f} GHz, not {expect[0][1]} GHz")
+    later = div_edges[div_edges > reset + ANCHOR_CYCLES / start_rate]
+    if later.size == 0:
+        return [False] * len(expect), 0
+    if abs(later[0] - anchor) * start_rate > 0.25:
+        raise ValueError(f"{path}: the first div_clk edge after the start-up comes at {later[0]:.4e} s, "
+                         f"not at the pilot's {anchor:.4e} s, so the walk's plan does not fit the run")
+    counts = output_periods(tap_edges, later)
+    right = []
+    for k, (n, ghz) in enumerate(expect):
+        if k >= counts.size:
+            right.append(False)
+            continue
+
+        # After a wrong period the deck's switches no longer fall at period ends.
+        inside = rate[(tap_edges[:-1] >= later[k]) & (tap_edges[:-1] < later[k + 1])]
+        if all(right) and inside.size and abs(np.median(inside) / (ghz * 1e9) - 1) > RATE_TOLERANCE:
+            raise ValueError(f"{path}: period {k + 1} of the walk runs at {np.median(inside) / 1e9:.3f} GHz, not {ghz} GHz")
+        right.append(bool(counts[k] == n))
+    return right, max(counts.size - len(expect), 0)
 
 
-def divides_right(path, ratio, after):
-    """Load select's test: past the start-up period, two whole output periods or more, all of ratio cycles, none missing.
+def walk_miscounts(folder, plan, key):
+    """Wrong, missing and extra periods of one walk; every planned period is wrong when the pilot found no anchor."""
+    walk = plan["walks"][key]
+    if walk["anchor"] is None:
+        return len(walk["expect"])
+    right, extra = walk_periods(Path(folder, f"walk_{key[0]}_{key[1]}.txt"), plan["reset"], walk["anchor"], walk["expect"])
+    return right.count(False) + extra
 
-    The reset before a load-select run can be shorter than one pclk period,
-    so the counter starts from any state and its first period is not judged.
+
+def load_select(folder, plan):
+    """({NAME_select_passes: n}, the load the rule picks, -1 for none) from a bench's select walks.
+
+    A probe frequency passes when every period at it, at every N, is right.
+    The rule: R_hi when it passes at all three, else R_lo when it does, else
+    none. A deck whose own choice disagrees is refused.
     """
-    tap_edges, _, div_edges = edges(path, after)
-    wrong, judged = window_periods(tap_edges, div_edges, ratio, after, tap_edges[-1])
-    return judged >= 2 and wrong == 0
+    tried = sorted(load for kind, load in plan["walks"] if kind == "select")
+    if 0 not in tried:
+        raise ValueError("R_hi was not tested")
+    out = {}
+    for load in tried:
+        walk = plan["walks"][("select", load)]
+        if walk["anchor"] is None:
+            out[f"{LOADS[load]}_select_passes"] = 0
+            continue
+        right, extra = walk_periods(Path(folder, f"walk_select_{load}.txt"), plan["reset"], walk["anchor"], walk["expect"])
+        passed = [all(ok for ok, (_, ghz) in zip(right, walk["expect"]) if ghz == float(probe)) for probe in SELECT_GHZ]
+        out[f"{LOADS[load]}_select_passes"] = sum(passed) if extra == 0 else min(sum(passed), len(SELECT_GHZ) - 1)
+
+    chosen = -1
+    for load in sorted(LOADS):
+        if out.get(f"{LOADS[load]}_select_passes") == len(SELECT_GHZ):
+            chosen = load
+            break
+    if chosen == 0 and 1 in tried:
+        raise ValueError("R_lo was tried although R_hi passed")
+    if chosen != 0 and 1 not in tried:
+        raise ValueError("R_hi failed and R_lo was not tried")
+    if chosen != plan["load"]:
+        raise ValueError(f"the deck ran with load {plan['load']}, the rule picks {chosen}")
+    return out, chosen
 
 
 def pclk_periods(path, after):
@@ -198,7 +330,7 @@ def pclk_periods(path, after):
 
 
 def band_edge(path, after, start_ghz, end_ghz):
-    """(edge in GHz, past) of a glide from start_ghz toward end_ghz at N = 23.
+    """(edge in GHz, past) of a glide from start_ghz toward end_ghz.
 
     The deck starts the glide in the band and moves the input away from it.
     The prescaler is judged on pclk alone: a period that starts at a pclk
@@ -232,16 +364,15 @@ def band_edge(path, after, start_ghz, end_ghz):
 
 
 def supply_figures(path, window=None):
-    """Prescaler power (mW) and, from a select run, the current of one tail unit on nbias (uA).
+    """Prescaler power (mW) and, from a select walk's supply, the current of one tail unit on nbias (uA).
 
-    A select run's file holds v(VDD), i(Vpre) and i(Vunit) and is averaged over
-    its second half; a glide's hold file holds v(VDD) and i(Vpre) and is
-    averaged over window (begin, end), where the input stays at 1.0 GHz.
+    A select walk's file holds v(VDD), i(Vpre) and i(Vunit); a glide's hold
+    file holds v(VDD) and i(Vpre). Each is averaged over window (begin, end),
+    or over the file's second half when no window is given.
     """
     t, columns = read_wrdata(path)
-    wanted = 3 if window is None else 2
-    if len(columns) != wanted:
-        raise ValueError(f"{path}: expected {wanted} columns (v(VDD), i(Vpre){', i(Vunit)' if wanted == 3 else ''}), got {len(columns)}")
+    if len(columns) not in (2, 3):
+        raise ValueError(f"{path}: expected v(VDD), i(Vpre) and perhaps i(Vunit), got {len(columns)} columns")
     begin, end = (t[-1] / 2, t[-1]) if window is None else window
     if end > t[-1]:
         raise ValueError(f"{path}: ends before {end:g} s")
@@ -253,81 +384,100 @@ def supply_figures(path, window=None):
     power = -mean(columns[0] * columns[1]) * 1e3
     if not np.isfinite(power) or power <= 0:
         raise ValueError(f"{path}: the prescaler power is {power:.3g} mW, not a positive number")
-    if window is not None:
-        return power, None
-    return power, -mean(columns[2]) * 1e6
+    return power, (-mean(columns[2]) * 1e6 if len(columns) == 3 else None)
 
 
-def glide_edges(folder, plan, after):
-    """Per load, {"down": (edge, past), "up": (edge, past)} from the glides; a glide with no right period fails."""
+def select_window(folder, plan, load):
+    """From the first to the last div_clk edge of the select walk's periods at N = 23 and 1.0 GHz."""
+    walk = plan["walks"][("select", load)]
+    tap_edges, _, div_edges = edges(Path(folder, f"walk_select_{load}.txt"))
+    later = div_edges[div_edges >= walk["anchor"] - 1e-12]
+    chosen = [k for k, period in enumerate(walk["expect"]) if period == (NOMINAL_N, 1.0)]
+    if not chosen or later.size <= chosen[-1] + 1:
+        raise ValueError(f"the select walk of {LOADS[load]} has no whole periods at N = {NOMINAL_N} and 1.0 GHz to average the supply over")
+    return later[chosen[0]], later[chosen[-1] + 1]
+
+
+def glide_edges(folder, plan):
+    """{(load, n): {way: (edge, past)}} from the glides; a glide with no right period fails."""
     found = {}
-    for load, way, ratio, start, end in plan["glide"]:
-        if ratio != SELECT_N:
-            raise ValueError(f"a glide at N = {ratio}, not {SELECT_N}")
-        edge = band_edge(Path(folder, f"glide_{load}_{way}.txt"), after, start, end)
+    for load, way, n, start, end in plan["glide"]:
+        edge = band_edge(Path(folder, f"glide_{load}_{way}_{n}.txt"), plan["reset"], start, end)
         if edge is None:
-            raise ValueError(f"the {way}ward glide of {LOADS[load]} has no right prescaler period: its band edge is not found")
-        found.setdefault(load, {})[way] = edge
+            raise ValueError(f"the {way}ward glide of {LOADS[load]} at N = {n} has no right prescaler period: its band edge is not found")
+        found.setdefault((load, n), {})[way] = edge
+        if way == "down":
+            # the glide starts right at its top: the band reaches up past it
+            found[(load, n)].setdefault("up", (start, True))
     return found
 
 
-def load_select(folder, plan, after):
-    """({NAME_select_passes: n}, the load the rule picks, -1 for none) from a bench's load-select runs.
+def worst_edges(ends, load, ns):
+    """(lower edge, its past flag, upper edge, its past flag) of one load, the worst over ns.
 
-    The rule: R_hi when it divides right at all three probes, else R_lo when it
-    does, else none. A deck whose own choice disagrees is refused.
+    The worst lower edge is the highest and the worst upper edge the lowest;
+    on a tie a bound (past the glide) gives way to a found edge.
     """
-    passes = {}
-    for load, ghz, ratio in plan["select"]:
-        if load not in LOADS or ghz not in SELECT_GHZ or ratio != SELECT_N:
-            raise ValueError(f"unexpected load-select run {load} {ghz} {ratio}")
-        right = divides_right(Path(folder, f"select_{load}_{ghz}.txt"), ratio, after)
-        passes.setdefault(load, []).append((ghz, right))
-    if 0 not in passes:
-        raise ValueError("R_hi was not tested")
-    out = {}
-    for load, runs in passes.items():
-        if sorted(ghz for ghz, _ in runs) != sorted(SELECT_GHZ):
-            raise ValueError(f"load {load} was not tested at {', '.join(SELECT_GHZ)} GHz")
-        out[f"{LOADS[load]}_select_passes"] = sum(right for _, right in runs)
+    lows = [ends[(load, n)]["down"] for n in ns]
+    highs = [ends[(load, n)]["up"] for n in ns]
+    low = max(lows, key=lambda edge: (edge[0], not edge[1]))
+    high = min(highs, key=lambda edge: (edge[0], edge[1]))
+    return low[0], int(low[1]), high[0], int(high[1])
 
-    chosen = -1
-    for load in sorted(LOADS):
-        if out.get(f"{LOADS[load]}_select_passes") == len(SELECT_GHZ):
-            chosen = load
-            break
-    if chosen != plan["load"]:
-        raise ValueError(f"the deck ran with load {plan['load']}, the rule picks {chosen}")
-    return out, chosen
+
+def band_move(ends, ns):
+    """The least move of the lower edge over ns, 100 (R_lo / R_hi - 1), and the N where it is least.
+
+    R_hi's edge past its glide is an upper bound, so the move is a lower
+    bound; R_lo's edge past its glide leaves no bound at all, and the move
+    prints NO_MOVE_PCT.
+    """
+    moves = []
+    for n in ns:
+        rhi, (rlo, rlo_past) = ends[(0, n)]["down"][0], ends[(1, n)]["down"]
+        moves.append((NO_MOVE_PCT if rlo_past else 100 * (rlo / rhi - 1), n))
+    return min(moves)
+
+
+def sweep_figures(folder, plan):
+    n = plan["sweep"]
+    ends = glide_edges(folder, plan)
+    out = {"n": n}
+    for load, name in LOADS.items():
+        low, low_past, high, high_past = worst_edges(ends, load, (n,))
+        out |= {f"{name}_fmin_ghz": low, f"{name}_fmin_past_glide": low_past,
+                f"{name}_fmax_ghz": high, f"{name}_fmax_past_glide": high_past,
+                f"{name}_miscounts": walk_miscounts(folder, plan, ("count", load))}
+    return out
 
 
 def figures(folder):
     plan = read_plan(folder)
-    after = plan["reset"]
-    out, chosen = load_select(folder, plan, after)
-    out["load_selected"] = chosen
-    ran = max(chosen, 0)
+    ran = check_plan(plan)
+    if plan["sweep"] is not None:
+        return sweep_figures(folder, plan)
 
-    ends = glide_edges(folder, plan, after)
-    for load, found in sorted(ends.items()):
-        name = LOADS[load]
-        for way, figure in (("down", "fmin"), ("up", "fmax")):
-            if way in found:
-                out[f"{name}_{figure}_ghz"], past = found[way]
-                out[f"{name}_{figure}_past_glide"] = int(past)
+    out, chosen = load_select(folder, plan)
+    out["load_selected"] = chosen
+    ns = bench_ns(plan)
+    out["n_worst"] = plan["worst"]
+    ends = glide_edges(folder, plan)
+    for load, name in LOADS.items():
+        if (load, ns[0]) not in ends:
+            continue
+        for n in ns:
+            out[f"{name}_fmin_n{n}_ghz"], past = ends[(load, n)]["down"]
+            out[f"{name}_fmin_n{n}_past_glide"] = int(past)
+        low, low_past, high, high_past = worst_edges(ends, load, ns)
+        out |= {f"{name}_fmin_ghz": low, f"{name}_fmin_past_glide": low_past,
+                f"{name}_fmax_ghz": high, f"{name}_fmax_past_glide": high_past}
 
     if plan["sample"]:
         out["fin_min_ghz"] = NO_BAND_MIN_GHZ if chosen < 0 else out[f"{LOADS[ran]}_fmin_ghz"]
     else:
-        runs = [(ghz, n) for ghz, n, _, _ in plan["count"]]
-        if set(runs) != COUNT_RUNS or len(runs) != len(COUNT_RUNS):
-            raise ValueError("the counts do not cover N = 16..24 at 0.7, 1.0 and 1.35 GHz once each")
-        miscounts = 0
-        for ghz in sorted({ghz for ghz, _ in runs}):
-            steps = [(n, start, end) for g, n, start, end in plan["count"] if g == ghz]
-            miscounts += count_run(Path(folder, f"count_{ghz}.txt"), float(ghz), steps, STEP_RESET_CYCLES)
+        miscounts = walk_miscounts(folder, plan, ("count", ran))
         out[f"{LOADS[ran]}_miscounts"] = miscounts
-        out["band_move_pct"] = 100 * (out["rlo_fmin_ghz"] / out["rhi_fmin_ghz"] - 1)
+        out["band_move_pct"], out["band_move_n"] = band_move(ends, ns)
         if chosen < 0:
             out["miscounts"] = NO_LOAD_MISCOUNTS
             out["fin_min_ghz"] = NO_BAND_MIN_GHZ
@@ -340,10 +490,9 @@ def figures(folder):
     for load, begin, end in plan["hold"]:
         out[f"{LOADS[load]}_prescaler_mw"] = supply_figures(Path(folder, f"hold_{load}.txt"), (begin, end))[0]
     if ran in plan["supply"]:
-        power, bias = supply_figures(Path(folder, f"supply_{ran}.txt"))
-        out["prescaler_mw"] = power
-        out["bias_ua"] = bias
-    bad = [name for name, value in out.items() if not np.isfinite(value)]
+        window = select_window(folder, plan, ran)
+        out["prescaler_mw"], out["bias_ua"] = supply_figures(Path(folder, f"supply_{ran}.txt"), window)
+    bad = [name for name, value in out.items() if value is None or not np.isfinite(value)]
     if bad:
         raise ValueError(f"figures that are not finite: {', '.join(bad)}")
     return out
@@ -358,12 +507,15 @@ def main(argv):
     except ValueError as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1
-    if found["load_selected"] < 0:
-        print("note: no load divides by 23 at 0.65, 1.0 and 1.45 GHz; the divider rows print failing figures")
-    for load, name in LOADS.items():
+    if found.get("load_selected", 0) < 0:
+        print("note: no load divides right at 0.65, 1.0 and 1.45 GHz; the divider rows print failing figures")
+    for name in LOADS.values():
         for figure, what in (("fmin", "lower"), ("fmax", "upper")):
             if found.get(f"{name}_{figure}_past_glide"):
-                print(f"note: {what} band edge of {name} lies past its glide; {name}_{figure}_ghz is the glide's last period, a bound")
+                bound = "at most" if figure == "fmin" else "at least"
+                print(f"note: {what} band edge of {name} lies past its glide; {name}_{figure}_ghz is {bound} that")
+    if found.get("band_move_pct") == NO_MOVE_PCT:
+        print("note: R_lo shows no lower edge above its glide's bottom, so the load switch's move is not shown")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,90 +1,118 @@
-"""Prescaler bench figures: the load that load select picks and the pclk periods of wrong length."""
+"""Prescaler bench figures: the load that load select picks and the pclk periods of wrong length, with both loads."""
 
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from meas.divider import load_select, pclk_periods
+from meas import divider
 
 PLAN = "pre_plan.txt"
 COUNT_GHZ = ("0.7", "1.0", "1.35")
+BAND_GHZ = ("1.35", "1.7")
+PERIODS_EACH = 3
 
-# a run of 200 input cycles at N = 23 holds about 43 pclk periods, and those
-# before the first output edge are start-up, so at least this many are judged
-MIN_JUDGED = 30
+# a frequency of a walk holds about 25 judged pclk periods; fewer than this
+# with none wrong means the run was cut short
+MIN_JUDGED = 20
 
 # printed when no load passes load select, so the row fails
 NO_LOAD_MISCOUNTS = 1000
 
 
+def pre_walk(ns, frequencies):
+    """PERIODS_EACH periods at each N at each frequency, the N in turn up and down."""
+    periods = []
+    for index, ghz in enumerate(frequencies):
+        order = ns if index % 2 == 0 else ns[::-1]
+        periods += [(n, float(ghz)) for n in order for _ in range(PERIODS_EACH)]
+    return periods
+
+
 def read_plan(folder):
-    """{'reset': s, 'select': [(load, ghz, n)], 'load': int, 'count': [ghz]} from the bench's plan."""
-    path = Path(folder, PLAN)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ValueError(f"{path}: no plan ({error.strerror})") from None
-    if not lines or lines[0].strip() != "prescaler runs":
-        raise ValueError(f"{path}: not a prescaler bench plan")
-    plan = {"reset": None, "select": [], "load": None, "count": []}
-    for line in lines[1:]:
-        words = line.split()
-        try:
-            if words[0] == "reset" and len(words) == 2:
-                plan["reset"] = float(words[1])
-            elif words[0] == "select" and len(words) == 4:
-                plan["select"].append((int(words[1]), words[2], int(words[3])))
-            elif words[0] == "load" and len(words) == 2:
-                plan["load"] = int(words[1])
-            elif words[0] == "count" and len(words) == 2:
-                plan["count"].append(words[1])
-            else:
-                raise ValueError
-        except (ValueError, IndexError):
-            raise ValueError(f"{path}: unreadable line {line!r}") from None
-    if plan["reset"] is None or plan["load"] is None:
-        raise ValueError(f"{path}: the reset or the load is missing")
-    if sorted(plan["count"]) != sorted(COUNT_GHZ):
-        raise ValueError(f"{path}: the counts do not cover {', '.join(COUNT_GHZ)} GHz once each")
-    return plan
+    plan = divider.read_plan(folder, PLAN, "prescaler runs")
+    if plan["sweep"] is not None or plan["sample"] or plan["glide"] or plan["load"] is None:
+        raise ValueError("a prescaler bench run holds load select and its walks, a chosen load, and no glide")
+    ns = divider.bench_ns(plan)
+    ran = max(plan["load"], 0)
+    wanted = {("count", ran): pre_walk(ns, COUNT_GHZ), ("band", 1): pre_walk(ns, BAND_GHZ)}
+    walks = {key for key in plan["walks"] if key[0] != "select"}
+    if walks != set(wanted):
+        raise ValueError(f"the walks are not the count walk of the chosen load ({divider.LOADS[ran]}) and R_lo's band walk")
+    for key, periods in wanted.items():
+        divider.expect_walk(plan, key, periods)
+    for key in plan["walks"]:
+        if key[0] == "select":
+            divider.expect_walk(plan, key, divider.select_walk(ns))
+    return plan, ran
 
 
-def pclk_miscounts(path, after):
-    """(wrong, judged) pclk periods of one count run.
+def pclk_miscounts(path, plan, key, frequencies):
+    """{ghz: (wrong, judged)} pclk periods of one walk, from its anchor on.
 
-    Periods are judged from the first div_clk edge on, when the counter has
-    left reset and drives mc: a period that starts at a pclk rising edge must
-    last 5 input cycles when mc is 1 there and 4 when it is 0. A pclk that
-    stops before the end of the run counts every 5-cycle period it missed,
-    one at least.
+    A period that starts at a pclk rising edge must last 5 input cycles when
+    mc is 1 there and 4 when it is 0, at whatever N the counter runs. Each
+    period goes to the planned frequency nearest its input rate. A pclk that
+    stops before the run ends counts every 5-cycle period it missed, at the
+    frequencies of the input cycles that it missed. The walk's div_clk periods are checked against the
+    plan too, which refuses a run whose stimulus is not its plan; their own
+    count is the divider bench's.
     """
-    tap_edges, first, pclk_edges, wrong = pclk_periods(path, after)
-    if first is None:
-        cycles = np.count_nonzero(tap_edges > after)
-        return max(1, cycles // 5), max(1, cycles // 5)
-    last = pclk_edges[-1] if pclk_edges.size else first
-    left = int(np.count_nonzero(tap_edges > last))
-    missing = left // 5 if left > 5 else 0
-    return int(np.count_nonzero(wrong)) + missing, int(wrong.size) + missing
+    walk = plan["walks"][key]
+    found = {ghz: [0, 0] for ghz in frequencies}
+    if walk["anchor"] is None:
+        cycles = sum(n for n, _ in walk["expect"])
+        found[frequencies[-1]] = [max(1, cycles // 5)] * 2
+        return found
+    divider.walk_periods(path, plan["reset"], walk["anchor"], walk["expect"])
+
+    tap_edges, pclk_edges, _, mc = divider.edges(path, with_mc=True)
+    keep = pclk_edges >= walk["anchor"] - 1e-12
+    pclk_edges, mc = pclk_edges[keep], mc[keep]
+    targets = np.array([float(ghz) for ghz in frequencies]) * 1e9
+    if pclk_edges.size >= 2:
+        wrong = divider.output_periods(tap_edges, pclk_edges) != 4 + mc[:-1]
+        for k, bad in enumerate(wrong):
+            inside = tap_edges[(tap_edges >= pclk_edges[k]) & (tap_edges <= pclk_edges[k + 1])]
+            rate = (inside.size - 1) / (inside[-1] - inside[0]) if inside.size >= 2 else targets[0]
+            slot = found[frequencies[int(np.argmin(np.abs(targets - rate)))]]
+            slot[0] += int(bad)
+            slot[1] += 1
+
+    # input cycles after the last pclk edge, each at its planned frequency
+    last = pclk_edges[-1] if pclk_edges.size else walk["anchor"]
+    after = tap_edges > last
+    if np.count_nonzero(after) > 5:
+        rates = 1.0 / np.diff(tap_edges[np.argmax(after) - 1:])
+        nearest = np.argmin(np.abs(rates[:, None] - targets[None, :]), axis=1)
+        for index, ghz in enumerate(frequencies):
+            missed = int(np.count_nonzero(nearest == index)) // 5
+            found[ghz][0] += missed
+            found[ghz][1] += missed
+    return found
+
+
+def walk_figures(folder, plan, key, frequencies, prefix):
+    found = pclk_miscounts(Path(folder, f"walk_{key[0]}_{key[1]}.txt"), plan, key, frequencies)
+    out = {}
+    for ghz, (wrong, judged) in found.items():
+        if judged < MIN_JUDGED and wrong == 0:
+            raise ValueError(f"the {key[0]} walk judged only {judged} pclk periods at {ghz} GHz, {MIN_JUDGED} or more are needed")
+        out[f"{prefix}miscounts_{ghz.replace('.', 'p')}"] = wrong
+    out[f"{prefix}miscounts"] = sum(wrong for wrong, _ in found.values())
+    out[f"{prefix}periods"] = sum(judged for _, judged in found.values())
+    return out
 
 
 def figures(folder):
-    plan = read_plan(folder)
-    after = plan["reset"]
-    out, chosen = load_select(folder, plan, after)
+    plan, ran = read_plan(folder)
+    out, chosen = divider.load_select(folder, plan)
     out["load_selected"] = chosen
-
-    wrong_total, judged_total = 0, 0
-    for ghz in COUNT_GHZ:
-        wrong, judged = pclk_miscounts(Path(folder, f"count_{ghz}.txt"), after)
-        if judged < MIN_JUDGED and wrong == 0:
-            raise ValueError(f"count_{ghz}.txt: only {judged} pclk periods judged, {MIN_JUDGED} or more are needed")
-        out[f"miscounts_{ghz.replace('.', 'p')}"] = wrong
-        wrong_total += wrong
-        judged_total += judged
-    out["periods"] = judged_total
-    out["miscounts"] = wrong_total if chosen >= 0 else NO_LOAD_MISCOUNTS
+    out["n_worst"] = plan["worst"]
+    out |= walk_figures(folder, plan, ("count", ran), COUNT_GHZ, "")
+    if chosen < 0:
+        out["miscounts"] = NO_LOAD_MISCOUNTS
+    out |= walk_figures(folder, plan, ("band", 1), BAND_GHZ, "rlo_")
     return out
 
 
@@ -98,7 +126,7 @@ def main(argv):
         print(f"prescaler: {error}", file=sys.stderr)
         return 1
     if found["load_selected"] < 0:
-        print("note: no load divides by 23 at 0.65, 1.0 and 1.45 GHz; miscounts prints a failing figure")
+        print("note: no load divides right at 0.65, 1.0 and 1.45 GHz; miscounts prints a failing figure")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

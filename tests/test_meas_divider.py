@@ -11,9 +11,8 @@ from meas import divider
 
 VDD = 1.8
 RESET = 4e-9
-COUNT_GHZ = ("0.7", "1.0", "1.35")
-STEPS = [(16, 0, 58), (17, 58, 119), (18, 119, 183), (19, 183, 250), (20, 250, 320),
-         (21, 320, 393), (22, 393, 469), (23, 469, 548), (24, 548, 630)]
+WORST = 17
+SELECT_GHZ = (0.65, 1.0, 1.45)
 
 
 def wave(t, rises, falls):
@@ -38,6 +37,11 @@ def input_edges(f0_ghz, stop, beta=0.0, hold=0.0, end_ghz=None):
     return np.array(edges)
 
 
+def modulus_pattern(n):
+    p, s = divmod(n, 4)
+    return [5] * s + [4] * (p - s)
+
+
 def divider_edges(tap, n, fault=None, first=None, stop=None):
     """pclk and div_clk rising edges (as tap indices) of a right 4/5 prescaler and P/S counter,
     and the modulus that mc asks for in each prescaler period.
@@ -46,8 +50,7 @@ def divider_edges(tap, n, fault=None, first=None, stop=None):
     at index stop. fault(k, ghz, modulus) may return another modulus for the
     k-th prescaler period.
     """
-    p, s = divmod(n, 4)
-    pattern = [5] * s + [4] * (p - s)
+    pattern = modulus_pattern(n)
     index = int(np.searchsorted(tap, RESET)) + 2 if first is None else first
     stop = tap.size if stop is None else stop
     pclk, div, asked, k = [], [], [], 0
@@ -62,6 +65,43 @@ def divider_edges(tap, n, fault=None, first=None, stop=None):
         index += modulus
         k += 1
     return pclk, div, asked
+
+
+def walk_edges(periods, fault=None, shift=0):
+    """Tap edge times and the pclk and div_clk edges (tap indices) of a walk, as the deck runs it.
+
+    The anchor falls three cycles past the first ANCHOR_CYCLES after the reset,
+    with a start-up edge seven cycles before it. The frequency switches on the input cycle
+    after a period's planned start, as the deck's schedule puts it whatever the
+    divider does. fault(k, n) may give the k-th period another length; shift
+    moves every edge from the anchor on by that many input cycles.
+    """
+    f0 = periods[0][1] * 1e9
+    anchor = int(np.ceil((RESET + divider.ANCHOR_CYCLES / f0) * f0)) + 3
+    starts = anchor + np.concatenate([[0], np.cumsum([n for n, _ in periods])])
+    total = starts[-1] + 3
+    rates = np.full(total, f0)
+    for k, (_, ghz) in enumerate(periods):
+        rates[starts[k] + 1:] = ghz * 1e9
+    tap = np.concatenate([[0.0], np.cumsum(1 / rates[:-1])])
+
+    div, at = [anchor - 7], anchor + shift
+    for k, (n, _) in enumerate(periods):
+        div.append(at)
+        at += n if fault is None else fault(k, n)
+    if at < tap.size - 1:
+        div.append(at)
+    div = [index for index in div if index < tap.size - 1]
+    pclk, asked = [], []
+    for begin, end in zip(div, div[1:] + [tap.size - 1]):
+        index = begin
+        for modulus in modulus_pattern(max(16, end - begin)):
+            if index >= end:
+                break
+            pclk.append(index)
+            asked.append(modulus)
+            index += modulus
+    return tap, pclk, div, asked, tap[anchor + shift] + 150e-12
 
 
 def write_run(path, tap, pclk, div, asked=None, delay=150e-12):
@@ -87,47 +127,43 @@ class Folder(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
         self.addCleanup(shutil.rmtree, self.folder)
-        self.lines = ["divider runs", f"reset {RESET}"]
+        self.lines = ["divider runs", f"reset {RESET}", f"nominal 23 worst {WORST}"]
 
     def path(self, name):
         return os.path.join(self.folder, name)
 
-    def select(self, load, fault=None):
-        for ghz in ("0.65", "1.0", "1.45"):
-            tap = input_edges(float(ghz), RESET + 98e-9 / float(ghz))
-            pclk, div, _ = divider_edges(tap, 23, fault(ghz) if fault else None)
-            write_run(self.path(f"select_{load}_{ghz}.txt"), tap, pclk, div)
-            self.lines.append(f"select {load} {ghz} 23")
+    def walk(self, kind, load, periods, fault=None, shift=0, anchor_moved=0.0, file_periods=None):
+        """A walk's run and plan lines; file_periods runs another stimulus than the plan says."""
+        tap, pclk, div, asked, anchor = walk_edges(file_periods or periods, fault, shift)
+        write_run(self.path(f"walk_{kind}_{load}.txt"), tap, pclk, div, asked)
+        self.lines.append(f"walk {kind} {load} {anchor + anchor_moved:.6e}")
+        self.lines += [f"expect {kind} {load} {n} {ghz:g}" for n, ghz in periods]
 
-    def counts(self, fault=None):
-        for ghz in COUNT_GHZ:
-            tap = input_edges(float(ghz), 630.5 / float(ghz) * 1e-9)
-            pclk, div = [], []
-            for n, start, end in STEPS:
-                found = divider_edges(tap, n, fault(ghz, n) if fault else None, start + 5, end)[:2]
-                pclk += found[0]
-                div += found[1]
-                self.lines.append(f"count {ghz} {n} {start} {end}")
-            write_run(self.path(f"count_{ghz}.txt"), tap, pclk, div)
+    def select(self, load, fault=None, ns=(23, WORST)):
+        self.walk("select", load, divider.select_walk(ns), fault)
 
-    def glides(self, up_fault=None, down_fault=None, ways=("up", "down"), load=0, stop=None):
-        """Glides of one load from 1.0 GHz to 2.5 and 0.2 GHz; stop (GHz) cuts a glide short."""
-        hold = RESET + 30e-9
-        for way, beta, end, fault in (("up", 0.01, 2.5, up_fault), ("down", -0.01, 0.2, down_fault)):
-            if way not in ways:
-                continue
-            tap = input_edges(1.0, 2e-6, beta, hold, end if stop is None else stop)
-            pclk, div, asked = divider_edges(tap, 23, fault)
-            write_run(self.path(f"glide_{load}_{way}.txt"), tap, pclk, div, asked)
-            self.lines.append(f"glide {load} {way} 23 1.0 {end}")
+    def counts(self, load=0, fault=None, **options):
+        self.walk("count", load, divider.count_walk(), fault, **options)
 
-    def both_glides(self, rhi=(None, None), rlo=(None, None)):
-        """Both loads' glides; each pair is (up_fault, down_fault)."""
-        self.glides(*rhi, load=0)
-        self.glides(*rlo, load=1)
+    def glide(self, load, way, n, fault=None, start=None, end=None, stop=None):
+        """One glide at 2 % a cycle from start; stop (GHz) cuts it short of end."""
+        start = start or (1.45 if load == 0 else 1.7)
+        end = end or (0.4 if load == 0 else 0.45)
+        beta = 0.02 if way == "up" else -0.02
+        hold = RESET + (n + 20) / (start * 1e9)
+        tap = input_edges(start, 2e-6, beta, hold, end if stop is None else stop)
+        pclk, div, asked = divider_edges(tap, n, fault)
+        write_run(self.path(f"glide_{load}_{way}_{n}.txt"), tap, pclk, div, asked)
+        self.lines.append(f"glide {load} {way} {n} {start} {end}")
+
+    def glides(self, faults=None, loads=(0, 1), ns=(23, WORST), bottom=None):
+        """Downward glides; faults maps (load, n) to a prescaler fault."""
+        for load in loads:
+            for n in ns:
+                self.glide(load, "down", n, (faults or {}).get((load, n)), end=bottom)
 
     def supply(self, load, vdd=1.8, ipre=-0.6e-3, iunit=-20e-6):
-        t = np.linspace(0, 100e-9, 201)
+        t = np.linspace(0, 400e-9, 801)
         with open(self.path(f"supply_{load}.txt"), "w") as stream:
             for value in t:
                 stream.write(f"{value:.6e} {vdd} {value:.6e} {ipre} {value:.6e} {iunit}\n")
@@ -141,6 +177,13 @@ class Folder(unittest.TestCase):
                 current = ipre if value <= 30.05e-9 else later
                 stream.write(f"{value:.6e} 1.8 {value:.6e} {current}\n")
         self.lines.append(f"hold {load} 1e-8 3e-8")
+
+    def bench(self, faults=None, load=0):
+        """A whole bench run with R_hi chosen."""
+        self.select(0)
+        self.counts(load)
+        self.glides(faults)
+        self.finish(load)
 
     def finish(self, load):
         self.lines.append(f"load {load}")
@@ -162,28 +205,31 @@ def wrong_below(ghz_limit, modulus=3):
     return lambda k, ghz, right: modulus if ghz < ghz_limit else right
 
 
+def longer(at):
+    """A walk fault: the periods listed in at run one input cycle long."""
+    return lambda k, n: n + 1 if k in at else n
+
+
 class RightDivider(Folder):
     def test_right_divider_picks_r_hi_and_counts_clean(self):
-        self.select(0)
-        self.counts()
-        self.both_glides()
-        self.supply(0)
-        self.finish(0)
+        self.bench()
         figures = divider.figures(self.folder)
         self.assertEqual(figures["load_selected"], 0)
         self.assertEqual(figures["rhi_select_passes"], 3)
         self.assertEqual(figures["miscounts"], 0)
-        # the glides end near 2.5 and 0.2 GHz, one prescaler period short
-        self.assertAlmostEqual(figures["fin_max_ghz"], 2.5, delta=0.15)
-        self.assertAlmostEqual(figures["fin_min_ghz"], 0.2, delta=0.015)
+        # the upper edge is the glides' start, a bound; the lower one the glides'
+        # last period, a prescaler period above their 0.4 GHz bottom
+        self.assertEqual(figures["fin_max_ghz"], 1.45)
+        self.assertEqual(figures["rhi_fmax_past_glide"], 1)
+        self.assertAlmostEqual(figures["fin_min_ghz"], 0.42, delta=0.03)
         self.assertEqual(figures["rhi_fmin_past_glide"], 1)
-        self.assertEqual(figures["rlo_fmax_past_glide"], 1)
+        self.assertEqual(figures["n_worst"], WORST)
         self.assertNotIn("rlo_select_passes", figures)
 
     def test_power_and_bias(self):
         self.select(0)
         self.counts()
-        self.both_glides()
+        self.glides()
         self.supply(0, vdd=1.8, ipre=-0.6e-3, iunit=-20e-6)
         self.hold(0, ipre=-0.5e-3)
         self.hold(1, ipre=-0.8e-3)
@@ -195,17 +241,25 @@ class RightDivider(Folder):
         self.assertAlmostEqual(figures["rhi_prescaler_mw"], 0.9, places=6)
         self.assertAlmostEqual(figures["rlo_prescaler_mw"], 1.44, places=6)
 
-    def test_prints_figures(self):
-        self.select(0)
-        self.counts()
-        self.both_glides(rlo=(wrong_above(2.0), wrong_below(0.6)))
-        self.finish(0)
+    def test_prints_figures_and_bounds(self):
+        self.bench({(1, 23): wrong_below(0.6), (1, WORST): wrong_below(0.7)})
         code, out = self.main()
         self.assertEqual(code, 0)
         self.assertIn("miscounts = 0\n", out)
         self.assertIn("band_move_pct = ", out)
-        self.assertIn("note: lower band edge of rhi lies past its glide", out)
-        self.assertNotIn("edge of rlo", out)
+        self.assertIn("note: lower band edge of rhi lies past its glide; rhi_fmin_ghz is at most that", out)
+        self.assertIn("note: upper band edge of rhi lies past its glide; rhi_fmax_ghz is at least that", out)
+        self.assertNotIn("lower band edge of rlo", out)
+
+    def test_worst_n_equal_to_the_nominal_runs_once(self):
+        self.lines[2] = "nominal 23 worst 23"
+        self.select(0, ns=(23,))
+        self.counts()
+        self.glides(ns=(23,))
+        self.finish(0)
+        figures = divider.figures(self.folder)
+        self.assertEqual(figures["miscounts"], 0)
+        self.assertNotIn(f"rhi_fmin_n{WORST}_ghz", figures)
 
 
 class BandEdges(Folder):
@@ -214,99 +268,84 @@ class BandEdges(Folder):
         self.select(0)
         self.counts()
 
-    def test_upper_edge_at_the_first_wrong_period(self):
-        self.both_glides(rhi=(wrong_above(1.6), None))
-        self.finish(0)
-        figures = divider.figures(self.folder)
-        self.assertAlmostEqual(figures["fin_max_ghz"], 1.6, delta=0.06)
-        self.assertEqual(figures["rhi_fmax_past_glide"], 0)
-        self.assertAlmostEqual(figures["fin_min_ghz"], 0.2, delta=0.015)
-
     def test_lower_edge_at_the_first_wrong_period(self):
-        self.both_glides(rhi=(None, wrong_below(0.6)))
+        self.glides({(0, 23): wrong_below(0.6)})
         self.finish(0)
         figures = divider.figures(self.folder)
+        self.assertAlmostEqual(figures["rhi_fmin_n23_ghz"], 0.6, delta=0.03)
+        self.assertEqual(figures["rhi_fmin_n23_past_glide"], 0)
         self.assertAlmostEqual(figures["fin_min_ghz"], 0.6, delta=0.03)
         self.assertEqual(figures["rhi_fmin_past_glide"], 0)
-        self.assertAlmostEqual(figures["fin_max_ghz"], 2.5, delta=0.15)
+
+    def test_worst_lower_edge_over_n_either_order(self):
+        # the higher lower edge is the worst, whichever N holds it
+        for first, second in ((0.6, 0.5), (0.5, 0.6)):
+            with self.subTest(first=first, second=second):
+                self.lines = [line for line in self.lines if not line.startswith(("glide", "load"))]
+                self.glides({(0, 23): wrong_below(first), (0, WORST): wrong_below(second)})
+                self.finish(0)
+                self.assertAlmostEqual(divider.figures(self.folder)["fin_min_ghz"], max(first, second), delta=0.03)
 
     def test_first_fault_ends_the_range_in_either_order(self):
         # a modulus slip (4 for 5, still a legal modulus) and a prescaler period
-        # of 7: whichever comes first ends the range
+        # of 7: whichever comes first on the way down ends the range
         def slip(right):
             return 4 if right == 5 else right
 
         def early_slip(k, ghz, right):
-            return 7 if ghz > 1.8 else (slip(right) if 1.3 < ghz < 1.4 else right)
+            return 7 if ghz < 0.5 else (slip(right) if 0.8 < ghz < 1.0 else right)
 
         def early_seven(k, ghz, right):
-            return 7 if 1.3 < ghz < 1.4 else (slip(right) if ghz > 1.8 else right)
+            return 7 if 0.8 < ghz < 1.0 else (slip(right) if ghz < 0.5 else right)
 
         for fault in (early_slip, early_seven):
             self.lines = [line for line in self.lines if not line.startswith(("glide", "load"))]
-            self.both_glides(rhi=(fault, None))
+            self.glides({(0, 23): fault})
             self.finish(0)
-            # one period below the first fault, which lies between 1.3 and 1.4 GHz
-            edge = divider.figures(self.folder)["fin_max_ghz"]
-            self.assertTrue(1.2 < edge < 1.4, edge)
+            edge = divider.figures(self.folder)["rhi_fmin_n23_ghz"]
+            self.assertTrue(0.8 < edge < 1.1, edge)
 
     def test_modulus_deaf_to_mc_ends_the_range(self):
-        # above 1.5 GHz the prescaler divides by 4 whatever mc says: every
+        # below 0.8 GHz the prescaler divides by 4 whatever mc says: every
         # period is legal and the pattern still repeats, but it is wrong
-        self.both_glides(rhi=(lambda k, ghz, right: 4 if ghz > 1.5 else right, None))
+        self.glides({(0, WORST): lambda k, ghz, right: 4 if ghz < 0.8 else right})
         self.finish(0)
-        self.assertAlmostEqual(divider.figures(self.folder)["fin_max_ghz"], 1.5, delta=0.07)
-
-    def test_counter_fault_alone_leaves_the_prescaler_band(self):
-        # the output flop slips one pclk period late above 1.7 GHz while the
-        # prescaler periods stay right: a count fault, not a band edge
-        self.both_glides()
-        path = self.path("glide_0_up.txt")
-        data = np.loadtxt(path)
-        t, div = data[:, 4], data[:, 5]
-        rises = np.nonzero((div[:-1] < VDD / 2) & (div[1:] >= VDD / 2))[0]
-        late = rises[t[rises] > t[np.argmax(t > 0.6 * t[-1])]]
-        if late.size:
-            shift = int(np.argmax(t > t[late[0]] + 2e-9)) - late[0]
-            data[late[0]:, 5] = np.roll(div, shift)[late[0]:]
-        np.savetxt(path, data, fmt="%.9e")
-        self.finish(0)
-        self.assertAlmostEqual(divider.figures(self.folder)["fin_max_ghz"], 2.5, delta=0.15)
+        self.assertAlmostEqual(divider.figures(self.folder)["rhi_fmin_ghz"], 0.8, delta=0.05)
 
     def test_pclk_that_stops_is_an_edge_not_a_band_past_the_glide(self):
-        self.both_glides(rhi=(lambda k, ghz, right: 1000 if ghz > 1.8 else right, None))
+        self.glides({(0, 23): lambda k, ghz, right: 1000 if ghz < 0.7 else right})
         self.finish(0)
         figures = divider.figures(self.folder)
-        self.assertAlmostEqual(figures["fin_max_ghz"], 1.8, delta=0.09)
-        self.assertEqual(figures["rhi_fmax_past_glide"], 0)
+        self.assertAlmostEqual(figures["rhi_fmin_ghz"], 0.7, delta=0.04)
+        self.assertEqual(figures["rhi_fmin_past_glide"], 0)
 
     def test_no_right_period_fails(self):
         # a band edge not found is no figure at all
-        self.both_glides(rlo=(lambda k, ghz, right: 3, None))
+        self.glides({(1, WORST): lambda k, ghz, right: 3})
         self.finish(0)
         with self.assertRaises(ValueError):
             divider.figures(self.folder)
         self.assertNotEqual(self.main()[0], 0)
 
     def test_glide_that_stops_part_way_fails(self):
-        self.glides(load=0)
-        self.glides(load=1, ways=("up",))
-        self.glides(load=1, ways=("down",), stop=0.45)
+        self.glides(loads=(0,))
+        self.glide(1, "down", 23)
+        self.glide(1, "down", WORST, stop=0.6)
         self.finish(0)
         with self.assertRaisesRegex(ValueError, "stops at"):
             divider.figures(self.folder)
         self.assertNotEqual(self.main()[0], 0)
 
     def test_glide_from_the_wrong_start_fails(self):
-        self.both_glides()
-        self.lines = [line.replace("glide 1 up 23 1.0 2.5", "glide 1 up 23 1.4 2.5") for line in self.lines]
+        self.glides()
+        self.lines = [line.replace("glide 1 down 23 1.7 0.45", "glide 1 down 23 1.4 0.45") for line in self.lines]
         self.finish(0)
         with self.assertRaisesRegex(ValueError, "starts at"):
             divider.figures(self.folder)
 
 
 class BandMove(Folder):
-    """band_move_pct = 100 (rlo_fmin / rhi_fmin - 1), with R_lo's lower edge above and below R_hi's."""
+    """band_move_pct, the least of 100 (rlo_fmin / rhi_fmin - 1) over both N, with R_lo's edge above and below R_hi's."""
 
     def setUp(self):
         super().setUp()
@@ -314,84 +353,122 @@ class BandMove(Folder):
         self.counts()
 
     def test_r_lo_edge_above(self):
-        self.both_glides(rhi=(None, wrong_below(0.4)), rlo=(None, wrong_below(0.7)))
+        self.glides({(0, 23): wrong_below(0.5), (0, WORST): wrong_below(0.5),
+                     (1, 23): wrong_below(0.7), (1, WORST): wrong_below(0.9)})
         self.finish(0)
         figures = divider.figures(self.folder)
-        self.assertAlmostEqual(figures["rhi_fmin_ghz"], 0.4, delta=0.02)
-        self.assertAlmostEqual(figures["rlo_fmin_ghz"], 0.7, delta=0.035)
-        self.assertAlmostEqual(figures["band_move_pct"], 75, delta=8)
+        self.assertAlmostEqual(figures["rhi_fmin_ghz"], 0.5, delta=0.025)
+        self.assertAlmostEqual(figures["rlo_fmin_ghz"], 0.9, delta=0.045)
+        # the least move is at N = 23, where R_lo's edge is lower
+        self.assertAlmostEqual(figures["band_move_pct"], 40, delta=8)
+        self.assertEqual(figures["band_move_n"], 23)
         # the selected load's rows read R_hi, not R_lo
         self.assertEqual(figures["fin_min_ghz"], figures["rhi_fmin_ghz"])
 
+    def test_least_move_in_either_order(self):
+        for low, high in ((0.7, 0.9), (0.9, 0.7)):
+            with self.subTest(low=low, high=high):
+                self.lines = [line for line in self.lines if not line.startswith(("glide", "load"))]
+                self.glides({(1, 23): wrong_below(low), (1, WORST): wrong_below(high)})
+                self.finish(0)
+                figures = divider.figures(self.folder)
+                self.assertEqual(figures["band_move_n"], 23 if low < high else WORST)
+                self.assertAlmostEqual(figures["band_move_pct"], 100 * (0.7 / figures["rhi_fmin_ghz"] - 1), delta=8)
+
     def test_r_lo_edge_below(self):
-        self.both_glides(rhi=(None, wrong_below(0.7)), rlo=(None, wrong_below(0.4)))
+        self.glides({(0, 23): wrong_below(0.7), (0, WORST): wrong_below(0.7),
+                     (1, 23): wrong_below(0.55), (1, WORST): wrong_below(0.55)})
         self.finish(0)
         figures = divider.figures(self.folder)
-        self.assertAlmostEqual(figures["band_move_pct"], -43, delta=5)
+        self.assertAlmostEqual(figures["band_move_pct"], -21, delta=5)
         self.assertAlmostEqual(figures["fin_min_ghz"], 0.7, delta=0.035)
 
+    def test_r_lo_past_its_glide_shows_no_move(self):
+        self.glides({(1, 23): wrong_below(0.7)})
+        self.finish(0)
+        code, out = self.main()
+        self.assertEqual(code, 0)
+        self.assertIn(f"band_move_pct = {divider.NO_MOVE_PCT:g}\n", out)
+        self.assertIn("note: R_lo shows no lower edge", out)
+
     def test_selected_r_lo_reads_its_own_edges(self):
-        self.lines = [line for line in self.lines if not line.startswith("select")]
-        self.select(0, fault=lambda ghz: wrong_above(1.4) if ghz == "1.45" else None)
+        self.lines = [line for line in self.lines if not line.startswith(("walk", "expect"))]
+        self.select(0, fault=lambda k, n: n + 1 if k == 5 else n)
         self.select(1)
-        self.both_glides(rhi=(wrong_above(1.4), None), rlo=(wrong_above(2.1), wrong_below(0.6)))
+        self.counts(load=1)
+        self.glides({(1, 23): wrong_below(0.6), (1, WORST): wrong_below(0.65)})
         self.finish(1)
         figures = divider.figures(self.folder)
         self.assertEqual(figures["load_selected"], 1)
-        self.assertAlmostEqual(figures["fin_min_ghz"], 0.6, delta=0.03)
-        self.assertAlmostEqual(figures["fin_max_ghz"], 2.1, delta=0.1)
-        self.assertAlmostEqual(figures["rhi_fmax_ghz"], 1.4, delta=0.07)
+        self.assertAlmostEqual(figures["fin_min_ghz"], 0.65, delta=0.035)
+        self.assertEqual(figures["fin_max_ghz"], 1.7)
+        self.assertIn("rlo_miscounts", figures)
 
 
 class Counting(Folder):
-    def test_one_long_period_is_one_miscount(self):
+    def counted(self, **options):
         self.select(0)
-        self.counts(fault=lambda ghz, n: (lambda k, f, right: right + 1 if (ghz, n, k) == ("1.35", 21, 7) else right))
-        self.both_glides()
+        self.counts(**options)
+        self.glides()
         self.finish(0)
-        self.assertEqual(divider.figures(self.folder)["miscounts"], 1)
+        return divider.figures(self.folder)["miscounts"]
 
-    def test_first_period_after_reset_is_not_judged(self):
-        self.select(0)
-        self.counts(fault=lambda ghz, n: (lambda k, f, right: right + 4 if (ghz, n, k) == ("1.0", 19, 0) else right))
-        self.both_glides()
-        self.finish(0)
-        self.assertEqual(divider.figures(self.folder)["miscounts"], 0)
+    def test_one_long_period_is_one_miscount(self):
+        # the 20th period, N = 16 at 1.35 GHz; the periods after it count right
+        self.assertEqual(self.counted(fault=longer({19})), 1)
+
+    def test_short_and_long_in_either_order(self):
+        for first, second in ((-1, 1), (1, -1)):
+            with self.subTest(first=first):
+                self.lines = self.lines[:3]
+                self.assertEqual(self.counted(fault=lambda k, n: n + {3: first, 11: second}.get(k, 0)), 2)
 
     def test_divide_by_twice_n_miscounts(self):
-        self.select(0)
-        self.counts(fault=lambda ghz, n: (lambda k, f, right: 2 * right if (ghz, n) == ("0.7", 16) else right))
-        self.both_glides()
-        self.finish(0)
-        self.assertGreaterEqual(divider.figures(self.folder)["miscounts"], 1)
+        self.assertGreaterEqual(self.counted(fault=lambda k, n: 2 * n if k == 0 else n), 1)
 
     def test_div_clk_that_stops_part_way_is_a_miscount(self):
-        # at 1.35 GHz, N = 22, the counter stops after the first judged period
-        def stop(ghz, n):
-            if (ghz, n) != ("1.35", 22):
-                return None
-            return lambda k, f, right: 1000 if k == 2 * 6 - 1 else right
-        self.select(0)
-        self.counts(fault=stop)
-        self.both_glides()
-        self.finish(0)
-        self.assertGreaterEqual(divider.figures(self.folder)["miscounts"], 1)
+        # the counter stops after the 12th period: every later one is missing
+        self.assertEqual(self.counted(fault=lambda k, n: 10000 if k == 11 else n), 27 - 11)
 
-    def test_silent_step_is_a_miscount(self):
-        self.select(0)
-        self.counts(fault=lambda ghz, n: (lambda k, f, right: 1000) if (ghz, n) == ("0.7", 18) else None)
-        self.both_glides()
-        self.finish(0)
-        self.assertGreaterEqual(divider.figures(self.folder)["miscounts"], 1)
+    def test_start_up_before_the_anchor_is_not_judged(self):
+        # the walk's own anchor, a period later than the pilot's, is refused
+        self.assertEqual(self.counted(), 0)
+        self.lines = self.lines[:3]
+        with self.assertRaisesRegex(ValueError, "pilot"):
+            self.counted(anchor_moved=20e-9)
 
-    def test_missing_n_is_refused(self):
+    def test_stimulus_off_its_plan_is_refused(self):
+        walk = divider.count_walk()
+        moved = [(n, 1.0 if ghz == 0.7 else ghz) for n, ghz in walk]
+        self.select(0)
+        self.walk("count", 0, walk, file_periods=[walk[0]] + moved[1:])
+        self.glides()
+        self.finish(0)
+        with self.assertRaisesRegex(ValueError, "not 0.7 GHz"):
+            divider.figures(self.folder)
+
+    def test_missing_walk_is_refused(self):
+        self.select(0)
+        self.glides()
+        self.finish(0)
+        with self.assertRaisesRegex(ValueError, "count walk"):
+            divider.figures(self.folder)
+
+    def test_walk_with_a_period_left_out_is_refused(self):
         self.select(0)
         self.counts()
-        self.both_glides()
-        self.lines.remove("count 1.0 19 183 250")
+        self.lines.remove("expect count 0 19 1")
+        self.glides()
         self.finish(0)
         with self.assertRaises(ValueError):
             divider.figures(self.folder)
+
+    def test_no_anchor_counts_every_period(self):
+        self.select(0)
+        self.lines.append("walk count 0 none")
+        self.glides()
+        self.finish(0)
+        self.assertEqual(divider.figures(self.folder)["miscounts"], 27)
 
 
 class Window(unittest.TestCase):
@@ -442,18 +519,18 @@ class Window(unittest.TestCase):
 
 
 class Sample(Folder):
-    """A mismatch sample: load select and the selected load's downward glide only."""
+    """A mismatch sample: load select and the chosen load's downward glides only."""
 
-    def sample(self, down_fault=None, load=0):
+    def sample(self, fault=None, load=0):
         self.lines.append("sample")
         self.select(0)
-        self.glides(down_fault=down_fault, ways=("down",), load=load)
+        self.glides({(load, WORST): fault}, loads=(load,), bottom=0.65)
         self.finish(0)
 
-    def test_sample_gives_the_lower_edge(self):
-        self.sample(down_fault=wrong_below(0.6))
+    def test_sample_gives_the_worst_lower_edge(self):
+        self.sample(fault=wrong_below(0.8))
         figures = divider.figures(self.folder)
-        self.assertAlmostEqual(figures["fin_min_ghz"], 0.6, delta=0.03)
+        self.assertAlmostEqual(figures["fin_min_ghz"], 0.8, delta=0.04)
         self.assertNotIn("miscounts", figures)
         self.assertNotIn("fin_max_ghz", figures)
         self.assertNotIn("band_move_pct", figures)
@@ -469,61 +546,66 @@ class Sample(Folder):
         with self.assertRaises(ValueError):
             divider.figures(self.folder)
 
-    def test_sample_without_its_glide_is_refused(self):
+    def test_sample_without_its_glides_is_refused(self):
         self.lines.append("sample")
         self.select(0)
         self.finish(0)
         with self.assertRaises(ValueError):
             divider.figures(self.folder)
 
-    def test_run_without_counts_is_refused(self):
-        self.select(0)
-        self.both_glides()
-        self.finish(0)
-        self.assertNotEqual(self.main()[0], 0)
-
     def test_run_without_r_lo_glides_is_refused(self):
         self.select(0)
         self.counts()
-        self.glides(load=0)
+        self.glides(loads=(0,))
         self.finish(0)
         self.assertNotEqual(self.main()[0], 0)
 
 
 class LoadSelect(Folder):
+    def fails_at(self, probe):
+        """A select walk fault: the first period at probe GHz runs one cycle long."""
+        first = [period[1] for period in divider.select_walk((23, WORST))].index(probe)
+        return longer({first})
+
+    def rest(self, load):
+        self.counts(load)
+        self.glides()
+        self.finish(load)
+        return divider.figures(self.folder)
+
     def test_r_lo_when_r_hi_fails_at_the_top(self):
-        self.select(0, fault=lambda ghz: wrong_above(1.4) if ghz == "1.45" else None)
+        self.select(0, fault=self.fails_at(1.45))
         self.select(1)
-        self.counts()
-        self.both_glides()
-        self.finish(1)
-        figures = divider.figures(self.folder)
+        figures = self.rest(1)
         self.assertEqual(figures["load_selected"], 1)
         self.assertEqual(figures["rhi_select_passes"], 2)
         self.assertEqual(figures["rlo_select_passes"], 3)
-        self.assertIn("rlo_miscounts", figures)
 
-    def test_r_hi_wins_a_tie_in_either_order(self):
+    def test_one_wrong_period_at_the_worst_n_fails_r_hi(self):
+        # the last period of the walk, N = 17 at 0.65 GHz
+        self.select(0, fault=longer({11}))
         self.select(1)
-        self.select(0)
-        self.counts()
-        self.both_glides()
-        self.finish(0)
-        self.assertEqual(divider.figures(self.folder)["load_selected"], 0)
+        self.assertEqual(self.rest(1)["rhi_select_passes"], 2)
 
-    def test_r_hi_when_r_lo_fails(self):
+    def test_r_lo_tried_although_r_hi_passed_is_refused(self):
         self.select(0)
-        self.select(1, fault=lambda ghz: wrong_below(0.7) if ghz == "0.65" else None)
+        self.select(1)
+        with self.assertRaisesRegex(ValueError, "R_lo was tried"):
+            self.rest(0)
+
+    def test_r_hi_failing_without_r_lo_is_refused(self):
+        self.select(0, fault=self.fails_at(0.65))
         self.counts()
-        self.both_glides()
-        self.finish(0)
-        self.assertEqual(divider.figures(self.folder)["load_selected"], 0)
+        self.glides()
+        self.finish(-1)
+        with self.assertRaisesRegex(ValueError, "not tried"):
+            divider.figures(self.folder)
 
     def test_no_load_prints_failing_figures(self):
-        self.select(0, fault=lambda ghz: wrong_above(1.4) if ghz == "1.45" else None)
-        self.select(1, fault=lambda ghz: wrong_below(0.7) if ghz == "0.65" else None)
+        self.select(0, fault=self.fails_at(1.45))
+        self.select(1, fault=self.fails_at(0.65))
         self.counts()
-        self.both_glides()
+        self.glides()
         self.finish(-1)
         code, out = self.main()
         self.assertEqual(code, 0)
@@ -531,104 +613,119 @@ class LoadSelect(Folder):
         self.assertIn("fin_max_ghz = 0\n", out)
         self.assertIn("note: no load", out)
 
-    def test_start_up_period_of_a_select_run_is_not_judged(self):
-        # the short reset leaves the counter anywhere: a first period of 24 at 0.65 GHz
-        self.select(0, fault=lambda ghz: (lambda k, f, right: right + 1 if k == 0 else right) if ghz == "0.65" else None)
-        self.counts()
-        self.both_glides()
-        self.finish(0)
-        self.assertEqual(divider.figures(self.folder)["rhi_select_passes"], 3)
-
-    def test_wrong_second_period_fails_load_select(self):
-        self.select(0, fault=lambda ghz: (lambda k, f, right: right + 1 if k == 6 else right) if ghz == "0.65" else None)
-        self.select(1)
-        self.counts()
-        self.both_glides()
-        self.finish(1)
-        self.assertEqual(divider.figures(self.folder)["rhi_select_passes"], 2)
-
     def test_div_clk_that_stops_fails_load_select(self):
-        # R_hi at 1.45 GHz stops after three div_clk edges, so R_lo is chosen
-        self.select(0, fault=lambda ghz: (lambda k, f, right: 1000 if k == 2 * 6 - 1 else right) if ghz == "1.45" else None)
+        self.select(0, fault=lambda k, n: 10000 if k == 8 else n)
         self.select(1)
-        self.counts()
-        self.both_glides()
-        self.finish(1)
-        figures = divider.figures(self.folder)
-        self.assertEqual(figures["rhi_select_passes"], 2)
+        figures = self.rest(1)
+        self.assertLess(figures["rhi_select_passes"], 3)
         self.assertEqual(figures["load_selected"], 1)
 
     def test_deck_and_rule_disagree(self):
-        self.select(0, fault=lambda ghz: wrong_above(1.4) if ghz == "1.45" else None)
+        self.select(0, fault=self.fails_at(1.45))
         self.select(1)
-        self.counts()
-        self.both_glides()
-        self.finish(0)
-        with self.assertRaises(ValueError):
+        with self.assertRaisesRegex(ValueError, "rule picks"):
+            self.rest(0)
+
+
+class Sweep(Folder):
+    """An N sweep run: both loads' count walks at its N and glides both ways."""
+
+    def setUp(self):
+        super().setUp()
+        self.lines = ["divider runs", f"reset {RESET}", "sweep 19"]
+        self.periods = [(19, float(ghz)) for ghz in divider.COUNT_GHZ for _ in range(2)]
+
+    def sweep(self, rlo_fault=None, rlo_low=None):
+        for load in (0, 1):
+            self.walk("count", load, self.periods, rlo_fault if load else None)
+            self.glide(load, "down", 19, wrong_below(rlo_low) if load and rlo_low else None, end=0.3)
+            self.glide(load, "up", 19, wrong_above(3.2 if load else 2.6), end=4.0)
+        with open(self.path("div_plan.txt"), "w") as stream:
+            stream.write("\n".join(self.lines) + "\n")
+
+    def test_both_loads_edges_and_counts(self):
+        # a long period and a short one after it
+        self.sweep(rlo_fault=lambda k, n: n + {0: 1, 1: -1}.get(k, 0), rlo_low=0.75)
+        figures = divider.figures(self.folder)
+        self.assertEqual(figures["n"], 19)
+        self.assertAlmostEqual(figures["rhi_fmax_ghz"], 2.6, delta=0.13)
+        self.assertAlmostEqual(figures["rlo_fmax_ghz"], 3.2, delta=0.16)
+        self.assertAlmostEqual(figures["rlo_fmin_ghz"], 0.75, delta=0.04)
+        self.assertEqual(figures["rhi_fmin_past_glide"], 1)
+        self.assertEqual(figures["rhi_miscounts"], 0)
+        self.assertEqual(figures["rlo_miscounts"], 2)
+        self.assertNotIn("miscounts", figures)
+
+    def test_sweep_without_an_upward_glide_is_refused(self):
+        self.sweep()
+        self.lines = [line for line in self.lines if not line.startswith("glide 1 up")]
+        with open(self.path("div_plan.txt"), "w") as stream:
+            stream.write("\n".join(self.lines) + "\n")
+        with self.assertRaisesRegex(ValueError, "sweep run"):
             divider.figures(self.folder)
 
 
 class BadInput(Folder):
-    def complete(self):
-        self.select(0)
-        self.counts()
-        self.both_glides()
-        self.finish(0)
-
     def test_no_plan_fails(self):
         code, _ = self.main()
         self.assertNotEqual(code, 0)
 
     def test_missing_run_fails(self):
-        self.complete()
-        os.remove(self.path("glide_1_down.txt"))
+        self.bench()
+        os.remove(self.path("glide_1_down_23.txt"))
         code, _ = self.main()
         self.assertNotEqual(code, 0)
 
     def test_garbled_run_fails(self):
-        self.complete()
-        with open(self.path("count_1.0.txt"), "w") as stream:
+        self.bench()
+        with open(self.path("walk_count_0.txt"), "w") as stream:
             stream.write("0 0.1 0\n1e-9 nan 1e-9\n")
         code, _ = self.main()
         self.assertNotEqual(code, 0)
 
     def test_garbled_plan_fails(self):
-        self.complete()
+        self.bench()
         with open(self.path("div_plan.txt"), "a") as stream:
-            stream.write("count 1.0 20 320 250\n")
+            stream.write("expect count 0 20\n")
         code, _ = self.main()
         self.assertNotEqual(code, 0)
 
+    def test_plan_of_both_kinds_fails(self):
+        self.lines.append("sweep 19")
+        self.bench()
+        with self.assertRaisesRegex(ValueError, "or both"):
+            divider.figures(self.folder)
+
+    def test_worst_n_outside_the_range_fails(self):
+        self.lines[2] = "nominal 23 worst 27"
+        self.bench()
+        with self.assertRaisesRegex(ValueError, "worst N"):
+            divider.figures(self.folder)
+
     def test_glide_going_the_wrong_way_is_refused(self):
-        self.complete()
+        self.bench()
         with open(self.path("div_plan.txt"), "a") as stream:
-            stream.write("glide 1 up 23 1.0 0.2\n")
+            stream.write("glide 1 up 23 1.7 0.2\n")
         code, _ = self.main()
         self.assertNotEqual(code, 0)
 
     def test_missing_hold_fails(self):
-        self.select(0)
-        self.counts()
-        self.both_glides()
         self.lines.append("hold 1 1e-8 3e-8")
-        self.finish(0)
+        self.bench()
         self.assertNotEqual(self.main()[0], 0)
 
     def test_power_of_the_wrong_sign_fails(self):
-        self.select(0)
-        self.counts()
-        self.both_glides()
         self.hold(1, ipre=0.5e-3)
-        self.finish(0)
+        self.bench()
         with self.assertRaisesRegex(ValueError, "not a positive number"):
             divider.figures(self.folder)
 
     def test_flat_tap_fails(self):
-        self.complete()
+        self.bench()
         t = np.linspace(0, 50e-9, 100)
-        with open(self.path("select_0_1.0.txt"), "w") as stream:
+        with open(self.path("walk_select_0.txt"), "w") as stream:
             for value in t:
-                stream.write(f"{value:.6e} 0.9 {value:.6e} 0 {value:.6e} 0\n")
+                stream.write(f"{value:.6e} 0.9 {value:.6e} 0 {value:.6e} 0 {value:.6e} 0\n")
         code, _ = self.main()
         self.assertNotEqual(code, 0)
 

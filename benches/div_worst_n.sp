@@ -1,0 +1,2 @@
+* worst N of the divider sweep (make divider-sweep writes this file)
+.param nworst=17
