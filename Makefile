@@ -111,13 +111,13 @@ RUN_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches m
 SWEEP_JOBS ?= 1
 SWEEP_POINTS := tt:-40 tt:125 ss:-40 ss:125 ff:-40 ff:125
 divider-sweep: netlist layout
-	@mkdir -p build/divider-sweep; status=0; folders=""; \
+	@mkdir -p build/divider-sweep; status=0; folders=""; commit="$(RUN_COMMIT)"; \
 	for point in $(SWEEP_POINTS); do corner=$${point%%:*}; temp=$${point#*:}; \
 	  signoff sim benches/divsweep.toml divsweep --corner $$corner --at temp=$$temp --at divmode=1 \
 	    --at nsweep=16,17,18,19,20,21,22,23,24 --samples 0 -j $(SWEEP_JOBS) --out build/divider-sweep/$$corner$$temp \
 	    > build/divider-sweep/$$corner$$temp.log 2>&1 || status=1; \
 	  folders="$$folders $$corner:$$temp:build/divider-sweep/$$corner$$temp/spec/divsweep"; done; \
-	$(PYTHON) -m meas.divsweep --commit "$(RUN_COMMIT)" --out doc/divider_sweep.md --worst benches/div_worst_n.sp $$folders || status=1; \
+	$(PYTHON) -m meas.divsweep --commit "$$commit" --out doc/divider_sweep.md --worst benches/div_worst_n.sp $$folders || status=1; \
 	exit $$status
 
 # The divider and prescaler benches at one temperature end of each corner, at
@@ -125,7 +125,7 @@ divider-sweep: netlist layout
 # (doc/divider_halfstep.md). About 40 CPU minutes.
 HALF_POINTS := tt:-40 ss:-40 ff:125
 divider-halfstep: netlist layout
-	@mkdir -p build/divider-halfstep; status=0; runs=""; \
+	@mkdir -p build/divider-halfstep; status=0; runs=""; commit="$(RUN_COMMIT)"; \
 	for point in $(HALF_POINTS); do corner=$${point%%:*}; temp=$${point#*:}; \
 	  for bench in div:signoff/pll.toml pre:signoff/prescaler.toml; do name=$${bench%%:*}; config=$${bench#*:}; \
 	    for scale in 1 0.5; do out=build/divider-halfstep/$$name-$$corner$$temp-$$scale; \
@@ -133,7 +133,7 @@ divider-halfstep: netlist layout
 	        --out $$out > $$out.log 2>&1 || status=1; done; \
 	    runs="$$runs $$name:$$corner,$$temp:build/divider-halfstep/$$name-$$corner$$temp-1:build/divider-halfstep/$$name-$$corner$$temp-0.5"; \
 	  done; done; \
-	$(PYTHON) -m meas.halfstep --commit "$(RUN_COMMIT)" --out doc/divider_halfstep.md $$runs || status=1; \
+	$(PYTHON) -m meas.halfstep --commit "$$commit" --out doc/divider_halfstep.md $$runs || status=1; \
 	exit $$status
 
 clean:

@@ -1,2 +1,2 @@
-* worst N of the divider sweep (make divider-sweep writes this file)
-.param nworst=17
+* N of the divider's N sweep, written by make divider-sweep (doc/divider_sweep.md)
+.param nworst=19 nleast=21

@@ -1,6 +1,6 @@
 * Circuit around the prescaler and the runs of the divider and prescaler benches.
 * The including deck sets benchkind (0 divider, 1 prescaler) and includes the
-* cells; nworst comes from the N sweep (make divider-sweep).
+* cells; nworst and nleast come from the N sweep (make divider-sweep).
 .include div_worst_n.sp
 
 * divmode 1 is one N of the N sweep (nsweep); stepscale scales every time step
@@ -13,9 +13,9 @@
 .param bp0={pv - 2*floor(pv/2)} bp1={floor(pv/2) - 2*floor(pv/4)} bp2={floor(pv/4)}
 .param bs0={sv - 2*floor(sv/2)} bs1={floor(sv/2)}
 
-* clock: up to five constant frequencies fa..fe, switched at ta..td, then from
-* t1 a glide of beta in ln f per input cycle from fe
-.param fa=1e9 fb=1e9 fc=1e9 fd=1e9 fe=1e9 ta=1 tb=1 tc=1 td=1 t1=1 beta=0 trst=4n
+* clock: up to three constant frequencies fa, fb and fc, switched at ta and tb,
+* then from t1 a glide of beta in ln f per input cycle from fc
+.param fa=1e9 fb=1e9 fc=1e9 ta=1 tb=1 t1=1 beta=0 trst=4n
 
 * Every run powers up in its first nanosecond, inside the reset, with only the
 * bias on at t = 0: the CML latches, the tap buffer and the counter have no
@@ -27,9 +27,9 @@ Vbia VDDB 0 {vdd}
 
 * ring tap: 80 ps edges at any frequency, behind the tap node's drive
 .func seg(t, a, b) {max(0, min(t, b) - a)}
-.func glide(t) {t > t1 ? (beta == 0 ? fe*(t - t1) : -ln(1 - beta*fe*(t - t1))/beta) : 0}
-.func phase(t) {fa*seg(t, 0, ta) + fb*seg(t, ta, tb) + fc*seg(t, tb, tc) + fd*seg(t, tc, td) + fe*seg(t, td, t1) + glide(t)}
-.func flocal(t) {t < ta ? fa : t < tb ? fb : t < tc ? fc : t < td ? fd : t < t1 ? fe : fe / (1 - beta*fe*(t - t1))}
+.func glide(t) {t > t1 ? (beta == 0 ? fc*(t - t1) : -ln(1 - beta*fc*(t - t1))/beta) : 0}
+.func phase(t) {fa*seg(t, 0, ta) + fb*seg(t, ta, tb) + fc*seg(t, tb, t1) + glide(t)}
+.func flocal(t) {t < ta ? fa : t < tb ? fb : t < t1 ? fc : fc / (1 - beta*fc*(t - t1))}
 Bsrc src 0 V = {vdd}/2 * (1 + tanh(2.2 / (2*pi*80e-12) / flocal(time) * sin(2*pi*phase(time))))
 Rtap src tap 500
 Xtap VDD VSS tap ck ckb tapbuf
@@ -70,6 +70,7 @@ Vkind kind 0 {benchkind}
 Vmm mismatch 0 {MC_MM_SWITCH}
 Vmode mode 0 {divmode}
 Vworst worst 0 {nworst}
+Vleast least 0 {nleast}
 Vsweep sweep 0 {nsweep}
 Vscale scale 0 {stepscale}
 
@@ -78,6 +79,7 @@ let prescaler = @vkind[dc]
 let sampled = @vmm[dc]
 let swept = @vmode[dc]
 let nworst = @vworst[dc]
+let nleast = @vleast[dc]
 let nsweep = @vsweep[dc]
 let stepscale = @vscale[dc]
 let supply = @vbia[dc]
@@ -92,10 +94,29 @@ echo "reset 4e-9" >> $plan
 if swept > 0
   echo "sweep $&nsweep" >> $plan
 else
-  echo "nominal 23 worst $&nworst" >> $plan
+  echo "nominal 23 worst $&nworst least $&nleast" >> $plan
 end
 if sampled > 0
   echo "sample" >> $plan
+end
+
+* The N of a bench run: load select and the prescaler bench's walks run at 23
+* and the sweep's worst N, the divider bench's glides also at the N of the
+* least band move (each N once). A sweep run uses nsweep alone.
+set nlist = ( 23 )
+set nback = ( 23 )
+if nworst ne 23
+  set nlist = ( $nlist $&nworst )
+  set nback = ( $&nworst $nback )
+end
+set nglide = ( $nlist )
+if (nleast ne 23) & (nleast ne nworst) & (sampled = 0)
+  set nglide = ( $nlist $&nleast )
+end
+if swept > 0
+  set nlist = ( $&nsweep )
+  set nback = ( $&nsweep )
+  set nglide = ( $&nsweep )
 end
 
 * A walk runs the divider from one reset through a list of periods, each with
@@ -110,15 +131,18 @@ end
 * the input's high plateau just after the div_clk edge, so a period at a new
 * frequency starts with at most two input cycles at the old one.
 *
-* select: load select, the logic's rule, at N = 23 and at the worst N, two
-* periods at each of 0.65, 1.0 and 1.45 GHz. R_hi (load_sel = 0) wins when it
-* passes at every probe, so R_lo runs only after R_hi has failed.
-* count, divider bench: every N from 16 to 24, one period each at 0.7, 1.0 and
-* 1.35 GHz, with the chosen load; in an N sweep run both loads count at nsweep,
-* two periods at each frequency.
-* count, prescaler bench: three periods at N = 23 and three at the worst N at
-* each of 0.7, 1.0 and 1.35 GHz, with the chosen load.
-* band, prescaler bench: R_lo inside its band, the same at 1.35 and 1.7 GHz.
+* Each walk takes its frequencies in turn from the fastest, where the start-up
+* is shortest, and at each frequency its N forward and then backward in turn.
+* select: load select, the logic's rule, one period at each N at 1.45, 1.0 and
+* 0.65 GHz. R_hi (load_sel = 0) wins when it passes at every probe, so R_lo
+* runs only after R_hi has failed.
+* count, divider bench: one period at every N from 16 to 24 at 1.35, 1.0 and
+* 0.7 GHz, with the chosen load. In an N sweep run, both loads count two
+* periods at nsweep at 0.7, 1.0 and 1.35 GHz.
+* count, prescaler bench: two periods at each N at 1.35, 1.0 and 0.7 GHz, with
+* the chosen load.
+* band, prescaler bench: R_lo inside its band, two periods at each N at 1.7 and
+* 1.35 GHz.
 set chosen = -1
 set ran = 0
 foreach job 0 1 2 3 4
@@ -145,54 +169,60 @@ foreach job 0 1 2 3 4
     continue
   end
 
+  set ns = ( $nlist )
+  set nsback = ( $nback )
+  set each = ( 1 )
   if selecting
     set kind = select
-    if nworst = 23
-      compose wn values 23 23 23 23 23 23
-      compose wf values 0.65 0.65 1.0 1.0 1.45 1.45
-    else
-      compose wn values 23 23 23 23 23 23 $&nworst $&nworst $&nworst $&nworst $&nworst $&nworst
-      compose wf values 0.65 0.65 1.0 1.0 1.45 1.45 1.45 1.45 1.0 1.0 0.65 0.65
-    end
-  end
-  if ($job = 2) | ($job = 3)
+    set rates = ( 1.45 1.0 0.65 )
+  else
     set kind = count
+    set rates = ( 1.35 1.0 0.7 )
+    if prescaler > 0
+      set each = ( 1 2 )
+    end
+    if (prescaler = 0) & (swept = 0)
+      set ns = ( 16 17 18 19 20 21 22 23 24 )
+      set nsback = ( 24 23 22 21 20 19 18 17 16 )
+    end
     if swept > 0
-      compose wn values $&nsweep $&nsweep $&nsweep $&nsweep $&nsweep $&nsweep
-      compose wf values 0.7 0.7 1.0 1.0 1.35 1.35
-    end
-    if (swept = 0) & (prescaler = 0)
-      compose wn values 16 17 18 19 20 21 22 23 24 24 23 22 21 20 19 18 17 16 16 17 18 19 20 21 22 23 24
-      compose wf values 0.7 0.7 0.7 0.7 0.7 0.7 0.7 0.7 0.7 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.35 1.35 1.35 1.35 1.35 1.35 1.35 1.35 1.35
-    end
-    if (swept = 0) & (prescaler > 0) & (nworst = 23)
-      compose wn values 23 23 23 23 23 23 23 23 23
-      compose wf values 0.7 0.7 0.7 1.0 1.0 1.0 1.35 1.35 1.35
-    end
-    if (swept = 0) & (prescaler > 0) & (nworst ne 23)
-      compose wn values 23 23 23 $&nworst $&nworst $&nworst $&nworst $&nworst $&nworst 23 23 23 23 23 23 $&nworst $&nworst $&nworst
-      compose wf values 0.7 0.7 0.7 0.7 0.7 0.7 1.0 1.0 1.0 1.0 1.0 1.0 1.35 1.35 1.35 1.35 1.35 1.35
+      set rates = ( 0.7 1.0 1.35 )
+      set each = ( 1 2 )
     end
   end
   if $job = 4
     set kind = band
-    if nworst = 23
-      compose wn values 23 23 23 23 23 23
-      compose wf values 1.35 1.35 1.35 1.7 1.7 1.7
+    set rates = ( 1.7 1.35 )
+  end
+  set wnl = ( )
+  set wfl = ( )
+  set forward = 1
+  foreach g $rates
+    if $forward = 1
+      set order = ( $ns )
+      set forward = 0
     else
-      compose wn values 23 23 23 $&nworst $&nworst $&nworst $&nworst $&nworst $&nworst 23 23 23
-      compose wf values 1.35 1.35 1.35 1.35 1.35 1.35 1.7 1.7 1.7 1.7 1.7 1.7
+      set order = ( $nsback )
+      set forward = 1
+    end
+    foreach n $order
+      foreach copy $each
+        set wnl = ( $wnl $n )
+        set wfl = ( $wfl $g )
+      end
     end
   end
+  compose wn values $wnl
+  compose wf values $wfl
   let periods = length(wn)
   let n1 = wn[0]
   let f1 = wf[0] * 1e9
 
   * Steps under 30 ps in every run that judges a latch: R_lo's lower edge moved
-  * with the step at 67 ps. 20 a cycle at the run's fastest input, 25 ps at most.
+  * with the step at 67 ps. 20 a cycle at the run's fastest input, 29 ps at most.
   let tprint = 1 / (20e9 * vecmax(wf))
-  if tprint > 25e-12
-    let tprint = 25e-12
+  if tprint > 29e-12
+    let tprint = 29e-12
   end
   let tprint = tprint * stepscale
   let tmax = 0.99 * tprint
@@ -205,8 +235,6 @@ foreach job 0 1 2 3 4
   alterparam fa = $&f1
   alterparam ta = 1
   alterparam tb = 1
-  alterparam tc = 1
-  alterparam td = 1
   alterparam t1 = 1
   alterparam beta = 0
   reset
@@ -243,8 +271,8 @@ foreach job 0 1 2 3 4
     set pw2 = ( 0 $&level2 )
     set pw3 = ( 0 $&level3 )
     set pw4 = ( 0 $&level4 )
-    let switch = vector(4) * 0 + 1
-    let freq = vector(5) * 0 + f1
+    let switch = vector(2) * 0 + 1
+    let freq = vector(3) * 0 + f1
     let switches = 0
     let segtime = 0
     let segphase = 0
@@ -314,21 +342,15 @@ foreach job 0 1 2 3 4
     let fa = freq[0]
     let fb = freq[1]
     let fc = freq[2]
-    let fd = freq[3]
-    let fe = freq[4]
     let ta = switch[0]
     let tb = switch[1]
-    let tc = switch[2]
-    let td = switch[3]
     alterparam fa = $&fa
     alterparam fb = $&fb
     alterparam fc = $&fc
-    alterparam fd = $&fd
-    alterparam fe = $&fe
     alterparam ta = $&ta
     alterparam tb = $&tb
-    alterparam tc = $&tc
-    alterparam td = $&td
+
+    * reset reloads the circuit and drops an alter, so the PWLs come after it
     reset
     alter @vp0[pwl] = [ $pw0 ]
     alter @vp1[pwl] = [ $pw1 ]
@@ -371,23 +393,23 @@ if swept = 0
   echo "load $chosen" >> $plan
 end
 
-* Band edges (divider bench), both loads at N = 23 and at the worst N: from
-* inside the band, held past the first div_clk edge, then down at 10 % of
-* frequency a prescaler period, as the model bench glides. R_hi starts at
-* 1.45 GHz and R_lo at 1.7 GHz, where it starts right at every corner. The
-* start bounds the upper edge from below; the bottom lies under every lower
-* edge of R_lo, so that R_lo's edge over R_hi's bound is a lower bound of the
-* move. A mismatch sample glides with the chosen load alone, down to 0.65 GHz.
-* An N sweep run glides at nsweep down to 0.3 GHz and, in a second run, up to
-* 4 GHz.
+* Band edges (divider bench), both loads at each N of the run: from inside
+* the band, held past the first div_clk edge, then down at 10 % of frequency a
+* prescaler period, as the model bench glides. R_hi starts at 1.45 GHz and R_lo
+* at 1.7 GHz, where it starts right at every corner. The start bounds the upper
+* edge from below. R_lo's bottom lies under every lower edge of R_lo that the
+* N sweep found (0.42 GHz at least), and R_hi's low enough that R_lo's lowest
+* edge over R_hi's bound, a lower bound of the move, still shows it. A mismatch
+* sample glides with the chosen load alone, down to 0.65 GHz. An N sweep run
+* glides at nsweep down to 0.3 GHz and, in a second run, up to 4 GHz.
 let glide = 0.02
 foreach load 0 1
   if $load = 0
     set startghz = 1.45
-    set bottomghz = 0.4
+    set bottomghz = 0.28
   else
     set startghz = 1.7
-    set bottomghz = 0.45
+    set bottomghz = 0.35
   end
   if sampled > 0
     set bottomghz = 0.65
@@ -400,15 +422,8 @@ foreach load 0 1
   * ngspice's continue, inside a loop within a loop, ends the outer pass too,
   * so the choices below are plain ifs
   let glides = (prescaler = 0) & ((sampled = 0) | ($load = $ran))
-  foreach nwhich 0 1
-    let nrun = 23
-    if $nwhich = 1
-      let nrun = nworst
-    end
-    if swept > 0
-      let nrun = nsweep
-    end
-    if glides & (($nwhich = 0) | ((swept = 0) & (nworst ne 23)))
+  foreach nrun $nglide
+    if glides
       foreach way -1 1
         if (swept > 0) | ($way < 0)
           if $way > 0
@@ -420,14 +435,14 @@ foreach load 0 1
           end
           let fend = $endghz * 1e9
           let beta = $way * glide
-          let hold = 4e-9 + (nrun + 20) / fstart
+          let hold = 4e-9 + ($nrun + 20) / fstart
           let tstop = hold + (1 / fstart - 1 / fend) / beta
           let tprint = 1 / (20 * fstart)
           if fend > fstart
             let tprint = 1 / (20 * fend)
           end
-          if tprint > 25e-12
-            let tprint = 25e-12
+          if tprint > 29e-12
+            let tprint = 29e-12
           end
           let tprint = tprint * stepscale
 
@@ -435,19 +450,17 @@ foreach load 0 1
           * its last point (timestep too small), so it is kept 1 % shorter.
           let tmax = 0.99 * tprint
           alterparam lsel = $load
-          alterparam nval = $&nrun
-          alterparam fe = $&fstart
+          alterparam nval = $nrun
+          alterparam fc = $&fstart
           alterparam ta = 0
           alterparam tb = 0
-          alterparam tc = 0
-          alterparam td = 0
           alterparam t1 = $&hold
           alterparam beta = $&beta
           reset
           tran $&tprint $&tstop 0 $&tmax
-          wrdata glide_{$load}_{$name}_{$&nrun}.txt v(tap) v(pclk) v(div_clk) v(mc)
-          echo "glide $load $name $&nrun $startghz $endghz" >> $plan
-          if ($nwhich = 0) & ($way < 0) & (sampled = 0) & (swept = 0)
+          wrdata glide_{$load}_{$name}_{$nrun}.txt v(tap) v(pclk) v(div_clk) v(mc)
+          echo "glide $load $name $nrun $startghz $endghz" >> $plan
+          if ($nrun = 23) & ($way < 0) & (sampled = 0) & (swept = 0)
             let holdfrom = hold / 2
             wrdata hold_{$load}.txt v(VDD) i(Vpre)
             echo "hold $load $&holdfrom $&hold" >> $plan

@@ -9,8 +9,9 @@ from meas.edges import crossings, read_wrdata
 from meas.periods import phase_cycles
 
 NOMINAL_N = 23
-SELECT_GHZ = ("0.65", "1.0", "1.45")
-COUNT_GHZ = ("0.7", "1.0", "1.35")
+SELECT_GHZ = ("1.45", "1.0", "0.65")
+COUNT_GHZ = ("1.35", "1.0", "0.7")
+SWEEP_GHZ = ("0.7", "1.0", "1.35")
 COUNT_N = tuple(range(16, 25))
 LOADS = {0: "rhi", 1: "rlo"}
 
@@ -38,7 +39,7 @@ def read_plan(folder, name="div_plan.txt", title="divider runs"):
         raise ValueError(f"{path}: {error}") from None
     if not lines or lines[0].strip() != title:
         raise ValueError(f"{path}: not a plan of the {title}")
-    plan = {"reset": None, "nominal": None, "worst": None, "sweep": None, "sample": False, "load": None,
+    plan = {"reset": None, "nominal": None, "worst": None, "least": None, "sweep": None, "sample": False, "load": None,
             "walks": {}, "supply": [], "glide": [], "hold": []}
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
@@ -47,8 +48,8 @@ def read_plan(folder, name="div_plan.txt", title="divider runs"):
         try:
             if words[0] == "reset" and len(words) == 2:
                 plan["reset"] = float(words[1])
-            elif words[:1] == ["nominal"] and len(words) == 4 and words[2] == "worst":
-                plan["nominal"], plan["worst"] = int(words[1]), int(float(words[3]))
+            elif words[:1] == ["nominal"] and len(words) == 6 and words[2] == "worst" and words[4] == "least":
+                plan["nominal"], plan["worst"], plan["least"] = int(words[1]), int(float(words[3])), int(float(words[5]))
             elif words[0] == "sweep" and len(words) == 2:
                 plan["sweep"] = int(float(words[1]))
             elif words == ["sample"]:
@@ -93,8 +94,13 @@ def read_plan(folder, name="div_plan.txt", title="divider runs"):
 
 
 def bench_ns(plan):
-    """The N that the bench's glides and load select run at: nominal first, then the worst if it differs."""
+    """The N of a bench run's load select and the prescaler bench's walks: nominal and the sweep's worst, each once."""
     return tuple(dict.fromkeys((plan["nominal"], plan["worst"])))
+
+
+def glide_ns(plan):
+    """The N of the divider bench's glides: those of bench_ns, and the sweep's least move unless the run is a mismatch sample."""
+    return bench_ns(plan) if plan["sample"] else tuple(dict.fromkeys((*bench_ns(plan), plan["least"])))
 
 
 def check_plan(plan):
@@ -106,11 +112,12 @@ def check_plan(plan):
         if sorted(walks) != [("count", 0), ("count", 1)] or glides != wanted or plan["sample"]:
             raise ValueError("a sweep run holds both loads' count walks and glides each way at its N, nothing else")
         for key in walks:
-            expect_walk(plan, key, [(n, float(ghz)) for ghz in COUNT_GHZ for _ in range(2)])
+            expect_walk(plan, key, walk_plan((n,), SWEEP_GHZ, 2))
         return None
 
-    if plan["nominal"] != NOMINAL_N or not COUNT_N[0] <= plan["worst"] <= COUNT_N[-1]:
-        raise ValueError(f"the bench runs at N = {NOMINAL_N} and a worst N from 16 to 24, not {plan['nominal']} and {plan['worst']}")
+    if plan["nominal"] != NOMINAL_N or not all(COUNT_N[0] <= plan[key] <= COUNT_N[-1] for key in ("worst", "least")):
+        raise ValueError(f"the bench runs at N = {NOMINAL_N} and a worst and least N from 16 to 24, "
+                         f"not {plan['nominal']}, {plan['worst']} and {plan['least']}")
     if plan["load"] is None:
         raise ValueError("no chosen load")
     ran = max(plan["load"], 0)
@@ -126,25 +133,29 @@ def check_plan(plan):
         if key[0] == "select":
             expect_walk(plan, key, select_walk(bench_ns(plan)))
     loads = [ran] if plan["sample"] else sorted(LOADS)
-    wanted = sorted((load, "down", n) for load in loads for n in bench_ns(plan))
+    wanted = sorted((load, "down", n) for load in loads for n in glide_ns(plan))
     if glides != wanted:
-        raise ValueError(f"the glides are not one downward glide of {', '.join(LOADS[load] for load in loads)} at each N of {bench_ns(plan)}")
+        raise ValueError(f"the glides are not one downward glide of {', '.join(LOADS[load] for load in loads)} at each N of {glide_ns(plan)}")
     return ran
 
 
+def walk_plan(ns, frequencies, each=1):
+    """A walk's periods, as the deck lists them: at each frequency in turn each N, forward and backward in turn, each times."""
+    periods = []
+    for index, ghz in enumerate(frequencies):
+        order = ns if index % 2 == 0 else ns[::-1]
+        periods += [(n, float(ghz)) for n in order for _ in range(each)]
+    return periods
+
+
 def count_walk():
-    """The count walk's periods: N up from 16 at 0.7 GHz, down at 1.0 and up again at 1.35."""
-    order = [COUNT_N, COUNT_N[::-1], COUNT_N]
-    return [(n, float(ghz)) for ghz, ns in zip(COUNT_GHZ, order) for n in ns]
+    """The count walk's periods: one at every N at 1.35, 1.0 and 0.7 GHz."""
+    return walk_plan(COUNT_N, COUNT_GHZ)
 
 
 def select_walk(ns):
-    """Load select's periods: two at each probe, up in frequency at the first N and down at the second."""
-    periods = []
-    for index, n in enumerate(ns):
-        probes = SELECT_GHZ if index % 2 == 0 else SELECT_GHZ[::-1]
-        periods += [(n, float(ghz)) for ghz in probes for _ in range(2)]
-    return periods
+    """Load select's periods: one at each N at each probe."""
+    return walk_plan(ns, SELECT_GHZ)
 
 
 def expect_walk(plan, key, periods):
@@ -459,8 +470,9 @@ def figures(folder):
 
     out, chosen = load_select(folder, plan)
     out["load_selected"] = chosen
-    ns = bench_ns(plan)
+    ns = glide_ns(plan)
     out["n_worst"] = plan["worst"]
+    out["n_least"] = plan["least"]
     ends = glide_edges(folder, plan)
     for load, name in LOADS.items():
         if (load, ns[0]) not in ends:

@@ -8,6 +8,7 @@ from pathlib import Path
 from meas import divider
 
 SWEEP_N = tuple(range(16, 25))
+TIE = 0.005
 COLUMNS = ("rhi_fmin", "rhi_fmax", "rlo_fmin", "rlo_fmax")
 
 
@@ -50,11 +51,28 @@ def hardest(runs):
             "least": (least, good[least]["rlo_fmin_ghz"])}
 
 
-def worst_n(points):
-    """The N whose R_lo lower edge is highest at the most corner points; ties go to the higher edge, then the smaller N."""
-    votes = Counter(marks["low"][0] for marks in points.values())
-    edge = {n: max(marks["low"][1] for marks in points.values() if marks["low"][0] == n) for n in votes}
-    return max(votes, key=lambda n: (votes[n], edge[n], -n))
+def vote(sweeps, pick):
+    """The N that stands at a corner point's extreme of R_lo's lower edge at the most points.
+
+    pick is max (the edge pressed hardest) or min (the least move). Every N
+    within TIE of the point's extreme gets the point's vote, because edges
+    that land on the same prescaler period of a glide differ only in the
+    last digits. Ties between N go to the more extreme edge, then the smaller N.
+    """
+    votes, extreme = Counter(), {}
+    for runs in sweeps.values():
+        good = {n: figures["rlo_fmin_ghz"] for n, figures in runs.items() if isinstance(figures, dict)}
+        if not good:
+            continue
+        best = pick(good.values())
+        for n, edge in good.items():
+            if abs(edge / best - 1) <= TIE:
+                votes[n] += 1
+                extreme[n] = pick(extreme.get(n, edge), edge)
+    if not votes:
+        return None
+    sign = 1 if pick is max else -1
+    return max(votes, key=lambda n: (votes[n], sign * extreme[n], -n))
 
 
 def edge_text(figures, name):
@@ -65,7 +83,7 @@ def edge_text(figures, name):
 
 
 def record(sweeps, commit):
-    """The markdown record and the worst N (None when a run failed)."""
+    """The markdown record and (worst N, least N), None when a run failed."""
     points = {}
     failed = []
     rows = []
@@ -81,14 +99,18 @@ def record(sweeps, commit):
         marks = hardest(runs)
         if marks is not None:
             points[(corner, temp)] = marks
-    worst = None if failed or not points else worst_n(points)
+    chosen = None if failed or not points else (vote(sweeps, max), vote(sweeps, min))
 
     lines = ["# Divider N sweep", "",
              f"Written by `make divider-sweep` (`meas/divsweep.py`) from the runs of commit {commit}; regenerate, do not edit.",
              "Extracted prescaler, every N from 16 to 24 at each corner and temperature end. Band edges in GHz; a lower edge",
              "written \"at most\" lies below the glide's 0.3 GHz bottom and an upper edge written \"at least\" above its 4 GHz top.",
              "Miscounts are wrong div_clk periods in two periods each at 0.7, 1.0 and 1.35 GHz.", ""]
-    lines.append(f"Worst N: {worst}." if worst is not None else "Worst N: not found, because a run failed.")
+    if chosen is None:
+        lines.append("Worst N: not found, because a run failed.")
+    else:
+        lines.append(f"Worst N (R_lo's lower edge highest at the most points): {chosen[0]}. "
+                     f"N of the least band move (R_lo's lower edge lowest at the most points): {chosen[1]}.")
     lines += ["", "| corner | temp (C) | R_lo lower edge highest (N, GHz) | lowest top (N, load, GHz) | most miscounts (N, count) | R_lo lower edge lowest (N, GHz) |",
               "|---|---|---|---|---|---|"]
     for (corner, temp), marks in points.items():
@@ -98,14 +120,14 @@ def record(sweeps, commit):
               "|---|---|---|---|---|---|---|---|---|", *rows]
     if failed:
         lines += ["", "Failed runs:", ""] + [f"- {text}" for text in failed]
-    return "\n".join(lines) + "\n", worst
+    return "\n".join(lines) + "\n", chosen
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--commit", required=True, help="the commit the runs were made on")
     parser.add_argument("--out", required=True, help="markdown record to write")
-    parser.add_argument("--worst", required=True, help="SPICE file that takes the worst N")
+    parser.add_argument("--worst", required=True, help="SPICE file that takes the worst and least N")
     parser.add_argument("points", nargs="+", metavar="CORNER:TEMP:FOLDER", help="a folder of one corner and temperature's sweep runs")
     args = parser.parse_args(argv[1:])
     try:
@@ -116,13 +138,14 @@ def main(argv):
     except ValueError as error:
         print(f"divsweep: {error}", file=sys.stderr)
         return 1
-    text, worst = record(sweeps, args.commit)
+    text, chosen = record(sweeps, args.commit)
     Path(args.out).write_text(text)
     print(text)
-    if worst is None:
+    if chosen is None:
         print("divsweep: a run failed, so the worst N is left as it was", file=sys.stderr)
         return 1
-    Path(args.worst).write_text(f"* worst N of the divider's N sweep, written by make divider-sweep ({args.out})\n.param nworst={worst}\n")
+    Path(args.worst).write_text(f"* N of the divider's N sweep, written by make divider-sweep ({args.out})\n"
+                                f".param nworst={chosen[0]} nleast={chosen[1]}\n")
     return 0
 
 

@@ -8,25 +8,21 @@ import numpy as np
 from meas import divider
 
 PLAN = "pre_plan.txt"
-COUNT_GHZ = ("0.7", "1.0", "1.35")
-BAND_GHZ = ("1.35", "1.7")
-PERIODS_EACH = 3
+COUNT_GHZ = ("1.35", "1.0", "0.7")
+BAND_GHZ = ("1.7", "1.35")
+PERIODS_EACH = 2
 
-# a frequency of a walk holds about 25 judged pclk periods; fewer than this
+# a frequency of a walk holds about 18 judged pclk periods; fewer than this
 # with none wrong means the run was cut short
-MIN_JUDGED = 20
+MIN_JUDGED = 12
 
 # printed when no load passes load select, so the row fails
 NO_LOAD_MISCOUNTS = 1000
 
 
 def pre_walk(ns, frequencies):
-    """PERIODS_EACH periods at each N at each frequency, the N in turn up and down."""
-    periods = []
-    for index, ghz in enumerate(frequencies):
-        order = ns if index % 2 == 0 else ns[::-1]
-        periods += [(n, float(ghz)) for n in order for _ in range(PERIODS_EACH)]
-    return periods
+    """PERIODS_EACH periods at each N at each frequency."""
+    return divider.walk_plan(ns, frequencies, PERIODS_EACH)
 
 
 def read_plan(folder):

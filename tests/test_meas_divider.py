@@ -12,6 +12,9 @@ from meas import divider
 VDD = 1.8
 RESET = 4e-9
 WORST = 17
+LEAST = 20
+SELECT_NS = (23, WORST)
+NS = (23, WORST, LEAST)
 SELECT_GHZ = (0.65, 1.0, 1.45)
 
 
@@ -127,7 +130,7 @@ class Folder(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
         self.addCleanup(shutil.rmtree, self.folder)
-        self.lines = ["divider runs", f"reset {RESET}", f"nominal 23 worst {WORST}"]
+        self.lines = ["divider runs", f"reset {RESET}", f"nominal 23 worst {WORST} least {LEAST}"]
 
     def path(self, name):
         return os.path.join(self.folder, name)
@@ -139,7 +142,7 @@ class Folder(unittest.TestCase):
         self.lines.append(f"walk {kind} {load} {anchor + anchor_moved:.6e}")
         self.lines += [f"expect {kind} {load} {n} {ghz:g}" for n, ghz in periods]
 
-    def select(self, load, fault=None, ns=(23, WORST)):
+    def select(self, load, fault=None, ns=SELECT_NS):
         self.walk("select", load, divider.select_walk(ns), fault)
 
     def counts(self, load=0, fault=None, **options):
@@ -156,7 +159,7 @@ class Folder(unittest.TestCase):
         write_run(self.path(f"glide_{load}_{way}_{n}.txt"), tap, pclk, div, asked)
         self.lines.append(f"glide {load} {way} {n} {start} {end}")
 
-    def glides(self, faults=None, loads=(0, 1), ns=(23, WORST), bottom=None):
+    def glides(self, faults=None, loads=(0, 1), ns=NS, bottom=None):
         """Downward glides; faults maps (load, n) to a prescaler fault."""
         for load in loads:
             for n in ns:
@@ -252,7 +255,7 @@ class RightDivider(Folder):
         self.assertNotIn("lower band edge of rlo", out)
 
     def test_worst_n_equal_to_the_nominal_runs_once(self):
-        self.lines[2] = "nominal 23 worst 23"
+        self.lines[2] = "nominal 23 worst 23 least 23"
         self.select(0, ns=(23,))
         self.counts()
         self.glides(ns=(23,))
@@ -329,7 +332,7 @@ class BandEdges(Folder):
 
     def test_glide_that_stops_part_way_fails(self):
         self.glides(loads=(0,))
-        self.glide(1, "down", 23)
+        self.glides(loads=(1,), ns=(23, LEAST))
         self.glide(1, "down", WORST, stop=0.6)
         self.finish(0)
         with self.assertRaisesRegex(ValueError, "stops at"):
@@ -345,21 +348,28 @@ class BandEdges(Folder):
 
 
 class BandMove(Folder):
-    """band_move_pct, the least of 100 (rlo_fmin / rhi_fmin - 1) over both N, with R_lo's edge above and below R_hi's."""
+    """band_move_pct, the least of 100 (rlo_fmin / rhi_fmin - 1) over every N, with R_lo's edge above and below R_hi's."""
 
     def setUp(self):
         super().setUp()
         self.select(0)
         self.counts()
 
-    def test_r_lo_edge_above(self):
-        self.glides({(0, 23): wrong_below(0.5), (0, WORST): wrong_below(0.5),
-                     (1, 23): wrong_below(0.7), (1, WORST): wrong_below(0.9)})
+    def edges(self, rhi, rlo):
+        """Glides with the lower edges rhi and rlo (GHz, or one for each N)."""
+        rhi = rhi if isinstance(rhi, tuple) else (rhi,) * len(NS)
+        rlo = rlo if isinstance(rlo, tuple) else (rlo,) * len(NS)
+        faults = {(0, n): wrong_below(edge) for n, edge in zip(NS, rhi)}
+        faults |= {(1, n): wrong_below(edge) for n, edge in zip(NS, rlo)}
+        self.glides(faults)
         self.finish(0)
-        figures = divider.figures(self.folder)
+        return divider.figures(self.folder)
+
+    def test_r_lo_edge_above(self):
+        figures = self.edges(0.5, (0.7, 0.9, 0.8))
         self.assertAlmostEqual(figures["rhi_fmin_ghz"], 0.5, delta=0.025)
         self.assertAlmostEqual(figures["rlo_fmin_ghz"], 0.9, delta=0.045)
-        # the least move is at N = 23, where R_lo's edge is lower
+        # the least move is at N = 23, where R_lo's edge is lowest
         self.assertAlmostEqual(figures["band_move_pct"], 40, delta=8)
         self.assertEqual(figures["band_move_n"], 23)
         # the selected load's rows read R_hi, not R_lo
@@ -369,22 +379,17 @@ class BandMove(Folder):
         for low, high in ((0.7, 0.9), (0.9, 0.7)):
             with self.subTest(low=low, high=high):
                 self.lines = [line for line in self.lines if not line.startswith(("glide", "load"))]
-                self.glides({(1, 23): wrong_below(low), (1, WORST): wrong_below(high)})
-                self.finish(0)
-                figures = divider.figures(self.folder)
+                figures = self.edges(0.5, (low, high, 0.95))
                 self.assertEqual(figures["band_move_n"], 23 if low < high else WORST)
                 self.assertAlmostEqual(figures["band_move_pct"], 100 * (0.7 / figures["rhi_fmin_ghz"] - 1), delta=8)
 
     def test_r_lo_edge_below(self):
-        self.glides({(0, 23): wrong_below(0.7), (0, WORST): wrong_below(0.7),
-                     (1, 23): wrong_below(0.55), (1, WORST): wrong_below(0.55)})
-        self.finish(0)
-        figures = divider.figures(self.folder)
+        figures = self.edges(0.7, 0.55)
         self.assertAlmostEqual(figures["band_move_pct"], -21, delta=5)
         self.assertAlmostEqual(figures["fin_min_ghz"], 0.7, delta=0.035)
 
     def test_r_lo_past_its_glide_shows_no_move(self):
-        self.glides({(1, 23): wrong_below(0.7)})
+        self.glides({(1, 23): wrong_below(0.7), (1, WORST): wrong_below(0.7)})
         self.finish(0)
         code, out = self.main()
         self.assertEqual(code, 0)
@@ -396,7 +401,7 @@ class BandMove(Folder):
         self.select(0, fault=lambda k, n: n + 1 if k == 5 else n)
         self.select(1)
         self.counts(load=1)
-        self.glides({(1, 23): wrong_below(0.6), (1, WORST): wrong_below(0.65)})
+        self.glides({(1, 23): wrong_below(0.6), (1, WORST): wrong_below(0.65), (1, LEAST): wrong_below(0.55)})
         self.finish(1)
         figures = divider.figures(self.folder)
         self.assertEqual(figures["load_selected"], 1)
@@ -414,7 +419,7 @@ class Counting(Folder):
         return divider.figures(self.folder)["miscounts"]
 
     def test_one_long_period_is_one_miscount(self):
-        # the 20th period, N = 16 at 1.35 GHz; the periods after it count right
+        # the 20th period, N = 17 at 0.7 GHz; the periods after it count right
         self.assertEqual(self.counted(fault=longer({19})), 1)
 
     def test_short_and_long_in_either_order(self):
@@ -524,7 +529,7 @@ class Sample(Folder):
     def sample(self, fault=None, load=0):
         self.lines.append("sample")
         self.select(0)
-        self.glides({(load, WORST): fault}, loads=(load,), bottom=0.65)
+        self.glides({(load, WORST): fault}, loads=(load,), ns=SELECT_NS, bottom=0.65)
         self.finish(0)
 
     def test_sample_gives_the_worst_lower_edge(self):
@@ -564,7 +569,7 @@ class Sample(Folder):
 class LoadSelect(Folder):
     def fails_at(self, probe):
         """A select walk fault: the first period at probe GHz runs one cycle long."""
-        first = [period[1] for period in divider.select_walk((23, WORST))].index(probe)
+        first = [period[1] for period in divider.select_walk(SELECT_NS)].index(probe)
         return longer({first})
 
     def rest(self, load):
@@ -582,8 +587,8 @@ class LoadSelect(Folder):
         self.assertEqual(figures["rlo_select_passes"], 3)
 
     def test_one_wrong_period_at_the_worst_n_fails_r_hi(self):
-        # the last period of the walk, N = 17 at 0.65 GHz
-        self.select(0, fault=longer({11}))
+        # the first period at the worst N, 0.65 GHz
+        self.select(0, fault=longer({3}))
         self.select(1)
         self.assertEqual(self.rest(1)["rhi_select_passes"], 2)
 
@@ -614,7 +619,7 @@ class LoadSelect(Folder):
         self.assertIn("note: no load", out)
 
     def test_div_clk_that_stops_fails_load_select(self):
-        self.select(0, fault=lambda k, n: 10000 if k == 8 else n)
+        self.select(0, fault=lambda k, n: 10000 if k == 4 else n)
         self.select(1)
         figures = self.rest(1)
         self.assertLess(figures["rhi_select_passes"], 3)
@@ -633,7 +638,7 @@ class Sweep(Folder):
     def setUp(self):
         super().setUp()
         self.lines = ["divider runs", f"reset {RESET}", "sweep 19"]
-        self.periods = [(19, float(ghz)) for ghz in divider.COUNT_GHZ for _ in range(2)]
+        self.periods = [(19, float(ghz)) for ghz in divider.SWEEP_GHZ for _ in range(2)]
 
     def sweep(self, rlo_fault=None, rlo_low=None):
         for load in (0, 1):
@@ -697,9 +702,9 @@ class BadInput(Folder):
             divider.figures(self.folder)
 
     def test_worst_n_outside_the_range_fails(self):
-        self.lines[2] = "nominal 23 worst 27"
+        self.lines[2] = "nominal 23 worst 27 least 20"
         self.bench()
-        with self.assertRaisesRegex(ValueError, "worst N"):
+        with self.assertRaisesRegex(ValueError, "worst and least N"):
             divider.figures(self.folder)
 
     def test_glide_going_the_wrong_way_is_refused(self):

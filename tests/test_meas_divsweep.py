@@ -40,31 +40,41 @@ class Hardest(unittest.TestCase):
         self.assertEqual(divsweep.hardest(runs)["low"][0], 17)
 
 
-class Worst(unittest.TestCase):
+class Vote(unittest.TestCase):
     def test_most_points_wins(self):
-        points = {("tt", -40): {"low": (17, 0.7)}, ("ss", 125): {"low": (21, 0.9)}, ("ff", -40): {"low": (17, 0.95)}}
-        self.assertEqual(divsweep.worst_n(points), 17)
+        sweeps = {("tt", -40): sweep({17: 0.7}), ("ss", 125): sweep({21: 0.9}), ("ff", -40): sweep({17: 0.95})}
+        self.assertEqual(divsweep.vote(sweeps, max), 17)
 
-    def test_tie_goes_to_the_higher_edge_either_order(self):
+    def test_tie_goes_to_the_more_extreme_edge_either_order(self):
         for a, b in ((0.7, 0.9), (0.9, 0.7)):
             with self.subTest(a=a):
-                points = {("tt", -40): {"low": (17, a)}, ("ss", 125): {"low": (21, b)}}
-                self.assertEqual(divsweep.worst_n(points), 17 if a > b else 21)
+                sweeps = {("tt", -40): sweep({17: a}), ("ss", 125): sweep({21: b})}
+                self.assertEqual(divsweep.vote(sweeps, max), 17 if a > b else 21)
+                low = {("tt", -40): sweep({17: a - 0.3}), ("ss", 125): sweep({21: b - 0.3})}
+                self.assertEqual(divsweep.vote(low, min), 17 if a < b else 21)
+
+    def test_edges_on_the_same_period_share_the_vote(self):
+        # 0.5924 and 0.5926 are one glide period; 0.5 elsewhere is lower still
+        sweeps = {("tt", -40): sweep({20: 0.5924, 24: 0.5926}, ), ("ss", 125): sweep({24: 0.45})}
+        self.assertEqual(divsweep.vote({("tt", -40): sweeps[("tt", -40)]}, max), 16)
+        self.assertEqual(divsweep.vote(sweeps, max), 16)
+        tied = {("tt", -40): sweep({n: 0.7 for n in divsweep.SWEEP_N} | {20: 0.5924, 24: 0.5926})}
+        self.assertEqual(divsweep.vote(tied, min), 20)
 
 
 class Record(unittest.TestCase):
     def test_record_names_the_commit_and_the_worst_n(self):
         sweeps = {("tt", -40): sweep({17: 0.8}), ("ff", 125): sweep({17: 0.95, 21: 0.9})}
-        text, worst = divsweep.record(sweeps, "abc1234")
-        self.assertEqual(worst, 17)
+        text, chosen = divsweep.record(sweeps, "abc1234")
+        self.assertEqual(chosen, (17, 16))
         self.assertIn("commit abc1234", text)
-        self.assertIn("Worst N: 17.", text)
+        self.assertIn("at the most points): 17.", text)
         self.assertIn("| tt | -40 | 16 | at most 0.330 | 2.500 | 0.600 | 2.800 | 0 | 0 |", text)
 
     def test_failed_run_is_recorded_and_leaves_no_worst_n(self):
         sweeps = {("tt", -40): sweep({17: 0.8}, n20="no right prescaler period")}
-        text, worst = divsweep.record(sweeps, "abc1234")
-        self.assertIsNone(worst)
+        text, chosen = divsweep.record(sweeps, "abc1234")
+        self.assertIsNone(chosen)
         self.assertIn("tt, -40 C, N = 20: no right prescaler period", text)
 
 

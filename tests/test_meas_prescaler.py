@@ -4,9 +4,7 @@ import unittest
 
 from meas import divider, prescaler
 from tests import test_meas_divider
-from tests.test_meas_divider import RESET, WORST, walk_edges, write_run
-
-NS = (23, WORST)
+from tests.test_meas_divider import LEAST, RESET, SELECT_NS as NS, WORST, walk_edges, write_run
 
 
 class Folder(test_meas_divider.Folder):
@@ -14,7 +12,7 @@ class Folder(test_meas_divider.Folder):
 
     def setUp(self):
         super().setUp()
-        self.lines = ["prescaler runs", f"reset {RESET}", f"nominal 23 worst {WORST}"]
+        self.lines = ["prescaler runs", f"reset {RESET}", f"nominal 23 worst {WORST} least {LEAST}"]
 
     def pre_walk(self, kind, load, frequencies, fault=None, asked_fault=None, stop=None):
         """A walk whose pclk periods may be bent: fault(k, modulus) gives the k-th pclk period another length."""
@@ -66,13 +64,13 @@ class Counts(Folder):
         self.assertEqual(found["load_selected"], 0)
         self.assertEqual(found["miscounts"], 0)
         self.assertEqual(found["rlo_miscounts"], 0)
-        # three periods of 23 and of 17 at each frequency: about 27 pclk periods each
-        self.assertGreaterEqual(found["periods"], 3 * 24)
-        self.assertGreaterEqual(found["rlo_periods"], 2 * 24)
+        # two periods of 23 and of 17 at each frequency: about 18 pclk periods each
+        self.assertGreaterEqual(found["periods"], 3 * 16)
+        self.assertGreaterEqual(found["rlo_periods"], 2 * 16)
 
     def test_one_long_period_is_one_miscount(self):
-        # the 20th pclk period after the start-up edge, at 0.7 GHz
-        found = self.run_all(fault=lambda k, m: m + 1 if k == 20 else m)
+        # the 45th pclk period after the start-up edge, at 0.7 GHz
+        found = self.run_all(fault=lambda k, m: m + 1 if k == 45 else m)
         self.assertEqual(found["miscounts_0p7"], 1)
         self.assertEqual(found["miscounts"], 1)
 
@@ -87,23 +85,23 @@ class Counts(Folder):
 
     def test_prescaler_deaf_to_mc_miscounts_every_swallow(self):
         found = self.run_all(fault=lambda k, m: 4)
-        self.assertGreaterEqual(found["miscounts"], 30)
+        self.assertGreaterEqual(found["miscounts"], 20)
 
     def test_mc_read_inverted_miscounts(self):
         found = self.run_all(asked_fault=lambda k, m: 9 - m)
-        self.assertGreaterEqual(found["miscounts"], 60)
+        self.assertGreaterEqual(found["miscounts"], 40)
 
     def test_pclk_that_stops_part_way_counts_what_it_missed(self):
-        # pclk stops at input cycle 200, inside the walk's 1.0 GHz part
-        found = self.run_all(stop=200)
+        # pclk stops at input cycle 120, inside the walk's 1.0 GHz part
+        found = self.run_all(stop=120)
         self.assertGreaterEqual(found["miscounts_1p0"], 5)
-        self.assertGreaterEqual(found["miscounts_1p35"], 20)
-        self.assertEqual(found["miscounts_0p7"], 0)
+        self.assertGreaterEqual(found["miscounts_0p7"], 12)
+        self.assertEqual(found["miscounts_1p35"], 0)
 
     def test_r_lo_fault_shows_in_its_own_figure(self):
         self.select(0)
         self.counts()
-        self.band(fault=lambda k, m: 6 if k == 40 else m)
+        self.band(fault=lambda k, m: 6 if k == 10 else m)
         self.finish(0)
         found = prescaler.figures(self.folder)
         self.assertEqual(found["miscounts"], 0)
