@@ -400,8 +400,10 @@ end
 * edge from below. R_lo's bottom lies under every lower edge of R_lo that the
 * N sweep found (0.42 GHz at least), and R_hi's low enough that R_lo's lowest
 * edge over R_hi's bound, a lower bound of the move, still shows it. A mismatch
-* sample glides with the chosen load alone, down to 0.65 GHz. An N sweep run
-* glides at nsweep down to 0.3 GHz and, in a second run, up to 4 GHz.
+* sample glides with the chosen load alone, down to 0.55 GHz: the last period
+* that a glide judges lies 10 to 16 % above its bottom, and a bottom of 0.65 GHz
+* printed bounds over the row's 0.7 GHz. An N sweep run glides at nsweep down to
+* 0.3 GHz and, in a second run, up to 4 GHz.
 let glide = 0.02
 foreach load 0 1
   if $load = 0
@@ -412,7 +414,7 @@ foreach load 0 1
     set bottomghz = 0.35
   end
   if sampled > 0
-    set bottomghz = 0.65
+    set bottomghz = 0.55
   end
   if swept > 0
     set bottomghz = 0.3
