@@ -40,7 +40,9 @@ def compare(bench, point, own, halved):
     figures = [measure(run_folder(folder)) for folder, _ in (own, halved)]
     rows = [verdicts(log) for _, log in (own, halved)]
     same = rows[0] == rows[1] and figures[0].get("load_selected") == figures[1].get("load_selected")
-    lines = [f"### {bench}, {point}", "", "| figure | own step | halved step |", "|---|---|---|"]
+    corner, _, temp = point.partition(",")
+    lines = [f"### {bench}, {corner}, {temp} C" if temp else f"### {bench}, {point}", "",
+             "| figure | own step | halved step |", "|---|---|---|"]
     for name in SHOWN:
         if name in figures[0] or name in figures[1]:
             values = [f"{found[name]:.4g}" if name in found else "-" for found in figures]

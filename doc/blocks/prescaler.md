@@ -26,7 +26,8 @@ With mc = 0, C stays 0 and A, B run as a two-stage twisted ring: ABC goes
 cycle late and adds the state 001: 000, 100, 110, 011, 001, five cycles. In
 logic, every one of the eight states reaches the running cycle within two input
 cycles, so the prescaler needs no reset. With R_lo, whose held values decay, the
-prescaler divides only inside R_lo's band, which starts near 1 GHz (see Results).
+prescaler divides only inside R_lo's band, whose lower edge lies between 0.42 and
+1.08 GHz (see The two loads).
 
 pclk is not B, made CMOS by `cml2cmos`. It rises just after the clock edge that
 leaves 01x, which is the edge where C samples mc for the extra state. The counter
@@ -82,33 +83,62 @@ load_sel, ties the two R1/R2 midpoints of a latch together. Open, each side sees
 R_hi = 5 kohm; closed, the midpoints are a virtual ground for the difference and
 each side sees R_lo = 3 kohm.
 
-## How the load moves the band
+## The two loads
+
+load_sel picks one of two loads, and with it one of two kinds of latch:
+
+| | R_hi (load_sel = 0) | R_lo (load_sel = 1) |
+|---|---|---|
+| load on each output | 5 kohm | 3 kohm |
+| read tail | 4 units | 10 units |
+| hold tail | 2.5 units | 1.75 units |
+| hold gain gm R, six corner and temperature ends | 1.70 to 1.99 | 0.80 to 0.92 |
+| kind of latch | static | dynamic |
+| lower band edge, N sweep | none: divides down to the sweep's 0.3 GHz bottom at every N | 0.42 GHz (ss, -40 C, N = 21) to 1.08 GHz (ff, 125 C, N = 21) |
+| upper band edge, N sweep | 1.93 GHz (ss, -40 C, N = 18) to at least 3.44 GHz | 2.11 GHz (ss, -40 C, N = 19) to at least 3.76 GHz |
+| prescaler power at N = 23 (R_hi at 1.45 GHz, R_lo at 1.7 GHz) | 0.79 to 1.65 mW | 1.16 to 2.49 mW |
+
+R_hi holds with a gain of 1.7 to 2.0, so it is a static latch with no lower
+edge. It buys the whole low end of the range at the lower power, and load
+select picks it at every corner, because it passes all its probes. R_lo holds
+with a gain under one, so it is a dynamic latch: it has a lower edge, and in
+exchange its top lies 4 to 55 % above R_hi's at the same N and corner (more
+where R_lo's top lies past the sweep's glide) at 42 to 59 % more power. Nothing in
+the specification's range needs R_lo's extra top, since R_hi reaches 1.93 GHz
+or more everywhere. The dynamic load is kept because it is the reference's
+technique, a lower edge that the load moves, and the prescaler bench counts
+with it inside its band at every corner (row prescaler_rlo_counts).
+
+### How the load moves the band
 
 When a latch goes from read to hold, the read tail stops and the outputs relax,
 within a few RC, toward what the hold pair can keep on the load. The hold pair's
 gain at the balance point (gm of a hold device times the nominal load, from
-`python3 benches/dev/hold_gain.py` on the `sd_latch` netlist) sets the outcome:
-
-| load | hold tail | hold gain gm R, six corner and temperature ends |
-|---|---|---|
-| R_hi (5 kohm) | 2.5 units | 1.70 to 1.99 |
-| R_lo (3 kohm) | 1.75 units | 0.80 to 0.92 |
-
+`python3 benches/dev/hold_gain.py` on the `sd_latch` netlist) sets the outcome.
 With R_hi the gain is well above one, so the hold pair regenerates the read
-value and keeps it for as long as the clock holds: the latch is static and R_hi
-divides right down to the bottom of the bench's glide at every corner. With R_lo
-the gain is under one, so the held difference decays toward zero with a time
-constant of a few hundred picoseconds on the extracted wiring. While the input
-is fast the next latch reads the held value before it has fallen far. Below
-some input frequency it reads too small a remainder and the prescaler misses a
-state: that is R_lo's lower band edge, the dynamic behaviour of the reference's
-cell. The extra read current of R_lo keeps its read gain near 2.9 on the smaller
+value and keeps it for as long as the clock holds. With R_lo the gain is under
+one, so the held difference decays toward zero with a time constant of a few
+hundred picoseconds on the extracted wiring. While the input is fast the next
+latch reads the held value before it has fallen far. Below some input
+frequency it reads too small a remainder and the prescaler misses a state:
+that is R_lo's lower band edge, the dynamic behaviour of the reference's cell.
+The extra read current of R_lo keeps its read gain near 2.9 on the smaller
 load, which is what lets R_lo divide at all.
 
-So the switch moves the lower edge from below the glide's 0.21 GHz (R_hi) to
-R_lo's edge near 0.8 to 1.4 GHz (see Results), and load select picks R_hi at
-every corner, since R_hi passes all three of its tests everywhere. R_hi is also
-the lower-power load.
+The edge depends on N, because N sets how the divide-by-5 states fall in the
+pclk sequence. With S = 0 (N = 16, 20, 24) the prescaler never swallows, and at
+ss R_lo's edge is 0.43 to 0.51 GHz there against 0.60 to 0.61 GHz at N = 19,
+where three periods in four swallow. No one N is worst at every corner (see
+Runs outside CI), so the divider bench glides at N = 23 and at the two N that
+the sweep puts at the extremes most often.
+
+A glide can also carry R_lo below where it counts from a reset: at tt, -40 C,
+N = 17, R_lo glided right down to 0.64 GHz but counted periods of 16 at
+0.7 GHz from a reset. In the sweep R_lo miscounted at 0.7 GHz at tt at every N
+that swallows, and at ff everywhere, where its edge lies above 0.87 GHz (see the
+failure note on R_lo's glide and count). R_lo's lower edge from a glide is
+therefore optimistic, which makes the band move that it gives the smaller
+figure.
 
 Note that R_lo's read swing is large, so at full swing its low output sits near
 1.1 V and the read device that is on leaves saturation. This limits R_lo's swing
@@ -144,140 +174,237 @@ transistors in all.
 
 `benches/div.sp` runs the whole divider: tap buffer, prescaler, P/S counters and
 bias, with every control bit through a kit buffer and div_clk loaded with 10 fF
-for the TDC input. The tap is a source with 80 ps edges behind 500 ohm.
+for the TDC input. The tap is a source with 80 ps edges behind 500 ohm. The
+circuit and the runs are in `benches/divider_runs.sp`, which the prescaler bench
+includes as well. Every run that judges a latch keeps its largest time step at
+20 steps an input cycle and never over 29 ps, because a dynamic latch's verdict
+moves with the step: at 67 ps R_lo failed at 0.75 GHz where it passes at 29 ps
+(design review, finding X10).
 
-1. Load select, by the logic's rule: N = 23 at 0.65, 1.0 and 1.45 GHz, R_hi first.
-   The deck keeps R_hi if it divides by 23 at all three, else tries R_lo. The
-   deck's own check only picks the load for the later runs; `meas/divider.py`
-   judges the same runs again and refuses a run whose load disagrees with the rule.
-   The reset before these runs is shorter than a pclk period at 0.65 GHz, so the
-   first period is start-up and is not judged; two later periods or more must
-   be 23 input cycles.
-2. Counts: at 0.7, 1.0 and 1.35 GHz, one run each walks N from 16 to 24 with a
-   reset at each step. The first output period after a reset is the counter's
-   start-up and is not judged; every later whole period must be N input cycles.
-   The reset lasts three input cycles, shorter than the four pclk edges that
-   clear the counter, so a step may start from any count; the counter rejoins
-   its cycle within two pclk periods, well inside the unjudged first period.
+The bench runs at three N besides its counts: N = 23, the worst N of the N
+sweep (the one at which R_lo's lower edge lies highest at the most corner
+points) and the N of the least band move (R_lo's lower edge lowest). The last
+two come from `benches/div_worst_n.sp`, which `make divider-sweep` writes (see
+below). Load select runs at N = 23 and the worst N, the glides at all three.
 
-In both, div_clk must keep its pace to the end of each window: an edge that
-should have come, N input cycles after the last one and more than half a cycle
-before the window ends, counts as one more miscount, so a divider that stops
-part-way fails.
-3. Band edges of both loads: N = 23 from inside the load's band (R_hi at
-   1.0 GHz, R_lo at 1.7 GHz, because R_lo's lower edge lies near or above
-   1.0 GHz at tt and ff), held there past the first div_clk edge (34 ns), then
-   gliding down to 0.2 GHz and, in a second run, up to 2.5 GHz, at 10 % of
-   frequency a prescaler period, as the model bench glides. Each load has its
-   own pair of glides, whichever load select picked. The range ends at the first
-   pclk period that is not 4 or 5 input cycles or does not follow mc. The
-   downward glides keep the steps of their start all the way down (50 ps for
-   R_hi, 29 ps for R_lo), because coarser steps moved R_lo's lower edge (see the
-   failure note on the glide step).
+### Walks
 
-Every period is counted from the input edge that started it, found from the lag
-of the first output edge. The divider's delay can sit within a few picoseconds
-of a whole input period and drift across it, which plain counting between
-output edges reads as a period one cycle long (see the failure note on the lag
-count).
+Load select and the counts are walks. A walk runs the divider from one reset
+through a list of divider periods, each with its own N and input frequency,
+with no further reset. A short pilot run finds the anchor, the first div_clk
+edge at least 12 input cycles after the reset, when the counter has rejoined
+its cycle. The main run repeats the pilot exactly up to the anchor, and from
+there every div_clk edge is predicted, so N and the frequency change only at
+period ends:
 
-The rows read the selected load: miscounts, fin_min_ghz and fin_max_ghz keep
-their meaning. For each load the bench prints rhi_fmin_ghz, rhi_fmax_ghz,
-rlo_fmin_ghz and rlo_fmax_ghz, and band_move_pct = 100 (rlo_fmin / rhi_fmin - 1),
-the row prescaler_band_move. An edge that lies past a glide's end prints as the
-glide's last right period, with rhi_fmin_past_glide (and so on) set to 1 and a
-note line, so the figure is a bound: R_hi's lower edge, printed near 0.21 GHz, is
-at or below that, and band_move_pct computed from it is smaller than the true
-move. The measurement fails (exits non-zero) when a glide has no right period,
-when a glide does not start where its plan line says or stops short of its end,
-or when a figure is not finite.
+- P and S change two input cycles before a div_clk edge. The counter is then in
+  its last state (0010), where mc is 0 whatever S is and the next state is
+  still to be decided, so the period before runs its old N and the one after
+  its new N, with no period of an in-between length.
+- The input frequency switches on the input's high plateau just after a
+  div_clk edge, so a period at a new frequency starts with one or two input
+  cycles at the old one.
+
+Each walk takes its frequencies from the fastest, where the start-up is
+shortest, and at each frequency its N forward and backward in turn:
+
+| walk | N | inputs (GHz) | periods at each N and input |
+|---|---|---|---|
+| select (R_hi, then R_lo only if R_hi fails) | 23, worst | 1.45, 1.0, 0.65 | 1 |
+| count (the chosen load) | 16 to 24 | 1.35, 1.0, 0.7 | 1 |
+
+`meas/divider.py` finds the anchor again and refuses a walk whose anchor is not
+the pilot's, or whose input runs at another rate than the plan says, up to the
+first wrong period. From the anchor the k-th whole div_clk period must span the
+k-th planned N. A wrong period, a missing one (the output stopped) and one past
+the plan each count as one miscount. After a wrong period the plan's changes
+no longer fall at period ends, so later periods can be wrong for that alone.
+Load select passes a load at a probe input when every period there, at both N,
+is right, and picks R_hi when it passes at all three probes, else R_lo when it
+does, as the logic's rule does. The deck checks the number and place of the
+div_clk edges only to pick the load for the later runs, and the measurement
+refuses a run whose load disagrees with the rule.
+
+Every period is counted from the input's phase at its two edges, because the
+divider's delay can sit within a few picoseconds of a whole input period and
+drift across it (see the failure note on the lag count).
+
+### Glides
+
+Each load glides at every N of the run from inside its band, held past the
+first div_clk edge, then down at 10 % of frequency a prescaler period, as the
+model bench glides. R_hi starts at 1.45 GHz and R_lo at 1.7 GHz, where it
+starts right at every corner. The range ends at the first pclk period that is
+not 4 or 5 input cycles or does not follow mc.
+
+The glides span what the rows need. The start bounds the upper edge from
+below, so the upper edge prints as at least 1.45 GHz (the row needs 1.35). R_lo
+glides down to 0.35 GHz, under the lowest lower edge of R_lo that the N sweep
+found (0.42 GHz at ss, -40 C), and R_hi down to 0.28 GHz, so that R_hi's bound
+lies near 0.3 GHz and R_lo's lowest edge over it still shows the move of the
+row prescaler_band_move. An edge past a glide's end prints as the glide's last
+right period, with its past_glide flag set to 1 and a note line, so it is a
+bound: R_hi's lower edge is at most what is printed, and band_move_pct computed
+from it is a lower bound of the move. When R_lo shows no lower edge above its
+bottom, band_move_pct prints -100, because the move is not shown.
+
+### Figures
+
+The rows read the selected load, worst over the N of the run: miscounts (the
+count walk), fin_min_ghz (the highest lower edge) and fin_max_ghz (the lowest
+upper edge). For each load the bench prints its edges at each N
+(rhi_fmin_n23_ghz and so on) and the worst over N (rhi_fmin_ghz, rhi_fmax_ghz,
+rlo_fmin_ghz, rlo_fmax_ghz), and band_move_pct, the least of
+100 (rlo_fmin / rhi_fmin - 1) over the N, with the N where it is least
+(band_move_n). When no load passes load select, it prints miscounts = 1000,
+fin_min_ghz = 99 and fin_max_ghz = 0, so every divider row fails. It also
+prints the prescaler's supply power with the selected load over the select
+walk's period at N = 23 and 1.0 GHz (prescaler_mw), each load's power over the
+hold of its glide at N = 23 (rhi_prescaler_mw at 1.45 GHz, rlo_prescaler_mw at
+1.7 GHz), and the current of one tail unit on nbias (bias_ua).
 
 A mismatch sample is judged only on the lower band edge of the selected load
 (the row div_band_low_mismatch), so it runs load select and that load's
-downward glide, which stops at 0.35 GHz, half the row's limit, and leaves out
-the counts and every other glide. The deck reads the kit's MC_MM_SWITCH to know
-that it is running a sample.
-
-When no load passes load select, the bench prints miscounts = 1000,
-fin_min_ghz = 99 and fin_max_ghz = 0, so every divider row fails. It also prints
-the prescaler's supply power with the selected load over the second half of the
-1.0 GHz load-select run (prescaler_mw), each load's power over the hold of its
-upward glide (rhi_prescaler_mw, rlo_prescaler_mw), and the current of one tail
-unit on nbias (bias_ua).
+downward glides at N = 23 and the worst N, and leaves out the counts and every
+other glide. The glides stop at 0.55 GHz, because the last period that a glide
+judges lies 10 to 16 % above its bottom: with a bottom of 0.65 GHz the samples
+printed 0.72 to 0.75 GHz, bounds over the row's 0.7 GHz for a load that divides
+further down. The deck reads the kit's MC_MM_SWITCH to know that it is running
+a sample.
 
 ## Prescaler testbench
 
-`benches/pre.sp` is the bench of `signoff/prescaler.toml` (row prescaler_counts):
-the extracted prescaler alone, driven by the tap buffer's schematic and loaded
-by the P/S counter's schematic, with the bias, control bits through kit buffers
-and the same tap source as the divider bench. It runs load select by the same
-rule (N = 23 at 0.65, 1.0 and 1.45 GHz, R_hi first), then, with the load picked,
-200 input cycles at N = 23 at each of 0.7, 1.0 and 1.35 GHz. From the first
-div_clk edge on, every pclk period must last 5 input cycles where mc is 1 at its
-starting edge and 4 where it is 0, so both moduli are judged in each run (24
-periods of 5 and 16 of 4 in eight divider periods). A pclk that stops part-way
-counts the periods it missed. `meas/prescaler.py` prints miscounts, the three
-runs' own counts and the number of periods judged, and fails a run with fewer
-than 30 judged periods.
+`benches/pre.sp` is the bench of `signoff/prescaler.toml`: the extracted
+prescaler alone, driven by the tap buffer's schematic and loaded by the P/S
+counter's schematic, with the bias, control bits through kit buffers and the
+same tap source as the divider bench. It shares the divider bench's circuit
+and runs, and makes the same select walk. Then it walks with the chosen load
+(row prescaler_counts) and with R_lo inside its band whatever load select
+picked (row prescaler_rlo_counts), two periods at N = 23 and two at the worst N
+at each input:
+
+| walk | load | inputs (GHz) |
+|---|---|---|
+| count | the chosen load | 1.35, 1.0, 0.7 |
+| band | R_lo | 1.7, 1.35 |
+
+From the anchor on, every pclk period must last 5 input cycles where mc is 1 at
+its starting edge and 4 where it is 0, so both moduli are judged at every
+input, about 18 pclk periods at each. A pclk that stops part-way counts the
+periods it missed at the inputs of the cycles it missed. `meas/prescaler.py`
+prints each walk's miscounts at each input, their sums (miscounts,
+rlo_miscounts) and the periods judged, and refuses an input with fewer than 12
+judged periods.
+
+## Runs outside CI
+
+`make divider-sweep` runs the divider bench in its sweep mode
+(`benches/divsweep.toml`, divmode = 1) at every N from 16 to 24, at each corner
+and both temperature ends, about 110 CPU minutes. At each N both loads glide
+down to 0.3 GHz and up to 4 GHz, and count two periods at each of 0.7, 1.0 and
+1.35 GHz in a walk at that N. `meas/divsweep.py` writes the record
+`doc/divider_sweep.md` with the commit the runs were made on, and
+`benches/div_worst_n.sp` with the worst N and the N of the least band move,
+each the N that stands at that extreme of R_lo's lower edge at the most corner
+points. The sweep is run again whenever the prescaler or the counter changes.
+The recorded sweep (commit 3729dc5, 102 CPU minutes) capped its steps at 25 ps,
+the bench now at 29 ps. R_lo's lower edge was highest at N = 23, 22, 19, 19,
+16 and 21 at tt, ss and ff, -40 and 125 C, so N = 19 is the worst N. It was
+lowest at N = 20, 19, 21, 20, 19 and 23; N = 24 lands on the same glide period
+as N = 20 at tt, -40 C, and N = 16, 21 and 24 do at ss, 125 C. N = 19, 20, 21
+and 24 then stand lowest at two points each, and the tie goes to the lowest
+edge, 0.42 GHz at N = 21. The bench therefore runs at N = 23, 19 and 21.
+
+`make divider-halfstep` runs the divider and prescaler benches at one
+temperature end of each corner twice, at their own step and with every step
+halved (stepscale = 0.5), and writes `doc/divider_halfstep.md` with both runs'
+figures and row verdicts, about 40 CPU minutes. It fails when a verdict or the
+chosen load differs.
 
 ## Results
 
 Divider testbench on the extracted prescaler (capacitance only) with the tap
-buffer, counters and bias on their schematics, run with `signoff sim
-signoff/pll.toml div --corner C -j 2 --samples 0` at both temperature ends.
-ss is 1.71 V with high resistors and capacitors, ff 1.89 V with low ones. A
-figure written "at most" or "at least" lies past its glide and is the glide's
-last right period, a bound: R_hi divides down to the glide's bottom everywhere,
-and most tops reach past the last period that the bench judges, about 2.1 to
-2.3 GHz, because it stops judging a dozen input cycles before the glide's
-2.5 GHz end.
+buffer, counters and bias on their schematics, `signoff sim signoff/pll.toml
+div --corner C --samples 0` at both temperature ends (commit 201ae50; a549270
+changed only the mismatch samples' glides). ss is 1.71 V with high resistors
+and capacitors, ff 1.89 V with low ones. The bench ran at N = 23, 19 (the worst
+N) and 21 (the least move). A figure written "at most" or "at least" lies past
+its glide and is a bound: R_hi divides down to the glide's bottom everywhere,
+and every upper edge is at least the glides' 1.45 GHz start.
 
-| run | R_hi lower (GHz) | R_hi upper (GHz) | R_lo lower (GHz) | R_lo upper (GHz) | band_move_pct |
+| run | R_lo lower, N = 23 | N = 19 | N = 21 | R_hi lower, worst N | band_move_pct (N) |
 |---|---|---|---|---|---|
-| tt, -40 C | at most 0.214 | at least 2.270 | 0.731 | at least 2.303 | 241 |
-| tt, 125 C | at most 0.216 | at least 2.270 | 0.738 | at least 2.280 | 241 |
-| ss, -40 C | at most 0.214 | at least 2.075 | 0.552 | 2.126 | 158 |
-| ss, 125 C | at most 0.216 | 2.054 | 0.564 | at least 2.303 | 160 |
-| ff, -40 C | at most 0.230 | at least 2.316 | 0.967 | at least 2.257 | 321 |
-| ff, 125 C | at most 0.214 | at least 2.316 | 0.967 | at least 2.258 | 351 |
+| tt, -40 C | 0.753 | 0.724 | 0.709 | at most 0.310 | 134 (19) |
+| tt, 125 C | 0.761 | 0.610 | 0.709 | at most 0.316 | 93 (19) |
+| ss, -40 C | 0.563 | 0.598 | 0.422 | at most 0.310 | 42 (21) |
+| ss, 125 C | 0.531 | 0.610 | 0.505 | at most 0.316 | 68 (21) |
+| ff, -40 C | 0.902 | 0.884 | 0.911 | at most 0.310 | 186 (19) |
+| ff, 125 C | 1.090 | 0.987 | 1.080 | at most 0.316 | 212 (19) |
 
-The switch moves the lower band edge by 158 % or more at every corner and
-both ends, against the 20 % of the row `prescaler_band_move`. R_lo's top lies
-above R_hi's at ss, 125 C (at least 2.303 against 2.054 GHz). Everywhere else at
-least one of the two tops lies past the glide, so the bench does not order them.
-Load select picked R_hi in every run (all three tests passed), so the divider
-rows read R_hi:
+Edges are in GHz. The switch moves the lower band edge by 42 % or more at every
+corner and both ends, against the 20 % of the row prescaler_band_move; the
+least move is at ss, -40 C and N = 21, where the N sweep also puts it (at least
+30 % there with the sweep's 0.3 GHz bottom). At ff, 125 C and N = 23 R_lo's
+edge reads 1.090 GHz here at 29 ps and at 14.5 ps steps, against 0.911 GHz in
+the sweep's run at 25 ps: near R_lo's edge a held value that only just fails
+can hold two prescaler periods longer in one run than in another. The row's
+figure there lies at N = 19, far from its limit, either way.
+
+Load select picked R_hi in every run (it passed at all three probes at N = 23
+and 19), so the divider rows read R_hi:
 
 | run | miscounts | fin_min (GHz) | fin_max (GHz) | prescaler, R_hi (mW) | prescaler, R_lo (mW) | tail unit (uA) |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 0 | at most 0.214 | at least 2.270 | 0.95 | 1.60 | 15.4 |
-| tt, 125 C | 0 | at most 0.216 | at least 2.270 | 1.24 | 1.94 | 21.2 |
-| ss, -40 C | 0 | at most 0.214 | at least 2.075 | 0.75 | 1.17 | 13.5 |
-| ss, 125 C | 0 | at most 0.216 | 2.054 | 0.99 | 1.47 | 18.7 |
-| ff, -40 C | 0 | at most 0.230 | at least 2.316 | 1.18 | 2.06 | 18.0 |
-| ff, 125 C | 0 | at most 0.214 | at least 2.316 | 1.55 | 2.51 | 24.7 |
+| tt, -40 C | 0 | at most 0.310 | at least 1.450 | 1.02 | 1.58 | 15.3 |
+| tt, 125 C | 0 | at most 0.316 | at least 1.450 | 1.31 | 1.94 | 21.2 |
+| ss, -40 C | 0 | at most 0.310 | at least 1.450 | 0.79 | 1.16 | 13.5 |
+| ss, 125 C | 0 | at most 0.316 | at least 1.450 | 1.03 | 1.46 | 18.7 |
+| ff, -40 C | 0 | at most 0.310 | at least 1.450 | 1.28 | 2.04 | 18.0 |
+| ff, 125 C | 0 | at most 0.316 | at least 1.450 | 1.65 | 2.49 | 24.7 |
 
-The R_hi power is the supply of the 1.0 GHz load-select run and the R_lo power
-that of the hold before R_lo's upward glide, at 1.7 GHz. The first cut (static
-latches, one tail of 4 units a latch, schematic) drew 0.91 and 1.24 mW at tt,
--40 and 125 C; the drawn prescaler with R_hi draws 0.95 and 1.24 mW. Over the ten
-mismatch samples at tt, 27 C (`--samples 10`, clean-clone run of commit 9e6b018)
-load select picked R_hi in every sample, R_hi's lower edge lies at most 0.371 to
-0.402 GHz (the samples' glide stops at 0.35 GHz), and the prescaler draws 1.01
-to 1.13 mW, 1.05 mW on average; the first cut drew 0.97 to 1.12 mW over its
-samples.
+The powers are the prescaler's supply over the hold before each load's glide at
+N = 23, R_hi at 1.45 GHz and R_lo at 1.7 GHz: R_lo draws 42 to 59 % more. Over
+the select walk's period at N = 23 and 1.0 GHz, R_hi draws 0.73 to 1.50 mW
+(prescaler_mw). The N sweep gives the edges that the bench's glides bound:
+R_hi's upper edge is 1.93 GHz or more at every N and corner (least at ss,
+-40 C, N = 18), so div_band_high holds with room wherever its glide stops.
 
-A corner run of the divider bench takes 6.5 to 9 minutes of CPU on the extracted
-prescaler and a mismatch sample about 1.5; the 16 runs took 62 minutes in the
-clean-clone run.
+Over the ten mismatch samples at tt, 27 C (`--samples 10`, commit a549270) load
+select picked R_hi in every sample, with all three probes passed at N = 23 and
+19. R_hi divided right to the end of every glide, so its lower edge is at most
+0.605 to 0.630 GHz (the samples' glides stop at 0.55 GHz), and the prescaler
+draws 0.96 to 1.08 mW at 1.0 GHz, 1.00 mW on average.
 
 Prescaler testbench on the same extracted netlist, `signoff sim
 signoff/prescaler.toml pre --corner C`: R_hi was picked at every corner and
-both ends, and every pclk period was right (0 miscounts in 120 to 125 judged
-periods a run, /4 and /5 at 0.7, 1.0 and 1.35 GHz).
+both ends, and every pclk period was right with both loads (0 miscounts in 53
+judged periods with R_hi at 1.35, 1.0 and 0.7 GHz, and 35 with R_lo at 1.7 and
+1.35 GHz, at N = 23 and 19).
 
-Not run: R_lo in load select (R_hi passed at every corner) and the bias block
-on its own. The corner crossings are in `doc/crossings.md`.
+CPU time of the runs above (user and system time of `signoff sim`, one ngspice
+thread, on a machine that other jobs shared):
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| div | 6 corner and temperature runs | 19.7 (6.4 tt, 7.0 ss, 6.3 ff) |
+| div | 10 mismatch samples | 6.8 |
+| pre | 6 corner and temperature runs | 8.4 (2.6 tt, 3.0 ss, 2.7 ff) |
+
+The same measure gave 7.9 minutes for the earlier divider bench's two tt runs
+and 0.57 minutes a mismatch sample, about 30 minutes for its 16 runs, which the
+clean-clone run of commit 9e6b018 had listed as 62 wall minutes on a loaded
+machine.
+
+The halved-step reruns (`make divider-halfstep`, `doc/divider_halfstep.md`,
+commit a549270) ran both benches at tt, -40 C, ss, -40 C and ff, 125 C with
+every step halved (14.5 ps at most). Every row verdict and the chosen load came
+out the same, and every band edge within 0.003 GHz (R_hi's bound at ss, -40 C,
+N = 23; the rest within 0.0002 GHz). The two targets took 102
+(sweep) and 34 (halved step) CPU minutes.
+
+Not run: R_lo through load select (R_hi passed at every corner; the measure's
+tests hold that case) and the bias block on its own. The corner crossings in
+`doc/crossings.md` were run with the earlier divider bench.
 
 ## Layout
 
@@ -454,5 +581,5 @@ heaviest because they reach A, C and the converter across the whole width.
 The drawing of the first cut's latches (one tail of 4 units a latch) was
 72.2 um wide, and its B outputs carried 15.0 and 16.5 fF. The wider tail row
 adds between two fifths and three quarters to each output's wire, and the estimate of 2 fF a side is now
-well short of it. The extracted netlist has not been simulated here. The bench
-`pre` and the divider bench on the layout are not run yet.
+well short of it. The divider and prescaler benches simulate this extracted
+netlist (see Results).

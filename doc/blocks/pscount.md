@@ -66,6 +66,12 @@ P, so P and S may change while the counter runs (the period in which they
 change has an in-between length) and a loose `.ic` preset can't trap it. rst forces j1 low, so four pclk edges with rst high leave the
 counter in 0000. The reset is synchronous and needs pclk running.
 
+A change that lands while the counter is in 0010, the last state before
+div_clk rises, leaves no in-between period. mc is 0 there whatever S is, and
+j1's next value, the only place where P acts, is still to be taken on the next
+pclk edge, so the period before runs its old N and the next one its new N. The
+divider bench's walks change N there (see the prescaler note).
+
 | port | direction | meaning |
 |---|---|---|
 | pclk | in | prescaler output, 130..363 MHz |
@@ -143,8 +149,10 @@ the last input edge.
 | ff 1.89 V | -40 C, 125 C | 0, 0 | 63, 63 |
 
 pscount has no bench of its own. The divider bench covers it behind the
-prescaler at every corner and both temperature ends (see the prescaler note),
-and the corner crossings are in `doc/crossings.md`.
+prescaler at every corner and both temperature ends, one period at every N
+from 16 to 24 at 0.7, 1.0 and 1.35 GHz, each N entered from its neighbour in
+state 0010 (see the prescaler note), and the corner crossings are in
+`doc/crossings.md`.
 
 ### Superseded
 
