@@ -1,0 +1,2 @@
+* N of the divider's N sweep, written by make divider-sweep (doc/divider_sweep.md)
+.param nworst=19 nleast=21
