@@ -12,7 +12,7 @@ SUBCKTS := $(addprefix build/netlist/subckt/,$(addsuffix .spice,$(BENCH_CELLS)))
 RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all netlist rtl layout layout-plot lock pair test unit rtl-test signoff crossings clean model-build tdc-mismatch \
-        divider-sweep divider-halfstep
+        divider-sweep divider-halfstep ramp-sweep
 
 all: netlist rtl
 
@@ -133,7 +133,7 @@ crossings: netlist
 	sh benches/crossings.sh
 
 # the commit a recorded run was made on, marked when the benches or circuits differ from it
-RUN_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches meas spice cells layout || echo ', with changes')
+RUN_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches meas spice cells layout rtl model || echo ', with changes')
 
 # The divider bench's N sweep, outside CI: both loads' band edges (tops up to
 # 4 GHz) and counts at every N from 16 to 24, each corner and temperature end
@@ -169,3 +169,12 @@ divider-halfstep: netlist layout
 
 clean:
 	rm -rf build
+
+# the logic bench's ramps on the tt and ss parameter sets too, outside CI (CI runs ff)
+ramp-sweep: model-build
+	@mkdir -p build/ramp-sweep; commit="$(RUN_COMMIT)"; \
+	SIGNOFF_DIR=$(CURDIR)/build/ramp-sweep $(PYTHON) benches/logic_bench.py --ramps tt,ss,ff > build/ramp-sweep/log.txt 2>&1; \
+	status=$$?; { echo "# Ramps on the model's parameter sets"; echo; \
+	  echo "Written by make ramp-sweep on commit $$commit (exit status $$status). Each set runs seeds 1 to 10, N = 16 and 24,"; \
+	  echo "round trips of two 1 ms legs from each end, in the model around the logic."; echo; \
+	  echo '```'; cat build/ramp-sweep/log.txt; echo '```'; } > doc/ramp_sweep.md; cat build/ramp-sweep/log.txt; exit $$status
