@@ -30,12 +30,13 @@ TMAX = 1 / F_TARGET / STEPS_PER_CYCLE
 # after the first SETTLE_CYCLES: the cycle of the code change, and the next, which is up to
 # 3 % off after a fine step down. From the third on, a band step is within 3e-4, which its
 # one period resolves. The time grid leaves up to 4e-4 on single periods, so the curve
-# steps read four and the dither pair eight, where two left the dither unit 3 % off.
+# steps read four. A quarter dither unit moves the ring by about 4e-4, so the dither steps
+# read sixteen.
 SETTLE_CYCLES = 2
 STARTUP_CYCLES = 4
 BAND_CYCLES = 3
 CURVE_CYCLES = 6
-DITHER_CYCLES = 10
+DITHER_CYCLES = 18
 CURVE_BAND = 16
 
 # The logic drives every code pin through a kit buf_2, whose output holds 0.74 kOhm low and
@@ -48,13 +49,13 @@ CALDIV_INPUT = 3.6e-15
 # The fine curve is read at whole codes on both sides of every carry into the
 # upper three bits, because the bank's frequency is not a sum of bit steps:
 # those carries are where a sum of single-bit steps goes wrong by several LSB.
-# The dither units are switched all three at once at 64.
+# Each dither unit is switched on alone at 64, against all three off.
 CURVE_CODES = (0, 15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112, 127)
 DITHER_CODE = 64
-DITHER_UNITS = 3
+DITHER_MASKS = (0b001, 0b010, 0b100)
 
 DCO_PINS = ["en", *(f"bt{k}" for k in range(7)), "bm0", "bm1", *(f"f{k}" for k in range(7)), "d0", "d1", "d2"]
-CODE_PINS = [*(f"bt{k}" for k in range(7)), "bm0", "bm1", *(f"f{k}" for k in range(7)), "dith"]
+CODE_PINS = [*(f"bt{k}" for k in range(7)), "bm0", "bm1", *(f"f{k}" for k in range(7)), "d0", "d1", "d2"]
 
 
 def cpu_seconds():
@@ -77,12 +78,12 @@ def code_bits(band, fine, dither):
         raise ValueError(f"fine code {fine} outside 0..{FINE_TOP}")
     bits = band_bits(band)
     bits.update({f"f{k}": (fine >> k) & 1 for k in range(7)})
-    bits["dith"] = int(bool(dither))
+    bits.update({f"d{k}": (dither >> k) & 1 for k in range(3)})
     return bits
 
 
 def dco_schedule():
-    """(band, fine, dither, cycles, role) of every step.
+    """(band, fine, dither units, cycles, role) of every step.
 
     Bands run in a snake over fine 0 and 127, so each step moves one bank. The
     curve codes rise between the curve band's own two band steps, because a
@@ -92,7 +93,8 @@ def dco_schedule():
     curve = []
     for fine in CURVE_CODES:
         if fine == DITHER_CODE:
-            curve += [(CURVE_BAND, fine, 0, DITHER_CYCLES, "curve"), (CURVE_BAND, fine, 1, DITHER_CYCLES, "dither")]
+            curve.append((CURVE_BAND, fine, 0, DITHER_CYCLES, "curve"))
+            curve += [(CURVE_BAND, fine, mask, DITHER_CYCLES, "dither") for mask in DITHER_MASKS]
         else:
             curve.append((CURVE_BAND, fine, 0, CURVE_CYCLES, "curve"))
     steps = []
@@ -144,7 +146,7 @@ def dco_circuit(corner, temp, title, pins="held", caldiv=True):
     lines += ["xcal VDD VSS ck fclk caldiv", "cfclk fclk VSS 10f"] if caldiv else [f"ccal ck VSS {CALDIV_INPUT:g}"]
     lines += ["cpre ck VSS 23f", "cpreb ckb VSS 23f", "ven l_en 0 {vdd}"]
     for pin in DCO_PINS:
-        source = {"en": "l_en", "d0": "l_dith", "d1": "l_dith", "d2": "l_dith"}.get(pin, f"l_{pin}")
+        source = "l_en" if pin == "en" else f"l_{pin}"
         if pins == "driven":
             lines.append(f"r{pin}drive {pin} {source} {PIN_RESISTANCE:g}")
         else:
@@ -212,26 +214,27 @@ def step_frequencies(t, clock, mark, vdd, steps):
 
 
 def fine_curve(steps, frequencies):
-    """The curve band's share of f(127) - f(0) at each curve code, and one dither unit in mean LSBs of that range."""
+    """The curve band's share of f(127) - f(0) at each curve code, and each dither unit in mean LSBs of that range."""
     at = {}
     for (band, fine, dither, _, role), frequency in zip(steps, frequencies):
         if band == CURVE_BAND and role in ("curve", "dither"):
             at[(fine, dither)] = frequency
-    missing = [code for code in [*((fine, 0) for fine in CURVE_CODES), (DITHER_CODE, 1)] if code not in at]
+    needed = [*((fine, 0) for fine in CURVE_CODES), *((DITHER_CODE, mask) for mask in DITHER_MASKS)]
+    missing = [code for code in needed if code not in at]
     if missing:
         raise ValueError(f"the sweep has no step at band {CURVE_BAND}, codes {missing}")
-    curve = np.array([at[(fine, 0)] for fine in CURVE_CODES])
-    if not (np.all(np.isfinite(curve)) and math.isfinite(at[(DITHER_CODE, 1)])):
+    if not all(math.isfinite(at[code]) for code in needed):
         raise ValueError(f"band {CURVE_BAND} has a frequency that is not finite")
+    curve = np.array([at[(fine, 0)] for fine in CURVE_CODES])
     rise = np.diff(curve)
     if np.any(rise <= 0):
         code = CURVE_CODES[int(np.argmin(rise))]
         raise ValueError(f"band {CURVE_BAND} does not rise after fine {code}: {np.round(rise / 1e6, 3)} MHz")
     span = curve[-1] - curve[0]
-    unit = (at[(DITHER_CODE, 1)] - at[(DITHER_CODE, 0)]) / DITHER_UNITS
-    if unit <= 0:
-        raise ValueError(f"the dither units lower the frequency at band {CURVE_BAND}")
-    return (curve - curve[0]) / span, unit / (span / FINE_TOP)
+    units = [(at[(DITHER_CODE, mask)] - at[(DITHER_CODE, 0)]) / (span / FINE_TOP) for mask in DITHER_MASKS]
+    if min(units) <= 0:
+        raise ValueError(f"a dither unit does not raise the frequency at band {CURVE_BAND}: {np.round(units, 3)} LSB")
+    return (curve - curve[0]) / span, units
 
 
 def band_tables(steps, frequencies):
@@ -279,7 +282,7 @@ def measure_dco(corner):
         found["f_fine0_hz"].append(low.tolist())
         found["f_fine127_hz"].append(high.tolist())
         found["fine_curve"].append(curve.tolist())
-        found["dither_lsb"].append(float(dither))
+        found["dither_lsb"].append([float(unit) for unit in dither])
     return found
 
 

@@ -420,7 +420,7 @@ C {devices/lab_pin.sym} 3580 -200 0 0 {name=l193 lab=d0_b}
 C {devices/lab_pin.sym} 3620 -170 0 1 {name=l194 lab=d0_p}
 C {devices/lab_pin.sym} 3620 -230 0 1 {name=l195 lab=VDD}
 C {devices/lab_pin.sym} 3620 -200 0 1 {name=l196 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -100 0 0 {name=M50 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -100 0 0 {name=M50 L=0.45 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -428,22 +428,6 @@ C {devices/lab_pin.sym} 3580 -100 0 0 {name=l197 lab=in}
 C {devices/lab_pin.sym} 3620 -70 0 1 {name=l198 lab=out}
 C {devices/lab_pin.sym} 3620 -130 0 1 {name=l199 lab=d0_p}
 C {devices/lab_pin.sym} 3620 -100 0 1 {name=l200 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=M51 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3580 0 0 0 {name=l201 lab=in}
-C {devices/lab_pin.sym} 3620 -30 0 1 {name=l202 lab=out}
-C {devices/lab_pin.sym} 3620 30 0 1 {name=l203 lab=d0_n}
-C {devices/lab_pin.sym} 3620 0 0 1 {name=l204 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 100 0 0 {name=M52 L=1.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3580 100 0 0 {name=l205 lab=d0}
-C {devices/lab_pin.sym} 3620 70 0 1 {name=l206 lab=d0_n}
-C {devices/lab_pin.sym} 3620 130 0 1 {name=l207 lab=VSS}
-C {devices/lab_pin.sym} 3620 100 0 1 {name=l208 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -200 0 0 {name=M53 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -460,7 +444,7 @@ C {devices/lab_pin.sym} 3780 -100 0 0 {name=l213 lab=d0}
 C {devices/lab_pin.sym} 3820 -130 0 1 {name=l214 lab=d0_b}
 C {devices/lab_pin.sym} 3820 -70 0 1 {name=l215 lab=VSS}
 C {devices/lab_pin.sym} 3820 -100 0 1 {name=l216 lab=VSS}
-T {d0: x1} 3560 160 0 0 0.2 0.2 {}
+T {d0: quarter LSB, pull-up half only, input L 0.45} 3560 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4100 -200 0 0 {name=M55 L=1.0 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -469,7 +453,7 @@ C {devices/lab_pin.sym} 4080 -200 0 0 {name=l217 lab=d1_b}
 C {devices/lab_pin.sym} 4120 -170 0 1 {name=l218 lab=d1_p}
 C {devices/lab_pin.sym} 4120 -230 0 1 {name=l219 lab=VDD}
 C {devices/lab_pin.sym} 4120 -200 0 1 {name=l220 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4100 -100 0 0 {name=M56 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4100 -100 0 0 {name=M56 L=0.45 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -477,22 +461,6 @@ C {devices/lab_pin.sym} 4080 -100 0 0 {name=l221 lab=in}
 C {devices/lab_pin.sym} 4120 -70 0 1 {name=l222 lab=out}
 C {devices/lab_pin.sym} 4120 -130 0 1 {name=l223 lab=d1_p}
 C {devices/lab_pin.sym} 4120 -100 0 1 {name=l224 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 0 0 0 {name=M57 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4080 0 0 0 {name=l225 lab=in}
-C {devices/lab_pin.sym} 4120 -30 0 1 {name=l226 lab=out}
-C {devices/lab_pin.sym} 4120 30 0 1 {name=l227 lab=d1_n}
-C {devices/lab_pin.sym} 4120 0 0 1 {name=l228 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 100 0 0 {name=M58 L=1.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4080 100 0 0 {name=l229 lab=d1}
-C {devices/lab_pin.sym} 4120 70 0 1 {name=l230 lab=d1_n}
-C {devices/lab_pin.sym} 4120 130 0 1 {name=l231 lab=VSS}
-C {devices/lab_pin.sym} 4120 100 0 1 {name=l232 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 -200 0 0 {name=M59 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -509,24 +477,8 @@ C {devices/lab_pin.sym} 4280 -100 0 0 {name=l237 lab=d1}
 C {devices/lab_pin.sym} 4320 -130 0 1 {name=l238 lab=d1_b}
 C {devices/lab_pin.sym} 4320 -70 0 1 {name=l239 lab=VSS}
 C {devices/lab_pin.sym} 4320 -100 0 1 {name=l240 lab=VSS}
-T {d1: x1} 4060 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 -200 0 0 {name=M61 L=1.0 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4580 -200 0 0 {name=l241 lab=d2_b}
-C {devices/lab_pin.sym} 4620 -170 0 1 {name=l242 lab=d2_p}
-C {devices/lab_pin.sym} 4620 -230 0 1 {name=l243 lab=VDD}
-C {devices/lab_pin.sym} 4620 -200 0 1 {name=l244 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 -100 0 0 {name=M62 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4580 -100 0 0 {name=l245 lab=in}
-C {devices/lab_pin.sym} 4620 -70 0 1 {name=l246 lab=out}
-C {devices/lab_pin.sym} 4620 -130 0 1 {name=l247 lab=d2_p}
-C {devices/lab_pin.sym} 4620 -100 0 1 {name=l248 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 0 0 0 {name=M63 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {d1: quarter LSB, as d0} 4060 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 0 0 0 {name=M63 L=0.45 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -542,23 +494,10 @@ C {devices/lab_pin.sym} 4580 100 0 0 {name=l253 lab=d2}
 C {devices/lab_pin.sym} 4620 70 0 1 {name=l254 lab=d2_n}
 C {devices/lab_pin.sym} 4620 130 0 1 {name=l255 lab=VSS}
 C {devices/lab_pin.sym} 4620 100 0 1 {name=l256 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -200 0 0 {name=M65 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4780 -200 0 0 {name=l257 lab=d2}
-C {devices/lab_pin.sym} 4820 -170 0 1 {name=l258 lab=d2_b}
-C {devices/lab_pin.sym} 4820 -230 0 1 {name=l259 lab=VDD}
-C {devices/lab_pin.sym} 4820 -200 0 1 {name=l260 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 -100 0 0 {name=M66 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4780 -100 0 0 {name=l261 lab=d2}
-C {devices/lab_pin.sym} 4820 -130 0 1 {name=l262 lab=d2_b}
-C {devices/lab_pin.sym} 4820 -70 0 1 {name=l263 lab=VSS}
-C {devices/lab_pin.sym} 4820 -100 0 1 {name=l264 lab=VSS}
-T {d2: x1} 4560 160 0 0 0.2 0.2 {}
+T {d2: half LSB, pull-down half only, input L 0.45, enable on d2 itself} 4560 160 0 0 0.2 0.2 {}
+T {dither units are half a tristate: longer enables do not shrink a whole unit (2x L gave 0.89 LSB, 4x L 0.97)} 3560 200 0 0 0.2 0.2 {}
+T {because the long channel stores charge on the inner node; one half with L 0.45 gives 0.25..0.30 (up) and 0.46..0.50 (down)} 3560 230 0 0 0.2 0.2 {}
+T {over tt, ss 125 C, ff -40 C; quarters toggle alone in the sigma-delta, so their size sets the idle tone (doc/blocks/dco.md)} 3560 260 0 0 0.2 0.2 {}
 T {unit: 0.42/0.3 input pair, long enable devices at the rails set one LSB} 100 -320 0 0 0.2 0.2 {}
 T {enable inverters at weight/4; f4..f6 buffer their own nmos enables so all bits switch together} 100 -290 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 5200 10 0 0 {name=C1 gnd=VSS value=2f m=1}

@@ -1,10 +1,10 @@
 `timescale 1ns/1fs
 // Ring DCO. The frequency comes from the measured band tables at fine 0 and
-// 127, spread over the fine code by the measured fine curve, plus one mean
-// fine step a dither unit, all interpolated in temperature. The phase is kept as an
-// absolute edge time in a real, so the 1 fs rounding of each delay never
-// accumulates. A code change takes effect at the next half period, well
-// inside the settling of the real bank switches.
+// 127, spread over the fine code by the measured fine curve, plus the measured
+// size of each dither unit in mean fine steps, all interpolated in
+// temperature. The phase is kept as an absolute edge time in a real, so the
+// 1 fs rounding of each delay never accumulates. A code change takes effect at
+// the next half period, well inside the settling of the real bank switches.
 module dco_model (
     input  logic       en,
     input  logic [6:0] band_t,
@@ -20,7 +20,7 @@ module dco_model (
     real f_fine0 [32];
     real f_fine127 [32];
     real fine_share [128];
-    real dither_lsb;
+    real dither_lsb [3];
     real white_c_s;
     real flicker_hz3;
     int  table_version = -1;
@@ -45,17 +45,16 @@ module dco_model (
     endfunction
 
     function automatic void refresh();
-        if (!linear_dco) begin
-            if (!ends_filled)
-                fill_ends();
-            for (int band = 0; band < 32; band++) begin
-                f_fine0[band]   = interpolate(f_fine0_end[0][band], f_fine0_end[1][band]);
-                f_fine127[band] = interpolate(f_fine127_end[0][band], f_fine127_end[1][band]);
-            end
-            for (int code = 0; code < 128; code++)
-                fine_share[code] = interpolate(fine_share_end[0][code], fine_share_end[1][code]);
+        if (!ends_filled)
+            fill_ends();
+        for (int band = 0; band < 32; band++) begin
+            f_fine0[band]   = interpolate(f_fine0_end[0][band], f_fine0_end[1][band]);
+            f_fine127[band] = interpolate(f_fine127_end[0][band], f_fine127_end[1][band]);
         end
-        dither_lsb = at_temp("dco.dither_lsb");
+        for (int code = 0; code < 128; code++)
+            fine_share[code] = interpolate(fine_share_end[0][code], fine_share_end[1][code]);
+        for (int unit = 0; unit < 3; unit++)
+            dither_lsb[unit] = at_temp("dco.dither_lsb", unit, 3);
         if (noise_on) begin
             white_c_s   = at_temp("noise.dco_white_c_s");
             flicker_hz3 = at_temp("noise.dco_flicker_hz3");
@@ -85,8 +84,35 @@ module dco_model (
         end
     endfunction
 
-    function automatic int units_on(input logic [2:0] bits);
-        return int'(bits[0]) + int'(bits[1]) + int'(bits[2]);
+    // fine steps of the dither units that are on
+    function automatic real dither_value(input logic [2:0] bits);
+        real sum;
+        sum = 0.0;
+        for (int unit = 0; unit < 3; unit++)
+            if (bits[unit])
+                sum += dither_lsb[unit];
+        return sum;
+    endfunction
+
+    // Mean of the dither over a fraction of a fine step, as rtl/pll_dither.sv
+    // makes it: the fraction's top two bits pick a pair of levels, and the
+    // rest is the share of time on the upper one.
+    function automatic real dither_mean(input real fraction);
+        int  pair;
+        real share;
+        logic [2:0] lower;
+        logic [2:0] upper;
+        pair = int'($floor(4.0 * fraction));
+        if (pair > 3)
+            pair = 3;
+        share = 4.0 * fraction - real'(pair);
+        case (pair)
+            0:       {lower, upper} = {3'b000, 3'b001};
+            1:       {lower, upper} = {3'b001, 3'b011};
+            2:       {lower, upper} = {3'b100, 3'b101};
+            default: {lower, upper} = {3'b101, 3'b111};
+        endcase
+        return (1.0 - share) * dither_value(lower) + share * dither_value(upper);
     endfunction
 
     // band code from the bank bits: 31 - connected units
@@ -98,12 +124,9 @@ module dco_model (
         return 31 - units;
     endfunction
 
-    // frequency for a band, a whole fine code and a number of dither units
-    function automatic real code_frequency(input int band, input int code, input real dither_units);
-        if (linear_dco)
-            return value("linear.f_at_hz")
-                 + value("linear.kf_hz") * (real'(code) + dither_lsb * dither_units - value("linear.code_at"));
-        return f_fine0[band] + (f_fine127[band] - f_fine0[band]) * (fine_share[code] + dither_lsb * dither_units / 127.0);
+    // frequency for a band, a whole fine code and the dither in mean fine steps
+    function automatic real code_frequency(input int band, input int code, input real dither);
+        return f_fine0[band] + (f_fine127[band] - f_fine0[band]) * (fine_share[code] + dither / 127.0);
     endfunction
 
     // Mean slope over one LSB either side of a fine word, with its fraction on
@@ -117,7 +140,7 @@ module dco_model (
         if (code > 127)
             code = 127;
         fraction = word - real'(code);
-        return code_frequency(band, code, fraction);
+        return code_frequency(band, code, dither_mean(fraction));
     endfunction
 
     function automatic real slope_hz(input real word);
@@ -200,7 +223,7 @@ module dco_model (
             flicker_start();
 
         band = band_code();
-        frequency_hz = code_frequency(band, int'(fine), real'(units_on(dith))) + dco_offset_hz;
+        frequency_hz = code_frequency(band, int'(fine), dither_value(dith)) + dco_offset_hz;
         if (noise_on)
             frequency_hz = frequency_hz * (1.0 + flicker_y);
         if (!(frequency_hz > 1.0e8 && frequency_hz < 1.0e10))

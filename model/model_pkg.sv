@@ -18,7 +18,6 @@ package model_pkg;
 
     // switches and stimulus the testbench sets
     bit  noise_on = 1'b0;
-    bit  linear_dco = 1'b0;
     real dco_offset_hz = 0.0;
     bit  divider_armed = 1'b0;
     bit  failed = 1'b0;

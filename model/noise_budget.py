@@ -87,7 +87,7 @@ def sampled_white_spectrum(sigma_s, f):
 
 
 def dither_spectrum(loop, unit_lsb, f):
-    """First-order sigma-delta on the fine word at fclk, into units of unit_lsb fine LSBs.
+    """First-order sigma-delta on the fine word at fclk, stepping by a unit of unit_lsb fine LSBs.
 
     Its frequency error is the quantisation error, shaped by (1 - z^-1) at fclk,
     times Kf; the time error is that, integrated.
@@ -141,14 +141,18 @@ def spectra(params, loop, end):
     noise = field(params, "noise")
     c = pair(field(noise, "dco_white_c_s"), "noise.dco_white_c_s")[end]
     k = pair(field(noise, "dco_flicker_hz3"), "noise.dco_flicker_hz3")[end]
-    unit = pair(field(params, "dco", "dither_lsb"), "dco.dither_lsb")[end]
+    units = pair_of(field(params, "dco", "dither_lsb"), "dco.dither_lsb")[end]
     reference = field(noise, "ref_jitter_s")
     thermal = field(noise, "tdc_jitter_s")
     for name, value in (("noise.ref_jitter_s", reference), ("noise.tdc_jitter_s", thermal)):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise ValueError(f"{name} is {value!r}, not a jitter")
-    if c <= 0 or k < 0 or unit <= 0:
-        raise ValueError("the DCO's noise and dither unit must be positive")
+    if len(units) != 3 or not all(isinstance(unit, (int, float)) and math.isfinite(unit) for unit in units):
+        raise ValueError(f"dco.dither_lsb holds {units!r}, not three unit sizes")
+    if c <= 0 or k < 0 or min(units) <= 0:
+        raise ValueError("the DCO's noise and dither units must be positive")
+    # the sigma-delta toggles one quarter unit, d0 or d1, whichever the fraction's pair picks
+    unit = max(units[:2])
     high, low = high_pass(loop, f), low_pass(loop, f)
     return f, {
         "dco": dco_spectrum(c, k, f) * high,

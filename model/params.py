@@ -10,7 +10,7 @@ FIELDS = {
     "dco.f_fine127_hz": (2, 32),
     "dco.fine_codes": (None, 16),
     "dco.fine_curve": (2, 16),
-    "dco.dither_lsb": (2, 1),
+    "dco.dither_lsb": (2, 3),
     "caldiv.fmin_hz": (2, 1),
     "caldiv.fmax_hz": (2, 1),
     "divider.hi.fmin_hz": (2, 1),

@@ -4,9 +4,10 @@
 // slots whose Gray-coded write pointer is synchronised into fclk, so a band
 // switch and its fine jump reach the DCO on one fclk edge. A
 // slot marked short goes out for one fclk period only, and the slot before it
-// goes out again until the next one arrives. Each carry of the modulator
-// turns on the next of the three unit cells for one fclk period, so at most
-// one unit is on and the mean equals the fraction.
+// goes out again until the next one arrives. The modulator works in quarter
+// LSBs on units of 1/4, 1/4 and 1/2 LSB: the fraction's top two bits pick a
+// pair of adjacent levels, and a 6-bit accumulator on the rest toggles the
+// one unit that separates them.
 module pll_dither #(
     parameter logic [14:0] WORD_RESET = 15'h4000,
     parameter logic [4:0]  BAND_RESET = 5'd16
@@ -85,34 +86,38 @@ module pll_dither #(
 
     assign arrived = read_pointer != read_pointer_last;
 
-    // modulator, unit rotation and bank
+    // modulator and bank
     // slot[read_pointer] is read across the clock boundary on purpose: it was
     // written at least one fclk period before its pointer arrived, and holds,
     // and so does the slot before it.
     logic [19:0] current;
-    logic [7:0]  accumulator;
-    logic [8:0]  sum;
-    logic [1:0]  turn;
+    logic [1:0]  pair;
+    logic [5:0]  accumulator;
+    logic [6:0]  sum;
+    logic        up;
 
     assign current = slot[(slot[read_pointer][20] && !arrived) ? gray_previous(read_pointer) : read_pointer][19:0];
-    assign sum = {1'b0, accumulator} + {1'b0, current[7:0]};
+    assign pair    = current[7:6];
+    assign sum     = {1'b0, accumulator} + {1'b0, current[5:0]};
+    assign up      = sum[6];
 
+    // Levels 0..4 quarter LSBs as units {d2, d1, d0}: 000, 001, 011 or 100,
+    // 101, 111. Level 2 is d0 + d1 below and d2 above, so that within every
+    // pair a single quarter unit toggles and the half unit only steps when
+    // the pair changes.
     always_ff @(posedge fclk or negedge fclk_rst_n) begin
         if (!fclk_rst_n) begin
             fine              <= WORD_RESET[14:8];
             {band_m, band_t}  <= bank_code(BAND_RESET);
             accumulator       <= '0;
-            turn              <= 2'd0;
             dith              <= 3'b000;
             read_pointer_last <= 2'b00;
         end else begin
             fine              <= current[14:8];
             {band_m, band_t}  <= bank_code(current[19:15]);
-            accumulator       <= sum[7:0];
-            dith              <= sum[8] ? 3'b001 << turn : 3'b000;
+            accumulator       <= sum[5:0];
+            dith              <= {pair[1], pair[0] & up, pair[0] | up};
             read_pointer_last <= read_pointer;
-            if (sum[8])
-                turn <= (turn == 2'd2) ? 2'd0 : turn + 2'd1;
         end
     end
 

@@ -89,7 +89,7 @@ class Circuit(unittest.TestCase):
         lines = blockfit.dco_circuit(self.Corner, 125, "x")
         self.assertEqual(sum(line.split()[0].endswith("held") for line in lines), len(blockfit.DCO_PINS))
         self.assertIn("xcal VDD VSS ck fclk caldiv", lines)
-        self.assertIn("vd2held d2 l_dith 0", lines)
+        self.assertIn("vd2held d2 l_d2 0", lines)
 
     def test_unknown_pin_drive_fails(self):
         with self.assertRaises(ValueError):
@@ -149,11 +149,11 @@ def bank(fine, span=180e6, low=0.77e9):
     return low + span * (1 - np.exp(-fine / 127)) / (1 - np.exp(-1))
 
 
-def curve_sweep(frequency, unit):
-    """The curve band's steps and frequencies, from f(fine) and one dither unit in mean LSBs."""
+def curve_sweep(frequency, units=(0.27, 0.29, 0.48)):
+    """The curve band's steps and frequencies, from f(fine) and the dither units in mean LSBs."""
     steps = [step for step in blockfit.dco_schedule() if step[0] == blockfit.CURVE_BAND]
     span = frequency(127) - frequency(0)
-    frequencies = [frequency(fine) + dither * blockfit.DITHER_UNITS * unit * span / 127
+    frequencies = [frequency(fine) + sum(unit for k, unit in enumerate(units) if dither >> k & 1) * span / 127
                    for _, fine, dither, _, _ in steps]
     return steps, frequencies
 
@@ -166,22 +166,29 @@ class Curve(unittest.TestCase):
         self.assertEqual(fines[-1], 127)
         self.assertTrue(all(b >= a for a, b in zip(fines, fines[1:])))
         self.assertEqual([fine for _, fine, _, _, role in steps if role == "curve"], list(blockfit.CURVE_CODES))
-        self.assertEqual([(fine, dither) for _, fine, dither, _, role in steps if role == "dither"], [(64, 1)])
+        self.assertEqual([(fine, dither) for _, fine, dither, _, role in steps if role == "dither"],
+                         [(64, 1), (64, 2), (64, 4)])
 
     def test_known_answer(self):
-        steps, frequencies = curve_sweep(bank, 0.95)
-        curve, unit = blockfit.fine_curve(steps, frequencies)
+        steps, frequencies = curve_sweep(bank, (0.27, 0.29, 0.48))
+        curve, units = blockfit.fine_curve(steps, frequencies)
         codes = np.array(blockfit.CURVE_CODES)
         expected = (bank(codes) - bank(0)) / (bank(127) - bank(0))
         np.testing.assert_allclose(curve, expected, rtol=1e-9, atol=1e-12)
         self.assertEqual(curve[0], 0.0)
         self.assertAlmostEqual(curve[-1], 1.0, places=12)
-        self.assertAlmostEqual(unit, 0.95, places=9)
+        np.testing.assert_allclose(units, [0.27, 0.29, 0.48], rtol=1e-9)
+
+    def test_units_each_their_own_in_either_order(self):
+        for units in ((0.2, 0.3, 0.5), (0.3, 0.2, 0.5), (0.5, 0.3, 0.2)):
+            with self.subTest(units=units):
+                steps, frequencies = curve_sweep(bank, units)
+                np.testing.assert_allclose(blockfit.fine_curve(steps, frequencies)[1], units, rtol=1e-9)
 
     def test_step_at_a_carry(self):
         # a bank whose carry 63/64 steps 1.4 LSB instead of 1: the curve keeps it
         lsb = 180e6 / 127
-        steps, frequencies = curve_sweep(lambda fine: 0.77e9 + lsb * (fine + 0.4 * (fine >= 64)), 1.0)
+        steps, frequencies = curve_sweep(lambda fine: 0.77e9 + lsb * (fine + 0.4 * (fine >= 64)))
         curve, _ = blockfit.fine_curve(steps, frequencies)
         codes = list(blockfit.CURVE_CODES)
         span = 127.4
@@ -189,14 +196,14 @@ class Curve(unittest.TestCase):
         self.assertAlmostEqual((curve[codes.index(48)] - curve[codes.index(47)]) * span, 1.0, places=9)
 
     def test_falling_step_fails(self):
-        steps, frequencies = curve_sweep(bank, 1.0)
+        steps, frequencies = curve_sweep(bank)
         frequencies[steps.index((16, 32, 0, blockfit.CURVE_CYCLES, "curve"))] = frequencies[steps.index((16, 31, 0, blockfit.CURVE_CYCLES, "curve"))] - 1e5
         with self.assertRaises(ValueError):
             blockfit.fine_curve(steps, frequencies)
 
     def test_frequency_not_finite_fails(self):
-        for code, dither in ((48, 0), (64, 1)):
-            steps, frequencies = curve_sweep(bank, 1.0)
+        for code, dither in ((48, 0), (64, 1), (64, 4)):
+            steps, frequencies = curve_sweep(bank)
             index = next(k for k, step in enumerate(steps) if step[1:3] == (code, dither) and step[4] != "band")
             frequencies[index] = float("nan")
             with self.subTest(code=code, dither=dither):
@@ -204,12 +211,13 @@ class Curve(unittest.TestCase):
                     blockfit.fine_curve(steps, frequencies)
 
     def test_falling_dither_fails(self):
-        steps, frequencies = curve_sweep(bank, -0.5)
-        with self.assertRaises(ValueError):
-            blockfit.fine_curve(steps, frequencies)
+        for units in ((-0.25, 0.25, 0.5), (0.25, 0.25, 0.0)):
+            steps, frequencies = curve_sweep(bank, units)
+            with self.subTest(units=units), self.assertRaises(ValueError):
+                blockfit.fine_curve(steps, frequencies)
 
     def test_missing_code_fails(self):
-        steps, frequencies = curve_sweep(bank, 1.0)
+        steps, frequencies = curve_sweep(bank)
         index = steps.index((16, 96, 0, blockfit.CURVE_CYCLES, "curve"))
         with self.assertRaises(ValueError):
             blockfit.fine_curve(steps[:index] + steps[index + 1:], frequencies[:index] + frequencies[index + 1:])

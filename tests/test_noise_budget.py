@@ -17,8 +17,8 @@ def type_one(a):
             "tdc_step_s": 30e-12, "delay_cycles": 0.0}
 
 
-def params(c=1e-17, k=1e3, unit=1.0, reference=0.5e-12, thermal=0.3e-12):
-    return {"temps": [-40, 125], "dco": {"dither_lsb": [unit, unit]},
+def params(c=1e-17, k=1e3, units=(0.25, 0.25, 0.5), reference=0.5e-12, thermal=0.3e-12):
+    return {"temps": [-40, 125], "dco": {"dither_lsb": [list(units), list(units)]},
             "noise": {"dco_white_c_s": [c, 2 * c], "dco_flicker_hz3": [k, k], "ref_jitter_s": reference,
                       "tdc_jitter_s": thermal}}
 
@@ -114,6 +114,21 @@ class Budget(unittest.TestCase):
         one = nb.budget(params(c=1e-17, k=0.0), dict(LOOP, temp_c=-40))["dco"]
         four = nb.budget(params(c=4e-17, k=0.0), dict(LOOP, temp_c=-40))["dco"]
         self.assertAlmostEqual(four / one, 2, places=6)
+
+    def test_dither_term_follows_the_larger_quarter_unit(self):
+        loop = dict(LOOP, temp_c=-40)
+        quarter = nb.budget(params(units=(0.25, 0.25, 0.5)), loop)["dither"]
+        for units in ((0.5, 0.25, 0.5), (0.25, 0.5, 0.5)):
+            with self.subTest(units=units):
+                self.assertAlmostEqual(nb.budget(params(units=units), loop)["dither"] / quarter, 2, places=6)
+        self.assertAlmostEqual(nb.budget(params(units=(0.25, 0.25, 0.9)), loop)["dither"], quarter, places=12)
+
+    def test_garbled_dither_units_fail(self):
+        for units in ([0.25, 0.5], [0.25, 0.25, math.nan], [0.25, 0.0, 0.5]):
+            broken = params()
+            broken["dco"]["dither_lsb"] = [units, units]
+            with self.subTest(units=units), self.assertRaises(ValueError):
+                nb.budget(broken, LOOP)
 
     def test_missing_field_fails(self):
         broken = params()

@@ -22,7 +22,7 @@ module plant (
     real period_fast = 0.640;          // ns, band 31 at mid fine
     real unit_delay = 0.0365;          // ns a capacitor unit
     real kf_at_1g2 = 1.6e6;            // Hz a mean fine LSB at 1.2 GHz, scaling with f
-    real dither_unit = 1.0;            // mean fine LSBs a dither unit
+    real dither_unit = 1.0;            // scale of the dither units, nominally 1/4, 1/4 and 1/2 LSB
     real drift = 0.0;                  // relative frequency offset, for ramps
 
     // The fine step in mean LSBs is fine_low below fine 16 and fine_high from
@@ -96,7 +96,7 @@ module plant (
 
     function automatic real dco_frequency();
         real band_hz;
-        int  units_on;
+        real units_on;
         if (fine !== offset_code || fine_low != offset_low || fine_high != offset_high) begin
             offset_code = fine;
             offset_low = fine_low;
@@ -104,8 +104,8 @@ module plant (
             fine_offset = fine_position(real'(fine)) - fine_position(64.0);
         end
         band_hz = band_frequency(units_of(band_t, band_m));
-        units_on = int'(dith[0]) + int'(dith[1]) + int'(dith[2]);
-        return (band_hz + kf_at_1g2 * band_hz / 1.2e9 * (fine_offset + dither_unit * real'(units_on)))
+        units_on = 0.25 * real'(dith[0]) + 0.25 * real'(dith[1]) + 0.5 * real'(dith[2]);
+        return (band_hz + kf_at_1g2 * band_hz / 1.2e9 * (fine_offset + dither_unit * units_on))
                * (1.0 + drift);
     endfunction
 

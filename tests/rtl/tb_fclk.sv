@@ -14,27 +14,29 @@ module tb_fclk;
     `include "ctrl_harness.svh"
 
     real fclk_mhz [3] = '{100.0, 150.0, 360.0};
-    int  fractions [7] = '{0, 1, 37, 128, 200, 254, 255};
+    int  fractions [9] = '{0, 1, 37, 63, 64, 128, 200, 254, 255};
 
-    // count dither pulses over a number of fclk cycles, checking one-hot and rotation
-    task automatic measure_dither(input int periods, output int pulses, output int faults);
-        int expected_unit;
-        pulses = 0;
+    // Sum the dither in quarter LSBs (d0 and d1 one each, d2 two) over a number of fclk
+    // cycles, checking that it only takes the two levels of the fraction's pair and that
+    // one unit toggles at a time.
+    task automatic measure_dither(input logic [7:0] fraction, input int periods, output int quarters, output int faults);
+        logic [2:0] lower;
+        logic [2:0] upper;
+        logic [2:0] last;
+        lower = {fraction[7], 1'b0, fraction[6]};
+        upper = {fraction[7], fraction[6], 1'b1};
+        quarters = 0;
         faults = 0;
-        expected_unit = -1;
+        last = lower;
         repeat (periods) begin
             @(posedge fclk);
             #0.05;
-            if (dith != 3'b000) begin
-                int unit;
-                unit = dith == 3'b001 ? 0 : (dith == 3'b010 ? 1 : (dith == 3'b100 ? 2 : -1));
-                if (unit < 0)
-                    faults++;
-                else if (expected_unit >= 0 && unit != expected_unit)
-                    faults++;
-                expected_unit = (unit + 1) % 3;
-                pulses++;
-            end
+            if (dith !== lower && dith !== upper)
+                faults++;
+            if (int'(dith[0] ^ last[0]) + int'(dith[1] ^ last[1]) + int'(dith[2] ^ last[2]) > 1)
+                faults++;
+            quarters += int'(dith[0]) + int'(dith[1]) + 2 * int'(dith[2]);
+            last = dith;
         end
     endtask
 
@@ -70,16 +72,17 @@ module tb_fclk;
             check(fine == 7'h5A, $sformatf("fine %0d, want 90", fine));
             end_case();
 
-            begin_case($sformatf("fclk %0.0f MHz: dither mean equals the fraction, one unit at a time",
+            begin_case($sformatf("fclk %0.0f MHz: dither mean equals the fraction, one quarter unit toggling",
                                  fclk_mhz[m]));
             foreach (fractions[f]) begin
                 write_register(FINE, 16'h4000 | 16'(fractions[f]));
                 wait_cycles(3);
-                measure_dither(2560, pulses, faults);
-                check(faults == 0, $sformatf("fraction %0d: %0d one-hot or rotation faults", fractions[f], faults));
-                check(pulses >= fractions[f] * 10 - 1 && pulses <= fractions[f] * 10 + 1,
-                      $sformatf("fraction %0d: %0d pulses in 2560 periods, want %0d", fractions[f], pulses,
-                                fractions[f] * 10));
+                measure_dither(fractions[f], 2560, pulses, faults);
+                check(faults == 0, $sformatf("fraction %0d: %0d levels outside the pair or double toggles",
+                                             fractions[f], faults));
+                check(pulses >= fractions[f] * 40 - 1 && pulses <= fractions[f] * 40 + 1,
+                      $sformatf("fraction %0d: %0d quarter LSBs in 2560 periods, want %0d", fractions[f], pulses,
+                                fractions[f] * 40));
                 check(fine == 7'd64, "integer word moved");
             end
             end_case();

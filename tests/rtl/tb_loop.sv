@@ -84,8 +84,9 @@ module tb_loop;
     realtime fall_time [4] = '{-1.0e6, -1.0e6, -1.0e6, -1.0e6};
     real     frequency;
 
-    function automatic int units(input logic [2:0] bits);
-        return bits[0] + bits[1] + bits[2];
+    // dither units of 1/4, 1/4 and 1/2 LSB
+    function automatic real units(input logic [2:0] bits);
+        return 0.25 * real'(bits[0]) + 0.25 * real'(bits[1]) + 0.5 * real'(bits[2]);
     endfunction
 
     task automatic dco_edge();
@@ -118,7 +119,7 @@ module tb_loop;
     always begin
         if (dco_en !== 1'b1)
             @(posedge dco_en);
-        frequency = F0 + KF * (real'(fine) - 64.0 + real'(units(dith)));
+        frequency = F0 + KF * (real'(fine) - 64.0 + units(dith));
         #(1.0e9 / frequency);
         if (dco_en === 1'b1)
             dco_edge();

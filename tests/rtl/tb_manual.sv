@@ -172,9 +172,10 @@ module tb_manual;
         repeat (600) begin
             @(posedge fclk);
             #0.1;
-            ones += b_dith[0] + b_dith[1] + b_dith[2];
+            ones += b_dith[0] + b_dith[1] + 2 * b_dith[2];
         end
-        check(ones >= 299 && ones <= 301, $sformatf("dither mean %0d/600, want one half", ones));
+        // quarter LSBs: d0 and d1 one each, d2 two
+        check(ones >= 1199 && ones <= 1201, $sformatf("dither %0d quarter LSBs in 600 periods, want one half", ones));
         end_case();
 
         begin_case("manual: start by register writes");

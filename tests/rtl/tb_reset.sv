@@ -106,9 +106,14 @@ module tb_reset;
     localparam logic [28:0] COSIM_RESET = {1'b0, 1'b0, 1'b1, 1'b0, 2'd0, 3'd6, 1'b0, 3'b000, 7'd64,
                                            2'b01, 7'h7F};
 
-    task automatic expect_reset_values(input string when);
+    // Once released, the auto-start instance's dither shows its preset fraction (255/256, the
+    // lower level of the top pair) from the first fclk edge, so its dither bits are left out.
+    task automatic expect_reset_values(input string when, input bit released = 1'b0);
+        logic [53:0] mask;
+        mask = released ? ~(54'h7 << 35) : '1;
         check(product === PRODUCT_RESET, $sformatf("%s: product %h, want %h", when, product, PRODUCT_RESET));
-        check(auto_start[53:25] === AUTO_RESET[53:25] && auto_start[8:0] === AUTO_RESET[8:0],
+        check((auto_start[53:25] & mask[53:25]) === (AUTO_RESET[53:25] & mask[53:25])
+              && auto_start[8:0] === AUTO_RESET[8:0],
               $sformatf("%s: auto-start %h, want %h", when, auto_start, AUTO_RESET));
         check(no_fclk === PRODUCT_RESET, $sformatf("%s: stopped fclk %h", when, no_fclk));
         check(dout === COSIM_RESET && mon === 9'd0, $sformatf("%s: cosim %h, want %h", when, dout, COSIM_RESET));
@@ -124,7 +129,7 @@ module tb_reset;
         #40 rst_n = 1'b1;
         @(posedge ref_clk);
         #0.1;
-        expect_reset_values("first edge after release");
+        expect_reset_values("first edge after release", 1'b1);
         end_case();
 
         begin_case("reset: states after release");
