@@ -2,20 +2,26 @@
 * The run folder supplies loop_setup.spice: the reference waveform, the initial state with
 * the supply currents (i_vdd, i_vddo) and the analysis (benches/pll_bench.py writes it).
 
-* package: bond wire and pin on each supply, into the analog top's own decoupling
+* package: bond wire and pin on each supply and on the ground, into the analog top's own
+* decoupling; node 0 is the board's ground
 vdd vdd_pin 0 {vdd}
 rpkg vdd_pin vdd_wire 0.2
 lpkg vdd_wire VDD 1n
 vddo vddo_pin 0 {vdd}
 rpkg_ring vddo_pin vddo_wire 0.2
 lpkg_ring vddo_wire VDDO 1n
-vss VSS 0 0
+rpkg_gnd VSS vss_wire 0.2
+lpkg_gnd vss_wire vss_pin 1n
+vss vss_pin 0 0
 
 * The run starts from an operating point with every node held where the analog top was running,
 * which draws no current. These sources draw the running current until t = 0, so the bond wires
 * start out carrying it and the package does not ring.
 iwire VDD VSS pwl(0 {i_vdd} 1p 0)
 iwire_ring VDDO VSS pwl(0 {i_vddo} 1p 0)
+
+* The logic sits on a supply of its own but returns its current through the chip's VSS, so the
+* run's setup file draws the logic plan's 1.5 mW from VSS as pulses at the reference edges (ilogic).
 
 * reference generator: 50 ohm source into the 1 pF pad
 rsrc ref_src REF_IN 50

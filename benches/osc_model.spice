@@ -2,11 +2,11 @@
 * The loop bench fits f_at, code_at and kf to the transistor DCO at the corner.
 
 .subckt osc_model VSS f0 f1 f2 f3 f4 f5 f6 d0 d1 d2 div fclk
-+ vdd=1.8 f_at=1.2e9 code_at=64 kf=1.7e6 ndiv=24 width=4
++ vdd=1.8 f_at=1.2e9 code_at=64 kf=1.7e6 ndiv=24 width=4 u0=0.25 u1=0.25 u2=0.5
 
-* fine word plus the three dither units, in fine LSBs
+* fine word plus the three dither units, in fine LSBs; u0..u2 are the units' measured sizes
 bcode code VSS v = (v(f0) + 2*v(f1) + 4*v(f2) + 8*v(f3) + 16*v(f4) + 32*v(f5) + 64*v(f6)
-+ + v(d0) + v(d1) + v(d2)) / vdd
++ + u0*v(d0) + u1*v(d1) + u2*v(d2)) / vdd
 
 * f = f_at + kf (code - code_at), straight over the 131 codes
 * d_osc sets a breakpoint at each of its edges, so the edges are exact in time.

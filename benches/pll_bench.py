@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import contextlib
 import json
 import multiprocessing
 import pathlib
@@ -20,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 from meas import correction, edges, loadselect, lock, periods, phase, power, spur  # noqa: E402
 from benches import blockfit  # noqa: E402
 from benches.spicerun import Corner, includes, run_spice  # noqa: E402
-from model import noise_budget, run as model_run  # noqa: E402
+from model import noise_budget, pair as model_pair, run as model_run, spur as model_spur  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -43,6 +44,10 @@ SETTLE_FIRST_AFTER = 40e-9
 SETTLE_STEP_AT = 0.2e-6
 SETTLE_STEP = 200e-12
 
+# The settling run ends this long after the lock flag rises, or at SETTLE_STOP without it. The lock
+# flag needs 64 cycles within +-1 code first, and the run then shows it held for 30 more.
+SETTLE_HOLD = 30 * 20e-9
+
 # transistor pair: ten reference cycles each, (a) with the divider 100 ps late
 CYCLES = 10
 PHASE_STEP = 100e-12
@@ -54,6 +59,10 @@ KI_RATIO = 40
 
 # load select counts at N = 4P + 3
 SELECT_P, SELECT_S = 5, 3
+
+# A dynamic latch's verdict moves with the time step, so every run that judges the divider keeps
+# its step below 30 ps. At 50 points a cycle the probe at 0.65 GHz would take 31 ps.
+LATCH_STEP = 29e-12
 
 # band sweep: each band is held this long
 SWEEP_HOLD = 6e-9
@@ -74,6 +83,15 @@ BIAS_PERIODS = 4
 # edge, and this reference pulse makes the first reference edge the one the filter takes first.
 RELEASE_PULSE = (3e-9, 8e-9)
 
+# TDC line: the reference edge, the divider source's edge, and how far the divider edge leads the
+# reference edge when D is measured. In lock the two arrive together and the stop fires half a line
+# later, so the taps that decide a code are crossed with the flops armed. With the divider edge
+# 2.75 ns after the reference, the flops holding, the line read 28.2 ps at tt; with the two edges
+# together, taps 9 to 13 cross as the flops fire, and it read 29.3 ps; the TDC bench reads 30.4 ps.
+LINE_REF_AT = 3e-9
+LINE_DIV_EDGE = 60e-12
+LINE_LEAD = 0.5e-9
+
 # the free run measures the DCO over this long from its divider edge
 FREE_WINDOW = 10e-9
 
@@ -85,8 +103,11 @@ PULSE_CYCLES = 4
 
 CTRL_ENABLE_MANUAL = 0x0003
 
-# the logic plan's own figure, until the flow reports the synthesised logic's power
+# the logic plan's own figure, until the flow reports the synthesised logic's power, and the half
+# width of the triangle in which the logic draws it at each reference edge
 LOGIC_POWER_MW = 1.5
+LOGIC_PULSE = 1e-9
+VDD_NOMINAL = 1.8
 
 CONTROL_PINS = ["l_en", *(f"l_bt{k}" for k in range(7)), "l_bm0", "l_bm1", *(f"l_f{k}" for k in range(7)),
                 *(f"l_d{k}" for k in range(3)), "l_load", "l_p0", "l_p1", "l_p2", "l_s0", "l_s1", "l_rst"]
@@ -147,16 +168,42 @@ def control_levels(band, fine, load, p, s):
 
 
 def measured(function, *args):
-    """The result of one call and the CPU minutes that its child processes take."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """The result of one call and the CPU minutes that it and its child processes take."""
+    def used():
+        own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    before = used()
     result = function(*args)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return result, (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    return result, (used() - before) / 60
 
 
-def timed(function, *args):
-    """CPU minutes that the child processes of one call take."""
-    return measured(function, *args)[1]
+# Simulator processes running at once, shared by the bench's own chain and its worker processes,
+# which inherit it at the fork. A job that needs several takes them all under the gate, so that
+# two jobs never wait on each other's half.
+SLOTS = None
+
+
+class Slots:
+    def __init__(self, count, context):
+        self.free = context.Semaphore(count)
+        self.gate = context.Lock()
+
+    @contextlib.contextmanager
+    def hold(self, count=1):
+        with self.gate:
+            for _ in range(count):
+                self.free.acquire()
+        try:
+            yield
+        finally:
+            for _ in range(count):
+                self.free.release()
+
+
+def slotted(count, function, *args):
+    """measured(function, *args) once count simulator slots are free."""
+    with SLOTS.hold(count):
+        return measured(function, *args)
 
 
 def read_raw(path):
@@ -300,7 +347,7 @@ def probe_load(corner, state, frequency, band, load, name):
     """
     ratio = 4 * SELECT_P + SELECT_S
     span = 3 * ratio / frequency + 2e-9
-    tmax = 1 / frequency / STEPS_PER_CYCLE
+    tmax = min(1 / frequency / STEPS_PER_CYCLE, LATCH_STEP)
     run = run_oscillator(corner, [(0.0, band, FINE_MID, load)], span, state, name, (SELECT_P, SELECT_S), tmax)
     window = (2e-9, run["clock"][-1])
     miscounts, seen = periods.window_miscounts(run["clock"], run["divider"], ratio, *window)
@@ -310,7 +357,7 @@ def probe_load(corner, state, frequency, band, load, name):
 def probe_jobs(corner, state, sweep, load, pool, indices=(0, 1, 2)):
     """Load-select probes of one load at some of the three probe bands, submitted to the pool."""
     bands = loadselect.probe_bands(sweep)
-    return [pool.submit(measured, probe_load, corner, state, sweep[bands[index]], bands[index], load,
+    return [pool.submit(slotted, 1, probe_load, corner, state, sweep[bands[index]], bands[index], load,
                         f"select{load}_{index}") for index in indices]
 
 
@@ -404,42 +451,70 @@ def fit_oscillator(corner, start, band, f_mid, load):
     return Fit(band, preset, f_low, code, kf), run["currents"], state, late[0] - taken
 
 
-def tdc_line(corner):
-    """Reference pad to the TDC's stop input, and D, the step of the TDC's line.
-
-    The reference buffer drives the TDC as in the loop. One divider edge runs
-    down the line, and D is the mean stage delay between taps 1 and 13 where
-    each crosses its complement, as the flops compare them.
-    """
+def tdc_line_deck(corner, name, divider_at, stop):
+    """The reference buffer driving the TDC's stop input as in the loop, and one divider edge into its start."""
     taps = ["v(xtdc.n1)", "v(xtdc.nb1)", "v(xtdc.n13)", "v(xtdc.nb13)"]
     lines = ["* reference buffer delay and TDC step", *includes(corner), f".param vdd={corner.vdd}",
              "vdd VDD 0 {vdd}", "vss VSS 0 0",
              "* edges inside the line need a tight reltol", ".option reltol=1e-4",
-             f"vref ref_src 0 pwl(0 0 3n 0 {3e-9 + REF_EDGE:.4g} {{vdd}})", "rsrc ref_src REF_IN 50",
+             f"vref ref_src 0 pwl(0 0 {LINE_REF_AT:.4g} 0 {LINE_REF_AT + REF_EDGE:.4g} {{vdd}})", "rsrc ref_src REF_IN 50",
              "cpad REF_IN VSS 1p", "xrefbuf VDD VSS REF_IN ref_clk refbuf",
-             "vdiv div_src 0 pwl(0 0 6n 0 6.06n {vdd})", "rdiv div_src div_a 100",
-             "xbdiv div_a VSS VSS VDD VDD div_clk sky130_fd_sc_hd__buf_2",
+             f"vdiv div_src 0 pwl(0 0 {divider_at:.6g} 0 {divider_at + LINE_DIV_EDGE:.6g} {{vdd}})",
+             "rdiv div_src div_a 100", "xbdiv div_a VSS VSS VDD VDD div_clk sky130_fd_sc_hd__buf_2",
              "xtdc VDD VSS div_clk ref_clk " + " ".join(f"q{k}" for k in range(16)) + " late tdc",
-             ".control", "save v(ref_clk) " + " ".join(taps), "tran 5p 9n 0 5p uic",
-             "wrdata tdcline.txt v(ref_clk) " + " ".join(taps), ".endc", ".end"]
-    run_spice("\n".join(lines) + "\n", corner.folder, "tdcline")
-    t, (reference, tap1, tap1b, tap13, tap13b) = edges.read_wrdata(corner.folder / "tdcline.txt")
-    rise = edges.crossings(t, reference, corner.vdd / 2, "rise")
-    rise = rise[rise > 3e-9]
-    if rise.size != 1:
-        raise RuntimeError(f"the reference buffer gave {rise.size} edges for one")
+             ".control", "save v(ref_clk) v(div_clk) " + " ".join(taps), f"tran 5p {stop:.4g} 0 5p uic",
+             f"wrdata {name}.txt v(ref_clk) v(div_clk) " + " ".join(taps), ".endc", ".end"]
+    run_spice("\n".join(lines) + "\n", corner.folder, name)
+    t, (reference, divider, *columns) = edges.read_wrdata(corner.folder / f"{name}.txt")
+    ref_rise = edges.crossings(t, reference, corner.vdd / 2, "rise")
+    div_rise = edges.crossings(t, divider, corner.vdd / 2, "rise")
+    ref_rise, div_rise = ref_rise[ref_rise > LINE_REF_AT], div_rise[div_rise > divider_at]
+    if ref_rise.size != 1 or div_rise.size != 1:
+        raise RuntimeError(f"{name}: {ref_rise.size} reference and {div_rise.size} divider edges, one of each expected")
+    return t, ref_rise[0], div_rise[0], columns
+
+
+def tdc_line(corner):
+    """Reference pad to the TDC's stop input, and D, the step of the TDC's line, with its flops armed as in lock.
+
+    A first run times the reference buffer and the divider's output stage with
+    the edges 3 ns apart. The second sends the divider edge into the line
+    LINE_LEAD ahead of the reference edge at the TDC, so that taps 1 to 13 are
+    crossed while the flops wait for the stop, as the taps that decide a code
+    near lock are. D is the mean stage delay between taps 1 and 13 where each
+    crosses its complement, as the flops compare them. Returns (reference
+    buffer delay, D, divider edge against the reference at the TDC).
+    """
+    _, ref_edge, div_edge, _ = tdc_line_deck(corner, "tdcdelay", LINE_REF_AT + 3e-9, LINE_REF_AT + 3.6e-9)
+    delay, latency = ref_edge - LINE_REF_AT, div_edge - LINE_REF_AT - 3e-9
+    t, ref_edge, div_edge, (tap1, tap1b, tap13, tap13b) = tdc_line_deck(
+        corner, "tdcline", LINE_REF_AT + delay - latency - LINE_LEAD, LINE_REF_AT + delay + 0.6e-9)
     first = edges.crossings(t, tap1 - tap1b, 0.0, "rise")
     last = edges.crossings(t, tap13 - tap13b, 0.0, "rise")
-    first, last = first[first > 6e-9], last[last > 6e-9]
-    if first.size != 1 or last.size != 1:
-        raise RuntimeError("the divider edge did not run down the TDC line once")
+    first, last = first[first > div_edge - 0.1e-9], last[last > div_edge - 0.1e-9]
+    if first.size != 1 or last.size != 1 or last[0] > ref_edge:
+        raise RuntimeError("the divider edge did not run down the TDC line once before the reference edge")
     step = (last[0] - first[0]) / 12
     if not 5e-12 < step < 100e-12:
         raise RuntimeError(f"TDC step {step * 1e12:.1f} ps is not a line of inverters")
-    return rise[0] - 3e-9, step
+    return delay, step, div_edge - ref_edge
 
 
 # ---- runs with the logic ----------------------------------------------------------------------------------
+
+def logic_current(edge_times):
+    """The logic's supply current, returned into VSS: the plan's power as a 2 ns pulse at each reference edge."""
+    charge = LOGIC_POWER_MW * 1e-3 / VDD_NOMINAL / F_REF / 2
+    peak = charge / LOGIC_PULSE
+    points = ["0 0"]
+    for start in edge_times:
+        for edge in (start, start + T_REF / 2):
+            points += [f"{edge + REF_EDGE:.6e} 0", f"{edge + REF_EDGE + LOGIC_PULSE:.6e} {peak:.4g}",
+                       f"{edge + REF_EDGE + 2 * LOGIC_PULSE:.6e} 0"]
+    points.append("1 0")
+    rows = [" ".join(points[k:k + 6]) for k in range(0, len(points), 6)]
+    return ["ilogic 0 VSS pwl(", *(f"+ {row}" for row in rows), "+ )"]
+
 
 def reference_source(vdd, edge_times, release=False):
     points = ["0 0"]
@@ -454,19 +529,28 @@ def reference_source(vdd, edge_times, release=False):
     return ["vref ref_src 0 pwl(", *(f"+ {row}" for row in rows), "+ )"]
 
 
-def setup_file(corner, name, edge_times, stop, tmax, save, extra=(), uic=True, data="loop.txt", binary="loop_logic"):
+def setup_file(corner, name, edge_times, stop, tmax, save, extra=(), uic=True, data="loop.txt", binary="loop_logic",
+               hold=None):
     """The run-specific part of a loop deck: logic model, reference, initial state, analysis.
 
     The runs from a snapshot (uic False) get the reference pulse that releases the logic's reset.
+    With hold, the run ends that long after the lock flag rises.
     """
+    analysis = [f"tran {tmax:.4g} {stop:.4g} 0 {tmax:.4g}" + (" uic" if uic else "")]
+    if hold:
+        analysis = [f"stop when v(lock) > {corner.vdd / 2:g}", *analysis,
+                    "let locked_at = time[length(time) - 1]", f"if locked_at < {stop - 1e-9:.6g}",
+                    f"let end_at = locked_at + {hold:.6g}", "delete all", "stop when time > $&end_at", "resume",
+                    "end"]
     lines = [
         f'.model logic d_cosim simulation="ivlng" sim_args=["./{binary}"] delay=300p',
         *reference_source(corner.vdd, edge_times, release=not uic),
+        *(logic_current(edge_times) if len(edge_times) else []),
         "vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd})",
         *extra,
         ".control",
         "save " + " ".join(save),
-        f"tran {tmax:.4g} {stop:.4g} 0 {tmax:.4g}" + (" uic" if uic else ""),
+        *analysis,
         f"wrdata {data} " + " ".join(save),
         ".endc",
     ]
@@ -482,9 +566,12 @@ def deck(corner, bench, logic, extra=(), setup=None):
                       ".end"]) + "\n"
 
 
-def compile_logic(corner, fit, load, gain, binary="loop_logic"):
-    fine_word = int(round(fit.preset * 256)) & 0x7FFF
-    parameters = {"CTRL_RESET": CTRL_ENABLE_MANUAL, "NDIV_RESET": NDIV, "BAND_RESET": fit.band, "GAIN_RESET": gain,
+def compile_logic(corner, band, word, load, gain, binary="loop_logic"):
+    """The logic in manual mode at its presets: band, fine word (fine LSBs, to 1/256), load and GAIN."""
+    fine_word = int(round(word * 256))
+    if not 0 <= fine_word < 1 << 15:
+        raise RuntimeError(f"fine word {word:.3f} is outside the fine range")
+    parameters = {"CTRL_RESET": CTRL_ENABLE_MANUAL, "NDIV_RESET": NDIV, "BAND_RESET": band, "GAIN_RESET": gain,
                   "FINE_RESET": fine_word, "LOAD_RESET": load}
     command = ["iverilog", "-g2012", "-o", str(corner.folder / binary), "-s", "pll_cosim",
                *(f"-Ppll_cosim.{name}={value}" for name, value in parameters.items()),
@@ -526,20 +613,21 @@ def held_currents(corner, logic, state):
     return -supply[0], -ring[0]
 
 
-def free_run(corner, fit, logic, state, lead):
+def free_run(corner, fit, logic, state, lead, units):
     """The whole transistor deck with the reference held low, at the fit's preset.
 
     It gives the divider's phase, and how far the whole deck runs from the fit.
     The fit comes from the oscillator deck, whose time steps are mostly the
     largest allowed, while the logic's events cut the whole deck's steps
     shorter, and the ring sits behind its bond wire here. The DCO frequency is
-    compared with the fit at the code the logic drove, dither included.
-    Returns (divider edge, offset in Hz, supply currents, minutes).
+    compared with the fit at the code the logic drove, dither included, each
+    dither unit weighed by what it adds in Hz (units).
+    Returns (divider edge, offset in Hz, supply currents).
     """
     span = lead + FREE_WINDOW + 1e-9
     save = ["v(div_clk)", "v(clk_out)", "i(vdd)", "i(vddo)", *(f"v(l_d{k})" for k in range(3))]
     setup_file(corner, "loop_setup.spice", [], span, TMAX, save, state, uic=False)
-    minutes = timed(run_spice, deck(corner, "loop.sp", logic), corner.folder, "free")
+    run_spice(deck(corner, "loop.sp", logic), corner.folder, "free")
     t, (divider, clock, supply, ring, *dither) = edges.read_wrdata(corner.folder / "loop.txt")
     # The logic's outputs reach the analog top 0.3 ns into the run, and until then the ring is
     # held by en low, so the divider edge comes up to a ring period later than in the snapshot.
@@ -551,30 +639,34 @@ def free_run(corner, fit, logic, state, lead):
     clock_rise = edges.crossings(t, clock, corner.vdd / 2, "rise")
     window = (edge, clock_rise[-1])
     made = phase.mean_frequency(clock_rise, *window)
-    units = sum(power.window_mean(t, wave, *window) for wave in dither) / corner.vdd
-    code = int(np.floor(fit.preset)) + units
+    driven = sum(unit * power.window_mean(t, wave, *window) for unit, wave in zip(units, dither)) / corner.vdd
+    code = int(np.floor(fit.preset)) + driven / fit.kf
     offset = made - (fit.f_at + fit.kf * (code - fit.code_at))
     currents = [-power.window_mean(t, wave, *window) for wave in (supply, ring)]
     print(f"# free run: divider edge {edge * 1e9:.4f} ns; DCO {made / 1e9:.6f} GHz at code {code:.3f}, "
-          f"{offset / 1e6:+.3f} MHz from the fit; {minutes:.1f} CPU minutes")
-    return edge, offset, currents, minutes
+          f"{offset / 1e6:+.3f} MHz from the fit")
+    return edge, offset, currents
 
 
 # ---- settling run: behavioural oscillator and dividers ----------------------------------------------------
 
-def settling_deck(corner, fit, delay, logic):
-    """The settling run's deck, with its reference edges placed by a short run that finds the divider's phase."""
+def settling_deck(corner, fit, delay, logic, units):
+    """The settling run's deck, with its reference edges placed by a short run that finds the divider's phase.
+
+    units are what the dither units add in Hz.
+    """
     osc = (f"xosc VSS f0 f1 f2 f3 f4 f5 f6 d0 d1 d2 div_o fclk osc_model vdd={corner.vdd} f_at={fit.f_at:.9g} "
-           f"code_at={fit.code_at} kf={fit.kf:.6g} ndiv={NDIV} width={PULSE_CYCLES}")
+           f"code_at={fit.code_at} kf={fit.kf:.6g} ndiv={NDIV} width={PULSE_CYCLES} "
+           + " ".join(f"u{index}={unit / fit.kf:.4f}" for index, unit in enumerate(units)))
     model = [f'.include "{ROOT / "benches" / "osc_model.spice"}"']
-    save = ["v(ref_clk)", "v(div_clk)", "v(lock)", "v(lol)", *(f"v(c{k})" for k in range(5)),
+    save = ["v(ref_clk)", "v(div_clk)", "v(vss)", "v(lock)", "v(lol)", *(f"v(c{k})" for k in range(5)),
             *(f"v(err{k})" for k in range(4))]
 
     # divider phase with the reference held low
     state = [osc, ".ic v(VDD)={vdd}"]
     setup_file(corner, "settle_setup.spice", [], 80e-9, SETTLE_TMAX, ["v(div_clk)"], state, data="settle_align.txt",
                binary="settle_logic")
-    minutes = timed(run_spice, deck(corner, "settle.sp", logic, model), corner.folder, "settle_align")
+    run_spice(deck(corner, "settle.sp", logic, model), corner.folder, "settle_align")
     t, (divider,) = edges.read_wrdata(corner.folder / "settle_align.txt")
     edge, period = first_divider_edge(t, divider, corner.vdd, SETTLE_FIRST_AFTER)
     print(f"# settling run: divider period {period * 1e9:.4f} ns in the alignment run")
@@ -584,18 +676,18 @@ def settling_deck(corner, fit, delay, logic):
     starts = first + np.arange(count) * T_REF
     edge_times = np.where(starts >= SETTLE_STEP_AT, starts + SETTLE_STEP, starts)
     setup_file(corner, "settle_setup.spice", edge_times, SETTLE_STOP, SETTLE_TMAX, save, state, data="settle.txt",
-               binary="settle_logic")
-    return deck(corner, "settle.sp", logic, model), minutes
+               binary="settle_logic", hold=SETTLE_HOLD)
+    return deck(corner, "settle.sp", logic, model)
 
 
-def settling_run(corner, fit, delay, logic):
-    """The alignment run and the settling run, one after the other in a worker; returns their CPU minutes."""
-    text, align = settling_deck(corner, fit, delay, logic)
-    return align + timed(run_spice, text, corner.folder, "settle")
+def settling_run(corner, fit, delay, logic, units):
+    """The alignment run and the settling run, one after the other in a worker."""
+    run_spice(settling_deck(corner, fit, delay, logic, units), corner.folder, "settle")
 
 
 def settling_figures(corner, logic):
-    t, (reference, divider, lock_v, lol_v, *bits) = edges.read_wrdata(corner.folder / "settle.txt")
+    t, (reference, divider, ground, lock_v, lol_v, *bits) = edges.read_wrdata(corner.folder / "settle.txt")
+    reference, divider = reference - ground, divider - ground
     half = corner.vdd / 2
     ref_rise = edges.crossings(t, reference, half, "rise")
     times, errors = phase.phase_errors(ref_rise, edges.crossings(t, divider, half, "rise"), T_REF)
@@ -613,19 +705,21 @@ def settling_figures(corner, logic):
 
 # ---- the pair on transistors ------------------------------------------------------------------------------
 
-PAIR_SAVE = ["v(ref_clk)", "v(div_clk)", "v(clk_out)", "i(vdd)", "i(vddo)", *(f"v(c{k})" for k in range(5))]
+PAIR_SAVE = ["v(ref_clk)", "v(div_clk)", "v(clk_out)", "v(vss)", "i(vdd)", "i(vddo)", *(f"v(c{k})" for k in range(5))]
 
 
-def transistor_deck(corner, name, first, state, logic):
-    """Ten reference cycles of the whole deck with the first reference edge at `first`."""
-    stop = first + CYCLES * T_REF + 2e-9
-    setup_file(corner, f"{name}_setup.spice", first + np.arange(CYCLES + 1) * T_REF, stop, TMAX, PAIR_SAVE, state,
+def transistor_deck(corner, name, first, state, logic, period):
+    """Ten reference cycles of the whole deck with the first reference edge at `first`, one every period."""
+    stop = first + CYCLES * period + 2e-9
+    setup_file(corner, f"{name}_setup.spice", first + np.arange(CYCLES + 1) * period, stop, TMAX, PAIR_SAVE, state,
                uic=False, data=f"{name}.txt")
     return deck(corner, "loop.sp", logic, setup=f"{name}_setup.spice")
 
 
-def transistor_figures(corner, name, logic):
-    t, (reference, divider, clock, supply, ring, *bits) = edges.read_wrdata(corner.folder / f"{name}.txt")
+def transistor_figures(corner, name, logic, period):
+    t, (reference, divider, clock, ground, supply, ring, *bits) = edges.read_wrdata(corner.folder / f"{name}.txt")
+    # the clocks against the chip's own ground, which moves on its bond wire
+    reference, divider, clock = reference - ground, divider - ground, clock - ground
     half = corner.vdd / 2
     ref_rise = edges.crossings(t, reference, half, "rise")
     ref_rise = ref_rise[ref_rise > RELEASE_PULSE[1]]
@@ -633,17 +727,17 @@ def transistor_figures(corner, name, logic):
     clock_rise = edges.crossings(t, clock, half, "rise")
     if ref_rise.size != CYCLES + 1:
         raise RuntimeError(f"run {name}: {ref_rise.size} reference edges for {CYCLES + 1}")
-    times, errors = phase.phase_errors(ref_rise, div_rise, T_REF)
+    times, errors = phase.phase_errors(ref_rise, div_rise, period)
     if times.size != CYCLES + 1:
         raise RuntimeError(f"run {name}: {times.size} of {CYCLES + 1} reference edges met a divider edge")
-    samples = ref_rise + logic.code_sample * T_REF
+    samples = ref_rise + logic.code_sample * period
     codes = lock.codes_from_bits(t, bits, samples[samples < t[-1] - 1e-9], corner.vdd)
 
     # every divider period from the first reference edge on holds N output cycles
     window = (max(ref_rise[0] - T_REF / 4, clock_rise[0]), clock_rise[-1])
     miscounts, seen = periods.window_miscounts(clock_rise, div_rise, NDIV, *window)
 
-    settled = (ref_rise[0] + 2 * T_REF, ref_rise[0] + CYCLES * T_REF)
+    settled = (ref_rise[0] + 2 * period, ref_rise[0] + CYCLES * period)
     return {"times": times, "errors": errors, "codes": codes, "miscounts": miscounts, "periods": seen,
             "clock": clock_rise, "t": t, "supply": supply, "ring": ring, "settled": settled}
 
@@ -663,80 +757,157 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
+# ---- the model beside the transistors ----------------------------------------------------------------------
+
+# the blocks that the model's spur sweep and step pair do not use, left wide open
+OPEN_WINDOW = {"fmin_hz": [1e6, 1e6], "fmax_hz": [1e11, 1e11]}
+
+# model runs at once in the spur sweep
+SPUR_WORKERS = 1
+
+
+def model_parameters(corner, tdc=True):
+    """The model's DCO and TDC at the corner, from the model bench's own block measurements.
+
+    The DCO sweep and the TDC probe and sweep are the functions that the model
+    bench calls, at both temperature ends; the model takes them at the corner's
+    temperature. The dividers' windows are not measured here and are left open.
+    """
+    params = {"corner": corner.name, "vdd": corner.vdd, "temps": list(blockfit.TEMPS),
+              "dco": blockfit.measure_dco(corner), "caldiv": dict(OPEN_WINDOW),
+              "divider": {load: dict(OPEN_WINDOW) for load in ("hi", "lo")}}
+    if tdc:
+        params["tdc"], params["refbuf_delay_s"] = blockfit.measure_tdc(corner)
+    (corner.folder / "loop_model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    return params
+
+
+def dither_hz(params, band):
+    """What each dither unit d0..d2 adds to the DCO in one band at the corner's temperature.
+
+    The model bench measures the units in mean fine steps of its sweep's band;
+    a unit adds as much of the mean step in any band, while a whole code's
+    step near the lock point can be 15 % larger than the mean.
+    """
+    temp = model_run.corner_temp(params)
+    step = (model_spur.at_temp(params, "dco.f_fine127_hz", temp)[band]
+            - model_spur.at_temp(params, "dco.f_fine0_hz", temp)[band]) / blockfit.FINE_TOP
+    return [float(unit * step) for unit in model_spur.at_temp(params, "dco.dither_lsb", temp)]
+
+
+def spur_sweep(params, folder):
+    return model_spur.sweep(params, folder, workers=SPUR_WORKERS)
+
+
+def placed_word(preset, fraction):
+    """The fine word with the given fraction (in 1/256) nearest the preset."""
+    base = np.floor(preset) + fraction / 256
+    return float(min((base - 1, base, base + 1), key=lambda word: abs(word - preset)))
+
+
+def word_frequency(fit, word, units):
+    """The whole deck's DCO at a fine word, with its fraction on the dither's mean; units in Hz."""
+    code = np.floor(word)
+    return fit.f_at + fit.kf * (code - fit.code_at) + model_spur.dither_mean(units, word - code)
+
+
+# ---- the bench ---------------------------------------------------------------------------------------------
+
 def run_loop(corner, settle=True):
     """The loop bench; with settle False only the transistor pair and what it needs (the pair at other N)."""
+    global SLOTS
     logic = Logic()
     minutes = {}
     started = time.monotonic()
-
-    def whole_deck(fit, load, gain, state, currents, lead):
-        """Held and free runs at one load. Returns the divider edge, the fit moved to the whole deck and the
-        start of the pair."""
-        compile_logic(corner, fit, load, gain)
-        held, spent = measured(held_currents, corner, logic, state)
-        minutes["held"] = minutes.get("held", 0.0) + spent
-        edge, offset, currents, spent = free_run(corner, fit, logic, whole_deck_state(state, currents, held), lead)
-        minutes["free"] = minutes.get("free", 0.0) + spent
-
-        # the divider edge moves with the preset from the start of the run
-        shifted = fit.shifted(offset)
-        edge *= 1 - (shifted.preset - fit.preset) * fit.kf / F_TARGET
-        return edge, shifted, whole_deck_state(state, currents, held)
-
-    # The bench runs its own chain of ngspice runs (sweep, fit, held, free and pair run (b)) and
-    # keeps WORKERS - 1 more in the pool, so at most WORKERS run at once.
     context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS - 1, mp_context=context) as pool:
-        line = pool.submit(measured, tdc_line, corner)
-        (sweep, state), minutes["sweep"] = measured(band_sweep, corner)
+    SLOTS = Slots(WORKERS, context)
 
-        # Two load-select probes run beside the fit, from the sweep's last instant, and the third
-        # beside the held and free runs. The chain goes on with R_hi, which wins a tie.
-        probes = probe_jobs(corner, state, sweep, 0, pool, (0, 1))
+    def chain(name, function, *args):
+        """One run of the bench's own chain, once a simulator slot is free."""
+        result, spent = slotted(1, function, *args)
+        minutes[name] = minutes.get(name, 0.0) + spent
+        return result
+
+    def whole_deck(fit, load, gain, state, currents, lead, units):
+        """Held and free runs at one load. Returns the divider edge at the fit's preset, the fit moved to the
+        whole deck and the start of the pair."""
+        compile_logic(corner, fit.band, fit.preset, load, gain)
+        held = chain("held", held_currents, corner, logic, state)
+        edge, offset, currents = chain("free", free_run, corner, fit, logic, whole_deck_state(state, currents, held),
+                                       lead, units)
+        return edge, fit.shifted(offset), whole_deck_state(state, currents, held)
+
+    # The worker processes take simulator slots as the bench's own chain does (band sweep, fit, held,
+    # free and pair run (b)), so that at most WORKERS simulators run at once.
+    with concurrent.futures.ProcessPoolExecutor(max_workers=6, mp_context=context) as pool:
+        sweeping = pool.submit(slotted, 1, band_sweep, corner)
+        line = pool.submit(slotted, 1, tdc_line, corner)
+        models = pool.submit(slotted, 2, model_parameters, corner, settle)
+        (sweep, state), minutes["sweep"] = sweeping.result()
+
+        # the load-select probes from the sweep's last instant; the chain goes on with R_hi, which wins a tie
+        probes = probe_jobs(corner, state, sweep, 0, pool)
         band = loadselect.nearest_band(sweep, F_TARGET)
-        (fit, currents, fit_state, lead), minutes["fit"] = measured(fit_oscillator, corner, state, band, sweep[band], 0)
-        (delay, step), minutes["tdc"] = line.result()
+        fit, currents, fit_state, lead = chain("fit", fit_oscillator, corner, state, band, sweep[band], 0)
+        (delay, step, line_phase), minutes["tdc"] = line.result()
         gain, kp, ki = logic.gain_word(fit.kf, step)
-        print(f"# reference buffer delay {delay * 1e12:.1f} ps; TDC step {step * 1e12:.2f} ps; "
-              f"GAIN 0x{gain:04X} (Kp {kp:.4f}, Ki {ki:.6f} LSB)")
+        print(f"# reference buffer delay {delay * 1e12:.1f} ps; TDC step {step * 1e12:.2f} ps with the divider edge "
+              f"{line_phase * 1e12:+.1f} ps from the reference; GAIN 0x{gain:04X} (Kp {kp:.4f}, Ki {ki:.6f} LSB)")
+        params, minutes["model_measure"] = models.result()
+        units = dither_hz(params, band)
+        print("# dither units (MHz): " + " ".join(f"{unit / 1e6:.3f}" for unit in units))
 
         # The settling run needs only the fit and the TDC, and its behavioural divider has no load,
-        # so it starts here and runs beside everything that follows.
+        # so it starts here and runs beside everything that follows; so does the model's spur sweep.
         if settle:
-            compile_logic(corner, fit, 0, gain, "settle_logic")
-            settling = pool.submit(measured, settling_run, corner, fit, delay, logic)
-        probes += probe_jobs(corner, state, sweep, 0, pool, (2,))
+            compile_logic(corner, fit.band, fit.preset, 0, gain, "settle_logic")
+            settling = pool.submit(slotted, 1, settling_run, corner, fit, delay, logic, units)
+            tones = pool.submit(slotted, SPUR_WORKERS, spur_sweep, params, corner.folder / "model_spur")
 
-        edge, shifted, start = whole_deck(fit, 0, gain, fit_state, currents, lead)
+        edge, shifted, start = whole_deck(fit, 0, gain, fit_state, currents, lead, units)
         load, minutes["select"] = select_load(corner, state, sweep, pool, probes)
         print(f"# load select picks {loadselect.LOADS[load]}")
         if load != 0:
-            (fit, currents, fit_state, lead), refit = measured(fit_oscillator, corner, fit_state, band, sweep[band],
-                                                               load)
-            minutes["fit"] += refit
+            fit, currents, fit_state, lead = chain("fit", fit_oscillator, corner, fit_state, band, sweep[band], load)
             gain, kp, ki = logic.gain_word(fit.kf, step)
-            edge, shifted, start = whole_deck(fit, load, gain, fit_state, currents, lead)
-        fit = shifted
-        print(f"# fine preset {fit.preset:.3f} for the whole deck")
-        compile_logic(corner, fit, load, gain)
+            edge, shifted, start = whole_deck(fit, load, gain, fit_state, currents, lead, units)
 
-        # run (a) in the pool beside the settling run, (b) here
-        decks = {name: transistor_deck(corner, name, edge - delay - late, start, logic)
+        # Run (b) sits at the fraction where the model's tone at N = 24 is worst. The reference moves by
+        # the few ppm that put the loop there, as a ring that far off would; (a) is its twin.
+        tones_found = None
+        word = shifted.preset
+        if settle:
+            tones_found, minutes["model_spur"] = tones.result()
+            word = placed_word(shifted.preset, tones_found["by_ndiv"][NDIV]["fraction"])
+        period = NDIV / word_frequency(shifted, word, units)
+        # the divider edge moves with the word from the start of the run
+        edge *= 1 - (word - fit.preset) * fit.kf / F_TARGET
+        fit = shifted
+        print(f"# fine word {word:.4f} for the pair (preset {fit.preset:.3f}), reference period {period * 1e9:.6f} ns")
+        compile_logic(corner, fit.band, word, load, gain)
+
+        # run (a) and the model's pair in the pool beside the settling run, (b) here
+        decks = {name: transistor_deck(corner, name, edge - delay - late, start, logic, period)
                  for name, late in (("cycles_b", 0.0), ("cycles_a", PHASE_STEP))}
-        late_job = pool.submit(measured, run_spice, decks["cycles_a"], corner.folder, "cycles_a")
-        minutes["cycles_b"] = measured(run_spice, decks["cycles_b"], corner.folder, "cycles_b")[1]
+        late_job = pool.submit(slotted, 1, run_spice, decks["cycles_a"], corner.folder, "cycles_a")
+        if settle:
+            model_job = pool.submit(slotted, 1, model_pair.step_pair, params, fit.band, gain, NDIV, PHASE_STEP, CYCLES,
+                                    corner.folder / "model_pair")
+        chain("cycles_b", run_spice, decks["cycles_b"], corner.folder, "cycles_b")
         minutes["cycles_a"] = late_job.result()[1]
         if settle:
             minutes["settle"] = settling.result()[1]
+            (model_a, model_b), minutes["model_pair"] = model_job.result()
     wall = (time.monotonic() - started) / 60
 
-    twin = transistor_figures(corner, "cycles_b", logic)
-    late = transistor_figures(corner, "cycles_a", logic)
+    twin = transistor_figures(corner, "cycles_b", logic, period)
+    late = transistor_figures(corner, "cycles_a", logic, period)
     print_pair(late, twin)
 
     # the correction over the edges where it acts, against what the gains predict
     first, last = CORRECTION_EDGES
-    measured_change = correction.frequency_change(late["errors"], twin["errors"], T_REF, F_TARGET, first, last)
+    f_ref = 1 / period
+    measured_change = correction.frequency_change(late["errors"], twin["errors"], period, NDIV * f_ref, first, last)
     expected = correction.expected_change(kp, ki, fit.kf, late["codes"], twin["codes"], first, last, logic.delay)
     right_sign, within = correction.judge(measured_change, expected)
     # the filter takes its first code once the reset has left the reference domain
@@ -744,7 +915,7 @@ def run_loop(corner, settle=True):
     code_step = steps[0] if steps else 0
     first_code = -kp * code_step * fit.kf
 
-    spur_dbc = spur.ref_spur_dbc(twin["clock"], F_REF, *twin["settled"], trend=2)
+    spur_dbc = spur.ref_spur_dbc(twin["clock"], f_ref, *twin["settled"], trend=2)
     analog_mw, (vdd_mw, vddo_mw) = power.supply_power_mw(twin["t"], [twin["supply"], twin["ring"]], corner.vdd,
                                                          *twin["settled"])
     figures = []
@@ -772,31 +943,37 @@ def run_loop(corner, settle=True):
         ("kf_mhz", f"{fit.kf / 1e6:.4f}"),
         ("tdc_step_ps", f"{step * 1e12:.2f}"),
         ("gain_reset", gain),
+        ("fine_word", f"{word:.4f}"),
+        ("fine_fraction", f"{word - np.floor(word):.4f}"),
+        ("reference_offset_ppm", f"{(f_ref / F_REF - 1) * 1e6:.1f}"),
         ("spur_dbc", f"{spur_dbc:.2f}"),
+    ]
+    if tones_found:
+        worst = tones_found["worst"]
+        figures += [("spur_model_worst_dbc", f"{worst['dbc']:.2f}"),
+                    ("spur_model_worst_fraction", f"{worst['fraction'] / 256:.4f}"),
+                    ("spur_model_worst_ndiv", worst["ndiv"]),
+                    *((f"spur_model_n{ndiv}_dbc", f"{entry['dbc']:.2f}")
+                      for ndiv, entry in sorted(tones_found["by_ndiv"].items()))]
+    figures += [
         ("power_vdd_mw", f"{vdd_mw:.3f}"),
         ("power_vddo_mw", f"{vddo_mw:.3f}"),
         ("power_analog_mw", f"{analog_mw:.3f}"),
         ("power_mw", f"{analog_mw + LOGIC_POWER_MW:.3f}"),
-        *((f"{name}_minutes", f"{value:.1f}") for name, value in minutes.items()),
     ]
-    for name, value in figures:
-        print(f"{name} = {value}")
 
-    # the model's answer to the same pair
+    # the model's answer to the same pair, on the model bench's own parameters at the corner
     if settle:
         response = correction.step_response(late["errors"], twin["errors"])
-        read = [(run["errors"][:len(run["codes"])], run["codes"]) for run in (late, twin)]
-        offset_lsb = correction.tdc_offset(np.concatenate([errors for errors, _ in read]),
-                                           [code for _, codes in read for code in codes], step)
-        pair = {"f_at_hz": fit.f_at, "code_at": fit.code_at, "kf_hz": fit.kf, "band": fit.band,
-                "fine_preset": fit.preset, "ndiv": NDIV, "gain_reset": gain, "tdc_step_s": step,
-                "tdc_offset_lsb": offset_lsb, "refbuf_delay_s": delay, "step_s": PHASE_STEP, "cycles": CYCLES}
-        model_a, model_b = model_run.step_pair(pair, corner.folder / "model_step")
         model_response = correction.step_response(model_a, model_b)
         for index, value in enumerate(model_response):
             print(f"model cycle {index:4d}  response_ps {value * 1e12:+8.1f}  transistors_ps {response[index] * 1e12:+8.1f}")
-        print(f"tdc_offset_lsb = {offset_lsb:.2f}")
-        print(f"agree_pct = {correction.agreement_pct(response, model_response, PHASE_STEP):.1f}")
+        figures += [("correction_transistors_ps", f"{correction.correction_reached(response, CYCLES) * 1e12:.1f}"),
+                    ("correction_model_ps", f"{correction.correction_reached(model_response, CYCLES) * 1e12:.1f}"),
+                    ("agree_pct", f"{correction.agreement_pct(response, model_response, CYCLES):.1f}")]
+    figures += [(f"{name}_minutes", f"{value:.1f}") for name, value in minutes.items()]
+    for name, value in figures:
+        print(f"{name} = {value}")
     print(f"wall_minutes = {wall:.1f}")
     print(f"run_minutes = {cpu_minutes():.1f}")
 

@@ -2,12 +2,17 @@
 * The run folder supplies settle_setup.spice: the oscillator's fit, the reference
 * waveform, the logic model and the analysis (benches/pll_bench.py writes it per corner).
 
-* package: bond wire and pin, into the 200 pF that the analog top puts on VDD
+* package: bond wire and pin on VDD and on the ground, into the 200 pF that the analog top puts
+* on VDD, three quarters of it damped as there; node 0 is the board's ground
 vdd vdd_pin 0 {vdd}
 rpkg vdd_pin vdd_wire 0.2
 lpkg vdd_wire VDD 1n
-xdecap VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=110 m=110
-vss VSS 0 0
+rpkg_gnd VSS vss_wire 0.2
+lpkg_gnd vss_wire vss_pin 1n
+vss vss_pin 0 0
+xdecap VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=28 m=28
+xdamp VDD vdd_damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=82 m=82
+xrdamp vdd_damp VSS sky130_fd_pr__res_generic_po w=16 l=1
 
 * reference generator: 50 ohm source into the 1 pF pad
 rsrc ref_src REF_IN 50

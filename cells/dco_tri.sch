@@ -478,26 +478,42 @@ C {devices/lab_pin.sym} 4320 -130 0 1 {name=l238 lab=d1_b}
 C {devices/lab_pin.sym} 4320 -70 0 1 {name=l239 lab=VSS}
 C {devices/lab_pin.sym} 4320 -100 0 1 {name=l240 lab=VSS}
 T {d1: quarter LSB, as d0} 4060 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 0 0 0 {name=M63 L=0.45 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -200 0 0 {name=M61 L=1.0 W=0.42 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4580 0 0 0 {name=l249 lab=in}
-C {devices/lab_pin.sym} 4620 -30 0 1 {name=l250 lab=out}
-C {devices/lab_pin.sym} 4620 30 0 1 {name=l251 lab=d2_n}
-C {devices/lab_pin.sym} 4620 0 0 1 {name=l252 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 100 0 0 {name=M64 L=1.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 4580 -200 0 0 {name=l301 lab=d2_b}
+C {devices/lab_pin.sym} 4620 -170 0 1 {name=l302 lab=d2_p}
+C {devices/lab_pin.sym} 4620 -230 0 1 {name=l303 lab=VDD}
+C {devices/lab_pin.sym} 4620 -200 0 1 {name=l304 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -100 0 0 {name=M62 L=0.45 W=0.42 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 4580 100 0 0 {name=l253 lab=d2}
-C {devices/lab_pin.sym} 4620 70 0 1 {name=l254 lab=d2_n}
-C {devices/lab_pin.sym} 4620 130 0 1 {name=l255 lab=VSS}
-C {devices/lab_pin.sym} 4620 100 0 1 {name=l256 lab=VSS}
-T {d2: half LSB, pull-down half only, input L 0.45, enable on d2 itself} 4560 160 0 0 0.2 0.2 {}
-T {dither units are half a tristate: longer enables do not shrink a whole unit (2x L gave 0.89 LSB, 4x L 0.97)} 3560 200 0 0 0.2 0.2 {}
-T {because the long channel stores charge on the inner node; one half with L 0.45 gives 0.25..0.30 (up) and 0.46..0.50 (down)} 3560 230 0 0 0.2 0.2 {}
-T {over tt, ss 125 C, ff -40 C; quarters toggle alone in the sigma-delta, so their size sets the idle tone (doc/blocks/dco.md)} 3560 260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4580 -100 0 0 {name=l305 lab=in}
+C {devices/lab_pin.sym} 4620 -70 0 1 {name=l306 lab=out}
+C {devices/lab_pin.sym} 4620 -130 0 1 {name=l307 lab=d2_p}
+C {devices/lab_pin.sym} 4620 -100 0 1 {name=l308 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -200 0 0 {name=M65 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4780 -200 0 0 {name=l309 lab=d2}
+C {devices/lab_pin.sym} 4820 -170 0 1 {name=l310 lab=d2_b}
+C {devices/lab_pin.sym} 4820 -230 0 1 {name=l311 lab=VDD}
+C {devices/lab_pin.sym} 4820 -200 0 1 {name=l312 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -100 0 0 {name=M66 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4780 -100 0 0 {name=l313 lab=d2}
+C {devices/lab_pin.sym} 4820 -130 0 1 {name=l314 lab=d2_b}
+C {devices/lab_pin.sym} 4820 -70 0 1 {name=l315 lab=VSS}
+C {devices/lab_pin.sym} 4820 -100 0 1 {name=l316 lab=VSS}
+T {d2: half LSB, two of the d0 unit (mult 2), so that it matches d0 + d1 over PVT} 4560 160 0 0 0.2 0.2 {}
+T {dither units are the pull-up half of a tristate: longer enables do not shrink a whole unit (2x L gave 0.89 LSB, 4x L 0.97)} 3560 200 0 0 0.2 0.2 {}
+T {because the long channel stores charge on the inner node; the pull-up half with L 0.45 gives 0.25..0.30 LSB over corners} 3560 230 0 0 0.2 0.2 {}
+T {(tt, ss 125 C, ff -40 C); a quarter toggles alone in the sigma-delta, so its size sets the idle tone (doc/blocks/dco.md)} 3560 260 0 0 0.2 0.2 {}
 T {unit: 0.42/0.3 input pair, long enable devices at the rails set one LSB} 100 -320 0 0 0.2 0.2 {}
 T {enable inverters at weight/4; f4..f6 buffer their own nmos enables so all bits switch together} 100 -290 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 5200 10 0 0 {name=C1 gnd=VSS value=2f m=1}

@@ -92,33 +92,24 @@ def judge(measured, expected, late=True, tolerance=TOLERANCE):
     return bool(right_sign), within
 
 
-def agreement_pct(response, model_response, step):
-    """RMS difference of two step responses over the cycles both have, as a percentage of the step."""
-    first, second = _errors(response, "transistor"), _errors(model_response, "model")
-    if not (math.isfinite(step) and step != 0):
-        raise ValueError(f"step must be finite and non-zero, not {step!r}")
-    count = min(first.size, second.size)
-    return float(100 * math.sqrt(np.mean((first[:count] - second[:count]) ** 2)) / abs(step))
+def correction_reached(response, last):
+    """How far a step response has come back by reference edge last: its first value less its value there."""
+    response = _errors(response, "the")
+    if not (int(last) == last and 0 < last < response.size):
+        raise ValueError(f"edge {last!r} is not inside the {response.size} cycles")
+    return float(response[0] - response[int(last)])
 
 
-def tdc_offset(errors, codes, step):
-    """The TDC's mid-code offset in steps, from phase errors (s) and the codes that the logic read for them.
+def agreement_pct(response, model_response, last):
+    """The model's correction by edge last against the transistors', as a percentage of the transistors'.
 
-    A code is round(offset - error / step) inside the TDC's range, so each pair
-    bounds the offset to within half a step of code + error / step. The middle
-    of the range that every pair allows is taken, or the median where the
-    pairs disagree (thermal noise, a step that is not uniform). Saturated codes
-    (+-8) say nothing and are left out.
+    A model with half or twice the loop gain reaches about 0.55 or 1.5 times
+    the correction in ten cycles, so it misses by 45 % or more. The
+    transistors' correction must have the right sign (the response falls) to
+    be a yardstick at all.
     """
-    errors = _errors(errors, "the")
-    codes = _codes(codes, "the")
-    if codes.size != errors.size:
-        raise ValueError("one code is needed for each phase error")
-    if not (math.isfinite(step) and step > 0):
-        raise ValueError(f"step must be positive, not {step!r}")
-    inside = np.abs(codes) < 8
-    if not np.any(inside):
-        raise ValueError("every code is saturated")
-    centres = codes[inside] + errors[inside] / step
-    low, high = centres.max() - 0.5, centres.min() + 0.5
-    return float((low + high) / 2 if low <= high else np.median(centres))
+    transistors = correction_reached(response, last)
+    model = correction_reached(model_response, last)
+    if transistors <= 0:
+        raise ValueError(f"the transistors' response did not fall by edge {last} ({transistors * 1e12:+.1f} ps)")
+    return float(100 * abs(model - transistors) / transistors)

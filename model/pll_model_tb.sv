@@ -167,6 +167,14 @@ module pll_model_tb;
     real div_rise_ns [3] = '{-1.0e9, -1.0e9, -1.0e9};
     bit  log_edges = 1'b0;
 
+    // output edges into a file of their own, for the spur
+    int  dco_file = 0;
+    bit  log_dco = 1'b0;
+
+    always @(posedge dco_clk)
+        if (log_dco)
+            $fdisplay(dco_file, "%0.6f", $realtime);
+
     always @(posedge div_clk) begin
         div_rise_ns[2] = div_rise_ns[1];
         div_rise_ns[1] = div_rise_ns[0];
@@ -277,6 +285,9 @@ module pll_model_tb;
     int    fine_reg = 'h4000;
     real   first_ns = 0.0;
     int    step_cycles = 10;
+    real   offset_hz = 0.0;
+    string dco_path;
+    int    dco_cycles = 0;
 
     task automatic read_tones();
         int  file;
@@ -424,6 +435,9 @@ module pll_model_tb;
         void'($value$plusargs("fine=%d", fine_reg));
         void'($value$plusargs("first_ns=%f", first_ns));
         void'($value$plusargs("step_cycles=%d", step_cycles));
+        void'($value$plusargs("dco_cycles=%d", dco_cycles));
+        if ($value$plusargs("offset_hz=%f", offset_hz))
+            dco_offset_hz = offset_hz;
 
         log_file_handle = $fopen(log_path, "w");
         if (log_file_handle == 0)
@@ -433,7 +447,6 @@ module pll_model_tb;
         load(params_path);
         seed_streams(seed);
         noise_on = noise != 0;
-        linear_dco = has("linear.f_at_hz");
         set_temperature(start_temp);
         $fdisplay(log_file_handle, "run %s ndiv %0d seed %0d noise %0d temp %0.2f", mode, ndiv, seed, noise,
                   start_temp);
@@ -462,6 +475,23 @@ module pll_model_tb;
         if (locked && settle > 0) begin
             mark("settle");
             wait_cycles(settle);
+        end
+
+        if (locked && dco_cycles > 0) begin
+            if (!$value$plusargs("dco_edges=%s", dco_path))
+                $fatal(1, "logging the output edges needs +dco_edges=");
+            dco_file = $fopen(dco_path, "w");
+            if (dco_file == 0)
+                $fatal(1, "cannot write the edge file %s", dco_path);
+            mark("dco_edges");
+            // the integrator in 1/256 LSB, the word that the loop holds between codes
+            $fdisplay(log_file_handle, "mark dco_word %0d %0.4f %0d", cycle, $realtime, (dut.integ + 128) >> 8);
+            log_dco = 1'b1;
+            wait_cycles(dco_cycles);
+            log_dco = 1'b0;
+            mark("dco_edges_end");
+            $fdisplay(log_file_handle, "mark dco_word_end %0d %0.4f %0d", cycle, $realtime, (dut.integ + 128) >> 8);
+            $fclose(dco_file);
         end
 
         if (locked && jitter > 0) begin

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Model runs: build, the figures of the model bench, and the step pair of the loop bench.
+"""Model runs: build, and the figures of the model bench.
 
     python3 model/run.py figures tests/cases/model_tt.json build/model/tt
-    python3 model/run.py step FIT.json build/model/step
 """
 
 import argparse
@@ -312,125 +311,24 @@ def figures(params, folder, seed=1):
     }
 
 
-# ---- step pair ---------------------------------------------------------------------------------------------------
-
-FIT_FIELDS = ("f_at_hz", "code_at", "kf_hz", "band", "fine_preset", "ndiv", "gain_reset", "tdc_step_s",
-              "tdc_offset_lsb", "refbuf_delay_s", "step_s", "cycles")
-
-
-def step_params(fit):
-    """A parameter set for the linear DCO of the fit; the blocks it does not use are left wide open."""
-    both = lambda value: [value, value]  # noqa: E731
-    return {
-        "temps": [-40, 125],
-        "refbuf_delay_s": both(fit["refbuf_delay_s"]),
-        "linear": {"f_at_hz": fit["f_at_hz"], "code_at": fit["code_at"], "kf_hz": fit["kf_hz"]},
-        "dco": {"dither_lsb": both(1.0)},
-        "caldiv": {"fmin_hz": both(1e6), "fmax_hz": both(1e11)},
-        "divider": {load: {"fmin_hz": both(1e6), "fmax_hz": both(1e11)} for load in ("hi", "lo")},
-        "tdc": {"step_s": both(fit["tdc_step_s"]), "offset_lsb": both(fit["tdc_offset_lsb"]), "pulse_s": both(0.0)},
-    }
-
-
-def step_pair(fit, folder):
-    """Phase errors (s), one a reference cycle, with the divider step_s late at the first edge (a) and in lock (b)."""
-    missing = [name for name in FIT_FIELDS if name not in fit]
-    if missing:
-        raise ValueError(f"the fit lacks {', '.join(missing)}")
-    for name in FIT_FIELDS:
-        if isinstance(fit[name], bool) or not isinstance(fit[name], (int, float)) or not math.isfinite(fit[name]):
-            raise ValueError(f"fit field {name} is {fit[name]!r}, not a finite number")
-    if fit["ndiv"] != 24:
-        raise ValueError("the step pair runs at N = 24")
-    cycles = int(fit["cycles"])
-    if cycles < 1:
-        raise ValueError("the step pair needs a cycle or more")
-
-    folder = pathlib.Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    binary = build(folder)
-    values = {name: model_params.flatten(step_params(fit), name, shape) for name, shape in STEP_FIELDS.items()}
-    params_file = model_params.write(values, folder / "step_params.txt")
-    registers = [("params", params_file), ("mode", "step"), ("ndiv", 24), ("noise", 0), ("temp", 27),
-                 ("band", int(fit["band"])), ("load", 0), ("gain", int(fit["gain_reset"])),
-                 ("fine", fine_register(fit["fine_preset"])), ("step_cycles", cycles)]
-    span_us = (cycles + 40) * T_REF * 1e6
-
-    # the divider's edges with the reference held low
-    aligned = run_model(binary, folder, "step_align", [*registers, ("first_ns", 0)], span_us)
-    _, held = aligned.mark("held")
-    edges = np.array(aligned.rising["d"])
-    delay = fit["refbuf_delay_s"]
-    usable = edges[edges - delay - fit["step_s"] > held + 1.5 * T_REF]
-    if usable.size == 0:
-        raise ModelRunError("no divider edge after the reference was held")
-    edge = usable[0]
-
-    errors = []
-    for name, late in (("step_a", fit["step_s"]), ("step_b", 0.0)):
-        first = edge - delay - late
-        log = run_model(binary, folder, name, [*registers, ("first_ns", f"{first * 1e9:.6f}")], span_us)
-        _, started = log.mark("step")
-        reference = np.array(log.rising["r"])
-        reference = reference[reference > started]
-        divider = np.array(log.rising["d"])
-        _, error = phase.phase_errors(reference, divider, T_REF)
-        if error.size < cycles:
-            raise ModelRunError(f"run {name}: {error.size} paired cycles, not {cycles}")
-        errors.append(error[:cycles])
-    return errors[0], errors[1]
-
-
-STEP_FIELDS = {
-    "temps": (None, 2),
-    "refbuf_delay_s": (2, 1),
-    "linear.f_at_hz": (None, 1),
-    "linear.code_at": (None, 1),
-    "linear.kf_hz": (None, 1),
-    "dco.dither_lsb": (2, 1),
-    "caldiv.fmin_hz": (2, 1),
-    "caldiv.fmax_hz": (2, 1),
-    "divider.hi.fmin_hz": (2, 1),
-    "divider.hi.fmax_hz": (2, 1),
-    "divider.lo.fmin_hz": (2, 1),
-    "divider.lo.fmax_hz": (2, 1),
-    "tdc.step_s": (2, 1),
-    "tdc.offset_lsb": (2, 1),
-    "tdc.pulse_s": (2, 1),
-}
-
-
-def fine_register(preset):
-    """FINE register value: the integrator preset in 1/256 LSB."""
-    word = int(round(preset * 256))
-    if not 0 <= word < 1 << 15:
-        raise ValueError(f"fine preset {preset} is outside the fine word")
-    return word
-
-
 # ---- command line ------------------------------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("what", choices=["figures", "step"])
-    parser.add_argument("source", help="model parameters (figures) or fit (step), JSON")
+    parser.add_argument("what", choices=["figures"])
+    parser.add_argument("source", help="model parameters, JSON")
     parser.add_argument("folder")
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args()
     data = json.loads(pathlib.Path(args.source).read_text())
     try:
-        if args.what == "figures":
-            found = figures(data, args.folder, args.seed)
-            for name, value in found.items():
-                if name != "details":
-                    print(f"{name} = {value:.4g}")
-            for key, entry in found["details"].items():
-                print(f"# {key}: " + ", ".join(f"{name} {value:.4g}" for name, value in entry.items()
-                                                if isinstance(value, (int, float))))
-        else:
-            errors_a, errors_b = step_pair(data, args.folder)
-            for cycle, (a, b) in enumerate(zip(errors_a, errors_b)):
-                print(f"cycle {cycle:3d}  a_ps {a * 1e12:+8.2f}  b_ps {b * 1e12:+8.2f}")
+        found = figures(data, args.folder, args.seed)
+        for name, value in found.items():
+            if name != "details":
+                print(f"{name} = {value:.4g}")
+        for key, entry in found["details"].items():
+            print(f"# {key}: " + ", ".join(f"{name} {value:.4g}" for name, value in entry.items()
+                                            if isinstance(value, (int, float))))
     except (ModelRunError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

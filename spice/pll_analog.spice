@@ -38,8 +38,17 @@ xbrs l_rst VSS VSS VDD VDD div_rst sky130_fd_sc_hd__buf_2
 * on-chip decoupling: 30 x 30 um MIM units of 1.82 pF, 55 on VDDO (100 pF) and 110 on VDD (200 pF),
 * about 0.15 mm2 under the supply straps
 * The kit's MIM model ignores mult in ngspice, so m carries the count too.
-xdecap_ring VDDO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=55 m=55
-xdecap VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=110 m=110
+* Three quarters of each bank sit behind a poly resistor of about sqrt(L / C), so that the banks do
+* not ring with the bond wires (1 nH and 0.2 ohm on each of VDD, VDDO and VSS). Undamped, the poles
+* of the supply network have Q 7.3 at 231 MHz and 14 at 447 MHz; damped, 1.7 at 242 MHz and 1.3 at
+* 498 MHz, and at most 2.2 with the resistors 25 % low and the banks 10 % high (state-space poles of
+* the package and banks with ideal parts, the values below).
+xdecap_ring VDDO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=14 m=14
+xdamp_ring VDDO vddo_damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=41 m=41
+xrdamp_ring vddo_damp VSS sky130_fd_pr__res_generic_po w=12 l=1
+xdecap VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=28 m=28
+xdamp VDD vdd_damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=82 m=82
+xrdamp vdd_damp VSS sky130_fd_pr__res_generic_po w=16 l=1
 
 * reference path
 xrefbuf VDD VSS REF_IN ref_clk refbuf

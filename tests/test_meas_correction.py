@@ -105,53 +105,40 @@ class Judge(unittest.TestCase):
 
 
 class Agreement(unittest.TestCase):
+    @staticmethod
+    def response(gain, delay=1.33):
+        """(a) minus (b) of a sampled loop at a multiple of the design's Kp and Ki, over 11 edges."""
+        kp = 0.09 * gain
+        late, _ = sampled_loop(100e-12, kp, kp / 40, 1.7e6, delay, 11)
+        twin, _ = sampled_loop(3e-12, kp, kp / 40, 1.7e6, delay, 11)
+        return correction.step_response(late, twin)
+
+    def test_half_and_twice_the_loop_gain_fail(self):
+        for delay in (1.33, 1.9):
+            nominal = self.response(1.0, delay)
+            for gain in (0.5, 2.0):
+                with self.subTest(delay=delay, gain=gain):
+                    self.assertGreater(correction.agreement_pct(nominal, self.response(gain, delay), 10), 20)
+                    self.assertGreater(correction.agreement_pct(self.response(gain, delay), nominal, 10), 20)
+            self.assertEqual(correction.agreement_pct(nominal, nominal, 10), 0.0)
+
     def test_known_answer(self):
-        found = correction.agreement_pct([100e-12, 90e-12, 80e-12], [100e-12, 80e-12, 80e-12], 100e-12)
-        self.assertAlmostEqual(found, 100 * math.sqrt(100 / 3) / 100, places=6)
-        self.assertAlmostEqual(correction.agreement_pct([100e-12, 80e-12, 80e-12], [100e-12, 90e-12, 80e-12],
-                                                        100e-12), found, places=6)
-        self.assertAlmostEqual(correction.agreement_pct([1e-12, 2e-12], [1e-12, 2e-12, 50e-12], 100e-12), 0.0)
+        self.assertAlmostEqual(correction.correction_reached([100e-12, 90e-12, 60e-12], 2), 40e-12)
+        self.assertAlmostEqual(correction.agreement_pct([100e-12, 90e-12, 60e-12], [100e-12, 80e-12, 70e-12], 2),
+                               25.0)
+        self.assertAlmostEqual(correction.agreement_pct([100e-12, 90e-12, 60e-12], [100e-12, 80e-12, 50e-12], 2),
+                               25.0)
 
-    def test_bad_input_fails(self):
+    def test_wrong_sign_or_bad_input_fails(self):
         with self.assertRaises(ValueError):
-            correction.agreement_pct([1e-12, math.nan], [1e-12, 2e-12], 100e-12)
+            correction.agreement_pct([100e-12, 110e-12, 120e-12], [100e-12, 80e-12, 60e-12], 2)
         with self.assertRaises(ValueError):
-            correction.agreement_pct([1e-12, 2e-12], [1e-12, 2e-12], 0.0)
+            correction.agreement_pct([100e-12, math.nan, 60e-12], [100e-12, 80e-12, 60e-12], 2)
         with self.assertRaises(ValueError):
-            correction.agreement_pct([], [1e-12, 2e-12], 100e-12)
-
-
-class TdcOffset(unittest.TestCase):
-    def test_known_offset_either_sign(self):
-        errors = np.linspace(-70e-12, 100e-12, 23)
-        for offset in (0.3, -0.3):
-            codes = [int(np.round(offset - error / 30e-12)) for error in errors]
-            self.assertAlmostEqual(correction.tdc_offset(errors, codes, 30e-12), offset, delta=0.1)
-            # the errors read with the wrong sign land far off
-            self.assertGreater(abs(correction.tdc_offset(-errors, codes, 30e-12) - offset), 0.5)
-
-    def test_disagreeing_pairs_take_the_median(self):
-        errors = np.array([0.0, 10e-12, 20e-12, 30e-12, 40e-12])
-        codes = [0, 0, -1, -1, 0]
-        found = correction.tdc_offset(errors, codes, 30e-12)
-        self.assertAlmostEqual(found, float(np.median(np.array(codes) + errors / 30e-12)))
-
-    def test_saturated_codes_are_left_out(self):
-        errors = np.array([0.0, 10e-12, 400e-12])
-        self.assertAlmostEqual(correction.tdc_offset(errors, [0, 0, -8], 30e-12),
-                               correction.tdc_offset(errors[:2], [0, 0], 30e-12))
-
-    def test_bad_input_fails(self):
-        with self.assertRaises(ValueError):
-            correction.tdc_offset([400e-12, 500e-12], [-8, -8], 30e-12)
-        with self.assertRaises(ValueError):
-            correction.tdc_offset([0.0, 1e-12], [0], 30e-12)
-        with self.assertRaises(ValueError):
-            correction.tdc_offset([0.0, math.nan], [0, 0], 30e-12)
-        with self.assertRaises(ValueError):
-            correction.tdc_offset([0.0, 1e-12], [0, 0], 0.0)
-        with self.assertRaises(ValueError):
-            correction.tdc_offset([0.0, 1e-12], [0, 0.5], 30e-12)
+            correction.agreement_pct([100e-12, 90e-12, 60e-12], [100e-12, 80e-12], 2)
+        for last in (0, 3, 1.5):
+            with self.assertRaises(ValueError):
+                correction.agreement_pct([100e-12, 90e-12, 60e-12], [100e-12, 80e-12, 60e-12], last)
 
 
 if __name__ == "__main__":

@@ -94,6 +94,71 @@ class RefSpur(unittest.TestCase):
             spur.ref_spur_dbc(edges, F_REF, 0, 10 / F_REF, harmonics=20)
 
 
+def toned_edges(cycles, tones, f_out=F_OUT):
+    """Rising edges of a clock with time-error tones (amplitude in s, frequency in Hz)."""
+    count = np.arange(round(cycles * f_out / F_REF) + 1)
+    t = count / f_out
+    for _ in range(6):
+        t = count / f_out + sum(amplitude * np.sin(2 * math.pi * frequency * t + 0.3) for amplitude, frequency in tones)
+    return t
+
+
+class NearTones(unittest.TestCase):
+    window = (0.0, 256 / F_REF)
+
+    def test_a_tone_off_the_reference_reads_in_full(self):
+        for frequency in (50e6, 50.2e6, 49.61e6, 50.9e6):
+            with self.subTest(frequency=frequency):
+                edges = toned_edges(260, [(1e-12, frequency)])
+                lines = spur.near_tones_dbc(edges, F_REF, *self.window)
+                self.assertAlmostEqual(lines[0], expected_dbc(1e-12), delta=0.1)
+                self.assertLess(lines[1], -100)
+
+    def test_half_the_time_error_is_six_db_lower(self):
+        full = spur.near_tone_dbc(toned_edges(260, [(2e-12, 50.3e6)]), F_REF, *self.window)[0]
+        half = spur.near_tone_dbc(toned_edges(260, [(1e-12, 50.3e6)]), F_REF, *self.window)[0]
+        self.assertAlmostEqual(full - half, 20 * math.log10(2), delta=0.05)
+
+    def test_a_tone_outside_the_span_is_left_out(self):
+        edges = toned_edges(260, [(1e-12, 50.2e6), (10e-12, 53e6)])
+        self.assertAlmostEqual(spur.near_tones_dbc(edges, F_REF, *self.window)[0], expected_dbc(1e-12), delta=0.1)
+
+    def test_largest_harmonic_either_order(self):
+        for small, large in ((1, 2), (2, 1)):
+            edges = toned_edges(260, [(1e-12, small * F_REF + 0.2e6), (3e-12, large * F_REF - 0.3e6)])
+            dbc, harmonic = spur.near_tone_dbc(edges, F_REF, *self.window)
+            self.assertEqual(harmonic, large)
+            self.assertAlmostEqual(dbc, expected_dbc(3e-12), delta=0.1)
+
+    def test_clean_clock_is_very_low(self):
+        self.assertLess(spur.near_tone_dbc(toned_edges(260, []), F_REF, *self.window)[0], -150)
+
+    def test_bad_input_fails(self):
+        edges = toned_edges(260, [(1e-12, 50.2e6)])
+        cases = [
+            (edges, F_REF, 0.0, 40 / F_REF),            # too short to resolve the span
+            (edges, F_REF, 100 / F_REF, 356 / F_REF),   # edges stop part-way
+            (np.delete(edges, 500), F_REF, *self.window),
+            (np.append(edges[:-1], np.nan), F_REF, *self.window),
+            (edges[::-1], F_REF, *self.window),
+            (edges, -F_REF, *self.window),
+            (edges, F_REF, 0.0, math.inf),
+        ]
+        for args in cases:
+            with self.assertRaises(ValueError):
+                spur.near_tones_dbc(*args)
+        with self.assertRaises(ValueError):
+            spur.near_tones_dbc(edges, F_REF, *self.window, span=30e6)
+        with self.assertRaises(ValueError):
+            spur.near_tones_dbc(edges, F_REF, *self.window, harmonics=13)
+
+    def test_a_tone_that_is_not_finite_fails(self):
+        edges = toned_edges(260, [(1e-12, 50.2e6)])
+        with mock.patch.object(spur, "near_tones_dbc", return_value=np.array([-60.0, math.nan, -70.0])):
+            with self.assertRaises(ValueError):
+                spur.near_tone_dbc(edges, F_REF, *self.window)
+
+
 class NotFinite(unittest.TestCase):
     def test_a_line_that_is_not_finite_fails(self):
         edges = modulated_edges(10, tones=[(1e-12, 1)])

@@ -1,6 +1,5 @@
-"""The model runner's own arithmetic: gain ratio, divider phase, step-pair inputs."""
+"""The model runner's own arithmetic: gain ratio, divider phase, tones."""
 
-import math
 import pathlib
 import sys
 import tempfile
@@ -12,10 +11,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model import measure, run  # noqa: E402
 from model.measure import ModelRunError  # noqa: E402
-
-FIT = {"f_at_hz": 1.1985e9, "code_at": 66, "kf_hz": 1.72e6, "band": 24, "fine_preset": 66.872, "ndiv": 24,
-       "gain_reset": 36107, "tdc_step_s": 30.4e-12, "tdc_offset_lsb": 0.06, "refbuf_delay_s": 0.25e-9,
-       "step_s": 100e-12, "cycles": 10}
 
 
 def cycle_line(index, pad_ns, stop_ns, error_ps, lock=1):
@@ -69,29 +64,6 @@ class DividerPhase(Folder):
         log = self.write("\n".join(lines) + "\n")
         with self.assertRaises(ModelRunError):
             run.divider_phase(log, np.arange(2), np.zeros(2))
-
-
-class StepPairInputs(unittest.TestCase):
-    def test_incomplete_or_garbled_fit_fails_before_any_run(self):
-        for change in ({"ndiv": 20}, {"kf_hz": math.nan}, {"cycles": 0}, {"band": "24"}):
-            with self.subTest(change):
-                with self.assertRaises(ValueError):
-                    run.step_pair(dict(FIT, **change), "/nonexistent/folder")
-        fit = dict(FIT)
-        del fit["refbuf_delay_s"]
-        with self.assertRaisesRegex(ValueError, "refbuf_delay_s"):
-            run.step_pair(fit, "/nonexistent/folder")
-
-    def test_fine_register(self):
-        self.assertEqual(run.fine_register(66.872), 17119)
-        self.assertEqual(run.fine_register(64.0), 0x4000)
-        with self.assertRaises(ValueError):
-            run.fine_register(128.5)
-
-    def test_linear_dco_parameters(self):
-        params = run.step_params(FIT)
-        self.assertEqual(params["linear"]["kf_hz"], 1.72e6)
-        self.assertEqual(params["tdc"]["step_s"], [30.4e-12, 30.4e-12])
 
 
 class Tones(unittest.TestCase):

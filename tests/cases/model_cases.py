@@ -50,8 +50,8 @@ DIVIDER = {
 }
 
 # dither units d0, d1 and d2 in fine steps (schematic), against the f0 step in the
-# band nearest 1.2 GHz at the corner's own temperature
-DITHER = {"tt": [0.271, 0.271, 0.479], "ss": [0.249, 0.249, 0.458], "ff": [0.295, 0.295, 0.499]}
+# band nearest 1.2 GHz at the corner's own temperature; d2 is two of d0
+DITHER = {"tt": [0.271, 0.271, 0.542], "ss": [0.249, 0.249, 0.498], "ff": [0.295, 0.295, 0.590]}
 
 # design targets of the architecture until the noise budget measures them:
 # L(1 MHz) = -95 dBc/Hz of white FM at 1.2 GHz, a 1/f^3 corner at 300 kHz,

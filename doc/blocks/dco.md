@@ -47,13 +47,60 @@ cycles.
 ## Fine bank
 
 `dco_tri` has one unit cell repeated as single devices with mult 1, 2, ... 64
-for f0..f6, and mult 1 for each of the dither units d0..d2. A unit is a
-0.42/0.3 um input pair on the ring with the enable devices at the rails (PMOS
-0.42/1.0, NMOS 0.42/1.5). The long enable devices set the unit's strength, and
-their position keeps their gates away from the ring swing. Each bit's enable
-inverter is sized at weight / 4. The NMOS enables of f4, f5 and f6 are large
-gates, so those bits drive them from a second local inverter, and the logic's
-buffer only sees small inputs, and all bits switch at nearly the same time.
+for f0..f6. A unit is a 0.42/0.3 um input pair on the ring with the enable
+devices at the rails (PMOS 0.42/1.0, NMOS 0.42/1.5). The long enable devices
+set the unit's strength, and their position keeps their gates away from the
+ring swing. Each bit's enable inverter is sized at weight / 4. The NMOS enables
+of f4, f5 and f6 are large gates, so those bits drive them from a second local
+inverter, and the logic's buffer only sees small inputs, and all bits switch at
+nearly the same time.
+
+## Dither units
+
+The fine word's fraction reaches the ring through three small units, d0 and d1
+of about a quarter LSB and d2 of about a half, driven by a first-order
+sigma-delta on fclk in quarter-LSB steps (the logic's block note gives the
+level table). Within each pair of levels a single quarter unit toggles.
+
+The units exist to keep the modulator's idle tone off the reference. fclk is
+f_dco / 8, so at N = 24 it is three times f_ref, and a fraction near 1/3 or
+2/3 puts the modulator's fundamental within a few hundred kHz of 50 MHz; at
+N = 16 a fraction of 1/2 puts it exactly there. The tone scales with the unit
+that toggles. The worst line within 1 MHz of f_ref, 2 f_ref and 3 f_ref over
+every fraction and N = 16..24, from each scheme's sequence alone with the fine
+step of ff, -40 C (1.97 MHz), is (`tools/dither_tones.py`, analysis):
+
+| scheme | worst tone (dBc) | jitter term |
+|---|---|---|
+| first order, 1 LSB units (before) | -38.0 | 1.47 ps at tt (model bench's budget) |
+| second order (MASH 1-1), 1 LSB units | -35.1 | larger than first order above 1 MHz |
+| first order, 1/2 LSB units | -44.1 | half |
+| first order, 1/4 LSB units | -50.1 | a quarter, about 0.4 ps at tt |
+| first order, 1 LSB units, randomised quantiser | noise, no line above -54 | about 1.3 times, 1.9 ps |
+
+The second-order loop keeps a strong line because its output still repeats at
+a third of fclk near 1/3. Half units miss the -45 dBc target at ff. A
+randomised quantiser removes the lines, but its noise sits in the loop's
+bandwidth and costs about a third more jitter. Quarter units meet the target
+with about 5 dB to spare and cut the dither's jitter term by four, and they
+keep the DCO's ports, so we chose them. The model's spur sweep, which closes
+the loop around the measured units, gives the figures in the Measured section.
+
+A whole tristate unit cannot be shrunk by its enable devices. With the enables
+at 2 and 4 times their length, a unit still moved the ring by 0.89 and
+0.97 LSB (tt, 27 C, band 26, DCO alone; exploratory runs, not kept), because
+the long channel holds charge on the inner node that the input device hands to
+the output at each edge. The pull-up half alone, with its input device at
+0.42/0.45, scales well: it gave 0.27, 0.25 and 0.30 LSB at tt, ss (125 C) and
+ff (-40 C) in the same runs. So d0 and d1 are that half unit, and d2 is two of
+them in parallel (mult 2), which keeps d2 equal to d0 + d1 over PVT. Where d2
+and d0 + d1 differ, the dither's mean steps as the fraction crosses 1/2, and
+the loop cannot rest on one side of the step.
+
+The four quarters add up to more than one fine step (about 1.18 mean LSB at
+band 16, tt), so the top of the last pair overlaps the next whole code rather
+than leaving a gap. The model takes the three sizes that the model bench's
+DCO sweep measures at each corner; they are not assumed.
 
 ## Tap and output buffers
 
@@ -75,7 +122,7 @@ p2 are the same size, so the three ring nodes see the same tap load.
 | bt0..bt6 | in | thermometer units of the coarse bank, 1 = connected (slower) |
 | bm0, bm1 | in | binary coarse parts of 8 and 16 units |
 | f0..f6 | in | fine bank, binary, f0 the LSB, 1 = enabled (faster) |
-| d0..d2 | in | dither units, one fine LSB each |
+| d0, d1, d2 | in | dither units of about 1/4, 1/4 and 1/2 fine LSB, 1 = on (faster) |
 | p0 | out | ring node C, into `tapbuf` |
 | p1 | out | ring node B, into `outbuf` |
 | p2 | out | ring node A, carries the dummy inside the DCO |
@@ -94,12 +141,14 @@ with en = 1.
 | `dco_tri` unit | input PMOS and NMOS 0.42/0.3 | smallest gate load on p0 |
 | | enable PMOS 0.42/1.0, NMOS 0.42/1.5 | sets the fine step, Kf in the table below |
 | | enable inverters NMOS 0.42, PMOS 0.84 /0.15, mult weight / 4 | edges keep up with the bit's load |
+| dither unit d0, d1 | enable PMOS 0.42/1.0, input PMOS 0.42/0.45, no pull-down | a quarter LSB that scales over PVT |
+| dither unit d2 | the same at mult 2 | equal to d0 + d1 |
 | dummy on p2 | PMOS 6/0.15, NMOS 3/0.15 | same as the first stage of each buffer |
 | `tapbuf` | 3/6, 5/10, pass gate 2 and 4 | aimed at skew under 30 ps over PVT |
 | `outbuf` | 3/6, 10/20, 24/48 | aimed at edges under 80 ps into 200 fF |
 
-Transistors: `dco_inv` 4 (five cells, 20), `dco_tri` 66, `dco_cap` 18 (three
-banks, 54), dummy 2, so the DCO has 142. `tapbuf` and `outbuf` have 6 each.
+Transistors: `dco_inv` 4 (five cells, 20), `dco_tri` 60, `dco_cap` 18 (three
+banks, 54), dummy 2, so the DCO has 136. `tapbuf` and `outbuf` have 6 each.
 
 ## Measured
 

@@ -18,7 +18,7 @@ top; `pll_cosim` wraps it for ngspice and is kept out of synthesis.
 | `pll_regs` | register file and error code |
 | `tdc_decode` | q and late to the signed code |
 | `pll_filter` | PI filter, integrator, gear, jumps, hold and freeze |
-| `pll_dither` | band and fine words into fclk, one-fclk pulses, sigma-delta and unit rotation |
+| `pll_dither` | band and fine words into fclk, one-fclk pulses, quarter-LSB sigma-delta on the dither units |
 | `pll_fcount` | fclk counter, Gray-coded into the reference domain |
 | `pll_divcheck` | load-select check: fclk periods in 16 periods of div_clk |
 | `pll_cal` | band search, load select and fine FLL |
@@ -149,10 +149,23 @@ and exact in length, because a pulse written into one slot and taken back in
 the next lasts one reference cycle only to within one fclk period (failure
 note on hop pulse lengths).
 
-The sigma-delta adds the 8-bit fraction into an 8-bit accumulator on every
-fclk edge, and each carry turns on the next of the three dither units for one
-fclk period (unit 0, 1, 2, 0 and so on). At most one unit is on, and the mean
-over 256 fclk periods equals the fraction.
+The sigma-delta works in quarter LSBs on the DCO's three dither units, d0 and
+d1 of a quarter LSB and d2 of a half. The fraction's top two bits pick a pair
+of adjacent levels, and a 6-bit accumulator on its other six bits adds on every
+fclk edge; a carry selects the upper level of the pair for that fclk period.
+
+| fraction bits 7:6 | lower level | upper level | unit that toggles |
+|---|---|---|---|
+| 00 | none (0) | d0 (1/4) | d0 |
+| 01 | d0 (1/4) | d0 d1 (2/4) | d1 |
+| 10 | d2 (2/4) | d2 d0 (3/4) | d0 |
+| 11 | d2 d0 (3/4) | d2 d0 d1 (4/4) | d1 |
+
+Within a pair a single quarter unit toggles, so the idle tone that the
+modulator puts on the output is that of a quarter LSB, 12 dB below a whole
+one. Level 2 is d0 and d1 below it and d2 above it; d2 is built as two d0
+units, so the two agree closely. The mean over 64 fclk periods equals the
+fraction. The choice is explained in the DCO's block note.
 
 ## Frequency counts
 
