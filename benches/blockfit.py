@@ -260,18 +260,18 @@ def run_parallel(jobs):
         return [future.result() for future in futures]
 
 
-def measure_dco(corner):
+def measure_dco(corner, temps=TEMPS):
     steps = dco_schedule()
     # the slowest band at the slowest corner runs at about 0.38 GHz; the run stops when the sweep ends
     span = sum(step[3] for step in steps) * 3.5e-9
     jobs = []
-    for temp in TEMPS:
+    for temp in temps:
         table = f"dco_states_{temp}.txt"
         (corner.folder / table).write_text(state_table(steps))
         jobs.append((dco_deck(corner, temp, table, span, f"dco_sweep_{temp}.txt"), corner.folder, f"dco_sweep_{temp}"))
     run_parallel(jobs)
     found = {"f_fine0_hz": [], "f_fine127_hz": [], "fine_codes": list(CURVE_CODES), "fine_curve": [], "dither_lsb": []}
-    for temp in TEMPS:
+    for temp in temps:
         path = corner.folder / f"dco_sweep_{temp}.txt"
         t, columns = read_wrdata(path)
         if len(columns) != 2:
@@ -590,15 +590,15 @@ def least_pulse(width, bits, reference):
     return float(width[np.argmin(right) - 1])
 
 
-def measure_tdc(corner):
-    run_parallel([(tdc_probe_deck(corner, temp), corner.folder, f"tdc_probe_{temp}") for temp in TEMPS])
-    probes = [probe_figures(corner.folder / f"tdc_probe_{temp}.txt", corner.vdd) for temp in TEMPS]
+def measure_tdc(corner, temps=TEMPS):
+    run_parallel([(tdc_probe_deck(corner, temp), corner.folder, f"tdc_probe_{temp}") for temp in temps])
+    probes = [probe_figures(corner.folder / f"tdc_probe_{temp}.txt", corner.vdd) for temp in temps]
     plans = [sweep_plan(step) for step, _, _ in probes]
     run_parallel([(tdc_sweep_deck(corner, temp, plan, latency, delay), corner.folder, f"tdc_sweep_{temp}")
-                  for temp, plan, (_, latency, delay) in zip(TEMPS, plans, probes)])
+                  for temp, plan, (_, latency, delay) in zip(temps, plans, probes)])
     found = {"step_s": [], "offset_lsb": [], "pulse_s": []}
     delays = []
-    for temp, plan, (step, _, delay) in zip(TEMPS, plans, probes):
+    for temp, plan, (step, _, delay) in zip(temps, plans, probes):
         phase, high, bits, late = sweep_readings(corner.folder / f"tdc_sweep_{temp}.txt", corner.vdd, len(plan))
         count = len(plan) - len(PULSE_STEPS) - 1
         found["step_s"].append(step)

@@ -45,8 +45,8 @@ SETTLE_STEP_AT = 0.2e-6
 SETTLE_STEP = 200e-12
 
 # The settling run ends this long after the lock flag rises, or at SETTLE_STOP without it. The lock
-# flag needs 64 cycles within +-1 code first, and the run then shows it held for 30 more.
-SETTLE_HOLD = 30 * 20e-9
+# flag needs 64 cycles within +-1 code first, and the run then shows it held for 20 more.
+SETTLE_HOLD = 20 * 20e-9
 
 # transistor pair: ten reference cycles each, (a) with the divider 100 ps late
 CYCLES = 10
@@ -67,11 +67,13 @@ LATCH_STEP = 29e-12
 # band sweep: each band is held this long
 SWEEP_HOLD = 6e-9
 
-# fit run: the lower code until FIT_SWITCH, measured from FIT_SETTLE after the start, and the
-# upper code from CODE_SETTLE after its switch; later runs start from a snapshot of the upper code
-# taken SNAPSHOT_LEAD before a divider edge
+# fit run: the lower code until FIT_SWITCH, measured from FIT_SETTLE after the start, then the
+# lower code with the dither units on until FIT_DITHER_END, and the upper code, each measured
+# from CODE_SETTLE after its switch; later runs start from a snapshot of the upper code taken
+# SNAPSHOT_LEAD before a divider edge. The dither step reads over about 24 periods, within 2 %.
 FIT_SWITCH = 65e-9
-FIT_SPAN = 106e-9
+FIT_DITHER_END = 90e-9
+FIT_SPAN = 131e-9
 FIT_SETTLE = 40e-9
 CODE_SETTLE = 5e-9
 SNAPSHOT_LEAD = 16e-9
@@ -151,8 +153,8 @@ class Logic:
         return deck
 
 
-def control_levels(band, fine, load, p, s):
-    """Pin levels (0/1) of the analog top's logic inputs, as the logic drives them."""
+def control_levels(band, fine, load, p, s, dither=0):
+    """Pin levels (0/1) of the analog top's logic inputs, as the logic drives them; dither is a mask of d0..d2."""
     units = 31 - band
     levels = {"l_en": 1, "l_load": load, "l_rst": 0}
     for k in range(7):
@@ -160,7 +162,7 @@ def control_levels(band, fine, load, p, s):
         levels[f"l_f{k}"] = (fine >> k) & 1
     levels["l_bm0"], levels["l_bm1"] = (units >> 3) & 1, (units >> 4) & 1
     for k in range(3):
-        levels[f"l_d{k}"] = 0
+        levels[f"l_d{k}"] = (dither >> k) & 1
         levels[f"l_p{k}"] = (p >> k) & 1
     for k in range(2):
         levels[f"l_s{k}"] = (s >> k) & 1
@@ -235,14 +237,14 @@ def state_lines(state, prefix="", top=()):
 def oscillator_deck(corner, segments, span, start, ratio, tmax, raw):
     """The DCO with its tap, output buffer and dividers, codes held by sources.
 
-    segments holds (start time, band, fine code, load); the code bits step
+    segments holds (start time, band, fine code, load[, dither mask]); the code bits step
     between them, so that one start-up serves several codes. The ring has a
     supply of its own, as on the chip. start is a snapshot of every node of an
     earlier run, which the operating point holds, or empty for a uic start with
     the ring kicked.
     """
     p, s = ratio
-    levels = [control_levels(band, fine, load, p, s) for _, band, fine, load in segments]
+    levels = [control_levels(band, fine, load, p, s, *dither) for _, band, fine, load, *dither in segments]
     lines = [f"* DCO and dividers, {len(segments)} codes", *includes(corner),
              f".param vdd={corner.vdd}", "vdd VDD 0 {vdd}", "vddo VDDO 0 {vdd}", "vss VSS 0 0", "cload CLK_OUT VSS 200f",
              "xbias VDD VSS nbias pbias bias_bm",
@@ -311,7 +313,7 @@ def segment_frequencies(rise, segments, span, skip=0.0):
     """
     ends = [begin for begin, *_ in segments[1:]] + [span]
     found = []
-    for (begin, band, fine, _), end in zip(segments, ends):
+    for (begin, band, fine, *_), end in zip(segments, ends):
         window = rise[(rise > begin + skip) & (rise < end)]
         if window.size >= 4:
             window = window[1:]
@@ -393,14 +395,16 @@ def select_load(corner, state, sweep, pool, first):
 
 
 class Fit:
-    """f = f_at + kf (code - code_at) at one band, and the fine preset that puts f on the target."""
+    """f = f_at + kf (code - code_at) at one band, the fine preset that puts f on the target, and what the
+    three dither units add together (Hz)."""
 
-    def __init__(self, band, preset, f_at, code_at, kf):
+    def __init__(self, band, preset, f_at, code_at, kf, dither):
         self.band, self.preset, self.f_at, self.code_at, self.kf = band, preset, f_at, code_at, kf
+        self.dither = dither
 
     def shifted(self, offset):
         f_at = self.f_at + offset
-        return Fit(self.band, self.code_at + (F_TARGET - f_at) / self.kf, f_at, self.code_at, self.kf)
+        return Fit(self.band, self.code_at + (F_TARGET - f_at) / self.kf, f_at, self.code_at, self.kf, self.dither)
 
 
 def fit_oscillator(corner, start, band, f_mid, load):
@@ -408,7 +412,9 @@ def fit_oscillator(corner, start, band, f_mid, load):
 
     The two whole codes that bracket the target are measured in one run,
     because the binary fine bank's step varies from code to code and the preset
-    must sit within a small part of a step. The ring is given 40 ns to settle
+    must sit within a small part of a step, and between them the lower code
+    with all three dither units on, which places the dither's levels in Hz at
+    the lock point. The ring is given 40 ns to settle
     from the band it starts at. The line through the two sets the behavioural
     oscillator of the settling run and the fine preset of every run. The run is
     repeated from its own end until the pair brackets the target and the bias
@@ -418,10 +424,12 @@ def fit_oscillator(corner, start, band, f_mid, load):
     """
     code = int(np.clip(np.floor(FINE_MID + (F_TARGET - f_mid) / KF_GUESS), 0, 126))
     for _ in range(FIT_TRIES):
-        segments = [(0.0, band, code, load), (FIT_SWITCH, band, code + 1, load)]
+        segments = [(0.0, band, code, load), (FIT_SWITCH, band, code, load, 0b111),
+                    (FIT_DITHER_END, band, code + 1, load)]
         run = run_oscillator(corner, segments, FIT_SPAN, start, f"fine{code}")
         f_low = segment_frequencies(run["clock"], segments[:1], FIT_SWITCH, FIT_SETTLE)[0]
-        f_high = segment_frequencies(run["clock"], segments[1:], FIT_SPAN, CODE_SETTLE)[0]
+        f_dither = segment_frequencies(run["clock"], segments[1:2], FIT_DITHER_END, CODE_SETTLE)[0]
+        f_high = segment_frequencies(run["clock"], segments[2:], FIT_SPAN, CODE_SETTLE)[0]
         kf = f_high - f_low
         if kf <= 0:
             raise RuntimeError(f"the fine bank does not raise the frequency at band {band}, fine {code}")
@@ -429,7 +437,7 @@ def fit_oscillator(corner, start, band, f_mid, load):
 
         # The snapshot's divider edge, and the bias over the 20 ns before it. nbias carries a ripple of
         # about 45 mV at the ring's rate at ss, so it is compared in means over whole ring periods.
-        late = run["divider"][run["divider"] > FIT_SWITCH + CODE_SETTLE + SNAPSHOT_LEAD]
+        late = run["divider"][run["divider"] > FIT_DITHER_END + CODE_SETTLE + SNAPSHOT_LEAD]
         if late.size == 0:
             raise RuntimeError("no divider edge in the fit run's last segment")
         state, taken = snapshot(run, late[0] - SNAPSHOT_LEAD)
@@ -445,10 +453,13 @@ def fit_oscillator(corner, start, band, f_mid, load):
     else:
         raise RuntimeError(f"no pair of fine codes brackets the target at band {band} with the bias settled")
     preset = code + step
-    print(f"# fit: band {band}, fine {code}: {f_low / 1e9:.5f} GHz, Kf {kf / 1e6:.3f} MHz; fine preset {preset:.3f}")
+    print(f"# fit: band {band}, fine {code}: {f_low / 1e9:.5f} GHz, Kf {kf / 1e6:.3f} MHz, dither units together "
+          f"{(f_dither - f_low) / 1e6:.3f} MHz; fine preset {preset:.3f}")
     if not 16 <= preset <= 111:
         raise RuntimeError(f"fine preset {preset:.1f} falls outside the middle of the fine range at band {band}")
-    return Fit(band, preset, f_low, code, kf), run["currents"], state, late[0] - taken
+    if f_dither <= f_low:
+        raise RuntimeError(f"the dither units do not raise the frequency at band {band}, fine {code}")
+    return Fit(band, preset, f_low, code, kf, f_dither - f_low), run["currents"], state, late[0] - taken
 
 
 def tdc_line_deck(corner, name, divider_at, stop):
@@ -770,29 +781,35 @@ def model_parameters(corner, tdc=True):
     """The model's DCO and TDC at the corner, from the model bench's own block measurements.
 
     The DCO sweep and the TDC probe and sweep are the functions that the model
-    bench calls, at both temperature ends; the model takes them at the corner's
-    temperature. The dividers' windows are not measured here and are left open.
+    bench calls. The model takes them at the corner's temperature, linear
+    between the two ends; where that temperature is an end (ss at 125 C, ff at
+    -40 C) the model reads that end alone, so only that end is measured and it
+    is repeated at the other. The dividers' windows are not measured here and
+    are left open.
     """
+    temps = (int(corner.temp),) if corner.temp in blockfit.TEMPS else blockfit.TEMPS
+
+    def both_ends(found):
+        if len(temps) == 2:
+            return found
+        return {name: value if name == "fine_codes" else [value[0]] * 2 for name, value in found.items()}
+
     params = {"corner": corner.name, "vdd": corner.vdd, "temps": list(blockfit.TEMPS),
-              "dco": blockfit.measure_dco(corner), "caldiv": dict(OPEN_WINDOW),
+              "dco": both_ends(blockfit.measure_dco(corner, temps)), "caldiv": dict(OPEN_WINDOW),
               "divider": {load: dict(OPEN_WINDOW) for load in ("hi", "lo")}}
     if tdc:
-        params["tdc"], params["refbuf_delay_s"] = blockfit.measure_tdc(corner)
+        found, delays = blockfit.measure_tdc(corner, temps)
+        params["tdc"] = both_ends(found)
+        params["refbuf_delay_s"] = both_ends({"delay": delays})["delay"]
     (corner.folder / "loop_model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     return params
 
 
-def dither_hz(params, band):
-    """What each dither unit d0..d2 adds to the DCO in one band at the corner's temperature.
-
-    The model bench measures the units in mean fine steps of its sweep's band;
-    a unit adds as much of the mean step in any band, while a whole code's
-    step near the lock point can be 15 % larger than the mean.
-    """
-    temp = model_run.corner_temp(params)
-    step = (model_spur.at_temp(params, "dco.f_fine127_hz", temp)[band]
-            - model_spur.at_temp(params, "dco.f_fine0_hz", temp)[band]) / blockfit.FINE_TOP
-    return [float(unit * step) for unit in model_spur.at_temp(params, "dco.dither_lsb", temp)]
+def dither_hz(params, together):
+    """What each dither unit d0..d2 adds to the DCO: the three together, as the fit measured them at the lock
+    point, shared in the proportions that the model bench measures at the corner's temperature."""
+    units = model_spur.at_temp(params, "dco.dither_lsb", model_run.corner_temp(params))
+    return [float(together * unit / units.sum()) for unit in units]
 
 
 def spur_sweep(params, folder):
@@ -854,7 +871,7 @@ def run_loop(corner, settle=True):
         print(f"# reference buffer delay {delay * 1e12:.1f} ps; TDC step {step * 1e12:.2f} ps with the divider edge "
               f"{line_phase * 1e12:+.1f} ps from the reference; GAIN 0x{gain:04X} (Kp {kp:.4f}, Ki {ki:.6f} LSB)")
         params, minutes["model_measure"] = models.result()
-        units = dither_hz(params, band)
+        units = dither_hz(params, fit.dither)
         print("# dither units (MHz): " + " ".join(f"{unit / 1e6:.3f}" for unit in units))
 
         # The settling run needs only the fit and the TDC, and its behavioural divider has no load,
@@ -870,6 +887,7 @@ def run_loop(corner, settle=True):
         if load != 0:
             fit, currents, fit_state, lead = chain("fit", fit_oscillator, corner, fit_state, band, sweep[band], load)
             gain, kp, ki = logic.gain_word(fit.kf, step)
+            units = dither_hz(params, fit.dither)
             edge, shifted, start = whole_deck(fit, load, gain, fit_state, currents, lead, units)
 
         # Run (b) sits at the fraction where the model's tone at N = 24 is worst. The reference moves by

@@ -63,4 +63,9 @@ re3 err3 0 1meg
 * because xtrtol=7 moved the phase error before the step by 5 to 8 ps at every corner.
 .option bypass=1
 
+* A relative tolerance of 2e-3, as the whole deck has, took the run at tt from 3.6 to 2.6 CPU
+* minutes. The lock flag rose at 1.861 us in both, the error came within 30 ps 0.441 us after the
+* step in both, and the mean error of the last 20 cycles moved from 10.6 to 9.2 ps.
+.option reltol=2e-3
+
 .include settle_setup.spice

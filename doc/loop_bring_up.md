@@ -16,23 +16,27 @@ N = 24 and the 1.2 GHz target.
 | step | deck | gives |
 |---|---|---|
 | band sweep | DCO with tap buffer, output buffer (200 fF), /8 and divider; 32 bands at fine 64, 6 ns each, from a `uic` start | every band's frequency, and the state the fit starts from |
-| TDC line | reference buffer driving the TDC, one divider edge | the reference buffer's delay, and D between taps 1 and 13 |
+| TDC line | reference buffer driving the TDC, one divider edge; a first run times the buffers, the second sends the divider edge 0.5 ns ahead of the reference | the reference buffer's delay, and D between taps 1 and 13 with the flops armed |
+| model parameters | blockfit's DCO sweep and TDC probe and sweep, both temperature ends, as the model bench runs them | the model's DCO (with the three dither units) and TDC at the corner |
+| model spur sweep | `model/spur.py`: the model in lock, noise off, at every fine fraction at N = 16, 20, 23 and 24 | the worst reference tone, its fraction and N |
 | fit | the sweep's deck at the band nearest 1.2 GHz; the two whole fine codes around the target, 65 and 41 ns | Kf, the fine preset, and a snapshot of every node 16 ns before a divider edge |
 | load select | the sweep's deck from its last instant at N = 23 (P = 5, S = 3), at the bands nearest 0.65, 1.0 and 1.45 GHz | the load the rule picks |
 | held and free runs | whole transistor deck with the logic, reference held low | the supply current the snapshot lacks, the divider's phase, and how far the whole deck runs from the fit |
 | settling run | behavioural DCO and dividers (`osc_model.spice`), reference buffer and TDC on transistors; 200 ps reference step at 0.2 us, 3 us | the lock flag |
-| pair | whole transistor deck, ten reference cycles: (b) in lock, (a) with the divider 100 ps late | counts, the correction, the spur and the power |
-| model pair | `model/run.py` step pair with the same fit, gains and TDC | agree_pct |
+| pair | whole transistor deck, ten reference cycles: (b) in lock at the model's worst fraction for N = 24, (a) with the divider 100 ps late | counts, the correction, the spur and the power |
+| model pair | `model/pair.py` step pair on the model parameters above, the same band and GAIN register, the model's own lock word | agree_pct |
 
-The bench keeps at most three ngspice runs going: its own chain (band sweep,
-fit, held and free runs, pair run (b)) and two more beside it. The TDC line
-runs beside the band sweep. Two of the three load-select probes start from the
-sweep's last instant and run beside the fit, and the third beside the held and
-free runs, which assume R_hi, the load that wins a tie, and are run again if
-load select picks R_lo. The settling run needs only the fit and D (its
-behavioural divider has no load), so it starts as soon as they are known and
-runs beside everything that follows. The bench prints the CPU minutes of each
-step, `wall_minutes` and `run_minutes`, the whole bench's CPU time.
+The bench keeps at most three simulators going at once. Its worker processes
+and its own chain (fit, held and free runs, pair run (b)) take slots from one
+count that they share; the model measurement takes two, since blockfit runs
+its two temperature ends side by side. The band sweep, the TDC line and the
+model measurement start together, and the three load-select probes start from
+the sweep's last instant; the held and free runs assume R_hi, the load that
+wins a tie, and are run again if load select picks R_lo. The settling run and
+the model's spur sweep need only the fit, D and the model parameters, so they
+start as soon as those are known and run beside everything that follows. The
+bench prints the CPU minutes of each step, `wall_minutes` and `run_minutes`,
+the whole bench's CPU time.
 
 ### Load select
 
@@ -46,22 +50,76 @@ when R_hi fails a band. When neither load passes, the bench fails (error 4).
 The bench prints `load_selected`, 0 for R_hi and 1 for R_lo, and every later
 run uses that load.
 
-### Gains
+### Gains and D
 
 The GAIN register is written from the design's base gains at the corner's
 own Kf and D: Kp = a f0 D / (Kf T) with a = 0.085, and Ki = Kp / 40. The
-register holds Kp in 2^-9 LSB and Ki in 2^-15 LSB. At tt, Kf = 1.714 MHz and
-D = 28.23 ps give Kp = 0.0840 LSB (43/512) and Ki = 0.00211 LSB (69/32768), so
-GAIN = 0x452B.
+register holds Kp in 2^-9 LSB and Ki in 2^-15 LSB. At tt, Kf = 1.733 MHz and
+D = 30.11 ps give Kp = 0.0879 LSB (45/512) and Ki = 0.00223 LSB (73/32768), so
+GAIN = 0x492D.
+
+D comes from the TDC line deck: the reference buffer drives the TDC's stop as
+in the loop, and one divider edge runs down the line. A first run times the
+reference buffer and the divider's output stage; the second sends the divider
+edge so that it enters the line 0.5 ns ahead of the reference, and D is the
+mean stage delay between taps 1 and 13. In lock the two edges arrive together
+and the stop fires half a line later, so the taps that decide a code are
+crossed while the flops wait. With the divider edge 2.75 ns after the
+reference, the flops holding, the line read 28.2 ps at tt; with the two edges
+together, taps 9 to 13 cross as the flops fire, and it read 29.3 ps. The bench
+prints D as `tdc_step_ps`, beside the TDC bench's step at the same corner.
+
+### The model beside the transistors
+
+The model runs on parameters that the model bench's own measurement functions
+(blockfit's DCO sweep, TDC probe and sweep) give at the corner; the dividers'
+windows are left open, since neither model run below tests them. At ss and ff
+the corner's temperature is one of the two ends, which the model reads alone
+there, so only that end is measured. Nothing is fitted from the transistor runs.
+
+The spur sweep (`model/spur.py`) locks the model, noise off, at every fine
+fraction at N = 16, 20, 23 and 24, in the band nearest the target, with the
+model's DCO moved by the few hundred kHz that put the word on the target and
+the design's gains. Its output edges over 208 reference cycles give the
+largest line within 1 MHz of f_ref, 2 f_ref and 3 f_ref (`meas.spur.near_tones_dbc`).
+A run is filed under the word that the loop held, which can sit 1/256 off the
+placed one; the fractions that no run held are placed again from either side.
+Where the top of the last level pair overlaps the next whole code, the loop
+holds the next code's low fractions instead, so some fractions stay unheld; the
+bench prints the count. Run (b) is then placed at the fraction that is worst at
+N = 24: the fine word nearest the preset with that fraction, and a reference
+that runs the few ppm off 50 MHz that put the loop there, as a ring that far
+off would. The dither's mean at that word is worked out from the measured
+units; a unit adds its share of the band's mean fine step.
+
+The model pair (`model/pair.py`) runs the step pair on the same parameters at
+the band and GAIN register of the transistor pair (settings, not fits) and its
+own lock word. `agree_pct` compares the correction that each pair reaches by
+edge 10, response at edge 0 less response at edge 10, as a share of the
+transistors'. A model with half or twice the loop gain misses it by 44 to 55 %,
+which `tests/test_meas_correction.py` checks on a sampled loop.
 
 ### Supplies
 
 The ring has a supply pin of its own, VDDO. The analog top (`spice/pll_analog.spice`)
 puts 100 pF of the kit's MIM capacitor on VDDO and 200 pF on VDD, 165 units of
-30 x 30 um. In the whole deck each supply reaches the chip through a bond wire
-and pin of 1 nH and 0.2 ohm, and the settling run has the same on VDD with its
-200 pF. The logic sits on a supply of its own; its d_cosim model draws nothing,
-and the 1.5 mW in `power_mw` is the logic plan's estimate.
+30 x 30 um. In the whole deck each supply and the ground reach the chip through
+a bond wire and pin of 1 nH and 0.2 ohm, and the settling run has the same on
+VDD and the ground. With all three wires the banks and the package would ring
+at 231 and 447 MHz with pole Q of 7.3 and 14, so three quarters of each bank sit
+behind a poly resistor (`res_generic_po`, 3 ohm on VDD and 4 ohm on VDDO, near
+sqrt(L / C)). The poles then have Q 1.7 at 242 MHz and 1.3 at 498 MHz, and at
+most 2.2 with the resistors 25 % low and the banks 10 % high; the figures are
+the state-space poles of the package and banks with ideal parts (the comment in
+the analog top gives them). The IR drop in the ground wire slows the ring by
+about 1.7 MHz at tt, which the free run measures.
+
+The logic sits on a supply of its own, but its current returns through the
+chip's VSS. Its d_cosim model draws nothing, so the run's setup file draws the
+logic plan's 1.5 mW from VSS as triangular pulses of 2 ns at both edges of the
+reference, 8.3 pC each, with no decoupling of the logic's own. This bounds what
+the logic can do to the analog ground until the flow gives the logic's own
+current. Every clock is read against the chip's VSS, which moves on its wire.
 
 Note that the kit's MIM model ignores `mult` in ngspice, so the decoupling
 carries its count in `m` as well.
@@ -103,10 +161,16 @@ The pair's figures moved by no more than a step limit 0.1 % shorter moves them
 alone (correction ratio 1.035 to 0.951, agree_pct 7.8 to 8.9, spur -54.0 to
 -56.5 dBc, power unchanged), because one TDC code read differently in ten
 cycles shifts them that much. The TDC line is measured at 1e-4, and the
-oscillator decks keep 1e-3. The settling run keeps 1e-3 with `bypass=1`: the
-lock flag rose on the same reference cycle at every corner, and a looser
-truncation tolerance there moved the phase error before the step by 5 to 8 ps
-(see the failure note on it).
+oscillator decks keep 1e-3. The settling run has `bypass=1` and a relative
+tolerance of 2e-3 as well: at tt the lock flag rose at 1.861 us with and
+without it and the CPU time fell from 3.6 to 2.6 minutes (the deck's comment
+gives the figures). A looser truncation tolerance there moved the phase error
+before the step by 5 to 8 ps (see the failure note on it). The settling run
+ends 20 cycles after the lock flag rises, or at 3 us without it.
+
+Every run that judges a divider latch keeps its time step under 30 ps: the
+pair and the free run at T/50 (16.7 ps), and the load-select probes at T/50 or
+29 ps, whichever is shorter (the probe at 0.65 GHz would take 31 ps at T/50).
 
 The settling run spends its time on the transistors, not on the oscillator
 model: in 0.6 us at tt it took 10 300 time points, about 220 of them a
@@ -125,20 +189,17 @@ note on them).
 | `count_errors_a`, `count_errors_b` | divider periods of another length than N DCO cycles, and periods missing, from the first reference edge to the end of the run | `meas/periods.py` |
 | `correction_right_sign`, `correction_within` | the DCO frequency of (a) minus (b) between reference edges 2 and 10, from the difference of their phase errors, must be positive and within +-30 % of the change that Kp, Ki and Kf predict from the codes that (a) and (b) read, with the word of edge k acting from k + 1.33 to k + 2.33 | `meas/correction.py` |
 | `locked` | `settle_locked`, no count error in (a) or (b), and the correction passes | `meas/lock.py` |
-| `spur_dbc` | largest sideband at the first three reference harmonics of the output's edges in (b), cycles 2 to 10, with a drift term | `meas/spur.py` |
+| `spur_dbc` | largest sideband at the first three reference harmonics of the output's edges in (b), cycles 2 to 10, with a drift term, with (b) at the model's worst fraction for N = 24 | `meas/spur.py` |
+| `spur_model_worst_dbc` | largest line within 1 MHz of the first three reference harmonics of the model's output over every fraction held at N = 16, 20, 23 and 24, with its fraction and N, and the worst at each N | `model/spur.py`, `meas/spur.py` |
+| `tdc_step_ps` | mean stage delay of taps 1 to 13 with the divider edge 0.5 ns ahead of the reference | `benches/pll_bench.py` |
 | `power_mw` | mean power of VDD and VDDO in (b) over cycles 2 to 10, each positive, plus the logic's 1.5 mW | `meas/power.py` |
-| `agree_pct` | rms difference of the (a) minus (b) phase error between transistors and model, cycles 0 to 9, as a share of 100 ps | `meas/correction.py` |
+| `agree_pct` | the model's correction by edge 10 against the transistors', as a share of the transistors' (`correction_model_ps`, `correction_transistors_ps`) | `meas/correction.py` |
 
 The code of each edge changes across the ten cycles as the error shrinks, so
 the correction is judged against the change the gains predict from the codes
 (a) and (b) read rather than from the first code alone. The bench also prints
 Kp c Kf, with c the first code that (a) reads beyond (b)'s, as
 `kp_c_kf_mhz`, and the correction over it as `correction_over_kp_c_kf`.
-
-The model pair needs the TDC's mid-code offset. The bench takes it from the
-pair itself: each code is round(offset - error / D), so each pair of code and
-phase error bounds the offset, and `tdc_offset_lsb` is the middle of what all
-of them allow.
 
 ## Results
 
