@@ -92,7 +92,7 @@ RELEASE_PULSE = (3e-9, 8e-9)
 # together, taps 9 to 13 cross as the flops fire, and it read 29.3 ps; the TDC bench reads 30.4 ps.
 LINE_REF_AT = 3e-9
 LINE_DIV_EDGE = 60e-12
-LINE_LEAD = 0.5e-9
+LINE_LEAD = 0.8e-9
 
 # the free run measures the DCO over this long from its divider edge
 FREE_WINDOW = 10e-9
@@ -904,13 +904,13 @@ def run_loop(corner, settle=True):
         print(f"# fine word {word:.4f} for the pair (preset {fit.preset:.3f}), reference period {period * 1e9:.6f} ns")
         compile_logic(corner, fit.band, word, load, gain)
 
-        # run (a) and the model's pair in the pool beside the settling run, (b) here
+        # run (a) and the model's pair, at the same fraction, in the pool beside the settling run, (b) here
         decks = {name: transistor_deck(corner, name, edge - delay - late, start, logic, period)
                  for name, late in (("cycles_b", 0.0), ("cycles_a", PHASE_STEP))}
         late_job = pool.submit(slotted, 1, run_spice, decks["cycles_a"], corner.folder, "cycles_a")
         if settle:
             model_job = pool.submit(slotted, 1, model_pair.step_pair, params, fit.band, gain, NDIV, PHASE_STEP, CYCLES,
-                                    corner.folder / "model_pair")
+                                    corner.folder / "model_pair", tones_found["by_ndiv"][NDIV]["fraction"])
         chain("cycles_b", run_spice, decks["cycles_b"], corner.folder, "cycles_b")
         minutes["cycles_a"] = late_job.result()[1]
         if settle:

@@ -27,14 +27,17 @@ def lock_word(params, band, ndiv, temp):
     return code * spur.FRACTIONS + spur.FRACTIONS - 1
 
 
-def step_pair(params, band, gain, ndiv, step_s, cycles, folder):
+def step_pair(params, band, gain, ndiv, step_s, cycles, folder, fraction=None):
     """Phase errors (s) at cycles + 1 reference edges, with the divider step_s late at the first (a) and in lock (b).
 
     The model runs at the corner's temperature on its own parameters, noise
-    off, in manual mode at the band and GAIN register given and its own lock
-    word. The logic waits in LOCK_WAIT with the TDC held at code 0, then the
-    reference is held low; a first run finds the divider's edges, and each
-    run of the pair places the reference against them.
+    off, in manual mode at the band and GAIN register given, at its own lock
+    word, or with a fraction (in 1/256) at the word with that fraction just
+    below the target and the DCO moved by the few hundred kHz that put it on
+    the target, as the spur sweep places it. The logic waits in LOCK_WAIT with
+    the TDC held at code 0, then the reference is held low; a first run finds
+    the divider's edges, and each run of the pair places the reference
+    against them.
     """
     for name, value in (("step_s", step_s), ("cycles", cycles), ("band", band), ("gain", gain), ("ndiv", ndiv)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -47,8 +50,12 @@ def step_pair(params, band, gain, ndiv, step_s, cycles, folder):
     delay = float(spur.at_temp(params, "refbuf_delay_s", temp))
     params_file = run.write_params(params, folder, noise=False)
     binary = run.build(folder)
+    word, offset = lock_word(params, band, ndiv, temp), 0.0
+    if fraction is not None:
+        word = spur.lock_code(params, band, ndiv * spur.F_REF, temp) * spur.FRACTIONS + int(fraction)
+        offset = ndiv * spur.F_REF - spur.word_frequency(params, band, word / spur.FRACTIONS, temp)
     registers = [("params", params_file), ("mode", "step"), ("ndiv", ndiv), ("noise", 0), ("temp", temp),
-                 ("band", band), ("load", 0), ("gain", gain), ("fine", lock_word(params, band, ndiv, temp)),
+                 ("band", band), ("load", 0), ("gain", gain), ("fine", word), ("offset_hz", f"{offset:.6f}"),
                  ("step_cycles", cycles + 1)]
     span_us = (cycles + 40) * T_REF * 1e6
 

@@ -16,7 +16,7 @@ N = 24 and the 1.2 GHz target.
 | step | deck | gives |
 |---|---|---|
 | band sweep | DCO with tap buffer, output buffer (200 fF), /8 and divider; 32 bands at fine 64, 6 ns each, from a `uic` start | every band's frequency, and the state the fit starts from |
-| TDC line | reference buffer driving the TDC, one divider edge; a first run times the buffers, the second sends the divider edge 0.5 ns ahead of the reference | the reference buffer's delay, and D between taps 1 and 13 with the flops armed |
+| TDC line | reference buffer driving the TDC, one divider edge; a first run times the buffers, the second sends the divider edge 0.8 ns ahead of the reference | the reference buffer's delay, and D between taps 1 and 13 with the flops armed |
 | model parameters | blockfit's DCO sweep and TDC probe and sweep, both temperature ends, as the model bench runs them | the model's DCO (with the three dither units) and TDC at the corner |
 | model spur sweep | `model/spur.py`: the model in lock, noise off, at every fine fraction at N = 16, 20, 23 and 24 | the worst reference tone, its fraction and N |
 | fit | the sweep's deck at the band nearest 1.2 GHz; the two whole fine codes around the target, 65 and 41 ns | Kf, the fine preset, and a snapshot of every node 16 ns before a divider edge |
@@ -61,7 +61,7 @@ GAIN = 0x492D.
 D comes from the TDC line deck: the reference buffer drives the TDC's stop as
 in the loop, and one divider edge runs down the line. A first run times the
 reference buffer and the divider's output stage; the second sends the divider
-edge so that it enters the line 0.5 ns ahead of the reference, and D is the
+edge so that it enters the line 0.8 ns ahead of the reference, and D is the
 mean stage delay between taps 1 and 13. In lock the two edges arrive together
 and the stop fires half a line later, so the taps that decide a code are
 crossed while the flops wait. With the divider edge 2.75 ns after the
@@ -191,7 +191,7 @@ note on them).
 | `locked` | `settle_locked`, no count error in (a) or (b), and the correction passes | `meas/lock.py` |
 | `spur_dbc` | largest sideband at the first three reference harmonics of the output's edges in (b), cycles 2 to 10, with a drift term, with (b) at the model's worst fraction for N = 24 | `meas/spur.py` |
 | `spur_model_worst_dbc` | largest line within 1 MHz of the first three reference harmonics of the model's output over every fraction held at N = 16, 20, 23 and 24, with its fraction and N, and the worst at each N | `model/spur.py`, `meas/spur.py` |
-| `tdc_step_ps` | mean stage delay of taps 1 to 13 with the divider edge 0.5 ns ahead of the reference | `benches/pll_bench.py` |
+| `tdc_step_ps` | mean stage delay of taps 1 to 13 with the divider edge 0.8 ns ahead of the reference | `benches/pll_bench.py` |
 | `power_mw` | mean power of VDD and VDDO in (b) over cycles 2 to 10, each positive, plus the logic's 1.5 mW | `meas/power.py` |
 | `agree_pct` | the model's correction by edge 10 against the transistors', as a share of the transistors' (`correction_model_ps`, `correction_transistors_ps`) | `meas/correction.py` |
 

@@ -9,6 +9,6 @@ together, as in lock, taps 9 to 13 cross while the flops fire and D read
 29.3 ps.
 
 **Fix.** A first run times the reference buffer and the divider's output stage;
-the second sends the divider edge 0.5 ns ahead of the reference at the TDC, so
+the second sends the divider edge 0.8 ns ahead of the reference at the TDC, so
 taps 1 to 13 are crossed with the flops armed, as the taps that decide a code
 near lock are. D read 30.11 ps at tt.
