@@ -49,10 +49,13 @@ CALDIV_INPUT = 3.6e-15
 # The fine curve is read at whole codes on both sides of every carry into the
 # upper three bits, because the bank's frequency is not a sum of bit steps:
 # those carries are where a sum of single-bit steps goes wrong by several LSB.
-# Each dither unit is switched on alone at 64, against all three off.
+# Each dither unit is switched on alone at 64, against all three off, in the curve band and in
+# the fastest band. A unit's share of the mean fine step falls by a third from band 16 to band 31
+# at ss, so the model takes it linear in the band between the two.
 CURVE_CODES = (0, 15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112, 127)
 DITHER_CODE = 64
 DITHER_MASKS = (0b001, 0b010, 0b100)
+DITHER_BANDS = (CURVE_BAND, BANDS - 1)
 
 DCO_PINS = ["en", *(f"bt{k}" for k in range(7)), "bm0", "bm1", *(f"f{k}" for k in range(7)), "d0", "d1", "d2"]
 CODE_PINS = [*(f"bt{k}" for k in range(7)), "bm0", "bm1", *(f"f{k}" for k in range(7)), "d0", "d1", "d2"]
@@ -103,6 +106,10 @@ def dco_schedule():
         if band == CURVE_BAND:
             curve = curve if fines[0] == 0 else curve[::-1]
             steps += [(band, fines[0], 0, BAND_CYCLES, "band"), *curve, (band, fines[1], 0, BAND_CYCLES, "band")]
+        elif band in DITHER_BANDS:
+            steps += [(band, fines[0], 0, BAND_CYCLES, "band"),
+                      *((band, DITHER_CODE, mask, DITHER_CYCLES, "dither") for mask in (0, *DITHER_MASKS)),
+                      (band, fines[1], 0, BAND_CYCLES, "band")]
         else:
             steps += [(band, fine, 0, BAND_CYCLES, "band") for fine in fines]
     steps[0] = (0, 0, 0, STARTUP_CYCLES, "band")
@@ -237,6 +244,21 @@ def fine_curve(steps, frequencies):
     return (curve - curve[0]) / span, units
 
 
+def band_dither(steps, frequencies, band, low, high):
+    """Each dither unit in mean fine steps of one band other than the curve band, from its dither steps."""
+    at = {dither: frequency for (step_band, fine, dither, _, role), frequency in zip(steps, frequencies)
+          if step_band == band and role == "dither"}
+    missing = [mask for mask in (0, *DITHER_MASKS) if mask not in at]
+    if missing:
+        raise ValueError(f"the sweep has no dither step at band {band} for units {missing}")
+    if not all(math.isfinite(value) for value in at.values()):
+        raise ValueError(f"band {band} has a dither frequency that is not finite")
+    units = [(at[mask] - at[0]) / ((high[band] - low[band]) / FINE_TOP) for mask in DITHER_MASKS]
+    if min(units) <= 0:
+        raise ValueError(f"a dither unit does not raise the frequency at band {band}: {np.round(units, 3)} LSB")
+    return units
+
+
 def band_tables(steps, frequencies):
     """f at fine 0 and at fine 127 for every band, from the sweep's band steps."""
     table = {}
@@ -270,7 +292,8 @@ def measure_dco(corner, temps=TEMPS):
         (corner.folder / table).write_text(state_table(steps))
         jobs.append((dco_deck(corner, temp, table, span, f"dco_sweep_{temp}.txt"), corner.folder, f"dco_sweep_{temp}"))
     run_parallel(jobs)
-    found = {"f_fine0_hz": [], "f_fine127_hz": [], "fine_codes": list(CURVE_CODES), "fine_curve": [], "dither_lsb": []}
+    found = {"f_fine0_hz": [], "f_fine127_hz": [], "fine_codes": list(CURVE_CODES), "fine_curve": [], "dither_lsb": [],
+             "dither_bands": list(DITHER_BANDS)}
     for temp in temps:
         path = corner.folder / f"dco_sweep_{temp}.txt"
         t, columns = read_wrdata(path)
@@ -282,6 +305,7 @@ def measure_dco(corner, temps=TEMPS):
         found["f_fine0_hz"].append(low.tolist())
         found["f_fine127_hz"].append(high.tolist())
         found["fine_curve"].append(curve.tolist())
+        dither += band_dither(steps, frequencies, DITHER_BANDS[1], low, high)
         found["dither_lsb"].append([float(unit) for unit in dither])
     return found
 

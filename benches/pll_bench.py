@@ -792,7 +792,7 @@ def model_parameters(corner, tdc=True):
     def both_ends(found):
         if len(temps) == 2:
             return found
-        return {name: value if name == "fine_codes" else [value[0]] * 2 for name, value in found.items()}
+        return {name: value if name in ("fine_codes", "dither_bands") else [value[0]] * 2 for name, value in found.items()}
 
     params = {"corner": corner.name, "vdd": corner.vdd, "temps": list(blockfit.TEMPS),
               "dco": both_ends(blockfit.measure_dco(corner, temps)), "caldiv": dict(OPEN_WINDOW),
@@ -805,11 +805,11 @@ def model_parameters(corner, tdc=True):
     return params
 
 
-def dither_hz(params, together):
+def dither_hz(params, together, band):
     """What each dither unit d0..d2 adds to the DCO: the three together, as the fit measured them at the lock
-    point, shared in the proportions that the model bench measures at the corner's temperature."""
-    units = model_spur.at_temp(params, "dco.dither_lsb", model_run.corner_temp(params))
-    return [float(together * unit / units.sum()) for unit in units]
+    point, shared in the proportions that the model bench measures in the band at the corner's temperature."""
+    units = model_spur.band_units(params, band, model_run.corner_temp(params))
+    return [float(together * unit / sum(units)) for unit in units]
 
 
 def spur_sweep(params, folder):
@@ -871,7 +871,7 @@ def run_loop(corner, settle=True):
         print(f"# reference buffer delay {delay * 1e12:.1f} ps; TDC step {step * 1e12:.2f} ps with the divider edge "
               f"{line_phase * 1e12:+.1f} ps from the reference; GAIN 0x{gain:04X} (Kp {kp:.4f}, Ki {ki:.6f} LSB)")
         params, minutes["model_measure"] = models.result()
-        units = dither_hz(params, fit.dither)
+        units = dither_hz(params, fit.dither, band)
         print("# dither units (MHz): " + " ".join(f"{unit / 1e6:.3f}" for unit in units))
 
         # The settling run needs only the fit and the TDC, and its behavioural divider has no load,
@@ -887,7 +887,7 @@ def run_loop(corner, settle=True):
         if load != 0:
             fit, currents, fit_state, lead = chain("fit", fit_oscillator, corner, fit_state, band, sweep[band], load)
             gain, kp, ki = logic.gain_word(fit.kf, step)
-            units = dither_hz(params, fit.dither)
+            units = dither_hz(params, fit.dither, band)
             edge, shifted, start = whole_deck(fit, load, gain, fit_state, currents, lead, units)
 
         # Run (b) sits at the fraction where the model's tone at N = 24 is worst. The reference moves by

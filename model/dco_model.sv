@@ -1,8 +1,8 @@
 `timescale 1ns/1fs
 // Ring DCO. The frequency comes from the measured band tables at fine 0 and
 // 127, spread over the fine code by the measured fine curve, plus the measured
-// size of each dither unit in mean fine steps, all interpolated in
-// temperature. The phase is kept as an absolute edge time in a real, so the
+// size of each dither unit in mean fine steps (at two bands, linear in the
+// band between them), all interpolated in temperature. The phase is kept as an absolute edge time in a real, so the
 // 1 fs rounding of each delay never accumulates. A code change takes effect at
 // the next half period, well inside the settling of the real bank switches.
 module dco_model (
@@ -20,7 +20,8 @@ module dco_model (
     real f_fine0 [32];
     real f_fine127 [32];
     real fine_share [128];
-    real dither_lsb [3];
+    real dither_lsb [2][3];
+    int  dither_band [2];
     real white_c_s;
     real flicker_hz3;
     int  table_version = -1;
@@ -53,8 +54,11 @@ module dco_model (
         end
         for (int code = 0; code < 128; code++)
             fine_share[code] = interpolate(fine_share_end[0][code], fine_share_end[1][code]);
-        for (int unit = 0; unit < 3; unit++)
-            dither_lsb[unit] = at_temp("dco.dither_lsb", unit, 3);
+        for (int side = 0; side < 2; side++) begin
+            dither_band[side] = int'(value("dco.dither_bands", side));
+            for (int unit = 0; unit < 3; unit++)
+                dither_lsb[side][unit] = at_temp("dco.dither_lsb", 3 * side + unit, 6);
+        end
         if (noise_on) begin
             white_c_s   = at_temp("noise.dco_white_c_s");
             flicker_hz3 = at_temp("noise.dco_flicker_hz3");
@@ -84,20 +88,27 @@ module dco_model (
         end
     endfunction
 
-    // fine steps of the dither units that are on
-    function automatic real dither_value(input logic [2:0] bits);
+    // fine steps of the dither units that are on, in a band: linear between the
+    // two measured bands and held outside them
+    function automatic real dither_value(input int band, input logic [2:0] bits);
         real sum;
+        real share;
+        share = real'(band - dither_band[0]) / real'(dither_band[1] - dither_band[0]);
+        if (share < 0.0)
+            share = 0.0;
+        if (share > 1.0)
+            share = 1.0;
         sum = 0.0;
         for (int unit = 0; unit < 3; unit++)
             if (bits[unit])
-                sum += dither_lsb[unit];
+                sum += dither_lsb[0][unit] + (dither_lsb[1][unit] - dither_lsb[0][unit]) * share;
         return sum;
     endfunction
 
     // Mean of the dither over a fraction of a fine step, as rtl/pll_dither.sv
     // makes it: the fraction's top two bits pick a pair of levels, and the
     // rest is the share of time on the upper one.
-    function automatic real dither_mean(input real fraction);
+    function automatic real dither_mean(input int band, input real fraction);
         int  pair;
         real share;
         logic [2:0] lower;
@@ -112,7 +123,7 @@ module dco_model (
             2:       {lower, upper} = {3'b100, 3'b101};
             default: {lower, upper} = {3'b101, 3'b111};
         endcase
-        return (1.0 - share) * dither_value(lower) + share * dither_value(upper);
+        return (1.0 - share) * dither_value(band, lower) + share * dither_value(band, upper);
     endfunction
 
     // band code from the bank bits: 31 - connected units
@@ -140,7 +151,7 @@ module dco_model (
         if (code > 127)
             code = 127;
         fraction = word - real'(code);
-        return code_frequency(band, code, dither_mean(fraction));
+        return code_frequency(band, code, dither_mean(band, fraction));
     endfunction
 
     function automatic real slope_hz(input real word);
@@ -223,7 +234,7 @@ module dco_model (
             flicker_start();
 
         band = band_code();
-        frequency_hz = code_frequency(band, int'(fine), dither_value(dith)) + dco_offset_hz;
+        frequency_hz = code_frequency(band, int'(fine), dither_value(band, dith)) + dco_offset_hz;
         if (noise_on)
             frequency_hz = frequency_hz * (1.0 + flicker_y);
         if (!(frequency_hz > 1.0e8 && frequency_hz < 1.0e10))

@@ -147,12 +147,13 @@ def spectra(params, loop, end):
     for name, value in (("noise.ref_jitter_s", reference), ("noise.tdc_jitter_s", thermal)):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise ValueError(f"{name} is {value!r}, not a jitter")
-    if len(units) != 3 or not all(isinstance(unit, (int, float)) and math.isfinite(unit) for unit in units):
-        raise ValueError(f"dco.dither_lsb holds {units!r}, not three unit sizes")
+    if len(units) != 6 or not all(isinstance(unit, (int, float)) and math.isfinite(unit) for unit in units):
+        raise ValueError(f"dco.dither_lsb holds {units!r}, not three unit sizes at each of two bands")
     if c <= 0 or k < 0 or min(units) <= 0:
         raise ValueError("the DCO's noise and dither units must be positive")
-    # the sigma-delta toggles one quarter unit, d0 or d1, whichever the fraction's pair picks
-    unit = max(units[:2])
+    # the sigma-delta toggles one quarter unit, d0 or d1, whichever the fraction's pair picks, in
+    # whichever band the loop sits
+    unit = max(units[0], units[1], units[3], units[4])
     high, low = high_pass(loop, f), low_pass(loop, f)
     return f, {
         "dco": dco_spectrum(c, k, f) * high,

@@ -10,7 +10,8 @@ FIELDS = {
     "dco.f_fine127_hz": (2, 32),
     "dco.fine_codes": (None, 16),
     "dco.fine_curve": (2, 16),
-    "dco.dither_lsb": (2, 3),
+    "dco.dither_lsb": (2, 6),
+    "dco.dither_bands": (None, 2),
     "caldiv.fmin_hz": (2, 1),
     "caldiv.fmax_hz": (2, 1),
     "divider.hi.fmin_hz": (2, 1),
@@ -86,6 +87,9 @@ def check(params, noise=True):
         fine127 = values["dco.f_fine127_hz"][32 * end:32 * end + 32]
         if any(b <= a for a, b in zip(fine0, fine127)):
             raise ValueError(f"a band at end {end} is not faster at fine 127 than at fine 0")
+    bands = values["dco.dither_bands"]
+    if not (0 <= bands[0] < bands[1] <= 31 and all(band == round(band) for band in bands)):
+        raise ValueError(f"the dither bands {bands} are not two whole bands in order")
     for block in ("caldiv", "divider.hi", "divider.lo"):
         for end in range(2):
             if values[f"{block}.fmax_hz"][end] <= values[f"{block}.fmin_hz"][end]:

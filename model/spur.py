@@ -51,6 +51,15 @@ def at_temp(params, name, temp):
     return np.asarray(ends[0], float) + (np.asarray(ends[1], float) - np.asarray(ends[0], float)) * share
 
 
+def band_units(params, band, temp):
+    """The three dither units in mean fine steps of a band: linear in the band between the two measured,
+    and held at the nearer one outside them."""
+    low, high = (int(band) for band in model_params.lookup(params, "dco.dither_bands"))
+    units = at_temp(params, "dco.dither_lsb", temp)
+    share = min(max((band - low) / (high - low), 0.0), 1.0)
+    return [float(units[k] + (units[3 + k] - units[k]) * share) for k in range(3)]
+
+
 def dither_mean(units, fraction):
     """Mean of the dither in mean fine steps over a fraction of a step, from the three unit sizes."""
     if not 0 <= fraction < 1:
@@ -70,7 +79,7 @@ def word_frequency(params, band, word, temp):
     code = int(math.floor(word))
     low = at_temp(params, "dco.f_fine0_hz", temp)[band]
     high = at_temp(params, "dco.f_fine127_hz", temp)[band]
-    units = at_temp(params, "dco.dither_lsb", temp)
+    units = band_units(params, band, temp)
     whole = model_params.band_frequency(params, band, code, temp)
     return whole + (high - low) * dither_mean(units, word - code) / 127
 

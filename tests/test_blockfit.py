@@ -96,6 +96,35 @@ class Circuit(unittest.TestCase):
             blockfit.dco_circuit(self.Corner, 27, "x", pins="buffered")
 
 
+class BandDither(unittest.TestCase):
+    def sweep(self, units, band=31):
+        steps = blockfit.dco_schedule()
+        low, high = np.full(32, 1.0e9), np.full(32, 1.0e9 + 127 * 1.5e6)
+        frequencies = [1.1e9 + sum(unit for k, unit in enumerate(units) if dither >> k & 1) * 1.5e6
+                       for _, _, dither, _, _ in steps]
+        return steps, frequencies, low, high
+
+    def test_units_of_the_fast_band_either_order(self):
+        self.assertIn(31, blockfit.DITHER_BANDS)
+        for units in ((0.2, 0.21, 0.4), (0.4, 0.21, 0.2)):
+            steps, frequencies, low, high = self.sweep(units)
+            np.testing.assert_allclose(blockfit.band_dither(steps, frequencies, 31, low, high), units, rtol=1e-9)
+
+    def test_missing_or_falling_unit_fails(self):
+        steps, frequencies, low, high = self.sweep((0.2, 0.2, 0.4))
+        with self.assertRaises(ValueError):
+            blockfit.band_dither(steps, frequencies, 30, low, high)
+        steps, frequencies, low, high = self.sweep((0.2, -0.2, 0.4))
+        with self.assertRaises(ValueError):
+            blockfit.band_dither(steps, frequencies, 31, low, high)
+        steps, frequencies, low, high = self.sweep((0.2, 0.2, 0.4))
+        frequencies[-3] = float("nan")
+        index = next(k for k, step in enumerate(steps) if step[0] == 31 and step[2] == 4)
+        frequencies[index] = float("nan")
+        with self.assertRaises(ValueError):
+            blockfit.band_dither(steps, frequencies, 31, low, high)
+
+
 class StepFrequencies(unittest.TestCase):
     steps = [(0, 0, 0, 6, "band"), (0, 127, 0, 4, "band"), (1, 127, 0, 4, "band"), (16, 64, 0, 8, "curve")]
     frequencies = [0.5e9, 0.62e9, 0.64e9, 0.86e9]

@@ -6,6 +6,8 @@ import pathlib
 import sys
 import unittest
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model import pair, spur  # noqa: E402
@@ -36,6 +38,18 @@ class Dither(unittest.TestCase):
         for fraction in (-0.01, 1.0, math.nan):
             with self.assertRaises(ValueError):
                 spur.dither_mean(self.units, fraction)
+
+
+class BandUnits(unittest.TestCase):
+    def test_linear_between_the_bands_and_held_outside(self):
+        params = tt()
+        params["dco"]["dither_lsb"] = [[0.3, 0.3, 0.6, 0.15, 0.18, 0.3]] * 2
+        self.assertEqual(spur.band_units(params, 16, 27), [0.3, 0.3, 0.6])
+        self.assertEqual(spur.band_units(params, 31, 27), [0.15, 0.18, 0.3])
+        np.testing.assert_allclose(spur.band_units(params, 26, 27), [0.2, 0.22, 0.4], rtol=1e-12)
+        self.assertEqual(spur.band_units(params, 4, 27), [0.3, 0.3, 0.6])
+        params["dco"]["dither_lsb"] = [[0.15, 0.18, 0.3, 0.3, 0.3, 0.6]] * 2
+        np.testing.assert_allclose(spur.band_units(params, 26, 27), [0.25, 0.26, 0.5], rtol=1e-12)
 
 
 class LockPoint(unittest.TestCase):

@@ -18,7 +18,7 @@ def type_one(a):
 
 
 def params(c=1e-17, k=1e3, units=(0.25, 0.25, 0.5), reference=0.5e-12, thermal=0.3e-12):
-    return {"temps": [-40, 125], "dco": {"dither_lsb": [list(units), list(units)]},
+    return {"temps": [-40, 125], "dco": {"dither_lsb": [list(units) * 2, list(units) * 2]},
             "noise": {"dco_white_c_s": [c, 2 * c], "dco_flicker_hz3": [k, k], "ref_jitter_s": reference,
                       "tdc_jitter_s": thermal}}
 
@@ -122,9 +122,13 @@ class Budget(unittest.TestCase):
             with self.subTest(units=units):
                 self.assertAlmostEqual(nb.budget(params(units=units), loop)["dither"] / quarter, 2, places=6)
         self.assertAlmostEqual(nb.budget(params(units=(0.25, 0.25, 0.9)), loop)["dither"], quarter, places=12)
+        # the larger quarter at either band
+        wide = params()
+        wide["dco"]["dither_lsb"] = [[0.25, 0.25, 0.5, 0.25, 0.5, 0.5]] * 2
+        self.assertAlmostEqual(nb.budget(wide, loop)["dither"] / quarter, 2, places=6)
 
     def test_garbled_dither_units_fail(self):
-        for units in ([0.25, 0.5], [0.25, 0.25, math.nan], [0.25, 0.0, 0.5]):
+        for units in ([0.25, 0.5] * 2, [0.25, 0.25, math.nan] * 2, [0.25, 0.0, 0.5] * 2, [0.25, 0.25, 0.5]):
             broken = params()
             broken["dco"]["dither_lsb"] = [units, units]
             with self.subTest(units=units), self.assertRaises(ValueError):

@@ -50,7 +50,8 @@ DIVIDER = {
 }
 
 # dither units d0, d1 and d2 in fine steps (schematic), against the f0 step in the
-# band nearest 1.2 GHz at the corner's own temperature; d2 is two of d0
+# band nearest 1.2 GHz at the corner's own temperature; d2 is two of d0; the same at both of the
+# bands where the model bench measures them
 DITHER = {"tt": [0.271, 0.271, 0.542], "ss": [0.249, 0.249, 0.498], "ff": [0.295, 0.295, 0.590]}
 
 # design targets of the architecture until the noise budget measures them:
@@ -110,7 +111,8 @@ def corner_set(corner):
             "f_fine127_hz": fine127,
             "fine_codes": FINE_CODES,
             "fine_curve": FINE_CURVE,
-            "dither_lsb": [DITHER[corner]] * 2,
+            "dither_lsb": [DITHER[corner] * 2] * 2,
+            "dither_bands": [16, 31],
         },
         "caldiv": {"fmin_hz": [0.2e9, 0.2e9], "fmax_hz": [2.4e9, 2.4e9]},
         "divider": {
