@@ -926,7 +926,10 @@ def run_loop(corner, settle=True):
     first, last = CORRECTION_EDGES
     f_ref = 1 / period
     measured_change = correction.frequency_change(late["errors"], twin["errors"], period, NDIV * f_ref, first, last)
-    expected = correction.expected_change(kp, ki, fit.kf, late["codes"], twin["codes"], first, last, logic.delay)
+    def dco(fine_word):
+        return word_frequency(fit, fine_word, units)
+
+    expected = correction.expected_change(kp, ki, dco, word, late["codes"], twin["codes"], first, last, logic.delay)
     right_sign, within = correction.judge(measured_change, expected)
     # the filter takes its first code once the reset has left the reference domain
     steps = [a - b for a, b in zip(late["codes"], twin["codes"]) if a != b]

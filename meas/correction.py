@@ -45,15 +45,19 @@ def frequency_change(errors_a, errors_b, period, f0, first, last):
     return float(-f0 * (response[last] - response[first]) / ((last - first) * period))
 
 
-def expected_change(kp, ki, kf, codes_a, codes_b, first, last, delay):
+def expected_change(kp, ki, frequency, word, codes_a, codes_b, first, last, delay):
     """Frequency change that the filter's gains predict between reference edges first and last, in Hz.
 
     codes_a and codes_b are the TDC codes of each reference edge from the
-    first. The filter makes u = I - Kp c and then I = I - Ki c, in fine LSBs of
-    Kf each, and the word of edge j acts from edge j + delay to edge
-    j + 1 + delay, delay in reference cycles.
+    first, and both runs start from the same fine word. The filter makes
+    u = I - Kp c, rounded to 1/256 LSB, and then I = I - Ki c, and the word of
+    edge j acts from edge j + delay to edge j + 1 + delay, delay in reference
+    cycles. frequency(u) is the DCO at a fine word, whose fraction the dither
+    makes: within a code its slope is that of the toggled quarter unit, and at
+    a whole code it steps by the code's own step, so the change is worked out
+    on the words and not on a single fine step.
     """
-    for name, value in (("kp", kp), ("ki", ki), ("kf", kf)):
+    for name, value in (("kp", kp), ("ki", ki), ("word", word)):
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be positive, not {value!r}")
     if not (math.isfinite(delay) and delay >= 0):
@@ -65,13 +69,16 @@ def expected_change(kp, ki, kf, codes_a, codes_b, first, last, delay):
     if last - delay > count:
         raise ValueError(f"{count} codes cannot cover the window to edge {last}")
 
-    # word differences, then their overlap with the window
-    step = a[:count] - b[:count]
-    integral = np.concatenate(([0.0], np.cumsum(step)[:-1]))
-    word = -(kp * step + ki * integral)
+    def words(codes):
+        integral = word - ki * np.concatenate(([0.0], np.cumsum(codes[:count])[:-1]))
+        return np.floor((integral - kp * codes[:count]) * 256 + 0.5) / 256
+
+    change = np.array([frequency(one) - frequency(other) for one, other in zip(words(a), words(b))], float)
+    if not np.all(np.isfinite(change)):
+        raise ValueError("the DCO's frequency is not finite at a word of the runs")
     acts_from = np.arange(count) + delay
     overlap = np.clip(np.minimum(acts_from + 1, last) - np.maximum(acts_from, first), 0, None)
-    return float(kf * np.sum(overlap * word) / (last - first))
+    return float(np.sum(overlap * change) / (last - first))
 
 
 def judge(measured, expected, late=True, tolerance=TOLERANCE):

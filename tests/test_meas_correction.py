@@ -9,17 +9,36 @@ F0 = 1.2e9
 T_REF = 20e-9
 
 
-def sampled_loop(e0, kp, ki, kf, delay, cycles, step=30e-12):
-    """Phase errors and TDC codes of a sampled PI loop whose word of edge j acts from j + delay."""
-    errors, codes, words, integral = [e0], [], [], 0.0
+def LINEAR_2MHZ(word):
+    return 2e6 * word
+
+
+def LINEAR_1P7MHZ(word):
+    return 1.7e6 * word
+
+
+def sampled_loop(e0, kp, ki, kf, delay, cycles, step=30e-12, frequency=None, start=64.0):
+    """Phase errors and TDC codes of a sampled PI loop whose word of edge j acts from j + delay.
+
+    The word is rounded to 1/256 LSB as the filter rounds it, and moves the DCO
+    by kf a fine LSB, or by frequency(word) - frequency(start) where given.
+    """
+    frequency = frequency or (lambda word: kf * word)
+    errors, codes, words, integral = [e0], [], [], start
     for k in range(cycles):
         code = -int(round(errors[k] / step))
         codes.append(code)
-        words.append(integral - kp * code)
+        words.append(math.floor((integral - kp * code) * 256 + 0.5) / 256)
         integral -= ki * code
-        offset = sum(kf * word * max(0.0, min(j + delay + 1, k + 1) - max(j + delay, k)) for j, word in enumerate(words))
+        offset = sum((frequency(word) - frequency(start)) * max(0.0, min(j + delay + 1, k + 1) - max(j + delay, k))
+                     for j, word in enumerate(words))
         errors.append(errors[k] - T_REF * offset / F0)
     return np.array(errors[:cycles]), codes
+
+
+def gapped(word):
+    """A DCO whose dither reaches only 0.75 of the step to the next whole code."""
+    return 1.7e6 * (math.floor(word) + 0.75 * (word - math.floor(word)))
 
 
 class FrequencyChange(unittest.TestCase):
@@ -47,14 +66,16 @@ class FrequencyChange(unittest.TestCase):
 
 class ExpectedChange(unittest.TestCase):
     def test_known_answer(self):
-        # code -3 from the first edge: words 3 Kp + 3 Ki j, acting half in the window at each end
-        found = correction.expected_change(0.1, 0.0025, 2e6, [-3] * 4, [0] * 4, 2, 5, 1.5)
-        self.assertAlmostEqual(found, 2e6 * (3 * 0.1 + 4.5 * 0.0025), delta=1e-3)
+        # code -3 from the first edge: words 3 Kp + 3 Ki j, acting half in the window at each end; the
+        # gains are whole 1/256 LSB, so the rounding leaves the words as they are
+        kp, ki = 0.125, 1 / 256
+        found = correction.expected_change(kp, ki, LINEAR_2MHZ, 64.0, [-3] * 4, [0] * 4, 2, 5, 1.5)
+        self.assertAlmostEqual(found, 2e6 * (3 * kp + 4.5 * ki), delta=1e-3)
         # the twin's codes are taken off, and a code of the other sign turns the answer over
-        self.assertAlmostEqual(correction.expected_change(0.1, 0.0025, 2e6, [-2] * 4, [1] * 4, 2, 5, 1.5), found,
-                               delta=1e-3)
-        self.assertAlmostEqual(correction.expected_change(0.1, 0.0025, 2e6, [0] * 4, [-3] * 4, 2, 5, 1.5), -found,
-                               delta=1e-3)
+        self.assertAlmostEqual(correction.expected_change(kp, ki, LINEAR_2MHZ, 64.0, [-2] * 4, [1] * 4, 2, 5, 1.5),
+                               found, delta=1e-3)
+        self.assertAlmostEqual(correction.expected_change(kp, ki, LINEAR_2MHZ, 64.0, [0] * 4, [-3] * 4, 2, 5, 1.5),
+                               -found, delta=1e-3)
 
     def test_matches_a_sampled_loop(self):
         for delay in (1.2, 1.85):
@@ -62,24 +83,36 @@ class ExpectedChange(unittest.TestCase):
             twin, codes_b = sampled_loop(0.0, 0.09, 0.09 / 40, 1.7e6, delay, 11)
             self.assertGreater(len(set(codes_a)), 1)
             measured = correction.frequency_change(late, twin, T_REF, F0, 2, 10)
-            expected = correction.expected_change(0.09, 0.09 / 40, 1.7e6, codes_a, codes_b, 2, 10, delay)
+            expected = correction.expected_change(0.09, 0.09 / 40, LINEAR_1P7MHZ, 64.0, codes_a, codes_b, 2, 10, delay)
             self.assertAlmostEqual(measured / expected, 1.0, places=9)
             self.assertEqual(correction.judge(measured, expected), (True, True))
             # twice the gain the register holds is caught
-            doubled = correction.expected_change(0.18, 0.18 / 40, 1.7e6, codes_a, codes_b, 2, 10, delay)
+            doubled = correction.expected_change(0.18, 0.18 / 40, LINEAR_1P7MHZ, 64.0, codes_a, codes_b, 2, 10, delay)
             self.assertEqual(correction.judge(measured, doubled), (True, False))
+
+    def test_a_gap_at_the_whole_code_is_followed(self):
+        # the words cross 64.0 on their way up from 63.8; a single fine step would predict 25 % wrong
+        late, codes_a = sampled_loop(100e-12, 0.14, 0.14 / 40, 1.7e6, 1.33, 11, frequency=gapped, start=63.8)
+        twin, codes_b = sampled_loop(0.0, 0.14, 0.14 / 40, 1.7e6, 1.33, 11, frequency=gapped, start=63.8)
+        measured = correction.frequency_change(late, twin, T_REF, F0, 2, 10)
+        expected = correction.expected_change(0.14, 0.14 / 40, gapped, 63.8, codes_a, codes_b, 2, 10, 1.33)
+        self.assertAlmostEqual(measured / expected, 1.0, places=9)
+        straight = correction.expected_change(0.14, 0.14 / 40, LINEAR_1P7MHZ, 63.8, codes_a, codes_b, 2, 10, 1.33)
+        self.assertGreater(abs(straight / expected - 1), 0.1)
 
     def test_bad_input_fails(self):
         with self.assertRaises(ValueError):
-            correction.expected_change(0.1, 0.0025, 2e6, [-3] * 3, [0] * 3, 2, 5, 1.5)
+            correction.expected_change(0.1, 0.0025, LINEAR_2MHZ, 64.0, [-3] * 3, [0] * 3, 2, 5, 1.5)
         with self.assertRaises(ValueError):
-            correction.expected_change(0.1, 0.0025, 2e6, [-3.5] * 4, [0] * 4, 2, 5, 1.5)
+            correction.expected_change(0.1, 0.0025, lambda word: math.nan, 64.0, [-3] * 4, [0] * 4, 2, 5, 1.5)
         with self.assertRaises(ValueError):
-            correction.expected_change(-0.1, 0.0025, 2e6, [-3] * 4, [0] * 4, 2, 5, 1.5)
+            correction.expected_change(0.1, 0.0025, LINEAR_2MHZ, 64.0, [-3.5] * 4, [0] * 4, 2, 5, 1.5)
         with self.assertRaises(ValueError):
-            correction.expected_change(0.1, 0.0025, 2e6, [-3] * 4, [0] * 4, 5, 2, 1.5)
+            correction.expected_change(-0.1, 0.0025, LINEAR_2MHZ, 64.0, [-3] * 4, [0] * 4, 2, 5, 1.5)
         with self.assertRaises(ValueError):
-            correction.expected_change(0.1, 0.0025, 2e6, [True] * 4, [0] * 4, 2, 5, 1.5)
+            correction.expected_change(0.1, 0.0025, LINEAR_2MHZ, 64.0, [-3] * 4, [0] * 4, 5, 2, 1.5)
+        with self.assertRaises(ValueError):
+            correction.expected_change(0.1, 0.0025, LINEAR_2MHZ, 64.0, [True] * 4, [0] * 4, 2, 5, 1.5)
 
 
 class Judge(unittest.TestCase):

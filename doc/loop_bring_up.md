@@ -93,8 +93,12 @@ off would. The dither's mean at that word is worked out from the measured
 units; a unit adds its share of the band's mean fine step.
 
 The model pair (`model/pair.py`) runs the step pair on the same parameters at
-the band and GAIN register of the transistor pair (settings, not fits) and its
-own lock word. `agree_pct` compares the correction that each pair reaches by
+the band and GAIN register of the transistor pair (settings, not fits), at the
+fraction where run (b) sits, placed as the spur sweep places its runs. Around
+a word the DCO's slope mixes the toggled quarter unit and the step to the next
+whole code, so two pairs at different fractions see different loop gains; at
+its own lock word the model missed by 24 % at ss (the attempt records in
+`doc/attempts/` give the three steps to the present form). `agree_pct` compares the correction that each pair reaches by
 edge 10, response at edge 0 less response at edge 10, as a share of the
 transistors'. A model with half or twice the loop gain misses it by 44 to 55 %,
 which `tests/test_meas_correction.py` checks on a sampled loop.
@@ -187,7 +191,7 @@ note on them).
 | `load_selected` | as above | `meas/loadselect.py`, `meas/periods.py` |
 | `settle_locked` | lock flag up and held to the end, loss of lock never high, the last ten codes within +-1 | `meas/lock.py` |
 | `count_errors_a`, `count_errors_b` | divider periods of another length than N DCO cycles, and periods missing, from the first reference edge to the end of the run | `meas/periods.py` |
-| `correction_right_sign`, `correction_within` | the DCO frequency of (a) minus (b) between reference edges 2 and 10, from the difference of their phase errors, must be positive and within +-30 % of the change that Kp, Ki and Kf predict from the codes that (a) and (b) read, with the word of edge k acting from k + 1.33 to k + 2.33 | `meas/correction.py` |
+| `correction_right_sign`, `correction_within` | the DCO frequency of (a) minus (b) between reference edges 2 and 10, from the difference of their phase errors, must be positive and within +-30 % of the change that Kp and Ki predict from the codes that (a) and (b) read, on the fit's whole codes and the dither's levels at the words the filter makes (rounded to 1/256), with the word of edge k acting from k + 1.33 to k + 2.33 | `meas/correction.py` |
 | `locked` | `settle_locked`, no count error in (a) or (b), and the correction passes | `meas/lock.py` |
 | `spur_dbc` | largest sideband at the first three reference harmonics of the output's edges in (b), cycles 2 to 10, with a drift term, with (b) at the model's worst fraction for N = 24 | `meas/spur.py` |
 | `spur_model_worst_dbc` | largest line within 1 MHz of the first three reference harmonics of the model's output over every fraction held at N = 16, 20, 23 and 24, with its fraction and N, and the worst at each N | `model/spur.py`, `meas/spur.py` |

@@ -97,10 +97,15 @@ them in parallel (mult 2), which keeps d2 equal to d0 + d1 over PVT. Where d2
 and d0 + d1 differ, the dither's mean steps as the fraction crosses 1/2, and
 the loop cannot rest on one side of the step.
 
-The four quarters add up to more than one fine step (about 1.18 mean LSB at
-band 16, tt), so the top of the last pair overlaps the next whole code rather
-than leaving a gap. The model takes the three sizes that the model bench's
-DCO sweep measures at each corner; they are not assumed.
+The four quarters add up to about one fine step: 1.05 code steps at band 26,
+tt, and 0.75 at band 31, ss (the loop bench's fit, which switches all three
+on at the lock point). Where they fall short of the step to the next whole code,
+the fractions just below it are a gap that the loop crosses, and where they
+pass it the dither's mean steps down there; the binary bank's own steps vary by
+more than this from code to code. A unit's share of the band's mean fine step
+is about a third smaller at band 31 than at band 16, so the model bench's DCO
+sweep measures each unit alone at both bands and the model takes them linear
+in the band between the two; they are not assumed.
 
 ## Tap and output buffers
 
@@ -250,6 +255,11 @@ quoted. The supply sensitivity is measured again at the corner crossings
 (`doc/crossings.md`).
 
 ## Open points
+
+- The dither units add 1.05 code steps at band 26, tt, but 0.75 at band 31, ss
+  (the loop bench's fit). The gap this leaves below each whole code at ss is
+  crossed by the loop; larger quarters would close it at the cost of the tone
+  (a third larger unit is 2.5 dB) and a larger overlap at band 16.
 
 - Fine range against the largest band step is lowest at ss, -40 C (table
   above), where 1.2 GHz falls in the top bands and a unit is 6 % of the node.

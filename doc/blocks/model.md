@@ -31,12 +31,13 @@ both ends of the range, and the model interpolates linearly in between,
 T at every reference edge during a ramp.
 
 **DCO.** The bank bits give `band = 31 - units`. With `s(fine)` the fine
-curve and `u` the number of dither units on,
+curve and `u` the sum of the dither units that are on,
 
-    f = f0[band] + (f127[band] - f0[band]) (s(fine) + d u / 127)
+    f = f0[band] + (f127[band] - f0[band]) (s(fine) + u / 127)
 
-where `f0` and `f127` are the band tables at fine 0 and 127 and `d` is one
-dither unit in mean fine LSBs. The curve is the share of f(127) - f(0) that the
+where `f0` and `f127` are the band tables at fine 0 and 127 and each dither
+unit (d0 and d1 about a quarter, d2 about a half) is its measured size in mean
+fine LSBs, linear in the band between the two bands where it is measured. The curve is the share of f(127) - f(0) that the
 DCO bench reads at codes 0, 15, 16, 31, 32 and so on up to 112 and 127, and the
 model draws straight lines between those codes. Each run of 16 codes that share
 their upper three bits is then a line, and the step across each carry between
@@ -102,7 +103,8 @@ monotonic.
 | `dco.f_fine0_hz`, `dco.f_fine127_hz` | 32 bands at fine 0 and 127 | DCO bench |
 | `dco.fine_codes` | the 16 codes where the fine curve is read | |
 | `dco.fine_curve` | share of f(127) - f(0) at each of those codes, at band 16; rises from 0 to 1 | DCO bench |
-| `dco.dither_lsb` | one dither unit in fine LSBs | DCO bench |
+| `dco.dither_lsb` | d0, d1 and d2 in mean fine LSBs at each of the two dither bands | DCO bench |
+| `dco.dither_bands` | the two bands where the dither units are measured (16 and 31) | |
 | `caldiv.fmin_hz`, `fmax_hz` | range where the /8 counts right | caldiv bench |
 | `divider.hi`, `divider.lo` | input window of the prescaler with R_hi and R_lo | divider bench |
 | `tdc.step_s`, `offset_lsb`, `pulse_s` | D, mid-code offset, least pulse the line resolves | TDC bench |

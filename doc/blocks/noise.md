@@ -20,7 +20,7 @@ time, one thread each.
 |---|---|
 | `dco.f_fine0_hz`, `f_fine127_hz` | every band at fine 0 and 127 in one run, four ring cycles a code |
 | `dco.fine_codes`, `fine_curve` | band 16 at fine 0, 15, 16, 31, 32 and so on up to 112 and 127, as shares of f(127) - f(0) |
-| `dco.dither_lsb` | the three dither units at fine 64, one unit over the band's mean LSB (f127 - f0) / 127 |
+| `dco.dither_lsb` | each dither unit alone at fine 64, at bands 16 and 31, over the band's mean LSB (f127 - f0) / 127 |
 | `divider.hi`, `divider.lo` | prescaler window of each load from glides at N = 23 |
 | `caldiv` | window of the /8 from the same glides |
 | `tdc.step_s` | tap 1 to tap 13 crossing mid supply, over 12, as the TDC bench takes it |
@@ -44,7 +44,7 @@ bands 0 to 5 from four-cycle steps agreed with twelve-cycle steps within 4e-5.
 
 The fine curve comes from steps taken between band 16's own two band steps (see
 the failure note on the weight tail). The code rises from 0 through 15, 16, 31, 32
-and so on to 112 and 127, with the three dither units switched on at 64, six
+and so on to 112 and 127, with each dither unit switched on alone at 64, six
 cycles a code, measured over the last two. Rising through the codes keeps every
 step of the bank small, and on a run at tt, 27 C, band 14, codes 60 to 67 read the
 same within 0.01 MHz from eight-cycle and 32-cycle steps. Six cycles leave the
@@ -179,7 +179,7 @@ output through `L / (1 + L)`. The terms are the output's time error integrated f
 |---|---|
 | `tdc_quantisation` | D / sqrt(12), the worst case: with noise below D the loop rests inside one code |
 | `dco` | white FM c and flicker k, through 1 / (1 + L) |
-| `dither` | first-order sigma-delta at fclk into units of `dither_lsb` LSBs, through 1 / (1 + L) |
+| `dither` | first-order sigma-delta at fclk stepping by the larger quarter unit (d0 or d1, either band), through 1 / (1 + L) |
 | `reference` | `ref_jitter_s` per reference edge, through L / (1 + L) |
 | `tdc_thermal` | `tdc_jitter_s` per sample, through L / (1 + L) |
 | `total` | root sum of squares |
