@@ -207,58 +207,71 @@ Kp c Kf, with c the first code that (a) reads beyond (b)'s, as
 
 ## Results
 
-Figures from the loop bench in `signoff run signoff/pll.toml` on a clean clone
-of commit 2716a20 (2026-12-21), schematic, with every bench of the sign-off
-running beside it. That run came before the solver options and the scheduling
-described above; the README gives the rows of the later clean-clone run, where
-the bench took 28 to 32 CPU minutes and 20 wall minutes a corner.
+Figures from `signoff sim signoff/pll.toml loop --corner C` at tt, ss and ff,
+one corner at a time, on commit d9c5285
+(schematic with the extracted prescaler, 2026-12-22), while other
+simulations shared the machine. The model rows use the model on the
+parameters that the bench measured at the corner.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| band, fine preset of the whole deck | 26, 54.85 | 31, 51.88 | 18, 58.11 |
-| Kf at the preset (MHz) | 1.714 | 1.367 | 1.917 |
-| D (ps), reference buffer delay (ps) | 28.23, 252.9 | 36.52, 296.0 | 22.38, 222.6 |
-| GAIN | 0x452B | 0x7046 | 0x311E |
-| whole deck against the fit (MHz) | -0.445 | -0.234 | -0.442 |
-| `load_selected` | 0 (R_hi) | 0 (R_hi) | 0 (R_hi) |
-| settling run: lock flag up (us) | 1.76 | 1.72 | 2.68 |
-| settling run: within 30 ps after the step (us) | 1.34 | 0.36 | 1.60 |
+| band, fine word of the pair | 26, 54.3320 | 31, 50.5820 | 18, 58.1680 |
+| Kf at the fit, the three dither units together (MHz) | 1.733, 1.815 | 1.364, 1.025 | 1.938, 2.270 |
+| D (ps), reference buffer delay (ps) | 30.12, 252.9 | 38.72, 296.0 | 24.00, 222.6 |
+| GAIN | 0x492D | 0x774A | 0x3420 |
+| whole deck against the fit (MHz) | -1.735 | -1.205 | -2.021 |
+| reference off 50 MHz for (b) (ppm) | 477.7 | -228.1 | 804.0 |
+| `load_selected` | 0 | 0 | 0 |
+| settling run: lock flag up (us), within 30 ps after the step (us) | 1.78107, 0.341 | 2.74114, 1.301 | 1.86108, 0.961 |
 | `count_errors_a`, `count_errors_b` | 0, 0 | 0, 0 | 0, 0 |
-| first phase error of (a), (b) (ps) | +105.2, +4.6 | +102.4, +2.0 | +80.6, -19.8 |
-| first code of (a) beyond (b) | -3 | -2 | -4 |
-| correction (MHz) | +0.464 | +0.408 | +0.394 |
-| predicted from the codes (MHz), ratio | +0.449, 1.035 | +0.388, 1.050 | +0.420, 0.938 |
-| Kp c Kf (MHz), ratio | +0.432, 1.075 | +0.374, 1.091 | +0.449, 0.876 |
+| first phase error of (a), (b) (ps) | 114.4, 13.8 | 105.5, 4.1 | 93.8, -6.8 |
+| correction (MHz), predicted on the words (MHz), ratio | 0.4242, 0.4233, 1.002 | 0.4935, 0.5089, 0.970 | 0.4985, 0.4855, 1.027 |
 | `locked` | 1 | 1 | 1 |
-| `spur_dbc` | -54.0 | -60.9 | -49.7 |
-| `power_mw`: VDD + VDDO + logic plan | 3.41 + 5.76 + 1.5 = 10.67 | 3.20 + 4.28 + 1.5 = 8.98 | 3.69 + 7.88 + 1.5 = 13.07 |
-| `agree_pct` | 7.8 | 6.2 | 3.7 |
+| `spur_dbc` (run (b)) | -40.34 | -41.10 | -40.68 |
+| `spur_model_worst_dbc` (fraction, N) | -52.84 (0.8750, 16) | -55.67 (0.8750, 16) | -50.47 (0.1680, 24) |
+| model's worst at N = 16, 20, 23, 24 (dBc) | -52.84, -54.59, -53.76, -53.69 | -55.67, -58.33, -58.17, -58.40 | -51.26, -52.28, -50.72, -50.47 |
+| `power_mw`: VDD + VDDO + logic plan | 3.649 + 5.745 + 1.5 = 10.893 | 3.374 + 4.261 + 1.5 = 9.136 | 3.983 + 7.869 + 1.5 = 13.352 |
+| correction by edge 10: transistors, model (ps) | 60.9, 60.3 | 72.7, 60.1 | 68.7, 69.6 |
+| `agree_pct` | 0.9 | 17.3 | 1.3 |
 
-At ff the (b) run's first divider edge came 19.8 ps early, about one TDC step,
-where tt and ss came within 5 ps; the cause was not traced. The correction and
-the agreement use (a) minus (b), so the offset does not enter them.
+Run (b)'s spur is set by the logic's return current, not by the dither: in a
+run at tt on the same deck with the logic's pulses left out, the spur read
+-50.6 dBc, where it read -40.5 dBc with them, the line at 2 f_ref. The logic's
+pulses are drawn with no decoupling of the logic's own, which bounds them. The
+model's spur sweep has no ground and gives the dither's own tone; it held 188
+to 220 of the 256 fractions at each N on the tt parameters, the rest lying
+where the top of the last level pair meets the next whole code.
 
-CPU minutes of each step, from the same runs, with the whole sign-off on the
-machine:
+At ss the model corrected 60.1 ps against the transistors' 72.7 ps. Near a
+whole code the DCO's slope changes from the toggled quarter unit to the code's
+own step, and at band 31 at ss the units add only 0.75 of that step; the
+model's units there come from blockfit's measurement at band 31, and its code
+steps from the fine curve at band 16.
+
+CPU minutes of each step, from the same runs:
 
 | step | tt | ss | ff |
 |---|---|---|---|
-| band sweep | 2.3 | 1.8 | 2.6 |
-| fit | 1.3 | 6.2 | 1.4 |
-| TDC line | 0.5 | 0.4 | 0.5 |
-| load select | 2.4 | 2.5 | 2.7 |
-| held and free runs | 2.1 | 2.1 | 2.8 |
-| settling run | 17.1 | 16.9 | 18.2 |
-| pair (a), (b) | 12.2, 12.2 | 10.7, 10.7 | 14.3, 14.1 |
-| `run_minutes` | 50.1 | 51.5 | 56.5 |
-| `wall_minutes` | 34.4 | 39.4 | 37.1 |
+| band sweep | 1.0 | 1.1 | 0.9 |
+| fit | 1.5 | 1.1 | 1.3 |
+| TDC line | 0.2 | 0.2 | 0.2 |
+| model parameters (blockfit) | 2.4 | 1.1 | 0.8 |
+| held and free runs | 0.7 | 0.5 | 0.8 |
+| load select | 1.1 | 0.8 | 0.9 |
+| model spur sweep | 1.4 | 1.4 | 1.4 |
+| settling run | 2.6 | 3.1 | 3.2 |
+| pair (a), (b) | 3.6, 3.6 | 3.3, 3.3 | 3.7, 3.7 |
+| model pair | 0.0 | 0.0 | 0.0 |
+| `run_minutes` | 18.2 | 15.8 | 16.9 |
+| `wall_minutes` | 7.5 | 6.9 | 7.3 |
 
-At ss the fit ran five times, because the bias was still ringing after the
-sweep (nbias moved 13.9 and then 3.0 mV in the 20 ns before the snapshot). Alone on the machine the
-bench took 37 to 48 CPU minutes a corner, most of it in the pair (17 to 25)
-and the settling run (12 to 16). Neither a longer step limit nor a looser truncation tolerance shortened the
-whole deck (its steps are set by the ring's edges), and the settling run's
-time goes to the transistors of the TDC and reference buffer.
+The bench took 50.9 CPU minutes for the three corners. The bench before these
+changes took 15.9 CPU minutes at tt on the same machine earlier the same day,
+and 30 to 33 a corner in the clean-clone run with the whole sign-off beside it.
+The new work costs 3 to 4 CPU minutes a corner: the model parameters (2.4 at
+tt, where both temperature ends are measured, 0.8 to 1.1 at ss and ff) and the
+spur sweep (1.4, about 1300 model runs). The settling run's stop at the lock
+flag and its tolerance paid about 1.8 of it at tt.
 
 ## The pair at N = 23 and 16
 
@@ -268,6 +281,9 @@ subcommand runs the band sweep, the fit at N x 50 MHz, load select, the TDC
 line, the free run and the pair, and prints the pair's figures; it has no
 settling run and no model pair, which the specification ties to N = 24. It
 takes the corner files of the last tt loop run (`make pair`).
+
+The pair subcommand has not been run on the quarter-LSB dither and the
+package's ground; the figures below are from the bench before them.
 
 At N = 23 and tt (`build/pair/n23.log`, schematic): band 25, fine preset 53.23,
 Kf 1.716 MHz, GAIN 0x4229, load R_hi. Every period of (a) and (b) held 23

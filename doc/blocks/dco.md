@@ -241,6 +241,26 @@ above (the clean-clone tables give the same to the digit):
 | ss | +3.9 to +5.7 % | -3.0 to +0.1 % | -3.0 to +5.7 % |
 | ff | -7.6 to -6.9 % | -12.0 to -10.5 % | -12.0 to -6.9 % |
 
+### Dither
+
+From the loop bench at each corner (commit d9c5285, schematic): the fit switches
+all three units on at the lock point, and blockfit's DCO sweep gives their
+shares; the model's spur sweep locks the model at every fraction at N = 16,
+20, 23 and 24 on those parameters, noise off.
+
+| corner | band, code at the lock point | d0, d1, d2 (MHz) | code step (MHz) | model's worst tone (dBc, fraction, N) | run (b) on transistors (dBc) |
+|---|---|---|---|---|---|
+| tt 1.8 V 27 C | 26, 53 | 0.451, 0.461, 0.903 | 1.733 | -52.8 (0.875, 16) | -40.3 |
+| ss 1.71 V 125 C | 31, 49 | 0.265, 0.262, 0.499 | 1.364 | -55.7 (0.875, 16) | -41.1 |
+| ff 1.89 V -40 C | 18, 56 | 0.619, 0.570, 1.082 | 1.938 | -50.5 (0.168, 24) | -40.7 |
+
+Run (b) sits at the model's worst fraction for N = 24, and its spur is set by the
+logic's return current in the deck's ground, not by the dither (the loop's
+bring-up note). With the logic's pulses left out, run (b) at tt read -50.6 dBc.
+The noise budget's dither term (`model/noise_budget.py` on the tt parameters
+above) is 0.56 ps at -40 C and 0.39 ps at 125 C, against 1.70 and 1.54 ps for
+units of one LSB.
+
 ### Superseded
 
 Earlier versions of this note quoted hand runs of the netlists from before the

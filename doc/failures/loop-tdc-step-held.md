@@ -11,4 +11,4 @@ together, as in lock, taps 9 to 13 cross while the flops fire and D read
 **Fix.** A first run times the reference buffer and the divider's output stage;
 the second sends the divider edge 0.8 ns ahead of the reference at the TDC, so
 taps 1 to 13 are crossed with the flops armed, as the taps that decide a code
-near lock are. D read 30.11 ps at tt.
+near lock are. D read 30.12 ps at tt, 38.72 ps at ss and 24.00 ps at ff, against 30.4, 39.2 and 24.2 ps from the TDC bench.
