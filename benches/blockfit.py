@@ -32,17 +32,18 @@ TMAX = 1 / F_TARGET / STEPS_PER_CYCLE
 # after the first SETTLE_CYCLES: the cycle of the code change, and the next, which is up to
 # 3 % off after a fine step down. From the third on, a band step is within 3e-4, which its
 # one period resolves. The time grid leaves up to 4e-4 on single periods, so the curve
-# steps read four and the dither pair eight, where two left the dither unit 3 % off.
+# steps read four. A quarter dither unit moves the ring by about 4e-4, so the dither steps
+# read sixteen.
 SETTLE_CYCLES = 2
 STARTUP_CYCLES = 4
 BAND_CYCLES = 3
 CURVE_CYCLES = 6
-DITHER_CYCLES = 10
+DITHER_CYCLES = 18
 # the curve sweep's first band holds this long after the start, as long as a walk of a few bands
 CURVE_START_CYCLES = 16
 
-# the fine curve is read at the bands that band search picks for these outputs, at both
-# temperature ends, so at the ends of every ramp
+# the fine curve and the dither units are read at the bands that band search picks for these
+# outputs, at both temperature ends, so at the ends of every ramp
 CURVE_TARGETS = (0.8e9, 1.0e9, 1.2e9)
 
 # The logic drives every code pin through a kit buf_2, whose output holds 0.74 kOhm low and
@@ -55,13 +56,15 @@ CALDIV_INPUT = 3.6e-15
 # The fine curve is read at whole codes on both sides of every carry into the
 # upper three bits, because the bank's frequency is not a sum of bit steps:
 # those carries are where a sum of single-bit steps goes wrong by several LSB.
-# The dither units are switched all three at once at 64.
+# Each dither unit is switched on alone at 64, against all three off, in every curve band. A
+# unit's share of the mean fine step falls by a third from band 16 to band 31 at ss, so the model
+# takes it linear in the band between curve bands, as it takes the curve.
 CURVE_CODES = (0, 15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112, 127)
 DITHER_CODE = 64
-DITHER_UNITS = 3
+DITHER_MASKS = (0b001, 0b010, 0b100)
 
 DCO_PINS = ["en", *(f"bt{k}" for k in range(7)), "bm0", "bm1", *(f"f{k}" for k in range(7)), "d0", "d1", "d2"]
-CODE_PINS = [*(f"bt{k}" for k in range(7)), "bm0", "bm1", *(f"f{k}" for k in range(7)), "dith"]
+CODE_PINS = [*(f"bt{k}" for k in range(7)), "bm0", "bm1", *(f"f{k}" for k in range(7)), "d0", "d1", "d2"]
 
 
 def cpu_seconds():
@@ -84,12 +87,12 @@ def code_bits(band, fine, dither):
         raise ValueError(f"fine code {fine} outside 0..{FINE_TOP}")
     bits = band_bits(band)
     bits.update({f"f{k}": (fine >> k) & 1 for k in range(7)})
-    bits["dith"] = int(bool(dither))
+    bits.update({f"d{k}": (dither >> k) & 1 for k in range(3)})
     return bits
 
 
 def dco_schedule(curve_bands=(), bands=range(BANDS)):
-    """(band, fine, dither, cycles, role) of every step.
+    """(band, fine, dither units, cycles, role) of every step.
 
     The bands run in a snake over fine 0 and 127, so each step moves one bank.
     A curve band's codes rise (or fall) between its own two band steps,
@@ -113,11 +116,12 @@ def dco_schedule(curve_bands=(), bands=range(BANDS)):
 
 
 def curve_steps(band):
-    """The curve codes of one band, rising, with the dither units switched at DITHER_CODE."""
+    """The curve codes of one band, rising, with each dither unit switched on alone at DITHER_CODE."""
     curve = []
     for fine in CURVE_CODES:
         if fine == DITHER_CODE:
-            curve += [(band, fine, 0, DITHER_CYCLES, "curve"), (band, fine, 1, DITHER_CYCLES, "dither")]
+            curve.append((band, fine, 0, DITHER_CYCLES, "curve"))
+            curve += [(band, fine, mask, DITHER_CYCLES, "dither") for mask in DITHER_MASKS]
         else:
             curve.append((band, fine, 0, CURVE_CYCLES, "curve"))
     return curve
@@ -176,7 +180,7 @@ def dco_circuit(corner, temp, title, pins="held", caldiv=True):
     lines += ["xcal VDD VSS ck fclk caldiv", "cfclk fclk VSS 10f"] if caldiv else [f"ccal ck VSS {CALDIV_INPUT:g}"]
     lines += ["cpre ck VSS 23f", "cpreb ckb VSS 23f", "ven l_en 0 {vdd}"]
     for pin in DCO_PINS:
-        source = {"en": "l_en", "d0": "l_dith", "d1": "l_dith", "d2": "l_dith"}.get(pin, f"l_{pin}")
+        source = "l_en" if pin == "en" else f"l_{pin}"
         if pins == "driven":
             lines.append(f"r{pin}drive {pin} {source} {PIN_RESISTANCE:g}")
         else:
@@ -244,26 +248,27 @@ def step_frequencies(t, clock, mark, vdd, steps):
 
 
 def fine_curve(steps, frequencies, band):
-    """A curve band's share of f(127) - f(0) at each curve code, and one dither unit in mean LSBs of that range."""
+    """A curve band's share of f(127) - f(0) at each curve code, and each dither unit in mean LSBs of that range."""
     at = {}
     for (step_band, fine, dither, _, role), frequency in zip(steps, frequencies):
         if step_band == band and role in ("curve", "dither"):
             at[(fine, dither)] = frequency
-    missing = [code for code in [*((fine, 0) for fine in CURVE_CODES), (DITHER_CODE, 1)] if code not in at]
+    needed = [*((fine, 0) for fine in CURVE_CODES), *((DITHER_CODE, mask) for mask in DITHER_MASKS)]
+    missing = [code for code in needed if code not in at]
     if missing:
         raise ValueError(f"the sweep has no step at band {band}, codes {missing}")
-    curve = np.array([at[(fine, 0)] for fine in CURVE_CODES])
-    if not (np.all(np.isfinite(curve)) and math.isfinite(at[(DITHER_CODE, 1)])):
+    if not all(math.isfinite(at[code]) for code in needed):
         raise ValueError(f"band {band} has a frequency that is not finite")
+    curve = np.array([at[(fine, 0)] for fine in CURVE_CODES])
     rise = np.diff(curve)
     if np.any(rise <= 0):
         code = CURVE_CODES[int(np.argmin(rise))]
         raise ValueError(f"band {band} does not rise after fine {code}: {np.round(rise / 1e6, 3)} MHz")
     span = curve[-1] - curve[0]
-    unit = (at[(DITHER_CODE, 1)] - at[(DITHER_CODE, 0)]) / DITHER_UNITS
-    if unit <= 0:
-        raise ValueError(f"the dither units lower the frequency at band {band}")
-    return (curve - curve[0]) / span, unit / (span / FINE_TOP)
+    units = [(at[(DITHER_CODE, mask)] - at[(DITHER_CODE, 0)]) / (span / FINE_TOP) for mask in DITHER_MASKS]
+    if min(units) <= 0:
+        raise ValueError(f"a dither unit does not raise the frequency at band {band}: {np.round(units, 3)} LSB")
+    return (curve - curve[0]) / span, units
 
 
 def band_tables(steps, frequencies):
@@ -289,18 +294,18 @@ def run_parallel(jobs):
         return [future.result() for future in futures]
 
 
-def sweep_decks(corner, name, steps):
+def sweep_decks(corner, name, steps, temps=TEMPS):
     """One code sweep deck at each temperature end, run side by side; the frequency of every step at each end."""
     # the slowest band at the slowest corner runs at about 0.38 GHz; the run stops when the sweep ends
     span = sum(step[3] for step in steps) * 3.5e-9
     jobs = []
-    for temp in TEMPS:
+    for temp in temps:
         table = f"{name}_states_{temp}.txt"
         (corner.folder / table).write_text(state_table(steps))
         jobs.append((dco_deck(corner, temp, table, span, f"{name}_{temp}.txt"), corner.folder, f"{name}_{temp}"))
     run_parallel(jobs)
     found = []
-    for temp in TEMPS:
+    for temp in temps:
         path = corner.folder / f"{name}_{temp}.txt"
         t, columns = read_wrdata(path)
         if len(columns) != 2:
@@ -309,23 +314,24 @@ def sweep_decks(corner, name, steps):
     return found
 
 
-def measure_dco(corner):
-    """Band tables from a sweep of every band, then the fine curve and dither unit at the curve bands.
+def measure_dco(corner, temps=TEMPS):
+    """Band tables from a sweep of every band, then the fine curve and dither units at the curve bands.
 
     The second sweep walks the snake from the lowest curve band to the highest,
-    so every curve band is reached one bank step at a time.
+    so every curve band is reached one bank step at a time. temps are the
+    temperature ends measured, each with its own row.
     """
     steps = dco_schedule()
-    tables = [band_tables(steps, frequencies) for frequencies in sweep_decks(corner, "dco_sweep", steps)]
+    tables = [band_tables(steps, frequencies) for frequencies in sweep_decks(corner, "dco_sweep", steps, temps)]
     chosen = curve_bands([low for low, _ in tables], [high for _, high in tables])
     steps = dco_schedule(chosen, range(chosen[0], chosen[-1] + 1))
-    curves = sweep_decks(corner, "dco_curves", steps)
+    curves = sweep_decks(corner, "dco_curves", steps, temps)
     found = {"f_fine0_hz": [low.tolist() for low, _ in tables], "f_fine127_hz": [high.tolist() for _, high in tables],
              "curve_bands": chosen, "fine_codes": list(CURVE_CODES), "fine_curve": [], "dither_lsb": []}
     for frequencies in curves:
         read = [fine_curve(steps, frequencies, band) for band in chosen]
         found["fine_curve"].append([curve.tolist() for curve, _ in read])
-        found["dither_lsb"].append([float(dither) for _, dither in read])
+        found["dither_lsb"].append([[float(unit) for unit in units] for _, units in read])
     return found
 
 
@@ -756,22 +762,23 @@ def recorded_sample(path=MISMATCH_RECORD):
     return seed, record
 
 
-def measure_tdc(corner, mismatch_seed=None):
-    """The TDC at both temperature ends, and with mismatch_seed one mismatch sample at MISMATCH_TEMP.
+def measure_tdc(corner, mismatch_seed=None, temps=TEMPS):
+    """The TDC at the temperature ends temps, and with mismatch_seed one mismatch sample at MISMATCH_TEMP.
 
     The searches run two at a time, each its own chain of ngspice runs.
     """
-    searches = [(temp, f"tdc_{temp}", None, True) for temp in TEMPS]
+    searches = [(temp, f"tdc_{temp}", None, True) for temp in temps]
     if mismatch_seed is not None:
         searches.append((MISMATCH_TEMP, f"tdc_mm{mismatch_seed}", mismatch_header(corner, mismatch_seed), False))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(threshold_search, corner, *search) for search in searches]
         results = [job.result() for job in jobs]
-    found = {name: [result[name] for result in results[:2]] for name in ("step_s", "offset_lsb", "pulse_s", "thresholds_s")}
-    delays = [result["delay_s"] for result in results[:2]]
+    ends = results[:len(temps)]
+    found = {name: [result[name] for result in ends] for name in ("step_s", "offset_lsb", "pulse_s", "thresholds_s")}
+    delays = [result["delay_s"] for result in ends]
     mismatch = None
     if mismatch_seed is not None:
-        mismatch = dict(results[2], seed=mismatch_seed, temp=MISMATCH_TEMP)
+        mismatch = dict(results[-1], seed=mismatch_seed, temp=MISMATCH_TEMP)
     return found, delays, mismatch
 
 

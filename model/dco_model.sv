@@ -1,11 +1,11 @@
 `timescale 1ns/1fs
 // Ring DCO. The frequency comes from the measured band tables at fine 0 and
 // 127, spread over the fine code by the fine curve of the nearest measured
-// curve bands, plus one dither unit of the band for each unit on, all
-// interpolated in temperature. The phase is kept as an absolute edge time in
-// a real, so the 1 fs rounding of each delay never accumulates. A code change
-// takes effect at the next half period, well inside the settling of the real
-// bank switches.
+// curve bands, plus the measured size of each dither unit that is on, taken
+// from the curve bands in the same way, all interpolated in temperature. The
+// phase is kept as an absolute edge time in a real, so the 1 fs rounding of
+// each delay never accumulates. A code change takes effect at the next half
+// period, well inside the settling of the real bank switches.
 module dco_model (
     input  logic       en,
     input  logic [6:0] band_t,
@@ -30,7 +30,7 @@ module dco_model (
     real f_fine0_end [2][32];
     real f_fine127_end [2][32];
     real fine_share_end [2][32][128];
-    real dither_end [2][32];
+    real dither_end [2][32][3];
     real white_end [2];
     real flicker_end [2];
     bit  ends_filled = 1'b0;
@@ -66,15 +66,13 @@ module dco_model (
     function automatic void fill_ends();
         band_weights();
         for (int side = 0; side < 2; side++) begin
-            for (int band = 0; band < 32; band++)
-                dither_end[side][band] = band_mix("dco.dither_lsb", side, band, 1, 0);
-            if (!linear_dco) begin
-                for (int band = 0; band < 32; band++) begin
-                    f_fine0_end[side][band]   = value("dco.f_fine0_hz", 32 * side + band);
-                    f_fine127_end[side][band] = value("dco.f_fine127_hz", 32 * side + band);
-                end
-                fill_shares(side);
+            for (int band = 0; band < 32; band++) begin
+                for (int unit = 0; unit < 3; unit++)
+                    dither_end[side][band][unit] = band_mix("dco.dither_lsb", side, band, 3, unit);
+                f_fine0_end[side][band]   = value("dco.f_fine0_hz", 32 * side + band);
+                f_fine127_end[side][band] = value("dco.f_fine127_hz", 32 * side + band);
             end
+            fill_shares(side);
             if (noise_on) begin
                 white_end[side] = value("noise.dco_white_c_s", side);
                 flicker_end[side] = value("noise.dco_flicker_hz3", side);
@@ -105,11 +103,10 @@ module dco_model (
     end
 
     function automatic void refresh();
-        if (!linear_dco)
-            for (int band = 0; band < 32; band++) begin
-                f_fine0[band]   = interpolate(f_fine0_end[0][band], f_fine0_end[1][band]);
-                f_fine127[band] = interpolate(f_fine127_end[0][band], f_fine127_end[1][band]);
-            end
+        for (int band = 0; band < 32; band++) begin
+            f_fine0[band]   = interpolate(f_fine0_end[0][band], f_fine0_end[1][band]);
+            f_fine127[band] = interpolate(f_fine127_end[0][band], f_fine127_end[1][band]);
+        end
         if (noise_on) begin
             white_c_s   = interpolate(white_end[0], white_end[1]);
             flicker_hz3 = interpolate(flicker_end[0], flicker_end[1]);
@@ -146,13 +143,35 @@ module dco_model (
         return interpolate(fine_share_end[0][band][code], fine_share_end[1][band][code]);
     endfunction
 
-    // one dither unit of a band in mean LSBs of that band
-    function automatic real dither_unit(input int band);
-        return interpolate(dither_end[0][band], dither_end[1][band]);
+    // fine steps of the dither units that are on, in mean LSBs of the band
+    function automatic real dither_value(input int band, input logic [2:0] bits);
+        real sum;
+        sum = 0.0;
+        for (int unit = 0; unit < 3; unit++)
+            if (bits[unit])
+                sum += interpolate(dither_end[0][band][unit], dither_end[1][band][unit]);
+        return sum;
     endfunction
 
-    function automatic int units_on(input logic [2:0] bits);
-        return int'(bits[0]) + int'(bits[1]) + int'(bits[2]);
+    // Mean of the dither over a fraction of a fine step, as rtl/pll_dither.sv
+    // makes it: the fraction's top two bits pick a pair of levels, and the
+    // rest is the share of time on the upper one.
+    function automatic real dither_mean(input int band, input real fraction);
+        int  pair;
+        real share;
+        logic [2:0] lower;
+        logic [2:0] upper;
+        pair = int'($floor(4.0 * fraction));
+        if (pair > 3)
+            pair = 3;
+        share = 4.0 * fraction - real'(pair);
+        case (pair)
+            0:       {lower, upper} = {3'b000, 3'b001};
+            1:       {lower, upper} = {3'b001, 3'b011};
+            2:       {lower, upper} = {3'b100, 3'b101};
+            default: {lower, upper} = {3'b101, 3'b111};
+        endcase
+        return (1.0 - share) * dither_value(band, lower) + share * dither_value(band, upper);
     endfunction
 
     // band code from the bank bits: 31 - connected units
@@ -164,13 +183,9 @@ module dco_model (
         return 31 - units;
     endfunction
 
-    // frequency for a band, a whole fine code and a number of dither units
-    function automatic real code_frequency(input int band, input int code, input real dither_units);
-        if (linear_dco)
-            return value("linear.f_at_hz")
-                 + value("linear.kf_hz") * (real'(code) + dither_unit(band) * dither_units - value("linear.code_at"));
-        return f_fine0[band] + (f_fine127[band] - f_fine0[band])
-             * (fine_share(band, code) + dither_unit(band) * dither_units / 127.0);
+    // frequency for a band, a whole fine code and the dither in mean fine steps
+    function automatic real code_frequency(input int band, input int code, input real dither);
+        return f_fine0[band] + (f_fine127[band] - f_fine0[band]) * (fine_share(band, code) + dither / 127.0);
     endfunction
 
     // Mean slope over one LSB either side of a fine word, with its fraction on
@@ -184,7 +199,7 @@ module dco_model (
         if (code > 127)
             code = 127;
         fraction = word - real'(code);
-        return code_frequency(band, code, fraction);
+        return code_frequency(band, code, dither_mean(band, fraction));
     endfunction
 
     function automatic real slope_hz(input real word);
@@ -267,7 +282,7 @@ module dco_model (
             flicker_start();
 
         band = band_code();
-        frequency_hz = code_frequency(band, int'(fine), real'(units_on(dith))) + dco_offset_hz;
+        frequency_hz = code_frequency(band, int'(fine), dither_value(band, dith)) + dco_offset_hz;
         if (noise_on)
             frequency_hz = frequency_hz * (1.0 + flicker_y);
         if (!(frequency_hz > 1.0e8 && frequency_hz < 1.0e10))

@@ -87,7 +87,7 @@ def sampled_white_spectrum(sigma_s, f):
 
 
 def dither_spectrum(loop, unit_lsb, f):
-    """First-order sigma-delta on the fine word at fclk, into units of unit_lsb fine LSBs.
+    """First-order sigma-delta on the fine word at fclk, stepping by a unit of unit_lsb fine LSBs.
 
     Its frequency error is the quantisation error, shaped by (1 - z^-1) at fclk,
     times Kf; the time error is that, integrated.
@@ -136,19 +136,27 @@ def field(params, *path):
 
 
 def dither_unit(params, loop, end):
-    """One dither unit in LSBs at a temperature end: the one curve band's, or that of the band for N f_ref."""
+    """The unit that the dither toggles, in LSBs at a temperature end, in the band for N f_ref.
+
+    The sigma-delta toggles one quarter unit, d0 or d1, whichever the
+    fraction's pair of levels picks, so the larger of the two is taken.
+    """
     normal = model_params.normalise(params)
     table = field(normal, "dco", "dither_lsb")
     if not (isinstance(table, list) and len(table) == 2):
         raise ValueError("dco.dither_lsb must hold a value at each temperature end")
-    units = table[end]
-    if not isinstance(units, list) or not units or not all(
-            isinstance(unit, (int, float)) and math.isfinite(unit) for unit in units):
-        raise ValueError("dco.dither_lsb must hold a finite unit for each curve band")
-    if len(units) == 1:
-        return units[0]
-    band, _ = choose_code(params, end, loop["ndiv"] * F_REF)
-    return model_params.band_dither(params, band, end)
+    rows = table[end]
+    bands = field(normal, "dco", "curve_bands")
+    if not isinstance(rows, list) or not isinstance(bands, list) or len(rows) != len(bands) or not all(
+            isinstance(row, list) and len(row) == model_params.DITHER_UNITS
+            and all(isinstance(unit, (int, float)) and math.isfinite(unit) and unit > 0 for unit in row) for row in rows):
+        raise ValueError("dco.dither_lsb must hold three positive units for each curve band")
+    if len(rows) == 1:
+        units = rows[0]
+    else:
+        band, _ = choose_code(params, end, loop["ndiv"] * F_REF)
+        units = model_params.band_units(params, band, end)
+    return max(units[0], units[1])
 
 
 def spectra(params, loop, end):
@@ -164,7 +172,7 @@ def spectra(params, loop, end):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise ValueError(f"{name} is {value!r}, not a jitter")
     if c <= 0 or k < 0 or unit <= 0:
-        raise ValueError("the DCO's noise and dither unit must be positive")
+        raise ValueError("the DCO's noise and dither units must be positive")
     high, low = high_pass(loop, f), low_pass(loop, f)
     return f, {
         "dco": dco_spectrum(c, k, f) * high,

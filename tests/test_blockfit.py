@@ -90,7 +90,7 @@ class Circuit(unittest.TestCase):
         lines = blockfit.dco_circuit(self.Corner, 125, "x")
         self.assertEqual(sum(line.split()[0].endswith("held") for line in lines), len(blockfit.DCO_PINS))
         self.assertIn("xcal VDD VSS ck fclk caldiv", lines)
-        self.assertIn("vd2held d2 l_dith 0", lines)
+        self.assertIn("vd2held d2 l_d2 0", lines)
 
     def test_unknown_pin_drive_fails(self):
         with self.assertRaises(ValueError):
@@ -153,11 +153,11 @@ def bank(fine, span=180e6, low=0.77e9):
 CURVE_BAND = 16
 
 
-def curve_sweep(frequency, unit):
-    """The curve band's steps and frequencies, from f(fine) and one dither unit in mean LSBs."""
-    steps = [step for step in blockfit.dco_schedule([CURVE_BAND]) if step[0] == CURVE_BAND]
+def curve_sweep(frequency, units=(0.27, 0.29, 0.48), band=CURVE_BAND):
+    """A curve band's steps and frequencies, from f(fine) and the dither units in mean LSBs."""
+    steps = [step for step in blockfit.dco_schedule([band]) if step[0] == band]
     span = frequency(127) - frequency(0)
-    frequencies = [frequency(fine) + dither * blockfit.DITHER_UNITS * unit * span / 127
+    frequencies = [frequency(fine) + sum(unit for k, unit in enumerate(units) if dither >> k & 1) * span / 127
                    for _, fine, dither, _, _ in steps]
     return steps, frequencies
 
@@ -170,22 +170,29 @@ class Curve(unittest.TestCase):
         self.assertEqual(fines[-1], 127)
         self.assertTrue(all(b >= a for a, b in zip(fines, fines[1:])))
         self.assertEqual([fine for _, fine, _, _, role in steps if role == "curve"], list(blockfit.CURVE_CODES))
-        self.assertEqual([(fine, dither) for _, fine, dither, _, role in steps if role == "dither"], [(64, 1)])
+        self.assertEqual([(fine, dither) for _, fine, dither, _, role in steps if role == "dither"],
+                         [(64, 1), (64, 2), (64, 4)])
 
     def test_known_answer(self):
-        steps, frequencies = curve_sweep(bank, 0.95)
-        curve, unit = blockfit.fine_curve(steps, frequencies, CURVE_BAND)
+        steps, frequencies = curve_sweep(bank, (0.27, 0.29, 0.48))
+        curve, units = blockfit.fine_curve(steps, frequencies, CURVE_BAND)
         codes = np.array(blockfit.CURVE_CODES)
         expected = (bank(codes) - bank(0)) / (bank(127) - bank(0))
         np.testing.assert_allclose(curve, expected, rtol=1e-9, atol=1e-12)
         self.assertEqual(curve[0], 0.0)
         self.assertAlmostEqual(curve[-1], 1.0, places=12)
-        self.assertAlmostEqual(unit, 0.95, places=9)
+        np.testing.assert_allclose(units, [0.27, 0.29, 0.48], rtol=1e-9)
+
+    def test_units_each_their_own_in_either_order(self):
+        for units in ((0.2, 0.3, 0.5), (0.3, 0.2, 0.5), (0.5, 0.3, 0.2)):
+            with self.subTest(units=units):
+                steps, frequencies = curve_sweep(bank, units)
+                np.testing.assert_allclose(blockfit.fine_curve(steps, frequencies, CURVE_BAND)[1], units, rtol=1e-9)
 
     def test_step_at_a_carry(self):
         # a bank whose carry 63/64 steps 1.4 LSB instead of 1: the curve keeps it
         lsb = 180e6 / 127
-        steps, frequencies = curve_sweep(lambda fine: 0.77e9 + lsb * (fine + 0.4 * (fine >= 64)), 1.0)
+        steps, frequencies = curve_sweep(lambda fine: 0.77e9 + lsb * (fine + 0.4 * (fine >= 64)))
         curve, _ = blockfit.fine_curve(steps, frequencies, CURVE_BAND)
         codes = list(blockfit.CURVE_CODES)
         span = 127.4
@@ -193,14 +200,14 @@ class Curve(unittest.TestCase):
         self.assertAlmostEqual((curve[codes.index(48)] - curve[codes.index(47)]) * span, 1.0, places=9)
 
     def test_falling_step_fails(self):
-        steps, frequencies = curve_sweep(bank, 1.0)
+        steps, frequencies = curve_sweep(bank)
         frequencies[steps.index((CURVE_BAND, 32, 0, blockfit.CURVE_CYCLES, "curve"))] = frequencies[steps.index((16, 31, 0, blockfit.CURVE_CYCLES, "curve"))] - 1e5
         with self.assertRaises(ValueError):
             blockfit.fine_curve(steps, frequencies, CURVE_BAND)
 
     def test_frequency_not_finite_fails(self):
-        for code, dither in ((48, 0), (64, 1)):
-            steps, frequencies = curve_sweep(bank, 1.0)
+        for code, dither in ((48, 0), (64, 1), (64, 4)):
+            steps, frequencies = curve_sweep(bank)
             index = next(k for k, step in enumerate(steps) if step[1:3] == (code, dither) and step[4] != "band")
             frequencies[index] = float("nan")
             with self.subTest(code=code, dither=dither):
@@ -208,9 +215,10 @@ class Curve(unittest.TestCase):
                     blockfit.fine_curve(steps, frequencies, CURVE_BAND)
 
     def test_falling_dither_fails(self):
-        steps, frequencies = curve_sweep(bank, -0.5)
-        with self.assertRaises(ValueError):
-            blockfit.fine_curve(steps, frequencies, CURVE_BAND)
+        for units in ((-0.25, 0.25, 0.5), (0.25, 0.25, 0.0)):
+            steps, frequencies = curve_sweep(bank, units)
+            with self.subTest(units=units), self.assertRaises(ValueError):
+                blockfit.fine_curve(steps, frequencies, CURVE_BAND)
 
     def test_curve_bands_walk_one_bank_at_a_time(self):
         steps = blockfit.dco_schedule([14, 21], range(14, 22))
@@ -220,10 +228,23 @@ class Curve(unittest.TestCase):
         for band, direction in ((14, 1), (21, -1)):
             fines = [fine for step_band, fine, _, _, role in steps if step_band == band and role == "curve"]
             self.assertEqual(fines, list(blockfit.CURVE_CODES)[::direction])
-            self.assertEqual([step[1:3] for step in steps if step[0] == band and step[4] == "dither"], [(64, 1)])
+            self.assertEqual([step[1:3] for step in steps if step[0] == band and step[4] == "dither"],
+                             [(64, 1), (64, 2), (64, 4)][::direction])
+        self.assertFalse(any(step[4] == "dither" for step in steps if step[0] not in (14, 21)))
         # the first band is a curve band, so it holds longer after the start
         self.assertEqual(steps[0], (14, 0, 0, blockfit.CURVE_START_CYCLES, "band"))
         self.assertEqual(blockfit.dco_schedule()[0], (0, 0, 0, blockfit.STARTUP_CYCLES, "band"))
+
+    def test_units_of_each_curve_band_their_own(self):
+        # two curve bands with their units in opposite orders, each read in its own band
+        steps = blockfit.dco_schedule([14, 21], range(14, 22))
+        units = {14: (0.2, 0.3, 0.5), 21: (0.5, 0.3, 0.2)}
+        lsb = 180e6 / 127
+        frequencies = [0.7e9 + band * 20e6 + lsb * (fine + sum(unit for k, unit in enumerate(units.get(band, (0, 0, 0)))
+                                                             if dither >> k & 1))
+                       for band, fine, dither, _, _ in steps]
+        for band in (14, 21):
+            np.testing.assert_allclose(blockfit.fine_curve(steps, frequencies, band)[1], units[band], rtol=1e-9)
 
     def test_curve_bands_hold_each_target_at_each_end(self):
         low = np.array([[0.5e9 * 1.05 ** band for band in range(32)], [0.48e9 * 1.05 ** band for band in range(32)]])
@@ -234,11 +255,14 @@ class Curve(unittest.TestCase):
                 middle = [abs(target - (low[end][band] + high[end][band]) / 2) for band in range(32)]
                 self.assertIn(int(np.argmin(middle)), bands)
         self.assertEqual(bands, sorted(set(bands)))
+        # one temperature end alone gives the bands of that end
+        self.assertEqual(blockfit.curve_bands(low[1:], high[1:], (1.2e9,)),
+                         [int(np.argmin([abs(1.2e9 - (low[1][band] + high[1][band]) / 2) for band in range(32)]))])
         with self.assertRaises(ValueError):
             blockfit.curve_bands(low, high, (3e9,))
 
     def test_missing_code_fails(self):
-        steps, frequencies = curve_sweep(bank, 1.0)
+        steps, frequencies = curve_sweep(bank)
         index = steps.index((CURVE_BAND, 96, 0, blockfit.CURVE_CYCLES, "curve"))
         with self.assertRaises(ValueError):
             blockfit.fine_curve(steps[:index] + steps[index + 1:], frequencies[:index] + frequencies[index + 1:], CURVE_BAND)

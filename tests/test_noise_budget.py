@@ -18,8 +18,8 @@ def type_one(a):
             "tdc_step_s": 30e-12, "delay_cycles": 0.0}
 
 
-def params(c=1e-17, k=1e3, unit=1.0, reference=0.5e-12, thermal=0.3e-12):
-    return {"temps": [-40, 125], "dco": {"dither_lsb": [unit, unit]},
+def params(c=1e-17, k=1e3, units=(0.25, 0.25, 0.5), reference=0.5e-12, thermal=0.3e-12):
+    return {"temps": [-40, 125], "dco": {"curve_bands": [16], "dither_lsb": [[list(units)], [list(units)]]},
             "tdc": {"step_s": [30e-12, 30e-12], "offset_lsb": [0.2, -0.1]},
             "noise": {"dco_white_c_s": [c, 2 * c], "dco_flicker_hz3": [k, k], "ref_jitter_s": reference,
                       "tdc_jitter_s": thermal}}
@@ -120,16 +120,18 @@ class Budget(unittest.TestCase):
             nb.budget(swapped, LOOP)
 
     def test_dither_unit_of_the_band_at_n_f_ref(self):
+        # the larger quarter unit is d0 at band 10 and d1 at band 30
         low = [0.5e9 + 0.03e9 * band for band in range(32)]
         found = params()
         found["dco"] = {"f_fine0_hz": [low, low], "f_fine127_hz": [[f * 1.2 for f in low]] * 2,
                         "fine_codes": [0, 127], "curve_bands": [10, 30], "fine_curve": [[[0.0, 1.0], [0.0, 1.0]]] * 2,
-                        "dither_lsb": [[1.0, 0.5], [1.0, 0.5]]}
+                        "dither_lsb": [[[0.3, 0.2, 0.5], [0.2, 0.4, 0.5]]] * 2}
         band, _ = nb.choose_code(found, 0, 24 * nb.F_REF)
-        expected = 1.0 + (0.5 - 1.0) * (band - 10) / 20
+        share = (band - 10) / 20
+        expected = max(0.3 - 0.1 * share, 0.2 + 0.2 * share)
         self.assertAlmostEqual(nb.dither_unit(found, LOOP, 0), expected, places=12)
-        self.assertEqual(nb.dither_unit(params(unit=0.7), LOOP, 1), 0.7)
-        found["dco"]["dither_lsb"] = [[1.0, float("nan")]] * 2
+        self.assertEqual(nb.dither_unit(params(units=(0.6, 0.7, 1.2)), LOOP, 1), 0.7)
+        found["dco"]["dither_lsb"] = [[[0.3, 0.2, 0.5], [0.2, float("nan"), 0.5]]] * 2
         with self.assertRaises(ValueError):
             nb.dither_unit(found, LOOP, 0)
 
@@ -145,6 +147,22 @@ class Budget(unittest.TestCase):
         one = nb.budget(params(c=1e-17, k=0.0), dict(LOOP, temp_c=-40))["dco"]
         four = nb.budget(params(c=4e-17, k=0.0), dict(LOOP, temp_c=-40))["dco"]
         self.assertAlmostEqual(four / one, 2, places=6)
+
+    def test_dither_term_follows_the_larger_quarter_unit(self):
+        loop = dict(LOOP, temp_c=-40)
+        quarter = nb.budget(params(units=(0.25, 0.25, 0.5)), loop)["dither"]
+        for units in ((0.5, 0.25, 0.5), (0.25, 0.5, 0.5)):
+            with self.subTest(units=units):
+                self.assertAlmostEqual(nb.budget(params(units=units), loop)["dither"] / quarter, 2, places=6)
+        self.assertAlmostEqual(nb.budget(params(units=(0.25, 0.25, 0.9)), loop)["dither"], quarter, places=12)
+
+    def test_garbled_dither_units_fail(self):
+        for rows in ([[0.25, 0.5]], [[0.25, 0.25, math.nan]], [[0.25, 0.0, 0.5]], [[0.25, 0.25, 0.5]] * 2,
+                     [0.25, 0.25, 0.5] * 2):
+            broken = params()
+            broken["dco"]["dither_lsb"] = [rows, rows]
+            with self.subTest(rows=rows), self.assertRaises(ValueError):
+                nb.budget(broken, LOOP)
 
     def test_missing_field_fails(self):
         broken = params()

@@ -6,7 +6,7 @@ Verilator (`--binary --timing`, timescale 1ns/1fs). Each block model is a few
 equations with parameters measured on the block's own bench at the corner, so
 the loop dynamics, the calibrations and the noise come out of the logic as it
 is written, not out of a loop equation. The same build serves the model bench,
-the logic bench and the step pair of the loop bench.
+the logic bench, and the spur sweep and step pair of the loop bench.
 
 | file | what it holds |
 |---|---|
@@ -21,7 +21,9 @@ the logic bench and the step pair of the loop bench.
 | `model/params.py` | checks a parameter set and writes the flat file the model reads |
 | `model/measure.py` | figures from the run logs |
 | `model/response.py` | tone sets sized from the loop's error transfer, and the bandwidth and peaking of averaged responses |
-| `model/run.py` | `build`, `figures`, `step_pair` and the command line |
+| `model/run.py` | `build`, `figures` and the command line |
+| `model/spur.py` | the reference tone over the fine word's fraction, in lock with the noise off |
+| `model/pair.py` | the model's answer to the loop bench's transistor pair |
 | `model/plot_cold_start.py` | the cold-start plot |
 
 ## Block equations
@@ -32,12 +34,13 @@ both ends of the range, and the model interpolates linearly in between,
 T at every reference edge during a ramp.
 
 **DCO.** The bank bits give `band = 31 - units`. With `s_b(fine)` the fine
-curve of band b and `u` the number of dither units on,
+curve of band b and `u_b` the sum of the dither units that are on,
 
-    f = f0[b] + (f127[b] - f0[b]) (s_b(fine) + d_b u / 127)
+    f = f0[b] + (f127[b] - f0[b]) (s_b(fine) + u_b / 127)
 
-where `f0` and `f127` are the band tables at fine 0 and 127 and `d_b` is one
-dither unit of band b in mean fine LSBs of that band. The curve is the share of
+where `f0` and `f127` are the band tables at fine 0 and 127 and each dither
+unit (d0 and d1 about a quarter, d2 about a half) counts with its own measured
+size in mean fine LSBs of band b. The curve is the share of
 f(127) - f(0) that the DCO bench reads at codes 0, 15, 16, 31, 32 and so on up
 to 112 and 127, and the model draws straight lines between those codes. Each
 run of 16 codes that share their upper three bits is then a line, and the step
@@ -47,12 +50,18 @@ nonlinear function of the total drive of the bits that are on, so a sum of
 single-bit steps puts a false step of several LSB at the major carries (see the
 failure note on the fine superposition).
 
-The curve and the dither unit are measured at the curve bands, the bands that
-band search picks for 0.8, 1.0 and 1.2 GHz at each temperature end, so at both
-ends of every ramp. A band between two curve bands takes the straight line
-between their curves (and dither units), and a band outside them the nearest.
-At tt these were bands 14, 15, 21, 22, 25 and 26, for example: a ramp at N = 24
-that moves between bands 26 and 25 runs on measured curves all the way.
+The curve and the three dither units, each switched on alone, are measured at
+the curve bands, the bands that band search picks for 0.8, 1.0 and 1.2 GHz at
+each temperature end, so at both ends of every ramp and at the lock band of
+N = 24 at either end. A band between two curve bands takes the straight line
+between their curves and between their units, and a band outside them the
+nearest. At tt these were bands 14, 15, 21, 22, 25 and 26, for example: a ramp
+at N = 24 that moves between bands 26 and 25 runs on measured curves all the
+way. The units' share of the mean fine step falls with the band (by about a
+third from band 16 to band 31 at ss), so units measured at one band do not
+serve another: scaled from band 16 to band 26 at tt they made the four quarters
+1.18 mean steps against 1.05 on transistors (the third attempt record of
+model_agrees).
 
 The ring keeps the absolute time of its next edge in a real and adds half a
 period at each edge, so the 1 fs rounding of each delay never accumulates (at
@@ -113,10 +122,10 @@ monotonic.
 | `temps` | the two temperature ends (C) | |
 | `refbuf_delay_s` | pad to TDC stop | reference buffer with the TDC as load |
 | `dco.f_fine0_hz`, `dco.f_fine127_hz` | 32 bands at fine 0 and 127 | DCO bench |
-| `dco.curve_bands` | the bands where the fine curve and the dither unit are read | |
+| `dco.curve_bands` | the bands where the fine curve and the dither units are read | |
 | `dco.fine_codes` | the 16 codes where the fine curve is read | |
 | `dco.fine_curve` | share of f(127) - f(0) at each of those codes, a curve for each curve band at each end; rises from 0 to 1 | DCO bench |
-| `dco.dither_lsb` | one dither unit in fine LSBs, for each curve band at each end | DCO bench |
+| `dco.dither_lsb` | d0, d1 and d2 in mean fine LSBs, each measured alone, for each curve band at each end | DCO bench |
 | `caldiv.fmin_hz`, `fmax_hz` | range where the /8 counts right | caldiv bench |
 | `divider.hi`, `divider.lo` | input window of the prescaler with R_hi and R_lo | divider bench |
 | `tdc.step_s`, `offset_lsb`, `pulse_s` | D, mid-code offset, least pulse the line resolves | TDC bench |
@@ -126,9 +135,12 @@ monotonic.
 | `noise.dco_flicker_hz3` | k of `S_phi = k / f^3` at 1.2 GHz | noise budget |
 | `noise.ref_jitter_s`, `tdc_jitter_s` | rms jitter of a reference edge and of a TDC sample | noise budget |
 
-A set written before the curve bands and the thresholds (one curve and one
-dither unit an end, read at band 16, and no thresholds) still reads: it is taken
-as one curve band, 16, and as a line whose every step is D.
+Sets in the earlier forms still read. One curve and one dither unit an end, or
+one unit a curve band, came from the cell whose three units were one fine step
+each, and each of d0, d1 and d2 takes that unit's size. A set without curve
+bands but with `dco.dither_bands` (one curve, the three units at bands 16 and
+31) reads as those two curve bands, each with that curve. A set without
+thresholds is taken as a line whose every step is D.
 
 The model corners in `tests/cases/` come from `tests/cases/model_cases.py`,
 which types in the figures that the block notes record for the schematic
@@ -224,7 +236,9 @@ temperature. Marks in the log divide it into the parts below.
 | phase modulation | the reference pad moved by 21 tones at prime bins of a 2048-cycle record (0.12 to 4 MHz), sized from the loop's error transfer (below), for 5 records |
 | ramp | -40 to 125 C and back (or the other way), 1 ms a leg, after a cold start at the first temperature |
 | ramp, then phase modulation (`ramp_first=1`) | a cold start at one end, one 1 ms leg to the other end, 200 cycles to settle there, then the phase modulation |
-| step (`mode=step`) | the linear DCO of the loop bench's fit, manual mode with presets, the TDC held at code 0 and then the reference held low; a second run places the reference against the divider edges found by the first |
+| step (`mode=step`) | manual mode with presets, the TDC held at code 0 and then the reference held low; a second run places the reference against the divider edges found by the first |
+| output edges (`dco_cycles`, `dco_edges`) | in lock, the time of every DCO edge over a number of reference cycles into a file of its own, with the integrator's word at both ends |
+| DCO offset (`offset_hz`) | the DCO moved by a fixed frequency for the whole run, so that a chosen fine word sits on the target |
 | kick | a reference phase jump in lock, then a wait for the relock |
 | GAIN_CAL offset | a DCO frequency offset from GAIN_CAL's first cycle |
 
@@ -242,11 +256,9 @@ That is 85 runs a corner, and every one starts cold, so `lock_time_us` and
 at both ends. `jitter_params`, when given, serves the jitter runs (at tt, the
 TDC of the recorded mismatch sample). It returns the worst of each figure and
 the entries of every run, which the model bench prints as the scatter: least,
-median and worst with its seed, N and start. `step_pair(fit, folder)` returns
-the phase errors of the two step runs. From the command line:
+median and worst with its seed, N and start. From the command line:
 
     python3 model/run.py figures tests/cases/model_tt.json build/model/tt
-    python3 model/run.py step FIT.json build/model/step
 
 `build(folder)` runs `make build/model/pll_model`, which Verilates the model
 and the logic (`-O2`) when a source is newer than the binary, and returns the

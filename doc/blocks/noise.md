@@ -23,7 +23,7 @@ time, one thread each.
 | `dco.f_fine0_hz`, `f_fine127_hz` | every band at fine 0 and 127 in one run, four ring cycles a code |
 | `dco.curve_bands` | the bands that band search picks for 0.8, 1.0 and 1.2 GHz at each temperature end, by the band tables |
 | `dco.fine_codes`, `fine_curve` | each curve band at fine 0, 15, 16, 31, 32 and so on up to 112 and 127, as shares of f(127) - f(0) |
-| `dco.dither_lsb` | the three dither units at fine 64 of each curve band, one unit over the band's mean LSB (f127 - f0) / 127 |
+| `dco.dither_lsb` | each dither unit alone at fine 64 of each curve band, over the band's mean LSB (f127 - f0) / 127 |
 | `divider.hi`, `divider.lo` | prescaler window of each load from glides at N = 23 |
 | `caldiv` | window of the /8 from the same glides |
 | `tdc.step_s` | tap 1 to tap 13 crossing mid supply, over 12, as the TDC bench takes it |
@@ -52,8 +52,10 @@ from the lowest curve band to the highest, one bank step at a time, and reads
 each curve band's curve between its own two band steps (see the failure note on
 the weight tail). The first band of that sweep holds 16 cycles after the start.
 At each curve band the code rises (or falls, on every other band) through 0, 15, 16, 31, 32
-and so on to 112 and 127, with the three dither units switched on at 64, six
-cycles a code, measured over the last two. Rising through the codes keeps every
+and so on to 112 and 127, six cycles a code, read over the last four. At 64 each dither unit is switched
+on alone, 18 cycles a unit and the code itself 18 cycles, read over all but the
+first two, because a quarter unit moves the ring by only about 4e-4 and the time
+grid leaves up to 4e-4 on a single period. Rising through the codes keeps every
 step of the bank small, and on a run at tt, 27 C, band 14, codes 60 to 67 read the
 same within 0.01 MHz from eight-cycle and 32-cycle steps. Six cycles leave the
 same four cycles to settle as eight did, and two sweeps at tt with eight and six
@@ -63,7 +65,7 @@ f(code) - f(0) over f(127) - f(0), so the curve runs from 0 to 1 and holds both 
 bend of the bank (the step falls by 1.4 to 1.5x from end to end at tt) and the steps
 across the carries into the upper three bits. We read f(code) itself because the
 bank's frequency is not a sum of single-bit steps (see the failure note on the fine
-superposition). Each curve band takes 17 steps and 110 ring cycles, against 193
+superposition). Each curve band takes 19 steps and 162 ring cycles, against 193
 cycles for the whole first sweep.
 
 The kit buffers on the DCO pins matter to the fine bank. At tt, 27 C, band 14,
@@ -205,7 +207,7 @@ output through `L / (1 + L)`. The terms are the output's time error integrated f
 |---|---|
 | `tdc_quantisation` | the width of code 0 (`T_7 - T_8`) over sqrt(12), the worst case: with noise below D the loop rests inside that code |
 | `dco` | white FM c and flicker k, through 1 / (1 + L) |
-| `dither` | first-order sigma-delta at fclk into units of `dither_lsb` LSBs, through 1 / (1 + L) |
+| `dither` | first-order sigma-delta at fclk stepping by the larger quarter unit (d0 or d1) of the band at N f_ref, through 1 / (1 + L) |
 | `reference` | `ref_jitter_s` per reference edge, through L / (1 + L) |
 | `tdc_thermal` | `tdc_jitter_s` per sample, through L / (1 + L) |
 | `total` | root sum of squares |
