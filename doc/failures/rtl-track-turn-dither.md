@@ -13,5 +13,16 @@ one-LSB dither and the plant's units 3 % large, the same move was refined to
 integrator's difference while the drift turns, and a few picoseconds more or
 less in the trajectory decide it.
 
-**Fix.** None in the dither. The case is left failing in tb_track and is listed
-as a miss for the tracking's refinement.
+**Fix.** None in the dither, which keeps the rule that a short slot goes out
+for one fclk period and the slot before it comes back. The fix is in the
+tracking hop (failure notes on the hop designs): the phase is centred before
+every whole pulse, and a hop whose phase runs away, or that cannot be centred
+before its last length, gives up with the band kept and starts again after the
+settling gear, so a move is never made on a jump read while the drift turns.
+On that RTL with the quarter-LSB dither, tb_track passes in full: the move
+first gives up once ("hop ended outside the fine range, band 21 kept"), then
+moves from band 21 to 22 with the step refined to 29.61 LSB (+0.33 MHz), no
+saturated code and no loss of lock. With the plant's units scaled by 0.97 and
+1.03 (exploratory builds of the same bench, not kept) the step was refined
++0.33 and +0.07 MHz off, again with no saturated code, so the case no longer
+turns on a few percent of unit size.
