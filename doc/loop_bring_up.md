@@ -17,7 +17,7 @@ N = 24 and the 1.2 GHz target.
 |---|---|---|
 | band sweep | DCO with tap buffer, output buffer (200 fF), /8 and divider; 32 bands at fine 64, 6 ns each, from a `uic` start | every band's frequency, and the state the fit starts from |
 | TDC line | reference buffer driving the TDC, one divider edge; a first run times the buffers, the second sends the divider edge 0.8 ns ahead of the reference | the reference buffer's delay, and D between taps 1 and 13 with the flops armed |
-| model parameters | blockfit's DCO sweep and TDC probe and sweep, both temperature ends, as the model bench runs them | the model's DCO (with the three dither units) and TDC at the corner |
+| model parameters | blockfit's two DCO sweeps (band tables, then the fine curve and each dither unit at the curve bands) and the TDC's threshold search, as the model bench runs them | the model's DCO (with the three dither units) and TDC at the corner |
 | model spur sweep | `model/spur.py`: the model in lock, noise off, at every fine fraction at N = 16, 20, 23 and 24 | the worst reference tone, its fraction and N |
 | fit | the sweep's deck at the band nearest 1.2 GHz; the two whole fine codes around the target, 65 and 41 ns | Kf, the fine preset, and a snapshot of every node 16 ns before a divider edge |
 | load select | the sweep's deck from its last instant at N = 23 (P = 5, S = 3), at the bands nearest 0.65, 1.0 and 1.45 GHz | the load the rule picks |
@@ -72,10 +72,13 @@ prints D as `tdc_step_ps`, beside the TDC bench's step at the same corner.
 ### The model beside the transistors
 
 The model runs on parameters that the model bench's own measurement functions
-(blockfit's DCO sweep, TDC probe and sweep) give at the corner; the dividers'
-windows are left open, since neither model run below tests them. At ss and ff
-the corner's temperature is one of the two ends, which the model reads alone
-there, so only that end is measured. Nothing is fitted from the transistor runs.
+(blockfit's DCO sweeps and the TDC's threshold search) give at the corner; the
+dividers' windows are left open, since neither model run below tests them. At
+ss and ff the corner's temperature is one of the two ends, which the model reads
+alone there, so only that end is measured, and its curve bands are those that
+band search picks at that end. The curve bands hold the band for 1.2 GHz at
+each measured end, so the units of the pair's band are measured there or taken
+between neighbouring curve bands. Nothing is fitted from the transistor runs.
 
 The spur sweep (`model/spur.py`) locks the model, noise off, at every fine
 fraction at N = 16, 20, 23 and 24, in the band nearest the target, with the
@@ -89,8 +92,9 @@ holds the next code's low fractions instead, so some fractions stay unheld; the
 bench prints the count. Run (b) is then placed at the fraction that is worst at
 N = 24: the fine word nearest the preset with that fraction, and a reference
 that runs the few ppm off 50 MHz that put the loop there, as a ring that far
-off would. The dither's mean at that word is worked out from the measured
-units; a unit adds its share of the band's mean fine step.
+off would. The dither's mean at that word is worked out from the units that
+the fit measures together at the lock point, shared among d0, d1 and d2 as the
+model's units of that band are.
 
 The model pair (`model/pair.py`) runs the step pair on the same parameters at
 the band and GAIN register of the transistor pair (settings, not fits), at the

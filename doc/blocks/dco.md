@@ -104,8 +104,9 @@ the fractions just below it are a gap that the loop crosses, and where they
 pass it the dither's mean steps down there; the binary bank's own steps vary by
 more than this from code to code. A unit's share of the band's mean fine step
 is about a third smaller at band 31 than at band 16, so the model bench's DCO
-sweep measures each unit alone at both bands and the model takes them linear
-in the band between the two; they are not assumed.
+sweep measures each unit alone at every curve band (the bands that band search
+picks for 0.8, 1.0 and 1.2 GHz at each temperature end) and the model takes
+them linear in the band between curve bands; they are not assumed.
 
 ## Tap and output buffers
 
