@@ -333,21 +333,24 @@ what it saw. `--ramps tt,ss` runs only the ramp case, on the named sets.
 
 Model figures on block parameters measured on the schematics (the prescaler
 extracted) at each corner: `signoff sim signoff/pll.toml model --corner C`
-(`benches/pll_bench.py model`) on revision 460c82c of the model and the logic.
-The corner's temperature for the cold starts is 27, 125 and -40 C at tt, ss and
-ff. The jitter rests on the noise estimates of the noise note, not on a measured
-random jitter, and at tt on the TDC of mismatch sample 9 (code 0 1.05 D wide),
-the sample that `make tdc-mismatch` recorded as worst for it.
+(`benches/pll_bench.py model`). The tt and ff columns are runs on revision
+accd841, with the quarter-LSB dither and the tracking hops. The ss column is
+the run on revision 460c82c (one-LSB dither units, the tracking before its
+hops were reworked), which was not repeated. The corner's temperature for the
+cold starts is 27, 125 and -40 C at tt, ss and ff. The jitter rests on the
+noise estimates of the noise note, not on a measured random jitter, and at tt
+on the TDC of mismatch sample 9 (code 0 1.05 D wide), the sample that
+`make tdc-mismatch` recorded as worst for it.
 
-| figure | tt | ss | ff | limit (the specification's) or target |
+| figure | tt | ss (460c82c) | ff | limit (the specification's) or target |
 |---|---|---|---|---|
-| ramp_phase_ps (40 ramps) | 56.7 | 53.1 | **156.6** | at most 150 |
+| ramp_phase_ps (40 ramps) | 95.0 | 53.1 | 106.5 | at most 150 |
 | ramp_lol_events | 0 | 0 | 0 | 0 |
-| bw_mhz (nine places) | 1.555 | 1.357 | **3.334** | 0.6 to 1.6 |
-| peaking_db | 2.14 | 1.95 | 2.25 | at most 2.5 |
-| lock_time_us (85 starts) | 30.8 | 30.8 | 30.1 | at most 40 |
-| jitter_ps (9 runs) | 9.69 | 12.39 | 7.79 | at most 18 (12 stretch, judged at tt) |
-| gaincal_ratio | 0.908 | 1.058 | 0.904 | target 0.85 to 1.15 |
+| bw_mhz (nine places) | **1.955** | 1.357 | **1.689** | 0.6 to 1.6 |
+| peaking_db | 1.99 | 1.95 | 2.23 | at most 2.5 |
+| lock_time_us (85 starts) | 30.7 | 30.8 | 32.2 | at most 40 |
+| jitter_ps (9 runs) | 9.99 | 12.39 | 6.73 | at most 18 (12 stretch, judged at tt) |
+| gaincal_ratio | 1.056 | 1.058 | 1.039 | target 0.85 to 1.15 |
 | saturated codes in the response runs | 0 | 0 | 0 | 0 |
 
 Largest phase error of each ramp (ps), seeds 1 to 10, and the band moves in
@@ -355,75 +358,85 @@ each:
 
 | corner | N = 16 from -40 C | N = 16 from 125 C | N = 24 from -40 C | N = 24 from 125 C |
 |---|---|---|---|---|
-| tt | 40.3 to 44.7, none | 42.1 to 45.6, none | 46.8 to 56.7, none | 38.8 to 41.3, none |
-| ss | 46.3 to 53.0, none | 47.5 to 53.1, none | 42.8 to 45.2, none | 45.1 to 51.3, none |
-| ff | 68.3 to 80.4, 7 | 42.1 to 55.9, none | 71.9 to 96.4, 9 | 57.5 to 156.6, 9 to 13 |
+| tt | 90.2 to 95.0, none | 68.1 to 78.3, none | 58.9 to 62.3, none | 31.9 to 33.2, none |
+| ss (460c82c) | 46.3 to 53.0, none | 47.5 to 53.1, none | 42.8 to 45.2, none | 45.1 to 51.3, none |
+| ff | 104.3 to 106.5, 9 to 13 | 62.3 to 73.5, none | 66.6 to 73.5, 15 to 23 | 55.5 to 84.1, 17 to 29 |
 
-Over the 40 ramps the bench prints the least, median and worst: 38.8, 43.3 and
-56.7 ps at tt (worst seed 8, N = 24 from -40 C), 42.8, 49.2 and 53.1 ps at ss
-(seed 7, N = 16 from 125 C), and 42.1, 73.9 and 156.6 ps at ff (seed 8, N = 24
-from 125 C). No ramp had a LOL event or a saturated code. At ff, N = 24 from
-125 C the seeds read 134.8, 129.3, 57.5, 72.7, 68.2, 102.0, 145.6, 156.6, 91.0
-and 85.4 ps: the tracking hop of the failure note on the ff ramp, whose pulse can
-still start from code -2. The row misses at ff on seed 8 and holds on the other
-nine.
+Over the 40 ramps the bench prints the least, median and worst: 31.9, 65.2 and
+95.0 ps at tt (worst seed 9, N = 16 from -40 C) and 55.5, 71.2 and 106.5 ps at
+ff (seed 3, N = 16 from -40 C). No ramp had a LOL event or a saturated code. At
+ff, N = 24 from 125 C, where the tracking hop whose pulse started from code -2
+gave up to 156.6 ps on revision 460c82c, the seeds read 62.1, 55.5, 59.2, 63.8,
+67.9, 84.1, 60.2, 79.3, 64.8 and 60.2 ps: the hops now centre the phase before
+every whole pulse. The worst ramps are now those that start cold at N = 16,
+with the seeds within 5 ps of each other and, at tt, no band move at all. They
+come from the dither: the four quarter units add up to 1.29 mean fine steps in
+the 0.8 GHz bands at -40 C, so the DCO steps down at every whole code the word
+crosses (see the failure note on the quarter units against the code step).
 
 Bandwidth (MHz) and peaking (dB) at each place, each the mean of four
 realisations, with the loop gain at the modulation's start over the design's:
 
 | corner, place | N = 16 | N = 20 | N = 24 |
 |---|---|---|---|
-| tt, cold start | 0.919, 1.82 (0.96) | 1.203, 1.43 (1.02) | 1.049, 1.74 (1.07) |
-| tt, after a ramp to -40 C | 1.555, 1.42 (1.24) | 1.229, 1.68 (1.25) | 1.266, 1.41 (1.39) |
-| tt, after a ramp to 125 C | 0.910, 2.14 (0.84) | 0.907, 1.89 (0.80) | 0.891, 1.98 (0.77) |
-| ss, cold start | 0.990, 1.68 (1.00) | 1.109, 1.51 (1.01) | 0.984, 1.72 (1.00) |
-| ss, after a ramp to -40 C | 1.068, 1.87 (1.03) | 1.222, 1.52 (1.23) | 1.357, 1.40 (1.36) |
-| ss, after a ramp to 125 C | 0.971, 1.95 (0.97) | 0.937, 1.80 (0.86) | 0.871, 1.80 (0.84) |
-| ff, cold start | 0.864, 1.99 (0.95) | 0.853, 1.90 (0.92) | 1.261, 1.58 (1.00) |
-| ff, after a ramp to -40 C | 1.768, 1.41 (1.41) | **3.334**, 1.77 (1.49) | 1.196, 1.70 (1.40) |
-| ff, after a ramp to 125 C | 0.760, 1.87 (0.65) | 0.740, 2.25 (0.62) | 0.842, 2.03 (0.71) |
+| tt, cold start | 1.317, 1.61 (1.02) | 1.094, 1.56 (1.01) | 1.141, 1.67 (1.04) |
+| tt, after a ramp to -40 C | **1.955**, 1.49 (1.21) | 0.938, 1.65 (1.24) | 1.267, 1.38 (1.38) |
+| tt, after a ramp to 125 C | 1.062, 1.89 (0.85) | 0.746, 1.78 (0.80) | 0.837, 1.99 (0.78) |
+| ss, cold start (460c82c) | 0.990, 1.68 (1.00) | 1.109, 1.51 (1.01) | 0.984, 1.72 (1.00) |
+| ss, after a ramp to -40 C (460c82c) | 1.068, 1.87 (1.03) | 1.222, 1.52 (1.23) | 1.357, 1.40 (1.36) |
+| ss, after a ramp to 125 C (460c82c) | 0.971, 1.95 (0.97) | 0.937, 1.80 (0.86) | 0.871, 1.80 (0.84) |
+| ff, cold start | 1.375, 1.59 (1.01) | 1.314, 1.58 (1.01) | 1.114, 1.57 (0.99) |
+| ff, after a ramp to -40 C | 0.879, 1.65 (1.41) | 1.539, 1.40 (1.48) | **1.689**, 1.84 (1.35) |
+| ff, after a ramp to 125 C | 0.963, 2.03 (0.73) | 0.889, 1.83 (0.74) | 0.757, 2.23 (0.70) |
 
 GAIN_CAL sets the gain at the temperature of the cold start, and nothing holds
 it through the drift yet (see the failure note on the gain through the drift),
-so the gain at the far end of a ramp is 0.62 to 1.49 times the design's. Every
-cold start is within 0.85 to 1.15. At ff the bandwidth leaves the specification's
-band after the ramps to -40 C, at N = 16 (1.768 MHz) and N = 20 (3.334 MHz).
-There the gain is 1.4 to 1.5 times the design's and the mean response of N = 20
-stays within +-1.8 dB up to 2 MHz. Its four realisations differ by up to 1.9 dB
-at single tones, so this figure is less certain than the others, but it lies far
-outside the band either way. The peaking stays under 2.5 dB at every
-place. The code reached 4 in 12 of the 108 response runs and 3 in the rest.
+so the gain at the far end of a ramp is 0.70 to 1.48 times the design's. Every
+cold start is within 0.85 to 1.15. The bandwidth leaves the specification's
+band after a ramp to -40 C, at tt N = 16 (1.955 MHz, gain 1.21) and at ff
+N = 24 (1.689 MHz, gain 1.35). At a gain of 1.2 to 1.5 the figure lies anywhere
+from 0.9 to 2 MHz with the dither's details. On the tt parameters with the
+dither units changed in the model alone, N = 16 after the ramp to -40 C read
+1.41 MHz with units that add up to exactly one mean step, and with the units
+scaled by 0.78 the worst place moved to N = 24 after the ramp to -40 C
+(2.06 MHz, gain 1.39). The peaking stays under 2.5 dB at
+every place. The code reached 4 in 5 of the 36 response runs at tt and 6 of 36
+at ff, and 3 in the rest.
 
 Jitter (ps) over N = 16, 20 and 24 and seeds 1 to 3, against the noise budget
 (estimates):
 
 | corner | least | median | worst | budget: quantisation, DCO, dither, total |
 |---|---|---|---|---|
-| tt (mismatch sample 9) | 8.25 | 9.03 | 9.69 (seed 2, N = 16) | 9.11, 2.86, 1.50, 9.66 (125 C) |
-| ss | 10.75 | 11.14 | 12.39 (seed 1, N = 24) | 11.34, 2.92, 1.23, 11.78 (125 C) |
-| ff | 5.97 | 6.17 | 7.79 (seed 1, N = 24) | 6.70, 2.72, 1.73, 7.43 (125 C) |
+| tt (mismatch sample 9) | 9.31 | 9.68 | 9.99 (seed 1, N = 24) | 9.11, 2.90, 0.31, 9.56 (125 C) |
+| ss (460c82c) | 10.75 | 11.14 | 12.39 (seed 1, N = 24) | 11.34, 2.92, 1.23, 11.78 (125 C) |
+| ff | 6.29 | 6.40 | 6.73 (seed 1, N = 24) | 6.70, 2.74, 0.36, 7.24 (125 C) |
 
 The budget's quantisation term is the width of code 0 over sqrt(12); at tt it
 is the mismatch sample's 1.05 D at 27 C. Over the ten samples of the record the
 model's jitter follows the width of code 0: 6.74 ps at 0.77 D (sample 1), 9.5
-to 9.7 ps at 1.05 D (samples 6, 9 and 10).
+to 9.7 ps at 1.05 D (samples 6, 9 and 10), on revision 460c82c. The dither
+term fell from 1.50 to 0.31 ps at tt with the quarter units.
 
-The fine curve was read at bands 14, 15, 21, 22, 25 and 26 at tt, 22, 23, 27
-and 31 at ss, and 2, 5, 12, 15, 18 and 21 at ff. The dither unit came out 0.94
-to 0.98 LSB at every curve band.
+The fine curve and the dither units were read at bands 14, 15, 21, 22, 25 and
+26 at tt and 2, 5, 11, 15, 18 and 21 at ff. The quarter units d0 and d1 came
+out 0.26 to 0.32 mean LSB at -40 C and 0.20 to 0.27 at 125 C at tt (0.27 to
+0.34 and 0.20 to 0.29 at ff), and d2 within 10 % of d0 + d1 at every curve
+band. Their four quarters add up to 1.11 to 1.29 mean LSB at -40 C and 0.82 to
+1.06 at 125 C at tt (1.10 to 1.33 and 0.84 to 1.12 at ff), the largest in the
+slowest curve bands.
 
-CPU minutes as the bench prints them (every process, Python included), with
-the machine shared by other simulations (a load of 1 to 6 on 8 cores):
+CPU minutes as the bench prints them (every process, Python included):
 
 | corner | DCO | divider and caldiv | TDC | noise | model runs | all |
 |---|---|---|---|---|---|---|
-| tt | 2.6 | 1.9 | 5.0 (three searches) | 0.9 | 3.4 | 13.8 |
-| ss | 1.9 | 2.1 | 3.4 | 0.9 | 3.2 | 11.6 |
-| ff | 2.2 | 1.6 | 3.3 | 1.6 | 3.1 | 11.8 |
+| tt | 2.7 | 1.8 | 6.5 (three searches) | 1.2 | 5.1 | 17.3 |
+| ss (460c82c) | 1.9 | 2.1 | 3.4 | 0.9 | 3.2 | 11.6 |
+| ff | 2.5 | 1.6 | 3.2 | 1.5 | 3.6 | 12.5 |
 
-The model is built by `make build/model/pll_model` before the bench (about
-4 CPU minutes at `-O2`), outside these figures. The cold start at tt is plotted
-in `doc/plots/cold_start_tt.png`, from an earlier run of this bench (N = 24).
+The model is built by `make build/model/pll_model` before the bench, outside
+these figures. The cold start at tt is plotted in `doc/plots/cold_start_tt.png`,
+from an earlier run of this bench (N = 24).
 
 ## What the model leaves out
 

@@ -222,19 +222,22 @@ environment, measures the corner that signoff sets and prints the same.
 ## Results
 
 All figures are from schematics with estimated wire loads and the extracted
-prescaler. They come from the model bench's runs at tt, ss and ff
-(`signoff sim signoff/pll.toml model --corner C`, revision 460c82c), the same
-runs as the results of the model note, which call `measure(corner)` and
-`noise_params(corner)` before the model. Each cell holds the value at -40 C, then
-at 125 C.
+prescaler. They come from the model bench's runs at tt and ff on revision
+accd841 (`signoff sim signoff/pll.toml model --corner C`), the same runs as
+the results of the model note, which call `measure(corner)` and
+`noise_params(corner)` before the model. The ss rows are the run on revision
+460c82c, before the quarter-LSB dither, which was not repeated. Each cell holds
+the value at -40 C, then at 125 C.
 
-DCO, dividers and caldiv. The dither unit is the range over the curve bands.
+DCO, dividers and caldiv. The dither column gives, over the curve bands, the
+quarter units d0 and d1 and then their four quarters' sum (d0 + d1 + d2); at
+ss it is the one-LSB unit of the earlier cell.
 
-| corner | band 0, fine 0 (GHz) | band 31, fine 127 (GHz) | curve bands | dither unit (LSB) | caldiv (GHz) | prescaler R_hi (GHz) | prescaler R_lo (GHz) |
+| corner | band 0, fine 0 (GHz) | band 31, fine 127 (GHz) | curve bands | dither (LSB) | caldiv (GHz) | prescaler R_hi (GHz) | prescaler R_lo (GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.509 / 0.504 | 1.679 / 1.550 | 14, 15, 21, 22, 25, 26 | 0.95 to 0.97 / 0.96 to 0.98 | 0.361 / 0.361 to 2.666 / 2.666 | 0.336 / 0.310 to 2.534 / 2.534 | 0.684 / 0.756 to 2.721 / 2.721 |
-| ss | 0.363 / 0.384 | 1.330 / 1.291 | 22, 23, 27, 31 | 0.94 to 0.96 / 0.97 to 0.98 | 0.361 / 0.361 to 2.271 / 2.666 | 0.336 / 0.310 to 2.117 / 2.075 | 0.560 / 0.528 to 2.271 / 2.720 |
-| ff | 0.693 / 0.646 | 2.071 / 1.824 | 2, 5, 12, 15, 18, 21 | 0.95 to 0.96 / 0.95 to 0.98 | 0.361 / 0.361 to 2.666 / 2.586 | 0.330 / 0.330 to 2.587 / 2.800 | 0.906 / 1.001 to 2.721 / 2.721 |
+| tt | 0.510 / 0.505 | 1.684 / 1.553 | 14, 15, 21, 22, 25, 26 | 0.26 to 0.32, sum 1.11 to 1.29 / 0.20 to 0.27, sum 0.82 to 1.06 | 0.361 / 0.361 to 2.666 / 2.666 | 0.336 / 0.310 to 2.534 / 2.534 | 0.684 / 0.756 to 2.721 / 2.721 |
+| ss (460c82c) | 0.363 / 0.384 | 1.330 / 1.291 | 22, 23, 27, 31 | one unit 0.94 to 0.96 / 0.97 to 0.98 | 0.361 / 0.361 to 2.271 / 2.666 | 0.336 / 0.310 to 2.117 / 2.075 | 0.560 / 0.528 to 2.271 / 2.720 |
+| ff | 0.694 / 0.647 | 2.076 / 1.827 | 2, 5, 11, 15, 18, 21 | 0.27 to 0.34, sum 1.10 to 1.33 / 0.20 to 0.29, sum 0.84 to 1.12 | 0.361 / 0.361 to 2.666 / 2.586 | 0.330 / 0.330 to 2.587 / 2.800 | 0.906 / 1.001 to 2.721 / 2.721 |
 
 A window that ends at a glide's end (0.3 or 2.9 GHz less its last whole period)
 is the range the glide showed to work, not the block's edge. Every window holds
@@ -247,12 +250,13 @@ steps a cycle at the top) cost 88.2 seconds and moved no window by more than
 1 MHz either.
 
 TDC (every threshold from the search; the largest DNL is the largest departure
-of a code's width from D over codes -7 to +7):
+of a code's width from D over codes -7 to +7). The TDC, dividers and caldiv
+read the same at tt and ff on accd841 as on 460c82c.
 
 | corner | D (ps) | offset (LSB) | code 0 (D) | largest DNL (LSB) | least pulse (ps) | reference buffer delay (ps) |
 |---|---|---|---|---|---|---|
 | tt | 29.6 / 31.4 | +0.44 / +0.07 | 1.06 / 0.90 | 0.23 / 0.28 | 499 / 528 | 281 / 296 |
-| ss | 38.2 / 38.9 | +0.48 / -0.11 | 1.02 / 1.01 | 0.11 / 0.05 | 653 / 653 | 322 / 336 |
+| ss (460c82c) | 38.2 / 38.9 | +0.48 / -0.11 | 1.02 / 1.01 | 0.11 / 0.05 | 653 / 653 | 322 / 336 |
 | ff | 24.0 / 26.2 | +0.43 / +0.23 | 0.93 / 0.89 | 0.11 / 0.12 | 398 / 430 | 251 / 266 |
 | tt, sample 9, 27 C | 30.05 | +0.32 | 1.05 | 0.29 | - | - |
 
@@ -261,11 +265,11 @@ Over the ten mismatch samples of `benches/tdc_mismatch.json` at tt, 27 C, D read
 
 DCO noise (estimates) at the band and fine code nearest 1.2 GHz, and the edge jitter:
 
-| corner | band, fine | f of the run (GHz) | c (1e-18 s) | k (1e6 rad^2 Hz^2) | L(1 MHz) (dBc/Hz) | ref_jitter (ps) | tdc_jitter (ps) |
-|---|---|---|---|---|---|---|---|
-| tt | 25, 67 / 26, 70 | 1.199 / 1.198 | 4.95 / 7.73 | 55 / 83 | -104.6 / -102.8 | 0.14 | 0.25 |
-| ss | 31, 41 / 31, 51 | 1.198 / 1.197 | 7.22 / 9.64 | 57 / 84 | -104.1 / -102.5 | 0.17 | 0.27 |
-| ff | 18, 58 / 21, 60 | 1.200 / 1.200 | 3.41 / 6.15 | 42 / 76 | -105.8 / -103.3 | 0.14 | 0.33 |
+| corner | band, fine | c (1e-18 s) | k (1e6 rad^2 Hz^2) | L(1 MHz) (dBc/Hz) | ref_jitter (ps) | tdc_jitter (ps) |
+|---|---|---|---|---|---|---|
+| tt | 25, 65 / 26, 69 | 4.71 / 7.83 | 47 / 85 | -105.2 / -102.7 | 0.14 | 0.25 |
+| ss (460c82c) | 31, 41 / 31, 51 | 7.22 / 9.64 | 57 / 84 | -104.1 / -102.5 | 0.17 | 0.27 |
+| ff | 18, 57 / 21, 58 | 3.48 / 6.15 | 44 / 78 | -105.7 / -103.2 | 0.14 | 0.33 |
 
 The DCO meets the architecture's -95 dBc/Hz at 1 MHz at every corner and both ends,
 by 7.5 dB at the worst (ss, 125 C). Flicker sets L(f) below 3 to 4 MHz.
@@ -275,43 +279,46 @@ gain, from `python3 model/noise_budget.py PARAMS` on the nominal parameters abov
 
 | corner | temperature | TDC quantisation | DCO | dither | reference | TDC thermal | total |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 9.09 | 2.32 | 1.63 | 0.04 | 0.06 | 9.53 |
-| tt | 125 | 8.12 | 2.86 | 1.50 | 0.04 | 0.06 | 8.74 |
-| ss | -40 | 11.22 | 2.43 | 1.47 | 0.04 | 0.07 | 11.58 |
-| ss | 125 | 11.34 | 2.92 | 1.23 | 0.04 | 0.07 | 11.78 |
-| ff | -40 | 6.44 | 2.03 | 1.77 | 0.04 | 0.08 | 6.98 |
-| ff | 125 | 6.70 | 2.72 | 1.73 | 0.04 | 0.08 | 7.43 |
+| tt | -40 | 9.09 | 2.16 | 0.46 | 0.04 | 0.06 | 9.36 |
+| tt | 125 | 8.12 | 2.90 | 0.31 | 0.04 | 0.06 | 8.63 |
+| ss (460c82c) | -40 | 11.22 | 2.43 | 1.47 | 0.04 | 0.07 | 11.58 |
+| ss (460c82c) | 125 | 11.34 | 2.92 | 1.23 | 0.04 | 0.07 | 11.78 |
+| ff | -40 | 6.44 | 2.06 | 0.51 | 0.04 | 0.08 | 6.78 |
+| ff | 125 | 6.70 | 2.74 | 0.36 | 0.04 | 0.08 | 7.24 |
 
-TDC quantisation dominates everywhere, and it is now set by the width of code 0
-rather than D. At tt the bench takes the budget on mismatch sample 9 instead
-(code 0 1.05 D): 9.11, 2.86, 1.50, 0.04, 0.06, total 9.66 ps. The worst total is
-11.78 ps at ss, 125 C, against the specification's 18 ps. These are the Python
-budget's terms; the jitter row itself is judged on the model's time-domain runs,
-whose worst over N and three seeds was 9.69, 12.39 and 7.79 ps at tt (sample 9),
-ss and ff.
+TDC quantisation dominates everywhere, and it is set by the width of code 0
+rather than D. The dither term is about a fifth of what the one-LSB units gave (1.50
+and 1.73 ps at tt and ff, 125 C, on 460c82c), because the sigma-delta now
+toggles a quarter unit. At tt the bench takes the budget on mismatch sample 9
+instead (code 0 1.05 D): 9.11, 2.90, 0.31, 0.04, 0.06, total 9.56 ps at 125 C.
+The worst total is 11.78 ps at ss, 125 C (460c82c), against the
+specification's 18 ps. These are the Python budget's terms; the jitter row
+itself is judged on the model's time-domain runs, whose worst over N and three
+seeds was 9.99 and 6.73 ps at tt (sample 9) and ff, and 12.39 ps at ss on
+460c82c.
 
 `doc/plots/phase_noise_tt.png` shows the spectra by source at tt, 125 C, drawn by
 `python3 model/noise_budget.py model_params.json --plot doc/plots/phase_noise_tt.png`
-on the parameters of an earlier tt run of this bench (every TDC step D). The
-dotted TDC quantisation curve treats the quantisation as white noise through the
-loop, for comparison only; the budget takes the worst case instead.
+on the parameters of an earlier tt run of this bench (every TDC step D, one-LSB
+dither units). The dotted TDC quantisation curve treats the quantisation as
+white noise through the loop, for comparison only; the budget takes the worst
+case instead.
 
 ## Run time
 
 CPU minutes of the model bench runs above, as the bench prints them (every
 process, the Python included), and their wall time. The block measurements and
-the model runs go two at a time, one thread each. Other simulations shared the
-machine (a load of 1 to 6 on 8 cores).
+the model runs go two at a time, one thread each.
 
 | corner | DCO | divider and caldiv | TDC | noise | model | all | wall |
 |---|---|---|---|---|---|---|---|
-| tt | 2.6 | 1.9 | 5.0 | 0.9 | 3.4 | 13.8 | 8.0 |
-| ss | 1.9 | 2.1 | 3.4 | 0.9 | 3.2 | 11.6 | 6.3 |
-| ff | 2.2 | 1.6 | 3.3 | 1.6 | 3.1 | 11.8 | 6.5 |
+| tt | 2.7 | 1.8 | 6.5 | 1.2 | 5.1 | 17.3 | 10.0 |
+| ss (460c82c) | 1.9 | 2.1 | 3.4 | 0.9 | 3.2 | 11.6 | 6.3 |
+| ff | 2.5 | 1.6 | 3.2 | 1.5 | 3.6 | 12.5 | 6.9 |
 
 The model's build is a make target that runs before the sign-off, outside these
 figures. The DCO's first sweep runs 193 ring cycles a temperature end and the
-curve sweep 110 a curve band plus its walk (753 cycles at tt, six curve bands),
+curve sweep 162 a curve band plus its walk (1063 cycles at tt, six curve bands),
 at 50 steps a cycle of 1.2 GHz. A single TDC cycle costs about 1900 Newton
 iterations, because every edge sets off both lines and sixteen flops, so a
 threshold search of 66 cycles and four ngspice runs takes about 100 CPU seconds;
