@@ -45,15 +45,19 @@ def frequency_change(errors_a, errors_b, period, f0, first, last):
     return float(-f0 * (response[last] - response[first]) / ((last - first) * period))
 
 
-def expected_change(kp, ki, kf, codes_a, codes_b, first, last, delay):
+def expected_change(kp, ki, frequency, word, codes_a, codes_b, first, last, delay):
     """Frequency change that the filter's gains predict between reference edges first and last, in Hz.
 
     codes_a and codes_b are the TDC codes of each reference edge from the
-    first. The filter makes u = I - Kp c and then I = I - Ki c, in fine LSBs of
-    Kf each, and the word of edge j acts from edge j + delay to edge
-    j + 1 + delay, delay in reference cycles.
+    first, and both runs start from the same fine word. The filter makes
+    u = I - Kp c, rounded to 1/256 LSB, and then I = I - Ki c, and the word of
+    edge j acts from edge j + delay to edge j + 1 + delay, delay in reference
+    cycles. frequency(u) is the DCO at a fine word, whose fraction the dither
+    makes: within a code its slope is that of the toggled quarter unit, and at
+    a whole code it steps by the code's own step, so the change is worked out
+    on the words and not on a single fine step.
     """
-    for name, value in (("kp", kp), ("ki", ki), ("kf", kf)):
+    for name, value in (("kp", kp), ("ki", ki), ("word", word)):
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be positive, not {value!r}")
     if not (math.isfinite(delay) and delay >= 0):
@@ -65,13 +69,16 @@ def expected_change(kp, ki, kf, codes_a, codes_b, first, last, delay):
     if last - delay > count:
         raise ValueError(f"{count} codes cannot cover the window to edge {last}")
 
-    # word differences, then their overlap with the window
-    step = a[:count] - b[:count]
-    integral = np.concatenate(([0.0], np.cumsum(step)[:-1]))
-    word = -(kp * step + ki * integral)
+    def words(codes):
+        integral = word - ki * np.concatenate(([0.0], np.cumsum(codes[:count])[:-1]))
+        return np.floor((integral - kp * codes[:count]) * 256 + 0.5) / 256
+
+    change = np.array([frequency(one) - frequency(other) for one, other in zip(words(a), words(b))], float)
+    if not np.all(np.isfinite(change)):
+        raise ValueError("the DCO's frequency is not finite at a word of the runs")
     acts_from = np.arange(count) + delay
     overlap = np.clip(np.minimum(acts_from + 1, last) - np.maximum(acts_from, first), 0, None)
-    return float(kf * np.sum(overlap * word) / (last - first))
+    return float(np.sum(overlap * change) / (last - first))
 
 
 def judge(measured, expected, late=True, tolerance=TOLERANCE):
@@ -92,33 +99,24 @@ def judge(measured, expected, late=True, tolerance=TOLERANCE):
     return bool(right_sign), within
 
 
-def agreement_pct(response, model_response, step):
-    """RMS difference of two step responses over the cycles both have, as a percentage of the step."""
-    first, second = _errors(response, "transistor"), _errors(model_response, "model")
-    if not (math.isfinite(step) and step != 0):
-        raise ValueError(f"step must be finite and non-zero, not {step!r}")
-    count = min(first.size, second.size)
-    return float(100 * math.sqrt(np.mean((first[:count] - second[:count]) ** 2)) / abs(step))
+def correction_reached(response, last):
+    """How far a step response has come back by reference edge last: its first value less its value there."""
+    response = _errors(response, "the")
+    if not (int(last) == last and 0 < last < response.size):
+        raise ValueError(f"edge {last!r} is not inside the {response.size} cycles")
+    return float(response[0] - response[int(last)])
 
 
-def tdc_offset(errors, codes, step):
-    """The TDC's mid-code offset in steps, from phase errors (s) and the codes that the logic read for them.
+def agreement_pct(response, model_response, last):
+    """The model's correction by edge last against the transistors', as a percentage of the transistors'.
 
-    A code is round(offset - error / step) inside the TDC's range, so each pair
-    bounds the offset to within half a step of code + error / step. The middle
-    of the range that every pair allows is taken, or the median where the
-    pairs disagree (thermal noise, a step that is not uniform). Saturated codes
-    (+-8) say nothing and are left out.
+    A model with half or twice the loop gain reaches about 0.55 or 1.5 times
+    the correction in ten cycles, so it misses by 45 % or more. The
+    transistors' correction must have the right sign (the response falls) to
+    be a yardstick at all.
     """
-    errors = _errors(errors, "the")
-    codes = _codes(codes, "the")
-    if codes.size != errors.size:
-        raise ValueError("one code is needed for each phase error")
-    if not (math.isfinite(step) and step > 0):
-        raise ValueError(f"step must be positive, not {step!r}")
-    inside = np.abs(codes) < 8
-    if not np.any(inside):
-        raise ValueError("every code is saturated")
-    centres = codes[inside] + errors[inside] / step
-    low, high = centres.max() - 0.5, centres.min() + 0.5
-    return float((low + high) / 2 if low <= high else np.median(centres))
+    transistors = correction_reached(response, last)
+    model = correction_reached(model_response, last)
+    if transistors <= 0:
+        raise ValueError(f"the transistors' response did not fall by edge {last} ({transistors * 1e12:+.1f} ps)")
+    return float(100 * abs(model - transistors) / transistors)

@@ -8,8 +8,12 @@ TDC_BITS = 16
 # the band of the first DCO sweeps, which read the fine curve and the dither unit there alone
 FIRST_CURVE_BAND = 16
 
+# dither units d0, d1 and d2
+DITHER_UNITS = 3
+
 # every field the model reads, with its shape: (temperature ends, values at each end); "bands" is the
-# number of curve bands and "curves" sixteen shares for each of them
+# number of curve bands, "curves" sixteen shares for each of them and "units" the three dither units
+# of each
 FIELDS = {
     "temps": (None, 2),
     "refbuf_delay_s": (2, 1),
@@ -18,7 +22,7 @@ FIELDS = {
     "dco.curve_bands": (None, "bands"),
     "dco.fine_codes": (None, 16),
     "dco.fine_curve": (2, "curves"),
-    "dco.dither_lsb": (2, "bands"),
+    "dco.dither_lsb": (2, "units"),
     "caldiv.fmin_hz": (2, 1),
     "caldiv.fmax_hz": (2, 1),
     "divider.hi.fmin_hz": (2, 1),
@@ -59,21 +63,36 @@ def ideal_thresholds(step, offset):
 
 
 def normalise(params):
-    """A copy in the present schema; sets written before the curve bands and the TDC thresholds still read.
+    """A copy in the present schema; sets written before the curve bands, the separate dither units and the
+    TDC thresholds still read.
 
-    A set without curve bands holds one fine curve and one dither unit an end,
-    read at band 16, and a set without thresholds gets those of an ideal line
-    from its step and offset.
+    A set without curve bands holds one fine curve an end, read at band 16, or
+    with dither bands one curve for every band and the three units measured at
+    each dither band, which become its curve bands. A set with one dither unit
+    a band comes from the cell whose three units were alike, so each of d0, d1
+    and d2 takes that size. A set without thresholds gets those of an ideal
+    line from its step and offset.
     """
     data = copy.deepcopy(params)
     dco = data.get("dco")
     if isinstance(dco, dict) and "curve_bands" not in dco:
-        if "fine_curve" in dco and isinstance(dco["fine_curve"], list):
-            dco["fine_curve"] = [[end] if isinstance(end, list) and not any(isinstance(item, list) for item in end)
-                                 else end for end in dco["fine_curve"]]
-        if "dither_lsb" in dco and isinstance(dco["dither_lsb"], list):
-            dco["dither_lsb"] = [[end] if not isinstance(end, list) else end for end in dco["dither_lsb"]]
-        dco["curve_bands"] = [FIRST_CURVE_BAND]
+        bands = dco.pop("dither_bands", None)
+        if isinstance(bands, list) and bands:
+            if isinstance(dco.get("fine_curve"), list):
+                dco["fine_curve"] = [[end] * len(bands) if is_row(end) else end for end in dco["fine_curve"]]
+            if isinstance(dco.get("dither_lsb"), list):
+                dco["dither_lsb"] = [[end[k:k + DITHER_UNITS] for k in range(0, len(end), DITHER_UNITS)]
+                                     if is_row(end) else end for end in dco["dither_lsb"]]
+            dco["curve_bands"] = list(bands)
+        else:
+            if isinstance(dco.get("fine_curve"), list):
+                dco["fine_curve"] = [[end] if is_row(end) else end for end in dco["fine_curve"]]
+            if isinstance(dco.get("dither_lsb"), list):
+                dco["dither_lsb"] = [[end] if not isinstance(end, list) else end for end in dco["dither_lsb"]]
+            dco["curve_bands"] = [FIRST_CURVE_BAND]
+    if isinstance(dco, dict) and isinstance(dco.get("dither_lsb"), list):
+        dco["dither_lsb"] = [[[unit] * DITHER_UNITS if is_number(unit) else unit for unit in end]
+                             if isinstance(end, list) else end for end in dco["dither_lsb"]]
     tdc = data.get("tdc")
     if isinstance(tdc, dict) and "thresholds_s" not in tdc and "step_s" in tdc and "offset_lsb" in tdc:
         steps, offsets = tdc["step_s"], tdc["offset_lsb"]
@@ -83,6 +102,15 @@ def normalise(params):
             except (TypeError, ValueError):
                 pass
     return data
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def is_row(value):
+    """A flat list of numbers."""
+    return isinstance(value, list) and bool(value) and all(is_number(item) for item in value)
 
 
 def flatten(params, name, shape):
@@ -128,7 +156,7 @@ def check(params, noise=True):
     """Flat values of every field the model needs; a field that is absent or malformed fails."""
     params = normalise(params)
     bands = len(curve_band_list(params))
-    sizes = {"bands": bands, "curves": bands * 16}
+    sizes = {"bands": bands, "curves": bands * 16, "units": bands * DITHER_UNITS}
     fields = dict(FIELDS, **(NOISE_FIELDS if noise else {}))
     values = {name: flatten(params, name, (ends, sizes.get(width, width))) for name, (ends, width) in fields.items()}
     low, high = values["temps"]
@@ -222,11 +250,14 @@ def band_curve(params, band, end):
     return found
 
 
-def band_dither(params, band, end):
-    """One dither unit of one band at one temperature end, in mean LSBs of that band."""
+def band_units(params, band, end):
+    """The dither units d0, d1 and d2 of one band at one temperature end, in mean LSBs of that band."""
     params = normalise(params)
     units = lookup(params, "dco.dither_lsb")[end]
-    return sum(weight * units[index] for index, weight in band_weights(curve_band_list(params), band))
+    found = [0.0] * DITHER_UNITS
+    for index, weight in band_weights(curve_band_list(params), band):
+        found = [total + weight * unit for total, unit in zip(found, units[index])]
+    return found
 
 
 def band_frequency(params, band, fine, temp):

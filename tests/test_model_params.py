@@ -51,6 +51,8 @@ class Check(unittest.TestCase):
             lambda d: d["dco"].__setitem__("curve_bands", [16, 20]),
             lambda d: d["dco"].__setitem__("curve_bands", [32]),
             lambda d: d["dco"]["dither_lsb"].__setitem__(0, [1.0, 1.0]),
+            lambda d: d["dco"]["dither_lsb"].__setitem__(0, [[0.25, 0.5]]),
+            lambda d: d["dco"]["dither_lsb"][1].__setitem__(0, [0.25, -0.25, 0.5]),
             lambda d: d["tdc"]["thresholds_s"][1].__setitem__(3, d["tdc"]["thresholds_s"][1][2] + 1e-12),
             lambda d: d["tdc"]["thresholds_s"][0].pop(),
             lambda d: d["dco"]["fine_codes"].__setitem__(-1, 126),
@@ -128,12 +130,13 @@ class FineCurve(unittest.TestCase):
 
 
 def two_bands(data):
-    """The set with a second curve band at 28 whose curve is straight and whose dither unit is 0.5."""
+    """The set with a second curve band at 28 whose curve is straight, its dither units 0.2, 0.3 and 0.5 and
+    those of band 16 0.3, 0.2 and 0.6."""
     data = copy.deepcopy(data)
     straight = [code / 127 for code in data["dco"]["fine_codes"]]
     data["dco"]["curve_bands"] = [16, 28]
     data["dco"]["fine_curve"] = [[ends[0], straight] for ends in data["dco"]["fine_curve"]]
-    data["dco"]["dither_lsb"] = [[ends[0], 0.5] for ends in data["dco"]["dither_lsb"]]
+    data["dco"]["dither_lsb"] = [[[0.3, 0.2, 0.6], [0.2, 0.3, 0.5]]] * 2
     return data
 
 
@@ -142,14 +145,40 @@ class Schema(unittest.TestCase):
         self.good = json.loads((CASES / "model_tt.json").read_text())
 
     def test_sets_before_the_curve_bands_and_thresholds_still_read(self):
+        # one dither unit an end, from the cell whose three units were alike
         old = copy.deepcopy(self.good)
         del old["dco"]["curve_bands"], old["tdc"]["thresholds_s"]
         old["dco"]["fine_curve"] = [ends[0] for ends in old["dco"]["fine_curve"]]
-        old["dco"]["dither_lsb"] = [ends[0] for ends in old["dco"]["dither_lsb"]]
-        new, read = params.check(self.good), params.check(old)
+        old["dco"]["dither_lsb"] = [0.98, 0.97]
+        new = copy.deepcopy(self.good)
+        new["dco"]["dither_lsb"] = [[[0.98] * 3], [[0.97] * 3]]
+        new, read = params.check(new), params.check(old)
         self.assertEqual(read["dco.curve_bands"], [16.0])
         for name in new:
             np.testing.assert_allclose(read[name], new[name], rtol=1e-5, err_msg=name)
+
+    def test_sets_with_one_unit_a_curve_band_still_read(self):
+        old = two_bands(self.good)
+        old["dco"]["dither_lsb"] = [[0.9, 0.5], [1.0, 0.6]]
+        read = params.check(old)
+        self.assertEqual(read["dco.dither_lsb"], [0.9] * 3 + [0.5] * 3 + [1.0] * 3 + [0.6] * 3)
+        self.assertEqual(params.band_units(old, 22, 1), [0.8] * 3)
+
+    def test_sets_with_dither_bands_still_read(self):
+        # one fine curve for every band, the three units at bands 16 and 31
+        old = copy.deepcopy(self.good)
+        del old["dco"]["curve_bands"]
+        curve = old["dco"]["fine_curve"][0][0]
+        old["dco"]["fine_curve"] = [curve, curve]
+        old["dco"]["dither_bands"] = [16, 31]
+        old["dco"]["dither_lsb"] = [[0.25, 0.26, 0.5, 0.2, 0.21, 0.4]] * 2
+        read = params.check(old)
+        self.assertEqual(read["dco.curve_bands"], [16.0, 31.0])
+        self.assertEqual(read["dco.dither_lsb"][:6], [0.25, 0.26, 0.5, 0.2, 0.21, 0.4])
+        np.testing.assert_allclose(params.band_units(old, 26, 0), [0.25 - 0.05 * 10 / 15, 0.26 - 0.05 * 10 / 15,
+                                                                     0.5 - 0.1 * 10 / 15])
+        np.testing.assert_allclose(params.band_curve(old, 3, 1), curve)
+        np.testing.assert_allclose(params.band_curve(old, 24, 0), curve)
 
     def test_ideal_thresholds(self):
         # bit k falls at (7.5 - k + offset) D: code 0 sits between bits 8 and 7, offset D late
@@ -167,8 +196,9 @@ class Schema(unittest.TestCase):
         np.testing.assert_allclose(middle, expected)
         np.testing.assert_allclose(params.band_curve(data, 3, 1), data["dco"]["fine_curve"][1][0])
         np.testing.assert_allclose(params.band_curve(data, 31, 1), data["dco"]["fine_curve"][1][1])
-        self.assertAlmostEqual(params.band_dither(data, 19, 0), 0.75 * 1.0 + 0.25 * 0.5)
-        self.assertAlmostEqual(params.band_dither(data, 29, 1), 0.5)
+        np.testing.assert_allclose(params.band_units(data, 19, 0), [0.275, 0.225, 0.575])
+        self.assertEqual(params.band_units(data, 29, 1), [0.2, 0.3, 0.5])
+        self.assertEqual(params.band_units(data, 2, 1), [0.3, 0.2, 0.6])
         # on the straight curve band 28 at code 64 sits at 64/127 of its range
         f0, f127 = data["dco"]["f_fine0_hz"][0][28], data["dco"]["f_fine127_hz"][0][28]
         self.assertAlmostEqual(params.band_frequency(data, 28, 64, -40), f0 + 64 / 127 * (f127 - f0), delta=1e-3)

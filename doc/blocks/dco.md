@@ -47,13 +47,66 @@ cycles.
 ## Fine bank
 
 `dco_tri` has one unit cell repeated as single devices with mult 1, 2, ... 64
-for f0..f6, and mult 1 for each of the dither units d0..d2. A unit is a
-0.42/0.3 um input pair on the ring with the enable devices at the rails (PMOS
-0.42/1.0, NMOS 0.42/1.5). The long enable devices set the unit's strength, and
-their position keeps their gates away from the ring swing. Each bit's enable
-inverter is sized at weight / 4. The NMOS enables of f4, f5 and f6 are large
-gates, so those bits drive them from a second local inverter, and the logic's
-buffer only sees small inputs, and all bits switch at nearly the same time.
+for f0..f6. A unit is a 0.42/0.3 um input pair on the ring with the enable
+devices at the rails (PMOS 0.42/1.0, NMOS 0.42/1.5). The long enable devices
+set the unit's strength, and their position keeps their gates away from the
+ring swing. Each bit's enable inverter is sized at weight / 4. The NMOS enables
+of f4, f5 and f6 are large gates, so those bits drive them from a second local
+inverter, and the logic's buffer only sees small inputs, and all bits switch at
+nearly the same time.
+
+## Dither units
+
+The fine word's fraction reaches the ring through three small units, d0 and d1
+of about a quarter LSB and d2 of about a half, driven by a first-order
+sigma-delta on fclk in quarter-LSB steps (the logic's block note gives the
+level table). Within each pair of levels a single quarter unit toggles.
+
+The units exist to keep the modulator's idle tone off the reference. fclk is
+f_dco / 8, so at N = 24 it is three times f_ref, and a fraction near 1/3 or
+2/3 puts the modulator's fundamental within a few hundred kHz of 50 MHz; at
+N = 16 a fraction of 1/2 puts it exactly there. The tone scales with the unit
+that toggles. The worst line within 1 MHz of f_ref, 2 f_ref and 3 f_ref over
+every fraction and N = 16..24, from each scheme's sequence alone with the fine
+step of ff, -40 C (1.97 MHz), is (`tools/dither_tones.py`, analysis):
+
+| scheme | worst tone (dBc) | jitter term |
+|---|---|---|
+| first order, 1 LSB units (before) | -38.0 | 1.47 ps at tt (model bench's budget) |
+| second order (MASH 1-1), 1 LSB units | -35.1 | larger than first order above 1 MHz |
+| first order, 1/2 LSB units | -44.1 | half |
+| first order, 1/4 LSB units | -50.1 | a quarter, about 0.4 ps at tt |
+| first order, 1 LSB units, randomised quantiser | noise, no line above -54 | about 1.3 times, 1.9 ps |
+
+The second-order loop keeps a strong line because its output still repeats at
+a third of fclk near 1/3. Half units miss the -45 dBc target at ff. A
+randomised quantiser removes the lines, but its noise sits in the loop's
+bandwidth and costs about a third more jitter. Quarter units meet the target
+with about 5 dB to spare and cut the dither's jitter term by four, and they
+keep the DCO's ports, so we chose them. The model's spur sweep, which closes
+the loop around the measured units, gives the figures in the Measured section.
+
+A whole tristate unit cannot be shrunk by its enable devices. With the enables
+at 2 and 4 times their length, a unit still moved the ring by 0.89 and
+0.97 LSB (tt, 27 C, band 26, DCO alone; exploratory runs, not kept), because
+the long channel holds charge on the inner node that the input device hands to
+the output at each edge. The pull-up half alone, with its input device at
+0.42/0.45, scales well: it gave 0.27, 0.25 and 0.30 LSB at tt, ss (125 C) and
+ff (-40 C) in the same runs. So d0 and d1 are that half unit, and d2 is two of
+them in parallel (mult 2), which keeps d2 equal to d0 + d1 over PVT. Where d2
+and d0 + d1 differ, the dither's mean steps as the fraction crosses 1/2, and
+the loop cannot rest on one side of the step.
+
+The four quarters add up to about one fine step: 1.05 code steps at band 26,
+tt, and 0.75 at band 31, ss (the loop bench's fit, which switches all three
+on at the lock point). Where they fall short of the step to the next whole code,
+the fractions just below it are a gap that the loop crosses, and where they
+pass it the dither's mean steps down there; the binary bank's own steps vary by
+more than this from code to code. A unit's share of the band's mean fine step
+is about a third smaller at band 31 than at band 16, so the model bench's DCO
+sweep measures each unit alone at every curve band (the bands that band search
+picks for 0.8, 1.0 and 1.2 GHz at each temperature end) and the model takes
+them linear in the band between curve bands; they are not assumed.
 
 ## Tap and output buffers
 
@@ -75,7 +128,7 @@ p2 are the same size, so the three ring nodes see the same tap load.
 | bt0..bt6 | in | thermometer units of the coarse bank, 1 = connected (slower) |
 | bm0, bm1 | in | binary coarse parts of 8 and 16 units |
 | f0..f6 | in | fine bank, binary, f0 the LSB, 1 = enabled (faster) |
-| d0..d2 | in | dither units, one fine LSB each |
+| d0, d1, d2 | in | dither units of about 1/4, 1/4 and 1/2 fine LSB, 1 = on (faster) |
 | p0 | out | ring node C, into `tapbuf` |
 | p1 | out | ring node B, into `outbuf` |
 | p2 | out | ring node A, carries the dummy inside the DCO |
@@ -94,12 +147,14 @@ with en = 1.
 | `dco_tri` unit | input PMOS and NMOS 0.42/0.3 | smallest gate load on p0 |
 | | enable PMOS 0.42/1.0, NMOS 0.42/1.5 | sets the fine step, Kf in the table below |
 | | enable inverters NMOS 0.42, PMOS 0.84 /0.15, mult weight / 4 | edges keep up with the bit's load |
+| dither unit d0, d1 | enable PMOS 0.42/1.0, input PMOS 0.42/0.45, no pull-down | a quarter LSB that scales over PVT |
+| dither unit d2 | the same at mult 2 | equal to d0 + d1 |
 | dummy on p2 | PMOS 6/0.15, NMOS 3/0.15 | same as the first stage of each buffer |
 | `tapbuf` | 3/6, 5/10, pass gate 2 and 4 | aimed at skew under 30 ps over PVT |
 | `outbuf` | 3/6, 10/20, 24/48 | aimed at edges under 80 ps into 200 fF |
 
-Transistors: `dco_inv` 4 (five cells, 20), `dco_tri` 66, `dco_cap` 18 (three
-banks, 54), dummy 2, so the DCO has 142. `tapbuf` and `outbuf` have 6 each.
+Transistors: `dco_inv` 4 (five cells, 20), `dco_tri` 60, `dco_cap` 18 (three
+banks, 54), dummy 2, so the DCO has 136. `tapbuf` and `outbuf` have 6 each.
 
 ## Measured
 
@@ -187,6 +242,26 @@ above (the clean-clone tables give the same to the digit):
 | ss | +3.9 to +5.7 % | -3.0 to +0.1 % | -3.0 to +5.7 % |
 | ff | -7.6 to -6.9 % | -12.0 to -10.5 % | -12.0 to -6.9 % |
 
+### Dither
+
+From the loop bench at each corner (commit d9c5285, schematic): the fit switches
+all three units on at the lock point, and blockfit's DCO sweep gives their
+shares; the model's spur sweep locks the model at every fraction at N = 16,
+20, 23 and 24 on those parameters, noise off.
+
+| corner | band, code at the lock point | d0, d1, d2 (MHz) | code step (MHz) | model's worst tone (dBc, fraction, N) | run (b) on transistors (dBc) |
+|---|---|---|---|---|---|
+| tt 1.8 V 27 C | 26, 53 | 0.451, 0.461, 0.903 | 1.733 | -52.8 (0.875, 16) | -40.3 |
+| ss 1.71 V 125 C | 31, 49 | 0.265, 0.262, 0.499 | 1.364 | -55.7 (0.875, 16) | -41.1 |
+| ff 1.89 V -40 C | 18, 56 | 0.619, 0.570, 1.082 | 1.938 | -50.5 (0.168, 24) | -40.7 |
+
+Run (b) sits at the model's worst fraction for N = 24, and its spur is set by the
+logic's return current in the deck's ground, not by the dither (the loop's
+bring-up note). With the logic's pulses left out, run (b) at tt read -50.6 dBc.
+The noise budget's dither term (`model/noise_budget.py` on the tt parameters
+above) is 0.56 ps at -40 C and 0.39 ps at 125 C, against 1.70 and 1.54 ps for
+units of one LSB.
+
 ### Superseded
 
 Earlier versions of this note quoted hand runs of the netlists from before the
@@ -201,6 +276,11 @@ quoted. The supply sensitivity is measured again at the corner crossings
 (`doc/crossings.md`).
 
 ## Open points
+
+- The dither units add 1.05 code steps at band 26, tt, but 0.75 at band 31, ss
+  (the loop bench's fit). The gap this leaves below each whole code at ss is
+  crossed by the loop; larger quarters would close it at the cost of the tone
+  (a third larger unit is 2.5 dB) and a larger overlap at band 16.
 
 - Fine range against the largest band step is lowest at ss, -40 C (table
   above), where 1.2 GHz falls in the top bands and a unit is 6 % of the node.
