@@ -9,6 +9,20 @@ import numpy as np
 from meas.edges import crossings, read_wrdata
 
 
+def window_edges(edges, start, stop, least):
+    """The edges inside [start, stop), which must cover it with no edge missing or doubled."""
+    t = edges[(edges >= start) & (edges < stop)]
+    if t.size < least:
+        raise ValueError(f"{t.size} edges in the window, too few")
+    periods = np.diff(t)
+    typical = np.median(periods)
+    if np.any(np.abs(periods / typical - 1) > 0.5):
+        raise ValueError("output periods vary by more than half, an edge is missing or doubled")
+    if t[0] - start > 1.5 * typical or stop - t[-1] > 1.5 * typical:
+        raise ValueError("the edges do not cover the window")
+    return t, typical
+
+
 def spur_lines_dbc(edges, f_ref, start, stop, harmonics=3, trend=1):
     """Sideband of each reference harmonic 1..harmonics in dBc, over [start, stop).
 
@@ -39,18 +53,8 @@ def spur_lines_dbc(edges, f_ref, start, stop, harmonics=3, trend=1):
     if cycles < 1:
         raise ValueError("the window is shorter than one reference period")
     stop = start + cycles / f_ref
-    t = edges[(edges >= start) & (edges < stop)]
-    unknowns = 1 + trend + 2 * harmonics
-    if t.size < 2 * unknowns:
-        raise ValueError(f"{t.size} edges in the window, too few for the fit")
-
     # a missing or doubled edge would show up as a large false spur
-    periods = np.diff(t)
-    typical = np.median(periods)
-    if np.any(np.abs(periods / typical - 1) > 0.5):
-        raise ValueError("output periods vary by more than half, an edge is missing or doubled")
-    if t[0] - start > 1.5 * typical or stop - t[-1] > 1.5 * typical:
-        raise ValueError("the edges do not cover the window")
+    t, typical = window_edges(edges, start, stop, 2 * (1 + trend + 2 * harmonics))
     if harmonics * f_ref >= 0.5 / typical:
         raise ValueError("the highest harmonic is above half the output frequency")
 
@@ -107,15 +111,7 @@ def near_tones_dbc(edges, f_ref, start, stop, span=1e6, harmonics=3):
     if span >= f_ref / 2:
         raise ValueError("the span reaches half way to the next harmonic")
 
-    t = edges[(edges >= start) & (edges < stop)]
-    if t.size < 16:
-        raise ValueError(f"{t.size} edges in the window")
-    periods = np.diff(t)
-    typical = np.median(periods)
-    if np.any(np.abs(periods / typical - 1) > 0.5):
-        raise ValueError("output periods vary by more than half, an edge is missing or doubled")
-    if t[0] - start > 1.5 * typical or stop - t[-1] > 1.5 * typical:
-        raise ValueError("the edges do not cover the window")
+    t, typical = window_edges(edges, start, stop, 16)
     if harmonics * f_ref + span >= 0.5 / typical:
         raise ValueError("the highest band is above half the output frequency")
 
