@@ -183,7 +183,8 @@ Design review
      - high
      - The loop bench finds the load that the rule picks at its corner and runs
        with it. Two runs at N = 24, in lock and with the divider 100 ps late, judged
-       on their difference: the right sign and within +-30 % of Kp c Kf.
+       on their difference: the right sign and within +-30 % of the change that the
+       gains predict from both runs' codes.
      - Loop bench at tt, ss and ff: ``loop.load_selected``, the correction against
        Kp c Kf, ``loop.agree_pct``.
    * - V6
@@ -269,3 +270,10 @@ Design review
      - low
      - Opening lines cut to a short line. This file is the table alone.
      - Not covered by a test (style is not checked in CI).
+   * - X13
+     - Tables gave an earlier revision's figures, the bandwidth shown met. Stale
+       prescaler size. Lock criterion given as +-30 % of Kp c Kf.
+     - low
+     - Figures from one clean-clone run of the current revision. Size and
+       criterion as built.
+     - None, documents.

@@ -11,17 +11,18 @@ the loop filter is proportional-integral logic with a sigma-delta dither.
 The prescaler is drawn and extracted; every other analog block is a schematic
 (transistors with junction areas and estimated wire loads). From reset the logic searches
 the band, selects the prescaler's load, sets the fine word and the loop gain,
-learns the steps to the neighbouring bands and locks. The signed-off figures,
-each with the run that made it and whether it comes from the schematic, the
-extracted prescaler or the model, are in the README's results table. This page gives the figures that are
+learns the steps to the neighbouring bands and locks. The figures of the
+specification's rows, each with the run that made it and whether it comes from
+the schematic, the extracted prescaler or the model, are in the README's results
+table, which marks the rows not met yet. This page gives the figures that are
 not rows of the specification.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 1.8 V +-5 %, every block but the ring |
-| VDDO | supply | 1.8 V +-5 %, the DCO ring alone, with 100 pF of on-chip MIM decoupling (200 pF on VDD) |
+| VDD, VSS | supply | every block but the ring, 1.8 V +-5 %, held steady in lock (see VDDO) |
+| VDDO | supply | the DCO ring alone, with 100 pF of on-chip MIM decoupling (200 pF on VDD), 1.8 V +-5 %, held steady in lock. Until the ring's regulator is built, a supply step of 1 mV in lock saturates the TDC |
 | REF_IN | in | 50 MHz reference, driven from a 50 ohm source into a 1 pF pad |
 | CLK_OUT | out | output clock, 200 fF load |
 | LOCK, LOL | out | lock flag, sticky loss-of-lock flag |
@@ -59,7 +60,7 @@ write GAIN in automatic mode. A refused write changes nothing and sets an error.
 
 | parameter | value |
 |---|---|
-| supply | 1.71 to 1.89 V |
+| supply | 1.71 to 1.89 V, held steady in lock (see VDD and VDDO) |
 | temperature | -40 to 125 C |
 | reference | 50 MHz |
 | corners simulated | tt 1.8 V 27 C; ss 1.71 V 125 C, high R and C; ff 1.89 V -40 C, low R and C |
@@ -68,18 +69,19 @@ write GAIN in automatic mode. A refused write changes nothing and sets an error.
 
 The rows of the specification, with their limits and every corner, are in the
 README's results table. The figures below are the ones that no row holds, from
-the same clean-clone run (2026-12-21, commit 9e6b018). The prescaler is the
-extracted layout in every bench that holds it; the other blocks are schematics.
+the same clean-clone run (2026-12-22, commit 33448ff). The prescaler is the
+extracted layout in every bench that holds it, and the other blocks are schematics.
 
 | parameter | tt | ss | ff | source |
 |---|---|---|---|---|
-| TDC step D (ps) | 30.4 | 39.2 | 24.2 | tdc bench, schematic |
-| fine step at the band holding 1.2 GHz (MHz) | 1.72 | 1.36 | 1.92 | loop bench fit |
+| TDC step D (ps) | 30.2 | 38.8 | 24.4 | tdc bench, schematic |
+| fine step at the band holding 1.2 GHz (MHz) | 1.73 | 1.36 | 1.94 | loop bench fit |
 | prescaler load picked by load select | R_hi | R_hi | R_hi | loop, div and pre benches, extracted prescaler |
-| correction of run (a) minus (b) over Kp c Kf | 1.21 | 1.07 | 0.95 | loop bench |
-| analog power in lock at 1.2 GHz (mW) | 9.4 | 7.7 | 11.9 | loop bench, run (b) |
-| prescaler power with R_hi at 1.0 GHz (mW), -40 / 125 C | 0.95 / 1.24 | 0.75 / 0.99 | 1.18 / 1.55 | div bench, extracted prescaler |
-| gain reached by GAIN_CAL over the true gain | 1.050 | 0.962 | 1.093 | model bench, model |
+| correction of run (a) minus (b) over the change predicted from both runs' codes (must lie within 0.7 to 1.3) | 1.21 | 1.00 | 1.13 | loop bench |
+| the same correction over Kp c Kf | 1.03 | 1.56 | 1.11 | loop bench |
+| analog power in lock at 1.2 GHz, VDD + VDDO (mW) | 3.65 + 5.74 = 9.39 | 3.37 + 4.26 = 7.64 | 3.98 + 7.87 = 11.84 | loop bench, run (b) |
+| prescaler power with R_hi at N = 23 and 1.0 GHz (mW), -40 / 125 C | 0.90 / 1.19 | 0.73 / 0.96 | 1.13 / 1.50 | div bench, extracted prescaler |
+| loop gain set by GAIN_CAL over the design's, 85 cold starts | 0.982 to 1.056 | 0.913 to 1.065 | 0.972 to 1.039 | model bench, model |
 
 ## Plots
 
@@ -110,7 +112,7 @@ noise through the loop's transfer (model bench, noise budget).
 
 ![Prescaler layout](plots/prescaler_layout.png)
 
-The prescaler's layout (`layout/prescaler.tcl`, 109.9 x 37.0 um): the three
+The prescaler's layout (`layout/prescaler.tcl`, 111.75 x 37.02 um): the three
 flip-flops A, B and C from left to right with their load resistors above and
 below, and the mc and pclk converter at the right. DRC-clean in the kit's KLayout
 deck and Magic's rules and LVS-matched (`signoff run signoff/prescaler.toml`).

@@ -215,7 +215,9 @@ Figures from `signoff sim signoff/pll.toml loop --corner C` at tt, ss and ff,
 one corner at a time, on commit d9c5285
 (schematic with the extracted prescaler, 2026-12-22), while other
 simulations shared the machine. The model rows use the model on the
-parameters that the bench measured at the corner.
+parameters that the bench measured at the corner. The model bench's changes
+were merged after these runs, and the README's results give the loop's figures
+on the current revision.
 
 | | tt | ss | ff |
 |---|---|---|---|

@@ -333,24 +333,23 @@ what it saw. `--ramps tt,ss` runs only the ramp case, on the named sets.
 
 Model figures on block parameters measured on the schematics (the prescaler
 extracted) at each corner: `signoff sim signoff/pll.toml model --corner C`
-(`benches/pll_bench.py model`). The tt and ff columns are runs on revision
-accd841, with the quarter-LSB dither and the tracking hops. The ss column is
-the run on revision 460c82c (one-LSB dither units, the tracking before its
-hops were reworked), which was not repeated. The corner's temperature for the
+(`benches/pll_bench.py model`), in the clean-clone run of commit 33448ff
+(2026-12-22) that the README's results give. Its tt and ff figures are those of
+the runs on revision accd841 alone, figure for figure. The corner's temperature for the
 cold starts is 27, 125 and -40 C at tt, ss and ff. The jitter rests on the
 noise estimates of the noise note, not on a measured random jitter, and at tt
 on the TDC of mismatch sample 9 (code 0 1.05 D wide), the sample that
 `make tdc-mismatch` recorded as worst for it.
 
-| figure | tt | ss (460c82c) | ff | limit (the specification's) or target |
+| figure | tt | ss | ff | limit (the specification's) or target |
 |---|---|---|---|---|
-| ramp_phase_ps (40 ramps) | 95.0 | 53.1 | 106.5 | at most 150 |
+| ramp_phase_ps (40 ramps) | 95.0 | 125.3 | 106.5 | at most 150 |
 | ramp_lol_events | 0 | 0 | 0 | 0 |
-| bw_mhz (nine places) | **1.955** | 1.357 | **1.689** | 0.6 to 1.6 |
-| peaking_db | 1.99 | 1.95 | 2.23 | at most 2.5 |
-| lock_time_us (85 starts) | 30.7 | 30.8 | 32.2 | at most 40 |
-| jitter_ps (9 runs) | 9.99 | 12.39 | 6.73 | at most 18 (12 stretch, judged at tt) |
-| gaincal_ratio | 1.056 | 1.058 | 1.039 | target 0.85 to 1.15 |
+| bw_mhz (nine places) | **1.955** | 1.504 | **1.689** | 0.6 to 1.6 |
+| peaking_db | 1.99 | 2.13 | 2.23 | at most 2.5 |
+| lock_time_us (85 starts) | 30.7 | 31.7 | 32.2 | at most 40 |
+| jitter_ps (9 runs) | 9.99 | 13.03 | 6.73 | at most 18 (12 stretch, judged at tt) |
+| gaincal_ratio | 1.056 | 0.913 | 1.039 | target 0.85 to 1.15 |
 | saturated codes in the response runs | 0 | 0 | 0 | 0 |
 
 Largest phase error of each ramp (ps), seeds 1 to 10, and the band moves in
@@ -359,20 +358,23 @@ each:
 | corner | N = 16 from -40 C | N = 16 from 125 C | N = 24 from -40 C | N = 24 from 125 C |
 |---|---|---|---|---|
 | tt | 90.2 to 95.0, none | 68.1 to 78.3, none | 58.9 to 62.3, none | 31.9 to 33.2, none |
-| ss (460c82c) | 46.3 to 53.0, none | 47.5 to 53.1, none | 42.8 to 45.2, none | 45.1 to 51.3, none |
+| ss | 114.2 to 120.9, none | 117.5 to 125.3, none | 73.0 to 76.2, none | 41.3 to 43.5, none |
 | ff | 104.3 to 106.5, 9 to 13 | 62.3 to 73.5, none | 66.6 to 73.5, 15 to 23 | 55.5 to 84.1, 17 to 29 |
 
 Over the 40 ramps the bench prints the least, median and worst: 31.9, 65.2 and
-95.0 ps at tt (worst seed 9, N = 16 from -40 C) and 55.5, 71.2 and 106.5 ps at
-ff (seed 3, N = 16 from -40 C). No ramp had a LOL event or a saturated code. At
+95.0 ps at tt (worst seed 9, N = 16 from -40 C), 41.3, 95.2 and 125.3 ps at ss
+(seed 9, N = 16 from 125 C) and 55.5, 71.2 and 106.5 ps at ff (seed 3, N = 16
+from -40 C). No ramp had a LOL event or a saturated code. At
 ff, N = 24 from 125 C, where the tracking hop whose pulse started from code -2
 gave up to 156.6 ps on revision 460c82c, the seeds read 62.1, 55.5, 59.2, 63.8,
 67.9, 84.1, 60.2, 79.3, 64.8 and 60.2 ps: the hops now centre the phase before
 every whole pulse. The worst ramps are now those that start cold at N = 16,
-with the seeds within 5 ps of each other and, at tt, no band move at all. They
-come from the dither: the four quarter units add up to 1.29 mean fine steps in
+with the seeds within 8 ps of each other and, at tt and ss, no band move at all. At tt
+they come from the dither: the four quarter units add up to 1.29 mean fine steps in
 the 0.8 GHz bands at -40 C, so the DCO steps down at every whole code the word
-crosses (see the failure note on the quarter units against the code step).
+crosses (see the failure note on the quarter units against the code step). At
+ss every N = 16 ramp read 114 to 125 ps from either end. The run does not print
+the dither units at ss, and their part in those ramps has not been looked into.
 
 Bandwidth (MHz) and peaking (dB) at each place, each the mean of four
 realisations, with the loop gain at the modulation's start over the design's:
@@ -382,9 +384,9 @@ realisations, with the loop gain at the modulation's start over the design's:
 | tt, cold start | 1.317, 1.61 (1.02) | 1.094, 1.56 (1.01) | 1.141, 1.67 (1.04) |
 | tt, after a ramp to -40 C | **1.955**, 1.49 (1.21) | 0.938, 1.65 (1.24) | 1.267, 1.38 (1.38) |
 | tt, after a ramp to 125 C | 1.062, 1.89 (0.85) | 0.746, 1.78 (0.80) | 0.837, 1.99 (0.78) |
-| ss, cold start (460c82c) | 0.990, 1.68 (1.00) | 1.109, 1.51 (1.01) | 0.984, 1.72 (1.00) |
-| ss, after a ramp to -40 C (460c82c) | 1.068, 1.87 (1.03) | 1.222, 1.52 (1.23) | 1.357, 1.40 (1.36) |
-| ss, after a ramp to 125 C (460c82c) | 0.971, 1.95 (0.97) | 0.937, 1.80 (0.86) | 0.871, 1.80 (0.84) |
+| ss, cold start | 1.148, 1.46 (0.94) | 0.878, 1.76 (0.99) | 1.352, 1.15 (1.00) |
+| ss, after a ramp to -40 C | 1.460, 1.43 (0.90) | **1.504**, 1.38 (1.14) | 1.467, 1.25 (1.36) |
+| ss, after a ramp to 125 C | 1.356, 1.46 (1.04) | 0.780, 2.13 (0.87) | 0.864, 2.09 (0.78) |
 | ff, cold start | 1.375, 1.59 (1.01) | 1.314, 1.58 (1.01) | 1.114, 1.57 (0.99) |
 | ff, after a ramp to -40 C | 0.879, 1.65 (1.41) | 1.539, 1.40 (1.48) | **1.689**, 1.84 (1.35) |
 | ff, after a ramp to 125 C | 0.963, 2.03 (0.73) | 0.889, 1.83 (0.74) | 0.757, 2.23 (0.70) |
@@ -400,8 +402,8 @@ dither units changed in the model alone, N = 16 after the ramp to -40 C read
 1.41 MHz with units that add up to exactly one mean step, and with the units
 scaled by 0.78 the worst place moved to N = 24 after the ramp to -40 C
 (2.06 MHz, gain 1.39). The peaking stays under 2.5 dB at
-every place. The code reached 4 in 5 of the 36 response runs at tt and 6 of 36
-at ff, and 3 in the rest.
+every place. The code reached 4 in 5 of the 36 response runs at tt, 2 of 36
+at ss and 6 of 36 at ff, and 3 in the rest.
 
 Jitter (ps) over N = 16, 20 and 24 and seeds 1 to 3, against the noise budget
 (estimates):
@@ -409,7 +411,7 @@ Jitter (ps) over N = 16, 20 and 24 and seeds 1 to 3, against the noise budget
 | corner | least | median | worst | budget: quantisation, DCO, dither, total |
 |---|---|---|---|---|
 | tt (mismatch sample 9) | 9.31 | 9.68 | 9.99 (seed 1, N = 24) | 9.11, 2.90, 0.31, 9.56 (125 C) |
-| ss (460c82c) | 10.75 | 11.14 | 12.39 (seed 1, N = 24) | 11.34, 2.92, 1.23, 11.78 (125 C) |
+| ss | 12.08 | 12.49 | 13.03 (seed 1, N = 24) | 11.34, 2.92, 0.22, 11.72 (125 C) |
 | ff | 6.29 | 6.40 | 6.73 (seed 1, N = 24) | 6.70, 2.74, 0.36, 7.24 (125 C) |
 
 The budget's quantisation term is the width of code 0 over sqrt(12); at tt it
@@ -426,13 +428,18 @@ band. Their four quarters add up to 1.11 to 1.29 mean LSB at -40 C and 0.82 to
 1.06 at 125 C at tt (1.10 to 1.33 and 0.84 to 1.12 at ff), the largest in the
 slowest curve bands.
 
-CPU minutes as the bench prints them (every process, Python included):
+CPU minutes as the bench prints them (every process, Python included). The
+runs on accd841 had the machine to themselves. In the clean-clone run the
+whole sign-off ran beside them, with the machine's load at 13 to 15 on 8
+cores, and the same work took two to three times the CPU minutes.
 
-| corner | DCO | divider and caldiv | TDC | noise | model runs | all |
+| run | DCO | divider and caldiv | TDC | noise | model runs | all |
 |---|---|---|---|---|---|---|
-| tt | 2.7 | 1.8 | 6.5 (three searches) | 1.2 | 5.1 | 17.3 |
-| ss (460c82c) | 1.9 | 2.1 | 3.4 | 0.9 | 3.2 | 11.6 |
-| ff | 2.5 | 1.6 | 3.2 | 1.5 | 3.6 | 12.5 |
+| tt, accd841 alone | 2.7 | 1.8 | 6.5 (three searches) | 1.2 | 5.1 | 17.3 |
+| ff, accd841 alone | 2.5 | 1.6 | 3.2 | 1.5 | 3.6 | 12.5 |
+| tt, clean clone | 7.5 | 5.7 | 17.2 | 2.2 | 6.9 | 39.4 |
+| ss, clean clone | 6.1 | 5.5 | 12.5 | 2.8 | 7.3 | 34.2 |
+| ff, clean clone | 7.5 | 5.9 | 11.3 | 3.9 | 7.3 | 35.9 |
 
 The model is built by `make build/model/pll_model` before the bench, outside
 these figures. The cold start at tt is plotted in `doc/plots/cold_start_tt.png`,
