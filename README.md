@@ -53,8 +53,9 @@ signoff/pll.toml` in `make test` on a clean clone of commit 33448ff (2026-12-22,
 61.9 minutes and 467 CPU minutes in all). The prescaler's configuration signed
 off (SIGNOFF PASS). The loop's configuration reads SIGNOFF OPEN, and every row
 that failed is on the pending list. "-" marks a row that runs at typical only,
-and a figure in bold is not met or not built yet. A divider edge written "at most" or "at least" lies past what the
-bench's glide judges (see `doc/blocks/prescaler.md`).
+and a figure in bold is not met or not built yet. A divider edge written "at
+most" or "at least" lies past what the bench's glide judges (see
+`doc/blocks/prescaler.md`).
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
@@ -159,7 +160,8 @@ and the dither's levels). `locked` is 1 when all of this holds.
 the same pair in the model. The spur and the power come from (b). The spur is
 the largest sideband at the first three reference harmonics. At every corner
 it is the line at 2 f_ref (-52.0, -40.1 and -52.0 dBc at f_ref, 2 f_ref and
-3 f_ref at tt), which the logic's return current in the shared VSS bond wire
+3 f_ref at tt, read again with `meas.spur` from run (b)'s edges in the same
+clean-clone run), which the logic's return current in the shared VSS bond wire
 sets. The power adds the plan's 1.5 mW estimate for the
 logic, which the flow has not measured yet (pending as `logic_power`).
 `doc/loop_bring_up.md` tells how the loop was closed.
@@ -202,8 +204,7 @@ whose load stood at 13 to 15 while the loop and model benches ran. That is
 nearly twice the CPU budget (pending as `ci_time`). The loop bench costs most:
 its model parameters took 18.4 CPU minutes at tt, where it measures the blocks
 at both temperature ends, and 7 to 8 at ss and ff, where it measures them at
-the corner's own end. The prescaler's
-configuration runs first, in 4 minutes.
+the corner's own end. The prescaler's configuration runs first, in 4 minutes.
 
 ## Commands
 
